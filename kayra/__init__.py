@@ -1,0 +1,1 @@
+"""Kayra adaptive core clock: benches, measurements and the phase-domain model."""
