@@ -1,5 +1,6 @@
 """Running ngspice decks for the Kayra benches."""
 
+import math
 import os
 import re
 import subprocess
@@ -51,7 +52,16 @@ def netlist_text(cells):
     given = os.environ.get("SIGNOFF_NETLIST")
     if given:
         return Path(given).read_text()
-    return "\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in cells)
+    texts = []
+    for cell in cells:
+        path = ROOT / "spice" / f"{cell}.sp"
+        if not path.is_file() and os.environ.get("KAYRA_KIT_CELLS"):
+            # kit cells converted for ngspice, for runs outside signoff
+            path = Path(os.environ["KAYRA_KIT_CELLS"]) / f"{cell}.sp"
+        if not path.is_file():
+            raise SimulationError(f"no netlist for cell {cell}")
+        texts.append(path.read_text())
+    return "\n".join(texts)
 
 
 def write_spiceinit(folder):
@@ -99,15 +109,24 @@ def reached_ns(log):
 
 
 def figures(log):
-    """The 'name = value' lines of a log, last value winning."""
+    """The 'name = value' lines of a log, last value winning.
+
+    A log cut short (no final newline) or a figure that is not a finite number raises.
+    """
+    if log and not log.endswith("\n"):
+        raise SimulationError("log ends inside a line; it was cut short")
     out = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
-        if match:
-            try:
-                out[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            continue
+        if not math.isfinite(value):
+            raise SimulationError(f"figure {match.group(1)} is not a finite number: {line.strip()}")
+        out[match.group(1)] = value
     return out
 
 
@@ -118,7 +137,13 @@ def read_wrdata(path, names):
     path = Path(path)
     if not path.is_file() or path.stat().st_size == 0:
         raise SimulationError(f"waveform file missing or empty: {path}")
-    data = np.loadtxt(path, ndmin=2)
+    text = path.read_text()
+    if not text.endswith("\n"):
+        raise SimulationError(f"{path}: last line cut short")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise SimulationError(f"{path}: unreadable waveform ({exc})") from exc
     if data.shape[1] != 2 * len(names):
         raise SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * len(names)}")
     if not np.all(np.isfinite(data)):
