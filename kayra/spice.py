@@ -8,6 +8,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+# The off bank switches cross Vds = 0 every cycle, where the default sparse solver stalls at
+# femtosecond steps once kit buffers drive the lines. KLU runs through. It breaks .noise, so
+# noise decks keep the default solver.
+TRANSIENT_OPTIONS = ".options method=trap klu"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
 
 

@@ -1,0 +1,56 @@
+"""Behavioural stand-ins used by the loop and read-out benches, fitted to the ring's own bench."""
+
+from dataclasses import dataclass
+
+TWO_PI = "6.283185307179586"
+
+
+@dataclass(frozen=True)
+class RingShape:
+    """Edge shape of the ring nodes, from the ring's bench at the same corner."""
+
+    rise_ps: float        # 20-80% edge of a ring node
+    tap_delay_ps: float   # p0 falling to t0 rising
+    tap_rise_ps: float    # 20-80% edge of t0
+    drive_ohm: float = 300.0
+
+
+def sharpness(edge_ps, period_ps):
+    """tanh(A sin(2 pi phi)) has a 20-80% edge of 0.2206 T / A."""
+    return 0.2206 * period_ps / edge_ps
+
+
+def ring_lines(shape, period_ps, phase0, period_expr=None, vdd="vdd"):
+    """A phase integrator with its five nodes p0..p4 and tap t0.
+
+    v(phi) counts oscillator cycles. With period_expr the period follows the code lines,
+    otherwise it is fixed at period_ps. Node k changes at phi = k/10, odd nodes inverted.
+    """
+    period = period_expr or f"{period_ps * 1e-12:.6e}"
+    a_node = sharpness(shape.rise_ps, period_ps)
+    a_tap = sharpness(shape.tap_rise_ps, period_ps)
+    tap = 0.5 + shape.tap_delay_ps / period_ps
+    lines = [
+        "* BEHAVIOURAL RING",
+        f"Bphi 0 phi I = 1/({period})",
+        "Cphi phi 0 1",
+        "Rphi phi 0 1e15",
+    ]
+    for k in range(5):
+        sign = "-" if k % 2 else "+"
+        lines.append(f"Bp{k} p{k}_src 0 V = {vdd}/2*(1{sign}tanh({a_node:.4f}*sin({TWO_PI}*(v(phi)-{k / 10:.3f}))))")
+        lines.append(f"Rp{k} p{k}_src p{k} {shape.drive_ohm}")
+    lines.append(f"Bt0 t0_src 0 V = {vdd}/2*(1+tanh({a_tap:.4f}*sin({TWO_PI}*(v(phi)-{tap:.5f}))))")
+    lines.append(f"Rt0 t0_src t0 {shape.drive_ohm / 3}")
+    return lines, {"phi": phase0}
+
+
+def code_period_expr(fit, band_nodes, fine_nodes, vdd="vdd"):
+    """Period of the fitted ring as a B-source expression of the code lines."""
+    weights = [1, 2, 4, 8, 16] + [32] * 7
+    band = "+".join(f"v({node})" for node in band_nodes)
+    fine = "+".join(f"{w}*v({node})" for w, node in zip(weights, fine_nodes))
+    b = f"(({band})/{vdd})"
+    f = f"(({fine})/{vdd})"
+    return (f"({fit.t0:.6e}+{fit.a_band:.6e}*{b}+{fit.a_fine:.6e}*{f}"
+            f"+{getattr(fit, 'a_cross', 0.0):.6e}*{b}*{f})")

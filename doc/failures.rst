@@ -1,0 +1,65 @@
+Design failures
+===============
+
+Each entry was met while building the first cut of the loop. All runs are schematic ngspice runs
+at the corner named.
+
+Code-line sweep stalls with kit buffers
+---------------------------------------
+
+- Symptom: ring decks with the 43 code lines driven by kit buffers slowed to femtosecond steps at
+  about 30 Newton iterations a step (tt, band 16, fine 128, and ss 105 C at both end codes). The
+  whole transistor top did not reach 1 ns in 14 minutes.
+- Cause: the bottom plates of the off band and fine cells float and cross Vds = 0 of their switches
+  every cycle. With the default sparse solver, Newton stalls there once the lines are driven by the
+  kit buffers with their extracted networks. The same deck with resistive line drivers ran.
+- Fix: every transient deck runs with the KLU solver (``.options klu``), which ran the same three-code
+  deck in 160 s at 2 ps steps and 3 iterations a step. Trap with a smaller ``xmu``, gear, a raised
+  gmin and ``rshunt`` did not help. KLU is not used for ``.noise``.
+
+Cold start of the whole top
+---------------------------
+
+- Symptom: the whole transistor top started with ``uic`` took 130 s for its first 100 ps, at 24
+  Newton iterations a step.
+- Cause: every latch, flop and extracted buffer net started at 0 V under a full supply.
+- Fix: the supply ramps from 0 V over 50 ps, which brought the first 100 ps down to 8 s.
+
+Sampler low decision too slow
+-----------------------------
+
+- Symptom: the sampler took 50 ps to decide low at tt.
+- Cause: an lvt input pair at twice minimum length had only vdd/2 of gate drive on the reference
+  side.
+- Fix: slvt input pair and tail at minimum length, 8 fins, which gave about 25 ps.
+
+Sampler threshold depended on its last output
+---------------------------------------------
+
+- Symptom: the decision point moved by more than 1 ps with the previous output at ss.
+- Cause: the NAND output latch loaded the two sense nodes unequally, depending on its state.
+- Fix: matched inverters on both sense nodes into a NOR latch, with a direct pull-down from the
+  sense node to keep the low decision under 45 ps at ss.
+
+Retimer regeneration too slow
+-----------------------------
+
+- Symptom: an lvt master latch gave a regeneration constant of 3.55 ps and 572 years MTBF at tt,
+  and slvt devices of the same size 3.81 ps and 6 years at ss.
+- Cause: a small cross-coupled pair with a clocked device in its loop.
+- Fix: a cross-coupled slvt pair (NMOS 6 fins, PMOS 2) with no clocked device in its loop, written
+  by an NMOS pair while the clock is high. This gives 2.78 ps and about 2.5e6 years at ss.
+
+Output buffer rise and fall unequal
+-----------------------------------
+
+- Symptom: the output buffer rose in 16.1 ps and fell in 12.9 ps into 100 fF at ss.
+- Cause: equal PMOS and NMOS fins in the last stage.
+- Fix: the last PMOS is 1.2 times its NMOS.
+
+D_cosim port wider than 32 bits
+-------------------------------
+
+- Symptom: a 43-bit output port on the d_cosim wrapper held ngspice at full CPU with no progress.
+- Cause: the Icarus interface of d_cosim carries at most 32 bits a port.
+- Fix: the wrapper has one 13-bit input port and two output ports of 31 and 12 bits.

@@ -1,0 +1,131 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+# the wrapper goes first so that its timescale covers every module
+SOURCES = ("kayra_cosim.sv", "kayra_logic.sv", "kayra_loop.sv", "kayra_readout.sv", "kayra_codes.sv")
+VVP_NAME = "kayra.vvp"
+EDGE = 10e-12
+
+# name: (low, high, step); step 0 means a file name
+DEFINES = {
+    "FCW_START": (0.0, 511 / 16, 1 / 16),
+    "FCW_STEP": (0.0, 511 / 16, 1 / 16),
+    "STEP_CYCLE": (0, 2**31 - 1, 1),
+    "GAIN_SELECT": (0, 1, 1),
+    "KP_NORMAL": (0.0, (2**18 - 1) / 2**14, 0.0),
+    "KI_NORMAL": (0.0, (2**18 - 1) / 2**14, 0.0),
+    "KP_10MHZ": (0.0, (2**18 - 1) / 2**14, 0.0),
+    "KI_10MHZ": (0.0, (2**18 - 1) / 2**14, 0.0),
+    "PRESET_BAND": (0, 31, 1),
+    "PRESET_FINE": (0, 255, 1),
+    "PRESET_PHASE": (-32768, 32767, 1),
+    "M0": (0, 6, 1),
+    "LOG_FILE": None,
+}
+
+CYCLE_COLUMNS = ("time_ps", "cycle", "o", "F", "m", "c_ref", "N", "R80", "e80", "fine", "band")
+
+
+class CosimError(RuntimeError):
+    pass
+
+
+def define_text(name, value):
+    """One -D argument, checked against the range the wrapper can hold."""
+    if name not in DEFINES:
+        raise ValueError(f"unknown define {name!r}; expected one of {sorted(DEFINES)}")
+    limits = DEFINES[name]
+    if limits is None:
+        if not isinstance(value, (str, Path)) or not str(value) or '"' in str(value):
+            raise ValueError(f"{name} must be a file name, got {value!r}")
+        return f'-D{name}="{value}"'
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{name} must be a finite number, got {value!r}")
+    low, high, step = limits
+    if not low <= value <= high:
+        raise ValueError(f"{name} = {value} is outside {low} to {high}")
+    if step and abs(value / step - round(value / step)) > 1e-9:
+        raise ValueError(f"{name} = {value} is not a multiple of {step}")
+    if step == 1:
+        return f"-D{name}={int(value)}"
+    return f"-D{name}={float(value)!r}"
+
+
+def build(folder, defines=None, extra=(), top=None):
+    """Compile the wrapper and the RTL into folder/kayra.vvp and return its path.
+
+    extra adds bench sources, and top names the root module when a bench wraps kayra_cosim.
+    """
+    if shutil.which("iverilog") is None:
+        raise CosimError("iverilog is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    output = folder / VVP_NAME
+    arguments = [define_text(name, value) for name, value in (defines or {}).items()]
+    command = ["iverilog", "-g2012", "-o", str(output), *arguments,
+               *(["-s", top] if top else []),
+               *(str(RTL / source) for source in SOURCES), *(str(path) for path in extra)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0 or not output.is_file():
+        raise CosimError(f"iverilog failed (exit {done.returncode}): {done.stderr.strip() or done.stdout.strip()}")
+    return output
+
+
+def instance_lines(vvp, *, ckr="ckr", rst_n="rst_n", o=None, b=None, f=None, vdd="vdd",
+                   name="logic", delay=EDGE, inputs=None):
+    """Deck lines placing the logic between analog nodes: adc bridges, the d_cosim instance, dac bridges.
+
+    vdd is a number or the name of a deck parameter. delay is the logic's output delay after CKR.
+    """
+    vvp = Path(vvp).resolve()
+    if not vvp.is_file():
+        raise CosimError(f"compiled logic missing: {vvp}")
+    o = [f"o{i}" for i in range(11)] if o is None else list(o)
+    b = [f"b{i}" for i in range(31)] if b is None else list(b)
+    f = [f"f{i}" for i in range(12)] if f is None else list(f)
+    if (len(o), len(b), len(f)) != (11, 31, 12):
+        raise ValueError(f"expected 11 o, 31 b and 12 f nodes, got {len(o)}, {len(b)}, {len(f)}")
+    if isinstance(vdd, str):
+        high, half = f"{{{vdd}}}", f"{{{vdd}/2}}"
+    elif isinstance(vdd, (int, float)) and not isinstance(vdd, bool) and vdd > 0:
+        high, half = f"{vdd:g}", f"{vdd / 2:g}"
+    else:
+        raise ValueError(f"vdd must be a positive number or a parameter name, got {vdd!r}")
+    if not 0 < delay < 1e-9:
+        raise ValueError(f"output delay {delay} must be between 0 and 1 ns")
+
+    analog_in = [ckr, rst_n, *o] if inputs is None else list(inputs)
+    digital_in = [f"{name}_d_{index}" for index in range(len(analog_in))]
+    digital_out = [f"{name}_d_b{i}" for i in range(31)] + [f"{name}_d_f{i}" for i in range(12)]
+    return [
+        f"* {name}: loop logic in Icarus through d_cosim",
+        f"a{name}_in [{' '.join(analog_in)}] [{' '.join(digital_in)}] {name}_adc",
+        f".model {name}_adc adc_bridge in_low={half} in_high={half} rise_delay=1e-12 fall_delay=1e-12",
+        f"a{name} [{' '.join(digital_in)}] [{' '.join(digital_out)}] {name}_cosim",
+        f'.model {name}_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={delay:g}',
+        f"a{name}_out [{' '.join(digital_out)}] [{' '.join(b + f)}] {name}_dac",
+        f".model {name}_dac dac_bridge out_low=0 out_high={high} t_rise={EDGE:g} t_fall={EDGE:g}",
+    ]
+
+
+def read_cycles(path):
+    """Rows of the wrapper's cycle log as dicts of ints (o as the 11-bit word)."""
+    path = Path(path)
+    if not path.is_file():
+        raise CosimError(f"cycle log missing: {path}")
+    lines = path.read_text().splitlines()
+    if not lines or tuple(lines[0].split()) != CYCLE_COLUMNS:
+        raise CosimError(f"{path}: not a cycle log")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(CYCLE_COLUMNS):
+            raise CosimError(f"{path}:{number}: {len(fields)} fields, expected {len(CYCLE_COLUMNS)}")
+        row = {key: int(value) for key, value in zip(CYCLE_COLUMNS, fields) if key != "o"}
+        row["o"] = int(fields[2], 16)
+        rows.append(row)
+    return rows

@@ -1,0 +1,35 @@
+// Band and fine line decoders with their output registers.
+module kayra_codes (
+  input  logic        ckr,
+  input  logic        rst_n,
+  input  logic [4:0]  band_next,
+  input  logic [7:0]  fine_next,
+  input  logic [4:0]  preset_band,
+  input  logic [7:0]  preset_fine,
+  output logic [30:0] b,
+  output logic [11:0] f
+);
+
+  function automatic logic [30:0] band_lines(input logic [4:0] code);
+    for (int i = 0; i < 31; i++)
+      band_lines[i] = 5'(i) < code;
+  endfunction
+
+  function automatic logic [11:0] fine_lines(input logic [7:0] code);
+    fine_lines[4:0] = code[4:0];
+    for (int i = 0; i < 7; i++)
+      fine_lines[5 + i] = 3'(i) < code[7:5];
+  endfunction
+
+  // Reset loads the preset so the banks hold known codes while the ring starts.
+  always_ff @(posedge ckr or negedge rst_n) begin
+    if (!rst_n) begin
+      b <= band_lines(preset_band);
+      f <= fine_lines(preset_fine);
+    end else begin
+      b <= band_lines(band_next);
+      f <= fine_lines(fine_next);
+    end
+  end
+
+endmodule

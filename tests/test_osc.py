@@ -1,0 +1,282 @@
+import itertools
+
+import numpy as np
+import pytest
+
+from kayra import osc
+from kayra.spice import SimulationError
+
+PS = 1e-12
+VDD = 0.7
+LINE = osc.OscFit(t0=120 * PS, a_band=18 * PS, a_fine=0.13 * PS)
+OVERLAP = osc.OscFit(t0=120 * PS, a_band=10 * PS, a_fine=0.13 * PS)  # 77 fine codes a band
+
+
+def trapezoid(edges, rise, fall, start_high=False, step=0.25 * PS, span=None):
+    """Wave sampled on a grid, toggling with linear ramps centred on each edge time."""
+    level = VDD if start_high else 0.0
+    points_t, points_v = [0.0], [level]
+    for edge in edges:
+        ramp = fall if level else rise
+        points_t += [edge - ramp / 2, edge + ramp / 2]
+        points_v += [level, VDD - level]
+        level = VDD - level
+    span = span or edges[-1] + 100 * PS
+    time = np.arange(0.0, span, step)
+    return time, np.interp(time, points_t, points_v)
+
+
+def square(period, cycles, rise=10 * PS, fall=10 * PS, first=50 * PS):
+    edges = first + np.arange(2 * cycles) * period / 2
+    return trapezoid(edges, rise, fall)
+
+
+# CODE LINES
+
+def test_line_levels_all_low_and_all_high():
+    assert osc.line_levels(0, 0) == [False] * 43
+    assert osc.line_levels(osc.BANDS, osc.FINE_MAX) == [True] * 43
+
+
+def test_line_levels_thermometer_band():
+    levels = osc.line_levels(5, 0)
+    assert levels[:31] == [True] * 5 + [False] * 26
+    assert not any(levels[31:])
+
+
+@pytest.mark.parametrize("fine, binary, thermometer", [
+    (37, [1, 0, 1, 0, 0], 1),
+    (200, [0, 0, 0, 1, 0], 6),
+    (31, [1, 1, 1, 1, 1], 0),
+    (32, [0, 0, 0, 0, 0], 1),
+])
+def test_line_levels_fine_binary_and_thermometer(fine, binary, thermometer):
+    levels = osc.line_levels(0, fine)
+    assert levels[31:36] == [bool(bit) for bit in binary]
+    assert levels[36:] == [True] * thermometer + [False] * (7 - thermometer)
+
+
+@pytest.mark.parametrize("band, fine", [
+    (-1, 0), (32, 0), (0, -1), (0, 256), (2.0, 0), (0, 12.5), (None, 0), (0, "7"),
+])
+def test_line_levels_bad_code_raises(band, fine):
+    with pytest.raises(ValueError):
+        osc.line_levels(band, fine)
+
+
+# PERIOD FIT
+
+def grid_codes():
+    return list(itertools.product([0, 8, 16, 24, 31], [0, 64, 128, 192, 255]))
+
+
+def test_fit_recovers_linear_coefficients():
+    codes = grid_codes()
+    freqs = [LINE.frequency(b, f) for b, f in codes]
+    result = osc.fit(codes, freqs)
+    assert result.a_cross == 0.0
+    assert result.t0 == pytest.approx(LINE.t0, rel=1e-9, abs=0)
+    assert result.a_band == pytest.approx(LINE.a_band, rel=1e-9, abs=0)
+    assert result.a_fine == pytest.approx(LINE.a_fine, rel=1e-9, abs=0)
+    assert osc.fit_error(result, codes, freqs) < 1e-12
+
+
+def test_fit_adds_cross_term_only_when_needed():
+    codes = grid_codes()
+    strong = osc.OscFit(LINE.t0, LINE.a_band, LINE.a_fine, a_cross=0.005 * PS)
+    weak = osc.OscFit(LINE.t0, LINE.a_band, LINE.a_fine, a_cross=1e-5 * PS)
+
+    with_cross = osc.fit(codes, [strong.frequency(b, f) for b, f in codes])
+    assert with_cross.a_cross == pytest.approx(strong.a_cross, rel=1e-6, abs=0)
+    assert with_cross.a_band == pytest.approx(strong.a_band, rel=1e-6, abs=0)
+
+    without = osc.fit(codes, [weak.frequency(b, f) for b, f in codes])
+    assert without.a_cross == 0.0
+
+
+def test_fit_rank_deficient_codes_raise():
+    codes = [(10, fine) for fine in (0, 100, 200, 255)]
+    with pytest.raises(ValueError):
+        osc.fit(codes, [LINE.frequency(b, f) for b, f in codes])
+
+
+@pytest.mark.parametrize("bad", [np.nan, -4e9, 0.0, np.inf])
+def test_fit_bad_frequency_raises(bad):
+    codes = grid_codes()
+    freqs = [LINE.frequency(b, f) for b, f in codes]
+    freqs[3] = bad
+    with pytest.raises(ValueError):
+        osc.fit(codes, freqs)
+
+
+def test_fit_mismatched_lengths_raise():
+    codes = grid_codes()
+    with pytest.raises(ValueError):
+        osc.fit(codes, [LINE.frequency(b, f) for b, f in codes[1:]])
+
+
+# CODES FOR A FREQUENCY
+
+def test_codes_for_exact_code():
+    assert OVERLAP.codes_for(OVERLAP.frequency(10, 128)) == (10, 128)
+
+
+@pytest.mark.parametrize("fine", [100, 150])
+def test_codes_for_prefers_fine_nearest_mid_scale(fine):
+    # at fine 100 the other candidate is band 9 (fine 177), at fine 150 it is band 11 (fine 73)
+    assert OVERLAP.codes_for(OVERLAP.frequency(10, fine)) == (10, fine)
+
+
+@pytest.mark.parametrize("shift, expected", [(-2, (12, 164)), (2, (13, 92))])
+def test_codes_for_between_mid_scale_of_two_bands(shift, expected):
+    # half way between bands 12 and 13 at mid-scale lies 38.5 fine codes from each
+    period = 0.5 * (OVERLAP.period(12, 128) + OVERLAP.period(13, 128)) + shift * OVERLAP.a_fine
+    band, fine = OVERLAP.codes_for(1 / period)
+    assert (band, fine) == expected
+    assert OVERLAP.period(band, fine) == pytest.approx(period, abs=OVERLAP.a_fine / 2)
+
+
+@pytest.mark.parametrize("freq", [1e9, 9e9])
+def test_codes_for_out_of_range_raises(freq):
+    with pytest.raises(ValueError):
+        LINE.codes_for(freq)
+
+
+def test_codes_for_gap_between_bands_raises():
+    gapped = osc.OscFit(t0=120 * PS, a_band=40 * PS, a_fine=0.13 * PS)
+    period = gapped.period(5, osc.FINE_MAX) + 3 * PS
+    with pytest.raises(ValueError):
+        gapped.codes_for(1 / period)
+
+
+def test_band_step():
+    assert LINE.band_step() == pytest.approx(18 / 0.13, rel=1e-12)
+    crossed = osc.OscFit(LINE.t0, 18 * PS, 0.13 * PS, a_cross=0.001 * PS)
+    assert crossed.band_step() == pytest.approx((18 + 0.128) / (0.13 + 0.016), rel=1e-12)
+    assert crossed.band_step(band=0, fine=0) == pytest.approx(18 / 0.13, rel=1e-12)
+
+
+# PERIOD AND EDGES
+
+@pytest.mark.parametrize("period", [200 * PS, 400 * PS])
+def test_mean_period_square(period):
+    time, volts = square(period, 8)
+    found = osc.mean_period(time, volts, VDD / 2, 0.0, time[-1], 4)
+    assert found == pytest.approx(period, rel=1e-9, abs=0)
+
+
+def test_mean_period_window_excludes_other_edges():
+    time, volts = trapezoid(50 * PS + np.cumsum([100, 100, 100, 100, 200, 200, 200, 200, 200, 200]) * PS,
+                            10 * PS, 10 * PS)
+    found = osc.mean_period(time, volts, VDD / 2, 500 * PS, time[-1], 2)
+    assert found == pytest.approx(400 * PS, rel=1e-9, abs=0)
+
+
+def test_mean_period_too_few_crossings_raises():
+    time, volts = square(200 * PS, 8)
+    with pytest.raises(SimulationError):
+        osc.mean_period(time, volts, VDD / 2, 0.0, 700 * PS, 4)
+
+
+def test_mean_period_garbled_wave_raises():
+    time, volts = square(200 * PS, 8)
+    volts[100] = np.nan
+    with pytest.raises(ValueError):
+        osc.mean_period(time, volts, VDD / 2, 0.0, time[-1], 4)
+    with pytest.raises(ValueError):
+        osc.mean_period(time[:-1], volts, VDD / 2, 0.0, time[-1], 4)
+
+
+@pytest.mark.parametrize("rise, fall", [(20 * PS, 40 * PS), (40 * PS, 20 * PS)])
+def test_transition_times_unequal_edges(rise, fall):
+    time, volts = square(200 * PS, 6, rise=rise, fall=fall)
+    found = osc.transition_times(time, volts, 0.2 * VDD, 0.8 * VDD, 0.0, time[-1])
+    assert found == pytest.approx((0.6 * rise, 0.6 * fall), rel=1e-6, abs=0)
+
+
+def test_transition_times_without_edges_raises():
+    time = np.arange(0.0, 1e-9, PS)
+    with pytest.raises(SimulationError):
+        osc.transition_times(time, np.full(time.size, VDD), 0.2 * VDD, 0.8 * VDD, 0.0, time[-1])
+
+
+# RING PHASES
+
+STAGE_DELAYS = np.array([15, 22, 19, 21, 18, 24, 17, 20, 23, 21]) * PS  # p0 rise to p1 fall, ...
+RING_PERIOD = STAGE_DELAYS.sum()
+
+
+def ring_nodes(origin=300 * PS, cycles=4):
+    """p0..p4 of a ring whose ten edges follow STAGE_DELAYS; p0 rises at origin."""
+    edge_times = origin + np.concatenate([[0.0], np.cumsum(STAGE_DELAYS)[:-1]])
+    nodes = []
+    for k in range(5):
+        first_half, second_half = edge_times[k], edge_times[k + 5]
+        edges = np.sort(np.concatenate([first_half + RING_PERIOD * np.arange(cycles),
+                                        second_half + RING_PERIOD * np.arange(cycles)]))
+        time, volts = trapezoid(edges, 4 * PS, 4 * PS, start_high=k % 2 == 1,
+                                span=origin + (cycles + 0.5) * RING_PERIOD)
+        nodes.append(volts)
+    return time, nodes
+
+
+def test_edge_phases_of_uneven_ring():
+    time, nodes = ring_nodes()
+    phases, period = osc.edge_phases(time, nodes, VDD / 2, 0.0, time[-1])
+    expected = np.concatenate([[0.0], np.cumsum(STAGE_DELAYS)[:-1]]) / RING_PERIOD
+    assert period == pytest.approx(RING_PERIOD, rel=1e-9, abs=0)
+    np.testing.assert_allclose(phases, expected, atol=1e-9)
+
+
+def test_phase_spacing_of_uneven_ring():
+    time, nodes = ring_nodes()
+    phases, _ = osc.edge_phases(time, nodes, VDD / 2, 0.0, time[-1])
+    np.testing.assert_allclose(osc.phase_spacing(phases), STAGE_DELAYS / RING_PERIOD, atol=1e-9)
+
+
+def test_phase_spacing_wraps_and_sorts():
+    phases = np.array([0.1, -0.2, 0.45, 1.3])
+    np.testing.assert_allclose(osc.phase_spacing(phases), [0.2, 0.15, 0.35, 0.3], atol=1e-12)
+
+
+def test_edge_phases_single_reference_edge_raises():
+    time, nodes = ring_nodes()
+    with pytest.raises(SimulationError):
+        osc.edge_phases(time, nodes, VDD / 2, 0.0, 400 * PS)
+
+
+# HEADER AND SCHEDULE
+
+def test_supply_of_header():
+    header = "* corner ss\n.include models.pm\n.temp 105\n.param vdd=0.665 cap_scale=1.15 wire_c=0.15f\n"
+    assert osc.supply_of(header) == pytest.approx(0.665)
+    assert osc.supply_of(".PARAM cap_scale=1 VDD = 0.735") == pytest.approx(0.735)
+
+
+@pytest.mark.parametrize("header", [
+    ".include models.pm\n.param cap_scale=1.0 wire_c=0.15f\n",
+    "* .param vdd=0.7\n.param vdd_io=1.2\n",
+    "",
+])
+def test_supply_of_without_vdd_raises(header):
+    with pytest.raises(SimulationError):
+        osc.supply_of(header)
+
+
+def test_schedule_windows_sized_by_estimate():
+    estimate = osc.OscFit(t0=200 * PS, a_band=100 * PS, a_fine=0.0)
+    windows = osc.schedule([(0, 0), (2, 0)], estimate, settle=2, measure=4, margin=1.5)
+    first, second = 300 * PS, 600 * PS
+    lead = 2 + osc.START_CYCLES
+    np.testing.assert_allclose(windows[0], [0.0, lead * first, (lead + 5) * first], rtol=1e-12)
+    start = windows[0][2]
+    np.testing.assert_allclose(windows[1], [start, start + 2 * second, start + 7 * second], rtol=1e-12)
+
+
+def test_schedule_windows_ordered():
+    codes = [(31, 255), (0, 0), (16, 128), (5, 40)]
+    windows = osc.schedule(codes, LINE)
+    flat = np.array(windows).ravel()
+    assert np.all(np.diff(flat) >= 0)
+    assert all(begin < end for _, begin, end in windows)
+    assert all(before[2] == after[0] for before, after in zip(windows, windows[1:]))
