@@ -1,6 +1,7 @@
+import json
 import os
-import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -30,7 +31,7 @@ RESET_RELEASE = 1.0e-9
 SETTLE_STEP_CYCLE = 14        # logic cycle at which FCW steps to 16.25
 SETTLE_CYCLES = 92
 TRANSISTOR_CYCLES = 10        # reset release, arming and alignment take the first four
-MAX_STEP = 2e-12               # transistor run
+MAX_STEP = 3e-12               # transistor run
 SETTLE_MAX_STEP = 3e-12        # settling run; 5 ps stopped with a time step too small
 # A supply ramp lets every latch settle from zero; a step start from uic took 24 Newton
 # iterations a step for the first 100 ps.
@@ -43,33 +44,19 @@ BITS = [f"o{i}" for i in range(11)]
 
 # RING NEAR 4 GHZ
 
-def ring_near_target(folder, corner):
+def ring_near_target(folder, corner, record):
     """Codes for 4.0 GHz and the local fine step, measured on the transistor ring."""
-    freqs = osc.frequencies(TUNING, folder / "tuning", corner)
+    freqs = osc.frequencies(TUNING, folder / "tuning", corner, jobs=len(TUNING))
+    record["tuning"] = [[band, fine, freq] for (band, fine), freq in zip(TUNING, freqs)]
     coarse = osc.fit(TUNING, freqs)
     band, fine = coarse.codes_for(F_TARGET)
     local = [(band, max(fine - 48, 0)), (band, fine), (band, min(fine + 48, 255))]
-    local_freqs = osc.frequencies(local, folder / "local", corner, estimate=coarse)
+    local_freqs = osc.frequencies(local, folder / "local", corner, estimate=coarse, jobs=len(local))
+    record["local"] = [[band, fine, freq] for (band, fine), freq in zip(local, local_freqs)]
     slope = np.polyfit([f for _, f in local], [1 / x for x in local_freqs], 1)[0]
     fine = int(round(fine + (1 / F_TARGET - 1 / local_freqs[1]) / slope))
     fine = min(max(fine, 0), 255)
     return coarse, (band, fine), slope
-
-
-def ring_shape(band, fine, estimate, folder, corner):
-    waves, windows, vdd, _ = osc.run_codes([(band, fine)], folder, corner, estimate=estimate,
-                                           name="shape", save_nodes=tuple(osc.NODES) + ("t0",))
-    _, begin, end = windows[0]
-    shape = osc.shape_of(waves, windows[0], vdd)
-    t0_rise, _ = osc.transition_times(waves["time"], waves["t0"], 0.2 * vdd, 0.8 * vdd, begin, end)
-    falls = measure.crossings(waves["time"], waves["p0"], vdd / 2, "fall")
-    rises = measure.crossings(waves["time"], waves["t0"], vdd / 2, "rise")
-    delays = [rises[rises > t][0] - t for t in falls if t > begin and np.any(rises > t)]
-    if not delays:
-        raise spice.SimulationError("no p0 fall followed by a t0 rise")
-    return shape, standins.RingShape(rise_ps=0.5 * (shape.rise + shape.fall) * 1e12,
-                                     tap_delay_ps=float(np.mean(delays)) * 1e12,
-                                     tap_rise_ps=t0_rise * 1e12)
 
 
 def gains(slope, frequency, bandwidth):
@@ -210,8 +197,9 @@ def loop_bench(folder, corner):
     top = (ROOT / "spice" / "kayra.sp").read_text()
     vdd = osc.supply_of(header)
 
-    coarse, codes, slope = ring_near_target(folder / "ring", corner)
-    shape, ring = ring_shape(*codes, coarse, folder / "ring", corner)
+    record = {"corner": corner}
+    coarse, codes, slope = ring_near_target(folder / "ring", corner, record)
+    shape, ring = standins.measured_shape(*codes, coarse, folder / "ring", corner)
     frequency = 1 / shape.period
     kp, ki, k, loop = gains(slope, frequency, BANDWIDTH)
     kp_normal, ki_normal, _, _ = gains(slope, frequency, BANDWIDTH_NORMAL)
@@ -236,14 +224,23 @@ def loop_bench(folder, corner):
     transistor, transistor_stop, saved = transistor_deck(header, netlist, top, transistor_vvp,
                                                          TRANSISTOR_CYCLES)
 
+    def timed(deck, where, name, stop):
+        start = time.monotonic()
+        spice.run(deck, where, name, stop * 1e9)
+        return time.monotonic() - start
+
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(spice.run, settle, settle_dir, "settle", settle_stop * 1e9),
-                pool.submit(spice.run, transistor, transistor_dir, "transistor", transistor_stop * 1e9)]
-        settle_log, transistor_log = [job.result() for job in jobs]
+        jobs = [pool.submit(timed, settle, settle_dir, "settle", settle_stop),
+                pool.submit(timed, transistor, transistor_dir, "transistor", transistor_stop)]
+        settle_wall, transistor_wall = [job.result() for job in jobs]
 
     # SETTLING RUN FIGURES
     locked, errors = lock_figures(cosim.read_cycles(settle_dir / "cycles.log"))
     after_step = errors[SETTLE_STEP_CYCLE:]
+    record["settle_e_ui"] = [float(value) for value in errors]
+    record["step_cycle"] = SETTLE_STEP_CYCLE
+    record["codes"] = list(codes)
+    (folder / "summary.json").write_text(json.dumps(record, indent=1))
     print("# locked: settling run, behavioural ring and dividers fitted to the ring at this corner, "
           "receiver, samplers and retimer on transistors, RTL in d_cosim, "
           f"{SETTLE_CYCLES} reference cycles, FCW 16 to 16.25 at cycle {SETTLE_STEP_CYCLE}")
@@ -263,10 +260,8 @@ def loop_bench(folder, corner):
     print(f"first_fine = {row['fine']:.0f}")
     print(f"count_errors = {errors_found}")
     print(f"correction_ok = {correction}")
-    for name, log in (("settle", settle_log), ("transistor", transistor_log)):
-        found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
-        if found:
-            print(f"{name}_cpu_s = {float(found[-1]):.0f}")
+    print(f"settle_wall_s = {settle_wall:.0f}")
+    print(f"transistor_wall_s = {transistor_wall:.0f}")
 
 
 def main(argv):

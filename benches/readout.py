@@ -15,9 +15,9 @@ import standins  # noqa: E402
 TARGETS = (2.5e9, 5.0e9)
 WALK_STEP = 2e-12
 REF_EDGE = 30e-12
-WARMUP = 3                   # reference cycles before the first decoded one
+WARMUP = 2                   # reference cycles before the first decoded one
 SLICES = 8
-MAX_STEP = 2e-12
+MAX_STEP = 3e-12             # 2 ps cost 40% more
 OUTPUT_LOAD = 0.5e-15        # logic input on each read-out bit
 TUNING = [(band, fine) for band in (0, 8, 16, 24, 31) for fine in (0, 255)]
 BITS = [f"o{i}" for i in range(11)]
@@ -25,20 +25,10 @@ BITS = [f"o{i}" for i in range(11)]
 
 def cycles_per_reference(period):
     """Oscillator cycles in one bench reference period: room for CKR and the one-shot edge."""
-    return 8 if period < 300e-12 else 5
+    return 6 if period < 300e-12 else 5
 
 
 # RING AT THIS CORNER
-
-def tap_delay(waves, vdd, start):
-    """p0 falling to t0 rising, mean over the window."""
-    falls = measure.crossings(waves["time"], waves["p0"], vdd / 2, "fall")
-    rises = measure.crossings(waves["time"], waves["t0"], vdd / 2, "rise")
-    delays = [rises[rises > t][0] - t for t in falls if t > start and np.any(rises > t)]
-    if not delays:
-        raise spice.SimulationError("no p0 fall followed by a t0 rise")
-    return float(np.mean(delays))
-
 
 def ring_shape(fit, target, folder, corner):
     """Edge shape of the transistor ring at the code nearest the target frequency."""
@@ -48,14 +38,7 @@ def ring_shape(fit, target, folder, corner):
     except ValueError:
         band, fine = (0, 0) if target > fit.frequency(0, 0) else (31, 255)
         reached = False
-    waves, windows, vdd, _ = osc.run_codes([(band, fine)], folder, corner, estimate=fit,
-                                           name="shape", save_nodes=tuple(osc.NODES) + ("t0",))
-    _, begin, end = windows[0]
-    shape = osc.shape_of(waves, windows[0], vdd)
-    t0_rise, _ = osc.transition_times(waves["time"], waves["t0"], 0.2 * vdd, 0.8 * vdd, begin, end)
-    ring = standins.RingShape(rise_ps=0.5 * (shape.rise + shape.fall) * 1e12,
-                              tap_delay_ps=tap_delay(waves, vdd, begin) * 1e12,
-                              tap_rise_ps=t0_rise * 1e12)
+    shape, ring = standins.measured_shape(band, fine, fit, folder, corner)
     return (band, fine), 1.0 / shape.period, reached, ring
 
 
@@ -152,7 +135,7 @@ def main():
     vdd = osc.supply_of(header)
 
     # RING TUNING AT THIS CORNER
-    freqs = osc.frequencies(TUNING, folder / "tuning", corner)
+    freqs = osc.frequencies(TUNING, folder / "tuning", corner, jobs=len(TUNING))
     fit = osc.fit(TUNING, freqs)
 
     total_errors, worst = 0, 0.0

@@ -1,6 +1,9 @@
-"""Behavioural stand-ins used by the loop and read-out benches, fitted to the ring's own bench."""
 
 from dataclasses import dataclass
+
+import numpy as np
+
+from kayra import measure, osc, spice
 
 TWO_PI = "6.283185307179586"
 
@@ -54,3 +57,26 @@ def code_period_expr(fit, band_nodes, fine_nodes, vdd="vdd"):
     f = f"(({fine})/{vdd})"
     return (f"({fit.t0:.6e}+{fit.a_band:.6e}*{b}+{fit.a_fine:.6e}*{f}"
             f"+{getattr(fit, 'a_cross', 0.0):.6e}*{b}*{f})")
+
+
+def tap_delay(waves, vdd, start):
+    """p0 falling to t0 rising, mean over the waveform after start."""
+    falls = measure.crossings(waves["time"], waves["p0"], vdd / 2, "fall")
+    rises = measure.crossings(waves["time"], waves["t0"], vdd / 2, "rise")
+    delays = [rises[rises > t][0] - t for t in falls if t > start and np.any(rises > t)]
+    if not delays:
+        raise spice.SimulationError("no p0 fall followed by a t0 rise")
+    return float(np.mean(delays))
+
+
+def measured_shape(band, fine, estimate, folder, corner):
+    """Node shape of the transistor ring at one code, and the stand-in fitted to it."""
+    waves, windows, vdd, _ = osc.run_codes([(band, fine)], folder, corner, estimate=estimate,
+                                           name="shape", save_nodes=tuple(osc.NODES) + ("t0",))
+    _, begin, end = windows[0]
+    shape = osc.shape_of(waves, windows[0], vdd)
+    t0_rise, _ = osc.transition_times(waves["time"], waves["t0"], 0.2 * vdd, 0.8 * vdd, begin, end)
+    ring = RingShape(rise_ps=0.5 * (shape.rise + shape.fall) * 1e12,
+                     tap_delay_ps=tap_delay(waves, vdd, begin) * 1e12,
+                     tap_rise_ps=t0_rise * 1e12)
+    return shape, ring

@@ -24,28 +24,30 @@ First review
      - serious
      - A constant -0.05 UI in e puts lock on a level boundary, where the quantiser acts as a
        bang-bang detector.
-     - RTL test ``test_offset_on_boundary`` (e = -4/80 UI on an exact phase). The jitter row of
-       the model, pending.
+     - RTL case "e80 with R on V" in ``test_loop_known_answers`` (e = -4/80 UI on an exact
+       phase) and ``test_phase_error_offset_and_limits``. The jitter row of the model, pending.
    * - DR2
      - At FCW 20, ss, the ripple count is read 85 ps after the toggle of q while four stages need
        120 ps, so the count slips by 16 or 32.
      - serious
      - r[3:0] is captured on the first falling edge of t0 after CKR at which q is high, and the
        logic forms C = 2r - q.
-     - ``readout`` bench at 5.0 GHz (row readout_errors), RTL and Python tests of C = 2r - q.
+     - ``readout`` bench at 5.0 GHz (row readout_errors), ``test_count_at_ckr`` and
+       ``test_readout_known_answers``.
    * - DR3
      - At 5 GHz P is clean only 50 to 60 ps after the toggle of t0, so trusting it from F = 3
        gives a count error every cycle.
      - serious
      - P decides m only for F = 4 to 8.
      - ``readout`` bench, REF walked across a ring period in 2 ps steps at 2.5 and 5.0 GHz
-       (row readout_errors); RTL and Python tests of the m rule on both sides of each boundary.
+       (row readout_errors); ``test_retimer_delay_rule`` on both sides of each boundary.
    * - DR4
      - Capturing analog outputs on the falling edge of CKR leaves the filter a half cycle.
      - serious
      - Every analog output is registered in the counter cell, and the logic has only full-cycle
        rising-edge paths on CKR.
-     - RTL structure test (every flop on the rising edge of ckr). Flow slack rows, pending.
+     - ``test_every_flop_is_on_the_rising_edge_of_ckr`` on the synthesised netlist. Flow slack
+       rows, pending.
    * - DR5
      - A level-triggered adaptive hold never releases after a mode switch in a droop, a lasting
        supply step or an FCW write.
@@ -107,3 +109,50 @@ First review
      - moderate
      - Fine range of at least 1.7 band units.
      - Row band_overlap at both temperatures, pending (``osc`` bench not built yet).
+
+Second review
+-------------
+
+These cases were found later by reading the plan and the specification. Each was worked with the
+shortest calculation that shows it. None of the parts they touch is built yet, so each rule is
+written into the description of its part in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - Locked on the F = 1|2 boundary with 3.1 ps rms (0.0124 UI) at FCW 16, the quantiser's
+       average small-signal gain is 0.1 / (sqrt(2 pi) x 0.0124) = 3.2. In the z-domain loop
+       (``kayra.model.zdomain``) that takes the 3.5 MHz setting to a 14.5 MHz closed-loop
+       bandwidth, which the bandwidth rows would not see with a quantiser gain of 1.
+     - serious
+     - Bandwidth and margin figures include the quantiser's gain at the simulated jitter, checked
+       with about 1 ps of phase modulation in lock, and the in-lock gains are set from it.
+     - Pending rows bandwidth_high, phase_margin and quantiser_gain.
+   * - R2-2
+     - K grows with FCW squared, so gains normalised at FCW 16 give 1.6 MHz at FCW 10 and
+       5.5 MHz at FCW 20 in the z-domain loop, and a write from 10 to 20 multiplies the
+       bandwidth by 4.
+     - serious
+     - Every accepted FCW write re-runs the band search, the K measurement, the gain
+       normalisation and the R alignment before the phase loop closes.
+     - Pending row fcw_write_recalibration, and the logic bench's FCW-change cases.
+   * - R2-3
+     - Cycles lost in a long droop enter the adaptive integrator once the 2 us hold ends, and are
+       repaid after recovery with a 100 us time constant, outside the 5 us window of the row.
+     - serious
+     - Steps are detected across the full eight-cycle average, the integrator is saved at droop
+       onset and restored on recovery, and a 10 us droop case measures make-up to 500 us.
+     - Pending rows adaptive_mode and adaptive_makeup.
+   * - R2-4
+     - Ten evenly spaced code-step times at 5 GHz are 20 ps apart, the spacing of the node
+       transitions, so every step has the same offset from its nearest transition.
+     - moderate
+     - Eleven evenly spaced step times per oscillator period.
+     - Pending rows fine_step_short and band_hop_short (``codestep`` bench not built yet).

@@ -1,4 +1,6 @@
 import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 from dataclasses import dataclass
 
 import numpy as np
@@ -245,12 +247,25 @@ def run_codes(codes, folder, corner="tt", estimate=None, margin=1.6, name="osc",
     return waves, windows, supply_of(header), log
 
 
-def frequencies(codes, folder, corner="tt", estimate=None, margin=1.6, **options):
-    """Frequency in Hz of each (band, fine) code, measured on p0 in one transient.
+def frequencies(codes, folder, corner="tt", estimate=None, margin=1.6, jobs=1, **options):
+    """Frequency in Hz of each (band, fine) code, measured on p0.
 
-    The estimate (an OscFit) times the margin must not undershoot any period, or too few
-    cycles fit in a window and the measure raises.
+    With jobs above 1 the codes are split into that many transients run side by side, each in
+    its own folder. The estimate (an OscFit) times the margin must not undershoot any period,
+    or too few cycles fit in a window and the measure raises.
     """
+    codes = list(codes)
+    if jobs > 1 and len(codes) > 1:
+        chunks = [codes[index::jobs] for index in range(min(jobs, len(codes)))]
+        with ThreadPoolExecutor(max_workers=len(chunks)) as pool:
+            parts = list(pool.map(
+                lambda item: frequencies(item[1], Path(folder) / f"part{item[0]}", corner, estimate,
+                                         margin, 1, **options),
+                enumerate(chunks)))
+        found = {}
+        for chunk, part in zip(chunks, parts):
+            found.update(zip(map(tuple, chunk), part))
+        return [found[tuple(code)] for code in codes]
     waves, windows, vdd, _ = run_codes(codes, folder, corner, estimate, margin, **options)
     return [1.0 / mean_period(waves["time"], waves["p0"], vdd / 2, begin, end, MEASURE_CYCLES)
             for _, begin, end in windows]

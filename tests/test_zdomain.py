@@ -111,3 +111,22 @@ def test_unstable_loop_has_negative_phase_margin():
     loop = zdomain.Loop(beta=1.0, gamma=0.25)
     assert unstable(loop)
     assert loop.phase_margin() < 0
+
+
+# QUANTISER GAIN
+
+def test_quantiser_gain_at_budgeted_jitter():
+    assert zdomain.quantiser_gain(0.0124) == pytest.approx(3.217, rel=1e-3)
+    assert zdomain.quantiser_gain(0.0062) == pytest.approx(2 * zdomain.quantiser_gain(0.0124))
+
+
+def test_quantiser_gain_widens_the_loop():
+    loop = zdomain.setting(3.5e6)
+    wide = zdomain.with_quantiser(loop, zdomain.quantiser_gain(0.0124))
+    assert wide.bandwidth() > 3 * loop.bandwidth()
+
+
+@pytest.mark.parametrize("sigma", [0.0, -0.01, float("nan")])
+def test_quantiser_gain_rejects_bad_sigma(sigma):
+    with pytest.raises(ValueError):
+        zdomain.quantiser_gain(sigma)

@@ -82,3 +82,15 @@ def setting(bandwidth_hz, zeta=1.0, delay=0.25, f_ref=F_REF):
     if not loop.stable() or abs(loop.bandwidth() / bandwidth_hz - 1) > 0.01:
         raise ValueError(f"no stable loop reaches {bandwidth_hz / 1e6:.2f} MHz")
     return loop
+
+
+def quantiser_gain(sigma_ui, step_ui=0.1):
+    """Average small-signal gain of a quantiser level boundary under Gaussian phase noise."""
+    if not (np.isfinite(sigma_ui) and sigma_ui > 0 and np.isfinite(step_ui) and step_ui > 0):
+        raise ValueError("sigma and step must be finite and positive")
+    return step_ui / (np.sqrt(2 * np.pi) * sigma_ui)
+
+
+def with_quantiser(loop, gain):
+    """The same loop with both paths scaled by the quantiser's gain."""
+    return Loop(loop.beta * gain, loop.gamma * gain, loop.delay, loop.f_ref)
