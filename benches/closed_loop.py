@@ -61,6 +61,8 @@ def ring_near_target(folder, corner, record):
 
 def gains(slope, frequency, bandwidth):
     """KP and KI in fine LSB per 1/80 UI from the measured fine step."""
+    if not (np.isfinite(slope) and slope > 0 and np.isfinite(frequency) and frequency > 0):
+        raise ValueError(f"fine step {slope} s and frequency {frequency} Hz must be finite and positive")
     k = frequency**2 * slope / F_REF          # UI per reference cycle per fine LSB
     loop = zdomain.setting(bandwidth)
     return loop.beta / k / 80, loop.gamma / k / 80, k, loop

@@ -19,8 +19,10 @@ class RingShape:
 
 
 def sharpness(edge_ps, period_ps):
-    """tanh(A sin(2 pi phi)) has a 20-80% edge of 0.2206 T / A."""
-    return 0.2206 * period_ps / edge_ps
+    """A for which tanh(A sin(2 pi phi)) has the given 20-80% edge."""
+    if not 0 < edge_ps < 0.3 * period_ps:
+        raise ValueError(f"edge of {edge_ps} ps does not fit a {period_ps} ps period")
+    return float(np.arctanh(0.6) / np.sin(np.pi * edge_ps / period_ps))
 
 
 def ring_lines(shape, period_ps, phase0, period_expr=None, vdd="vdd"):
