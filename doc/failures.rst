@@ -63,3 +63,23 @@ D_cosim port wider than 32 bits
 - Symptom: a 43-bit output port on the d_cosim wrapper held ngspice at full CPU with no progress.
 - Cause: the Icarus interface of d_cosim carries at most 32 bits a port.
 - Fix: the wrapper has one 13-bit input port and two output ports of 31 and 12 bits.
+
+Code sweep inside one transient stopped
+---------------------------------------
+
+- Symptom: the ring's ten-code tuning transient stopped at 19.6 ns with a time step of 2.5e-24 s
+  at the gate node of a kit buffer, at tt, with trap or gear and with reltol 2e-3 alike.
+- Cause: a code change inside the transient drives all 43 kit buffers at once from PWL sources.
+  The exact mechanism was not found.
+- Fix: each code of a tuning sweep runs in its own transient with static lines, and the codes run
+  side by side. That is also faster on the 8 cores.
+
+Benches stopped at 30 minutes in a whole sign-off run
+-----------------------------------------------------
+
+- Symptom: in the first whole ``signoff run``, every loop and read-out bench was stopped at its
+  30-minute limit, although each finished in 16 to 26 minutes alone at tt.
+- Cause: the six bench runs (two benches at three corners) start together and each starts up to
+  ten ngspice runs, so about 30 simulations shared 8 cores.
+- Fix: the benches have a 100-minute limit. The run time of the whole sign-off is recorded in the
+  run-time notes.

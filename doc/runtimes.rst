@@ -52,3 +52,30 @@ The ``loop`` bench therefore uses the two-run form of the specification at every
   0.4 UI preset phase error. It gives ``count_errors`` and ``correction_ok``.
 
 Each figure names its run in the bench's log.
+
+Bench run times
+---------------
+
+The benches were first run at tt with ``signoff sim``, the loop and read-out benches side by side on
+the 8 cores (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Wall time
+   * - ``loop``: ten tuning codes, one transient each, side by side
+     - about 3 minutes
+   * - ``loop``: settling run, 92 reference cycles at a 3 ps maximum step
+     - 17 minutes
+   * - ``loop``: whole transistor top, ten reference cycles at a 3 ps maximum step
+     - 22 minutes, beside the settling run
+   * - ``loop`` in all
+     - 26 minutes
+   * - ``readout``: tuning, 16 slices of the REF walk on 8 workers, retimer regeneration
+     - 16 minutes
+
+The whole top costs about 30 s of CPU a simulated nanosecond, and the settling run about 2 s. The
+read-out slices cost about 5.5 s a nanosecond at a 3 ps maximum step, 40% less than at 2 ps. Each
+bench starts its simulations side by side, so a whole sign-off run, with both benches at three
+corners, keeps all 8 cores busy for most of its length.

@@ -26,7 +26,28 @@ analog blocks are hand-written ngspice subcircuits, and the loop logic is System
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff sim signoff/kayra.toml loop --corner tt` and
+`signoff sim signoff/kayra.toml readout --corner tt` (signoff's `spec/table.md`), on the schematic.
+The loop figures use the two-run form of the specification, because the whole transistor top costs
+about 80 minutes a corner (see `doc/runtimes.rst`). The other corners and rows are in
+`signoff/pending`, with the reason for each.
+
+| Row | Limit | tt | Run that made it |
+|---|---|---|---|
+| lock_tt: loop locks from preset codes and 0.4 UI, FCW 16 to 16.25, 10 MHz setting | at least 1 | 1 | settling run: behavioural ring and dividers fitted to the ring at tt, receiver, samplers and retimer on transistors, RTL in d_cosim, 92 reference cycles (schematic) |
+| count_errors: read-out count against the waveform | at most 0 | 0 of 8 cycles | ten reference cycles of the whole transistor top with the RTL (schematic) |
+| correction_sign: first code correction opposes the error | at least 1 | 1 (fine 138 to 129) | the same transistor run (schematic) |
+| readout_errors: REF walked in 2 ps steps at 2.5 and 5.0 GHz | at most 0 | 0 of 304 cycles | read-out blocks on transistors with a ring stand-in fitted to the ring at tt (schematic) |
+| model_agreement | at most 20% | not measured | the model is not built yet |
+
+Other figures of the same runs (schematic, tt): the ring gives 3.9997 GHz at band 8, fine 138,
+with a fine step K of 0.0074 UI per reference cycle per fine LSB. The retimer's regeneration
+constant is 2.0 ps, which gives an MTBF of 2e18 years at 5.0 GHz. The ring's end codes, measured by
+the loop bench's tuning runs in a whole sign-off run (schematic, at each corner's own supply and
+temperature), are 1.58 to 8.83 GHz at
+tt, 0.93 to 6.27 GHz at ss and 2.58 to 11.6 GHz at ff, so the slowest code misses 2.4 GHz at ff.
+
+![Ring tuning at tt](doc/img/ring_tuning_tt.png) ![Lock at tt](doc/img/lock_tt.png)
 
 ## Use
 
