@@ -79,3 +79,9 @@ The whole top costs about 30 s of CPU a simulated nanosecond, and the settling r
 read-out slices cost about 5.5 s a nanosecond at a 3 ps maximum step, 40% less than at 2 ps. Each
 bench starts its simulations side by side, so a whole sign-off run, with both benches at three
 corners, keeps all 8 cores busy for most of its length.
+
+A whole ``.ci/run`` in a clean clone on this 8-core machine took 3313 s (55 minutes): about 3
+minutes for the environment and the tests, and 54 minutes for ``signoff run``. In that run the
+loop bench's settling and transistor runs took 1996 s and 2549 s at tt and 2030 s and 1904 s at
+ss, side by side with the read-out benches. That is more than the 30 minutes CI aims at, and well
+inside its 120-minute limit. The read-out slices and the transistor runs are the parts to shorten.

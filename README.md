@@ -26,26 +26,30 @@ analog blocks are hand-written ngspice subcircuits, and the loop logic is System
 
 ## Results
 
-The figures below come from `signoff sim signoff/kayra.toml loop --corner tt` and
-`signoff sim signoff/kayra.toml readout --corner tt` (signoff's `spec/table.md`), on the schematic.
-The loop figures use the two-run form of the specification, because the whole transistor top costs
-about 80 minutes a corner (see `doc/runtimes.rst`). The other corners and rows are in
-`signoff/pending`, with the reason for each.
+The tt figures come from `signoff sim signoff/kayra.toml loop --corner tt` and
+`signoff sim signoff/kayra.toml readout --corner tt`, and the ss and ff figures from a whole
+`signoff run` in a clean clone (signoff's `spec/table.md`), all on the schematic. The loop
+figures use the two-run form of the specification, because the whole transistor top costs about
+80 minutes a corner (see `doc/runtimes.rst`). Every row not met stands in `signoff/pending`, with
+its reason.
 
-| Row | Limit | tt | Run that made it |
-|---|---|---|---|
-| lock_tt: loop locks from preset codes and 0.4 UI, FCW 16 to 16.25, 10 MHz setting | at least 1 | 1 | settling run: behavioural ring and dividers fitted to the ring at tt, receiver, samplers and retimer on transistors, RTL in d_cosim, 92 reference cycles (schematic) |
-| count_errors: read-out count against the waveform | at most 0 | 0 of 8 cycles | ten reference cycles of the whole transistor top with the RTL (schematic) |
-| correction_sign: first code correction opposes the error | at least 1 | 1 (fine 138 to 129) | the same transistor run (schematic) |
-| readout_errors: REF walked in 2 ps steps at 2.5 and 5.0 GHz | at most 0 | 0 of 304 cycles | read-out blocks on transistors with a ring stand-in fitted to the ring at tt (schematic) |
-| model_agreement | at most 20% | not measured | the model is not built yet |
+| Row | Limit | tt | ss | ff | Run that made it |
+|---|---|---|---|---|---|
+| lock_tt, lock_corners: loop locks from preset codes and 0.4 UI, FCW 16 to 16.25, 10 MHz setting | at least 1 | 1 | 1 | not measured | settling run: behavioural ring and dividers fitted to the ring at the corner, receiver, samplers and retimer on transistors, RTL in d_cosim, 92 reference cycles |
+| count_errors: read-out count against the waveform | at most 0 | 0 of 8 | 0 of 8 | not measured | ten reference cycles of the whole transistor top with the RTL in d_cosim |
+| correction_sign: first code correction opposes the error | at least 1 | 1 | 1 | not measured | the same transistor run |
+| readout_errors: REF walked in 2 ps steps at 2.5 and 5.0 GHz | at most 0 | 0 of 304 | 0 of 304 | not measured | read-out blocks on transistors with a ring stand-in fitted to the ring at the corner |
+| model_agreement | at most 20% | not measured | | | the model is not built yet |
 
-Other figures of the same runs (schematic, tt): the ring gives 3.9997 GHz at band 8, fine 138,
-with a fine step K of 0.0074 UI per reference cycle per fine LSB. The retimer's regeneration
-constant is 2.0 ps, which gives an MTBF of 2e18 years at 5.0 GHz. The ring's end codes, measured by
-the loop bench's tuning runs in a whole sign-off run (schematic, at each corner's own supply and
-temperature), are 1.58 to 8.83 GHz at
-tt, 0.93 to 6.27 GHz at ss and 2.58 to 11.6 GHz at ff, so the slowest code misses 2.4 GHz at ff.
+At ff the whole-transistor run of the loop bench stopped at 29.5 ns with a time step too small,
+and one slice of the read-out walk stopped in its cold start, so those figures are open.
+
+Other figures of the same runs (schematic): the ring gives 4.0 GHz at band 8, fine 138 at tt,
+with a fine step K of 0.0074 UI per reference cycle per fine LSB (0.0127 at ss, 0.0042 at ff).
+The retimer's regeneration constant is 2.0 ps at tt and 2.75 ps at ss, which gives an MTBF of
+3.6e6 years at 5.0 GHz at ss. The ring's end codes, measured by the loop bench's tuning runs
+(schematic, at each corner's own supply and temperature), are 1.58 to 8.83 GHz at tt, 0.93 to
+6.27 GHz at ss and 2.58 to 11.6 GHz at ff, so the slowest code misses 2.5 GHz at ff.
 
 ![Ring tuning at tt](doc/img/ring_tuning_tt.png) ![Lock at tt](doc/img/lock_tt.png)
 
