@@ -83,3 +83,13 @@ Benches stopped at 30 minutes in a whole sign-off run
   ten ngspice runs, so about 30 simulations shared 8 cores.
 - Fix: the benches have a 100-minute limit. The run time of the whole sign-off is recorded in the
   run-time notes.
+
+Whole-transistor run stops at ff
+--------------------------------
+
+- Symptom: at ff the loop bench's ten-cycle run of the whole transistor top stopped at 29.5 ns
+  with a time step of 3.75e-24 s and no node named, while the logic was changing the fine code.
+  The same deck ran through at tt and ss.
+- Cause: not found yet. It looks like the stop of the code sweep above, where kit buffers switch
+  inside the transient.
+- Fix: none yet. The ff rows of the loop bench stand in ``signoff/pending`` with this reason.
