@@ -33,9 +33,6 @@ SETTLE_CYCLES = 92
 TRANSISTOR_CYCLES = 10        # reset release, arming and alignment take the first four
 MAX_STEP = 3e-12               # transistor run
 SETTLE_MAX_STEP = 3e-12        # settling run; 5 ps stopped with a time step too small
-# A supply ramp lets every latch settle from zero; a step start from uic took 24 Newton
-# iterations a step for the first 100 ps.
-SUPPLY = "Vdd vdd 0 PWL(0 0 50p {vdd})"
 TUNING = [(band, fine) for band in (0, 8, 16, 24, 31) for fine in (0, 255)]
 LINES_B = [f"b{i}" for i in range(31)]
 LINES_F = [f"f{i}" for i in range(12)]
@@ -96,7 +93,7 @@ def settle_deck(header, netlist, fit, ring, period, vvp, cycles):
     period_expr = standins.code_period_expr(fit, LINES_B, LINES_F)
     ring_lines, initial = standins.ring_lines(ring, period * 1e12, 0.0, period_expr=period_expr)
     lines = ["loop settling run with behavioural ring and dividers", header, netlist, "",
-             SUPPLY] + reference_source(cycles) + ["Xrefrx ref_in ref vdd 0 refrx", ""]
+             standins.SUPPLY] + reference_source(cycles) + ["Xrefrx ref_in ref vdd 0 refrx", ""]
     lines += ring_lines
     lines += ["", "* SAMPLERS AND RETIMER"]
     lines += [f"Xs{k} ref p{k} s{k} vdd 0 sampler" for k in range(5)]
@@ -115,7 +112,7 @@ def settle_deck(header, netlist, fit, ring, period, vvp, cycles):
 def transistor_deck(header, netlist, top, vvp, cycles):
     stop = stop_time(cycles)
     lines = ["loop on transistors, whole top", header, netlist, top, "",
-             SUPPLY] + reference_source(cycles)
+             standins.SUPPLY] + reference_source(cycles)
     lines.append("Xtop vdd 0 ref_in clk_out " + " ".join(LINES_B + LINES_F) + " ckr "
                  + " ".join(BITS) + " wdclk kayra")
     lines.append("Cclock clk_out 0 100f")  # root of the core clock tree

@@ -51,7 +51,7 @@ def slice_deck(header, netlist, ring, period, ref_period, first_point, points):
     # where the previous one ends.
     phase0 = (first_point - WARMUP) * WALK_STEP / period
     lines = [f"read-out slice from point {first_point}", header, netlist, "",
-             "Vdd vdd 0 {vdd}", "", "* REFERENCE THROUGH 50 OHM",
+             standins.SUPPLY, "", "* REFERENCE THROUGH 50 OHM",
              f"Vref ref_src 0 PULSE(0 {{vdd}} {start:.4e} {REF_EDGE:.1e} {REF_EDGE:.1e} "
              f"{ref_period / 2 - REF_EDGE:.4e} {ref_period:.4e})",
              "Rref ref_src ref_in 50", "Xrefrx ref_in ref vdd 0 refrx", ""]

@@ -7,6 +7,10 @@ from kayra import measure, osc, spice
 
 TWO_PI = "6.283185307179586"
 
+# A supply ramp lets every latch settle from zero; a step start from uic took 24 Newton iterations
+# a step for the first 100 ps of the whole top, and stopped one read-out slice at ff.
+SUPPLY = "Vdd vdd 0 PWL(0 0 50p {vdd})"
+
 
 @dataclass(frozen=True)
 class RingShape:

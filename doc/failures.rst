@@ -23,7 +23,9 @@ Cold start of the whole top
 - Symptom: the whole transistor top started with ``uic`` took 130 s for its first 100 ps, at 24
   Newton iterations a step.
 - Cause: every latch, flop and extracted buffer net started at 0 V under a full supply.
-- Fix: the supply ramps from 0 V over 50 ps, which brought the first 100 ps down to 8 s.
+- Fix: the supply ramps from 0 V over 50 ps, which brought the first 100 ps down to 8 s. The
+  read-out slices started from a step too, and one of them at ff stopped 5 ps in with a time
+  step too small at the receiver input. They now use the same ramp.
 
 Sampler low decision too slow
 -----------------------------

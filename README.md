@@ -38,15 +38,17 @@ its reason.
 | lock_tt, lock_corners: loop locks from preset codes and 0.4 UI, FCW 16 to 16.25, 10 MHz setting | at least 1 | 1 | 1 | not measured | settling run: behavioural ring and dividers fitted to the ring at the corner, receiver, samplers and retimer on transistors, RTL in d_cosim, 92 reference cycles |
 | count_errors: read-out count against the waveform | at most 0 | 0 of 8 | 0 of 8 | not measured | ten reference cycles of the whole transistor top with the RTL in d_cosim |
 | correction_sign: first code correction opposes the error | at least 1 | 1 | 1 | not measured | the same transistor run |
-| readout_errors: REF walked in 2 ps steps at 2.5 and 5.0 GHz | at most 0 | 0 of 304 | 0 of 304 | not measured | read-out blocks on transistors with a ring stand-in fitted to the ring at the corner |
+| readout_errors: REF walked in 2 ps steps at 2.5 and 5.0 GHz | at most 0 | 0 of 304 | 0 of 304 | 0 of 304 | read-out blocks on transistors with a ring stand-in fitted to the ring at the corner |
 | model_agreement | at most 20% | not measured | | | the model is not built yet |
 
 At ff the whole-transistor run of the loop bench stopped at 29.5 ns with a time step too small,
-and one slice of the read-out walk stopped in its cold start, so those figures are open.
+so its figures are open. The read-out figures at all three corners come from
+`signoff sim signoff/kayra.toml readout`, run after a supply ramp was added to its decks, because
+one slice of the walk at ff had stopped in its cold start in the whole sign-off run.
 
 Other figures of the same runs (schematic): the ring gives 4.0 GHz at band 8, fine 138 at tt,
 with a fine step K of 0.0074 UI per reference cycle per fine LSB (0.0127 at ss, 0.0042 at ff).
-The retimer's regeneration constant is 2.0 ps at tt and 2.75 ps at ss, which gives an MTBF of
+The retimer's regeneration constant is 2.0 ps at tt, 2.75 ps at ss and 1.64 ps at ff, which gives an MTBF of
 3.6e6 years at 5.0 GHz at ss. The ring's end codes, measured by the loop bench's tuning runs
 (schematic, at each corner's own supply and temperature), are 1.58 to 8.83 GHz at tt, 0.93 to
 6.27 GHz at ss and 2.58 to 11.6 GHz at ff, so the slowest code misses 2.5 GHz at ff.
