@@ -33,7 +33,6 @@ SETTLE_CYCLES = 92
 TRANSISTOR_CYCLES = 10        # reset release, arming and alignment take the first four
 MAX_STEP = 3e-12               # transistor run
 SETTLE_MAX_STEP = 3e-12        # settling run; 5 ps stopped with a time step too small
-TUNING = [(band, fine) for band in (0, 8, 16, 24, 31) for fine in (0, 255)]
 LINES_B = [f"b{i}" for i in range(31)]
 LINES_F = [f"f{i}" for i in range(12)]
 BITS = [f"o{i}" for i in range(11)]
@@ -43,9 +42,9 @@ BITS = [f"o{i}" for i in range(11)]
 
 def ring_near_target(folder, corner, record):
     """Codes for 4.0 GHz and the local fine step, measured on the transistor ring."""
-    freqs = osc.frequencies(TUNING, folder / "tuning", corner, jobs=len(TUNING))
-    record["tuning"] = [[band, fine, freq] for (band, fine), freq in zip(TUNING, freqs)]
-    coarse = osc.fit(TUNING, freqs)
+    freqs = osc.frequencies(standins.TUNING, folder / "tuning", corner, jobs=len(standins.TUNING))
+    record["tuning"] = [[band, fine, freq] for (band, fine), freq in zip(standins.TUNING, freqs)]
+    coarse = osc.fit(standins.TUNING, freqs)
     band, fine = coarse.codes_for(F_TARGET)
     local = [(band, max(fine - 48, 0)), (band, fine), (band, min(fine + 48, 255))]
     local_freqs = osc.frequencies(local, folder / "local", corner, estimate=coarse, jobs=len(local))
@@ -166,8 +165,7 @@ def count_errors(table, waves, vdd):
     t0_rises = measure.crossings(time, waves["xtop.t0"], vdd / 2, "rise")
     refs = measure.crossings(time, waves["xtop.ref"], vdd / 2, "rise")
     ckrs = measure.crossings(time, waves["ckr"], vdd / 2, "rise")
-    period = np.median(np.diff(t0_rises))
-    differences = []
+    decoded, truth = [], []
     for row in acting(table):
         edge_time = row["time_ps"] * 1e-12
         earlier = ckrs[ckrs < edge_time - 10e-12]
@@ -176,15 +174,11 @@ def count_errors(table, waves, vdd):
         ref = refs[refs < earlier[-1]]
         if len(ref) == 0:
             continue
-        before = t0_rises[t0_rises <= ref[-1]]
-        truth = len(before) + (ref[-1] - before[-1]) / period
-        decoded = row["N"] + row["F"] / 10
-        differences.append(decoded - truth)
-    if len(differences) < 5:
-        raise spice.SimulationError(f"only {len(differences)} cycles could be matched to the waveform")
-    differences = np.array(differences)
-    offset = np.median(np.round(differences))
-    return int(np.sum(np.abs(differences - offset) >= 0.5)), len(differences)
+        truth.append(standins.oscillator_phase(t0_rises, ref[-1]))
+        decoded.append(row["N"] + row["F"] / 10)
+    if len(decoded) < 5:
+        raise spice.SimulationError(f"only {len(decoded)} cycles could be matched to the waveform")
+    return int(np.sum(standins.phase_errors(decoded, truth) >= 0.5)), len(decoded)
 
 
 # BENCH

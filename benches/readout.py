@@ -19,7 +19,6 @@ WARMUP = 2                   # reference cycles before the first decoded one
 SLICES = 8
 MAX_STEP = 3e-12             # 2 ps cost 40% more
 OUTPUT_LOAD = 0.5e-15        # logic input on each read-out bit
-TUNING = [(band, fine) for band in (0, 8, 16, 24, 31) for fine in (0, 255)]
 BITS = [f"o{i}" for i in range(11)]
 
 
@@ -99,13 +98,9 @@ def reference_cycles(waves, vdd):
 
 
 def true_phase(waves, vdd, edge):
-    """Oscillator cycles (t0 rising edges) up to a time, with the fraction since the last one."""
+    """Oscillator cycles up to a time, from the t0 waveform."""
     rises = measure.crossings(waves["time"], waves["t0"], vdd / 2, "rise")
-    before = rises[rises <= edge]
-    if len(before) < 2:
-        raise spice.SimulationError("too few t0 edges before the reference edge")
-    period = np.mean(np.diff(rises))
-    return len(before) + (edge - before[-1]) / period
+    return standins.oscillator_phase(rises, edge)
 
 
 def slice_errors(waves, vdd, cycles_per_ref):
@@ -120,10 +115,7 @@ def slice_errors(waves, vdd, cycles_per_ref):
         count = reading.c_ref if count is None else reading.N
         decoded.append(count + reading.F / 10)
         truth.append(true_phase(waves, vdd, edge))
-    difference = np.array(decoded) - np.array(truth)
-    offset = np.median(np.round(difference))
-    error = np.abs(difference - offset)
-    return error[1:]
+    return standins.phase_errors(decoded, truth)[1:]
 
 
 def main():
@@ -135,8 +127,8 @@ def main():
     vdd = osc.supply_of(header)
 
     # RING TUNING AT THIS CORNER
-    freqs = osc.frequencies(TUNING, folder / "tuning", corner, jobs=len(TUNING))
-    fit = osc.fit(TUNING, freqs)
+    freqs = osc.frequencies(standins.TUNING, folder / "tuning", corner, jobs=len(standins.TUNING))
+    fit = osc.fit(standins.TUNING, freqs)
 
     total_errors, worst = 0, 0.0
     for target in TARGETS:

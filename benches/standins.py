@@ -11,6 +11,9 @@ TWO_PI = "6.283185307179586"
 # a step for the first 100 ps of the whole top, and stopped one read-out slice at ff.
 SUPPLY = "Vdd vdd 0 PWL(0 0 50p {vdd})"
 
+# Ring codes that each bench measures at its corner before fitting the tuning
+TUNING = [(band, fine) for band in (0, 8, 16, 24, 31) for fine in (0, 255)]
+
 
 @dataclass(frozen=True)
 class RingShape:
@@ -86,3 +89,25 @@ def measured_shape(band, fine, estimate, folder, corner):
                      tap_delay_ps=tap_delay(waves, vdd, begin) * 1e12,
                      tap_rise_ps=t0_rise * 1e12)
     return shape, ring
+
+
+# DECODED PHASE AGAINST THE WAVEFORM
+
+def oscillator_phase(t0_rises, edge):
+    """Oscillator cycles (t0 rising edges) up to a time, with the fraction since the last one."""
+    before = t0_rises[t0_rises <= edge]
+    if len(before) < 2:
+        raise spice.SimulationError("too few t0 edges before the reference edge")
+    period = np.median(np.diff(t0_rises))
+    return len(before) + (edge - before[-1]) / period
+
+
+def phase_errors(decoded, truth):
+    """Distance of each decoded phase from the waveform's, after the common whole-cycle offset.
+
+    A slipped count shows as about one cycle; the tenths quantiser alone stays under 0.2.
+    """
+    difference = np.asarray(decoded, dtype=float) - np.asarray(truth, dtype=float)
+    if difference.size == 0 or not np.all(np.isfinite(difference)):
+        raise ValueError("no finite phases to compare")
+    return np.abs(difference - np.median(np.round(difference)))

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import closed_loop  # noqa: E402
 import readout  # noqa: E402
 import standins  # noqa: E402
-from kayra import measure, osc  # noqa: E402
+from kayra import measure, osc, spice  # noqa: E402
 from kayra import readout as rule  # noqa: E402
 from kayra.cosim import CYCLE_COLUMNS  # noqa: E402
 from kayra.spice import SimulationError  # noqa: E402
@@ -439,3 +439,27 @@ def test_tap_delay_without_t0_rise_raises():
     waves = {"time": time, "p0": clock(time, 100 * PS, 250 * PS)[0], "t0": pulses(time, [50 * PS], 20 * PS)}
     with pytest.raises(SimulationError):
         standins.tap_delay(waves, VDD, 0.0)
+
+
+# SHARED PHASE COMPARISON
+
+def test_oscillator_phase_counts_edges_and_fraction():
+    rises = np.arange(10) * 200e-12
+    assert standins.oscillator_phase(rises, 850e-12) == pytest.approx(5.25)
+    assert standins.oscillator_phase(rises, 800e-12) == pytest.approx(5.0)
+    with pytest.raises(spice.SimulationError):
+        standins.oscillator_phase(rises, 100e-12)
+
+
+def test_phase_errors_remove_the_common_offset_and_show_a_slip():
+    truth = np.array([3.0, 8.1, 13.2, 18.3, 23.4])
+    decoded = truth + 7 + np.array([0.05, -0.05, 0.0, 1.0, 0.05])
+    errors = standins.phase_errors(decoded, truth)
+    assert errors == pytest.approx([0.05, 0.05, 0.0, 1.0, 0.05])
+    assert standins.phase_errors(truth - 2, truth) == pytest.approx(np.zeros(5))
+
+
+@pytest.mark.parametrize("decoded", [[], [1.0, np.nan]])
+def test_phase_errors_refuse_garbled_input(decoded):
+    with pytest.raises(ValueError):
+        standins.phase_errors(decoded, [1.0, 2.0][:len(decoded)])
