@@ -107,3 +107,43 @@ def read(word, n_last, fcw_int, M0=1):
     m = m_rule(F, C, P, M0)
     c_ref = count_at_reference(C, m)
     return Reading(F, C, m, c_ref, unwrap_step(n_last, c_ref, fcw_int))
+
+
+# ENCODER
+
+def samples_for_fraction(F):
+    """Bubble-free sampler word s[4:0] that reads as F tenths."""
+    _integer("F", F, 0, 9)
+    slot = (F + 5) % 10
+    ones = slot + 1 if slot < 5 else 9 - slot
+    x = (1 << ones) - 1 if slot < 5 else ((1 << ones) - 1) << (5 - ones)
+    return x ^ 0b01010
+
+
+def retimer_late(F, metastable_pick=None):
+    """Whether CKR comes one oscillator cycle later (m = M0 + 1) for a reference edge at F.
+
+    For F = 4 to 8 the retimer may decide either way; metastable_pick gives that outcome,
+    and when it is None the decision follows the nominal threshold between F = 4 and 5.
+    """
+    _integer("F", F, 0, 9)
+    if 4 <= F <= 8 and metastable_pick is not None:
+        return bool(metastable_pick)
+    return F >= 5
+
+
+def encode(count_at_ref, F, late, M0=1):
+    """Read-out word o[10:0] for a reference edge after count_at_ref t0 rising edges, at F tenths.
+
+    The count at CKR is C = count_at_ref + m, q is its least bit, r = (C + q) / 2 and P is the
+    parity of the count at the reference edge.
+    """
+    _integer("count_at_ref", count_at_ref, 0, WRAP - 1)
+    _integer("M0", M0, 0, 6)
+    s = samples_for_fraction(F)
+    m = M0 + (1 if late else 0)
+    C = (count_at_ref + m) % COUNT_MODULO
+    q = C & 1
+    r = ((C + q) // 2) % 16
+    P = count_at_ref & 1
+    return q | s << 1 | P << 6 | r << 7

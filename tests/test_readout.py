@@ -177,3 +177,49 @@ GARBLED = [
 def test_garbled_input_is_refused(function, arguments, error):
     with pytest.raises(error):
         function(*arguments)
+
+
+# ENCODER
+
+@pytest.mark.parametrize("F", range(10))
+def test_sampler_word_reads_back(F):
+    assert readout.fraction_from_samples(readout.samples_for_fraction(F)) == F
+
+
+def test_sampler_words_are_johnson_codes():
+    words = [readout.samples_for_fraction(F) ^ 0b01010 for F in range(10)]
+    assert len(set(words)) == 10
+    # neighbouring tenths differ in exactly one node
+    for a, b in zip(words, words[1:] + words[:1]):
+        assert bin(a ^ b).count("1") == 1
+
+
+@pytest.mark.parametrize("M0", [1, 2])
+def test_encode_reads_back_every_phase(M0):
+    for count in range(0, 200, 7):
+        for F in range(10):
+            for pick in (None, 0, 1):
+                late = readout.retimer_late(F, pick)
+                word = readout.encode(count, F, late, M0)
+                reading = readout.read(word, 0, 0, M0)
+                assert reading.F == F
+                assert reading.m == M0 + int(late)
+                assert reading.c_ref == count % 32
+
+
+def test_encode_known_word():
+    # count 5 at the edge, F = 2, early retimer with M0 = 1: C = 6, q = 0, r = 3, P = 1
+    word = readout.encode(5, 2, False, 1)
+    assert readout.fields(word) == readout.Fields(q=0, s=readout.samples_for_fraction(2), P=1, r=3)
+
+
+def test_retimer_follows_fraction_outside_its_window():
+    assert [readout.retimer_late(F) for F in range(10)] == [False] * 5 + [True] * 5
+    assert readout.retimer_late(2, 1) is False and readout.retimer_late(9, 0) is True
+    assert readout.retimer_late(6, 0) is False and readout.retimer_late(4, 1) is True
+
+
+@pytest.mark.parametrize("bad", [(-1, 0), (0, 10), (0, -1), (1.5, 2)])
+def test_encode_rejects_bad_input(bad):
+    with pytest.raises((ValueError, TypeError)):
+        readout.encode(bad[0], bad[1], False)
