@@ -89,9 +89,18 @@ Benches stopped at 30 minutes in a whole sign-off run
 Whole-transistor run stops at ff
 --------------------------------
 
-- Symptom: at ff the loop bench's ten-cycle run of the whole transistor top stopped at 29.5 ns
-  with a time step of 3.75e-24 s and no node named, while the logic was changing the fine code.
-  The same deck ran through at tt and ss.
-- Cause: not found yet. It looks like the stop of the code sweep above, where kit buffers switch
-  inside the transient.
-- Fix: none yet. The ff rows of the loop bench stand in ``signoff/pending`` with this reason.
+- Symptom: at ff the loop bench's ten-cycle run of the whole transistor top stopped at 29.527 ns
+  with a time step of exactly delmin/8 (3.75e-24 s at a 3 ps maximum step) and no node named. The
+  same deck ran through at tt and ss.
+- Cause: Newton failing at the corner of the reference source's edge, where every capacitor is a
+  short. The stop lies 27 ps into a reference edge (REF rises from 29.500 ns over 30 ps), while the
+  codes change about 0.4 ns later, just after CKR. The receiver's input was driven from 50 ohm into
+  about 0.35 fF of gate, a time constant near 17 fs. With all 43 kit buffers replaced by 300 ohm
+  resistors the deck stopped earlier, at 13.527 ns, again 27 ps into a reference edge, so the
+  buffers were not the cause, as this note first claimed. With 50 fF on ``ref_in`` the same deck
+  ran all 42 ns (926 s of CPU). These three reruns were made for finding R5 of the design review,
+  on a quiet machine, and were not repeated for this note.
+- Fix: the bench's reference is a clock pin with the pad and ESD capacitance of a real input,
+  and every stimulus reaches a gate through a source impedance and a load. The tt stop of the
+  code sweep above has the same shape (a PWL corner straight into a kit buffer's gate) and was
+  not rerun.
