@@ -6,28 +6,38 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 # the wrapper goes first so that its timescale covers every module
-SOURCES = ("kayra_cosim.sv", "kayra_logic.sv", "kayra_loop.sv", "kayra_readout.sv", "kayra_codes.sv")
+SOURCES = ("kayra_cosim.sv", "kayra_logic.sv", "kayra_registers.sv", "kayra_loop.sv", "kayra_readout.sv",
+           "kayra_codes.sv", "kayra_watchdog.sv")
 VVP_NAME = "kayra.vvp"
 EDGE = 10e-12
 
-# name: (low, high, step); step 0 means a file name
+# name: (low, high, step); step 0 means any value in range, None a file name
 DEFINES = {
-    "FCW_START": (0.0, 511 / 16, 1 / 16),
-    "FCW_STEP": (0.0, 511 / 16, 1 / 16),
-    "STEP_CYCLE": (0, 2**31 - 1, 1),
-    "GAIN_SELECT": (0, 1, 1),
-    "KP_NORMAL": (0.0, (2**18 - 1) / 2**14, 0.0),
-    "KI_NORMAL": (0.0, (2**18 - 1) / 2**14, 0.0),
-    "KP_10MHZ": (0.0, (2**18 - 1) / 2**14, 0.0),
-    "KI_10MHZ": (0.0, (2**18 - 1) / 2**14, 0.0),
+    "FCW_START": (10.0, 20 + 15 / 16, 1 / 16),
+    "FCW_STEP": (10.0, 20 + 15 / 16, 1 / 16),
+    "STEP_CYCLE": (4, 2**31 - 1, 1),
+    "START_MODE": (0, 1, 1),              # 0 calibrates from reset, 1 starts from the presets
+    "GAIN_SELECT": (0, 1, 1),             # 1 selects the 10 MHz setting
+    "ALPHA_NORMAL": (0.0, (2**22 - 1) / 2**20, 0.0),
+    "RHO_NORMAL": (0.0, (2**22 - 1) / 2**20, 0.0),
+    "ALPHA_10MHZ": (0.0, (2**22 - 1) / 2**20, 0.0),
+    "RHO_10MHZ": (0.0, (2**22 - 1) / 2**20, 0.0),
+    "KP_NORMAL": (0.0, (2**32 - 1) / 2**24, 0.0),
+    "KI_NORMAL": (0.0, (2**32 - 1) / 2**24, 0.0),
+    "KP_10MHZ": (0.0, (2**32 - 1) / 2**24, 0.0),
+    "KI_10MHZ": (0.0, (2**32 - 1) / 2**24, 0.0),
+    "K_PRESET": (1 / 327680, (2**16 - 1) / 327680, 0.0),
+    "H_PRESET": (0.0, (2**12 - 1) / 16, 0.0),
     "PRESET_BAND": (0, 31, 1),
     "PRESET_FINE": (0, 255, 1),
-    "PRESET_PHASE": (-32768, 32767, 1),
+    "PRESET_PHASE": (-128 * 80, 127 * 80 + 72, 8),   # 1/80 UI, a whole number of tenths
     "M0": (0, 6, 1),
     "LOG_FILE": None,
 }
 
-CYCLE_COLUMNS = ("time_ps", "cycle", "o", "F", "m", "c_ref", "N", "R80", "e80", "fine", "band")
+CYCLE_COLUMNS = ("time_ps", "cycle", "o", "F", "m", "c_ref", "N", "R80", "e80", "fine", "band",
+                 "state", "lock", "loss")
+STATES = ("init", "search", "measure", "divide", "align", "acquire", "pll", "adaptive", "fail")
 
 
 class CosimError(RuntimeError):
@@ -50,7 +60,7 @@ def define_text(name, value):
         raise ValueError(f"{name} = {value} is outside {low} to {high}")
     if step and abs(value / step - round(value / step)) > 1e-9:
         raise ValueError(f"{name} = {value} is not a multiple of {step}")
-    if step == 1:
+    if step in (1, 8):
         return f"-D{name}={int(value)}"
     return f"-D{name}={float(value)!r}"
 
@@ -58,7 +68,8 @@ def define_text(name, value):
 def build(folder, defines=None, extra=(), top=None):
     """Compile the wrapper and the RTL into folder/kayra.vvp and return its path.
 
-    extra adds bench sources, and top names the root module when a bench wraps kayra_cosim.
+    extra adds bench sources, whose folders are searched for includes, and top names the root
+    module when a bench wraps kayra_cosim.
     """
     if shutil.which("iverilog") is None:
         raise CosimError("iverilog is not on PATH")
@@ -66,7 +77,8 @@ def build(folder, defines=None, extra=(), top=None):
     folder.mkdir(parents=True, exist_ok=True)
     output = folder / VVP_NAME
     arguments = [define_text(name, value) for name, value in (defines or {}).items()]
-    command = ["iverilog", "-g2012", "-o", str(output), *arguments,
+    includes = sorted({f"-I{Path(path).resolve().parent}" for path in extra})
+    command = ["iverilog", "-g2012", "-o", str(output), *arguments, *includes,
                *(["-s", top] if top else []),
                *(str(RTL / source) for source in SOURCES), *(str(path) for path in extra)]
     done = subprocess.run(command, capture_output=True, text=True)
@@ -75,11 +87,13 @@ def build(folder, defines=None, extra=(), top=None):
     return output
 
 
-def instance_lines(vvp, *, ckr="ckr", rst_n="rst_n", o=None, b=None, f=None, vdd="vdd",
+def instance_lines(vvp, *, ckr="ckr", rst_n="rst_n", o=None, wdclk=None, b=None, f=None, vdd="vdd",
                    name="logic", delay=EDGE, inputs=None):
     """Deck lines placing the logic between analog nodes: adc bridges, the d_cosim instance, dac bridges.
 
-    vdd is a number or the name of a deck parameter. delay is the logic's output delay after CKR.
+    The input vector is ckr, rst_n, o0..o10, wdclk; without a wdclk node the watchdog clock is tied
+    to ground. inputs replaces the whole vector for a bench top that wraps kayra_cosim. vdd is a number
+    or the name of a deck parameter, and delay is the logic's output delay after CKR.
     """
     vvp = Path(vvp).resolve()
     if not vvp.is_file():
@@ -98,7 +112,9 @@ def instance_lines(vvp, *, ckr="ckr", rst_n="rst_n", o=None, b=None, f=None, vdd
     if not 0 < delay < 1e-9:
         raise ValueError(f"output delay {delay} must be between 0 and 1 ns")
 
-    analog_in = [ckr, rst_n, *o] if inputs is None else list(inputs)
+    analog_in = [ckr, rst_n, *o, wdclk or "0"] if inputs is None else list(inputs)
+    if len(analog_in) > 32:
+        raise ValueError(f"{len(analog_in)} inputs, the d_cosim port carries at most 32")
     digital_in = [f"{name}_d_{index}" for index in range(len(analog_in))]
     digital_out = [f"{name}_d_b{i}" for i in range(31)] + [f"{name}_d_f{i}" for i in range(12)]
     return [
@@ -113,7 +129,7 @@ def instance_lines(vvp, *, ckr="ckr", rst_n="rst_n", o=None, b=None, f=None, vdd
 
 
 def read_cycles(path):
-    """Rows of the wrapper's cycle log as dicts of ints (o as the 11-bit word)."""
+    """Rows of the wrapper's cycle log as dicts of ints (o as the 11-bit word, state as its number)."""
     path = Path(path)
     if not path.is_file():
         raise CosimError(f"cycle log missing: {path}")

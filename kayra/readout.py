@@ -84,10 +84,19 @@ def phase_v80(n, F):
     return (80 * n + 8 * F) % WRAP
 
 
-def aligned_r80(n, F, preset_phase):
-    """R80 set on the aligning edge so that e80 equals the preset phase."""
-    _integer("preset_phase", preset_phase, -32768, 32767)
-    return (phase_v80(n, F) + LOCK_OFFSET + preset_phase) % WRAP
+def aligned_r80(n, F, preset_ui=0, preset_tenths=0):
+    """R80 set on the aligning edge: the F = 1|2 boundary nearest V + 0.05 UI + the preset.
+
+    R80 is 16 modulo 80, so e80 in lock alternates between +4 and -4 whatever F is on the
+    aligning edge. The preset is whole UI and tenths, as in its register.
+    """
+    _integer("N", n, 0, WRAP - 1)
+    _integer("F", F, 0, 9)
+    _integer("preset_ui", preset_ui, -128, 127)
+    _integer("preset_tenths", preset_tenths, 0, 9)
+    total = F + preset_tenths
+    steps = preset_ui + (2 if total >= 17 else 1 if total >= 7 else 0)
+    return (80 * (n + steps) + 16) % WRAP
 
 
 def e80(r80, n, F):

@@ -1,11 +1,12 @@
 // Band and fine line decoders with their output registers.
-module kayra_codes (
+module kayra_codes #(
+  parameter logic [4:0] START_BAND = 5'd16,
+  parameter logic [7:0] START_FINE = 8'd128
+) (
   input  logic        ckr,
   input  logic        rst_n,
   input  logic [4:0]  band_next,
   input  logic [7:0]  fine_next,
-  input  logic [4:0]  preset_band,
-  input  logic [7:0]  preset_fine,
   output logic [30:0] b,
   output logic [11:0] f
 );
@@ -21,11 +22,11 @@ module kayra_codes (
       fine_lines[5 + i] = 3'(i) < code[7:5];
   endfunction
 
-  // Reset loads the preset so the banks hold known codes while the ring starts.
+  // Reset loads the start codes so the banks hold known codes while the ring starts.
   always_ff @(posedge ckr or negedge rst_n) begin
     if (!rst_n) begin
-      b <= band_lines(preset_band);
-      f <= fine_lines(preset_fine);
+      b <= band_lines(START_BAND);
+      f <= fine_lines(START_FINE);
     end else begin
       b <= band_lines(band_next);
       f <= fine_lines(fine_next);

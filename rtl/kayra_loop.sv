@@ -1,54 +1,145 @@
-// Reference accumulator, phase error, PI filter and sigma-delta fine code.
+// Start-up sequencer, phase error, loop filter, drift tracking and lock detection, clocked by CKR.
 module kayra_loop #(
-  parameter int M0 = 1
+  parameter int          M0 = 1,
+  parameter logic [15:0] K_RESET = 16'd2425,
+  parameter logic [11:0] H_RESET = 12'd2400,
+  parameter logic [31:0] KP_NORMAL_RESET = 32'd0,
+  parameter logic [31:0] KI_NORMAL_RESET = 32'd0,
+  parameter logic [31:0] KP_FAST_RESET = 32'd0,
+  parameter logic [31:0] KI_FAST_RESET = 32'd0,
+  parameter logic [31:0] KA_RESET = 32'd0,
+  parameter logic [4:0]  START_BAND = 5'd16,
+  parameter logic [7:0]  START_FINE = 8'd128
 ) (
-  input  logic               ckr,
-  input  logic               rst_n,
-  input  logic [10:0]        o,
-  input  logic [8:0]         fcw,            // FCW, 4 fractional bits
-  input  logic               gain_select,    // 1 selects the 10 MHz setting
-  input  logic [17:0]        kp_normal,      // 14 fractional bits, fine LSB per 1/80 UI
-  input  logic [17:0]        ki_normal,
-  input  logic [17:0]        kp_10mhz,
-  input  logic [17:0]        ki_10mhz,
-  input  logic [4:0]         preset_band,
-  input  logic [7:0]         preset_fine,
-  input  logic signed [15:0] preset_phase,   // 1/80 UI
-  output logic [4:0]         band_next,
-  output logic [7:0]         fine_next,
-  output logic [4:0]         band,
-  output logic [7:0]         fine,
+  input  logic        ckr,
+  input  logic        rst_n,
+  input  logic [10:0] o,
+
+  // settings
+  input  logic [8:0]  fcw,                  // u5.4
+  input  logic        adaptive,
+  input  logic        gain_select,          // 1 selects the fast setting
+  input  logic        preset_start,
+  input  logic [21:0] alpha_normal,         // u2.20
+  input  logic [21:0] rho_normal,
+  input  logic [21:0] alpha_fast,
+  input  logic [21:0] rho_fast,
+  input  logic [27:0] rho_adaptive,         // u0.28
+  input  logic [7:0]  lock_threshold,       // 1/80 UI
+  input  logic [7:0]  lock_count,
+  input  logic [11:0] loss_threshold,       // 1/80 UI
+  input  logic [3:0]  loss_count,
+  input  logic [7:0]  hold_ratio,           // u0.12 of the 8-cycle phase advance
+  input  logic [11:0] hold_cycles,
+  input  logic [7:0]  adaptive_loss_ratio,  // u0.12 of the 8-cycle phase advance
+  input  logic [11:0] adaptive_loss_cycles,
+  input  logic [11:0] preset_phase,         // signed whole UI and tenths
+  input  logic [4:0]  preset_band,
+  input  logic [7:0]  preset_fine,
+
+  // register writes and events
+  input  logic        write_now,
+  input  logic [4:0]  write_address,
+  input  logic [31:0] write_data,
+  input  logic        restart,
+  input  logic        clear_status,
+  input  logic        ref_lost_sync,
+
+  output logic [4:0]  band_next,
+  output logic [7:0]  fine_next,
+  output logic [4:0]  band,
+  output logic [7:0]  fine,
+  output logic [3:0]  state,
   output logic signed [15:0] e80,
-  output logic [3:0]         F,
-  output logic [2:0]         m,
-  output logic [4:0]         c_ref
+  output logic [3:0]  F,
+  output logic [2:0]  m,
+  output logic [4:0]  c_ref,
+  output logic        lock,
+  output logic        loss_of_lock,
+  output logic        cal_fail,
+  output logic [15:0] k,                    // tenths of UI per 256 cycles per 128 fine codes
+  output logic [11:0] h,                    // u8.4 fine codes per band
+  output logic [31:0] kp_normal,            // u8.24 fine LSB per 1/80 UI
+  output logic [31:0] ki_normal,
+  output logic [31:0] kp_fast,
+  output logic [31:0] ki_fast,
+  output logic [31:0] ka,                   // u0.32 fine LSB per 1/80 UI of 8-cycle slip
+  output logic [39:0] integ                 // u8.32 fine code
 );
 
-  localparam int FRAC = 14;
+  localparam logic [3:0] S_INIT = 4'd0;
+  localparam logic [3:0] S_SEARCH = 4'd1;
+  localparam logic [3:0] S_MEASURE = 4'd2;
+  localparam logic [3:0] S_DIVIDE = 4'd3;
+  localparam logic [3:0] S_ALIGN = 4'd4;
+  localparam logic [3:0] S_ACQUIRE = 4'd5;
+  localparam logic [3:0] S_PLL = 4'd6;
+  localparam logic [3:0] S_ADAPTIVE = 4'd7;
+  localparam logic [3:0] S_FAIL = 4'd8;
+
+  localparam logic [4:0] A_K = 5'd19;
+  localparam logic [4:0] A_H = 5'd20;
+  localparam logic [4:0] A_KP_NORMAL = 5'd21;
+  localparam logic [4:0] A_KI_NORMAL = 5'd22;
+  localparam logic [4:0] A_KP_FAST = 5'd23;
+  localparam logic [4:0] A_KI_FAST = 5'd24;
+  localparam logic [4:0] A_KA = 5'd25;
+
   localparam logic signed [31:0] E_LIMIT = 32'sd10160;   // 127 UI
   localparam logic signed [31:0] LOCK_OFFSET = 32'sd4;   // 0.05 UI
-  localparam logic signed [36:0] I_MAX = 37'sd4194303;   // 255 + 16383/16384
+  localparam logic [39:0] I_MAX = 40'hFF_FFFF_FFFF;
+  localparam logic signed [31:0] DF_LIMIT = 32'sd511;
+  localparam logic [7:0] HOP_LOW = 8'd16;
+  localparam logic [7:0] HOP_HIGH = 8'd239;
+  localparam logic [8:0] SEARCH_WINDOW = 9'd16;
+  localparam logic [8:0] MEASURE_WINDOW = 9'd256;
+  localparam logic [8:0] SETTLE = 9'd2;
+  localparam logic [6:0] ACQUIRE_CYCLES = 7'd64;
+  localparam logic [5:0] DIVIDE_STEPS = 6'd48;
+  localparam logic [5:0] DIVIDE_DONE = 6'd49;
+  localparam logic [4:0] PRODUCT_STEPS = 5'd20;
 
-  typedef enum logic [1:0] {IDLE, ARMED, RUN} stage_t;
-
-  stage_t       stage;
-  logic [31:0]  n;                  // N
-  logic [31:0]  r80;                // R, 1/80 UI
-  logic [21:0]  integ;              // I, 14 fractional bits
-  logic [13:0]  sd_acc;
-
-  logic [3:0]   F_now;
-  logic [2:0]   m_now;
-  logic [4:0]   c_ref_now;
-  logic [31:0]  n_unwrap, n_new, v80, r80_new, e_raw;
-  logic signed [15:0] e_sat;
-  logic [17:0]  kp, ki;
-  logic signed [36:0] p_term, i_term, integ_sum, integ_new, fine_real;
-  logic [14:0]  sd_sum;
-  logic signed [23:0] fine_sum;
-  logic [7:0]   fine_pi;
+  // REGISTERS
+  logic [31:0]        n;                // N
+  logic [31:0]        r80;              // R, 1/80 UI
+  logic [15:0]        sd_acc;
+  logic               acquired;
+  logic [8:0]         timer;
+  logic [31:0]        mark;
+  logic [4:0]         band_search;
+  logic [2:0]         search_bit;
+  logic [1:0]         window;
+  logic [17:0]        d64, d192, d_neighbour;
+  logic [4:0]         band_chosen;
+  logic [2:0]         divide_index;
+  logic [5:0]         divide_step;
+  logic [47:0]        quotient;
+  logic [35:0]        remainder;
+  logic [35:0]        divisor;
+  logic [1:0]         product_index;
+  logic [4:0]         product_count;
+  logic [47:0]        accumulator, multiplicand;
+  logic [19:0]        multiplier_bits;
+  logic [31:0]        target_squared;
+  logic [35:0]        product_cross, product_mixed, product_denominator;
+  logic [47:0]        product_numerator;
+  logic [7:0]         lock_run;
+  logic [3:0]         loss_run;
+  logic [11:0]        adaptive_run;
+  logic signed [9:0]  df_history [16];
+  logic signed [13:0] slip8, slip8_before;
+  logic               holding, saved_valid;
+  logic [11:0]        hold_timer;
+  logic signed [13:0] hold_base;
+  logic [39:0]        integ_saved;
+  logic               lost_seen;
 
   // READ-OUT
+  logic [3:0]  F_now;
+  logic [2:0]  m_now;
+  logic [4:0]  c_ref_now;
+  logic [31:0] n_unwrap;
+
   kayra_readout #(.M0(M0)) readout (
     .o       (o),
     .n_last  (n),
@@ -59,13 +150,30 @@ module kayra_loop #(
     .n_next  (n_unwrap)
   );
 
+  // ALIGNMENT AT THE LOCK POINT
+  // R is placed on the F = 1|2 boundary nearest to V + 0.05 UI + preset, so e in lock alternates
+  // between +0.05 and -0.05 UI whatever F is on the aligning edge.
+  logic               aligning, use_preset;
+  logic signed [7:0]  preset_ui;
+  logic [4:0]         tenths_sum;
+  logic signed [31:0] align_steps;
+  logic [31:0]        r80_aligned;
+
+  assign use_preset  = state == S_INIT && preset_start;
+  assign preset_ui   = use_preset ? preset_phase[11:4] : 8'sd0;
+  assign tenths_sum  = 5'(F_now) + (use_preset ? 5'(preset_phase[3:0]) : 5'd0);
+  assign align_steps = 32'(preset_ui) + (tenths_sum >= 5'd17 ? 32'sd2 : tenths_sum >= 5'd7 ? 32'sd1 : 32'sd0);
+  assign r80_aligned = (32'(c_ref_now) + 32'(align_steps)) * 32'd80 + 32'd16;
+
   // PHASE ERROR
-  // On the aligning edge N restarts from the count and R is set so that e equals the preset phase.
-  assign n_new   = (stage == RUN) ? n_unwrap : 32'(c_ref_now);
-  assign v80     = n_new * 32'd80 + 32'(F_now) * 32'd8;
-  assign r80_new = (stage == RUN) ? r80 + 32'(fcw) * 32'd5
-                                  : v80 + LOCK_OFFSET + 32'(preset_phase);
-  assign e_raw   = r80_new - v80 - LOCK_OFFSET;
+  logic [31:0]        n_new, v80, r80_new, e_raw;
+  logic signed [15:0] e_sat;
+
+  assign aligning = state == S_ALIGN || (state == S_INIT && preset_start);
+  assign n_new    = (aligning || state == S_INIT) ? 32'(c_ref_now) : n_unwrap;
+  assign v80      = n_new * 32'd80 + 32'(F_now) * 32'd8;
+  assign r80_new  = aligning ? r80_aligned : r80 + 32'(fcw) * 32'd5;
+  assign e_raw    = r80_new - v80 - LOCK_OFFSET;
 
   always_comb begin
     if ($signed(e_raw) > E_LIMIT)
@@ -76,80 +184,588 @@ module kayra_loop #(
       e_sat = 16'(e_raw);
   end
 
-  // PI FILTER
+  // FREQUENCY ERROR OVER 8 CYCLES
+  logic [31:0]        v80_last, advance;
+  logic signed [31:0] df_raw;
+  logic signed [9:0]  df;
+  logic signed [13:0] slip8_new, slip8_before_new, step8;
+
+  assign v80_last = n * 32'd80 + 32'(F) * 32'd8;
+  assign advance  = v80 - v80_last;
+  assign df_raw   = $signed(32'(fcw) * 32'd5 - advance);
+  assign df = df_raw > DF_LIMIT ? 10'(DF_LIMIT) : df_raw < -DF_LIMIT ? 10'(-DF_LIMIT) : 10'(df_raw);
+  assign slip8_new        = slip8 + 14'(df) - 14'(df_history[7]);
+  assign slip8_before_new = slip8_before + 14'(df_history[7]) - 14'(df_history[15]);
+  assign step8            = slip8_new - slip8_before_new;
+
+  // Thresholds scale with the 8-cycle phase advance at FCW, 40 FCW16 in 1/80 UI.
+  logic signed [13:0] hold_limit, adaptive_limit, slip8_size;
+
+  assign hold_limit     = 14'((32'(fcw) * 32'd40 * 32'(hold_ratio)) >> 12);
+  assign adaptive_limit = 14'((32'(fcw) * 32'd40 * 32'(adaptive_loss_ratio)) >> 12);
+  assign slip8_size     = slip8_new < 0 ? -slip8_new : slip8_new;
+
+  // ADAPTIVE HOLD
+  logic hold_start, fell_back, timed_out, recovered, restore;
+
+  assign hold_start = state == S_ADAPTIVE && !holding && step8 > hold_limit;
+  assign fell_back  = holding && slip8_new - hold_base <= hold_limit;
+  assign timed_out  = holding && !fell_back && hold_timer == 12'd0;
+  assign recovered  = state == S_ADAPTIVE && !holding && saved_valid
+                      && step8 < -hold_limit;
+  assign restore    = fell_back || recovered;
+
+  // LOOP FILTER
   // A positive error must raise the frequency, which is a lower fine code.
-  assign kp        = gain_select ? kp_10mhz : kp_normal;
-  assign ki        = gain_select ? ki_10mhz : ki_normal;
-  assign p_term    = 37'($signed({1'b0, kp}) * e_sat);
-  assign i_term    = 37'($signed({1'b0, ki}) * e_sat);
-  assign integ_sum = $signed({15'b0, integ}) - i_term;
+  logic               pi_active, adaptive_active;
+  logic [31:0]        kp, ki;
+  logic signed [63:0] p_term, i_term, integ_sum, fine_real;
+  logic [39:0]        integ_new;
+  logic [39:0]        integ_filtered;
+
+  assign pi_active       = state == S_ACQUIRE || state == S_PLL;
+  assign adaptive_active = state == S_ADAPTIVE;
+  assign kp        = gain_select ? kp_fast : kp_normal;
+  assign ki        = gain_select ? ki_fast : ki_normal;
+  // PI mode and adaptive mode share one multiplier for the integrator input.
+  logic signed [15:0] i_operand;
+  logic [31:0]        i_gain;
+  logic signed [48:0] i_product;
+
+  assign i_gain    = pi_active ? ki : ka;
+  assign i_operand = pi_active ? e_sat : 16'(slip8_new);
+  assign i_product = 49'($signed({1'b0, i_gain})) * 49'(i_operand);
+  assign p_term    = pi_active ? ($signed({32'b0, kp}) * 64'(e_sat)) <<< 8 : 64'sd0;
+  assign i_term    = pi_active ? 64'(i_product) <<< 8
+                   : (adaptive_active && !holding && !hold_start) ? 64'(i_product) : 64'sd0;
+  assign integ_sum = $signed({24'b0, integ}) - i_term;
+
+  // On an end band with the fine code at its stop, the integrator may not move further that way.
+  logic stop_low, stop_high;
+
+  assign stop_low  = band == 5'd0 && fine == 8'd0;
+  assign stop_high = band == 5'd31 && fine == 8'd255;
 
   always_comb begin
     if (integ_sum < 0)
       integ_new = '0;
-    else if (integ_sum > I_MAX)
+    else if (integ_sum > $signed({24'b0, I_MAX}))
       integ_new = I_MAX;
     else
-      integ_new = integ_sum;
+      integ_new = integ_sum[39:0];
+    if ((stop_low && integ_new < integ) || (stop_high && integ_new > integ))
+      integ_new = integ;
   end
 
-  assign fine_real = integ_new - p_term;
+  assign integ_filtered = restore ? integ_saved : integ_new;
+  assign fine_real      = $signed({24'b0, integ_filtered}) - p_term;
 
   // SIGMA-DELTA ON THE LEAST BIT
-  assign sd_sum   = {1'b0, sd_acc} + {1'b0, fine_real[FRAC-1:0]};
-  assign fine_sum = 24'(fine_real >>> FRAC) + 24'(sd_sum[FRAC]);
+  logic [16:0]        sd_sum;
+  logic signed [31:0] fine_sum;
+  logic [7:0]         fine_loop;
+  logic               saturated;
 
-  assign fine_pi = (fine_sum < 0) ? 8'd0 : (fine_sum > 24'sd255) ? 8'd255 : fine_sum[7:0];
+  assign sd_sum    = {1'b0, sd_acc} + {1'b0, fine_real[31:16]};
+  assign fine_sum  = 32'(fine_real >>> 32) + 32'(sd_sum[16]);
+  assign saturated = fine_sum < 0 || fine_sum > 32'sd255;
+  assign fine_loop = fine_sum < 0 ? 8'd0 : fine_sum > 32'sd255 ? 8'd255 : fine_sum[7:0];
 
-  assign fine_next = (stage == RUN) ? fine_pi : fine;
-  // Band follows its preset until drift tracking is added.
-  assign band_next = preset_band;
+  // DRIFT TRACKING
+  // The band hops by one and the fine code and integrator move by H on the same edge.
+  logic               loop_running, hop_up, hop_down;
+  logic [7:0]         h_codes;
+  logic signed [9:0]  fine_hopped;
+  logic [7:0]         fine_tracked;
+  logic [39:0]        integ_tracked, saved_tracked;
 
-  // REGISTERS
-  always_ff @(posedge ckr or negedge rst_n) begin
-    if (!rst_n) begin
-      stage  <= IDLE;
-      n      <= '0;
-      r80    <= '0;
-      sd_acc <= '0;
-      e80    <= '0;
-      F      <= '0;
-      m      <= '0;
-      c_ref  <= '0;
-    end else begin
-      F     <= F_now;
-      m     <= m_now;
-      c_ref <= c_ref_now;
-      case (stage)
-        IDLE:
-          stage <= ARMED;
-        ARMED: begin
-          stage <= RUN;
-          n     <= n_new;
-          r80   <= r80_new;
-          e80   <= e_sat;
-        end
-        default: begin
-          n      <= n_new;
-          r80    <= r80_new;
-          e80    <= e_sat;
-          sd_acc <= sd_sum[FRAC-1:0];
-        end
-      endcase
+  assign loop_running = pi_active || adaptive_active;
+  assign hop_up       = loop_running && fine_loop > HOP_HIGH && band < 5'd31;
+  assign hop_down     = loop_running && fine_loop < HOP_LOW && band > 5'd0;
+  assign h_codes      = 8'((13'(h) + 13'd8) >> 4);
+  assign fine_hopped  = hop_up ? $signed({2'b0, fine_loop}) - $signed({2'b0, h_codes})
+                      : $signed({2'b0, fine_loop}) + $signed({2'b0, h_codes});
+  assign fine_tracked = !(hop_up || hop_down) ? fine_loop
+                      : fine_hopped < 0 ? 8'd0 : fine_hopped > 10'sd255 ? 8'd255 : fine_hopped[7:0];
+  assign integ_tracked = shift_h(integ_filtered, h, hop_up, hop_down);
+  assign saved_tracked = shift_h(integ_saved, h, hop_up, hop_down);
+
+  function automatic logic [39:0] shift_h(input logic [39:0] value, input logic [11:0] step,
+                                          input logic up, input logic down);
+    logic signed [41:0] moved;
+    moved = $signed({2'b0, value}) + (up ? -($signed({2'b0, 40'(step)}) <<< 28)
+                                     : down ? $signed({2'b0, 40'(step)}) <<< 28 : 42'sd0);
+    return moved < 0 ? 40'd0 : moved > $signed({2'b0, I_MAX}) ? I_MAX : moved[39:0];
+  endfunction
+
+  // WINDOW MEASUREMENTS
+  logic [31:0] window_advance;
+  logic        window_start, window_end;
+  logic [4:0]  probe;
+  logic        probe_fast;
+  logic [8:0]  window_length;
+
+  assign window_length  = state == S_SEARCH ? SEARCH_WINDOW : MEASURE_WINDOW;
+  assign window_start   = timer == window_length + 9'd1;
+  assign window_end     = timer == 9'd1;
+  assign window_advance = v80 - mark;
+  assign probe          = band_search | (5'd1 << search_bit);
+  assign probe_fast     = window_advance >= 32'(fcw) * 32'd80;
+
+  // NORMALISATION
+  // The products for K and H come from a shift-and-add multiplier, 20 edges a product, and one
+  // restoring divider serves every quotient, one bit per edge.
+  logic [17:0] target;       // tenths over 256 cycles at FCW
+  logic [47:0] numerator, divide_result, multiplicand_start, accumulated;
+  logic [19:0] multiplier_start;
+  logic [35:0] denominator;
+  logic [36:0] remainder_shifted;
+  logic signed [37:0] h_balance, fine_balance;
+  logic [4:0]  band_neighbour;
+  logic [37:0] h_size, fine_size;
+  logic        products_needed;
+
+  assign target         = 18'(32'(fcw) * 32'd160);
+  assign band_neighbour = band_chosen == 5'd31 ? 5'd30 : band_chosen + 5'd1;
+  assign h_balance      = $signed({2'b0, product_cross}) * 38'sd2 - $signed({2'b0, product_mixed});
+  assign fine_balance   = $signed({20'b0, d64}) + $signed({20'b0, d192}) - 38'sd2 * $signed({20'b0, target});
+  assign h_size         = h_balance < 0 ? 38'(-h_balance) : 38'(h_balance);
+  assign fine_size      = fine_balance < 0 ? 38'(-fine_balance) : 38'(fine_balance);
+
+  // Products: K needs T^2 (D64 - D192) and D64 D192, H needs D64 D192, Dn (D64 + D192) and Dn (D64 - D192).
+  assign products_needed = divide_step == 6'd0 && divide_index <= 3'd1 && product_index != 2'd3;
+  assign accumulated     = accumulator + (multiplier_bits[0] ? multiplicand : 48'd0);
+
+  always_comb begin
+    multiplicand_start = 48'(d64);
+    multiplier_start   = 20'(d192);
+    case ({divide_index[0], product_index})
+      3'b000: begin
+        multiplicand_start = 48'(target);
+        multiplier_start   = 20'(target);
+      end
+      3'b001: begin
+        multiplicand_start = 48'(target_squared);
+        multiplier_start   = 20'(16'(d64 - d192));
+      end
+      3'b101: begin
+        multiplicand_start = 48'(d_neighbour);
+        multiplier_start   = 20'(19'(d64) + 19'(d192));
+      end
+      3'b110: begin
+        multiplicand_start = 48'(d_neighbour);
+        multiplier_start   = 20'(18'(d64 - d192));
+      end
+      default: ;
+    endcase
+  end
+
+  always_comb begin
+    numerator   = '0;
+    denominator = 36'(k);
+    case (divide_index)
+      3'd0: begin
+        numerator   = product_numerator;
+        denominator = product_denominator;
+      end
+      3'd1: begin
+        numerator   = 48'(h_size) << 10;
+        denominator = product_denominator;
+      end
+      3'd2: begin
+        numerator   = 48'(fine_size) << 6;
+        denominator = 36'(d64 - d192);
+      end
+      3'd3: numerator = 48'(alpha_normal) << 16;
+      3'd4: numerator = 48'(rho_normal) << 16;
+      3'd5: numerator = 48'(alpha_fast) << 16;
+      3'd6: numerator = 48'(rho_fast) << 16;
+      default: numerator = 48'(rho_adaptive) << 13;
+    endcase
+  end
+
+  assign remainder_shifted = {remainder, quotient[47]};
+  assign divide_result     = quotient;
+
+  // Saturating narrow copies of the quotient
+  function automatic logic [31:0] clip32(input logic [47:0] value);
+    return value > 48'hFFFF_FFFF ? 32'hFFFF_FFFF : value[31:0];
+  endfunction
+
+  // Start codes from the measured windows, moved to the neighbouring band when that puts the
+  // fine code nearer to its centre
+  logic signed [9:0] fine_offset, fine_start;
+  logic [7:0]        h_start_codes;
+  logic              fine_low, fine_high, start_fail;
+
+  assign fine_offset   = divide_result > 48'd383 ? 10'sd383 : $signed(10'(divide_result));
+  assign fine_start    = fine_balance < 0 ? 10'sd128 - fine_offset : 10'sd128 + fine_offset;
+  assign h_start_codes = 8'((13'(h) + 13'd8) >> 4);
+  assign fine_low      = fine_start < 10'sd128 - $signed({3'b0, h_start_codes[7:1]});
+  assign fine_high     = fine_start > 10'sd128 + $signed({3'b0, h_start_codes[7:1]});
+  assign start_fail    = (fine_start < 0 && band_chosen == 5'd0) || (fine_start > 10'sd255 && band_chosen == 5'd31);
+
+  // RESTARTS
+  logic released, search_again;
+
+  assign released     = lost_seen && !ref_lost_sync;
+  assign search_again = restart || (released && (state == S_SEARCH || state == S_MEASURE));
+
+  // LOCK DETECTION
+  logic [15:0] e_size;
+  logic        in_band, out_of_band, adaptive_inside, adaptive_outside;
+
+  assign e_size           = e_sat < 0 ? 16'(-e_sat) : 16'(e_sat);
+  assign in_band           = e_size < 16'(lock_threshold);
+  assign out_of_band          = e_size > 16'(loss_threshold);
+  assign adaptive_inside  = slip8_size <= adaptive_limit;
+  assign adaptive_outside = !adaptive_inside;
+
+  // NEXT CODES
+  always_comb begin
+    band_next = band;
+    fine_next = fine;
+    if (search_again) begin
+      band_next = START_BAND;
+      fine_next = START_FINE;
+    end else if (state == S_INIT && preset_start) begin
+      band_next = preset_band;
+      fine_next = preset_fine;
+    end else if (loop_running) begin
+      band_next = hop_up ? band + 5'd1 : hop_down ? band - 5'd1 : band;
+      fine_next = fine_tracked;
+    end else if (state == S_SEARCH && window_end) begin
+      band_next = search_bit == 3'd0 ? (probe_fast ? probe : band_search)
+                                     : (probe_fast ? probe : band_search) | (5'd1 << (search_bit - 3'd1));
+      fine_next = search_bit == 3'd0 ? 8'd64 : 8'd128;
+    end else if (state == S_MEASURE && window_end) begin
+      band_next = window == 2'd1 ? band_neighbour : band_chosen;
+      fine_next = window == 2'd0 ? 8'd192 : 8'd128;
+    end else if (state == S_DIVIDE && divide_index == 3'd2 && divide_step == DIVIDE_DONE) begin
+      band_next = (fine_high && band_chosen < 5'd31) ? band_chosen + 5'd1
+                : (fine_low && band_chosen > 5'd0) ? band_chosen - 5'd1 : band_chosen;
+      fine_next = start_code(fine_start, h_start_codes, fine_high && band_chosen < 5'd31,
+                             fine_low && band_chosen > 5'd0);
     end
   end
 
-  // Reset loads the preset codes, which come from quasi-static registers.
+  function automatic logic [7:0] start_code(input logic signed [9:0] code, input logic [7:0] step,
+                                            input logic up, input logic down);
+    logic signed [10:0] moved;
+    moved = 11'(code) - (up ? $signed({3'b0, step}) : 11'sd0) + (down ? $signed({3'b0, step}) : 11'sd0);
+    return moved < 0 ? 8'd0 : moved > 11'sd255 ? 8'd255 : moved[7:0];
+  endfunction
+
+  // SEQUENCER AND LOOP REGISTERS
   always_ff @(posedge ckr or negedge rst_n) begin
     if (!rst_n) begin
-      band  <= preset_band;
-      fine  <= preset_fine;
-      integ <= {preset_fine, 14'b0};
+      state        <= S_INIT;
+      n            <= '0;
+      r80          <= '0;
+      sd_acc       <= '0;
+      e80          <= '0;
+      F            <= '0;
+      m            <= '0;
+      c_ref        <= '0;
+      band         <= START_BAND;
+      fine         <= START_FINE;
+      integ        <= {START_FINE, 32'b0};
+      acquired     <= 1'b0;
+      timer        <= '0;
+      mark         <= '0;
+      band_search  <= '0;
+      search_bit   <= 3'd4;
+      window       <= '0;
+      d64          <= '0;
+      d192         <= '0;
+      d_neighbour  <= '0;
+      band_chosen  <= '0;
+      divide_index <= '0;
+      divide_step  <= '0;
+      quotient     <= '0;
+      remainder    <= '0;
+      divisor      <= '0;
+      product_index   <= '0;
+      product_count   <= '0;
+      accumulator     <= '0;
+      multiplicand    <= '0;
+      multiplier_bits <= '0;
+      target_squared  <= '0;
+      product_cross           <= '0;
+      product_mixed           <= '0;
+      product_denominator <= '0;
+      product_numerator   <= '0;
+      lock         <= 1'b0;
+      loss_of_lock <= 1'b0;
+      cal_fail     <= 1'b0;
+      lock_run     <= '0;
+      loss_run     <= '0;
+      adaptive_run <= '0;
+      for (int i = 0; i < 16; i++)
+        df_history[i] <= '0;
+      slip8        <= '0;
+      slip8_before <= '0;
+      holding      <= 1'b0;
+      saved_valid  <= 1'b0;
+      hold_timer   <= '0;
+      hold_base    <= '0;
+      integ_saved  <= '0;
+      lost_seen    <= '0;
+      k            <= K_RESET;
+      h            <= H_RESET;
+      kp_normal    <= KP_NORMAL_RESET;
+      ki_normal    <= KI_NORMAL_RESET;
+      kp_fast      <= KP_FAST_RESET;
+      ki_fast      <= KI_FAST_RESET;
+      ka           <= KA_RESET;
     end else begin
-      band <= band_next;
-      fine <= fine_next;
-      if (stage == RUN)
-        integ <= integ_new[21:0];
+      // read-out and phase, every edge
+      F     <= F_now;
+      m     <= m_now;
+      c_ref <= c_ref_now;
+      n     <= n_new;
+      r80   <= r80_new;
+      e80   <= e_sat;
+      band  <= band_next;
+      fine  <= fine_next;
+
+      df_history[0] <= df;
+      for (int i = 1; i < 16; i++)
+        df_history[i] <= df_history[i - 1];
+      slip8        <= slip8_new;
+      slip8_before <= slip8_before_new;
+      lost_seen    <= ref_lost_sync;
+
+      if (timer != 9'd0)
+        timer <= timer - 9'd1;
+      if (window_start)
+        mark <= v80;
+
+      // loop state
+      if (loop_running) begin
+        integ  <= integ_tracked;
+        sd_acc <= sd_sum[15:0];
+        if (saved_valid)
+          integ_saved <= saved_tracked;
+      end
+
+      // SEQUENCE
+      case (state)
+        S_INIT: begin
+          acquired <= preset_start;
+          if (preset_start) begin
+            state <= S_PLL;
+          end else begin
+            state       <= S_SEARCH;
+            band_search <= '0;
+            search_bit  <= 3'd4;
+            timer       <= SEARCH_WINDOW + SETTLE;
+          end
+        end
+
+        S_SEARCH:
+          if (window_end) begin
+            if (probe_fast)
+              band_search <= probe;
+            if (search_bit == 3'd0) begin
+              state       <= S_MEASURE;
+              band_chosen <= probe_fast ? probe : band_search;
+              window      <= '0;
+              timer       <= MEASURE_WINDOW + SETTLE;
+            end else begin
+              search_bit <= search_bit - 3'd1;
+              timer      <= SEARCH_WINDOW + SETTLE;
+            end
+          end
+
+        S_MEASURE:
+          if (window_end) begin
+            case (window)
+              2'd0: d64 <= 18'(window_advance >> 3);
+              2'd1: d192 <= 18'(window_advance >> 3);
+              default: d_neighbour <= 18'(window_advance >> 3);
+            endcase
+            if (window == 2'd2) begin
+              state         <= S_DIVIDE;
+              divide_index  <= '0;
+              divide_step   <= '0;
+              product_index <= '0;
+              product_count <= '0;
+            end else begin
+              window <= window + 2'd1;
+              timer  <= MEASURE_WINDOW + SETTLE;
+            end
+          end
+
+        S_DIVIDE:
+          if (products_needed) begin
+            if (product_count == 5'd0) begin
+              accumulator     <= '0;
+              multiplicand    <= multiplicand_start;
+              multiplier_bits <= multiplier_start;
+              product_count   <= PRODUCT_STEPS;
+            end else begin
+              accumulator     <= accumulated;
+              multiplicand    <= multiplicand << 1;
+              multiplier_bits <= multiplier_bits >> 1;
+              product_count   <= product_count - 5'd1;
+              if (product_count == 5'd1) begin
+                product_index <= product_index + 2'd1;
+                case ({divide_index[0], product_index})
+                  3'b000: target_squared <= accumulated[31:0];
+                  3'b001: product_numerator <= accumulated;
+                  3'b100: product_cross <= accumulated[35:0];
+                  3'b101: product_mixed <= accumulated[35:0];
+                  default: product_denominator <= accumulated[35:0];
+                endcase
+              end
+            end
+          end else if (divide_step == 6'd0) begin
+            quotient      <= numerator;
+            remainder     <= '0;
+            divisor       <= denominator;
+            divide_step   <= 6'd1;
+            product_index <= '0;
+            if (divide_index == 3'd0 && d64 <= d192) begin
+              state    <= S_FAIL;
+              cal_fail <= 1'b1;
+            end
+          end else if (divide_step <= DIVIDE_STEPS) begin
+            quotient    <= {quotient[46:0], remainder_shifted >= {1'b0, divisor}};
+            remainder   <= remainder_shifted >= {1'b0, divisor} ? 36'(remainder_shifted - {1'b0, divisor})
+                                                              : 36'(remainder_shifted);
+            divide_step <= divide_step + 6'd1;
+          end else begin
+            divide_step  <= '0;
+            divide_index <= divide_index + 3'd1;
+            case (divide_index)
+              3'd0: k <= divide_result > 48'hFFFF ? 16'hFFFF : divide_result[15:0];
+              3'd1: h <= (h_balance < 0) != (band_chosen == 5'd31) ? 12'd0
+                       : divide_result > 48'hFFF ? 12'hFFF : divide_result[11:0];
+              3'd2:
+                if (start_fail) begin
+                  state    <= S_FAIL;
+                  cal_fail <= 1'b1;
+                end else begin
+                  integ <= {fine_next, 32'b0};
+                end
+              3'd3: kp_normal <= clip32(divide_result);
+              3'd4: ki_normal <= clip32(divide_result);
+              3'd5: kp_fast <= clip32(divide_result);
+              3'd6: ki_fast <= clip32(divide_result);
+              default: begin
+                ka    <= clip32(divide_result);
+                state <= S_ALIGN;
+              end
+            endcase
+          end
+
+        S_ALIGN: begin
+          state <= acquired ? S_PLL : S_ACQUIRE;
+          timer <= 9'(ACQUIRE_CYCLES);
+        end
+
+        S_ACQUIRE:
+          if (timer == 9'd1) begin
+            state    <= S_ALIGN;
+            acquired <= 1'b1;
+          end
+
+        S_PLL:
+          if (lock && adaptive)
+            state <= S_ADAPTIVE;
+
+        S_ADAPTIVE:
+          if (!adaptive)
+            state <= S_ALIGN;
+
+        default: ;
+      endcase
+
+      // LOCK AND LOSS OF LOCK
+      if (state == S_PLL) begin
+        lock_run <= in_band ? (lock_run == 8'hFF ? lock_run : lock_run + 8'd1) : 8'd0;
+        loss_run <= out_of_band ? (loss_run == 4'hF ? loss_run : loss_run + 4'd1) : 4'd0;
+        if (in_band && lock_run + 8'd1 >= lock_count)
+          lock <= 1'b1;
+        if ((out_of_band && loss_run + 4'd1 >= loss_count) || saturated) begin
+          lock         <= 1'b0;
+          loss_of_lock <= 1'b1;
+          lock_run     <= '0;
+        end
+      end else if (state == S_ADAPTIVE) begin
+        lock_run     <= adaptive_inside ? (lock_run == 8'hFF ? lock_run : lock_run + 8'd1) : 8'd0;
+        adaptive_run <= adaptive_outside ? (adaptive_run == 12'hFFF ? adaptive_run : adaptive_run + 12'd1) : 12'd0;
+        if (adaptive_inside && lock_run + 8'd1 >= lock_count)
+          lock <= 1'b1;
+        if ((adaptive_outside && adaptive_run + 12'd1 >= adaptive_loss_cycles) || saturated) begin
+          lock         <= 1'b0;
+          loss_of_lock <= 1'b1;
+        end
+      end else begin
+        lock_run     <= '0;
+        loss_run     <= '0;
+        adaptive_run <= '0;
+      end
+
+      // ADAPTIVE HOLD
+      if (state != S_ADAPTIVE) begin
+        holding     <= 1'b0;
+        saved_valid <= 1'b0;
+      end else if (hold_start) begin
+        holding     <= 1'b1;
+        saved_valid <= 1'b1;
+        integ_saved <= integ;
+        hold_base   <= slip8_before_new;
+        hold_timer  <= hold_cycles;
+      end else if (fell_back || recovered) begin
+        holding     <= 1'b0;
+        saved_valid <= 1'b0;
+      end else if (timed_out) begin
+        holding <= 1'b0;
+      end else if (holding) begin
+        hold_timer <= hold_timer - 12'd1;
+      end
+
+      // REFERENCE LOSS
+      // The watchdog has already dropped lock; its release aligns R again or restarts a window.
+      if (ref_lost_sync) begin
+        lock         <= 1'b0;
+        loss_of_lock <= 1'b1;
+      end
+      if (released && state >= S_ALIGN && state != S_FAIL)
+        state <= S_ALIGN;
+
+      // REGISTER WRITES
+      if (clear_status)
+        loss_of_lock <= 1'b0;
+      if (write_now)
+        case (write_address)
+          A_K:         k <= write_data[15:0];
+          A_H:         h <= write_data[11:0];
+          A_KP_NORMAL: kp_normal <= write_data;
+          A_KI_NORMAL: ki_normal <= write_data;
+          A_KP_FAST:   kp_fast <= write_data;
+          A_KI_FAST:   ki_fast <= write_data;
+          A_KA:        ka <= write_data;
+          default: ;
+        endcase
+
+      // An accepted FCW write, or a lost reference during a window, starts the search again.
+      if (search_again) begin
+        state       <= S_SEARCH;
+        band_search <= '0;
+        search_bit  <= 3'd4;
+        timer       <= SEARCH_WINDOW + SETTLE;
+        acquired    <= 1'b0;
+      end
+      if (restart) begin
+        integ        <= {START_FINE, 32'b0};
+        sd_acc       <= '0;
+        lock         <= 1'b0;
+        loss_of_lock <= 1'b0;
+        cal_fail     <= 1'b0;
+      end
     end
   end
 

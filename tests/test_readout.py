@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 BENCH = Path(__file__).parent / "rtl" / "tb_readout_dump.sv"
 CASES = Path(__file__).parent / "cases" / "rtl"
-LOGIC = [RTL / name for name in ("kayra_logic.sv", "kayra_loop.sv", "kayra_readout.sv", "kayra_codes.sv")]
+LOGIC = [RTL / name for name in ("kayra_logic.sv", "kayra_registers.sv", "kayra_loop.sv", "kayra_readout.sv",
+                                  "kayra_codes.sv", "kayra_watchdog.sv")]
 
 
 # RTL DUMPS
@@ -52,21 +53,22 @@ def test_python_copy_matches_rtl(compiled, fcw16):
             expected += [reading.F, reading.m, reading.c_ref, reading.N]
         assert answers == expected, f"word {word:03x}, N {n_last}, FCW {fcw_int}"
 
-    # Edge 0 arms, edge 1 aligns, the loop runs from edge 2.
+    # Edge 0 aligns R on the F = 1|2 boundary nearest V + 0.05 UI + preset, the loop runs from edge 1.
     assert len(edges) == 400
     n = r80 = 0
-    for k, word, fcw, phase, F, m, c_ref, rtl_n, rtl_r80, rtl_e80 in edges:
+    for k, word, fcw, tenths, F, m, c_ref, rtl_n, rtl_r80, rtl_e80 in edges:
         assert fcw == fcw16
         reading = readout.read(word, n, fcw >> 4)
         assert (F, m, c_ref) == (reading.F, reading.m, reading.c_ref), f"edge {k}"
-        if k == 1:
+        if k == 0:
             n = reading.c_ref
-            r80 = readout.aligned_r80(n, reading.F, phase)
-        elif k >= 2:
+            total = reading.F + tenths % 10
+            steps = tenths // 10 + (2 if total >= 17 else 1 if total >= 7 else 0)
+            r80 = (80 * (n + steps) + 16) % 2**32
+        else:
             n = reading.N
             r80 = readout.accumulate(r80, fcw)
-        error = readout.e80(r80, n, reading.F) if k >= 1 else 0
-        assert (rtl_n, rtl_r80, rtl_e80) == (n, r80, error), f"edge {k}"
+        assert (rtl_n, rtl_r80, rtl_e80) == (n, r80, readout.e80(r80, n, reading.F)), f"edge {k}"
     assert rtl_e80 != 0
 
 
@@ -146,8 +148,27 @@ def test_phase_error_offset_and_limits():
     assert readout.e80(100, n, 0) == 96 + 100 - 4
     assert readout.e80(readout.phase_v80(n, 0) + 84, n, 0) == 80
     assert readout.accumulate(2**32 - 1, 256) == 1279
-    assert readout.aligned_r80(9, 2, 0) == 740
-    assert readout.e80(readout.aligned_r80(9, 2, -40), 9, 2) == -40
+    assert readout.aligned_r80(9, 2) == 736
+    assert readout.aligned_r80(9, 7) == 816
+    assert readout.e80(readout.aligned_r80(9, 0, 2, 5), 9, 0) == 172
+
+
+@pytest.mark.parametrize("F", range(10))
+def test_alignment_puts_lock_on_the_one_two_boundary(F):
+    r80 = readout.aligned_r80(40, F)
+    assert r80 % 80 == 16
+    assert abs(readout.e80(r80, 40, F)) <= 40
+    # the phase that reads F = 1 or 2 against that R gives +-0.05 UI, never 0
+    n_lock = (r80 - 16) // 80
+    assert readout.e80(r80, n_lock, 1) == 4
+    assert readout.e80(r80, n_lock, 2) == -4
+
+
+def test_alignment_rejects_a_preset_out_of_range():
+    with pytest.raises(ValueError):
+        readout.aligned_r80(9, 2, 0, 10)
+    with pytest.raises(ValueError):
+        readout.aligned_r80(9, 2, 128, 0)
 
 
 GARBLED = [

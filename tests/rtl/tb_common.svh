@@ -43,3 +43,31 @@ function automatic logic [10:0] word_for(input int c_ref, input int F, input int
   r = 4'((count + 1) >> 1);
   return {r, 1'(c_ref & 1), samples_for(F), q};
 endfunction
+
+// RING STAND-IN
+// Period-linear ring, T = t0 + a_band band + a_fine fine in ps, against a 4000 ps reference.
+real ring_t0 = 150.0;
+real ring_a_band = 8.0;
+real ring_a_fine = 0.0533;
+
+function automatic real ring_advance(input int band, input int fine);
+  return 4000.0 / (ring_t0 + ring_a_band * band + ring_a_fine * fine);
+endfunction
+
+// Word for a ring phase in UI at the reference edge, with the nominal retimer decision.
+function automatic logic [10:0] word_at(input real phase);
+  longint whole;
+  int     tenth;
+  whole = longint'($floor(phase));
+  tenth = int'($floor((phase - whole) * 10.0));
+  if (tenth > 9)
+    tenth = 9;
+  return word_for(int'(whole % 32), tenth, tenth < 5 ? 1 : 2);
+endfunction
+
+// DUT PORTS
+`define KAYRA_PORTS \
+  .ckr(ckr), .rst_n(rst_n), .o(o), .wdclk(wdclk), .write_toggle(write_toggle), \
+  .write_address(write_address), .write_data(write_data), .read_address(read_address), \
+  .read_data(read_data), .b(b), .f(f), .lock(lock), .loss_of_lock(loss_of_lock), \
+  .cal_fail(cal_fail), .fcw_error(fcw_error)

@@ -1,63 +1,37 @@
 `timescale 1ps/1ps
-// Known answers for the phase error, PI filter, sigma-delta, codes and start sequence.
+// Known answers for preset start, alignment, the PI filter, sigma-delta and the bank lines.
 module tb_logic;
 
   `include "tb_common.svh"
 
   localparam int PERIOD = 4000;
 
-  logic               ckr = 1'b0;
-  logic               rst_n;
-  logic [10:0]        o = '0;
-  logic [8:0]         fcw = 9'd256;
-  logic               gain_select = 1'b0;
-  logic [17:0]        kp_normal = 18'd16384;     // 1.0
-  logic [17:0]        ki_normal = 18'd4096;      // 0.25
-  logic [17:0]        kp_10mhz = 18'd8192;       // 0.5
-  logic [17:0]        ki_10mhz = 18'd2048;       // 0.125
-  logic [4:0]         preset_band = 5'd16;
-  logic [7:0]         preset_fine = 8'd128;
-  logic signed [15:0] preset_phase = '0;
-  logic [30:0]        b;
-  logic [11:0]        f;
-  logic [7:0]         fine;
-  logic [4:0]         band;
-  logic signed [15:0] e80;
-  logic [3:0]         F;
-  logic [2:0]         m;
-  logic [4:0]         c_ref;
-
-  longint             tenths = 7;      // oscillator phase at the reference edge, in tenths
-  int                 step_tenths = 160;
-
-  kayra_logic dut (.*);
+  logic ckr = 1'b0;
 
   always #(PERIOD / 2) ckr = ~ckr;
 
-  // OSCILLATOR STAND-IN
-  // The read-out register loads the word for the next reference edge shortly after CKR.
-  always @(posedge ckr) begin
-    #100;
-    tenths = tenths + step_tenths;
-    o = word_for(int'((tenths / 10) % 32), int'(tenths % 10), (tenths % 10) < 5 ? 1 : 2);
-  end
+  // Closed loop around the ring, normal gains normalised to the ring's K.
+  tb_rig rig (.ckr(ckr));
+
+  // KP 1.0 and KI 0.25, 10 MHz setting KP 0.5 and KI 0.125, for hand-checked filter steps.
+  tb_rig #(.KP_NORMAL(32'h0100_0000), .KI_NORMAL(32'h0040_0000), .KP_FAST(32'h0080_0000),
+           .KI_FAST(32'h0020_0000), .PRESET_FINE(8'd128)) rig_pi (.ckr(ckr));
+
+  // Fastest band, for the integrator stop at saturation.
+  tb_rig #(.PRESET_BAND(5'd0), .PRESET_FINE(8'd100)) rig_end (.ckr(ckr));
+
+  // Preset phase of +0.2 UI, as the loop bench starts.
+  tb_rig #(.PRESET_PHASE({8'sd0, 4'd2})) rig_preset (.ckr(ckr));
 
   task automatic edges(input int count);
     repeat (count) @(posedge ckr);
     #200;
   endtask
 
-  // Reset, release after an edge, and run up to the aligning edge.
-  // Two edges pass the reset synchroniser, the third arms and the fourth aligns.
-  task automatic start(input int phase, input int osc_step);
-    preset_phase = 16'(phase);
-    step_tenths = osc_step;
-    @(negedge ckr);
-    rst_n = 1'b0;
-    edges(2);
-    rst_n = 1'b1;
-    edges(4);
-  endtask
+  // Aligning-edge error for preset 0: 12 - 8F, moved up one UI from F = 7.
+  function automatic int aligned_e80(input int F);
+    return 12 - 8 * F + (F >= 7 ? 80 : 0);
+  endfunction
 
   function automatic logic [11:0] fine_lines(input int code);
     logic [11:0] lines;
@@ -67,147 +41,154 @@ module tb_logic;
     return lines;
   endfunction
 
-  int sum;
-  int previous;
+  int plus, minus, other, wrong_F, sum;
+  longint previous;
 
   initial begin
-    rst_n = 1'b1;
-    #1 rst_n = 1'b0;
-
-    // PRESET BEFORE ANY EDGE
+    // PRESET CODES IN RESET
     #10;
-    check("band lines in reset", b, 31'h0000_FFFF);
-    check("fine lines in reset", f, 12'b000_1111_00000);
-    check("fine in reset", fine, 128);
-    check("band in reset", band, 16);
-    check("e80 in reset", e80, 0);
+    check("band lines in reset", rig.b, 31'h0000_0FFF);
+    check("fine lines in reset", rig.f, fine_lines(75));
+    check("state in reset", rig.dut.loop.state, 0);
 
-    // START SEQUENCE
-    preset_phase = 16'sd40;
-    step_tenths = 160;
+    // PRESET START TIMING
+    // Two edges release the reset, the third aligns R and enters RUN, the fourth is the first loop edge.
     @(negedge ckr);
-    edges(1);
-    rst_n = 1'b1;
+    rig.rst_n = 1'b1;
+    rig.phase = 1000.15;
     edges(2);
-    check("R80 before arming", dut.loop.r80, 0);
+    check("state after two edges", rig.dut.loop.state, 0);
     edges(1);
-    check("stage after arming edge", dut.loop.stage, 1);
-    check("R80 after arming edge", dut.loop.r80, 0);
-    check("fine after arming edge", fine, 128);
+    check("state on the aligning edge", rig.dut.loop.state, 6);
+    check("e80 on the aligning edge, F = 1", rig.dut.loop.e80, 4);
+    check("R80 on the F = 1|2 boundary", rig.dut.loop.r80 % 80, 16);
+    check("fine on the aligning edge", rig.dut.loop.fine, 75);
+    previous = rig.dut.loop.integ;
     edges(1);
-    check("e80 on aligning edge", e80, 40);
-    check("R80 on aligning edge", dut.loop.r80, dut.loop.n * 80 + F * 8 + 4 + 40);
-    check("fine on aligning edge", fine, 128);
+    check("integrator moves on the first loop edge", rig.dut.loop.integ != previous, 1);
 
-    // PI STEP, POSITIVE ERROR
-    // KP 1.0 and KI 0.25 on e = 40: I = 128 - 10, fine = I - 40.
-    edges(1);
-    check("e80 first loop edge", e80, 40);
-    check("integrator first loop edge", dut.loop.integ, 118 * 16384);
-    check("fine first loop edge", fine, 78);
-    check("fine lines first loop edge", f, fine_lines(78));
-    edges(1);
-    check("integrator second loop edge", dut.loop.integ, 108 * 16384);
-    check("fine second loop edge", fine, 68);
-
-    // PI STEP, NEGATIVE ERROR
-    start(-40, 160);
-    check("e80 aligned at -40", e80, -40);
-    edges(1);
-    check("integrator for e = -40", dut.loop.integ, 138 * 16384);
-    check("fine for e = -40", fine, 178);
-
-    // PI STEP, 10 MHZ SETTING
-    gain_select = 1'b1;
-    start(40, 160);
-    edges(1);
-    check("integrator, 10 MHz setting", dut.loop.integ, 123 * 16384);
-    check("fine, 10 MHz setting", fine, 103);
-    gain_select = 1'b0;
-
-    // LOCK OFFSET
-    // With R equal to V the error reads -0.05 UI.
-    kp_normal = 0;
-    ki_normal = 0;
-    start(-4, 160);
-    for (int k = 0; k < 5; k++) begin
-      check("R80 - V80 with R on V", dut.loop.r80 - (dut.loop.n * 80 + F * 8), 0);
-      check("e80 with R on V", e80, -4);
-      edges(1);
+    // ALIGNMENT FROM EVERY F
+    // Lock falls on the F = 1|2 boundary whatever F is on the aligning edge, and e80 is +-4 there.
+    for (int F0 = 0; F0 < 10; F0++) begin
+      rig.align_at(1000.0 + F0 / 10.0 + 0.05);
+      check($sformatf("F on the aligning edge, F = %0d", F0), rig.dut.loop.F, F0);
+      check($sformatf("e80 on the aligning edge, F = %0d", F0), rig.dut.loop.e80, aligned_e80(F0));
+      check($sformatf("R80 mod 80 on the aligning edge, F = %0d", F0), rig.dut.loop.r80 % 80, 16);
+      edges(400);
+      plus = 0;
+      minus = 0;
+      other = 0;
+      wrong_F = 0;
+      for (int k = 0; k < 200; k++) begin
+        edges(1);
+        if (rig.dut.loop.e80 == 4)
+          plus++;
+        else if (rig.dut.loop.e80 == -4)
+          minus++;
+        else
+          other++;
+        if (rig.dut.loop.F != 1 && rig.dut.loop.F != 2)
+          wrong_F++;
+      end
+      check($sformatf("e80 in lock other than +-4, from F = %0d", F0), other, 0);
+      check($sformatf("e80 in lock never +4, from F = %0d", F0), plus > 0, 1);
+      check($sformatf("e80 in lock never -4, from F = %0d", F0), minus > 0, 1);
+      check($sformatf("F in lock other than 1 or 2, from F = %0d", F0), wrong_F, 0);
+      check($sformatf("lock asserted, from F = %0d", F0), rig.lock, 1);
     end
-    start(0, 160);
-    edges(3);
-    check("e80 at the lock point", e80, 0);
 
-    // FRACTIONAL FCW
-    fcw = 9'd260;
-    start(0, 160);
-    previous = dut.loop.r80;
+    // LOCK POINT
+    // With R on the boundary and the ring exactly at FCW the error reads +-0.05 UI, never 0.
+    rig.closed = 1'b0;
+    rig.open_step = 16.0;
+    rig.align_at(1000.15);
+    check("e80 at the lock point, F = 1", rig.dut.loop.e80, 4);
+    rig.align_at(1000.25);
+    check("e80 at the lock point, F = 2", rig.dut.loop.e80, -4);
+    rig.closed = 1'b1;
+
+    // PRESET PHASE
+    // A +0.2 UI preset picks the boundary nearest to V + 0.25 UI.
+    rig_preset.align_at(1000.05);
+    check("e80 with a 0.2 UI preset, F = 0", rig_preset.dut.loop.e80, 12);
+    rig_preset.align_at(1000.95);
+    check("e80 with a 0.2 UI preset, F = 9", rig_preset.dut.loop.e80, 20);
+    rig_preset.align_at(1000.55);
+    check("e80 with a 0.2 UI preset, F = 5", rig_preset.dut.loop.e80, 52);
+
+    // PI STEPS
+    // KP 1.0 and KI 0.25 on e = 12 from fine 128: I = 128 - 3, fine = I - 12.
+    rig_pi.closed = 1'b0;
+    rig_pi.open_step = 16.0;
+    rig_pi.align_at(1000.05);
+    check("e80 aligned at F = 0", rig_pi.dut.loop.e80, 12);
     edges(1);
-    check("R80 step at FCW 16.25", dut.loop.r80 - previous, 1300);
-    check("e80 one cycle at FCW 16.25 with the ring at 16", e80, 20);
-    fcw = 9'd256;
+    check("e80 first loop edge", rig_pi.dut.loop.e80, 12);
+    check("integrator first loop edge", rig_pi.dut.loop.integ, 40'(125) << 32);
+    check("fine first loop edge", rig_pi.dut.loop.fine, 113);
+    check("fine lines first loop edge", rig_pi.f, fine_lines(113));
+    edges(1);
+    check("integrator second loop edge", rig_pi.dut.loop.integ, 40'(122) << 32);
+    check("fine second loop edge", rig_pi.dut.loop.fine, 110);
+
+    // Negative error: F = 5 aligns at -28, I = 128 + 7, fine = I + 28.
+    rig_pi.align_at(1000.55);
+    check("e80 aligned at F = 5", rig_pi.dut.loop.e80, -28);
+    edges(1);
+    check("integrator for e = -28", rig_pi.dut.loop.integ, 40'(135) << 32);
+    check("fine for e = -28", rig_pi.dut.loop.fine, 163);
+
+    // 10 MHz setting through the mode register: KI 0.125 on e = 12 takes 1.5 a cycle.
+    rig_pi.align_at(1000.05);
+    rig_pi.write_register(5'd1, 32'd2);
+    check("e80 held with the ring at FCW", rig_pi.dut.loop.e80, 12);
+    previous = rig_pi.dut.loop.integ;
+    edges(1);
+    check("integrator step, 10 MHz setting", previous - rig_pi.dut.loop.integ, 40'd3 << 31);
+    check("fine, 10 MHz setting", rig_pi.dut.loop.fine, (rig_pi.dut.loop.integ >> 32) - 6);
 
     // SATURATION
-    start(20000, 160);
-    check("e80 preset above 127 UI", e80, 10160);
-    start(-20000, 160);
-    check("e80 preset below -127 UI", e80, -10160);
-    start(0, 0);
-    for (int k = 0; k < 12; k++)
-      edges(1);
-    check("e80 with the ring stopped", e80, 10160);
-    check("R80 - V80 beyond the limit", dut.loop.r80 - (dut.loop.n * 80 + F * 8) - 4, 12 * 1280);
-    start(0, 310);
-    for (int k = 0; k < 12; k++)
-      edges(1);
-    check("e80 with the ring fast", e80, -10160);
+    rig_pi.write_register(5'd1, 32'd0);
+    rig_pi.open_step = 0.0;
+    edges(200);
+    check("e80 with the ring stopped", rig_pi.dut.loop.e80, 10160);
+    check("integrator clamped at zero", rig_pi.dut.loop.integ, 0);
+    check("fine at zero", rig_pi.dut.loop.fine, 0);
+    rig_pi.open_step = 31.0;
+    edges(300);
+    check("e80 with the ring fast", rig_pi.dut.loop.e80, -10160);
+    check("integrator clamped at the top", rig_pi.dut.loop.integ, 40'hFF_FFFF_FFFF);
+    check("fine at the top", rig_pi.dut.loop.fine, 255);
+    rig_pi.open_step = 16.0;
 
-    // INTEGRATOR CLAMP
-    ki_normal = 18'd16384;
-    start(0, 0);
+    // END-BAND STOP
+    // The ring stops on band 0: the fine code saturates at 0 and the integrator stays where it was.
+    rig_end.align_at(1000.15);
+    rig_end.closed = 1'b0;
+    rig_end.open_step = 0.0;
     edges(3);
-    check("integrator clamped at zero", dut.loop.integ, 0);
-    check("fine at zero", fine, 0);
-    start(0, 300);
-    edges(3);
-    check("integrator clamped at the top", dut.loop.integ, 22'h3F_FFFF);
-    check("fine at the top", fine, 255);
+    check("fine saturated on band 0", rig_end.dut.loop.fine, 0);
+    check("band stays 0", rig_end.dut.loop.band, 0);
+    previous = rig_end.dut.loop.integ;
+    edges(50);
+    check("integrator held while saturated on band 0", rig_end.dut.loop.integ, previous);
+    check("integrator not wound down", rig_end.dut.loop.integ > (40'd90 << 32), 1);
+    check("loss of lock at saturation", rig_end.loss_of_lock, 1);
 
     // SIGMA-DELTA
-    // One cycle with KI 0.375 on e = 1 leaves I at 127.625; the 10 MHz gains are zero to hold it.
-    kp_normal = 0;
-    ki_normal = 18'd6144;
-    kp_10mhz = 0;
-    ki_10mhz = 0;
-    start(1, 160);
-    edges(1);
-    gain_select = 1'b1;
-    check("integrator with a fraction", dut.loop.integ, 127 * 16384 + 10240);
+    // Gains zero, integrator written to 127.625 through KI for one edge: the code averages 127.625.
+    rig_pi.write_register(5'd21, 32'd0);
+    rig_pi.write_register(5'd22, 32'd0);
+    rig_pi.dut.loop.integ = (40'd127 << 32) + (40'd5 << 29);
+    rig_pi.dut.loop.sd_acc = '0;
     sum = 0;
     for (int k = 0; k < 64; k++) begin
       edges(1);
-      if (fine != 127 && fine != 128)
-        check("sigma-delta code", fine, 127);
-      sum += fine;
+      if (rig_pi.dut.loop.fine != 127 && rig_pi.dut.loop.fine != 128)
+        check("sigma-delta code", rig_pi.dut.loop.fine, 127);
+      sum += rig_pi.dut.loop.fine;
     end
     check("sigma-delta sum over 64 cycles", sum, 64 * 127 + 40);
-    gain_select = 1'b0;
-
-    // BAND AND FINE LINES
-    for (int n = 0; n < 32; n++) begin
-      preset_band = 5'(n);
-      edges(1);
-      check($sformatf("band lines for band %0d", n), b, (64'd1 << n) - 1);
-      check($sformatf("band for band %0d", n), band, n);
-    end
-    // Reset reloads the preset on every CKR edge.
-    rst_n = 1'b0;
-    for (int code = 0; code < 256; code++) begin
-      preset_fine = 8'(code);
-      edges(1);
-      check($sformatf("fine lines for fine %0d", code), f, fine_lines(code));
-    end
 
     finish_test("tb_logic");
   end

@@ -19,27 +19,23 @@ module tb_readout_dump;
   );
 
   // STREAM THROUGH THE LOGIC
-  logic               ckr = 1'b0;
-  logic               rst_n = 1'b1;
-  logic [10:0]        word = '0;
-  logic [8:0]         fcw = 9'd256;
-  logic signed [15:0] preset_phase = 16'sd100;
-  logic [30:0]        b;
-  logic [11:0]        f;
-  logic [7:0]         fine;
-  logic [4:0]         band;
-  logic signed [15:0] e80;
-  logic [3:0]         F;
-  logic [2:0]         m;
-  logic [4:0]         c_ref;
+  logic        ckr = 1'b0;
+  logic        rst_n = 1'b1;
+  logic [10:0] word = '0;
+  logic [30:0] b;
+  logic [11:0] f;
+  logic [31:0] read_data;
+  logic        lock, loss_of_lock, cal_fail, fcw_error;
+  logic [8:0]  fcw;
 
-  kayra_logic logic_core (
-    .ckr(ckr), .rst_n(rst_n), .o(word), .fcw(fcw), .gain_select(1'b0),
-    .kp_normal(18'd7209), .ki_normal(18'd159), .kp_10mhz(18'd0), .ki_10mhz(18'd0),
-    .preset_band(5'd16), .preset_fine(8'd128), .preset_phase(preset_phase),
-    .b(b), .f(f), .fine(fine), .band(band), .e80(e80), .F(F), .m(m), .c_ref(c_ref)
+  // Preset start with a preset phase of 1.3 UI
+  kayra_logic #(.START(1'b1), .FCW(9'd256), .PRESET_PHASE({8'sd1, 4'd3})) logic_core (
+    .ckr(ckr), .rst_n(rst_n), .o(word), .wdclk(1'b0), .write_toggle(1'b0), .write_address(5'd0),
+    .write_data(32'd0), .read_address(5'd0), .read_data(read_data), .b(b), .f(f), .lock(lock),
+    .loss_of_lock(loss_of_lock), .cal_fail(cal_fail), .fcw_error(fcw_error)
   );
 
+  // FCW is forced into the register, since a write of a new integer part restarts calibration.
   int           out;
   string        path;
   int           seed = 11;
@@ -55,6 +51,7 @@ module tb_readout_dump;
       fcw16 = 256;
     fcw = 9'(fcw16);
     out = $fopen(path, "w");
+    force logic_core.registers.fcw = fcw;
 
     foreach (lasts[i])
       foreach (fcws[j])
@@ -79,8 +76,9 @@ module tb_readout_dump;
       consumed = word;
       #2000 ckr = 1'b1;
       #100;
-      $fwrite(out, "edge %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", k, consumed, fcw, preset_phase,
-              F, m, c_ref, logic_core.loop.n, logic_core.loop.r80, e80);
+      $fwrite(out, "edge %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", k, consumed, fcw, 13,
+              logic_core.loop.F, logic_core.loop.m, logic_core.loop.c_ref, logic_core.loop.n,
+              logic_core.loop.r80, logic_core.loop.e80);
       #1900 ckr = 1'b0;
     end
     $fclose(out);

@@ -1,42 +1,45 @@
 `timescale 1ps/1ps
-// Reset test: every output must be known from reset on, with random read-out words.
+// Reset test: every output and every register read must be known from reset on.
 module tb_reset;
 
   `include "tb_common.svh"
 
-  logic               ckr = 1'b0;
-  logic               rst_n;
-  logic [10:0]        o = '0;
-  logic [8:0]         fcw = 9'd320;
-  logic               gain_select = 1'b1;
-  logic [17:0]        kp_normal = 18'd7209;
-  logic [17:0]        ki_normal = 18'd159;
-  logic [17:0]        kp_10mhz = 18'd20480;
-  logic [17:0]        ki_10mhz = 18'd1311;
-  logic [4:0]         preset_band = 5'd16;
-  logic [7:0]         preset_fine = 8'd128;
-  logic signed [15:0] preset_phase = 16'sd32;
-  logic [30:0]        b;
-  logic [11:0]        f;
-  logic [7:0]         fine;
-  logic [4:0]         band;
-  logic signed [15:0] e80;
-  logic [3:0]         F;
-  logic [2:0]         m;
-  logic [4:0]         c_ref;
-  int                 seed = 7;
-  int                 checked = 0;
+  logic        ckr = 1'b0;
+  logic        rst_n = 1'b1;
+  logic [10:0] o = '0;
+  logic        wdclk = 1'b0;
+  logic        write_toggle = 1'b0;
+  logic [4:0]  write_address = '0;
+  logic [31:0] write_data = '0;
+  logic [4:0]  read_address = '0;
+  logic [31:0] read_data;
+  logic [30:0] b;
+  logic [11:0] f;
+  logic        lock, loss_of_lock, cal_fail, fcw_error;
+  int          seed = 7;
+  int          checked = 0;
 
-  kayra_logic dut (.*);
+  kayra_logic dut (`KAYRA_PORTS);
 
+  // Every register read, then the outputs, at one point in time.
   task automatic known(input string when);
-    logic [95:0] outputs;
-    outputs = {b, f, fine, band, e80, F, m, c_ref};
+    logic [31:0] reads [32];
+    logic [46:0] outputs;
+    for (int address = 0; address < 32; address++) begin
+      read_address = 5'(address);
+      #1;
+      reads[address] = read_data;
+      if (^read_data === 1'bx) begin
+        failures++;
+        $display("FAIL unknown register read %0d %s at %0t: %b", address, when, $time, read_data);
+      end
+    end
+    outputs = {b, f, lock, loss_of_lock, cal_fail, fcw_error};
     checked++;
     if (^outputs === 1'bx) begin
       failures++;
-      $display("FAIL unknown output %s at %0t: b %b f %b fine %b band %b e80 %b F %b m %b c_ref %b",
-               when, $time, b, f, fine, band, e80, F, m, c_ref);
+      $display("FAIL unknown output %s at %0t: b %b f %b lock %b loss %b cal_fail %b fcw_error %b",
+               when, $time, b, f, lock, loss_of_lock, cal_fail, fcw_error);
     end
   endtask
 
@@ -47,6 +50,7 @@ module tb_reset;
     for (int k = 0; k < 4; k++) begin
       #1990 ckr = 1'b1;
       #100 o = 11'($random(seed));
+      wdclk = ~wdclk;
       known("in reset");
       #1910 ckr = 1'b0;
     end
@@ -55,6 +59,13 @@ module tb_reset;
     for (int k = 0; k < 200; k++) begin
       #2000 ckr = 1'b1;
       #100 o = 11'($random(seed));
+      if (k % 2 == 0)
+        wdclk = ~wdclk;
+      if (k == 50) begin
+        write_address = 5'd0;
+        write_data = 32'd320;
+        write_toggle = 1'b1;
+      end
       known("after reset");
       #1900 ckr = 1'b0;
       known("after reset, low phase");

@@ -1,0 +1,330 @@
+Loop logic
+==========
+
+The loop logic (``rtl/``) runs on the rising edge of CKR. Every loop flop is on that edge, so every
+path from the read-out register to the code lines is a full-cycle path, and the flow constrains it at
+3.0 ns. The reset is asynchronous and is released through two CKR flops. The watchdog is the one
+block on another clock: it runs on wdclk, the ring divided by 32, because it must work while CKR is
+stopped.
+
+At CKR edge k the logic takes the read-out word that answers REF k-1 and registers the new band and
+fine lines on the same edge, so a code reaches the ring about 1.25 reference cycles after the edge
+it answers. ``kayra/model/controller.py`` is a bit-true Python copy of ``kayra_logic``. The
+``tests/test_controller.py`` testbench replays the same words, register writes, resets and wdclk
+edges in Icarus and in Python and compares the whole state after every edge.
+
+Modules
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Contents
+   * - ``kayra_logic``
+     - Top, reset release, Gray count of CKR edges, release of the watchdog flag into CKR
+   * - ``kayra_registers``
+     - Register block, write strobe synchroniser, FCW check, read multiplexer
+   * - ``kayra_loop``
+     - Start-up sequencer, phase error, PI filter, ΣΔ, drift tracking, adaptive mode, lock detection,
+       the multiplier and divider that normalise the gains
+   * - ``kayra_readout``
+     - F decode, m rule, C = 2r - q, unwrap
+   * - ``kayra_codes``
+     - Thermometer decoders and the output registers of the bank lines
+   * - ``kayra_watchdog``
+     - REF-loss watchdog on wdclk
+   * - ``kayra_cosim``
+     - Wrapper for ngspice d_cosim, register values from ``-D`` defines, cycle log
+
+Register map
+------------
+
+A write is presented on ``write_address`` and ``write_data`` and announced by toggling
+``write_toggle`` from the interface's own clock. The toggle passes two CKR flops, and the register
+takes the value on the third CKR edge after the toggle. Address and data must stay stable until
+then, and the interface must hold ``write_toggle`` low in reset. Reads are a multiplexer on
+``read_address`` and are not synchronised, so the interface samples a quasi-static value. The reset
+values are parameters of ``kayra_logic``, and the Python copy takes the same names as keyword
+arguments.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 18 6 16 10 44
+
+   * - Addr
+     - Name
+     - Width
+     - Format
+     - Reset
+     - Meaning
+   * - 0
+     - ``fcw``
+     - 9
+     - u5.4
+     - 256 (16.0)
+     - Frequency command word. An integer part outside 10 to 20 is refused and sets ``fcw_error``.
+       A new integer part restarts calibration, a new fraction acts at once.
+   * - 1
+     - ``mode``
+     - 2
+     - bit 0 adaptive, bit 1 fast gains
+     - 0
+     - Adaptive mode request, and the 10 MHz gain setting in place of the normal one
+   * - 2
+     - ``start``
+     - 1
+     - 0 calibrate, 1 preset
+     - 0
+     - Start mode after reset
+   * - 3, 4
+     - ``alpha_normal``, ``rho_normal``
+     - 22
+     - u2.20
+     - 65648, 1027
+     - Normalised gains β = KP·K and γ = KI·K (per UI) of the 3.5 MHz setting
+   * - 5, 6
+     - ``alpha_fast``, ``rho_fast``
+     - 22
+     - u2.20
+     - 152322, 5532
+     - The same for the 10 MHz setting
+   * - 7
+     - ``rho_adaptive``
+     - 28
+     - u0.28
+     - 10737
+     - Adaptive loop gain per cycle, 1/25000 (100 µs)
+   * - 8
+     - ``lock_threshold``
+     - 8
+     - 1/80 UI
+     - 20
+     - PLL lock when \|e\| is below it
+   * - 9
+     - ``lock_count``
+     - 8
+     - cycles
+     - 64
+     - Cycles inside the threshold before lock
+   * - 10
+     - ``loss_threshold``
+     - 12
+     - 1/80 UI
+     - 120
+     - PLL loss of lock when \|e\| is above it
+   * - 11
+     - ``loss_count``
+     - 4
+     - cycles
+     - 4
+     - Cycles above the threshold before loss of lock
+   * - 12
+     - ``hold_ratio``
+     - 8
+     - u0.12 of the 8-cycle advance
+     - 41 (1.0%)
+     - Adaptive hold threshold on the step of the 8-cycle frequency error
+   * - 13
+     - ``hold_cycles``
+     - 12
+     - cycles
+     - 500 (2 µs)
+     - Longest adaptive hold
+   * - 14
+     - ``adaptive_loss_ratio``
+     - 8
+     - u0.12 of the 8-cycle advance
+     - 82 (2.0%)
+     - Adaptive lock limit on the 8-cycle frequency error
+   * - 15
+     - ``adaptive_loss_cycles``
+     - 12
+     - cycles
+     - 1000 (4 µs)
+     - Cycles above the limit before loss of lock in adaptive mode
+   * - 16, 17
+     - ``preset_band``, ``preset_fine``
+     - 5, 8
+     - codes
+     - 16, 128
+     - Codes of a preset start
+   * - 18
+     - ``preset_phase``
+     - 12
+     - signed whole UI [11:4], tenths [3:0]
+     - 0
+     - Preset phase of a preset start
+   * - 19
+     - ``k``
+     - 16
+     - tenths of UI per 256 cycles per 128 codes
+     - 2425
+     - Fine step K = k/327680 UI per reference cycle per fine LSB, at FCW
+   * - 20
+     - ``h``
+     - 12
+     - u8.4
+     - 2400 (150.0)
+     - Band step in fine codes
+   * - 21 to 24
+     - ``kp_normal``, ``ki_normal``, ``kp_fast``, ``ki_fast``
+     - 32
+     - u8.24, fine LSB per 1/80 UI
+     - α/K and ρ/K of the reset values
+     - Loop gains. Calibration writes them, a preset start uses them as they are.
+   * - 25
+     - ``ka``
+     - 32
+     - u0.32, fine LSB per 1/80 UI of 8-cycle slip
+     - ρ/K of the reset values
+     - Adaptive gain
+   * - 26
+     - ``status``
+     - 8
+     - state [7:4], fcw_error, cal_fail, loss_of_lock, lock
+     - 0
+     - Read only. A write of any value clears ``loss_of_lock`` and ``fcw_error``.
+   * - 27
+     - ``codes``
+     - 13
+     - band [12:8], fine [7:0]
+     -
+     - Read only
+   * - 28, 30
+     - ``integrator``, ``integrator_low``
+     - 32, 8
+     - integrator [39:8] and [7:0], u8.32
+     -
+     - Read only
+   * - 29
+     - ``phase``
+     - 28
+     - c_ref, m, F, e80
+     -
+     - Read only
+
+The states read from ``status`` are 0 init, 1 search, 2 measure, 3 divide, 4 align, 5 acquire,
+6 pll, 7 adaptive and 8 fail.
+
+Number formats
+--------------
+
+K is held as the count the measurement gives: the difference in tenths of UI between two 256-cycle
+windows at fine 64 and 192, scaled to FCW. K from 0.0016 to 0.0198 UI per cycle per LSB is 524 to
+6488, so one count is at most 0.2% of K. The gains are formed as KP = (α << 16)/k and KI = (ρ << 16)/k
+in u8.24, and the adaptive gain as (ρ_a << 13)/k in u0.32. The smallest gain in use, KI of the
+normal setting at K = 0.0198, is 10374 LSB, so no gain loses more than 0.01% to its format.
+The integrator is u8.32: the PI path adds KI·e shifted up by 8 bits, and the adaptive path adds
+ka times the 8-cycle slip at the full 32 fractional bits. The ΣΔ takes bits 31 to 16 of the
+fraction.
+
+Start-up sequence
+-----------------
+
+The sequencer holds band 16 and fine 128 from reset and then runs these stages. Each window waits
+2 edges after a code change, because the reference period that contains the change is mixed, and
+then measures the phase advance V between two edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - CKR edges
+     - What happens
+   * - Reset release
+     - 2
+     - Two-flop release on CKR
+   * - init
+     - 1
+     - N restarts from the count
+   * - search
+     - 5 × 18 = 90
+     - Successive approximation over the band at fine 128, from band 16, with 16-cycle windows.
+       A band is kept when the ring runs at least as fast as FCW there.
+   * - measure
+     - 3 × 258 = 774
+     - 256-cycle windows at fine 64 and 192 on the chosen band and at fine 128 on the next band
+   * - divide
+     - 2 × 63 + 8 × 50 = 526
+     - Three products each for K and H from a shift-and-add multiplier (21 edges a product), then
+       K, H, the start code and the five gains from a restoring divider (50 edges a quotient)
+   * - align, acquire, align
+     - 1 + 64 + 1
+     - R aligned, PLL mode for 64 cycles, R aligned again at the lock point
+   * - pll
+     - 64
+     - Lock after 64 cycles with \|e\| < 0.25 UI
+
+From reset release to lock this is 1523 CKR edges, 6.1 µs, in ``tb_calibrate`` at FCW 16 (Icarus,
+behavioural ring, no noise). A restart by an FCW write takes 1520 edges. The products and quotients
+are sequential because combinational ones tripled the synthesis time of the logic.
+
+The periods are linear in the switched capacitance, so K at FCW and H come from the three window
+advances D64, D192 and Dn (tenths over 256 cycles) without forming a period:
+
+- K = (D64 - D192)·T²/(D64·D192), with T = 160·FCW16 the advance at FCW,
+- H = 64·(2·D64·D192 - Dn·(D64 + D192))/(Dn·(D64 - D192)) fine codes, sign reversed when the
+  neighbour is band 30,
+- the start code is 128 + 64·(D64 + D192 - 2T)/(D64 - D192), moved to the neighbouring band by H
+  when it lies more than H/2 from 128.
+
+Calibration fails, sets ``cal_fail`` and holds the codes when D64 ≤ D192, or when the start code
+falls below 0 on band 0 or above 255 on band 31, which is an FCW that no band reaches.
+
+Alignment and lock point
+------------------------
+
+On an aligning edge N restarts from the count and R80 is set to the value nearest V80 + 4 + preset
+that is 16 modulo 80. Lock therefore falls on the F = 1|2 boundary whatever F is on the aligning
+edge, and e in lock alternates between +0.05 and -0.05 UI. With the preset in whole UI and tenths,
+the error on the aligning edge is 0.15 - F/10 UI taken within 0.5 UI of the preset.
+
+PLL and adaptive mode
+---------------------
+
+In PLL mode the fine code is I - KP·e and I takes -KI·e every cycle. A positive error raises the
+frequency, which is a lower fine code. Lock is asserted after ``lock_count`` cycles inside
+``lock_threshold``. Loss of lock is flagged after ``loss_count`` cycles beyond ``loss_threshold``,
+or at once when the fine code saturates, and the flag holds until a status write or a restart.
+
+Adaptive mode is entered from PLL mode only once lock is asserted and ``mode`` bit 0 is set. P is off
+and I takes -ka·S8 every cycle, where S8 is the phase slip over the last 8 cycles (the 8-cycle sum of
+5·FCW16 minus the advance of V80). A rise of S8 over the 8 cycles before it by more than
+``hold_ratio`` of the 8-cycle advance holds I. At FCW 10 the threshold is 0.8 UI and a 10 mV droop
+(1.3%) gives 1.04 UI. I is saved at the onset. The hold ends when S8 falls back within the
+threshold of its value before the step, which restores I, or after ``hold_cycles``. After a timed-out
+hold a fall of S8 by more than the threshold restores the saved I, so the cycles lost in a droop are
+never made up. Lock in adaptive mode follows S8 against ``adaptive_loss_ratio``, and loss of lock
+is flagged after ``adaptive_loss_cycles`` above it. Clearing bit 0 returns to PLL mode through an
+alignment. An FCW write with a new integer part recalibrates in PLL mode and enters adaptive mode
+again after lock.
+
+Drift tracking
+--------------
+
+In PLL and adaptive mode, when the fine code leaves 16 to 239, the band hops by one and, on the same
+CKR edge, the fine code moves by H rounded to a code and the integrator by H at full precision.
+The integrator is clamped to 0 to 256, which covers the fine code saturating on an end band.
+
+Watchdog
+--------
+
+A 3-bit Gray count of CKR edges is sampled in the wdclk domain through two flops. wdclk runs at
+FCW/32 of the reference, so a running CKR moves the count by 1.6 to 3.2 between samples and never by
+a multiple of 8. After five wdclk edges with no change the wdclk flag sets. It drops lock and raises
+loss of lock directly at the outputs, since a stopped CKR cannot clock a synchroniser. The CKR
+domain takes the flag through two flops, sets its own loss-of-lock flag, which holds, and on the
+flag's release aligns R again, or restarts the search when a window was open.
+
+Preset start
+------------
+
+With ``start`` set, the codes come from ``preset_band`` and ``preset_fine`` from reset on, K, H
+and the gains are used as written, and the search, the K and H windows and the divider are skipped.
+The third CKR edge after reset release takes the first read-out word, aligns R and enters PLL
+mode, and the fourth is the first loop update. The loop bench uses this to start ten RUN cycles on
+transistors inside the lock band. Its d_cosim wrapper takes every such value as a ``-D`` define
+(``kayra/cosim.py``), and its input vector is ``ckr, rst_n, o0..o10, wdclk``, with wdclk tied low
+when the deck gives none. The wrapper's cycle log has the columns ``time_ps cycle o F m c_ref N R80
+e80 fine band state lock loss``.

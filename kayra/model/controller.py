@@ -1,0 +1,586 @@
+from types import SimpleNamespace
+
+from kayra import readout
+
+# STATES
+INIT, SEARCH, MEASURE, DIVIDE, ALIGN, ACQUIRE, PLL, ADAPTIVE, FAIL = range(9)
+STATE_NAMES = ("init", "search", "measure", "divide", "align", "acquire", "pll", "adaptive", "fail")
+
+# REGISTER MAP: name, address, width, reset value
+REGISTERS = (
+    ("fcw", 0, 9, 256),
+    ("mode", 1, 2, 0),
+    ("start", 2, 1, 0),
+    ("alpha_normal", 3, 22, 65648),
+    ("rho_normal", 4, 22, 1027),
+    ("alpha_fast", 5, 22, 152322),
+    ("rho_fast", 6, 22, 5532),
+    ("rho_adaptive", 7, 28, 10737),
+    ("lock_threshold", 8, 8, 20),
+    ("lock_count", 9, 8, 64),
+    ("loss_threshold", 10, 12, 120),
+    ("loss_count", 11, 4, 4),
+    ("hold_ratio", 12, 8, 41),
+    ("hold_cycles", 13, 12, 500),
+    ("adaptive_loss_ratio", 14, 8, 82),
+    ("adaptive_loss_cycles", 15, 12, 1000),
+    ("preset_band", 16, 5, 16),
+    ("preset_fine", 17, 8, 128),
+    ("preset_phase", 18, 12, 0),
+    ("k", 19, 16, 2425),
+    ("h", 20, 12, 2400),
+    ("kp_normal", 21, 32, None),
+    ("ki_normal", 22, 32, None),
+    ("kp_fast", 23, 32, None),
+    ("ki_fast", 24, 32, None),
+    ("ka", 25, 32, None),
+)
+ADDRESS = {name: address for name, address, _, _ in REGISTERS}
+ADDRESS.update(status=26, codes=27, integrator=28, phase=29, integrator_low=30)
+WIDTH = {name: width for name, _, width, _ in REGISTERS}
+SETTINGS = [name for name, address, _, _ in REGISTERS if address < 19]
+LOOP_REGISTERS = [name for name, address, _, _ in REGISTERS if address >= 19]
+
+E_LIMIT = 10160          # 127 UI in 1/80 UI
+LOCK_OFFSET = 4          # 0.05 UI
+I_MAX = 2**40 - 1        # u8.32
+DF_LIMIT = 511
+HOP_LOW, HOP_HIGH = 16, 239
+SEARCH_WINDOW, MEASURE_WINDOW, SETTLE = 16, 256, 2
+ACQUIRE_CYCLES = 64
+DIVIDE_STEPS, DIVIDE_DONE = 48, 49
+PRODUCT_STEPS = 20
+STALL_EDGES = 4
+
+
+def wrap(value, bits):
+    return value & ((1 << bits) - 1)
+
+
+def signed(value, bits):
+    value = wrap(value, bits)
+    return value - (1 << bits) if value >> (bits - 1) else value
+
+
+def clamp(value, low, high):
+    return low if value < low else high if value > high else value
+
+
+def band_lines(band):
+    return (1 << band) - 1
+
+
+def fine_lines(fine):
+    return (fine & 31) | ((1 << (fine >> 5)) - 1) << 5
+
+
+def normalised(numerator, k):
+    return wrap(numerator // k, 32) if k else 2**32 - 1
+
+
+class Controller:
+    """Bit-true copy of kayra_logic: one call to clock() is one rising edge of CKR."""
+
+    def __init__(self, M0=1, **registers):
+        unknown = sorted(set(registers) - set(WIDTH))
+        if unknown:
+            raise ValueError(f"unknown registers {unknown}; expected names from {sorted(WIDTH)}")
+        readout._integer("M0", M0, 0, 6)
+        self.M0 = M0
+        values = {name: reset for name, _, _, reset in REGISTERS if reset is not None}
+        values.update({name: value for name, value in registers.items() if name in values})
+        for name, value in values.items():
+            readout._integer(name, value, 0, 2**WIDTH[name] - 1)
+        k = values["k"]
+        for gain, source, shift in (("kp_normal", "alpha_normal", 16), ("ki_normal", "rho_normal", 16),
+                                    ("kp_fast", "alpha_fast", 16), ("ki_fast", "rho_fast", 16),
+                                    ("ka", "rho_adaptive", 13)):
+            value = registers.get(gain, normalised(values[source] << shift, k))
+            values[gain] = readout._integer(gain, value, 0, 2**32 - 1)
+        self.reset_values = values
+        start = values["start"]
+        self.start_band = values["preset_band"] if start else 16
+        self.start_fine = values["preset_fine"] if start else 128
+        self.write_toggle = 0
+        self.write_address = 0
+        self.write_data = 0
+        self.reset()
+
+    # RESET
+
+    def reset(self):
+        """Assert and release the asynchronous reset; the next two CKR edges release the core."""
+        self.reset_sync = [0, 0]
+        self._core_reset()
+        self.watch_reset_sync = [0, 0]
+        self._watchdog_reset()
+
+    def _core_reset(self):
+        values = self.reset_values
+        self.settings = {name: values[name] for name in SETTINGS}
+        self.fcw_error = 0
+        self.toggle_sync = [0, 0]
+        self.toggle_seen = 0
+        self.ckr_count = 0
+        self.ckr_gray = 0
+        self.lost_sync = [0, 0]
+        self.loop = SimpleNamespace(
+            state=INIT, n=0, r80=0, sd_acc=0, e80=0, F=0, m=0, c_ref=0,
+            band=self.start_band, fine=self.start_fine, integ=self.start_fine << 32,
+            acquired=0, timer=0, mark=0, band_search=0, search_bit=4, window=0,
+            d64=0, d192=0, d_neighbour=0, band_chosen=0, divide_index=0, divide_step=0,
+            numerator=0, divisor=0, product_index=0, product_count=0, product=0, target_squared=0,
+            product_cross=0, product_mixed=0, product_numerator=0, product_denominator=0,
+            lock=0, loss_of_lock=0, cal_fail=0, lock_run=0, loss_run=0, adaptive_run=0,
+            df_history=[0] * 16, slip8=0, slip8_before=0, holding=0, saved_valid=0,
+            hold_timer=0, hold_base=0, integ_saved=0, lost_seen=0,
+            **{name: values[name] for name in LOOP_REGISTERS})
+
+    def _watchdog_reset(self):
+        self.gray_meta = self.gray_sync = self.gray_last = 0
+        self.stalled = 0
+        self.ref_lost = 0
+
+    # REGISTER INTERFACE
+
+    def write(self, name, value):
+        """Present a write; it takes effect on the third CKR edge after it, as through the RTL's strobe."""
+        if name not in ADDRESS:
+            raise ValueError(f"unknown register {name!r}")
+        readout._integer(name, value, 0, 2**32 - 1)
+        self.write_address = ADDRESS[name]
+        self.write_data = value
+        self.write_toggle ^= 1
+
+    def read(self, name):
+        """The register read multiplexer."""
+        if name not in ADDRESS:
+            raise ValueError(f"unknown register {name!r}")
+        loop = self.loop
+        if name in self.settings:
+            return self.settings[name]
+        if name in LOOP_REGISTERS:
+            return getattr(loop, name)
+        if name == "status":
+            return loop.state << 4 | self.fcw_error << 3 | loop.cal_fail << 2 | self.loss_of_lock << 1 | self.lock
+        if name == "codes":
+            return loop.band << 8 | loop.fine
+        if name == "integrator":
+            return loop.integ >> 8
+        if name == "integrator_low":
+            return loop.integ & 0xFF
+        return wrap(loop.c_ref << 23 | loop.m << 20 | loop.F << 16 | wrap(loop.e80, 16), 32)
+
+    @property
+    def lock(self):
+        return int(self.loop.lock and not self.ref_lost)
+
+    @property
+    def loss_of_lock(self):
+        return int(self.loop.loss_of_lock or self.ref_lost)
+
+    # WATCHDOG
+
+    def wdclk(self, edges=1):
+        """Rising edges of wdclk, for example while CKR is stopped."""
+        readout._integer("edges", edges, 0, 2**31)
+        for _ in range(edges):
+            released = self.watch_reset_sync[1]
+            self.watch_reset_sync = [1, self.watch_reset_sync[0]]
+            if not released:
+                continue
+            changed = self.gray_sync != self.gray_last
+            self.gray_meta, self.gray_sync, self.gray_last = self.ckr_gray, self.gray_meta, self.gray_sync
+            if changed:
+                self.stalled = 0
+                self.ref_lost = 0
+            elif self.stalled != STALL_EDGES:
+                self.stalled += 1
+            else:
+                self.ref_lost = 1
+
+    # CKR EDGE
+
+    def clock(self, word, wdclk_edges=0):
+        """wdclk_edges rising edges of wdclk, then one rising edge of CKR with word o[10:0] at the input."""
+        readout._integer("word", word, 0, 2**readout.WORD_BITS - 1)
+        self.wdclk(wdclk_edges)
+        released = self.reset_sync[1]
+        self.reset_sync = [1, self.reset_sync[0]]
+        if released:
+            self._edge(word)
+        return self.snapshot()
+
+    def snapshot(self):
+        loop = self.loop
+        return SimpleNamespace(
+            band=loop.band, fine=loop.fine, b_lines=band_lines(loop.band), f_lines=fine_lines(loop.fine),
+            e80=loop.e80, F=loop.F, m=loop.m, c_ref=loop.c_ref, N=loop.n, R80=loop.r80,
+            lock=self.lock, loss_of_lock=self.loss_of_lock, cal_fail=loop.cal_fail,
+            fcw_error=self.fcw_error, state=loop.state, state_name=STATE_NAMES[loop.state],
+            k=loop.k, h=loop.h, integrator=loop.integ, kp_normal=loop.kp_normal,
+            ki_normal=loop.ki_normal, kp_fast=loop.kp_fast, ki_fast=loop.ki_fast, ka=loop.ka,
+            holding=loop.holding, fcw=self.settings["fcw"], mode=self.settings["mode"])
+
+    def _edge(self, word):
+        settings = dict(self.settings)
+
+        # write strobe and FCW check
+        write_now = self.toggle_sync[1] != self.toggle_seen
+        address, data = self.write_address, self.write_data
+        fcw = settings["fcw"]
+        fcw_write = write_now and address == ADDRESS["fcw"]
+        fcw_legal = data >> 9 == 0 and 10 <= (data >> 4) & 31 <= 20
+        restart = fcw_write and fcw_legal and (data >> 4) & 31 != fcw >> 4
+        clear_status = write_now and address == ADDRESS["status"]
+        ref_lost_sync = self.lost_sync[1]
+
+        self._loop_edge(word, settings, write_now, address, data, restart, clear_status, ref_lost_sync)
+
+        # register block
+        self.toggle_seen = self.toggle_sync[1]
+        self.toggle_sync = [self.write_toggle, self.toggle_sync[0]]
+        if clear_status:
+            self.fcw_error = 0
+        if fcw_write:
+            self.fcw_error = int(not fcw_legal)
+            if fcw_legal:
+                self.settings["fcw"] = data & 0x1FF
+        if write_now:
+            for name in SETTINGS:
+                if name != "fcw" and ADDRESS[name] == address:
+                    self.settings[name] = wrap(data, WIDTH[name])
+
+        # activity count for the watchdog and the synchronised release
+        self.ckr_count = wrap(self.ckr_count + 1, 3)
+        self.ckr_gray = self.ckr_count ^ (self.ckr_count >> 1)
+        self.lost_sync = [self.ref_lost, self.lost_sync[0]]
+
+    def _loop_edge(self, word, s, write_now, address, data, restart, clear_status, ref_lost_sync):
+        loop = self.loop
+        state = loop.state
+        fcw = s["fcw"]
+        preset_start = s["start"]
+        adaptive = s["mode"] & 1
+        gain_select = s["mode"] >> 1
+
+        # read-out
+        reading = readout.read(word, loop.n, fcw >> 4, self.M0)
+        F_now, m_now, c_ref_now, n_unwrap = reading.F, reading.m, reading.c_ref, reading.N
+
+        # alignment at the lock point
+        use_preset = state == INIT and preset_start
+        preset_ui = signed(s["preset_phase"] >> 4, 8) if use_preset else 0
+        tenths_sum = F_now + (s["preset_phase"] & 15 if use_preset else 0)
+        align_steps = preset_ui + (2 if tenths_sum >= 17 else 1 if tenths_sum >= 7 else 0)
+        r80_aligned = wrap((c_ref_now + align_steps) * 80 + 16, 32)
+
+        # phase error
+        aligning = state == ALIGN or (state == INIT and preset_start)
+        n_new = c_ref_now if aligning or state == INIT else n_unwrap
+        v80 = wrap(n_new * 80 + F_now * 8, 32)
+        r80_new = r80_aligned if aligning else wrap(loop.r80 + fcw * 5, 32)
+        e_sat = clamp(signed(r80_new - v80 - LOCK_OFFSET, 32), -E_LIMIT, E_LIMIT)
+
+        # frequency error over 8 cycles
+        v80_last = wrap(loop.n * 80 + loop.F * 8, 32)
+        advance = wrap(v80 - v80_last, 32)
+        df = clamp(signed(fcw * 5 - advance, 32), -DF_LIMIT, DF_LIMIT)
+        history = loop.df_history
+        slip8_new = signed(loop.slip8 + df - history[7], 14)
+        slip8_before_new = signed(loop.slip8_before + history[7] - history[15], 14)
+        step8 = signed(slip8_new - slip8_before_new, 14)
+        hold_limit = signed((fcw * 40 * s["hold_ratio"]) >> 12, 14)
+        adaptive_limit = signed((fcw * 40 * s["adaptive_loss_ratio"]) >> 12, 14)
+        slip8_size = -slip8_new if slip8_new < 0 else slip8_new
+
+        # adaptive hold
+        hold_start = state == ADAPTIVE and not loop.holding and step8 > hold_limit
+        fell_back = loop.holding and signed(slip8_new - loop.hold_base, 14) <= hold_limit
+        timed_out = loop.holding and not fell_back and loop.hold_timer == 0
+        recovered = state == ADAPTIVE and not loop.holding and loop.saved_valid and step8 < -hold_limit
+        restore = fell_back or recovered
+
+        # loop filter
+        pi_active = state in (ACQUIRE, PLL)
+        adaptive_active = state == ADAPTIVE
+        kp = loop.kp_fast if gain_select else loop.kp_normal
+        ki = loop.ki_fast if gain_select else loop.ki_normal
+        p_term = (kp * e_sat) << 8 if pi_active else 0
+        if pi_active:
+            i_term = (ki * e_sat) << 8
+        elif adaptive_active and not loop.holding and not hold_start:
+            i_term = loop.ka * slip8_new
+        else:
+            i_term = 0
+        integ_new = clamp(loop.integ - i_term, 0, I_MAX)
+        stop_low = loop.band == 0 and loop.fine == 0
+        stop_high = loop.band == 31 and loop.fine == 255
+        if (stop_low and integ_new < loop.integ) or (stop_high and integ_new > loop.integ):
+            integ_new = loop.integ
+        integ_filtered = loop.integ_saved if restore else integ_new
+        fine_real = integ_filtered - p_term
+
+        # sigma-delta on the least bit
+        sd_sum = loop.sd_acc + ((fine_real >> 16) & 0xFFFF)
+        fine_sum = (fine_real >> 32) + (sd_sum >> 16)
+        saturated = fine_sum < 0 or fine_sum > 255
+        fine_loop = clamp(fine_sum, 0, 255)
+
+        # drift tracking
+        loop_running = pi_active or adaptive_active
+        hop_up = loop_running and fine_loop > HOP_HIGH and loop.band < 31
+        hop_down = loop_running and fine_loop < HOP_LOW and loop.band > 0
+        h_codes = wrap((loop.h + 8) >> 4, 8)
+        fine_hopped = fine_loop - h_codes if hop_up else fine_loop + h_codes
+        fine_tracked = clamp(fine_hopped, 0, 255) if hop_up or hop_down else fine_loop
+
+        def shift_h(value):
+            moved = value + (-(loop.h << 28) if hop_up else (loop.h << 28) if hop_down else 0)
+            return clamp(moved, 0, I_MAX)
+
+        integ_tracked = shift_h(integ_filtered)
+        saved_tracked = shift_h(loop.integ_saved)
+
+        # window measurements
+        window_length = SEARCH_WINDOW if state == SEARCH else MEASURE_WINDOW
+        window_start = loop.timer == window_length + 1
+        window_end = loop.timer == 1
+        window_advance = wrap(v80 - loop.mark, 32)
+        probe = wrap(loop.band_search | 1 << loop.search_bit, 5)
+        probe_fast = window_advance >= fcw * 80
+
+        # normalisation
+        target = wrap(fcw * 160, 18)
+        d64, d192, dn = loop.d64, loop.d192, loop.d_neighbour
+        band_neighbour = 30 if loop.band_chosen == 31 else loop.band_chosen + 1
+        h_balance = signed(2 * loop.product_cross - loop.product_mixed, 38)
+        fine_balance = signed(d64 + d192 - 2 * target, 38)
+        index = loop.divide_index
+        products_needed = loop.divide_step == 0 and index <= 1 and loop.product_index != 3
+        operands = {
+            (0, 0): (target, target),
+            (0, 1): (loop.target_squared, wrap(d64 - d192, 16)),
+            (1, 1): (dn, wrap(d64 + d192, 19)),
+            (1, 2): (dn, wrap(d64 - d192, 18)),
+        }.get((index & 1, loop.product_index), (d64, d192))
+        if index == 0:
+            numerator, denominator = loop.product_numerator, loop.product_denominator
+        elif index == 1:
+            numerator, denominator = wrap(abs(h_balance) << 10, 48), loop.product_denominator
+        elif index == 2:
+            numerator = wrap(abs(fine_balance) << 6, 48)
+            denominator = wrap(d64 - d192, 18)
+        else:
+            source, shift = (("alpha_normal", 16), ("rho_normal", 16), ("alpha_fast", 16),
+                             ("rho_fast", 16), ("rho_adaptive", 13))[index - 3]
+            numerator = wrap(s[source] << shift, 48)
+            denominator = loop.k
+        divide_result = loop.numerator // loop.divisor if loop.divisor else 2**48 - 1
+
+        def clip32(value):
+            return min(value, 2**32 - 1)
+
+        fine_offset = min(divide_result, 383)
+        fine_start = 128 - fine_offset if fine_balance < 0 else 128 + fine_offset
+        h_start_codes = wrap((loop.h + 8) >> 4, 8)
+        fine_low = fine_start < 128 - (h_start_codes >> 1)
+        fine_high = fine_start > 128 + (h_start_codes >> 1)
+        start_fail = (fine_start < 0 and loop.band_chosen == 0) or (fine_start > 255 and loop.band_chosen == 31)
+
+        # restarts
+        released = loop.lost_seen and not ref_lost_sync
+        search_again = restart or (released and state in (SEARCH, MEASURE))
+
+        # lock detection
+        e_size = abs(e_sat)
+        in_band = e_size < s["lock_threshold"]
+        out_of_band = e_size > s["loss_threshold"]
+        adaptive_inside = slip8_size <= adaptive_limit
+
+        # next codes
+        band_next, fine_next = loop.band, loop.fine
+        if search_again:
+            band_next, fine_next = self.start_band, self.start_fine
+        elif state == INIT and preset_start:
+            band_next, fine_next = s["preset_band"], s["preset_fine"]
+        elif loop_running:
+            band_next = loop.band + 1 if hop_up else loop.band - 1 if hop_down else loop.band
+            fine_next = fine_tracked
+        elif state == SEARCH and window_end:
+            kept = probe if probe_fast else loop.band_search
+            band_next = kept if loop.search_bit == 0 else kept | 1 << (loop.search_bit - 1)
+            fine_next = 64 if loop.search_bit == 0 else 128
+        elif state == MEASURE and window_end:
+            band_next = band_neighbour if loop.window == 1 else loop.band_chosen
+            fine_next = 192 if loop.window == 0 else 128
+        elif state == DIVIDE and index == 2 and loop.divide_step == DIVIDE_DONE:
+            up = fine_high and loop.band_chosen < 31
+            down = fine_low and loop.band_chosen > 0
+            band_next = loop.band_chosen + 1 if up else loop.band_chosen - 1 if down else loop.band_chosen
+            fine_next = clamp(fine_start - (h_start_codes if up else 0) + (h_start_codes if down else 0), 0, 255)
+
+        # REGISTERS
+        new = SimpleNamespace(**vars(loop))
+        new.df_history = list(loop.df_history)
+        new.F, new.m, new.c_ref = F_now, m_now, c_ref_now
+        new.n, new.r80, new.e80 = n_new, r80_new, e_sat
+        new.band, new.fine = band_next, fine_next
+        new.df_history = [df] + history[:15]
+        new.slip8, new.slip8_before = slip8_new, slip8_before_new
+        new.lost_seen = ref_lost_sync
+        if loop.timer:
+            new.timer = loop.timer - 1
+        if window_start:
+            new.mark = v80
+
+        if loop_running:
+            new.integ = integ_tracked
+            new.sd_acc = sd_sum & 0xFFFF
+            if loop.saved_valid:
+                new.integ_saved = saved_tracked
+
+        # sequence
+        if state == INIT:
+            new.acquired = preset_start
+            if preset_start:
+                new.state = PLL
+            else:
+                new.state, new.band_search, new.search_bit = SEARCH, 0, 4
+                new.timer = SEARCH_WINDOW + SETTLE
+        elif state == SEARCH:
+            if window_end:
+                if probe_fast:
+                    new.band_search = probe
+                if loop.search_bit == 0:
+                    new.state = MEASURE
+                    new.band_chosen = probe if probe_fast else loop.band_search
+                    new.window = 0
+                    new.timer = MEASURE_WINDOW + SETTLE
+                else:
+                    new.search_bit = loop.search_bit - 1
+                    new.timer = SEARCH_WINDOW + SETTLE
+        elif state == MEASURE:
+            if window_end:
+                measured = wrap(window_advance >> 3, 18)
+                if loop.window == 0:
+                    new.d64 = measured
+                elif loop.window == 1:
+                    new.d192 = measured
+                else:
+                    new.d_neighbour = measured
+                if loop.window == 2:
+                    new.state, new.divide_index, new.divide_step = DIVIDE, 0, 0
+                    new.product_index = new.product_count = 0
+                else:
+                    new.window = loop.window + 1
+                    new.timer = MEASURE_WINDOW + SETTLE
+        elif state == DIVIDE:
+            if products_needed:
+                if loop.product_count == 0:
+                    new.product = wrap(wrap(operands[0], 48) * wrap(operands[1], 20), 48)
+                    new.product_count = PRODUCT_STEPS
+                else:
+                    new.product_count = loop.product_count - 1
+                    if loop.product_count == 1:
+                        new.product_index = loop.product_index + 1
+                        destination = {(0, 0): ("target_squared", 32), (0, 1): ("product_numerator", 48),
+                                       (1, 0): ("product_cross", 36), (1, 1): ("product_mixed", 36)}.get(
+                            (index & 1, loop.product_index), ("product_denominator", 36))
+                        setattr(new, destination[0], wrap(loop.product, destination[1]))
+            elif loop.divide_step == 0:
+                new.numerator, new.divisor = numerator, denominator
+                new.divide_step = 1
+                new.product_index = 0
+                if index == 0 and d64 <= d192:
+                    new.state, new.cal_fail = FAIL, 1
+            elif loop.divide_step <= DIVIDE_STEPS:
+                new.divide_step = loop.divide_step + 1
+            else:
+                new.divide_step = 0
+                new.divide_index = wrap(index + 1, 3)
+                if index == 0:
+                    new.k = min(divide_result, 0xFFFF)
+                elif index == 1:
+                    new.h = 0 if (h_balance < 0) != (loop.band_chosen == 31) else min(divide_result, 0xFFF)
+                elif index == 2:
+                    if start_fail:
+                        new.state, new.cal_fail = FAIL, 1
+                    else:
+                        new.integ = fine_next << 32
+                elif index == 7:
+                    new.ka = clip32(divide_result)
+                    new.state = ALIGN
+                else:
+                    setattr(new, ("kp_normal", "ki_normal", "kp_fast", "ki_fast")[index - 3], clip32(divide_result))
+        elif state == ALIGN:
+            new.state = PLL if loop.acquired else ACQUIRE
+            new.timer = ACQUIRE_CYCLES
+        elif state == ACQUIRE:
+            if loop.timer == 1:
+                new.state, new.acquired = ALIGN, 1
+        elif state == PLL:
+            if loop.lock and adaptive:
+                new.state = ADAPTIVE
+        elif state == ADAPTIVE:
+            if not adaptive:
+                new.state = ALIGN
+
+        # lock and loss of lock
+        if state == PLL:
+            new.lock_run = min(loop.lock_run + 1, 255) if in_band else 0
+            new.loss_run = min(loop.loss_run + 1, 15) if out_of_band else 0
+            if in_band and wrap(loop.lock_run + 1, 8) >= s["lock_count"]:
+                new.lock = 1
+            if (out_of_band and wrap(loop.loss_run + 1, 4) >= s["loss_count"]) or saturated:
+                new.lock, new.loss_of_lock, new.lock_run = 0, 1, 0
+        elif state == ADAPTIVE:
+            new.lock_run = min(loop.lock_run + 1, 255) if adaptive_inside else 0
+            new.adaptive_run = min(loop.adaptive_run + 1, 4095) if not adaptive_inside else 0
+            if adaptive_inside and wrap(loop.lock_run + 1, 8) >= s["lock_count"]:
+                new.lock = 1
+            if (not adaptive_inside and wrap(loop.adaptive_run + 1, 12) >= s["adaptive_loss_cycles"]) or saturated:
+                new.lock, new.loss_of_lock = 0, 1
+        else:
+            new.lock_run = new.loss_run = new.adaptive_run = 0
+
+        # adaptive hold
+        if state != ADAPTIVE:
+            new.holding = new.saved_valid = 0
+        elif hold_start:
+            new.holding = new.saved_valid = 1
+            new.integ_saved = loop.integ
+            new.hold_base = slip8_before_new
+            new.hold_timer = s["hold_cycles"]
+        elif fell_back or recovered:
+            new.holding = new.saved_valid = 0
+        elif timed_out:
+            new.holding = 0
+        elif loop.holding:
+            new.hold_timer = wrap(loop.hold_timer - 1, 12)
+
+        # reference loss
+        if ref_lost_sync:
+            new.lock, new.loss_of_lock = 0, 1
+        if released and state >= ALIGN and state != FAIL:
+            new.state = ALIGN
+
+        # register writes
+        if clear_status:
+            new.loss_of_lock = 0
+        if write_now and address in range(ADDRESS["k"], ADDRESS["ka"] + 1):
+            name = LOOP_REGISTERS[address - ADDRESS["k"]]
+            setattr(new, name, wrap(data, WIDTH[name]))
+
+        # restarts
+        if search_again:
+            new.state, new.band_search, new.search_bit = SEARCH, 0, 4
+            new.timer = SEARCH_WINDOW + SETTLE
+            new.acquired = 0
+        if restart:
+            new.integ = self.start_fine << 32
+            new.sd_acc = 0
+            new.lock = new.loss_of_lock = new.cal_fail = 0
+
+        self.loop = new
+

@@ -1,0 +1,270 @@
+import random
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from kayra import readout
+from kayra.model import controller
+from kayra.model.controller import Controller
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+BENCH = Path(__file__).parent / "rtl" / "tb_controller.sv"
+LOGIC = [RTL / name for name in ("kayra_logic.sv", "kayra_registers.sv", "kayra_loop.sv", "kayra_readout.sv",
+                                  "kayra_codes.sv", "kayra_watchdog.sv")]
+DUMP_FIELDS = ("edge", "band", "fine", "b_lines", "f_lines", "e80", "F", "m", "c_ref", "N", "R80", "lock",
+               "loss_of_lock", "cal_fail", "fcw_error", "state", "k", "h", "integrator", "kp_normal",
+               "ki_normal", "kp_fast", "ki_fast", "ka", "status")
+
+
+# STIMULUS
+
+class Ring:
+    """Period-linear ring in ps against a 4000 ps reference, giving the read-out word of each edge."""
+
+    def __init__(self, rng, t0=150.0, a_band=8.0, a_fine=0.0533, M0=1):
+        self.rng, self.t0, self.a_band, self.a_fine, self.M0 = rng, t0, a_band, a_fine, M0
+        self.phase = 1000.0 + rng.random()
+        self.stretch = 1.0
+        self.codes = (16, 128)
+
+    def word(self, state):
+        band, fine = self.codes
+        self.phase += 4000.0 / (self.t0 + self.a_band * band + self.a_fine * fine) / self.stretch
+        self.codes = (state.band, state.fine)
+        count = int(self.phase)
+        F = min(int((self.phase - count) * 10), 9)
+        pick = self.rng.choice((None, 0, 1)) if self.rng.random() < 0.2 else None
+        return readout.encode(count % 2**32, F, readout.retimer_late(F, pick), self.M0)
+
+
+class Stimulus:
+    """Drives the Python copy and records the same sequence for the Icarus testbench."""
+
+    def __init__(self, model, rng):
+        self.model, self.rng = model, rng
+        self.lines, self.states = [], []
+        self.ring = Ring(rng)
+        self.state = model.snapshot()
+
+    def edges(self, count, words=None):
+        for _ in range(count):
+            word = self.ring.word(self.state) if words is None else words()
+            wd = 1 if len(self.states) % 2 else 0
+            self.state = self.model.clock(word, wd)
+            self.lines.append(f"0 {word} {wd}")
+            self.states.append(self.state)
+
+    def write(self, name, value):
+        self.model.write(name, value)
+        self.lines.append(f"1 {controller.ADDRESS[name]} {value}")
+
+    def stop(self, wdclk_edges):
+        self.model.wdclk(wdclk_edges)
+        self.lines.append(f"2 {wdclk_edges}")
+
+    def reset(self):
+        self.model.reset()
+        self.lines.append("3")
+
+
+def calibrated_sequence(rng):
+    model = Controller(fcw=256)
+    run = Stimulus(model, rng)
+    run.edges(1500)                               # cold start to lock
+    run.write("mode", 1)
+    run.edges(300)
+    run.ring.stretch = 1.013                      # droop in adaptive mode
+    run.edges(250)
+    run.ring.stretch = 1.0
+    run.edges(200)
+    run.write("fcw", 336)                         # illegal
+    run.edges(4)
+    run.write("status", 0)
+    run.edges(4)
+    run.write("fcw", 257)                         # a fraction only
+    run.edges(150)
+    run.stop(12)                                  # CKR stopped
+    run.ring.phase += 77.3
+    run.edges(300)
+    run.edges(200, words=lambda: rng.randrange(2048))
+    run.write("fcw", 192)                         # new integer part
+    run.edges(1600)
+    for name in ("lock_threshold", "loss_count", "kp_fast", "h", "preset_phase", "hold_ratio"):
+        run.write(name, rng.randrange(2**min(controller.WIDTH[name], 16)))
+        run.edges(rng.randrange(3, 9))
+    run.edges(300)
+    run.reset()
+    run.edges(400, words=lambda: rng.randrange(2048))
+    return run
+
+
+def preset_sequence(rng):
+    model = Controller(start=1, fcw=256, preset_band=12, preset_fine=75, preset_phase=0x013, k=1118)
+    run = Stimulus(model, rng)
+    run.ring.codes = (12, 75)
+    run.edges(600)
+    run.write("mode", 2)
+    run.edges(300)
+    run.write("ki_fast", model.read("ki_fast") // 2)
+    run.edges(100)
+    run.write("fcw", 260)
+    run.edges(300)
+    run.stop(3)
+    run.edges(50)
+    run.stop(9)
+    run.edges(400)
+    run.write("mode", 3)
+    run.edges(500)
+    run.edges(300, words=lambda: rng.randrange(2048))
+    return run
+
+
+SEQUENCES = {
+    "calibrated": (calibrated_sequence, {}),
+    "preset": (preset_sequence, {"START": 1, "PRESET_BAND": 12, "PRESET_FINE": 75, "PRESET_PHASE": 0x013,
+                                 "K": 1118}),
+}
+
+
+# BIT-TRUE COMPARISON
+
+def run_rtl(folder, defines, lines):
+    for name in ("iverilog", "vvp"):
+        if shutil.which(name) is None:
+            pytest.fail(f"{name} is not on PATH")
+    binary = folder / "controller.vvp"
+    arguments = [f"-D{name}={value}" for name, value in defines.items()]
+    done = subprocess.run(["iverilog", "-g2012", *arguments, "-o", str(binary), str(BENCH), *map(str, LOGIC)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    stimulus, dump = folder / "stimulus.txt", folder / "dump.txt"
+    stimulus.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["vvp", "-n", str(binary), f"+stimulus={stimulus}", f"+dump={dump}"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0 and "PASS tb_controller" in done.stdout, (done.stdout + done.stderr)[-3000:]
+    return [[int(value) for value in line.split()] for line in dump.read_text().splitlines()]
+
+
+def mismatches(rtl_rows, states):
+    """Edges where the RTL dump and the Python copy differ, with the fields that differ."""
+    found = []
+    for index, (rtl, state) in enumerate(zip(rtl_rows, states)):
+        values = vars(state)
+        for field, value in zip(DUMP_FIELDS[1:-1], rtl[1:-1]):
+            if field == "e80":
+                value = controller.signed(value, 16)
+            if value != values[field]:
+                found.append((index, field, value, values[field]))
+    return found
+
+
+@pytest.mark.parametrize("name", sorted(SEQUENCES))
+def test_python_copy_is_bit_true(tmp_path, name):
+    build, defines = SEQUENCES[name]
+    run = build(random.Random(17))
+    rtl_rows = run_rtl(tmp_path, defines, run.lines)
+    assert len(rtl_rows) == len(run.states) > 2500
+    assert [row[0] for row in rtl_rows] == list(range(len(rtl_rows)))
+    assert mismatches(rtl_rows, run.states)[:20] == []
+    visited = {state.state_name for state in run.states}
+    expected_states = {"calibrated": {"search", "measure", "divide", "align", "acquire", "pll", "adaptive"},
+                       "preset": {"pll", "adaptive", "align"}}[name]
+    assert expected_states <= visited, visited
+
+
+def test_status_read_is_bit_true(tmp_path):
+    run = calibrated_sequence(random.Random(17))
+    rtl_rows = run_rtl(tmp_path, {}, run.lines[:3000])
+    replay = Stimulus(Controller(fcw=256), random.Random(17))
+    for line in run.lines[:3000]:
+        kind, *values = line.split()
+        if kind == "0":
+            replay.state = replay.model.clock(int(values[0]), int(values[1]))
+            replay.states.append(replay.model.read("status"))
+        elif kind == "1":
+            name = next(key for key, address in controller.ADDRESS.items() if address == int(values[0]))
+            replay.model.write(name, int(values[1]))
+        elif kind == "2":
+            replay.model.wdclk(int(values[0]))
+        else:
+            replay.model.reset()
+    assert [row[-1] for row in rtl_rows] == replay.states
+
+
+# INTERFACE
+
+def test_write_takes_effect_on_the_third_edge():
+    model = Controller(start=1, preset_band=12, preset_fine=75, k=1118)
+    word = readout.encode(1000, 1, False)
+    for _ in range(5):
+        model.clock(word)
+    model.write("lock_threshold", 9)
+    assert model.read("lock_threshold") == 20
+    model.clock(word)
+    model.clock(word)
+    assert model.read("lock_threshold") == 20
+    model.clock(word)
+    assert model.read("lock_threshold") == 9
+
+
+def test_preset_start_is_in_run_on_the_third_edge():
+    model = Controller(start=1, preset_band=12, preset_fine=75, k=1118)
+    word = readout.encode(1000, 5, True)
+    states = [model.clock(word) for _ in range(3)]
+    assert [state.state_name for state in states] == ["init", "init", "pll"]
+    assert states[-1].R80 % 80 == 16 and states[-1].e80 == -28
+    assert (states[-1].band, states[-1].fine) == (12, 75)
+
+
+def test_lock_drops_while_ckr_is_stopped():
+    model = Controller(start=1, preset_band=12, preset_fine=75, k=1118)
+    for k in range(70):
+        state = model.clock(readout.encode(1000 + 16 * k, 1, False), wdclk_edges=k % 2)
+    assert state.lock == 1 and state.e80 == 4
+    model.wdclk(5)
+    assert model.lock == 1
+    model.wdclk(3)
+    assert model.lock == 0 and model.loss_of_lock == 1
+
+
+def test_illegal_fcw_changes_nothing():
+    model = Controller(start=1, preset_band=12, preset_fine=75, k=1118)
+    word = readout.encode(1000, 1, False)
+    for _ in range(4):
+        model.clock(word)
+    before = model.snapshot()
+    model.write("fcw", 21 * 16)
+    for _ in range(3):
+        state = model.clock(word)
+    assert state.fcw_error == 1 and state.fcw == 256 and state.state == before.state
+
+
+@pytest.mark.parametrize("arguments", [{"fcw_word": 256}, {"fcw": 512}, {"fcw": -1}, {"k": 1.5}, {"M0": 7}])
+def test_garbled_registers_are_refused(arguments):
+    with pytest.raises((ValueError, TypeError)):
+        Controller(**arguments)
+
+
+def test_garbled_inputs_are_refused():
+    model = Controller()
+    with pytest.raises(ValueError):
+        model.clock(2048)
+    with pytest.raises(TypeError):
+        model.clock(1.0)
+    with pytest.raises(ValueError):
+        model.write("gain", 1)
+    with pytest.raises(ValueError):
+        model.write("fcw", 2**32)
+
+
+def test_comparison_finds_a_planted_difference(tmp_path, monkeypatch):
+    # Deliberate test bug: the Python copy takes 0.0375 UI as the lock offset, which the comparison must catch.
+    monkeypatch.setattr(controller, "LOCK_OFFSET", 3)
+    build, defines = SEQUENCES["preset"]
+    run = build(random.Random(17))
+    rtl_rows = run_rtl(tmp_path, defines, run.lines)
+    found = mismatches(rtl_rows, run.states)
+    assert found and found[0][:2] == (2, "e80")
