@@ -2,15 +2,18 @@
 `timescale 1ps/1ps
 
 module behavioural_dividers #(
-    parameter integer Q_DELAY = 12,     // rising t0 to q
+    parameter integer Q_DELAY = 12,      // rising t0 to q
     parameter integer RIPPLE_DELAY = 10, // per ripple stage
-    parameter integer FLOP_DELAY = 15    // read-out and parity flops
+    parameter integer FLOP_DELAY = 15,   // ckr to the read-out register
+    parameter integer PARITY_DELAY = 15, // ref to the parity flop
+    parameter integer SHOT_DELAY = 15    // falling t0 through the one-shot to the ripple bits
 ) (
     input  wire        t0,
     input  wire        ref_clk,
     input  wire        ckr,
     input  wire [4:0]  s,
-    output reg  [10:0] o
+    output reg  [10:0] o,
+    output wire        wdclk
 );
     reg       q = 1'b0;
     reg [3:0] r = 4'd0;
@@ -18,6 +21,7 @@ module behavioural_dividers #(
     reg       armed = 1'b0;
 
     initial o = 11'd0;
+    assign wdclk = r[3];
 
     // DIVIDE BY TWO AND RIPPLE
     always @(posedge t0) q <= #(Q_DELAY) ~q;
@@ -27,7 +31,7 @@ module behavioural_dividers #(
     always @(negedge r[2]) r[3] <= #(RIPPLE_DELAY) ~r[3];
 
     // PARITY
-    always @(posedge ref_clk) p <= #(FLOP_DELAY) q;
+    always @(posedge ref_clk) p <= #(PARITY_DELAY) q;
 
     // READ-OUT REGISTER
     always @(posedge ckr) begin
@@ -38,7 +42,7 @@ module behavioural_dividers #(
     // One-shot capture of the ripple bits, on the first falling t0 after ckr with q high.
     always @(negedge t0) begin
         if (armed && q) begin
-            o[10:7] <= #(FLOP_DELAY) r;
+            o[10:7] <= #(SHOT_DELAY) r;
             armed <= 1'b0;
         end
     end

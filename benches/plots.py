@@ -32,15 +32,30 @@ def tuning(record, out):
 
 def lock(record, out):
     errors = record["settle_e_ui"]
-    figure, axis = plt.subplots(figsize=(5, 3.4), dpi=110)
-    axis.plot(range(len(errors)), errors, ".-", lw=0.8)
-    axis.axhline(0.25, color="0.5", ls="--", lw=0.8)
-    axis.axhline(-0.25, color="0.5", ls="--", lw=0.8)
+    transistor = record.get("transistor_e_ui", [])
+    figure, axes = plt.subplots(1, 2 if transistor else 1, figsize=(8 if transistor else 5, 3.4), dpi=110,
+                                squeeze=False)
+    axis = axes[0][0]
+    axis.plot(range(len(errors)), errors, ".-", lw=0.8, label="settling run")
+    model = record.get("model_e_ui")
+    if model:
+        # both responses run to the end of the settling run
+        start = len(errors) - len(model)
+        axis.plot(range(start, len(errors)), model, "-", lw=0.8, color="k", label="model")
+    for level in (0.25, -0.25):
+        axis.axhline(level, color="0.5", ls="--", lw=0.8)
     axis.axvline(record["step_cycle"], color="r", lw=0.8, label="FCW 16 to 16.25")
     axis.set_xlabel("reference cycle after the loop closed")
     axis.set_ylabel("phase error e (UI)")
     axis.set_title(f"Lock at 10 MHz setting, {record['corner']} (settling run)", fontsize=10)
     axis.legend(fontsize=7)
+    if transistor:
+        axis = axes[0][1]
+        axis.plot(range(len(transistor)), transistor, ".-", lw=0.8)
+        axis.axhline(0, color="0.5", lw=0.8)
+        axis.set_xlabel("reference cycle")
+        axis.set_ylabel("phase error on the waveform (UI)")
+        axis.set_title(f"Ten cycles of the whole top, {record['corner']} (schematic)", fontsize=10)
     figure.text(0.01, 0.01, NOTE, fontsize=6, color="0.4")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(out)

@@ -14,7 +14,6 @@ import standins  # noqa: E402
 
 TARGETS = (2.5e9, 5.0e9)
 WALK_STEP = 2e-12
-REF_EDGE = 30e-12
 WARMUP = 2                   # reference cycles before the first decoded one
 SLICES = 8
 MAX_STEP = 3e-12             # 2 ps cost 40% more
@@ -43,17 +42,16 @@ def ring_shape(fit, target, folder, corner):
 
 # READ-OUT DECK
 
-def slice_deck(header, netlist, ring, period, ref_period, first_point, points):
+def slice_deck(header, netlist, ring, period, ref_period, first_point, points, extra_saved=()):
     """Read-out blocks on transistors with a ring stand-in; REF walks WALK_STEP a cycle."""
     start = 0.5e-9
     # Phase of the ring at each reference edge drops by WALK_STEP per cycle; a slice starts
     # where the previous one ends.
     phase0 = (first_point - WARMUP) * WALK_STEP / period
     lines = [f"read-out slice from point {first_point}", header, netlist, "",
-             standins.SUPPLY, "", "* REFERENCE THROUGH 50 OHM",
-             f"Vref ref_src 0 PULSE(0 {{vdd}} {start:.4e} {REF_EDGE:.1e} {REF_EDGE:.1e} "
-             f"{ref_period / 2 - REF_EDGE:.4e} {ref_period:.4e})",
-             "Rref ref_src ref_in 50", "Xrefrx ref_in ref vdd 0 refrx", ""]
+             standins.SUPPLY, ""]
+    lines += standins.reference_pin(start, ref_period)
+    lines += ["Xrefrx ref_in ref vdd 0 refrx", ""]
     ring_lines, initial = standins.ring_lines(ring, period * 1e12, phase0)
     lines += ring_lines
     lines += ["", "* READ-OUT BLOCKS"]
@@ -63,7 +61,7 @@ def slice_deck(header, netlist, ring, period, ref_period, first_point, points):
               "Xretimer t0 ref ckr vdd 0 retimer", "", "* LOGIC INPUTS"]
     lines += [f"C{bit} {bit} 0 {OUTPUT_LOAD:.2e}" for bit in BITS + ["ckr"]]
     stop = start + (WARMUP + points + 1) * ref_period
-    saved = ["t0", "ref", "ckr"] + BITS
+    saved = ["t0", "ref", "ckr"] + BITS + list(extra_saved)
     vectors = " ".join(f"v({name})" for name in saved)
     lines += [f".ic v(phi)={initial['phi']:.6f}", spice.TRANSIENT_OPTIONS, ".control",
               f"save {vectors}", f"tran 1p {stop:.4e} 0 {MAX_STEP:.0e} uic",
@@ -164,6 +162,7 @@ def main():
     print(f"tau_ps = {regeneration['tau'] * 1e12:.3f}")
     print(f"resolution_ps = {regeneration['t_res'] * 1e12:.1f}")
     print(f"mtbf_years = {regeneration['mtbf_years']:.4g}")
+    print(spice.cpu_line())
 
 
 if __name__ == "__main__":

@@ -13,6 +13,7 @@ VDD = {"tt": 0.70, "ss": 0.665, "ff": 0.735}
 CLK_EDGE = 15e-12     # tap inverter input edge
 REF_EDGE = 30e-12     # receiver input edge
 WARMUP_EDGES = 2      # falling clk edges before the one under test
+SOURCE_LOAD = 10e-15  # wire and gate of the stage before each driver
 
 
 class MetastabilityError(RuntimeError):
@@ -130,10 +131,10 @@ def _deck(corner, offset, edge, f_clk, step):
         "N2 y a vdd vdd pmos_lvt l=20n nfin={n}",
         ".ends driver",
         "Vdd vdd 0 {vdd}",
-        f"Vclk clk_source 0 {clk}",
+        *spice.driven_pin("clk", "clk_source", clk, load=SOURCE_LOAD),
         "Xclk clk_source clk vdd 0 driver n=4",
         "Cclk clk 0 {3e-15*cap_scale}",
-        f"Vref ref_source 0 {ref}",
+        *spice.driven_pin("ref", "ref_source", ref, load=SOURCE_LOAD),
         "Xref ref_source ref vdd 0 driver n=8",
         "Cref ref 0 {4e-15*cap_scale}",
         "Xretimer clk ref ckr vdd 0 retimer",

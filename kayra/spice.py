@@ -1,9 +1,13 @@
 """Running ngspice decks for the Kayra benches."""
 
+import fcntl
 import math
 import os
 import re
 import subprocess
+import threading
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,6 +17,10 @@ MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 # noise decks keep the default solver.
 TRANSIENT_OPTIONS = ".options method=trap klu"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
+SLOT_COUNT = 8                # ngspice processes at once across every bench, one a core
+SLOT_FOLDER = ROOT / "build" / "slots"
+PRIORITIES = ("long", "short")
+POLL = 0.5                    # s between attempts while every slot is taken
 
 
 class SimulationError(RuntimeError):
@@ -68,15 +76,142 @@ def netlist_text(cells):
     return "\n".join(texts)
 
 
+def driven_pin(name, node, wave, resistance=50.0, load=50e-15, ground="0"):
+    """A stimulus reaching node through a source resistance into a load capacitance.
+
+    A source corner straight into a bare gate is a node of femtoseconds, where Newton fails at
+    time steps of delmin/8, so no bench drives a gate without both.
+    """
+    if not (math.isfinite(resistance) and resistance > 0 and math.isfinite(load) and load > 0):
+        raise ValueError(f"source resistance {resistance} and load {load} must be positive")
+    return [f"V{name} {node}_src {ground} {wave}",
+            f"R{name} {node}_src {node} {resistance:g}",
+            f"C{name} {node} {ground} {load:.3e}"]
+
+
 def write_spiceinit(folder):
     Path(folder, ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi_path()}\n")
 
 
-def run(deck, folder, name="deck", stop_ns=None, timeout=None):
-    """Run one deck in batch mode and return its log text.
+# SLOTS ACROSS BENCHES
+
+class Slots:
+    """A fixed number of ngspice slots shared by every process through flock on files in one folder.
+
+    A long run waiting for a slot holds a shared lock on the priority file, and short runs wait
+    while any long run does, so the long transistor runs take the slots first.
+    """
+
+    def __init__(self, folder, count=SLOT_COUNT):
+        folder = Path(folder)
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise SimulationError(f"slot count must be a positive integer, got {count!r}")
+        if not folder.is_dir():
+            raise SimulationError(f"slot folder missing: {folder}")
+        self.folder = folder
+        self.paths = [folder / f"slot{index}" for index in range(count)]
+        self.priority_path = folder / "priority"
+        for path in self.paths + [self.priority_path]:
+            try:
+                with open(path, "a"):
+                    pass
+            except OSError as exc:
+                raise SimulationError(f"slot file cannot be written: {path} ({exc})") from exc
+
+    def _long_waiting(self):
+        with open(self.priority_path, "a") as handle:
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                return True
+            fcntl.flock(handle, fcntl.LOCK_UN)
+            return False
+
+    def _try_take(self):
+        for path in self.paths:
+            handle = open(path, "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            return handle
+        return None
+
+    @contextmanager
+    def take(self, priority="short"):
+        if priority not in PRIORITIES:
+            raise ValueError(f"priority must be one of {PRIORITIES}, got {priority!r}")
+        waiting = None
+        if priority == "long":
+            waiting = open(self.priority_path, "a")
+            fcntl.flock(waiting, fcntl.LOCK_SH)
+        try:
+            while True:
+                handle = None
+                if priority == "long" or not self._long_waiting():
+                    handle = self._try_take()
+                if handle is not None:
+                    break
+                time.sleep(POLL)
+        finally:
+            if waiting is not None:
+                waiting.close()
+        try:
+            yield Path(handle.name).name
+        finally:
+            handle.close()
+
+
+_slots = {}
+_slots_lock = threading.Lock()
+
+
+def default_slots():
+    """The project's slots: SLOT_COUNT in build/slots, unless KAYRA_SLOTS and KAYRA_SLOT_FOLDER say otherwise.
+
+    A run by hand beside other work can keep to its own share of cores with both.
+    """
+    text = os.environ.get("KAYRA_SLOTS", str(SLOT_COUNT))
+    try:
+        count = int(text)
+    except ValueError as exc:
+        raise SimulationError(f"KAYRA_SLOTS must be an integer, got {text!r}") from exc
+    folder = Path(os.environ.get("KAYRA_SLOT_FOLDER", SLOT_FOLDER))
+    with _slots_lock:
+        if (folder, count) not in _slots:
+            try:
+                folder.mkdir(parents=True, exist_ok=True)
+            except OSError as exc:
+                raise SimulationError(f"slot folder cannot be made: {folder} ({exc})") from exc
+            _slots[folder, count] = Slots(folder, count)
+        return _slots[folder, count]
+
+
+# CPU TIME
+
+_cpu = {"seconds": 0.0, "runs": 0}
+_cpu_lock = threading.Lock()
+
+
+def cpu_seconds():
+    """User and system CPU of every ngspice run of this process so far, from the kernel."""
+    with _cpu_lock:
+        return _cpu["seconds"]
+
+
+def cpu_line(prefix="cpu_minutes"):
+    return f"{prefix} = {cpu_seconds() / 60:.2f}"
+
+
+# RUNNING A DECK
+
+def run(deck, folder, name="deck", stop_ns=None, priority="short", slots=None):
+    """Run one deck in batch mode in a slot and return its log text.
 
     Raises SimulationError on any ngspice error or when the transient did not reach stop_ns,
-    because an aborted ASAP7 run can still exit with code 0.
+    because an aborted ASAP7 run can still exit with code 0. The CPU time of the child is added
+    to cpu_seconds() and written at the end of the log.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -84,20 +219,29 @@ def run(deck, folder, name="deck", stop_ns=None, timeout=None):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                              capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError as exc:
-        raise SimulationError("ngspice is not on PATH") from exc
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{name}: ngspice passed its time limit") from exc
-    log = done.stdout + done.stderr
-    log_path.write_text(log)
+    slots = slots or default_slots()
+    with slots.take(priority):
+        # wait4 gives this child's own rusage, where RUSAGE_CHILDREN would mix the runs of other threads
+        with open(log_path, "w") as output:
+            try:
+                child = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder,
+                                         stdout=output, stderr=subprocess.STDOUT)
+            except FileNotFoundError as exc:
+                raise SimulationError("ngspice is not on PATH") from exc
+            _, status, usage = os.wait4(child.pid, 0)
+            child.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    with _cpu_lock:
+        _cpu["seconds"] += cpu
+        _cpu["runs"] += 1
+    log = log_path.read_text(errors="replace")
+    with open(log_path, "a") as output:
+        output.write(f"\ncpu_seconds_of_process = {cpu:.3f}\n")
     bad = [line for line in log.splitlines()
            if re.search(r"\berror\b|aborted|singular matrix|timestep too small|failed", line, re.I)
            and "warning" not in line.lower()]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"{name}: ngspice failed (exit {done.returncode}): "
+    if child.returncode != 0 or bad:
+        raise SimulationError(f"{name}: ngspice failed (exit {child.returncode}): "
                               + "; ".join(bad[:5]) + f" -- see {log_path}")
     if stop_ns is not None:
         reached = reached_ns(log)
@@ -152,6 +296,9 @@ def read_wrdata(path, names):
         raise SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * len(names)}")
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"{path}: non-finite samples")
+    # Event-driven XSPICE steps write one time point several times; keep the last of each.
+    repeated = np.append(np.diff(data[:, 0]) == 0, False)
+    data = data[~repeated]
     out = {"time": data[:, 0]}
     for index, name in enumerate(names):
         out[name] = data[:, 2 * index + 1]

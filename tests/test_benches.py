@@ -12,7 +12,8 @@ import readout  # noqa: E402
 import standins  # noqa: E402
 from kayra import measure, osc, spice  # noqa: E402
 from kayra import readout as rule  # noqa: E402
-from kayra.cosim import CYCLE_COLUMNS  # noqa: E402
+from kayra import cosim  # noqa: E402
+from kayra.cosim import CYCLE_COLUMNS, STATES  # noqa: E402
 from kayra.spice import SimulationError  # noqa: E402
 
 PS = 1e-12
@@ -64,41 +65,58 @@ def phase_at(rises, edge):
 
 # CYCLE TABLES
 
-def row(e80=0, fine=100, N=0, F=0, time_ps=0):
+PLL = STATES.index("pll")
+
+
+def row(e80=0, fine=100, N=0, F=0, time_ps=0, state=PLL, cycle=0):
     values = dict.fromkeys(CYCLE_COLUMNS, 0)
-    values.update(e80=e80, fine=fine, N=N, F=F, time_ps=time_ps)
+    values.update(e80=e80, fine=fine, N=N, F=F, time_ps=time_ps, state=state, cycle=cycle)
     return values
 
 
-def table_of(e80s, fines=None):
+def table_of(e80s, fines=None, first_pll=0, step=None):
+    """Rows with the reference phase advancing at FCW 16, and at 16.25 from row `step` on."""
     fines = fines or [100] * len(e80s)
-    return [row(e80=e, fine=f) for e, f in zip(e80s, fines)]
+    rows, r80 = [], 16
+    for index, (e, f) in enumerate(zip(e80s, fines)):
+        if index > first_pll:
+            r80 += 1300 if step is not None and index >= step else 1280
+        rows.append(row(e80=e, fine=f, state=PLL if index >= first_pll else 0, cycle=index))
+        rows[-1]["R80"] = r80 if index >= first_pll else 0
+    return rows
 
 
 # ACTING CYCLES
 
-def test_acting_starts_at_first_preset_row():
-    table = table_of([33, 31, -32, 32, 5, 32])
+def test_acting_starts_at_first_pll_row():
+    table = table_of([33, 31, -32, 32, 5, 32], first_pll=3)
     assert closed_loop.acting(table) == table[3:]
 
 
-def test_acting_without_preset_raises():
+def test_acting_without_pll_mode_raises():
     with pytest.raises(SimulationError):
-        closed_loop.acting(table_of([0, 31, 33, -32]))
+        closed_loop.acting(table_of([0, 31, 33, -32], first_pll=4))
+
+
+def test_step_index_counts_from_acting_cycles():
+    table = table_of([0] * 30, first_pll=2, step=15)
+    assert closed_loop.step_index(closed_loop.acting(table)) == 13
+    with pytest.raises(SimulationError):
+        closed_loop.step_index(closed_loop.acting(table_of([0] * 30, first_pll=2)))
 
 
 # LOCK
 
 def settled(e80_last=0, where=-1):
-    e80s = [32] + [0] * 33
+    e80s = [0, 0, 32] + [0] * 31 + [0] * 12
     e80s[where] = e80_last
-    return table_of(e80s)
+    return table_of(e80s, first_pll=2, step=15)
 
 
 def test_lock_when_every_last_cycle_is_small():
     locked, errors = closed_loop.lock_figures(settled())
     assert locked == 1
-    assert len(errors) == 34 and errors[0] == pytest.approx(0.4)
+    assert len(errors) == 44 and errors[0] == pytest.approx(0.4)
 
 
 @pytest.mark.parametrize("where", [-20, -1])
@@ -117,61 +135,81 @@ def test_lock_ignores_cycle_before_window():
     assert closed_loop.lock_figures(settled(60, -21))[0] == 1
 
 
-def test_lock_with_too_few_cycles_raises():
+def test_lock_needs_the_window_after_the_step():
     with pytest.raises(SimulationError):
-        closed_loop.lock_figures(table_of([32] + [0] * 32))
+        closed_loop.lock_figures(table_of([32] * 33, first_pll=2, step=15))
 
 
-# FIRST FINE CODE MOVE
+# CORRECTION SIGN FROM THE WAVEFORM
 
-def test_correction_down_is_right():
-    table = table_of([10, 32, 30, 25, 20], [90, 100, 100, 99, 101])
-    correct, first = closed_loop.correction_figure(table, 100)
-    assert correct == 1 and first is table[3]
-
-
-def test_correction_up_is_wrong():
-    table = table_of([32, 30, 25, 20], [100, 100, 101, 99])
-    correct, first = closed_loop.correction_figure(table, 100)
-    assert correct == 0 and first is table[2]
+def test_correction_known_fall():
+    errors = [0.2, 0.17, 0.12, 0.08, 0.05, 0.04, 0.02, 0.01, 0.0, 0.01]
+    assert closed_loop.correction_figure(errors) == (1, pytest.approx(0.19))
 
 
-def test_correction_without_move_raises():
-    with pytest.raises(SimulationError):
-        closed_loop.correction_figure(table_of([90, 32, 30, 25], [90, 100, 100, 100]), 100)
+def test_correction_growing_error_scores_zero():
+    errors = [0.2, 0.24, 0.29, 0.33, 0.38, 0.42, 0.47, 0.5, 0.55, 0.6]
+    correct, fall = closed_loop.correction_figure(errors)
+    assert correct == 0 and fall == pytest.approx(-0.4)
 
 
-# COUNT ERRORS ON THE TRANSISTOR RUN
+def test_correction_follows_the_first_error_sign():
+    assert closed_loop.correction_figure([-0.2, -0.15, -0.05]) == (1, pytest.approx(0.15))
+    assert closed_loop.correction_figure([-0.2, -0.25, -0.35]) == (0, pytest.approx(-0.15))
+
+
+@pytest.mark.parametrize("last, expected", [(0.11, 0), (0.09, 1)])
+def test_correction_threshold(last, expected):
+    assert closed_loop.correction_figure([0.2, 0.15, last])[0] == expected
+
+
+@pytest.mark.parametrize("errors", [[0.2], [0.2, np.nan], [], [[0.2, 0.1]], [0.0, 0.1]])
+def test_correction_refuses_garbled_errors(errors):
+    with pytest.raises(ValueError):
+        closed_loop.correction_figure(errors)
+
+
+# COUNT ERRORS AND PHASE ERROR ON THE TRANSISTOR RUN
 
 T_RING = 250 * PS
 # uneven reference periods, so that answering the wrong edge shows
-REF_FRACTIONS = [0.3, 0.85, 0.1, 0.55, 0.7, 0.2, 0.95, 0.4, 0.65]
+REF_FRACTIONS = [0.3, 0.85, 0.1, 0.55, 0.7, 0.2, 0.95, 0.4, 0.65, 0.15, 0.45]
 
 
-def loop_run(cycles=len(REF_FRACTIONS)):
+def loop_run(cycles=len(REF_FRACTIONS), drift=0.0):
+    """Rows whose R80 puts the true error at 0.2 UI on the first edge and moves it by drift a cycle."""
     refs = 1.5e-9 + np.cumsum([0.0] + [(16 + x) * T_RING for x in REF_FRACTIONS[:cycles - 1]])
     ckrs = refs + 600 * PS
     time = grid(ckrs[-1] + 3e-9)
     t0, rises = clock(time, 0.2e-9 + RAMP, T_RING)
     waves = {"time": time, "xtop.t0": t0, "xtop.ref": pulses(time, refs, 2e-9),
              "ckr": pulses(time, ckrs, 2e-9)}
-    table = [row(e80=32, time_ps=round(ckrs[0] / PS) + 1)]
+    table = [row(e80=16, time_ps=round(ckrs[0] / PS) + 1)]
+    truths = []
     for index in range(1, cycles):
         count, fraction = phase_at(rises, refs[index - 1])
+        truth = count + 7 + fraction
+        truths.append(truth)
+        r80 = round((truth + 0.05 + 0.2 + drift * (index - 1)) * 80)
         table.append(row(N=count + 7, F=int(fraction * 10), time_ps=round(ckrs[index] / PS) + 1))
+        table[-1]["R80"] = r80
     return table, waves
+
+
+def edges(waves):
+    return closed_loop.edges_of(waves, VDD, "xtop.t0", "xtop.ref", "ckr")
 
 
 def test_count_errors_none_when_words_match():
     table, waves = loop_run()
-    assert closed_loop.count_errors(table, waves, VDD) == (0, len(table) - 1)
+    assert closed_loop.count_errors(table, *edges(waves)) == (0, len(table) - 1)
 
 
 @pytest.mark.parametrize("slip", [1, -1])
 def test_count_errors_finds_slipped_count(slip):
     table, waves = loop_run()
     table[4]["N"] += slip
-    assert closed_loop.count_errors(table, waves, VDD) == (1, len(table) - 1)
+    assert closed_loop.count_errors(table, *edges(waves)) == (1, len(table) - 1)
 
 
 @pytest.mark.parametrize("slip", [1, -1])
@@ -179,27 +217,175 @@ def test_count_errors_passes_fraction_off_by_one_tenth(slip):
     table, waves = loop_run()
     index = next(i for i in range(1, len(table)) if 1 <= table[i]["F"] <= 8)
     table[index]["F"] += slip
-    assert closed_loop.count_errors(table, waves, VDD)[0] == 0
+    assert closed_loop.count_errors(table, *edges(waves))[0] == 0
 
 
-def test_count_errors_with_too_few_cycles_raises():
-    table, waves = loop_run(cycles=5)
+def test_count_errors_needs_every_judged_cycle():
+    table, waves = loop_run(cycles=10)
     with pytest.raises(SimulationError):
-        closed_loop.count_errors(table, waves, VDD)
+        closed_loop.count_errors(table, *edges(waves))
 
 
 def test_count_errors_missing_ckr_raises():
-    table, waves = loop_run()
+    _, waves = loop_run()
     del waves["ckr"]
     with pytest.raises(KeyError):
-        closed_loop.count_errors(table, waves, VDD)
+        edges(waves)
 
 
 def test_count_errors_garbled_t0_raises():
-    table, waves = loop_run()
+    _, waves = loop_run()
     waves["xtop.t0"][1000] = np.nan
     with pytest.raises(ValueError):
-        closed_loop.count_errors(table, waves, VDD)
+        edges(waves)
+
+
+@pytest.mark.parametrize("drift", [0.0, -0.02, 0.03])
+def test_waveform_errors_known_values(drift):
+    table, waves = loop_run(drift=drift)
+    errors = closed_loop.waveform_errors(table, *edges(waves))
+    expected = 0.2 + drift * np.arange(len(table) - 1)
+    np.testing.assert_allclose(errors, expected, atol=0.01)
+
+
+def test_waveform_errors_see_a_growing_error_as_no_correction():
+    table, waves = loop_run(drift=0.03)
+    assert closed_loop.correction_figure(closed_loop.waveform_errors(table, *edges(waves)))[0] == 0
+    table, waves = loop_run(drift=-0.02)
+    assert closed_loop.correction_figure(closed_loop.waveform_errors(table, *edges(waves)))[0] == 1
+
+
+# RING FROM ITS OWN WAVEFORM
+
+def ring_with_codes(codes, slope=0.12 * PS, base=250 * PS, start_code=100):
+    """t0 rises whose period follows the fine code held after each CKR edge."""
+    ckrs = 2.5e-9 + 0.4e-9 + 4e-9 * np.arange(len(codes))
+    rises, now = [], 0.2e-9
+    while now < ckrs[-1] + 4e-9:
+        held = [c for c, t in zip(codes, ckrs) if t + 30 * PS < now]
+        period = base + slope * ((held[-1] if held else start_code) - start_code)
+        rises.append(now)
+        now += period
+    rows = [row(fine=c, time_ps=round(t / PS) + 1) for c, t in zip(codes, ckrs)]
+    for each in rows:
+        each["band"] = 0
+    return np.array(rises), np.append(ckrs, ckrs[-1] + 4e-9), rows
+
+
+def test_fine_gain_known_slope():
+    rises, ckrs, rows = ring_with_codes([96, 104, 99, 92, 101, 100, 97])
+    periods, codes = closed_loop.code_periods(rises, ckrs, rows, 0)
+    assert len(periods) == 7
+    k = closed_loop.fine_gain(periods, codes)
+    base = np.mean(periods)
+    assert k == pytest.approx(0.12 * PS / base**2 / 250e6, rel=0.05)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_fine_gain_scales_with_slope(scale):
+    rises, ckrs, rows = ring_with_codes([96, 104, 99, 92, 101], slope=0.12 * PS * scale)
+    k = closed_loop.fine_gain(*closed_loop.code_periods(rises, ckrs, rows, 0))
+    rises, ckrs, rows = ring_with_codes([96, 104, 99, 92, 101])
+    assert k / closed_loop.fine_gain(*closed_loop.code_periods(rises, ckrs, rows, 0)) == pytest.approx(scale, rel=0.05)
+
+
+def test_fine_gain_with_one_code_raises():
+    with pytest.raises(SimulationError):
+        closed_loop.fine_gain([250e-12, 250.1e-12], [100, 100])
+
+
+@pytest.mark.parametrize("periods, codes", [([250e-12, np.nan], [1, 2]), ([250e-12], [1, 2]),
+                                            ([-1e-12, 250e-12], [1, 2])])
+def test_fine_gain_refuses_garbled_input(periods, codes):
+    with pytest.raises(ValueError):
+        closed_loop.fine_gain(periods, codes)
+
+
+def test_free_running_known_frequency():
+    rises = 0.1e-9 + 251 * PS * np.arange(20)
+    assert closed_loop.free_running(rises, 1e-9, 3e-9) == pytest.approx(1 / (251 * PS), rel=1e-9)
+
+
+def test_free_running_with_too_few_edges_raises():
+    rises = 0.1e-9 + 251 * PS * np.arange(20)
+    with pytest.raises(SimulationError):
+        closed_loop.free_running(rises, 1e-9, 1.4e-9)
+
+
+# DIVIDER AND FLOP DELAYS
+
+def test_delays_after_latest_cause():
+    causes = [0.0, 100.0, 200.0]
+    effects = [30.0, 112.0, 260.0, 350.0]
+    np.testing.assert_allclose(closed_loop.delays_after(causes, effects, 70.0), [30.0, 12.0, 60.0])
+
+
+def test_delays_after_none_in_limit_raises():
+    with pytest.raises(SimulationError):
+        closed_loop.delays_after([0.0], [-5.0, 90.0], 50.0)
+
+
+def divider_waves(q_delay=27 * PS, ripple=21 * PS, flop=18 * PS, parity=16 * PS, shot=33 * PS):
+    period = T_RING
+    time = grid(20e-9)
+    t0, t0_rises = clock(time, 0.1e-9, period)
+    t0_falls = t0_rises + period / 2
+    q_edges = t0_rises + q_delay
+    q_level = np.arange(1, len(q_edges) + 1) % 2
+    waves = {"time": time, "t0": t0, "q": steps(time, q_edges, VDD * q_level)}
+    bits, clock_edges = [], q_edges[q_level == 0]
+    for index in range(4):
+        toggles = clock_edges + ripple
+        level = np.arange(1, len(toggles) + 1) % 2
+        waves[f"xcounter.r{index}"] = steps(time, toggles, VDD * level)
+        bits.append(toggles)
+        clock_edges = toggles[level == 0]
+    refs = 1e-9 + 4e-9 * np.arange(4)
+    ckrs = refs + 1.5 * period + 60 * PS
+    waves["ref"] = pulses(time, refs, 2e-9)
+    waves["ckr"] = pulses(time, ckrs, 2e-9)
+    waves["p"] = steps(time, refs + parity, [VDD, 0.0, VDD, 0.0])
+    for index in range(7):
+        waves[f"o{index}"] = steps(time, ckrs + flop, [VDD * ((k + index) % 2) for k in range(4)])
+    shots = np.array([t0_falls[t0_falls > c][1] for c in ckrs])
+    for index in range(7, 11):
+        waves[f"o{index}"] = steps(time, shots + shot, [VDD * ((k + index) % 2) for k in range(4)])
+    return waves
+
+
+def test_divider_delays_known_values():
+    found = closed_loop.divider_delays(divider_waves(), VDD, T_RING)
+    assert found == {"Q_DELAY": 27, "RIPPLE_DELAY": 21, "FLOP_DELAY": 18, "PARITY_DELAY": 16, "SHOT_DELAY": 33}
+
+
+def test_divider_delays_unequal_in_both_orders():
+    first = closed_loop.divider_delays(divider_waves(q_delay=20 * PS, ripple=30 * PS), VDD, T_RING)
+    second = closed_loop.divider_delays(divider_waves(q_delay=30 * PS, ripple=20 * PS), VDD, T_RING)
+    assert (first["Q_DELAY"], first["RIPPLE_DELAY"]) == (20, 30)
+    assert (second["Q_DELAY"], second["RIPPLE_DELAY"]) == (30, 20)
+
+
+def test_divider_delays_missing_node_raises():
+    waves = divider_waves()
+    del waves["xcounter.r2"]
+    with pytest.raises(KeyError):
+        closed_loop.divider_delays(waves, VDD, T_RING)
+
+
+def test_divider_delays_flat_output_raises():
+    waves = divider_waves()
+    waves["p"] = np.zeros_like(waves["time"])
+    with pytest.raises(SimulationError):
+        closed_loop.divider_delays(waves, VDD, T_RING)
+
+
+def test_delay_defines_written_and_complete(tmp_path):
+    delays = {"Q_DELAY": 27, "RIPPLE_DELAY": 21, "FLOP_DELAY": 18, "PARITY_DELAY": 16, "SHOT_DELAY": 33}
+    path = closed_loop.delay_defines(delays, tmp_path / "delays.svh")
+    assert path.read_text().splitlines()[0] == "`define Q_DELAY 27"
+    del delays["SHOT_DELAY"]
+    with pytest.raises(ValueError):
+        closed_loop.delay_defines(delays, tmp_path / "delays.svh")
 
 
 # LOOP GAINS
@@ -463,3 +649,164 @@ def test_phase_errors_remove_the_common_offset_and_show_a_slip():
 def test_phase_errors_refuse_garbled_input(decoded):
     with pytest.raises(ValueError):
         standins.phase_errors(decoded, [1.0, 2.0][:len(decoded)])
+
+
+# STIMULI THROUGH A SOURCE IMPEDANCE
+
+def element_lines(deck, kind):
+    return [line.split() for line in deck.splitlines() if line[:1].upper() == kind]
+
+
+def test_reference_pin_has_pad_capacitance():
+    lines = standins.reference_pin(2.5e-9, 4e-9)
+    deck = "\n".join(lines)
+    (source,) = element_lines(deck, "V")
+    (resistor,) = element_lines(deck, "R")
+    (capacitor,) = element_lines(deck, "C")
+    assert resistor[1:] == [source[1], "ref_in", "50"]
+    assert capacitor[1:3] == ["ref_in", "0"] and float(capacitor[3]) == pytest.approx(50e-15)
+    assert "3.0e-11 3.0e-11" in deck
+
+
+@pytest.mark.parametrize("resistance, load", [(0.0, 1e-15), (50.0, 0.0), (50.0, np.nan)])
+def test_driven_pin_refuses_a_bare_gate(resistance, load):
+    with pytest.raises(ValueError):
+        spice.driven_pin("x", "node", "DC 0", resistance, load)
+
+
+def test_transistor_deck_reaches_code_lines_through_pins(tmp_path):
+    vvp = tmp_path / "kayra.vvp"
+    vvp.write_text("")
+    deck, stop, saved = closed_loop.transistor_deck("* header", "* cells", "* top", vvp, 10, 2.6e-9)
+    bridge = next(line for line in deck.splitlines() if line.startswith("alogic_out "))
+    driven = bridge.split("] [")[1].rstrip("] logic_dac").split()
+    assert len(driven) == 43 and all(node.endswith("_q") for node in driven)
+    resistors = {fields[1]: fields[2] for fields in element_lines(deck, "R")}
+    capacitors = {fields[1] for fields in element_lines(deck, "C")}
+    for node in driven:
+        assert resistors[node] == node[:-2] and node[:-2] in capacitors
+    top = next(line for line in deck.splitlines() if line.startswith("Xtop "))
+    assert " b0 " in top and " f11 " in top and "ref_in" in top
+    assert "ref_in" in capacitors
+    assert "wdclk" in next(line for line in deck.splitlines() if line.startswith("alogic_in "))
+    assert stop == pytest.approx(2.6e-9 + 48e-9 + 0.5e-9)
+
+
+# STARTING PHASE
+
+@pytest.mark.parametrize("preset, phase", [(0.2, 0.95), (0.4, 0.75), (-0.2, 0.35), (0.0, 0.15)])
+def test_target_phase(preset, phase):
+    assert closed_loop.target_phase(preset) == pytest.approx(phase)
+
+
+@pytest.mark.parametrize("phase", [0.05, 0.34, 0.75, 0.95])
+def test_target_phase_gives_preset_through_alignment(phase):
+    """The RTL's rule: R on the F = 1|2 boundary nearest V + 0.05 UI + preset, from F and the preset tenths."""
+    preset = (0.15 - phase) % 1.0
+    preset = round(preset - 1.0, 1) if preset > 0.5 else round(preset, 1)
+    F = int(closed_loop.target_phase(preset) * 10)
+    tenths = round(preset * 10) % 10
+    whole = (round(preset * 10) - tenths) // 10
+    total = F + tenths
+    steps = whole + (2 if total >= 17 else 1 if total >= 7 else 0)
+    error = steps + 0.2 - closed_loop.target_phase(preset) - 0.05
+    assert error == pytest.approx(preset, abs=1e-9)
+
+
+@pytest.mark.parametrize("period", [248e-12, 251.3e-12])
+@pytest.mark.parametrize("preset", [0.2, 0.4])
+def test_aligned_start_puts_aligning_edge_on_target(period, preset):
+    rises = 0.137e-9 + period * np.arange(12)
+    start = closed_loop.aligned_start(rises, preset)
+    assert closed_loop.EARLIEST_REF <= start < closed_loop.EARLIEST_REF + period
+    edge = start + closed_loop.ALIGN_EDGE * closed_loop.T_REF + closed_loop.REF_DELAY
+    phase = ((edge - rises[0]) / period) % 1.0
+    assert phase == pytest.approx(closed_loop.target_phase(preset), abs=1e-6)
+
+
+def test_aligned_start_needs_ring_edges():
+    with pytest.raises(SimulationError):
+        closed_loop.aligned_start(np.array([0.1e-9, 1.1e-9, 1.35e-9]), 0.2)
+
+
+# LOGIC SETTINGS
+
+def setting():
+    from kayra.model import zdomain
+    return closed_loop.Setting(band=14, fine=137, k=0.0074, h=150.2, fast=zdomain.setting(10e6),
+                               normal=zdomain.setting(3.5e6))
+
+
+@pytest.mark.parametrize("preset", [0.2, 0.4, -0.3])
+def test_logic_defines_are_accepted_by_the_wrapper(preset):
+    defines = closed_loop.logic_defines(setting(), preset, 16.25, 14)
+    for name, value in defines.items():
+        cosim.define_text(name, value)
+    assert defines["PRESET_PHASE"] == round(preset * 80)
+    assert defines["START_MODE"] == 1 and defines["GAIN_SELECT"] == 1
+    assert defines["KP_10MHZ"] * 0.0074 * 80 == pytest.approx(defines["ALPHA_10MHZ"])
+
+
+def test_first_move_finds_the_first_new_code():
+    rows = [row(fine=137, time_ps=1000), row(fine=137, time_ps=5000), row(fine=133, time_ps=9000)]
+    assert closed_loop.first_move(rows, 137) == pytest.approx(9e-9)
+    with pytest.raises(SimulationError):
+        closed_loop.first_move(rows[:2], 137)
+
+
+# MODEL FROM THE SETTLING RUN'S START
+
+def test_registers_follow_the_wrapper():
+    defines = closed_loop.logic_defines(setting(), 0.4, 16.25, 14)
+    values = closed_loop.registers(defines)
+    assert values["fcw"] == 256 and values["mode"] == 2 and values["start"] == 1
+    assert values["preset_phase"] == 4
+    assert values["preset_band"] == 14 and values["preset_fine"] == 137
+    assert values["k"] == round(0.0074 * 327680) and values["h"] == round(150.2 * 16)
+    assert values["kp_fast"] == round(defines["KP_10MHZ"] * 2**24)
+    assert closed_loop.registers(closed_loop.logic_defines(setting(), -0.3))["preset_phase"] == 0xFF7
+
+
+def test_reference_steps_finds_the_faster_advance():
+    r80s = [0, 0] + [16 + 1280 * k for k in range(6)] + [16 + 1280 * 5 + 1300 * k for k in range(1, 5)]
+    assert closed_loop.reference_steps(r80s) == 8
+    with pytest.raises(SimulationError):
+        closed_loop.reference_steps(r80s[:8])
+
+
+def test_model_aligns_at_the_preset_and_corrects():
+    values = setting()
+    # 250 ps at the preset code, with a fine step of 0.0074 UI at FCW 16
+    fit = osc.OscFit(t0=108.245e-12, a_band=9e-12, a_fine=0.115e-12, a_cross=0.0)
+    frequency = 1 / fit.period(values.band, values.fine)
+    table = closed_loop.model_table(fit, frequency, values, 0.7, "tt", "test table")
+    period = 1 / frequency
+    rises = 0.1e-9 + period * np.arange(int(2.3e-9 / period) + 1)
+    start = closed_loop.aligned_start(rises, 0.4, delay=0.0)
+    rises = 0.1e-9 + period * np.arange(int(start / period) + 2)
+    phase = standins.oscillator_phase(rises, start)
+    defines = closed_loop.logic_defines(values, 0.4, 16.25, 30)
+    errors, r80s = closed_loop.model_response(table, defines, values, phase, 60, 0.7)
+    assert errors[closed_loop.ALIGN_EDGE + 1] == pytest.approx(0.45)
+    assert max(abs(e) for e in errors[20:27]) < 0.15
+    assert closed_loop.reference_steps(r80s) == 30
+    assert max(errors[30:]) > 0.5
+
+
+# BEHAVIOURAL RING FIT
+
+@pytest.mark.parametrize("codes", [(8, 138), (20, 40)])
+def test_local_fit_passes_through_the_measured_period(codes):
+    coarse = osc.OscFit(t0=107.4e-12, a_band=15.9e-12, a_fine=0.1124e-12, a_cross=0.42e-15)
+    slope = 0.1157e-12 * 1.2
+    local = closed_loop.local_fit(coarse, codes, slope, 250.02e-12)
+    assert local.period(*codes) == pytest.approx(250.02e-12, rel=1e-12)
+    assert local.fine_step(codes[0]) == pytest.approx(slope, rel=1e-12)
+    assert local.period(codes[0], codes[1] + 10) - local.period(*codes) == pytest.approx(10 * slope, rel=1e-9)
+
+
+def test_code_periods_leave_out_other_bands():
+    rises, ckrs, rows = ring_with_codes([96, 104, 99, 92, 101, 100, 97])
+    rows[2]["band"] = rows[5]["band"] = 1
+    periods, codes = closed_loop.code_periods(rises, ckrs, rows, 0)
+    assert list(codes) == [96, 104, 92, 101, 97]

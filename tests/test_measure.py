@@ -1,9 +1,12 @@
+import os
+import stat
+import threading
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from kayra import measure
+from kayra import measure, spice
 from kayra.spice import SimulationError, figures, read_wrdata
 
 CASES = Path(__file__).parent / "cases" / "measure"
@@ -287,3 +290,159 @@ def test_figures_nan_fails():
 def test_figures_skip_garbled_value():
     found = figures("power = 2.7.9e-4\nskew = abc\n")
     assert "power" not in found and "skew" not in found
+
+
+# NGSPICE SLOTS AND CPU TIME
+
+FAKE_NGSPICE = """#!{python}
+import os, sys, time
+start = time.time()
+time.sleep(0.3)
+spent = time.process_time()
+while time.process_time() - spent < 0.3:
+    pass
+with open(os.environ["FAKE_TIMES"], "a") as out:
+    out.write(f"{{start}} {{time.time()}}\\n")
+print("tran_end = 1.000000e-09")
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    program = tools / "ngspice"
+    program.write_text(FAKE_NGSPICE.format(python=os.sys.executable))
+    program.chmod(program.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("FAKE_TIMES", str(tmp_path / "times.txt"))
+    monkeypatch.setattr(spice, "write_spiceinit", lambda folder: None)
+    return tmp_path
+
+
+def test_one_slot_runs_two_decks_one_after_the_other(fake_ngspice):
+    slots_folder = fake_ngspice / "slots"
+    slots_folder.mkdir()
+    slots = spice.Slots(slots_folder, 1)
+    before = spice.cpu_seconds()
+    threads = [threading.Thread(target=spice.run, args=("* deck\n", fake_ngspice / f"run{index}"),
+                                kwargs={"name": "deck", "stop_ns": 1.0, "slots": slots})
+               for index in range(2)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    spans = sorted(tuple(map(float, line.split()))
+                   for line in (fake_ngspice / "times.txt").read_text().splitlines())
+    assert len(spans) == 2
+    assert spans[1][0] >= spans[0][1]
+    # CPU from the process: 0.3 s busy in each run, the 0.3 s asleep not counted
+    assert spice.cpu_seconds() - before == pytest.approx(0.6, abs=0.15)
+
+
+def test_two_slots_run_two_decks_together(fake_ngspice):
+    slots_folder = fake_ngspice / "slots"
+    slots_folder.mkdir()
+    slots = spice.Slots(slots_folder, 2)
+    threads = [threading.Thread(target=spice.run, args=("* deck\n", fake_ngspice / f"run{index}"),
+                                kwargs={"slots": slots})
+               for index in range(2)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    spans = sorted(tuple(map(float, line.split()))
+                   for line in (fake_ngspice / "times.txt").read_text().splitlines())
+    assert spans[1][0] < spans[0][1]
+
+
+def test_run_log_ends_with_process_cpu(fake_ngspice):
+    slots_folder = fake_ngspice / "slots"
+    slots_folder.mkdir()
+    spice.run("* deck\n", fake_ngspice / "run", "deck", slots=spice.Slots(slots_folder, 1))
+    last = (fake_ngspice / "run" / "deck.log").read_text().splitlines()[-1]
+    assert last.startswith("cpu_seconds_of_process = ")
+    assert float(last.split("=")[1]) == pytest.approx(0.3, abs=0.1)
+
+
+def test_long_run_takes_the_slot_before_a_waiting_short_run(tmp_path):
+    slots = spice.Slots(tmp_path, 1)
+    order = []
+    held = threading.Event()
+
+    def job(priority, label):
+        with slots.take(priority):
+            order.append(label)
+            held.wait(5)
+
+    with slots.take("short"):
+        short = threading.Thread(target=job, args=("short", "short"))
+        short.start()
+        threading.Event().wait(spice.POLL)
+        long = threading.Thread(target=job, args=("long", "long"))
+        long.start()
+        threading.Event().wait(2 * spice.POLL)
+    held.set()
+    short.join()
+    long.join()
+    assert order == ["long", "short"]
+
+
+def test_missing_slot_folder_fails(tmp_path):
+    with pytest.raises(SimulationError, match="slot folder missing"):
+        spice.Slots(tmp_path / "absent", 2)
+
+
+def test_slot_folder_that_is_a_file_fails(tmp_path):
+    path = tmp_path / "slots"
+    path.write_text("")
+    with pytest.raises(SimulationError, match="slot folder missing"):
+        spice.Slots(path, 2)
+
+
+def test_unwritable_slot_file_fails(tmp_path):
+    (tmp_path / "slot1").mkdir()
+    with pytest.raises(SimulationError, match="cannot be written"):
+        spice.Slots(tmp_path, 2)
+
+
+@pytest.mark.parametrize("count", [0, -1, 1.5, True])
+def test_bad_slot_count_fails(tmp_path, count):
+    with pytest.raises(SimulationError):
+        spice.Slots(tmp_path, count)
+
+
+def test_unknown_priority_fails(tmp_path):
+    with pytest.raises(ValueError):
+        with spice.Slots(tmp_path, 1).take("urgent"):
+            pass
+
+
+def test_default_slots_from_the_environment(tmp_path, monkeypatch):
+    monkeypatch.setenv("KAYRA_SLOTS", "3")
+    monkeypatch.setenv("KAYRA_SLOT_FOLDER", str(tmp_path / "mine"))
+    slots = spice.default_slots()
+    assert slots.folder == tmp_path / "mine" and len(slots.paths) == 3
+
+
+@pytest.mark.parametrize("count", ["three", "2.5"])
+def test_default_slots_refuse_a_garbled_count(monkeypatch, count):
+    monkeypatch.setenv("KAYRA_SLOTS", count)
+    with pytest.raises(SimulationError):
+        spice.default_slots()
+
+
+def test_default_slots_folder_that_cannot_be_made(tmp_path, monkeypatch):
+    (tmp_path / "file").write_text("")
+    monkeypatch.setenv("KAYRA_SLOT_FOLDER", str(tmp_path / "file" / "slots"))
+    with pytest.raises(SimulationError, match="cannot be made"):
+        spice.default_slots()
+
+
+def test_repeated_time_points_keep_the_last(tmp_path):
+    path = tmp_path / "repeated.dat"
+    rows = [(0.0, 0.0), (1e-12, 0.1), (2e-12, 0.2), (2e-12, 0.3), (2e-12, 0.35), (3e-12, 0.4)]
+    path.write_text("".join(f" {t:.8e}  {v:.8e} \n" for t, v in rows))
+    wave = read_wrdata(path, ["v"])
+    np.testing.assert_allclose(wave["time"], [0.0, 1e-12, 2e-12, 3e-12])
+    np.testing.assert_allclose(wave["v"], [0.0, 0.1, 0.35, 0.4])

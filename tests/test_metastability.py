@@ -149,3 +149,37 @@ def test_mtbf_non_positive_raises(tau, aperture):
 def test_mtbf_nan_raises(tau, t_res):
     with pytest.raises((MetastabilityError, ValueError)):
         metastability.mtbf_years(tau, APERTURE, t_res)
+
+
+# STIMULUS
+
+def gate_inputs(deck):
+    """Nodes driven by an independent source, and nodes with a resistor and a capacitor on them."""
+    sources, resistors, capacitors = {}, set(), set()
+    for line in deck.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        kind = fields[0][0].upper()
+        if kind == "V":
+            sources[fields[0]] = fields[1]
+        elif kind == "R":
+            resistors.update(fields[1:3])
+        elif kind == "C":
+            capacitors.add(fields[1])
+    return sources, resistors, capacitors
+
+
+def test_deck_drives_no_bare_gate(monkeypatch):
+    monkeypatch.setattr(metastability.spice, "corner_header", lambda corner: "* header")
+    monkeypatch.setattr(metastability.spice, "netlist_text", lambda cells: "* retimer")
+    _, _, deck = metastability._deck("tt", 0.0, "rise", 5e9, 0.25e-12)
+    sources, resistors, capacitors = gate_inputs(deck)
+    assert set(sources) == {"Vdd", "Vclk", "Vref"}
+    for name in ("Vclk", "Vref"):
+        node = sources[name]
+        assert node in resistors
+        driven = next(line.split()[2] for line in deck.splitlines() if line.startswith(f"R{name[1:]} "))
+        assert driven in capacitors
+        assert f" {driven} " in next(line for line in deck.splitlines()
+                                     if line.startswith(f"X{name[1:]} ")) + " "
