@@ -71,8 +71,11 @@ Code sweep inside one transient stopped
 
 - Symptom: the ring's ten-code tuning transient stopped at 19.6 ns with a time step of 2.5e-24 s
   at the gate node of a kit buffer, at tt, with trap or gear and with reltol 2e-3 alike.
-- Cause: a code change inside the transient drives all 43 kit buffers at once from PWL sources.
-  The exact mechanism was not found.
+- Cause: first put down to a code change driving all 43 kit buffers at once from PWL sources. A
+  rerun with 1 kohm and a wire load in front of every buffer input still stopped, and always at
+  the transient's own end time (19.587 ns, and 19.887 ns when the end was moved there), while an
+  end at 19.0 ns ran through. The stop is therefore at the last time point, not at a code change
+  or a PWL corner. Its mechanism is still not known.
 - Fix: each code of a tuning sweep runs in its own transient with static lines, and the codes run
   side by side. That is also faster on the 8 cores.
 
@@ -104,3 +107,29 @@ Whole-transistor run stops at ff
   and every stimulus reaches a gate through a source impedance and a load. The tt stop of the
   code sweep above has the same shape (a PWL corner straight into a kit buffer's gate) and was
   not rerun.
+
+Slow start of the settling run
+------------------------------
+
+- Symptom: in the first tt settling run the phase error stayed between 0.3 and 0.5 UI for the 13
+  cycles before the command-word step and peaked at 1.5 UI after it, where the bit-true model with
+  the same K and gains corrects 0.4 UI in 9 cycles.
+- Cause: the behavioural ring ran at 3.9894 GHz at the preset code where the tuning gave
+  3.9997 GHz, 0.26% slow, so the integrator had to absorb a frequency offset. Its fine gain on the
+  waveform was right (0.00761 UI per code against 0.00740). The local fit set its intercept before
+  it replaced its fine slope, which put the period 0.64 ps long at fine 138. The bit-true model
+  with that offset gave the same slow start (0.45 UI for five cycles) and a 1.45 UI peak.
+- Fix: the local fit is centred on the measured period after the slope is replaced. The repaired
+  settling runs at tt and ff show no frequency offset at the preset code, and each run now prints
+  its own K and frequency beside the values its gains and codes were set from.
+
+Spurious CKR edge at power-up
+-----------------------------
+
+- Symptom: the retimer gives one CKR edge during the supply ramp (46 ps into the tt transistor
+  run, 278 ps into the settling run).
+- Cause: the retimer's flops start from an unknown state while the supply ramps.
+- Fix: none yet. The tt edge falls before the reset asserts, so the reset clears the logic
+  after it, but the wrapper's cycle count moves by one. The settling run's comparison with the
+  model checks that both command-word steps land on the same edge, so such an edge there would
+  fail that run rather than pass unseen.
