@@ -128,9 +128,10 @@ arguments.
    * - 13
      - ``hold_cycles``
      - 12
-     - cycles
+     - CKR edges
      - 500 (2 µs)
-     - Longest adaptive hold
+     - Longest adaptive hold. A hold that S8 does not end lasts exactly this many edges, and 0
+       acts as 1.
    * - 14
      - ``adaptive_loss_ratio``
      - 8
@@ -288,17 +289,27 @@ frequency, which is a lower fine code. Lock is asserted after ``lock_count`` cyc
 ``lock_threshold``. Loss of lock is flagged after ``loss_count`` cycles beyond ``loss_threshold``,
 or at once when the fine code saturates, and the flag holds until a status write or a restart.
 
-Adaptive mode is entered from PLL mode only once lock is asserted and ``mode`` bit 0 is set. P is off
-and I takes -ka·S8 every cycle, where S8 is the phase slip over the last 8 cycles (the 8-cycle sum of
-5·FCW16 minus the advance of V80). A rise of S8 over the 8 cycles before it by more than
-``hold_ratio`` of the 8-cycle advance holds I. At FCW 10 the threshold is 0.8 UI and a 10 mV droop
-(1.3%) gives 1.04 UI. I is saved at the onset. The hold ends when S8 falls back within the
-threshold of its value before the step, which restores I, or after ``hold_cycles``. After a timed-out
-hold a fall of S8 by more than the threshold restores the saved I, so the cycles lost in a droop are
-never made up. Lock in adaptive mode follows S8 against ``adaptive_loss_ratio``, and loss of lock
-is flagged after ``adaptive_loss_cycles`` above it. Clearing bit 0 returns to PLL mode through an
-alignment. An FCW write with a new integer part recalibrates in PLL mode and enters adaptive mode
-again after lock.
+Adaptive mode is entered from PLL mode only once lock is asserted and ``mode`` bit 0 is set. Lock
+comes about 70 cycles after the loop closes, while the critically damped PI loop is still returning
+the last fraction of a UI. That residual phase error decays by α/2 a cycle, so half of P's average
+is the frequency that returns it and the other half is the part of the code that I has not yet taken
+up. The entering edge therefore still integrates e, adds half of P's average to I and drops P. The
+average is a 16-cycle exponential one of e, in 1/80 UI with four fraction bits, updated on every PI
+edge. With I alone the logic bench's FCW write case (model plant, tt table) ran 110 ppm fast at
+FCW 16. Over fourteen entries on the tt, ss and ff tables at FCW 10 to 20 (Python copy around the
+model plant), I alone left up to 154 ppm, all of P's average up to 231 ppm the other way, and half
+of it at most 35 ppm. The adaptive loop removes such an offset only over about 100 µs.
+
+In adaptive mode P is off and I takes -ka·S8 every cycle, where S8 is the phase slip over the last 8
+cycles (the 8-cycle sum of 5·FCW16 minus the advance of V80). A rise of S8 over the 8 cycles before
+it by more than ``hold_ratio`` of the 8-cycle advance holds I. At FCW 10 the threshold is 0.8 UI and
+a 10 mV droop (1.3%) gives 1.04 UI. I is saved at the onset. The hold ends when S8 falls back within
+the threshold of its value before the step, which restores I, or after ``hold_cycles`` CKR edges
+counted from the edge that starts it. After a timed-out hold a fall of S8 by more than the threshold
+restores the saved I, so the cycles lost in a droop are never made up. Lock in adaptive mode follows
+S8 against ``adaptive_loss_ratio``, and loss of lock is flagged after ``adaptive_loss_cycles`` above
+it. Clearing bit 0 returns to PLL mode through an alignment. An FCW write with a new integer part
+recalibrates in PLL mode and enters adaptive mode again after lock.
 
 Drift tracking
 --------------

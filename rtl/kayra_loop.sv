@@ -132,6 +132,7 @@ module kayra_loop #(
   logic [11:0]        hold_timer;
   logic signed [13:0] hold_base;
   logic [39:0]        integ_saved;
+  logic signed [19:0] e_average;        // 1/80 UI with 4 fraction bits
   logic               lost_seen;
 
   // READ-OUT
@@ -210,23 +211,42 @@ module kayra_loop #(
 
   assign hold_start = state == S_ADAPTIVE && !holding && step8 > hold_limit;
   assign fell_back  = holding && slip8_new - hold_base <= hold_limit;
-  assign timed_out  = holding && !fell_back && hold_timer == 12'd0;
+  assign timed_out  = holding && !fell_back && hold_timer <= 12'd1;
   assign recovered  = state == S_ADAPTIVE && !holding && saved_valid
                       && step8 < -hold_limit;
   assign restore    = fell_back || recovered;
 
+  // RESTARTS
+  logic released, search_again;
+
+  assign released     = lost_seen && !ref_lost_sync;
+  assign search_again = restart || (released && (state == S_SEARCH || state == S_MEASURE));
+
   // LOOP FILTER
   // A positive error must raise the frequency, which is a lower fine code.
-  logic               pi_active, adaptive_active;
+  logic               pi_active, adaptive_active, entering;
   logic [31:0]        kp, ki;
-  logic signed [63:0] p_term, i_term, integ_sum, fine_real;
+  logic signed [63:0] p_term, p_fold, p_out, i_term, integ_sum, fine_real;
   logic [39:0]        integ_new;
   logic [39:0]        integ_filtered;
+  logic signed [19:0] p_operand, e_average_new;
+  logic signed [20:0] e_average_step;
 
   assign pi_active       = state == S_ACQUIRE || state == S_PLL;
   assign adaptive_active = state == S_ADAPTIVE;
+  assign entering        = state == S_PLL && lock && adaptive && !released && !search_again;
   assign kp        = gain_select ? kp_fast : kp_normal;
   assign ki        = gain_select ? ki_fast : ki_normal;
+
+  // The edge that enters adaptive mode moves half of P's 16-cycle average into I and drops P. In the
+  // tail of a critically damped loop the other half is the frequency that returns the phase error.
+  assign p_operand      = entering ? e_average >>> 1 : $signed({e_sat, 4'b0});
+  assign p_term         = pi_active ? ($signed({32'b0, kp}) * 64'(p_operand)) <<< 4 : 64'sd0;
+  assign p_fold         = entering ? p_term : 64'sd0;
+  assign p_out          = entering ? 64'sd0 : p_term;
+  assign e_average_step = (21'($signed({e_sat, 4'b0})) - 21'(e_average)) >>> 4;
+  assign e_average_new  = 20'(21'(e_average) + e_average_step);
+
   // PI mode and adaptive mode share one multiplier for the integrator input.
   logic signed [15:0] i_operand;
   logic [31:0]        i_gain;
@@ -235,10 +255,9 @@ module kayra_loop #(
   assign i_gain    = pi_active ? ki : ka;
   assign i_operand = pi_active ? e_sat : 16'(slip8_new);
   assign i_product = 49'($signed({1'b0, i_gain})) * 49'(i_operand);
-  assign p_term    = pi_active ? ($signed({32'b0, kp}) * 64'(e_sat)) <<< 8 : 64'sd0;
   assign i_term    = pi_active ? 64'(i_product) <<< 8
                    : (adaptive_active && !holding && !hold_start) ? 64'(i_product) : 64'sd0;
-  assign integ_sum = $signed({24'b0, integ}) - i_term;
+  assign integ_sum = $signed({24'b0, integ}) - i_term - p_fold;
 
   // On an end band with the fine code at its stop, the integrator may not move further that way.
   logic stop_low, stop_high;
@@ -258,7 +277,7 @@ module kayra_loop #(
   end
 
   assign integ_filtered = restore ? integ_saved : integ_new;
-  assign fine_real      = $signed({24'b0, integ_filtered}) - p_term;
+  assign fine_real      = $signed({24'b0, integ_filtered}) - p_out;
 
   // SIGMA-DELTA ON THE LEAST BIT
   logic [16:0]        sd_sum;
@@ -405,12 +424,6 @@ module kayra_loop #(
   assign fine_high     = fine_start > 10'sd128 + $signed({3'b0, h_start_codes[7:1]});
   assign start_fail    = (fine_start < 0 && band_chosen == 5'd0) || (fine_start > 10'sd255 && band_chosen == 5'd31);
 
-  // RESTARTS
-  logic released, search_again;
-
-  assign released     = lost_seen && !ref_lost_sync;
-  assign search_again = restart || (released && (state == S_SEARCH || state == S_MEASURE));
-
   // LOCK DETECTION
   logic [15:0] e_size;
   logic        in_band, out_of_band, adaptive_inside, adaptive_outside;
@@ -510,6 +523,7 @@ module kayra_loop #(
       hold_timer   <= '0;
       hold_base    <= '0;
       integ_saved  <= '0;
+      e_average    <= '0;
       lost_seen    <= '0;
       k            <= K_RESET;
       h            <= H_RESET;
@@ -548,6 +562,8 @@ module kayra_loop #(
         if (saved_valid)
           integ_saved <= saved_tracked;
       end
+      if (pi_active)
+        e_average <= e_average_new;
 
       // SEQUENCE
       case (state)

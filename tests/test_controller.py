@@ -80,6 +80,10 @@ def calibrated_sequence(rng):
     run.edges(250)
     run.ring.stretch = 1.0
     run.edges(200)
+    run.ring.stretch = 1.045                      # a droop that times the hold out
+    run.edges(600)
+    run.ring.stretch = 1.0
+    run.edges(200)
     run.write("fcw", 336)                         # illegal
     run.edges(4)
     run.write("status", 0)
@@ -192,6 +196,54 @@ def test_status_read_is_bit_true(tmp_path):
         else:
             replay.model.reset()
     assert [row[-1] for row in rtl_rows] == replay.states
+
+
+# ADAPTIVE MODE
+
+@pytest.mark.parametrize("hold_cycles", [1, 37, 500])
+def test_hold_lasts_hold_cycles_edges(hold_cycles):
+    model = Controller(fcw=256, hold_cycles=hold_cycles)
+    run = Stimulus(model, random.Random(5))
+    run.edges(1500)
+    run.write("mode", 1)
+    run.edges(300)
+    assert run.state.state_name == "adaptive" and run.state.lock == 1
+    start = len(run.states)
+    run.ring.stretch = 1.045
+    run.edges(hold_cycles + 100)
+    holding = [state.holding for state in run.states[start:]]
+    onset = holding.index(1)
+    assert onset < 16
+    assert holding[onset:onset + hold_cycles] == [1] * hold_cycles
+    assert holding[onset + hold_cycles] == 0
+
+
+def test_adaptive_entry_folds_half_of_p():
+    # A preset start on words 0.15 UI ahead of the lock point holds e80 at -12.
+    model = Controller(start=1, preset_band=12, preset_fine=75, k=1118)
+    model.write("mode", 1)
+    average, states = 0, [model.snapshot()]
+    for k in range(100):
+        state = model.clock(readout.encode(1000 + 16 * k, 3, True))
+        if states[-1].state_name == "pll" and state.state_name == "pll":
+            assert state.e80 == -12
+            average += ((state.e80 << 4) - average) >> 4
+        states.append(state)
+        if state.state_name == "adaptive":
+            break
+    assert state.state_name == "adaptive" and states[-2].lock == 1
+    assert average == -192
+
+    # The entering edge still integrates e, and half of P's average, 6 KP, moves into I.
+    before = states[-2]
+    kp, ki = model.loop.kp_normal, model.loop.ki_normal
+    assert state.integrator - before.integrator == ((ki * 12) << 8) + ((6 * kp) << 8)
+
+    # after it, P is off and I takes the 8-cycle slip, which is 0 here
+    after = [model.clock(readout.encode(1000 + 16 * (k + j), 3, True)) for j in range(1, 65)]
+    assert {state.state_name for state in after} == {"adaptive"}
+    assert {state.integrator for state in after} == {states[-1].integrator}
+    assert abs(sum(state.fine for state in after) / 64 - states[-1].integrator / 2**32) < 1 / 32
 
 
 # INTERFACE

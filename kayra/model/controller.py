@@ -133,7 +133,7 @@ class Controller:
             product_cross=0, product_mixed=0, product_numerator=0, product_denominator=0,
             lock=0, loss_of_lock=0, cal_fail=0, lock_run=0, loss_run=0, adaptive_run=0,
             df_history=[0] * 16, slip8=0, slip8_before=0, holding=0, saved_valid=0,
-            hold_timer=0, hold_base=0, integ_saved=0, lost_seen=0,
+            hold_timer=0, hold_base=0, integ_saved=0, e_average=0, lost_seen=0,
             **{name: values[name] for name in LOOP_REGISTERS})
 
     def _watchdog_reset(self):
@@ -297,29 +297,40 @@ class Controller:
         # adaptive hold
         hold_start = state == ADAPTIVE and not loop.holding and step8 > hold_limit
         fell_back = loop.holding and signed(slip8_new - loop.hold_base, 14) <= hold_limit
-        timed_out = loop.holding and not fell_back and loop.hold_timer == 0
+        timed_out = loop.holding and not fell_back and loop.hold_timer <= 1
         recovered = state == ADAPTIVE and not loop.holding and loop.saved_valid and step8 < -hold_limit
         restore = fell_back or recovered
+
+        # restarts
+        released = loop.lost_seen and not ref_lost_sync
+        search_again = restart or (released and state in (SEARCH, MEASURE))
 
         # loop filter
         pi_active = state in (ACQUIRE, PLL)
         adaptive_active = state == ADAPTIVE
+        entering = state == PLL and loop.lock and adaptive and not released and not search_again
         kp = loop.kp_fast if gain_select else loop.kp_normal
         ki = loop.ki_fast if gain_select else loop.ki_normal
-        p_term = (kp * e_sat) << 8 if pi_active else 0
+        # The edge that enters adaptive mode moves half of P's 16-cycle average into I and drops P. In the
+        # tail of a critically damped loop the other half is the frequency that returns the phase error.
+        p_operand = loop.e_average >> 1 if entering else e_sat << 4
+        p_term = (kp * p_operand) << 4 if pi_active else 0
+        p_fold = p_term if entering else 0
+        p_out = 0 if entering else p_term
+        e_average_new = loop.e_average + (((e_sat << 4) - loop.e_average) >> 4)
         if pi_active:
             i_term = (ki * e_sat) << 8
         elif adaptive_active and not loop.holding and not hold_start:
             i_term = loop.ka * slip8_new
         else:
             i_term = 0
-        integ_new = clamp(loop.integ - i_term, 0, I_MAX)
+        integ_new = clamp(loop.integ - i_term - p_fold, 0, I_MAX)
         stop_low = loop.band == 0 and loop.fine == 0
         stop_high = loop.band == 31 and loop.fine == 255
         if (stop_low and integ_new < loop.integ) or (stop_high and integ_new > loop.integ):
             integ_new = loop.integ
         integ_filtered = loop.integ_saved if restore else integ_new
-        fine_real = integ_filtered - p_term
+        fine_real = integ_filtered - p_out
 
         # sigma-delta on the least bit
         sd_sum = loop.sd_acc + ((fine_real >> 16) & 0xFFFF)
@@ -388,10 +399,6 @@ class Controller:
         fine_high = fine_start > 128 + (h_start_codes >> 1)
         start_fail = (fine_start < 0 and loop.band_chosen == 0) or (fine_start > 255 and loop.band_chosen == 31)
 
-        # restarts
-        released = loop.lost_seen and not ref_lost_sync
-        search_again = restart or (released and state in (SEARCH, MEASURE))
-
         # lock detection
         e_size = abs(e_sat)
         in_band = e_size < s["lock_threshold"]
@@ -439,6 +446,8 @@ class Controller:
             new.sd_acc = sd_sum & 0xFFFF
             if loop.saved_valid:
                 new.integ_saved = saved_tracked
+        if pi_active:
+            new.e_average = e_average_new
 
         # sequence
         if state == INIT:

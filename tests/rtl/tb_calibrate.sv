@@ -21,7 +21,7 @@ module tb_calibrate;
   localparam int S_FAIL = 8;
 
   int     state_edges [9];
-  int     edge_count, worst, hops, start_band;
+  int     edge_count, worst, hops, start_band, held;
   longint saved, integ_before;
   real    slip_before;
 
@@ -179,13 +179,19 @@ module tb_calibrate;
     edges(200);
     check("lost cycles stay lost", rig.dut.loop.e80 > 80, 1);
 
-    // A lasting 35 mV droop times the hold out, and 4 us above 2% flags loss of lock.
+    // A lasting 35 mV droop times the hold out after hold_cycles edges, and 4 us above 2% flags loss
+    // of lock.
     rig.supply_stretch = 1.045;
-    edges(17);
+    held = 0;
+    for (int i = 0; i < 17 && !rig.dut.loop.holding; i++)
+      edges(1);
     check("hold in a 35 mV droop", rig.dut.loop.holding, 1);
     saved = rig.dut.loop.integ_saved;
-    edges(520);
-    check("hold timed out", rig.dut.loop.holding, 0);
+    while (rig.dut.loop.holding && held < 520) begin
+      edges(1);
+      held++;
+    end
+    check("hold timed out after hold_cycles edges", held, rig.dut.hold_cycles);
     edges(600);
     check("loss of lock after 4 us above 2%", rig.loss_of_lock, 1);
     rig.supply_stretch = 1.0;

@@ -1,0 +1,617 @@
+from kayra.model import zdomain
+
+from logic_harness import CASES, Loop, Record, case, cycles_in, integer, load_table, microseconds  # noqa: F401
+
+FCW16 = 16                      # FCW carries four fractional bits
+LOCK_BAND = 20                  # 0.25 UI in 1/80 UI
+LOCK_RUN = 64
+LOCK_LIMIT_US = 15.0
+E80_PER_UI = 80
+K_SCALE = 10 * 256 * 128        # k counts tenths of UI over 256 cycles for 128 fine codes
+GAIN_SCALE = 2**24              # KP and KI in fine LSB per 1/80 UI
+S_PLL, S_ADAPTIVE, S_FAIL = 6, 7, 8
+MODE_ADAPTIVE = 1
+CORNER_TEMP = {"tt": 25.0, "ss": 105.0, "ff": 0.0}
+
+
+# TRACE MEASURES
+
+def first(history, test, start=0):
+    for index in range(start, len(history)):
+        if test(history[index]):
+            return index
+    return None
+
+
+def lock_rises(history):
+    return [i for i in range(len(history)) if history[i]["lock"] and (i == 0 or not history[i - 1]["lock"])]
+
+
+def lock_rule_misses(history, run=LOCK_RUN, band=LOCK_BAND):
+    """Rises of lock in PLL mode not preceded by run cycles of |e| inside the lock band."""
+    misses = 0
+    for rise in lock_rises(history):
+        if history[rise]["state"] != S_PLL:
+            continue
+        window = history[max(0, rise - run + 1): rise + 1]
+        if len(window) < run or any(abs(row["e80"]) >= band for row in window):
+            misses += 1
+    return misses
+
+
+def frequency_error(history, start, stop, fcw):
+    """Mean relative frequency error of the ring over history[start:stop]."""
+    advance = history[stop - 1]["phase_ui"] - history[start - 1]["phase_ui"]
+    return advance / ((stop - start) * fcw) - 1.0
+
+
+def peak_e80(history, start, stop):
+    return max(abs(row["e80"]) for row in history[start:stop])
+
+
+def bandwidth_check(record, loop, table, fcw, row):
+    """Gains from the calibrated K against the table's own K at the locked codes, as a z-domain loop."""
+    k_true = table.fine_step_ui(row["band"], row["fine"], loop.plant.temp, loop.plant.vdd, fcw)
+    k_measured = row["k"] / K_SCALE
+    record.at_most("k_error_pct", abs(k_measured / k_true - 1) * 100, 5.0, " %")
+    kp = loop.dut.kp_normal.value.to_unsigned() / GAIN_SCALE
+    ki = loop.dut.ki_normal.value.to_unsigned() / GAIN_SCALE
+    model = zdomain.Loop(beta=E80_PER_UI * kp * k_true, gamma=E80_PER_UI * ki * k_true)
+    bandwidth = model.bandwidth() / 1e6
+    record.check("bandwidth_mhz", 2.0 <= bandwidth <= 6.0, bandwidth, "2 to 6 MHz")
+    record.at_least("phase_margin_deg", model.phase_margin(), 50.0, " deg")
+
+
+# COLD START AND LOCK
+
+async def cold_lock(dut, corner, fcw):
+    record = Record(f"cold_lock_{corner}_{fcw}")
+    table = load_table(corner)
+    loop = Loop(dut, record, table, temp=CORNER_TEMP[corner], parameters={"FCW": fcw * FCW16})
+    await loop.start()
+    limit = cycles_in(LOCK_LIMIT_US)
+    locked = await loop.run(limit, until=lambda state: state.lock)
+    history = loop.history
+    record.at_most("lock_time_us", None if locked is None else microseconds(locked), LOCK_LIMIT_US, " us")
+    if locked is not None:
+        await loop.run(500)
+        after = loop.history[locked:]
+        held = sum(row["lock"] and not row["loss_of_lock"] for row in after)
+        record.equal("cycles_locked_of_500_after", held, 500)
+        record.at_most("peak_e80_after_lock", peak_e80(loop.history, locked, len(loop.history)), LOCK_BAND - 1)
+        error = frequency_error(loop.history, locked + 1, len(loop.history), fcw)
+        record.at_most("frequency_error_ppm", abs(error) * 1e6, 100.0, " ppm")
+        bandwidth_check(record, loop, table, fcw, loop.history[-1])
+    record.equal("cal_fail_cycles", sum(row["cal_fail"] for row in history), 0)
+    record.equal("fcw_error_cycles", sum(row["fcw_error"] for row in history), 0)
+    record.equal("lock_rule_misses", lock_rule_misses(loop.history), 0)
+    loop.finish()
+    record.save()
+
+
+for _corner in ("tt", "ss", "ff"):
+    for _fcw in (10, 15, 20):
+        _name = f"cold_lock_{_corner}_{_fcw}"
+        globals()[_name] = case(
+            _name,
+            f"{_corner} table at {CORNER_TEMP[_corner]:g} C, FCW {_fcw}: lock within 15 us of reset release, "
+            "64 cycles inside 0.25 UI before every rise of lock, then 500 cycles locked inside 0.25 UI and "
+            "within 100 ppm, K within 5% of the table's, bandwidth 2 to 6 MHz with 50 deg margin, "
+            "no cal_fail or FCW error",
+            lambda dut, corner=_corner, fcw=_fcw: cold_lock(dut, corner, fcw),
+            {"FCW": _fcw * FCW16})
+
+
+# SHARED STEPS
+
+async def locked_loop(dut, record, corner, fcw, parameters=None, seed=1, metastable="nominal"):
+    """A loop from reset to lock on the corner's table; records the lock time."""
+    table = load_table(corner)
+    loop = Loop(dut, record, table, temp=CORNER_TEMP[corner], parameters=parameters or {"FCW": fcw * FCW16},
+                seed=seed, metastable=metastable)
+    await loop.start()
+    locked = await loop.run(cycles_in(LOCK_LIMIT_US), until=lambda state: state.lock)
+    record.at_most("lock_time_us", None if locked is None else microseconds(locked), LOCK_LIMIT_US, " us")
+    if locked is None:
+        raise AssertionError("no lock from reset, so the case cannot go on")
+    return loop
+
+
+async def written(loop, name, value, settle=4):
+    """Present a register write and run until the synchronised strobe has taken it."""
+    loop.write(name, value)
+    start = len(loop.history)
+    await loop.run(settle)
+    return start
+
+
+def runs(history, test, start=0, stop=None):
+    """Lengths of the runs of consecutive cycles that pass test."""
+    lengths, length = [], 0
+    for row in history[start:stop]:
+        if test(row):
+            length += 1
+        elif length:
+            lengths.append(length)
+            length = 0
+    if length:
+        lengths.append(length)
+    return lengths
+
+
+def averaged_error(history, index, fcw, span=8):
+    if index < span:
+        return 0.0
+    return frequency_error(history, index - span + 1, index + 1, fcw)
+
+
+def stale_lock_cycles(history, fcw, start, limit=0.02):
+    """Longest run of cycles with lock asserted in adaptive mode while the 8-cycle frequency error exceeds 2%."""
+    flags = [row["lock"] and row["state"] == S_ADAPTIVE and abs(averaged_error(history, i, fcw)) > limit
+             for i, row in enumerate(history)]
+    return max(runs([{"flag": flag} for flag in flags], lambda row: row["flag"], start) or [0])
+
+
+def hold_checks(record, history, start, stop=None):
+    episodes = runs(history, lambda row: row["holding"], start, stop)
+    record.at_most("longest_hold_us", microseconds(max(episodes or [0])), 2.0, " us")
+    return episodes
+
+
+# CALIBRATION THAT CANNOT SUCCEED
+
+async def cal_fail_short(dut):
+    record = Record("cal_fail_short_table")
+    table = load_table("tt_short")
+    fastest = 1e-9 / table.period(0, 0, CORNER_TEMP["tt"], table.vdd)
+    record.at_most("table_fastest_ghz", fastest, 4.99, " GHz")
+    loop = Loop(dut, record, table, temp=CORNER_TEMP["tt"], parameters={"FCW": 20 * FCW16})
+    await loop.start()
+    failed = await loop.run(cycles_in(LOCK_LIMIT_US), until=lambda state: state.cal_fail)
+    await loop.run(500)
+    history = loop.history
+    record.at_most("cal_fail_us", None if failed is None else microseconds(failed), LOCK_LIMIT_US, " us")
+    record.equal("lock_cycles", sum(row["lock"] for row in history), 0)
+    if failed is not None:
+        after = history[failed - 1:]
+        record.equal("cycles_out_of_fail_after", sum(row["state"] != S_FAIL for row in after), 0)
+        record.equal("code_changes_after", len({(row["band"], row["fine"]) for row in after}) - 1, 0)
+    loop.finish()
+    record.save()
+
+
+cal_fail_short_table = case(
+    "cal_fail_short_table",
+    "tt table stretched so its fastest code runs at 4.8 GHz, FCW 20: cal_fail within 15 us, lock never "
+    "asserted, and the fail state and codes held for the 500 cycles after",
+    cal_fail_short, {"FCW": 20 * FCW16})
+
+
+# REFUSED COMMAND WORDS
+
+async def fcw_refused(dut):
+    record = Record("fcw_refused")
+    loop = await locked_loop(dut, record, "tt", 15)
+    await loop.run(100)
+    before = loop.history[-1]
+    begin = len(loop.history)
+    for illegal in (9, 21):
+        start = await written(loop, "fcw", illegal * FCW16, settle=8)
+        flagged = first(loop.history, lambda row: row["fcw_error"], start)
+        record.at_most(f"fcw_{illegal}_flag_cycles", None if flagged is None else flagged - start + 1, 4)
+        await written(loop, "status", 0, settle=8)
+        record.equal(f"fcw_error_after_clear_{illegal}", loop.history[-1]["fcw_error"], 0)
+        await loop.run(100)
+    after = loop.history[begin:]
+    record.equal("cycles_unlocked_after_writes", sum(not row["lock"] or row["loss_of_lock"] for row in after), 0)
+    record.equal("cycles_out_of_pll_after_writes", sum(row["state"] != S_PLL for row in after), 0)
+    record.equal("k_h_band_changes", sum((row["k"], row["h"], row["band"]) != (before["k"], before["h"],
+                                                                            before["band"]) for row in after), 0)
+    record.at_most("peak_e80_after_writes", peak_e80(loop.history, begin, len(loop.history)), LOCK_BAND - 1)
+    record.equal("fcw_register", integer(dut.fcw.value), 15 * FCW16)
+    loop.finish()
+    record.save()
+
+
+fcw_refused_case = case(
+    "fcw_refused",
+    "tt table, locked at FCW 15: writes of FCW 9 and 21 each raise the FCW error within 4 cycles and a status "
+    "write clears it, while lock, PLL state, K, H, band, the FCW register and |e| < 0.25 UI stay unchanged",
+    fcw_refused, {"FCW": 15 * FCW16})
+
+
+# COMMAND WORD CHANGES
+
+def gain_checks(record, dut):
+    """Every gain must be its register's value over K, to one LSB of the divider."""
+    k = integer(dut.k.value)
+    pairs = [("kp_normal", "alpha_normal", 16), ("ki_normal", "rho_normal", 16), ("kp_fast", "alpha_fast", 16),
+             ("ki_fast", "rho_fast", 16), ("ka", "rho_adaptive", 13)]
+    worst = 0.0
+    for gain, setting, shift in pairs:
+        exact = integer(getattr(dut, setting).value) * 2**shift / k
+        worst = max(worst, abs(integer(getattr(dut, gain).value) - exact))
+    record.at_most("gain_error_lsb", worst, 1.0)
+
+
+async def fcw_step(dut, corner, start_fcw, end_fcw):
+    record = Record(f"fcw_step_{corner}_{start_fcw}_{end_fcw}")
+    loop = await locked_loop(dut, record, corner, start_fcw)
+    await loop.run(100)
+    start = await written(loop, "fcw", end_fcw * FCW16)
+    record.equal("lock_after_write_taken", loop.history[-1]["lock"], 0)
+    relocked = await loop.run(cycles_in(LOCK_LIMIT_US), until=lambda state: state.lock)
+    if relocked is not None:
+        relocked = len(loop.history) - start
+    record.at_most("relock_us", None if relocked is None else microseconds(relocked), LOCK_LIMIT_US, " us")
+    if relocked is not None:
+        locked = len(loop.history)
+        await loop.run(500)
+        record.at_most("peak_e80_after_lock", peak_e80(loop.history, locked, len(loop.history)), LOCK_BAND - 1)
+        error = frequency_error(loop.history, locked + 1, len(loop.history), end_fcw)
+        record.at_most("frequency_error_ppm", abs(error) * 1e6, 100.0, " ppm")
+        bandwidth_check(record, loop, loop.table, end_fcw, loop.history[-1])
+        gain_checks(record, dut)
+    record.equal("cal_fail_cycles", sum(row["cal_fail"] for row in loop.history), 0)
+    record.equal("lock_rule_misses", lock_rule_misses(loop.history), 0)
+    loop.finish()
+    record.save()
+
+
+for _corner in ("ss", "ff"):
+    for _start, _end in ((10, 20), (20, 10)):
+        _name = f"fcw_step_{_corner}_{_start}_{_end}"
+        globals()[_name] = case(
+            _name,
+            f"{_corner} table, locked at FCW {_start}, FCW {_end} written: lock drops, returns within 15 us, then "
+            "500 cycles inside 0.25 UI within 100 ppm, K within 5% of the table's at the new codes, every gain "
+            "its setting over K to 1 LSB, bandwidth 2 to 6 MHz with 50 deg margin",
+            lambda dut, corner=_corner, start=_start, end=_end: fcw_step(dut, corner, start, end),
+            {"FCW": _start * FCW16})
+
+
+# ADAPTIVE MODE IN DROOPS
+
+ADAPTIVE_FCW = 15
+SETTLE_CYCLES = 1000
+
+
+async def adaptive_loop(dut, record, corner="tt", fcw=ADAPTIVE_FCW):
+    """A loop locked in PLL mode, switched to adaptive mode and settled there."""
+    loop = await locked_loop(dut, record, corner, fcw)
+    await loop.run(100)
+    start = await written(loop, "mode", MODE_ADAPTIVE)
+    entered = await loop.run(200, until=lambda state: state.state == S_ADAPTIVE)
+    record.at_most("adaptive_entry_cycles", None if entered is None else len(loop.history) - start, 200)
+    if entered is None:
+        raise AssertionError("adaptive mode was not entered, so the case cannot go on")
+    await loop.run(SETTLE_CYCLES)
+    return loop
+
+
+def phase_lead(history, fcw, index, origin):
+    """Ring phase ahead of an ideal clock at FCW from history[origin], in UI."""
+    return history[index]["phase_ui"] - history[origin]["phase_ui"] - fcw * (index - origin)
+
+
+def lost_and_made_up(history, fcw, onset, recovery, end, drift_cycles=200):
+    """Cycles lost from onset to recovery, and those regained from recovery to end, in UI.
+
+    Phase is taken against an ideal clock at FCW, less the drift of the cycles before the droop.
+    """
+    origin = onset - 1
+    if origin < drift_cycles or not origin < recovery - 1 < end - 1 < len(history):
+        raise ValueError("droop windows do not fit the history")
+    drift = phase_lead(history, fcw, origin, origin - drift_cycles) / drift_cycles
+
+    def corrected(index):
+        return phase_lead(history, fcw, index, origin) - drift * (index - origin)
+
+    lost = corrected(origin) - corrected(recovery - 1)
+    if not lost > 0:
+        raise ValueError(f"no cycles lost in the droop ({lost:.3f} UI)")
+    return lost, corrected(end - 1) - corrected(recovery - 1)
+
+
+async def adaptive_droop(dut, millivolts):
+    record = Record(f"adaptive_droop_{millivolts}mv")
+    loop = await adaptive_loop(dut, record)
+    fcw, nominal = ADAPTIVE_FCW, loop.vdd_nominal
+    onset = len(loop.history)
+    await loop.run(cycles_in(1.0), vdd=nominal - millivolts * 1e-3)
+    recovery = len(loop.history)
+    await loop.run(cycles_in(5.0), vdd=nominal)
+    end = len(loop.history)
+    history = loop.history
+
+    lost, made_up = lost_and_made_up(history, fcw, onset, recovery, end)
+    stretch = 1 + loop.table.supply_sensitivity * (-millivolts * 1e-3)
+    expected = fcw * (recovery - onset) * (1 - 1 / stretch)
+    record.check("lost_ui_over_expected", 0.8 <= lost / expected <= 1.2, lost / expected,
+                 f"0.8 to 1.2 of {expected:.1f} UI from the table's supply sensitivity")
+    record.at_most("made_up_pct", 100 * made_up / lost, 10.0, " %")
+    episodes = hold_checks(record, history, onset, end)
+    record.at_least("hold_episodes", len(episodes), 1)
+    record.equal("loss_of_lock_cycles", sum(row["loss_of_lock"] for row in history[onset:end]), 0)
+    record.equal("unlocked_cycles", sum(not row["lock"] for row in history[onset:end]), 0)
+    record.at_most("frequency_error_after_ppm", abs(frequency_error(history, end - 250, end, fcw)) * 1e6, 1000.0,
+                   " ppm")
+    loop.finish()
+    record.save()
+
+
+for _millivolts in (10, 20, 35):
+    _name = f"adaptive_droop_{_millivolts}mv"
+    globals()[_name] = case(
+        _name,
+        f"tt table, FCW 15, adaptive mode, supply {_millivolts} mV low for 1 us: the cycles lost are 0.8 to 1.2 of "
+        "the table's figure and at most 10% of them are made up within 5 us, the hold engages and lasts at "
+        "most 2 us, lock holds with no loss-of-lock flag, and the frequency is back within 1000 ppm",
+        lambda dut, millivolts=_millivolts: adaptive_droop(dut, millivolts),
+        {"FCW": ADAPTIVE_FCW * FCW16})
+
+
+# HOLD RELEASE
+
+async def hold_entered_in_droop(dut):
+    record = Record("hold_adaptive_entered_in_droop")
+    loop = await locked_loop(dut, record, "tt", ADAPTIVE_FCW)
+    await loop.run(100)
+    low = loop.vdd_nominal - 0.010
+    onset = len(loop.history)
+    await loop.run(300, vdd=low)
+    loop.write("mode", MODE_ADAPTIVE)
+    entered = await loop.run(cycles_in(4.0), vdd=low, until=lambda state: state.state == S_ADAPTIVE)
+    record.check("adaptive_entered_in_droop", entered is not None, int(entered is not None),
+                 "adaptive mode entered within 4 us while the supply is 10 mV low")
+    await loop.run(250, vdd=low)
+    recovery = len(loop.history)
+    await loop.run(cycles_in(10.0), vdd=loop.vdd_nominal)
+    history, end = loop.history, len(loop.history)
+    hold_checks(record, history, onset)
+    record.equal("holding_at_end", history[-1]["holding"], 0)
+    record.at_most("stale_lock_us", microseconds(stale_lock_cycles(history, ADAPTIVE_FCW, recovery)), 4.1, " us")
+    error = abs(frequency_error(history, end - 250, end, ADAPTIVE_FCW))
+    record.check("settled_or_flagged", error < 0.02 or history[-1]["loss_of_lock"],
+                 f"{error * 100:.2f} % error, loss of lock {history[-1]['loss_of_lock']}",
+                 "10 us after the droop, frequency within 2% or loss of lock flagged")
+    loop.finish()
+    record.save()
+
+
+hold_adaptive_entered_in_droop = case(
+    "hold_adaptive_entered_in_droop",
+    "tt table, FCW 15, locked in PLL mode through a 10 mV droop and switched to adaptive mode inside it: every "
+    "hold lasts at most 2 us and none is left at the end, lock is never held more than 4.1 us with the "
+    "8-cycle frequency error above 2%, and 10 us after the droop the error is within 2% or loss of lock is flagged",
+    hold_entered_in_droop, {"FCW": ADAPTIVE_FCW * FCW16})
+
+
+async def hold_supply_step(dut):
+    record = Record("hold_lasting_supply_step")
+    loop = await adaptive_loop(dut, record)
+    onset = len(loop.history)
+    await loop.run(cycles_in(12.0), vdd=loop.vdd_nominal - 0.035)
+    history = loop.history
+    started = first(history, lambda row: row["holding"], onset)
+    record.at_most("hold_start_cycles", None if started is None else started - onset + 1, 16)
+    hold_checks(record, history, onset)
+    flagged = first(history, lambda row: row["loss_of_lock"], onset)
+    record.at_most("loss_of_lock_us", None if flagged is None else microseconds(flagged - onset + 1), 6.1, " us")
+    record.equal("locked_at_end", history[-1]["lock"], 0)
+    record.at_most("stale_lock_us", microseconds(stale_lock_cycles(history, ADAPTIVE_FCW, onset)), 4.1, " us")
+    loop.finish()
+    record.save()
+
+
+hold_lasting_supply_step = case(
+    "hold_lasting_supply_step",
+    "tt table, FCW 15, adaptive mode, supply 35 mV low for 12 us: the hold starts within 16 cycles and ends "
+    "within 2 us, loss of lock is flagged within 6.1 us and lock is down at the end, and lock is never held "
+    "more than 4.1 us with the 8-cycle frequency error above 2%",
+    hold_supply_step, {"FCW": ADAPTIVE_FCW * FCW16})
+
+
+async def hold_fcw_write(dut):
+    record = Record("hold_fcw_write_adaptive")
+    loop = await adaptive_loop(dut, record)
+    start = await written(loop, "fcw", 16 * FCW16)
+    left = first(loop.history, lambda row: row["state"] != S_ADAPTIVE, start)
+    record.at_most("adaptive_left_cycles", None if left is None else left - start + 1, 4)
+    relocked = await loop.run(cycles_in(LOCK_LIMIT_US), until=lambda state: state.lock)
+    record.at_most("relock_us", None if relocked is None else microseconds(len(loop.history) - start),
+                   LOCK_LIMIT_US, " us")
+    back = await loop.run(16, until=lambda state: state.state == S_ADAPTIVE)
+    record.check("adaptive_restored", back is not None, int(back is not None), "adaptive within 16 cycles of lock")
+    await loop.run(500)
+    history, end = loop.history, len(loop.history)
+    hold_checks(record, history, start)
+    record.equal("holding_at_end", history[-1]["holding"], 0)
+    record.at_most("frequency_error_ppm", abs(frequency_error(history, end - 250, end, 16)) * 1e6, 100.0, " ppm")
+    record.at_most("stale_lock_us", microseconds(stale_lock_cycles(history, 16, start)), 4.1, " us")
+    loop.finish()
+    record.save()
+
+
+hold_fcw_write_adaptive = case(
+    "hold_fcw_write_adaptive",
+    "tt table, adaptive mode at FCW 15, FCW 16 written: adaptive mode is left within 4 cycles, lock returns "
+    "within 15 us and adaptive mode within 16 cycles of it, every hold lasts at most 2 us and none is left, and "
+    "the frequency is within 100 ppm of FCW 16 over the last 250 cycles",
+    hold_fcw_write, {"FCW": ADAPTIVE_FCW * FCW16})
+
+
+# PLL MODE IN A DROOP
+
+def wind_up_cycles(history, start, stop):
+    """Edges that moved the integrator further toward a stop the fine code already sat at on an end band."""
+    count = 0
+    for before, after in zip(history[start:stop - 1], history[start + 1:stop]):
+        code = (before["band"], before["fine"])
+        if (code == (0, 0) and after["integrator"] < before["integrator"]
+                or code == (31, 255) and after["integrator"] > before["integrator"]):
+            count += 1
+    return count
+
+
+async def pll_droop(dut, name, table_name, temp, saturating):
+    record = Record(name)
+    table = load_table(table_name)
+    loop = Loop(dut, record, table, temp=temp, parameters={"FCW": 20 * FCW16})
+    await loop.start()
+    locked = await loop.run(cycles_in(LOCK_LIMIT_US), until=lambda state: state.lock)
+    record.at_most("lock_time_us", None if locked is None else microseconds(locked), LOCK_LIMIT_US, " us")
+    if locked is None:
+        raise AssertionError("no lock from reset, so the case cannot go on")
+    await loop.run(100)
+    onset = len(loop.history)
+    await loop.run(cycles_in(2.0), vdd=loop.vdd_nominal - 0.035)
+    recovery = len(loop.history)
+    await loop.run(cycles_in(LOCK_LIMIT_US), vdd=loop.vdd_nominal)
+    history, end = loop.history, len(loop.history)
+    record.at_least("loss_of_lock_cycles_in_droop", sum(row["loss_of_lock"] for row in history[onset:recovery]), 1)
+    if saturating:
+        saturated = sum((row["band"], row["fine"]) == (0, 0) for row in history[onset:recovery])
+        record.at_least("saturated_cycles_in_droop", saturated, 1)
+        record.equal("integrator_wind_up_cycles", wind_up_cycles(history, onset, end), 0)
+
+    # The supply's return is a second frequency step, so lock counts from its last rise.
+    rises = [rise for rise in lock_rises(history) if rise >= recovery]
+    settled = rises[-1] if rises and all(row["lock"] for row in history[rises[-1]:]) else None
+    if settled is None and all(row["lock"] for row in history[recovery:]):
+        settled = recovery
+    record.at_most("relock_after_droop_us", None if settled is None else microseconds(settled - recovery + 1),
+                   LOCK_LIMIT_US - 1.0, " us")
+    record.at_most("peak_e80_last_200", peak_e80(history, end - 200, end), LOCK_BAND - 1)
+    record.equal("lock_rule_misses", lock_rule_misses(history), 0)
+    loop.finish()
+    record.save()
+
+
+RECOVERY_CONDITION = ("loss of lock flagged in the droop, lock back and held to the end of the 15 us after "
+                      "recovery with its last rise within 14 us of it, |e| < 0.25 UI over the last 200 cycles, "
+                      "and 64 cycles inside 0.25 UI before every rise of lock")
+
+pll_droop_ss_20 = case(
+    "pll_droop_ss_20",
+    f"ss table at 105 C, FCW 20, PLL mode, supply 35 mV low for 2 us: {RECOVERY_CONDITION}",
+    lambda dut: pll_droop(dut, "pll_droop_ss_20", "ss", CORNER_TEMP["ss"], saturating=False),
+    {"FCW": 20 * FCW16})
+
+pll_droop_saturating = case(
+    "pll_droop_saturating",
+    "tt table stretched so its fastest code runs at 5.15 GHz, at 0 C, FCW 20, PLL mode, supply 35 mV low for "
+    "2 us: the fine code saturates on band 0 and no edge moves the integrator further toward that stop, "
+    f"then {RECOVERY_CONDITION}",
+    lambda dut: pll_droop(dut, "pll_droop_saturating", "tt_edge", 0.0, saturating=True),
+    {"FCW": 20 * FCW16})
+
+
+# LOST REFERENCE
+
+async def ref_lost(dut):
+    record = Record("ref_lost")
+    loop = await locked_loop(dut, record, "tt", 15)
+    await loop.run(100)
+    stop_periods = cycles_in(1.0)
+    trace = await loop.stop_ckr(stop_periods)
+    dropped = first(trace, lambda row: not row["lock"])
+    record.at_most("lock_drop_wdclk_edges", None if dropped is None else trace[dropped]["wdclk_edges"], 8)
+    record.equal("lock_at_end_of_stop", trace[-1]["lock"], 0)
+    record.equal("loss_of_lock_at_end_of_stop", trace[-1]["loss_of_lock"], 1)
+    restored = len(loop.history)
+    relocked = await loop.run(cycles_in(LOCK_LIMIT_US), until=lambda state: state.lock)
+    record.at_most("relock_after_restore_us", None if relocked is None else microseconds(relocked),
+                   LOCK_LIMIT_US, " us")
+    await loop.run(200)
+    history = loop.history
+    record.equal("loss_of_lock_dropped_cycles", sum(not row["loss_of_lock"] for row in history[restored:]), 0)
+    if relocked is not None:
+        record.at_most("peak_e80_after_relock", peak_e80(history, restored + relocked, len(history)), LOCK_BAND - 1)
+    await written(loop, "status", 0)
+    record.equal("loss_of_lock_after_clear", loop.history[-1]["loss_of_lock"], 0)
+    record.equal("lock_rule_misses", lock_rule_misses(loop.history), 0)
+    loop.finish()
+    record.save()
+
+
+ref_lost_case = case(
+    "ref_lost",
+    "tt table, locked at FCW 15, CKR stopped for 1 us while wdclk runs: lock drops within 8 wdclk edges and "
+    "loss of lock is set, once CKR returns loss of lock holds until a status write clears it, R is aligned "
+    "again and lock returns within 15 us, then inside 0.25 UI for 200 cycles",
+    ref_lost, {"FCW": 15 * FCW16})
+
+
+# REFERENCE PHASE SWEEP
+
+async def ref_phase_sweep(dut):
+    record = Record("ref_phase_sweep")
+    loop = await locked_loop(dut, record, "tt", 15, metastable="random", seed=7)
+    # Open the loop, then lower the supply by 1 mV so the reference walks slowly across the ring's phase.
+    await written(loop, "kp_normal", 0)
+    await written(loop, "ki_normal", 0)
+    start = len(loop.history)
+    await loop.run(3000, vdd=loop.vdd_nominal - 0.001)
+    sweep = loop.history[start:]
+    offset = (sweep[0]["N"] - sweep[0]["word_count"]) % 2**32
+    record.equal("count_errors", sum((row["N"] - row["word_count"]) % 2**32 != offset for row in sweep), 0)
+    record.equal("fraction_errors", sum(row["F"] != row["word_F"] for row in sweep), 0)
+    record.equal("fractions_visited", len({row["word_F"] for row in sweep}), 10)
+    window = [row for row in sweep if 4 <= row["word_F"] <= 8]
+    late = sum(row["word_late"] for row in window)
+    record.check("random_retimer_outcomes", min(late, len(window) - late) >= 100,
+                 f"{late} late of {len(window)}", "at least 100 of each retimer outcome for F = 4 to 8")
+    slip = (sweep[-1]["phase_ui"] - sweep[0]["phase_ui"]) - 15 * (len(sweep) - 1)
+    record.at_least("ring_cycles_swept", abs(slip), 10.0)
+    loop.finish()
+    record.save()
+
+
+ref_phase_sweep_case = case(
+    "ref_phase_sweep",
+    "tt table, FCW 15, loop opened after lock and the supply 1 mV low so REF walks across at least 10 ring "
+    "cycles in 3000 cycles with random retimer outcomes: no cycle where N differs from the ring's count or F "
+    "from the samplers' fraction, every F from 0 to 9 seen, at least 100 of each outcome in F = 4 to 8",
+    ref_phase_sweep, {"FCW": 15 * FCW16})
+
+
+# DRIFT TRACKING
+
+RAMP_CYCLES = cycles_in(100.0)          # 0 to 105 C in 100 us, ten times the specified rate
+AFTER_HOP = 2000
+
+
+async def drift_hop(dut):
+    record = Record("drift_hop_ramp")
+    table = load_table("tt")
+    low, high = table.temperatures
+    loop = Loop(dut, record, table, temp=low, parameters={"FCW": 15 * FCW16})
+    await loop.start()
+    locked = await loop.run(cycles_in(LOCK_LIMIT_US), until=lambda state: state.lock)
+    record.at_most("lock_time_us", None if locked is None else microseconds(locked), LOCK_LIMIT_US, " us")
+    if locked is None:
+        raise AssertionError("no lock from reset, so the case cannot go on")
+    await loop.run(200)
+    start = len(loop.history)
+    band = loop.history[-1]["band"]
+    hopped = await loop.run(RAMP_CYCLES, temp=lambda i: low + (high - low) * i / RAMP_CYCLES,
+                            until=lambda state: state.band != band)
+    if hopped is not None:
+        await loop.run(AFTER_HOP, temp=low + (high - low) * hopped / RAMP_CYCLES)
+    history = loop.history[start:]
+    hops = sum(a["band"] != b["band"] for a, b in zip(history, history[1:])) + (history[0]["band"] != band)
+    record.at_least("band_hops", hops, 1)
+    record.at_most("peak_phase_error_ui", peak_e80(history, 0, len(history)) / E80_PER_UI, 0.5, " UI")
+    record.equal("loss_of_lock_cycles", sum(row["loss_of_lock"] for row in history), 0)
+    record.equal("unlocked_cycles", sum(not row["lock"] for row in history), 0)
+    loop.finish()
+    record.save()
+
+
+drift_hop_ramp = case(
+    "drift_hop_ramp",
+    "tt table, FCW 15, locked at 0 C, then heated toward 105 C at ten times the specified rate until the "
+    "band hops and for 2000 cycles after: at least one hop, |e| within 0.5 UI throughout, lock held and no "
+    "loss-of-lock flag",
+    drift_hop, {"FCW": 15 * FCW16})
