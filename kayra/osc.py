@@ -14,13 +14,22 @@ LINES = [f"b{i}" for i in range(BANDS)] + [f"f{i}" for i in range(12)]
 NODES = [f"p{k}" for k in range(5)]
 TAPS = [f"t{k}" for k in range(5)]
 
-SAMPLER_NFIN = 2      # sense amplifier input device
-TAP_LOAD = 1.5e-15    # div2, retimer, counter one-shot and outbuf inputs
-EDGE = 10e-12         # code line source edges
-MAX_STEP = 2e-12
+TAP_LOAD = 1.5e-15       # div2, retimer, counter one-shot and outbuf inputs
+SAMPLER_LOAD = 0.3e-15   # read-out register input behind each sampler
+EDGE = 10e-12            # code line source edges
+LINE_DRIVE = 1e3         # logic output flop into each kit buffer
+REF_PERIOD = 4e-9        # 250 MHz
+REF_EDGE = 30e-12
+PAD_SOURCE = 50.0
+PAD_LOAD = 50e-15        # reference pin with its ESD
+REF_LOAD = 2e-15         # parity flop and retimer clocks beside the samplers
+STEPS_PER_PERIOD = 60
 SETTLE_CYCLES = 2
-MEASURE_CYCLES = 4
-START_CYCLES = 4      # extra cycles for the first code, while the ring starts up
+MEASURE_CYCLES = 2
+START_CYCLES = 4         # extra cycles for the first code, while the ring starts up
+EDGE_GUARD = 80e-12      # receiver delay and sampler decision after a REF edge at the pin
+GUIDE_STEP = 2e-12
+DECISION_SPAN = 500e-12  # longest sampler decision followed after a rising REF edge
 
 
 # CODES
@@ -172,14 +181,68 @@ def cpu_seconds(log):
 # BENCH
 
 def schedule(codes, estimate, settle=SETTLE_CYCLES, measure=MEASURE_CYCLES, margin=1.6):
-    """Start, measurement start and end time of each code inside one transient."""
-    windows, now = [], 0.0
+    """Start, REF edge and end time of each code inside one transient.
+
+    Half of the measured cycles fall before a REF edge and half after it, because the samplers
+    load the ring differently while REF is high and low. REF toggles every half period, so a code
+    whose window would end past the next edge waits for the one after and settles meanwhile.
+    """
+    side = max(1, measure // 2)
+    windows, now, edge = [], 0.0, None
     for index, (band, fine) in enumerate(codes):
         period = margin * estimate.period(band, fine)
         lead = settle + (START_CYCLES if index == 0 else 0)
-        windows.append((now, now + lead * period, now + (lead + measure + 1) * period))
+        earliest = now + (lead + side + 1) * period
+        if edge is None:
+            edge = earliest
+        else:
+            edge += REF_PERIOD / 2 * max(1, np.ceil((earliest - edge) / (REF_PERIOD / 2) - 1e-9))
+        windows.append((now, edge, edge + (side + 1.5) * period + EDGE_GUARD))
         now = windows[-1][2]
     return windows
+
+
+def estimate_for(corner):
+    """Rough tuning line of a corner, used only to size windows and time steps."""
+    return ESTIMATES.get(corner, NOMINAL)
+
+
+def step_for(codes, estimate):
+    """Maximum time step: a sixtieth of the shortest period expected among the codes."""
+    return min(estimate.period(band, fine) for band, fine in codes) / STEPS_PER_PERIOD
+
+
+def straddling_period(time, volts, level, start, edge, stop, skip, side):
+    """Mean period of `side` whole cycles just before a REF edge and `side` just after it.
+
+    The cycles before the edge must follow at least `skip` rising crossings after start, and
+    those after it start EDGE_GUARD after the edge, clear of the samplers' decision, and end
+    by stop. A window too short for the ring raises.
+    """
+    edges = measure.crossings(time, volts, level, "rise")
+    before = edges[(edges >= start) & (edges <= edge)]
+    after = edges[(edges >= edge + EDGE_GUARD) & (edges <= stop)]
+    if len(before) < skip + side + 1 or len(after) < side + 1:
+        raise spice.SimulationError(
+            f"{len(before)} rising crossings of {level:.3f} V in {start * 1e9:.3f}..{edge * 1e9:.3f} ns "
+            f"and {len(after)} after the REF edge up to {stop * 1e9:.3f} ns, need "
+            f"{skip + side + 1} and {side + 1}")
+    return 0.5 * ((before[-1] - before[-1 - side]) + (after[side] - after[0])) / side
+
+
+def settled_period(time, volts, level, start, stop, skip, cycles):
+    """Mean period of `cycles` cycles that follow the first `skip` rising crossings after start.
+
+    Every crossing used must lie inside [start, stop], so a window too short for the ring raises.
+    """
+    edges = measure.crossings(time, volts, level, "rise")
+    edges = edges[edges >= start]
+    last = skip + cycles
+    if len(edges) <= last or edges[last] > stop:
+        raise spice.SimulationError(
+            f"{np.count_nonzero(edges <= stop)} rising crossings of {level:.3f} V in "
+            f"{start * 1e9:.3f}..{stop * 1e9:.3f} ns, need {last + 1}")
+    return (edges[last] - edges[skip]) / cycles
 
 
 def line_sources(codes, windows):
@@ -192,30 +255,83 @@ def line_sources(codes, windows):
             if after != before:
                 points += [(start, before), (start + EDGE, after)]
         if len(points) == 1:
-            sources.append(f"V{line} {line}_in 0 {{{'vdd' if levels[0] else 0}}}")
+            sources.append(f"V{line} {line}_src 0 {{{'vdd' if levels[0] else 0}}}")
         else:
             pwl = " ".join(f"{t:.4e} {{{'vdd' if v else 0}}}" for t, v in points)
-            sources.append(f"V{line} {line}_in 0 PWL({pwl})")
+            sources.append(f"V{line} {line}_src 0 PWL({pwl})")
     return sources
 
 
-def bench_deck(codes, windows, header, netlist, save_nodes=("p0",), data="waves.txt"):
+def reference_lines(delay):
+    """REF at 250 MHz from a 50 ohm source into the pin, through the receiver to the samplers.
+
+    The delay is the mid-swing time of the first rising edge at the pin.
+    """
+    high = REF_PERIOD / 2 - REF_EDGE
+    return ["* REFERENCE",
+            f"Vref ref_src 0 PULSE(0 {{vdd}} {delay - REF_EDGE / 2:.4e} {REF_EDGE:.0e} {REF_EDGE:.0e} "
+            f"{high:.4e} {REF_PERIOD:.0e})",
+            f"Rref ref_src ref_in {PAD_SOURCE:g}",
+            f"Cpad ref_in 0 {PAD_LOAD:.3e}",
+            "Xrefrx ref_in ref vdd 0 refrx",
+            f"Cref ref 0 {REF_LOAD:.3e}",
+            "Cwref ref 0 {wire_c}"]
+
+
+def guide_lines(first_edge, stop):
+    """A source whose corners put time points through each REF edge and the decisions after it.
+
+    At a sixtieth of a 380 ps period a tt run stopped with a time step too small 20 ps into a
+    REF edge, and the same run passed with 3 ps steps or with these points. A run at ss and 0 C
+    stopped 300 ps after a rising edge, past those points, so rising edges are followed longer.
+    """
+    points = []
+    edge, rising = first_edge, True
+    while edge < stop:
+        points += list(np.arange(edge - 20e-12, edge + EDGE_GUARD + 40e-12, GUIDE_STEP))
+        if rising:
+            points += list(np.arange(edge + EDGE_GUARD + 40e-12, edge + DECISION_SPAN, 2.5 * GUIDE_STEP))
+        edge += REF_PERIOD / 2
+        rising = not rising
+    points = [t for t in points if 0 < t < stop]
+    if not points:
+        return []
+    return ["* TIME POINTS THROUGH THE REF EDGES",
+            "Vguide guide 0 PWL(0 0 " + " ".join(f"{t:.5e} 0" for t in points) + ")",
+            "Rguide guide 0 1k"]
+
+
+def bench_deck(codes, windows, header, netlist, save_nodes=("p0",), data="waves.txt", max_step=2e-12,
+               ref_edge=None):
     stop = windows[-1][2]
-    lines = [header, netlist, "", "* SUPPLY", "Vdd vdd 0 {vdd}", "", "* CODE LINES"]
+    ref_edge = windows[0][1] if ref_edge is None else ref_edge
+    lines = [header, netlist, "", "* SUPPLY", "Vdd vdd 0 {vdd}", ""]
+    lines += reference_lines(ref_edge)
+    lines += guide_lines(ref_edge, stop)
+    lines += ["", "* CODE LINES"]
     lines += line_sources(codes, windows)
-    lines += [f"X{line} 0 vdd {line}_in {line} {BUFFER}" for line in LINES]
+    for line in LINES:
+        lines += [f"R{line} {line}_src {line}_in {LINE_DRIVE:g}",
+                  f"Cw{line}_in {line}_in 0 {{wire_c}}",
+                  f"X{line} 0 vdd {line}_in {line} {BUFFER}",
+                  f"Cw{line} {line} 0 {{wire_c}}"]
     lines += ["", "* RING", "Xring " + " ".join(NODES + TAPS + LINES) + " vdd 0 ring", ""]
-    lines.append("* SAMPLER INPUTS AND TAP LOADS")
+    lines.append("* SAMPLERS AND TAP LOADS")
     for k in range(5):
-        lines.append(f"Ns{k} 0 p{k} 0 0 nmos_lvt l=20n nfin={SAMPLER_NFIN}")
-        lines.append(f"Cs{k} p{k} 0 {{wire_c}}")
-        lines.append(f"Ct{k} t{k} 0 {TAP_LOAD:.3e}")
-        lines.append(f"Ctw{k} t{k} 0 {{wire_c}}")
-    # the ring needs an asymmetric start to leave its metastable point quickly
+        lines += [f"Xs{k} ref p{k} s{k} vdd 0 sampler",
+                  f"Cs{k} s{k} 0 {SAMPLER_LOAD:.3e}",
+                  f"Csw{k} s{k} 0 {{wire_c}}",
+                  f"Ct{k} t{k} 0 {TAP_LOAD:.3e}",
+                  f"Ctw{k} t{k} 0 {{wire_c}}"]
+    # The operating point holds the ring nodes at alternate levels, so every other net starts
+    # settled and the ring starts at once. A start from uic stopped 9 ps in on a tt ring deck.
     lines.append(".ic " + " ".join(f"v(p{k})={{{'vdd' if k % 2 else 0}}}" for k in range(5)))
+    # Each sampler's output latch is held too, because the operating point leaves it at its
+    # metastable point even with a nodeset, and Newton failed where it resolved at tt.
+    lines.append(".ic " + " ".join(f"v(xs{k}.q)=0 v(xs{k}.qb)={{vdd}}" for k in range(5)))
     lines.append(spice.TRANSIENT_OPTIONS)
     vectors = " ".join(f"v({node})" for node in save_nodes)
-    lines += [".control", f"save {vectors}", f"tran 1p {stop:.4e} 0 {MAX_STEP:.0e} uic",
+    lines += [".control", f"save {vectors}", f"tran 1p {stop:.4e} 0 {max_step:.3e}",
               f"wrdata {data} {vectors}", "let tran_end = time[length(time)-1]", "print tran_end",
               "rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -229,22 +345,37 @@ def supply_of(header):
 
 
 def run_codes(codes, folder, corner="tt", estimate=None, margin=1.6, name="osc", save_nodes=("p0",),
-              **options):
-    """Run one transient through a list of codes and return the waveforms, windows, supply and log."""
+              windows=None, ref_edge=None, max_step=None, **options):
+    """Run one transient through a list of codes and return the waveforms, windows, supply and log.
+
+    Windows, the first REF edge and the maximum step may be given, otherwise the codes straddle
+    REF edges at a sixtieth of their shortest period.
+    """
     codes = [(int(b), int(f)) for b, f in codes]
     if not codes:
         raise ValueError("no codes to measure")
     for band, fine in codes:
         line_levels(band, fine)
-    estimate = estimate or NOMINAL
+    estimate = estimate or estimate_for(corner)
     header = spice.corner_header(corner, **options)
-    netlist = spice.netlist_text(["ring", BUFFER])
-    windows = schedule(codes, estimate, margin=margin)
+    netlist = spice.netlist_text(["ring", "sampler", "refrx", BUFFER])
+    windows = windows or schedule(codes, estimate, margin=margin)
     data = f"{name}.txt"
-    deck = bench_deck(codes, windows, header, netlist, save_nodes, data)
+    deck = bench_deck(codes, windows, header, netlist, save_nodes, data,
+                      max_step or step_for(codes, estimate), ref_edge)
     log = spice.run(deck, folder, name, stop_ns=windows[-1][2] * 1e9)
     waves = spice.read_wrdata(f"{folder}/{data}", list(save_nodes))
     return waves, windows, supply_of(header), log
+
+
+def window_periods(waves, windows, vdd, node="p0"):
+    """Settled period of each code window, from rising crossings at mid-supply around its REF edge."""
+    periods = []
+    for index, (start, edge, end) in enumerate(windows):
+        skip = SETTLE_CYCLES + (START_CYCLES if index == 0 else 0)
+        periods.append(straddling_period(waves["time"], waves[node], vdd / 2, start, edge, end, skip,
+                                         max(1, MEASURE_CYCLES // 2)))
+    return periods
 
 
 def frequencies(codes, folder, corner="tt", estimate=None, margin=1.6, jobs=1, **options):
@@ -267,8 +398,136 @@ def frequencies(codes, folder, corner="tt", estimate=None, margin=1.6, jobs=1, *
             found.update(zip(map(tuple, chunk), part))
         return [found[tuple(code)] for code in codes]
     waves, windows, vdd, _ = run_codes(codes, folder, corner, estimate, margin, **options)
-    return [1.0 / mean_period(waves["time"], waves["p0"], vdd / 2, begin, end, MEASURE_CYCLES)
-            for _, begin, end in windows]
+    return [1.0 / period for period in window_periods(waves, windows, vdd)]
+
+
+# CARRY STEPS
+
+CARRIES = ((1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (63, 64), (95, 96), (127, 128), (159, 160),
+           (191, 192), (223, 224))
+CARRY_BAND = 0        # shortest period, so the most codes fit in each REF phase
+CARRY_MARGIN = 1.3
+
+
+@dataclass(frozen=True)
+class CarrySteps:
+    band: int
+    mean: float        # s per fine code, over the whole fine range
+    steps: tuple       # (from, to, step in mean fine steps) for each carry
+
+    def worst(self):
+        """The carry step farthest from one mean step."""
+        return max(self.steps, key=lambda item: abs(item[2] - 1.0))
+
+
+def carry_codes(carries=CARRIES):
+    """Fine codes a carry measurement needs: both ends and both sides of every carry."""
+    codes = {0, FINE_MAX}
+    for low, high in carries:
+        if not (0 <= low < high <= FINE_MAX) or isinstance(low, float) or isinstance(high, float):
+            raise ValueError(f"carry {low}->{high} is not a rising pair of fine codes")
+        codes.update((low, high))
+    return sorted(codes)
+
+
+def pair_ratios(pairs, periods, carries=CARRIES):
+    """Mean fine step (s per code) and each carry's step in mean fine steps.
+
+    Periods come two to a pair, lower code first, and a step is the upper period less the lower.
+    The pairs must hold (0, 255) for the mean step and every carry asked for.
+    """
+    pairs = [(int(low), int(high)) for low, high in pairs]
+    periods = np.asarray(periods, dtype=float)
+    if periods.shape != (2 * len(pairs),) or len(set(pairs)) != len(pairs):
+        raise ValueError("two periods are needed for each distinct pair of codes")
+    if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise ValueError("periods must be finite and positive")
+    differences = dict(zip(pairs, periods[1::2] - periods[0::2]))
+    missing = [pair for pair in [(0, FINE_MAX)] + list(carries) if pair not in differences]
+    if missing:
+        raise ValueError(f"no periods for the pairs {missing}")
+    mean = differences[(0, FINE_MAX)] / FINE_MAX
+    if mean <= 0:
+        raise ValueError("the period does not grow from fine 0 to fine 255")
+    return mean, tuple((low, high, float(differences[(low, high)] / mean)) for low, high in carries)
+
+
+def phase_schedule(groups, estimate, margin=CARRY_MARGIN, settle=SETTLE_CYCLES, measure=MEASURE_CYCLES):
+    """Windows for groups of codes, each code inside one REF phase, and the first REF edge.
+
+    The codes of a group see the samplers in the same state, so the half percent between the
+    periods in the two REF states drops out of their difference. Where the next
+    code of a group does not fit in the rest of a phase it waits, holding the code before it,
+    for the next phase of the same state.
+    """
+    half = REF_PERIOD / 2
+    timed = []
+    for group in groups:
+        timed.append([])
+        for band, fine in group:
+            lead = settle + (START_CYCLES if len(timed) == 1 and not timed[0] else 0)
+            timed[-1].append((lead, (lead + measure + 1) * margin * estimate.period(band, fine)))
+    first_edge = max(half, sum(length for _, length in timed[0]))
+
+    windows, now, phase = [], 0.0, 0
+    for group in timed:
+        state = None
+        for lead, length in group:
+            if windows and length > half - EDGE_GUARD:
+                raise spice.SimulationError(
+                    f"a window of {length * 1e9:.2f} ns does not fit in a {half * 1e9:.1f} ns REF phase; "
+                    "use a faster band")
+            while now + length > first_edge + phase * half or (state is not None and phase % 2 != state):
+                phase += 1
+                now = max(now, first_edge + (phase - 1) * half + EDGE_GUARD)
+            windows.append((now, now + lead * length / (lead + measure + 1), now + length))
+            now += length
+            state = phase % 2
+    return windows, first_edge
+
+
+def carry_steps(folder, corner="tt", band=CARRY_BAND, carries=CARRIES, estimate=None, jobs=1, **options):
+    """Carry steps of the fine bank at one band, measured on the transistor ring.
+
+    Both codes of a carry, and codes 0 and 255 for the mean step, run inside one REF phase. The
+    carries are shared out over `jobs` transients run side by side, each with its own mean step,
+    and the mean step reported is the mean of theirs.
+    """
+    carry_codes(carries)
+    estimate = estimate or estimate_for(corner)
+    count = min(max(1, jobs), len(carries))
+    shares = [list(carries[index::count]) for index in range(count)]
+
+    def run(item):
+        index, share = item
+        pairs = [(0, FINE_MAX)] + list(share)
+        groups = [[(band, low), (band, high)] for low, high in pairs]
+        windows, first_edge = phase_schedule(groups, estimate)
+        codes = [code for group in groups for code in group]
+        waves, windows, vdd, _ = run_codes(codes, Path(folder) / f"part{index}", corner, estimate,
+                                           CARRY_MARGIN, name="carry", windows=windows,
+                                           ref_edge=first_edge, **options)
+        periods = []
+        for position, (start, _, end) in enumerate(windows):
+            skip = SETTLE_CYCLES + (START_CYCLES if position == 0 else 0)
+            periods.append(settled_period(waves["time"], waves["p0"], vdd / 2, start, end, skip,
+                                          MEASURE_CYCLES))
+        return pairs, periods
+
+    if count > 1:
+        with ThreadPoolExecutor(max_workers=count) as pool:
+            results = list(pool.map(run, enumerate(shares)))
+    else:
+        results = [run((0, shares[0]))]
+
+    means, differences = [], {}
+    for share, (pairs, periods) in zip(shares, results):
+        mean, steps = pair_ratios(pairs, periods, share)
+        means.append(mean)
+        differences.update({(low, high): step * mean for low, high, step in steps})
+    mean = float(np.mean(means))
+    return CarrySteps(band=band, mean=mean,
+                      steps=tuple((low, high, float(differences[(low, high)] / mean)) for low, high in carries))
 
 
 @dataclass(frozen=True)
@@ -304,5 +563,12 @@ def shape_of(waves, window, vdd):
                      spacing=tuple(phase_spacing(phases)))
 
 
-# Rough tt tuning line, used only to size the measurement windows (the schedule adds margin).
-NOMINAL = OscFit(t0=120e-12, a_band=18e-12, a_fine=0.13e-12)
+# ROUGH TUNING LINES
+# Fits of bands 0, 16 and 31 at fine 0 and 255 at each corner's own supply and temperature,
+# used only to size windows and steps
+NOMINAL = OscFit(t0=113e-12, a_band=18.2e-12, a_fine=0.137e-12, a_cross=0.75e-15)
+ESTIMATES = {
+    "tt": NOMINAL,
+    "ss": OscFit(t0=159e-12, a_band=31.7e-12, a_fine=0.244e-12, a_cross=1.25e-15),
+    "ff": OscFit(t0=86.5e-12, a_band=10.5e-12, a_fine=0.077e-12, a_cross=0.44e-15),
+}

@@ -265,12 +265,25 @@ def test_supply_of_without_vdd_raises(header):
 
 def test_schedule_windows_sized_by_estimate():
     estimate = osc.OscFit(t0=200 * PS, a_band=100 * PS, a_fine=0.0)
-    windows = osc.schedule([(0, 0), (2, 0)], estimate, settle=2, measure=4, margin=1.5)
+    windows = osc.schedule([(0, 0), (2, 0)], estimate, settle=2, measure=2, margin=1.5)
     first, second = 300 * PS, 600 * PS
     lead = 2 + osc.START_CYCLES
-    np.testing.assert_allclose(windows[0], [0.0, lead * first, (lead + 5) * first], rtol=1e-12)
+    edge = (lead + 2) * first
+    np.testing.assert_allclose(windows[0], [0.0, edge, edge + 2.5 * first + osc.EDGE_GUARD], rtol=1e-12)
     start = windows[0][2]
-    np.testing.assert_allclose(windows[1], [start, start + 2 * second, start + 7 * second], rtol=1e-12)
+    # the edge half a reference period on comes before four slow cycles fit, so the code waits
+    np.testing.assert_allclose(windows[1], [start, edge + osc.REF_PERIOD,
+                                            edge + osc.REF_PERIOD + 2.5 * second + osc.EDGE_GUARD],
+                               rtol=1e-12)
+
+
+def test_schedule_skips_edges_too_early_for_a_slow_code():
+    estimate = osc.OscFit(t0=900 * PS, a_band=0.0, a_fine=0.0)
+    windows = osc.schedule([(0, 0), (0, 0)], estimate, settle=2, measure=2, margin=1.0)
+    gap = (windows[1][1] - windows[0][1]) / (osc.REF_PERIOD / 2)
+    assert gap == pytest.approx(round(gap), abs=1e-9)
+    assert windows[1][1] - windows[1][0] >= 4 * 900 * PS
+    assert round(gap) == 3
 
 
 def test_schedule_windows_ordered():
@@ -280,3 +293,225 @@ def test_schedule_windows_ordered():
     assert np.all(np.diff(flat) >= 0)
     assert all(begin < end for _, begin, end in windows)
     assert all(before[2] == after[0] for before, after in zip(windows, windows[1:]))
+    edges = np.array([edge for _, edge, _ in windows])
+    halves = np.diff(edges) / (osc.REF_PERIOD / 2)
+    np.testing.assert_allclose(halves, np.round(halves), atol=1e-9)
+
+
+def test_step_for_shortest_period():
+    assert osc.step_for([(31, 255), (0, 0), (16, 128)], LINE) == pytest.approx(120 * PS / 60, rel=1e-12)
+    assert osc.step_for([(31, 255)], LINE) == pytest.approx(LINE.period(31, 255) / 60, rel=1e-12)
+
+
+def test_estimate_for_corner():
+    assert osc.estimate_for("ff").period(0, 0) < osc.estimate_for("tt").period(0, 0)
+    assert osc.estimate_for("ss").period(31, 255) > osc.estimate_for("tt").period(31, 255)
+    assert osc.estimate_for("nokit") is osc.NOMINAL
+
+
+def test_reference_edge_at_its_delay():
+    lines = osc.reference_lines(2e-9)
+    pulse = next(line for line in lines if "PULSE" in line)
+    fields = pulse[pulse.index("(") + 1:pulse.index(")")].split()
+    delay, rise = float(fields[2]), float(fields[3])
+    assert delay + rise / 2 == pytest.approx(2e-9, rel=1e-9)
+    assert float(fields[6]) == pytest.approx(osc.REF_PERIOD)
+    assert any(line.startswith("Xrefrx") for line in lines)
+
+
+# PERIOD AROUND A REF EDGE
+
+def two_state_wave(before, after, edge, glitch=0.0, cycles=8):
+    """Rising edges every `before` up to the REF edge and every `after` from it on.
+
+    The cycle that holds the REF edge is stretched by the glitch.
+    """
+    rises = [50 * PS]
+    while rises[-1] + before <= edge:
+        rises.append(rises[-1] + before)
+    rises.append(rises[-1] + after + glitch)
+    for _ in range(cycles):
+        rises.append(rises[-1] + after)
+    rises = np.array(rises)
+    edges = np.sort(np.concatenate([rises, rises[:-1] + np.diff(rises) / 2]))
+    return trapezoid(edges, 10 * PS, 10 * PS)
+
+
+@pytest.mark.parametrize("before, after", [(200 * PS, 260 * PS), (260 * PS, 200 * PS)])
+def test_straddling_period_averages_both_states(before, after):
+    edge = 2.0e-9
+    time, volts = two_state_wave(before, after, edge, glitch=37 * PS)
+    found = osc.straddling_period(time, volts, VDD / 2, 0.0, edge, time[-1], 2, 1)
+    assert found == pytest.approx(0.5 * (before + after), rel=1e-6, abs=0)
+    found = osc.straddling_period(time, volts, VDD / 2, 0.0, edge, time[-1], 2, 2)
+    assert found == pytest.approx(0.5 * (before + after), rel=1e-6, abs=0)
+
+
+def test_straddling_period_too_few_cycles_raises():
+    edge = 2.0e-9
+    time, volts = two_state_wave(200 * PS, 200 * PS, edge, cycles=1)
+    with pytest.raises(SimulationError):
+        osc.straddling_period(time, volts, VDD / 2, 0.0, edge, time[-1], 2, 2)
+    with pytest.raises(SimulationError):
+        osc.straddling_period(time, volts, VDD / 2, 1.5e-9, edge, time[-1], 4, 1)
+
+
+def test_straddling_period_garbled_wave_raises():
+    edge = 2.0e-9
+    time, volts = two_state_wave(200 * PS, 260 * PS, edge)
+    volts[500] = np.nan
+    with pytest.raises(ValueError):
+        osc.straddling_period(time, volts, VDD / 2, 0.0, edge, time[-1], 2, 1)
+
+
+# CARRY STEPS
+
+def fine_periods(weights, unit=0.1 * PS, base=100 * PS):
+    """Period at every fine code for cells of the given weights, binary f0..f4 then seven of 32."""
+    periods = {}
+    for fine in range(osc.FINE_MAX + 1):
+        levels = osc.line_levels(0, fine)[osc.BANDS:]
+        periods[fine] = base + unit * sum(w for w, on in zip(weights, levels) if on)
+    return periods
+
+
+EXACT = [1, 2, 4, 8, 16] + [32] * 7
+
+
+def test_carry_codes_cover_ends_and_both_sides():
+    codes = osc.carry_codes()
+    assert codes[0] == 0 and codes[-1] == osc.FINE_MAX
+    for low, high in osc.CARRIES:
+        assert low in codes and high in codes
+    assert codes == sorted(set(codes))
+
+
+@pytest.mark.parametrize("carries", [((32, 31),), ((5, 5),), ((-1, 0),), ((255, 256),), ((3.0, 4),)])
+def test_carry_codes_bad_pair_raises(carries):
+    with pytest.raises(ValueError):
+        osc.carry_codes(carries)
+
+
+def measured_pairs(periods, carries=osc.CARRIES):
+    pairs = [(0, osc.FINE_MAX)] + list(carries)
+    return pairs, [periods[code] for pair in pairs for code in pair]
+
+
+def test_pair_ratios_exact_weights_are_one():
+    mean, steps = osc.pair_ratios(*measured_pairs(fine_periods(EXACT)))
+    assert mean == pytest.approx(0.1 * PS, rel=1e-9)
+    for _, _, step in steps:
+        assert step == pytest.approx(1.0, abs=1e-6)
+
+
+def test_pair_ratios_heavy_thermometer_cell():
+    # thermometer cells at 33 units: the mean step is 262/255 units and each of them carries 2 units
+    mean, steps = osc.pair_ratios(*measured_pairs(fine_periods([1, 2, 4, 8, 16] + [33] * 7)))
+    found = {(low, high): step for low, high, step in steps}
+    assert mean == pytest.approx(0.1 * PS * 262 / 255, rel=1e-9)
+    assert found[(127, 128)] == pytest.approx(2 * 255 / 262, rel=1e-9)
+    assert found[(15, 16)] == pytest.approx(255 / 262, rel=1e-9)
+
+
+def test_pair_ratios_light_sixteen_cell():
+    mean, steps = osc.pair_ratios(*measured_pairs(fine_periods([1, 2, 4, 8, 14.5] + [32] * 7)))
+    found = {(low, high): step for low, high, step in steps}
+    assert mean == pytest.approx(0.1 * PS * 252.5 / 255, rel=1e-9)
+    assert found[(15, 16)] == pytest.approx(-0.5 * 0.1 * PS / mean, rel=1e-9)
+    assert found[(31, 32)] == pytest.approx(2.5 * 0.1 * PS / mean, rel=1e-9)
+
+
+def test_pair_ratios_swapped_pair_of_codes_goes_negative():
+    pairs, values = measured_pairs(fine_periods(EXACT))
+    index = 2 * pairs.index((31, 32))
+    values[index], values[index + 1] = values[index + 1], values[index]
+    _, steps = osc.pair_ratios(pairs, values)
+    found = {(a, b): step for a, b, step in steps}
+    assert found[(31, 32)] == pytest.approx(-1.0, abs=1e-6)
+    assert found[(63, 64)] == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("garble", ["nan", "negative", "missing", "no ends", "duplicate", "short", "reversed"])
+def test_pair_ratios_garbled_input_raises(garble):
+    pairs, values = measured_pairs(fine_periods(EXACT))
+    if garble == "nan":
+        values[4] = np.nan
+    elif garble == "negative":
+        values[4] = -values[4]
+    elif garble == "missing":
+        pairs, values = pairs[:-1], values[:-2]
+    elif garble == "no ends":
+        pairs, values = pairs[1:], values[2:]
+    elif garble == "duplicate":
+        pairs[3] = pairs[2]
+    elif garble == "short":
+        values = values[:-1]
+    elif garble == "reversed":
+        values = values[::-1]
+    with pytest.raises(ValueError):
+        osc.pair_ratios(pairs, values)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_carry_worst_picks_farthest_from_one(order):
+    steps = ((7, 8, 0.7), (31, 32, 1.42), (127, 128, 1.1))[::order]
+    result = osc.CarrySteps(band=0, mean=0.1 * PS, steps=steps)
+    assert result.worst() == (31, 32, 1.42)
+    low = osc.CarrySteps(band=0, mean=0.1 * PS, steps=((7, 8, 0.45), (31, 32, 1.42))[::order])
+    assert low.worst() == (7, 8, 0.45)
+
+
+@pytest.mark.parametrize("estimate", [LINE, osc.OscFit(t0=170 * PS, a_band=0.0, a_fine=0.15 * PS)])
+def test_phase_schedule_keeps_codes_inside_phases(estimate):
+    groups = [[(0, 0), (0, 255)]] + [[(0, low), (0, high)] for low, high in osc.CARRIES]
+    windows, first_edge = osc.phase_schedule(groups, estimate)
+    edges = first_edge + osc.REF_PERIOD / 2 * np.arange(80)
+    assert windows[0][0] == 0.0 and windows[0][2] <= first_edge
+    for start, begin, end in windows:
+        assert start < begin < end
+        assert not np.any((edges > start - osc.EDGE_GUARD / 2) & (edges < end)) or start == 0.0
+    states = [np.count_nonzero(edges < start) % 2 for start, _, _ in windows]
+    assert all(states[2 * n] == states[2 * n + 1] for n in range(len(groups)))
+    assert all(before[2] <= after[0] for before, after in zip(windows, windows[1:]))
+
+
+def test_phase_schedule_group_too_long_raises():
+    slow = osc.OscFit(t0=400 * PS, a_band=0.0, a_fine=0.0)
+    with pytest.raises(SimulationError):
+        osc.phase_schedule([[(0, 0), (0, 255)], [(0, 31), (0, 32)]], slow)
+
+
+# DECK
+
+def test_bench_deck_loads_every_node_with_a_clocked_sampler():
+    codes = [(4, 200), (5, 10)]
+    windows = osc.schedule(codes, LINE)
+    deck = osc.bench_deck(codes, windows, "* header", "* netlist", max_step=3e-12)
+    lines = deck.splitlines()
+    for k in range(5):
+        assert f"Xs{k} ref p{k} s{k} vdd 0 sampler" in lines
+        assert any(line.startswith(f"Ct{k} t{k} 0 ") for line in lines)
+    assert not any(line.startswith("Ns") for line in lines)
+    assert "Xrefrx ref_in ref vdd 0 refrx" in lines
+    assert sum(line.startswith("X") and line.endswith(osc.BUFFER) for line in lines) == len(osc.LINES)
+    tran = next(line for line in lines if line.startswith("tran "))
+    assert float(tran.split()[4]) == pytest.approx(3e-12)
+    assert "uic" not in tran
+
+
+def test_guide_points_cover_each_ref_edge():
+    lines = osc.guide_lines(2e-9, 7e-9)
+    pwl = lines[1][lines[1].index("(") + 1:lines[1].rindex(")")].split()
+    times = np.array([float(value) for value in pwl[0::2]])
+    for edge in (2e-9, 4e-9, 6e-9):
+        near = times[(times >= edge - 20e-12) & (times <= edge + osc.EDGE_GUARD)]
+        assert len(near) >= (20e-12 + osc.EDGE_GUARD) / osc.GUIDE_STEP - 1
+        assert np.max(np.diff(near)) <= osc.GUIDE_STEP * 1.001
+    assert np.all(np.diff(times) > 0)
+    assert osc.guide_lines(5e-9, 5e-9) == []
+
+    # rising edges at 2 and 6 ns are followed through the decision span, the falling one at 4 ns not
+    late = times[(times > 2e-9 + 300e-12) & (times < 2e-9 + osc.DECISION_SPAN)]
+    assert len(late) > 0 and np.max(np.diff(late)) <= 2.5 * osc.GUIDE_STEP * 1.001
+    assert not np.any((times > 4e-9 + 300e-12) & (times < 4e-9 + osc.DECISION_SPAN))
+    assert np.any((times > 6e-9 + 300e-12) & (times < 6e-9 + osc.DECISION_SPAN))

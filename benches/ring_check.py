@@ -1,0 +1,80 @@
+import argparse
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kayra import osc  # noqa: E402
+
+CODES = [(0, 0), (16, 128), (31, 255)]
+CORNERS = ["tt", "ss", "ff"]
+FINE_STEP = 2e-12
+SETTLE_REF_CYCLES = 1     # lets the floating band plates settle
+MEASURE_REF_CYCLES = 2    # whole REF periods, so both sampler states weigh alike
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def reference_period(code, folder, corner):
+    """Mean period over whole REF periods of a long run at 2 ps steps."""
+    begin = SETTLE_REF_CYCLES * osc.REF_PERIOD
+    end = begin + MEASURE_REF_CYCLES * osc.REF_PERIOD
+    windows = [(0.0, begin, end)]
+    waves, _, vdd, _ = osc.run_codes([code], folder, corner, name="fine", windows=windows,
+                                     ref_edge=osc.REF_PERIOD / 2, max_step=FINE_STEP)
+    return osc.mean_period(waves["time"], waves["p0"], vdd / 2, begin, end, 2 * MEASURE_REF_CYCLES)
+
+
+def check(corner, folder, jobs):
+    def shortcut(item):
+        index, code = item
+        return osc.frequencies([code], folder / f"short{index}", corner)[0]
+
+    def fine(item):
+        index, code = item
+        return 1.0 / reference_period(code, folder / f"fine{index}", corner)
+
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        quick = list(pool.map(shortcut, enumerate(CODES)))
+    middle = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        slow = list(pool.map(fine, enumerate(CODES)))
+    finished = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    worst = 0.0
+    for (band, fine_code), short, reference in zip(CODES, quick, slow):
+        error = (short / reference - 1.0) * 100
+        worst = max(worst, abs(error))
+        say(f"{corner} band {band:2d} fine {fine_code:3d}: shortcut {short / 1e9:.4f} GHz, "
+            f"2 ps over {MEASURE_REF_CYCLES} REF periods {reference / 1e9:.4f} GHz, {error:+.3f}%")
+        say(f"shortcut_error_{corner}_b{band}_f{fine_code}_pct = {error:.4f}")
+    say(f"shortcut_worst_{corner}_pct = {worst:.4f}")
+    say(f"cpu_{corner}_shortcut_s = {middle - started:.1f}")
+    say(f"cpu_{corner}_fine_s = {finished - middle:.1f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="ring tuning shortcut against 2 ps runs")
+    parser.add_argument("--corner", action="append", choices=CORNERS)
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--out", default=str(ROOT / "build" / "ring_check"))
+    args = parser.parse_args()
+
+    # under signoff the header and netlist belong to one corner
+    if os.environ.get("SIGNOFF_CORNER"):
+        corner = os.environ["SIGNOFF_CORNER"]
+        check(corner, Path(os.environ.get("SIGNOFF_DIR", Path(args.out) / corner)), args.jobs)
+        return
+    for corner in args.corner or CORNERS:
+        check(corner, Path(args.out) / corner, args.jobs)
+
+
+if __name__ == "__main__":
+    main()
