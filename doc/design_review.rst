@@ -156,3 +156,126 @@ written into the description of its part in ``signoff/pending``.
      - moderate
      - Eleven evenly spaced step times per oscillator period.
      - Pending rows fine_step_short and band_hop_short (``codestep`` bench not built yet).
+
+Review of the first loop
+------------------------
+
+These findings came from reading the netlists, RTL, benches and the logs and waveforms of a whole
+CI run of the first transistor loop, with short decks and cycle models to show each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The aligning edge set R so that e in lock equalled the preset modulo a level, so the 0.4 UI
+       preset and the default 0 both put lock inside a quantiser level (e80 was 0 in 98.5% of
+       35,000 cycles, 6.7 ps rms at ss). The RTL test expected e80 = 0 there.
+     - serious
+     - R is aligned on the F = 1|2 boundary nearest V + 0.05 UI + preset, whatever F is on the
+       aligning edge; the preset is whole UI and tenths.
+     - ``test_loop_known_answers`` (alignment from each of the ten F values, e80 is +4 or -4 in
+       lock and never 0), ``test_alignment_puts_lock_on_the_one_two_boundary``; jitter row of the
+       model.
+   * - R2
+     - ``correction_ok`` read the first move of the RTL's fine code, so a reversed bank still
+       scored 1.
+     - serious
+     - The figure comes from the phase error measured on the transistor waveform, which must fall
+       by at least 0.1 UI over the judged cycles.
+     - ``test_correction_growing_error_scores_zero``, ``test_correction_known_fall``,
+       ``test_waveform_errors_see_a_growing_error_as_no_correction``; row correction_sign.
+   * - R3
+     - The behavioural dividers used fixed delays far from the transistors', and the ten
+       transistor cycles spent four cycles on reset and alignment outside the lock band.
+     - serious
+     - Divider and flop delays measured on transistors at the corner; the transistor run starts in
+       lock through the preset start and judges the aligning cycle and ten RUN cycles; each run
+       prints its figures when it ends.
+     - ``test_divider_delays_known_values`` and the loop bench at every corner (rows lock_corners,
+       count_errors, correction_sign).
+   * - R4
+     - The slowest code runs at 2.577 GHz at ff, 0 C, above the 2.5 GHz of the range row.
+     - serious
+     - A larger band unit and a fine bank scaled to keep 1.7 band units.
+     - Ring measurements in the ring check (see the oscillator notes); rows range_low,
+       range_high and band_overlap wait for the ``osc`` bench, listed in ``signoff/pending``.
+   * - R5
+     - The ff transistor run stopped 27 ps into a reference edge: Newton failed where 50 ohm drove
+       a bare gate of 0.35 fF.
+     - serious
+     - The reference is a pin with 50 fF of pad and ESD capacitance, and every stimulus reaches a
+       gate through a source impedance and a load.
+     - ``test_reference_pin_has_pad_capacitance``; loop bench at ff (rows lock_corners,
+       count_errors, correction_sign).
+   * - R6
+     - Ring inverters, the sampler's threshold reference and the div2 keepers use l=40n, a length
+       the kit does not model.
+     - serious
+     - A long device is two stacked 20 nm gates.
+     - Not built yet; listed in ``signoff/pending`` under the ``osc`` and ``droop`` rows.
+   * - R7
+     - The watchdog's flag reached lock through two CKR flops, which never clock once CKR stops.
+     - serious
+     - The flag in the wdclk domain clears lock directly and holds a loss-of-lock flag; only its
+       release crosses into CKR; the sequencer aligns R again when CKR returns.
+     - ``test_calibration_modes_and_watchdog``, ``test_lock_drops_while_ckr_is_stopped``, logic
+       bench case ``ref_lost``.
+   * - R8
+     - The adaptive gain for a 100 us time constant fell below one LSB, and a 10 mV droop did not
+       trip the hold, so 11.4% was made up at ss, FCW 20.
+     - serious
+     - The adaptive gain and integrator carry 32 fractional bits, the hold compares across the
+       full 8-cycle average, and the integrator is saved at the onset and restored on recovery.
+     - Logic bench cases ``adaptive_droop_10``, ``_20``, ``_35`` and the three hold cases; row
+       adaptive_makeup.
+   * - R9
+     - About 60 ngspice processes shared the 8 cores, which doubled the cost of a device-step;
+       CI would pass 2 hours.
+     - serious
+     - Every ngspice run takes one of eight slots shared by all benches, the long transistor runs
+       first, ring transients are short, and each bench prints its CPU minutes from the process.
+     - Slot tests in ``tests/test_benches.py``; CI time and per-bench CPU minutes in the run-time
+       notes.
+   * - R10
+     - The binary fine cells were sized against a fixed wire, so the step at a carry ran from
+       0.06 to 1.99 LSB over the corners.
+     - serious
+     - Fine-bank weights scale with their own parasitics.
+     - Carry steps printed by the model bench under a row of the project's own.
+   * - R11
+     - The tuning decks loaded each ring node with a 2-fin gate, where the next stage is the
+       sampler's 8-fin input.
+     - moderate
+     - The real sampler, clocked at 250 MHz, on each node of every ring deck.
+     - The ring decks of ``kayra/osc.py``; the loop bench prints its own frequency against the
+       tuning's.
+   * - R12
+     - The sigma-delta line of the jitter budget was 0.4 ps where a cycle model gives 1.13 ps.
+     - moderate
+     - The budget carries 1.1 ps for it.
+     - The model bench prints the jitter with the sigma-delta on and off.
+   * - R13
+     - A write from FCW 10 to 20 must move the band by up to 12.6 band units.
+     - moderate
+     - An accepted write reruns the search, K and H, the gains and the alignment.
+     - Logic bench cases ``fcw_step`` (10 to 20 and 20 to 10 on the ss and ff tables).
+   * - R14
+     - The run-time notes called elapsed time CPU time, counted 780 devices in the top, and the
+       README gave two values for the retimer at ss.
+     - moderate
+     - CPU time from the process, the device count from the flattened netlist, one value a figure.
+     - The run-time notes and the README.
+   * - R15
+     - The tt settling run corrected 0.4 UI slowly and peaked at 1.5 UI, and the ff transistor
+       ring ran 0.26% slower than its tuning.
+     - serious
+     - Each run prints its own K and frequency at the preset code beside the values it was set
+       from; the local fit no longer puts the period 0.64 ps long; the model starts from the
+       measured frequency.
+     - Loop bench figures at every corner; row model_agreement.

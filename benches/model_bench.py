@@ -1,0 +1,240 @@
+import math
+import multiprocessing
+import os
+import resource
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kayra import spice  # noqa: E402
+from kayra.model import cycle, figures, noise, tables  # noqa: E402
+
+F_TARGET = 4.0e9
+FCW_JITTER = 16
+JITTER_CORNER = "ss"
+WORKERS = 2
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def figure(name, value, comment):
+    print(f"# {comment}")
+    print(f"{name} = {value}")
+    sys.stdout.flush()
+
+
+# BLOCKS
+
+def measure_blocks(corner, folder):
+    source = (f"benches/model_bench.py at corner {corner}, ring transients on transistors (schematic) "
+              f"through the run's header and netlist")
+    table, simulated = tables.build(corner, folder / "tables", source)
+    table.save(folder / "table.json")
+    for temp, fit, error in zip(table.temperatures, (table.cold, table.hot), table.points["fit_error"]):
+        print(f"# ring at {temp:g} C (schematic): {1e-9 / fit.period(31, 255):.3f} to "
+              f"{1e-9 / fit.period(0, 0):.3f} GHz, fine step {fit.a_fine * 1e15:.1f} fs at band 0, "
+              f"H {fit.band_step():.1f} fine codes, worst fit error {100 * error:.2f}% of the period")
+    print(f"# period supply sensitivity (schematic): {table.supply_sensitivity * 100:.1f} % per V, "
+          f"{-table.supply_sensitivity * table.vdd:.2f} %/% of supply")
+    print(f"# table simulations used {simulated:.0f} s of CPU")
+    return table
+
+
+def measure_noise(corner, table, folder):
+    header = spice.corner_header(corner)
+    fit = table.fit_at(tables.corner_temperature(header))
+    code = fit.codes_for(F_TARGET)
+    found = noise.measure_sources(code, fit.period(*code), folder / "noise", header=header)
+    table.noise.update(found)
+    table.save(folder / "table.json")
+    period = found["period"]
+    print(f"# noise at band {code[0]} fine {code[1]}, {1e-9 / period:.3f} GHz (schematic): "
+          f"ring period jitter {math.sqrt(found['white_var_s2']) * 1e15:.1f} fs rms from white noise, "
+          f"flicker g^2 {found['flicker_g2']:.3e}, receiver {found['receiver_sigma_s'] * 1e15:.0f} fs, "
+          f"samplers {found['sampler_sigma_s'] * 1e15:.0f} fs, ISF fit residual {found['isf_fit_rms_s'] * 1e15:.1f} fs "
+          f"over {noise.KICKS} kicks of {noise.KICK_CHARGE * 1e15:.1f} fC")
+    return found
+
+
+# MODEL ROWS
+
+class Pool:
+    """Model cases spread over the bench's two processes, submitted longest first."""
+
+    def __init__(self, workers=WORKERS):
+        self.executor = ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("fork"))
+
+    def submit(self, function, *args):
+        return self.executor.submit(function, *args)
+
+    def close(self):
+        self.executor.shutdown(wait=True, cancel_futures=True)
+
+
+def submit_all(pool, table, temp, found, jitter):
+    jobs = {}
+    for fcw in figures.FCW_ENDS:
+        jobs[("ramp", fcw)] = pool.submit(figures.task_ramp, table, fcw)
+        jobs[("hop", fcw)] = pool.submit(figures.task_hop_ramp, table, fcw)
+    if jitter:
+        jobs[("jitter", "all")] = pool.submit(figures.task_jitter, table, FCW_JITTER, temp, found, None, True, True)
+        for name in noise.SOURCE_NAMES + ("none",):
+            jobs[("jitter", name)] = pool.submit(figures.task_jitter, table, FCW_JITTER, temp, found, name)
+        jobs[("jitter", "no_sigma_delta")] = pool.submit(figures.task_jitter, table, FCW_JITTER, temp, found,
+                                                         None, False)
+    else:
+        jobs[("spur",)] = pool.submit(figures.task_spur, table, FCW_JITTER, temp)
+    for fcw in figures.FCW_ENDS:
+        jobs[("long", fcw)] = pool.submit(figures.task_droop, table, fcw, temp, figures.LONG_DROOP,
+                                          figures.LONG_DROOP_LENGTH, figures.LONG_WINDOW)
+    for fcw in figures.FCW_RANGE:
+        jobs[("loop", fcw)] = pool.submit(figures.task_loop, table, fcw, temp, found)
+    for fcw in figures.FCW_ENDS:
+        for depth in figures.DROOPS:
+            jobs[("droop", fcw, depth)] = pool.submit(figures.task_droop, table, fcw, temp, depth,
+                                                      figures.DROOP_LENGTH, figures.MAKEUP_WINDOW)
+    for fcw in figures.FCW_RANGE:
+        for end in table.temperatures:
+            jobs[("lock", fcw, end)] = pool.submit(figures.task_lock, table, fcw, end)
+    return jobs
+
+
+def loop_rows(pool, jobs, table, temp, found):
+    rows = [jobs[("loop", fcw)].result() for fcw in figures.FCW_RANGE]
+    for row in rows:
+        print(f"#   FCW {row['fcw']}: band {row['codes'][0]} fine {row['codes'][1]}, K {row['k']:.5f}, "
+              f"in-lock wander {row['sigma']:.4f} UI, {row['bandwidth'] / 1e6:.2f} MHz, {row['margin']:.1f} deg")
+    low = min(row["bandwidth"] for row in rows) / 1e6
+    high = max(row["bandwidth"] for row in rows) / 1e6
+    margin = min(row["margin"] for row in rows)
+    check = next(row for row in rows if row["fcw"] == FCW_JITTER)
+    frequency, measured, predicted = pool.submit(figures.task_check, table, FCW_JITTER, temp, found,
+                                                 check["beta"], check["gamma"]).result()
+    wander = "with the noise sources measured at this corner"
+    comment = ("model: z-domain loop from the controller's calibrated KP and KI, the table's K at the "
+               f"codes it chose and the quantiser gain at the model's own in-lock wander {wander}, FCW 10 to 20")
+    figure("bw_min_mhz", f"{low:.3f}", comment)
+    figure("bw_max_mhz", f"{high:.3f}", comment)
+    figure("pm_min_deg", f"{margin:.2f}", comment)
+    figure("bw_check_pct", f"{100 * (measured / predicted - 1):.1f}",
+           f"model: closed-loop gain at {frequency / 1e6:.2f} MHz with {figures.MODULATION_S * 1e12:.0f} ps of "
+           f"reference phase modulation in the cycle model at FCW {FCW_JITTER}, against the z-domain loop "
+           f"({measured:.3f} against {predicted:.3f})")
+
+
+def lock_rows(jobs, table):
+    found = {(fcw, end): jobs[("lock", fcw, end)].result() for fcw in figures.FCW_RANGE for end in table.temperatures}
+    where = max(found, key=found.get)
+    worst = found[where]
+    limit_us = figures.LOCK_LIMIT / 250
+    if math.isinf(worst):
+        worst_us, note = limit_us, f"no lock within the {limit_us:.0f} us run at FCW {where[0]}, {where[1]:g} C; figure is the run's length"
+    else:
+        worst_us, note = worst * 1e6, f"worst at FCW {where[0]}, {where[1]:g} C"
+    figure("lock_time_us", f"{worst_us:.2f}",
+           f"model: cycle model from reset through calibration to lock, FCW 10 to 20 at 0 and 105 C; {note}")
+
+
+def ramp_rows(jobs):
+    plain = [jobs[("ramp", fcw)].result() for fcw in figures.FCW_ENDS]
+    hop = [jobs[("hop", fcw)].result() for fcw in figures.FCW_ENDS]
+    for fcw, (peak, lol, hops) in zip(figures.FCW_ENDS, plain):
+        print(f"#   FCW {fcw}: ramp from calibration, peak {peak:.3f} UI, {lol} loss-of-lock, {hops} hops")
+    for fcw, (peak, lol, hops, band, fine) in zip(figures.FCW_ENDS, hop):
+        print(f"#   FCW {fcw}: ramp from band {band} fine {fine}, peak {peak:.3f} UI, {lol} loss-of-lock, {hops} hops")
+    comment = ("model: cycle model locked at 0 C after start-up calibration, 0 to 105 C over 1 ms and back, "
+               "worst of FCW 10, 15, 20")
+    figure("ramp_phase_ui", f"{max(row[0] for row in plain):.3f}", comment)
+    figure("ramp_lol", f"{max(row[1] for row in plain)}", comment)
+    comment = ("model: the same ramp from the calibrated gains and the band whose fine code lies nearest a tenth "
+               "of the range from the end the drift runs toward, worst of FCW 10, 15, 20")
+    figure("hop_ramp_phase_ui", f"{max(row[0] for row in hop):.3f}", comment)
+    figure("hop_ramp_lol", f"{max(row[1] for row in hop)}", comment)
+    figure("hop_ramp_hops", f"{min(row[2] for row in hop)}", comment + ", least hops")
+
+
+def droop_rows(jobs):
+    shares = {(fcw, depth): jobs[("droop", fcw, depth)].result() for fcw in figures.FCW_ENDS for depth in figures.DROOPS}
+    where = max(shares, key=shares.get)
+    figure("adaptive_makeup_pct", f"{shares[where]:.2f}",
+           "model: adaptive mode, droops of 10, 20 and 35 mV for 1 us, share of lost cycles made up "
+           f"within 5 us, worst of FCW 10, 15, 20 (at FCW {where[0]}, {where[1] * 1e3:.0f} mV)")
+    long = {fcw: jobs[("long", fcw)].result() for fcw in figures.FCW_ENDS}
+    where = max(long, key=long.get)
+    figure("adaptive_makeup_long_pct", f"{long[where]:.2f}",
+           f"model: adaptive mode, a {figures.LONG_DROOP * 1e3:.0f} mV droop for 10 us, share made up "
+           f"within 500 us, worst of FCW 10, 15, 20 (at FCW {where})")
+
+
+def jitter_rows(jobs):
+    total, spur = jobs[("jitter", "all")].result()
+    floor = jobs[("jitter", "none")].result()[0]
+    alone = {name: jobs[("jitter", name)].result()[0] for name in noise.SOURCE_NAMES}
+    added = {name: max(value**2 - floor**2, 0.0) for name, value in alone.items()}
+    spread = sum(added.values()) or 1.0
+    print(f"#   no device noise (quantiser and sigma-delta only): {floor * 1e12:.3f} ps rms")
+    for name, value in alone.items():
+        print(f"#   {name} alone: {value * 1e12:.3f} ps rms, {100 * added[name] / spread:.0f}% of the power "
+              "the device sources add over that floor")
+    truncated = jobs[("jitter", "no_sigma_delta")].result()[0]
+    print(f"#   every source with the sigma-delta held off (truncated fine code): {truncated * 1e12:.3f} ps rms")
+    figure("jitter_ps", f"{total * 1e12:.3f}",
+           "model: an estimate from simulated sensitivities and device noise (ring ISF from charge kicks, "
+           ".noise at the cycle's bias points, receiver and sampler threshold .noise) with sampler quantisation, "
+           f"cycle model at FCW {FCW_JITTER}, 10 kHz to 100 MHz")
+    return spur
+
+
+def spur_rows(jobs, spur):
+    if spur is None:
+        spur = jobs[("spur",)].result()
+    figure("spur_dbc", f"{spur:.2f}",
+           "model: sideband at 250 MHz offset from the ring's phase path through every REF and CKR edge, "
+           f"cycle model locked at FCW {FCW_JITTER}")
+
+
+# BENCH
+
+def bench(corner, folder):
+    started = cpu_seconds()
+    table = measure_blocks(corner, folder)
+    found = measure_noise(corner, table, folder)
+    print(f"# block simulations and fits took {cpu_seconds() - started:.0f} s of CPU")
+
+    cycle.controller_class()
+    temp = tables.corner_temperature(spice.corner_header(corner))
+    pool = Pool()
+    try:
+        jobs = submit_all(pool, table, temp, found, corner == JITTER_CORNER)
+        loop_rows(pool, jobs, table, temp, found)
+        lock_rows(jobs, table)
+        ramp_rows(jobs)
+        droop_rows(jobs)
+        spur = jitter_rows(jobs) if corner == JITTER_CORNER else None
+        spur_rows(jobs, spur)
+    finally:
+        pool.close()
+    print(f"# model bench took {cpu_seconds() - started:.0f} s of CPU in all")
+
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model" / "bench" / corner))
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        bench(corner, folder)
+    except (spice.SimulationError, RuntimeError, ValueError) as exc:
+        print(f"model bench failed: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

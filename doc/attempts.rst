@@ -1,0 +1,104 @@
+Attempts on unmet rows
+======================
+
+Each row that is still missed keeps its attempts here, with what was changed and the figure it
+gave. The figures are schematic ngspice runs at the corner named.
+
+Fine-bank carry steps (R10)
+---------------------------
+
+The step at every binary carry of the fine code must lie within 0.5 to 1.5 mean fine steps at
+every corner and with every wire load doubled, so that the loop gain holds across a carry. The
+figures below are ``kayra.osc.carry_steps`` at band 0, in mean fine steps, from ring decks run
+outside signoff with each corner's kit header.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - No.
+     - Change
+     - Result
+   * - 1
+     - Series fine cells (capacitor, plate wire of 0.15 fF, one-fin switch), each capacitor
+       trimmed at tt for its weight against the wire on its plate.
+     - Binary carries 1 to 2 up to 15 to 16: 0.84, 0.89, 0.31, -0.29 at tt, 0.96, 0.95, 0.15,
+       -0.81 at ss, 1.69, 1.60, 0.06, -0.27 at ff. Thermometer carries 0.21 to 1.78 at tt,
+       -0.95 to 0.77 at ss, 1.75 to 2.97 at ff, and 6.1 to 7.1 at tt with the wires doubled.
+       The weight of a series cell rests on the parasitic of its own plate, which moves with the
+       corner and the wire.
+   * - 2
+     - Lumped cells whose capacitor, switch and plate wire all scale with the weight, so the
+       ratios hold by construction.
+     - With a unit step near 15 aF against 0.15 fF of wire per unit, each off cell leaves most
+       of its capacitor on the node, about 10 fF per stage in all. The fastest code at ss,
+       105 C fell to about 3.25 GHz against 6.19 GHz with the series bank, so range_high
+       (5.0 GHz, and 5.35 GHz in the plan) is lost.
+   * - 3
+     - Off plates driven by a bus that follows the ring node, so an off cell carries no charge.
+     - Range held with margin (6.65 GHz fastest at ss, 105 C, 2.38 GHz slowest at ff, 0 C), but
+       the carries reached 16 mean steps at tt, because the bus's speed depends on how many
+       plates it drives, so each toggle moves every other cell. The ring grew from 235 to 389
+       devices. Reverted.
+
+Analysis: a series switched-capacitor cell cannot hold binary weights against a fixed plate
+parasitic that is ten times its step, and scaling the parasitic with the weight leaves the off
+capacitance on the node. The next candidate is a cell with no floating plate, such as a MOS
+capacitor whose source and drain are driven by the code line, whose step then scales with its
+fin count. Its fixed capacitance costs range, so it needs a ring sized for it.
+
+Bandwidth and phase margin after calibration
+--------------------------------------------
+
+The rows bandwidth_high (at most 6 MHz) and phase_margin (at least 50 degrees) are computed from
+the z-domain loop with the gains the logic normalised at start-up, the true K from the corner's
+table at the codes it chose, and the quantiser's small-signal gain at the model's own in-lock
+wander, checked with about 1 ps of phase modulation in lock. Figures from
+``signoff sim signoff/kayra.toml model --corner tt|ss|ff`` (model, on tables from the schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - No.
+     - Change
+     - Result
+   * - 1
+     - Normal setting normalised for 3.5 MHz with a quantiser gain of 1 (alpha and rho from the
+       linear loop).
+     - Bandwidth 36.7 to 43.1 MHz at tt, 18.6 to 26.3 MHz at ss, 43.8 to 47.4 MHz at ff; margin
+       39.3, 57.4 and 31.4 degrees. The in-lock wander is 0.005 to 0.011 UI, so the boundary's
+       gain 0.1 / (sqrt(2 pi) sigma) is 4 to 9. The modulation check reads 4 to 29% below the
+       prediction.
+
+Analysis: with lock on a level boundary the detector is bang-bang, and its gain falls as the
+wander grows. Where the ring's own noise sets the wander (ss), lowering alpha and rho by the gain
+brings the loop back to its setting. Where the loop's own limit cycle and the sigma-delta set it
+(tt and ff), a lower gain also shrinks the wander and raises the detector's gain, so the gains
+must be set from the wander the loop will then have, not from the present one. The acquisition
+path needs its linear gains, so the next attempt separates the acquisition gains from the
+in-lock gains.
+
+Band hop through the ramp
+-------------------------
+
+The row hop_ramp_hops asks for at least one band hop through the ramp from a fine code one tenth
+from the end the drift runs toward.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - No.
+     - Change
+     - Result
+   * - 1
+     - At each of FCW 10, 15 and 20 the model starts on the band whose lock code lies nearest
+       fine 26 at 0 C.
+     - 2 hops at tt and 3 at ff; none at ss. At FCW 20 at ss the band step H is 123 codes and
+       the only band that locks at 0 C is band 0, the fastest, at fine 131, so the heating drift
+       ends near fine 41 and never reaches the hop threshold at 16.
+
+Analysis: at ss, FCW 20 lies on the fastest band, where the drift runs toward an end with no
+band beyond it. A start one tenth from that end needs the integrator to be written or a
+fractional command word for the start, which the logic does not offer yet.

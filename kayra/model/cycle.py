@@ -1,0 +1,177 @@
+import math
+
+import numpy as np
+
+from kayra.model.plant import F_REF, Plant
+
+WDCLK_SPAN = 32                 # ring cycles a watchdog clock period
+FCW_FRACTION = 16               # the fcw register is u5.4
+KP_SCALE = 80 / 2**24           # u8.24 fine LSB per 1/80 UI, to fine LSB per UI
+K_SCALE = 1 / (10 * 256 * 128)  # tenths of UI per 256 cycles per 128 fine codes, to UI per cycle per LSB
+CALIBRATION = ("k", "h", "kp_normal", "ki_normal", "kp_fast", "ki_fast", "ka")
+CALIBRATION_NEEDED = ("k", "h", "kp_normal", "ki_normal")
+FIELDS = ("band", "fine", "e80", "lock", "loss_of_lock", "cal_fail", "state", "k", "h", "integrator")
+
+
+def controller_class():
+    """The bit-true copy of the logic. Without it no loop figure is made."""
+    try:
+        from kayra.model.controller import Controller
+    except ImportError as exc:
+        raise RuntimeError("the bit-true controller kayra.model.controller is not available") from exc
+    return Controller
+
+
+def fields_of(state):
+    if isinstance(state, dict):
+        return state
+    return vars(state) if hasattr(state, "__dict__") else state._asdict()
+
+
+def value_of(state, name):
+    if isinstance(state, dict):
+        return state[name]
+    return getattr(state, name)
+
+
+class Record:
+    """Per-cycle columns of a run: times and phases at REF and at CKR, and the controller's state."""
+
+    NAMES = ("time", "phase", "ckr_time", "ckr_phase", "fcw", "temp", "vdd") + FIELDS
+
+    def __init__(self):
+        self.rows = []
+        self.index = {name: position for position, name in enumerate(self.NAMES)}
+
+    def add(self, **values):
+        self.rows.append(tuple(values[name] for name in self.NAMES))
+
+    def append(self, row):
+        self.rows.append(row)
+
+    def array(self, name):
+        position = self.index[name]
+        return np.fromiter((row[position] for row in self.rows), dtype=float, count=len(self.rows))
+
+    def __len__(self):
+        return len(self.rows)
+
+    def phase_error(self):
+        """Reference phase less ring phase in UI, R advancing by FCW each reference cycle."""
+        reference = np.concatenate([[0.0], np.cumsum(self.array("fcw")[:-1])])
+        return reference - self.array("phase")
+
+    def path(self):
+        """The ring phase as a piecewise-linear path through every REF and CKR instant."""
+        times = np.ravel(np.column_stack([self.array("time"), self.array("ckr_time")]))
+        phases = np.ravel(np.column_stack([self.array("phase"), self.array("ckr_phase")]))
+        return times, phases
+
+
+class CycleModel:
+    """The plant closed around the bit-true controller, one reference cycle a step."""
+
+    def __init__(self, table, temp, registers, vdd=None, noise=None, seed=1, metastable="nominal", phase_ui=0.3,
+                 controller=None):
+        self.controller = (controller or controller_class())(**registers)
+        self.controller.reset()
+        self.fcw = registers.get("fcw", 256) / FCW_FRACTION
+        self.plant = Plant(table, temp, table.vdd if vdd is None else vdd, phase_ui=phase_ui, seed=seed,
+                           metastable=metastable, noise=noise)
+        self.held = self.plant.word()
+        self.codes = self.plant.codes
+        self.watchdog_phase = self.plant.phase_ui
+        self.record = Record()
+        self.state = None
+
+    def watchdog_edges(self):
+        now = self.plant.phase_ui
+        edges = math.floor(now / WDCLK_SPAN) - math.floor(self.watchdog_phase / WDCLK_SPAN)
+        self.watchdog_phase = now
+        return edges
+
+    def step(self, temp=None, vdd=None, write=None):
+        """One CKR edge on the word answering the last REF, then the ring to the next REF."""
+        word = self.plant.word()
+        if write is not None:
+            self.controller.write(*write)
+            if write[0] == "fcw":
+                self.fcw = write[1] / FCW_FRACTION
+        state = self.controller.clock(self.held, wdclk_edges=self.watchdog_edges())
+        codes = (int(value_of(state, "band")), int(value_of(state, "fine")))
+        time, phase, ckr = self.plant.time, self.plant.phase_ui, self.plant.ckr_phase()
+        ckr_time = time + (ckr - phase) * self.plant.period(self.codes)
+        fields = fields_of(state)
+        self.record.append((time, phase, ckr_time, ckr, self.fcw, self.plant.temp, self.plant.vdd)
+                           + tuple(int(fields[name]) for name in FIELDS))
+        self.plant.advance(self.codes, codes, temp=temp, vdd=vdd)
+        self.codes = codes
+        self.held = word
+        self.state = state
+        return state
+
+    def run(self, cycles, temp=None, vdd=None, until=None):
+        """Up to `cycles` steps; temp and vdd may be functions of the step index. Returns steps taken."""
+        for index in range(cycles):
+            t = temp(index) if callable(temp) else temp
+            v = vdd(index) if callable(vdd) else vdd
+            state = self.step(temp=t, vdd=v)
+            if until is not None and until(state):
+                return index + 1
+        return cycles
+
+    # CALIBRATION RESULT
+
+    def gains(self, fast=False):
+        """KP and KI in fine LSB per UI, and the measured K, as the controller holds them."""
+        suffix = "fast" if fast else "normal"
+        kp = self.register(f"kp_{suffix}") * KP_SCALE
+        ki = self.register(f"ki_{suffix}") * KP_SCALE
+        return kp, ki, int(value_of(self.state, "k")) * K_SCALE
+
+    def calibration(self):
+        """The calibration results, as register writes that bring another run to the same gains."""
+        found = {}
+        for name in CALIBRATION:
+            try:
+                found[name] = self.register(name)
+            except RuntimeError:
+                if name in CALIBRATION_NEEDED:
+                    raise
+        return found
+
+    def register(self, name):
+        for holder in (self.state, self.controller):
+            if holder is None:
+                continue
+            try:
+                return int(value_of(holder, name))
+            except (AttributeError, KeyError):
+                continue
+        raise RuntimeError(f"the controller reports no {name}")
+
+
+def cycles_for(seconds):
+    return int(round(seconds * F_REF))
+
+
+def temperature_ramp(low, high, ramp_cycles, hold_cycles=0):
+    """Temperature at each step: hold at low, up to high over ramp_cycles, and back down."""
+    def temp(index):
+        k = index - hold_cycles
+        if k <= 0:
+            return low
+        if k <= ramp_cycles:
+            return low + (high - low) * k / ramp_cycles
+        if k <= 2 * ramp_cycles:
+            return high - (high - low) * (k - ramp_cycles) / ramp_cycles
+        return low
+    return temp
+
+
+def supply_droop(nominal, depth, start_cycle, length_cycles):
+    """Supply at each step: a step down by depth for length_cycles from start_cycle."""
+    def vdd(index):
+        return nominal - depth if start_cycle <= index < start_cycle + length_cycles else nominal
+    return vdd
+

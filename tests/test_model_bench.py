@@ -1,0 +1,117 @@
+import importlib.util
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from kayra import osc, spice
+from kayra.model import tables
+
+PS = 1e-12
+ROOT = Path(__file__).resolve().parent.parent
+COLD = osc.OscFit(t0=100 * PS, a_band=15 * PS, a_fine=0.12 * PS, a_cross=0.0)
+HOT = osc.OscFit(t0=115 * PS, a_band=17 * PS, a_fine=0.14 * PS, a_cross=0.0)
+SENSITIVITY = -1.4      # per V
+HEADER = "* ss\n.include models.pm\n.temp 105\n.param vdd=0.665\n.param cap_scale=1.15\n.param wire_c=1.5e-16\n"
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model_bench.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def fake_frequencies(codes, folder, corner="tt", **options):
+    """Frequencies of a ring that follows COLD and HOT, read from the header each job was given."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    temp = float(re.search(r"^\.temp\s+(\S+)", header, re.M).group(1))
+    vdd = float(re.search(r"vdd=(\S+)", header).group(1))
+    w = temp / 105
+    periods = [(1 - w) * COLD.period(b, f) + w * HOT.period(b, f) for b, f in codes]
+    return [1 / (p * (1 + SENSITIVITY * (vdd - 0.665))) for p in periods]
+
+
+@pytest.fixture
+def signoff_header(tmp_path, monkeypatch):
+    path = tmp_path / "header.sp"
+    path.write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(path))
+    monkeypatch.setattr(osc, "frequencies", fake_frequencies)
+    return path
+
+
+# TABLE GENERATOR
+
+def test_build_recovers_both_ends_and_the_supply_step(tmp_path, signoff_header):
+    table, _ = tables.build("ss", tmp_path / "run", "test run")
+    for fit, truth in ((table.cold, COLD), (table.hot, HOT)):
+        assert fit.period(16, 128) == pytest.approx(truth.period(16, 128), rel=1e-9)
+        assert fit.a_fine == pytest.approx(truth.a_fine, rel=1e-6)
+    assert table.supply_sensitivity == pytest.approx(SENSITIVITY, rel=0.05)
+    assert table.vdd == 0.665
+    assert table.points["supply"]["temp"] == 105       # the corner's own end
+    assert "test run" in table.source
+
+
+def test_build_leaves_the_run_header_alone(tmp_path, signoff_header):
+    tables.build("ss", tmp_path / "run", "test run")
+    assert signoff_header.read_text() == HEADER
+    assert os.environ["SIGNOFF_HEADER"] == str(signoff_header)
+    assert ".temp 0\n" in (tmp_path / "run" / "temp0" / "header.sp").read_text()
+    assert ".param vdd=0.63\n" in (tmp_path / "run" / "supply_low" / "header.sp").read_text()
+
+
+def test_build_fails_when_a_simulation_fails(tmp_path, signoff_header, monkeypatch):
+    def broken(codes, folder, corner="tt", **options):
+        raise spice.SimulationError("transient stopped")
+    monkeypatch.setattr(osc, "frequencies", broken)
+    with pytest.raises(spice.SimulationError):
+        tables.build("ss", tmp_path / "run", "test run")
+
+
+def test_build_fails_on_a_header_without_temperature(tmp_path, signoff_header):
+    signoff_header.write_text(HEADER.replace(".temp 105\n", ""))
+    with pytest.raises(spice.SimulationError):
+        tables.build("ss", tmp_path / "run", "test run")
+
+
+def test_committed_tables_load_and_name_their_run():
+    found = sorted((ROOT / "tests" / "cases" / "tables").glob("*.json"))
+    for path in found:
+        table = tables.OscTable.load(path)
+        assert "kayra.model.tables build" in table.source or "model_bench" in table.source
+        assert table.corner == path.stem
+
+
+# BENCH HELPERS
+
+def test_sources_from_one_source_only():
+    from kayra.model import noise
+    found = {"period": 250 * PS, "white_var_s2": 1e-28, "flicker_g2": 1e-12, "receiver_sigma_s": 0.5 * PS,
+             "sampler_sigma_s": 0.2 * PS}
+    only = noise.sources_from(found, 10, 16, "receiver")
+    assert (only.white_var, only.flicker_g2, only.reference_sigma, only.sampler_sigma) == (0, 0, 0.5 * PS, 0)
+    every = noise.sources_from(found, 10, 16)
+    assert (every.white_var, every.sampler_sigma) == (1e-28, 0.2 * PS)
+    with pytest.raises(ValueError):
+        noise.sources_from(found, 10, 16, "ring")
+
+
+def test_figure_lines_are_commented(capsys):
+    bench = load_bench()
+    bench.figure("jitter_ps", "3.100", "model: estimate")
+    assert capsys.readouterr().out == "# model: estimate\njitter_ps = 3.100\n"
+    assert spice.figures("# model: estimate\njitter_ps = 3.100\n") == {"jitter_ps": 3.1}
+
+
+def test_bench_without_controller_fails(tmp_path, monkeypatch):
+    bench = load_bench()
+    monkeypatch.setattr(bench, "measure_blocks", lambda corner, folder: None)
+    monkeypatch.setattr(bench, "measure_noise", lambda corner, table, folder: None)
+    monkeypatch.setattr(bench.cycle, "controller_class",
+                        lambda: (_ for _ in ()).throw(RuntimeError("no controller")))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main() == 1

@@ -1,0 +1,237 @@
+import json
+
+import pytest
+
+from kayra import osc, readout
+from kayra.model import plant, tables
+
+PS = 1e-12
+
+# Period 250 ps at band 16, fine 128, 0.5 ps a fine code and 5 ps a band, at both ends
+FLAT = osc.OscFit(t0=106 * PS, a_band=5 * PS, a_fine=0.5 * PS)
+HOT = osc.OscFit(t0=126 * PS, a_band=6 * PS, a_fine=0.6 * PS)
+
+
+def table(cold=FLAT, hot=FLAT, sensitivity=-1.5, vdd=0.7):
+    return tables.OscTable(corner="tt", cold=cold, hot=hot, supply_sensitivity=sensitivity, vdd=vdd,
+                           source="test table typed in by hand")
+
+
+# QUANTISER AND DIGITISED PHASE
+
+def test_quantiser_floors():
+    assert plant.tdc_quantise(0.37, 0.1) == pytest.approx(0.3)
+    assert plant.tdc_quantise(-0.05, 0.1) == pytest.approx(-0.1)
+    assert plant.tdc_quantise(0.1, 0.1) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("res", [0.0, -0.1, float("nan")])
+def test_quantiser_rejects_bad_resolution(res):
+    with pytest.raises(ValueError):
+        plant.tdc_quantise(0.3, res)
+
+
+def test_digitised_phase_in_lock_reads_tenths():
+    assert plant.digitised_phase(12.37, 250 * PS, 16) == pytest.approx(12.3)
+
+
+def test_digitised_phase_scales_by_fcw_off_lock():
+    # 0.3 of a 200 ps period is 60 ps, 16 x 60 ps / 4 ns = 0.24
+    assert plant.digitised_phase(12.37, 200 * PS, 16) == pytest.approx(12.24)
+    assert plant.digitised_phase(12.37, 200 * PS, 20) == pytest.approx(12.3)
+
+
+def test_tenths_counts_from_the_rising_edge():
+    assert plant.tenths(5.0, 250 * PS) == 0
+    assert plant.tenths(5.19, 250 * PS) == 1
+    assert plant.tenths(5.999999, 250 * PS) == 9
+
+
+# ADVANCE
+
+def test_advance_in_lock_moves_fcw_cycles():
+    ring = plant.Plant(table(), 25, 0.7, phase_ui=0.15)
+    for _ in range(5):
+        ring.advance((16, 128), (16, 128))
+    assert ring.phase_ui == pytest.approx(0.15 + 5 * 16)
+    assert ring.time == pytest.approx(5 * 4e-9)
+
+
+def test_codes_switch_at_ckr_early_decision():
+    # F = 2: CKR at phase 1.5, 317.5 ps at 250 ps, then 3682.5 ps at 260 ps
+    ring = plant.Plant(table(), 25, 0.7, phase_ui=0.23)
+    assert ring.ckr_phase() == pytest.approx(1.5)
+    ring.advance((16, 128), (16, 148))
+    assert ring.phase_ui == pytest.approx(1.5 + 3682.5 / 260)
+
+
+def test_codes_switch_at_ckr_late_decision():
+    # F = 7: CKR at phase 2.5, 442.5 ps at 250 ps, then 3557.5 ps at 260 ps
+    ring = plant.Plant(table(), 25, 0.7, phase_ui=0.73)
+    assert ring.ckr_phase() == pytest.approx(2.5)
+    ring.advance((16, 128), (16, 148))
+    assert ring.phase_ui == pytest.approx(2.5 + 3557.5 / 260)
+
+
+def test_codes_before_and_after_are_not_interchangeable():
+    first = plant.Plant(table(), 25, 0.7, phase_ui=0.23)
+    second = plant.Plant(table(), 25, 0.7, phase_ui=0.23)
+    first.advance((16, 128), (16, 148))
+    second.advance((16, 148), (16, 128))
+    assert first.phase_ui == pytest.approx(1.5 + (4000 - 1.27 * 250) / 260)
+    assert second.phase_ui == pytest.approx(1.5 + (4000 - 1.27 * 260) / 250)
+
+
+def test_supply_droop_slows_the_ring():
+    ring = plant.Plant(table(sensitivity=-1.5), 25, 0.7)
+    assert ring.period((16, 128)) == pytest.approx(250 * PS)
+    ring.advance((16, 128), (16, 128), vdd=0.665)
+    assert ring.period((16, 128)) == pytest.approx(250 * PS * (1 + 1.5 * 0.035))
+    assert ring.phase_ui == pytest.approx(16 / (1 + 1.5 * 0.035))
+
+
+# READ-OUT WORD
+
+@pytest.mark.parametrize("phase, count, F", [(37.73, 37, 7), (37.23, 37, 2), (38.05, 38, 0), (37.95, 37, 9)])
+def test_word_decodes_to_the_ring_phase(phase, count, F):
+    ring = plant.Plant(table(), 25, 0.7, phase_ui=phase)
+    reading = readout.read(ring.word(), n_last=count - 16, fcw_int=16)
+    assert (reading.N, reading.F) == (count, F)
+
+
+def test_random_retimer_takes_both_outcomes_and_reads_the_same_count():
+    outcomes = set()
+    for seed in range(40):
+        ring = plant.Plant(table(), 25, 0.7, phase_ui=53.62, seed=seed, metastable="random")
+        outcomes.add(ring.late)
+        assert ring.ckr_phase() == pytest.approx(53 + 1.5 + ring.late)
+        assert readout.read(ring.word(), 37, 16).N == 53
+    assert outcomes == {False, True}
+
+
+def test_random_retimer_is_repeatable_from_its_seed():
+    def run(seed):
+        ring = plant.Plant(table(), 25, 0.7, phase_ui=0.45, seed=seed, metastable="random")
+        picks = []
+        for _ in range(30):
+            picks.append(ring.late)
+            ring.advance((16, 128), (16, 128))
+        return picks
+    assert run(3) == run(3)
+
+
+def test_nominal_retimer_follows_the_threshold():
+    assert not plant.Plant(table(), 25, 0.7, phase_ui=0.45).late
+    assert plant.Plant(table(), 25, 0.7, phase_ui=0.55).late
+
+
+def test_unknown_metastable_mode_fails():
+    with pytest.raises(ValueError):
+        plant.Plant(table(), 25, 0.7, metastable="sometimes")
+
+
+def test_noise_moves_the_sampled_fraction():
+    class Fixed:
+        def draw(self):
+            return plant.Draw(ring_ui=0.01, reference_s=0.0, sampler_s=30 * PS)
+    ring = plant.Plant(table(), 25, 0.7, phase_ui=0.15, noise=Fixed())
+    assert (ring.F_true, ring.F) == (1, 2)
+    ring.advance((16, 128), (16, 128))
+    assert ring.phase_ui == pytest.approx(16.16)
+
+
+# TABLE
+
+def test_period_interpolates_in_temperature():
+    warm = table(hot=HOT)
+    cold, hot = FLAT.period(16, 128), HOT.period(16, 128)
+    assert warm.period(16, 128, 0, 0.7) == pytest.approx(cold)
+    assert warm.period(16, 128, 105, 0.7) == pytest.approx(hot)
+    assert warm.period(16, 128, 52.5, 0.7) == pytest.approx((cold + hot) / 2)
+    assert warm.period(16, 128, 21, 0.7) == pytest.approx(0.8 * cold + 0.2 * hot)
+
+
+def test_fine_step_ui():
+    # K = FCW step / period = 16 x 0.5 ps / 250 ps
+    assert table().fine_step_ui(16, 128, 25, 0.7, 16) == pytest.approx(0.032)
+
+
+@pytest.mark.parametrize("temp", [-5, 110, float("nan")])
+def test_temperature_outside_the_ends_fails(temp):
+    with pytest.raises(ValueError):
+        table().period(16, 128, temp, 0.7)
+
+
+def test_code_outside_the_banks_fails():
+    with pytest.raises(ValueError):
+        table().period(32, 0, 25, 0.7)
+
+
+def test_save_and_load(tmp_path):
+    made = table(hot=HOT)
+    made.save(tmp_path / "t.json")
+    again = tables.OscTable.load(tmp_path / "t.json")
+    assert again == made
+    assert again.period(10, 40, 33, 0.68) == pytest.approx(made.period(10, 40, 33, 0.68))
+
+
+@pytest.mark.parametrize("damage", ["drop_source", "empty_source", "drop_fit", "positive_supply",
+                                    "text_number", "falling_band"])
+def test_garbled_table_fails(tmp_path, damage):
+    data = table().to_dict()
+    if damage == "drop_source":
+        del data["source"]
+    elif damage == "empty_source":
+        data["source"] = " "
+    elif damage == "drop_fit":
+        data["fits"] = data["fits"][:1]
+    elif damage == "positive_supply":
+        data["supply_sensitivity"] = 1.2
+    elif damage == "text_number":
+        data["fits"][1]["a_fine"] = "fast"
+    elif damage == "falling_band":
+        data["fits"][0]["a_band"] = -5e-12
+    (tmp_path / "t.json").write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        tables.OscTable.load(tmp_path / "t.json")
+
+
+def test_truncated_table_file_fails(tmp_path):
+    table().save(tmp_path / "t.json")
+    text = (tmp_path / "t.json").read_text()
+    (tmp_path / "t.json").write_text(text[: len(text) // 2])
+    with pytest.raises(ValueError):
+        tables.OscTable.load(tmp_path / "t.json")
+
+
+def test_missing_table_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        tables.OscTable.load(tmp_path / "none.json")
+
+
+# HEADER EDITS
+
+HEADER = "* tt\n.include models.pm\n.temp 25\n.param vdd=0.7\n.param cap_scale=1.0\n"
+
+
+def test_header_temperature_and_supply_replaced():
+    text = tables.header_at(HEADER, temp=105, vdd=0.665)
+    assert ".temp 105\n" in text and ".temp 25" not in text
+    assert ".param vdd=0.665\n" in text
+    assert tables.corner_temperature(text) == 105
+
+
+def test_header_without_temperature_fails():
+    with pytest.raises(Exception, match="temp"):
+        tables.header_at(HEADER.replace(".temp 25\n", ""), temp=0)
+
+
+def test_header_with_two_supplies_fails():
+    with pytest.raises(Exception, match="vdd"):
+        tables.header_at(HEADER + ".param vdd=0.8\n", vdd=0.6)
+
+
+def test_supply_step_taken_at_the_nearer_end():
+    assert tables.supply_temperature(25) == 0
+    assert tables.supply_temperature(105) == 105
+    assert tables.supply_temperature(0) == 0
