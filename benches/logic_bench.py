@@ -268,6 +268,8 @@ def main(argv=None):
           f"{RUN_DIR}")
     lines, failures, _ = summary(cases, results, reset)
     print("\n".join(lines))
+    print("# CPU of the simulator processes, from the process")
+    print(f"cpu_minutes = {children_cpu() / 60:.2f}")
     builds = len(parameter_groups(cases))
     if failed_builds == builds:
         print("# no build of the logic succeeded")

@@ -221,7 +221,8 @@ def bench(corner, folder):
         spur_rows(jobs, spur)
     finally:
         pool.close()
-    print(f"# model bench took {cpu_seconds() - started:.0f} s of CPU in all")
+    print(f"# model bench CPU in all, its own and its simulators', from the process")
+    print(f"cpu_minutes = {(cpu_seconds() - started) / 60:.2f}")
 
 
 def main():

@@ -26,41 +26,45 @@ analog blocks are hand-written ngspice subcircuits, and the loop logic is System
 
 ## Results
 
-The tt figures come from `signoff sim signoff/kayra.toml loop --corner tt` and
-`signoff sim signoff/kayra.toml readout --corner tt`, and the ss and ff figures from a whole
-`signoff run` in a clean clone (signoff's `spec/table.md`), all on the schematic. The loop
-figures use the two-run form of the specification, because the whole transistor top costs about
-80 minutes a corner (see `doc/runtimes.rst`). Every row not met stands in `signoff/pending`, with
-its reason.
+Each figure names the run that made it. The transistor rows are schematic runs; the model rows come
+from the phase-domain model on oscillator tables and noise that the model bench measures on the
+schematic at the same corner. Every row not met stands in `signoff/pending` with its reason, and
+the attempts on unmet rows are in `doc/attempts.rst`.
 
 | Row | Limit | tt | ss | ff | Run that made it |
 |---|---|---|---|---|---|
-| lock_tt, lock_corners: loop locks from preset codes and 0.4 UI, FCW 16 to 16.25, 10 MHz setting | at least 1 | 1 | 1 | not measured | settling run: behavioural ring and dividers fitted to the ring at the corner, receiver, samplers and retimer on transistors, RTL in d_cosim, 92 reference cycles |
-| count_errors: read-out count against the waveform | at most 0 | 0 of 8 | 0 of 8 | not measured | ten reference cycles of the whole transistor top with the RTL in d_cosim |
-| correction_sign: first code correction opposes the error | at least 1 | 1 | 1 | not measured | the same transistor run |
-| readout_errors: REF walked in 2 ps steps at 2.5 and 5.0 GHz | at most 0 | 0 of 304 | 0 of 304 | 0 of 304 | read-out blocks on transistors with a ring stand-in fitted to the ring at the corner |
-| model_agreement | at most 20% | not measured | | | the model is not built yet |
+| lock_tt, lock_corners (schematic) | at least 1 | 1 | not run yet | 1 | `signoff sim signoff/kayra.toml loop`: settling run, behavioural ring and dividers fitted at the corner, receiver, samplers and retimer on transistors, RTL in d_cosim |
+| count_errors (schematic) | at most 0 | 0 of 11 | not run yet | 0 of 11 | the same bench: eleven reference cycles of the whole transistor top started in lock |
+| correction_sign (schematic) | at least 1 | 1 (0.259 to 0.135 UI) | not run yet | 1 (0.252 to 0.043 UI) | the same run, error measured on the waveform |
+| model_agreement | at most 20% | 8.0% | not run yet | 8.0% | the loop bench's settling run against the bit-true model from the same start |
+| bandwidth_low, bandwidth_high (model) | 2 to 6 MHz | 36.7 to 43.1 | 18.6 to 26.3 | 43.8 to 47.4 | `signoff sim signoff/kayra.toml model`, FCW 10 to 20, quantiser gain at the in-lock wander |
+| phase_margin (model) | at least 50 deg | 39.3 | 57.4 | 31.4 | the same |
+| lock_time (model) | at most 15 us | 6.50 | 6.63 | 6.14 | the same, FCW 10 to 20 at 0 and 105 C |
+| ramp_phase, ramp_lock_loss (model) | 0.5 UI, 0 | 0.103, 0 | 0.029, 0 | 0.103, 0 | the same |
+| hop_ramp_phase, hop_ramp_lock_loss, hop_ramp_hops (model) | 0.5 UI, 0, at least 1 | 0.108, 0, 2 | 0.103, 0, 0 | 0.104, 0, 3 | the same |
+| adaptive_makeup (model) | at most 10% | 0.04 | 0.06 | 0 | the same, droops of 10, 20 and 35 mV |
+| jitter (model, estimate) | at most 5 ps | | 2.23 | | the same, 4.0 GHz, 10 kHz to 100 MHz |
+| reference_spur (model, stretch) | at most -35 dBc | -117.8 | -108.1 | -120.9 | the same |
+| logic_failures, logic_cases, reset_unknowns | 0, at least 10, 0 | 0, 27, 0 | | | `signoff sim signoff/kayra.toml logic` (cocotb on Icarus, RTL closed around the model's plant) |
+| readout_errors (schematic) | at most 0 | 0 of 304 | 0 of 304 | 0 of 304 | the read-out bench before the reference pin gained its pad capacitance |
 
-At ff the whole-transistor run of the loop bench stopped at 29.5 ns with a time step too small,
-so its figures are open. The read-out figures at all three corners come from
-`signoff sim signoff/kayra.toml readout`, run after a supply ramp was added to its decks, because
-one slice of the walk at ff had stopped in its cold start in the whole sign-off run.
+The jitter figure is an estimate from simulated sensitivities and device noise: ngspice has no
+periodic noise analysis and its devices are silent in transient. At ss the ring's white FM gives
+2.17 ps alone, its flicker FM 1.07 ps, and the quantiser with the sigma-delta 0.97 ps; with the
+sigma-delta held off the total is 4.61 ps.
 
-Other figures of the same runs (schematic): the ring gives 4.0 GHz at band 8, fine 138 at tt,
-with a fine step K of 0.0074 UI per reference cycle per fine LSB (0.0127 at ss, 0.0042 at ff).
-The retimer's regeneration constant is 2.0 ps at tt, 2.75 ps at ss and 1.64 ps at ff, which gives an MTBF of
-3.6e6 years at 5.0 GHz at ss. The ring's end codes, measured by the loop bench's tuning runs
-(schematic, at each corner's own supply and temperature), are 1.58 to 8.83 GHz at tt, 0.93 to
-6.27 GHz at ss and 2.58 to 11.6 GHz at ff, so the slowest code misses 2.5 GHz at ff.
+Ring end codes (schematic, ring decks with the real sampler load run outside signoff): 2.291 GHz
+at band 31, fine 255 at ff, 0 C, and 6.19 GHz at band 0, fine 0 at ss, 105 C.
 
 ![Ring tuning at tt](doc/img/ring_tuning_tt.png) ![Lock at tt](doc/img/lock_tt.png)
 
 ## Use
 
 The project needs ngspice 45 with the OSDI BSIM-CMG library of the ASAP7 kit under `$PDK_ROOT`,
-Icarus Verilog, Verilator, Yosys, Python 3.11, and `signoff`, the sign-off command of this
-workplace. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
-means that every failing item stands in `signoff/pending`.
+Icarus Verilog, Verilator, Yosys, Python 3.11 with the packages in `requirements.txt` (cocotb 2.1.0
+among them), and `signoff`, the sign-off command of this workplace. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item
+stands in `signoff/pending`.
 
 Set up and run the main job, the sign-off of every configuration:
 
@@ -70,16 +74,19 @@ Set up and pass the tests:
 
     make setup test
 
-While working, one bench at one corner: `signoff sim signoff/kayra.toml loop --corner tt`.
+While working, one bench at one corner: `signoff sim signoff/kayra.toml loop --corner tt`. The
+benches read their netlists from signoff; run outside it, the ring decks need an ngspice copy of
+the kit's code-line buffer named by `KAYRA_KIT_CELLS`.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the top `kayra.sp` that the decks include |
-| `rtl/` | loop logic and its d_cosim wrapper |
-| `kayra/` | ngspice runner, measurements, read-out rule, oscillator fit, metastability, loop model |
-| `benches/` | the `loop` and `readout` command benches, behavioural stand-ins, the cost deck |
+| `rtl/` | loop logic (sequencer, read-out, PI filter, drift tracking, adaptive mode, watchdog, registers) and its d_cosim wrapper |
+| `kayra/` | ngspice runner with shared slots, measurements, read-out rule, oscillator fit, metastability, model agreement |
+| `kayra/model/` | phase-domain model: tables, plant, noise, bit-true controller, cycle model, loop figures |
+| `benches/` | the `loop`, `readout`, `model` and `logic` command benches, behavioural stand-ins, the ring check, the cost deck |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | pytest and Icarus tests, with their inputs in `tests/cases/` |
-| `doc/` | run times, design failures, design review |
+| `tests/` | pytest, Icarus and cocotb tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | loop logic and registers, run times, design failures, design review, attempts on unmet rows |
