@@ -133,3 +133,70 @@ Spurious CKR edge at power-up
   after it, but the wrapper's cycle count moves by one. The settling run's comparison with the
   model checks that both command-word steps land on the same edge, so such an edge there would
   fail that run rather than pass unseen.
+
+Ring decks stopped near reference edges
+---------------------------------------
+
+- Symptom: once every ring deck carried the real samplers clocked at 250 MHz, the decks stopped
+  with a time step too small 20 ps into a reference edge at tt (maximum step of a sixtieth of the
+  period), 300 ps after a rising reference edge at ss, 0 C, 9 ps after a start from initial
+  conditions, and at 91 ps where the sampler latches resolved.
+- Cause: the samplers' regeneration and the reference edge are far faster than a step of a
+  sixtieth of the ring period, and a start from initial conditions left the sampler latches
+  metastable even with a nodeset.
+- Fix: a zero-volt PWL source forces 2 ps time points through each reference edge and for 500 ps
+  after each rising one; the decks start from an operating point with the ring nodes held and
+  the sampler latch nodes set by ``.ic``.
+
+Samplers load the ring unevenly
+-------------------------------
+
+- Symptom: with the real samplers on its nodes the ring ran 0.6% slower while REF was high than
+  while it was low (379.4 against 377.1 ps at tt).
+- Cause: the sense amplifiers' input capacitance depends on their clock phase.
+- Fix: each tuning point measures one cycle on each side of a reference edge. On the first-cut
+  ring that average matched an 11 ns run to 0.003%.
+
+Slow synthesis of the loop logic
+--------------------------------
+
+- Symptom: Yosys took 12.8 CPU minutes for 28,905 cells, and a run mapped to the slow Liberty did
+  not finish in 20 minutes.
+- Cause: combinational multipliers formed the numerators of K and H.
+- Fix: a sequential shift-and-add (126 more CKR edges in calibration) and one multiplier shared by
+  KI and the adaptive gain, which gave 18,516 cells in 5.3 minutes.
+
+Calibration ended near a hop limit
+----------------------------------
+
+- Symptom: a cold start chose band 11 with the fine code at 224, close to the hop limit at 239.
+- Cause: the band search picks the slowest band that still reaches FCW, so the code can sit far
+  from mid-scale.
+- Fix: the start moves to the neighbouring band when its code is more than H/2 from 128.
+
+Integrator wind-up on an end band
+---------------------------------
+
+- Symptom: with the fine code saturated on band 0 or 31 the integrator kept running away.
+- Cause: the clamp held the code but not the integrator.
+- Fix: the integrator may not move further toward a stop at which the fine code sits.
+
+Adaptive hold one edge too long
+-------------------------------
+
+- Symptom: the logic bench's lasting-supply-step case measured a hold of 501 CKR edges
+  (2.004 us) against at most 2 us.
+- Cause: the hold timer loads ``hold_cycles`` and the hold dropped on the edge after it read 0.
+- Fix: the hold ends when the timer reads 1, so it lasts exactly ``hold_cycles`` edges.
+
+Frequency offset on entering adaptive mode
+------------------------------------------
+
+- Symptom: after an FCW write in adaptive mode, the re-lock and the return to adaptive mode, the
+  ring ran 110.6 ppm fast in the logic bench.
+- Cause: lock is declared while the PI loop is still settling, and turning P off drops its
+  average, which the slow adaptive loop removes only over about 100 us.
+- Fix: the entering edge folds half of P's average into the integrator, the share that belongs to
+  frequency in a critically damped loop. The case then measured 4.05 ppm; over 14 entries on the
+  three tables at FCW 10 to 20 the worst error was 154 ppm with no fold, 231 ppm the other way with
+  the whole average folded, and 35 ppm with half (runs of the Python copy around the plant).
