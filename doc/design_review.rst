@@ -24,8 +24,8 @@ First review
      - serious
      - A constant -0.05 UI in e puts lock on a level boundary, where the quantiser acts as a
        bang-bang detector.
-     - RTL case "e80 with R on V" in ``test_loop_known_answers`` (e = -4/80 UI on an exact
-       phase) and ``test_phase_error_offset_and_limits``. The jitter row of the model, pending.
+     - ``test_loop_known_answers`` and ``test_phase_error_offset_and_limits`` (e80 is +4 or -4 in
+       lock, never 0); row jitter of the model bench at ss.
    * - DR2
      - At FCW 20, ss, the ripple count is read 85 ps after the toggle of q while four stages need
        120 ps, so the count slips by 16 or 32.
@@ -46,22 +46,24 @@ First review
      - serious
      - Every analog output is registered in the counter cell, and the logic has only full-cycle
        rising-edge paths on CKR.
-     - ``test_every_flop_is_on_the_rising_edge_of_ckr`` on the synthesised netlist. Flow slack
-       rows, pending.
+     - ``test_every_flop_is_on_the_rising_edge_of_ckr`` on the synthesised netlist (the wdclk
+       watchdog is its one named exception). The flow's slack rows wait for the flow script,
+       listed in ``signoff/pending``.
    * - DR5
      - A level-triggered adaptive hold never releases after a mode switch in a droop, a lasting
        supply step or an FCW write.
      - serious
      - The hold triggers on a sudden rise of the 8-cycle averaged frequency error, lasts at most
        2 us, and FCW writes re-lock through PLL mode.
-     - Logic bench cases, pending (adaptive mode is not built yet).
+     - Logic bench cases ``hold_adaptive_entered_in_droop``, ``hold_lasting_supply_step`` and
+       ``hold_fcw_write_adaptive``.
    * - DR6
      - Adaptive mode below its hold threshold is a type-I phase loop that makes up 79% of the
        cycles lost in a 12 mV droop.
      - serious
      - Adaptive mode has its own small gain (time constant near 100 us), and the hold keeps
        droops out of the integrator.
-     - Row adaptive_makeup, pending.
+     - Row adaptive_makeup of the model bench, and the logic bench's adaptive droop cases.
    * - DR7
      - The whole transistor top costs 33 to 262 minutes a corner.
      - serious
@@ -86,36 +88,40 @@ First review
      - moderate
      - Fastest code at least 5.35 GHz, integrator clamp at saturation, loss of lock in such a
        droop documented.
-     - Ring range target; integrator clamp in the RTL; logic bench case, pending.
+     - Integrator clamp in the RTL; logic bench cases ``pll_droop_ss_20`` and
+       ``pll_droop_saturating`` (the ss table's fastest code stays above 5 GHz in the droop, so the
+       second case uses a table that tops out at 5.15 GHz).
    * - DR11
      - With REF lost, the logic freezes with lock asserted.
      - moderate
      - A watchdog clocked by the ring over 32 drops lock.
-     - Logic bench and Icarus cases, pending (watchdog not built yet).
+     - Logic bench case ``ref_lost``; ``test_calibration_modes_and_watchdog``.
    * - DR12
      - A 2-code re-centre error after a band hop at FCW 20, ss, gives up to 0.45 UI.
      - moderate
      - K and H over 256-cycle windows, H from periods.
-     - Rows hop_ramp_*, pending.
+     - Rows hop_ramp_phase, hop_ramp_lock_loss and hop_ramp_hops of the model bench; the logic
+       bench case ``drift_hop_ramp``.
    * - DR13
      - Truncating the integrator to 8 bits adds 1.6 to 2.0 ps of jitter.
      - moderate
      - A first-order sigma-delta on the fine code's least bit.
-     - RTL test of the sigma-delta average. Jitter row with the sigma-delta off as a recorded
-       comparison, pending.
+     - RTL test of the sigma-delta average; the model bench prints the jitter with the
+       sigma-delta held off beside the row (4.61 ps against 2.23 ps at ss).
    * - DR14
      - A fine range of 1.6 band units leaves about 32% overlap at ff once wire load compresses
        the fine cells.
      - moderate
      - Fine range of at least 1.7 band units.
-     - Row band_overlap at both temperatures, pending (``osc`` bench not built yet).
+     - Row band_overlap at both temperatures, which waits for the ``osc`` bench (listed in
+       ``signoff/pending``); the ring check outside signoff gave a fine range of 1.85 to 2.22 band
+       units.
 
 Second review
 -------------
 
 These cases were found later by reading the plan and the specification. Each was worked with the
-shortest calculation that shows it. None of the parts they touch is built yet, so each rule is
-written into the description of its part in ``signoff/pending``.
+shortest calculation that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +140,10 @@ written into the description of its part in ``signoff/pending``.
      - serious
      - Bandwidth and margin figures include the quantiser's gain at the simulated jitter, checked
        with about 1 ps of phase modulation in lock, and the in-lock gains are set from it.
-     - Pending rows bandwidth_high, phase_margin and quantiser_gain.
+     - The model bench's bandwidth and margin rows, which include the quantiser's gain at the
+       model's own in-lock wander and check it with about 1 ps of phase modulation. The in-lock
+       gains are not yet set from it, so bandwidth_high and phase_margin are unmet (see the
+       attempts on unmet rows).
    * - R2-2
      - K grows with FCW squared, so gains normalised at FCW 16 give 1.6 MHz at FCW 10 and
        5.5 MHz at FCW 20 in the z-domain loop, and a write from 10 to 20 multiplies the
@@ -142,20 +151,23 @@ written into the description of its part in ``signoff/pending``.
      - serious
      - Every accepted FCW write re-runs the band search, the K measurement, the gain
        normalisation and the R alignment before the phase loop closes.
-     - Pending row fcw_write_recalibration, and the logic bench's FCW-change cases.
+     - Logic bench cases ``fcw_step`` (10 to 20 and 20 to 10 on the ss and ff tables, with K,
+       the gains and the bandwidth checked after).
    * - R2-3
      - Cycles lost in a long droop enter the adaptive integrator once the 2 us hold ends, and are
        repaid after recovery with a 100 us time constant, outside the 5 us window of the row.
      - serious
      - Steps are detected across the full eight-cycle average, the integrator is saved at droop
        onset and restored on recovery, and a 10 us droop case measures make-up to 500 us.
-     - Pending rows adaptive_mode and adaptive_makeup.
+     - Row adaptive_makeup and the project's own row adaptive_makeup_long (10 us droop, make-up
+       measured to 500 us) of the model bench.
    * - R2-4
      - Ten evenly spaced code-step times at 5 GHz are 20 ps apart, the spacing of the node
        transitions, so every step has the same offset from its nearest transition.
      - moderate
      - Eleven evenly spaced step times per oscillator period.
-     - Pending rows fine_step_short and band_hop_short (``codestep`` bench not built yet).
+     - Rows fine_step_short and band_hop_short, which wait for the ``codestep`` bench (listed in
+       ``signoff/pending``).
 
 Review of the first loop
 ------------------------
@@ -218,7 +230,7 @@ CI run of the first transistor loop, with short decks and cycle models to show e
        the kit does not model.
      - serious
      - A long device is two stacked 20 nm gates.
-     - Not built yet; listed in ``signoff/pending`` under the ``osc`` and ``droop`` rows.
+     - Not built yet; listed in ``signoff/pending`` as long_devices.
    * - R7
      - The watchdog's flag reached lock through two CKR flops, which never clock once CKR stops.
      - serious
@@ -247,7 +259,8 @@ CI run of the first transistor loop, with short decks and cycle models to show e
        0.06 to 1.99 LSB over the corners.
      - serious
      - Fine-bank weights scale with their own parasitics.
-     - Carry steps printed by the model bench under a row of the project's own.
+     - ``carry_steps`` in ``kayra/osc.py`` with its tests. Three attempts miss the carry window
+       (see the attempts on unmet rows), so the item stays in ``signoff/pending`` as carry_steps.
    * - R11
      - The tuning decks loaded each ring node with a 2-fin gate, where the next stage is the
        sampler's 8-fin input.
