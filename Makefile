@@ -3,7 +3,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 TOOLS := ngspice iverilog vvp verilator yosys signoff
 
-.PHONY: setup tools test signoff loop readout plots clean
+.PHONY: setup tools test signoff loop readout model logic ring_check plots clean
 
 setup: tools $(VENV)/.done
 
@@ -26,8 +26,14 @@ test: setup
 signoff: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) signoff run signoff/kayra.toml
 
-loop readout: setup
+loop readout model logic: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) signoff sim signoff/kayra.toml $@ --corner tt
+
+# Ring shortcut (few cycles at a sixtieth of the period) against 2 ps runs; needs KAYRA_KIT_CELLS
+ring_check: setup
+	@test -n "$$KAYRA_KIT_CELLS" || { echo "ring_check needs KAYRA_KIT_CELLS, an ngspice copy of the kit's code-line buffer"; exit 1; }
+	mkdir -p build
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) $(VPY) benches/ring_check.py | tee build/ring_check.log
 
 clean:
 	rm -rf build
