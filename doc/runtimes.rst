@@ -70,6 +70,15 @@ at that slice cost needs about 70 CPU minutes a corner against 20. The ring tran
 tuning and the tables cost 50 to 65 s a code since every ring deck carries the real samplers and
 measures one cycle on each side of a reference edge.
 
+Ring shortcut
+-------------
+
+Every ring deck settles for two cycles and then measures one cycle on each side of a reference
+edge at a maximum step of a sixtieth of the period. ``make ring_check`` compares that with 2 ps runs
+over two reference periods. At tt (schematic) the shortcut read the frequency 0.125% high at band 0,
+fine 0, 0.120% low at band 16, fine 128 and 0.133% low at band 31, fine 255, for 145 s of CPU
+against 702 s. The check has not been run at ss and ff.
+
 Whole CI run
 ------------
 
