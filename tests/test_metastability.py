@@ -183,3 +183,33 @@ def test_deck_drives_no_bare_gate(monkeypatch):
         assert driven in capacitors
         assert f" {driven} " in next(line for line in deck.splitlines()
                                      if line.startswith(f"X{name[1:]} ")) + " "
+
+
+# DECK
+
+def top_level_names(deck):
+    names, depth = [], 0
+    for line in deck.splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            depth -= 1
+        elif word == ".control":
+            break
+        elif depth == 0 and word and word[0].isalpha():
+            names.append(word)
+    return names
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_deck_names_each_element_once(edge):
+    _, _, deck = metastability._deck("tt", 1e-12, edge, metastability.F_CLK, 0.25e-12)
+    names = top_level_names(deck)
+    assert names and len(names) == len(set(names)), sorted(n for n in names if names.count(n) > 1)
+
+
+def test_name_check_sees_a_repeated_element():
+    deck = "title\nCclk a 0 1f\n.subckt x a\nC1 a 0 1f\n.ends x\nCclk b 0 1f\n.control\n"
+    names = top_level_names(deck)
+    assert names.count("cclk") == 2
