@@ -200,3 +200,14 @@ Frequency offset on entering adaptive mode
   frequency in a critically damped loop. The case then measured 4.05 ppm; over 14 entries on the
   three tables at FCW 10 to 20 the worst error was 154 ppm with no fold, 231 ppm the other way with
   the whole average folded, and 35 ppm with half (runs of the Python copy around the plant).
+
+Read-out bench stopped in the retimer deck
+------------------------------------------
+
+- Symptom: ``signoff sim signoff/kayra.toml readout --corner tt`` decoded all 304 walked
+  reference cycles without an error, then stopped with "incomplete or empty netlist" in the
+  retimer's regeneration deck.
+- Cause: the source loads added in front of the deck's drivers took the names ``Cclk`` and
+  ``Cref``, which the deck already used for the drivers' loads.
+- Fix: the driver loads are named apart, and a test checks that the deck names each element once.
+  Rerun alone at tt, the regeneration constant came out at 2.00 ps (schematic).
