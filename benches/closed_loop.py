@@ -240,8 +240,12 @@ def code_line_pins(lines):
 
 
 def stop_time(ref_start, cycles):
-    """Room for the two reset-sync edges, the aligning edge and the cycles after it."""
-    return ref_start + (cycles + ALIGN_EDGE + 1) * T_REF + 0.5e-9
+    """Room for the two reset-sync edges, the aligning edge and the cycles after it.
+
+    One reference cycle more than that count is simulated, because at ss the slower dividers put
+    the last CKR edge past a stop that fits tt and ff.
+    """
+    return ref_start + (cycles + ALIGN_EDGE + 2) * T_REF + 0.5e-9
 
 
 # SETTLING RUN: behavioural ring and dividers

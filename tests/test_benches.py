@@ -689,7 +689,7 @@ def test_transistor_deck_reaches_code_lines_through_pins(tmp_path):
     assert " b0 " in top and " f11 " in top and "ref_in" in top
     assert "ref_in" in capacitors
     assert "wdclk" in next(line for line in deck.splitlines() if line.startswith("alogic_in "))
-    assert stop == pytest.approx(2.6e-9 + 48e-9 + 0.5e-9)
+    assert stop == pytest.approx(2.6e-9 + 52e-9 + 0.5e-9)
 
 
 # STARTING PHASE
