@@ -70,14 +70,27 @@ wander, checked with about 1 ps of phase modulation in lock. Figures from
        39.3, 57.4 and 31.4 degrees. The in-lock wander is 0.005 to 0.011 UI, so the boundary's
        gain 0.1 / (sqrt(2 pi) sigma) is 4 to 9. The modulation check reads 4 to 29% below the
        prediction.
+   * - 2
+     - While lock was asserted in PLL mode on the normal setting and |e| stayed within one
+       quantiser level, KP and KI were both shifted right by a register (3, a factor of 8);
+       acquisition, the lock count and the 10 MHz setting kept their gains. Shifting every locked
+       edge instead had lost lock on a fraction-only FCW write and peaked at 0.558 UI in a hop
+       ramp, because errors of more than a level see the quantiser's linear gain.
+     - Bandwidth 1.40 to 1.73 MHz at tt, 0.82 to 0.86 MHz at ss, 1.74 to 2.52 MHz at ff; margin
+       55.3, 40.1 and 60.3 degrees; and the jitter at ss rose to 9.1 ps against 5 (8.2 ps from
+       the ring's white noise alone). The slower loop let the in-lock wander grow to 0.011 to
+       0.035 UI, which lowered the detector's gain, so bandwidth and wander settled together 20 to
+       30 times lower rather than 8. The change made the jitter row fail and was not kept.
 
 Analysis: with lock on a level boundary the detector is bang-bang, and its gain falls as the
 wander grows. Where the ring's own noise sets the wander (ss), lowering alpha and rho by the gain
 brings the loop back to its setting. Where the loop's own limit cycle and the sigma-delta set it
 (tt and ff), a lower gain also shrinks the wander and raises the detector's gain, so the gains
 must be set from the wander the loop will then have, not from the present one. The acquisition
-path needs its linear gains, so the next attempt separates the acquisition gains from the
-in-lock gains.
+path needs its linear gains, so the in-lock gains must be separate from the acquisition gains.
+Attempt 2 shows that the wander and the detector's gain move together, so the next attempt sets a
+smaller in-lock reduction (a factor of 2 or 4) and reads the bandwidth, the margin and the jitter
+together at all three corners.
 
 Band hop through the ramp
 -------------------------
