@@ -107,7 +107,7 @@ First review
      - moderate
      - A first-order sigma-delta on the fine code's least bit.
      - RTL test of the sigma-delta average; the model bench prints the jitter with the
-       sigma-delta held off beside the row (4.61 ps against 2.23 ps at ss).
+       sigma-delta held off beside the row (5.47 ps against 2.32 ps at ss in the CI run).
    * - DR14
      - A fine range of 1.6 band units leaves about 32% overlap at ff once wire load compresses
        the fine cells.

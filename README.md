@@ -26,32 +26,34 @@ analog blocks are hand-written ngspice subcircuits, and the loop logic is System
 
 ## Results
 
-Each figure names the run that made it. The transistor rows are schematic runs; the model rows come
-from the phase-domain model on oscillator tables and noise that the model bench measures on the
-schematic at the same corner. Every row not met stands in `signoff/pending` with its reason, and
-the attempts on unmet rows are in `doc/attempts.rst`.
+Each figure comes from the whole CI run of this version (`.ci/run` in a clean clone, `signoff run`
+on `signoff/kayra.toml`) unless the row names another run. The transistor rows are schematic
+runs; the model rows come from the phase-domain model on oscillator tables and noise that the model
+bench measures on the schematic at the same corner. Every row not met stands in `signoff/pending`
+with its reason, and the attempts on unmet rows are in `doc/attempts.rst`.
 
 | Row | Limit | tt | ss | ff | Run that made it |
 |---|---|---|---|---|---|
-| lock_tt, lock_corners (schematic) | at least 1 | 1 | not run yet | 1 | `signoff sim signoff/kayra.toml loop`: settling run, behavioural ring and dividers fitted at the corner, receiver, samplers and retimer on transistors, RTL in d_cosim |
-| count_errors (schematic) | at most 0 | 0 of 11 | not run yet | 0 of 11 | the same bench: eleven reference cycles of the whole transistor top started in lock |
-| correction_sign (schematic) | at least 1 | 1 (0.259 to 0.135 UI) | not run yet | 1 (0.252 to 0.043 UI) | the same run, error measured on the waveform |
-| model_agreement | at most 20% | 8.0% | not run yet | 8.0% | the loop bench's settling run against the bit-true model from the same start |
-| bandwidth_low, bandwidth_high (model) | 2 to 6 MHz | 36.7 to 43.1 | 18.6 to 26.3 | 43.8 to 47.4 | `signoff sim signoff/kayra.toml model`, FCW 10 to 20, quantiser gain at the in-lock wander |
-| phase_margin (model) | at least 50 deg | 39.3 | 57.4 | 31.4 | the same |
-| lock_time (model) | at most 15 us | 6.50 | 6.63 | 6.14 | the same, FCW 10 to 20 at 0 and 105 C |
-| ramp_phase, ramp_lock_loss (model) | 0.5 UI, 0 | 0.103, 0 | 0.029, 0 | 0.103, 0 | the same |
-| hop_ramp_phase, hop_ramp_lock_loss, hop_ramp_hops (model) | 0.5 UI, 0, at least 1 | 0.108, 0, 2 | 0.103, 0, 0 | 0.104, 0, 3 | the same |
-| adaptive_makeup (model) | at most 10% | 0.04 | 0.06 | 0 | the same, droops of 10, 20 and 35 mV |
-| jitter (model, estimate) | at most 5 ps | | 2.23 | | the same, 4.0 GHz, 10 kHz to 100 MHz |
-| reference_spur (model, stretch) | at most -35 dBc | -117.8 | -108.1 | -120.9 | the same |
-| logic_failures, logic_cases, reset_unknowns | 0, at least 10, 0 | 0, 27, 0 | | | `signoff sim signoff/kayra.toml logic` (cocotb on Icarus, RTL closed around the model's plant) |
-| readout_errors (schematic) | at most 0 | 0 of 304 | 0 of 304 | 0 of 304 | the read-out bench before the reference pin gained its pad capacitance |
+| lock_tt, lock_corners (schematic) | at least 1 | 1 | see note | 1 | `loop` bench, settling run: behavioural ring and dividers fitted at the corner, receiver, samplers and retimer on transistors, RTL in d_cosim |
+| count_errors (schematic) | at most 0 | 0 of 11 | 0 of 11 | 0 of 11 | `loop` bench: eleven reference cycles of the whole transistor top started in lock |
+| correction_sign (schematic) | at least 1 | 0 (fell 0.025 UI) | 0 (grew 0.142 UI) | 1 (fell 0.225 UI) | the same run, error measured on the waveform; unmet |
+| model_agreement | at most 20% | 7.7% | see note | 8.0% | `loop` bench, settling run against the bit-true model from the same start |
+| readout_errors (schematic) | at most 0 | 0 of 304 | 0 of 304 | see note | `readout` bench, REF walked in 2 ps steps at 2.5 and 5.0 GHz |
+| bandwidth_low, bandwidth_high (model) | 2 to 6 MHz | 36.7 to 43.1 | 18.9 to 28.4 | 43.8 to 47.4 | `model` bench, FCW 10 to 20, quantiser gain at the in-lock wander; unmet |
+| phase_margin (model) | at least 50 deg | 39.3 | 55.8 | 31.4 | the same; unmet at tt and ff |
+| lock_time (model) | at most 15 us | 6.50 | 6.52 | 6.14 | the same, FCW 10 to 20 at 0 and 105 C |
+| ramp_phase, ramp_lock_loss (model) | 0.5 UI, 0 | 0.103, 0 | 0.028, 0 | 0.103, 0 | the same |
+| hop_ramp_phase, hop_ramp_lock_loss, hop_ramp_hops (model) | 0.5 UI, 0, at least 1 | 0.108, 0, 2 | 0.085, 0, 0 | 0.104, 0, 3 | the same; hops unmet at ss |
+| adaptive_makeup (model) | at most 10% | 0.00 | 0.01 | 0.00 | the same, droops of 10, 20 and 35 mV |
+| jitter (model, estimate) | at most 5 ps | | 2.32 | | the same, 4.0 GHz, 10 kHz to 100 MHz |
+| reference_spur (model, stretch) | at most -35 dBc | -117.8 | -109.5 | -120.9 | the same |
+| logic_failures, logic_cases, reset_unknowns | 0, at least 10, 0 | 0, 27, 0 | | | `logic` bench (cocotb on Icarus, RTL closed around the model's plant and compared with its Python copy every edge) |
 
 The jitter figure is an estimate from simulated sensitivities and device noise: ngspice has no
-periodic noise analysis and its devices are silent in transient. At ss the ring's white FM gives
-2.17 ps alone, its flicker FM 1.07 ps, and the quantiser with the sigma-delta 0.97 ps; with the
-sigma-delta held off the total is 4.61 ps.
+periodic noise analysis and its devices are silent in transient. In the CI run at ss the ring's
+white FM gave 2.31 ps alone and 91% of the power the device sources add, its flicker FM 1.21 ps
+and 9%, and the quantiser with the sigma-delta 1.03 ps with no device noise; with the sigma-delta
+held off the total was 5.47 ps.
 
 Ring end codes (schematic, ring decks with the real sampler load run outside signoff): 2.291 GHz
 at band 31, fine 255 at ff, 0 C, and 6.19 GHz at band 0, fine 0 at ss, 105 C.
