@@ -82,4 +82,48 @@ against 702 s. The check has not been run at ss and ff.
 Whole CI run
 ------------
 
-Not yet run with these benches.
+One ``.ci/run`` in a clean clone with an empty HOME on this 8-core machine: the environment and
+602 tests took about 4 minutes, and ``signoff run`` the rest. Each bench's CPU minutes, as it
+printed them (schematic runs, the model rows from the model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - All corners
+     - Share in the plan
+   * - ``loop``
+     - 57.4
+     - 50.1
+     - 55.6
+     - 163.1
+     - 110
+   * - ``readout``
+     - 92.4
+     - 90.1
+     - see below
+     - about 275
+     - 60
+   * - ``model``
+     - 34.5
+     - 39.8
+     - 27.8
+     - 102.1
+     - 45
+   * - ``logic``
+     - 2.1
+     -
+     -
+     - 2.1
+     - 15 with the flow
+
+The run took far longer than the 60 minutes CI must stay within, and the shares of the plan are
+missed by the read-out bench (4.6 times), the model bench (2.3 times) and the loop bench (1.5
+times). The eight shared slots kept the machine at a load near 8, and the transistor runs of the
+loop bench started as soon as their tuning had run. The read-out walk (sixteen slices of the
+read-out blocks on transistors a corner, about 6 CPU minutes each) and the ring transients with the
+real sampler load (50 to 65 s a code) are the parts to shorten. This stands in ``signoff/pending``
+as ci_time.

@@ -34,11 +34,11 @@ with its reason, and the attempts on unmet rows are in `doc/attempts.rst`.
 
 | Row | Limit | tt | ss | ff | Run that made it |
 |---|---|---|---|---|---|
-| lock_tt, lock_corners (schematic) | at least 1 | 1 | see note | 1 | `loop` bench, settling run: behavioural ring and dividers fitted at the corner, receiver, samplers and retimer on transistors, RTL in d_cosim |
+| lock_tt, lock_corners (schematic) | at least 1 | 1 | 1 | 1 | `loop` bench, settling run: behavioural ring and dividers fitted at the corner, receiver, samplers and retimer on transistors, RTL in d_cosim |
 | count_errors (schematic) | at most 0 | 0 of 11 | 0 of 11 | 0 of 11 | `loop` bench: eleven reference cycles of the whole transistor top started in lock |
 | correction_sign (schematic) | at least 1 | 0 (fell 0.025 UI) | 0 (grew 0.142 UI) | 1 (fell 0.225 UI) | the same run, error measured on the waveform; unmet |
-| model_agreement | at most 20% | 7.7% | see note | 8.0% | `loop` bench, settling run against the bit-true model from the same start |
-| readout_errors (schematic) | at most 0 | 0 of 304 | 0 of 304 | see note | `readout` bench, REF walked in 2 ps steps at 2.5 and 5.0 GHz |
+| model_agreement | at most 20% | 7.7% | 7.7% | 8.0% | `loop` bench, settling run against the bit-true model from the same start |
+| readout_errors (schematic) | at most 0 | 0 of 304 | 0 of 304 | 0 of 304 | `readout` bench, REF walked in 2 ps steps at 2.5 and 5.0 GHz |
 | bandwidth_low, bandwidth_high (model) | 2 to 6 MHz | 36.7 to 43.1 | 18.9 to 28.4 | 43.8 to 47.4 | `model` bench, FCW 10 to 20, quantiser gain at the in-lock wander; unmet |
 | phase_margin (model) | at least 50 deg | 39.3 | 55.8 | 31.4 | the same; unmet at tt and ff |
 | lock_time (model) | at most 15 us | 6.50 | 6.52 | 6.14 | the same, FCW 10 to 20 at 0 and 105 C |
