@@ -82,8 +82,9 @@ against 702 s. The check has not been run at ss and ff.
 Whole CI run
 ------------
 
-One ``.ci/run`` in a clean clone with an empty HOME on this 8-core machine: the environment and
-602 tests took about 4 minutes, and ``signoff run`` the rest. Each bench's CPU minutes, as it
+One ``.ci/run`` in a clean clone with an empty HOME on this 8-core machine took 4558 s (76 minutes):
+about 4 minutes for the environment and 602 tests, 72 minutes for the spec check of ``signoff run``
+and 134 s for the logic fault. Each bench's CPU minutes, as it
 printed them (schematic runs, the model rows from the model):
 
 .. list-table::
@@ -104,8 +105,8 @@ printed them (schematic runs, the model rows from the model):
    * - ``readout``
      - 92.4
      - 90.1
-     - see below
-     - about 275
+     - 87.9
+     - 270.4
      - 60
    * - ``model``
      - 34.5
@@ -121,7 +122,7 @@ printed them (schematic runs, the model rows from the model):
      - 15 with the flow
 
 The run took far longer than the 60 minutes CI must stay within, and the shares of the plan are
-missed by the read-out bench (4.6 times), the model bench (2.3 times) and the loop bench (1.5
+missed by the read-out bench (4.5 times), the model bench (2.3 times) and the loop bench (1.5
 times). The eight shared slots kept the machine at a load near 8, and the transistor runs of the
 loop bench started as soon as their tuning had run. The read-out walk (sixteen slices of the
 read-out blocks on transistors a corner, about 6 CPU minutes each) and the ring transients with the

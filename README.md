@@ -27,7 +27,7 @@ analog blocks are hand-written ngspice subcircuits, and the loop logic is System
 ## Results
 
 Each figure comes from the whole CI run of this version (`.ci/run` in a clean clone, `signoff run`
-on `signoff/kayra.toml`) unless the row names another run. The transistor rows are schematic
+on `signoff/kayra.toml`, 76 minutes) unless the row names another run. The transistor rows are schematic
 runs; the model rows come from the phase-domain model on oscillator tables and noise that the model
 bench measures on the schematic at the same corner. Every row not met stands in `signoff/pending`
 with its reason, and the attempts on unmet rows are in `doc/attempts.rst`.
@@ -54,6 +54,10 @@ periodic noise analysis and its devices are silent in transient. In the CI run a
 white FM gave 2.31 ps alone and 91% of the power the device sources add, its flicker FM 1.21 ps
 and 9%, and the quantiser with the sigma-delta 1.03 ps with no device noise; with the sigma-delta
 held off the total was 5.47 ps.
+
+The retimer's regeneration constant, measured by the read-out bench in the CI run (schematic), is
+2.005 ps at tt, 2.819 ps at ss and 1.607 ps at ff, which gives an MTBF of 1.44e6 years at 5.0 GHz
+at ss.
 
 Ring end codes (schematic, ring decks with the real sampler load run outside signoff): 2.291 GHz
 at band 31, fine 255 at ff, 0 C, and 6.19 GHz at band 0, fine 0 at ss, 105 C.
