@@ -81,16 +81,35 @@ wander, checked with about 1 ps of phase modulation in lock. Figures from
        the ring's white noise alone). The slower loop let the in-lock wander grow to 0.011 to
        0.035 UI, which lowered the detector's gain, so bandwidth and wander settled together 20 to
        30 times lower rather than 8. The change made the jitter row fail and was not kept.
+   * - 3
+     - KP and KI of the normal setting scaled in lock by a register ``lock_gain`` in sixteenths
+       instead of a shift, under the same conditions as attempt 2, so that the gain can sit
+       between the factors of 2 and 4. The scale was chosen from a sweep of the model's loop rows
+       on the tables and noise of the last whole CI run (``build/lead/lockgain`` scripts, not
+       under signoff): with a scale of 8/16 the bandwidth was 14.5 to 23.4 MHz at tt, 5.39 to
+       6.68 MHz at ss and 22.3 to 32.5 MHz at ff, with 52.4 degrees least and 2.90 ps at ss; with
+       5/16 it was 6.44 to 8.47, 2.58 to 2.83 and 9.88 to 14.3 MHz, with 4.09 ps; with 4/16 it
+       was 4.46 to 5.33, 1.89 to 2.06 and 6.80 to 8.77 MHz, with 5.02 ps at ss, so bandwidth_low
+       and jitter failed there. 6/16 was kept.
+     - With 6/16, on the same tables: bandwidth 8.81 to 12.55 MHz at tt, 3.43 to 3.87 MHz at ss,
+       13.47 to 21.12 MHz at ff; margin 66.6, 69.9 and 60.9 degrees, so phase_margin is met at
+       every corner; jitter at ss 3.50 ps (ring white noise 3.35 ps alone); lock time unchanged
+       (6.50, 6.52, 6.14 us). The modulation check reads 15% below the prediction at tt, 26% above
+       at ss and 28% below at ff. bandwidth_high stays unmet at tt and ff.
 
-Analysis: with lock on a level boundary the detector is bang-bang, and its gain falls as the
-wander grows. Where the ring's own noise sets the wander (ss), lowering alpha and rho by the gain
-brings the loop back to its setting. Where the loop's own limit cycle and the sigma-delta set it
-(tt and ff), a lower gain also shrinks the wander and raises the detector's gain, so the gains
-must be set from the wander the loop will then have, not from the present one. The acquisition
-path needs its linear gains, so the in-lock gains must be separate from the acquisition gains.
-Attempt 2 shows that the wander and the detector's gain move together, so the next attempt sets a
-smaller in-lock reduction (a factor of 2 or 4) and reads the bandwidth, the margin and the jitter
-together at all three corners.
+Analysis: with lock on a level boundary the detector is bang-bang, and its gain is
+0.1 / (sqrt(2 pi) sigma) for an in-lock wander sigma. At ss the ring's own noise sets the wander
+(0.014 to 0.015 UI with 6/16), and it grows as the gain falls; at tt and ff the sigma-delta and
+the quantiser's limit cycle set it (0.004 to 0.007 UI), and it hardly moves with the gain. So at
+any one in-lock gain the bandwidth at ff is 4.3 to 5.5 times that at ss in the sweep of attempt 3,
+while the row's window from 2 to 6 MHz spans 3 times, and the jitter at ss rises past 5 ps once
+the bandwidth there falls to 2 MHz. No fixed gain meets bandwidth_low, bandwidth_high and jitter at
+once with this quantiser, so bandwidth_high stays unmet after three attempts. Its best figure is
+21.1 MHz with the kept scale of 6/16, and 8.8 MHz with 4/16, which fails bandwidth_low and jitter.
+The way out is a detector whose gain does not rest on the wander: a phase quantiser whose level
+is near the wander (several times finer than a tenth of the period), or an in-lock gain that the
+logic calibrates from the detector's measured response to a known modulation of the reference
+phase.
 
 Band hop through the ramp
 -------------------------
@@ -112,6 +131,15 @@ from the end the drift runs toward.
        the only band that locks at 0 C is band 0, the fastest, at fine 131, so the heating drift
        ends near fine 41 and never reaches the hop threshold at 16.
 
+   * - 2
+     - The start moves to the command word nearest each of FCW 10, 15 and 20, in the logic's
+       1/16 steps and inside 10 to 20, at which a band locks with its fine code a tenth of the
+       range from the end the drift runs toward (``kayra.model.figures.hop_start``); the model
+       calibrates and starts at that word. The gains are those of attempt 3 above.
+     - On the tables of the last whole CI run (not under signoff): 3, 1 and 5 hops at tt, ss and
+       ff. At ss the FCW 20 case runs at FCW 19.4375 from band 2, fine 26, and hops once, with a
+       peak of 0.151 UI and no loss of lock.
+
 Analysis: at ss, FCW 20 lies on the fastest band, where the drift runs toward an end with no
-band beyond it. A start one tenth from that end needs the integrator to be written or a
-fractional command word for the start, which the logic does not offer yet.
+band beyond it, so the start one tenth from that end is found at the nearest word a band holds
+there, 3% below.

@@ -204,6 +204,13 @@ arguments.
      - c_ref, m, F, e80
      -
      - Read only
+   * - 31
+     - ``lock_gain``
+     - 5
+     - u1.4
+     - 6
+     - Scale of KP and KI of the normal setting while lock is asserted in PLL mode. 16 keeps the
+       normal gains in lock.
 
 The states read from ``status`` are 0 init, 1 search, 2 measure, 3 divide, 4 align, 5 acquire,
 6 pll, 7 adaptive and 8 fail.
@@ -288,6 +295,23 @@ In PLL mode the fine code is I - KP·e and I takes -KI·e every cycle. A positiv
 frequency, which is a lower fine code. Lock is asserted after ``lock_count`` cycles inside
 ``lock_threshold``. Loss of lock is flagged after ``loss_count`` cycles beyond ``loss_threshold``,
 or at once when the fine code saturates, and the flag holds until a status write or a restart.
+
+Lock sits on the F = 1|2 boundary, so in lock e alternates between +0.05 and -0.05 UI and the
+quantiser acts as a bang-bang detector. Its small-signal gain there is 0.1 UI/(√(2π)·σ) for an
+in-lock wander σ, which is 3 to 10 at the model's wander of 0.004 to 0.013 UI, while the normal
+setting is normalised for a detector gain of 1. While lock is asserted in PLL mode and \|e\| is below
+one level (0.1 UI), KP and KI of the normal setting are therefore both scaled by ``lock_gain``/16,
+6/16 after reset. The detector's gain multiplies both paths, so the zero of the PI filter stays where
+calibration put it. An error of a level or more, after a band hop or a new fraction, sees the normal
+gains, because there the quantiser's gain is near 1 again. The edge that enters adaptive mode keeps
+the normal gains too, because the average of P that it folds into I was formed on them. Acquisition,
+the lock count, the 10 MHz setting and adaptive mode never scale their gains, so lock time does not
+change. A scaled gain that would pass 32 bits saturates.
+
+The wander is set by the ring's own noise at ss and by the sigma-delta and the quantiser's limit cycle
+at tt and ff, where it hardly moves with the gain, so one scale cannot give the same bandwidth at
+every corner. The scale of 6/16 keeps the bandwidth at ss above 2 MHz and the jitter there near 3.5 ps;
+the bandwidth at tt and ff stays above 6 MHz (the model's figures are in the attempts on unmet rows).
 
 Adaptive mode is entered from PLL mode only once lock is asserted and ``mode`` bit 0 is set. Lock
 comes about 70 cycles after the loop closes, while the critically damped PI loop is still returning

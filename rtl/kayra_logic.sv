@@ -20,6 +20,7 @@ module kayra_logic #(
   parameter logic [4:0]  PRESET_BAND = 5'd16,
   parameter logic [7:0]  PRESET_FINE = 8'd128,
   parameter logic [11:0] PRESET_PHASE = 12'd0,
+  parameter logic [4:0]  LOCK_GAIN = 5'd6,
   parameter logic [15:0] K = 16'd2425,
   parameter logic [11:0] H = 12'd2400,
   parameter logic [31:0] KP_NORMAL = 32'((48'(ALPHA_NORMAL) << 16) / 48'(K)),
@@ -60,6 +61,7 @@ module kayra_logic #(
   logic [11:0] loss_threshold, hold_cycles, adaptive_loss_cycles, preset_phase;
   logic [3:0]  loss_count;
   logic [4:0]  preset_band;
+  logic [4:0]  lock_gain;
   logic        write_now, restart, clear_status;
   logic [4:0]  band_next, band;
   logic [7:0]  fine_next, fine;
@@ -94,7 +96,8 @@ module kayra_logic #(
     .LOCK_THRESHOLD(LOCK_THRESHOLD), .LOCK_COUNT(LOCK_COUNT), .LOSS_THRESHOLD(LOSS_THRESHOLD),
     .LOSS_COUNT(LOSS_COUNT), .HOLD_RATIO(HOLD_RATIO), .HOLD_CYCLES(HOLD_CYCLES),
     .ADAPTIVE_LOSS_RATIO(ADAPTIVE_LOSS_RATIO), .ADAPTIVE_LOSS_CYCLES(ADAPTIVE_LOSS_CYCLES),
-    .PRESET_BAND(PRESET_BAND), .PRESET_FINE(PRESET_FINE), .PRESET_PHASE(PRESET_PHASE)
+    .PRESET_BAND(PRESET_BAND), .PRESET_FINE(PRESET_FINE), .PRESET_PHASE(PRESET_PHASE),
+    .LOCK_GAIN(LOCK_GAIN)
   ) registers (
     .ckr(ckr), .rst_n(core_rst_n),
     .write_toggle(write_toggle), .write_address(write_address), .write_data(write_data),
@@ -105,7 +108,7 @@ module kayra_logic #(
     .loss_threshold(loss_threshold), .loss_count(loss_count), .hold_ratio(hold_ratio),
     .hold_cycles(hold_cycles), .adaptive_loss_ratio(adaptive_loss_ratio),
     .adaptive_loss_cycles(adaptive_loss_cycles), .preset_band(preset_band), .preset_fine(preset_fine),
-    .preset_phase(preset_phase), .fcw_error(fcw_error),
+    .preset_phase(preset_phase), .lock_gain(lock_gain), .fcw_error(fcw_error),
     .write_now(write_now), .restart(restart), .clear_status(clear_status),
     .k(k), .h(h), .kp_normal(kp_normal), .ki_normal(ki_normal), .kp_fast(kp_fast), .ki_fast(ki_fast),
     .ka(ka), .integ(integ), .state(state), .band(band), .fine(fine),
@@ -126,6 +129,7 @@ module kayra_logic #(
     .loss_threshold(loss_threshold), .loss_count(loss_count), .hold_ratio(hold_ratio),
     .hold_cycles(hold_cycles), .adaptive_loss_ratio(adaptive_loss_ratio),
     .adaptive_loss_cycles(adaptive_loss_cycles), .preset_phase(preset_phase),
+    .lock_gain(lock_gain),
     .write_now(write_now), .write_address(write_address), .write_data(write_data),
     .restart(restart), .clear_status(clear_status), .ref_lost_sync(lost_sync[1]),
     .band_next(band_next), .fine_next(fine_next), .band(band), .fine(fine), .state(state),

@@ -36,6 +36,7 @@ module kayra_loop #(
   input  logic [11:0] preset_phase,         // signed whole UI and tenths
   input  logic [4:0]  preset_band,
   input  logic [7:0]  preset_fine,
+  input  logic [4:0]  lock_gain,            // u1.4, sixteenths
 
   // register writes and events
   input  logic        write_now,
@@ -87,6 +88,7 @@ module kayra_loop #(
 
   localparam logic signed [31:0] E_LIMIT = 32'sd10160;   // 127 UI
   localparam logic signed [31:0] LOCK_OFFSET = 32'sd4;   // 0.05 UI
+  localparam logic signed [15:0] LEVEL = 16'sd8;         // 0.1 UI, one quantiser level
   localparam logic [39:0] I_MAX = 40'hFF_FFFF_FFFF;
   localparam logic signed [31:0] DF_LIMIT = 32'sd511;
   localparam logic [7:0] HOP_LOW = 8'd16;
@@ -224,7 +226,7 @@ module kayra_loop #(
 
   // LOOP FILTER
   // A positive error must raise the frequency, which is a lower fine code.
-  logic               pi_active, adaptive_active, entering;
+  logic               pi_active, adaptive_active, entering, locked_gains;
   logic [31:0]        kp, ki;
   logic signed [63:0] p_term, p_fold, p_out, i_term, integ_sum, fine_real;
   logic [39:0]        integ_new;
@@ -235,8 +237,23 @@ module kayra_loop #(
   assign pi_active       = state == S_ACQUIRE || state == S_PLL;
   assign adaptive_active = state == S_ADAPTIVE;
   assign entering        = state == S_PLL && lock && adaptive && !released && !search_again;
-  assign kp        = gain_select ? kp_fast : kp_normal;
-  assign ki        = gain_select ? ki_fast : ki_normal;
+
+  // Lock sits on a quantiser boundary, where the detector's gain is several times its linear one, so
+  // the normal setting runs on gains scaled by lock_gain/16 while lock is asserted in PLL mode and e is
+  // within a level of the boundary. Larger errors, from a band hop or a new fraction, keep the normal
+  // gains, and so does the edge that enters adaptive mode, because the P average it folds into I was
+  // formed on them.
+  logic [36:0] kp_scaled, ki_scaled;
+  logic [31:0] kp_locked, ki_locked;
+
+  assign locked_gains = state == S_PLL && lock && !gain_select && !entering
+                        && e_sat > -LEVEL && e_sat < LEVEL;
+  assign kp_scaled    = (37'(kp_normal) * 37'(lock_gain)) >> 4;
+  assign ki_scaled    = (37'(ki_normal) * 37'(lock_gain)) >> 4;
+  assign kp_locked    = |kp_scaled[36:32] ? 32'hFFFF_FFFF : kp_scaled[31:0];
+  assign ki_locked    = |ki_scaled[36:32] ? 32'hFFFF_FFFF : ki_scaled[31:0];
+  assign kp           = gain_select ? kp_fast : locked_gains ? kp_locked : kp_normal;
+  assign ki           = gain_select ? ki_fast : locked_gains ? ki_locked : ki_normal;
 
   // The edge that enters adaptive mode moves half of P's 16-cycle average into I and drops P. In the
   // tail of a critically damped loop the other half is the frequency that returns the phase error.

@@ -18,7 +18,8 @@ module kayra_registers #(
   parameter logic [11:0] ADAPTIVE_LOSS_CYCLES = 12'd1000,
   parameter logic [4:0]  PRESET_BAND = 5'd16,
   parameter logic [7:0]  PRESET_FINE = 8'd128,
-  parameter logic [11:0] PRESET_PHASE = 12'd0
+  parameter logic [11:0] PRESET_PHASE = 12'd0,
+  parameter logic [4:0]  LOCK_GAIN = 5'd6
 ) (
   input  logic        ckr,
   input  logic        rst_n,
@@ -50,6 +51,7 @@ module kayra_registers #(
   output logic [4:0]  preset_band,
   output logic [7:0]  preset_fine,
   output logic [11:0] preset_phase,
+  output logic [4:0]  lock_gain,
   output logic        fcw_error,
 
   // strobes to the loop
@@ -109,6 +111,7 @@ module kayra_registers #(
   localparam logic [4:0] A_INTEGRATOR = 5'd28;
   localparam logic [4:0] A_PHASE = 5'd29;
   localparam logic [4:0] A_INTEGRATOR_LOW = 5'd30;
+  localparam logic [4:0] A_LOCK_GAIN = 5'd31;
 
   // WRITE STROBE SYNCHRONISER
   // The interface toggles write_toggle once a write and holds address and data until it is taken.
@@ -158,6 +161,7 @@ module kayra_registers #(
       preset_band          <= PRESET_BAND;
       preset_fine          <= PRESET_FINE;
       preset_phase         <= PRESET_PHASE;
+      lock_gain            <= LOCK_GAIN;
       fcw_error            <= 1'b0;
     end else begin
       if (clear_status)
@@ -187,6 +191,7 @@ module kayra_registers #(
           A_PRESET_BAND:          preset_band <= write_data[4:0];
           A_PRESET_FINE:          preset_fine <= write_data[7:0];
           A_PRESET_PHASE:         preset_phase <= write_data[11:0];
+          A_LOCK_GAIN:      lock_gain <= write_data[4:0];
           default: ;
         endcase
     end
@@ -225,6 +230,7 @@ module kayra_registers #(
       A_CODES:                read_data = {19'b0, band, fine};
       A_INTEGRATOR:           read_data = integ[39:8];
       A_INTEGRATOR_LOW:       read_data = 32'(integ[7:0]);
+      A_LOCK_GAIN:      read_data = 32'(lock_gain);
       A_PHASE:                read_data = {4'b0, c_ref, m, F, e80};
       default:                read_data = '0;
     endcase

@@ -96,7 +96,8 @@ def calibrated_sequence(rng):
     run.edges(200, words=lambda: rng.randrange(2048))
     run.write("fcw", 192)                         # new integer part
     run.edges(1600)
-    for name in ("lock_threshold", "loss_count", "kp_fast", "h", "preset_phase", "hold_ratio"):
+    for name in ("lock_threshold", "loss_count", "kp_fast", "h", "preset_phase", "hold_ratio",
+                 "lock_gain"):
         run.write(name, rng.randrange(2**min(controller.WIDTH[name], 16)))
         run.edges(rng.randrange(3, 9))
     run.edges(300)
@@ -109,7 +110,11 @@ def preset_sequence(rng):
     model = Controller(start=1, fcw=256, preset_band=12, preset_fine=75, preset_phase=0x013, k=1118)
     run = Stimulus(model, rng)
     run.ring.codes = (12, 75)
-    run.edges(600)
+    run.edges(300)
+    run.write("lock_gain", 16)
+    run.edges(150)
+    run.write("lock_gain", 3)
+    run.edges(150)
     run.write("mode", 2)
     run.edges(300)
     run.write("ki_fast", model.read("ki_fast") // 2)
@@ -234,7 +239,8 @@ def test_adaptive_entry_folds_half_of_p():
     assert state.state_name == "adaptive" and states[-2].lock == 1
     assert average == -192
 
-    # The entering edge still integrates e, and half of P's average, 6 KP, moves into I.
+    # The entering edge still integrates e, and half of P's average, 6 KP, moves into I. At 0.15 UI
+    # the error is beyond a level of the boundary, so the gains are the normal ones.
     before = states[-2]
     kp, ki = model.loop.kp_normal, model.loop.ki_normal
     assert state.integrator - before.integrator == ((ki * 12) << 8) + ((6 * kp) << 8)
@@ -244,6 +250,100 @@ def test_adaptive_entry_folds_half_of_p():
     assert {state.state_name for state in after} == {"adaptive"}
     assert {state.integrator for state in after} == {states[-1].integrator}
     assert abs(sum(state.fine for state in after) / 64 - states[-1].integrator / 2**32) < 1 / 32
+
+
+# GAINS IN LOCK
+
+def held_error_run(scale, F, mode=0, edges=90):
+    """A preset start on words that hold the error, at 0.05 UI for F = 1 and 0.15 UI for F = 3."""
+    model = Controller(start=1, preset_band=12, preset_fine=75, k=1118, lock_gain=scale, mode=mode)
+    states = [model.snapshot()]
+    for k in range(edges):
+        sd_acc = model.loop.sd_acc
+        state = model.clock(readout.encode(1000 + 16 * k, F, F > 2))
+        states.append((state, sd_acc))
+    return model, states
+
+
+@pytest.mark.parametrize("scale", [16, 6, 1, 31])
+@pytest.mark.parametrize("F, e80", [(1, 4), (3, -12)])
+def test_in_lock_gains_are_the_scaled_normal_gains(scale, F, e80):
+    """Locked, the normal gains are scaled at the lock point and kept one level away from it."""
+    model, states = held_error_run(scale, F)
+    kp_normal, ki_normal = model.loop.kp_normal, model.loop.ki_normal
+    locked_edges = 0
+    for (before, _), (state, sd_acc) in zip(states[1:], states[2:]):
+        if before.state_name != "pll" or state.state_name != "pll":
+            continue
+        assert state.e80 == e80
+        locked = before.lock == 1
+        locked_edges += locked
+        applied = scale if locked and abs(e80) == 4 else 16
+        kp, ki = (kp_normal * applied) >> 4, (ki_normal * applied) >> 4
+
+        # I takes KI e, and the code is I less KP e through the sigma-delta
+        assert state.integrator - before.integrator == -((ki * e80) << 8)
+        fine_real = state.integrator - ((kp * e80) << 8)
+        carry = (sd_acc + ((fine_real >> 16) & 0xFFFF)) >> 16
+        assert state.fine == (fine_real >> 32) + carry
+    assert locked_edges > 20
+
+
+def test_adaptive_entry_keeps_the_normal_gains():
+    """The entering edge folds P's average on the gains it was formed on, even at the lock point."""
+    model = Controller(start=1, preset_band=12, preset_fine=75, k=1118, mode=1)
+    for k in range(100):
+        before, average = model.snapshot(), model.loop.e_average
+        state = model.clock(readout.encode(1000 + 16 * k, 1, False))
+        if state.state_name == "adaptive":
+            break
+    assert state.state_name == "adaptive" and before.lock == 1 and state.e80 == 4
+    kp, ki = model.loop.kp_normal, model.loop.ki_normal
+    assert state.integrator - before.integrator == -((ki * 4) << 8) - ((kp * (average >> 1)) << 4)
+
+
+def without_scale(states):
+    """Every field but the scale register's own value."""
+    return [dict(vars(state), lock_gain=None) for state in states]
+
+
+def test_in_lock_gains_leave_lock_time_alone():
+    """Runs that differ only in the scale agree edge for edge up to the edge that asserts lock."""
+    runs = {scale: without_scale(state for state, _ in held_error_run(scale, 1)[1][1:]) for scale in (16, 6)}
+    onset = next(index for index, state in enumerate(runs[6]) if state["lock"])
+    assert onset > 60
+    assert runs[16][:onset + 1] == runs[6][:onset + 1]
+    assert runs[16][onset + 1]["integrator"] != runs[6][onset + 1]["integrator"]
+
+
+def test_fast_setting_ignores_the_scale():
+    runs = [without_scale(state for state, _ in held_error_run(scale, 1, mode=2)[1][1:]) for scale in (16, 3)]
+    assert any(state["lock"] for state in runs[0])
+    assert runs[0] == runs[1]
+
+
+def test_unity_scale_is_the_loop_without_the_register():
+    """With a scale of 16 a closed loop from cold start runs as one whose PI path never looks at lock."""
+
+    class Unscaled(Controller):
+        def _loop_edge(self, word, s, *rest):
+            super()._loop_edge(word, dict(s, lock_gain=16), *rest)
+
+    plain = Stimulus(Controller(fcw=256, lock_gain=16), random.Random(3))
+    reference = Stimulus(Unscaled(fcw=256, lock_gain=5), random.Random(3))
+    for run in (plain, reference):
+        run.edges(2200)
+    assert any(state.lock for state in plain.states)
+    assert without_scale(plain.states) == without_scale(reference.states)
+
+
+def test_lock_gain_register():
+    model = Controller()
+    address = controller.ADDRESS["lock_gain"]
+    assert model.read("lock_gain") == 6 and address == 31
+    assert all(other < address for name, other in controller.ADDRESS.items() if name != "lock_gain")
+    with pytest.raises(ValueError):
+        Controller(lock_gain=32)
 
 
 # INTERFACE

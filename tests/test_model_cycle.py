@@ -1,4 +1,5 @@
 import sys
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -121,6 +122,29 @@ def test_gains_scaled_from_registers():
     assert k == pytest.approx(2560 / 327680)        # tenths per 256 cycles per 128 codes
 
 
+class LockedModel:
+    """A model stand-in that reports fixed registers."""
+
+    def __init__(self, scale=6, **registers):
+        self.registers = {"lock": 1, "state": 6, "mode": 0, "kp_normal": 1 << 24, "ki_normal": 1 << 20}
+        self.registers.update(registers)
+        self.controller = SimpleNamespace(read=lambda name: {"lock_gain": scale}[name])
+
+    def register(self, name):
+        return self.registers[name]
+
+
+@pytest.mark.parametrize("scale, kp, ki", [(16, 80.0, 5.0), (6, 30.0, 1.875), (2, 10.0, 0.625)])
+def test_lock_gains_are_the_scaled_normal_gains(scale, kp, ki):
+    assert figures.lock_gains(LockedModel(scale)) == pytest.approx((kp, ki))
+
+
+@pytest.mark.parametrize("registers", [{"lock": 0}, {"state": 7}, {"state": 5}, {"mode": 2}])
+def test_lock_gains_outside_lock_in_pll_mode_fail(registers):
+    with pytest.raises(RuntimeError):
+        figures.lock_gains(LockedModel(**registers))
+
+
 # PROFILES
 
 def test_temperature_ramp_profile():
@@ -147,21 +171,32 @@ def test_modulation_adds_to_the_base_draws():
 
 # HOP START
 
-def test_hop_start_sits_near_a_tenth_from_the_low_end_when_heating_slows_the_ring():
-    band, fine = figures.hop_start_codes(table(hot=HOT), 16, 0)
-    needed = (250 * PS - FIT.t0 - FIT.a_band * band) / FIT.a_fine
-    assert fine == round(needed)
-    others = [(250 * PS - FIT.t0 - FIT.a_band * b) / FIT.a_fine for b in range(32)]
-    inside = [f for f in others if 16 <= f <= 239]
-    assert abs(fine - 26) == pytest.approx(min(abs(f - 26) for f in inside), abs=0.5)
+def lock_code(fit, word, band):
+    return (4000 * PS / word - fit.t0 - fit.a_band * band) / fit.a_fine
+
+
+@pytest.mark.parametrize("fcw", [10, 15, 16, 20])
+def test_hop_start_sits_a_tenth_from_the_low_end_when_heating_slows_the_ring(fcw):
+    word, band, fine = figures.hop_start(table(hot=HOT), fcw, 0)
+    assert fine == round(lock_code(FIT, word, band))
+    assert abs(fine - 26) <= 1 and 10 <= word <= 20 and (word * 16).is_integer()
+    words = [round(4000 * PS / FIT.period(b, 26) * 16) / 16 for b in range(32)]
+    legal = [w for w in words if 10 <= w <= 20]
+    assert abs(word - fcw) == min(abs(w - fcw) for w in legal)
 
 
 def test_hop_start_moves_to_the_high_end_when_heating_speeds_the_ring():
     faster = osc.OscFit(t0=96 * PS, a_band=4.5 * PS, a_fine=0.45 * PS)
-    band, fine = figures.hop_start_codes(table(hot=faster), 16, 0)
-    inside = [(250 * PS - FIT.t0 - FIT.a_band * b) / FIT.a_fine for b in range(32)]
-    inside = [f for f in inside if 16 <= f <= 239]
-    assert abs(fine - 229) == pytest.approx(min(abs(f - 229) for f in inside), abs=0.5)
+    word, band, fine = figures.hop_start(table(hot=faster), 16, 0)
+    assert fine == round(lock_code(FIT, word, band))
+    assert abs(fine - 229) <= 1 and abs(word - 16) < 1
+
+
+def test_hop_start_without_a_band_fails():
+    slow = osc.OscFit(t0=1000 * PS, a_band=5 * PS, a_fine=0.5 * PS)
+    with pytest.raises(ValueError):
+        figures.hop_start(tables.OscTable(corner="tt", cold=slow, hot=slow, supply_sensitivity=-1.5, vdd=0.7,
+                                          source="test table typed in by hand"), 16, 0)
 
 
 # WORST LOCK TIME

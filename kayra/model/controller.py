@@ -34,15 +34,18 @@ REGISTERS = (
     ("kp_fast", 23, 32, None),
     ("ki_fast", 24, 32, None),
     ("ka", 25, 32, None),
+    ("lock_gain", 31, 5, 6),
 )
 ADDRESS = {name: address for name, address, _, _ in REGISTERS}
 ADDRESS.update(status=26, codes=27, integrator=28, phase=29, integrator_low=30)
 WIDTH = {name: width for name, _, width, _ in REGISTERS}
-SETTINGS = [name for name, address, _, _ in REGISTERS if address < 19]
-LOOP_REGISTERS = [name for name, address, _, _ in REGISTERS if address >= 19]
+LOOP_REGISTERS = [name for name, address, _, _ in REGISTERS if 19 <= address <= 25]
+SETTINGS = [name for name, _, _, _ in REGISTERS if name not in LOOP_REGISTERS]
 
 E_LIMIT = 10160          # 127 UI in 1/80 UI
 LOCK_OFFSET = 4          # 0.05 UI
+LEVEL = 8                # 0.1 UI, one quantiser level
+GAIN_MAX = 2**32 - 1
 I_MAX = 2**40 - 1        # u8.32
 DF_LIMIT = 511
 HOP_LOW, HOP_HIGH = 16, 239
@@ -309,8 +312,15 @@ class Controller:
         pi_active = state in (ACQUIRE, PLL)
         adaptive_active = state == ADAPTIVE
         entering = state == PLL and loop.lock and adaptive and not released and not search_again
-        kp = loop.kp_fast if gain_select else loop.kp_normal
-        ki = loop.ki_fast if gain_select else loop.ki_normal
+        # Lock sits on a quantiser boundary, where the detector's gain is several times its linear one,
+        # so the normal setting runs on gains scaled by lock_gain/16 while lock is asserted in PLL mode
+        # and e is within a level of the boundary. Larger errors, from a band hop or a new fraction, keep the
+        # normal gains, and so does the edge that enters adaptive mode, because the P average it folds
+        # into I was formed on them.
+        locked_gains = state == PLL and loop.lock and not gain_select and not entering and abs(e_sat) < LEVEL
+        scale = s["lock_gain"] if locked_gains else 16
+        kp = loop.kp_fast if gain_select else min((loop.kp_normal * scale) >> 4, GAIN_MAX)
+        ki = loop.ki_fast if gain_select else min((loop.ki_normal * scale) >> 4, GAIN_MAX)
         # The edge that enters adaptive mode moves half of P's 16-cycle average into I and drops P. In the
         # tail of a critically damped loop the other half is the frequency that returns the phase error.
         p_operand = loop.e_average >> 1 if entering else e_sat << 4

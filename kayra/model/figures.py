@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 from kayra.model import measures
-from kayra.model.cycle import FCW_FRACTION, CycleModel, cycles_for, supply_droop, temperature_ramp
+from kayra.model.cycle import FCW_FRACTION, KP_SCALE, CycleModel, cycles_for, supply_droop, temperature_ramp
 from kayra.model.plant import Draw, T_REF
 
 FCW_RANGE = range(10, 21)
@@ -92,9 +92,25 @@ def in_lock_sigma(model, cycles=MODULATION_CYCLES):
     return float(np.std(error))
 
 
+def lock_gains(model):
+    """KP and KI in fine LSB per UI as the loop applies them in lock, the normal setting scaled down."""
+    from kayra.model.controller import PLL
+
+    if not (model.register("lock") and model.register("state") == PLL):
+        raise RuntimeError("the loop is not locked in PLL mode, so its in-lock gains are not in use")
+    if model.register("mode") >> 1:
+        raise RuntimeError("the 10 MHz setting is selected, which keeps its gains in lock")
+    from kayra.model.controller import GAIN_MAX
+
+    scale = model.controller.read("lock_gain")
+    kp = min((model.register("kp_normal") * scale) >> 4, GAIN_MAX) * KP_SCALE
+    ki = min((model.register("ki_normal") * scale) >> 4, GAIN_MAX) * KP_SCALE
+    return kp, ki
+
+
 def calibrated_loop(model, fcw, table):
-    """z-domain loop from the controller's gains, the table's true K and the in-lock wander."""
-    kp, ki, _ = model.gains()
+    """z-domain loop from the controller's in-lock gains, the table's true K and the in-lock wander."""
+    kp, ki = lock_gains(model)
     band, fine = model.codes
     k_true = table.fine_step_ui(band, fine, model.plant.temp, model.plant.vdd, fcw)
     sigma = in_lock_sigma(model)
@@ -135,22 +151,29 @@ def ramp_run(table, fcw, controller=None, registers=None, low=0.0, high=105.0):
     return peak, lol, hops, model
 
 
-def hop_start_codes(table, fcw, temp, fine=HOP_FINE):
-    """The band whose fine code for fcw at temp lies nearest a tenth from the end the drift runs toward."""
+def hop_start(table, fcw, temp, fine=HOP_FINE):
+    """Command word, band and fine code of a start a tenth of the fine range from the end the drift runs toward.
+
+    The word is the one nearest fcw, in the logic's 1/16 steps and inside 10 to 20, at which some band
+    locks with that fine code at temp. At the top of the range the fastest band may hold fcw only with
+    its code at the wrong end, so the start then moves to a nearby word rather than to the wrong end.
+    """
     fit = table.fit_at(temp)
     hot = table.fit_at(table.temperatures[1])
-    target = 1 / (fcw / T_REF)
     # heating lengthens the period, so the loop drifts toward less capacitance when it warms
     toward_low = hot.period(16, 128) > fit.period(16, 128)
     goal = fine if toward_low else 255 - fine
     best = None
     for band in range(32):
-        needed = (target - fit.t0 - fit.a_band * band) / fit.fine_step(band)
-        if 16 <= needed <= 239 and (best is None or abs(needed - goal) < abs(best[1] - goal)):
-            best = (band, needed)
+        word = round(T_REF / fit.period(band, goal) * FCW_FRACTION) / FCW_FRACTION
+        if not FCW_RANGE[0] <= word <= FCW_RANGE[-1]:
+            continue
+        needed = (T_REF / word - fit.t0 - fit.a_band * band) / fit.fine_step(band)
+        if 16 <= needed <= 239 and (best is None or abs(word - fcw) < abs(best[0] - fcw)):
+            best = (word, band, int(round(needed)))
     if best is None:
-        raise ValueError(f"no band holds FCW {fcw} inside the hop thresholds")
-    return best[0], int(round(best[1]))
+        raise ValueError(f"no command word near {fcw} locks a band a tenth from the end of its fine range")
+    return best
 
 
 # DROOPS IN ADAPTIVE MODE
@@ -243,12 +266,12 @@ def task_ramp(table, fcw):
 
 def task_hop_ramp(table, fcw):
     low = table.temperatures[0]
-    calibrated = cold_start(table, fcw, low)
-    band, fine = hop_start_codes(table, fcw, low)
-    registers = registers_for(fcw, start=1, preset_band=band, preset_fine=fine)
+    word, band, fine = hop_start(table, fcw, low)
+    calibrated = cold_start(table, word, low)
+    registers = registers_for(word, start=1, preset_band=band, preset_fine=fine)
     registers.update(calibrated.calibration())
-    peak, lol, hops, model = ramp_run(table, fcw, registers=registers)
-    return peak, lol, hops, band, fine
+    peak, lol, hops, model = ramp_run(table, word, registers=registers)
+    return peak, lol, hops, band, fine, word
 
 
 def task_droop(table, fcw, temp, depth, length, window):
