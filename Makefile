@@ -3,7 +3,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 TOOLS := ngspice iverilog vvp verilator yosys signoff
 
-.PHONY: setup tools test signoff loop readout model logic ring_check plots clean
+.PHONY: setup tools test signoff loop readout model logic ring_check readout_check plots clean
 
 setup: tools $(VENV)/.done
 
@@ -34,6 +34,12 @@ ring_check: setup
 	@test -n "$$KAYRA_KIT_CELLS" || { echo "ring_check needs KAYRA_KIT_CELLS, an ngspice copy of the kit's code-line buffer"; exit 1; }
 	mkdir -p build
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) $(VPY) benches/ring_check.py | tee build/ring_check.log
+
+# Read-out bench shortcuts against its previous settings
+readout_check: setup
+	@test -n "$$KAYRA_KIT_CELLS" || { echo "readout_check needs KAYRA_KIT_CELLS, an ngspice copy of the kit's code-line buffer"; exit 1; }
+	mkdir -p build
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) $(VPY) benches/readout_check.py | tee build/readout_check.log
 
 clean:
 	rm -rf build

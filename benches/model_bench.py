@@ -147,14 +147,15 @@ def ramp_rows(jobs):
     hop = [jobs[("hop", fcw)].result() for fcw in figures.FCW_ENDS]
     for fcw, (peak, lol, hops) in zip(figures.FCW_ENDS, plain):
         print(f"#   FCW {fcw}: ramp from calibration, peak {peak:.3f} UI, {lol} loss-of-lock, {hops} hops")
-    for fcw, (peak, lol, hops, band, fine) in zip(figures.FCW_ENDS, hop):
-        print(f"#   FCW {fcw}: ramp from band {band} fine {fine}, peak {peak:.3f} UI, {lol} loss-of-lock, {hops} hops")
+    for fcw, (peak, lol, hops, band, fine, word) in zip(figures.FCW_ENDS, hop):
+        print(f"#   FCW {fcw}: ramp at FCW {word:g} from band {band} fine {fine}, peak {peak:.3f} UI, "
+              f"{lol} loss-of-lock, {hops} hops")
     comment = ("model: cycle model locked at 0 C after start-up calibration, 0 to 105 C over 1 ms and back, "
                "worst of FCW 10, 15, 20")
     figure("ramp_phase_ui", f"{max(row[0] for row in plain):.3f}", comment)
     figure("ramp_lol", f"{max(row[1] for row in plain)}", comment)
-    comment = ("model: the same ramp from the calibrated gains and the band whose fine code lies nearest a tenth "
-               "of the range from the end the drift runs toward, worst of FCW 10, 15, 20")
+    comment = ("model: the same ramp from the calibrated gains, at the command word nearest each of FCW 10, 15, 20 "
+               "at which a band locks with its fine code a tenth of the range from the end the drift runs toward")
     figure("hop_ramp_phase_ui", f"{max(row[0] for row in hop):.3f}", comment)
     figure("hop_ramp_lol", f"{max(row[1] for row in hop)}", comment)
     figure("hop_ramp_hops", f"{min(row[2] for row in hop)}", comment + ", least hops")

@@ -1,3 +1,5 @@
+import json
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -15,40 +17,104 @@ import standins  # noqa: E402
 TARGETS = (2.5e9, 5.0e9)
 WALK_STEP = 2e-12
 WARMUP = 2                   # reference cycles before the first decoded one
-SLICES = 8
-MAX_STEP = 3e-12             # 2 ps cost 40% more
+MAX_STEP = 3e-12             # 2 ps cost 40% more, and a REF edge stopped trap at 5 ps and gear at 4 ps
 OUTPUT_LOAD = 0.5e-15        # logic input on each read-out bit
 BITS = [f"o{i}" for i in range(11)]
+SLICE_LENGTH = 110e-9        # simulated time of one walk slice
+TUNING_TOLERANCE = 0.03      # frequency error of the first code that still counts as near
+
+# Four whole ring cycles a reference cycle is the least the counter allows. The quarter cycle or so
+# on top keeps CKR high and low for at least two cycles each, which the one-shot's arming window
+# needs, even where the retimer's decisions on the rising and falling REF edges differ. An even
+# count with no quarter left a one-cycle CKR pulse at two points of a 5.0 GHz walk at ss.
+CYCLES_PER_REFERENCE = 4
 
 
 def cycles_per_reference(period):
-    """Oscillator cycles in one bench reference period: room for CKR and the one-shot edge."""
-    return 6 if period < 300e-12 else 5
+    """Whole oscillator cycles in one bench reference period, the unwrap's command word."""
+    if not period > 0:
+        raise ValueError(f"ring period must be positive, got {period!r}")
+    return CYCLES_PER_REFERENCE
+
+
+def walk_points(period):
+    return int(round(period / WALK_STEP))
+
+
+def walk_stride(points):
+    """Walk points the REF phase moves on each reference cycle.
+
+    The stride is near a quarter of the period and has no factor in common with the number of
+    points, so `points` reference cycles visit every point of the walk exactly once.
+    """
+    if points < 1:
+        raise ValueError(f"a walk needs at least one point, got {points}")
+    stride = max(1, int(np.ceil(points / 4)))
+    while math.gcd(stride, points) != 1:
+        stride += 1
+    return stride
+
+
+def reference_period(period):
+    return cycles_per_reference(period) * period + walk_stride(walk_points(period)) * WALK_STEP
+
+
+def walk_order(points):
+    """The walk point that each reference cycle visits, in order."""
+    stride = walk_stride(points)
+    return [(index * stride) % points for index in range(points)]
+
+
+def slice_starts(points, ref_period, length=SLICE_LENGTH):
+    """First reference cycle and cycle count of each slice, the slices about equal in simulated time."""
+    if points < 1:
+        raise ValueError(f"a walk needs at least one point, got {points}")
+    count = max(1, int(np.ceil(points * ref_period / length)))
+    per_slice = int(np.ceil(points / count))
+    return [(first, min(per_slice, points - first)) for first in range(0, points, per_slice)]
 
 
 # RING AT THIS CORNER
 
-def ring_shape(fit, target, folder, corner):
-    """Edge shape of the transistor ring at the code nearest the target frequency."""
+def scaled(estimate, ratio):
+    """A tuning line whose periods are all ratio times those of the estimate."""
+    return osc.OscFit(estimate.t0 * ratio, estimate.a_band * ratio, estimate.a_fine * ratio,
+                      estimate.a_cross * ratio)
+
+
+def nearest_code(fit, target):
     try:
-        band, fine = fit.codes_for(target)
-        reached = True
+        return fit.codes_for(target), True
     except ValueError:
-        band, fine = (0, 0) if target > fit.frequency(0, 0) else (31, 255)
-        reached = False
-    shape, ring = standins.measured_shape(band, fine, fit, folder, corner)
-    return (band, fine), 1.0 / shape.period, reached, ring
+        return ((0, 0) if target > fit.frequency(0, 0) else (osc.BANDS, osc.FINE_MAX)), False
+
+
+def ring_shape(target, folder, corner, estimate=None):
+    """Edge shape of the transistor ring at a code near the target frequency.
+
+    The code comes from the corner's rough tuning line. When the ring misses the target by more
+    than TUNING_TOLERANCE, the line is scaled by the miss and one more code is measured.
+    """
+    estimate = estimate or osc.estimate_for(corner)
+    code, reached = nearest_code(estimate, target)
+    shape, ring = standins.measured_shape(*code, estimate, Path(folder) / "first", corner)
+    if reached and abs(target * shape.period - 1.0) > TUNING_TOLERANCE:
+        corrected = scaled(estimate, shape.period / estimate.period(*code))
+        retry, reached = nearest_code(corrected, target)
+        if retry != code:
+            code = retry
+            shape, ring = standins.measured_shape(*code, corrected, Path(folder) / "corrected", corner)
+    return code, 1.0 / shape.period, reached, ring
 
 
 # READ-OUT DECK
 
 def slice_deck(header, netlist, ring, period, ref_period, first_point, points, extra_saved=()):
-    """Read-out blocks on transistors with a ring stand-in; REF walks WALK_STEP a cycle."""
+    """Read-out blocks on transistors with a ring stand-in, REF moving ref_period on each cycle."""
     start = 0.5e-9
-    # Phase of the ring at each reference edge drops by WALK_STEP per cycle; a slice starts
-    # where the previous one ends.
-    phase0 = (first_point - WARMUP) * WALK_STEP / period
-    lines = [f"read-out slice from point {first_point}", header, netlist, "",
+    # A slice starts where the previous one ends, at the ring phase its first cycle has in one long run.
+    phase0 = ((first_point - WARMUP) * ref_period / period) % 1.0
+    lines = [f"read-out slice from walk cycle {first_point}", header, netlist, "",
              standins.SUPPLY, ""]
     lines += standins.reference_pin(start, ref_period)
     lines += ["Xrefrx ref_in ref vdd 0 refrx", ""]
@@ -73,7 +139,7 @@ def slice_deck(header, netlist, ring, period, ref_period, first_point, points, e
 def run_slice(args):
     header, netlist, ring, period, ref_period, first, points, folder = args
     deck, saved, stop = slice_deck(header, netlist, ring, period, ref_period, first, points)
-    spice.run(deck, folder, "slice", stop_ns=stop * 1e9)
+    spice.run(deck, folder, "slice", stop_ns=stop * 1e9, priority="long")
     return spice.read_wrdata(Path(folder) / "slice.txt", saved)
 
 
@@ -116,6 +182,13 @@ def slice_errors(waves, vdd, cycles_per_ref):
     return standins.phase_errors(decoded, truth)[1:]
 
 
+def walk_jobs(header, netlist, ring, target, folder):
+    period = 1.0 / target
+    ref_period = reference_period(period)
+    return [(header, netlist, ring, period, ref_period, first, count, Path(folder) / f"slice{index}")
+            for index, (first, count) in enumerate(slice_starts(walk_points(period), ref_period))]
+
+
 def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     folder = Path(os.environ.get("SIGNOFF_DIR", f"build/bench/readout/{corner}"))
@@ -123,45 +196,53 @@ def main():
     header = spice.corner_header(corner)
     netlist = spice.netlist_text(["refrx", "sampler", "div2", "counter", "retimer"])
     vdd = osc.supply_of(header)
+    names = {target: f"{target / 1e9:.1f}" for target in TARGETS}
 
-    # RING TUNING AT THIS CORNER
-    freqs = osc.frequencies(standins.TUNING, folder / "tuning", corner, jobs=len(standins.TUNING))
-    fit = osc.fit(standins.TUNING, freqs)
+    # RING AT EACH TARGET
+    with ThreadPoolExecutor(max_workers=len(TARGETS)) as pool:
+        shapes = dict(zip(TARGETS, pool.map(
+            lambda target: ring_shape(target, folder / f"shape_{names[target]}", corner), TARGETS)))
 
+    # WALK AND RETIMER
+    jobs = [(target, job) for target in TARGETS
+            for job in walk_jobs(header, netlist, shapes[target][3], target, folder / f"walk_{names[target]}")]
+    order = sorted(range(len(jobs)), key=lambda index: -jobs[index][1][4] * jobs[index][1][6])
+    with ThreadPoolExecutor(max_workers=len(jobs) + 1) as pool:
+        regeneration = pool.submit(metastability.measure, corner, folder / "retimer")
+        waves = dict(zip(order, pool.map(run_slice, [jobs[index][1] for index in order])))
+        regeneration = regeneration.result()
+
+    # DECODED COUNT AGAINST THE WAVEFORM
     total_errors, worst = 0, 0.0
     for target in TARGETS:
-        code, measured, reached, ring = ring_shape(fit, target, folder / f"shape_{target / 1e9:.1f}", corner)
+        code, measured, reached, ring = shapes[target]
         period = 1.0 / target
         n = cycles_per_reference(period)
-        ref_period = n * period + WALK_STEP
-        points = int(np.ceil(period / WALK_STEP))
-        per_slice = int(np.ceil(points / SLICES))
-        jobs = [(header, netlist, ring, period, ref_period, first, per_slice,
-                 folder / f"walk_{target / 1e9:.1f}" / f"slice{index}")
-                for index, first in enumerate(range(0, points, per_slice))]
-        with ThreadPoolExecutor(max_workers=min(SLICES, os.cpu_count() or 1)) as pool:
-            results = list(pool.map(run_slice, jobs))
-        errors = np.concatenate([slice_errors(waves, vdd, n) for waves in results])
+        mine = [index for index, (owner, _) in enumerate(jobs) if owner == target]
+        errors = np.concatenate([slice_errors(waves[index], vdd, n) for index in mine])
         count = int(np.sum(errors > 0.5))
         total_errors += count
         worst = max(worst, float(np.max(errors)))
-        tag = f"{target / 1e9:.1f}".replace(".", "g")
-        print(f"# {target / 1e9:.1f} GHz: ring stand-in fitted to the transistor ring at band {code[0]} "
+        tag = names[target].replace(".", "g")
+        points = walk_points(period)
+        print(f"# {names[target]} GHz: ring stand-in fitted to the transistor ring at band {code[0]} "
               f"fine {code[1]} ({measured / 1e9:.3f} GHz{'' if reached else ', nearest end of the range'}), "
-              f"edge {ring.rise_ps:.1f} ps, tap delay {ring.tap_delay_ps:.1f} ps; "
-              f"{len(errors)} reference cycles decoded")
+              f"edge {ring.rise_ps:.1f} ps, tap delay {ring.tap_delay_ps:.1f} ps")
+        print(f"# {names[target]} GHz: {len(errors)} reference cycles of {reference_period(period) * 1e12:.0f} ps "
+              f"decoded in {len(mine)} slice{'s' if len(mine) > 1 else ''}, REF moving {walk_stride(points)} points of "
+              f"{WALK_STEP * 1e12:.0f} ps a cycle over all {points} points of one ring period")
         print(f"count_errors_{tag} = {count}")
         print(f"cycles_{tag} = {len(errors)}")
 
     print(f"worst_phase_error_ui = {worst:.3f}")
     print(f"count_errors = {total_errors}")
 
-    # RETIMER REGENERATION
-    regeneration = metastability.measure(corner, folder / "retimer")
     print("# retimer: first flop at 5.0 GHz, rising reference edges bisected to the decision point")
     print(f"tau_ps = {regeneration['tau'] * 1e12:.3f}")
     print(f"resolution_ps = {regeneration['t_res'] * 1e12:.1f}")
     print(f"mtbf_years = {regeneration['mtbf_years']:.4g}")
+    samples = [sample for fit in regeneration["fits"].values() for sample in fit["samples"]]
+    (folder / "retimer" / "samples.json").write_text(json.dumps(samples, indent=1))
     print(spice.cpu_line())
 
 

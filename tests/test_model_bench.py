@@ -25,6 +25,8 @@ def load_bench():
 
 def fake_frequencies(codes, folder, corner="tt", **options):
     """Frequencies of a ring that follows COLD and HOT, read from the header each job was given."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    Path(folder, "call.txt").write_text(f"{codes} {options.get('max_step')}")
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     temp = float(re.search(r"^\.temp\s+(\S+)", header, re.M).group(1))
     vdd = float(re.search(r"vdd=(\S+)", header).group(1))
@@ -59,8 +61,51 @@ def test_build_leaves_the_run_header_alone(tmp_path, signoff_header):
     tables.build("ss", tmp_path / "run", "test run")
     assert signoff_header.read_text() == HEADER
     assert os.environ["SIGNOFF_HEADER"] == str(signoff_header)
-    assert ".temp 0\n" in (tmp_path / "run" / "temp0" / "header.sp").read_text()
+    assert ".temp 0\n" in (tmp_path / "run" / "temp0" / "b31f255" / "header.sp").read_text()
     assert ".param vdd=0.63\n" in (tmp_path / "run" / "supply_low" / "header.sp").read_text()
+
+
+def test_build_runs_each_code_at_the_ends_in_its_own_deck(tmp_path, signoff_header):
+    tables.build("ss", tmp_path / "run", "test run")
+    for name in ("temp0", "temp105"):
+        made = sorted(path.name for path in (tmp_path / "run" / name).iterdir())
+        assert made == sorted(f"b{band}f{fine}" for band, fine in tables.TUNING)
+
+
+def test_each_end_runs_one_code_a_deck_and_the_supply_step_one_deck(tmp_path, signoff_header):
+    table, _ = tables.build("ss", tmp_path / "run", "test run")
+    assert (tmp_path / "run" / "temp0" / "b31f255" / "call.txt").read_text() == f"{[(31, 255)]} None"
+    assert (tmp_path / "run" / "supply_low" / "call.txt").read_text() == f"{tables.SUPPLY_CODES} None"
+    assert table.hot.period(31, 255) == pytest.approx(HOT.period(31, 255), rel=1e-9)
+    assert table.cold.period(0, 255) == pytest.approx(COLD.period(0, 255), rel=1e-9)
+
+
+def operating_point_fails_alone_at(failing, message):
+    def frequencies(codes, folder, corner="tt", **options):
+        if list(codes) == [failing]:
+            raise spice.SimulationError(message)
+        return fake_frequencies(codes, folder, corner, **options)
+    return frequencies
+
+
+def test_code_without_operating_point_alone_runs_after_the_first_code(tmp_path, signoff_header, monkeypatch):
+    message = "osc: ngspice failed (exit 1): Error: The operating point could not be simulated successfully."
+    monkeypatch.setattr(osc, "frequencies", operating_point_fails_alone_at((16, 128), message))
+    table, _ = tables.build("ss", tmp_path / "run", "test run")
+    again = tmp_path / "run" / "temp105" / "b16f128" / "after_first" / "call.txt"
+    assert again.read_text() == f"{[(0, 0), (16, 128)]} None"
+    assert table.hot.period(16, 128) == pytest.approx(HOT.period(16, 128), rel=1e-9)
+
+
+@pytest.mark.parametrize("failing, message", [
+    ((16, 128), "osc: transient stopped at 2.1 ns, wanted 5.8 ns"),
+    ((0, 0), "osc: ngspice failed (exit 1): Error: The operating point could not be simulated successfully."),
+])
+def test_other_failures_and_a_first_code_without_operating_point_fail(tmp_path, signoff_header, monkeypatch,
+                                                                      failing, message):
+    monkeypatch.setattr(osc, "frequencies", operating_point_fails_alone_at(failing, message))
+    with pytest.raises(spice.SimulationError):
+        tables.build("ss", tmp_path / "run", "test run")
 
 
 def test_build_fails_when_a_simulation_fails(tmp_path, signoff_header, monkeypatch):

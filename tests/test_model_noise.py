@@ -73,6 +73,12 @@ def test_isf_deck_holds_the_reference_and_adds_kicks():
     assert len(times) == noise.KICKS and stop > times[-1]
 
 
+def test_isf_deck_has_no_time_points_through_reference_edges():
+    text, times, stop = noise.isf_deck((16, 128), PERIOD, "* header", "* cells")
+    assert "Vref ref_src 0 0\n" in text
+    assert "Vguide" not in text and "Ikick" in text
+
+
 def test_isf_deck_without_reference_fails():
     import kayra.osc as osc
     original = osc.bench_deck
@@ -223,3 +229,11 @@ def test_bias_points_stay_inside_the_rails():
     phases, v_in, v_out = noise.bias_points(t, -p_out + VDD, p_out, VDD, 0.0, PERIOD)
     assert np.all((v_out >= 0) & (v_out <= VDD)) and np.all((v_in >= 0) & (v_in <= VDD))
     assert v_out[0] == pytest.approx(VDD / 2, abs=0.01)
+
+
+def test_bias_points_past_the_rails_are_held_a_margin_inside():
+    t = np.linspace(0, 3 * PERIOD, 3001)
+    p_out = VDD / 2 * (1 + 1.5 * np.sin(2 * np.pi * t / PERIOD))
+    phases, v_in, v_out = noise.bias_points(t, -p_out + VDD, p_out, VDD, 0.0, PERIOD)
+    assert v_out.max() == pytest.approx(VDD - noise.RAIL_MARGIN) and v_out.min() == pytest.approx(noise.RAIL_MARGIN)
+    assert v_in.max() == pytest.approx(VDD - noise.RAIL_MARGIN) and v_in.min() == pytest.approx(noise.RAIL_MARGIN)

@@ -82,6 +82,17 @@ def test_codes_before_and_after_are_not_interchangeable():
     assert second.phase_ui == pytest.approx(1.5 + (4000 - 1.27 * 260) / 250)
 
 
+def test_period_follows_temperature_and_supply_at_a_code_asked_before():
+    ring = table(cold=FLAT, hot=HOT)
+    p = plant.Plant(ring, 0.0, 0.7)
+    cold = p.period((16, 128))
+    p.advance((16, 128), (16, 128), temp=105.0)
+    assert p.period((16, 128)) == ring.period(16, 128, 105.0, 0.7) > cold
+    p.advance((16, 128), (16, 128), vdd=0.665)
+    assert p.period((16, 128)) == ring.period(16, 128, 105.0, 0.665)
+    assert p.period([16, 129]) == ring.period(16, 129, 105.0, 0.665)
+
+
 def test_supply_droop_slows_the_ring():
     ring = plant.Plant(table(sensitivity=-1.5), 25, 0.7)
     assert ring.period((16, 128)) == pytest.approx(250 * PS)

@@ -1,11 +1,20 @@
 import csv
+import math
+import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from kayra import readout
+from kayra import osc, readout
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import readout as bench  # noqa: E402
+import standins  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -244,3 +253,218 @@ def test_retimer_follows_fraction_outside_its_window():
 def test_encode_rejects_bad_input(bad):
     with pytest.raises((ValueError, TypeError)):
         readout.encode(bad[0], bad[1], False)
+
+
+# READ-OUT BENCH: WALK ORDER
+
+@pytest.mark.parametrize("points, stride", [(200, 51), (100, 27), (7, 2), (1, 1)])
+def test_walk_stride_known_values(points, stride):
+    assert bench.walk_stride(points) == stride
+    assert math.gcd(bench.walk_stride(points), points) == 1
+
+
+@pytest.mark.parametrize("points", [200, 100, 64, 7, 1])
+def test_walk_visits_every_point_once(points):
+    assert sorted(bench.walk_order(points)) == list(range(points))
+
+
+def test_walk_with_a_common_factor_misses_points():
+    """The order a stride of 50 would give at 200 points revisits four points only."""
+    order = {(index * 50) % 200 for index in range(200)}
+    assert len(order) == 4
+
+
+@pytest.mark.parametrize("points", [0, -3])
+def test_walk_stride_refuses_an_empty_walk(points):
+    with pytest.raises(ValueError):
+        bench.walk_stride(points)
+
+
+@pytest.mark.parametrize("target, period_ps", [(2.5e9, 1702), (5.0e9, 854)])
+def test_reference_period_known_values(target, period_ps):
+    assert bench.reference_period(1 / target) == pytest.approx(period_ps * 1e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("target", [2.5e9, 5.0e9])
+def test_reference_halves_hold_two_ring_cycles_with_room(target):
+    """REF high and low each span more than two ring cycles by at least a tenth of a cycle."""
+    period = 1 / target
+    half = bench.reference_period(period) / 2
+    assert 2.1 * period <= half <= 2.5 * period
+
+
+def test_points_of_a_ring_period():
+    assert bench.walk_points(400e-12) == 200
+    assert bench.walk_points(200e-12) == 100
+
+
+# READ-OUT BENCH: SLICES
+
+@pytest.mark.parametrize("points, ref_period, shares", [
+    (200, 1.702e-9, [(0, 50), (50, 50), (100, 50), (150, 50)]),
+    (100, 0.854e-9, [(0, 100)]),
+    (10, 30e-9, [(0, 4), (4, 4), (8, 2)]),
+])
+def test_slice_starts_known_shares(points, ref_period, shares):
+    assert bench.slice_starts(points, ref_period) == shares
+
+
+@pytest.mark.parametrize("points, ref_period", [(0, 1e-9), (10, float("nan"))])
+def test_slice_starts_refuses_garbled_input(points, ref_period):
+    with pytest.raises(ValueError):
+        bench.slice_starts(points, ref_period)
+
+
+RING = standins.RingShape(rise_ps=40.0, tap_delay_ps=14.0, tap_rise_ps=14.0)
+
+
+def start_phase(first, period, ref_period):
+    deck, _, _ = bench.slice_deck("* header", "* cells", RING, period, ref_period, first, 5)
+    found = re.findall(r"^\.ic v\(phi\)=([-0-9.eE+]+)", deck, re.M)
+    assert len(found) == 1
+    return float(found[0])
+
+
+@pytest.mark.parametrize("target", [2.5e9, 5.0e9])
+@pytest.mark.parametrize("first", [1, 50, 77])
+def test_slice_continues_the_walk(target, first):
+    """The first decoded edge of a slice sees the ring where cycle `first` of one long run does."""
+    period = 1 / target
+    ref_period = bench.reference_period(period)
+    start = 0.5e-9 + bench.WARMUP * ref_period
+    alone = start_phase(first, period, ref_period) + start / period
+    whole = start_phase(0, period, ref_period) + start / period + first * ref_period / period
+    assert (alone - whole + 0.5) % 1.0 - 0.5 == pytest.approx(0.0, abs=1e-6)
+    assert first * bench.walk_stride(bench.walk_points(period)) % bench.walk_points(period) != 0
+
+
+# READ-OUT BENCH: TUNING
+
+ESTIMATE = osc.OscFit(t0=113e-12, a_band=18.2e-12, a_fine=0.137e-12, a_cross=0.75e-15)
+
+
+def test_scaled_line_scales_every_period():
+    wider = bench.scaled(ESTIMATE, 1.05)
+    for band, fine in [(0, 0), (15, 94), (31, 255)]:
+        assert wider.period(band, fine) == pytest.approx(1.05 * ESTIMATE.period(band, fine), rel=1e-12)
+
+
+def test_nearest_code_outside_the_range_takes_an_end():
+    assert bench.nearest_code(ESTIMATE, 20e9) == ((0, 0), False)
+    assert bench.nearest_code(ESTIMATE, 1e9) == ((osc.BANDS, osc.FINE_MAX), False)
+    code, reached = bench.nearest_code(ESTIMATE, 2.5e9)
+    assert reached and ESTIMATE.frequency(*code) == pytest.approx(2.5e9, rel=0.003)
+
+
+def fake_ring(miss, calls):
+    """A ring whose every period is `miss` times the estimate's."""
+    def measured_shape(band, fine, estimate, folder, corner):
+        calls.append((band, fine, Path(folder).name))
+        period = miss * ESTIMATE.period(band, fine)
+        return standins.MeasuredRing(period=period, rise=20e-12, fall=20e-12), RING
+    return measured_shape
+
+
+@pytest.mark.parametrize("miss", [1.01, 0.99])
+def test_ring_near_the_target_is_measured_once(monkeypatch, tmp_path, miss):
+    calls = []
+    monkeypatch.setattr(standins, "measured_shape", fake_ring(miss, calls))
+    code, frequency, reached, _ = bench.ring_shape(2.5e9, tmp_path, "tt", ESTIMATE)
+    assert len(calls) == 1 and reached
+    assert frequency == pytest.approx(2.5e9 / miss, rel=0.005)
+
+
+@pytest.mark.parametrize("miss", [1.08, 0.92])
+def test_ring_far_from_the_target_gets_one_correction(monkeypatch, tmp_path, miss):
+    calls = []
+    monkeypatch.setattr(standins, "measured_shape", fake_ring(miss, calls))
+    code, frequency, reached, _ = bench.ring_shape(5.0e9, tmp_path, "tt", ESTIMATE)
+    assert [name for _, _, name in calls] == ["first", "corrected"]
+    assert code == calls[1][:2] and reached
+    assert frequency == pytest.approx(5.0e9, rel=0.005)
+
+
+def test_ring_shape_passes_a_failed_run_on(monkeypatch, tmp_path):
+    def broken(*_):
+        raise bench.spice.SimulationError("shape: transient stopped")
+    monkeypatch.setattr(standins, "measured_shape", broken)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.ring_shape(2.5e9, tmp_path, "tt", ESTIMATE)
+
+
+# READ-OUT SHORTCUT CHECK
+
+import readout_check  # noqa: E402
+
+PS = 1e-12
+VDD = 0.7
+
+
+def ramps(time, at, levels, first=0.0, edge=10 * PS):
+    knots, values, level = [time[0]], [first], first
+    for moment, value in zip(at, levels):
+        knots += [moment - edge / 2, moment + edge / 2]
+        values += [level, value]
+        level = value
+    knots.append(time[-1])
+    values.append(level)
+    return np.interp(time, knots, values)
+
+
+def pulse_train(time, rises, width):
+    at = np.sort(np.concatenate([rises, np.asarray(rises) + width]))
+    return ramps(time, at, [VDD, 0.0] * len(rises))
+
+
+def point_waves(ckr_delay=310 * PS, ring=200 * PS, cycles=5, ref_period=800 * PS, phase=0.37):
+    """A ring, REF edges and read-out words that encode the true count and tenth at each edge."""
+    time = np.arange(0.0, 0.5e-9 + (cycles + 1) * ref_period, 1 * PS)
+    rises = 60 * PS + ring * np.arange(int(time[-1] / ring) + 1)
+    refs = rises[2] + phase * ring + ref_period * np.arange(cycles)
+    ckrs = refs + ckr_delay
+    words = []
+    for edge in refs:
+        count = int(np.sum(rises <= edge))
+        fraction = int((edge - rises[count - 1]) / ring * 10)
+        words.append(readout.encode(count, fraction, readout.retimer_late(fraction)))
+    waves = {"time": time, "t0": pulse_train(time, rises, ring / 2),
+             "ref": pulse_train(time, refs, ref_period / 2), "ckr": pulse_train(time, ckrs, ref_period / 2)}
+    for index, bit in enumerate(bench.BITS):
+        waves[bit] = ramps(time, ckrs + 40 * PS, [VDD * (word >> index & 1) for word in words])
+    return waves
+
+
+@pytest.mark.parametrize("delay", [310 * PS, 350 * PS])
+def test_tested_cycle_known_point(delay):
+    found = readout_check.tested_cycle(point_waves(ckr_delay=delay), VDD, 4)
+    assert found["F"] == 3 and found["m"] == 1
+    assert found["ckr_delay"] == pytest.approx(delay, abs=0.5 * PS)
+    assert found["error"] < 0.1
+
+
+def test_tested_cycle_sees_a_late_retimer():
+    found = readout_check.tested_cycle(point_waves(phase=0.72), VDD, 4)
+    assert found["F"] == 7 and found["m"] == 2
+
+
+def test_tested_cycle_refuses_a_short_run():
+    with pytest.raises(bench.spice.SimulationError):
+        readout_check.tested_cycle(point_waves(cycles=3), VDD, 4)
+
+
+def test_tested_cycle_refuses_a_missing_bit():
+    waves = point_waves()
+    del waves["o9"]
+    with pytest.raises((KeyError, ValueError)):
+        readout_check.tested_cycle(waves, VDD, 4)
+
+
+@pytest.mark.parametrize("target, period_ps", [(2.5e9, 2002), (5.0e9, 1202)])
+def test_previous_reference_period(target, period_ps):
+    assert readout_check.previous_reference_period(1 / target) == pytest.approx(period_ps * PS, abs=1e-16)
+
+
+def test_tested_cycle_is_the_first_after_the_warm_up():
+    """REF moves 0.27 of a ring cycle each reference cycle, so only the third edge reads F = 9."""
+    found = readout_check.tested_cycle(point_waves(ref_period=854 * PS), VDD, 4)
+    assert found["F"] == 9 and found["m"] == 2

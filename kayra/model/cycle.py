@@ -1,4 +1,5 @@
 import math
+import operator
 
 import numpy as np
 
@@ -11,6 +12,7 @@ K_SCALE = 1 / (10 * 256 * 128)  # tenths of UI per 256 cycles per 128 fine codes
 CALIBRATION = ("k", "h", "kp_normal", "ki_normal", "kp_fast", "ki_fast", "ka")
 CALIBRATION_NEEDED = ("k", "h", "kp_normal", "ki_normal")
 FIELDS = ("band", "fine", "e80", "lock", "loss_of_lock", "cal_fail", "state", "k", "h", "integrator")
+RECORDED = operator.itemgetter(*FIELDS)
 
 
 def controller_class():
@@ -98,13 +100,13 @@ class CycleModel:
             if write[0] == "fcw":
                 self.fcw = write[1] / FCW_FRACTION
         state = self.controller.clock(self.held, wdclk_edges=self.watchdog_edges())
-        codes = (int(value_of(state, "band")), int(value_of(state, "fine")))
-        time, phase, ckr = self.plant.time, self.plant.phase_ui, self.plant.ckr_phase()
-        ckr_time = time + (ckr - phase) * self.plant.period(self.codes)
-        fields = fields_of(state)
-        self.record.append((time, phase, ckr_time, ckr, self.fcw, self.plant.temp, self.plant.vdd)
-                           + tuple(int(fields[name]) for name in FIELDS))
-        self.plant.advance(self.codes, codes, temp=temp, vdd=vdd)
+        fields = tuple(map(int, RECORDED(fields_of(state))))
+        codes = fields[:2]
+        plant = self.plant
+        time, phase, ckr = plant.time, plant.phase_ui, plant.ckr_phase()
+        ckr_time = time + (ckr - phase) * plant.period(self.codes)
+        self.record.append((time, phase, ckr_time, ckr, self.fcw, plant.temp, plant.vdd) + fields)
+        plant.advance(self.codes, codes, temp=temp, vdd=vdd)
         self.codes = codes
         self.held = word
         self.state = state

@@ -17,6 +17,7 @@ KICK_START = 14               # ring periods before the first kick; the period s
 ISF_STEPS_PER_PERIOD = 80
 GLITCH = 0.15                 # of a period, the closest two true edges of p0 can come
 BIAS_POINTS = 10
+RAIL_MARGIN = 1e-3            # V, between a bias point and either rail
 NOISE_SWEEP = (1e3, 1e10, 5)  # Hz from, to, points a decade
 WHITE_FIT = (10e6, 1e9)
 FLICKER_FIT = (1e3, 1e5)
@@ -51,8 +52,9 @@ def isf_deck(code, period, header, netlist, data="isf.txt"):
     """
     times = kick_times(period)
     stop = times[-1] + (KICK_SPACING + 1) * period
+    # the first REF edge is put at the stop, so the bench adds no time points through REF edges
     deck = osc.bench_deck([code], [(0.0, 0.0, stop)], header, netlist, save_nodes=("p0", "p4"), data=data,
-                          max_step=period / ISF_STEPS_PER_PERIOD)
+                          max_step=period / ISF_STEPS_PER_PERIOD, ref_edge=stop)
     deck, count = re.subn(r"^Vref ref_src 0 .*$", "Vref ref_src 0 0", deck, flags=re.M)
     if count != 1:
         raise spice.SimulationError("ring bench deck has no reference source to hold")
@@ -125,10 +127,11 @@ def bias_points(time, p_in, p_out, vdd, start, period, count=BIAS_POINTS):
         raise spice.SimulationError("no clean cycle of the stage output before the kicks")
     phases = np.arange(count) / count
     at = rises[0] + phases * period
-    # a node that overshoots the rail would hold a device at reversed drain bias, where the
-    # device model's channel noise is not valid
-    v_in = np.clip(np.interp(at, time, p_in), 0.0, vdd)
-    v_out = np.clip(np.interp(at, time, p_out), 0.0, vdd)
+    # A node that overshoots the rail would hold a device at reversed drain bias, where the device
+    # model's channel noise is not valid. A node held exactly at the rail fails too (a flat 87 uV/rtHz
+    # at ss), so bias points stay a millivolt inside.
+    v_in = np.clip(np.interp(at, time, p_in), RAIL_MARGIN, vdd - RAIL_MARGIN)
+    v_out = np.clip(np.interp(at, time, p_out), RAIL_MARGIN, vdd - RAIL_MARGIN)
     return phases, v_in, v_out
 
 
@@ -292,6 +295,7 @@ class NoiseSources:
         self._ring = -delay / self.period
         self._reference = reference.normal(0, 1, self.cycles) * self.reference_sigma
         self._sampler = sampler.normal(0, 1, self.cycles) * self.sampler_sigma
+        self._draws = list(map(Draw._make, zip(self._ring.tolist(), self._reference.tolist(), self._sampler.tolist())))
         self._next = 0
 
     def draw(self):
@@ -299,7 +303,7 @@ class NoiseSources:
             raise IndexError("noise record exhausted; make it as long as the run")
         k = self._next
         self._next += 1
-        return Draw(float(self._ring[k]), float(self._reference[k]), float(self._sampler[k]))
+        return self._draws[k]
 
 
 SOURCE_NAMES = ("ring_white", "ring_flicker", "receiver", "samplers")

@@ -65,6 +65,8 @@ class Plant:
         self.time = 0.0
         self.cycle = 0
         self.codes = tuple(codes)
+        self._periods = {}
+        self._periods_at = (self.temp, self.vdd)
         self._draw = self._next_draw()
         self._sample()
 
@@ -74,10 +76,14 @@ class Plant:
     def _sample(self):
         """What the samplers, the parity flop and the retimer take at this reference edge."""
         period = self.period(self.codes)
-        at_reference = self.phase_ui + self._draw.reference_s / period
+        draw = self._draw
+        at_reference = self.phase_ui + draw.reference_s / period
         self.count = math.floor(at_reference)
         self.F_true = tenths(at_reference, period)
-        self.F = tenths(at_reference + self._draw.sampler_s / period, period)
+        if draw.sampler_s:
+            self.F = tenths(at_reference + draw.sampler_s / period, period)
+        else:
+            self.F = self.F_true
         pick = None
         if self.metastable == "random":
             pick = bool(self.random.integers(2))
@@ -85,8 +91,18 @@ class Plant:
         self.late = readout.retimer_late(self.F_true, pick)
 
     def period(self, codes):
-        band, fine = codes
-        return self.table.period(band, fine, self.temp, self.vdd)
+        # kept for each code until the temperature or the supply moves, since a cycle asks up to four times
+        if self._periods_at != (self.temp, self.vdd):
+            self._periods = {}
+            self._periods_at = (self.temp, self.vdd)
+        try:
+            return self._periods[codes]
+        except (KeyError, TypeError):
+            band, fine = codes
+            found = self.table.period(band, fine, self.temp, self.vdd)
+            if type(codes) is tuple:
+                self._periods[codes] = found
+            return found
 
     def word(self):
         """Read-out word o[10:0] for the current reference edge."""
@@ -103,10 +119,11 @@ class Plant:
         if vdd is not None:
             self.vdd = float(vdd)
         before, after = self.period(codes_before), self.period(codes_after)
-        to_ckr = (self.ckr_phase() - self.phase_ui) * before
+        ckr = self.ckr_phase()
+        to_ckr = (ckr - self.phase_ui) * before
         if not 0 < to_ckr < T_REF:
             raise ValueError(f"CKR falls {to_ckr * 1e9:.3f} ns after the reference edge, outside one period")
-        self.phase_ui = self.ckr_phase() + (T_REF - to_ckr) / after + self._draw.ring_ui
+        self.phase_ui = ckr + (T_REF - to_ckr) / after + self._draw.ring_ui
         self.time += T_REF
         self.cycle += 1
         self.codes = tuple(codes_after)

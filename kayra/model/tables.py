@@ -162,14 +162,27 @@ def base_header(corner):
 # MEASUREMENT
 
 def _measure(job):
-    """One ring transient in its own process, with the edited header passed through the environment."""
-    codes, folder, corner, header = job
+    """One ring transient in its own process, with the edited header passed through the environment.
+
+    A code that runs alone and finds no operating point runs again after the first code of its run,
+    which has always started, at the step of the two.
+    """
+    codes, first, folder, corner, header = job
     Path(folder).mkdir(parents=True, exist_ok=True)
     header_path = Path(folder) / "header.sp"
     header_path.write_text(header)
     os.environ["SIGNOFF_HEADER"] = str(header_path.resolve())
-    freqs = osc.frequencies(codes, folder, corner, margin=WINDOW_MARGIN)
-    return [float(f) for f in freqs]
+    try:
+        return [float(f) for f in osc.frequencies(codes, folder, corner, margin=WINDOW_MARGIN)]
+    except spice.SimulationError as exc:
+        if len(codes) > 1 or codes[0] == first or "operating point" not in str(exc):
+            raise
+    found = osc.frequencies([first] + list(codes), Path(folder) / "after_first", corner, margin=WINDOW_MARGIN)
+    return [float(found[-1])]
+
+
+def code_folder(code):
+    return f"b{code[0]}f{code[1]}"
 
 
 def supply_temperature(corner_temp):
@@ -195,13 +208,22 @@ def build(corner, folder, source, workers=2):
     vdd = osc.supply_of(header)
     corner_temp = corner_temperature(header)
     droop_temp = supply_temperature(corner_temp)
-    jobs = [(TUNING, str(folder / f"temp{int(t)}"), corner, header_at(header, temp=t)) for t in TEMPERATURES]
-    jobs.append((SUPPLY_CODES, str(folder / "supply_low"), corner,
-                 header_at(header, temp=droop_temp, vdd=vdd - DROOP)))
+
+    # One deck a code at the temperature ends, so each runs at a sixtieth of its own period rather
+    # than of the fastest code's. The supply step keeps one deck through its codes, because at low
+    # supply the operating point failed at band 16 and band 31 alone at tt, and the switch from the
+    # first code at the coarser step failed at ss.
+    supply = (SUPPLY_CODES, SUPPLY_CODES[0], str(folder / "supply_low"), corner,
+              header_at(header, temp=droop_temp, vdd=vdd - DROOP))
+    jobs = [supply] + [([code], TUNING[0], str(folder / f"temp{int(t)}" / code_folder(code)), corner,
+                        header_at(header, temp=t)) for t in TEMPERATURES for code in TUNING]
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("fork")) as pool:
-        results = list(pool.map(_measure, jobs))
+        found = list(pool.map(_measure, jobs))
+    results = [sum(found[1 + index * len(TUNING):1 + (index + 1) * len(TUNING)], [])
+               for index in range(len(TEMPERATURES))]
+    results.append(found[0])
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
