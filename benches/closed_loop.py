@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import sys
 import traceback
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -35,19 +36,41 @@ REF_DELAY = 25e-12            # source edge start to the samplers' reference edg
 RESET_RELEASE = 1.0e-9
 ALIGN_EDGE = 1                # reference edge answered on the aligning CKR edge, after two reset-sync edges
 PLL_STATE = cosim.STATES.index("pll")
-SETTLE_STEP_CYCLE = 14        # logic cycle from which FCW is 16.25
-SETTLE_CYCLES = 92
+SETTLE_STEP_CYCLE = 12        # logic cycle from which FCW is 16.25
+SETTLE_CYCLES = 88
 TRANSISTOR_CYCLES = 10        # PLL-mode cycles judged after the aligning one
 CORRECTION_UI = 0.1           # least fall of the waveform phase error over the transistor cycles
 CODE_SETTLE = 100e-12         # from CKR to a new code acting on the ring
 MAX_STEP = 3e-12               # transistor run
 SETTLE_MAX_STEP = 3e-12        # settling run; 5 ps stopped with a time step too small
-DELAY_CYCLES = 3               # reference cycles of the divider delay deck after its warm-up
-DELAY_REF_PERIODS = 17.25      # ring periods in one reference period of that deck
+DELAY_CYCLES = 4               # reference cycles of the divider delay deck after its warm-up
+DELAY_REF_PERIODS = 7.25       # ring periods in one reference period of that deck
 LINES_B = [f"b{i}" for i in range(31)]
 LINES_F = [f"f{i}" for i in range(12)]
 BITS = [f"o{i}" for i in range(11)]
 DELAY_NAMES = ("Q_DELAY", "RIPPLE_DELAY", "FLOP_DELAY", "PARITY_DELAY", "SHOT_DELAY")
+
+# Coarse tuning on the ring deck, two transients of one band each
+COARSE_CODES = [(0, 0), (16, 0), (0, 255), (16, 255)]
+
+# Local tuning on the whole top
+AIM_SPAN = 32                 # one thermometer line either side of the ring-deck code, which misses by up to 30
+LOCAL_SPAN = 8                # either side of the aimed code, about the transistor loop's own excursion
+TOP_FIRST_WINDOW = 1.0e-9
+TOP_SETTLE = 0.4e-9           # code change to the start of its window
+TOP_GAP = 0.3e-9              # window end to the next code change, so each window ends on its own code
+TOP_REF_START = 0.6e-9
+
+# Transistor run. An early reference pulse gives the first reset-sync edge, so the aligning word
+# answers the first edge of the 250 MHz train instead of the second.
+EARLY_REF = 0.8e-9
+EARLY_HIGH = 0.7e-9
+EARLY_RELEASE = 0.6e-9
+TRANSISTOR_RING_START = 1.6e-9   # after the early pulse, whose high phase slows the ring
+TRANSISTOR_PRE_STOP = 2.8e-9
+TRANSISTOR_EARLIEST_REF = 2.9e-9
+LAST_CKR_ROOM = 1.2e-9        # last judged reference edge to the end of the run
+TRAIN_TOLERANCE = 0.02        # relative, a reference or CKR interval taken as one period
 
 
 def say(text):
@@ -56,19 +79,165 @@ def say(text):
 
 # RING NEAR 4 GHZ
 
-def ring_near_target(folder, corner, record):
-    """Codes for 4.0 GHz and the local fine step, measured on the transistor ring."""
-    freqs = osc.frequencies(standins.TUNING, folder / "tuning", corner, jobs=len(standins.TUNING))
-    record["tuning"] = [[band, fine, freq] for (band, fine), freq in zip(standins.TUNING, freqs)]
-    coarse = osc.fit(standins.TUNING, freqs)
-    band, fine = coarse.codes_for(F_TARGET)
-    local = [(band, max(fine - 48, 0)), (band, fine), (band, min(fine + 48, 255))]
-    local_freqs = osc.frequencies(local, folder / "local", corner, estimate=coarse, jobs=len(local))
-    record["local"] = [[band, fine, freq] for (band, fine), freq in zip(local, local_freqs)]
-    slope = np.polyfit([f for _, f in local], [1 / x for x in local_freqs], 1)[0]
-    fine = int(round(fine + (1 / F_TARGET - 1 / local_freqs[1]) / slope))
-    fine = min(max(fine, 0), 255)
-    return coarse, (band, fine), slope
+def coarse_tuning(folder, corner, record):
+    """Period-linear fit of the ring deck at two bands, which picks the band, the local codes and H."""
+    freqs = osc.frequencies(COARSE_CODES, folder / "coarse", corner, jobs=2)
+    record["coarse"] = [[band, fine, freq] for (band, fine), freq in zip(COARSE_CODES, freqs)]
+    return osc.fit(COARSE_CODES, freqs)
+
+
+def local_codes(band, fine, span, count=3):
+    """Codes of one band spread over fine - span to fine + span, kept inside the fine range."""
+    centre = min(max(int(fine), span), osc.FINE_MAX - span)
+    return [(band, int(code)) for code in np.linspace(centre - span, centre + span, count).round()]
+
+
+def top_windows(count, first=TOP_FIRST_WINDOW, settle=TOP_SETTLE, gap=TOP_GAP):
+    """(code change, window start, window end) for each code, each window one reference period long.
+
+    A whole reference period weights the samplers' two REF states as the loop sees them; the
+    ring on the whole top runs about 1% slower while REF is high.
+    """
+    windows, change = [], 0.0
+    for index in range(count):
+        begin = first if index == 0 else change + settle
+        windows.append((change, begin, begin + T_REF))
+        change = begin + T_REF + gap
+    return windows
+
+
+def top_ring_deck(header, netlist, top, codes, windows):
+    """The whole top with its codes set from sources at the logic's output pins, as in the transistor run."""
+    stop = windows[-1][2] + TOP_GAP
+    lines = ["loop ring tuning on the whole top", header, netlist, top, "",
+             standins.SUPPLY] + standins.reference_pin(TOP_REF_START, T_REF)
+    lines.append("Xtop vdd 0 ref_in clk_out " + " ".join(LINES_B + LINES_F) + " ckr "
+                 + " ".join(BITS) + " wdclk kayra")
+    lines.append("Cclock clk_out 0 100f")  # root of the core clock tree
+    lines += code_line_pins(LINES_B + LINES_F)
+    lines.append("* CODES AT THE LOGIC OUTPUT FLOPS")
+    switches = [(change, change, change) for change, _, _ in windows]
+    lines += [source.replace("_src 0 ", "_q 0 ", 1) for source in osc.line_sources(codes, switches)]
+    start = " ".join(f"v(xtop.p{k})={{{'vdd' if k % 2 else 0}}}" for k in range(5))
+    saved = [f"xtop.p{k}" for k in range(5)] + ["xtop.t0"]
+    vectors = " ".join(f"v({name})" for name in saved)
+    lines += [f".ic {start}", spice.TRANSIENT_OPTIONS, ".control", f"save {vectors}",
+              f"tran 1p {stop:.4e} 0 {MAX_STEP:.0e} uic", f"wrdata waves.txt {vectors}",
+              "let tran_end = time[length(time)-1]", "print tran_end", ".endc", ".end", ""]
+    return "\n".join(lines), stop, saved
+
+
+def phase_at(t0_rises, times):
+    """Oscillator cycles at each time, interpolated between the t0 rises around it."""
+    rises = np.asarray(t0_rises, dtype=float)
+    times = np.atleast_1d(np.asarray(times, dtype=float))
+    if rises.ndim != 1 or len(rises) < 2 or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
+        raise spice.SimulationError("t0 rises must be at least two finite, increasing times")
+    if not np.all(np.isfinite(times)) or times.min() < rises[0] or times.max() > rises[-1]:
+        raise spice.SimulationError("a time lies outside the t0 edges found")
+    return np.interp(times, rises, np.arange(len(rises), dtype=float))
+
+
+def window_frequency(t0_rises, begin, end):
+    """Mean frequency in Hz over [begin, end], with the fractions of a cycle at both ends."""
+    if not end > begin:
+        raise ValueError(f"window {begin}..{end} is empty")
+    first, last = phase_at(t0_rises, [begin, end])
+    return (last - first) / (end - begin)
+
+
+def local_line(codes, periods, target=1 / F_TARGET):
+    """Fine code nearest the target period on a line through the local periods, its period and the slope."""
+    fines = np.array([fine for _, fine in codes], dtype=float)
+    periods = np.asarray(periods, dtype=float)
+    if len(fines) < 2 or periods.shape != fines.shape:
+        raise ValueError("need a period for each of at least two codes")
+    if len({band for band, _ in codes}) != 1 or len(np.unique(fines)) != len(fines):
+        raise ValueError("local codes must be distinct fine codes of one band")
+    if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise ValueError("periods must be finite and positive")
+    slope, intercept = np.polyfit(fines, periods, 1)
+    if slope <= 0:
+        raise spice.SimulationError(f"the period falls as the fine code rises ({slope:.3e} s a code)")
+    fine = int(min(max(round((target - intercept) / slope), 0), osc.FINE_MAX))
+    return fine, float(intercept + slope * fine), float(slope)
+
+
+def top_periods(folder, header, netlist, top, codes):
+    """Period of the whole top's ring at each code over one reference period, and the waveforms."""
+    windows = top_windows(len(codes))
+    deck, stop, saved = top_ring_deck(header, netlist, top, codes, windows)
+    spice.run(deck, folder, "top", stop * 1e9)
+    waves = spice.read_wrdata(Path(folder) / "waves.txt", saved)
+    waves = {name.replace("xtop.", ""): values for name, values in waves.items()}
+    rises = measure.crossings(waves["time"], waves["t0"], osc.supply_of(header) / 2, "rise")
+    return [1 / window_frequency(rises, begin, end) for _, begin, end in windows], waves, windows
+
+
+def anchored_code(fine, period, slope, target=1 / F_TARGET):
+    """Code nearest the target on a line of the given slope through one measured code, and its period.
+
+    A least-squares line through the local codes misses the middle one where the steps on its two
+    sides differ, by 0.19 ps at tt (about a code), so the line is pinned to the measured middle.
+    """
+    if not (np.isfinite(period) and period > 0 and np.isfinite(slope) and slope > 0):
+        raise ValueError(f"period {period} and slope {slope} must be finite and positive")
+    code = int(min(max(fine + round((target - period) / slope), 0), osc.FINE_MAX))
+    return code, float(period + slope * (code - fine))
+
+
+def ring_near_target(folder, corner, record, header, netlist, top):
+    """Codes for 4.0 GHz, the local fine step and the ring's shape, measured on the whole top.
+
+    The ring-deck fit picks the band. A first whole-top deck aims the fine code to a few codes,
+    and a second measures the period at that code and the step around it, which is what the
+    transistor loop works with; a line over a wider span would carry the carries of the fine
+    bank into the preset frequency.
+    """
+    coarse = coarse_tuning(folder, corner, record)
+    band, guess = coarse.codes_for(F_TARGET)
+    say(f"# ring-deck fit: 4.0 GHz at band {band} fine {guess}, H = {coarse.band_step(band, guess):.1f} fine codes")
+
+    aim_codes = local_codes(band, guess, AIM_SPAN, 2)
+    aim_periods, _, _ = top_periods(folder / "aim", header, netlist, top, aim_codes)
+    record["aim"] = [[b, f, 1 / period] for (b, f), period in zip(aim_codes, aim_periods)]
+    aimed, _, _ = local_line(aim_codes, aim_periods)
+
+    codes = local_codes(band, aimed, LOCAL_SPAN)
+    periods, waves, windows = top_periods(folder / "local", header, netlist, top, codes)
+    record["local"] = [[b, f, 1 / period] for (b, f), period in zip(codes, periods)]
+    _, _, slope = local_line(codes, periods)
+    fine, period = anchored_code(codes[1][1], periods[1], slope)
+    ring = window_shape(waves, osc.supply_of(header), windows[1])
+    for tag, used, found in (("aim", aim_codes, aim_periods), ("local", codes, periods)):
+        say(f"# whole-top {tag} deck at band {band}, one reference period a code: "
+            + ", ".join(f"fine {f} {1 / value / 1e9:.4f} GHz" for (_, f), value in zip(used, found)))
+    return coarse, (band, fine), slope, period, ring
+
+
+def window_shape(waves, vdd, window):
+    """Node and tap edges of the ring inside one window, for the behavioural ring."""
+    _, begin, end = window
+    inside = (waves["time"] >= begin) & (waves["time"] <= end)
+    part = {name: values[inside] for name, values in waves.items()}
+    edges = [osc.transition_times(part["time"], part[node], 0.2 * vdd, 0.8 * vdd, begin, end)
+             for node in osc.NODES]
+    tap_rise, _ = osc.transition_times(part["time"], part["t0"], 0.2 * vdd, 0.8 * vdd, begin, end)
+    rise = float(np.mean([value for value, _ in edges]))
+    fall = float(np.mean([value for _, value in edges]))
+    return standins.RingShape(rise_ps=0.5 * (rise + fall) * 1e12,
+                              tap_delay_ps=standins.tap_delay(part, vdd, begin) * 1e12,
+                              tap_rise_ps=tap_rise * 1e12)
+
+
+def carry_distance(fine):
+    """Fine codes from a code to the nearest step at which the binary lines carry into a thermometer line."""
+    if not 0 <= fine <= osc.FINE_MAX:
+        raise ValueError(f"fine code {fine} outside 0..{osc.FINE_MAX}")
+    binary = fine % 32
+    below = binary + 1 if fine >= 32 else osc.FINE_MAX
+    above = 32 - binary if fine < 224 else osc.FINE_MAX
+    return min(below, above)
 
 
 def local_fit(coarse, codes, slope, period):
@@ -190,8 +359,26 @@ def logic_defines(setting, preset_ui, fcw_step=FCW_START, step_cycle=1000000):
 
 
 def reference_source(ref_start):
-    return standins.reference_pin(ref_start, T_REF) + [
-        f"Vrst rst 0 PWL(0 {{vdd}} 50p {{vdd}} 60p 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})"]
+    return standins.reference_pin(ref_start, T_REF) + [reset_source(RESET_RELEASE)]
+
+
+def reset_source(release):
+    return f"Vrst rst 0 PWL(0 {{vdd}} 50p {{vdd}} 60p 0 {release:.4e} 0 {release + 20e-12:.4e} {{vdd}})"
+
+
+def early_reference(ref_start, stop, edge=standins.REF_EDGE):
+    """The early pulse, then the 250 MHz train from ref_start, from 50 ohm into the pad of ref_in.
+
+    The pulse is a second PULSE source in series under the train's. A PWL source with the same
+    corners stopped the tt and ss runs at a falling reference edge with a time step of delmin/8.
+    """
+    if ref_start < EARLY_REF + EARLY_HIGH + 2 * edge + 0.5e-9:
+        raise ValueError(f"the train at {ref_start * 1e9:.3f} ns starts too soon after the early pulse")
+    train = f"PULSE(0 {{vdd}} {ref_start:.4e} {edge:.1e} {edge:.1e} {T_REF / 2 - edge:.4e} {T_REF:.4e})"
+    pin = spice.driven_pin("ref", "ref_in", train, 50.0, standins.PAD_C, ground="ref_early")
+    pin = [line.replace("Cref ref_in ref_early", "Cref ref_in 0") for line in pin]
+    early = f"Vearly ref_early 0 PULSE(0 {{vdd}} {EARLY_REF:.4e} {edge:.1e} {edge:.1e} {EARLY_HIGH:.4e} {stop + T_REF:.4e})"
+    return ["* REFERENCE PIN", early] + pin + [reset_source(EARLY_RELEASE)]
 
 
 # STARTING PHASE
@@ -205,29 +392,32 @@ def target_phase(preset_ui):
     return (0.15 - preset_ui) % 1.0
 
 
-def aligned_start(t0_rises, preset_ui, earliest=EARLIEST_REF, delay=REF_DELAY):
+def aligned_start(t0_rises, preset_ui, earliest=EARLIEST_REF, delay=REF_DELAY, align_edge=ALIGN_EDGE,
+                  ring_start=RING_START):
     """First reference edge at or after earliest that puts the aligning edge at the target phase.
 
-    The ring runs free at its preset code until the logic moves it after the aligning edge, so its
+    align_edge counts the periods from that first edge to the one the aligning word answers. The
+    ring runs free at its preset code until the logic moves it after the aligning edge, so its
     phase is extrapolated from its own t0 edges.
     """
     rises = np.asarray(t0_rises, dtype=float)
-    rises = rises[rises >= RING_START]
+    rises = rises[rises >= ring_start]
     if len(rises) < 4 or not np.all(np.isfinite(rises)):
-        raise spice.SimulationError(f"{len(rises)} t0 edges after {RING_START * 1e9:.1f} ns, need 4")
+        raise spice.SimulationError(f"{len(rises)} t0 edges after {ring_start * 1e9:.1f} ns, need 4")
     period = (rises[-1] - rises[0]) / (len(rises) - 1)
-    wanted = earliest + ALIGN_EDGE * T_REF + delay
+    wanted = earliest + align_edge * T_REF + delay
     cycles = np.ceil((wanted - rises[-1]) / period - target_phase(preset_ui))
-    return rises[-1] + (cycles + target_phase(preset_ui)) * period - ALIGN_EDGE * T_REF - delay
+    return rises[-1] + (cycles + target_phase(preset_ui)) * period - align_edge * T_REF - delay
 
 
-def start_of_run(deck_for, folder, saved, t0, vdd, preset_ui):
-    """Run the deck up to just before the earliest reference edge and place the first edge."""
-    deck, _, _ = deck_for(EARLIEST_REF, PRE_STOP)
-    spice.run(deck, folder, "start", PRE_STOP * 1e9, priority="long")
+def start_of_run(deck_for, folder, saved, t0, vdd, preset_ui, earliest=EARLIEST_REF, pre_stop=PRE_STOP,
+                 **placing):
+    """Run the deck up to just before the first edge it places, and place that edge."""
+    deck, _, _ = deck_for(earliest, pre_stop)
+    spice.run(deck, folder, "start", pre_stop * 1e9, priority="long")
     waves = spice.read_wrdata(Path(folder) / "waves.txt", saved)
     rises = measure.crossings(waves["time"], waves[t0], vdd / 2, "rise")
-    return aligned_start(rises, preset_ui)
+    return aligned_start(rises, preset_ui, earliest, **placing)
 
 
 def code_line_pins(lines):
@@ -246,6 +436,11 @@ def stop_time(ref_start, cycles):
     the last CKR edge past a stop that fits tt and ff.
     """
     return ref_start + (cycles + ALIGN_EDGE + 2) * T_REF + 0.5e-9
+
+
+def transistor_stop(ref_start, cycles):
+    """The last judged CKR edge follows the reference edge `cycles` periods after the aligning word's."""
+    return ref_start + (cycles + 1) * T_REF + LAST_CKR_ROOM
 
 
 # SETTLING RUN: behavioural ring and dividers
@@ -275,9 +470,9 @@ def settle_deck(header, netlist, fit, ring, period, vvp, cycles, ref_start, stop
 # TRANSISTOR RUN: whole top
 
 def transistor_deck(header, netlist, top, vvp, cycles, ref_start, stop=None):
-    stop = stop or stop_time(ref_start, cycles)
+    stop = stop or transistor_stop(ref_start, cycles)
     lines = ["loop on transistors, whole top", header, netlist, top, "",
-             standins.SUPPLY] + reference_source(ref_start)
+             standins.SUPPLY] + early_reference(ref_start, stop)
     lines.append("Xtop vdd 0 ref_in clk_out " + " ".join(LINES_B + LINES_F) + " ckr "
                  + " ".join(BITS) + " wdclk kayra")
     lines.append("Cclock clk_out 0 100f")  # root of the core clock tree
@@ -389,12 +584,16 @@ def correction_figure(errors, least=CORRECTION_UI):
 def code_periods(t0_rises, ckrs, rows, band, settle=CODE_SETTLE):
     """Mean t0 period between successive CKR edges at one band, with the fine code that held there.
 
-    Intervals after a band hop are left out, because the hop re-centres the fine code.
+    Intervals after a band hop are left out, because the hop re-centres the fine code, and so is
+    every interval that is not one reference period long (the start-up edge of CKR, the early
+    reference pulse), because the REF states would not be weighted as in the loop.
     """
     periods, codes = [], []
     logged = {row["time_ps"]: row for row in rows}
     times = np.array(sorted(logged)) * 1e-12
     for begin, end in zip(ckrs[:-1], ckrs[1:]):
+        if abs(end - begin - T_REF) > TRAIN_TOLERANCE * T_REF:
+            continue
         after = times[(times > begin - 20e-12) & (times < begin + settle)]
         if len(after) == 0:
             continue
@@ -423,13 +622,22 @@ def fine_gain(periods, codes):
     return slope / np.mean(periods) ** 2 / F_REF
 
 
-def free_running(t0_rises, start, stop):
-    """Mean t0 frequency in Hz between start and stop, before the logic first moves the code."""
-    inside = np.asarray(t0_rises)[(t0_rises >= start) & (t0_rises <= stop)]
-    if len(inside) < 3:
-        raise spice.SimulationError(f"{len(inside)} t0 edges between {start * 1e9:.2f} and "
-                                    f"{stop * 1e9:.2f} ns, need 3")
-    return (len(inside) - 1) / (inside[-1] - inside[0])
+def free_running(t0_rises, refs, stop):
+    """Mean t0 frequency in Hz over the last unbroken run of whole reference periods that ends by stop.
+
+    Whole periods weight the samplers' two REF states as the loop sees them.
+    """
+    refs = np.sort(np.asarray(refs, dtype=float))
+    if not np.all(np.isfinite(refs)):
+        raise ValueError("non-finite reference edge")
+    refs = refs[refs <= stop]
+    last = len(refs) - 1
+    first = last
+    while first > 0 and abs(refs[first] - refs[first - 1] - T_REF) <= TRAIN_TOLERANCE * T_REF:
+        first -= 1
+    if last < 1 or first == last:
+        raise spice.SimulationError(f"no whole reference period ends by {stop * 1e9:.2f} ns")
+    return window_frequency(t0_rises, refs[first], refs[last])
 
 
 def first_move(rows, preset_fine):
@@ -440,13 +648,13 @@ def first_move(rows, preset_fine):
     raise spice.SimulationError("the fine code never left its preset")
 
 
-def ring_report(tag, t0_rises, ckrs, rows, setting, set_frequency):
+def ring_report(tag, t0_rises, refs, ckrs, rows, setting, set_frequency):
     """Print the run's own K and free-running frequency beside the values the gains were set from."""
     say(f"# {tag}: ring measured on its own waveform, beside the tuning values the codes and "
         f"gains were set from ({set_frequency / 1e9:.4f} GHz, K {setting.k:.5f})")
     found = {}
     try:
-        found["frequency"] = free_running(t0_rises, RING_START, first_move(rows, setting.fine))
+        found["frequency"] = free_running(t0_rises, refs, first_move(rows, setting.fine))
         say(f"{tag}_free_ghz = {found['frequency'] / 1e9:.4f}")
         say(f"{tag}_free_offset_pct = {(found['frequency'] / set_frequency - 1) * 100:.3f}")
     except spice.SimulationError as exc:
@@ -571,7 +779,7 @@ def settle_figures(folder, saved, vdd, record, setting, set_frequency):
     record["settle_wave_e_ui"] = [float(value) for value in wave_errors]
     say("# settling run phase error on the waveform up to the step (UI): "
         + " ".join(f"{value:.3f}" for value in wave_errors[:step + 1]))
-    found = ring_report("settle", t0_rises, ckrs, rows, setting, set_frequency)
+    found = ring_report("settle", t0_rises, refs, ckrs, rows, setting, set_frequency)
     return rows, t0_rises, refs, found
 
 
@@ -595,7 +803,7 @@ def transistor_figures(folder, saved, vdd, setting, set_frequency, record):
     say(f"transistor_first_e_ui = {wave_errors[0]:.3f}")
     say(f"correction_fall_ui = {fall:.3f}")
     say(f"correction_ok = {correction}")
-    ring_report("transistor", t0_rises, ckrs, rows, setting, set_frequency)
+    ring_report("transistor", t0_rises, refs, ckrs, rows, setting, set_frequency)
 
 
 def loop_bench(folder, corner):
@@ -606,28 +814,29 @@ def loop_bench(folder, corner):
     vdd = osc.supply_of(header)
 
     record = {"corner": corner}
-    coarse, codes, slope = ring_near_target(folder / "ring", corner, record)
-    shape, ring = standins.measured_shape(*codes, coarse, folder / "ring", corner)
-    frequency = 1 / shape.period
+    coarse, codes, slope, period, ring = ring_near_target(folder / "ring", corner, record, header, netlist, top)
+    frequency = 1 / period
     kp, ki, k, loop = gains(slope, frequency, BANDWIDTH)
     setting = Setting(band=codes[0], fine=codes[1], k=k, h=coarse.band_step(*codes), fast=loop,
                       normal=zdomain.setting(BANDWIDTH_NORMAL))
     say(f"# ring at band {codes[0]} fine {codes[1]}: {frequency / 1e9:.4f} GHz, "
         f"K = {k:.5f} UI per cycle per fine LSB, H = {setting.h:.1f} fine codes, edge {ring.rise_ps:.1f} ps, "
         f"tap {ring.tap_delay_ps:.1f} ps, KP {kp:.4f} and KI {ki:.5f} fine LSB per 1/80 UI")
+    say(f"# fine {codes[1]} lies {carry_distance(codes[1])} codes from the nearest carry into the "
+        "thermometer fine lines")
     say(f"ring_ghz = {frequency / 1e9:.4f}")
     say(f"fine_step_ui = {k:.6f}")
     say(f"z_bandwidth_mhz = {loop.bandwidth() / 1e6:.3f}")
     record["codes"] = list(codes)
     record["set"] = {"frequency": frequency, "k": k, "kp": kp, "ki": ki, "h": setting.h}
 
-    local = local_fit(coarse, codes, slope, shape.period)
+    local = local_fit(coarse, codes, slope, period)
 
     settle_dir, transistor_dir = folder / "settle", folder / "transistor"
     settle_defines = logic_defines(setting, SETTLE_PRESET_UI, FCW_STEP, SETTLE_STEP_CYCLE)
 
     def settling_run():
-        delays = measure_delays(header, netlist, ring, shape.period, folder / "delays")
+        delays = measure_delays(header, netlist, ring, period, folder / "delays")
         say("# divider and flop delays of the settling run, measured on transistors at this corner (ps): "
             + ", ".join(f"{name} {value}" for name, value in delays.items()))
         record["delays_ps"] = delays
@@ -637,7 +846,7 @@ def loop_bench(folder, corner):
                           top="loop_settle")
 
         def deck_for(ref_start, stop=None):
-            return settle_deck(header, netlist, local, ring, shape.period, vvp, SETTLE_CYCLES, ref_start, stop)
+            return settle_deck(header, netlist, local, ring, period, vvp, SETTLE_CYCLES, ref_start, stop)
 
         ref_start = start_of_run(deck_for, settle_dir / "start", ["t0", "ref", "ckr", "phi"], "t0", vdd,
                                  SETTLE_PRESET_UI)
@@ -651,8 +860,12 @@ def loop_bench(folder, corner):
         def deck_for(ref_start, stop=None):
             return transistor_deck(header, netlist, top, vvp, TRANSISTOR_CYCLES, ref_start, stop)
 
+        # The samplers read the ring nodes, which lead t0 by the tap delay. Without it the aligning
+        # word sat on the F = 9|0 boundary at tt and the logic started 0.1 UI short of the preset.
         ref_start = start_of_run(deck_for, transistor_dir / "start", ["xtop.t0", "xtop.ref", "ckr"],
-                                 "xtop.t0", vdd, TRANSISTOR_PRESET_UI)
+                                 "xtop.t0", vdd, TRANSISTOR_PRESET_UI, TRANSISTOR_EARLIEST_REF,
+                                 TRANSISTOR_PRE_STOP, align_edge=0, ring_start=TRANSISTOR_RING_START,
+                                 delay=REF_DELAY + ring.tap_delay_ps * 1e-12)
         deck, stop, saved = deck_for(ref_start)
         spice.run(deck, transistor_dir, "transistor", stop * 1e9, priority="long")
         return saved
@@ -675,8 +888,20 @@ def loop_bench(folder, corner):
                 traceback.print_exc()
             (folder / "summary.json").write_text(json.dumps(record, indent=1))
 
+    say("# CPU seconds of each ngspice run, from its process: " + ", ".join(
+        f"{name} {seconds:.0f}" for name, seconds in run_cpu(folder).items()))
     if failures:
         raise spice.SimulationError(f"runs failed: {', '.join(failures)}")
+
+
+def run_cpu(folder):
+    """CPU seconds that spice.run wrote at the end of each log under folder, by the log's own path."""
+    found = {}
+    for log in sorted(Path(folder).rglob("*.log")):
+        values = re.findall(r"^cpu_seconds_of_process = ([0-9.]+)$", log.read_text(errors="replace"), re.M)
+        if values:
+            found[str(log.relative_to(folder).with_suffix(""))] = float(values[-1])
+    return found
 
 
 def main(argv):

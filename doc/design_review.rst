@@ -141,9 +141,11 @@ shortest calculation that shows it.
      - Bandwidth and margin figures include the quantiser's gain at the simulated jitter, checked
        with about 1 ps of phase modulation in lock, and the in-lock gains are set from it.
      - The model bench's bandwidth and margin rows, which include the quantiser's gain at the
-       model's own in-lock wander and check it with about 1 ps of phase modulation. The in-lock
-       gains are not yet set from it, so bandwidth_high and phase_margin are unmet (see the
-       attempts on unmet rows).
+       model's own in-lock wander and check it with about 1 ps of phase modulation. In lock the
+       normal gains are scaled by the register ``lock_gain`` (6/16), which meets phase_margin at
+       every corner; bandwidth_high stays unmet after three attempts, because the wander that
+       sets the detector's gain differs 3 to 4 times between ss and ff (see the attempts on unmet
+       rows).
    * - R2-2
      - K grows with FCW squared, so gains normalised at FCW 16 give 1.6 MHz at FCW 10 and
        5.5 MHz at FCW 20 in the z-domain loop, and a write from 10 to 20 multiplies the
@@ -290,5 +292,10 @@ CI run of the first transistor loop, with short decks and cycle models to show e
      - serious
      - Each run prints its own K and frequency at the preset code beside the values it was set
        from; the local fit no longer puts the period 0.64 ps long; the model starts from the
-       measured frequency.
-     - Loop bench figures at every corner; row model_agreement.
+       measured frequency. The decks that set the preset code and K run the transistor run's own
+       top, over whole reference periods, because the tuning deck lacked the loads on t0 and on
+       REF and the ring runs about 0.9% slower while REF is high; the offset fell from -0.17 to
+       -0.32% to +0.012 to +0.014% (loop bench at tt, ss and ff).
+     - Loop bench figures at every corner; rows model_agreement and correction_sign. The
+       correction is still short at ss, where the preset code sits on a fine step near zero
+       (R10), so correction_sign stays in ``signoff/pending`` there.

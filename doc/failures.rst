@@ -211,3 +211,74 @@ Read-out bench stopped in the retimer deck
   ``Cref``, which the deck already used for the drivers' loads.
 - Fix: the driver loads are named apart, and a test checks that the deck names each element once.
   Rerun alone at tt, the regeneration constant came out at 2.00 ps (schematic).
+
+Loop bandwidth several times its setting in lock
+------------------------------------------------
+
+- Symptom: the model bench gave 18.9 to 47.4 MHz of closed-loop bandwidth against a setting of
+  3.5 MHz, with 31.4 degrees of margin at ff.
+- Cause: lock sits on a quantiser boundary, where the detector acts bang-bang with a gain of
+  0.1 / (sqrt(2 pi) sigma), 3 to 10 at the in-lock wander of 0.004 to 0.015 UI.
+- Fix: in lock the normal gains are scaled by ``lock_gain``/16 (6/16), which gave 60.9 degrees or
+  more at every corner on the tables of the last whole CI run (model). The bandwidth still spreads
+  with the wander, which the ring's noise sets at ss and the sigma-delta's limit cycle at tt and
+  ff, so bandwidth_high stays unmet (attempts on unmet rows).
+
+Whole top slower than its tuning deck
+-------------------------------------
+
+- Symptom: the transistor run's ring ran 0.17% (tt), 0.32% (ss) and 0.10% (ff) slower at the
+  preset code than its tuning deck, and the phase error did not fall at tt and ss.
+- Cause: the tuning deck lacked the loads on t0 (div2, the counter's one-shot, retimer, output
+  buffer), the parity flop and retimer on REF and the read-out register behind each sampler, and
+  its windows sat mostly while REF was low, where the ring runs about 0.9% faster than while it
+  is high. The fine step of 0.35 and 0.47 of the tuning's was an artefact of a start-up CKR
+  interval 3 ns long that held no reference edge.
+- Fix: the decks that set the preset code and K run the whole top and measure whole reference
+  periods, and K uses only CKR intervals one reference period long. The offset is now +0.012 to
+  +0.014% at the three corners (loop bench runs at tt, ss and ff).
+
+Transistor run stopped on a falling reference edge
+--------------------------------------------------
+
+- Symptom: two transistor runs stopped with a step of delmin/8 exactly at a falling reference
+  edge (node ``xtop.xbb0.n_m0_g``).
+- Cause: they ran with ``xtrtol=7`` and the reference as a PWL source; which of the two stopped
+  them was not separated.
+- Fix: the default truncation tolerance and a PULSE train; the runs at tt, ss and ff went through.
+
+Read-out walk could not take longer steps
+-----------------------------------------
+
+- Symptom: with a maximum step of 5 or 6 ps (trap), 4 ps (gear) or 5 ps with a smooth reference
+  source, the read-out deck stopped at the first REF edge with "timestep too small" on
+  ``ref_in``; damping trap with ``xmu`` of 0.3 or 0.4 carried it only to 1.4 and 2.2 ns.
+- Cause: not found; the source corners are not it, since the smooth source stopped at the same
+  place.
+- Fix: none. The step stays at 3 ps, which sets the read-out bench's CPU (read-out runs at tt).
+
+One-cycle CKR pulse with an even cycle count
+--------------------------------------------
+
+- Symptom: with exactly four ring cycles a reference cycle, CKR stayed high for only 1.04 ring
+  cycles at 2 of 32 walk points at ss, 5.0 GHz, with no count error.
+- Cause: with an even count REF falls at the ring phase where it rises, and there the retimer's
+  rising and falling decisions split, while the one-shot's arming window needs CKR high and low
+  for two cycles each.
+- Fix: four cycles plus the walk's stride of about a quarter period.
+
+Ring deck with no operating point at one code
+---------------------------------------------
+
+- Symptom: at tt, 0.665 V, 0 C, a deck holding only (16,128) or (31,0) found no operating point,
+  with gmin and source stepping both failing.
+- Cause: the operating point depends on the code; the combined decks always began at a code that
+  started.
+- Fix: a code whose own deck finds no operating point runs after (0,0) at the combined deck's step.
+
+Noise at a bias point on the rail
+---------------------------------
+
+- Symptom: at ss one bias point gave a flat 87 uV/sqrt(Hz) and the white jitter came out at 1.8 ms.
+- Cause: the stage output was clipped to exactly vdd, which puts the PMOS at Vds = 0.
+- Fix: bias points are kept 1 mV inside the rails.

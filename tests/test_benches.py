@@ -301,15 +301,161 @@ def test_fine_gain_refuses_garbled_input(periods, codes):
         closed_loop.fine_gain(periods, codes)
 
 
+def train(first, count, period=4e-9):
+    return first + period * np.arange(count)
+
+
 def test_free_running_known_frequency():
-    rises = 0.1e-9 + 251 * PS * np.arange(20)
-    assert closed_loop.free_running(rises, 1e-9, 3e-9) == pytest.approx(1 / (251 * PS), rel=1e-9)
+    rises = 0.1e-9 + 251 * PS * np.arange(80)
+    refs = train(2.6e-9, 4)
+    assert closed_loop.free_running(rises, refs, 12e-9) == pytest.approx(1 / (251 * PS), rel=1e-9)
 
 
-def test_free_running_with_too_few_edges_raises():
-    rises = 0.1e-9 + 251 * PS * np.arange(20)
+def test_free_running_uses_whole_periods_only():
+    """A ring 1% slower while REF is high reads at the mean of both states, not of the edges seen."""
+    refs = train(2.6e-9, 4)
+    rises, now = [0.1e-9], 0.1e-9
+    while now < 16e-9:
+        high = any(r <= now < r + 2e-9 for r in refs)
+        now += 252.5 * PS if high else 250 * PS
+        rises.append(now)
+    found = closed_loop.free_running(np.array(rises), refs, 12e-9)
+    assert found == pytest.approx(0.5 / (252.5 * PS) + 0.5 / (250 * PS), rel=2e-4)
+
+
+def test_free_running_skips_the_early_pulse():
+    rises = 0.1e-9 + 251 * PS * np.arange(80)
+    refs = np.concatenate([[0.8e-9], train(2.9e-9, 3)])
+    assert closed_loop.free_running(rises, refs, 11e-9) == pytest.approx(1 / (251 * PS), rel=1e-9)
+
+
+def test_free_running_without_a_whole_period_raises():
+    rises = 0.1e-9 + 251 * PS * np.arange(80)
     with pytest.raises(SimulationError):
-        closed_loop.free_running(rises, 1e-9, 1.4e-9)
+        closed_loop.free_running(rises, [0.8e-9, 2.9e-9], 11e-9)
+    with pytest.raises(SimulationError):
+        closed_loop.free_running(rises, train(2.6e-9, 4), 5e-9)
+
+
+def test_free_running_refuses_garbled_edges():
+    with pytest.raises(ValueError):
+        closed_loop.free_running(0.1e-9 + 251 * PS * np.arange(80), [2.6e-9, np.nan, 10.6e-9], 12e-9)
+
+
+def test_code_periods_leave_out_intervals_off_the_reference_period():
+    rises, ckrs, rows = ring_with_codes([96, 104, 99, 92, 101, 100, 97])
+    early = ckrs[0] - 1.9e-9
+    rows = [row(fine=110, time_ps=round(early / PS) + 1)] + rows
+    rows[0]["band"] = 0
+    periods, codes = closed_loop.code_periods(rises, np.concatenate([[early], ckrs]), rows, 0)
+    assert list(codes) == [96, 104, 99, 92, 101, 100, 97]
+
+
+# WHOLE-TOP TUNING
+
+def test_phase_at_interpolates_between_rises():
+    rises = 1e-9 + 250 * PS * np.arange(10)
+    np.testing.assert_allclose(closed_loop.phase_at(rises, [1e-9, 1.1e-9, 1.25e-9]), [0.0, 0.4, 1.0])
+
+
+@pytest.mark.parametrize("times", [[0.5e-9], [4e-9], [np.nan]])
+def test_phase_at_outside_the_edges_raises(times):
+    with pytest.raises(SimulationError):
+        closed_loop.phase_at(1e-9 + 250 * PS * np.arange(10), times)
+
+
+@pytest.mark.parametrize("rises", [[1e-9], [1e-9, 1e-9, 1.2e-9], [1e-9, np.nan, 1.5e-9]])
+def test_phase_at_refuses_garbled_rises(rises):
+    with pytest.raises(SimulationError):
+        closed_loop.phase_at(rises, [1.1e-9])
+
+
+@pytest.mark.parametrize("period", [240 * PS, 260 * PS])
+def test_window_frequency_counts_fractions_at_both_ends(period):
+    rises = 0.13e-9 + period * np.arange(40)
+    assert closed_loop.window_frequency(rises, 1.01e-9, 5.01e-9) == pytest.approx(1 / period, rel=1e-9)
+    with pytest.raises(ValueError):
+        closed_loop.window_frequency(rises, 5e-9, 1e-9)
+
+
+def test_top_windows_are_reference_periods_apart_from_code_changes():
+    windows = closed_loop.top_windows(3)
+    assert windows[0][:2] == (0.0, closed_loop.TOP_FIRST_WINDOW)
+    for change, begin, end in windows:
+        assert end - begin == pytest.approx(closed_loop.T_REF)
+    for (_, _, end), (change, begin, _) in zip(windows, windows[1:]):
+        assert change == pytest.approx(end + closed_loop.TOP_GAP)
+        assert begin == pytest.approx(change + closed_loop.TOP_SETTLE)
+
+
+@pytest.mark.parametrize("fine, span, count, fines", [(104, 32, 3, [72, 104, 136]), (10, 32, 3, [0, 32, 64]),
+                                                     (250, 32, 3, [191, 223, 255]),
+                                                     (3, 8, 3, [0, 8, 16]), (100, 32, 2, [68, 132])])
+def test_local_codes_stay_in_range(fine, span, count, fines):
+    assert [f for _, f in closed_loop.local_codes(7, fine, span, count)] == fines
+
+
+@pytest.mark.parametrize("slope", [0.1 * PS, 0.2 * PS])
+def test_local_line_finds_the_target_code(slope):
+    codes = [(7, 72), (7, 104), (7, 136)]
+    target_fine = 97
+    periods = [250 * PS + slope * (f - target_fine) for _, f in codes]
+    fine, period, found = closed_loop.local_line(codes, periods)
+    assert fine == target_fine and found == pytest.approx(slope, rel=1e-9)
+    assert period == pytest.approx(250 * PS, rel=1e-9)
+
+
+@pytest.mark.parametrize("period, code", [(250.07 * PS, 101), (249.6 * PS, 103), (250.5 * PS, 99)])
+def test_anchored_code_moves_toward_the_target(period, code):
+    fine, found = closed_loop.anchored_code(101, period, 0.2 * PS)
+    assert fine == code
+    assert found == pytest.approx(period + 0.2 * PS * (code - 101), rel=1e-12)
+    assert abs(found - 250 * PS) <= 0.1 * PS + 1e-18
+
+
+@pytest.mark.parametrize("period, slope", [(np.nan, 0.2 * PS), (250 * PS, 0.0), (-1.0, 0.2 * PS)])
+def test_anchored_code_refuses_garbled_input(period, slope):
+    with pytest.raises(ValueError):
+        closed_loop.anchored_code(101, period, slope)
+
+
+def test_local_line_refuses_a_falling_period():
+    with pytest.raises(SimulationError):
+        closed_loop.local_line([(7, 72), (7, 104), (7, 136)], [251 * PS, 250 * PS, 249 * PS])
+
+
+@pytest.mark.parametrize("codes, periods", [([(7, 72), (8, 104)], [250 * PS, 251 * PS]),
+                                            ([(7, 72), (7, 72)], [250 * PS, 251 * PS]),
+                                            ([(7, 72), (7, 104)], [250 * PS, np.nan]),
+                                            ([(7, 72), (7, 104)], [250 * PS])])
+def test_local_line_refuses_garbled_input(codes, periods):
+    with pytest.raises(ValueError):
+        closed_loop.local_line(codes, periods)
+
+
+def test_top_ring_deck_sets_codes_at_the_logic_pins():
+    codes = [(7, 72), (7, 104), (7, 136)]
+    windows = closed_loop.top_windows(3)
+    deck, stop, saved = closed_loop.top_ring_deck("* header", "* cells", "* top", codes, windows)
+    sources = {fields[0]: fields for fields in element_lines(deck, "V")}
+    resistors = {fields[1]: fields[2] for fields in element_lines(deck, "R")}
+    for line in closed_loop.LINES_B + closed_loop.LINES_F:
+        assert sources[f"V{line}"][1] == f"{line}_q" and resistors[f"{line}_q"] == line
+    assert sources["Vb6"][3] == "{vdd}" and sources["Vb7"][3] == "{0}"
+    assert sources["Vf3"][3] == "{vdd}" and "PWL" in " ".join(sources["Vf7"]) and "PWL" in " ".join(sources["Vf8"])
+    assert not any(line.startswith("a") for line in deck.splitlines())
+    assert "Cclock clk_out 0 100f" in deck and "xtop.t0" in saved
+    assert stop == pytest.approx(windows[-1][2] + closed_loop.TOP_GAP)
+
+
+@pytest.mark.parametrize("fine, distance", [(104, 9), (96, 1), (95, 1), (111, 16), (5, 27), (250, 27)])
+def test_carry_distance(fine, distance):
+    assert closed_loop.carry_distance(fine) == distance
+
+
+def test_carry_distance_refuses_a_code_outside_the_range():
+    with pytest.raises(ValueError):
+        closed_loop.carry_distance(256)
 
 
 # DIVIDER AND FLOP DELAYS
@@ -420,9 +566,15 @@ def test_gains_grow_with_bandwidth():
 
 # READ-OUT BENCH: CYCLES AND TRUE PHASE
 
-@pytest.mark.parametrize("period, cycles", [(200e-12, 6), (299e-12, 6), (300e-12, 5), (400e-12, 5)])
-def test_cycles_per_reference(period, cycles):
-    assert readout.cycles_per_reference(period) == cycles
+@pytest.mark.parametrize("period", [200e-12, 400e-12])
+def test_cycles_per_reference(period):
+    assert readout.cycles_per_reference(period) == readout.CYCLES_PER_REFERENCE
+
+
+@pytest.mark.parametrize("period", [0.0, -200e-12])
+def test_cycles_per_reference_refuses_a_bad_period(period):
+    with pytest.raises(ValueError):
+        readout.cycles_per_reference(period)
 
 
 def t0_waves(period=200 * PS):
@@ -689,7 +841,34 @@ def test_transistor_deck_reaches_code_lines_through_pins(tmp_path):
     assert " b0 " in top and " f11 " in top and "ref_in" in top
     assert "ref_in" in capacitors
     assert "wdclk" in next(line for line in deck.splitlines() if line.startswith("alogic_in "))
-    assert stop == pytest.approx(2.6e-9 + 52e-9 + 0.5e-9)
+    assert stop == pytest.approx(2.6e-9 + 44e-9 + closed_loop.LAST_CKR_ROOM)
+    assert "xtrtol" not in deck
+
+
+def pulse_fields(fields):
+    return [float(value) for value in " ".join(fields[3:]).replace("PULSE(", "").replace(")", "").split()[2:]]
+
+
+def test_early_reference_puts_a_short_pulse_before_the_train():
+    lines = closed_loop.early_reference(2.9e-9, 11e-9)
+    sources = {fields[0]: fields for fields in element_lines("\n".join(lines), "V")}
+    early, train = sources["Vearly"], sources["Vref"]
+    assert train[2] == early[1] and early[2] == "0"
+    delay, rise, fall, high, period = pulse_fields(early)
+    assert (delay, high) == (closed_loop.EARLY_REF, closed_loop.EARLY_HIGH) and period > 11e-9
+    delay, rise, fall, high, period = pulse_fields(train)
+    assert delay == pytest.approx(2.9e-9) and period == pytest.approx(closed_loop.T_REF)
+    assert rise == fall == standins.REF_EDGE
+    resistors = {fields[0]: fields for fields in element_lines("\n".join(lines), "R")}
+    assert resistors["Rref"][1:] == [train[1], "ref_in", "50"]
+    (capacitor,) = element_lines("\n".join(lines), "C")
+    assert capacitor[1:3] == ["ref_in", "0"] and float(capacitor[3]) == pytest.approx(50e-15)
+    assert any(line.startswith("Vrst") and f"{closed_loop.EARLY_RELEASE:.4e}" in line for line in lines)
+
+
+def test_early_reference_refuses_a_train_inside_the_pulse():
+    with pytest.raises(ValueError):
+        closed_loop.early_reference(1.8e-9, 11e-9)
 
 
 # STARTING PHASE
@@ -722,6 +901,15 @@ def test_aligned_start_puts_aligning_edge_on_target(period, preset):
     edge = start + closed_loop.ALIGN_EDGE * closed_loop.T_REF + closed_loop.REF_DELAY
     phase = ((edge - rises[0]) / period) % 1.0
     assert phase == pytest.approx(closed_loop.target_phase(preset), abs=1e-6)
+
+
+@pytest.mark.parametrize("period", [248e-12, 251.3e-12])
+def test_aligned_start_on_the_first_train_edge(period):
+    rises = 0.137e-9 + period * np.arange(12)
+    start = closed_loop.aligned_start(rises, 0.2, 2.9e-9, align_edge=0, ring_start=1.6e-9)
+    assert 2.9e-9 <= start < 2.9e-9 + period
+    phase = ((start + closed_loop.REF_DELAY - rises[0]) / period) % 1.0
+    assert phase == pytest.approx(closed_loop.target_phase(0.2), abs=1e-6)
 
 
 def test_aligned_start_needs_ring_edges():
@@ -810,3 +998,14 @@ def test_code_periods_leave_out_other_bands():
     rows[2]["band"] = rows[5]["band"] = 1
     periods, codes = closed_loop.code_periods(rises, ckrs, rows, 0)
     assert list(codes) == [96, 104, 92, 101, 97]
+
+
+# RUN CPU
+
+def test_run_cpu_reads_the_last_figure_of_each_log(tmp_path):
+    (tmp_path / "ring" / "aim").mkdir(parents=True)
+    (tmp_path / "ring" / "aim" / "top.log").write_text("x\ncpu_seconds_of_process = 12.5\ncpu_seconds_of_process = 40.25\n")
+    (tmp_path / "settle").mkdir()
+    (tmp_path / "settle" / "settle.log").write_text("cpu_seconds_of_process = 900.000\n")
+    (tmp_path / "settle" / "broken.log").write_text("cpu_seconds_of_process = \n")
+    assert closed_loop.run_cpu(tmp_path) == {"ring/aim/top": 40.25, "settle/settle": 900.0}
