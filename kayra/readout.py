@@ -11,6 +11,8 @@ Reading = namedtuple("Reading", "F C m c_ref N")
 
 
 def _integer(name, value, low, high):
+    if type(value) is int and low <= value <= high:
+        return value
     if isinstance(value, bool) or not isinstance(value, int):
         raise TypeError(f"{name} must be an integer, got {type(value).__name__}")
     if not low <= value <= high:
