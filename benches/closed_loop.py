@@ -413,7 +413,7 @@ def aligned_start(t0_rises, preset_ui, earliest=EARLIEST_REF, delay=REF_DELAY, a
 def start_of_run(deck_for, folder, saved, t0, vdd, preset_ui, earliest=EARLIEST_REF, pre_stop=PRE_STOP,
                  **placing):
     """Run the deck up to just before the first edge it places, and place that edge."""
-    deck, _, _ = deck_for(earliest, pre_stop)
+    deck, _, _ = deck_for(folder, earliest, pre_stop)
     spice.run(deck, folder, "start", pre_stop * 1e9, priority="long")
     waves = spice.read_wrdata(Path(folder) / "waves.txt", saved)
     rises = measure.crossings(waves["time"], waves[t0], vdd / 2, "rise")
@@ -445,7 +445,7 @@ def transistor_stop(ref_start, cycles):
 
 # SETTLING RUN: behavioural ring and dividers
 
-def settle_deck(header, netlist, fit, ring, period, vvp, cycles, ref_start, stop=None):
+def settle_deck(header, netlist, fit, ring, period, vvp, run_folder, cycles, ref_start, stop=None):
     stop = stop or stop_time(ref_start, cycles)
     period_expr = standins.code_period_expr(fit, LINES_B, LINES_F)
     ring_lines, initial = standins.ring_lines(ring, period * 1e12, 0.0, period_expr=period_expr)
@@ -457,7 +457,8 @@ def settle_deck(header, netlist, fit, ring, period, vvp, cycles, ref_start, stop
     lines += ["Xretimer t0 ref ckr vdd 0 retimer",
               "Cckr ckr 0 4f",          # read-out register clock inputs of the counter cell
               "Ct0 t0 0 1.5f"]
-    lines += cosim.instance_lines(vvp, inputs=["ckr", "rst", "ref", "t0", "s0", "s1", "s2", "s3", "s4"])
+    lines += cosim.instance_lines(vvp, run_folder,
+                                  inputs=["ckr", "rst", "ref", "t0", "s0", "s1", "s2", "s3", "s4"])
     saved = ["t0", "ref", "ckr", "phi"]
     vectors = " ".join(f"v({name})" for name in saved)
     lines += [f".ic v(phi)={initial['phi']}", spice.TRANSIENT_OPTIONS, ".control",
@@ -469,7 +470,7 @@ def settle_deck(header, netlist, fit, ring, period, vvp, cycles, ref_start, stop
 
 # TRANSISTOR RUN: whole top
 
-def transistor_deck(header, netlist, top, vvp, cycles, ref_start, stop=None):
+def transistor_deck(header, netlist, top, vvp, run_folder, cycles, ref_start, stop=None):
     stop = stop or transistor_stop(ref_start, cycles)
     lines = ["loop on transistors, whole top", header, netlist, top, "",
              standins.SUPPLY] + early_reference(ref_start, stop)
@@ -477,7 +478,8 @@ def transistor_deck(header, netlist, top, vvp, cycles, ref_start, stop=None):
                  + " ".join(BITS) + " wdclk kayra")
     lines.append("Cclock clk_out 0 100f")  # root of the core clock tree
     lines += code_line_pins(LINES_B + LINES_F)
-    lines += cosim.instance_lines(vvp, rst_n="rst", wdclk="wdclk", b=[f"{line}_q" for line in LINES_B],
+    lines += cosim.instance_lines(vvp, run_folder, rst_n="rst", wdclk="wdclk",
+                                  b=[f"{line}_q" for line in LINES_B],
                                   f=[f"{line}_q" for line in LINES_F])
     start = " ".join(f"v(xtop.p{k})={{{'vdd' if k % 2 else 0}}}" for k in range(5))
     saved = ["xtop.t0", "xtop.ref", "ckr"]
@@ -845,20 +847,21 @@ def loop_bench(folder, corner):
                           extra=[defines, ROOT / "benches" / "dividers.sv", ROOT / "benches" / "settle.sv"],
                           top="loop_settle")
 
-        def deck_for(ref_start, stop=None):
-            return settle_deck(header, netlist, local, ring, period, vvp, SETTLE_CYCLES, ref_start, stop)
+        def deck_for(run_folder, ref_start, stop=None):
+            return settle_deck(header, netlist, local, ring, period, vvp, run_folder, SETTLE_CYCLES, ref_start,
+                               stop)
 
         ref_start = start_of_run(deck_for, settle_dir / "start", ["t0", "ref", "ckr", "phi"], "t0", vdd,
                                  SETTLE_PRESET_UI)
-        deck, stop, saved = deck_for(ref_start)
+        deck, stop, saved = deck_for(settle_dir, ref_start)
         spice.run(deck, settle_dir, "settle", stop * 1e9, priority="long")
         return saved
 
     def transistor_run():
         vvp = cosim.build(transistor_dir, logic_defines(setting, TRANSISTOR_PRESET_UI))
 
-        def deck_for(ref_start, stop=None):
-            return transistor_deck(header, netlist, top, vvp, TRANSISTOR_CYCLES, ref_start, stop)
+        def deck_for(run_folder, ref_start, stop=None):
+            return transistor_deck(header, netlist, top, vvp, run_folder, TRANSISTOR_CYCLES, ref_start, stop)
 
         # The samplers read the ring nodes, which lead t0 by the tap delay. Without it the aligning
         # word sat on the F = 9|0 boundary at tt and the logic started 0.1 UI short of the preset.
@@ -866,7 +869,7 @@ def loop_bench(folder, corner):
                                  "xtop.t0", vdd, TRANSISTOR_PRESET_UI, TRANSISTOR_EARLIEST_REF,
                                  TRANSISTOR_PRE_STOP, align_edge=0, ring_start=TRANSISTOR_RING_START,
                                  delay=REF_DELAY + ring.tap_delay_ps * 1e-12)
-        deck, stop, saved = deck_for(ref_start)
+        deck, stop, saved = deck_for(transistor_dir, ref_start)
         spice.run(deck, transistor_dir, "transistor", stop * 1e9, priority="long")
         return saved
 

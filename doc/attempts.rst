@@ -85,8 +85,8 @@ wander, checked with about 1 ps of phase modulation in lock. Figures from
      - KP and KI of the normal setting scaled in lock by a register ``lock_gain`` in sixteenths
        instead of a shift, under the same conditions as attempt 2, so that the gain can sit
        between the factors of 2 and 4. The scale was chosen from a sweep of the model's loop rows
-       on the tables and noise of the last whole CI run (``build/lead/lockgain`` scripts, not
-       under signoff): with a scale of 8/16 the bandwidth was 14.5 to 23.4 MHz at tt, 5.39 to
+       on the tables and noise of the whole CI run before this change, run by a script outside
+       signoff: with a scale of 8/16 the bandwidth was 14.5 to 23.4 MHz at tt, 5.39 to
        6.68 MHz at ss and 22.3 to 32.5 MHz at ff, with 52.4 degrees least and 2.90 ps at ss; with
        5/16 it was 6.44 to 8.47, 2.58 to 2.83 and 9.88 to 14.3 MHz, with 4.09 ps; with 4/16 it
        was 4.46 to 5.33, 1.89 to 2.06 and 6.80 to 8.77 MHz, with 5.02 ps at ss, so bandwidth_low
@@ -136,7 +136,7 @@ from the end the drift runs toward.
        1/16 steps and inside 10 to 20, at which a band locks with its fine code a tenth of the
        range from the end the drift runs toward (``kayra.model.figures.hop_start``); the model
        calibrates and starts at that word. The gains are those of attempt 3 above.
-     - On the tables of the last whole CI run (not under signoff): 3, 1 and 5 hops at tt, ss and
+     - On the same tables as attempt 3 above, outside signoff: 3, 1 and 5 hops at tt, ss and
        ff. At ss the FCW 20 case runs at FCW 19.4375 from band 2, fine 26, and hops once, with a
        peak of 0.151 UI and no loss of lock.
 

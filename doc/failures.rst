@@ -282,3 +282,15 @@ Noise at a bias point on the rail
 - Symptom: at ss one bias point gave a flat 87 uV/sqrt(Hz) and the white jitter came out at 1.8 ms.
 - Cause: the stage output was clipped to exactly vdd, which puts the PMOS at Vds = 0.
 - Fix: bias points are kept 1 mV inside the rails.
+
+Logic left unconnected in a clone with a capital in its path
+------------------------------------------------------------
+
+- Symptom: in a whole CI run the loop bench's settling run stopped at 90.6 ns at tt and the
+  transistor run's start deck at 103 ps at ff, after the same decks had run through in the work
+  tree; each log held "kayra.vvp: Unable to open input file" and a d_cosim with 0 inputs and 0
+  outputs.
+- Cause: ngspice lowercases the strings of a ``.model`` line, and the clone's folder held a
+  capital, so d_cosim got a path that did not exist and ran with the logic unconnected.
+- Fix: the deck gives the compiled logic's path relative to the folder ngspice runs in, and
+  ``kayra.cosim.instance_lines`` refuses a path that still holds a capital.

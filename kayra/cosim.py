@@ -1,4 +1,5 @@
 import math
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -87,17 +88,25 @@ def build(folder, defines=None, extra=(), top=None):
     return output
 
 
-def instance_lines(vvp, *, ckr="ckr", rst_n="rst_n", o=None, wdclk=None, b=None, f=None, vdd="vdd",
-                   name="logic", delay=EDGE, inputs=None):
+def instance_lines(vvp, run_folder, *, ckr="ckr", rst_n="rst_n", o=None, wdclk=None, b=None, f=None,
+                   vdd="vdd", name="logic", delay=EDGE, inputs=None):
     """Deck lines placing the logic between analog nodes: adc bridges, the d_cosim instance, dac bridges.
 
-    The input vector is ckr, rst_n, o0..o10, wdclk; without a wdclk node the watchdog clock is tied
-    to ground. inputs replaces the whole vector for a bench top that wraps kayra_cosim. vdd is a number
-    or the name of a deck parameter, and delay is the logic's output delay after CKR.
+    run_folder is where ngspice runs the deck. The input vector is ckr, rst_n, o0..o10, wdclk; without
+    a wdclk node the watchdog clock is tied to ground. inputs replaces the whole vector for a bench top
+    that wraps kayra_cosim. vdd is a number or the name of a deck parameter, and delay is the logic's
+    output delay after CKR.
     """
     vvp = Path(vvp).resolve()
     if not vvp.is_file():
         raise CosimError(f"compiled logic missing: {vvp}")
+
+    # ngspice lowercases the strings of a .model line, so a capital anywhere in the path to the logic
+    # leaves d_cosim with no file and the logic silently unconnected. The path is therefore given
+    # relative to the run folder, and refused if it still holds a capital.
+    where = os.path.relpath(vvp, Path(run_folder).resolve())
+    if where != where.lower():
+        raise CosimError(f"ngspice would lowercase the logic's path {where}; keep it free of capitals")
     o = [f"o{i}" for i in range(11)] if o is None else list(o)
     b = [f"b{i}" for i in range(31)] if b is None else list(b)
     f = [f"f{i}" for i in range(12)] if f is None else list(f)
@@ -122,7 +131,7 @@ def instance_lines(vvp, *, ckr="ckr", rst_n="rst_n", o=None, wdclk=None, b=None,
         f"a{name}_in [{' '.join(analog_in)}] [{' '.join(digital_in)}] {name}_adc",
         f".model {name}_adc adc_bridge in_low={half} in_high={half} rise_delay=1e-12 fall_delay=1e-12",
         f"a{name} [{' '.join(digital_in)}] [{' '.join(digital_out)}] {name}_cosim",
-        f'.model {name}_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={delay:g}',
+        f'.model {name}_cosim d_cosim simulation="ivlng" sim_args=["{where}"] delay={delay:g}',
         f"a{name}_out [{' '.join(digital_out)}] [{' '.join(b + f)}] {name}_dac",
         f".model {name}_dac dac_bridge out_low=0 out_high={high} t_rise={EDGE:g} t_fall={EDGE:g}",
     ]

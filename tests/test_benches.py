@@ -829,7 +829,7 @@ def test_driven_pin_refuses_a_bare_gate(resistance, load):
 def test_transistor_deck_reaches_code_lines_through_pins(tmp_path):
     vvp = tmp_path / "kayra.vvp"
     vvp.write_text("")
-    deck, stop, saved = closed_loop.transistor_deck("* header", "* cells", "* top", vvp, 10, 2.6e-9)
+    deck, stop, saved = closed_loop.transistor_deck("* header", "* cells", "* top", vvp, tmp_path, 10, 2.6e-9)
     bridge = next(line for line in deck.splitlines() if line.startswith("alogic_out "))
     driven = bridge.split("] [")[1].rstrip("] logic_dac").split()
     assert len(driven) == 43 and all(node.endswith("_q") for node in driven)

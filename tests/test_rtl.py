@@ -149,7 +149,7 @@ def test_structure_check_finds_a_falling_edge_flop(tmp_path):
 def test_cosim_build_and_lines(tmp_path):
     vvp = cosim.build(tmp_path, {"FCW_START": 16.25, "PRESET_FINE": 100, "LOG_FILE": "run.log"})
     assert vvp.is_file()
-    lines = cosim.instance_lines(vvp, vdd=0.7)
+    lines = cosim.instance_lines(vvp, tmp_path, vdd=0.7)
     bridge = next(line for line in lines if line.startswith("alogic_in "))
     nodes, _ = re.findall(r"\[([^\]]*)\]", bridge)
     assert nodes.split() == ["ckr", "rst_n", *(f"o{i}" for i in range(11)), "0"]
@@ -160,15 +160,32 @@ def test_cosim_build_and_lines(tmp_path):
     assert any('d_cosim simulation="ivlng"' in line for line in lines)
     assert any("in_low=0.35 in_high=0.35" in line for line in lines)
     assert any("t_rise=1e-11 t_fall=1e-11" in line for line in lines)
-    with_wdclk = cosim.instance_lines(vvp, wdclk="wdclk")
+    with_wdclk = cosim.instance_lines(vvp, tmp_path, wdclk="wdclk")
     bridge = next(line for line in with_wdclk if line.startswith("alogic_in "))
     assert re.findall(r"\[([^\]]*)\]", bridge)[0].split()[-1] == "wdclk"
+
+
+def test_cosim_path_is_relative_to_the_run_folder(tmp_path):
+    """ngspice lowercases a .model line, so the logic's path is relative and free of capitals."""
+    built = tmp_path / "logic"
+    vvp = cosim.build(built)
+    run = tmp_path / "logic" / "start"
+    run.mkdir()
+    for folder, expected in ((built, "kayra.vvp"), (run, "../kayra.vvp")):
+        line = next(line for line in cosim.instance_lines(vvp, folder) if " d_cosim " in line)
+        assert f'sim_args=["{expected}"]' in line
+
+
+def test_cosim_refuses_a_path_with_capitals(tmp_path):
+    vvp = cosim.build(tmp_path / "Logic")
+    with pytest.raises(cosim.CosimError, match="capitals"):
+        cosim.instance_lines(vvp, tmp_path)
 
 
 def test_cosim_refuses_a_vector_beyond_32_bits(tmp_path):
     vvp = cosim.build(tmp_path)
     with pytest.raises(ValueError, match="at most 32"):
-        cosim.instance_lines(vvp, inputs=[f"n{i}" for i in range(33)])
+        cosim.instance_lines(vvp, tmp_path, inputs=[f"n{i}" for i in range(33)])
 
 
 @pytest.mark.parametrize("step_cycle", [20, 7])
@@ -227,7 +244,7 @@ def test_cosim_in_ngspice(tmp_path):
         ".param vdd=0.7",
         "Vckr ckr 0 pulse(0 {vdd} 1n 30p 30p 1.97n 4n)",
         "Vrst rst_n 0 pwl(0 0 10n 0 10.1n {vdd})",
-        *sources, *cosim.instance_lines(vvp), *loads,
+        *sources, *cosim.instance_lines(vvp, tmp_path), *loads,
         ".options method=trap",
         ".control",
         "tran 2p 40n",
