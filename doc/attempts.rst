@@ -95,7 +95,10 @@ wander, checked with about 1 ps of phase modulation in lock. Figures from
        13.47 to 21.12 MHz at ff; margin 66.6, 69.9 and 60.9 degrees, so phase_margin is met at
        every corner; jitter at ss 3.50 ps (ring white noise 3.35 ps alone); lock time unchanged
        (6.50, 6.52, 6.14 us). The modulation check reads 15% below the prediction at tt, 26% above
-       at ss and 28% below at ff. bandwidth_high stays unmet at tt and ff.
+       at ss and 28% below at ff. bandwidth_high stays unmet at tt and ff. In the whole CI run that
+       followed, on its own tables: 7.39 to 11.42 MHz at tt, 3.13 to 3.71 MHz at ss, 14.90 to
+       22.41 MHz at ff; margin 67.4, 69.2 and 60.1 degrees; jitter 3.52 ps at ss, and 3.25 ps
+       with the sigma-delta held off, which was not looked into.
 
 Analysis: with lock on a level boundary the detector is bang-bang, and its gain is
 0.1 / (sqrt(2 pi) sigma) for an in-lock wander sigma. At ss the ring's own noise sets the wander
@@ -105,7 +108,7 @@ any one in-lock gain the bandwidth at ff is 4.3 to 5.5 times that at ss in the s
 while the row's window from 2 to 6 MHz spans 3 times, and the jitter at ss rises past 5 ps once
 the bandwidth there falls to 2 MHz. No fixed gain meets bandwidth_low, bandwidth_high and jitter at
 once with this quantiser, so bandwidth_high stays unmet after three attempts. Its best figure is
-21.1 MHz with the kept scale of 6/16, and 8.8 MHz with 4/16, which fails bandwidth_low and jitter.
+22.4 MHz at ff in the whole CI run with the kept scale of 6/16, and 8.8 MHz with 4/16 on the earlier tables, which fails bandwidth_low and jitter.
 The way out is a detector whose gain does not rest on the wander: a phase quantiser whose level
 is near the wander (several times finer than a tenth of the period), or an in-lock gain that the
 logic calibrates from the detector's measured response to a known modulation of the reference
@@ -138,7 +141,8 @@ from the end the drift runs toward.
        calibrates and starts at that word. The gains are those of attempt 3 above.
      - On the same tables as attempt 3 above, outside signoff: 3, 1 and 5 hops at tt, ss and
        ff. At ss the FCW 20 case runs at FCW 19.4375 from band 2, fine 26, and hops once, with a
-       peak of 0.151 UI and no loss of lock.
+       peak of 0.151 UI and no loss of lock. The whole CI run that followed gave 3, 1 and 5 hops,
+       a peak of 0.150 UI and no loss of lock, so hop_ramp_hops is met.
 
 Analysis: at ss, FCW 20 lies on the fastest band, where the drift runs toward an end with no
 band beyond it, so the start one tenth from that end is found at the nearest word a band holds

@@ -107,7 +107,11 @@ First review
      - moderate
      - A first-order sigma-delta on the fine code's least bit.
      - RTL test of the sigma-delta average; the model bench prints the jitter with the
-       sigma-delta held off beside the row (5.47 ps against 2.32 ps at ss in the CI run).
+       sigma-delta held off beside the row. With the in-lock gains scaled by 6/16 the whole CI run
+       gave 3.25 ps with it held off against 3.52 ps with it at ss, where the gains at full scale
+       had given 5.47 against 2.32 ps, so at the lower bandwidth the sigma-delta no longer lowers
+       the estimate. Why was not looked into; the item stays open in the attempts on unmet rows
+       under the bandwidth rows.
    * - DR14
      - A fine range of 1.6 band units leaves about 32% overlap at ff once wire load compresses
        the fine cells.
@@ -255,7 +259,8 @@ CI run of the first transistor loop, with short decks and cycle models to show e
      - Every ngspice run takes one of eight slots shared by all benches, the long transistor runs
        first, ring transients are short, and each bench prints its CPU minutes from the process.
      - Slot tests in ``tests/test_benches.py``; CI time and per-bench CPU minutes in the run-time
-       notes.
+       notes. The whole CI run took 56 minutes; the read-out, model and loop benches stay over
+       their shares, listed in ``signoff/pending`` as cpu_shares.
    * - R10
      - The binary fine cells were sized against a fixed wire, so the step at a carry ran from
        0.06 to 1.99 LSB over the corners.

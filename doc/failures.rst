@@ -219,8 +219,8 @@ Loop bandwidth several times its setting in lock
   3.5 MHz, with 31.4 degrees of margin at ff.
 - Cause: lock sits on a quantiser boundary, where the detector acts bang-bang with a gain of
   0.1 / (sqrt(2 pi) sigma), 3 to 10 at the in-lock wander of 0.004 to 0.015 UI.
-- Fix: in lock the normal gains are scaled by ``lock_gain``/16 (6/16), which gave 60.9 degrees or
-  more at every corner on the tables of the last whole CI run (model). The bandwidth still spreads
+- Fix: in lock the normal gains are scaled by ``lock_gain``/16 (6/16), which gave 60.1 degrees or
+  more at every corner in the whole CI run (model). The bandwidth still spreads
   with the wander, which the ring's noise sets at ss and the sigma-delta's limit cycle at tt and
   ff, so bandwidth_high stays unmet (attempts on unmet rows).
 

@@ -33,9 +33,10 @@ of the loop bench take theirs first. Each run is single-threaded.
 Bench CPU time
 --------------
 
-The figures below come from single-bench runs at one corner with ``signoff sim`` while the other
-benches were being built on the same machine (schematic, the model rows from the model on
-schematic tables). The whole CI run is in the next section.
+The figures below come from single-bench runs at one corner with ``signoff sim`` while other
+benches ran on the same machine, at a load of 5 to 8 (schematic, the model rows from the model on
+schematic tables), after the changes that cut each bench's time. The whole CI run is in the next
+section.
 
 .. list-table::
    :header-rows: 1
@@ -44,31 +45,37 @@ schematic tables). The whole CI run is in the next section.
      - Corner
      - CPU minutes
      - Share in the plan, all corners
-   * - ``loop`` (tuning, delays, settling run 19.4, transistor run 23.4)
-     - tt
-     - 62.6
-     - 110
-   * - ``loop`` (settling run 18.0, transistor run 20.6)
-     - ff
-     - 54.1
-     -
-   * - ``model`` (ring transients 21.9 at ss, noise 3.9, cycle model about 11.7)
+   * - ``loop`` (coarse tuning 3.2, whole-top aim and local decks 6.4, delays 1.7, settling run
+       11.5, transistor run 17.5 at tt)
      - tt, ss, ff
-     - 36.7, 37.7, 28.7
+     - 40.4, 43.1, 36.2
+     - 110
+   * - ``readout`` (shapes 1.6, walk at 2.5 GHz 39.8, walk at 5.0 GHz 11.0, retimer 2.6 at tt)
+     - tt, ss
+     - 55.0, 54.6
+     - 60
+   * - ``model`` (table decks 9.0, ISF 1.9, cycle model 6.3 at tt)
+     - tt, ss
+     - 17.3, 19.5
      - 45
    * - ``logic`` (26 cocotb cases and the reset test)
      - none
-     - 2.6
+     - 2.1
      - 15 with the flow
-   * - ``readout`` (two 2.5 GHz slices of sixteen)
-     - tt
-     - 6.8 and 6.4 each
-     - 60
 
-The loop and model benches are each about 1.7 and 2.4 times their shares, and the read-out bench
-at that slice cost needs about 70 CPU minutes a corner against 20. The ring transients of the
-tuning and the tables cost 50 to 65 s a code since every ring deck carries the real samplers and
-measures one cycle on each side of a reference edge.
+What was cut: the read-out bench takes its two codes from the corner's tuning line with one shape
+run each instead of ten tuning transients, and a reference cycle holds four ring cycles and the
+walk's stride instead of five or six; the model bench runs each table code in its own deck at that
+code's step; the loop bench tunes coarsely on four codes and sets its code and K on two whole-top
+decks, and its runs are shorter.
+
+The read-out bench stays about 2.7 times its share. Its walk is 300 reference cycles of at least
+4.25 ring cycles, about 425 ns of the read-out blocks on transistors (423 devices), and every time
+point of it sits at the 3 ps maximum step with 3.8 Newton iterations a point, about 7 s of CPU a
+simulated nanosecond at 5.0 GHz. Larger steps stopped the deck at the first REF edge (see the
+design failures), and looser tolerances saved 2 to 4%. Reaching the share would take a device-step
+about three times cheaper or fewer walk points, which the check does not allow. The model bench
+is 10 to 30% over its share; about 70% of its cycle model's time is the bit-true controller.
 
 Ring shortcut
 -------------
@@ -79,13 +86,24 @@ over two reference periods. At tt (schematic) the shortcut read the frequency 0.
 fine 0, 0.120% low at band 16, fine 128 and 0.133% low at band 31, fine 255, for 145 s of CPU
 against 702 s. The check has not been run at ss and ff.
 
+Read-out shortcut
+-----------------
+
+``make readout_check`` compares the read-out bench's shortcuts with its former settings at tt
+(schematic, a development header outside signoff, 29.5 CPU minutes). The code taken from the
+tuning line gave the ring stand-in's edge within 0.31 ps, its tap delay within 0.07 ps and its tap
+edge within 0.07 ps of the code from the ten-code fit. At four walk points a target, the reference
+period of four ring cycles and the stride read the same F, the same m and the same phase error as
+the former period of five or six cycles, with CKR within 0.033 ps. The check has not been run at ss
+and ff.
+
 Whole CI run
 ------------
 
-One ``.ci/run`` in a clean clone with an empty HOME on this 8-core machine took 4558 s (76 minutes):
-about 4 minutes for the environment and 602 tests, 72 minutes for the spec check of ``signoff run``
-and 134 s for the logic fault. Each bench's CPU minutes, as it
-printed them (schematic runs, the model rows from the model):
+One ``.ci/run`` in a clean clone with an empty HOME on this 8-core machine took 3381 s (56
+minutes): about 3 minutes for the environment and 724 tests, 52.7 minutes for the spec check of
+``signoff run`` and 135 s for the logic fault. Each bench's CPU minutes, as it printed them
+(schematic runs, the model rows from the model):
 
 .. list-table::
    :header-rows: 1
@@ -97,34 +115,36 @@ printed them (schematic runs, the model rows from the model):
      - All corners
      - Share in the plan
    * - ``loop``
-     - 57.4
-     - 50.1
-     - 55.6
-     - 163.1
+     - 45.5
+     - 45.1
+     - 47.5
+     - 138.2
      - 110
    * - ``readout``
-     - 92.4
-     - 90.1
-     - 87.9
-     - 270.4
+     - 56.7
+     - 60.4
+     - 58.4
+     - 175.4
      - 60
    * - ``model``
-     - 34.5
-     - 39.8
-     - 27.8
-     - 102.1
+     - 23.6
+     - 25.2
+     - 20.9
+     - 69.7
      - 45
    * - ``logic``
-     - 2.1
+     - 2.3
      -
      -
-     - 2.1
+     - 2.3
      - 15 with the flow
 
-The run took far longer than the 60 minutes CI must stay within, and the shares of the plan are
-missed by the read-out bench (4.5 times), the model bench (2.3 times) and the loop bench (1.5
-times). The eight shared slots kept the machine at a load near 8, and the transistor runs of the
-loop bench started as soon as their tuning had run. The read-out walk (sixteen slices of the
-read-out blocks on transistors a corner, about 6 CPU minutes each) and the ring transients with the
-real sampler load (50 to 65 s a code) are the parts to shorten. This stands in ``signoff/pending``
-as ci_time.
+The run stays within the 60 minutes CI must keep to, but the shares of the plan are still missed
+by the read-out bench (2.9 times), the model bench (1.5 times) and the loop bench (1.3 times);
+this stands in ``signoff/pending`` as cpu_shares. In the loaded run the loop bench's settling run
+took about 950 s of CPU a corner against 692 s alone, and the model bench's two cycle-model
+workers a corner run beside the eight ngspice slots, so the load rose to about 11 while they ran.
+The read-out slices, which take their slots first, held back the loop bench's tuning, and the loop
+bench's transistor runs began about 35 minutes into the spec check. The run before it, with the
+former benches, took 4558 s (76 minutes), with 270, 163 and 102 CPU minutes for the read-out, loop
+and model benches.

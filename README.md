@@ -27,7 +27,7 @@ analog blocks are hand-written ngspice subcircuits, and the loop logic is System
 ## Results
 
 Each figure comes from the whole CI run of this version (`.ci/run` in a clean clone, `signoff run`
-on `signoff/kayra.toml`, 76 minutes) unless the row names another run. The transistor rows are schematic
+on `signoff/kayra.toml`, 56 minutes) unless the row names another run. The transistor rows are schematic
 runs; the model rows come from the phase-domain model on oscillator tables and noise that the model
 bench measures on the schematic at the same corner. Every row not met stands in `signoff/pending`
 with its reason, and the attempts on unmet rows are in `doc/attempts.rst`.
@@ -36,24 +36,26 @@ with its reason, and the attempts on unmet rows are in `doc/attempts.rst`.
 |---|---|---|---|---|---|
 | lock_tt, lock_corners (schematic) | at least 1 | 1 | 1 | 1 | `loop` bench, settling run: behavioural ring and dividers fitted at the corner, receiver, samplers and retimer on transistors, RTL in d_cosim |
 | count_errors (schematic) | at most 0 | 0 of 11 | 0 of 11 | 0 of 11 | `loop` bench: eleven reference cycles of the whole transistor top started in lock |
-| correction_sign (schematic) | at least 1 | 0 (fell 0.025 UI) | 0 (grew 0.142 UI) | 1 (fell 0.225 UI) | the same run, error measured on the waveform; unmet |
-| model_agreement | at most 20% | 7.7% | 7.7% | 8.0% | `loop` bench, settling run against the bit-true model from the same start |
-| readout_errors (schematic) | at most 0 | 0 of 304 | 0 of 304 | 0 of 304 | `readout` bench, REF walked in 2 ps steps at 2.5 and 5.0 GHz |
-| bandwidth_low, bandwidth_high (model) | 2 to 6 MHz | 36.7 to 43.1 | 18.9 to 28.4 | 43.8 to 47.4 | `model` bench, FCW 10 to 20, quantiser gain at the in-lock wander; unmet |
-| phase_margin (model) | at least 50 deg | 39.3 | 55.8 | 31.4 | the same; unmet at tt and ff |
-| lock_time (model) | at most 15 us | 6.50 | 6.52 | 6.14 | the same, FCW 10 to 20 at 0 and 105 C |
-| ramp_phase, ramp_lock_loss (model) | 0.5 UI, 0 | 0.103, 0 | 0.028, 0 | 0.103, 0 | the same |
-| hop_ramp_phase, hop_ramp_lock_loss, hop_ramp_hops (model) | 0.5 UI, 0, at least 1 | 0.108, 0, 2 | 0.085, 0, 0 | 0.104, 0, 3 | the same; hops unmet at ss |
-| adaptive_makeup (model) | at most 10% | 0.00 | 0.01 | 0.00 | the same, droops of 10, 20 and 35 mV |
-| jitter (model, estimate) | at most 5 ps | | 2.32 | | the same, 4.0 GHz, 10 kHz to 100 MHz |
-| reference_spur (model, stretch) | at most -35 dBc | -117.8 | -109.5 | -120.9 | the same |
+| correction_sign (schematic) | at least 1 | 1 (fell 0.150 UI) | 0 (fell 0.058 UI) | 1 (fell 0.175 UI) | the same run, error measured on the waveform; unmet at ss |
+| model_agreement | at most 20% | 7.4% | 7.4% | 7.7% | `loop` bench, settling run against the bit-true model from the same start |
+| readout_errors (schematic) | at most 0 | 0 of 300 | 0 of 300 | 0 of 300 | `readout` bench, REF at every 2 ps point of one ring period at 2.5 and 5.0 GHz |
+| bandwidth_low, bandwidth_high (model) | 2 to 6 MHz | 7.39 to 11.42 | 3.13 to 3.71 | 14.90 to 22.41 | `model` bench, FCW 10 to 20, quantiser gain at the in-lock wander; bandwidth_high unmet at tt and ff |
+| phase_margin (model) | at least 50 deg | 67.4 | 69.2 | 60.1 | the same |
+| lock_time (model) | at most 15 us | 6.50 | 6.51 | 6.19 | the same, FCW 10 to 20 at 0 and 105 C |
+| ramp_phase, ramp_lock_loss (model) | 0.5 UI, 0 | 0.109, 0 | 0.049, 0 | 0.109, 0 | the same |
+| hop_ramp_phase, hop_ramp_lock_loss, hop_ramp_hops (model) | 0.5 UI, 0, at least 1 | 0.130, 0, 3 | 0.150, 0, 1 | 0.112, 0, 5 | the same, at the command word nearest 10, 15 and 20 where a band locks a tenth from the end of its fine range |
+| adaptive_makeup (model) | at most 10% | 0.11 | 0.01 | 0.00 | the same, droops of 10, 20 and 35 mV |
+| jitter (model, estimate) | at most 5 ps | | 3.52 | | the same, 4.0 GHz, 10 kHz to 100 MHz |
+| reference_spur (model, stretch) | at most -35 dBc | -119.6 | -109.0 | -131.6 | the same |
 | logic_failures, logic_cases, reset_unknowns | 0, at least 10, 0 | 0, 27, 0 | | | `logic` bench (cocotb on Icarus, RTL closed around the model's plant and compared with its Python copy every edge) |
 
 The jitter figure is an estimate from simulated sensitivities and device noise: ngspice has no
 periodic noise analysis and its devices are silent in transient. In the CI run at ss the ring's
-white FM gave 2.31 ps alone and 91% of the power the device sources add, its flicker FM 1.21 ps
-and 9%, and the quantiser with the sigma-delta 1.03 ps with no device noise; with the sigma-delta
-held off the total was 5.47 ps.
+white FM gave 3.37 ps alone and 96% of the power the device sources add, its flicker FM 0.95 ps
+and 4%, and the quantiser with the sigma-delta 0.66 ps with no device noise; with the sigma-delta
+held off the total was 3.25 ps, below the total with it, which was not looked into. In lock the normal loop gains are scaled by 6/16, since the
+quantiser acts bang-bang there; that meets the margin at every corner, while the bandwidth at tt
+and ff stays above 6 MHz.
 
 The retimer's regeneration constant, measured by the read-out bench in the CI run (schematic), is
 2.005 ps at tt, 2.819 ps at ss and 1.607 ps at ff, which gives an MTBF of 1.44e6 years at 5.0 GHz
