@@ -15,10 +15,8 @@ from kayra import readout as rule  # noqa: E402
 from kayra import cosim  # noqa: E402
 from kayra.cosim import CYCLE_COLUMNS, STATES  # noqa: E402
 from kayra.spice import SimulationError  # noqa: E402
+from synthetic_waves import PS, RAMP, VDD, pulses, steps  # noqa: E402
 
-PS = 1e-12
-VDD = 0.7
-RAMP = 10 * PS
 BITS = [f"o{i}" for i in range(11)]
 
 
@@ -26,23 +24,6 @@ BITS = [f"o{i}" for i in range(11)]
 
 def grid(stop):
     return np.arange(0.0, stop, 1 * PS)
-
-
-def steps(time, at, values, first=0.0):
-    """Holds each value from its time on, with a linear ramp centred on that time."""
-    knots, levels, level = [time[0]], [first], first
-    for moment, value in zip(at, values):
-        knots += [moment - RAMP / 2, moment + RAMP / 2]
-        levels += [level, value]
-        level = value
-    knots.append(time[-1])
-    levels.append(level)
-    return np.interp(time, knots, levels)
-
-
-def pulses(time, rises, width):
-    at = np.sort(np.concatenate([rises, np.asarray(rises) + width]))
-    return steps(time, at, [VDD, 0.0] * len(rises))
 
 
 def clock(time, first_rise, period):

@@ -396,24 +396,7 @@ def test_ring_shape_passes_a_failed_run_on(monkeypatch, tmp_path):
 
 import readout_check  # noqa: E402
 
-PS = 1e-12
-VDD = 0.7
-
-
-def ramps(time, at, levels, first=0.0, edge=10 * PS):
-    knots, values, level = [time[0]], [first], first
-    for moment, value in zip(at, levels):
-        knots += [moment - edge / 2, moment + edge / 2]
-        values += [level, value]
-        level = value
-    knots.append(time[-1])
-    values.append(level)
-    return np.interp(time, knots, values)
-
-
-def pulse_train(time, rises, width):
-    at = np.sort(np.concatenate([rises, np.asarray(rises) + width]))
-    return ramps(time, at, [VDD, 0.0] * len(rises))
+from synthetic_waves import PS, VDD, pulses, steps  # noqa: E402
 
 
 def point_waves(ckr_delay=310 * PS, ring=200 * PS, cycles=5, ref_period=800 * PS, phase=0.37):
@@ -427,10 +410,10 @@ def point_waves(ckr_delay=310 * PS, ring=200 * PS, cycles=5, ref_period=800 * PS
         count = int(np.sum(rises <= edge))
         fraction = int((edge - rises[count - 1]) / ring * 10)
         words.append(readout.encode(count, fraction, readout.retimer_late(fraction)))
-    waves = {"time": time, "t0": pulse_train(time, rises, ring / 2),
-             "ref": pulse_train(time, refs, ref_period / 2), "ckr": pulse_train(time, ckrs, ref_period / 2)}
+    waves = {"time": time, "t0": pulses(time, rises, ring / 2),
+             "ref": pulses(time, refs, ref_period / 2), "ckr": pulses(time, ckrs, ref_period / 2)}
     for index, bit in enumerate(bench.BITS):
-        waves[bit] = ramps(time, ckrs + 40 * PS, [VDD * (word >> index & 1) for word in words])
+        waves[bit] = steps(time, ckrs + 40 * PS, [VDD * (word >> index & 1) for word in words])
     return waves
 
 
