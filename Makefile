@@ -2,8 +2,10 @@ PYTHON ?= python3
 VENV := build/venv
 VPY := $(VENV)/bin/python
 TOOLS := ngspice iverilog vvp verilator yosys signoff
+CROSSING_BENCHES ?= --bench droop --bench mismatch --bench readout
 
-.PHONY: setup tools test signoff loop readout model logic ring_check readout_check plots clean
+.PHONY: setup tools test signoff loop readout model logic osc droop codestep mismatch ring_check readout_check \
+	wireload crossings plots clean
 
 setup: tools $(VENV)/.done
 
@@ -26,8 +28,22 @@ test: setup
 signoff: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) signoff run signoff/kayra.toml
 
-loop readout model logic: setup
+loop readout model logic droop mismatch: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) signoff sim signoff/kayra.toml $@ --corner tt
+
+# Benches held out of the configuration until they fit their CPU share; run outside signoff at
+# every corner (and for osc both temperature ends); need KAYRA_KIT_CELLS
+osc: setup
+	@test -n "$$KAYRA_KIT_CELLS" || { echo "osc needs KAYRA_KIT_CELLS, an ngspice copy of the kit's code-line buffer"; exit 1; }
+	for corner in tt ss ff; do for temp in 0 105; do \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) $(VPY) benches/osc.py --corner $$corner --temp $$temp \
+	  || exit 1; done; done | tee build/osc.log
+
+codestep: setup
+	@test -n "$$KAYRA_KIT_CELLS" || { echo "codestep needs KAYRA_KIT_CELLS, an ngspice copy of the kit's code-line buffer"; exit 1; }
+	for corner in tt ss ff; do \
+	  SIGNOFF_CORNER=$$corner PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) $(VPY) benches/codestep.py \
+	  || exit 1; done | tee build/codestep.log
 
 # Ring shortcut (few cycles at a sixtieth of the period) against 2 ps runs; needs KAYRA_KIT_CELLS
 ring_check: setup
@@ -40,6 +56,20 @@ readout_check: setup
 	@test -n "$$KAYRA_KIT_CELLS" || { echo "readout_check needs KAYRA_KIT_CELLS, an ngspice copy of the kit's code-line buffer"; exit 1; }
 	mkdir -p build
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) $(VPY) benches/readout_check.py | tee build/readout_check.log
+
+# Every transistor row as is and with wire_c doubled, side by side
+wireload: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) $(VPY) benches/compare_runs.py --at wire_c=3e-16 \
+	  --out build/wireload | tee build/wireload.log
+
+# Each block's shortest bench at the crossings of the specification's ranges
+crossings: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) sh -c '\
+	  $(VPY) benches/compare_runs.py --corner ss --at temp=0 --out build/crossings/ss_cold $(CROSSING_BENCHES); \
+	  $(VPY) benches/compare_runs.py --corner ff --at temp=105 --at vdd=0.665 --out build/crossings/ff_hot_low $(CROSSING_BENCHES); \
+	  $(VPY) benches/compare_runs.py --corner ss --at cap_scale=0.85 --out build/crossings/ss_small_c $(CROSSING_BENCHES); \
+	  $(VPY) benches/compare_runs.py --corner ff --at cap_scale=1.15 --out build/crossings/ff_large_c $(CROSSING_BENCHES)' \
+	  | tee build/crossings.log
 
 clean:
 	rm -rf build

@@ -914,6 +914,8 @@ def main(argv):
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "bench" / "loop" / corner))
     folder.mkdir(parents=True, exist_ok=True)
+    # The tuning decks lead to the two longest runs of CI, so they take slots ahead of every other bench.
+    spice.DEFAULT_PRIORITY = "first"
     try:
         loop_bench(folder, corner)
     finally:

@@ -17,7 +17,7 @@ import standins  # noqa: E402
 TARGETS = (2.5e9, 5.0e9)
 WALK_STEP = 2e-12
 WARMUP = 2                   # reference cycles before the first decoded one
-MAX_STEP = 3e-12             # 2 ps cost 40% more, and a REF edge stopped trap at 5 ps and gear at 4 ps
+FIXED_STEP = 3e-12           # the loop bench's delay decks, and the walk before it followed the retimer's tau
 OUTPUT_LOAD = 0.5e-15        # logic input on each read-out bit
 BITS = [f"o{i}" for i in range(11)]
 SLICE_LENGTH = 110e-9        # simulated time of one walk slice
@@ -35,6 +35,24 @@ def cycles_per_reference(period):
     if not period > 0:
         raise ValueError(f"ring period must be positive, got {period!r}")
     return CYCLES_PER_REFERENCE
+
+
+# Trapezoidal steps through a regenerating latch turn singular at twice its time constant, where
+# 2C/h meets the loop's transconductance, and Newton then stops at delmin/8. So the walk's maximum
+# step is a fixed share of 2 tau of the fastest latch in the deck, the retimer's first flop, measured
+# at the corner. At tt (tau 2.0 ps) 4 ps stopped the deck at the first REF edge and 3.5 ps ran,
+# and ff (tau 1.6 ps) keeps the 3 ps it ran at before. Steps past 3.5 ps took over eight Newton
+# iterations a point even where they ran, and at ss (tau 2.8 ps) 4.5 ps stopped 37 ps after a
+# REF edge, so 3.5 ps is the most at any corner.
+STEP_PER_TAU = 1.85
+LARGEST_STEP = 3.5e-12
+
+
+def walk_max_step(tau):
+    """Maximum transient step of the walk from the retimer's regeneration time constant."""
+    if not (math.isfinite(tau) and tau > 0):
+        raise ValueError(f"regeneration time constant must be positive, got {tau!r}")
+    return min(LARGEST_STEP, round(STEP_PER_TAU * tau / 1e-13) * 1e-13)
 
 
 def walk_points(period):
@@ -109,7 +127,8 @@ def ring_shape(target, folder, corner, estimate=None):
 
 # READ-OUT DECK
 
-def slice_deck(header, netlist, ring, period, ref_period, first_point, points, extra_saved=()):
+def slice_deck(header, netlist, ring, period, ref_period, first_point, points, extra_saved=(),
+               max_step=FIXED_STEP):
     """Read-out blocks on transistors with a ring stand-in, REF moving ref_period on each cycle."""
     start = 0.5e-9
     # A slice starts where the previous one ends, at the ring phase its first cycle has in one long run.
@@ -130,15 +149,16 @@ def slice_deck(header, netlist, ring, period, ref_period, first_point, points, e
     saved = ["t0", "ref", "ckr"] + BITS + list(extra_saved)
     vectors = " ".join(f"v({name})" for name in saved)
     lines += [f".ic v(phi)={initial['phi']:.6f}", spice.TRANSIENT_OPTIONS, ".control",
-              f"save {vectors}", f"tran 1p {stop:.4e} 0 {MAX_STEP:.0e} uic",
+              f"save {vectors}", f"tran 1p {stop:.4e} 0 {max_step:.2e} uic",
               f"wrdata slice.txt {vectors}", "let tran_end = time[length(time)-1]",
               "print tran_end", ".endc", ".end", ""]
     return "\n".join(lines), saved, stop
 
 
 def run_slice(args):
-    header, netlist, ring, period, ref_period, first, points, folder = args
-    deck, saved, stop = slice_deck(header, netlist, ring, period, ref_period, first, points)
+    header, netlist, ring, period, ref_period, first, points, folder, max_step = args
+    deck, saved, stop = slice_deck(header, netlist, ring, period, ref_period, first, points,
+                                   max_step=max_step)
     spice.run(deck, folder, "slice", stop_ns=stop * 1e9, priority="long")
     return spice.read_wrdata(Path(folder) / "slice.txt", saved)
 
@@ -182,10 +202,10 @@ def slice_errors(waves, vdd, cycles_per_ref):
     return standins.phase_errors(decoded, truth)[1:]
 
 
-def walk_jobs(header, netlist, ring, target, folder):
+def walk_jobs(header, netlist, ring, target, folder, max_step):
     period = 1.0 / target
     ref_period = reference_period(period)
-    return [(header, netlist, ring, period, ref_period, first, count, Path(folder) / f"slice{index}")
+    return [(header, netlist, ring, period, ref_period, first, count, Path(folder) / f"slice{index}", max_step)
             for index, (first, count) in enumerate(slice_starts(walk_points(period), ref_period))]
 
 
@@ -198,19 +218,21 @@ def main():
     vdd = osc.supply_of(header)
     names = {target: f"{target / 1e9:.1f}" for target in TARGETS}
 
-    # RING AT EACH TARGET
-    with ThreadPoolExecutor(max_workers=len(TARGETS)) as pool:
+    # RING AT EACH TARGET AND RETIMER
+    with ThreadPoolExecutor(max_workers=len(TARGETS) + 1) as pool:
+        regeneration = pool.submit(metastability.measure, corner, folder / "retimer")
         shapes = dict(zip(TARGETS, pool.map(
             lambda target: ring_shape(target, folder / f"shape_{names[target]}", corner), TARGETS)))
-
-    # WALK AND RETIMER
-    jobs = [(target, job) for target in TARGETS
-            for job in walk_jobs(header, netlist, shapes[target][3], target, folder / f"walk_{names[target]}")]
-    order = sorted(range(len(jobs)), key=lambda index: -jobs[index][1][4] * jobs[index][1][6])
-    with ThreadPoolExecutor(max_workers=len(jobs) + 1) as pool:
-        regeneration = pool.submit(metastability.measure, corner, folder / "retimer")
-        waves = dict(zip(order, pool.map(run_slice, [jobs[index][1] for index in order])))
         regeneration = regeneration.result()
+    max_step = walk_max_step(regeneration["tau"])
+
+    # WALK
+    jobs = [(target, job) for target in TARGETS
+            for job in walk_jobs(header, netlist, shapes[target][3], target, folder / f"walk_{names[target]}",
+                                 max_step)]
+    order = sorted(range(len(jobs)), key=lambda index: -jobs[index][1][4] * jobs[index][1][6])
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        waves = dict(zip(order, pool.map(run_slice, [jobs[index][1] for index in order])))
 
     # DECODED COUNT AGAINST THE WAVEFORM
     total_errors, worst = 0, 0.0
@@ -234,6 +256,7 @@ def main():
         print(f"count_errors_{tag} = {count}")
         print(f"cycles_{tag} = {len(errors)}")
 
+    print(f"# walk at a maximum step of {max_step * 1e12:.1f} ps, {STEP_PER_TAU} tau of the retimer's first flop")
     print(f"worst_phase_error_ui = {worst:.3f}")
     print(f"count_errors = {total_errors}")
 

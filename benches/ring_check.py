@@ -32,9 +32,11 @@ def reference_period(code, folder, corner):
 
 
 def check(corner, folder, jobs):
+    # the osc bench's shortcut, with the code lines from sources, where the reference has kit buffers
     def shortcut(item):
         index, code = item
-        return osc.frequencies([code], folder / f"short{index}", corner)[0]
+        found, _ = osc.linked_frequencies([code], folder / f"short{index}", corner, both=[code], drive="source")
+        return osc.both_states(found[0]), found[0][True] / found[0][False] - 1.0
 
     def fine(item):
         index, code = item
@@ -49,12 +51,14 @@ def check(corner, folder, jobs):
     finished = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     worst = 0.0
-    for (band, fine_code), short, reference in zip(CODES, quick, slow):
+    for (band, fine_code), (short, split), reference in zip(CODES, quick, slow):
         error = (short / reference - 1.0) * 100
         worst = max(worst, abs(error))
         say(f"{corner} band {band:2d} fine {fine_code:3d}: shortcut {short / 1e9:.4f} GHz, "
-            f"2 ps over {MEASURE_REF_CYCLES} REF periods {reference / 1e9:.4f} GHz, {error:+.3f}%")
+            f"2 ps over {MEASURE_REF_CYCLES} REF periods {reference / 1e9:.4f} GHz, {error:+.3f}%, "
+            f"REF high over low {split * 100:+.3f}%")
         say(f"shortcut_error_{corner}_b{band}_f{fine_code}_pct = {error:.4f}")
+        say(f"ref_state_split_{corner}_b{band}_f{fine_code}_pct = {split * 100:.4f}")
     say(f"shortcut_worst_{corner}_pct = {worst:.4f}")
     say(f"cpu_{corner}_shortcut_s = {middle - started:.1f}")
     say(f"cpu_{corner}_fine_s = {finished - middle:.1f}")

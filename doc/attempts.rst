@@ -41,11 +41,26 @@ outside signoff with each corner's kit header.
        plates it drives, so each toggle moves every other cell. The ring grew from 235 to 389
        devices. Reverted.
 
+   * - 4
+     - Every fine cell is n copies of one unit (capacitor, one-fin switch, plate wire and
+       holding resistor all scale with n), with the unit's plate wire a thirty-second of a routed
+       plate, so a 32-unit thermometer cell carries the 0.15 fF of one plate and the binary cells
+       the matching fraction. The ring's inverters grew so the off residue costs no range.
+     - 0.974 to 1.058 at tt, 0.987 to 1.095 at tt with the wires doubled and 0.951 to 1.350 at
+       ss (ss on a version with 100 Mohm unit holds), all within the window. At ff the carries
+       1 to 2 (1.723) and 7 to 8 (0.499) fall outside it, with 3 to 4 at 1.466 and 15 to 16 at
+       0.507 and the rest 0.976 to 1.145. The cells are exact multiples by construction, so the
+       ff figures point at the measurement: a step of about 92 fs against time steps near 1.7 ps
+       over two measured cycles. The oscillator bench's own carry run at tt, 105 C (on the ring
+       of the same structure before its last sizing) gave 0.843 to 1.320.
+
 Analysis: a series switched-capacitor cell cannot hold binary weights against a fixed plate
 parasitic that is ten times its step, and scaling the parasitic with the weight leaves the off
 capacitance on the node. The next candidate is a cell with no floating plate, such as a MOS
 capacitor whose source and drain are driven by the code line, whose step then scales with its
-fin count. Its fixed capacitance costs range, so it needs a ring sized for it.
+fin count. Its fixed capacitance costs range, so it needs a ring sized for it. Attempt 4 took
+the other way, a ring sized for the scaled cells, and left only the ff carries open, which a
+longer measured window at ff has to settle before the cells are changed again.
 
 Bandwidth and phase margin after calibration
 --------------------------------------------

@@ -118,8 +118,8 @@ First review
      - moderate
      - Fine range of at least 1.7 band units.
      - Row band_overlap at both temperatures, which waits for the ``osc`` bench (listed in
-       ``signoff/pending``); the ring check outside signoff gave a fine range of 1.85 to 2.22 band
-       units.
+       ``signoff/pending``); ring decks outside signoff gave a fine range of 2.26 to 2.71 band
+       units, and the ``osc`` bench at tt an overlap of at least 57.9%.
 
 Second review
 -------------
@@ -172,8 +172,10 @@ shortest calculation that shows it.
        transitions, so every step has the same offset from its nearest transition.
      - moderate
      - Eleven evenly spaced step times per oscillator period.
-     - Rows fine_step_short and band_hop_short, which wait for the ``codestep`` bench (listed in
-       ``signoff/pending``).
+     - The ``codestep`` bench steps at eleven evenly spaced points of one period in separate
+       transients and fails when two measured step phases lie more than 2/11 of a cycle apart.
+       It runs about 75 CPU minutes a corner, so it stays out of the configuration and rows
+       fine_step_short and band_hop_short stay in ``signoff/pending``.
 
 Review of the first loop
 ------------------------
@@ -221,8 +223,10 @@ CI run of the first transistor loop, with short decks and cycle models to show e
      - The slowest code runs at 2.577 GHz at ff, 0 C, above the 2.5 GHz of the range row.
      - serious
      - A larger band unit and a fine bank scaled to keep 1.7 band units.
-     - Ring measurements in the ring check (see the oscillator notes); rows range_low,
-       range_high and band_overlap wait for the ``osc`` bench, listed in ``signoff/pending``.
+     - The ``osc`` bench (every band at fine 0 and 255 at 0 and 105 C), built and run at tt;
+       it stays out of the configuration until it fits its CPU share, so rows range_low,
+       range_high and band_overlap stay in ``signoff/pending``. Ring decks outside signoff gave
+       2.298 GHz at band 31, fine 255 at ff, 0 C and 5.820 GHz at band 0, fine 0 at ss, 105 C.
    * - R5
      - The ff transistor run stopped 27 ps into a reference edge: Newton failed where 50 ohm drove
        a bare gate of 0.35 fF.
@@ -230,13 +234,17 @@ CI run of the first transistor loop, with short decks and cycle models to show e
      - The reference is a pin with 50 fF of pad and ESD capacitance, and every stimulus reaches a
        gate through a source impedance and a load.
      - ``test_reference_pin_has_pad_capacitance``; loop bench at ff (rows lock_corners,
-       count_errors, correction_sign).
+       count_errors, correction_sign). The ``codestep`` bench drives the code lines through the
+       kit buffers from sources with an impedance and a load, with time points through each
+       switch; the ``droop`` bench starts the whole top from its pin with the pad.
    * - R6
      - Ring inverters, the sampler's threshold reference and the div2 keepers use l=40n, a length
        the kit does not model.
      - serious
      - A long device is two stacked 20 nm gates.
-     - Not built yet; listed in ``signoff/pending`` as long_devices.
+     - The ring inverters, the sampler's threshold reference and the div2 keepers are two
+       stacked 20 nm gates. Covered by the ``droop`` bench at every corner (row droop_stretch)
+       and the ``osc`` bench, which waits for its CPU share (see R4).
    * - R7
      - The watchdog's flag reached lock through two CKR flops, which never clock once CKR stops.
      - serious
@@ -266,15 +274,19 @@ CI run of the first transistor loop, with short decks and cycle models to show e
        0.06 to 1.99 LSB over the corners.
      - serious
      - Fine-bank weights scale with their own parasitics.
-     - ``carry_steps`` in ``kayra/osc.py`` with its tests. Three attempts miss the carry window
-       (see the attempts on unmet rows), so the item stays in ``signoff/pending`` as carry_steps.
+     - Every fine cell is n copies of one unit whose capacitor, switch, plate wire and holding
+       resistor scale together. ``carry_steps`` in ``kayra/osc.py`` with its tests, printed by the
+       ``osc`` bench. The fourth attempt meets the window at tt, ss and tt with doubled wires but
+       not at ff (see the attempts on unmet rows), so the item stays in ``signoff/pending`` as
+       carry_steps.
    * - R11
      - The tuning decks loaded each ring node with a 2-fin gate, where the next stage is the
        sampler's 8-fin input.
      - moderate
      - The real sampler, clocked at 250 MHz, on each node of every ring deck.
-     - The ring decks of ``kayra/osc.py``; the loop bench prints its own frequency against the
-       tuning's.
+     - The ring decks of ``kayra/osc.py`` and the ``droop``, ``mismatch``, ``codestep`` and
+       ``osc`` benches, which all load each node with the real sampler clocked at 250 MHz; the
+       loop bench prints its own frequency against the tuning's.
    * - R12
      - The sigma-delta line of the jitter budget was 0.4 ps where a cycle model gives 1.13 ps.
      - moderate

@@ -294,3 +294,116 @@ Logic left unconnected in a clone with a capital in its path
   capital, so d_cosim got a path that did not exist and ran with the logic unconnected.
 - Fix: the deck gives the compiled logic's path relative to the folder ngspice runs in, and
   ``kayra.cosim.instance_lines`` refuses a path that still holds a capital.
+
+Stacked ring inverters too slow
+-------------------------------
+
+- Symptom: with each long ring device split into two stacked 20 nm gates of the old fin counts
+  (20 and 25), the fastest code reached 3.93 GHz at ss and the slowest 0.96 GHz at tt (ring decks,
+  schematic).
+- Cause: two stacked 20 nm gates drive much less than the kit's model gave for one 40 nm gate,
+  which lies outside the single length the cards were fitted at.
+- Fix: the inverter halves grew to 48 and 64 fins a gate and the band unit to 3.4 fF, which gave
+  5.82 GHz at band 0, fine 0 at ss, 105 C and 2.298 GHz at band 31, fine 255 at ff, 0 C. The PMOS
+  went from 60 to 64 fins because the stacked PMOS is the weaker half, which brought the 20-80%
+  edges to 43.7 ps rise and 42.1 ps fall at tt, band 16, fine 128.
+
+Per-unit plate wire swamps the fine unit
+----------------------------------------
+
+- Symptom: with a full 0.15 fF of wire on the plate of every fine unit, the off fine bank would
+  load each node with about 11 fF, which puts the fastest code at ss near 3 GHz (estimate from
+  the unit's series residue).
+- Cause: a fine unit steps about 15 aF, so a full routed plate per unit makes the off residue of
+  the bank larger than its range.
+- Fix: a fine cell of n units carries n/32 of a routed plate, so each 32-unit thermometer cell
+  carries the 0.15 fF of one plate and the binary cells, drawn in the same array, the matching
+  fraction. Every parasitic of a cell then scales with n, also with the wire doubled.
+
+Operating point with held plates
+--------------------------------
+
+- Symptom: ring decks failed their operating point with singular matrices at sampler and buffer
+  nodes and then a time step too small, for some values of the plate holding resistor (to vdd at
+  500 kohm at ff, band 0, fine 0; across the capacitor at 100 Mohm a unit at tt, band 16, fine 128).
+- Cause: not found. The failures do not follow the resistor's value. With the final values a
+  table deck at ff still failed its operating point, with a singular matrix at a fine line and
+  at sampler nodes, while the same deck without KLU passed.
+- Fix: the resistor across each capacitor at 2 Mohm a band cell and 10 Mohm a fine unit, and a
+  shunt of 1e10 ohm on every node (``rshunt``) in every transient deck, with which the failing ff
+  table deck and a tt noise deck found their operating points under KLU (1e12 ohm served the
+  first and not the second). A deck whose operating point still fails under KLU runs once more
+  with the default solver, which solved both; that run took 28% more CPU on the ff deck.
+
+Band plates settle slowly after a line opens
+--------------------------------------------
+
+- Symptom: after a hop from (0,127) to (1,15) at tt the period drifted from 144.0 to 141.3 ps
+  (1.9%) over five cycles, and a band plate that had just opened reached -0.38 V and was still at
+  -0.13 V 3 ns later.
+- Cause: an opening switch leaves its plate at 0 V, so the plate swings below ground, the switch
+  conducts on that swing, and the band cell's 2 Mohm hold recovers with a time constant of about
+  7 ns.
+- Fix: none yet. A faster hold, a precharge of the opening plate, or longer settled windows in the
+  code-step bench are open.
+
+Read-out walk step bound by the retimer
+---------------------------------------
+
+- Symptom: the read-out walk stopped at the first REF edge with a time step of delmin/8 at a 4 ps
+  maximum step at tt and 4.5 ps at ss, and ran at 3.5 ps; no node left the rails.
+- Cause: most likely the regenerating latches under trapezoidal steps, which turn singular near a
+  step of twice their time constant (2.0 ps at tt, 2.8 ps at ss). Removing any one of the samplers,
+  the retimer or the counter let the deck run. This was not proven.
+- Fix: the walk's maximum step is the smaller of 3.5 ps and 1.85 times the retimer's measured
+  time constant. Time points forced through each REF edge let larger steps pass but cost more,
+  because every corner of the guide source is a breakpoint after which ngspice cuts the step.
+
+Whole-top droop deck stopped at a tap edge
+------------------------------------------
+
+- Symptom: the droop deck on the whole top stopped with a time step of delmin/8 at a t2 edge at a
+  7 ps maximum step, and with wire added on a copy, at a t0 edge through div2, the retimer and
+  outbuf.
+- Cause: in the top, t1 to t4 carried no load and no tap carried wire.
+- Fix: the top now carries the local wire on every tap and the fan-out of t0 as a dummy load on
+  t1 to t4, and the droop deck runs at a 3 ps maximum step with time points through each REF edge.
+
+Droop figure moved by the REF state and the drop's phase
+--------------------------------------------------------
+
+- Symptom: at the fastest code the periods with REF high ran 1.5 to 1.8% longer than with REF low
+  (103.63 against 101.88 ps at ff), and the fastest code's stretch moved by 0.85 points at ff with
+  where the 50 ps drop landed in the cycle.
+- Cause: the samplers load the ring more while REF is high, and at ff the drop's edge lasts half a
+  period.
+- Fix: the settled period is taken in the REF state of the period it is compared with. The drop's
+  phase is not swept; its effect stays in the figure's spread.
+
+Sampler offset above the plan
+-----------------------------
+
+- Symptom: over fifty seeded samplers at tt the input-referred offset had a sigma of 24.8 mV, and
+  the worst, 61 mV from the seed-free trip point, set the worst phase DNL.
+- Cause: with 15 mV on every transistor the input pair alone gives about 21 mV, and the one-fin
+  threshold reference and the latch add to it.
+- Fix: none yet. phase_dnl is met with 0.357 LSB against 0.5.
+
+Sampler trip point below mid-supply
+-----------------------------------
+
+- Symptom: with no mismatch the phase quantiser's spacings alternated by 0.10 LSB at tt.
+- Cause: the threshold reference sets the trip point at 323.5 mV, 26.5 mV below mid-supply, so
+  rising decisions come early and falling ones late.
+- Fix: none yet. Sizing the reference inverter for a mid-supply trip point would remove it.
+
+Code step deck stopped after the lines switched
+-----------------------------------------------
+
+- Symptom: a code-step calibration deck stopped with a time step too small 24 ps after all twelve
+  fine lines switched through the kit buffers, at a 6.8 ps maximum step, with REF idle.
+- Cause: Newton failed while the buffers and bank cells switched together.
+- Fix: 1 ps time points from 5 ps before to 60 ps after each code change. A coarse tuning deck
+  of the loop bench at ss stopped the same way 32 ps after a switch of every fine line at a 10 ps
+  step, so every ring deck now puts 2 ps time points through each code change, whether the lines
+  come from sources or through the kit buffers.

@@ -8,10 +8,11 @@ taken from the kernel's figures for its processes and their ngspice children. ng
 Whole top
 ---------
 
-The whole transistor top holds 1042 devices: the ring (235), the counter and read-out register
-(322), five samplers (140), the retimer (42), the divider (33), the output buffer (8), the receiver
+The whole transistor top holds 1064 devices: the ring (245), the counter and read-out register
+(322), five samplers (150), the retimer (42), the divider (35), the output buffer (8), the receiver
 (4) and 43 kit buffers on the code lines (258, six transistors each). The count was taken from the
-flattened netlists of ``spice/`` and the kit's cell netlist.
+flattened netlists of ``spice/`` and the kit's cell netlist. The ring also holds 435 capacitors and
+215 plate-holding resistors.
 
 At 20 to 30 us of CPU a BSIM-CMG device-step on a quiet machine, settling from a phase error and
 then a command-word step at the 10 MHz setting would take the whole top past 30 minutes a corner,
@@ -27,16 +28,16 @@ Sharing the cores
 -----------------
 
 ``signoff run`` starts every bench at every corner at once. Each ngspice run takes one of eight
-slots under ``build/slots`` (taken with ``flock``), shared by every bench, and the transistor runs
-of the loop bench take theirs first. Each run is single-threaded.
+slots under ``build/slots`` (taken with ``flock``), shared by every bench. The loop bench's tuning
+decks take theirs first, because its two longest runs wait on them, then the long runs (the loop's
+settling and transistor runs and the read-out walk), then the rest. Each run is single-threaded.
 
 Bench CPU time
 --------------
 
 The figures below come from single-bench runs at one corner with ``signoff sim`` while other
 benches ran on the same machine, at a load of 5 to 8 (schematic, the model rows from the model on
-schematic tables), after the changes that cut each bench's time. The whole CI run is in the next
-section.
+schematic tables). The whole CI run is in the last section.
 
 .. list-table::
    :header-rows: 1
@@ -45,46 +46,82 @@ section.
      - Corner
      - CPU minutes
      - Share in the plan, all corners
-   * - ``loop`` (coarse tuning 3.2, whole-top aim and local decks 6.4, delays 1.7, settling run
-       11.5, transistor run 17.5 at tt)
-     - tt, ss, ff
-     - 40.4, 43.1, 36.2
+   * - ``loop`` (coarse tuning 3.4, whole-top aim and local decks 5.8, delays 1.4, settling run
+       13.1, transistor run 14.1 at tt)
+     - tt
+     - 37.8
      - 110
-   * - ``readout`` (shapes 1.6, walk at 2.5 GHz 39.8, walk at 5.0 GHz 11.0, retimer 2.6 at tt)
+   * - ``readout`` (shapes 2.7, walk at 2.5 GHz 35.2, walk at 5.0 GHz 9.2, retimer 2.6 at tt)
      - tt, ss
-     - 55.0, 54.6
+     - 49.7, 53.9
      - 60
-   * - ``model`` (table decks 9.0, ISF 1.9, cycle model 6.3 at tt)
-     - tt, ss
-     - 17.3, 19.5
-     - 45
-   * - ``logic`` (26 cocotb cases and the reset test)
+   * - ``droop`` (three codes in three transients)
+     - tt, ss, ff
+     - 3.3, 4.9, 2.7
+     - 25 with power and mismatch
+   * - ``mismatch`` (ten seeds, sampler searches and ring decks)
+     - tt
+     - 2.6
+     - 25 with power and droop
+   * - ``osc`` (64 codes in four transients; carries at 105 C)
+     - tt at 0 and 105 C
+     - 20.6, 26.9
+     - 40
+   * - ``codestep`` (eleven transients a band set, projected from the runs made)
+     - tt
+     - about 75
+     - 20
+   * - ``logic`` (27 cocotb cases and the reset test)
      - none
-     - 2.1
+     - 1.8
      - 15 with the flow
 
-What was cut: the read-out bench takes its two codes from the corner's tuning line with one shape
-run each instead of ten tuning transients, and a reference cycle holds four ring cycles and the
-walk's stride instead of five or six; the model bench runs each table code in its own deck at that
-code's step; the loop bench tunes coarsely on four codes and sets its code and K on two whole-top
-decks, and its runs are shorter.
-
-The read-out bench stays about 2.7 times its share. Its walk is 300 reference cycles of at least
-4.25 ring cycles, about 425 ns of the read-out blocks on transistors (423 devices), and every time
-point of it sits at the 3 ps maximum step with 3.8 Newton iterations a point, about 7 s of CPU a
-simulated nanosecond at 5.0 GHz. Larger steps stopped the deck at the first REF edge (see the
-design failures), and looser tolerances saved 2 to 4%. Reaching the share would take a device-step
-about three times cheaper or fewer walk points, which the check does not allow. The model bench
-is 10 to 30% over its share; about 70% of its cycle model's time is the bit-true controller.
+The read-out bench stays about 2.5 times its share. Its walk is 300 reference cycles of at least
+4.25 ring cycles, about 320 ns of the read-out blocks on transistors (553 devices), and its step
+is held near twice the retimer's regeneration constant (see the design failures), so reaching the
+share would take a device-step about three times cheaper or fewer walk points, which the check
+does not allow. The oscillator bench is about 3.5 times its share: about 60% of its time points
+sit in the 2 ps guides through the REF edges, and from band 4 up each code waits a whole reference
+period for a neighbour in the same REF state. The code-step bench runs each of its eleven points
+as its own transient from the start of the ring. Both stay out of the configuration until they fit,
+and run from ``make osc`` and ``make codestep`` outside signoff.
 
 Ring shortcut
 -------------
 
-Every ring deck settles for two cycles and then measures one cycle on each side of a reference
-edge at a maximum step of a sixtieth of the period. ``make ring_check`` compares that with 2 ps runs
-over two reference periods. At tt (schematic) the shortcut read the frequency 0.125% high at band 0,
-fine 0, 0.120% low at band 16, fine 128 and 0.133% low at band 31, fine 255, for 145 s of CPU
-against 702 s. The check has not been run at ss and ff.
+The oscillator bench measures each code over about one cycle inside one REF phase after two
+settling cycles, at a maximum step of a sixtieth of the fastest period in its transient, with the
+code lines driven from sources through 2 kohm. ``make ring_check`` compares that with 2 ps runs
+over two whole reference periods with the lines behind the kit buffers. On the ring with stacked
+inverters and held plates (schematic, each corner's own temperature):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band 0, fine 0
+     - Band 16, fine 128
+     - Band 31, fine 255
+     - CPU, shortcut and 2 ps
+   * - tt
+     - +0.023%
+     - -0.094%
+     - -0.138%
+     - 39.4 s, 589 s
+   * - ss
+     - -0.030%
+     - -0.133%
+     - -0.154%
+     - 56.5 s, 633 s
+   * - ff
+     - +0.120%
+     - -0.062%
+     - -0.111%
+     - 39.3 s, 586 s
+
+The ring ran 0.70 to 1.09% slower with REF high than low at band 0 and 0.13 to 0.19% at band 31.
+These figures include the settling of the band plates through their holding resistors, about
+7 ns, since each transient starts with the plates unsettled.
 
 Read-out shortcut
 -----------------
@@ -96,6 +133,12 @@ edge within 0.07 ps of the code from the ten-code fit. At four walk points a tar
 period of four ring cycles and the stride read the same F, the same m and the same phase error as
 the former period of five or six cycles, with CKR within 0.033 ps. The check has not been run at ss
 and ff.
+
+The walk's maximum step is the smaller of 3.5 ps and 1.85 times the retimer's regeneration
+constant, measured first at the corner (3.5 ps at tt and ss, 3.0 ps at ff). Against the former
+3 ps at four walk points a target at tt (``benches/readout_check.py --part step``, schematic), no F
+or m changed, the phase errors moved by at most 0.0003 UI and CKR by at most 0.113 ps, for 12 to
+14% less CPU.
 
 Whole CI run
 ------------

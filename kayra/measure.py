@@ -3,6 +3,16 @@ import numpy as np
 EDGES = ("rise", "fall")
 
 
+def edge_times(values, name="edge times"):
+    """A one-dimensional array of finite, strictly increasing times, or ValueError."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} must be a one-dimensional array of finite times")
+    if values.size > 1 and np.any(np.diff(values) <= 0):
+        raise ValueError(f"{name} are not strictly increasing")
+    return values
+
+
 def _waveform(time, value):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)

@@ -30,6 +30,10 @@ START_CYCLES = 4         # extra cycles for the first code, while the ring start
 EDGE_GUARD = 80e-12      # receiver delay and sampler decision after a REF edge at the pin
 GUIDE_STEP = 2e-12
 DECISION_SPAN = 500e-12  # longest sampler decision followed after a rising REF edge
+DRIVES = ("buffer", "source")
+BUFFER_OUTPUT = 2e3      # ohm, in place of the kit buffer where a bench drives the lines from sources
+SPAN_CYCLES = 0.2        # extra window so that one node edge repeats inside it
+SWITCH_SPAN = 30e-12     # followed after a code line edge from a source
 
 
 # CODES
@@ -61,6 +65,12 @@ class OscFit:
 
     def frequency(self, band, fine):
         return 1.0 / self.period(band, fine)
+
+    def scaled(self, factor):
+        """The same line with every period stretched by a factor."""
+        if not (np.isfinite(factor) and factor > 0):
+            raise ValueError(f"scale factor must be finite and positive, got {factor!r}")
+        return OscFit(self.t0 * factor, self.a_band * factor, self.a_fine * factor, self.a_cross * factor)
 
     def band_step(self, band=16, fine=128):
         """Fine codes worth one band step (H)."""
@@ -230,21 +240,6 @@ def straddling_period(time, volts, level, start, edge, stop, skip, side):
     return 0.5 * ((before[-1] - before[-1 - side]) + (after[side] - after[0])) / side
 
 
-def settled_period(time, volts, level, start, stop, skip, cycles):
-    """Mean period of `cycles` cycles that follow the first `skip` rising crossings after start.
-
-    Every crossing used must lie inside [start, stop], so a window too short for the ring raises.
-    """
-    edges = measure.crossings(time, volts, level, "rise")
-    edges = edges[edges >= start]
-    last = skip + cycles
-    if len(edges) <= last or edges[last] > stop:
-        raise spice.SimulationError(
-            f"{np.count_nonzero(edges <= stop)} rising crossings of {level:.3f} V in "
-            f"{start * 1e9:.3f}..{stop * 1e9:.3f} ns, need {last + 1}")
-    return (edges[last] - edges[skip]) / cycles
-
-
 def line_sources(codes, windows):
     """One PWL source for each code line, switching with 10 ps edges at the start of each code."""
     sources = []
@@ -278,14 +273,17 @@ def reference_lines(delay):
             "Cwref ref 0 {wire_c}"]
 
 
-def guide_lines(first_edge, stop):
+def guide_lines(first_edge, stop, switches=()):
     """A source whose corners put time points through each REF edge and the decisions after it.
 
     At a sixtieth of a 380 ps period a tt run stopped with a time step too small 20 ps into a
     REF edge, and the same run passed with 3 ps steps or with these points. A run at ss and 0 C
     stopped 300 ps after a rising edge, past those points, so rising edges are followed longer.
+    Code switches in `switches` get points through their line edges too.
     """
     points = []
+    for switch in switches:
+        points += list(np.arange(switch - GUIDE_STEP, switch + EDGE + SWITCH_SPAN, GUIDE_STEP))
     edge, rising = first_edge, True
     while edge < stop:
         points += list(np.arange(edge - 20e-12, edge + EDGE_GUARD + 40e-12, GUIDE_STEP))
@@ -293,28 +291,38 @@ def guide_lines(first_edge, stop):
             points += list(np.arange(edge + EDGE_GUARD + 40e-12, edge + DECISION_SPAN, 2.5 * GUIDE_STEP))
         edge += REF_PERIOD / 2
         rising = not rising
-    points = [t for t in points if 0 < t < stop]
-    if not points:
+    points = np.unique(np.round(np.array([t for t in points if 0 < t < stop]), 16))
+    if not len(points):
         return []
+    points = points[np.append(True, np.diff(points) > GUIDE_STEP / 4)]
     return ["* TIME POINTS THROUGH THE REF EDGES",
             "Vguide guide 0 PWL(0 0 " + " ".join(f"{t:.5e} 0" for t in points) + ")",
             "Rguide guide 0 1k"]
 
 
 def bench_deck(codes, windows, header, netlist, save_nodes=("p0",), data="waves.txt", max_step=2e-12,
-               ref_edge=None):
+               ref_edge=None, drive="buffer"):
+    if drive not in DRIVES:
+        raise ValueError(f"code line drive must be one of {DRIVES}, got {drive!r}")
     stop = windows[-1][2]
     ref_edge = windows[0][1] if ref_edge is None else ref_edge
     lines = [header, netlist, "", "* SUPPLY", "Vdd vdd 0 {vdd}", ""]
     lines += reference_lines(ref_edge)
-    lines += guide_lines(ref_edge, stop)
+    # Without a buffer to soften them, the 10 ps line edges stopped a tt run at a 7 ps step
+    # while all twelve fine lines switched, and the same run passed at 3 ps. Behind the kit
+    # buffers a coarse tuning deck at ss stopped 32 ps after the same switch at a 10 ps step.
+    switches = [start for start, _, _ in windows[1:]]
+    lines += guide_lines(ref_edge, stop, switches)
     lines += ["", "* CODE LINES"]
     lines += line_sources(codes, windows)
     for line in LINES:
-        lines += [f"R{line} {line}_src {line}_in {LINE_DRIVE:g}",
-                  f"Cw{line}_in {line}_in 0 {{wire_c}}",
-                  f"X{line} 0 vdd {line}_in {line} {BUFFER}",
-                  f"Cw{line} {line} 0 {{wire_c}}"]
+        if drive == "buffer":
+            lines += [f"R{line} {line}_src {line}_in {LINE_DRIVE:g}",
+                      f"Cw{line}_in {line}_in 0 {{wire_c}}",
+                      f"X{line} 0 vdd {line}_in {line} {BUFFER}"]
+        else:
+            lines.append(f"R{line} {line}_src {line} {BUFFER_OUTPUT:g}")
+        lines.append(f"Cw{line} {line} 0 {{wire_c}}")
     lines += ["", "* RING", "Xring " + " ".join(NODES + TAPS + LINES) + " vdd 0 ring", ""]
     lines.append("* SAMPLERS AND TAP LOADS")
     for k in range(5):
@@ -345,7 +353,7 @@ def supply_of(header):
 
 
 def run_codes(codes, folder, corner="tt", estimate=None, margin=1.6, name="osc", save_nodes=("p0",),
-              windows=None, ref_edge=None, max_step=None, **options):
+              windows=None, ref_edge=None, max_step=None, drive="buffer", **options):
     """Run one transient through a list of codes and return the waveforms, windows, supply and log.
 
     Windows, the first REF edge and the maximum step may be given, otherwise the codes straddle
@@ -362,7 +370,7 @@ def run_codes(codes, folder, corner="tt", estimate=None, margin=1.6, name="osc",
     windows = windows or schedule(codes, estimate, margin=margin)
     data = f"{name}.txt"
     deck = bench_deck(codes, windows, header, netlist, save_nodes, data,
-                      max_step or step_for(codes, estimate), ref_edge)
+                      max_step or step_for(codes, estimate), ref_edge, drive)
     log = spice.run(deck, folder, name, stop_ns=windows[-1][2] * 1e9)
     waves = spice.read_wrdata(f"{folder}/{data}", list(save_nodes))
     return waves, windows, supply_of(header), log
@@ -399,6 +407,200 @@ def frequencies(codes, folder, corner="tt", estimate=None, margin=1.6, jobs=1, *
         return [found[tuple(code)] for code in codes]
     waves, windows, vdd, _ = run_codes(codes, folder, corner, estimate, margin, **options)
     return [1.0 / period for period in window_periods(waves, windows, vdd)]
+
+
+# RANGE AND OVERLAP
+
+@dataclass(frozen=True)
+class Span:
+    begin: float       # s
+    end: float         # s
+    high: bool         # REF high at the pin
+
+
+def phase_of(time, first_rise):
+    """REF phase holding a time: -1 before the first rising edge, then one for each half period."""
+    if time < first_rise:
+        return -1
+    return int((time - first_rise) // (REF_PERIOD / 2))
+
+
+def phase_bounds(phase, first_rise):
+    """Part of a REF phase a period may be measured in, from EDGE_GUARD after its edge to the next edge."""
+    if phase < 0:
+        return 0.0, first_rise
+    edge = first_rise + phase * REF_PERIOD / 2
+    return edge + EDGE_GUARD, edge + REF_PERIOD / 2
+
+
+def place_span(earliest, length, first_rise, high=None):
+    """First span of a length that begins at or after earliest inside one phase, of one REF state if given."""
+    if length > REF_PERIOD / 2 - EDGE_GUARD:
+        raise spice.SimulationError(f"a span of {length * 1e9:.2f} ns does not fit in a REF phase")
+    phase = phase_of(earliest, first_rise)
+    while True:
+        low, top = phase_bounds(phase, first_rise)
+        begin = max(earliest, low)
+        state = phase >= 0 and phase % 2 == 0
+        if begin + length <= top and (high is None or state == high):
+            return Span(begin, begin + length, state)
+        phase += 1
+
+
+def linked_schedule(codes, estimate, margin=1.3, settle=SETTLE_CYCLES, cycles=1, both=()):
+    """Windows, measuring spans and first REF edge for a run of codes, each neighbour sharing a REF state.
+
+    The samplers load the ring differently while REF is high and low, so two codes are compared
+    only over a state both were measured in. Each code settles and is measured in whichever phase
+    comes next; where that phase has the other state, the code before it is either measured again
+    in that state or the code waits for a phase of its own state, whichever ends sooner. Codes in
+    `both` are measured in both states.
+    """
+    codes = [(int(b), int(f)) for b, f in codes]
+    if not codes:
+        raise ValueError("no codes to schedule")
+    usable = REF_PERIOD / 2 - EDGE_GUARD
+    periods = [estimate.period(b, f) for b, f in codes]
+    lengths = []
+    for period in periods:
+        if (cycles + SPAN_CYCLES) * period > usable:
+            raise spice.SimulationError(f"{cycles} cycles of {period * 1e12:.0f} ps do not fit in a REF phase")
+        lengths.append(min((cycles + SPAN_CYCLES) * margin * period, usable))
+    leads = [(settle + (START_CYCLES if i == 0 else 0)) * margin * period for i, period in enumerate(periods)]
+    first_rise = leads[0] + lengths[0]
+
+    starts, spans, now = [], [], 0.0
+    for i, code in enumerate(codes):
+        span = place_span(now + leads[i], lengths[i], first_rise)
+        if spans and span.high not in {item.high for item in spans[-1]}:
+            waiting = place_span(now + leads[i], lengths[i], first_rise, spans[-1][-1].high)
+            again = place_span(now, lengths[i - 1], first_rise, span.high)
+            moved = place_span(again.end + leads[i], lengths[i], first_rise)
+            if moved.end < waiting.end:
+                spans[-1].append(again)
+                now = again.end
+                span = moved
+            else:
+                span = waiting
+        starts.append(now)
+        spans.append([span])
+        if code in both:
+            spans[-1].append(place_span(span.end, lengths[i], first_rise, not span.high))
+        now = spans[-1][-1].end
+    windows = [(start, group[0].begin, group[-1].end) for start, group in zip(starts, spans)]
+    return windows, spans, first_rise
+
+
+def cycle_period(time, nodes, level, start, stop, cycles=1):
+    """Mean period over every whole cycle inside [start, stop], from both edges of every node.
+
+    Ten edges share out a ring period, so a window a tenth of a period longer than `cycles`
+    periods holds that many cycles of at least one edge. Fewer raise.
+    """
+    total, count, most = 0.0, 0, 0
+    for volts in nodes:
+        for edge in measure.EDGES:
+            found = measure.crossings(time, volts, level, edge)
+            found = found[(found >= start) & (found <= stop)]
+            if len(found) >= 2:
+                total += found[-1] - found[0]
+                count += len(found) - 1
+            most = max(most, len(found) - 1)
+    if most < cycles:
+        raise spice.SimulationError(
+            f"no node edge repeats {cycles} times in {start * 1e9:.3f}..{stop * 1e9:.3f} ns")
+    return total / count
+
+
+def state_frequencies(waves, spans, vdd, cycles=1):
+    """Frequency of each code in each REF state it was measured in, {high: Hz}."""
+    nodes = [waves[node] for node in NODES]
+    found = []
+    for group in spans:
+        found.append({})
+        for span in group:
+            if span.high in found[-1]:
+                raise ValueError("a code is measured twice in one REF state")
+            found[-1][span.high] = 1.0 / cycle_period(waves["time"], nodes, vdd / 2, span.begin, span.end,
+                                                      cycles)
+    return found
+
+
+def linked_frequencies(codes, folder, corner="tt", estimate=None, margin=1.3, both=(), drive="buffer",
+                       name="osc", rescale=1.1, **options):
+    """Frequencies of a run of codes in one transient, each in the REF states it was measured in.
+
+    Returns one {high: Hz} for each code and the rough line the windows were sized from. A ring
+    slower than its rough line leaves windows too short, so the transient then runs once more on
+    the line stretched to its first code's own period, with `rescale` to spare.
+    """
+    estimate = estimate or estimate_for(corner)
+    for attempt in range(2):
+        windows, spans, first_rise = linked_schedule(codes, estimate, margin, both=both)
+        waves, _, vdd, _ = run_codes(codes, folder, corner, estimate, name=name, save_nodes=NODES,
+                                     windows=windows, ref_edge=first_rise, drive=drive, **options)
+        try:
+            return state_frequencies(waves, spans, vdd), estimate
+        except spice.SimulationError:
+            if attempt:
+                raise
+        start, _, end = windows[0]
+        ratio = mean_period(waves["time"], waves["p0"], vdd / 2, start, end, 2) / estimate.period(*codes[0])
+        if ratio < 1.0:
+            raise spice.SimulationError(f"{folder}: windows failed on a ring {ratio:.2f} times its rough period")
+        estimate = estimate.scaled(rescale * ratio)
+
+
+def both_states(states):
+    """Frequency a loop sees over a whole reference period: the mean of the REF high and low states."""
+    if set(states) != {False, True}:
+        raise ValueError(f"both REF states are needed, got {sorted(states)}")
+    values = [states[False], states[True]]
+    if not all(np.isfinite(values)) or min(values) <= 0:
+        raise ValueError("frequencies must be finite and positive")
+    return 0.5 * (values[0] + values[1])
+
+
+def shared_states(first, second):
+    """Frequencies of two codes, each averaged over the REF states both were measured in."""
+    shared = sorted(set(first) & set(second))
+    if not shared:
+        raise ValueError("the two codes share no REF state")
+    return (float(np.mean([first[state] for state in shared])),
+            float(np.mean([second[state] for state in shared])))
+
+
+def band_overlaps(ranges, gaps):
+    """Overlap of each pair of adjacent bands, in % of the wider of their two fine ranges.
+
+    ranges holds (f at fine 0, f at fine FINE_MAX) for bands 0 to BANDS, and gaps holds
+    (f of band b at fine FINE_MAX, f of band b + 1 at fine 0) for each pair; each pair of
+    frequencies comes from one REF state. A band's range and its pair's gap may come from
+    different states, so each is taken relative to the code they share before the two are
+    divided, and a state that scales every frequency drops out.
+    """
+    ranges = np.asarray(ranges, dtype=float)
+    gaps = np.asarray(gaps, dtype=float)
+    if ranges.shape != (BANDS + 1, 2) or gaps.shape != (BANDS, 2):
+        raise ValueError(f"need {BANDS + 1} band ranges and {BANDS} pairs, got {ranges.shape} and {gaps.shape}")
+    if not (np.all(np.isfinite(ranges)) and np.all(np.isfinite(gaps))) or min(ranges.min(), gaps.min()) <= 0:
+        raise ValueError("frequencies must be finite and positive")
+    widths = ranges[:, 0] - ranges[:, 1]
+    if np.any(widths <= 0):
+        raise ValueError(f"fine {FINE_MAX} is not slower than fine 0 in bands {list(np.flatnonzero(widths <= 0))}")
+    gap = gaps[:, 1] - gaps[:, 0]
+    lower = (gap / gaps[:, 0]) / (widths[:-1] / ranges[:-1, 1])
+    upper = (gap / gaps[:, 1]) / (widths[1:] / ranges[1:, 0])
+    return 100.0 * np.where(widths[1:] > widths[:-1], upper, lower)
+
+
+def least_overlap(overlaps):
+    """Smallest overlap and the lower band of its pair."""
+    overlaps = np.asarray(overlaps, dtype=float)
+    if overlaps.ndim != 1 or overlaps.size == 0 or not np.all(np.isfinite(overlaps)):
+        raise ValueError("overlaps must be a non-empty list of finite numbers")
+    lowest = int(np.argmin(overlaps))
+    return float(overlaps[lowest]), lowest
 
 
 # CARRY STEPS
@@ -466,7 +668,7 @@ def phase_schedule(groups, estimate, margin=CARRY_MARGIN, settle=SETTLE_CYCLES, 
         timed.append([])
         for band, fine in group:
             lead = settle + (START_CYCLES if len(timed) == 1 and not timed[0] else 0)
-            timed[-1].append((lead, (lead + measure + 1) * margin * estimate.period(band, fine)))
+            timed[-1].append((lead, (lead + measure + SPAN_CYCLES) * margin * estimate.period(band, fine)))
     first_edge = max(half, sum(length for _, length in timed[0]))
 
     windows, now, phase = [], 0.0, 0
@@ -480,7 +682,7 @@ def phase_schedule(groups, estimate, margin=CARRY_MARGIN, settle=SETTLE_CYCLES, 
             while now + length > first_edge + phase * half or (state is not None and phase % 2 != state):
                 phase += 1
                 now = max(now, first_edge + (phase - 1) * half + EDGE_GUARD)
-            windows.append((now, now + lead * length / (lead + measure + 1), now + length))
+            windows.append((now, now + lead * length / (lead + measure + SPAN_CYCLES), now + length))
             now += length
             state = phase % 2
     return windows, first_edge
@@ -505,13 +707,11 @@ def carry_steps(folder, corner="tt", band=CARRY_BAND, carries=CARRIES, estimate=
         windows, first_edge = phase_schedule(groups, estimate)
         codes = [code for group in groups for code in group]
         waves, windows, vdd, _ = run_codes(codes, Path(folder) / f"part{index}", corner, estimate,
-                                           CARRY_MARGIN, name="carry", windows=windows,
+                                           CARRY_MARGIN, name="carry", save_nodes=NODES, windows=windows,
                                            ref_edge=first_edge, **options)
-        periods = []
-        for position, (start, _, end) in enumerate(windows):
-            skip = SETTLE_CYCLES + (START_CYCLES if position == 0 else 0)
-            periods.append(settled_period(waves["time"], waves["p0"], vdd / 2, start, end, skip,
-                                          MEASURE_CYCLES))
+        nodes = [waves[node] for node in NODES]
+        periods = [cycle_period(waves["time"], nodes, vdd / 2, begin, end, MEASURE_CYCLES)
+                   for _, begin, end in windows]
         return pairs, periods
 
     if count > 1:
@@ -566,9 +766,9 @@ def shape_of(waves, window, vdd):
 # ROUGH TUNING LINES
 # Fits of bands 0, 16 and 31 at fine 0 and 255 at each corner's own supply and temperature,
 # used only to size windows and steps
-NOMINAL = OscFit(t0=113e-12, a_band=18.2e-12, a_fine=0.137e-12, a_cross=0.75e-15)
+NOMINAL = OscFit(t0=125e-12, a_band=16.3e-12, a_fine=0.160e-12, a_cross=-0.30e-15)
 ESTIMATES = {
     "tt": NOMINAL,
-    "ss": OscFit(t0=159e-12, a_band=31.7e-12, a_fine=0.244e-12, a_cross=1.25e-15),
-    "ff": OscFit(t0=86.5e-12, a_band=10.5e-12, a_fine=0.077e-12, a_cross=0.44e-15),
+    "ss": OscFit(t0=167e-12, a_band=27.3e-12, a_fine=0.284e-12, a_cross=0.30e-15),
+    "ff": OscFit(t0=101e-12, a_band=10.0e-12, a_fine=0.096e-12, a_cross=0.083e-15),
 }

@@ -14,13 +14,16 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 # The off bank switches cross Vds = 0 every cycle, where the default sparse solver stalls at
 # femtosecond steps once kit buffers drive the lines. KLU runs through. It breaks .noise, so
-# noise decks keep the default solver.
-TRANSIENT_OPTIONS = ".options method=trap klu"
+# noise decks keep the default solver. With the plates held through megohms, KLU found a singular
+# matrix at the operating point of ring decks at ff and tt and every stepping method failed; a
+# shunt of 1e10 ohm on each node (70 pA at vdd, below the devices' own leakage) gives them one.
+TRANSIENT_OPTIONS = ".options method=trap klu rshunt=1e10"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
 SLOT_COUNT = 8                # ngspice processes at once across every bench, one a core
 SLOT_FOLDER = ROOT / "build" / "slots"
-PRIORITIES = ("long", "short")
+PRIORITIES = ("first", "long", "short")
 POLL = 0.5                    # s between attempts while every slot is taken
+DEFAULT_PRIORITY = "short"    # a bench may raise it for its own runs
 
 
 class SimulationError(RuntimeError):
@@ -98,8 +101,9 @@ def write_spiceinit(folder):
 class Slots:
     """A fixed number of ngspice slots shared by every process through flock on files in one folder.
 
-    A long run waiting for a slot holds a shared lock on the priority file, and short runs wait
-    while any long run does, so the long transistor runs take the slots first.
+    A run waiting for a slot holds a shared lock on its priority's file, and a run waits while any
+    run of a higher priority does. The loop bench's tuning decks come first, because its long
+    transistor runs wait on them, then the long runs, then the rest.
     """
 
     def __init__(self, folder, count=SLOT_COUNT):
@@ -110,16 +114,16 @@ class Slots:
             raise SimulationError(f"slot folder missing: {folder}")
         self.folder = folder
         self.paths = [folder / f"slot{index}" for index in range(count)]
-        self.priority_path = folder / "priority"
-        for path in self.paths + [self.priority_path]:
+        self.priority_paths = {level: folder / f"priority_{level}" for level in PRIORITIES}
+        for path in self.paths + list(self.priority_paths.values()):
             try:
                 with open(path, "a"):
                     pass
             except OSError as exc:
                 raise SimulationError(f"slot file cannot be written: {path} ({exc})") from exc
 
-    def _long_waiting(self):
-        with open(self.priority_path, "a") as handle:
+    def _waiting(self, level):
+        with open(self.priority_paths[level], "a") as handle:
             try:
                 fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
             except BlockingIOError:
@@ -142,21 +146,19 @@ class Slots:
     def take(self, priority="short"):
         if priority not in PRIORITIES:
             raise ValueError(f"priority must be one of {PRIORITIES}, got {priority!r}")
-        waiting = None
-        if priority == "long":
-            waiting = open(self.priority_path, "a")
-            fcntl.flock(waiting, fcntl.LOCK_SH)
+        higher = PRIORITIES[:PRIORITIES.index(priority)]
+        waiting = open(self.priority_paths[priority], "a")
+        fcntl.flock(waiting, fcntl.LOCK_SH)
         try:
             while True:
                 handle = None
-                if priority == "long" or not self._long_waiting():
+                if not any(self._waiting(level) for level in higher):
                     handle = self._try_take()
                 if handle is not None:
                     break
                 time.sleep(POLL)
         finally:
-            if waiting is not None:
-                waiting.close()
+            waiting.close()
         try:
             yield Path(handle.name).name
         finally:
@@ -206,7 +208,7 @@ def cpu_line(prefix="cpu_minutes"):
 
 # RUNNING A DECK
 
-def run(deck, folder, name="deck", stop_ns=None, priority="short", slots=None):
+def run(deck, folder, name="deck", stop_ns=None, priority=None, slots=None):
     """Run one deck in batch mode in a slot and return its log text.
 
     Raises SimulationError on any ngspice error or when the transient did not reach stop_ns,
@@ -216,11 +218,42 @@ def run(deck, folder, name="deck", stop_ns=None, priority="short", slots=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
+    returncode, log, log_path = _run_once(deck, folder, name, priority, slots)
+    # With the plates held through megohms, KLU's operating point failed on some ring decks (a
+    # singular matrix inside a sampler flop, every stepping method failing) that the default
+    # solver solved, so such a deck runs once more without KLU. Both logs are kept.
+    if _failed(returncode, log) and OP_FAILURE.search(log) and KLU_OPTION.search(deck):
+        name = f"{name}_sparse"
+        returncode, log, log_path = _run_once(KLU_OPTION.sub(r"\1", deck), folder, name, priority, slots)
+    bad = _failed(returncode, log)
+    if bad:
+        raise SimulationError(f"{name}: ngspice failed (exit {returncode}): "
+                              + "; ".join(bad[:5]) + f" -- see {log_path}")
+    if stop_ns is not None:
+        reached = reached_ns(log)
+        if reached is None or reached < stop_ns * 0.999:
+            raise SimulationError(f"{name}: transient stopped at {reached} ns, wanted {stop_ns} ns")
+    return log
+
+
+OP_FAILURE = re.compile(r"operating point could not be simulated|Transient op failed", re.I)
+KLU_OPTION = re.compile(r"^(\.options\b.*?)\s+klu\b", re.I | re.M)
+
+
+def _failed(returncode, log):
+    """The error lines of a log, or a one-line list for a bad exit code, or nothing."""
+    bad = [line for line in log.splitlines()
+           if re.search(r"\berror\b|aborted|singular matrix|timestep too small|failed", line, re.I)
+           and "warning" not in line.lower()]
+    return bad or ([f"exit code {returncode}"] if returncode != 0 else [])
+
+
+def _run_once(deck, folder, name, priority, slots):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
     slots = slots or default_slots()
-    with slots.take(priority):
+    with slots.take(priority or DEFAULT_PRIORITY):
         # wait4 gives this child's own rusage, where RUSAGE_CHILDREN would mix the runs of other threads
         with open(log_path, "w") as output:
             try:
@@ -229,7 +262,7 @@ def run(deck, folder, name="deck", stop_ns=None, priority="short", slots=None):
             except FileNotFoundError as exc:
                 raise SimulationError("ngspice is not on PATH") from exc
             _, status, usage = os.wait4(child.pid, 0)
-            child.returncode = os.waitstatus_to_exitcode(status)
+            returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     with _cpu_lock:
         _cpu["seconds"] += cpu
@@ -237,17 +270,7 @@ def run(deck, folder, name="deck", stop_ns=None, priority="short", slots=None):
     log = log_path.read_text(errors="replace")
     with open(log_path, "a") as output:
         output.write(f"\ncpu_seconds_of_process = {cpu:.3f}\n")
-    bad = [line for line in log.splitlines()
-           if re.search(r"\berror\b|aborted|singular matrix|timestep too small|failed", line, re.I)
-           and "warning" not in line.lower()]
-    if child.returncode != 0 or bad:
-        raise SimulationError(f"{name}: ngspice failed (exit {child.returncode}): "
-                              + "; ".join(bad[:5]) + f" -- see {log_path}")
-    if stop_ns is not None:
-        reached = reached_ns(log)
-        if reached is None or reached < stop_ns * 0.999:
-            raise SimulationError(f"{name}: transient stopped at {reached} ns, wanted {stop_ns} ns")
-    return log
+    return returncode, log, log_path
 
 
 def reached_ns(log):

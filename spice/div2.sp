@@ -13,8 +13,10 @@ N8 qb n2 x3 vss nmos_lvt l=20n nfin=3  $ 3 fins so the stack pulls qb down again
 N9 x3 clk vss vss nmos_lvt l=20n nfin=3
 
 * Keep qb static while clk is low, because q is sampled half a period after each toggle.
-N10 qb q vdd vdd pmos_lvt l=40n nfin=1  $ weak keeper, long channel
-N11 qb q vss vss nmos_lvt l=40n nfin=1  $ weak keeper, long channel
+N10a qb q k5 vdd pmos_lvt l=20n nfin=1  $ weak keeper, two stacked gates
+N10b k5 q vdd vdd pmos_lvt l=20n nfin=1  $ second gate of the stack
+N11a qb q k6 vss nmos_lvt l=20n nfin=1  $ weak keeper, two stacked gates
+N11b k6 q vss vss nmos_lvt l=20n nfin=1  $ second gate of the stack
 
 * OUTPUT DRIVER
 N12 q qb vdd vdd pmos_lvt l=20n nfin=3  $ drives the counter input, a read-out flop and the parity flop
@@ -66,5 +68,7 @@ Cw14 s vss {wire_c}
 Cw15 k3 vss {wire_c}
 Cw16 k4 vss {wire_c}
 Cw17 p vss {wire_c}
+Cw18 k5 vss {wire_c}
+Cw19 k6 vss {wire_c}
 
 .ends div2

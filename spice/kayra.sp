@@ -64,8 +64,20 @@ Xretimer t0 ref ckr vdd vss retimer
 * OUTPUT
 Xoutbuf t0 clk_out vdd vss outbuf
 
+* TAP BALANCE
+* The unused taps carry the fan-out that t0 drives, so every stage sees the same tap load
+Cd_t1 t1 vss 1.5f $ div2, retimer, counter one-shot and outbuf inputs on t0
+Cd_t2 t2 vss 1.5f
+Cd_t3 t3 vss 1.5f
+Cd_t4 t4 vss 1.5f
+
 * LOCAL WIRES
 Cw_ref ref vss {wire_c}
+Cw_t0 t0 vss {wire_c}
+Cw_t1 t1 vss {wire_c}
+Cw_t2 t2 vss {wire_c}
+Cw_t3 t3 vss {wire_c}
+Cw_t4 t4 vss {wire_c}
 Cw_q q vss {wire_c}
 Cw_p p vss {wire_c}
 Cw_s0 s0 vss {wire_c}

@@ -1,25 +1,43 @@
+* BANK CELL
+* A cell of n units, each a capacitor, switch fins, plate wire and holding resistor, so that every
+* parasitic of the plate scales with n and a cell of n units switches exactly n unit steps.
+* The resistor across the capacitor holds an off plate at the node's mean level, mid-supply, so it
+* swings inside the rails. The operating point of the bench decks is fragile to these values. Held
+* to vdd at 500 kohm, or with 100 Mohm units, it failed on some decks.
+.subckt bank_cell out on vss n=1 c=1e-17 fins=1 wire=1e-18 hold=1e6
+C1 out plate {n*c*cap_scale}
+N1 plate on vss vss nmos_lvt l=20n nfin={n*fins}
+Cw plate vss {n*wire}
+Rh out plate {hold/n}
+.ends bank_cell
+
 * BAND CELL
 .subckt band_cell out on vss
-C1 out plate {2.15e-15*cap_scale} $ band unit, 13% over the first cut so the slowest code stays under 2.4 GHz at ff
-N1 plate on vss vss nmos_lvt l=20n nfin=3 $ 3 fins keep R*C a few ps, well under the edge
-Cw plate vss {wire_c}
+Xu out on vss bank_cell n=1
++ c=3.4e-15   $ band unit, sets the slowest code under 2.4 GHz at ff
++ fins=3       $ R*C of a few ps, well under the edge
++ wire={wire_c}  $ one routed plate
++ hold=2e6     $ a hundred times the capacitor's reactance at 2.4 GHz, 7 ns to settle
 .ends band_cell
 
 * FINE CELL
-* The off cell's step is the series residue of its capacitor with the 0.15 fF of wire on its
-* plate, so each instance is sized against that wire.
-.subckt fine_cell out on vss c=1e-17
-C1 out plate {c*cap_scale} $ sized per instance for its weight
-N1 plate on vss vss nmos_lvt l=20n nfin=1 $ one fin keeps the off residue small
-Cw plate vss {wire_c}
+.subckt fine_cell out on vss n=1
+Xu out on vss bank_cell n={n}
++ c=42e-18     $ unit step of about 1/100 band after its plate parasitics
++ fins=1       $ the smallest switch, which sets the unit plate
++ wire={wire_c/32}  $ a 32-unit cell carries one routed plate
++ hold=10e6    $ six times the unit capacitor's reactance at 2.4 GHz, 0.6 ns to settle
 .ends fine_cell
 
 .subckt ring_stage in out tap b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19
 + b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 vdd vss
 
 * INVERTER
-Nn out in vss vss nmos_lvt l=40n nfin=20  $ 2x length for flicker, fins set by the bank load at ss
-Np out in vdd vdd pmos_lvt l=40n nfin=25  $ wider than the NMOS to even rise and fall
+* Each half is two stacked 20 nm gates for a 40 nm channel, with no wire on the shared middle diffusion.
+Nn1 out in nmid vss nmos_lvt l=20n nfin=48  $ fastest code over 5.35 GHz at ss against the bank residues
+Nn2 nmid in vss vss nmos_lvt l=20n nfin=48  $ lower gate of the same channel
+Np1 out in pmid vdd pmos_lvt l=20n nfin=64  $ wider than the NMOS to even rise and fall
+Np2 pmid in vdd vdd pmos_lvt l=20n nfin=64  $ lower gate of the same channel
 Cw out vss {wire_c}  $ stage net across both banks
 
 * TAP
@@ -60,21 +78,19 @@ Xb29 out b29 vss band_cell
 Xb30 out b30 vss band_cell
 
 * FINE BANK
-* Binary cells of 1 to 16 units and seven thermometer cells of 32 units, about 1.85 band units in
-* all at tt. The binary sizes were trimmed once against the carries measured at tt, band 0,
-* where sizes from the series model alone left the 31 to 32 carry at -3.3 mean steps.
-Xf0 out f0 vss fine_cell c=72.4e-18 $ 1 unit of about 16.5 aF after the wire
-Xf1 out f1 vss fine_cell c=83.1e-18 $ 2 units
-Xf2 out f2 vss fine_cell c=128.1e-18 $ 4 units
-Xf3 out f3 vss fine_cell c=205.4e-18 $ 8 units
-Xf4 out f4 vss fine_cell c=340.2e-18 $ 16 units
-Xf5 out f5 vss fine_cell c=664.0e-18 $ 32 units
-Xf6 out f6 vss fine_cell c=664.0e-18 $ 32 units
-Xf7 out f7 vss fine_cell c=664.0e-18 $ 32 units
-Xf8 out f8 vss fine_cell c=664.0e-18 $ 32 units
-Xf9 out f9 vss fine_cell c=664.0e-18 $ 32 units
-Xf10 out f10 vss fine_cell c=664.0e-18 $ 32 units
-Xf11 out f11 vss fine_cell c=664.0e-18 $ 32 units
+* Five binary cells and seven thermometer cells of 32 units
+Xf0 out f0 vss fine_cell n=1
+Xf1 out f1 vss fine_cell n=2
+Xf2 out f2 vss fine_cell n=4
+Xf3 out f3 vss fine_cell n=8
+Xf4 out f4 vss fine_cell n=16
+Xf5 out f5 vss fine_cell n=32
+Xf6 out f6 vss fine_cell n=32
+Xf7 out f7 vss fine_cell n=32
+Xf8 out f8 vss fine_cell n=32
+Xf9 out f9 vss fine_cell n=32
+Xf10 out f10 vss fine_cell n=32
+Xf11 out f11 vss fine_cell n=32
 .ends ring_stage
 
 .subckt ring p0 p1 p2 p3 p4 t0 t1 t2 t3 t4 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16

@@ -2,10 +2,14 @@
 
 * THRESHOLD REFERENCE
 * A shorted inverter sits at the inverter switching point, which tracks the ring's own crossings over corners.
-Nvp level level vdd vdd pmos_lvt l=40n nfin=1 $ long channel keeps the bias current to a few uA
-Nvn level level vss vss nmos_lvt l=40n nfin=1 $ long channel keeps the bias current to a few uA
+Nvp1 level level vp vdd pmos_lvt l=20n nfin=1 $ two stacked gates keep the bias current to a few uA
+Nvp2 vp level vdd vdd pmos_lvt l=20n nfin=1 $ second gate of the long pull-up
+Nvn1 level level vn vss nmos_lvt l=20n nfin=1 $ two stacked gates, equal to the pull-up stack
+Nvn2 vn level vss vss nmos_lvt l=20n nfin=1 $ second gate of the long pull-down
 Cv level vss {4e-15*cap_scale} $ holds the level against kickback from the pair
 Cwv level vss {wire_c}
+Cwvp vp vss {wire_c}
+Cwvn vn vss {wire_c}
 
 * SENSE AMPLIFIER
 Ntail tail ref vss vss nmos_slvt l=20n nfin=8 $ sets the integration current

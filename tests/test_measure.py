@@ -388,6 +388,29 @@ def test_long_run_takes_the_slot_before_a_waiting_short_run(tmp_path):
     assert order == ["long", "short"]
 
 
+def test_first_run_takes_the_slot_before_waiting_long_and_short_runs(tmp_path):
+    slots = spice.Slots(tmp_path, 1)
+    order = []
+    held = threading.Event()
+
+    def job(priority):
+        with slots.take(priority):
+            order.append(priority)
+            held.wait(5)
+
+    threads = []
+    with slots.take("short"):
+        for priority in ("short", "long", "first"):
+            threads.append(threading.Thread(target=job, args=(priority,)))
+            threads[-1].start()
+            threading.Event().wait(spice.POLL)
+        threading.Event().wait(2 * spice.POLL)
+    held.set()
+    for thread in threads:
+        thread.join()
+    assert order == ["first", "long", "short"]
+
+
 def test_missing_slot_folder_fails(tmp_path):
     with pytest.raises(SimulationError, match="slot folder missing"):
         spice.Slots(tmp_path / "absent", 2)
@@ -446,3 +469,49 @@ def test_repeated_time_points_keep_the_last(tmp_path):
     wave = read_wrdata(path, ["v"])
     np.testing.assert_allclose(wave["time"], [0.0, 1e-12, 2e-12, 3e-12])
     np.testing.assert_allclose(wave["v"], [0.0, 0.1, 0.35, 0.4])
+
+
+def test_edge_times_accepts_increasing_times_and_refuses_garbled_ones():
+    assert list(measure.edge_times([1e-9, 2e-9])) == [1e-9, 2e-9]
+    for bad in ([2e-9, 1e-9], [1e-9, 1e-9], [1e-9, float("nan")], [[1e-9, 2e-9]]):
+        with pytest.raises(ValueError):
+            measure.edge_times(bad)
+
+
+OP_FAILING_NGSPICE = """#!{python}
+import sys
+deck = open(sys.argv[-1]).read()
+if " klu" in deck:
+    print("Error: Transient op failed, timestep too small")
+    print("Error: The operating point could not be simulated successfully.")
+    sys.exit(1)
+print("tran_end = 1.0e-09")
+"""
+
+
+@pytest.fixture
+def op_failing_ngspice(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    program = tools / "ngspice"
+    program.write_text(OP_FAILING_NGSPICE.format(python=os.sys.executable))
+    program.chmod(program.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(spice, "write_spiceinit", lambda folder: None)
+    (tmp_path / "slots").mkdir()
+    return tmp_path
+
+
+def test_operating_point_failure_under_klu_reruns_without_it(op_failing_ngspice):
+    slots = spice.Slots(op_failing_ngspice / "slots", 1)
+    deck = "* deck\n.options method=trap klu rshunt=1e12\n.end\n"
+    log = spice.run(deck, op_failing_ngspice / "run", "deck", stop_ns=1.0, slots=slots)
+    assert "tran_end" in log
+    assert (op_failing_ngspice / "run" / "deck.log").read_text().count("operating point") == 1
+    assert " klu" not in (op_failing_ngspice / "run" / "deck_sparse.sp").read_text()
+
+
+def test_operating_point_failure_without_klu_still_fails(op_failing_ngspice):
+    slots = spice.Slots(op_failing_ngspice / "slots", 1)
+    with pytest.raises(SimulationError, match="ngspice failed"):
+        spice.run("* deck klu\n.end\n", op_failing_ngspice / "run", "deck", stop_ns=1.0, slots=slots)

@@ -515,3 +515,384 @@ def test_guide_points_cover_each_ref_edge():
     assert len(late) > 0 and np.max(np.diff(late)) <= 2.5 * osc.GUIDE_STEP * 1.001
     assert not np.any((times > 4e-9 + 300e-12) & (times < 4e-9 + osc.DECISION_SPAN))
     assert np.any((times > 6e-9 + 300e-12) & (times < 6e-9 + osc.DECISION_SPAN))
+
+
+# WHOLE CYCLES OF ANY NODE
+
+@pytest.mark.parametrize("scale", [1.0, 2.0])
+def test_cycle_period_of_uneven_ring(scale):
+    time, nodes = ring_nodes(cycles=4)
+    time = time * scale
+    found = osc.cycle_period(time, nodes, VDD / 2, 0.0, time[-1])
+    assert found == pytest.approx(scale * RING_PERIOD, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.37, 0.81])
+def test_cycle_period_window_just_over_one_period(offset):
+    time, nodes = ring_nodes(cycles=4)
+    start = 300 * PS + (1 + offset) * RING_PERIOD
+    found = osc.cycle_period(time, nodes, VDD / 2, start, start + 1.15 * RING_PERIOD)
+    assert found == pytest.approx(RING_PERIOD, rel=1e-9, abs=0)
+
+
+def test_cycle_period_ignores_edges_outside_window():
+    time, nodes = ring_nodes(cycles=4)
+    stretched = [np.where(time > 300 * PS + 2.5 * RING_PERIOD, VDD - volts, volts) for volts in nodes]
+    start = 300 * PS + 0.5 * RING_PERIOD
+    found = osc.cycle_period(time, stretched, VDD / 2, start, start + 1.5 * RING_PERIOD)
+    assert found == pytest.approx(RING_PERIOD, rel=1e-9, abs=0)
+
+
+def test_cycle_period_short_window_raises():
+    time, nodes = ring_nodes(cycles=4)
+    start = 300 * PS + 1.3 * RING_PERIOD
+    with pytest.raises(SimulationError):
+        osc.cycle_period(time, nodes, VDD / 2, start, start + 0.95 * RING_PERIOD)
+    with pytest.raises(SimulationError):
+        osc.cycle_period(time, nodes, VDD / 2, start, start + 1.5 * RING_PERIOD, cycles=2)
+
+
+def test_cycle_period_garbled_wave_raises():
+    time, nodes = ring_nodes(cycles=4)
+    nodes[2] = nodes[2].copy()
+    nodes[2][40] = np.nan
+    with pytest.raises(ValueError):
+        osc.cycle_period(time, nodes, VDD / 2, 0.0, time[-1])
+    with pytest.raises(ValueError):
+        osc.cycle_period(time[:-1], nodes, VDD / 2, 0.0, time[-1])
+
+
+# LINKED SCHEDULE
+
+def phase_state(time, first_rise):
+    """True where REF is high at the pin."""
+    if time < first_rise:
+        return False
+    return int((time - first_rise) // (osc.REF_PERIOD / 2)) % 2 == 0
+
+
+def clear_of_edges(span, first_rise):
+    edges = first_rise + osc.REF_PERIOD / 2 * np.arange(-1, 200)
+    return not np.any((edges > span.begin - osc.EDGE_GUARD + 1e-15) & (edges < span.end - 1e-15))
+
+
+@pytest.mark.parametrize("estimate", [LINE, osc.OscFit(t0=170 * PS, a_band=30 * PS, a_fine=0.25 * PS)])
+def test_linked_schedule_neighbours_share_a_state(estimate):
+    codes = [(band, fine) for band in range(12) for fine in (0, osc.FINE_MAX)]
+    windows, spans, first_rise = osc.linked_schedule(codes, estimate, both=[(0, 0), (11, osc.FINE_MAX)])
+    for before, after in zip(spans, spans[1:]):
+        assert {span.high for span in before} & {span.high for span in after}
+    for group in spans:
+        for span in group:
+            assert span.high == phase_state(span.begin, first_rise)
+            assert span.high == phase_state(span.end - 1e-15, first_rise)
+            assert span.begin < first_rise or clear_of_edges(span, first_rise)
+    assert {span.high for span in spans[0]} == {False, True}
+    assert {span.high for span in spans[-1]} == {False, True}
+    assert windows[0][0] == 0.0
+    assert all(before[2] == after[0] for before, after in zip(windows, windows[1:]))
+    for (start, begin, end), group, (band, fine) in zip(windows, spans, codes):
+        assert begin == group[0].begin and end == group[-1].end
+        assert all(span.end - span.begin >= 1.2 * estimate.period(band, fine) - 1e-15 for span in group)
+        assert group[0].begin - start >= osc.SETTLE_CYCLES * estimate.period(band, fine)
+
+
+def test_linked_schedule_first_code_starts_the_ring():
+    estimate = osc.OscFit(t0=200 * PS, a_band=0.0, a_fine=0.0)
+    windows, spans, first_rise = osc.linked_schedule([(0, 0), (0, 5)], estimate, margin=1.0)
+    lead = osc.SETTLE_CYCLES + osc.START_CYCLES
+    assert spans[0][0].begin == pytest.approx(lead * 200 * PS, rel=1e-12)
+    assert first_rise == pytest.approx((lead + 1 + osc.SPAN_CYCLES) * 200 * PS, rel=1e-12)
+    assert spans[0][0].high is False
+
+
+def test_linked_schedule_too_slow_for_a_phase_raises():
+    slow = osc.OscFit(t0=1.8e-9, a_band=0.0, a_fine=0.0)
+    with pytest.raises(SimulationError):
+        osc.linked_schedule([(0, 0), (0, 1)], slow)
+
+
+def test_place_span_waits_for_its_state():
+    first_rise = 1e-9
+    span = osc.place_span(1.5e-9, 300 * PS, first_rise)
+    assert span == osc.Span(1.5e-9, 1.8e-9, True)
+    low = osc.place_span(1.5e-9, 300 * PS, first_rise, high=False)
+    assert low.begin == pytest.approx(3e-9 + osc.EDGE_GUARD) and low.high is False
+    late = osc.place_span(2.8e-9, 300 * PS, first_rise, high=True)
+    assert late.begin == pytest.approx(5e-9 + osc.EDGE_GUARD) and late.high is True
+
+
+# STATES, RANGE AND OVERLAP
+
+def test_state_frequencies_per_span():
+    time, nodes = ring_nodes(cycles=6)
+    waves = {"time": time, **{name: volts for name, volts in zip(osc.NODES, nodes)}}
+    spans = [[osc.Span(400 * PS, 400 * PS + 1.3 * RING_PERIOD, False),
+              osc.Span(400 * PS + 2 * RING_PERIOD, 400 * PS + 3.3 * RING_PERIOD, True)]]
+    found = osc.state_frequencies(waves, spans, VDD)
+    assert found[0][False] == pytest.approx(1 / RING_PERIOD, rel=1e-9)
+    assert found[0][True] == pytest.approx(1 / RING_PERIOD, rel=1e-9)
+    with pytest.raises(ValueError):
+        osc.state_frequencies(waves, [[spans[0][0], spans[0][0]]], VDD)
+    with pytest.raises(KeyError):
+        osc.state_frequencies({"time": time, "p0": nodes[0]}, spans, VDD)
+
+
+@pytest.mark.parametrize("low, high", [(4.00e9, 4.04e9), (4.04e9, 4.00e9)])
+def test_both_states_is_the_mean(low, high):
+    assert osc.both_states({False: low, True: high}) == pytest.approx(4.02e9, rel=1e-12)
+
+
+@pytest.mark.parametrize("states", [{False: 4e9}, {True: 4e9}, {}, {False: np.nan, True: 4e9},
+                                    {False: -4e9, True: 4e9}])
+def test_both_states_missing_or_garbled_raises(states):
+    with pytest.raises(ValueError):
+        osc.both_states(states)
+
+
+def test_shared_states_uses_only_common_states():
+    first = {False: 4.0e9, True: 3.9e9}
+    second = {True: 3.8e9}
+    assert osc.shared_states(first, second) == (3.9e9, 3.8e9)
+    assert osc.shared_states(first, {False: 4.2e9, True: 4.1e9}) == pytest.approx((3.95e9, 4.15e9))
+    with pytest.raises(ValueError):
+        osc.shared_states({False: 4.0e9}, {True: 3.8e9})
+
+
+def band_table(step=0.1e9, width=None, top=8.0e9):
+    """f at fine 0 and 255 of every band, bands `step` apart and each `width` wide."""
+    widths = np.full(osc.BANDS + 1, 1.7 * step) if width is None else np.asarray(width, dtype=float)
+    fast = top - step * np.arange(osc.BANDS + 1)
+    ranges = np.column_stack([fast, fast - widths])
+    gaps = np.column_stack([ranges[:-1, 1], ranges[1:, 0]])
+    return ranges, gaps
+
+
+def test_band_overlaps_nominal():
+    ranges, gaps = band_table()
+    found = osc.band_overlaps(ranges, gaps)
+    assert found.shape == (osc.BANDS,)
+    np.testing.assert_allclose(found, 100 * 0.7 / 1.7, rtol=1e-9)
+
+
+@pytest.mark.parametrize("scale_ranges, scale_gaps", [(0.95, 1.0), (1.0, 0.95)])
+def test_band_overlaps_states_scaling_all_frequencies_drop_out(scale_ranges, scale_gaps):
+    ranges, gaps = band_table()
+    ranges[1::2] *= scale_ranges
+    gaps[::3] *= scale_gaps
+    np.testing.assert_allclose(osc.band_overlaps(ranges, gaps), 100 * 0.7 / 1.7, rtol=1e-9)
+
+
+def test_band_overlaps_take_the_wider_band():
+    widths = np.full(osc.BANDS + 1, 0.17e9)
+    widths[5] = 0.34e9
+    ranges, gaps = band_table(width=widths)
+    found = osc.band_overlaps(ranges, gaps)
+    # pair 4-5 meets band 5's wide range at its top, pair 5-6 at its bottom
+    assert found[4] == pytest.approx(100 * (0.17 - 0.1) / 0.34, rel=1e-9)
+    assert found[5] == pytest.approx(100 * (0.34 - 0.1) / 0.34, rel=1e-9)
+    assert found[3] == pytest.approx(100 * 0.07 / 0.17, rel=1e-9)
+
+
+def test_band_overlaps_gap_is_negative():
+    widths = np.full(osc.BANDS + 1, 0.17e9)
+    widths[9] = 0.08e9
+    ranges, gaps = band_table(width=widths)
+    assert osc.band_overlaps(ranges, gaps)[9] == pytest.approx(100 * (0.08 - 0.1) / 0.17, rel=1e-9)
+
+
+def test_band_overlaps_swapped_pair_flips_sign():
+    ranges, gaps = band_table()
+    swapped = gaps[:, ::-1]
+    # each gap is then taken relative to the other code, a few percent of its size apart
+    np.testing.assert_allclose(osc.band_overlaps(ranges, swapped), -100 * 0.7 / 1.7, rtol=0.05)
+
+
+@pytest.mark.parametrize("garble", ["swapped ranges", "missing band", "missing pair", "nan", "negative", "flat"])
+def test_band_overlaps_garbled_input_raises(garble):
+    ranges, gaps = band_table()
+    if garble == "swapped ranges":
+        ranges = ranges[:, ::-1]
+    elif garble == "missing band":
+        ranges = ranges[:-1]
+    elif garble == "missing pair":
+        gaps = gaps[1:]
+    elif garble == "nan":
+        gaps[7, 0] = np.nan
+    elif garble == "negative":
+        ranges[3] = -ranges[3]
+    elif garble == "flat":
+        ranges[12, 1] = ranges[12, 0]
+    with pytest.raises(ValueError):
+        osc.band_overlaps(ranges, gaps)
+
+
+@pytest.mark.parametrize("worst", [0, osc.BANDS - 1])
+def test_least_overlap_at_either_end(worst):
+    overlaps = np.full(osc.BANDS, 41.0)
+    overlaps[worst] = 33.5
+    overlaps[osc.BANDS - 1 - worst] = 35.0
+    assert osc.least_overlap(overlaps) == (33.5, worst)
+
+
+@pytest.mark.parametrize("overlaps", [[], [41.0, np.nan], [[41.0, 40.0]]])
+def test_least_overlap_garbled_raises(overlaps):
+    with pytest.raises(ValueError):
+        osc.least_overlap(overlaps)
+
+
+# DECK DRIVE
+
+def test_bench_deck_source_drive_has_no_buffers():
+    codes = [(4, 200), (5, 10)]
+    windows = osc.schedule(codes, LINE)
+    lines = osc.bench_deck(codes, windows, "* header", "* netlist", max_step=3e-12, drive="source").splitlines()
+    assert not any(line.endswith(osc.BUFFER) for line in lines)
+    for line in osc.LINES:
+        assert f"R{line} {line}_src {line} {osc.BUFFER_OUTPUT:g}" in lines
+        assert f"Cw{line} {line} 0 {{wire_c}}" in lines
+    with pytest.raises(ValueError):
+        osc.bench_deck(codes, windows, "* header", "* netlist", drive="nokit")
+
+
+# BENCH ASSEMBLY
+
+def load_bench():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent.parent / "benches" / "osc.py"
+    spec = importlib.util.spec_from_file_location("osc_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+HIGH_STATE = 0.95   # a REF state offset far larger than the ring's, so mixing states shows
+
+
+def fake_parts(ranges, widths_estimate=OVERLAP):
+    """measure_part stand-in: each code's frequency in the REF states the real schedule gives it."""
+    def measure_part(index, codes, folder, corner, estimate, options):
+        bench = load_bench()
+        _, spans, _ = osc.linked_schedule(codes, widths_estimate, bench.MARGIN,
+                                          both=[code for code in bench.ENDS if code in codes])
+        found = {}
+        for (band, fine), group in zip(codes, spans):
+            value = ranges[band][0 if fine == 0 else 1]
+            found[(band, fine)] = {span.high: value * (HIGH_STATE if span.high else 1.0) for span in group}
+        return found, estimate
+    return measure_part
+
+
+def test_bench_part_codes_lead_with_the_band_below():
+    bench = load_bench()
+    assert bench.part_codes(0, 1) == [(0, 0), (0, 255), (1, 0), (1, 255)]
+    assert bench.part_codes(8, 9) == [(7, 255), (8, 0), (8, 255), (9, 0), (9, 255)]
+    covered = [band for first, last in bench.PARTS for band in range(first, last + 1)]
+    assert covered == list(range(osc.BANDS + 1))
+
+
+@pytest.mark.parametrize("narrow", [0, 7, osc.BANDS - 1])
+def test_bench_overlap_from_shared_states(monkeypatch, narrow):
+    bench = load_bench()
+    widths = np.full(osc.BANDS + 1, 0.17e9)
+    widths[narrow] = 0.13e9
+    ranges, _ = band_table(width=widths)
+    monkeypatch.setattr(bench, "measure_part", fake_parts(ranges))
+    high, low, overlaps, _ = bench.measure_bands("unused", "tt", OVERLAP, {}, 1)
+    expected = np.full(osc.BANDS, 100 * 0.07 / 0.17)
+    expected[narrow] = 100 * 0.03 / 0.17
+    np.testing.assert_allclose(overlaps, expected, rtol=1e-9)
+    assert osc.least_overlap(overlaps) == (pytest.approx(100 * 0.03 / 0.17), narrow)
+    assert high == pytest.approx(ranges[0][0] * (1 + HIGH_STATE) / 2, rel=1e-12)
+    assert low == pytest.approx(ranges[osc.BANDS][1] * (1 + HIGH_STATE) / 2, rel=1e-12)
+
+
+def test_bench_missing_state_of_an_end_code_fails(monkeypatch):
+    bench = load_bench()
+    ranges, _ = band_table()
+    real = fake_parts(ranges)
+
+    def one_state(*args):
+        found, estimate = real(*args)
+        if (0, 0) in found:
+            found[(0, 0)] = {False: found[(0, 0)][False]}
+        return found, estimate
+    monkeypatch.setattr(bench, "measure_part", one_state)
+    with pytest.raises(ValueError):
+        bench.measure_bands("unused", "tt", OVERLAP, {}, 1)
+
+
+def test_oscfit_scaled():
+    stretched = LINE.scaled(1.5)
+    assert stretched.period(7, 100) == pytest.approx(1.5 * LINE.period(7, 100), rel=1e-12)
+    for bad in (0.0, -1.0, np.nan):
+        with pytest.raises(ValueError):
+            LINE.scaled(bad)
+
+
+# LINKED RUN
+
+def fake_run(period, calls):
+    """run_codes stand-in: every node of the uneven ring, at one period, over the whole run."""
+    def run_codes(codes, folder, corner, estimate, name, save_nodes, windows, ref_edge, drive, **options):
+        calls.append(estimate)
+        cycles = int(np.ceil(windows[-1][2] / period)) + 2
+        time, nodes = ring_nodes(origin=0.3 * RING_PERIOD, cycles=cycles)
+        waves = {"time": time * period / RING_PERIOD}
+        waves.update(zip(osc.NODES, nodes))
+        return waves, windows, VDD, ""
+    return run_codes
+
+
+@pytest.mark.parametrize("slow", [1.0, 1.6])
+def test_linked_frequencies_rerun_on_a_slow_ring(monkeypatch, slow):
+    calls = []
+    period = 300 * PS
+    estimate = osc.OscFit(t0=period / slow, a_band=0.0, a_fine=0.0)
+    monkeypatch.setattr(osc, "run_codes", fake_run(period, calls))
+    codes = [(0, 0), (0, 9), (0, 10)]
+    found, used = osc.linked_frequencies(codes, "unused", estimate=estimate, both=[(0, 0)])
+    assert len(calls) == (1 if slow == 1.0 else 2)
+    assert used.t0 == pytest.approx(estimate.t0 if slow == 1.0 else 1.1 * period, rel=1e-6)
+    assert set(found[0]) == {False, True}
+    for states in found:
+        for value in states.values():
+            assert value == pytest.approx(1 / period, rel=1e-9)
+
+
+def test_linked_frequencies_still_ring_fails(monkeypatch):
+    def flat(codes, folder, corner, estimate, name, save_nodes, windows, ref_edge, drive, **options):
+        time = np.arange(0.0, windows[-1][2], PS)
+        return {"time": time, **{node: np.zeros(time.size) for node in osc.NODES}}, windows, VDD, ""
+    monkeypatch.setattr(osc, "run_codes", flat)
+    with pytest.raises(SimulationError):
+        osc.linked_frequencies([(0, 0), (0, 1)], "unused", estimate=LINE)
+
+
+def guide_times(lines):
+    line = next(line for line in lines if line.startswith("Vguide"))
+    pwl = line[line.index("(") + 1:line.rindex(")")].split()
+    return np.array([float(value) for value in pwl[0::2]])
+
+
+def test_guide_points_cover_code_switches():
+    times = guide_times(osc.guide_lines(2e-9, 7e-9, switches=[1.0e-9, 2.01e-9, 5.5e-9]))
+    assert np.all(np.diff(times) > 0)
+    for switch in (1.0e-9, 2.01e-9, 5.5e-9):
+        near = times[(times >= switch) & (times <= switch + osc.EDGE + osc.SWITCH_SPAN)]
+        assert len(near) >= (osc.EDGE + osc.SWITCH_SPAN) / osc.GUIDE_STEP - 1
+        assert np.max(np.diff(near)) <= osc.GUIDE_STEP * 1.001
+    assert not np.any((times > 1.1e-9) & (times < 1.9e-9))
+
+
+@pytest.mark.parametrize("drive", ["source", "buffer"])
+def test_bench_deck_guides_every_code_switch(drive):
+    codes = [(4, 200), (5, 10), (6, 0)]
+    windows = osc.schedule(codes, LINE)
+    lines = osc.bench_deck(codes, windows, "* header", "* netlist", max_step=3e-12, drive=drive).splitlines()
+    times = guide_times(lines)
+    for start, _, _ in windows[1:]:
+        near = times[(times >= start) & (times <= start + osc.EDGE)]
+        assert len(near) >= osc.EDGE / osc.GUIDE_STEP

@@ -451,3 +451,56 @@ def test_tested_cycle_is_the_first_after_the_warm_up():
     """REF moves 0.27 of a ring cycle each reference cycle, so only the third edge reads F = 9."""
     found = readout_check.tested_cycle(point_waves(ref_period=854 * PS), VDD, 4)
     assert found["F"] == 9 and found["m"] == 2
+
+
+# READ-OUT BENCH: MAXIMUM STEP
+
+@pytest.mark.parametrize("tau_ps, step_ps", [(2.0, 3.5), (1.607, 3.0), (1.5, 2.8), (1.7, 3.1), (2.82, 3.5),
+                                              (10.0, 3.5)])
+def test_walk_step_follows_the_retimer_tau(tau_ps, step_ps):
+    assert bench.walk_max_step(tau_ps * PS) == pytest.approx(step_ps * PS, abs=1e-16)
+
+
+@pytest.mark.parametrize("tau", [0.0, -2e-12, float("nan"), float("inf")])
+def test_walk_step_refuses_a_garbled_tau(tau):
+    with pytest.raises(ValueError):
+        bench.walk_max_step(tau)
+
+
+@pytest.mark.parametrize("max_step", [3e-12, 3.5e-12, 2.8e-12])
+def test_slice_runs_at_the_given_step(max_step):
+    deck, _, stop = bench.slice_deck("* header", "* cells", RING, 400 * PS, 1702 * PS, 3, 2, max_step=max_step)
+    found = re.findall(r"^tran 1p (\S+) 0 (\S+) uic$", deck, re.M)
+    assert len(found) == 1
+    assert float(found[0][0]) == pytest.approx(stop, rel=1e-4)
+    assert float(found[0][1]) == pytest.approx(max_step, rel=1e-6)
+
+
+def test_slice_keeps_the_former_step_by_default():
+    deck, _, _ = bench.slice_deck("* header", "* cells", RING, 400 * PS, 1702 * PS, 3, 2)
+    assert float(re.findall(r"^tran 1p \S+ 0 (\S+) uic$", deck, re.M)[0]) == pytest.approx(3e-12)
+
+
+# READ-OUT SHORTCUT CHECK: PAIRS
+
+def paired(values):
+    return {(point, name): {"F": F, "m": m, "error": error, "ckr_delay": delay * PS, "cpu": 10.0}
+            for point, name, F, m, error, delay in values}
+
+
+@pytest.mark.parametrize("names", [("present", "bench"), ("bench", "present")])
+def test_pairs_report_the_worst_difference_either_way(capsys, names):
+    found = paired([(5, "present", 3, 1, 0.02, 300.0), (5, "bench", 3, 1, 0.05, 300.5),
+                    (9, "present", 7, 2, 0.04, 310.0), (9, "bench", 8, 2, 0.04, 308.0)])
+    readout_check.report_pairs("tt", 2.5e9, [5, 9], found, names, "step", "2g5")
+    figures = bench.spice.figures(capsys.readouterr().out)
+    assert figures["step_tt_2g5_points_differing"] == 1
+    assert figures["step_tt_2g5_phase_error_ui"] == pytest.approx(0.03)
+    assert figures["step_tt_2g5_ckr_delay_ps"] == pytest.approx(2.0)
+    assert figures["cpu_tt_2g5_step_bench_s"] == pytest.approx(20.0)
+
+
+def test_pairs_refuse_a_missing_run():
+    found = paired([(5, "present", 3, 1, 0.02, 300.0)])
+    with pytest.raises(KeyError):
+        readout_check.report_pairs("tt", 2.5e9, [5], found, ("present", "bench"), "step", "2g5")

@@ -1,0 +1,110 @@
+import argparse
+import csv
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/kayra.toml"
+TRANSISTOR_BENCHES = ("droop", "mismatch", "readout", "loop")
+
+
+def read_values(path):
+    """{(row, where): (value, unit)} from the values.csv that signoff sim leaves."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no values file: {path}")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = {"row", "where", "value", "unit"} - set(reader.fieldnames or ())
+        if missing:
+            raise ValueError(f"{path} lacks the columns {sorted(missing)}")
+        values = {}
+        for line in reader:
+            values[line["row"], line["where"]] = (line["value"], line["unit"])
+    return values
+
+
+def side_by_side(base, changed):
+    """Rows present in either run, each with both values; a row that one run lacks reads 'none'."""
+    keys = sorted(set(base) | set(changed))
+    if not keys:
+        raise ValueError("neither run printed a row")
+    table = []
+    for key in keys:
+        unit = (base.get(key) or changed.get(key))[1]
+        first = base[key][0] if key in base and base[key][0] != "" else "none"
+        second = changed[key][0] if key in changed and changed[key][0] != "" else "none"
+        table.append((key[0], key[1], first, second, unit))
+    return table
+
+
+def statuses(table_md):
+    """Status of each row as signoff printed it in table.md, keyed by the row's text."""
+    path = Path(table_md)
+    if not path.is_file():
+        raise FileNotFoundError(f"no table: {path}")
+    found = []
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) >= 8:
+            found.append(cells[-1])
+    return found
+
+
+def simulate(bench, corners, out, at=None, jobs=8):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corners, "--out", str(out), "-j", str(jobs)]
+    for setting in at or ():
+        command += ["--at", setting]
+    print("$ " + " ".join(command), flush=True)
+    with open(Path(out).with_suffix(".log"), "w") as log:
+        result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        print(f"# {bench}: signoff sim exited {result.returncode}; see {Path(out).with_suffix('.log')}")
+    return result.returncode
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="a bench at its corners, as is and with a setting changed")
+    parser.add_argument("--bench", action="append", choices=TRANSISTOR_BENCHES)
+    parser.add_argument("--corner", default="tt,ss,ff")
+    parser.add_argument("--at", action="append", required=True,
+                        help="the change, as signoff sim takes it (wire_c=3e-16); may repeat")
+    parser.add_argument("--out", default=str(ROOT / "build" / "compare"))
+    parser.add_argument("--jobs", type=int, default=8)
+    args = parser.parse_args(argv)
+
+    change = ",".join(args.at)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    failed = []
+    lines = []
+    for bench in args.bench or TRANSISTOR_BENCHES:
+        base_dir, changed_dir = out / f"{bench}_base", out / f"{bench}_changed"
+        codes = (simulate(bench, args.corner, base_dir, None, args.jobs),
+                 simulate(bench, args.corner, changed_dir, args.at, args.jobs))
+        try:
+            table = side_by_side(read_values(base_dir / "spec" / "values.csv"),
+                                 read_values(changed_dir / "spec" / "values.csv"))
+        except (FileNotFoundError, ValueError) as exc:
+            failed.append(f"{bench}: {exc}")
+            continue
+        if any(codes):
+            failed.append(f"{bench}: signoff sim exited {codes}")
+        for row, where, first, second, unit in table:
+            lines.append(f"{bench:9s} {row:22s} {where:10s} {first:>12s} {second:>12s} {unit}")
+        lines.append(f"{bench:9s} status with {change}: " + "; ".join(statuses(changed_dir / "spec" / "table.md")))
+
+    header = f"{'bench':9s} {'row':22s} {'where':10s} {'as is':>12s} {change:>12s} unit"
+    print(header)
+    print("\n".join(lines))
+    (out / "table.txt").write_text(header + "\n" + "\n".join(lines) + "\n")
+    for item in failed:
+        print(f"FAILED {item}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    os.chdir(ROOT)
+    sys.exit(main())

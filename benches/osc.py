@@ -1,0 +1,111 @@
+import argparse
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kayra import osc, spice  # noqa: E402
+
+# The code lines come from the bench's sources through a resistance in place of the kit buffer.
+# The 43 kit buffers with their extracted parasitics doubled the CPU of a tt deck, and the lines
+# only hold their levels while a code is measured.
+DRIVE = "source"
+PARTS = ((0, 7), (8, 15), (16, 23), (24, 31))  # bands of each transient, each at its own time step
+ENDS = ((0, 0), (osc.BANDS, osc.FINE_MAX))
+MARGIN = 1.3
+CARRY_TEMP = 105.0       # carries are measured in one run of each corner
+CORNERS = ("tt", "ss", "ff")
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def part_codes(first, last):
+    """Every band of a part at fine 0 and 255, led by the slowest code of the band below it."""
+    codes = [(band, fine) for band in range(first, last + 1) for fine in (0, osc.FINE_MAX)]
+    return ([(first - 1, osc.FINE_MAX)] if first else []) + codes
+
+
+def measure_part(index, codes, folder, corner, estimate, options):
+    """Frequency of each code of one transient in each REF state it was measured in, and the line used."""
+    # Each code is compared only with its neighbours over a REF state both were measured in,
+    # so the state's offset drops out of the differences the overlap is made of. Straddling a
+    # REF edge with every code would cost a wait for an edge at each of them.
+    found, used = osc.linked_frequencies(codes, Path(folder) / f"part{index}", corner, estimate, MARGIN,
+                                         both=[code for code in ENDS if code in codes], drive=DRIVE,
+                                         **options)
+    if used is not estimate:
+        say(f"osc: part {index} ran again on its rough line stretched {used.t0 / estimate.t0:.2f} times")
+    return dict(zip(codes, found)), used
+
+
+def measure_bands(folder, corner, estimate, options, jobs):
+    parts = [part_codes(first, last) for first, last in PARTS]
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(parts)))) as pool:
+        results = list(pool.map(lambda item: measure_part(item[0], item[1], folder, corner, estimate, options),
+                                enumerate(parts)))
+    found = [states for states, _ in results]
+    owner = {band: index for index, (first, last) in enumerate(PARTS) for band in range(first, last + 1)}
+    ranges = [osc.shared_states(found[owner[b]][(b, 0)], found[owner[b]][(b, osc.FINE_MAX)])
+              for b in range(osc.BANDS + 1)]
+    gaps = [osc.shared_states(found[owner[b + 1]][(b, osc.FINE_MAX)], found[owner[b + 1]][(b + 1, 0)])
+            for b in range(osc.BANDS)]
+    high = osc.both_states(found[owner[0]][ENDS[0]])
+    low = osc.both_states(found[owner[osc.BANDS]][ENDS[1]])
+    return high, low, osc.band_overlaps(ranges, gaps), results[0][1]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="oscillator range, band overlap and carry steps")
+    parser.add_argument("--corner", choices=CORNERS, default="tt")
+    parser.add_argument("--temp", type=float, default=CARRY_TEMP)
+    parser.add_argument("--out", default=str(ROOT / "build" / "osc"))
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("KAYRA_SLOTS", "1")))
+    parser.add_argument("--carries", choices=("auto", "yes", "no"), default="auto")
+    args = parser.parse_args()
+
+    corner = os.environ.get("SIGNOFF_CORNER") or args.corner
+    temp = float(os.environ.get("SIGNOFF_TEMP") or args.temp)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or Path(args.out) / f"{corner}_{temp:g}")
+    estimate = osc.estimate_for(corner)
+    options = {"temp": temp}
+
+    # RANGE AND OVERLAP
+    try:
+        high, low, overlaps, fastest = measure_bands(folder, corner, estimate, options, args.jobs)
+    except (spice.SimulationError, ValueError) as exc:
+        say(f"osc: {exc}")
+        say(spice.cpu_line())
+        sys.exit(1)
+    least, band = osc.least_overlap(overlaps)
+    say(f"osc bench at {corner}, {temp:g} C")
+    say(f"f_high_ghz = {high / 1e9:.4f}")
+    say(f"f_low_ghz = {low / 1e9:.4f}")
+    say(f"overlap_min_pct = {least:.2f}")
+    say(f"overlap_min_band = {band}")
+    say(f"overlap_max_pct = {max(overlaps):.2f}")
+
+    # CARRY STEPS
+    if args.carries == "yes" or (args.carries == "auto" and temp == CARRY_TEMP):
+        try:
+            carries = osc.carry_steps(folder / "carry", corner, estimate=fastest, drive=DRIVE, **options)
+        except (spice.SimulationError, ValueError) as exc:
+            say(f"osc carries: {exc}")
+            say(spice.cpu_line())
+            sys.exit(1)
+        steps = [step for _, _, step in carries.steps]
+        say(f"carry_step_min = {min(steps):.3f}")
+        say(f"carry_step_max = {max(steps):.3f}")
+        say(f"carry_mean_step_fs = {carries.mean * 1e15:.2f}")
+        for low_code, high_code, step in carries.steps:
+            say(f"carry_step_{low_code}_{high_code} = {step:.3f}")
+
+    say(spice.cpu_line())
+
+
+if __name__ == "__main__":
+    main()
