@@ -41,7 +41,10 @@ SETTLE_CYCLES = 88
 TRANSISTOR_CYCLES = 10        # PLL-mode cycles judged after the aligning one
 CORRECTION_UI = 0.1           # least fall of the waveform phase error over the transistor cycles
 CODE_SETTLE = 100e-12         # from CKR to a new code acting on the ring
-MAX_STEP = 3e-12               # transistor run
+MAX_STEP = 3e-12               # whole-top tuning decks
+# The ff transistor run stopped at 27.6 ns with a time step of delmin/8 at 3 ps, while the bank
+# lines switched after CKR, since the held plates came in.
+TRANSISTOR_MAX_STEP = 2e-12
 SETTLE_MAX_STEP = 3e-12        # settling run; 5 ps stopped with a time step too small
 DELAY_CYCLES = 4               # reference cycles of the divider delay deck after its warm-up
 DELAY_REF_PERIODS = 7.25       # ring periods in one reference period of that deck
@@ -485,7 +488,7 @@ def transistor_deck(header, netlist, top, vvp, run_folder, cycles, ref_start, st
     saved = ["xtop.t0", "xtop.ref", "ckr"]
     vectors = " ".join(f"v({name})" for name in saved)
     lines += [f".ic {start}", spice.TRANSIENT_OPTIONS, ".control", f"save {vectors}",
-              f"tran 1p {stop:.4e} 0 {MAX_STEP:.0e} uic", f"wrdata waves.txt {vectors}",
+              f"tran 1p {stop:.4e} 0 {TRANSISTOR_MAX_STEP:.0e} uic", f"wrdata waves.txt {vectors}",
               "let tran_end = time[length(time)-1]", "print tran_end", ".endc", ".end", ""]
     return "\n".join(lines), stop, saved
 
