@@ -146,8 +146,9 @@ shortest calculation that shows it.
        with about 1 ps of phase modulation in lock, and the in-lock gains are set from it.
      - The model bench's bandwidth and margin rows, which include the quantiser's gain at the
        model's own in-lock wander and check it with about 1 ps of phase modulation. In lock the
-       normal gains are scaled by the register ``lock_gain`` (6/16), which meets phase_margin at
-       every corner; bandwidth_high stays unmet after three attempts, because the wander that
+       normal gains are scaled by the register ``lock_gain`` (6/16), which met phase_margin at
+       every corner before the ring's unit fine cells and leaves it at 49.57 degrees at ff with
+       them (whole CI run); bandwidth_high stays unmet after three attempts, because the wander that
        sets the detector's gain differs 3 to 4 times between ss and ff (see the attempts on unmet
        rows).
    * - R2-2
@@ -267,8 +268,9 @@ CI run of the first transistor loop, with short decks and cycle models to show e
      - Every ngspice run takes one of eight slots shared by all benches, the long transistor runs
        first, ring transients are short, and each bench prints its CPU minutes from the process.
      - Slot tests in ``tests/test_benches.py``; CI time and per-bench CPU minutes in the run-time
-       notes. The whole CI run took 56 minutes; the read-out, model and loop benches stay over
-       their shares, listed in ``signoff/pending`` as cpu_shares.
+       notes. The whole CI run with the droop and mismatch benches took 60.3 minutes, past the
+       60 it must stay within; the read-out, model and loop benches stay over their shares and the
+       osc and code-step benches are held out, listed in ``signoff/pending`` as cpu_shares.
    * - R10
      - The binary fine cells were sized against a fixed wire, so the step at a carry ran from
        0.06 to 1.99 LSB over the corners.

@@ -407,3 +407,14 @@ Code step deck stopped after the lines switched
   of the loop bench at ss stopped the same way 32 ps after a switch of every fine line at a 10 ps
   step, so every ring deck now puts 2 ps time points through each code change, whether the lines
   come from sources or through the kit buffers.
+
+Whole-top run stopped at a code change at ff
+--------------------------------------------
+
+- Symptom: in a whole CI run the ff transistor run of the loop bench stopped at 27.58 ns with a
+  time step of delmin/8 at a 3 ps maximum step, 0.44 ns after a REF edge, where the codes leave
+  the logic after CKR. The same run outside CI, with a 1e12 ohm node shunt, had run through.
+- Cause: Newton failed while the kit buffers switched the bank lines of the ring with held plates,
+  the same failure the ring decks met at code changes.
+- Fix: the transistor run takes a 2 ps maximum step, which costs about half as much CPU again for
+  that run.

@@ -143,10 +143,9 @@ or m changed, the phase errors moved by at most 0.0003 UI and CKR by at most 0.1
 Whole CI run
 ------------
 
-One ``.ci/run`` in a clean clone with an empty HOME on this 8-core machine took 3381 s (56
-minutes): about 3 minutes for the environment and 724 tests, 52.7 minutes for the spec check of
-``signoff run`` and 135 s for the logic fault. Each bench's CPU minutes, as it printed them
-(schematic runs, the model rows from the model):
+One ``.ci/run`` of this version in a clean clone with an empty HOME on this 8-core machine took
+3620 s (60.3 minutes), past the 60 minutes it must stay within. Each bench's CPU minutes, as it
+printed them (schematic runs, the model rows from the model):
 
 .. list-table::
    :header-rows: 1
@@ -155,39 +154,42 @@ minutes): about 3 minutes for the environment and 724 tests, 52.7 minutes for th
      - tt
      - ss
      - ff
-     - All corners
-     - Share in the plan
+     - Share in the plan, all corners
    * - ``loop``
-     - 45.5
-     - 45.1
-     - 47.5
-     - 138.2
+     - 53.1
+     - 51.5
+     - 55.3
      - 110
    * - ``readout``
-     - 56.7
-     - 60.4
-     - 58.4
-     - 175.4
+     - 56.8
+     - 60.6
+     - 64.6
      - 60
    * - ``model``
-     - 23.6
-     - 25.2
-     - 20.9
-     - 69.7
+     - 25.3
+     - 26.8
+     - 23.5
      - 45
+   * - ``droop``
+     - 4.0
+     - 5.4
+     - 3.3
+     - 25 with power and mismatch
+   * - ``mismatch``
+     - 3.3
+     -
+     -
+     - 25 with power and droop
    * - ``logic``
-     - 2.3
+     - 2.5
      -
      -
-     - 2.3
      - 15 with the flow
 
-The run stays within the 60 minutes CI must keep to, but the shares of the plan are still missed
-by the read-out bench (2.9 times), the model bench (1.5 times) and the loop bench (1.3 times);
-this stands in ``signoff/pending`` as cpu_shares. In the loaded run the loop bench's settling run
-took about 950 s of CPU a corner against 692 s alone, and the model bench's two cycle-model
-workers a corner run beside the eight ngspice slots, so the load rose to about 11 while they ran.
-The read-out slices, which take their slots first, held back the loop bench's tuning, and the loop
-bench's transistor runs began about 35 minutes into the spec check. The run before it, with the
-former benches, took 4558 s (76 minutes), with 270, 163 and 102 CPU minutes for the read-out, loop
-and model benches.
+The model bench finished last. Its table decks take the lowest slot priority, so they waited
+until the read-out walk and the loop bench's long runs had ended, about 45 minutes into the run,
+and its cycle model followed. The read-out and loop benches each stayed about their single-run
+cost plus the load's share, and the loop bench's transistor runs now step at 2 ps. The run before
+this version's last change, on the same tree but a 3 ps transistor step, stopped at ff and was
+ended after 37 minutes; a run of the previous version took 56 minutes. This stands in
+``signoff/pending`` as cpu_shares.

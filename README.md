@@ -27,42 +27,49 @@ analog blocks are hand-written ngspice subcircuits, and the loop logic is System
 ## Results
 
 Each figure comes from the whole CI run of this version (`.ci/run` in a clean clone, `signoff run`
-on `signoff/kayra.toml`, 56 minutes) unless the row names another run. The transistor rows are schematic
-runs; the model rows come from the phase-domain model on oscillator tables and noise that the model
-bench measures on the schematic at the same corner. Every row not met stands in `signoff/pending`
-with its reason, and the attempts on unmet rows are in `doc/attempts.rst`.
+on `signoff/kayra.toml`, 60.3 minutes) unless the row names another run. That run ended in
+SIGNOFF FAIL: phase_margin, met before the ring's stacked inverters and unit fine cells, came to
+49.57 degrees at ff against at least 50, with the larger fine step of the present ring. The transistor rows are
+schematic runs; the model rows come from the phase-domain model on oscillator tables and noise that
+the model bench measures on the schematic at the same corner. Every row not met stands in
+`signoff/pending` with its reason, and the attempts on unmet rows are in `doc/attempts.rst`.
 
 | Row | Limit | tt | ss | ff | Run that made it |
 |---|---|---|---|---|---|
 | lock_tt, lock_corners (schematic) | at least 1 | 1 | 1 | 1 | `loop` bench, settling run: behavioural ring and dividers fitted at the corner, receiver, samplers and retimer on transistors, RTL in d_cosim |
 | count_errors (schematic) | at most 0 | 0 of 11 | 0 of 11 | 0 of 11 | `loop` bench: eleven reference cycles of the whole transistor top started in lock |
-| correction_sign (schematic) | at least 1 | 1 (fell 0.150 UI) | 0 (fell 0.058 UI) | 1 (fell 0.175 UI) | the same run, error measured on the waveform; unmet at ss |
-| model_agreement | at most 20% | 7.4% | 7.4% | 7.7% | `loop` bench, settling run against the bit-true model from the same start |
+| correction_sign (schematic) | at least 1 | 1 | 1 | 1 | the same run, error measured on the waveform |
+| model_agreement | at most 20% | 7.7% | 7.1% | 7.7% | `loop` bench, settling run against the bit-true model from the same start |
 | readout_errors (schematic) | at most 0 | 0 of 300 | 0 of 300 | 0 of 300 | `readout` bench, REF at every 2 ps point of one ring period at 2.5 and 5.0 GHz |
-| bandwidth_low, bandwidth_high (model) | 2 to 6 MHz | 7.39 to 11.42 | 3.13 to 3.71 | 14.90 to 22.41 | `model` bench, FCW 10 to 20, quantiser gain at the in-lock wander; bandwidth_high unmet at tt and ff |
-| phase_margin (model) | at least 50 deg | 67.4 | 69.2 | 60.1 | the same |
-| lock_time (model) | at most 15 us | 6.50 | 6.51 | 6.19 | the same, FCW 10 to 20 at 0 and 105 C |
-| ramp_phase, ramp_lock_loss (model) | 0.5 UI, 0 | 0.109, 0 | 0.049, 0 | 0.109, 0 | the same |
-| hop_ramp_phase, hop_ramp_lock_loss, hop_ramp_hops (model) | 0.5 UI, 0, at least 1 | 0.130, 0, 3 | 0.150, 0, 1 | 0.112, 0, 5 | the same, at the command word nearest 10, 15 and 20 where a band locks a tenth from the end of its fine range |
-| adaptive_makeup (model) | at most 10% | 0.11 | 0.01 | 0.00 | the same, droops of 10, 20 and 35 mV |
-| jitter (model, estimate) | at most 5 ps | | 3.52 | | the same, 4.0 GHz, 10 kHz to 100 MHz |
-| reference_spur (model, stretch) | at most -35 dBc | -119.6 | -109.0 | -131.6 | the same |
+| droop_stretch (schematic) | at least 3% | 6.15% | 7.41% | 5.50% | `droop` bench, whole top at the slowest, middle and fastest codes, supply down 35 mV in 50 ps; least of the three |
+| phase_dnl (schematic) | at most 0.5 LSB | 0.357 | | | `mismatch` bench, ten seeds of 15 mV delvtrand on the samplers and the ring |
+| range_low, range_high, band_overlap (schematic) | at most 2.5 GHz, at least 5.0 GHz, at least 30% | 1.509 / 8.097 / 57.9 at 0 C; 1.390 / 7.253 / 58.3 at 105 C | | | `osc` bench outside the configuration (ring before its last sizing); pending for CPU time, ss and ff not run |
+| fine_step_short, band_hop_short (schematic) | at most 3% | 0.131 / 0.836 | | | `codestep` bench outside signoff, fastest band set; pending for CPU time |
+| bandwidth_low, bandwidth_high (model) | 2 to 6 MHz | 11.38 to 23.62 | 4.48 to 10.21 | 13.66 to 35.32 | `model` bench, FCW 10 to 20, quantiser gain at the in-lock wander; bandwidth_high unmet |
+| phase_margin (model) | at least 50 deg | 59.3 | 68.3 | 49.6 | the same; unmet at ff in this run |
+| lock_time (model) | at most 15 us | 6.18 | 6.53 | 6.09 | the same, FCW 10 to 20 at 0 and 105 C |
+| ramp_phase, ramp_lock_loss (model) | 0.5 UI, 0 | 0.019, 0 | 0.113, 0 | 0.061, 0 | the same |
+| hop_ramp_phase, hop_ramp_lock_loss, hop_ramp_hops (model) | 0.5 UI, 0, at least 1 | 0.090, 0, 2 | 0.141, 0, 1 | 0.054, 0, 3 | the same, at the command word nearest 10, 15 and 20 where a band locks a tenth from the end of its fine range |
+| adaptive_makeup (model) | at most 10% | 0.01 | 0.01 | 0.01 | the same, droops of 10, 20 and 35 mV |
+| jitter (model, estimate) | at most 5 ps | | 2.26 | | the same, 4.0 GHz, 10 kHz to 100 MHz |
+| reference_spur (model, stretch) | at most -35 dBc | -115.6 | -108.2 | -121.8 | the same |
 | logic_failures, logic_cases, reset_unknowns | 0, at least 10, 0 | 0, 27, 0 | | | `logic` bench (cocotb on Icarus, RTL closed around the model's plant and compared with its Python copy every edge) |
 
 The jitter figure is an estimate from simulated sensitivities and device noise: ngspice has no
-periodic noise analysis and its devices are silent in transient. In the CI run at ss the ring's
-white FM gave 3.37 ps alone and 96% of the power the device sources add, its flicker FM 0.95 ps
-and 4%, and the quantiser with the sigma-delta 0.66 ps with no device noise; with the sigma-delta
-held off the total was 3.25 ps, below the total with it, which was not looked into. In lock the normal loop gains are scaled by 6/16, since the
-quantiser acts bang-bang there; that meets the margin at every corner, while the bandwidth at tt
-and ff stays above 6 MHz.
+periodic noise analysis and its devices are silent in transient. In lock the normal loop gains
+are scaled by 6/16, since the quantiser acts bang-bang there. With the present ring that leaves the
+margin 0.4 degrees short at ff, and the bandwidth stays above 6 MHz (see the attempts on unmet
+rows).
+
+The ring's long devices are two stacked 20 nm gates, and every bank cell is n copies of one unit
+whose capacitor, switch, plate wire and holding resistor scale together. Ring decks outside
+signoff (schematic, with the real sampler load) gave 2.298 GHz at band 31, fine 255 at ff, 0 C,
+5.820 GHz at band 0, fine 0 at ss, 105 C, a fine range of 2.26 to 2.71 band units, and carry steps
+of 0.97 to 1.06 mean steps at tt.
 
 The retimer's regeneration constant, measured by the read-out bench in the CI run (schematic), is
-2.005 ps at tt, 2.819 ps at ss and 1.607 ps at ff, which gives an MTBF of 1.44e6 years at 5.0 GHz
+2.007 ps at tt, 2.797 ps at ss and 1.624 ps at ff, which gives an MTBF of 1.95e6 years at 5.0 GHz
 at ss.
-
-Ring end codes (schematic, ring decks with the real sampler load run outside signoff): 2.291 GHz
-at band 31, fine 255 at ff, 0 C, and 6.19 GHz at band 0, fine 0 at ss, 105 C.
 
 ![Ring tuning at tt](doc/img/ring_tuning_tt.png) ![Lock at tt](doc/img/lock_tt.png)
 
@@ -84,7 +91,10 @@ Set up and pass the tests:
 
 While working, one bench at one corner: `signoff sim signoff/kayra.toml loop --corner tt`. The
 benches read their netlists from signoff; run outside it, the ring decks need an ngspice copy of
-the kit's code-line buffer named by `KAYRA_KIT_CELLS`.
+the kit's code-line buffer named by `KAYRA_KIT_CELLS`. The `osc` and `codestep` benches are held out
+of the configuration until they fit their CPU share and run from `make osc` and `make codestep`;
+`make wireload` reruns every transistor bench with the wire loads doubled and `make crossings` runs
+the short benches at the crossings of the corners, each printing the figures side by side.
 
 ## Layout of the project
 
@@ -94,7 +104,7 @@ the kit's code-line buffer named by `KAYRA_KIT_CELLS`.
 | `rtl/` | loop logic (sequencer, read-out, PI filter, drift tracking, adaptive mode, watchdog, registers) and its d_cosim wrapper |
 | `kayra/` | ngspice runner with shared slots, measurements, read-out rule, oscillator fit, metastability, model agreement |
 | `kayra/model/` | phase-domain model: tables, plant, noise, bit-true controller, cycle model, loop figures |
-| `benches/` | the `loop`, `readout`, `model` and `logic` command benches, behavioural stand-ins, the ring check, the cost deck |
+| `benches/` | the `loop`, `readout`, `model`, `droop`, `mismatch`, `osc`, `codestep` and `logic` command benches, behavioural stand-ins, the ring and read-out checks, the side-by-side runs, the cost deck |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest, Icarus and cocotb tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | loop logic and registers, run times, design failures, design review, attempts on unmet rows |
