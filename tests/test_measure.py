@@ -307,16 +307,20 @@ print("tran_end = 1.000000e-09")
 """
 
 
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
+def install_ngspice(tmp_path, monkeypatch, script):
     tools = tmp_path / "tools"
     tools.mkdir()
     program = tools / "ngspice"
-    program.write_text(FAKE_NGSPICE.format(python=os.sys.executable))
+    program.write_text(script.format(python=os.sys.executable))
     program.chmod(program.stat().st_mode | stat.S_IXUSR)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("FAKE_TIMES", str(tmp_path / "times.txt"))
     monkeypatch.setattr(spice, "write_spiceinit", lambda folder: None)
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    install_ngspice(tmp_path, monkeypatch, FAKE_NGSPICE)
+    monkeypatch.setenv("FAKE_TIMES", str(tmp_path / "times.txt"))
     return tmp_path
 
 
@@ -491,13 +495,7 @@ print("tran_end = 1.0e-09")
 
 @pytest.fixture
 def op_failing_ngspice(tmp_path, monkeypatch):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    program = tools / "ngspice"
-    program.write_text(OP_FAILING_NGSPICE.format(python=os.sys.executable))
-    program.chmod(program.stat().st_mode | stat.S_IXUSR)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setattr(spice, "write_spiceinit", lambda folder: None)
+    install_ngspice(tmp_path, monkeypatch, OP_FAILING_NGSPICE)
     (tmp_path / "slots").mkdir()
     return tmp_path
 
