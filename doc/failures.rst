@@ -418,3 +418,15 @@ Whole-top run stopped at a code change at ff
   the same failure the ring decks met at code changes.
 - Fix: the transistor run takes a 2 ps maximum step, which costs about half as much CPU again for
   that run.
+
+Phase margin under 50 degrees at ff
+-----------------------------------
+
+- Symptom: the whole CI run of the ring with unit fine cells gave 49.57 degrees of phase margin at
+  ff (model), where the run before the change had given 60.1 degrees or more at every corner.
+- Cause: the unit fine cells made the fine step about 1.4 times larger. K grew with it, and the
+  in-lock gains scaled by 6/16 took the bandwidth at ff to 13.7 to 35.3 MHz, close enough to the
+  1.25-cycle delay to eat the margin.
+- Fix: ``lock_gain`` resets to 5/16. On the same CI tables the model rows gave 54.8 degrees and
+  10.5 to 29.7 MHz at ff, 63.7 degrees and 8.5 to 16.9 MHz at tt, and 70.4 degrees, 3.7 to
+  7.1 MHz and 2.32 ps of jitter at ss, with lock time unchanged (model on schematic tables).

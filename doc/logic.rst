@@ -301,7 +301,7 @@ quantiser acts as a bang-bang detector. Its small-signal gain there is 0.1 UI/(â
 in-lock wander Ïƒ, which is 3 to 10 at the model's wander of 0.004 to 0.013 UI, while the normal
 setting is normalised for a detector gain of 1. While lock is asserted in PLL mode and \|e\| is below
 one level (0.1 UI), KP and KI of the normal setting are therefore both scaled by ``lock_gain``/16,
-6/16 after reset. The detector's gain multiplies both paths, so the zero of the PI filter stays where
+5/16 after reset. The detector's gain multiplies both paths, so the zero of the PI filter stays where
 calibration put it. An error of a level or more, after a band hop or a new fraction, sees the normal
 gains, because there the quantiser's gain is near 1 again. The edge that enters adaptive mode keeps
 the normal gains too, because the average of P that it folds into I was formed on them. Acquisition,
@@ -310,8 +310,10 @@ change. A scaled gain that would pass 32 bits saturates.
 
 The wander is set by the ring's own noise at ss and by the sigma-delta and the quantiser's limit cycle
 at tt and ff, where it hardly moves with the gain, so one scale cannot give the same bandwidth at
-every corner. The scale of 6/16 keeps the bandwidth at ss above 2 MHz and the jitter there near 3.5 ps;
-the bandwidth at tt and ff stays above 6 MHz (the model's figures are in the attempts on unmet rows).
+every corner. The scale of 5/16 keeps the phase margin at ff above 50 degrees, where 6/16 gave 49.6
+with the present ring's larger fine step, while the bandwidth at ss stays above 2 MHz and the jitter
+there near 2.3 ps. The bandwidth at tt and ff stays above 6 MHz (the model's figures are in the
+attempts on unmet rows and in the results).
 
 Adaptive mode is entered from PLL mode only once lock is asserted and ``mode`` bit 0 is set. Lock
 comes about 70 cycles after the loop closes, while the critically damped PI loop is still returning

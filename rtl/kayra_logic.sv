@@ -20,7 +20,7 @@ module kayra_logic #(
   parameter logic [4:0]  PRESET_BAND = 5'd16,
   parameter logic [7:0]  PRESET_FINE = 8'd128,
   parameter logic [11:0] PRESET_PHASE = 12'd0,
-  parameter logic [4:0]  LOCK_GAIN = 5'd6,
+  parameter logic [4:0]  LOCK_GAIN = 5'd5,
   parameter logic [15:0] K = 16'd2425,
   parameter logic [11:0] H = 12'd2400,
   parameter logic [31:0] KP_NORMAL = 32'((48'(ALPHA_NORMAL) << 16) / 48'(K)),

@@ -19,7 +19,7 @@ module kayra_registers #(
   parameter logic [4:0]  PRESET_BAND = 5'd16,
   parameter logic [7:0]  PRESET_FINE = 8'd128,
   parameter logic [11:0] PRESET_PHASE = 12'd0,
-  parameter logic [4:0]  LOCK_GAIN = 5'd6
+  parameter logic [4:0]  LOCK_GAIN = 5'd5
 ) (
   input  logic        ckr,
   input  logic        rst_n,

@@ -340,7 +340,7 @@ def test_unity_scale_is_the_loop_without_the_register():
 def test_lock_gain_register():
     model = Controller()
     address = controller.ADDRESS["lock_gain"]
-    assert model.read("lock_gain") == 6 and address == 31
+    assert model.read("lock_gain") == 5 and address == 31
     assert all(other < address for name, other in controller.ADDRESS.items() if name != "lock_gain")
     with pytest.raises(ValueError):
         Controller(lock_gain=32)

@@ -369,7 +369,7 @@ def test_run_log_ends_with_process_cpu(fake_ngspice):
     assert float(last.split("=")[1]) == pytest.approx(0.3, abs=0.1)
 
 
-def test_long_run_takes_the_slot_before_a_waiting_short_run(tmp_path):
+def test_short_run_takes_the_slot_before_a_waiting_long_run(tmp_path):
     slots = spice.Slots(tmp_path, 1)
     order = []
     held = threading.Event()
@@ -379,20 +379,20 @@ def test_long_run_takes_the_slot_before_a_waiting_short_run(tmp_path):
             order.append(label)
             held.wait(5)
 
-    with slots.take("short"):
-        short = threading.Thread(target=job, args=("short", "short"))
-        short.start()
-        threading.Event().wait(spice.POLL)
+    with slots.take("long"):
         long = threading.Thread(target=job, args=("long", "long"))
         long.start()
+        threading.Event().wait(spice.POLL)
+        short = threading.Thread(target=job, args=("short", "short"))
+        short.start()
         threading.Event().wait(2 * spice.POLL)
     held.set()
     short.join()
     long.join()
-    assert order == ["long", "short"]
+    assert order == ["short", "long"]
 
 
-def test_first_run_takes_the_slot_before_waiting_long_and_short_runs(tmp_path):
+def test_first_run_takes_the_slot_before_waiting_short_and_long_runs(tmp_path):
     slots = spice.Slots(tmp_path, 1)
     order = []
     held = threading.Event()
@@ -404,7 +404,7 @@ def test_first_run_takes_the_slot_before_waiting_long_and_short_runs(tmp_path):
 
     threads = []
     with slots.take("short"):
-        for priority in ("short", "long", "first"):
+        for priority in ("long", "short", "first"):
             threads.append(threading.Thread(target=job, args=(priority,)))
             threads[-1].start()
             threading.Event().wait(spice.POLL)
@@ -412,7 +412,7 @@ def test_first_run_takes_the_slot_before_waiting_long_and_short_runs(tmp_path):
     held.set()
     for thread in threads:
         thread.join()
-    assert order == ["first", "long", "short"]
+    assert order == ["first", "short", "long"]
 
 
 def test_missing_slot_folder_fails(tmp_path):

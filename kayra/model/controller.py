@@ -34,7 +34,7 @@ REGISTERS = (
     ("kp_fast", 23, 32, None),
     ("ki_fast", 24, 32, None),
     ("ka", 25, 32, None),
-    ("lock_gain", 31, 5, 6),
+    ("lock_gain", 31, 5, 5),
 )
 ADDRESS = {name: address for name, address, _, _ in REGISTERS}
 ADDRESS.update(status=26, codes=27, integrator=28, phase=29, integrator_low=30)
