@@ -40,6 +40,18 @@ def side_by_side(base, changed):
     return table
 
 
+def earlier_rows(values, changed):
+    """The rows of an earlier run that the new run printed, matched by row and corner.
+
+    A whole signoff run prints every bench's rows, so only those the new run also printed are kept.
+    The new run's place may carry its changed settings after the corner.
+    """
+    if not changed:
+        raise ValueError("the new run printed no row to match")
+    wanted = {(row, where.split()[0]): (row, where) for row, where in changed}
+    return {wanted[row, where]: value for (row, where), value in values.items() if (row, where) in wanted}
+
+
 def statuses(table_md):
     """Status of each row as signoff printed it in table.md, keyed by the row's text."""
     path = Path(table_md)
@@ -73,6 +85,9 @@ def main(argv=None):
                         help="the change, as signoff sim takes it (wire_c=3e-16); may repeat")
     parser.add_argument("--out", default=str(ROOT / "build" / "compare"))
     parser.add_argument("--jobs", type=int, default=8)
+    parser.add_argument("--base-values",
+                        help="values.csv of an earlier signoff run of the same design, whose rows stand as the "
+                             "as-is figures in place of a new run")
     args = parser.parse_args(argv)
 
     change = ",".join(args.at)
@@ -82,11 +97,15 @@ def main(argv=None):
     lines = []
     for bench in args.bench or TRANSISTOR_BENCHES:
         base_dir, changed_dir = out / f"{bench}_base", out / f"{bench}_changed"
-        codes = (simulate(bench, args.corner, base_dir, None, args.jobs),
+        codes = (0 if args.base_values else simulate(bench, args.corner, base_dir, None, args.jobs),
                  simulate(bench, args.corner, changed_dir, args.at, args.jobs))
         try:
-            table = side_by_side(read_values(base_dir / "spec" / "values.csv"),
-                                 read_values(changed_dir / "spec" / "values.csv"))
+            changed = read_values(changed_dir / "spec" / "values.csv")
+            if args.base_values:
+                base = earlier_rows(read_values(args.base_values), changed)
+            else:
+                base = read_values(base_dir / "spec" / "values.csv")
+            table = side_by_side(base, changed)
         except (FileNotFoundError, ValueError) as exc:
             failed.append(f"{bench}: {exc}")
             continue
@@ -97,6 +116,8 @@ def main(argv=None):
         lines.append(f"{bench:9s} status with {change}: " + "; ".join(statuses(changed_dir / "spec" / "table.md")))
 
     header = f"{'bench':9s} {'row':22s} {'where':10s} {'as is':>12s} {change:>12s} unit"
+    if args.base_values:
+        header = f"# as is: {args.base_values}\n" + header
     print(header)
     print("\n".join(lines))
     (out / "table.txt").write_text(header + "\n" + "\n".join(lines) + "\n")

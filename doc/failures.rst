@@ -430,3 +430,17 @@ Phase margin under 50 degrees at ff
 - Fix: ``lock_gain`` resets to 5/16. On the same CI tables the model rows gave 54.8 degrees and
   10.5 to 29.7 MHz at ff, 63.7 degrees and 8.5 to 16.9 MHz at tt, and 70.4 degrees, 3.7 to
   7.1 MHz and 2.32 ps of jitter at ss, with lock time unchanged (model on schematic tables).
+
+Loop leaves the lock point after relocking from a lost REF
+---------------------------------------------------------
+
+- Symptom: with the in-lock scale at 5/16 the Icarus calibration bench found two cycles, 19 and 20
+  cycles after lock returned, with e at -0.15 UI, off the F = 1|2 boundary it expects for 100
+  cycles. The scale of 6/16 gave none, and the cold start and FCW changes hold the boundary at
+  either scale.
+- Cause: the case stops CKR for 40 cycles and moves the phase by 0.37 UI. Lock returns 127 cycles
+  later while the integrator still carries part of the jump, and with the lower in-lock gain that
+  remainder drifts out one and a half levels before the normal gains pull it back.
+- Fix: none yet. The case stays in the bench as a listed miss in tests/test_rtl.py. A lock count
+  that restarts after a loss, or an in-lock scale that ramps down over the first cycles of lock,
+  would remove it.

@@ -41,3 +41,19 @@ def test_missing_or_garbled_values_fail(tmp_path):
         compare_runs.read_values(garbled)
     with pytest.raises(ValueError):
         compare_runs.side_by_side({}, {})
+
+
+def test_earlier_rows_keep_what_the_new_run_printed(tmp_path):
+    earlier = compare_runs.read_values(values_file(tmp_path, "ci.csv", [
+        ("droop_stretch", "tt", "6.15", "%"), ("droop_stretch", "ss", "7.41", "%"),
+        ("phase_margin", "ss", "68.3", "deg")]))
+    changed = compare_runs.read_values(values_file(tmp_path, "new.csv", [("droop_stretch", "ss temp=0", "6.90", "%")]))
+    base = compare_runs.earlier_rows(earlier, changed)
+    assert base == {("droop_stretch", "ss temp=0"): ("7.41", "%")}
+    assert compare_runs.side_by_side(base, changed) == [("droop_stretch", "ss temp=0", "7.41", "6.90", "%")]
+
+
+def test_earlier_rows_need_a_new_run(tmp_path):
+    earlier = compare_runs.read_values(values_file(tmp_path, "ci.csv", [("droop_stretch", "tt", "6.15", "%")]))
+    with pytest.raises(ValueError):
+        compare_runs.earlier_rows(earlier, {})
