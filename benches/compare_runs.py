@@ -52,6 +52,12 @@ def earlier_rows(values, changed):
     return {wanted[row, where]: value for (row, where), value in values.items() if (row, where) in wanted}
 
 
+def same_places(base, changed):
+    """The as-is rows filed under the new run's places, where the new run adds its settings to the corner."""
+    places = {(row, where.split()[0]): (row, where) for row, where in changed}
+    return {places.get((row, where.split()[0]), (row, where)): value for (row, where), value in base.items()}
+
+
 def statuses(table_md):
     """Status of each row as signoff printed it in table.md, keyed by the row's text."""
     path = Path(table_md)
@@ -104,7 +110,7 @@ def main(argv=None):
             if args.base_values:
                 base = earlier_rows(read_values(args.base_values), changed)
             else:
-                base = read_values(base_dir / "spec" / "values.csv")
+                base = same_places(read_values(base_dir / "spec" / "values.csv"), changed)
             table = side_by_side(base, changed)
         except (FileNotFoundError, ValueError) as exc:
             failed.append(f"{bench}: {exc}")

@@ -57,3 +57,11 @@ def test_earlier_rows_need_a_new_run(tmp_path):
     earlier = compare_runs.read_values(values_file(tmp_path, "ci.csv", [("droop_stretch", "tt", "6.15", "%")]))
     with pytest.raises(ValueError):
         compare_runs.earlier_rows(earlier, {})
+
+
+def test_as_is_rows_pair_with_the_changed_places(tmp_path):
+    base = compare_runs.read_values(values_file(tmp_path, "a.csv", [("droop_stretch", "ss", "7.41", "%"),
+                                                                   ("droop_stretch", "ff", "5.50", "%")]))
+    changed = compare_runs.read_values(values_file(tmp_path, "b.csv", [("droop_stretch", "ss temp=0.0", "8.09", "%")]))
+    table = compare_runs.side_by_side(compare_runs.same_places(base, changed), changed)
+    assert table == [("droop_stretch", "ff", "5.50", "none", "%"), ("droop_stretch", "ss temp=0.0", "7.41", "8.09", "%")]
