@@ -417,7 +417,7 @@ def start_of_run(deck_for, folder, saved, t0, vdd, preset_ui, earliest=EARLIEST_
                  **placing):
     """Run the deck up to just before the first edge it places, and place that edge."""
     deck, _, _ = deck_for(folder, earliest, pre_stop)
-    spice.run(deck, folder, "start", pre_stop * 1e9, priority="long")
+    spice.run(deck, folder, "start", pre_stop * 1e9, priority="first")
     waves = spice.read_wrdata(Path(folder) / "waves.txt", saved)
     rises = measure.crossings(waves["time"], waves[t0], vdd / 2, "rise")
     return aligned_start(rises, preset_ui, earliest, **placing)

@@ -159,7 +159,7 @@ def run_slice(args):
     header, netlist, ring, period, ref_period, first, points, folder, max_step = args
     deck, saved, stop = slice_deck(header, netlist, ring, period, ref_period, first, points,
                                    max_step=max_step)
-    spice.run(deck, folder, "slice", stop_ns=stop * 1e9, priority="long")
+    spice.run(deck, folder, "slice", stop_ns=stop * 1e9, priority="last")
     return spice.read_wrdata(Path(folder) / "slice.txt", saved)
 
 

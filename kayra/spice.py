@@ -21,7 +21,7 @@ TRANSIENT_OPTIONS = ".options method=trap klu rshunt=1e10"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
 SLOT_COUNT = 8                # ngspice processes at once across every bench, one a core
 SLOT_FOLDER = ROOT / "build" / "slots"
-PRIORITIES = ("first", "short", "long")
+PRIORITIES = ("first", "short", "long", "last")
 POLL = 0.5                    # s between attempts while every slot is taken
 DEFAULT_PRIORITY = "short"    # a bench may raise it for its own runs
 
@@ -102,10 +102,11 @@ class Slots:
     """A fixed number of ngspice slots shared by every process through flock on files in one folder.
 
     A run waiting for a slot holds a shared lock on its priority's file, and a run waits while any
-    run of a higher priority does. The loop bench's tuning decks come first, because its two longest
-    runs wait on them. The short decks of every bench come next: the droop and mismatch benches have
-    30 minutes each, and the read-out walk and the model's cycle runs wait on theirs. The long runs
-    come last; only the loop's tuning and the short decks can hold them back, and both run out early.
+    run of a higher priority does. The loop bench's tuning and start decks come first, because its
+    two longest runs wait on them. The short decks of every bench come next: the droop and mismatch
+    benches have 30 minutes each, and the read-out walk and the model's cycle runs wait on theirs.
+    The loop's settling and transistor runs follow, the longest single runs, and the read-out walk
+    comes last, since its many slices of about ten minutes fill the cores to the end.
     """
 
     def __init__(self, folder, count=SLOT_COUNT):

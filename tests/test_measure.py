@@ -392,7 +392,7 @@ def test_short_run_takes_the_slot_before_a_waiting_long_run(tmp_path):
     assert order == ["short", "long"]
 
 
-def test_first_run_takes_the_slot_before_waiting_short_and_long_runs(tmp_path):
+def test_runs_take_the_slot_in_the_order_of_their_priorities(tmp_path):
     slots = spice.Slots(tmp_path, 1)
     order = []
     held = threading.Event()
@@ -404,7 +404,7 @@ def test_first_run_takes_the_slot_before_waiting_short_and_long_runs(tmp_path):
 
     threads = []
     with slots.take("short"):
-        for priority in ("long", "short", "first"):
+        for priority in ("last", "long", "short", "first"):
             threads.append(threading.Thread(target=job, args=(priority,)))
             threads[-1].start()
             threading.Event().wait(spice.POLL)
@@ -412,7 +412,7 @@ def test_first_run_takes_the_slot_before_waiting_short_and_long_runs(tmp_path):
     held.set()
     for thread in threads:
         thread.join()
-    assert order == ["first", "short", "long"]
+    assert order == ["first", "short", "long", "last"]
 
 
 def test_missing_slot_folder_fails(tmp_path):
