@@ -47,6 +47,11 @@ def cycles_per_reference(period):
 STEP_PER_TAU = 1.85
 LARGEST_STEP = 3.5e-12
 
+# At ss and 0 C every slice stopped with a time step too small at 3.5 ps, at times spread over the
+# run, and ran through at 3.0 ps. A slice that stops so is run once more at a smaller step.
+RETRY_SHARE = 0.85
+TOO_SMALL = "Timestep too small"
+
 
 def walk_max_step(tau):
     """Maximum transient step of the walk from the retimer's regeneration time constant."""
@@ -155,12 +160,25 @@ def slice_deck(header, netlist, ring, period, ref_period, first_point, points, e
     return "\n".join(lines), saved, stop
 
 
+def retry_step(max_step):
+    """The smaller maximum step of a slice's second run, on a 0.1 ps grid."""
+    if not (math.isfinite(max_step) and max_step >= 1e-12):
+        raise ValueError(f"maximum step must be at least 1 ps, got {max_step!r}")
+    return math.floor(RETRY_SHARE * max_step / 1e-13) * 1e-13
+
+
 def run_slice(args):
+    """Waveforms of one slice and the maximum step it ran at."""
     header, netlist, ring, period, ref_period, first, points, folder, max_step = args
-    deck, saved, stop = slice_deck(header, netlist, ring, period, ref_period, first, points,
-                                   max_step=max_step)
-    spice.run(deck, folder, "slice", stop_ns=stop * 1e9, priority="last")
-    return spice.read_wrdata(Path(folder) / "slice.txt", saved)
+    for step in (max_step, retry_step(max_step)):
+        deck, saved, stop = slice_deck(header, netlist, ring, period, ref_period, first, points, max_step=step)
+        try:
+            spice.run(deck, folder, "slice", stop_ns=stop * 1e9, priority="last")
+        except spice.SimulationError as exc:
+            if TOO_SMALL not in str(exc) or step != max_step:
+                raise
+            continue
+        return spice.read_wrdata(Path(folder) / "slice.txt", saved), step
 
 
 # DECODE AGAINST THE WAVEFORM
@@ -232,7 +250,9 @@ def main():
                                  max_step)]
     order = sorted(range(len(jobs)), key=lambda index: -jobs[index][1][4] * jobs[index][1][6])
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        waves = dict(zip(order, pool.map(run_slice, [jobs[index][1] for index in order])))
+        runs = dict(zip(order, pool.map(run_slice, [jobs[index][1] for index in order])))
+    waves = {index: found for index, (found, _) in runs.items()}
+    retried = {index: step for index, (_, step) in runs.items() if step != max_step}
 
     # DECODED COUNT AGAINST THE WAVEFORM
     total_errors, worst = 0, 0.0
@@ -257,6 +277,10 @@ def main():
         print(f"cycles_{tag} = {len(errors)}")
 
     print(f"# walk at a maximum step of {max_step * 1e12:.1f} ps, {STEP_PER_TAU} tau of the retimer's first flop")
+    for index, step in sorted(retried.items()):
+        target, job = jobs[index]
+        print(f"# {names[target]} GHz slice {job[7].name} stopped with a time step too small and ran again "
+              f"at {step * 1e12:.1f} ps")
     print(f"worst_phase_error_ui = {worst:.3f}")
     print(f"count_errors = {total_errors}")
 

@@ -504,3 +504,54 @@ def test_pairs_refuse_a_missing_run():
     found = paired([(5, "present", 3, 1, 0.02, 300.0)])
     with pytest.raises(KeyError):
         readout_check.report_pairs("tt", 2.5e9, [5], found, ("present", "bench"), "step", "2g5")
+
+
+# SLICE RETRY
+
+@pytest.mark.parametrize("step, retry", [(3.5e-12, 2.9e-12), (3.0e-12, 2.5e-12), (1.0e-12, 0.8e-12)])
+def test_retry_step_known_values(step, retry):
+    assert bench.retry_step(step) == pytest.approx(retry, abs=1e-16)
+
+
+@pytest.mark.parametrize("step", [0.0, -3.5e-12, float("nan"), 5e-13])
+def test_retry_step_refuses_garbled_input(step):
+    with pytest.raises(ValueError):
+        bench.retry_step(step)
+
+
+def slice_job(tmp_path, step=3.5e-12):
+    return ("* header", "* netlist", None, 400e-12, 1702e-12, 0, 2, tmp_path / "slice0", step)
+
+
+def test_slice_stopped_too_small_runs_once_more_at_a_smaller_step(monkeypatch, tmp_path):
+    steps = []
+
+    def fake_deck(*args, max_step, **_):
+        return f"deck at {max_step}", ["t0"], 1e-9
+
+    def fake_run(deck, folder, name, stop_ns=None, priority=None):
+        steps.append(float(deck.split()[-1]))
+        if len(steps) == 1:
+            raise bench.spice.SimulationError("slice: ngspice failed (exit 1): doAnalyses: TRAN:  Timestep too small")
+
+    monkeypatch.setattr(bench, "slice_deck", fake_deck)
+    monkeypatch.setattr(bench.spice, "run", fake_run)
+    monkeypatch.setattr(bench.spice, "read_wrdata", lambda path, names: {"time": [0.0]})
+    waves, step = bench.run_slice(slice_job(tmp_path))
+    assert steps == [3.5e-12, pytest.approx(2.9e-12)] and step == pytest.approx(2.9e-12)
+
+
+@pytest.mark.parametrize("message, failures", [("doAnalyses: TRAN:  Timestep too small", 2),
+                                               ("operating point failed", 1)])
+def test_slice_failing_otherwise_or_twice_fails(monkeypatch, tmp_path, message, failures):
+    calls = []
+
+    def fake_run(deck, folder, name, stop_ns=None, priority=None):
+        calls.append(deck)
+        raise bench.spice.SimulationError(f"slice: ngspice failed (exit 1): {message}")
+
+    monkeypatch.setattr(bench, "slice_deck", lambda *args, max_step, **_: (f"deck at {max_step}", ["t0"], 1e-9))
+    monkeypatch.setattr(bench.spice, "run", fake_run)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.run_slice(slice_job(tmp_path))
+    assert len(calls) == failures
