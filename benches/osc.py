@@ -13,11 +13,12 @@ from kayra import osc, spice  # noqa: E402
 # The 43 kit buffers with their extracted parasitics doubled the CPU of a tt deck, and the lines
 # only hold their levels while a code is measured.
 DRIVE = "source"
-PARTS = ((0, 7), (8, 15), (16, 23), (24, 31))  # bands of each transient, each at its own time step
+PARTS = ((0, 3), (4, 8), (9, 15), (16, 23), (24, 31))  # bands of each transient, each at its own time step
 ENDS = ((0, 0), (osc.BANDS, osc.FINE_MAX))
-MARGIN = 1.3
+MARGIN = osc.RANGE_MARGIN
 CARRY_TEMP = 105.0       # carries are measured in one run of each corner
 CORNERS = ("tt", "ss", "ff")
+GUIDE = osc.COARSE_GUIDE
 
 
 def say(text):
@@ -32,12 +33,13 @@ def part_codes(first, last):
 
 def measure_part(index, codes, folder, corner, estimate, options):
     """Frequency of each code of one transient in each REF state it was measured in, and the line used."""
-    # Each code is compared only with its neighbours over a REF state both were measured in,
-    # so the state's offset drops out of the differences the overlap is made of. Straddling a
-    # REF edge with every code would cost a wait for an edge at each of them.
-    found, used = osc.linked_frequencies(codes, Path(folder) / f"part{index}", corner, estimate, MARGIN,
-                                         both=[code for code in ENDS if code in codes], drive=DRIVE,
-                                         **options)
+    # Each code is measured in whichever REF state its phase has, and the range and overlap use
+    # its mean over both states, which is what the loop sees. The period step between the states
+    # comes from the codes measured on both sides of an edge, the first of each transient and the
+    # range ends, and is interpolated in period between them.
+    found, used = osc.phase_frequencies(codes, Path(folder) / f"part{index}", corner, estimate, MARGIN,
+                                        both=[code for code in ENDS if code in codes], drive=DRIVE,
+                                        **GUIDE, **options)
     if used is not estimate:
         say(f"osc: part {index} ran again on its rough line stretched {used.t0 / estimate.t0:.2f} times")
     return dict(zip(codes, found)), used
@@ -49,14 +51,17 @@ def measure_bands(folder, corner, estimate, options, jobs):
         results = list(pool.map(lambda item: measure_part(item[0], item[1], folder, corner, estimate, options),
                                 enumerate(parts)))
     found = [states for states, _ in results]
+    steps = osc.state_steps([states for part in found for states in part.values()])
     owner = {band: index for index, (first, last) in enumerate(PARTS) for band in range(first, last + 1)}
-    ranges = [osc.shared_states(found[owner[b]][(b, 0)], found[owner[b]][(b, osc.FINE_MAX)])
-              for b in range(osc.BANDS + 1)]
-    gaps = [osc.shared_states(found[owner[b + 1]][(b, osc.FINE_MAX)], found[owner[b + 1]][(b + 1, 0)])
-            for b in range(osc.BANDS)]
+
+    def mean(part, code):
+        return osc.state_mean(found[part][code], steps)
+
+    ranges = [(mean(owner[b], (b, 0)), mean(owner[b], (b, osc.FINE_MAX))) for b in range(osc.BANDS + 1)]
+    gaps = [(mean(owner[b + 1], (b, osc.FINE_MAX)), mean(owner[b + 1], (b + 1, 0))) for b in range(osc.BANDS)]
     high = osc.both_states(found[owner[0]][ENDS[0]])
     low = osc.both_states(found[owner[osc.BANDS]][ENDS[1]])
-    return high, low, osc.band_overlaps(ranges, gaps), results[0][1]
+    return high, low, osc.band_overlaps(ranges, gaps), results[0][1], steps
 
 
 def main():
@@ -71,12 +76,12 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER") or args.corner
     temp = float(os.environ.get("SIGNOFF_TEMP") or args.temp)
     folder = Path(os.environ.get("SIGNOFF_DIR") or Path(args.out) / f"{corner}_{temp:g}")
-    estimate = osc.estimate_for(corner)
+    estimate = osc.estimate_at(corner, temp)
     options = {"temp": temp}
 
     # RANGE AND OVERLAP
     try:
-        high, low, overlaps, fastest = measure_bands(folder, corner, estimate, options, args.jobs)
+        high, low, overlaps, fastest, steps = measure_bands(folder, corner, estimate, options, args.jobs)
     except (spice.SimulationError, ValueError) as exc:
         say(f"osc: {exc}")
         say(spice.cpu_line())
@@ -88,11 +93,14 @@ def main():
     say(f"overlap_min_pct = {least:.2f}")
     say(f"overlap_min_band = {band}")
     say(f"overlap_max_pct = {max(overlaps):.2f}")
+    for period, step in steps:
+        say(f"ref_state_step_ps_at_{period * 1e12:.0f}ps = {step * 1e12:.3f}")
 
     # CARRY STEPS
     if args.carries == "yes" or (args.carries == "auto" and temp == CARRY_TEMP):
         try:
-            carries = osc.carry_steps(folder / "carry", corner, estimate=fastest, drive=DRIVE, **options)
+            carries = osc.carry_steps(folder / "carry", corner, estimate=fastest, margin=MARGIN, drive=DRIVE,
+                                      **GUIDE, **options)
         except (spice.SimulationError, ValueError) as exc:
             say(f"osc carries: {exc}")
             say(spice.cpu_line())

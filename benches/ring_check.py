@@ -35,7 +35,8 @@ def check(corner, folder, jobs):
     # the osc bench's shortcut, with the code lines from sources, where the reference has kit buffers
     def shortcut(item):
         index, code = item
-        found, _ = osc.linked_frequencies([code], folder / f"short{index}", corner, both=[code], drive="source")
+        found, _ = osc.phase_frequencies([code], folder / f"short{index}", corner, both=[code], drive="source",
+                                         **osc.COARSE_GUIDE)
         return osc.both_states(found[0]), found[0][True] / found[0][False] - 1.0
 
     def fine(item):

@@ -27,13 +27,22 @@ STEPS_PER_PERIOD = 60
 SETTLE_CYCLES = 2
 MEASURE_CYCLES = 2
 START_CYCLES = 4         # extra cycles for the first code, while the ring starts up
-EDGE_GUARD = 80e-12      # receiver delay and sampler decision after a REF edge at the pin
+EDGE_GUARD = 80e-12      # receiver delay after a REF edge at the pin, enough after a falling one
 GUIDE_STEP = 2e-12
+GUIDE_SPACING = 7.5e-12  # coarse guide, steps of at most 3 ps between its points
+CORE_SPAN = 40e-12       # REF ramp at the pin and the receiver's switching, guided at GUIDE_STEP
+COARSE_GUIDE = {"guide_step": GUIDE_SPACING, "decision_step": GUIDE_SPACING, "core_step": GUIDE_STEP}
+RANGE_MARGIN = 1.15      # measured windows over the rough line moved to the run's temperature
 DECISION_SPAN = 500e-12  # longest sampler decision followed after a rising REF edge
+# A rising edge starts the samplers' decisions, which shorten the period by about 0.1 ps for
+# 450 ps at tt, band 0 (2 ps run over whole REF periods), so no period is measured in that time.
+RISE_GUARD = DECISION_SPAN
 DRIVES = ("buffer", "source")
 BUFFER_OUTPUT = 2e3      # ohm, in place of the kit buffer where a bench drives the lines from sources
 SPAN_CYCLES = 0.2        # extra window so that one node edge repeats inside it
 SWITCH_SPAN = 30e-12     # followed after a code line edge from a source
+ROUGH_TEMPS = {"tt": 25.0, "ss": 105.0, "ff": 0.0}  # temperature of each corner's rough line
+PERIOD_PER_KELVIN = 1e-3  # ring slowing with temperature, 0.105 %/K at tt from 0 to 105 C
 
 
 # CODES
@@ -217,6 +226,11 @@ def estimate_for(corner):
     return ESTIMATES.get(corner, NOMINAL)
 
 
+def estimate_at(corner, temp):
+    """Rough tuning line of a corner moved from the corner's own temperature to another."""
+    return estimate_for(corner).scaled(1.0 + PERIOD_PER_KELVIN * (temp - ROUGH_TEMPS.get(corner, 25.0)))
+
+
 def step_for(codes, estimate):
     """Maximum time step: a sixtieth of the shortest period expected among the codes."""
     return min(estimate.period(band, fine) for band, fine in codes) / STEPS_PER_PERIOD
@@ -273,35 +287,48 @@ def reference_lines(delay):
             "Cwref ref 0 {wire_c}"]
 
 
-def guide_lines(first_edge, stop, switches=()):
+def guide_lines(first_edge, stop, switches=(), step=GUIDE_STEP, decision_step=None, core_step=None):
     """A source whose corners put time points through each REF edge and the decisions after it.
 
     At a sixtieth of a 380 ps period a tt run stopped with a time step too small 20 ps into a
     REF edge, and the same run passed with 3 ps steps or with these points. A run at ss and 0 C
-    stopped 300 ps after a rising edge, past those points, so rising edges are followed longer.
-    Code switches in `switches` get points through their line edges too.
+    stopped 300 ps after a rising edge, past those points, so rising edges are followed longer,
+    at `decision_step` (2.5 steps unless given). The first CORE_SPAN after each edge may take
+    points at its own `core_step`. Code switches in `switches` get points through their line
+    edges too.
+
+    Each corner is a breakpoint, where ngspice drops to first order and restarts at a tenth of
+    the spacing, doubling from there, so points 2 ps apart cost about five steps each. Points
+    GUIDE_SPACING apart hold the step under 3 ps for a quarter of the steps. They carried the
+    decisions and code switches of every run, but a tt run at 0 C stopped 20 ps into a rising edge
+    at node ref_in with them, so the ramp itself keeps 2 ps points. A sine on a capacitor holding
+    the step near 3 ps by its truncation error, with no breakpoints, stopped a tt run 18 ps into
+    a rising edge too.
     """
+    decision_step = 2.5 * step if decision_step is None else decision_step
+    core_step = step if core_step is None else core_step
     points = []
     for switch in switches:
-        points += list(np.arange(switch - GUIDE_STEP, switch + EDGE + SWITCH_SPAN, GUIDE_STEP))
+        points += list(np.arange(switch - step, switch + EDGE + SWITCH_SPAN, step))
     edge, rising = first_edge, True
     while edge < stop:
-        points += list(np.arange(edge - 20e-12, edge + EDGE_GUARD + 40e-12, GUIDE_STEP))
+        points += list(np.arange(edge - 20e-12, edge + CORE_SPAN, core_step))
+        points += list(np.arange(edge + CORE_SPAN, edge + EDGE_GUARD + 40e-12, step))
         if rising:
-            points += list(np.arange(edge + EDGE_GUARD + 40e-12, edge + DECISION_SPAN, 2.5 * GUIDE_STEP))
+            points += list(np.arange(edge + EDGE_GUARD + 40e-12, edge + DECISION_SPAN, decision_step))
         edge += REF_PERIOD / 2
         rising = not rising
     points = np.unique(np.round(np.array([t for t in points if 0 < t < stop]), 16))
     if not len(points):
         return []
-    points = points[np.append(True, np.diff(points) > GUIDE_STEP / 4)]
+    points = points[np.append(True, np.diff(points) > min(step, decision_step, core_step) / 4)]
     return ["* TIME POINTS THROUGH THE REF EDGES",
             "Vguide guide 0 PWL(0 0 " + " ".join(f"{t:.5e} 0" for t in points) + ")",
             "Rguide guide 0 1k"]
 
 
 def bench_deck(codes, windows, header, netlist, save_nodes=("p0",), data="waves.txt", max_step=2e-12,
-               ref_edge=None, drive="buffer"):
+               ref_edge=None, drive="buffer", guide_step=GUIDE_STEP, decision_step=None, core_step=None):
     if drive not in DRIVES:
         raise ValueError(f"code line drive must be one of {DRIVES}, got {drive!r}")
     stop = windows[-1][2]
@@ -312,7 +339,7 @@ def bench_deck(codes, windows, header, netlist, save_nodes=("p0",), data="waves.
     # while all twelve fine lines switched, and the same run passed at 3 ps. Behind the kit
     # buffers a coarse tuning deck at ss stopped 32 ps after the same switch at a 10 ps step.
     switches = [start for start, _, _ in windows[1:]]
-    lines += guide_lines(ref_edge, stop, switches)
+    lines += guide_lines(ref_edge, stop, switches, guide_step, decision_step, core_step)
     lines += ["", "* CODE LINES"]
     lines += line_sources(codes, windows)
     for line in LINES:
@@ -353,7 +380,8 @@ def supply_of(header):
 
 
 def run_codes(codes, folder, corner="tt", estimate=None, margin=1.6, name="osc", save_nodes=("p0",),
-              windows=None, ref_edge=None, max_step=None, drive="buffer", **options):
+              windows=None, ref_edge=None, max_step=None, drive="buffer", guide_step=GUIDE_STEP,
+              decision_step=None, core_step=None, **options):
     """Run one transient through a list of codes and return the waveforms, windows, supply and log.
 
     Windows, the first REF edge and the maximum step may be given, otherwise the codes straddle
@@ -370,7 +398,8 @@ def run_codes(codes, folder, corner="tt", estimate=None, margin=1.6, name="osc",
     windows = windows or schedule(codes, estimate, margin=margin)
     data = f"{name}.txt"
     deck = bench_deck(codes, windows, header, netlist, save_nodes, data,
-                      max_step or step_for(codes, estimate), ref_edge, drive)
+                      max_step or step_for(codes, estimate), ref_edge, drive, guide_step, decision_step,
+                      core_step)
     log = spice.run(deck, folder, name, stop_ns=windows[-1][2] * 1e9)
     waves = spice.read_wrdata(f"{folder}/{data}", list(save_nodes))
     return waves, windows, supply_of(header), log
@@ -426,16 +455,19 @@ def phase_of(time, first_rise):
 
 
 def phase_bounds(phase, first_rise):
-    """Part of a REF phase a period may be measured in, from EDGE_GUARD after its edge to the next edge."""
+    """Part of a REF phase a period may be measured in, from a guard after its edge to the next edge.
+
+    The guard is RISE_GUARD after a rising edge and EDGE_GUARD after a falling one.
+    """
     if phase < 0:
         return 0.0, first_rise
     edge = first_rise + phase * REF_PERIOD / 2
-    return edge + EDGE_GUARD, edge + REF_PERIOD / 2
+    return edge + (RISE_GUARD if phase % 2 == 0 else EDGE_GUARD), edge + REF_PERIOD / 2
 
 
 def place_span(earliest, length, first_rise, high=None):
     """First span of a length that begins at or after earliest inside one phase, of one REF state if given."""
-    if length > REF_PERIOD / 2 - EDGE_GUARD:
+    if length > REF_PERIOD / 2 - (RISE_GUARD if high else EDGE_GUARD):
         raise spice.SimulationError(f"a span of {length * 1e9:.2f} ns does not fit in a REF phase")
     phase = phase_of(earliest, first_rise)
     while True:
@@ -447,46 +479,53 @@ def place_span(earliest, length, first_rise, high=None):
         phase += 1
 
 
-def linked_schedule(codes, estimate, margin=1.3, settle=SETTLE_CYCLES, cycles=1, both=()):
-    """Windows, measuring spans and first REF edge for a run of codes, each neighbour sharing a REF state.
+def ending_span(earliest, length, first_rise):
+    """First span of a length that begins at or after earliest and ends at the close of its REF phase."""
+    if length > REF_PERIOD / 2 - EDGE_GUARD:
+        raise spice.SimulationError(f"a span of {length * 1e9:.2f} ns does not fit in a REF phase")
+    phase = phase_of(earliest, first_rise)
+    while True:
+        low, top = phase_bounds(phase, first_rise)
+        if top - length >= max(earliest, low):
+            return Span(top - length, top, phase >= 0 and phase % 2 == 0)
+        phase += 1
 
-    The samplers load the ring differently while REF is high and low, so two codes are compared
-    only over a state both were measured in. Each code settles and is measured in whichever phase
-    comes next; where that phase has the other state, the code before it is either measured again
-    in that state or the code waits for a phase of its own state, whichever ends sooner. Codes in
-    `both` are measured in both states.
+
+def state_schedule(codes, estimate, margin=RANGE_MARGIN, settle=SETTLE_CYCLES, cycles=1, both=()):
+    """Windows, measuring spans and first REF edge for a run of codes, each measured in the first phase it fits.
+
+    Codes settle across REF edges and are measured in either state, so a slow code costs about
+    one phase, where keeping neighbours in a shared state often cost two. The first code is
+    measured just before the first rising edge and again after it, and each code in `both` across
+    the edge that closes its first span, so that every run yields the period step between the
+    states. The settling counts estimated periods without the margin, since the lines and plates
+    settle in time, not in cycles. A span is cut to what a high phase leaves after RISE_GUARD,
+    which eats into the margin of the slowest codes at ss.
     """
     codes = [(int(b), int(f)) for b, f in codes]
     if not codes:
         raise ValueError("no codes to schedule")
-    usable = REF_PERIOD / 2 - EDGE_GUARD
+    usable = REF_PERIOD / 2 - RISE_GUARD
     periods = [estimate.period(b, f) for b, f in codes]
     lengths = []
     for period in periods:
         if (cycles + SPAN_CYCLES) * period > usable:
             raise spice.SimulationError(f"{cycles} cycles of {period * 1e12:.0f} ps do not fit in a REF phase")
         lengths.append(min((cycles + SPAN_CYCLES) * margin * period, usable))
-    leads = [(settle + (START_CYCLES if i == 0 else 0)) * margin * period for i, period in enumerate(periods)]
+    leads = [(settle + (START_CYCLES if i == 0 else 0)) * period for i, period in enumerate(periods)]
     first_rise = leads[0] + lengths[0]
 
-    starts, spans, now = [], [], 0.0
-    for i, code in enumerate(codes):
-        span = place_span(now + leads[i], lengths[i], first_rise)
-        if spans and span.high not in {item.high for item in spans[-1]}:
-            waiting = place_span(now + leads[i], lengths[i], first_rise, spans[-1][-1].high)
-            again = place_span(now, lengths[i - 1], first_rise, span.high)
-            moved = place_span(again.end + leads[i], lengths[i], first_rise)
-            if moved.end < waiting.end:
-                spans[-1].append(again)
-                now = again.end
-                span = moved
-            else:
-                span = waiting
-        starts.append(now)
-        spans.append([span])
+    spans = [[Span(leads[0], first_rise, False), place_span(first_rise, lengths[0], first_rise, True)]]
+    starts, now = [0.0], spans[0][-1].end
+    for code, lead, length in zip(codes[1:], leads[1:], lengths[1:]):
         if code in both:
-            spans[-1].append(place_span(span.end, lengths[i], first_rise, not span.high))
-        now = spans[-1][-1].end
+            first = ending_span(now + lead, length, first_rise)
+            group = [first, place_span(first.end, length, first_rise, not first.high)]
+        else:
+            group = [place_span(now + lead, length, first_rise)]
+        starts.append(now)
+        spans.append(group)
+        now = group[-1].end
     windows = [(start, group[0].begin, group[-1].end) for start, group in zip(starts, spans)]
     return windows, spans, first_rise
 
@@ -526,8 +565,8 @@ def state_frequencies(waves, spans, vdd, cycles=1):
     return found
 
 
-def linked_frequencies(codes, folder, corner="tt", estimate=None, margin=1.3, both=(), drive="buffer",
-                       name="osc", rescale=1.1, **options):
+def phase_frequencies(codes, folder, corner="tt", estimate=None, margin=RANGE_MARGIN, both=(), drive="buffer",
+                      name="osc", rescale=1.1, **options):
     """Frequencies of a run of codes in one transient, each in the REF states it was measured in.
 
     Returns one {high: Hz} for each code and the rough line the windows were sized from. A ring
@@ -536,7 +575,7 @@ def linked_frequencies(codes, folder, corner="tt", estimate=None, margin=1.3, bo
     """
     estimate = estimate or estimate_for(corner)
     for attempt in range(2):
-        windows, spans, first_rise = linked_schedule(codes, estimate, margin, both=both)
+        windows, spans, first_rise = state_schedule(codes, estimate, margin, both=both)
         waves, _, vdd, _ = run_codes(codes, folder, corner, estimate, name=name, save_nodes=NODES,
                                      windows=windows, ref_edge=first_rise, drive=drive, **options)
         try:
@@ -561,23 +600,53 @@ def both_states(states):
     return 0.5 * (values[0] + values[1])
 
 
-def shared_states(first, second):
-    """Frequencies of two codes, each averaged over the REF states both were measured in."""
-    shared = sorted(set(first) & set(second))
-    if not shared:
-        raise ValueError("the two codes share no REF state")
-    return (float(np.mean([first[state] for state in shared])),
-            float(np.mean([second[state] for state in shared])))
+def state_steps(found):
+    """(mean period, period in REF high less period in REF low) of each code measured in both states, by period."""
+    points = []
+    for states in found:
+        if set(states) == {False, True}:
+            low, high = 1.0 / states[False], 1.0 / states[True]
+            if not (np.isfinite(low) and np.isfinite(high)) or min(low, high) <= 0:
+                raise ValueError("frequencies must be finite and positive")
+            points.append((0.5 * (low + high), high - low))
+    if not points:
+        raise ValueError("no code was measured in both REF states")
+    return sorted(points)
+
+
+def state_mean(states, steps):
+    """Frequency over a whole reference period of a code measured in one or both REF states.
+
+    A code seen in one state gets its other state's period from the step between the states,
+    interpolated in mean period between the codes measured in both (held flat beyond them). The
+    samplers add about the same delay at every code, about a picosecond a period at tt.
+    """
+    if set(states) == {False, True}:
+        return both_states(states)
+    if len(states) != 1 or not set(states) <= {False, True}:
+        raise ValueError(f"a code needs a REF state, got {sorted(states)}")
+    (high, frequency), = states.items()
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise ValueError("frequencies must be finite and positive")
+    period = 1.0 / frequency
+    means, differences = zip(*steps)
+    sign = -1.0 if high else 1.0
+    # look the step up at the code's mean period, found from a first look-up at its own
+    step = float(np.interp(period, means, differences))
+    step = float(np.interp(period + sign * step / 2, means, differences))
+    other = period + sign * step
+    if other <= 0:
+        raise ValueError(f"a REF step of {step * 1e12:.2f} ps leaves no period")
+    return both_states({high: frequency, not high: 1.0 / other})
 
 
 def band_overlaps(ranges, gaps):
     """Overlap of each pair of adjacent bands, in % of the wider of their two fine ranges.
 
     ranges holds (f at fine 0, f at fine FINE_MAX) for bands 0 to BANDS, and gaps holds
-    (f of band b at fine FINE_MAX, f of band b + 1 at fine 0) for each pair; each pair of
-    frequencies comes from one REF state. A band's range and its pair's gap may come from
-    different states, so each is taken relative to the code they share before the two are
-    divided, and a state that scales every frequency drops out.
+    (f of band b at fine FINE_MAX, f of band b + 1 at fine 0) for each pair. A band's range and
+    its pair's gap may come from different transients, so each is taken relative to the code
+    they share before the two are divided, and a factor on all of one's frequencies drops out.
     """
     ranges = np.asarray(ranges, dtype=float)
     gaps = np.asarray(gaps, dtype=float)
@@ -655,40 +724,49 @@ def pair_ratios(pairs, periods, carries=CARRIES):
 
 
 def phase_schedule(groups, estimate, margin=CARRY_MARGIN, settle=SETTLE_CYCLES, measure=MEASURE_CYCLES):
-    """Windows for groups of codes, each code inside one REF phase, and the first REF edge.
+    """Windows for groups of codes, each group measured inside one REF phase, and the first REF edge.
 
     The codes of a group see the samplers in the same state, so the half percent between the
-    periods in the two REF states drops out of their difference. Where the next
-    code of a group does not fit in the rest of a phase it waits, holding the code before it,
-    for the next phase of the same state.
+    periods in the two REF states drops out of their difference. The first code of a group
+    settles across the REF edge before its phase, so a phase holds only its measured cycles and
+    the settling of the codes after the first. A group that does not fit in the rest of a phase
+    waits for the next one, of either state. The settling counts estimated periods without the
+    margin, since the lines and plates settle in time, not in cycles.
     """
     half = REF_PERIOD / 2
     timed = []
-    for group in groups:
+    for number, group in enumerate(groups):
         timed.append([])
-        for band, fine in group:
-            lead = settle + (START_CYCLES if len(timed) == 1 and not timed[0] else 0)
-            timed[-1].append((lead, (lead + measure + SPAN_CYCLES) * margin * estimate.period(band, fine)))
-    first_edge = max(half, sum(length for _, length in timed[0]))
+        for index, (band, fine) in enumerate(group):
+            period = estimate.period(band, fine)
+            lead = (settle + (START_CYCLES if number == 0 and index == 0 else 0)) * period
+            timed[-1].append((lead, (measure + SPAN_CYCLES) * margin * period))
+    first_edge = max(half, sum(lead + length for lead, length in timed[0]))
 
-    windows, now, phase = [], 0.0, 0
-    for group in timed:
-        state = None
-        for lead, length in group:
-            if windows and length > half - EDGE_GUARD:
-                raise spice.SimulationError(
-                    f"a window of {length * 1e9:.2f} ns does not fit in a {half * 1e9:.1f} ns REF phase; "
-                    "use a faster band")
-            while now + length > first_edge + phase * half or (state is not None and phase % 2 != state):
-                phase += 1
-                now = max(now, first_edge + (phase - 1) * half + EDGE_GUARD)
-            windows.append((now, now + lead * length / (lead + measure + SPAN_CYCLES), now + length))
-            now += length
-            state = phase % 2
+    windows, now = [], 0.0
+    for number, group in enumerate(timed):
+        body = sum(lead + length for lead, length in group) - group[0][0]
+        if number and body > half - EDGE_GUARD:
+            raise spice.SimulationError(
+                f"a group of {body * 1e9:.2f} ns does not fit in a {half * 1e9:.1f} ns REF phase; "
+                "use a faster band")
+        phase = phase_of(now + group[0][0], first_edge)
+        while True:
+            low, top = phase_bounds(phase, first_edge)
+            begin = max(now + group[0][0], low)
+            if begin + body <= top:
+                break
+            phase += 1
+        for index, (lead, length) in enumerate(group):
+            if index:
+                begin = now + lead
+            windows.append((now, begin, begin + length))
+            now = begin + length
     return windows, first_edge
 
 
-def carry_steps(folder, corner="tt", band=CARRY_BAND, carries=CARRIES, estimate=None, jobs=1, **options):
+def carry_steps(folder, corner="tt", band=CARRY_BAND, carries=CARRIES, estimate=None, jobs=1,
+                margin=CARRY_MARGIN, **options):
     """Carry steps of the fine bank at one band, measured on the transistor ring.
 
     Both codes of a carry, and codes 0 and 255 for the mean step, run inside one REF phase. The
@@ -704,10 +782,10 @@ def carry_steps(folder, corner="tt", band=CARRY_BAND, carries=CARRIES, estimate=
         index, share = item
         pairs = [(0, FINE_MAX)] + list(share)
         groups = [[(band, low), (band, high)] for low, high in pairs]
-        windows, first_edge = phase_schedule(groups, estimate)
+        windows, first_edge = phase_schedule(groups, estimate, margin)
         codes = [code for group in groups for code in group]
         waves, windows, vdd, _ = run_codes(codes, Path(folder) / f"part{index}", corner, estimate,
-                                           CARRY_MARGIN, name="carry", save_nodes=NODES, windows=windows,
+                                           margin, name="carry", save_nodes=NODES, windows=windows,
                                            ref_edge=first_edge, **options)
         nodes = [waves[node] for node in NODES]
         periods = [cycle_period(waves["time"], nodes, vdd / 2, begin, end, MEASURE_CYCLES)

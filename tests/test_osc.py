@@ -303,6 +303,13 @@ def test_step_for_shortest_period():
     assert osc.step_for([(31, 255)], LINE) == pytest.approx(LINE.period(31, 255) / 60, rel=1e-12)
 
 
+@pytest.mark.parametrize("corner, temp, factor", [("tt", 25.0, 1.0), ("tt", 105.0, 1.08), ("ss", 0.0, 0.895),
+                                                   ("ff", 105.0, 1.105), ("nokit", 0.0, 0.975)])
+def test_estimate_at_temperature(corner, temp, factor):
+    rough = osc.estimate_for(corner)
+    assert osc.estimate_at(corner, temp).period(20, 100) == pytest.approx(factor * rough.period(20, 100), rel=1e-12)
+
+
 def test_estimate_for_corner():
     assert osc.estimate_for("ff").period(0, 0) < osc.estimate_for("tt").period(0, 0)
     assert osc.estimate_for("ss").period(31, 255) > osc.estimate_for("tt").period(31, 255)
@@ -462,17 +469,39 @@ def test_carry_worst_picks_farthest_from_one(order):
 
 
 @pytest.mark.parametrize("estimate", [LINE, osc.OscFit(t0=170 * PS, a_band=0.0, a_fine=0.15 * PS)])
-def test_phase_schedule_keeps_codes_inside_phases(estimate):
+def test_phase_schedule_keeps_each_group_inside_one_phase(estimate):
     groups = [[(0, 0), (0, 255)]] + [[(0, low), (0, high)] for low, high in osc.CARRIES]
     windows, first_edge = osc.phase_schedule(groups, estimate)
     edges = first_edge + osc.REF_PERIOD / 2 * np.arange(80)
     assert windows[0][0] == 0.0 and windows[0][2] <= first_edge
     for start, begin, end in windows:
         assert start < begin < end
-        assert not np.any((edges > start - osc.EDGE_GUARD / 2) & (edges < end)) or start == 0.0
-    states = [np.count_nonzero(edges < start) % 2 for start, _, _ in windows]
-    assert all(states[2 * n] == states[2 * n + 1] for n in range(len(groups)))
-    assert all(before[2] <= after[0] for before, after in zip(windows, windows[1:]))
+        assert not np.any((edges > begin - osc.EDGE_GUARD + 1e-15) & (edges < end - 1e-15))
+    phases = [np.count_nonzero(edges <= begin) for _, begin, _ in windows]
+    assert all(phases[2 * n] == phases[2 * n + 1] for n in range(len(groups)))
+    assert all(before[2] == after[0] for before, after in zip(windows, windows[1:]))
+    codes = [code for group in groups for code in group]
+    for index, ((start, begin, end), code) in enumerate(zip(windows, codes)):
+        period = estimate.period(*code)
+        lead = osc.SETTLE_CYCLES + (osc.START_CYCLES if index == 0 else 0)
+        assert begin - start >= lead * period - 1e-15
+        assert end - begin == pytest.approx((osc.MEASURE_CYCLES + osc.SPAN_CYCLES) * osc.CARRY_MARGIN * period)
+
+
+def test_phase_schedule_settles_a_group_across_the_edge():
+    # a group of 250 ps codes fills a low phase but for the first code's settling, which runs
+    # before it, and is too long for a high phase after its decisions
+    estimate = osc.OscFit(t0=100 * PS, a_band=0.0, a_fine=1.5 * PS)
+    groups = [[(0, 0), (0, 1)], [(0, 100), (0, 100)], [(0, 100), (0, 100)]]
+    windows, first_edge = osc.phase_schedule(groups, estimate, margin=1.0)
+    half = osc.REF_PERIOD / 2
+    body = 2 * (osc.MEASURE_CYCLES + osc.SPAN_CYCLES) * 250 * PS + osc.SETTLE_CYCLES * 250 * PS
+    assert body + osc.EDGE_GUARD < half < body + osc.EDGE_GUARD + osc.SETTLE_CYCLES * 250 * PS
+    assert half - osc.RISE_GUARD < body
+    assert first_edge == pytest.approx(half)
+    assert windows[2][0] < first_edge + half and windows[2][1] == pytest.approx(first_edge + half + osc.EDGE_GUARD)
+    assert windows[3][2] < first_edge + 2 * half
+    assert windows[4][1] == pytest.approx(first_edge + 3 * half + osc.EDGE_GUARD)
 
 
 def test_phase_schedule_group_too_long_raises():
@@ -515,6 +544,31 @@ def test_guide_points_cover_each_ref_edge():
     assert len(late) > 0 and np.max(np.diff(late)) <= 2.5 * osc.GUIDE_STEP * 1.001
     assert not np.any((times > 4e-9 + 300e-12) & (times < 4e-9 + osc.DECISION_SPAN))
     assert np.any((times > 6e-9 + 300e-12) & (times < 6e-9 + osc.DECISION_SPAN))
+
+
+def test_coarse_guide_spacing():
+    times = guide_times(osc.guide_lines(2e-9, 7e-9, switches=[1e-9], step=osc.GUIDE_SPACING,
+                                        decision_step=osc.GUIDE_SPACING, core_step=osc.GUIDE_STEP))
+    for edge in (2e-9, 4e-9, 6e-9):
+        core = times[(times >= edge - 20e-12) & (times <= edge + osc.CORE_SPAN)]
+        assert np.max(np.diff(core)) == pytest.approx(osc.GUIDE_STEP, rel=1e-3)
+        assert len(core) >= (20e-12 + osc.CORE_SPAN) / osc.GUIDE_STEP
+        after = times[(times >= edge + osc.CORE_SPAN) & (times <= edge + osc.EDGE_GUARD)]
+        assert np.min(np.diff(after)) == pytest.approx(osc.GUIDE_SPACING, rel=1e-3)
+    late = times[(times > 2e-9 + 300e-12) & (times < 2e-9 + osc.DECISION_SPAN)]
+    assert np.max(np.diff(late)) == pytest.approx(osc.GUIDE_SPACING, rel=1e-3)
+    switch = times[(times > 1e-9) & (times < 1e-9 + osc.EDGE + osc.SWITCH_SPAN)]
+    assert np.max(np.diff(switch)) == pytest.approx(osc.GUIDE_SPACING, rel=1e-3)
+    assert len(times) < 0.7 * len(guide_times(osc.guide_lines(2e-9, 7e-9, switches=[1e-9])))
+
+
+def test_bench_deck_takes_the_coarse_guide():
+    codes = [(4, 200), (5, 10)]
+    windows = osc.schedule(codes, LINE)
+    coarse = guide_times(osc.bench_deck(codes, windows, "* header", "* netlist", max_step=3e-12,
+                                        **osc.COARSE_GUIDE).splitlines())
+    fine = guide_times(osc.bench_deck(codes, windows, "* header", "* netlist", max_step=3e-12).splitlines())
+    assert 0.3 * len(fine) < len(coarse) < 0.7 * len(fine)
 
 
 # WHOLE CYCLES OF ANY NODE
@@ -562,7 +616,7 @@ def test_cycle_period_garbled_wave_raises():
         osc.cycle_period(time[:-1], nodes, VDD / 2, 0.0, time[-1])
 
 
-# LINKED SCHEDULE
+# REF PHASES
 
 def phase_state(time, first_rise):
     """True where REF is high at the pin."""
@@ -572,54 +626,151 @@ def phase_state(time, first_rise):
 
 
 def clear_of_edges(span, first_rise):
-    edges = first_rise + osc.REF_PERIOD / 2 * np.arange(-1, 200)
-    return not np.any((edges > span.begin - osc.EDGE_GUARD + 1e-15) & (edges < span.end - 1e-15))
+    """No REF edge inside a span or its guard: RISE_GUARD after a rising edge, EDGE_GUARD after a falling one."""
+    count = np.arange(200)
+    edges = first_rise + osc.REF_PERIOD / 2 * count
+    guards = np.where(count % 2 == 0, osc.RISE_GUARD, osc.EDGE_GUARD)
+    return not np.any((edges > span.begin - guards + 1e-15) & (edges < span.end - 1e-15))
 
 
-@pytest.mark.parametrize("estimate", [LINE, osc.OscFit(t0=170 * PS, a_band=30 * PS, a_fine=0.25 * PS)])
-def test_linked_schedule_neighbours_share_a_state(estimate):
-    codes = [(band, fine) for band in range(12) for fine in (0, osc.FINE_MAX)]
-    windows, spans, first_rise = osc.linked_schedule(codes, estimate, both=[(0, 0), (11, osc.FINE_MAX)])
-    for before, after in zip(spans, spans[1:]):
-        assert {span.high for span in before} & {span.high for span in after}
-    for group in spans:
-        for span in group:
-            assert span.high == phase_state(span.begin, first_rise)
-            assert span.high == phase_state(span.end - 1e-15, first_rise)
-            assert span.begin < first_rise or clear_of_edges(span, first_rise)
-    assert {span.high for span in spans[0]} == {False, True}
-    assert {span.high for span in spans[-1]} == {False, True}
-    assert windows[0][0] == 0.0
-    assert all(before[2] == after[0] for before, after in zip(windows, windows[1:]))
-    for (start, begin, end), group, (band, fine) in zip(windows, spans, codes):
-        assert begin == group[0].begin and end == group[-1].end
-        assert all(span.end - span.begin >= 1.2 * estimate.period(band, fine) - 1e-15 for span in group)
-        assert group[0].begin - start >= osc.SETTLE_CYCLES * estimate.period(band, fine)
-
-
-def test_linked_schedule_first_code_starts_the_ring():
-    estimate = osc.OscFit(t0=200 * PS, a_band=0.0, a_fine=0.0)
-    windows, spans, first_rise = osc.linked_schedule([(0, 0), (0, 5)], estimate, margin=1.0)
-    lead = osc.SETTLE_CYCLES + osc.START_CYCLES
-    assert spans[0][0].begin == pytest.approx(lead * 200 * PS, rel=1e-12)
-    assert first_rise == pytest.approx((lead + 1 + osc.SPAN_CYCLES) * 200 * PS, rel=1e-12)
-    assert spans[0][0].high is False
-
-
-def test_linked_schedule_too_slow_for_a_phase_raises():
-    slow = osc.OscFit(t0=1.8e-9, a_band=0.0, a_fine=0.0)
-    with pytest.raises(SimulationError):
-        osc.linked_schedule([(0, 0), (0, 1)], slow)
+def test_clear_of_edges_tells_the_guards_apart():
+    assert clear_of_edges(osc.Span(3.1e-9, 3.4e-9, False), 1e-9)
+    assert not clear_of_edges(osc.Span(1.1e-9, 1.4e-9, True), 1e-9)
+    assert clear_of_edges(osc.Span(1.5e-9, 1.8e-9, True), 1e-9)
 
 
 def test_place_span_waits_for_its_state():
     first_rise = 1e-9
     span = osc.place_span(1.5e-9, 300 * PS, first_rise)
-    assert span == osc.Span(1.5e-9, 1.8e-9, True)
+    assert (span.begin, span.end, span.high) == (pytest.approx(1.5e-9), pytest.approx(1.8e-9), True)
+    guarded = osc.place_span(1.1e-9, 300 * PS, first_rise)
+    assert guarded.begin == pytest.approx(first_rise + osc.RISE_GUARD) and guarded.high is True
     low = osc.place_span(1.5e-9, 300 * PS, first_rise, high=False)
     assert low.begin == pytest.approx(3e-9 + osc.EDGE_GUARD) and low.high is False
     late = osc.place_span(2.8e-9, 300 * PS, first_rise, high=True)
-    assert late.begin == pytest.approx(5e-9 + osc.EDGE_GUARD) and late.high is True
+    assert late.begin == pytest.approx(5e-9 + osc.RISE_GUARD) and late.high is True
+    with pytest.raises(SimulationError):
+        osc.place_span(0.0, osc.REF_PERIOD / 2 - osc.RISE_GUARD + PS, first_rise, high=True)
+
+
+# ANY-STATE SCHEDULE
+
+SLOW = osc.OscFit(t0=420 * PS, a_band=20 * PS, a_fine=0.15 * PS)
+
+
+@pytest.mark.parametrize("estimate", [LINE, SLOW])
+def test_state_schedule_spans_inside_phases(estimate):
+    codes = [(band, fine) for band in range(8) for fine in (0, osc.FINE_MAX)]
+    windows, spans, first_rise = osc.state_schedule(codes, estimate, both=[(7, osc.FINE_MAX)])
+    for group in spans:
+        for span in group:
+            assert span.high == phase_state(span.begin, first_rise)
+            assert span.high == phase_state(span.end - 1e-15, first_rise)
+            assert span.begin < first_rise or clear_of_edges(span, first_rise)
+    assert windows[0][0] == 0.0
+    assert all(before[2] == after[0] for before, after in zip(windows, windows[1:]))
+    for index, ((start, begin, end), group, code) in enumerate(zip(windows, spans, codes)):
+        period = estimate.period(*code)
+        lead = osc.SETTLE_CYCLES + (osc.START_CYCLES if index == 0 else 0)
+        assert begin == group[0].begin and end == group[-1].end
+        assert group[0].begin - start >= lead * period - 1e-15
+        for span in group:
+            assert span.end - span.begin == pytest.approx((1 + osc.SPAN_CYCLES) * 1.15 * period)
+
+
+@pytest.mark.parametrize("index", [0, -1])
+def test_state_schedule_straddles_an_edge_for_both_states(index):
+    codes = [(band, fine) for band in range(4) for fine in (0, osc.FINE_MAX)]
+    windows, spans, first_rise = osc.state_schedule(codes, SLOW, both=[codes[-1]])
+    first, second = spans[index]
+    assert (first.high, second.high) in {(False, True), (True, False)}
+    edge = first.end
+    assert (edge - first_rise) / (osc.REF_PERIOD / 2) == pytest.approx(round((edge - first_rise) / (osc.REF_PERIOD / 2)))
+    assert second.begin == pytest.approx(edge + (osc.RISE_GUARD if second.high else osc.EDGE_GUARD))
+    assert all(len(group) == 1 for group in spans[1:-1])
+
+
+def test_state_schedule_slow_codes_take_about_one_phase_each():
+    codes = [(band, fine) for band in range(8) for fine in (0, osc.FINE_MAX)]
+    windows, _, _ = osc.state_schedule(codes, SLOW)
+    assert windows[-1][2] < (len(codes) + 3) * osc.REF_PERIOD / 2
+
+
+def test_state_schedule_too_slow_for_a_phase_raises():
+    slow = osc.OscFit(t0=1.5e-9, a_band=0.0, a_fine=0.0)
+    with pytest.raises(SimulationError):
+        osc.state_schedule([(0, 0), (0, 1)], slow)
+    with pytest.raises(ValueError):
+        osc.state_schedule([], LINE)
+
+
+def test_ending_span_closes_its_phase():
+    first_rise = 1e-9
+    span = osc.ending_span(1.5e-9, 300 * PS, first_rise)
+    assert span == osc.Span(pytest.approx(2.7e-9), pytest.approx(3e-9), True)
+    late = osc.ending_span(2.8e-9, 300 * PS, first_rise)
+    assert late.end == pytest.approx(5e-9) and late.high is False
+    early = osc.ending_span(0.2e-9, 300 * PS, first_rise)
+    assert early.end == pytest.approx(first_rise) and early.high is False
+    with pytest.raises(SimulationError):
+        osc.ending_span(0.0, osc.REF_PERIOD / 2, first_rise)
+
+
+# STATE STEP
+
+STEP = 3 * PS   # period in REF high less period in REF low, three times the ring's
+
+
+def states_of(period, high, step=STEP):
+    """A code seen in one state, or both with None, on a ring whose samplers add `step` while REF is high."""
+    both = {False: 1 / period, True: 1 / (period + step)}
+    return both if high is None else {high: both[high]}
+
+
+def test_state_steps_from_codes_in_both_states():
+    found = [states_of(400 * PS, None), states_of(300 * PS, True), states_of(200 * PS, None, 2 * PS)]
+    steps = osc.state_steps(found)
+    assert [mean for mean, _ in steps] == pytest.approx([201 * PS, 401.5 * PS])
+    assert [step for _, step in steps] == pytest.approx([2 * PS, 3 * PS])
+
+
+@pytest.mark.parametrize("found", [[], [{True: 4e9}], [{False: 4e9, True: np.nan}], [{False: 4e9, True: -4e9}]])
+def test_state_steps_missing_or_garbled_raises(found):
+    with pytest.raises(ValueError):
+        osc.state_steps(found)
+
+
+@pytest.mark.parametrize("high", [False, True])
+def test_state_mean_of_one_state_matches_both(high):
+    steps = osc.state_steps([states_of(200 * PS, None), states_of(700 * PS, None)])
+    truth = osc.both_states(states_of(450 * PS, None))
+    assert osc.state_mean(states_of(450 * PS, high), steps) == pytest.approx(truth, rel=1e-12)
+    assert osc.state_mean(states_of(450 * PS, None), steps) == pytest.approx(truth, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_state_mean_interpolates_the_step_in_period(order):
+    # steps of 1 and 3 ps at 200 and 600 ps give 2 ps at 400 ps, whichever comes first
+    found = [states_of(200 * PS, None, 1 * PS), states_of(600 * PS, None, 3 * PS)][::order]
+    steps = osc.state_steps(found)
+    truth = osc.both_states(states_of(400 * PS, None, 2 * PS))
+    assert osc.state_mean(states_of(400 * PS, False, 2 * PS), steps) == pytest.approx(truth, rel=1e-7)
+    flat = osc.both_states(states_of(900 * PS, None, 3 * PS))
+    assert osc.state_mean(states_of(900 * PS, True, 3 * PS), steps) == pytest.approx(flat, rel=1e-12)
+
+
+def test_state_mean_swapped_state_is_off_by_the_step():
+    steps = osc.state_steps([states_of(300 * PS, None)])
+    truth = osc.both_states(states_of(300 * PS, None))
+    swapped = {True: states_of(300 * PS, False)[False]}
+    assert osc.state_mean(swapped, steps) == pytest.approx(truth * (1 + STEP / (300 * PS)), rel=0.02)
+
+
+@pytest.mark.parametrize("states", [{}, {None: 4e9}, {True: np.nan}, {False: 0.0}])
+def test_state_mean_garbled_raises(states):
+    steps = osc.state_steps([states_of(300 * PS, None)])
+    with pytest.raises(ValueError):
+        osc.state_mean(states, steps)
 
 
 # STATES, RANGE AND OVERLAP
@@ -648,15 +799,6 @@ def test_both_states_is_the_mean(low, high):
 def test_both_states_missing_or_garbled_raises(states):
     with pytest.raises(ValueError):
         osc.both_states(states)
-
-
-def test_shared_states_uses_only_common_states():
-    first = {False: 4.0e9, True: 3.9e9}
-    second = {True: 3.8e9}
-    assert osc.shared_states(first, second) == (3.9e9, 3.8e9)
-    assert osc.shared_states(first, {False: 4.2e9, True: 4.1e9}) == pytest.approx((3.95e9, 4.15e9))
-    with pytest.raises(ValueError):
-        osc.shared_states({False: 4.0e9}, {True: 3.8e9})
 
 
 def band_table(step=0.1e9, width=None, top=8.0e9):
@@ -771,16 +913,27 @@ def load_bench():
 HIGH_STATE = 0.95   # a REF state offset far larger than the ring's, so mixing states shows
 
 
-def fake_parts(ranges, widths_estimate=OVERLAP):
-    """measure_part stand-in: each code's frequency in the REF states the real schedule gives it."""
+def true_overlaps(ranges, step):
+    mean = np.vectorize(lambda value: osc.both_states({False: value, True: 1 / (1 / value + step)}))
+    ranges = mean(ranges)
+    return osc.band_overlaps(ranges, np.column_stack([ranges[:-1, 1], ranges[1:, 0]]))
+
+
+def fake_parts(ranges, widths_estimate=OVERLAP, step=None, swap=False, scale=HIGH_STATE):
+    """measure_part stand-in: each code's frequency in the REF states the real schedule gives it.
+
+    REF high scales the frequency by `scale`, or adds `step` to the period where given.
+    """
     def measure_part(index, codes, folder, corner, estimate, options):
         bench = load_bench()
-        _, spans, _ = osc.linked_schedule(codes, widths_estimate, bench.MARGIN,
-                                          both=[code for code in bench.ENDS if code in codes])
+        _, spans, _ = osc.state_schedule(codes, widths_estimate, bench.MARGIN,
+                                         both=[code for code in bench.ENDS if code in codes])
         found = {}
         for (band, fine), group in zip(codes, spans):
             value = ranges[band][0 if fine == 0 else 1]
-            found[(band, fine)] = {span.high: value * (HIGH_STATE if span.high else 1.0) for span in group}
+            high = 1 / (1 / value + step) if step else value * scale
+            found[(band, fine)] = {span.high != (swap and len(group) == 1): high if span.high else value
+                                   for span in group}
         return found, estimate
     return measure_part
 
@@ -794,19 +947,48 @@ def test_bench_part_codes_lead_with_the_band_below():
 
 
 @pytest.mark.parametrize("narrow", [0, 7, osc.BANDS - 1])
-def test_bench_overlap_from_shared_states(monkeypatch, narrow):
+def test_bench_overlap_finds_the_narrow_pair(monkeypatch, narrow):
     bench = load_bench()
     widths = np.full(osc.BANDS + 1, 0.17e9)
     widths[narrow] = 0.13e9
     ranges, _ = band_table(width=widths)
-    monkeypatch.setattr(bench, "measure_part", fake_parts(ranges))
-    high, low, overlaps, _ = bench.measure_bands("unused", "tt", OVERLAP, {}, 1)
-    expected = np.full(osc.BANDS, 100 * 0.07 / 0.17)
-    expected[narrow] = 100 * 0.03 / 0.17
-    np.testing.assert_allclose(overlaps, expected, rtol=1e-9)
-    assert osc.least_overlap(overlaps) == (pytest.approx(100 * 0.03 / 0.17), narrow)
-    assert high == pytest.approx(ranges[0][0] * (1 + HIGH_STATE) / 2, rel=1e-12)
-    assert low == pytest.approx(ranges[osc.BANDS][1] * (1 + HIGH_STATE) / 2, rel=1e-12)
+    monkeypatch.setattr(bench, "measure_part", fake_parts(ranges, step=1 * PS))
+    high, low, overlaps, _, _ = bench.measure_bands("unused", "tt", OVERLAP, {}, 1)
+    np.testing.assert_allclose(overlaps, true_overlaps(ranges, 1 * PS), rtol=1e-9)
+    assert osc.least_overlap(overlaps) == (pytest.approx(100 * 0.03 / 0.17, rel=0.01), narrow)
+    assert np.delete(overlaps, narrow) == pytest.approx(100 * 0.07 / 0.17, rel=0.01)
+    assert high == pytest.approx(osc.both_states({False: ranges[0][0], True: 1 / (1 / ranges[0][0] + PS)}))
+    assert low == pytest.approx(osc.both_states({False: ranges[-1][1], True: 1 / (1 / ranges[-1][1] + PS)}))
+
+
+@pytest.mark.parametrize("scale", [HIGH_STATE, 1 / HIGH_STATE])
+def test_bench_overlap_with_a_step_growing_with_the_period(monkeypatch, scale):
+    # REF high scaling the frequency: steps grow with the period and are interpolated between parts
+    bench = load_bench()
+    ranges, _ = band_table()
+    monkeypatch.setattr(bench, "measure_part", fake_parts(ranges, scale=scale))
+    high, low, overlaps, _, _ = bench.measure_bands("unused", "tt", OVERLAP, {}, 1)
+    # a 5% state, thirty times the ring's at the slow bands, leaves 0.4% of the overlap
+    np.testing.assert_allclose(overlaps, 100 * 0.07 / 0.17, rtol=5e-3)
+    assert high == pytest.approx(ranges[0][0] * (1 + scale) / 2, rel=1e-12)
+    assert low == pytest.approx(ranges[osc.BANDS][1] * (1 + scale) / 2, rel=1e-12)
+
+
+def test_bench_overlap_corrects_each_state_by_the_period_step(monkeypatch):
+    bench = load_bench()
+    ranges, _ = band_table()
+    step = 20 * PS   # twenty times the ring's, so a code left in its state shows
+    monkeypatch.setattr(bench, "measure_part", fake_parts(ranges, step=step))
+    high, low, overlaps, _, steps = bench.measure_bands("unused", "tt", OVERLAP, {}, 1)
+    np.testing.assert_allclose(overlaps, true_overlaps(ranges, step), rtol=1e-9)
+    assert all(found == pytest.approx(step) for _, found in steps)
+    assert len(steps) == len(bench.PARTS) + 1
+    assert high == pytest.approx(osc.both_states({False: ranges[0][0], True: 1 / (1 / ranges[0][0] + step)}))
+
+    # a 0.5 ps step with the state of each one-state code swapped
+    monkeypatch.setattr(bench, "measure_part", fake_parts(ranges, step=0.5 * PS, swap=True))
+    _, _, swapped, _, _ = bench.measure_bands("unused", "tt", OVERLAP, {}, 1)
+    assert np.max(np.abs(swapped - true_overlaps(ranges, 0.5 * PS))) > 5.0
 
 
 def test_bench_missing_state_of_an_end_code_fails(monkeypatch):
@@ -832,7 +1014,7 @@ def test_oscfit_scaled():
             LINE.scaled(bad)
 
 
-# LINKED RUN
+# RUN IN REF PHASES
 
 def fake_run(period, calls):
     """run_codes stand-in: every node of the uneven ring, at one period, over the whole run."""
@@ -847,13 +1029,13 @@ def fake_run(period, calls):
 
 
 @pytest.mark.parametrize("slow", [1.0, 1.6])
-def test_linked_frequencies_rerun_on_a_slow_ring(monkeypatch, slow):
+def test_phase_frequencies_rerun_on_a_slow_ring(monkeypatch, slow):
     calls = []
     period = 300 * PS
     estimate = osc.OscFit(t0=period / slow, a_band=0.0, a_fine=0.0)
     monkeypatch.setattr(osc, "run_codes", fake_run(period, calls))
     codes = [(0, 0), (0, 9), (0, 10)]
-    found, used = osc.linked_frequencies(codes, "unused", estimate=estimate, both=[(0, 0)])
+    found, used = osc.phase_frequencies(codes, "unused", estimate=estimate, both=[(0, 0)])
     assert len(calls) == (1 if slow == 1.0 else 2)
     assert used.t0 == pytest.approx(estimate.t0 if slow == 1.0 else 1.1 * period, rel=1e-6)
     assert set(found[0]) == {False, True}
@@ -862,13 +1044,13 @@ def test_linked_frequencies_rerun_on_a_slow_ring(monkeypatch, slow):
             assert value == pytest.approx(1 / period, rel=1e-9)
 
 
-def test_linked_frequencies_still_ring_fails(monkeypatch):
+def test_phase_frequencies_still_ring_fails(monkeypatch):
     def flat(codes, folder, corner, estimate, name, save_nodes, windows, ref_edge, drive, **options):
         time = np.arange(0.0, windows[-1][2], PS)
         return {"time": time, **{node: np.zeros(time.size) for node in osc.NODES}}, windows, VDD, ""
     monkeypatch.setattr(osc, "run_codes", flat)
     with pytest.raises(SimulationError):
-        osc.linked_frequencies([(0, 0), (0, 1)], "unused", estimate=LINE)
+        osc.phase_frequencies([(0, 0), (0, 1)], "unused", estimate=LINE)
 
 
 def guide_times(lines):
