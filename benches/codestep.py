@@ -22,17 +22,18 @@ def main():
     rows = ["band_set,kind,direction,point,phase,short_pct,worst_period,before_ps,after_ps"]
     worst = {}
     for result in results:
-        print(f"# {result.plan.name}: H = {result.hop} fine codes from the ring's own periods in the calibration "
-              f"transient; across the hops the settled period moved {result.recentre[0]:+.1f} codes into the slower band and "
+        print(f"# {result.plan.name}: H = {result.hop} fine codes from the calibration transient's tuning line; "
+              f"the settled period moved {result.recentre[0]:+.1f} codes across the hop into the slower band and "
               f"{result.recentre[1]:+.1f} into the faster one; REF high lengthens the period "
-              f"{100 * result.ratio:.2f}%, and settled periods stay within {result.residual:.2f}% of their mean")
+              f"{100 * result.ratio:.2f}%; settled periods stay within {result.residual:.2f}% of their code's "
+              f"median; {result.short_segments} segments had no settled period left")
         for (kind, direction), found in result.figures.items():
             point, figure = codestep.worst_of(found)
-            print(f"# {result.plan.name} {kind} {direction}: worst {figure.short_pct:.2f}% at point {point} "
+            print(f"# {result.plan.name} {kind} {direction}: worst {figure.short_pct:.3f}% at point {point} "
                   f"(phase {figure.phase:.3f}), period {figure.worst:+d} from the step")
             if kind not in worst or figure.short_pct > worst[kind][0]:
                 worst[kind] = (figure.short_pct, result.plan.name, direction, point, figure.phase)
-            for number, each in sorted(found):
+            for number, each in sorted(found, key=lambda item: item[0]):
                 rows.append(f"{result.plan.name},{kind},{direction},{number},{each.phase:.4f},"
                             f"{each.short_pct:.4f},{each.worst},{each.before * 1e12:.3f},{each.after * 1e12:.3f}")
     (folder / "codestep_steps.csv").write_text("\n".join(rows) + "\n")

@@ -1,3 +1,4 @@
+import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,21 +8,29 @@ import numpy as np
 from kayra import measure, osc, spice
 
 POINTS = 11              # evenly spaced points of one ring period
-AFTER_CYCLES = 2         # judged periods after the one that holds the step
-SETTLED_PERIODS = 2      # settled periods on each side, the last one before the step also judged
-START_CYCLES = 2         # the ring starts at once from alternate levels
+AFTER_CYCLES = 1         # judged periods after the one that holds the step
+SETTLED_CYCLES = 1       # settled periods before each change
 MOVE_CYCLES = 1          # spare periods after an unjudged code move
-SPARE_CYCLES = 1         # room for each deck's shift of up to one period
-MARGIN = 1.05            # calibrated line against the ring's settled periods
-CALIBRATION_MARGIN = 2.0  # rough tuning line against the ring, for the calibration only
-NOMINAL_RATIO = 0.01     # REF load on the period, for the calibration only
+START_CYCLES = 2         # the ring starts at once from alternate levels
+END_CYCLES = 1           # spare periods at the end of a walk
+POOL_LEAST = 5           # settled periods each code needs across its walk
+SETTLE_LIMIT = 0.5       # percent, largest departure of a settled period from its code's median at REF low
+CALIBRATION_MARGIN = 1.6  # rough tuning line against the ring, for the calibration only
+NOMINAL_RATIO = 0.01     # REF load on the period, for placing the steps only
 REF_EDGE = 1e-9          # first rising REF edge at the pin
 RATIO_LIMIT = 0.05       # largest believable change of period with the REF state
-RATIO_SPREAD = 1.0       # least summed square spread of the REF-high fraction inside windows
+RATIO_SPREAD = 1.0       # least summed square spread of the REF-high fraction inside each code
 GAP_LIMIT = 2.0 / POINTS  # largest hole left by the measured step phases in the cycle
+MOVE_PHASE = 0.5         # unjudged moves sit mid-period, clear of the edges
 TOP, BOTTOM = 240, 15    # fine codes at which the logic hops
 LINE_LOAD = 2e-15        # output flop node and its wire, behind the 1 kohm flop drive
 GUIDE_SPAN = 60e-12      # kit buffer delay and bank settling after a code change
+GUIDE_SPACING = 7.5e-12  # between guide corners where the maximum step is already short
+DENSE_SPACING = 5e-12    # between guide corners through REF edges and code changes otherwise
+CORE_SPACING = 2e-12     # between guide corners through the REF ramp and the receiver's switching
+CORE_SPAN = 40e-12       # that part of each REF edge, from its mid-swing at the pin
+DENSE_ABOVE = 2.5e-12    # maximum step above which the edges and changes need dense corners
+PILOT_POINTS = range(2)  # points whose walks measure every code before the others are placed
 
 
 # EDGES AND REF STATE
@@ -56,17 +65,17 @@ def normalized(periods, fractions, ratio):
     return np.asarray(periods) / (1.0 + ratio * np.asarray(fractions))
 
 
-def fit_ratio(windows):
-    """Relative period change from REF low to REF high, fitted over settled spans.
+def fit_ratio(groups):
+    """Relative period change from REF low to REF high, fitted over the settled periods of each code.
 
-    Each span is (periods, fractions) at one code. The log periods take one intercept a window
-    and a common slope, so only the spread of the REF-high fraction inside each window counts.
+    Each group is (periods, fractions) at one code. The log periods take one intercept a code
+    and a common slope, so only the spread of the REF-high fraction inside each group counts.
     """
     spread, product = 0.0, 0.0
-    for periods, fractions in windows:
+    for periods, fractions in groups:
         periods, fractions = np.asarray(periods, float), np.asarray(fractions, float)
         if periods.shape != fractions.shape or periods.size == 0:
-            raise ValueError("each window needs one REF fraction a period")
+            raise ValueError("each group needs one REF fraction a period")
         if not (np.all(np.isfinite(periods)) and np.all(periods > 0) and np.all(np.isfinite(fractions))):
             raise ValueError("periods must be finite and positive, fractions finite")
         if np.any(fractions < 0) or np.any(fractions > 1):
@@ -76,11 +85,20 @@ def fit_ratio(windows):
         product += float(np.sum(centred * (np.log(periods) - np.log(periods).mean())))
     if spread < RATIO_SPREAD:
         raise spice.SimulationError(
-            f"settled windows span too little of the REF cycle to fit its load (spread {spread:.3f})")
+            f"settled periods span too little of the REF cycle to fit its load (spread {spread:.3f})")
     ratio = float(np.expm1(product / spread))
     if abs(ratio) > RATIO_LIMIT:
         raise spice.SimulationError(f"fitted REF load changes the period by {100 * ratio:.2f}%")
     return ratio
+
+
+def settled_level(periods, fractions, ratio):
+    """Median settled period at REF low and the largest departure from it in percent."""
+    level = normalized(periods, fractions, ratio)
+    if level.size == 0 or not np.all(np.isfinite(level)) or np.any(level <= 0):
+        raise ValueError("settled periods must be a finite, positive, non-empty list")
+    middle = float(np.median(level))
+    return middle, 100.0 * float(np.max(np.abs(level / middle - 1.0)))
 
 
 # ONE STEP
@@ -90,40 +108,8 @@ class StepWindow:
     index: int         # period that holds the step
     phase: float       # step from the last rising edge, fraction of that period
 
-    def before(self):
-        return range(self.index - SETTLED_PERIODS, self.index)
-
     def judged(self):
         return range(self.index - 1, self.index + AFTER_CYCLES + 1)
-
-    def after(self):
-        start = self.index + AFTER_CYCLES + 1
-        return range(start, start + SETTLED_PERIODS)
-
-
-def step_window(edges, step, previous, following, recovery):
-    """Periods around a code step at time `step`, checked against the code changes beside it.
-
-    The settled periods before the step begin at least `recovery` periods after the period that
-    holds the previous change, and those after it end by the next change. A step outside the record
-    or too close to its neighbours raises.
-    """
-    edges = measure.edge_times(edges)
-    if not all(np.isfinite([step, previous, following])) or not previous < step < following:
-        raise ValueError(f"step at {step} is not between its neighbours {previous} and {following}")
-    index = int(np.searchsorted(edges, step, side="right")) - 1
-    if index < 0 or index >= edges.size - 1:
-        raise spice.SimulationError(f"step at {step * 1e9:.4f} ns lies outside the rising edges of the record")
-    window = StepWindow(index, float((step - edges[index]) / (edges[index + 1] - edges[index])))
-    previous_index = int(np.searchsorted(edges, previous, side="right")) - 1
-    following_index = int(np.searchsorted(edges, following, side="right")) - 1
-    first, last = window.before()[0], window.after()[-1]
-    if first < previous_index + 1 + recovery or last + 1 > following_index or last + 1 >= edges.size:
-        raise spice.SimulationError(
-            f"step at {step * 1e9:.4f} ns: periods {first}..{last} do not fit between the change in period "
-            f"{previous_index} (with {recovery} to recover) and the one in period {following_index} "
-            f"of {edges.size - 1}")
-    return window
 
 
 @dataclass(frozen=True)
@@ -135,20 +121,20 @@ class StepFigure:
     after: float
 
 
-def short_pct(periods, fractions, window, ratio):
-    """Shortfall in percent of each judged period against the shorter settled period, worst first."""
+def short_pct(periods, fractions, window, ratio, before, after):
+    """Shortfall of the worst judged period, in percent of the shorter settled period at REF low."""
     periods = np.asarray(periods, dtype=float)
     fractions = np.asarray(fractions, dtype=float)
     if periods.shape != fractions.shape:
-        raise ValueError("one REF fraction is needed for each period")
-    if window.after()[-1] >= periods.size or window.before()[0] < 0:
-        raise ValueError("the window runs past the periods given")
+        raise ValueError("one REF fraction a period is needed")
     if not (np.all(np.isfinite(periods)) and np.all(periods > 0)):
         raise ValueError("periods must be finite and positive")
-    level = normalized(periods, fractions, ratio)
-    before = float(np.mean(level[list(window.before())]))
-    after = float(np.mean(level[list(window.after())]))
+    if not (np.isfinite(before) and np.isfinite(after) and before > 0 and after > 0):
+        raise ValueError("settled periods must be finite and positive")
     judged = list(window.judged())
+    if judged[0] < 0 or judged[-1] >= periods.size:
+        raise ValueError(f"periods {judged[0]}..{judged[-1]} lie outside the {periods.size} measured")
+    level = normalized(periods, fractions, ratio)
     shortfall = 100.0 * (1.0 - level[judged] / min(before, after))
     worst = int(np.argmax(shortfall))
     return StepFigure(float(shortfall[worst]), judged[worst] - window.index, window.phase, before, after)
@@ -173,7 +159,21 @@ def largest_gap(phases):
     return float(np.max(np.diff(np.append(ordered, ordered[0] + 1.0))))
 
 
-# SCHEDULE
+# WALKS
+
+@dataclass(frozen=True)
+class Change:
+    kind: str          # "fine" or "hop"
+    direction: str
+    point: int         # step phase in elevenths of a period, from the half point
+
+
+@dataclass(frozen=True)
+class Walk:
+    name: str
+    codes: list        # (band, fine) held in each segment
+    changes: list      # Change into each segment, None for the first one and for unjudged moves
+
 
 @dataclass(frozen=True)
 class Plan:
@@ -181,58 +181,209 @@ class Plan:
     fine_band: int     # band of the fine steps
     hop_band: int      # hops go between this band and the next slower one
 
-    def codes(self, hop):
-        """Codes in order, and what each change is: a judged step (kind, direction) or an unjudged move."""
-        fine, low, high = self.fine_band, self.hop_band, self.hop_band + 1
+    def hop_codes(self, hop):
+        """Codes before and after each hop with its re-centre: faster band first, then slower."""
+        low, high = self.hop_band, self.hop_band + 1
         if not 0 < hop < TOP - BOTTOM:
             raise ValueError(f"band step of {hop} fine codes leaves no hop inside the fine range")
-        codes = [(fine, 127), (fine, 128), (fine, 127), (high, BOTTOM), (low, BOTTOM + hop),
-                 (low, TOP), (high, TOP - hop)]
-        changes = [None, ("fine", "127->128"), ("fine", "128->127"), None, ("hop", f"{high}->{low}"),
-                   None, ("hop", f"{low}->{high}")]
-        return codes, changes
+        return (high, BOTTOM), (low, BOTTOM + hop), (low, TOP), (high, TOP - hop)
+
+    def walks(self, hop, points=range(POINTS)):
+        """The fine walk, 127 and 128 in turn, and the hop walk, both hops with a move after each."""
+        fine = self.fine_band
+        codes, changes = [(fine, 127)], [None]
+        for point in points:
+            codes += [(fine, 128), (fine, 127)]
+            changes += [Change("fine", "127->128", point), Change("fine", "128->127", point)]
+        fine_walk = Walk("fine", codes, changes)
+
+        start, faster, top, slower = self.hop_codes(hop)
+        low, high = self.hop_band, self.hop_band + 1
+        codes, changes = [start], [None]
+        for point in points:
+            codes += [faster, top, slower, start]
+            changes += [Change("hop", f"{high}->{low}", point), None, Change("hop", f"{low}->{high}", point), None]
+        hop_walk = Walk("hop", codes[:-1], changes[:-1])
+        return fine_walk, hop_walk
 
 
 PLANS = (Plan("middle", fine_band=16, hop_band=15), Plan("fastest", fine_band=0, hop_band=0))
 
 
-def segment_cycles(changes, position):
-    """Ring cycles the code at `position` must hold, before the deck's shift."""
-    if position == 0:
-        need = START_CYCLES + SETTLED_PERIODS
-    elif changes[position] is None:
-        need = 1 + MOVE_CYCLES + SETTLED_PERIODS
-    else:
-        need = 1 + AFTER_CYCLES + SETTLED_PERIODS
-    return need + SPARE_CYCLES
+def ref_high(time, first=REF_EDGE):
+    """REF state at the pin at a time, from its first rising edge and its 50% duty."""
+    return time >= first and (time - first) % osc.REF_PERIOD < osc.REF_PERIOD / 2
 
 
-def base_times(codes, changes, estimate, margin=MARGIN):
-    """Times of the code changes of the first deck and its stop time."""
-    times, now = [], 0.0
-    for position, code in enumerate(codes):
-        now += segment_cycles(changes, position) * margin * estimate.period(*code)
-        times.append(now)
+def target_phase(change, phases=None):
+    """Planned phase of a change: its own point, or where `phases` puts that point."""
+    if change is None:
+        return MOVE_PHASE
+    if phases is not None:
+        return phases[change.kind, change.direction, change.point]
+    return (change.point + 0.5) / POINTS
+
+
+def rest_phases(walk, times, edges, points):
+    """Phases that split the arc left by the pilot walk's steps evenly among the other points.
+
+    The pilot's own points land wherever its rough tuning line puts them, so the rest are spread
+    from the pilot's last point to its first one around the cycle, each in order.
+    """
+    rest = [point for point in range(POINTS) if point not in points]
+    found = {}
+    for position in range(1, len(walk.codes)):
+        change = walk.changes[position]
+        if change is not None:
+            found.setdefault((change.kind, change.direction), {})[change.point] = \
+                ring_phase(edges, times[position - 1]) % 1.0
+    phases = {}
+    for (kind, direction), landed in found.items():
+        if sorted(landed) != sorted(points):
+            raise ValueError(f"the pilot walk lacks points of {kind} {direction}")
+        first, last = landed[min(points)], landed[max(points)]
+        arc = (first - last) % 1.0 or 1.0
+        for number, point in enumerate(rest, start=1):
+            phases[kind, direction, point] = (last + number * arc / (len(rest) + 1)) % 1.0
+    return phases
+
+
+def next_toggle(time, first=REF_EDGE):
+    """First REF edge at the pin after a time."""
+    if time < first:
+        return first
+    half = osc.REF_PERIOD / 2
+    toggle = first + (np.floor((time - first) / half) + 1) * half
+    # rounding can put a time that sits on an edge just below it
+    return toggle if toggle > time else toggle + half
+
+
+def advance(period, ratio, start, cycles):
+    """Time at which a ring at a settled period, lengthened by the REF load while REF is high, has run
+    `cycles` from `start`."""
+    if cycles < 0:
+        raise ValueError(f"the ring cannot run {cycles} cycles")
+    time, left = start, cycles
+    while True:
+        length = period * (1.0 + (ratio if ref_high(time) else 0.0))
+        toggle = next_toggle(time)
+        if time + left * length <= toggle:
+            return time + left * length
+        left -= (toggle - time) / length
+        time = toggle
+
+
+def cycles_between(period, ratio, start, stop):
+    """Cycles a ring at a settled period, with the REF load, runs from start to stop."""
+    cycles, time = 0.0, start
+    while time < stop:
+        end = min(next_toggle(time), stop)
+        cycles += (end - time) / (period * (1.0 + (ratio if ref_high(time) else 0.0)))
+        time = end
+    return cycles
+
+
+def segment_keys(walk):
+    """The change that opens each segment, by the codes on both sides of it, and the ring's start."""
+    return [("start", tuple(walk.codes[0]))] + [(tuple(walk.codes[position - 1]), tuple(walk.codes[position]))
+                                                for position in range(1, len(walk.codes))]
+
+
+def schedule(walk, period, ratio=NOMINAL_RATIO, corrections=None, phases=None):
+    """Change times of a walk and its stop time, from a period for each code.
+
+    The ring's phase is carried from change to change, so that each change lands at its own phase
+    after whole settled periods. The ring starts with a rising edge near time zero. Corrections, in
+    cycles by segment key, are what the ring ran beyond the plan in a segment of a pilot walk, from
+    the periods that hold a change, the unsettled period after it and the REF load's error.
+    """
+    corrections = corrections or {}
+    keys = segment_keys(walk)
+    time, phase, times = 0.0, 0.0, []
+    for position in range(1, len(walk.codes) + 1):
+        if position == 1:
+            whole = START_CYCLES + SETTLED_CYCLES + 1
+        else:
+            change = walk.changes[position - 1]
+            whole = 1 + (AFTER_CYCLES if change is not None else MOVE_CYCLES) + SETTLED_CYCLES
+        if position == len(walk.codes):
+            target = np.floor(phase) + whole + END_CYCLES
+        else:
+            target = np.floor(phase) + whole + target_phase(walk.changes[position], phases)
+        run = target - phase - corrections.get(keys[position - 1], 0.0)
+        time = advance(period(*walk.codes[position - 1]), ratio, time, run)
+        phase = target
+        times.append(time)
     return times[:-1], times[-1]
 
 
-def shifts(changes, periods, point):
-    """Delays of each code change that put every judged step `point` elevenths of a cycle later.
+def ring_phase(edges, time):
+    """Cycles the ring has run from its first rising edge to a time."""
+    edges = measure.edge_times(edges)
+    index = int(np.searchsorted(edges, time, side="right")) - 1
+    if index < 0 or index >= edges.size - 1:
+        raise spice.SimulationError(f"{time * 1e9:.4f} ns lies outside the rising edges of the record")
+    return index + (time - edges[index]) / (edges[index + 1] - edges[index])
 
-    `periods` holds the settled period of each code in the first deck. Delaying a change holds the
-    code before it longer, which moves the ring's phase in all later codes, so each step's delay
-    makes up for the ones before it. Unjudged moves stay where they are.
+
+def corrections_of(decks, period, ratio):
+    """Mean of what the ring ran beyond the plan in each kind of segment of the pilot decks, in cycles."""
+    found = {}
+    for deck in decks:
+        keys = segment_keys(deck.walk)
+        time, phase = 0.0, 0.0
+        for position, moment in enumerate(deck.times):
+            actual = ring_phase(deck.edges, moment)
+            planned = cycles_between(period(*deck.walk.codes[position]), ratio, time, moment)
+            found.setdefault(keys[position], []).append(actual - phase - planned)
+            time, phase = moment, actual
+    return {key: float(np.mean(values)) for key, values in found.items()}
+
+
+@dataclass(frozen=True)
+class WalkWindows:
+    steps: dict        # position -> StepWindow of every judged change
+    pools: dict        # code -> period indices settled at that code
+    short_segments: int  # segments left with no settled period by the ring's drift from the plan
+
+
+def walk_windows(edges, times, walk):
+    """Step windows and settled periods of a walk from the ring's rising edges and the change times.
+
+    A change is taken at the source's mid-swing. The periods of a segment count as settled from
+    its recovery to the period before the next change. A judged window that reaches the next
+    change, or a change outside the record, raises.
     """
-    if len(periods) != len(changes) or not 0 <= point < POINTS:
-        raise ValueError("one period a code and a point in 0..10 are needed")
-    delays, lag = [], 0.0
-    for position in range(1, len(changes)):
-        delay = 0.0
-        if changes[position] is not None:
-            delay = periods[position - 1] * ((point / POINTS - lag) % 1.0)
-        lag += delay * (1.0 / periods[position - 1] - 1.0 / periods[position])
-        delays.append(delay)
-    return delays
+    edges = measure.edge_times(edges)
+    times = np.asarray(times, dtype=float)
+    if times.size != len(walk.codes) - 1 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+        raise ValueError("one increasing, finite change time is needed for each change of the walk")
+    moments = times + osc.EDGE / 2
+    holding = np.searchsorted(edges, moments, side="right") - 1
+    if holding[0] < START_CYCLES + 1 or holding[-1] + AFTER_CYCLES + 1 >= edges.size - 1:
+        raise spice.SimulationError("a code change lies outside the rising edges of the record")
+    bounds = list(holding) + [edges.size - 1]
+
+    steps, pools, short = {}, {}, 0
+    for position, code in enumerate(walk.codes):
+        change = walk.changes[position]
+        if position == 0:
+            first = START_CYCLES
+        else:
+            index = int(holding[position - 1])
+            first = index + 1 + (AFTER_CYCLES if change is not None else MOVE_CYCLES)
+            if change is not None:
+                if index + AFTER_CYCLES >= bounds[position]:
+                    raise spice.SimulationError(
+                        f"{walk.name} walk: the step at {moments[position - 1] * 1e9:.4f} ns in period {index} "
+                        f"leaves no room before the next change in period {bounds[position]}")
+                phase = (moments[position - 1] - edges[index]) / (edges[index + 1] - edges[index])
+                steps[position] = StepWindow(index, float(phase))
+        span = range(first, int(bounds[position]))
+        if len(span) == 0:
+            short += 1
+        pools.setdefault(tuple(code), []).extend(span)
+    return WalkWindows(steps, pools, short)
 
 
 # CALIBRATION
@@ -262,23 +413,23 @@ class Line:
 
 
 def settled_in(edges, fractions, start, stop, skip, ratio=NOMINAL_RATIO):
-    """Mean of the last SETTLED_PERIODS periods in [start, stop] after `skip` whole ones, at REF low."""
+    """Mean of the last two whole periods in [start, stop] after `skip` whole ones, at REF low."""
     inside = np.flatnonzero((edges[:-1] >= start) & (edges[1:] <= stop))
-    if inside.size < skip + SETTLED_PERIODS:
+    if inside.size < skip + 2:
         raise spice.SimulationError(f"{inside.size} whole periods in {start * 1e9:.3f}..{stop * 1e9:.3f} ns, "
-                                    f"need {skip + SETTLED_PERIODS}")
-    chosen = inside[-SETTLED_PERIODS:]
+                                    f"need {skip + 2}")
+    chosen = inside[-2:]
     return float(np.mean(normalized(np.diff(edges)[chosen], fractions[chosen], ratio)))
 
 
 def calibrate(plan, folder, corner, estimate, options):
     low, high = plan.hop_band, plan.hop_band + 1
     codes = [(low, TOP), (high, TOP), (high, BOTTOM)]
-    lengths = [(START_CYCLES if index == 0 else 1 + MOVE_CYCLES) + SETTLED_PERIODS + SPARE_CYCLES
-               for index in range(len(codes))]
+    lengths = [(START_CYCLES if index == 0 else 1 + MOVE_CYCLES) + 3 for index in range(len(codes))]
     times = list(np.cumsum([n * CALIBRATION_MARGIN * estimate.period(*code) for n, code in zip(lengths, codes)]))
-    deck = run_deck(Deck(plan, -1, codes, [None] * len(codes), times[:-1], times[-1]),
-                    Path(folder) / f"{plan.name}_line", corner, osc.step_for(codes, estimate), options)
+    walk = Walk("line", codes, [None] * len(codes))
+    deck = run_deck(Deck(plan, walk, times[:-1], times[-1]), Path(folder) / f"{plan.name}_line", corner,
+                    osc.step_for(codes, estimate), options)
     bounds = [0.0] + times
     periods = [settled_in(deck.edges, deck.fractions, bounds[i], bounds[i + 1],
                           START_CYCLES if i == 0 else MOVE_CYCLES) for i in range(len(codes))]
@@ -290,33 +441,72 @@ def calibrate(plan, folder, corner, estimate, options):
 @dataclass
 class Deck:
     plan: Plan
-    point: int
-    codes: list
-    changes: list
+    walk: Walk
     times: list
     stop: float
     edges: np.ndarray = None
     fractions: np.ndarray = None
 
 
-def change_guide(times):
-    """A source whose corners put 1 ps time points through each code change and the bank's response.
+def guide_times(changes, stop, max_step, first_ref=REF_EDGE):
+    """Corners of the guide source through each code change and each REF edge with its decisions.
 
-    A middle-band tt deck at a 6.8 ps maximum step stopped with a time step too small 24 ps after
-    all twelve fine lines switched, and ran through with these points.
+    Every corner is a breakpoint, after which the solver cuts its step to a tenth of the distance to
+    the next one and doubles it back, so corners 5 ps apart give steps of 0.5 to 2 ps and cost about
+    four points each. A middle-band tt deck at a 6.5 ps maximum step stopped 20 ps into the first
+    REF edge with corners 7.5 ps apart, and the same deck at ff and 0 C stopped 17 ps into it with
+    them 5 ps apart, so the ramp and the receiver keep corners 2 ps apart. The fastest decks, at
+    steps under 2.5 ps, ran through every corner with corners 7.5 ps apart.
     """
-    points = [t for time in times for t in np.arange(time - 5e-12, time + GUIDE_SPAN, 1e-12)]
-    return ["* TIME POINTS THROUGH THE CODE CHANGES",
-            "Vchange change 0 PWL(0 0 " + " ".join(f"{t:.5e} 0" for t in points) + ")",
-            "Rchange change 0 1k"]
+    if max_step > DENSE_ABOVE:
+        core, dense = CORE_SPACING, DENSE_SPACING
+    else:
+        core = dense = GUIDE_SPACING
+    spans = [(time - 5e-12, time + GUIDE_SPAN, dense) for time in changes]
+    edge, rising = first_ref, True
+    while edge < stop:
+        spans += [(edge - 20e-12, edge + CORE_SPAN, core),
+                  (edge + CORE_SPAN, edge + osc.EDGE_GUARD + 40e-12, dense)]
+        if rising:
+            spans.append((edge + osc.EDGE_GUARD + 40e-12, edge + osc.DECISION_SPAN, GUIDE_SPACING))
+        edge += osc.REF_PERIOD / 2
+        rising = not rising
+    points = sorted(t for begin, end, step in spans for t in np.arange(begin, end, step) if 0 < t < stop)
+    kept = []
+    for t in points:
+        if not kept or t - kept[-1] >= core / 2:
+            kept.append(t)
+    return kept
+
+
+def static_lines(codes):
+    """Code lines that hold one level through every code of a deck."""
+    levels = np.array([osc.line_levels(int(b), int(f)) for b, f in codes])
+    return [line for line, column in zip(osc.LINES, levels.T) if column.all() or not column.any()]
 
 
 def deck_text(deck, header, netlist, max_step):
-    windows = [(start, start, end) for start, end in zip([0.0] + deck.times, deck.times + [deck.stop])]
-    text = osc.bench_deck(deck.codes, windows, header, netlist, ("p0", "ref"), "codestep.txt", max_step,
-                          REF_EDGE)
+    codes = deck.walk.codes
+    windows = [(start, start, end) for start, end in zip([0.0] + list(deck.times), list(deck.times) + [deck.stop])]
+    text = osc.bench_deck(codes, windows, header, netlist, ("p0", "ref"), "codestep.txt", max_step, REF_EDGE)
+
+    # guide corners
+    found = re.findall(r"^Vguide .*$", text, re.M)
+    if len(found) != 1:
+        raise spice.SimulationError("the bench deck has no single guide source to replace")
+    corners = guide_times(deck.times, deck.stop, max_step)
+    guide = "Vguide guide 0 PWL(0 0 " + " ".join(f"{t:.5e} 0" for t in corners) + ")"
+    text = text.replace(found[0], guide, 1)
+
+    # A line that never switches is held through the buffer's output resistance instead of the
+    # kit buffer, because the 43 buffers are a third of the deck's cost and only its level matters.
+    for line in static_lines(codes):
+        instance = f"X{line} 0 vdd {line}_in {line} {osc.BUFFER}"
+        if text.count(instance) != 1:
+            raise spice.SimulationError(f"the bench deck has no single buffer on line {line}")
+        text = text.replace(instance, f"R{line}hold {line}_in {line} {osc.BUFFER_OUTPUT:g}", 1)
+
     extra = ["* CODE LINE LOADS"] + [f"Cl{line} {line}_in 0 {LINE_LOAD:.1e}" for line in osc.LINES]
-    extra += change_guide(deck.times)
     anchor = "\n* RING\nXring "
     if text.count(anchor) != 1:
         raise spice.SimulationError("the bench deck has no single ring instance to insert the line loads before")
@@ -337,38 +527,7 @@ def run_deck(deck, folder, corner, max_step, options):
     return deck
 
 
-def deck_windows(deck):
-    """Step window of every judged change of a deck, keyed by its position."""
-    changes, times = deck.changes, [0.0] + deck.times + [deck.stop]
-    windows = {}
-    for position in range(1, len(changes)):
-        if changes[position] is None:
-            continue
-        before = changes[position - 1]
-        recovery = (START_CYCLES if position == 1 else
-                    MOVE_CYCLES if before is None else AFTER_CYCLES)
-        # code changes land at the source's mid-swing
-        step = times[position] + osc.EDGE / 2
-        previous = times[position - 1] + (osc.EDGE / 2 if position > 1 else 0.0)
-        windows[position] = step_window(deck.edges, step, previous, times[position + 1], recovery)
-    return windows
-
-
-def settled_periods(deck):
-    """Mean settled period of each code of a deck, straight from the edges."""
-    periods = np.diff(deck.edges)
-    windows = deck_windows(deck)
-    means = []
-    for position in range(len(deck.codes)):
-        if position + 1 in windows:
-            span = windows[position + 1].before()
-        elif position in windows:
-            span = windows[position].after()
-        else:
-            raise spice.SimulationError(f"code {deck.codes[position]} has no judged step beside it")
-        means.append(float(np.mean(periods[list(span)])))
-    return means
-
+# JUDGING
 
 @dataclass(frozen=True)
 class PlanResult:
@@ -377,93 +536,104 @@ class PlanResult:
     ratio: float
     figures: dict      # (kind, direction) -> list of (point, StepFigure)
     recentre: tuple    # settled period change across each hop in fine codes, into the slower band first
-    residual: float    # largest departure of a settled period from its span's mean at REF low, percent
+    residual: float    # largest departure of a settled period from its code's median at REF low, percent
+    short_segments: int
 
 
-def settled_spans(deck, windows):
-    """Periods of each code of a deck clear of every change, from its recovery to the next change."""
-    times = [0.0] + deck.times
-    holding = [int(np.searchsorted(deck.edges, time + osc.EDGE / 2, side="right")) - 1 for time in times]
-    spans = []
-    for position, change in enumerate(deck.changes):
-        if position == 0:
-            first = START_CYCLES
-        else:
-            first = holding[position] + 1 + (MOVE_CYCLES if change is None else AFTER_CYCLES)
-        last = holding[position + 1] - 1 if position + 1 < len(times) else windows[position].after()[-1]
-        spans.append(range(first, last + 1))
-    return spans
-
-
-def judge(decks, hop):
-    """Figures of every judged step of one plan, with the REF load fitted over all its decks."""
-    windows = [(deck, deck_windows(deck)) for deck in decks]
-    settled = []
-    for deck, found in windows:
+def settled_levels(plan, found, ratio=None, least=POOL_LEAST):
+    """REF load, fitted unless given, and each code's settled period at REF low over all decks given."""
+    groups = {}
+    for deck, windows in found:
         periods = np.diff(deck.edges)
-        for span in settled_spans(deck, found):
-            if len(span) > 1:
-                settled.append((periods[list(span)], deck.fractions[list(span)]))
-    ratio = fit_ratio(settled)
-    residual = 0.0
-    for periods, fractions in settled:
-        level = normalized(periods, fractions, ratio)
-        residual = max(residual, 100.0 * float(np.max(np.abs(level / np.mean(level) - 1.0))))
+        for code, pool in windows.pools.items():
+            before = groups.get((deck.walk.name, code), (np.array([]), np.array([])))
+            groups[deck.walk.name, code] = (np.concatenate([before[0], periods[pool]]),
+                                            np.concatenate([before[1], deck.fractions[pool]]))
+    for (name, code), (periods, _) in groups.items():
+        if periods.size < least:
+            raise spice.SimulationError(f"{plan.name} {name} walk: code {code} has {periods.size} settled "
+                                        f"periods, need {least}")
+    if ratio is None:
+        ratio = fit_ratio(groups.values())
+    levels, residual = {}, 0.0
+    for key, (periods, fractions) in groups.items():
+        levels[key], departure = settled_level(periods, fractions, ratio)
+        residual = max(residual, departure)
+    return ratio, levels, residual
 
-    figures, recentre = {}, []
-    for deck, found in windows:
+
+def judge(plan, decks, hop):
+    """Figures of every judged step of one plan, with the REF load fitted over all its settled periods."""
+    found = [(deck, walk_windows(deck.edges, deck.times, deck.walk)) for deck in decks]
+    ratio, levels, residual = settled_levels(plan, found)
+    if residual > SETTLE_LIMIT:
+        raise spice.SimulationError(f"{plan.name}: a settled period departs {residual:.2f}% from its code's "
+                                    f"median, so the walk does not settle between steps")
+
+    figures = {}
+    for deck, windows in found:
         periods = np.diff(deck.edges)
-        for position, window in found.items():
-            figure = short_pct(periods, deck.fractions, window, ratio)
-            figures.setdefault(deck.changes[position], []).append((deck.point, figure))
-        recentre.append(hop_error(deck, found, periods, ratio))
-    return PlanResult(decks[0].plan, hop, ratio, figures, tuple(np.mean(recentre, axis=0)), residual)
+        for position, window in windows.steps.items():
+            before = levels[deck.walk.name, tuple(deck.walk.codes[position - 1])]
+            after = levels[deck.walk.name, tuple(deck.walk.codes[position])]
+            change = deck.walk.changes[position]
+            figure = short_pct(periods, deck.fractions, window, ratio, before, after)
+            figures.setdefault((change.kind, change.direction), []).append((change.point, figure))
+    recentre = hop_error(plan, hop, {code: level for (name, code), level in levels.items() if name == "hop"})
+    short = sum(windows.short_segments for _, windows in found)
+    return PlanResult(plan, hop, ratio, figures, recentre, residual, short)
 
 
-def hop_error(deck, windows, periods, ratio):
+def hop_error(plan, hop, levels):
     """Settled period after each hop less the one before it, in fine codes, into the slower band first.
 
-    The fine slope comes from the two codes of the deck that share the slower band.
+    The fine slope comes from the two codes of the walk that share the faster band.
     """
-    level = normalized(periods, deck.fractions, ratio)
-    mean = {position: (float(np.mean(level[list(w.before())])), float(np.mean(level[list(w.after())])))
-            for position, w in windows.items()}
-    hops = [p for p in windows if deck.changes[p][0] == "hop"]
-    if len(hops) != 2:
-        raise ValueError("a deck holds one hop each way")
-    faster, slower = hops
-    bottom, top = mean[faster][0], mean[slower][1]
-    slope = (top - bottom) / (deck.codes[slower][1] - deck.codes[faster - 1][1])
+    start, faster, top, slower = plan.hop_codes(hop)
+    if not all(code in levels for code in (start, faster, top, slower)):
+        raise ValueError("the hop walk lacks a settled period of one of its codes")
+    slope = (levels[top] - levels[faster]) / (TOP - BOTTOM - hop)
     if not slope > 0:
-        raise spice.SimulationError("the period does not grow with the fine code on the slower band")
-    return [(mean[slower][1] - mean[slower][0]) / slope, (mean[faster][1] - mean[faster][0]) / slope]
+        raise spice.SimulationError("the period does not grow with the fine code on the faster band")
+    return (levels[slower] - levels[top]) / slope, (levels[faster] - levels[start]) / slope
 
 
 def run_plan(plan, folder, corner, estimate, options):
     line = calibrate(plan, folder, corner, estimate, options)
     hop = line.hop()
-    codes, changes = plan.codes(hop)
-    times, stop = base_times(codes, changes, line)
-    max_step = osc.step_for(codes, line)
-    first = run_deck(Deck(plan, 0, codes, changes, times, stop), Path(folder) / f"{plan.name}_0",
-                     corner, max_step, options)
-    periods = settled_periods(first)
 
-    # The shifted decks depend only on the first, so they run side by side as far as the slots allow.
-    def shifted(point):
-        moved = [time + delay for time, delay in zip(times, shifts(changes, periods, point))]
-        return run_deck(Deck(plan, point, codes, changes, moved, stop), Path(folder) / f"{plan.name}_{point}",
-                        corner, max_step, options)
+    def walked(walk, period, ratio, corrections, phases, part):
+        times, stop = schedule(walk, period, ratio, corrections, phases)
+        return run_deck(Deck(plan, walk, times, stop), Path(folder) / f"{plan.name}_{walk.name}_{part}", corner,
+                        osc.step_for(walk.codes, line), options)
 
-    with ThreadPoolExecutor(max_workers=POINTS - 1) as pool:
-        decks = [first] + list(pool.map(shifted, range(1, POINTS)))
-    return judge(decks, hop)
+    # The straight line misses the fine bank's bow by up to 0.5%, and the periods that hold a hop
+    # run up to 1% off, which moved the steps 0.02 to 0.03 of a period a round at tt. The pilot walks
+    # measure every code and segment, and the rest are placed from them.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pilots = list(pool.map(lambda walk: walked(walk, line.period, NOMINAL_RATIO, None, None, "pilot"),
+                               plan.walks(hop, PILOT_POINTS)))
+    found = [(deck, walk_windows(deck.edges, deck.times, deck.walk)) for deck in pilots]
+    ratio, levels, _ = settled_levels(plan, found, NOMINAL_RATIO, least=1)
+
+    def placed(walk):
+        def period(*code):
+            return levels[walk.name, code]
+
+        pilot = next(deck for deck in pilots if deck.walk.name == walk.name)
+        phases = rest_phases(pilot.walk, pilot.times, pilot.edges, PILOT_POINTS)
+        return walked(walk, period, ratio, corrections_of([pilot], period, ratio), phases, "rest")
+
+    rest = [point for point in range(POINTS) if point not in PILOT_POINTS]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        decks = list(pool.map(placed, plan.walks(hop, rest)))
+    return judge(plan, pilots + decks, hop)
 
 
 def check_phases(result):
     for key, found in result.figures.items():
-        if len(found) != POINTS:
-            raise spice.SimulationError(f"{result.plan.name} {key}: {len(found)} points, need {POINTS}")
+        if len(found) != POINTS or sorted(point for point, _ in found) != list(range(POINTS)):
+            raise spice.SimulationError(f"{result.plan.name} {key}: {len(found)} points, need 0..{POINTS - 1}")
         gap = largest_gap([figure.phase for _, figure in found])
         if gap > GAP_LIMIT:
             raise spice.SimulationError(

@@ -1,16 +1,18 @@
 import numpy as np
 import pytest
 
-from kayra import codestep
-from kayra.codestep import StepFigure, StepWindow
+from kayra import codestep, osc
+from kayra.codestep import Change, StepFigure, StepWindow, Walk
 from kayra.spice import SimulationError
 from synthetic_waves import PS
 
 PERIOD = 200 * PS
 
 
-def edges_of(periods, first=30 * PS):
-    return first + np.concatenate([[0.0], np.cumsum(periods)])
+def figure_for(periods, index=10, ratio=0.0, fractions=None, before=PERIOD, after=PERIOD):
+    window = StepWindow(index, 0.5)
+    fractions = np.zeros(len(periods)) if fractions is None else fractions
+    return codestep.short_pct(periods, fractions, window, ratio, before, after)
 
 
 def step_periods(step_period, index=10, count=24):
@@ -20,10 +22,36 @@ def step_periods(step_period, index=10, count=24):
     return periods
 
 
-def figure_for(periods, index=10, ratio=0.0, fractions=None):
-    window = StepWindow(index, 0.5)
-    fractions = np.zeros(len(periods)) if fractions is None else fractions
-    return codestep.short_pct(periods, fractions, window, ratio)
+def ring_edges(codes, times, stop, period_of, first=3 * PS, ratio=0.0):
+    """Rising edges of an ideal ring whose period follows the code held and, by a ratio, the REF state."""
+    toggles = codestep.REF_EDGE + np.arange(0.0, stop, osc.REF_PERIOD / 2)
+    bounds = np.sort(np.concatenate([times, toggles, [np.inf]]))
+    edges, now, phase = [first], first, 0.0
+    while now < stop:
+        code = codes[int(np.searchsorted(times, now, side="right"))]
+        period = period_of(code) * (1 + (ratio if codestep.ref_high(now + 1e-15) else 0.0))
+        limit = bounds[np.searchsorted(bounds, now, side="right")]
+        reach = now + (1.0 - phase) * period
+        if reach <= limit:
+            edges.append(reach)
+            now, phase = reach, 0.0
+        else:
+            phase += (limit - now) / period
+            now = limit
+    return np.array(edges)
+
+
+def ref_fractions(edges):
+    rises = codestep.REF_EDGE + np.arange(0.0, edges[-1], osc.REF_PERIOD)
+    return codestep.high_fractions(edges, rises, rises + osc.REF_PERIOD / 2)
+
+
+def fine_walk():
+    return codestep.PLANS[1].walks(100)[0]
+
+
+def flat_period(band, fine):
+    return PERIOD * (1 + 0.001 * (fine - 127)) * (1 + 0.1 * band)
 
 
 # SHORTFALL
@@ -41,47 +69,54 @@ def test_half_period_reads_fifty_percent():
 def test_longer_period_is_not_short():
     figure = figure_for(step_periods(260 * PS))
     assert figure.short_pct == pytest.approx(0.0, abs=1e-9)
-    assert figure.short_pct < 1e-6
 
 
 def test_worst_period_after_the_step_is_found():
     periods = step_periods(PERIOD)
-    periods[12] = 194 * PS
+    periods[11] = 194 * PS
     figure = figure_for(periods)
-    assert figure.worst == 2
+    assert figure.worst == 1
     assert figure.short_pct == pytest.approx(3.0, abs=1e-9)
 
 
-def test_judged_against_the_shorter_settled_period():
-    # 200 ps before the step and 180 ps after it, so a 176.4 ps period is 2% short, not 11.8%
-    periods = np.concatenate([np.full(10, PERIOD), [176.4 * PS], np.full(13, 180 * PS)])
+def test_period_before_the_step_is_judged_too():
+    periods = step_periods(PERIOD)
+    periods[9] = 196 * PS
     figure = figure_for(periods)
+    assert figure.worst == -1
     assert figure.short_pct == pytest.approx(2.0, abs=1e-9)
-    assert figure.before == pytest.approx(PERIOD)
-    assert figure.after == pytest.approx(180 * PS)
 
 
-def test_shorter_settled_period_in_both_orders():
-    falling = np.concatenate([np.full(10, PERIOD), np.full(14, 180 * PS)])
-    rising = np.concatenate([np.full(10, 180 * PS), np.full(14, PERIOD)])
-    for periods in (falling, rising):
-        assert figure_for(periods).short_pct == pytest.approx(0.0, abs=1e-9)
+def test_periods_outside_the_window_are_not_judged():
+    periods = step_periods(PERIOD)
+    periods[8] = 150 * PS
+    periods[12] = 150 * PS
+    assert figure_for(periods).short_pct == pytest.approx(0.0, abs=1e-9)
+
+
+def test_judged_against_the_shorter_settled_period_in_both_orders():
+    # a 176.4 ps period is 2% short of 180 ps, not 11.8% short of 200 ps
+    periods = step_periods(176.4 * PS)
+    for before, after in ((PERIOD, 180 * PS), (180 * PS, PERIOD)):
+        figure = figure_for(periods, before=before, after=after)
+        assert figure.short_pct == pytest.approx(2.0, abs=1e-9)
+        assert (figure.before, figure.after) == (before, after)
 
 
 def test_ref_high_period_matches_its_own_state():
     ratio = 0.01
     fractions = np.zeros(24)
-    fractions[11:14] = 1.0
+    fractions[9:12] = 1.0
     periods = np.full(24, PERIOD)
-    periods[11:14] *= 1 + ratio
+    periods[9:12] *= 1 + ratio
     assert figure_for(periods, ratio=ratio, fractions=fractions).short_pct == pytest.approx(0.0, abs=1e-9)
-    # REF-high settled periods on both sides make REF-low judged ones read 1% short unless the load is taken out
-    fractions = np.ones(24)
-    fractions[10:13] = 0.0
-    periods = np.full(24, PERIOD * (1 + ratio))
-    periods[10:13] = PERIOD
-    assert figure_for(periods, ratio=0.0, fractions=fractions).short_pct == pytest.approx(100 * ratio / (1 + ratio))
-    assert figure_for(periods, ratio=ratio, fractions=fractions).short_pct == pytest.approx(0.0, abs=1e-9)
+    # judged at REF high against REF-low settled periods, the load reads as a longer period
+    assert figure_for(periods, ratio=0.0, fractions=fractions).short_pct == pytest.approx(-100 * ratio)
+    # and a REF-low period against settled periods taken at REF high reads short unless the load is out
+    periods = np.full(24, PERIOD)
+    high = PERIOD * (1 + ratio)
+    assert figure_for(periods, ratio=ratio, before=high, after=high).short_pct == pytest.approx(
+        100 * ratio / (1 + ratio))
 
 
 @pytest.mark.parametrize("bad", [np.nan, -PERIOD, 0.0])
@@ -92,68 +127,22 @@ def test_garbled_periods_fail(bad):
         figure_for(periods)
 
 
+@pytest.mark.parametrize("before", [np.nan, 0.0, -PERIOD])
+def test_garbled_settled_period_fails(before):
+    with pytest.raises(ValueError):
+        figure_for(step_periods(190 * PS), before=before)
+
+
 def test_window_past_the_periods_fails():
     with pytest.raises(ValueError):
-        figure_for(np.full(12, PERIOD))
-
-
-# STEP WINDOW
-
-def test_step_window_index_and_phase():
-    edges = edges_of(np.full(30, PERIOD))
-    step = edges[12] + 0.25 * PERIOD
-    window = codestep.step_window(edges, step, previous=edges[2], following=edges[29], recovery=2)
-    assert window.index == 12
-    assert window.phase == pytest.approx(0.25)
-    assert list(window.judged()) == [11, 12, 13, 14]
-    assert list(window.before()) == [10, 11]
-    assert list(window.after()) == [15, 16]
-
-
-@pytest.mark.parametrize("step_at", [-1.0, 40.0])
-def test_step_outside_the_record_fails(step_at):
-    edges = edges_of(np.full(30, PERIOD))
-    step = edges[0] + step_at * PERIOD
-    with pytest.raises((ValueError, SimulationError)):
-        codestep.step_window(edges, step, previous=step - 20 * PERIOD, following=step + 20 * PERIOD,
-                             recovery=1)
-
-
-def test_too_few_edges_fail():
-    edges = edges_of(np.full(5, PERIOD))
-    with pytest.raises(SimulationError):
-        codestep.step_window(edges, edges[3] + PS, previous=0.0, following=edges[-1], recovery=1)
-
-
-def test_step_too_close_to_the_previous_change_fails():
-    edges = edges_of(np.full(30, PERIOD))
-    with pytest.raises(SimulationError):
-        codestep.step_window(edges, edges[12] + PS, previous=edges[9] + PS, following=edges[29], recovery=2)
-    codestep.step_window(edges, edges[12] + PS, previous=edges[7] + PS, following=edges[29], recovery=2)
-
-
-def test_step_too_close_to_the_next_change_fails():
-    edges = edges_of(np.full(30, PERIOD))
-    with pytest.raises(SimulationError):
-        codestep.step_window(edges, edges[12] + PS, previous=edges[2], following=edges[16] + PS, recovery=2)
-    codestep.step_window(edges, edges[12] + PS, previous=edges[2], following=edges[17] + PS, recovery=2)
-
-
-def test_unsorted_or_nan_edges_fail():
-    edges = edges_of(np.full(30, PERIOD))
-    swapped = edges.copy()
-    swapped[[5, 6]] = swapped[[6, 5]]
-    broken = edges.copy()
-    broken[8] = np.nan
-    for bad in (swapped, broken):
-        with pytest.raises(ValueError):
-            codestep.step_window(bad, edges[12] + PS, previous=edges[2], following=edges[29], recovery=2)
-
-
-def test_step_before_previous_change_fails():
-    edges = edges_of(np.full(30, PERIOD))
+        figure_for(np.full(11, PERIOD))
     with pytest.raises(ValueError):
-        codestep.step_window(edges, edges[12], previous=edges[14], following=edges[29], recovery=2)
+        codestep.short_pct(np.full(5, PERIOD), np.zeros(5), StepWindow(0, 0.5), 0.0, PERIOD, PERIOD)
+
+
+def test_fractions_of_another_length_fail():
+    with pytest.raises(ValueError):
+        figure_for(step_periods(190 * PS), fractions=np.zeros(23))
 
 
 # WORST OF ELEVEN POINTS
@@ -203,7 +192,7 @@ def test_swapped_ref_edges_fail():
         codestep.high_fractions(edges, np.array([325.0]) * PS, np.array([150.0]) * PS)
 
 
-def spans_with_ratio(ratio):
+def groups_with_ratio(ratio):
     fractions = [np.array([0.0, 0.0, 0.4, 1.0]), np.array([1.0, 1.0, 0.0]), np.array([0.2, 0.9, 1.0, 0.0])]
     base = [150 * PS, 230 * PS, 410 * PS]
     return [(level * (1 + ratio * share), share) for level, share in zip(base, fractions)]
@@ -211,30 +200,46 @@ def spans_with_ratio(ratio):
 
 @pytest.mark.parametrize("ratio", [0.009, -0.004])
 def test_fit_ratio_known_answer(ratio):
-    assert codestep.fit_ratio(spans_with_ratio(ratio)) == pytest.approx(ratio, rel=1e-3)
+    assert codestep.fit_ratio(groups_with_ratio(ratio)) == pytest.approx(ratio, rel=1e-3)
 
 
 def test_fit_ratio_without_spread_fails():
-    spans = [(np.full(4, PERIOD), np.zeros(4)), (np.full(3, PERIOD), np.ones(3))]
+    groups = [(np.full(4, PERIOD), np.zeros(4)), (np.full(3, PERIOD), np.ones(3))]
     with pytest.raises(SimulationError):
-        codestep.fit_ratio(spans)
+        codestep.fit_ratio(groups)
 
 
 def test_fit_ratio_garbled_input_fails():
-    spans = spans_with_ratio(0.01)
-    spans[1] = (np.array([PERIOD, np.nan, PERIOD]), spans[1][1])
+    groups = groups_with_ratio(0.01)
+    groups[1] = (np.array([PERIOD, np.nan, PERIOD]), groups[1][1])
     with pytest.raises(ValueError):
-        codestep.fit_ratio(spans)
+        codestep.fit_ratio(groups)
     with pytest.raises(ValueError):
         codestep.fit_ratio([(np.full(3, PERIOD), np.zeros(2))])
 
 
 def test_fit_ratio_out_of_belief_fails():
     with pytest.raises(SimulationError):
-        codestep.fit_ratio(spans_with_ratio(0.2))
+        codestep.fit_ratio(groups_with_ratio(0.2))
 
 
-# PHASES AND SCHEDULE
+def test_settled_level_known_answer():
+    periods = np.array([200.0, 202.0, 200.0, 199.0, 201.0]) * PS
+    fractions = np.array([0.0, 1.0, 0.0, 0.0, 0.0])
+    level, departure = codestep.settled_level(periods, fractions, 0.01)
+    assert level == pytest.approx(200 * PS)
+    assert departure == pytest.approx(0.5)
+    level, departure = codestep.settled_level(periods, fractions, 0.0)
+    assert departure == pytest.approx(1.0)
+
+
+def test_settled_level_garbled_fails():
+    for bad in (np.array([]), np.array([PERIOD, np.nan]), np.array([PERIOD, -PERIOD])):
+        with pytest.raises(ValueError):
+            codestep.settled_level(bad, np.zeros(bad.size), 0.0)
+
+
+# PHASES
 
 def test_largest_gap_even_and_clustered():
     assert codestep.largest_gap(np.arange(11) / 11 + 0.03) == pytest.approx(1 / 11)
@@ -243,22 +248,171 @@ def test_largest_gap_even_and_clustered():
         codestep.largest_gap([0.1, np.nan])
 
 
-def test_shifts_put_each_step_a_point_later():
-    changes = [None, ("fine", "up"), ("fine", "down"), None, ("hop", "x")]
-    periods = [PERIOD] * 5
-    delays = codestep.shifts(changes, periods, 3)
-    assert delays == pytest.approx([3 / 11 * PERIOD, 3 / 11 * PERIOD, 0.0, 3 / 11 * PERIOD])
+# WALKS AND SCHEDULE
+
+def test_walks_follow_the_hop_rule():
+    fine, hop = codestep.Plan("middle", 16, 15).walks(120)
+    assert fine.codes[:3] == [(16, 127), (16, 128), (16, 127)]
+    assert len(fine.codes) == 1 + 2 * codestep.POINTS
+    assert all(change is not None for change in fine.changes[1:])
+    assert hop.codes[:5] == [(16, 15), (15, 135), (15, 240), (16, 120), (16, 15)]
+    assert [change is None for change in hop.changes[:5]] == [True, False, True, False, True]
+    assert hop.changes[1].direction == "16->15" and hop.changes[3].direction == "15->16"
+    assert hop.codes[-1] == (16, 120)
+    for walk in (fine, hop):
+        judged = [change for change in walk.changes if change is not None]
+        for key in {(change.kind, change.direction) for change in judged}:
+            assert sorted(c.point for c in judged if (c.kind, c.direction) == key) == list(range(codestep.POINTS))
+    with pytest.raises(ValueError):
+        codestep.Plan("middle", 16, 15).walks(230)
 
 
-def test_shifts_make_up_for_the_phase_of_earlier_delays():
-    changes = [None, ("fine", "up"), ("fine", "down")]
-    periods = [PERIOD, 0.8 * PERIOD, PERIOD]
-    first, second = codestep.shifts(changes, periods, 1)
-    assert first == pytest.approx(PERIOD / 11)
-    # the first delay leaves the ring (1/11)(1 - 1/0.8) of a cycle behind in the second code
-    lag = first * (1 / PERIOD - 1 / (0.8 * PERIOD))
-    assert second == pytest.approx(0.8 * PERIOD * ((1 / 11 - lag) % 1.0))
+def test_schedule_puts_each_step_at_its_point():
+    walk = fine_walk()
+    times, stop = codestep.schedule(walk, flat_period, ratio=0.0)
+    edges = ring_edges(walk.codes, times, stop, lambda code: flat_period(*code), first=0.0)
+    windows = codestep.walk_windows(edges, np.array(times) - osc.EDGE / 2, walk)
+    phases = {position: window.phase for position, window in windows.steps.items()}
+    # phases are fractions of the period holding the step, which ends at the new code
+    for position, phase in phases.items():
+        assert phase == pytest.approx((walk.changes[position].point + 0.5) / codestep.POINTS, abs=2e-3)
+    assert windows.short_segments == 0
+    # step, one judged period and one settled period, then the next step
+    indices = [windows.steps[position].index for position in sorted(windows.steps)]
+    assert set(np.diff(indices)) == {1 + codestep.AFTER_CYCLES + codestep.SETTLED_CYCLES}
+    assert edges[-1] < stop + flat_period(0, 128)
 
+
+def test_schedule_follows_the_ref_load():
+    walk = fine_walk()
+    plain, _ = codestep.schedule(walk, flat_period, ratio=0.0)
+    loaded, _ = codestep.schedule(walk, flat_period, ratio=0.01)
+    assert plain[0] == pytest.approx(loaded[0])
+    assert loaded[-1] > plain[-1] * 1.001
+
+
+def test_advance_and_cycles_follow_the_ref_load():
+    # 4 periods to the first REF edge at 1 ns, then 2 ns at 1% longer periods
+    assert codestep.advance(250 * PS, 0.01, 0.0, 4.0) == pytest.approx(1e-9)
+    assert codestep.advance(250 * PS, 0.01, 0.0, 5.0) == pytest.approx(1e-9 + 252.5 * PS)
+    assert codestep.cycles_between(250 * PS, 0.01, 0.0, 3e-9) == pytest.approx(4 + 2e-9 / (252.5 * PS))
+    assert codestep.cycles_between(250 * PS, 0.01, 3e-9, 3.5e-9) == pytest.approx(2.0)
+    for cycles in (0.3, 7.0, 31.7):
+        end = codestep.advance(190 * PS, 0.009, 0.4e-9, cycles)
+        assert codestep.cycles_between(190 * PS, 0.009, 0.4e-9, end) == pytest.approx(cycles)
+    with pytest.raises(ValueError):
+        codestep.advance(250 * PS, 0.01, 0.0, -0.5)
+
+
+def test_next_toggle_leaves_a_time_on_an_edge():
+    assert codestep.next_toggle(0.3e-9) == pytest.approx(codestep.REF_EDGE)
+    for index in range(200):
+        edge = codestep.REF_EDGE + index * osc.REF_PERIOD / 2
+        after = codestep.next_toggle(edge)
+        assert after > edge
+        assert after == pytest.approx(edge + osc.REF_PERIOD / 2)
+        assert codestep.advance(150 * PS, 0.01, edge, 20.0) > edge
+
+
+def test_ring_phase_known_answer_and_outside_fails():
+    edges = np.array([0.0, 100.0, 220.0, 320.0]) * PS
+    assert codestep.ring_phase(edges, 160 * PS) == pytest.approx(1.5)
+    for time in (-5 * PS, 330 * PS):
+        with pytest.raises(SimulationError):
+            codestep.ring_phase(edges, time)
+
+
+def test_corrections_measure_what_the_ring_ran_beyond_the_plan():
+    walk = Walk("test", [(0, 1), (0, 2), (0, 1)], [None, Change("fine", "up", 0), Change("fine", "down", 0)])
+    deck = codestep.Deck(None, walk, [4.5 * PERIOD, 8.25 * PERIOD], 12 * PERIOD)
+    # the period after the first change runs 10% short, so that segment runs 0.1 cycle more than planned
+    periods = np.full(12, PERIOD)
+    periods[5] = 0.9 * PERIOD
+    deck.edges = np.concatenate([[0.0], np.cumsum(periods)])
+    found = codestep.corrections_of([deck], lambda band, fine: PERIOD, 0.0)
+    assert found[("start", (0, 1))] == pytest.approx(0.0)
+    assert found[((0, 1), (0, 2))] == pytest.approx(0.1)
+    slower = codestep.corrections_of([deck], lambda band, fine: 1.1 * PERIOD, 0.0)
+    assert slower[("start", (0, 1))] == pytest.approx(4.5 - 4.5 / 1.1)
+
+
+def test_schedule_applies_corrections():
+    walk = fine_walk()
+    plain, _ = codestep.schedule(walk, flat_period, ratio=0.0)
+    key = codestep.segment_keys(walk)[1]
+    moved, _ = codestep.schedule(walk, flat_period, ratio=0.0, corrections={key: 0.2})
+    assert moved[0] == pytest.approx(plain[0])
+    assert moved[1] == pytest.approx(plain[1] - 0.2 * flat_period(0, 128))
+
+
+def test_walk_windows_pools_and_phases():
+    walk = Walk("test", [(0, 1), (0, 2), (0, 1)], [None, Change("fine", "up", 0), Change("fine", "down", 0)])
+    edges = np.arange(20) * PERIOD
+    times = np.array([5.25, 9.5]) * PERIOD - osc.EDGE / 2
+    windows = codestep.walk_windows(edges, times, walk)
+    assert windows.steps[1] == StepWindow(5, pytest.approx(0.25))
+    assert windows.steps[2] == StepWindow(9, pytest.approx(0.5))
+    assert windows.pools[(0, 1)] == [2, 3, 4] + list(range(11, 19))
+    assert windows.pools[(0, 2)] == [7, 8]
+    assert windows.short_segments == 0
+
+
+def test_walk_windows_counts_a_lost_settled_period():
+    walk = Walk("test", [(0, 1), (0, 2), (0, 1)], [None, Change("fine", "up", 0), Change("fine", "down", 0)])
+    edges = np.arange(20) * PERIOD
+    windows = codestep.walk_windows(edges, np.array([5.25, 7.5]) * PERIOD, walk)
+    assert windows.pools[(0, 2)] == []
+    assert windows.short_segments == 1
+
+
+def test_step_too_close_to_the_next_change_fails():
+    walk = Walk("test", [(0, 1), (0, 2), (0, 1)], [None, Change("fine", "up", 0), Change("fine", "down", 0)])
+    edges = np.arange(20) * PERIOD
+    with pytest.raises(SimulationError):
+        codestep.walk_windows(edges, np.array([5.25, 6.5]) * PERIOD, walk)
+
+
+@pytest.mark.parametrize("times", [[1.5, 9.5], [5.25, 18.5], [5.25, 40.0]])
+def test_change_outside_the_record_fails(times):
+    walk = Walk("test", [(0, 1), (0, 2), (0, 1)], [None, Change("fine", "up", 0), Change("fine", "down", 0)])
+    with pytest.raises(SimulationError):
+        codestep.walk_windows(np.arange(20) * PERIOD, np.array(times) * PERIOD, walk)
+
+
+def test_garbled_change_times_or_edges_fail():
+    walk = Walk("test", [(0, 1), (0, 2), (0, 1)], [None, Change("fine", "up", 0), Change("fine", "down", 0)])
+    edges = np.arange(20) * PERIOD
+    for times in ([9.5, 5.25], [5.25, np.nan], [5.25]):
+        with pytest.raises(ValueError):
+            codestep.walk_windows(edges, np.array(times) * PERIOD, walk)
+    swapped = edges.copy()
+    swapped[[5, 6]] = swapped[[6, 5]]
+    with pytest.raises(ValueError):
+        codestep.walk_windows(swapped, np.array([5.25, 9.5]) * PERIOD, walk)
+
+
+def test_rest_phases_split_the_arc_left_by_the_pilot():
+    walk = codestep.Plan("fastest", 0, 0).walks(100, range(2))[0]
+    edges = np.arange(40) * PERIOD
+    for first, second in ((0.1, 0.2), (0.95, 0.05)):
+        times = [(4 + first) * PERIOD, 7.3 * PERIOD, (10 + second) * PERIOD, 13.7 * PERIOD]
+        phases = codestep.rest_phases(walk, times, edges, range(2))
+        up = [phases["fine", "127->128", point] for point in range(2, 11)]
+        assert up == pytest.approx([(second + k * 0.09) % 1.0 for k in range(1, 10)])
+        assert [phases["fine", "128->127", point] for point in (2, 10)] == pytest.approx(
+            [(0.7 + 0.06) % 1.0, (0.7 + 0.54) % 1.0])
+
+
+def test_rest_phases_without_the_pilot_points_fail():
+    walk = codestep.Plan("fastest", 0, 0).walks(100, range(2))[0]
+    times = [(4 + k * 3 + 0.5) * PERIOD for k in range(4)]
+    with pytest.raises(ValueError):
+        codestep.rest_phases(walk, times, np.arange(40) * PERIOD, range(3))
+    with pytest.raises(SimulationError):
+        codestep.rest_phases(walk, times, np.arange(10) * PERIOD, range(2))
+
+
+# CALIBRATION AND RE-CENTRE
 
 def test_line_gives_band_step_in_fine_codes():
     line = codestep.Line(0, bottom=140 * PS, top=162.5 * PS, top_fast=150 * PS)
@@ -274,26 +428,153 @@ def test_line_that_does_not_grow_fails():
         codestep.Line(0, bottom=150 * PS, top=140 * PS, top_fast=130 * PS).hop()
 
 
-def test_plan_codes_follow_the_hop_rule():
-    codes, changes = codestep.Plan("middle", 16, 15).codes(120)
-    assert codes[3:] == [(16, 15), (15, 135), (15, 240), (16, 120)]
-    assert [change is None for change in changes] == [True, False, False, True, False, True, False]
+def test_hop_error_known_answer_and_sign():
+    plan = codestep.Plan("fastest", 0, 0)
+    start, faster, top, slower = plan.hop_codes(100)
+    # 0.1 ps a fine code on the faster band, from 115 to 240
+    levels = {faster: 150 * PS, top: 162.5 * PS, start: 149.7 * PS, slower: 162.7 * PS}
+    into_slower, into_faster = codestep.hop_error(plan, 100, levels)
+    assert into_slower == pytest.approx(2.0)
+    assert into_faster == pytest.approx(3.0)
+    levels[start], levels[slower] = 150.3 * PS, 162.3 * PS
+    assert codestep.hop_error(plan, 100, levels) == pytest.approx((-2.0, -3.0))
+
+
+def test_hop_error_missing_code_or_falling_slope_fails():
+    plan = codestep.Plan("fastest", 0, 0)
+    start, faster, top, slower = plan.hop_codes(100)
     with pytest.raises(ValueError):
-        codestep.Plan("middle", 16, 15).codes(230)
+        codestep.hop_error(plan, 100, {faster: 150 * PS, top: 162.5 * PS, start: 150 * PS})
+    with pytest.raises(SimulationError):
+        codestep.hop_error(plan, 100, {faster: 162.5 * PS, top: 150 * PS, start: 150 * PS, slower: 160 * PS})
 
 
 # DECK
 
-def test_deck_loads_every_line_and_guides_every_change():
+def test_deck_loads_every_line_guides_every_change_and_keeps_switching_buffers():
     plan = codestep.PLANS[1]
-    codes, changes = plan.codes(120)
-    times = [1e-9 * (index + 1) for index in range(len(codes) - 1)]
-    deck = codestep.Deck(plan, 0, codes, changes, times, 8e-9)
+    walk = plan.walks(120)[1]
+    times = [1e-9 * (index + 1) for index in range(len(walk.codes) - 1)]
+    deck = codestep.Deck(plan, walk, times, times[-1] + 1e-9)
     text = codestep.deck_text(deck, "* header", "* netlist", 3e-12)
     assert text.count("\nCl") == 43
     assert text.index("* CODE LINE LOADS") < text.index("\nXring ")
-    guide = next(line for line in text.splitlines() if line.startswith("Vchange"))
-    corners = [float(value) for value in guide[guide.index("(") + 1:-1].split()[0::2]]
+    guide = next(line for line in text.splitlines() if line.startswith("Vguide"))
+    corners = np.array([float(value) for value in guide[guide.index("(") + 1:-1].split()[0::2]])
     for time in times:
-        assert any(abs(corner - time) < 0.6e-12 for corner in corners)
-        assert any(abs(corner - time - 50e-12) < 0.6e-12 for corner in corners)
+        near = corners[(corners > time - 6e-12) & (corners < time + codestep.GUIDE_SPAN)]
+        assert near.size >= 12
+        assert np.max(np.diff(near)) <= codestep.DENSE_SPACING * 1.01
+    # band 0 and the fine lines that move keep their kit buffer; the other bands are held
+    assert f"Xb0 0 vdd b0_in b0 {osc.BUFFER}" in text
+    assert f"Xf5 0 vdd f5_in f5 {osc.BUFFER}" in text
+    assert f"Xb1 0 vdd" not in text and "Rb1hold b1_in b1 2000" in text
+    assert text.count(f" {osc.BUFFER}\n") == 43 - len(codestep.static_lines(walk.codes))
+
+
+def test_static_lines_known_answer():
+    assert codestep.static_lines([(3, 127), (3, 128)]) == [f"b{i}" for i in range(31)] + [
+        "f5", "f6", "f7", "f9", "f10", "f11"]
+    with pytest.raises(ValueError):
+        codestep.static_lines([(3, 300)])
+
+
+@pytest.mark.parametrize("max_step, core, spacing", [
+    (6e-12, codestep.CORE_SPACING, codestep.DENSE_SPACING),
+    (2.4e-12, codestep.GUIDE_SPACING, codestep.GUIDE_SPACING)])
+def test_guide_times_cover_ref_edges_and_decisions(max_step, core, spacing):
+    corners = np.array(codestep.guide_times([], 5e-9, max_step))
+    rising = codestep.REF_EDGE
+    falling = rising + osc.REF_PERIOD / 2
+    for edge in (rising, falling):
+        ramp = corners[(corners > edge - 15e-12) & (corners < edge + codestep.CORE_SPAN - 1e-12)]
+        assert np.max(np.diff(ramp)) == pytest.approx(core, rel=0.01)
+        near = corners[(corners > edge + codestep.CORE_SPAN) & (corners < edge + osc.EDGE_GUARD)]
+        assert np.max(np.diff(near)) == pytest.approx(spacing, rel=0.01)
+    tail = corners[(corners > rising + osc.EDGE_GUARD + 50e-12) & (corners < rising + osc.DECISION_SPAN)]
+    assert np.max(np.diff(tail)) == pytest.approx(codestep.GUIDE_SPACING, rel=0.01)
+    assert tail[-1] > rising + osc.DECISION_SPAN - 10e-12
+    assert not np.any((corners > falling + osc.EDGE_GUARD + 50e-12) & (corners < falling + 1e-9))
+    assert np.all(np.diff(corners) >= core / 2)
+
+
+# WHOLE PLAN ON AN IDEAL RING
+
+def ideal_plan(plant=None, ratio=codestep.NOMINAL_RATIO):
+    """Both walks of the fastest plan on an ideal ring, with one period shortened where asked."""
+    plan = codestep.PLANS[1]
+    line = codestep.Line(0, bottom=140 * PS, top=162.5 * PS, top_fast=150 * PS)
+    hop = line.hop()
+    decks = []
+    for walk in plan.walks(hop):
+        times, stop = codestep.schedule(walk, line.period)
+        # the ring takes each code at the source's mid-swing
+        edges = ring_edges(walk.codes, np.array(times) + osc.EDGE / 2, stop, lambda code: line.period(*code),
+                           ratio=ratio)
+        if plant and plant[0] == walk.name:
+            index = int(np.searchsorted(edges, times[plant[1] - 1] + osc.EDGE / 2)) - 1 + plant[2]
+            edges[index + 1:] -= plant[3] * (edges[index + 1] - edges[index])
+        deck = codestep.Deck(plan, walk, times, stop)
+        deck.edges, deck.fractions = edges, ref_fractions(edges)
+        decks.append(deck)
+    return codestep.judge(plan, decks, hop)
+
+
+def test_ideal_ring_gives_no_shortfall_and_even_phases():
+    result = ideal_plan()
+    assert result.ratio == pytest.approx(codestep.NOMINAL_RATIO, rel=0.05)
+    assert result.residual < 0.02
+    assert result.short_segments == 0
+    assert set(result.figures) == {("fine", "127->128"), ("fine", "128->127"), ("hop", "1->0"), ("hop", "0->1")}
+    for found in result.figures.values():
+        assert max(figure.short_pct for _, figure in found) < 0.02
+    codestep.check_phases(result)
+    assert abs(result.recentre[0]) < 0.6 and abs(result.recentre[1]) < 0.6
+
+
+def test_ring_drifting_from_the_plan_loses_settled_periods_but_not_steps():
+    # the steps are placed for a REF load of 1%, and the ring's 0.9% moves them later and later
+    result = ideal_plan(ratio=0.009)
+    assert result.ratio == pytest.approx(0.009, rel=0.05)
+    assert 0 < result.short_segments <= 2
+    codestep.check_phases(result)
+    for found in result.figures.values():
+        assert max(figure.short_pct for _, figure in found) < 0.02
+
+
+@pytest.mark.parametrize("plant", [("fine", 1, 0, 0.03), ("fine", 22, 1, 0.03), ("hop", 1, 0, 0.06),
+                                   ("hop", 43, 1, 0.015)])
+def test_planted_short_period_is_found_at_its_step(plant):
+    result = ideal_plan(plant)
+    walk = codestep.PLANS[1].walks(result.hop)[0 if plant[0] == "fine" else 1]
+    change = walk.changes[plant[1]]
+    point, figure = codestep.worst_of(result.figures[change.kind, change.direction])
+    assert point == change.point
+    assert figure.worst == plant[2]
+    # judged against the shorter settled period, so a little below the planted share
+    assert figure.short_pct == pytest.approx(100 * plant[3], rel=0.12)
+
+
+def bowed_period(band, fine):
+    """A ring whose fine bank bows 0.7 ps above its straight line at mid-code."""
+    return (140 + 13 * band + 0.1 * (fine - 15) + 0.7 * (fine - 15) * (240 - fine) / 112.5 ** 2) * PS
+
+
+def fake_run_deck(deck, folder, corner, max_step, options):
+    deck.edges = ring_edges(deck.walk.codes, np.array(deck.times) + osc.EDGE / 2, deck.stop,
+                            lambda code: bowed_period(*code), ratio=0.0083)
+    deck.fractions = ref_fractions(deck.edges)
+    return deck
+
+
+def test_pilot_walks_place_the_rest_on_a_bowed_fine_bank(monkeypatch, tmp_path):
+    monkeypatch.setattr(codestep, "run_deck", fake_run_deck)
+    estimate = osc.OscFit(t0=150e-12, a_band=14e-12, a_fine=0.11e-12)
+    result = codestep.run_plan(codestep.PLANS[1], tmp_path, "tt", estimate, {})
+    codestep.check_phases(result)
+    assert result.ratio == pytest.approx(0.0083, rel=0.05)
+    for found in result.figures.values():
+        assert sorted(point for point, _ in found) == list(range(codestep.POINTS))
+        assert max(figure.short_pct for _, figure in found) < 0.02
+        # the pilot points drift with the straight line's error, and the rest fill the cycle evenly
+        assert codestep.largest_gap([figure.phase for _, figure in found]) < 1.5 / codestep.POINTS
