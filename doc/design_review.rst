@@ -173,10 +173,12 @@ shortest calculation that shows it.
        transitions, so every step has the same offset from its nearest transition.
      - moderate
      - Eleven evenly spaced step times per oscillator period.
-     - The ``codestep`` bench steps at eleven evenly spaced points of one period in separate
-       transients and fails when two measured step phases lie more than 2/11 of a cycle apart.
-       It runs about 75 CPU minutes a corner, so it stays out of the configuration and rows
-       fine_step_short and band_hop_short stay in ``signoff/pending``.
+     - The ``codestep`` bench walks each step across eleven points of one period, each at its own
+       measured phase, and fails when two measured step phases lie more than 2/11 of a cycle
+       apart. Run outside signoff (schematic) it gave fine_short_pct 0.137, 0.122 and 0.157% and
+       hop_short_pct 0.626, 0.442 and 0.546% at tt, ss and ff. At 12.6 to 16.4 CPU minutes a
+       corner it stays out of the configuration, so fine_step_short and band_hop_short stay in
+       ``signoff/pending``.
 
 Review of the first loop
 ------------------------
@@ -278,9 +280,10 @@ CI run of the first transistor loop, with short decks and cycle models to show e
      - Fine-bank weights scale with their own parasitics.
      - Every fine cell is n copies of one unit whose capacitor, switch, plate wire and holding
        resistor scale together. ``carry_steps`` in ``kayra/osc.py`` with its tests, printed by the
-       ``osc`` bench. The fourth attempt meets the window at tt, ss and tt with doubled wires but
-       not at ff (see the attempts on unmet rows), so the item stays in ``signoff/pending`` as
-       carry_steps.
+       ``osc`` bench. The fifth attempt, with each carry pair measured clear of the samplers'
+       decisions, gave 0.959 to 1.086 mean steps at tt, ss and ff (105 C, osc bench run outside the
+       configuration, schematic), inside 0.5 to 1.5; the doubled wires were last measured at tt
+       (0.987 to 1.095, ring decks), see the attempts on unmet rows.
    * - R11
      - The tuning decks loaded each ring node with a 2-fin gate, where the next stage is the
        sampler's 8-fin input.

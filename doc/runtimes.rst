@@ -70,13 +70,15 @@ schematic tables). The whole CI run is in the last section.
      - tt
      - 2.6
      - 25 with power and droop
-   * - ``osc`` (64 codes in four transients; carries at 105 C)
-     - tt at 0 and 105 C
-     - 20.6, 26.9
+   * - ``osc`` (64 codes in five transients, each code once in whichever REF state it fits;
+       carries at 105 C), run outside signoff
+     - tt, ss, ff at 0 and 105 C
+     - 8.7, 13.1; 10.4, 14.5; 7.8, 10.4 (65.0 in all)
      - 40
-   * - ``codestep`` (eleven transients a band set, projected from the runs made)
-     - tt
-     - about 75
+   * - ``codestep`` (a calibration transient and pilot and rest walks a band set, about three
+       periods a step), run outside signoff
+     - tt, ss, ff
+     - 13.8, 16.4, 12.6 (42.9 in all)
      - 20
    * - ``logic`` (27 cocotb cases and the reset test)
      - none
@@ -87,11 +89,15 @@ The read-out bench stays about 2.5 times its share. Its walk is 300 reference cy
 4.25 ring cycles, about 320 ns of the read-out blocks on transistors (553 devices), and its step
 is held near twice the retimer's regeneration constant (see the design failures), so reaching the
 share would take a device-step about three times cheaper or fewer walk points, which the check
-does not allow. The oscillator bench is about 3.5 times its share: about 60% of its time points
-sit in the 2 ps guides through the REF edges, and from band 4 up each code waits a whole reference
-period for a neighbour in the same REF state. The code-step bench runs each of its eleven points
-as its own transient from the start of the ring. Both stay out of the configuration until they fit,
-and run from ``make osc`` and ``make codestep`` outside signoff.
+does not allow. The oscillator bench is about 1.6 times its share. Each code is measured once, over about one
+cycle in whichever REF phase it fits, and the step between the REF states, measured in every
+transient at its first code and at the range ends, brings each to its mean over a reference
+period. About 57% of the time points of its slow transients still sit at the REF edges and the
+samplers' decisions, whatever the band. The code-step bench is about twice its share: each band
+set walks its steps across the cycle in a few transients of about three periods a step at a
+sixtieth of the period, and the hop walks take about 60% of it. Both stay out of the
+configuration, since the whole CI run without them already takes about 55 of its 60 minutes, and
+run from ``make osc`` and ``make codestep`` outside signoff.
 
 Ring shortcut
 -------------

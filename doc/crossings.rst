@@ -1,0 +1,65 @@
+Crossings
+=========
+
+The corners of the configuration hold process, supply and temperature together. The crossings put
+each block's shortest bench where two of them pull apart: slow transistors at 0 C, fast transistors
+at 105 C on the lowest supply of 0.665 V, and the passives against the transistors. The corners
+themselves give the capacitors the spread that slows each one further (``cap_scale`` 1.15 at ss,
+0.85 at ff), so the crossings turn it round: 0.85 at ss and 1.15 at ff. Every figure below is
+schematic.
+
+Commands
+--------
+
+The droop and mismatch benches ran through ``make crossings`` with only those two benches::
+
+    KAYRA_SLOTS=1 KAYRA_SLOT_FOLDER=$PWD/build/crossings/slots \
+        make crossings CROSSING_BENCHES="--bench droop --bench mismatch"
+
+which runs each bench as is and with the change, through ``benches/compare_runs.py``. The
+read-out bench ran only with the change, its as-is figures taken from the whole CI run of commit
+36af308, whose read-out blocks and ring are the ones here::
+
+    KAYRA_SLOTS=3 KAYRA_SLOT_FOLDER=$PWD/build/xro/slots \
+        build/venv/bin/python benches/compare_runs.py --corner ss --at temp=0 \
+        --base-values CI_VALUES --bench readout --jobs 3
+
+and the same with ``--corner ff --at temp=105 --at vdd=0.665``, ``--corner ss --at cap_scale=0.85``
+and ``--corner ff --at cap_scale=1.15``. The mismatch bench's row is judged at tt only in the
+configuration; here it ran at the crossing's corner with the same ten seeds.
+
+Droop and mismatch
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - droop_stretch, as is
+     - droop_stretch, crossed
+     - phase_dnl, as is
+     - phase_dnl, crossed
+   * - ss, 0 C
+     - 7.41%
+     - 8.09%
+     - 0.358 LSB
+     - 0.326 LSB
+   * - ff, 105 C, 0.665 V
+     - 5.50%
+     - 6.46%
+     - 0.370 LSB
+     - 0.397 LSB
+   * - ss, cap_scale 0.85
+     - 7.41%
+     - 7.30%
+     - 0.358 LSB
+     - 0.365 LSB
+   * - ff, cap_scale 1.15
+     - 5.50%
+     - 5.54%
+     - 0.370 LSB
+     - 0.365 LSB
+
+Every crossing met both rows (droop_stretch at least 3%, phase_dnl at most 0.5 LSB). The worst
+DNL came from seed 7 in every case. The as-is runs gave the figures of the whole CI run again,
+to the last digit. Each crossed run took 2.4 to 4.9 CPU minutes.
