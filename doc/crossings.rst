@@ -63,3 +63,48 @@ Droop and mismatch
 Every crossing met both rows (droop_stretch at least 3%, phase_dnl at most 0.5 LSB). The worst
 DNL came from seed 7 in every case. The as-is runs gave the figures of the whole CI run again,
 to the last digit. Each crossed run took 2.4 to 4.9 CPU minutes.
+
+Read-out
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - readout_errors, as is
+     - readout_errors, crossed
+     - retimer tau
+     - MTBF
+     - CPU minutes
+   * - ss, 0 C
+     - 0 of 300
+     - 0 of 300, every slice rerun at 2.9 ps (see below)
+     - 2.285 ps
+     - 6.9e11 years
+     - 49.9
+   * - ff, 105 C, 0.665 V
+     - 0 of 300
+     - 0 of 300
+     - 2.143 ps
+     - 7.5e16 years
+     - 48.2
+   * - ss, cap_scale 0.85
+     - 0 of 300
+     - 0 of 300
+     - 2.813 ps
+     - 2.7e6 years
+     - 45.3
+   * - ff, cap_scale 1.15
+     - 0 of 300
+     - 0 of 300
+     - 1.637 ps
+     - 2.3e28 years
+     - 46.0
+
+At ss and 0 C the read-out bench stopped: every slice of the walk ended with a time step too small
+at node ref_in, at 0.54 to 17.6 ns into its run, at the walk's 3.5 ps maximum step. The same
+first slice ran through its first 3 ns at 3.0 and 2.5 ps. The bench was mended: a slice that stops
+so now runs once more at 0.85 times the step (2.9 ps), and says so. Run again after the mend, all
+five slices stopped at 3.5 ps and ran through at 2.9 ps, and the crossing met readout_errors.
+
+Every crossing met every row of the droop, mismatch and read-out benches.

@@ -444,3 +444,25 @@ Loop leaves the lock point after relocking from a lost REF
 - Fix: none yet. The case stays in the bench as a listed miss in tests/test_rtl.py. A lock count
   that restarts after a loss, or an in-lock scale that ramps down over the first cycles of lock,
   would remove it.
+
+Fastest code under 5.0 GHz at ss with the wires doubled
+-------------------------------------------------------
+
+- Symptom: with ``wire_c`` doubled to 0.3 fF the osc bench gave 4.771 GHz for band 0, fine 0 at
+  ss and 105 C, against 5.816 GHz as is and at least 5.0 GHz in range_high. At tt the fastest code
+  fell from 8.078 to 6.725 GHz at 0 C, while the slowest hardly moved (schematic, osc bench run
+  outside the configuration).
+- Cause: each band and fine cell carries its own share of plate wire, so the off cells leave a
+  load on the node that grows with ``wire_c``; at the fastest code that load is most of the node.
+- Fix: none yet. A stronger ring stage or a shorter plate wire a cell would restore the margin;
+  either moves K, H and the tables, so it waits for a ring change with its own runs.
+
+Read-out walk stopped at ss and 0 C
+-----------------------------------
+
+- Symptom: at the crossing of ss and 0 C every slice of the read-out walk stopped with a time step
+  too small at node ref_in, at the 3.5 ps maximum step; the standard corners ran through.
+- Cause: Newton failed at that step in the cold slow corner; the first slice ran through at 3.0
+  and 2.5 ps.
+- Fix: a slice that stops so runs once more at 0.85 times the step, and the bench prints each such
+  slice.
