@@ -171,3 +171,10 @@ from the end the drift runs toward.
 Analysis: at ss, FCW 20 lies on the fastest band, where the drift runs toward an end with no
 band beyond it, so the start one tenth from that end is found at the nearest word a band holds
 there, 3% below.
+
+After the ring's stacked inverters and unit fine cells the fine step grew about 1.4 times, and
+with 6/16 the whole CI run of that ring gave 11.38 to 23.62 MHz at tt, 4.48 to 10.21 MHz at ss and
+13.66 to 35.32 MHz at ff, with 49.57 degrees at ff, under phase_margin. The scale went to 5/16,
+which is not a fourth attempt on bandwidth_high but the margin's repair. The whole CI run of commit
+f6295a1 gave 8.46 to 16.91 MHz at tt, 3.72 to 7.12 MHz at ss and 10.47 to 29.70 MHz at ff, with
+63.7, 70.4 and 54.8 degrees and 2.32 ps of jitter at ss (model on schematic tables).

@@ -107,11 +107,11 @@ First review
      - moderate
      - A first-order sigma-delta on the fine code's least bit.
      - RTL test of the sigma-delta average; the model bench prints the jitter with the
-       sigma-delta held off beside the row. With the in-lock gains scaled by 6/16 the whole CI run
-       gave 3.25 ps with it held off against 3.52 ps with it at ss, where the gains at full scale
-       had given 5.47 against 2.32 ps, so at the lower bandwidth the sigma-delta no longer lowers
-       the estimate. Why was not looked into; the item stays open in the attempts on unmet rows
-       under the bandwidth rows.
+       sigma-delta held off beside the row. With the in-lock gains scaled by 6/16 on the earlier
+       ring the whole CI run gave 3.25 ps with it held off against 3.52 ps with it at ss. With the
+       present ring and 5/16 the whole CI run of commit f6295a1 gave 10.63 ps held off against
+       2.32 ps with it at ss (model), so the sigma-delta again carries the jitter row; why the
+       earlier run read otherwise was not looked into.
    * - DR14
      - A fine range of 1.6 band units leaves about 32% overlap at ff once wire load compresses
        the fine cells.
@@ -146,9 +146,9 @@ shortest calculation that shows it.
        with about 1 ps of phase modulation in lock, and the in-lock gains are set from it.
      - The model bench's bandwidth and margin rows, which include the quantiser's gain at the
        model's own in-lock wander and check it with about 1 ps of phase modulation. In lock the
-       normal gains are scaled by the register ``lock_gain`` (6/16), which met phase_margin at
-       every corner before the ring's unit fine cells and leaves it at 49.57 degrees at ff with
-       them (whole CI run); bandwidth_high stays unmet after three attempts, because the wander that
+       normal gains are scaled by the register ``lock_gain``, 5/16 since the ring's unit fine cells
+       (6/16 left 49.57 degrees at ff with them), which gave 63.7, 70.4 and 54.8 degrees at tt,
+       ss and ff in the whole CI run of commit f6295a1; bandwidth_high stays unmet after three attempts, because the wander that
        sets the detector's gain differs 3 to 4 times between ss and ff (see the attempts on unmet
        rows).
    * - R2-2

@@ -26,13 +26,13 @@ analog blocks are hand-written ngspice subcircuits, and the loop logic is System
 
 ## Results
 
-Each figure comes from the whole CI run of this version (`.ci/run` in a clean clone, `signoff run`
-on `signoff/kayra.toml`, 60.3 minutes) unless the row names another run. That run ended in
-SIGNOFF FAIL: phase_margin, met before the ring's stacked inverters and unit fine cells, came to
-49.57 degrees at ff against at least 50, with the larger fine step of the present ring. The transistor rows are
-schematic runs; the model rows come from the phase-domain model on oscillator tables and noise that
-the model bench measures on the schematic at the same corner. Every row not met stands in
-`signoff/pending` with its reason, and the attempts on unmet rows are in `doc/attempts.rst`.
+Each figure comes from the whole CI run of commit f6295a1 (`.ci/run` in a clean clone with an
+empty HOME, `signoff run` on `signoff/kayra.toml`, 60.2 minutes, SIGNOFF OPEN with every failing
+item in `signoff/pending`) unless the row names another run. The transistor rows are schematic
+runs; the model rows come from the phase-domain model on oscillator tables and noise that the
+model bench measures on the schematic at the same corner. Every row not met, and every part not
+built, stands in `signoff/pending` with its reason, and the attempts on unmet rows are in
+`doc/attempts.rst`.
 
 | Row | Limit | tt | ss | ff | Run that made it |
 |---|---|---|---|---|---|
@@ -43,29 +43,32 @@ the model bench measures on the schematic at the same corner. Every row not met 
 | readout_errors (schematic) | at most 0 | 0 of 300 | 0 of 300 | 0 of 300 | `readout` bench, REF at every 2 ps point of one ring period at 2.5 and 5.0 GHz |
 | droop_stretch (schematic) | at least 3% | 6.15% | 7.41% | 5.50% | `droop` bench, whole top at the slowest, middle and fastest codes, supply down 35 mV in 50 ps; least of the three |
 | phase_dnl (schematic) | at most 0.5 LSB | 0.357 | | | `mismatch` bench, ten seeds of 15 mV delvtrand on the samplers and the ring |
-| range_low, range_high, band_overlap (schematic) | at most 2.5 GHz, at least 5.0 GHz, at least 30% | 1.509 / 8.097 / 57.9 at 0 C; 1.390 / 7.253 / 58.3 at 105 C | | | `osc` bench outside the configuration (ring before its last sizing); pending for CPU time, ss and ff not run |
-| fine_step_short, band_hop_short (schematic) | at most 3% | 0.131 / 0.836 | | | `codestep` bench outside signoff, fastest band set; pending for CPU time |
-| bandwidth_low, bandwidth_high (model) | 2 to 6 MHz | 11.38 to 23.62 | 4.48 to 10.21 | 13.66 to 35.32 | `model` bench, FCW 10 to 20, quantiser gain at the in-lock wander; bandwidth_high unmet |
-| phase_margin (model) | at least 50 deg | 59.3 | 68.3 | 49.6 | the same; unmet at ff in this run |
+| range_low (schematic) | at most 2.5 GHz | 1.526, 1.408 | 1.002, 0.929 | 2.300, 2.112 | `osc` bench outside the configuration, at 0 and 105 C; pending for CPU time |
+| range_high (schematic) | at least 5.0 GHz | 8.078, 7.234 | 6.488, 5.816 | 9.696, 8.692 | the same |
+| band_overlap (schematic) | at least 30% | 54.5, 54.3 | 55.3, 55.0 | 52.8, 52.8 | the same |
+| fine_step_short, band_hop_short (schematic) | at most 3% | 0.137, 0.626 | 0.122, 0.442 | 0.157, 0.546 | `codestep` bench outside the configuration, worst of eleven points, both band sets; pending for CPU time |
+| bandwidth_low, bandwidth_high (model) | 2 to 6 MHz | 8.46 to 16.91 | 3.72 to 7.12 | 10.47 to 29.70 | `model` bench, FCW 10 to 20, quantiser gain at the in-lock wander; bandwidth_high unmet |
+| phase_margin (model) | at least 50 deg | 63.7 | 70.4 | 54.8 | the same |
 | lock_time (model) | at most 15 us | 6.18 | 6.53 | 6.09 | the same, FCW 10 to 20 at 0 and 105 C |
-| ramp_phase, ramp_lock_loss (model) | 0.5 UI, 0 | 0.019, 0 | 0.113, 0 | 0.061, 0 | the same |
-| hop_ramp_phase, hop_ramp_lock_loss, hop_ramp_hops (model) | 0.5 UI, 0, at least 1 | 0.090, 0, 2 | 0.141, 0, 1 | 0.054, 0, 3 | the same, at the command word nearest 10, 15 and 20 where a band locks a tenth from the end of its fine range |
-| adaptive_makeup (model) | at most 10% | 0.01 | 0.01 | 0.01 | the same, droops of 10, 20 and 35 mV |
-| jitter (model, estimate) | at most 5 ps | | 2.26 | | the same, 4.0 GHz, 10 kHz to 100 MHz |
-| reference_spur (model, stretch) | at most -35 dBc | -115.6 | -108.2 | -121.8 | the same |
+| ramp_phase, ramp_lock_loss (model) | 0.5 UI, 0 | 0.019, 0 | 0.123, 0 | 0.101, 0 | the same |
+| hop_ramp_phase, hop_ramp_lock_loss, hop_ramp_hops (model) | 0.5 UI, 0, at least 1 | 0.087, 0, 2 | 0.133, 0, 1 | 0.058, 0, 3 | the same, at the command word nearest 10, 15 and 20 where a band locks a tenth from the end of its fine range |
+| adaptive_makeup (model) | at most 10% | 0.01 | 0.01 | 0.00 | the same, droops of 10, 20 and 35 mV |
+| jitter (model, estimate) | at most 5 ps | | 2.32 | | the same, 4.0 GHz, 10 kHz to 100 MHz |
+| reference_spur (model, stretch) | at most -35 dBc | -115.5 | -109.0 | -127.0 | the same |
 | logic_failures, logic_cases, reset_unknowns | 0, at least 10, 0 | 0, 27, 0 | | | `logic` bench (cocotb on Icarus, RTL closed around the model's plant and compared with its Python copy every edge) |
 
 The jitter figure is an estimate from simulated sensitivities and device noise: ngspice has no
 periodic noise analysis and its devices are silent in transient. In lock the normal loop gains
-are scaled by 6/16, since the quantiser acts bang-bang there. With the present ring that leaves the
-margin 0.4 degrees short at ff, and the bandwidth stays above 6 MHz (see the attempts on unmet
-rows).
+are scaled by 5/16, since the quantiser acts bang-bang there; the bandwidth stays above 6 MHz (see
+the attempts on unmet rows).
 
 The ring's long devices are two stacked 20 nm gates, and every bank cell is n copies of one unit
-whose capacitor, switch, plate wire and holding resistor scale together. Ring decks outside
-signoff (schematic, with the real sampler load) gave 2.298 GHz at band 31, fine 255 at ff, 0 C,
-5.820 GHz at band 0, fine 0 at ss, 105 C, a fine range of 2.26 to 2.71 band units, and carry steps
-of 0.97 to 1.06 mean steps at tt.
+whose capacitor, switch, plate wire and holding resistor scale together. The osc bench, run
+outside the configuration at every corner and both temperature ends (schematic), puts the carry
+steps of the fine code at 0.959 to 1.086 mean steps at 105 C. The crossings of the corners
+(`doc/crossings.rst`) met every row of the droop, mismatch and read-out benches. With the wire
+loads doubled (`doc/wireload.rst`) the fastest code at ss and 105 C falls to 4.771 GHz, under
+range_high.
 
 The retimer's regeneration constant, measured by the read-out bench in the CI run (schematic), is
 2.007 ps at tt, 2.797 ps at ss and 1.624 ps at ff, which gives an MTBF of 1.95e6 years at 5.0 GHz
@@ -94,7 +97,8 @@ benches read their netlists from signoff; run outside it, the ring decks need an
 the kit's code-line buffer named by `KAYRA_KIT_CELLS`. The `osc` and `codestep` benches are held out
 of the configuration until they fit their CPU share and run from `make osc` and `make codestep`;
 `make wireload` reruns every transistor bench with the wire loads doubled and `make crossings` runs
-the short benches at the crossings of the corners, each printing the figures side by side.
+the short benches at the crossings of the corners, each printing the figures side by side; their
+results are in `doc/wireload.rst` and `doc/crossings.rst`.
 
 ## Layout of the project
 
@@ -107,4 +111,4 @@ the short benches at the crossings of the corners, each printing the figures sid
 | `benches/` | the `loop`, `readout`, `model`, `droop`, `mismatch`, `osc`, `codestep` and `logic` command benches, behavioural stand-ins, the ring and read-out checks, the side-by-side runs, the cost deck |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest, Icarus and cocotb tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | loop logic and registers, run times, design failures, design review, attempts on unmet rows |
+| `doc/` | loop logic and registers, run times, design failures, design review, attempts on unmet rows, crossings, doubled wire loads |
