@@ -20,7 +20,7 @@ WARMUP = 2                   # reference cycles before the first decoded one
 FIXED_STEP = 3e-12           # the loop bench's delay decks, and the walk before it followed the retimer's tau
 OUTPUT_LOAD = 0.5e-15        # logic input on each read-out bit
 BITS = [f"o{i}" for i in range(11)]
-SLICE_LENGTH = 110e-9        # simulated time of one walk slice
+SLICE_LENGTH = 55e-9         # simulated time of one walk slice, short enough to fill the cores at the end
 TUNING_TOLERANCE = 0.03      # frequency error of the first code that still counts as near
 
 # Four whole ring cycles a reference cycle is the least the counter allows. The quarter cycle or so

@@ -156,9 +156,10 @@ or m changed, the phase errors moved by at most 0.0003 UI and CKR by at most 0.1
 Whole CI run
 ------------
 
-One ``.ci/run`` of this version in a clean clone with an empty HOME on this 8-core machine took
-3620 s (60.3 minutes), past the 60 minutes it must stay within. Each bench's CPU minutes, as it
-printed them (schematic runs, the model rows from the model):
+One ``.ci/run`` of commit f6295a1 in a clean clone with an empty HOME on this 8-core machine took
+3611 s (60.2 minutes), 11 s past the 60 minutes it must stay within: set-up and tests about 70 s,
+the specification rows 3395 s and the two faults 137 s. Each bench's CPU minutes, as it printed
+them (schematic runs, the model rows from the model):
 
 .. list-table::
    :header-rows: 1
@@ -169,40 +170,45 @@ printed them (schematic runs, the model rows from the model):
      - ff
      - Share in the plan, all corners
    * - ``loop``
-     - 53.1
-     - 51.5
-     - 55.3
+     - 49.7
+     - 49.6
+     - 52.1
      - 110
    * - ``readout``
-     - 56.8
-     - 60.6
-     - 64.6
+     - 53.9
+     - 56.6
+     - 61.1
      - 60
    * - ``model``
-     - 25.3
-     - 26.8
-     - 23.5
+     - 22.1
+     - 23.3
+     - 23.8
      - 45
    * - ``droop``
-     - 4.0
-     - 5.4
-     - 3.3
+     - 3.0
+     - 4.4
+     - 2.7
      - 25 with power and mismatch
    * - ``mismatch``
-     - 3.3
+     - 2.8
      -
      -
      - 25 with power and droop
    * - ``logic``
-     - 2.5
+     - 2.6
      -
      -
      - 15 with the flow
 
-The model bench finished last. Its table decks take the lowest slot priority, so they waited
-until the read-out walk and the loop bench's long runs had ended, about 45 minutes into the run,
-and its cycle model followed. The read-out and loop benches each stayed about their single-run
-cost plus the load's share, and the loop bench's transistor runs now step at 2 ps. The run before
-this version's last change, on the same tree but a 3 ps transistor step, stopped at ff and was
-ended after 37 minutes; a run of the previous version took 56 minutes. This stands in
-``signoff/pending`` as cpu_shares.
+The benches used 407.6 CPU minutes, 51 minutes of the eight cores, so the run is bound by CPU
+rather than by the order of the slots: with the short decks ahead of the long runs the droop and
+mismatch benches ended within five minutes and the model bench before the loop's long runs, but
+the specification rows took as long as in the run before, 56.6 minutes. The read-out walk, whose
+slices of about ten minutes started last, ended the run. The read-out bench alone is 2.8 times
+its share and the loop bench 1.4 times, and the osc and codestep benches would add about 108 CPU
+minutes more, so the plan's shares cannot all hold in one 60-minute run of this design. This
+stands in ``signoff/pending`` as cpu_shares. After this run the walk's slices were halved in
+length (55 ns of simulated time, seven at 2.5 GHz and two at 5.0 GHz), so that the last ones end
+closer together; ``signoff sim signoff/kayra.toml readout --corner tt`` with them, beside the
+wire-load runs, gave the same 300 cycles with no error and a worst phase error of 0.074 UI, at
+59.5 CPU minutes, about 370 s a slice. The whole CI run was not repeated with them.

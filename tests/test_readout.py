@@ -301,9 +301,9 @@ def test_points_of_a_ring_period():
 # READ-OUT BENCH: SLICES
 
 @pytest.mark.parametrize("points, ref_period, shares", [
-    (200, 1.702e-9, [(0, 50), (50, 50), (100, 50), (150, 50)]),
-    (100, 0.854e-9, [(0, 100)]),
-    (10, 30e-9, [(0, 4), (4, 4), (8, 2)]),
+    (200, 1.702e-9, [(0, 29), (29, 29), (58, 29), (87, 29), (116, 29), (145, 29), (174, 26)]),
+    (100, 0.854e-9, [(0, 50), (50, 50)]),
+    (10, 30e-9, [(0, 2), (2, 2), (4, 2), (6, 2), (8, 2)]),
 ])
 def test_slice_starts_known_shares(points, ref_period, shares):
     assert bench.slice_starts(points, ref_period) == shares
