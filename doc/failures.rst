@@ -466,3 +466,14 @@ Read-out walk stopped at ss and 0 C
   and 2.5 ps.
 - Fix: a slice that stops so runs once more at 0.85 times the step, and the bench prints each such
   slice.
+
+Retimer MTBF under a year at ss with the wires doubled
+------------------------------------------------------
+
+- Symptom: with ``wire_c`` doubled the read-out bench measured the retimer's first flop at
+  3.530 ps of regeneration constant at ss, against 2.797 ps as is, and an MTBF at 5.0 GHz of
+  0.89 years against 1.95e6 years (schematic, wire-load study).
+- Cause: the flop's regenerating nodes carry wire load of their own, and the MTBF falls with the
+  exponential of the resolution time over tau.
+- Fix: none yet. The first flop's latch needs more drive against its load, or the resolution time
+  a longer share of the reference period.

@@ -67,8 +67,9 @@ whose capacitor, switch, plate wire and holding resistor scale together. The osc
 outside the configuration at every corner and both temperature ends (schematic), puts the carry
 steps of the fine code at 0.959 to 1.086 mean steps at 105 C. The crossings of the corners
 (`doc/crossings.rst`) met every row of the droop, mismatch and read-out benches. With the wire
-loads doubled (`doc/wireload.rst`) the fastest code at ss and 105 C falls to 4.771 GHz, under
-range_high.
+loads doubled (`doc/wireload.rst`) every row of the configuration holds, but the fastest code at
+ss and 105 C falls to 4.771 GHz, under range_high, and the retimer's MTBF at 5.0 GHz at ss falls
+to 0.89 years.
 
 The retimer's regeneration constant, measured by the read-out bench in the CI run (schematic), is
 2.007 ps at tt, 2.797 ps at ss and 1.624 ps at ff, which gives an MTBF of 1.95e6 years at 5.0 GHz
