@@ -61,7 +61,7 @@ Figures
    * - lock_corners, model_agreement
      - tt, ss, ff
      - 1, 1, 1; 7.7, 7.1, 7.7%
-     - 1, LOOP_SS_LOCK, 1; 7.7, LOOP_SS_AGREE, 7.4%
+     - 1, 1, 1; 7.7, 7.1, 7.4%
      - at least 1; at most 20%
    * - count_errors, correction_sign
      - tt, ss, ff
