@@ -44,12 +44,10 @@ def earlier_rows(values, changed):
     """The rows of an earlier run that the new run printed, matched by row and corner.
 
     A whole signoff run prints every bench's rows, so only those the new run also printed are kept.
-    The new run's place may carry its changed settings after the corner.
     """
     if not changed:
         raise ValueError("the new run printed no row to match")
-    wanted = {(row, where.split()[0]): (row, where) for row, where in changed}
-    return {wanted[row, where]: value for (row, where), value in values.items() if (row, where) in wanted}
+    return {key: value for key, value in same_places(values, changed).items() if key in changed}
 
 
 def same_places(base, changed):

@@ -33,7 +33,7 @@ in four priorities. The loop bench's tuning and start decks take theirs first, b
 longest runs wait on them. The short decks of every bench come next: the droop and mismatch
 benches must end within their 30 minutes, and the read-out walk and the model's cycle runs wait on
 their short decks. The loop's settling and transistor runs, the longest single runs at 17 to 23
-CPU minutes, follow, and the read-out walk comes last, its slices of about ten minutes filling the
+CPU minutes, follow, and the read-out walk comes last, its slices of about six minutes filling the
 cores to the end. In the CI run before this order the long runs came second and the short decks
 last; there the model bench's table decks waited behind the walk and finished last, and in
 another CI run the mismatch bench had not finished within its 30 minutes. Each run is

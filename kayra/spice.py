@@ -106,7 +106,7 @@ class Slots:
     two longest runs wait on them. The short decks of every bench come next: the droop and mismatch
     benches have 30 minutes each, and the read-out walk and the model's cycle runs wait on theirs.
     The loop's settling and transistor runs follow, the longest single runs, and the read-out walk
-    comes last, since its many slices of about ten minutes fill the cores to the end.
+    comes last, since its many slices of about six minutes fill the cores to the end.
     """
 
     def __init__(self, folder, count=SLOT_COUNT):
