@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/kayra.toml"
-TRANSISTOR_BENCHES = ("droop", "mismatch", "readout", "loop")
+TRANSISTOR_BENCHES = ("osc", "codestep", "droop", "mismatch", "readout", "loop")
 
 
 def read_values(path):
@@ -56,19 +56,6 @@ def same_places(base, changed):
     return {places.get((row, where.split()[0]), (row, where)): value for (row, where), value in base.items()}
 
 
-def statuses(table_md):
-    """Status of each row as signoff printed it in table.md, keyed by the row's text."""
-    path = Path(table_md)
-    if not path.is_file():
-        raise FileNotFoundError(f"no table: {path}")
-    found = []
-    for line in path.read_text().splitlines()[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) >= 8:
-            found.append(cells[-1])
-    return found
-
-
 def simulate(bench, corners, out, at=None, jobs=8):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corners, "--out", str(out), "-j", str(jobs)]
     for setting in at or ():
@@ -99,6 +86,7 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     failed = []
     lines = []
+    verdicts = []
     for bench in args.bench or TRANSISTOR_BENCHES:
         base_dir, changed_dir = out / f"{bench}_base", out / f"{bench}_changed"
         codes = (0 if args.base_values else simulate(bench, args.corner, base_dir, None, args.jobs),
@@ -117,7 +105,12 @@ def main(argv=None):
             failed.append(f"{bench}: signoff sim exited {codes}")
         for row, where, first, second, unit in table:
             lines.append(f"{bench:9s} {row:22s} {where:10s} {first:>12s} {second:>12s} {unit}")
-        lines.append(f"{bench:9s} status with {change}: " + "; ".join(statuses(changed_dir / "spec" / "table.md")))
+        # signoff's own table of the changed run, as it printed it
+        table_md = changed_dir / "spec" / "table.md"
+        if table_md.is_file():
+            verdicts.append(f"## {bench} with {change}\n" + table_md.read_text())
+        else:
+            failed.append(f"{bench}: no signoff table {table_md}")
 
     header = f"{'bench':9s} {'row':22s} {'where':10s} {'as is':>12s} {change:>12s} unit"
     if args.base_values:
@@ -125,6 +118,9 @@ def main(argv=None):
     print(header)
     print("\n".join(lines))
     (out / "table.txt").write_text(header + "\n" + "\n".join(lines) + "\n")
+    if verdicts:
+        print("\n".join(verdicts))
+        (out / "signoff_tables.md").write_text("\n".join(verdicts))
     for item in failed:
         print(f"FAILED {item}")
     return 1 if failed else 0

@@ -318,6 +318,181 @@ CI run of the first transistor loop, with short decks and cycle models to show e
        top, over whole reference periods, because the tuning deck lacked the loads on t0 and on
        REF and the ring runs about 0.9% slower while REF is high; the offset fell from -0.17 to
        -0.32% to +0.012 to +0.014% (loop bench at tt, ss and ff).
-     - Loop bench figures at every corner; rows model_agreement and correction_sign. The
-       correction is still short at ss, where the preset code sits on a fine step near zero
-       (R10), so correction_sign stays in ``signoff/pending`` there.
+     - Loop bench figures at every corner; rows model_agreement and correction_sign, which held
+       at tt, ss and ff in the whole CI run of commit f6295a1, and the rows transistor_fine_step
+       and transistor_free_offset of the project's own.
+
+Review of the corners
+---------------------
+
+These findings came from reading the netlists, RTL, model and benches with the logs of a whole CI
+run, with short decks, model runs and logic cases to show each case. The findings on the logic and
+the model (R18 to R23, R27) are taken with the logic and model repairs and stand in
+``signoff/pending`` as ``logic_model_review`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - With wire_c doubled the fastest code ran at 4.770 GHz at ss, 105 C, because each of the 31
+       unit band cells is its own plate net and an off cell leaves most of its plate wire on the
+       node.
+     - serious
+     - Five binary band cells of 1, 2, 4, 8 and 16 units, each one plate net.
+     - Rows range_low, range_high and band_overlap of the ``osc`` bench at every corner and both
+       temperature ends, in the configuration; ``make wireload`` with the wires doubled.
+   * - R17
+     - The retimer's MTBF at ss, 105 C, 5.0 GHz fell to 0.89 years with doubled wires.
+     - serious
+     - The master latch carries its own capacitance, or a third flop with m0 one larger.
+     - Row retimer_mtbf of the project's own (``readout`` bench, at least 1e4 years at every
+       corner); ``make wireload``.
+   * - R18
+     - The model's oscillator table missed codes between its fitted bands by 3.2% at tt, and the
+       fit returned past its tolerance.
+     - serious
+     - A table with each band's own line, a fit that raises past its tolerance, K and H per band.
+     - Open with the logic and model repairs (``logic_model_review`` in ``signoff/pending``).
+   * - R19
+     - One H measured at the chosen band re-centres a hop at the fast end 6.4 codes wrong.
+     - serious
+     - H on both sides of the chosen band, corrected after each hop.
+     - Open with the logic and model repairs.
+   * - R20
+     - Every attempt on the bandwidth used one fixed in-lock scale, while the detector gain spans
+       3.4 to 16.4.
+     - serious
+     - Automatic loop-gain control with a probe ahead of the quantiser.
+     - Open with the logic and model repairs; bandwidth_high stays in ``signoff/pending``.
+   * - R21
+     - The bandwidth figure rested on a linearised detector gain, and the noise draws used the
+       4 GHz period at every FCW.
+     - serious
+     - Noise draws per FCW period, the figure from the calibrated loop checked by a swept
+       modulation.
+     - Open with the logic and model repairs.
+   * - R22
+     - A reference lost during pull-in left the loop at the fastest code for good.
+     - serious
+     - Loop frozen until the watchdog's release, codes restored, search rerun when needed.
+     - Open with the logic and model repairs.
+   * - R23
+     - A supply step inside the calibration windows left K up to 61% wrong.
+     - serious
+     - The droop detector restarts the calibration windows.
+     - Open with the logic and model repairs.
+   * - R24
+     - range_low, range_high, band_overlap, fine_step_short and band_hop_short were judged by
+       nothing in CI.
+     - serious
+     - The ``osc`` and ``codestep`` benches in the configuration within the CPU budget.
+     - The five rows in ``signoff run`` at every corner of their rows.
+   * - R25
+     - Nothing judged how the ring settles after a code change, and the agreement row is circular
+       for the ring.
+     - serious
+     - One hop of each band set held for 30 ns in ``codestep``; the model compared with the
+       whole-top transistor run; the transistor run's fine step and free-running offset held as
+       rows.
+     - Rows hop_settle, transistor_fine_step, transistor_free_offset and transistor_agreement of
+       the project's own.
+   * - R26
+     - The benches took 284 CPU minutes (392 with osc and codestep), about 200 minutes on 2 cores,
+       with the slot count fixed at 8 and the model's workers outside the slots.
+     - serious
+     - Slots from the process's CPU affinity, every computing worker in a slot, the measured
+       cuts, and 200 CPU minutes for every bench and fault.
+     - The CPU minutes of each bench in the run-time notes, and the CI time.
+   * - R27
+     - A 20 mV droop stretches the period 4 to 6% less than a linear sensitivity says.
+     - moderate
+     - The droop sensitivity at two depths.
+     - Open with the logic and model repairs.
+   * - R28
+     - The off-plate note named the wrong mechanism: the off switch's channel conducts near
+       -0.3 V.
+     - moderate
+     - The mechanism stated, and the off cell decided with the binary band bank.
+     - Row hop_settle of the ``codestep`` bench.
+   * - R29
+     - The sampler fault moved phase_dnl from 0.357 to 0.522 against 0.5, through one seed.
+     - moderate
+     - A slip whose effect on the row is decisive, with the design unchanged.
+     - The sampler fault in ``signoff/kayra.toml``.
+   * - R30
+     - Loose ends: the walk's rounded step, an unused cost deck, a parser of signoff's verdicts,
+       unnamed runs in the README, stale lines on R15 and lock_gain.
+     - moderate
+     - The walk step is the period over the point count, the cost deck is removed, the
+       wire-load comparison prints signoff's own table as it is, and the records are corrected.
+     - ``benches/readout.py``, ``benches/compare_runs.py``, the README, this table and the
+       logic notes.
+
+Review of the changed plan
+--------------------------
+
+These findings came from hand sums and a small cycle model of the changed plan. Those on the loop-gain
+control and calibration (R31 to R34, R37, R38) are taken with the logic and model repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - A scale on every quantiser level slows every real error, so a hop peaked at 1.70 UI.
+     - serious
+     - The scale on the two levels around the lock point only.
+     - Open with the logic and model repairs.
+   * - R32
+     - A target on the correlation of e cannot hold the loop gain.
+     - serious
+     - Correlate the probe with the loop's own correction in UI.
+     - Open with the logic and model repairs.
+   * - R33
+     - One H a direction misses across binary band carries by about 23 codes.
+     - serious
+     - H for each band boundary.
+     - Open with the logic and model repairs.
+   * - R34
+     - Restarting only the disturbed K window spoils the pair.
+     - serious
+     - The two fine codes alternate within one window, and a step restarts the pair.
+     - Open with the logic and model repairs.
+   * - R35
+     - The CPU table had no margin and did not price its faults.
+     - serious
+     - Faults priced by the benches they rerun, each share from a measured short deck.
+     - The CPU minutes of each bench and fault in the run-time notes.
+   * - R36
+     - On the hop 15 to 16 the band bank can pass through band 0 if the four small cells release
+       first.
+     - moderate
+     - Each band buffer sized to its cell so that the engaging edge leads.
+     - Row band_hop_short of the ``codestep`` bench at the 15 to 16 hop.
+   * - R37
+     - The probe would walk the scale in adaptive mode.
+     - moderate
+     - The probe and its LMS run only in PLL-mode lock.
+     - Open with the logic and model repairs.
+   * - R38
+     - At a 128-cycle probe period the correlation peaks at the design point.
+     - moderate
+     - A 64-cycle period with a target of 0.88.
+     - Open with the logic and model repairs.
+   * - R39
+     - The loop bench's windows were fixed in nanoseconds, so at FCW 12 its start deck found three
+       t0 edges where it needs four.
+     - moderate
+     - Windows in ring periods and reference cycles of the FCW the bench runs.
+     - ``make loop_fcw`` runs the loop bench at FCW 10 and 20 at tt.

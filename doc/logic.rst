@@ -208,7 +208,7 @@ arguments.
      - ``lock_gain``
      - 5
      - u1.4
-     - 6
+     - 5
      - Scale of KP and KI of the normal setting while lock is asserted in PLL mode. 16 keeps the
        normal gains in lock.
 

@@ -20,9 +20,6 @@ so the ``loop`` bench uses the two-run form at every corner: a settling run with
 and behavioural dividers fitted to their transistor benches at that corner, and eleven reference
 cycles of the whole transistor top started in lock.
 
-The first cost deck (``benches/cost.sp``, the ring alone for 2 ns at tt) gave 4.8 s of elapsed
-analysis time a simulated nanosecond with other runs sharing the machine. That figure is elapsed
-time, not CPU time.
 
 Sharing the cores
 -----------------
