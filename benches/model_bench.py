@@ -15,7 +15,7 @@ from kayra.model import cycle, figures, noise, tables  # noqa: E402
 F_TARGET = 4.0e9
 FCW_JITTER = 16
 JITTER_CORNER = "ss"
-WORKERS = 2
+CASE_PRIORITY = "long"       # after every bench's short decks, ahead of the read-out walk
 
 
 def cpu_seconds():
@@ -66,13 +66,18 @@ def measure_noise(corner, table, folder):
 # MODEL ROWS
 
 class Pool:
-    """Model cases spread over the bench's two processes, submitted longest first."""
+    """Model cases spread over one process a slot, submitted longest first.
 
-    def __init__(self, workers=WORKERS):
+    Each case computes inside a slot of its own, so the cases and every bench's ngspice runs
+    together keep to one process a core.
+    """
+
+    def __init__(self, workers=None):
+        workers = workers or spice.slot_count()
         self.executor = ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("fork"))
 
     def submit(self, function, *args):
-        return self.executor.submit(function, *args)
+        return self.executor.submit(spice.call_in_slot, CASE_PRIORITY, function, *args)
 
     def close(self):
         self.executor.shutdown(wait=True, cancel_futures=True)

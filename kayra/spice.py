@@ -19,7 +19,6 @@ MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 # shunt of 1e10 ohm on each node (70 pA at vdd, below the devices' own leakage) gives them one.
 TRANSIENT_OPTIONS = ".options method=trap klu rshunt=1e10"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eEinfa]+)\s*$")
-SLOT_COUNT = 8                # ngspice processes at once across every bench, one a core
 SLOT_FOLDER = ROOT / "build" / "slots"
 PRIORITIES = ("first", "short", "long", "last")
 POLL = 0.5                    # s between attempts while every slot is taken
@@ -99,18 +98,22 @@ def write_spiceinit(folder):
 # SLOTS ACROSS BENCHES
 
 class Slots:
-    """A fixed number of ngspice slots shared by every process through flock on files in one folder.
+    """A number of slots shared by every process through flock on files in one folder.
 
-    A run waiting for a slot holds a shared lock on its priority's file, and a run waits while any
-    run of a higher priority does. The loop bench's tuning and start decks come first, because its
-    two longest runs wait on them. The short decks of every bench come next: the droop and mismatch
-    benches have 30 minutes each, and the read-out walk and the model's cycle runs wait on theirs.
-    The loop's settling and transistor runs follow, the longest single runs, and the read-out walk
-    comes last, since its many slices of about six minutes fill the cores to the end.
+    Every ngspice run takes one, and so does every Python worker that computes, so the work at
+    once stays at one process a core. A run waiting for a slot holds a shared lock on its
+    priority's file, and a run waits while any run of a higher priority does. The loop bench's
+    tuning and start decks come first, because its two longest runs wait on them. The short decks
+    of every bench come next: the droop and mismatch benches have 30 minutes each, and the
+    read-out walk and the model's cycle cases wait on theirs. The loop's settling and transistor
+    runs follow, the longest single runs, with the model's cycle cases beside them, because the
+    model bench's rows wait on every case. The read-out walk comes last, since its many slices of
+    about six minutes fill the cores to the end.
     """
 
-    def __init__(self, folder, count=SLOT_COUNT):
+    def __init__(self, folder, count=None):
         folder = Path(folder)
+        count = slot_count() if count is None else count
         if not isinstance(count, int) or isinstance(count, bool) or count < 1:
             raise SimulationError(f"slot count must be a positive integer, got {count!r}")
         if not folder.is_dir():
@@ -172,16 +175,34 @@ _slots = {}
 _slots_lock = threading.Lock()
 
 
-def default_slots():
-    """The project's slots: SLOT_COUNT in build/slots, unless KAYRA_SLOTS and KAYRA_SLOT_FOLDER say otherwise.
+def core_count(affinity=None):
+    """Cores this process may run on: its CPU affinity, or the set of cores given."""
+    cores = os.sched_getaffinity(0) if affinity is None else set(affinity)
+    if not cores:
+        raise SimulationError("the process may run on no core")
+    return len(cores)
 
-    A run by hand beside other work can keep to its own share of cores with both.
-    """
-    text = os.environ.get("KAYRA_SLOTS", str(SLOT_COUNT))
+
+def slot_count(affinity=None):
+    """Slots across every bench: one a core of the affinity, unless KAYRA_SLOTS sets the count."""
+    text = os.environ.get("KAYRA_SLOTS")
+    if text is None:
+        return core_count(affinity)
     try:
         count = int(text)
     except ValueError as exc:
         raise SimulationError(f"KAYRA_SLOTS must be an integer, got {text!r}") from exc
+    if count < 1:
+        raise SimulationError(f"KAYRA_SLOTS must be at least 1, got {text!r}")
+    return count
+
+
+def default_slots():
+    """The project's slots in build/slots, unless KAYRA_SLOT_FOLDER names another folder.
+
+    A run by hand beside other work can keep to its own share of cores with KAYRA_SLOTS.
+    """
+    count = slot_count()
     folder = Path(os.environ.get("KAYRA_SLOT_FOLDER", SLOT_FOLDER))
     with _slots_lock:
         if (folder, count) not in _slots:
@@ -191,6 +212,19 @@ def default_slots():
                 raise SimulationError(f"slot folder cannot be made: {folder} ({exc})") from exc
             _slots[folder, count] = Slots(folder, count)
         return _slots[folder, count]
+
+
+@contextmanager
+def worker_slot(priority=DEFAULT_PRIORITY, slots=None):
+    """A slot for a Python worker that computes, from the same files as the ngspice runs."""
+    with (slots or default_slots()).take(priority) as name:
+        yield name
+
+
+def call_in_slot(priority, function, *args):
+    """function(*args) inside a worker slot; module level, so a process pool can take it."""
+    with worker_slot(priority):
+        return function(*args)
 
 
 # CPU TIME

@@ -1,5 +1,8 @@
+import multiprocessing
 import re
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -990,3 +993,124 @@ def test_run_cpu_reads_the_last_figure_of_each_log(tmp_path):
     (tmp_path / "settle" / "settle.log").write_text("cpu_seconds_of_process = 900.000\n")
     (tmp_path / "settle" / "broken.log").write_text("cpu_seconds_of_process = \n")
     assert closed_loop.run_cpu(tmp_path) == {"ring/aim/top": 40.25, "settle/settle": 900.0}
+
+
+# SLOTS
+
+def read_spans(path):
+    return sorted(tuple(map(float, line.split())) for line in Path(path).read_text().splitlines())
+
+
+@pytest.fixture
+def no_slot_setting(monkeypatch):
+    monkeypatch.delenv("KAYRA_SLOTS", raising=False)
+
+
+@pytest.mark.parametrize("affinity, count", [({0, 1}, 2), (range(8), 8), ({5}, 1)])
+def test_slot_count_follows_the_affinity(no_slot_setting, affinity, count):
+    assert spice.slot_count(affinity) == count
+
+
+def test_default_slots_take_the_process_affinity(no_slot_setting, tmp_path, monkeypatch):
+    monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: {2, 6})
+    monkeypatch.setenv("KAYRA_SLOT_FOLDER", str(tmp_path / "two"))
+    assert len(spice.default_slots().paths) == 2
+    assert len(spice.Slots(tmp_path).paths) == 2
+
+
+def test_slot_count_with_no_core_fails(no_slot_setting):
+    with pytest.raises(SimulationError, match="no core"):
+        spice.slot_count(set())
+
+
+def test_kayra_slots_overrides_the_affinity(monkeypatch):
+    monkeypatch.setenv("KAYRA_SLOTS", "3")
+    assert spice.slot_count({0, 1}) == 3
+
+
+@pytest.mark.parametrize("text", ["0", "-2", "", "eight", "2.5"])
+def test_bad_kayra_slots_fails(tmp_path, monkeypatch, text):
+    monkeypatch.setenv("KAYRA_SLOTS", text)
+    monkeypatch.setenv("KAYRA_SLOT_FOLDER", str(tmp_path))
+    with pytest.raises(SimulationError, match="KAYRA_SLOTS"):
+        spice.slot_count({0, 1})
+    with pytest.raises(SimulationError, match="KAYRA_SLOTS"):
+        spice.default_slots()
+
+
+def hold_worker_slot(folder, spans, taken):
+    with spice.worker_slot("long", spice.Slots(folder, 1)):
+        start = time.time()
+        taken.set()
+        time.sleep(0.6)
+        Path(spans).write_text(f"{start} {time.time()}\n")
+
+
+def test_worker_in_the_only_slot_holds_back_a_simulation(tmp_path, monkeypatch):
+    from test_measure import FAKE_NGSPICE, install_ngspice
+
+    install_ngspice(tmp_path, monkeypatch, FAKE_NGSPICE)
+    monkeypatch.setenv("FAKE_TIMES", str(tmp_path / "ngspice.txt"))
+    folder = tmp_path / "slots"
+    folder.mkdir()
+    context = multiprocessing.get_context("fork")
+    taken = context.Event()
+    worker = context.Process(target=hold_worker_slot, args=(folder, tmp_path / "worker.txt", taken))
+    worker.start()
+    assert taken.wait(10)
+    spice.run("* deck\n", tmp_path / "run", "deck", stop_ns=1.0, priority="first", slots=spice.Slots(folder, 1))
+    worker.join(10)
+    assert worker.exitcode == 0
+    (worker_start, worker_end), = read_spans(tmp_path / "worker.txt")
+    (run_start, run_end), = read_spans(tmp_path / "ngspice.txt")
+    assert run_start >= worker_end > worker_start
+
+
+def test_two_slots_let_a_simulation_run_beside_a_worker(tmp_path, monkeypatch):
+    from test_measure import FAKE_NGSPICE, install_ngspice
+
+    install_ngspice(tmp_path, monkeypatch, FAKE_NGSPICE)
+    monkeypatch.setenv("FAKE_TIMES", str(tmp_path / "ngspice.txt"))
+    folder = tmp_path / "slots"
+    folder.mkdir()
+    slots = spice.Slots(folder, 2)
+    started = threading.Event()
+    ended = []
+
+    def worker():
+        with spice.worker_slot("long", slots):
+            started.set()
+            time.sleep(2.0)
+            ended.append(time.time())
+
+    thread = threading.Thread(target=worker)
+    thread.start()
+    assert started.wait(10)
+    spice.run("* deck\n", tmp_path / "run", "deck", stop_ns=1.0, slots=slots)
+    thread.join()
+    (run_start, run_end), = read_spans(tmp_path / "ngspice.txt")
+    assert run_start < ended[0]
+
+
+def timed_case(spans, value):
+    start = time.time()
+    time.sleep(0.4)
+    with open(spans, "a") as out:
+        out.write(f"{start} {time.time()}\n")
+    return 2 * value
+
+
+def test_model_cases_take_slots_in_turn(tmp_path, monkeypatch):
+    from test_model_bench import load_bench
+
+    monkeypatch.setenv("KAYRA_SLOTS", "1")
+    monkeypatch.setenv("KAYRA_SLOT_FOLDER", str(tmp_path / "slots"))
+    bench = load_bench()
+    pool = bench.Pool(workers=2)
+    try:
+        results = [pool.submit(timed_case, tmp_path / "cases.txt", value) for value in (3, 5)]
+        assert [job.result(timeout=20) for job in results] == [6, 10]
+    finally:
+        pool.close()
+    first, second = read_spans(tmp_path / "cases.txt")
+    assert second[0] >= first[1]
