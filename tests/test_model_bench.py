@@ -23,16 +23,21 @@ def load_bench():
     return bench
 
 
-def fake_frequencies(codes, folder, corner="tt", **options):
-    """Frequencies of a ring that follows COLD and HOT, read from the header each job was given."""
+def fake_frequencies(codes, folder, corner="tt", estimate=None, margin=None, both=(), drive="buffer", **options):
+    """Frequencies of a ring that follows COLD and HOT, read from the header each job was given.
+
+    Each code reads 0.5% fast with REF low and 0.5% slow with REF high, so only the mean of
+    both states gives the true frequency.
+    """
     Path(folder).mkdir(parents=True, exist_ok=True)
-    Path(folder, "call.txt").write_text(f"{codes} {options.get('max_step')}")
+    Path(folder, "call.txt").write_text(f"{codes} {list(both)} {drive}")
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     temp = float(re.search(r"^\.temp\s+(\S+)", header, re.M).group(1))
     vdd = float(re.search(r"vdd=(\S+)", header).group(1))
     w = temp / 105
     periods = [(1 - w) * COLD.period(b, f) + w * HOT.period(b, f) for b, f in codes]
-    return [1 / (p * (1 + SENSITIVITY * (vdd - 0.665))) for p in periods]
+    truths = [1 / (p * (1 + SENSITIVITY * (vdd - 0.665))) for p in periods]
+    return [{False: 1.005 * f, True: 0.995 * f} for f in truths], estimate
 
 
 @pytest.fixture
@@ -40,7 +45,7 @@ def signoff_header(tmp_path, monkeypatch):
     path = tmp_path / "header.sp"
     path.write_text(HEADER)
     monkeypatch.setenv("SIGNOFF_HEADER", str(path))
-    monkeypatch.setattr(osc, "frequencies", fake_frequencies)
+    monkeypatch.setattr(osc, "phase_frequencies", fake_frequencies)
     return path
 
 
@@ -74,26 +79,27 @@ def test_build_runs_each_code_at_the_ends_in_its_own_deck(tmp_path, signoff_head
 
 def test_each_end_runs_one_code_a_deck_and_the_supply_step_one_deck(tmp_path, signoff_header):
     table, _ = tables.build("ss", tmp_path / "run", "test run")
-    assert (tmp_path / "run" / "temp0" / "b31f255" / "call.txt").read_text() == f"{[(31, 255)]} None"
-    assert (tmp_path / "run" / "supply_low" / "call.txt").read_text() == f"{tables.SUPPLY_CODES} None"
+    assert (tmp_path / "run" / "temp0" / "b31f255" / "call.txt").read_text() == f"{[(31, 255)]} [] source"
+    supply = f"{tables.SUPPLY_CODES} {tables.SUPPLY_CODES[1:]} source"
+    assert (tmp_path / "run" / "supply_low" / "call.txt").read_text() == supply
     assert table.hot.period(31, 255) == pytest.approx(HOT.period(31, 255), rel=1e-9)
     assert table.cold.period(0, 255) == pytest.approx(COLD.period(0, 255), rel=1e-9)
 
 
 def operating_point_fails_alone_at(failing, message):
-    def frequencies(codes, folder, corner="tt", **options):
+    def frequencies(codes, folder, corner="tt", *args, **options):
         if list(codes) == [failing]:
             raise spice.SimulationError(message)
-        return fake_frequencies(codes, folder, corner, **options)
+        return fake_frequencies(codes, folder, corner, *args, **options)
     return frequencies
 
 
 def test_code_without_operating_point_alone_runs_after_the_first_code(tmp_path, signoff_header, monkeypatch):
     message = "osc: ngspice failed (exit 1): Error: The operating point could not be simulated successfully."
-    monkeypatch.setattr(osc, "frequencies", operating_point_fails_alone_at((16, 128), message))
+    monkeypatch.setattr(osc, "phase_frequencies", operating_point_fails_alone_at((16, 128), message))
     table, _ = tables.build("ss", tmp_path / "run", "test run")
     again = tmp_path / "run" / "temp105" / "b16f128" / "after_first" / "call.txt"
-    assert again.read_text() == f"{[(0, 0), (16, 128)]} None"
+    assert again.read_text() == f"{[(0, 0), (16, 128)]} {[(16, 128)]} source"
     assert table.hot.period(16, 128) == pytest.approx(HOT.period(16, 128), rel=1e-9)
 
 
@@ -103,15 +109,15 @@ def test_code_without_operating_point_alone_runs_after_the_first_code(tmp_path, 
 ])
 def test_other_failures_and_a_first_code_without_operating_point_fail(tmp_path, signoff_header, monkeypatch,
                                                                       failing, message):
-    monkeypatch.setattr(osc, "frequencies", operating_point_fails_alone_at(failing, message))
+    monkeypatch.setattr(osc, "phase_frequencies", operating_point_fails_alone_at(failing, message))
     with pytest.raises(spice.SimulationError):
         tables.build("ss", tmp_path / "run", "test run")
 
 
 def test_build_fails_when_a_simulation_fails(tmp_path, signoff_header, monkeypatch):
-    def broken(codes, folder, corner="tt", **options):
+    def broken(codes, folder, corner="tt", *args, **options):
         raise spice.SimulationError("transient stopped")
-    monkeypatch.setattr(osc, "frequencies", broken)
+    monkeypatch.setattr(osc, "phase_frequencies", broken)
     with pytest.raises(spice.SimulationError):
         tables.build("ss", tmp_path / "run", "test run")
 

@@ -79,6 +79,14 @@ def test_isf_deck_has_no_time_points_through_reference_edges():
     assert "Vguide" not in text and "Ikick" in text
 
 
+def test_isf_deck_holds_the_code_lines_without_kit_buffers():
+    import kayra.osc as osc
+    text, _, _ = noise.isf_deck((16, 128), PERIOD, "* header", "* cells")
+    assert osc.BUFFER not in text
+    for line in osc.LINES:
+        assert f"R{line} {line}_src {line} {osc.BUFFER_OUTPUT:g}\n" in text
+
+
 def test_isf_deck_without_reference_fails():
     import kayra.osc as osc
     original = osc.bench_deck

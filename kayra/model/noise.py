@@ -48,13 +48,14 @@ def isf_deck(code, period, header, netlist, data="isf.txt"):
     """Ring bench at one code, with the kicks on p0 and the reference held low.
 
     The reference is held so that no sampler kickback moves the ring's phase between kicks; the
-    samplers then load the ring in their reset state.
+    samplers then load the ring in their reset state. The code lines never switch, so they are
+    held from sources through the kit buffer's output resistance rather than by the buffers.
     """
     times = kick_times(period)
     stop = times[-1] + (KICK_SPACING + 1) * period
     # the first REF edge is put at the stop, so the bench adds no time points through REF edges
     deck = osc.bench_deck([code], [(0.0, 0.0, stop)], header, netlist, save_nodes=("p0", "p4"), data=data,
-                          max_step=period / ISF_STEPS_PER_PERIOD, ref_edge=stop)
+                          max_step=period / ISF_STEPS_PER_PERIOD, ref_edge=stop, drive="source")
     deck, count = re.subn(r"^Vref ref_src 0 .*$", "Vref ref_src 0 0", deck, flags=re.M)
     if count != 1:
         raise spice.SimulationError("ring bench deck has no reference source to hold")

@@ -19,7 +19,6 @@ TEMPERATURES = (0.0, 105.0)
 DROOP = 0.035                   # V below the corner's supply
 TUNING = [(0, 0), (0, 255), (16, 128), (31, 0), (31, 255)]
 SUPPLY_CODES = [(0, 255), (16, 128), (31, 0)]    # taken from TUNING, so the nominal run is shared
-WINDOW_MARGIN = 1.3
 
 
 # TABLE
@@ -164,21 +163,30 @@ def base_header(corner):
 def _measure(job):
     """One ring transient in its own process, with the edited header passed through the environment.
 
-    A code that runs alone and finds no operating point runs again after the first code of its run,
-    which has always started, at the step of the two.
+    Each code is measured in both REF states, inside a phase and clear of its edges, and its
+    frequency is the mean of the two, which is what the loop sees over a reference period. A code
+    that runs alone and finds no operating point runs again after the first code of its run, which
+    has always started, at the step of the two.
     """
-    codes, first, folder, corner, header = job
+    codes, first, folder, corner, header, temp = job
     Path(folder).mkdir(parents=True, exist_ok=True)
     header_path = Path(folder) / "header.sp"
     header_path.write_text(header)
     os.environ["SIGNOFF_HEADER"] = str(header_path.resolve())
     try:
-        return [float(f) for f in osc.frequencies(codes, folder, corner, margin=WINDOW_MARGIN)]
+        return _both_states(codes, folder, corner, temp)
     except spice.SimulationError as exc:
         if len(codes) > 1 or codes[0] == first or "operating point" not in str(exc):
             raise
-    found = osc.frequencies([first] + list(codes), Path(folder) / "after_first", corner, margin=WINDOW_MARGIN)
-    return [float(found[-1])]
+    return _both_states([first] + list(codes), Path(folder) / "after_first", corner, temp)[-1:]
+
+
+def _both_states(codes, folder, corner, temp):
+    # The lines are held through their source resistance rather than kit buffers, since no line
+    # switches while a code is measured.
+    found, _ = osc.phase_frequencies(codes, folder, corner, osc.estimate_at(corner, temp), osc.RANGE_MARGIN,
+                                     both=codes[1:], drive="source", **osc.COARSE_GUIDE)
+    return [float(osc.both_states(states)) for states in found]
 
 
 def code_folder(code):
@@ -197,7 +205,7 @@ def corner_temperature(header):
     return float(found[0])
 
 
-def build(corner, folder, source, workers=2):
+def build(corner, folder, source, workers=None):
     """Measure the ring at both temperature ends and at a lowered supply, and fit the table.
 
     Runs under signoff take the header and netlist from the environment; other runs take the kit
@@ -214,12 +222,13 @@ def build(corner, folder, source, workers=2):
     # supply the operating point failed at band 16 and band 31 alone at tt, and the switch from the
     # first code at the coarser step failed at ss.
     supply = (SUPPLY_CODES, SUPPLY_CODES[0], str(folder / "supply_low"), corner,
-              header_at(header, temp=droop_temp, vdd=vdd - DROOP))
+              header_at(header, temp=droop_temp, vdd=vdd - DROOP), droop_temp)
     jobs = [supply] + [([code], TUNING[0], str(folder / f"temp{int(t)}" / code_folder(code)), corner,
-                        header_at(header, temp=t)) for t in TEMPERATURES for code in TUNING]
+                        header_at(header, temp=t), t) for t in TEMPERATURES for code in TUNING]
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("fork")) as pool:
+    with ProcessPoolExecutor(max_workers=workers or spice.slot_count(),
+                             mp_context=multiprocessing.get_context("fork")) as pool:
         found = list(pool.map(_measure, jobs))
     results = [sum(found[1 + index * len(TUNING):1 + (index + 1) * len(TUNING)], [])
                for index in range(len(TEMPERATURES))]
