@@ -15,7 +15,7 @@ from kayra.model import cycle, figures, noise, tables  # noqa: E402
 F_TARGET = 4.0e9
 FCW_JITTER = 16
 JITTER_CORNER = "ss"
-CASE_PRIORITY = "long"       # after every bench's short decks, ahead of the read-out walk
+CASE_PRIORITY = "short"      # each case takes about a minute of CPU or less
 
 
 def cpu_seconds():

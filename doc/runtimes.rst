@@ -28,16 +28,25 @@ Sharing the cores
 -----------------
 
 ``signoff run`` starts the bench commands eight at a time, in the order of the rows. Each ngspice
-run takes one of eight slots under ``build/slots`` (taken with ``flock``), shared by every bench,
-in four priorities. The loop bench's tuning and start decks take theirs first, because its two
-longest runs wait on them. The short decks of every bench come next: the droop and mismatch
-benches must end within their 30 minutes, and the read-out walk and the model's cycle runs wait on
-their short decks. The loop's settling and transistor runs, the longest single runs at 17 to 23
-CPU minutes, follow, and the read-out walk comes last, its slices of about six minutes filling the
-cores to the end. In the CI run before this order the long runs came second and the short decks
-last; there the model bench's table decks waited behind the walk and finished last, and in
-another CI run the mismatch bench had not finished within its 30 minutes. Each run is
-single-threaded.
+run takes a slot under ``build/slots`` (taken with ``flock``), shared by every bench, in four
+priorities. There is one slot for each core the process may run on (its CPU affinity), so a
+machine with 2 cores runs two at once; ``KAYRA_SLOTS`` sets another count for a run by hand, and a
+count that is not a whole number of at least 1 stops the run. Every Python worker that computes
+takes a slot from the same files, so the model bench's cycle-model cases no longer run beside a
+full set of ngspice runs. In an earlier CI run they took none, and eight ngspice runs at 50 to
+69% of a core each ran beside four model workers.
+
+The loop bench's tuning and start decks take their slots first, because its two longest runs wait
+on them. The short decks of every bench come next, and the model's cycle cases, of a minute or
+less of CPU each, go with them: the droop and mismatch benches must end within their 30 minutes,
+and the read-out walk waits on its short decks. The loop's settling and transistor runs, the
+longest single runs at 17 to 23 CPU minutes, follow, and the read-out walk comes last, its slices
+of about six minutes filling the cores to the end. The cycle cases first took their slots with the
+long runs, and on a machine shared with other work, where short decks kept arriving, they waited
+over 20 minutes without one. In the CI run before
+this order the long runs came second and the short decks last; there the model bench's table
+decks waited behind the walk and finished last, and in another CI run the mismatch bench had not
+finished within its 30 minutes. Each run is single-threaded.
 
 Bench CPU time
 --------------
