@@ -477,3 +477,15 @@ Retimer MTBF under a year at ss with the wires doubled
   exponential of the resolution time over tau.
 - Fix: none yet. The first flop's latch needs more drive against its load, or the resolution time
   a longer share of the reference period.
+
+Model cycle cases starved of slots
+----------------------------------
+
+- Symptom: with the model bench's cycle-model cases taking their slots at the long runs' priority,
+  a ``signoff sim`` run of the model bench at tt sat for over 20 minutes after its table and noise
+  decks with all eight case workers waiting and none running, while other work on the machine
+  held every slot.
+- Cause: a waiter yields to any waiter of a higher priority, and on a shared machine new short
+  decks kept arriving, so there was always one.
+- Fix: the cases take their slots with the short decks, where each is about a minute of CPU or
+  less.

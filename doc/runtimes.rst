@@ -162,6 +162,45 @@ constant, measured first at the corner (3.5 ps at tt and ss, 3.0 ps at ff). Agai
 or m changed, the phase errors moved by at most 0.0003 UI and CKR by at most 0.113 ps, for 12 to
 14% less CPU.
 
+Model bench
+-----------
+
+The model bench spends its CPU in three parts: eleven ring transients for the table (five codes at
+each temperature end and three at a supply 35 mV low), the noise decks (one ISF transient and
+thirteen short .noise and DC decks) and the cycle model. The ring decks now hold the code lines
+from sources through 2 kohm, as the osc bench does, since no line switches in them. Each table
+code is measured inside a REF phase, clear of the edges, once with REF low and once with REF high,
+and the table takes the mean of the two.
+
+We checked both cuts once against the former decks (kit buffers on the lines, each code measured
+across a REF edge) with ``signoff sim signoff/kayra.toml model`` at tt before and after the change
+(schematic). The ten table codes moved by -0.001 to -0.089% and the three codes at low supply by
++0.001 to -0.041%, and the supply sensitivity by -0.48%. The same runs at ss gave -0.076 to
++0.034%, -0.065 to +0.010% and -0.17%. The ISF deck with source-held lines, run once at the
+former run's code (band 6, fine 172) with its header and netlist, gave the period within
+0.001%, the white-noise period variance 0.28% lower and the flicker coefficient 0.41% lower. In
+the run after the change the noise code moved to fine 171 with the table, and there the flicker
+coefficient came out 17% lower (6.48e-13 against 7.82e-13), so at tt it is set more by the code
+than by the drive. At ss the code stayed at band 2, fine 96, and the white-noise period jitter
+rose by 0.8% and the flicker coefficient fell by 4.3%. The ISF fit's residual is 235 fs at tt
+against 34 fs at ss.
+
+Three other cuts were looked at and not made:
+
+- The table's five codes fit four coefficients, and the worst fit error was already 1.39 to 1.46%
+  of the period in these runs, so no code can go. The three low-supply codes gave 1.99, 2.31 and
+  2.30 per volt at tt, so one code alone would move the sensitivity by up to 10%.
+- The ISF transient already has 20 kicks, the fewest the model takes, and with a 235 fs fit
+  residual at tt we did not shorten its lead-in either.
+- The noise sources feed every corner's bandwidth rows through the in-lock wander, so they are
+  measured at every corner. Only the jitter cases run at ss alone, as before.
+
+The cycle model steps the bit-true controller in Python, about 3.75 million reference cycles at
+tt and ff and 4.2 million at ss, where the jitter cases add about 0.5 million. The temperature
+ramps take 3.1 million of them: six runs (from calibration and from a fine code near the end, at
+three command words) of 1 ms up and 1 ms down, which the ramp rows fix. The adaptive droop of
+10 us, judged over 500 us at three command words, takes 0.4 million.
+
 Whole CI run
 ------------
 
