@@ -489,3 +489,16 @@ Model cycle cases starved of slots
   decks kept arriving, so there was always one.
 - Fix: the cases take their slots with the short decks, where each is about a minute of CPU or
   less.
+
+Model jitter follows the noiseless limit cycle
+----------------------------------------------
+
+- Symptom: at ss the model bench gave 2.323 ps of jitter with the former table decks and 1.778 ps
+  after the table decks were changed, though no table code moved by more than 0.08% and the noise
+  code stayed at band 2, fine 96. With no device noise the same runs gave 2.207 and 0.829 ps, and
+  with the sigma-delta held off 10.629 and 2.472 ps. The spur moved from -108.99 to -106.21 dBc.
+- Cause: the noiseless part is the deterministic limit cycle of the quantiser and the
+  sigma-delta, whose pattern follows the calibrated integers and the code's exact period rather
+  than changing smoothly with the table.
+- Fix: none yet. The jitter row stays at an estimate from one run. Averaging the jitter cases over
+  a few start phases or seeds would show the spread that the row carries.

@@ -89,6 +89,11 @@ schematic tables). The whole CI run is in the last section.
      - tt, ss, ff
      - 13.8, 16.4, 12.6 (42.9 in all)
      - 20
+   * - ``model`` (table decks 4.3, noise decks 1.6, cycle model 8.0 at tt), before the cuts
+       below 19.86 and 22.29
+     - tt, ss
+     - 13.90, 14.52
+     - 28
    * - ``logic`` (27 cocotb cases and the reset test)
      - none
      - 1.8
@@ -200,6 +205,90 @@ tt and ff and 4.2 million at ss, where the jitter cases add about 0.5 million. T
 ramps take 3.1 million of them: six runs (from calibration and from a fine code near the end, at
 three command words) of 1 ms up and 1 ms down, which the ramp rows fix. The adaptive droop of
 10 us, judged over 500 us at three command words, takes 0.4 million.
+
+The bench's CPU minutes in those runs, as it printed them, and their parts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Table decks
+     - Noise decks
+     - Cycle model
+     - cpu_minutes
+   * - tt, former decks
+     - 10.7
+     - 2.9
+     - 6.3
+     - 19.86
+   * - tt, after the cuts
+     - 4.3
+     - 1.6
+     - 8.0
+     - 13.90
+   * - ss, former decks
+     - 11.0
+     - 3.2
+     - 8.1
+     - 22.29
+   * - ss, after the cuts
+     - 4.2
+     - 1.8
+     - 8.6
+     - 14.52
+
+The simulations fell to about 0.43 of their former CPU. The cycle model was not cut. It took 6.3
+to 8.6 minutes a corner, 100 to 130 us a cycle on this machine at a load of 8 to 9. Three corners
+at these figures, with ff taken as tt, come to about 42 CPU minutes against the share of 28. The
+simulations alone are about 18 of them, so the share holds only if the cycle model takes about
+3.4 minutes a corner, less than the ramp runs alone take (5 to 6.5 minutes a corner). That needs a
+faster controller copy or fewer ramp runs, and neither was made here.
+
+The rows moved as follows between the runs with the former decks and after the cuts (model, on
+the schematic tables of each run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, former and after
+     - ss, former and after
+   * - bw_min_mhz
+     - 8.458, 8.217
+     - 3.722, 3.561
+   * - bw_max_mhz
+     - 16.910, 16.711
+     - 7.124, 7.396
+   * - pm_min_deg
+     - 63.69, 63.82
+     - 70.41, 70.15
+   * - bw_check_pct
+     - -16.5, -24.1
+     - -0.4, 3.1
+   * - lock_time_us
+     - 6.18, 6.20
+     - 6.53, 6.52
+   * - ramp_phase_ui, ramp_lol
+     - 0.019, 0.019; 0, 0
+     - 0.123, 0.107; 0, 0
+   * - hop_ramp_phase_ui, hop_ramp_lol, hop_ramp_hops
+     - 0.087, 0.086; 0, 0; 2, 2
+     - 0.133, 0.145; 0, 0; 1, 1
+   * - adaptive_makeup_pct, adaptive_makeup_long_pct
+     - 0.01, 0.01; 0.00, 0.00
+     - 0.01, 0.01; 0.00, 0.00
+   * - jitter_ps
+     -
+     - 2.323, 1.778
+   * - spur_dbc
+     - -115.54, -119.94
+     - -108.99, -106.21
+
+Each command word's bandwidth moved by up to 21% (ss, FCW 19, 4.52 to 3.56 MHz) although its K
+moved by under 0.1%, because the in-lock wander behind the quantiser's gain is taken from one
+8192-cycle run. The jitter moved most: with no device noise the model gave 2.207 ps before and
+0.829 ps after at ss, so the figure follows the noiseless limit cycle more than the tables (see
+the design failures).
 
 Whole CI run
 ------------
