@@ -104,7 +104,7 @@ class Slots:
     once stays at one process a core. A run waiting for a slot holds a shared lock on its
     priority's file, and a run waits while any run of a higher priority does. The loop bench's
     tuning and start decks come first, because its two longest runs wait on them. The short decks
-    of every bench come next, with the model's cycle cases of a minute or less each: the droop and
+    of every bench come next, with the model's cycle cases of about a minute each: the droop and
     mismatch benches have 30 minutes each, and the read-out walk waits on its short decks. The
     loop's settling and transistor runs follow, the longest single runs, and the read-out walk
     comes last, since its many slices of about six minutes fill the cores to the end.
