@@ -233,7 +233,7 @@ The bench's CPU minutes in those runs, as it printed them, and their parts:
      - 22.29
    * - ss, after the cuts
      - 4.2
-     - 1.8
+     - 1.7
      - 8.6
      - 14.52
 
