@@ -192,7 +192,7 @@ against 34 fs at ss.
 
 Three other cuts were looked at and not made:
 
-- The table's five codes fit four coefficients, and the worst fit error was already 1.39 to 1.46%
+- The table's five codes fit four coefficients, and the worst fit error was already 1.32 to 1.46%
   of the period in these runs, so no code can go. The three low-supply codes gave 1.99, 2.31 and
   2.30 per volt at tt, so one code alone would move the sensitivity by up to 10%.
 - The ISF transient already has 20 kicks, the fewest the model takes, and with a 235 fs fit
