@@ -25,16 +25,25 @@ Sharing the cores
 -----------------
 
 ``signoff run`` starts the bench commands eight at a time, in the order of the rows. Each ngspice
-run takes one of eight slots under ``build/slots`` (taken with ``flock``), shared by every bench,
-in four priorities. The loop bench's tuning and start decks take theirs first, because its two
-longest runs wait on them. The short decks of every bench come next: the droop and mismatch
-benches must end within their 30 minutes, and the read-out walk and the model's cycle runs wait on
-their short decks. The loop's settling and transistor runs, the longest single runs at 17 to 23
-CPU minutes, follow, and the read-out walk comes last, its slices of about six minutes filling the
-cores to the end. In the CI run before this order the long runs came second and the short decks
-last; there the model bench's table decks waited behind the walk and finished last, and in
-another CI run the mismatch bench had not finished within its 30 minutes. Each run is
-single-threaded.
+run takes a slot under ``build/slots`` (taken with ``flock``), shared by every bench, in four
+priorities. There is one slot for each core the process may run on (its CPU affinity), so a
+machine with 2 cores runs two at once; ``KAYRA_SLOTS`` sets another count for a run by hand, and a
+count that is not a whole number of at least 1 stops the run. Every Python worker that computes
+takes a slot from the same files, so the model bench's cycle-model cases no longer run beside a
+full set of ngspice runs. In an earlier CI run they took none, and eight ngspice runs at 50 to
+69% of a core each ran beside four model workers.
+
+The loop bench's tuning and start decks take their slots first, because its two longest runs wait
+on them. The short decks of every bench come next, and the model's cycle cases, of a minute or
+less of CPU each, go with them: the droop and mismatch benches must end within their 30 minutes,
+and the read-out walk waits on its short decks. The loop's settling and transistor runs, the
+longest single runs at 17 to 23 CPU minutes, follow, and the read-out walk comes last, its slices
+of about six minutes filling the cores to the end. The cycle cases first took their slots with the
+long runs, and on a machine shared with other work, where short decks kept arriving, they waited
+over 20 minutes without one. In the CI run before
+this order the long runs came second and the short decks last; there the model bench's table
+decks waited behind the walk and finished last, and in another CI run the mismatch bench had not
+finished within its 30 minutes. Each run is single-threaded.
 
 Bench CPU time
 --------------
@@ -77,6 +86,11 @@ schematic tables). The whole CI run is in the last section.
      - tt, ss, ff
      - 13.8, 16.4, 12.6 (42.9 in all)
      - 20
+   * - ``model`` (table decks 4.3, noise decks 1.6, cycle model 8.0 at tt), before the cuts
+       below 19.86 and 22.29
+     - tt, ss
+     - 13.90, 14.52
+     - 28
    * - ``logic`` (27 cocotb cases and the reset test)
      - none
      - 1.8
@@ -149,6 +163,129 @@ constant, measured first at the corner (3.5 ps at tt and ss, 3.0 ps at ff). Agai
 3 ps at four walk points a target at tt (``benches/readout_check.py --part step``, schematic), no F
 or m changed, the phase errors moved by at most 0.0003 UI and CKR by at most 0.113 ps, for 12 to
 14% less CPU.
+
+Model bench
+-----------
+
+The model bench spends its CPU in three parts: eleven ring transients for the table (five codes at
+each temperature end and three at a supply 35 mV low), the noise decks (one ISF transient and
+thirteen short .noise and DC decks) and the cycle model. The ring decks now hold the code lines
+from sources through 2 kohm, as the osc bench does, since no line switches in them. Each table
+code is measured inside a REF phase, clear of the edges, once with REF low and once with REF high,
+and the table takes the mean of the two.
+
+We checked both cuts once against the former decks (kit buffers on the lines, each code measured
+across a REF edge) with ``signoff sim signoff/kayra.toml model`` at tt before and after the change
+(schematic). The ten table codes moved by -0.001 to -0.089% and the three codes at low supply by
++0.001 to -0.041%, and the supply sensitivity by -0.48%. The same runs at ss gave -0.076 to
++0.034%, -0.065 to +0.010% and -0.17%. The ISF deck with source-held lines, run once at the
+former run's code (band 6, fine 172) with its header and netlist, gave the period within
+0.001%, the white-noise period variance 0.28% lower and the flicker coefficient 0.41% lower. In
+the run after the change the noise code moved to fine 171 with the table, and there the flicker
+coefficient came out 17% lower (6.48e-13 against 7.82e-13), so at tt it is set more by the code
+than by the drive. At ss the code stayed at band 2, fine 96, and the white-noise period jitter
+rose by 0.8% and the flicker coefficient fell by 4.3%. The ISF fit's residual is 235 fs at tt
+against 34 fs at ss.
+
+Three other cuts were looked at and not made:
+
+- The table's five codes fit four coefficients, and the worst fit error was already 1.32 to 1.46%
+  of the period in these runs, so no code can go. The three low-supply codes gave 1.99, 2.31 and
+  2.30 per volt at tt, so one code alone would move the sensitivity by up to 10%.
+- The ISF transient already has 20 kicks, the fewest the model takes, and with a 235 fs fit
+  residual at tt we did not shorten its lead-in either.
+- The noise sources feed every corner's bandwidth rows through the in-lock wander, so they are
+  measured at every corner. Only the jitter cases run at ss alone, as before.
+
+The cycle model steps the bit-true controller in Python, about 3.75 million reference cycles at
+tt and ff and 4.2 million at ss, where the jitter cases add about 0.5 million. The temperature
+ramps take 3.1 million of them: six runs (from calibration and from a fine code near the end, at
+three command words) of 1 ms up and 1 ms down, which the ramp rows fix. The adaptive droop of
+10 us, judged over 500 us at three command words, takes 0.4 million.
+
+The bench's CPU minutes in those runs, as it printed them, and their parts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Table decks
+     - Noise decks
+     - Cycle model
+     - cpu_minutes
+   * - tt, former decks
+     - 10.7
+     - 2.9
+     - 6.3
+     - 19.86
+   * - tt, after the cuts
+     - 4.3
+     - 1.6
+     - 8.0
+     - 13.90
+   * - ss, former decks
+     - 11.0
+     - 3.2
+     - 8.1
+     - 22.29
+   * - ss, after the cuts
+     - 4.2
+     - 1.7
+     - 8.6
+     - 14.52
+
+The simulations fell to about 0.43 of their former CPU. The cycle model was not cut. It took 6.3
+to 8.6 minutes a corner, 100 to 130 us a cycle on this machine at a load of 8 to 9. Three corners
+at these figures, with ff taken as tt, come to about 42 CPU minutes against the share of 28. The
+simulations alone are about 18 of them, so the share holds only if the cycle model takes about
+3.4 minutes a corner, less than the ramp runs alone take (5 to 6.5 minutes a corner). That needs a
+faster controller copy or fewer ramp runs, and neither was made here.
+
+The rows moved as follows between the runs with the former decks and after the cuts (model, on
+the schematic tables of each run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, former and after
+     - ss, former and after
+   * - bw_min_mhz
+     - 8.458, 8.217
+     - 3.722, 3.561
+   * - bw_max_mhz
+     - 16.910, 16.711
+     - 7.124, 7.396
+   * - pm_min_deg
+     - 63.69, 63.82
+     - 70.41, 70.15
+   * - bw_check_pct
+     - -16.5, -24.1
+     - -0.4, 3.1
+   * - lock_time_us
+     - 6.18, 6.20
+     - 6.53, 6.52
+   * - ramp_phase_ui, ramp_lol
+     - 0.019, 0.019; 0, 0
+     - 0.123, 0.107; 0, 0
+   * - hop_ramp_phase_ui, hop_ramp_lol, hop_ramp_hops
+     - 0.087, 0.086; 0, 0; 2, 2
+     - 0.133, 0.145; 0, 0; 1, 1
+   * - adaptive_makeup_pct, adaptive_makeup_long_pct
+     - 0.01, 0.01; 0.00, 0.00
+     - 0.01, 0.01; 0.00, 0.00
+   * - jitter_ps
+     -
+     - 2.323, 1.778
+   * - spur_dbc
+     - -115.54, -119.94
+     - -108.99, -106.21
+
+Each command word's bandwidth moved by up to 21% (ss, FCW 19, 4.52 to 3.56 MHz) although its K
+moved by under 0.1%, because the in-lock wander behind the quantiser's gain is taken from one
+8192-cycle run. The jitter moved most: with no device noise the model gave 2.207 ps before and
+0.829 ps after at ss, so the figure follows the noiseless limit cycle more than the tables (see
+the design failures).
 
 Whole CI run
 ------------
