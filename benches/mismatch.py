@@ -21,10 +21,12 @@ CHECK_SHIFT = 0.03               # V, delvtrand on the check devices
 CHECK_TOLERANCE = 1e-3           # V
 
 # SEARCH
-# Eight halvings of a 256 mV span leave a 1 mV bracket, about 0.1 ps of a ring edge. Each step
-# is one decision of all five samplers, clocked once from the reset state.
-SPAN = 0.128                     # V either side of mid-supply
-STEPS = 8
+# Nine halvings of a 500 mV span leave a 1 mV bracket, about 0.1 ps of a ring edge. Each step
+# is one decision of all five samplers, clocked once from the reset state. The span reaches
+# 100 mV from either rail, so a sampler whose trip has moved far is measured rather than stopping
+# the bench.
+SPAN = 0.25                      # V either side of mid-supply
+STEPS = 9
 LEVEL_LEAD = 1.5e-9              # input settles this long before the rising REF edge
 READ_DELAY = 0.15e-9             # decision read after the rising REF edge
 SEARCH_EDGE = 0.1e-9             # the one rising REF edge of a search deck
