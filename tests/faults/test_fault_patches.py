@@ -1,0 +1,36 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+PATCHES = sorted(Path(__file__).parent.glob("*.patch"))
+
+
+def touched(patch):
+    return re.findall(r"^\+\+\+ b/(\S+)", patch.read_text(), re.M)
+
+
+def test_every_fault_has_a_patch():
+    assert PATCHES
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=[patch.stem for patch in PATCHES])
+def test_patch_is_marked(patch):
+    assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=[patch.stem for patch in PATCHES])
+def test_patch_applies_cleanly(patch, tmp_path):
+    files = touched(patch)
+    assert files, f"{patch.name} names no file"
+    for name in files:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
+
+    # No fuzz, so a patch whose context has drifted fails here rather than landing on the wrong lines
+    done = subprocess.run(["patch", "-p1", "--dry-run", "--fuzz=0", "-i", str(patch)], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
