@@ -31,21 +31,20 @@ signoff: setup
 loop readout model logic droop mismatch: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) signoff sim signoff/kayra.toml $@ --corner tt
 
-# Benches held out of the configuration until they fit their CPU share; run outside signoff at
-# every corner (and for osc both temperature ends); need KAYRA_KIT_CELLS
+# Oscillator and code-step benches at every corner of their rows, one run at a time
 osc: setup
-	@test -n "$$KAYRA_KIT_CELLS" || { echo "osc needs KAYRA_KIT_CELLS, an ngspice copy of the kit's code-line buffer"; exit 1; }
+	mkdir -p build
 	for corner in tt ss ff; do for temp in 0 105; do \
-	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) $(VPY) benches/osc.py --corner $$corner --temp $$temp \
-	  || exit 1; done; done | tee build/osc.log
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) signoff sim signoff/kayra.toml osc --corner $$corner \
+	  --at temp=$$temp || exit 1; done; done | tee build/osc.log
 
 codestep: setup
-	@test -n "$$KAYRA_KIT_CELLS" || { echo "codestep needs KAYRA_KIT_CELLS, an ngspice copy of the kit's code-line buffer"; exit 1; }
+	mkdir -p build
 	for corner in tt ss ff; do \
-	  SIGNOFF_CORNER=$$corner PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) $(VPY) benches/codestep.py \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) signoff sim signoff/kayra.toml codestep --corner $$corner \
 	  || exit 1; done | tee build/codestep.log
 
-# Ring shortcut (few cycles at a sixtieth of the period) against 2 ps runs; needs KAYRA_KIT_CELLS
+# Ring shortcut (REF held, two settling cycles at a sixtieth of the period) against 2 ps runs; needs KAYRA_KIT_CELLS
 ring_check: setup
 	@test -n "$$KAYRA_KIT_CELLS" || { echo "ring_check needs KAYRA_KIT_CELLS, an ngspice copy of the kit's code-line buffer"; exit 1; }
 	mkdir -p build

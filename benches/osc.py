@@ -13,7 +13,7 @@ from kayra import osc, spice  # noqa: E402
 # The 43 kit buffers with their extracted parasitics doubled the CPU of a tt deck, and the lines
 # only hold their levels while a code is measured.
 DRIVE = "source"
-PARTS = ((0, 3), (4, 8), (9, 15), (16, 23), (24, 31))  # bands of each transient, each at its own time step
+PART_SPREAD = 1.5        # longest over shortest estimated period in one transient, each at its own step
 ENDS = ((0, 0), (osc.BANDS, osc.FINE_MAX))
 MARGIN = osc.RANGE_MARGIN
 CARRY_TEMP = 105.0       # carries are measured in one run of each corner
@@ -25,34 +25,44 @@ def say(text):
     print(text, flush=True)
 
 
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
 def part_codes(first, last):
     """Every band of a part at fine 0 and 255, led by the slowest code of the band below it."""
     codes = [(band, fine) for band in range(first, last + 1) for fine in (0, osc.FINE_MAX)]
     return ([(first - 1, osc.FINE_MAX)] if first else []) + codes
 
 
-def measure_part(index, codes, folder, corner, estimate, options):
+def measure_part(index, codes, folder, corner, estimate, options, both_first=False):
     """Frequency of each code of one transient in each REF state it was measured in, and the line used."""
-    # Each code is measured in whichever REF state its phase has, and the range and overlap use
-    # its mean over both states, which is what the loop sees. The period step between the states
-    # comes from the codes measured on both sides of an edge, the first of each transient and the
-    # range ends, and is interpolated in period between them.
-    found, used = osc.phase_frequencies(codes, Path(folder) / f"part{index}", corner, estimate, MARGIN,
-                                        both=[code for code in ENDS if code in codes], drive=DRIVE,
-                                        **GUIDE, **options)
+    # REF is held still and each code measured in the state of the moment. The range ends, and
+    # with both_first the part's first code, are measured in both states across a REF toggle, which
+    # gives the period step between the states, interpolated in period for the other codes, so
+    # that every code gets its mean over a reference period, which is what the loop sees.
+    both = ([codes[0]] if both_first else []) + [code for code in ENDS if code in codes]
+    found, used = osc.held_frequencies(codes, Path(folder) / f"part{index}", corner, estimate, MARGIN,
+                                       both=both, drive=DRIVE, **GUIDE, **options)
     if used is not estimate:
         say(f"osc: part {index} ran again on its rough line stretched {used.t0 / estimate.t0:.2f} times")
     return dict(zip(codes, found)), used
 
 
 def measure_bands(folder, corner, estimate, options, jobs):
-    parts = [part_codes(first, last) for first, last in PARTS]
+    parts = osc.band_parts(estimate, PART_SPREAD)
+    codes = [part_codes(first, last) for first, last in parts]
+    order = sorted(range(len(parts)), key=lambda index: -osc.walk_cost(codes[index], estimate))
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(parts)))) as pool:
-        results = list(pool.map(lambda item: measure_part(item[0], item[1], folder, corner, estimate, options),
-                                enumerate(parts)))
+        # the period step between the REF states is taken at both range ends and in the middle part,
+        # since it changes little with the period and each rising toggle costs about 500 time points
+        running = {index: pool.submit(measure_part, index, codes[index], folder, corner, estimate, options,
+                                      index == len(parts) // 2)
+                   for index in order}
+        results = [running[index].result() for index in range(len(parts))]
     found = [states for states, _ in results]
     steps = osc.state_steps([states for part in found for states in part.values()])
-    owner = {band: index for index, (first, last) in enumerate(PARTS) for band in range(first, last + 1)}
+    owner = {band: index for index, (first, last) in enumerate(parts) for band in range(first, last + 1)}
 
     def mean(part, code):
         return osc.state_mean(found[part][code], steps)
@@ -61,7 +71,7 @@ def measure_bands(folder, corner, estimate, options, jobs):
     gaps = [(mean(owner[b + 1], (b, osc.FINE_MAX)), mean(owner[b + 1], (b + 1, 0))) for b in range(osc.BANDS)]
     high = osc.both_states(found[owner[0]][ENDS[0]])
     low = osc.both_states(found[owner[osc.BANDS]][ENDS[1]])
-    return high, low, osc.band_overlaps(ranges, gaps), results[0][1], steps
+    return high, low, osc.band_overlaps(ranges, gaps), results[0][1], steps, len(parts)
 
 
 def main():
@@ -69,7 +79,7 @@ def main():
     parser.add_argument("--corner", choices=CORNERS, default="tt")
     parser.add_argument("--temp", type=float, default=CARRY_TEMP)
     parser.add_argument("--out", default=str(ROOT / "build" / "osc"))
-    parser.add_argument("--jobs", type=int, default=int(os.environ.get("KAYRA_SLOTS", "1")))
+    parser.add_argument("--jobs", type=int, default=cores())
     parser.add_argument("--carries", choices=("auto", "yes", "no"), default="auto")
     args = parser.parse_args()
 
@@ -81,13 +91,13 @@ def main():
 
     # RANGE AND OVERLAP
     try:
-        high, low, overlaps, fastest, steps = measure_bands(folder, corner, estimate, options, args.jobs)
+        high, low, overlaps, fastest, steps, parts = measure_bands(folder, corner, estimate, options, args.jobs)
     except (spice.SimulationError, ValueError) as exc:
         say(f"osc: {exc}")
         say(spice.cpu_line())
         sys.exit(1)
     least, band = osc.least_overlap(overlaps)
-    say(f"osc bench at {corner}, {temp:g} C")
+    say(f"osc bench at {corner}, {temp:g} C, {parts} transients with REF held")
     say(f"f_high_ghz = {high / 1e9:.4f}")
     say(f"f_low_ghz = {low / 1e9:.4f}")
     say(f"overlap_min_pct = {least:.2f}")
@@ -100,7 +110,7 @@ def main():
     if args.carries == "yes" or (args.carries == "auto" and temp == CARRY_TEMP):
         try:
             carries = osc.carry_steps(folder / "carry", corner, estimate=fastest, margin=MARGIN, drive=DRIVE,
-                                      **GUIDE, **options)
+                                      jobs=min(args.jobs, 2), **GUIDE, **options)
         except (spice.SimulationError, ValueError) as exc:
             say(f"osc carries: {exc}")
             say(spice.cpu_line())

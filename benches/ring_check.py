@@ -31,13 +31,23 @@ def reference_period(code, folder, corner):
     return osc.mean_period(waves["time"], waves["p0"], vdd / 2, begin, end, 2 * MEASURE_REF_CYCLES)
 
 
+def lead_of(code):
+    """The code the osc bench measures before this one in its walk, if any."""
+    band, fine = code
+    if fine == 0:
+        return (band - 1, osc.FINE_MAX) if band else None
+    return band, 0
+
+
 def check(corner, folder, jobs):
-    # the osc bench's shortcut, with the code lines from sources, where the reference has kit buffers
+    # the osc bench's shortcut: REF held, the lines from sources, each code after the one the
+    # bench measures before it and in both REF states; the reference has kit buffers and REF running
     def shortcut(item):
         index, code = item
-        found, _ = osc.phase_frequencies([code], folder / f"short{index}", corner, both=[code], drive="source",
-                                         **osc.COARSE_GUIDE)
-        return osc.both_states(found[0]), found[0][True] / found[0][False] - 1.0
+        codes = [lead for lead in [lead_of(code)] if lead] + [code]
+        found, _ = osc.held_frequencies(codes, folder / f"short{index}", corner, both=[code], drive="source",
+                                        **osc.COARSE_GUIDE)
+        return osc.both_states(found[-1]), found[-1][True] / found[-1][False] - 1.0
 
     def fine(item):
         index, code = item

@@ -1,6 +1,6 @@
 import re
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -14,91 +14,57 @@ MOVE_CYCLES = 1          # spare periods after an unjudged code move
 START_CYCLES = 2         # the ring starts at once from alternate levels
 END_CYCLES = 1           # spare periods at the end of a walk
 POOL_LEAST = 5           # settled periods each code needs across its walk
-SETTLE_LIMIT = 0.5       # percent, largest departure of a settled period from its code's median at REF low
+SETTLE_LIMIT = 0.5       # percent, largest departure of a settled period from its code's median
 CALIBRATION_MARGIN = 1.6  # rough tuning line against the ring, for the calibration only
-NOMINAL_RATIO = 0.01     # REF load on the period, for placing the steps only
-REF_EDGE = 1e-9          # first rising REF edge at the pin
-RATIO_LIMIT = 0.05       # largest believable change of period with the REF state
-RATIO_SPREAD = 1.0       # least summed square spread of the REF-high fraction inside each code
 GAP_LIMIT = 2.0 / POINTS  # largest hole left by the measured step phases in the cycle
 MOVE_PHASE = 0.5         # unjudged moves sit mid-period, clear of the edges
 TOP, BOTTOM = 240, 15    # fine codes at which the logic hops
 LINE_LOAD = 2e-15        # output flop node and its wire, behind the 1 kohm flop drive
 GUIDE_SPAN = 60e-12      # kit buffer delay and bank settling after a code change
 GUIDE_SPACING = 7.5e-12  # between guide corners where the maximum step is already short
-DENSE_SPACING = 5e-12    # between guide corners through REF edges and code changes otherwise
-CORE_SPACING = 2e-12     # between guide corners through the REF ramp and the receiver's switching
-CORE_SPAN = 40e-12       # that part of each REF edge, from its mid-swing at the pin
-DENSE_ABOVE = 2.5e-12    # maximum step above which the edges and changes need dense corners
+DENSE_SPACING = 5e-12    # between guide corners through code changes otherwise
+DENSE_ABOVE = 2.5e-12    # maximum step above which the changes need dense corners
 PILOT_POINTS = range(2)  # points whose walks measure every code before the others are placed
+HOLD_TIME = 30e-9        # one hop of each band set held this long
+HOLD_LIMIT = 0.1         # percent, band a held hop's periods must settle into
+HOLD_TAIL = 5            # last periods of a hold that give its settled period
 
 
-# EDGES AND REF STATE
+# SETTLED PERIODS
 
-def high_fractions(edges, rises, falls, high_at_start=False):
-    """Fraction of each period between successive edges spent with REF high."""
-    edges = measure.edge_times(edges)
-    rises, falls = measure.edge_times(rises, "REF rises"), measure.edge_times(falls, "REF falls")
-    if edges.size < 2:
-        raise ValueError("fewer than two edges, so no period")
-    toggles = sorted([(t, True) for t in rises] + [(t, False) for t in falls])
-    intervals, opened = [], -np.inf if high_at_start else None
-    for time, rising in toggles:
-        if rising == (opened is not None):
-            raise ValueError(f"REF {'rises' if rising else 'falls'} twice in a row at {time * 1e9:.4f} ns")
-        if rising:
-            opened = time
-        else:
-            intervals.append((opened, time))
-            opened = None
-    if opened is not None:
-        intervals.append((opened, np.inf))
-    starts, stops = edges[:-1], edges[1:]
-    high = np.zeros(starts.size)
-    for begin, end in intervals:
-        high += np.clip(np.minimum(stops, end) - np.maximum(starts, begin), 0.0, None)
-    return high / (stops - starts)
-
-
-def normalized(periods, fractions, ratio):
-    """Periods brought to the REF-low state, the load of the samplers while REF is high taken out."""
-    return np.asarray(periods) / (1.0 + ratio * np.asarray(fractions))
-
-
-def fit_ratio(groups):
-    """Relative period change from REF low to REF high, fitted over the settled periods of each code.
-
-    Each group is (periods, fractions) at one code. The log periods take one intercept a code
-    and a common slope, so only the spread of the REF-high fraction inside each group counts.
-    """
-    spread, product = 0.0, 0.0
-    for periods, fractions in groups:
-        periods, fractions = np.asarray(periods, float), np.asarray(fractions, float)
-        if periods.shape != fractions.shape or periods.size == 0:
-            raise ValueError("each group needs one REF fraction a period")
-        if not (np.all(np.isfinite(periods)) and np.all(periods > 0) and np.all(np.isfinite(fractions))):
-            raise ValueError("periods must be finite and positive, fractions finite")
-        if np.any(fractions < 0) or np.any(fractions > 1):
-            raise ValueError("REF-high fractions must lie in 0..1")
-        centred = fractions - fractions.mean()
-        spread += float(np.sum(centred ** 2))
-        product += float(np.sum(centred * (np.log(periods) - np.log(periods).mean())))
-    if spread < RATIO_SPREAD:
-        raise spice.SimulationError(
-            f"settled periods span too little of the REF cycle to fit its load (spread {spread:.3f})")
-    ratio = float(np.expm1(product / spread))
-    if abs(ratio) > RATIO_LIMIT:
-        raise spice.SimulationError(f"fitted REF load changes the period by {100 * ratio:.2f}%")
-    return ratio
-
-
-def settled_level(periods, fractions, ratio):
-    """Median settled period at REF low and the largest departure from it in percent."""
-    level = normalized(periods, fractions, ratio)
+def settled_level(periods):
+    """Median settled period and the largest departure from it in percent."""
+    level = np.asarray(periods, dtype=float)
     if level.size == 0 or not np.all(np.isfinite(level)) or np.any(level <= 0):
         raise ValueError("settled periods must be a finite, positive, non-empty list")
     middle = float(np.median(level))
     return middle, 100.0 * float(np.max(np.abs(level / middle - 1.0)))
+
+
+def settling(periods, index, limit=HOLD_LIMIT, tail=HOLD_TAIL):
+    """How the periods after a change held to the end of the record settle.
+
+    Period `index` holds the change. The settled period is the mean of the last `tail`, and the
+    result is (settled period, departure of each period after the change from it in percent,
+    the period after the change, counted from one, from which every one stays within `limit`).
+    Periods of the tail
+    that still spread by more than half the limit have not settled, which raises.
+    """
+    periods = np.asarray(periods, dtype=float)
+    if periods.ndim != 1 or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise ValueError("periods must be a finite, positive list")
+    if not (isinstance(index, (int, np.integer)) and 0 <= index) or not limit > 0 or tail < 2:
+        raise ValueError("the change must hold a period of the list, with a positive limit and a tail of two")
+    after = periods[index + 1:]
+    if after.size < tail + 2:
+        raise spice.SimulationError(f"{after.size} periods after the change, need {tail + 2}")
+    settled = float(np.mean(after[-tail:]))
+    departure = 100.0 * (after / settled - 1.0)
+    if np.ptp(departure[-tail:]) > limit / 2:
+        raise spice.SimulationError(f"the last {tail} periods of the hold spread "
+                                    f"{np.ptp(departure[-tail:]):.3f}%, so it has not settled")
+    outside = np.flatnonzero(np.abs(departure) > limit)
+    return settled, departure, int(outside[-1]) + 2 if outside.size else 1
 
 
 # ONE STEP
@@ -117,25 +83,21 @@ class StepFigure:
     short_pct: float   # worst period of the window against the shorter settled period
     worst: int         # that period, counted from the one holding the step
     phase: float
-    before: float      # s, settled periods at REF low
+    before: float      # s, settled periods
     after: float
 
 
-def short_pct(periods, fractions, window, ratio, before, after):
-    """Shortfall of the worst judged period, in percent of the shorter settled period at REF low."""
+def short_pct(periods, window, before, after):
+    """Shortfall of the worst judged period, in percent of the shorter settled period."""
     periods = np.asarray(periods, dtype=float)
-    fractions = np.asarray(fractions, dtype=float)
-    if periods.shape != fractions.shape:
-        raise ValueError("one REF fraction a period is needed")
-    if not (np.all(np.isfinite(periods)) and np.all(periods > 0)):
+    if periods.ndim != 1 or not (np.all(np.isfinite(periods)) and np.all(periods > 0)):
         raise ValueError("periods must be finite and positive")
     if not (np.isfinite(before) and np.isfinite(after) and before > 0 and after > 0):
         raise ValueError("settled periods must be finite and positive")
     judged = list(window.judged())
     if judged[0] < 0 or judged[-1] >= periods.size:
         raise ValueError(f"periods {judged[0]}..{judged[-1]} lie outside the {periods.size} measured")
-    level = normalized(periods, fractions, ratio)
-    shortfall = 100.0 * (1.0 - level[judged] / min(before, after))
+    shortfall = 100.0 * (1.0 - periods[judged] / min(before, after))
     worst = int(np.argmax(shortfall))
     return StepFigure(float(shortfall[worst]), judged[worst] - window.index, window.phase, before, after)
 
@@ -210,11 +172,6 @@ class Plan:
 PLANS = (Plan("middle", fine_band=16, hop_band=15), Plan("fastest", fine_band=0, hop_band=0))
 
 
-def ref_high(time, first=REF_EDGE):
-    """REF state at the pin at a time, from its first rising edge and its 50% duty."""
-    return time >= first and (time - first) % osc.REF_PERIOD < osc.REF_PERIOD / 2
-
-
 def target_phase(change, phases=None):
     """Planned phase of a change: its own point, or where `phases` puts that point."""
     if change is None:
@@ -248,54 +205,19 @@ def rest_phases(walk, times, edges, points):
     return phases
 
 
-def next_toggle(time, first=REF_EDGE):
-    """First REF edge at the pin after a time."""
-    if time < first:
-        return first
-    half = osc.REF_PERIOD / 2
-    toggle = first + (np.floor((time - first) / half) + 1) * half
-    # rounding can put a time that sits on an edge just below it
-    return toggle if toggle > time else toggle + half
-
-
-def advance(period, ratio, start, cycles):
-    """Time at which a ring at a settled period, lengthened by the REF load while REF is high, has run
-    `cycles` from `start`."""
-    if cycles < 0:
-        raise ValueError(f"the ring cannot run {cycles} cycles")
-    time, left = start, cycles
-    while True:
-        length = period * (1.0 + (ratio if ref_high(time) else 0.0))
-        toggle = next_toggle(time)
-        if time + left * length <= toggle:
-            return time + left * length
-        left -= (toggle - time) / length
-        time = toggle
-
-
-def cycles_between(period, ratio, start, stop):
-    """Cycles a ring at a settled period, with the REF load, runs from start to stop."""
-    cycles, time = 0.0, start
-    while time < stop:
-        end = min(next_toggle(time), stop)
-        cycles += (end - time) / (period * (1.0 + (ratio if ref_high(time) else 0.0)))
-        time = end
-    return cycles
-
-
 def segment_keys(walk):
     """The change that opens each segment, by the codes on both sides of it, and the ring's start."""
     return [("start", tuple(walk.codes[0]))] + [(tuple(walk.codes[position - 1]), tuple(walk.codes[position]))
                                                 for position in range(1, len(walk.codes))]
 
 
-def schedule(walk, period, ratio=NOMINAL_RATIO, corrections=None, phases=None):
+def schedule(walk, period, corrections=None, phases=None):
     """Change times of a walk and its stop time, from a period for each code.
 
     The ring's phase is carried from change to change, so that each change lands at its own phase
     after whole settled periods. The ring starts with a rising edge near time zero. Corrections, in
     cycles by segment key, are what the ring ran beyond the plan in a segment of a pilot walk, from
-    the periods that hold a change, the unsettled period after it and the REF load's error.
+    the periods that hold a change and the unsettled period after it.
     """
     corrections = corrections or {}
     keys = segment_keys(walk)
@@ -311,7 +233,9 @@ def schedule(walk, period, ratio=NOMINAL_RATIO, corrections=None, phases=None):
         else:
             target = np.floor(phase) + whole + target_phase(walk.changes[position], phases)
         run = target - phase - corrections.get(keys[position - 1], 0.0)
-        time = advance(period(*walk.codes[position - 1]), ratio, time, run)
+        if run < 0:
+            raise ValueError(f"a correction of {corrections[keys[position - 1]]:.2f} cycles leaves no segment")
+        time += run * period(*walk.codes[position - 1])
         phase = target
         times.append(time)
     return times[:-1], times[-1]
@@ -326,7 +250,7 @@ def ring_phase(edges, time):
     return index + (time - edges[index]) / (edges[index + 1] - edges[index])
 
 
-def corrections_of(decks, period, ratio):
+def corrections_of(decks, period):
     """Mean of what the ring ran beyond the plan in each kind of segment of the pilot decks, in cycles."""
     found = {}
     for deck in decks:
@@ -334,7 +258,7 @@ def corrections_of(decks, period, ratio):
         time, phase = 0.0, 0.0
         for position, moment in enumerate(deck.times):
             actual = ring_phase(deck.edges, moment)
-            planned = cycles_between(period(*deck.walk.codes[position]), ratio, time, moment)
+            planned = (moment - time) / period(*deck.walk.codes[position])
             found.setdefault(keys[position], []).append(actual - phase - planned)
             time, phase = moment, actual
     return {key: float(np.mean(values)) for key, values in found.items()}
@@ -412,14 +336,13 @@ class Line:
         return int(round((self.top - self.top_fast) / self.slope()))
 
 
-def settled_in(edges, fractions, start, stop, skip, ratio=NOMINAL_RATIO):
-    """Mean of the last two whole periods in [start, stop] after `skip` whole ones, at REF low."""
+def settled_in(edges, start, stop, skip):
+    """Mean of the last two whole periods in [start, stop] after `skip` whole ones."""
     inside = np.flatnonzero((edges[:-1] >= start) & (edges[1:] <= stop))
     if inside.size < skip + 2:
         raise spice.SimulationError(f"{inside.size} whole periods in {start * 1e9:.3f}..{stop * 1e9:.3f} ns, "
                                     f"need {skip + 2}")
-    chosen = inside[-2:]
-    return float(np.mean(normalized(np.diff(edges)[chosen], fractions[chosen], ratio)))
+    return float(np.mean(np.diff(edges)[inside[-2:]]))
 
 
 def calibrate(plan, folder, corner, estimate, options):
@@ -431,8 +354,8 @@ def calibrate(plan, folder, corner, estimate, options):
     deck = run_deck(Deck(plan, walk, times[:-1], times[-1]), Path(folder) / f"{plan.name}_line", corner,
                     osc.step_for(codes, estimate), options)
     bounds = [0.0] + times
-    periods = [settled_in(deck.edges, deck.fractions, bounds[i], bounds[i + 1],
-                          START_CYCLES if i == 0 else MOVE_CYCLES) for i in range(len(codes))]
+    periods = [settled_in(deck.edges, bounds[i], bounds[i + 1], START_CYCLES if i == 0 else MOVE_CYCLES)
+               for i in range(len(codes))]
     return Line(low, bottom=periods[2], top=periods[1], top_fast=periods[0])
 
 
@@ -445,36 +368,22 @@ class Deck:
     times: list
     stop: float
     edges: np.ndarray = None
-    fractions: np.ndarray = None
 
 
-def guide_times(changes, stop, max_step, first_ref=REF_EDGE):
-    """Corners of the guide source through each code change and each REF edge with its decisions.
+def guide_times(changes, stop, max_step):
+    """Corners of the guide source through each code change.
 
     Every corner is a breakpoint, after which the solver cuts its step to a tenth of the distance to
     the next one and doubles it back, so corners 5 ps apart give steps of 0.5 to 2 ps and cost about
-    four points each. A middle-band tt deck at a 6.5 ps maximum step stopped 20 ps into the first
-    REF edge with corners 7.5 ps apart, and the same deck at ff and 0 C stopped 17 ps into it with
-    them 5 ps apart, so the ramp and the receiver keep corners 2 ps apart. The fastest decks, at
-    steps under 2.5 ps, ran through every corner with corners 7.5 ps apart.
+    four points each. The fastest decks, at steps under 2.5 ps, ran through every change with
+    corners 7.5 ps apart.
     """
-    if max_step > DENSE_ABOVE:
-        core, dense = CORE_SPACING, DENSE_SPACING
-    else:
-        core = dense = GUIDE_SPACING
-    spans = [(time - 5e-12, time + GUIDE_SPAN, dense) for time in changes]
-    edge, rising = first_ref, True
-    while edge < stop:
-        spans += [(edge - 20e-12, edge + CORE_SPAN, core),
-                  (edge + CORE_SPAN, edge + osc.EDGE_GUARD + 40e-12, dense)]
-        if rising:
-            spans.append((edge + osc.EDGE_GUARD + 40e-12, edge + osc.DECISION_SPAN, GUIDE_SPACING))
-        edge += osc.REF_PERIOD / 2
-        rising = not rising
-    points = sorted(t for begin, end, step in spans for t in np.arange(begin, end, step) if 0 < t < stop)
+    spacing = DENSE_SPACING if max_step > DENSE_ABOVE else GUIDE_SPACING
+    points = sorted(t for time in changes for t in np.arange(time - 5e-12, time + GUIDE_SPAN, spacing)
+                    if 0 < t < stop)
     kept = []
     for t in points:
-        if not kept or t - kept[-1] >= core / 2:
+        if not kept or t - kept[-1] >= spacing / 2:
             kept.append(t)
     return kept
 
@@ -488,7 +397,8 @@ def static_lines(codes):
 def deck_text(deck, header, netlist, max_step):
     codes = deck.walk.codes
     windows = [(start, start, end) for start, end in zip([0.0] + list(deck.times), list(deck.times) + [deck.stop])]
-    text = osc.bench_deck(codes, windows, header, netlist, ("p0", "ref"), "codestep.txt", max_step, REF_EDGE)
+    # REF is held low through the walk, so the samplers load the ring alike in every period
+    text = osc.bench_deck(codes, windows, header, netlist, ("p0",), "codestep.txt", max_step, toggles=[])
 
     # guide corners
     found = re.findall(r"^Vguide .*$", text, re.M)
@@ -517,55 +427,61 @@ def run_deck(deck, folder, corner, max_step, options):
     header = spice.corner_header(corner, **options)
     netlist = spice.netlist_text(["ring", "sampler", "refrx", osc.BUFFER])
     spice.run(deck_text(deck, header, netlist, max_step), folder, "codestep", stop_ns=deck.stop * 1e9)
-    waves = spice.read_wrdata(Path(folder) / "codestep.txt", ["p0", "ref"])
-    vdd = osc.supply_of(header)
-    time = waves["time"]
-    deck.edges = measure.crossings(time, waves["p0"], vdd / 2, "rise")
-    rises = measure.crossings(time, waves["ref"], vdd / 2, "rise")
-    falls = measure.crossings(time, waves["ref"], vdd / 2, "fall")
-    deck.fractions = high_fractions(deck.edges, rises, falls, bool(waves["ref"][0] > vdd / 2))
+    waves = spice.read_wrdata(Path(folder) / "codestep.txt", ["p0"])
+    deck.edges = measure.crossings(waves["time"], waves["p0"], osc.supply_of(header) / 2, "rise")
     return deck
 
 
 # JUDGING
 
 @dataclass(frozen=True)
+class Hold:
+    before: tuple      # code ahead of the held hop
+    after: tuple       # code held after it
+    change: int        # period that holds the hop
+    settled: float     # s, mean of the hold's last periods
+    departure: tuple   # percent, each period after the hop against the settled period
+    cycles: int        # period after the hop, from one, from which all stay within HOLD_LIMIT
+
+    def second_pct(self):
+        """Departure of the second period after the hop from the settled period, in percent."""
+        return float(abs(self.departure[1]))
+
+
+@dataclass(frozen=True)
 class PlanResult:
     plan: Plan
     hop: int
-    ratio: float
     figures: dict      # (kind, direction) -> list of (point, StepFigure)
     recentre: tuple    # settled period change across each hop in fine codes, into the slower band first
-    residual: float    # largest departure of a settled period from its code's median at REF low, percent
+    residual: float    # largest departure of a settled period from its code's median, percent
     short_segments: int
+    hold: Hold = None
 
 
-def settled_levels(plan, found, ratio=None, least=POOL_LEAST):
-    """REF load, fitted unless given, and each code's settled period at REF low over all decks given."""
+def settled_levels(plan, found, least=POOL_LEAST):
+    """Each code's settled period over all decks given, and the largest departure from it in percent."""
     groups = {}
     for deck, windows in found:
         periods = np.diff(deck.edges)
         for code, pool in windows.pools.items():
-            before = groups.get((deck.walk.name, code), (np.array([]), np.array([])))
-            groups[deck.walk.name, code] = (np.concatenate([before[0], periods[pool]]),
-                                            np.concatenate([before[1], deck.fractions[pool]]))
-    for (name, code), (periods, _) in groups.items():
+            key = (deck.walk.name, code)
+            groups[key] = np.concatenate([groups.get(key, np.array([])), periods[pool]])
+    for (name, code), periods in groups.items():
         if periods.size < least:
             raise spice.SimulationError(f"{plan.name} {name} walk: code {code} has {periods.size} settled "
                                         f"periods, need {least}")
-    if ratio is None:
-        ratio = fit_ratio(groups.values())
     levels, residual = {}, 0.0
-    for key, (periods, fractions) in groups.items():
-        levels[key], departure = settled_level(periods, fractions, ratio)
+    for key, periods in groups.items():
+        levels[key], departure = settled_level(periods)
         residual = max(residual, departure)
-    return ratio, levels, residual
+    return levels, residual
 
 
 def judge(plan, decks, hop):
-    """Figures of every judged step of one plan, with the REF load fitted over all its settled periods."""
+    """Figures of every judged step of one plan, against each code's settled period over all its walks."""
     found = [(deck, walk_windows(deck.edges, deck.times, deck.walk)) for deck in decks]
-    ratio, levels, residual = settled_levels(plan, found)
+    levels, residual = settled_levels(plan, found)
     if residual > SETTLE_LIMIT:
         raise spice.SimulationError(f"{plan.name}: a settled period departs {residual:.2f}% from its code's "
                                     f"median, so the walk does not settle between steps")
@@ -577,11 +493,48 @@ def judge(plan, decks, hop):
             before = levels[deck.walk.name, tuple(deck.walk.codes[position - 1])]
             after = levels[deck.walk.name, tuple(deck.walk.codes[position])]
             change = deck.walk.changes[position]
-            figure = short_pct(periods, deck.fractions, window, ratio, before, after)
+            figure = short_pct(periods, window, before, after)
             figures.setdefault((change.kind, change.direction), []).append((change.point, figure))
     recentre = hop_error(plan, hop, {code: level for (name, code), level in levels.items() if name == "hop"})
     short = sum(windows.short_segments for _, windows in found)
-    return PlanResult(plan, hop, ratio, figures, recentre, residual, short)
+    return PlanResult(plan, hop, figures, recentre, residual, short)
+
+
+# HELD HOP
+
+def held_hop(plan, hop):
+    """The hop of a band set that releases the most band lines, whose plates settle slowest.
+
+    Returns its codes before and after and its direction; a tie goes to the hop into the faster band.
+    """
+    start, faster, top, slower = plan.hop_codes(hop)
+    hops = [(start, faster), (top, slower)]
+    counts = [sum(line.startswith("b") for line in osc.released(before, after)) for before, after in hops]
+    before, after = hops[int(counts[1] > counts[0])]
+    return before, after, f"{before[0]}->{after[0]}"
+
+
+def hold_walk(plan, hop):
+    before, after, direction = held_hop(plan, hop)
+    return Walk("hold", [before, after], [None, Change("settle", direction, 0)])
+
+
+def hold_schedule(walk, period, hold=HOLD_TIME):
+    """Change time and stop of a held hop: the hop mid-period after the start, then `hold` seconds."""
+    whole = START_CYCLES + SETTLED_CYCLES + 1
+    change = (whole + MOVE_PHASE) * period(*walk.codes[0])
+    return [change], change + hold
+
+
+def judge_hold(deck):
+    """Settling of the periods after the held hop, to the end of its record."""
+    edges = measure.edge_times(deck.edges)
+    moment = deck.times[0] + osc.EDGE / 2
+    index = int(np.searchsorted(edges, moment, side="right")) - 1
+    if index < START_CYCLES or index >= edges.size - 1:
+        raise spice.SimulationError("the held hop lies outside the rising edges of the record")
+    settled, departure, cycles = settling(np.diff(edges), index)
+    return Hold(tuple(deck.walk.codes[0]), tuple(deck.walk.codes[1]), index, settled, tuple(departure), cycles)
 
 
 def hop_error(plan, hop, levels):
@@ -602,32 +555,41 @@ def run_plan(plan, folder, corner, estimate, options):
     line = calibrate(plan, folder, corner, estimate, options)
     hop = line.hop()
 
-    def walked(walk, period, ratio, corrections, phases, part):
-        times, stop = schedule(walk, period, ratio, corrections, phases)
+    def walked(walk, period, corrections, phases, part):
+        times, stop = schedule(walk, period, corrections, phases)
         return run_deck(Deck(plan, walk, times, stop), Path(folder) / f"{plan.name}_{walk.name}_{part}", corner,
+                        osc.step_for(walk.codes, line), options)
+
+    def held():
+        walk = hold_walk(plan, hop)
+        times, stop = hold_schedule(walk, line.period)
+        return run_deck(Deck(plan, walk, times, stop), Path(folder) / f"{plan.name}_hold", corner,
                         osc.step_for(walk.codes, line), options)
 
     # The straight line misses the fine bank's bow by up to 0.5%, and the periods that hold a hop
     # run up to 1% off, which moved the steps 0.02 to 0.03 of a period a round at tt. The pilot walks
-    # measure every code and segment, and the rest are placed from them.
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        pilots = list(pool.map(lambda walk: walked(walk, line.period, NOMINAL_RATIO, None, None, "pilot"),
+    # measure every code and segment, and the rest are placed from them. The held hop is the
+    # longest run, so it starts first.
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        holding = pool.submit(held)
+        pilots = list(pool.map(lambda walk: walked(walk, line.period, None, None, "pilot"),
                                plan.walks(hop, PILOT_POINTS)))
-    found = [(deck, walk_windows(deck.edges, deck.times, deck.walk)) for deck in pilots]
-    ratio, levels, _ = settled_levels(plan, found, NOMINAL_RATIO, least=1)
+        found = [(deck, walk_windows(deck.edges, deck.times, deck.walk)) for deck in pilots]
+        levels, _ = settled_levels(plan, found, least=1)
 
-    def placed(walk):
-        def period(*code):
-            return levels[walk.name, code]
+        def placed(walk):
+            def period(*code):
+                return levels[walk.name, code]
 
-        pilot = next(deck for deck in pilots if deck.walk.name == walk.name)
-        phases = rest_phases(pilot.walk, pilot.times, pilot.edges, PILOT_POINTS)
-        return walked(walk, period, ratio, corrections_of([pilot], period, ratio), phases, "rest")
+            pilot = next(deck for deck in pilots if deck.walk.name == walk.name)
+            phases = rest_phases(pilot.walk, pilot.times, pilot.edges, PILOT_POINTS)
+            return walked(walk, period, corrections_of([pilot], period), phases, "rest")
 
-    rest = [point for point in range(POINTS) if point not in PILOT_POINTS]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+        rest = [point for point in range(POINTS) if point not in PILOT_POINTS]
         decks = list(pool.map(placed, plan.walks(hop, rest)))
-    return judge(plan, pilots + decks, hop)
+        hold = judge_hold(holding.result())
+    result = judge(plan, pilots + decks, hop)
+    return replace(result, hold=hold)
 
 
 def check_phases(result):

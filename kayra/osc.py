@@ -25,6 +25,8 @@ PAD_LOAD = 50e-15        # reference pin with its ESD
 REF_LOAD = 2e-15         # parity flop and retimer clocks beside the samplers
 STEPS_PER_PERIOD = 60
 SETTLE_CYCLES = 2
+HELD_SETTLE = 2         # cycles after a code switch while REF is held
+RELEASE_SETTLE = 0.0    # s, more after a switch that releases a line
 MEASURE_CYCLES = 2
 START_CYCLES = 4         # extra cycles for the first code, while the ring starts up
 EDGE_GUARD = 80e-12      # receiver delay after a REF edge at the pin, enough after a falling one
@@ -305,41 +307,81 @@ def guide_lines(first_edge, stop, switches=(), step=GUIDE_STEP, decision_step=No
     the step near 3 ps by its truncation error, with no breakpoints, stopped a tt run 18 ps into
     a rising edge too.
     """
+    edges, edge, rising = [], first_edge, True
+    while edge < stop:
+        edges.append((edge, rising))
+        edge += REF_PERIOD / 2
+        rising = not rising
+    return edge_guide(edges, stop, switches, step, decision_step, core_step)
+
+
+def edge_guide(edges, stop, switches=(), step=GUIDE_STEP, decision_step=None, core_step=None):
+    """Guide source through the given (time, rising) REF edges and code switches, as in guide_lines."""
     decision_step = 2.5 * step if decision_step is None else decision_step
     core_step = step if core_step is None else core_step
     points = []
     for switch in switches:
         points += list(np.arange(switch - step, switch + EDGE + SWITCH_SPAN, step))
-    edge, rising = first_edge, True
-    while edge < stop:
+    for edge, rising in edges:
         points += list(np.arange(edge - 20e-12, edge + CORE_SPAN, core_step))
         points += list(np.arange(edge + CORE_SPAN, edge + EDGE_GUARD + 40e-12, step))
         if rising:
             points += list(np.arange(edge + EDGE_GUARD + 40e-12, edge + DECISION_SPAN, decision_step))
-        edge += REF_PERIOD / 2
-        rising = not rising
     points = np.unique(np.round(np.array([t for t in points if 0 < t < stop]), 16))
     if not len(points):
         return []
     points = points[np.append(True, np.diff(points) > min(step, decision_step, core_step) / 4)]
-    return ["* TIME POINTS THROUGH THE REF EDGES",
+    return ["* TIME POINTS THROUGH THE REF EDGES AND CODE SWITCHES",
             "Vguide guide 0 PWL(0 0 " + " ".join(f"{t:.5e} 0" for t in points) + ")",
             "Rguide guide 0 1k"]
 
 
+def held_reference_lines(toggles):
+    """REF at the pin held low, then toggled at each mid-swing time given, with 30 ps edges.
+
+    The pin, its 50 ohm source and the receiver are those of reference_lines.
+    """
+    toggles = [float(t) for t in toggles]
+    if any(t <= REF_EDGE for t in toggles) or np.any(np.diff(toggles) <= REF_EDGE):
+        raise ValueError("REF toggles must be positive, rising in time and an edge apart")
+    if not toggles:
+        source = "Vref ref_src 0 0"
+    else:
+        points, level = ["0 0"], 0
+        for toggle in toggles:
+            points += [f"{toggle - REF_EDGE / 2:.5e} {{{'vdd' if level else 0}}}",
+                       f"{toggle + REF_EDGE / 2:.5e} {{{0 if level else 'vdd'}}}"]
+            level = 1 - level
+        source = "Vref ref_src 0 PWL(" + " ".join(points) + ")"
+    return ["* REFERENCE, HELD STILL BETWEEN TOGGLES", source,
+            f"Rref ref_src ref_in {PAD_SOURCE:g}",
+            f"Cpad ref_in 0 {PAD_LOAD:.3e}",
+            "Xrefrx ref_in ref vdd 0 refrx",
+            f"Cref ref 0 {REF_LOAD:.3e}",
+            "Cwref ref 0 {wire_c}"]
+
+
 def bench_deck(codes, windows, header, netlist, save_nodes=("p0",), data="waves.txt", max_step=2e-12,
-               ref_edge=None, drive="buffer", guide_step=GUIDE_STEP, decision_step=None, core_step=None):
+               ref_edge=None, drive="buffer", guide_step=GUIDE_STEP, decision_step=None, core_step=None,
+               toggles=None):
+    """Deck of a code walk. REF runs at 250 MHz from ref_edge, or with toggles given is held
+    low and toggled only at those times."""
     if drive not in DRIVES:
         raise ValueError(f"code line drive must be one of {DRIVES}, got {drive!r}")
     stop = windows[-1][2]
     ref_edge = windows[0][1] if ref_edge is None else ref_edge
     lines = [header, netlist, "", "* SUPPLY", "Vdd vdd 0 {vdd}", ""]
-    lines += reference_lines(ref_edge)
     # Without a buffer to soften them, the 10 ps line edges stopped a tt run at a 7 ps step
     # while all twelve fine lines switched, and the same run passed at 3 ps. Behind the kit
     # buffers a coarse tuning deck at ss stopped 32 ps after the same switch at a 10 ps step.
     switches = [start for start, _, _ in windows[1:]]
-    lines += guide_lines(ref_edge, stop, switches, guide_step, decision_step, core_step)
+    if toggles is None:
+        lines += reference_lines(ref_edge)
+        lines += guide_lines(ref_edge, stop, switches, guide_step, decision_step, core_step)
+    else:
+        lines += held_reference_lines(toggles)
+        edges = [(toggle, number % 2 == 0) for number, toggle in enumerate(toggles)]
+        lines += edge_guide(edges, stop, switches, guide_step, decision_step, core_step)
     lines += ["", "* CODE LINES"]
     lines += line_sources(codes, windows)
     for line in LINES:
@@ -381,7 +423,7 @@ def supply_of(header):
 
 def run_codes(codes, folder, corner="tt", estimate=None, margin=1.6, name="osc", save_nodes=("p0",),
               windows=None, ref_edge=None, max_step=None, drive="buffer", guide_step=GUIDE_STEP,
-              decision_step=None, core_step=None, **options):
+              decision_step=None, core_step=None, toggles=None, **options):
     """Run one transient through a list of codes and return the waveforms, windows, supply and log.
 
     Windows, the first REF edge and the maximum step may be given, otherwise the codes straddle
@@ -399,7 +441,7 @@ def run_codes(codes, folder, corner="tt", estimate=None, margin=1.6, name="osc",
     data = f"{name}.txt"
     deck = bench_deck(codes, windows, header, netlist, save_nodes, data,
                       max_step or step_for(codes, estimate), ref_edge, drive, guide_step, decision_step,
-                      core_step)
+                      core_step, toggles)
     log = spice.run(deck, folder, name, stop_ns=windows[-1][2] * 1e9)
     waves = spice.read_wrdata(f"{folder}/{data}", list(save_nodes))
     return waves, windows, supply_of(header), log
@@ -447,89 +489,6 @@ class Span:
     high: bool         # REF high at the pin
 
 
-def phase_of(time, first_rise):
-    """REF phase holding a time: -1 before the first rising edge, then one for each half period."""
-    if time < first_rise:
-        return -1
-    return int((time - first_rise) // (REF_PERIOD / 2))
-
-
-def phase_bounds(phase, first_rise):
-    """Part of a REF phase a period may be measured in, from a guard after its edge to the next edge.
-
-    The guard is RISE_GUARD after a rising edge and EDGE_GUARD after a falling one.
-    """
-    if phase < 0:
-        return 0.0, first_rise
-    edge = first_rise + phase * REF_PERIOD / 2
-    return edge + (RISE_GUARD if phase % 2 == 0 else EDGE_GUARD), edge + REF_PERIOD / 2
-
-
-def place_span(earliest, length, first_rise, high=None):
-    """First span of a length that begins at or after earliest inside one phase, of one REF state if given."""
-    if length > REF_PERIOD / 2 - (RISE_GUARD if high else EDGE_GUARD):
-        raise spice.SimulationError(f"a span of {length * 1e9:.2f} ns does not fit in a REF phase")
-    phase = phase_of(earliest, first_rise)
-    while True:
-        low, top = phase_bounds(phase, first_rise)
-        begin = max(earliest, low)
-        state = phase >= 0 and phase % 2 == 0
-        if begin + length <= top and (high is None or state == high):
-            return Span(begin, begin + length, state)
-        phase += 1
-
-
-def ending_span(earliest, length, first_rise):
-    """First span of a length that begins at or after earliest and ends at the close of its REF phase."""
-    if length > REF_PERIOD / 2 - EDGE_GUARD:
-        raise spice.SimulationError(f"a span of {length * 1e9:.2f} ns does not fit in a REF phase")
-    phase = phase_of(earliest, first_rise)
-    while True:
-        low, top = phase_bounds(phase, first_rise)
-        if top - length >= max(earliest, low):
-            return Span(top - length, top, phase >= 0 and phase % 2 == 0)
-        phase += 1
-
-
-def state_schedule(codes, estimate, margin=RANGE_MARGIN, settle=SETTLE_CYCLES, cycles=1, both=()):
-    """Windows, measuring spans and first REF edge for a run of codes, each measured in the first phase it fits.
-
-    Codes settle across REF edges and are measured in either state, so a slow code costs about
-    one phase, where keeping neighbours in a shared state often cost two. The first code is
-    measured just before the first rising edge and again after it, and each code in `both` across
-    the edge that closes its first span, so that every run yields the period step between the
-    states. The settling counts estimated periods without the margin, since the lines and plates
-    settle in time, not in cycles. A span is cut to what a high phase leaves after RISE_GUARD,
-    which eats into the margin of the slowest codes at ss.
-    """
-    codes = [(int(b), int(f)) for b, f in codes]
-    if not codes:
-        raise ValueError("no codes to schedule")
-    usable = REF_PERIOD / 2 - RISE_GUARD
-    periods = [estimate.period(b, f) for b, f in codes]
-    lengths = []
-    for period in periods:
-        if (cycles + SPAN_CYCLES) * period > usable:
-            raise spice.SimulationError(f"{cycles} cycles of {period * 1e12:.0f} ps do not fit in a REF phase")
-        lengths.append(min((cycles + SPAN_CYCLES) * margin * period, usable))
-    leads = [(settle + (START_CYCLES if i == 0 else 0)) * period for i, period in enumerate(periods)]
-    first_rise = leads[0] + lengths[0]
-
-    spans = [[Span(leads[0], first_rise, False), place_span(first_rise, lengths[0], first_rise, True)]]
-    starts, now = [0.0], spans[0][-1].end
-    for code, lead, length in zip(codes[1:], leads[1:], lengths[1:]):
-        if code in both:
-            first = ending_span(now + lead, length, first_rise)
-            group = [first, place_span(first.end, length, first_rise, not first.high)]
-        else:
-            group = [place_span(now + lead, length, first_rise)]
-        starts.append(now)
-        spans.append(group)
-        now = group[-1].end
-    windows = [(start, group[0].begin, group[-1].end) for start, group in zip(starts, spans)]
-    return windows, spans, first_rise
-
-
 def cycle_period(time, nodes, level, start, stop, cycles=1):
     """Mean period over every whole cycle inside [start, stop], from both edges of every node.
 
@@ -565,19 +524,86 @@ def state_frequencies(waves, spans, vdd, cycles=1):
     return found
 
 
-def phase_frequencies(codes, folder, corner="tt", estimate=None, margin=RANGE_MARGIN, both=(), drive="buffer",
-                      name="osc", rescale=1.1, **options):
-    """Frequencies of a run of codes in one transient, each in the REF states it was measured in.
+# HELD REFERENCE
 
-    Returns one {high: Hz} for each code and the rough line the windows were sized from. A ring
-    slower than its rough line leaves windows too short, so the transient then runs once more on
-    the line stretched to its first code's own period, with `rescale` to spare.
+def released(before, after):
+    """Code lines that switch off from one code to the next, each leaving its plate to settle."""
+    return [line for line, old, new in zip(LINES, line_levels(*before), line_levels(*after)) if old and not new]
+
+
+def held_schedule(codes, estimate, margin=RANGE_MARGIN, settle=HELD_SETTLE, cycles=1, both=(),
+                  release=RELEASE_SETTLE):
+    """Windows, measuring spans and REF toggles for a run of codes with REF held still.
+
+    Each code settles for `settle` estimated periods after its switch, and for `release` more
+    when the switch releases a line, then is measured in the REF state of the moment. A code in
+    `both` is measured once more after REF toggles, past the samplers' decisions, so the run
+    gives the period step between the states there, and the codes after it keep the new state.
+    """
+    codes = [(int(b), int(f)) for b, f in codes]
+    if not codes:
+        raise ValueError("no codes to schedule")
+    for code in codes:
+        line_levels(*code)
+    if not (settle >= 0 and release >= 0 and margin >= 1 and cycles >= 1):
+        raise ValueError("settling must not be negative, the margin at least 1 and at least one cycle measured")
+    windows, spans, toggles, now, high = [], [], [], 0.0, False
+    for index, code in enumerate(codes):
+        period = estimate.period(*code)
+        lead = (settle + (START_CYCLES if index == 0 else 0)) * period
+        if index and released(codes[index - 1], code):
+            lead += release
+        length = (cycles + SPAN_CYCLES) * margin * period
+        group = [Span(now + lead, now + lead + length, high)]
+        if code in both:
+            toggles.append(group[-1].end)
+            high = not high
+            begin = toggles[-1] + (RISE_GUARD if high else EDGE_GUARD)
+            group.append(Span(begin, begin + length, high))
+        windows.append((now, group[0].begin, group[-1].end))
+        spans.append(group)
+        now = group[-1].end
+    return windows, spans, toggles
+
+
+def band_parts(estimate, spread):
+    """Runs of adjacent bands, (first, last), each no wider than `spread` in estimated period.
+
+    A part runs from its fastest code, fine 0 of its first band, to fine FINE_MAX of its last,
+    and its transient steps at a sixtieth of the fastest, so a narrow part wastes fewer steps.
+    """
+    if not spread > 1:
+        raise ValueError(f"a part must span more than one period, got {spread!r}")
+    parts, first = [], 0
+    for band in range(1, BANDS + 1):
+        if estimate.period(band, FINE_MAX) > spread * estimate.period(first, 0):
+            parts.append((first, band - 1))
+            first = band
+    return parts + [(first, BANDS)]
+
+
+def walk_cost(codes, estimate, settle=HELD_SETTLE):
+    """Time points of a held walk at a sixtieth of its fastest period, for ordering runs longest first."""
+    codes = list(codes)
+    if not codes:
+        raise ValueError("no codes to cost")
+    time = sum((settle + 1 + SPAN_CYCLES) * estimate.period(*code) for code in codes)
+    return (time + START_CYCLES * estimate.period(*codes[0])) / step_for(codes, estimate)
+
+
+def held_frequencies(codes, folder, corner="tt", estimate=None, margin=RANGE_MARGIN, both=(), drive="source",
+                     name="osc", rescale=1.1, settle=HELD_SETTLE, release=RELEASE_SETTLE, **options):
+    """Frequencies of a run of codes in one transient with REF held still, {high: Hz} for each code.
+
+    Returns them with the rough line the windows were sized from. REF stays low at the pin and toggles only after each code in `both`. A ring slower than its
+    rough line leaves windows too short, so the transient then runs once more on the line
+    stretched to its first code's own period, with `rescale` to spare.
     """
     estimate = estimate or estimate_for(corner)
     for attempt in range(2):
-        windows, spans, first_rise = state_schedule(codes, estimate, margin, both=both)
+        windows, spans, toggles = held_schedule(codes, estimate, margin, settle, both=both, release=release)
         waves, _, vdd, _ = run_codes(codes, folder, corner, estimate, name=name, save_nodes=NODES,
-                                     windows=windows, ref_edge=first_rise, drive=drive, **options)
+                                     windows=windows, drive=drive, toggles=toggles, **options)
         try:
             return state_frequencies(waves, spans, vdd), estimate
         except spice.SimulationError:
@@ -677,7 +703,7 @@ def least_overlap(overlaps):
 CARRIES = ((1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (63, 64), (95, 96), (127, 128), (159, 160),
            (191, 192), (223, 224))
 CARRY_BAND = 0        # shortest period, so the most codes fit in each REF phase
-CARRY_MARGIN = 1.3
+CARRY_MARGIN = RANGE_MARGIN
 
 
 @dataclass(frozen=True)
@@ -723,55 +749,14 @@ def pair_ratios(pairs, periods, carries=CARRIES):
     return mean, tuple((low, high, float(differences[(low, high)] / mean)) for low, high in carries)
 
 
-def phase_schedule(groups, estimate, margin=CARRY_MARGIN, settle=SETTLE_CYCLES, measure=MEASURE_CYCLES):
-    """Windows for groups of codes, each group measured inside one REF phase, and the first REF edge.
-
-    The codes of a group see the samplers in the same state, so the half percent between the
-    periods in the two REF states drops out of their difference. The first code of a group
-    settles across the REF edge before its phase, so a phase holds only its measured cycles and
-    the settling of the codes after the first. A group that does not fit in the rest of a phase
-    waits for the next one, of either state. The settling counts estimated periods without the
-    margin, since the lines and plates settle in time, not in cycles.
-    """
-    half = REF_PERIOD / 2
-    timed = []
-    for number, group in enumerate(groups):
-        timed.append([])
-        for index, (band, fine) in enumerate(group):
-            period = estimate.period(band, fine)
-            lead = (settle + (START_CYCLES if number == 0 and index == 0 else 0)) * period
-            timed[-1].append((lead, (measure + SPAN_CYCLES) * margin * period))
-    first_edge = max(half, sum(lead + length for lead, length in timed[0]))
-
-    windows, now = [], 0.0
-    for number, group in enumerate(timed):
-        body = sum(lead + length for lead, length in group) - group[0][0]
-        if number and body > half - EDGE_GUARD:
-            raise spice.SimulationError(
-                f"a group of {body * 1e9:.2f} ns does not fit in a {half * 1e9:.1f} ns REF phase; "
-                "use a faster band")
-        phase = phase_of(now + group[0][0], first_edge)
-        while True:
-            low, top = phase_bounds(phase, first_edge)
-            begin = max(now + group[0][0], low)
-            if begin + body <= top:
-                break
-            phase += 1
-        for index, (lead, length) in enumerate(group):
-            if index:
-                begin = now + lead
-            windows.append((now, begin, begin + length))
-            now = begin + length
-    return windows, first_edge
-
-
 def carry_steps(folder, corner="tt", band=CARRY_BAND, carries=CARRIES, estimate=None, jobs=1,
                 margin=CARRY_MARGIN, **options):
-    """Carry steps of the fine bank at one band, measured on the transistor ring.
+    """Carry steps of the fine bank at one band, measured on the transistor ring with REF held low.
 
-    Both codes of a carry, and codes 0 and 255 for the mean step, run inside one REF phase. The
-    carries are shared out over `jobs` transients run side by side, each with its own mean step,
-    and the mean step reported is the mean of theirs.
+    Every code sees the samplers in the same state, so the period step between the REF states
+    drops out of each difference. The carries are shared out over `jobs` transients run side by
+    side, each with its own mean step from codes 0 and 255, and the mean step reported is the
+    mean of theirs.
     """
     carry_codes(carries)
     estimate = estimate or estimate_for(corner)
@@ -781,22 +766,17 @@ def carry_steps(folder, corner="tt", band=CARRY_BAND, carries=CARRIES, estimate=
     def run(item):
         index, share = item
         pairs = [(0, FINE_MAX)] + list(share)
-        groups = [[(band, low), (band, high)] for low, high in pairs]
-        windows, first_edge = phase_schedule(groups, estimate, margin)
-        codes = [code for group in groups for code in group]
-        waves, windows, vdd, _ = run_codes(codes, Path(folder) / f"part{index}", corner, estimate,
-                                           margin, name="carry", save_nodes=NODES, windows=windows,
-                                           ref_edge=first_edge, **options)
+        codes = [(band, fine) for pair in pairs for fine in pair]
+        windows, spans, _ = held_schedule(codes, estimate, margin, cycles=MEASURE_CYCLES)
+        waves, _, vdd, _ = run_codes(codes, Path(folder) / f"part{index}", corner, estimate, margin,
+                                     name="carry", save_nodes=NODES, windows=windows, toggles=[], **options)
         nodes = [waves[node] for node in NODES]
-        periods = [cycle_period(waves["time"], nodes, vdd / 2, begin, end, MEASURE_CYCLES)
-                   for _, begin, end in windows]
+        periods = [cycle_period(waves["time"], nodes, vdd / 2, group[0].begin, group[0].end, MEASURE_CYCLES)
+                   for group in spans]
         return pairs, periods
 
-    if count > 1:
-        with ThreadPoolExecutor(max_workers=count) as pool:
-            results = list(pool.map(run, enumerate(shares)))
-    else:
-        results = [run((0, shares[0]))]
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        results = list(pool.map(run, enumerate(shares)))
 
     means, differences = [], {}
     for share, (pairs, periods) in zip(shares, results):

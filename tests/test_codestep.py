@@ -9,10 +9,8 @@ from synthetic_waves import PS
 PERIOD = 200 * PS
 
 
-def figure_for(periods, index=10, ratio=0.0, fractions=None, before=PERIOD, after=PERIOD):
-    window = StepWindow(index, 0.5)
-    fractions = np.zeros(len(periods)) if fractions is None else fractions
-    return codestep.short_pct(periods, fractions, window, ratio, before, after)
+def figure_for(periods, index=10, before=PERIOD, after=PERIOD):
+    return codestep.short_pct(periods, StepWindow(index, 0.5), before, after)
 
 
 def step_periods(step_period, index=10, count=24):
@@ -22,14 +20,13 @@ def step_periods(step_period, index=10, count=24):
     return periods
 
 
-def ring_edges(codes, times, stop, period_of, first=3 * PS, ratio=0.0):
-    """Rising edges of an ideal ring whose period follows the code held and, by a ratio, the REF state."""
-    toggles = codestep.REF_EDGE + np.arange(0.0, stop, osc.REF_PERIOD / 2)
-    bounds = np.sort(np.concatenate([times, toggles, [np.inf]]))
+def ring_edges(codes, times, stop, period_of, first=3 * PS):
+    """Rising edges of an ideal ring whose period follows the code held."""
+    bounds = np.concatenate([times, [np.inf]])
     edges, now, phase = [first], first, 0.0
     while now < stop:
         code = codes[int(np.searchsorted(times, now, side="right"))]
-        period = period_of(code) * (1 + (ratio if codestep.ref_high(now + 1e-15) else 0.0))
+        period = period_of(code)
         limit = bounds[np.searchsorted(bounds, now, side="right")]
         reach = now + (1.0 - phase) * period
         if reach <= limit:
@@ -39,11 +36,6 @@ def ring_edges(codes, times, stop, period_of, first=3 * PS, ratio=0.0):
             phase += (limit - now) / period
             now = limit
     return np.array(edges)
-
-
-def ref_fractions(edges):
-    rises = codestep.REF_EDGE + np.arange(0.0, edges[-1], osc.REF_PERIOD)
-    return codestep.high_fractions(edges, rises, rises + osc.REF_PERIOD / 2)
 
 
 def fine_walk():
@@ -103,22 +95,6 @@ def test_judged_against_the_shorter_settled_period_in_both_orders():
         assert (figure.before, figure.after) == (before, after)
 
 
-def test_ref_high_period_matches_its_own_state():
-    ratio = 0.01
-    fractions = np.zeros(24)
-    fractions[9:12] = 1.0
-    periods = np.full(24, PERIOD)
-    periods[9:12] *= 1 + ratio
-    assert figure_for(periods, ratio=ratio, fractions=fractions).short_pct == pytest.approx(0.0, abs=1e-9)
-    # judged at REF high against REF-low settled periods, the load reads as a longer period
-    assert figure_for(periods, ratio=0.0, fractions=fractions).short_pct == pytest.approx(-100 * ratio)
-    # and a REF-low period against settled periods taken at REF high reads short unless the load is out
-    periods = np.full(24, PERIOD)
-    high = PERIOD * (1 + ratio)
-    assert figure_for(periods, ratio=ratio, before=high, after=high).short_pct == pytest.approx(
-        100 * ratio / (1 + ratio))
-
-
 @pytest.mark.parametrize("bad", [np.nan, -PERIOD, 0.0])
 def test_garbled_periods_fail(bad):
     periods = step_periods(190 * PS)
@@ -137,12 +113,9 @@ def test_window_past_the_periods_fails():
     with pytest.raises(ValueError):
         figure_for(np.full(11, PERIOD))
     with pytest.raises(ValueError):
-        codestep.short_pct(np.full(5, PERIOD), np.zeros(5), StepWindow(0, 0.5), 0.0, PERIOD, PERIOD)
-
-
-def test_fractions_of_another_length_fail():
+        codestep.short_pct(np.full(5, PERIOD), StepWindow(0, 0.5), PERIOD, PERIOD)
     with pytest.raises(ValueError):
-        figure_for(step_periods(190 * PS), fractions=np.zeros(23))
+        codestep.short_pct(np.full((2, 12), PERIOD), StepWindow(5, 0.5), PERIOD, PERIOD)
 
 
 # WORST OF ELEVEN POINTS
@@ -168,75 +141,101 @@ def test_worst_of_nothing_or_nan_fails():
         codestep.worst_of([(0, one_point(1.0)), (1, one_point(np.nan))])
 
 
-# REF STATE
-
-def test_high_fractions_known_answer():
-    edges = np.array([0.0, 100.0, 200.0, 300.0, 400.0]) * PS
-    rises, falls = np.array([150.0]) * PS, np.array([325.0]) * PS
-    assert codestep.high_fractions(edges, rises, falls) == pytest.approx([0.0, 0.5, 1.0, 0.25])
-    assert codestep.high_fractions(edges, [], np.array([50.0]) * PS, high_at_start=True) == pytest.approx(
-        [0.5, 0.0, 0.0, 0.0])
-
-
-def test_high_fractions_garbled_ref_fails():
-    edges = np.arange(5) * 100 * PS
-    with pytest.raises(ValueError):
-        codestep.high_fractions(edges, np.array([50.0, 150.0]) * PS, np.array([300.0]) * PS)
-    with pytest.raises(ValueError):
-        codestep.high_fractions(edges, np.array([np.nan]) * PS, np.array([300.0]) * PS)
-
-
-def test_swapped_ref_edges_fail():
-    edges = np.arange(5) * 100 * PS
-    with pytest.raises(ValueError):
-        codestep.high_fractions(edges, np.array([325.0]) * PS, np.array([150.0]) * PS)
-
-
-def groups_with_ratio(ratio):
-    fractions = [np.array([0.0, 0.0, 0.4, 1.0]), np.array([1.0, 1.0, 0.0]), np.array([0.2, 0.9, 1.0, 0.0])]
-    base = [150 * PS, 230 * PS, 410 * PS]
-    return [(level * (1 + ratio * share), share) for level, share in zip(base, fractions)]
-
-
-@pytest.mark.parametrize("ratio", [0.009, -0.004])
-def test_fit_ratio_known_answer(ratio):
-    assert codestep.fit_ratio(groups_with_ratio(ratio)) == pytest.approx(ratio, rel=1e-3)
-
-
-def test_fit_ratio_without_spread_fails():
-    groups = [(np.full(4, PERIOD), np.zeros(4)), (np.full(3, PERIOD), np.ones(3))]
-    with pytest.raises(SimulationError):
-        codestep.fit_ratio(groups)
-
-
-def test_fit_ratio_garbled_input_fails():
-    groups = groups_with_ratio(0.01)
-    groups[1] = (np.array([PERIOD, np.nan, PERIOD]), groups[1][1])
-    with pytest.raises(ValueError):
-        codestep.fit_ratio(groups)
-    with pytest.raises(ValueError):
-        codestep.fit_ratio([(np.full(3, PERIOD), np.zeros(2))])
-
-
-def test_fit_ratio_out_of_belief_fails():
-    with pytest.raises(SimulationError):
-        codestep.fit_ratio(groups_with_ratio(0.2))
-
+# SETTLED PERIODS
 
 def test_settled_level_known_answer():
     periods = np.array([200.0, 202.0, 200.0, 199.0, 201.0]) * PS
-    fractions = np.array([0.0, 1.0, 0.0, 0.0, 0.0])
-    level, departure = codestep.settled_level(periods, fractions, 0.01)
+    level, departure = codestep.settled_level(periods)
     assert level == pytest.approx(200 * PS)
-    assert departure == pytest.approx(0.5)
-    level, departure = codestep.settled_level(periods, fractions, 0.0)
     assert departure == pytest.approx(1.0)
 
 
 def test_settled_level_garbled_fails():
     for bad in (np.array([]), np.array([PERIOD, np.nan]), np.array([PERIOD, -PERIOD])):
         with pytest.raises(ValueError):
-            codestep.settled_level(bad, np.zeros(bad.size), 0.0)
+            codestep.settled_level(bad)
+
+
+def plate_periods(first, second, count=40, index=6, decay=0.5):
+    """Settled 200 ps periods, a change in period `index`, then departures decaying by `decay` a period."""
+    periods = np.full(count, PERIOD)
+    periods[index + 1] = PERIOD * (1 + first / 100)
+    periods[index + 2:] = PERIOD * (1 + second / 100 * decay ** np.arange(count - index - 2))
+    return periods
+
+
+def test_settling_known_answer():
+    # 2% on the first period after the change, 0.9% on the second, halving each period after it
+    settled, departure, cycles = codestep.settling(plate_periods(2.0, 0.9), 6)
+    assert settled == pytest.approx(PERIOD)
+    assert departure[:5] == pytest.approx([2.0, 0.9, 0.45, 0.225, 0.1125], abs=1e-6)
+    # 0.05625% on the sixth period after the change is the first inside 0.1% for good
+    assert cycles == 6
+
+
+@pytest.mark.parametrize("first, second", [(1.5, -0.3), (-0.3, 1.5)])
+def test_settling_reads_either_sign_and_either_period(first, second):
+    _, departure, cycles = codestep.settling(plate_periods(first, second), 6)
+    assert departure[1] == pytest.approx(second, abs=1e-6)
+    assert departure[0] == pytest.approx(first, abs=1e-6)
+    assert cycles > 2
+
+
+def test_settling_at_once_and_the_period_holding_the_change_not_judged():
+    periods = np.full(40, PERIOD)
+    periods[6] = 0.9 * PERIOD
+    _, departure, cycles = codestep.settling(periods, 6)
+    assert cycles == 1
+    assert np.max(np.abs(departure)) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_settling_that_drifts_to_the_end_fails():
+    periods = PERIOD * (1 + 0.001 * np.arange(40))
+    with pytest.raises(SimulationError):
+        codestep.settling(periods, 6)
+
+
+def test_settling_garbled_or_short_record_fails():
+    periods = plate_periods(2.0, 0.8)
+    for bad in (np.nan, 0.0, -PERIOD):
+        garbled = periods.copy()
+        garbled[20] = bad
+        with pytest.raises(ValueError):
+            codestep.settling(garbled, 6)
+    with pytest.raises(ValueError):
+        codestep.settling(periods, -1)
+    with pytest.raises(SimulationError):
+        codestep.settling(periods[:12], 6)
+
+
+def test_held_hop_is_the_one_releasing_a_band_line():
+    before, after, direction = codestep.held_hop(codestep.Plan("middle", 16, 15), 95)
+    assert (before, after, direction) == ((16, 15), (15, 110), "16->15")
+    assert codestep.osc.released(before, after) and "b15" in codestep.osc.released(before, after)
+
+
+def test_hold_schedule_and_judge_on_an_ideal_ring():
+    walk = codestep.hold_walk(codestep.PLANS[1], 100)
+    line = codestep.Line(0, bottom=140 * PS, top=162.5 * PS, top_fast=150 * PS)
+    times, stop = codestep.hold_schedule(walk, line.period)
+    assert stop - times[0] == pytest.approx(codestep.HOLD_TIME)
+    deck = codestep.Deck(codestep.PLANS[1], walk, times, stop)
+    deck.edges = ring_edges(walk.codes, np.array(times) + osc.EDGE / 2, stop, lambda code: line.period(*code))
+    # the second period after the hop runs 0.5% long, and the third 0.05%
+    index = int(np.searchsorted(deck.edges, times[0] + osc.EDGE / 2)) - 1
+    periods = np.diff(deck.edges)
+    periods[index + 2] *= 1.005
+    periods[index + 3] *= 1.0005
+    deck.edges = np.concatenate([[deck.edges[0]], deck.edges[0] + np.cumsum(periods)])
+    hold = codestep.judge_hold(deck)
+    assert hold.change == index
+    assert hold.settled == pytest.approx(line.period(*walk.codes[1]), rel=1e-6)
+    assert hold.second_pct() == pytest.approx(0.5, rel=1e-3)
+    assert hold.departure[0] == pytest.approx(0.0, abs=1e-9)
+    assert hold.cycles == 3
+    deck.times = [deck.edges[-1] + PS]
+    with pytest.raises(SimulationError):
+        codestep.judge_hold(deck)
 
 
 # PHASES
@@ -269,7 +268,7 @@ def test_walks_follow_the_hop_rule():
 
 def test_schedule_puts_each_step_at_its_point():
     walk = fine_walk()
-    times, stop = codestep.schedule(walk, flat_period, ratio=0.0)
+    times, stop = codestep.schedule(walk, flat_period)
     edges = ring_edges(walk.codes, times, stop, lambda code: flat_period(*code), first=0.0)
     windows = codestep.walk_windows(edges, np.array(times) - osc.EDGE / 2, walk)
     phases = {position: window.phase for position, window in windows.steps.items()}
@@ -281,37 +280,6 @@ def test_schedule_puts_each_step_at_its_point():
     indices = [windows.steps[position].index for position in sorted(windows.steps)]
     assert set(np.diff(indices)) == {1 + codestep.AFTER_CYCLES + codestep.SETTLED_CYCLES}
     assert edges[-1] < stop + flat_period(0, 128)
-
-
-def test_schedule_follows_the_ref_load():
-    walk = fine_walk()
-    plain, _ = codestep.schedule(walk, flat_period, ratio=0.0)
-    loaded, _ = codestep.schedule(walk, flat_period, ratio=0.01)
-    assert plain[0] == pytest.approx(loaded[0])
-    assert loaded[-1] > plain[-1] * 1.001
-
-
-def test_advance_and_cycles_follow_the_ref_load():
-    # 4 periods to the first REF edge at 1 ns, then 2 ns at 1% longer periods
-    assert codestep.advance(250 * PS, 0.01, 0.0, 4.0) == pytest.approx(1e-9)
-    assert codestep.advance(250 * PS, 0.01, 0.0, 5.0) == pytest.approx(1e-9 + 252.5 * PS)
-    assert codestep.cycles_between(250 * PS, 0.01, 0.0, 3e-9) == pytest.approx(4 + 2e-9 / (252.5 * PS))
-    assert codestep.cycles_between(250 * PS, 0.01, 3e-9, 3.5e-9) == pytest.approx(2.0)
-    for cycles in (0.3, 7.0, 31.7):
-        end = codestep.advance(190 * PS, 0.009, 0.4e-9, cycles)
-        assert codestep.cycles_between(190 * PS, 0.009, 0.4e-9, end) == pytest.approx(cycles)
-    with pytest.raises(ValueError):
-        codestep.advance(250 * PS, 0.01, 0.0, -0.5)
-
-
-def test_next_toggle_leaves_a_time_on_an_edge():
-    assert codestep.next_toggle(0.3e-9) == pytest.approx(codestep.REF_EDGE)
-    for index in range(200):
-        edge = codestep.REF_EDGE + index * osc.REF_PERIOD / 2
-        after = codestep.next_toggle(edge)
-        assert after > edge
-        assert after == pytest.approx(edge + osc.REF_PERIOD / 2)
-        assert codestep.advance(150 * PS, 0.01, edge, 20.0) > edge
 
 
 def test_ring_phase_known_answer_and_outside_fails():
@@ -329,18 +297,18 @@ def test_corrections_measure_what_the_ring_ran_beyond_the_plan():
     periods = np.full(12, PERIOD)
     periods[5] = 0.9 * PERIOD
     deck.edges = np.concatenate([[0.0], np.cumsum(periods)])
-    found = codestep.corrections_of([deck], lambda band, fine: PERIOD, 0.0)
+    found = codestep.corrections_of([deck], lambda band, fine: PERIOD)
     assert found[("start", (0, 1))] == pytest.approx(0.0)
     assert found[((0, 1), (0, 2))] == pytest.approx(0.1)
-    slower = codestep.corrections_of([deck], lambda band, fine: 1.1 * PERIOD, 0.0)
+    slower = codestep.corrections_of([deck], lambda band, fine: 1.1 * PERIOD)
     assert slower[("start", (0, 1))] == pytest.approx(4.5 - 4.5 / 1.1)
 
 
 def test_schedule_applies_corrections():
     walk = fine_walk()
-    plain, _ = codestep.schedule(walk, flat_period, ratio=0.0)
+    plain, _ = codestep.schedule(walk, flat_period)
     key = codestep.segment_keys(walk)[1]
-    moved, _ = codestep.schedule(walk, flat_period, ratio=0.0, corrections={key: 0.2})
+    moved, _ = codestep.schedule(walk, flat_period, corrections={key: 0.2})
     assert moved[0] == pytest.approx(plain[0])
     assert moved[1] == pytest.approx(plain[1] - 0.2 * flat_period(0, 128))
 
@@ -457,7 +425,7 @@ def test_deck_loads_every_line_guides_every_change_and_keeps_switching_buffers()
     times = [1e-9 * (index + 1) for index in range(len(walk.codes) - 1)]
     deck = codestep.Deck(plan, walk, times, times[-1] + 1e-9)
     text = codestep.deck_text(deck, "* header", "* netlist", 3e-12)
-    assert text.count("\nCl") == 43
+    assert text.count("\nCl") == len(osc.LINES)
     assert text.index("* CODE LINE LOADS") < text.index("\nXring ")
     guide = next(line for line in text.splitlines() if line.startswith("Vguide"))
     corners = np.array([float(value) for value in guide[guide.index("(") + 1:-1].split()[0::2]])
@@ -479,29 +447,34 @@ def test_static_lines_known_answer():
         codestep.static_lines([(3, 300)])
 
 
-@pytest.mark.parametrize("max_step, core, spacing", [
-    (6e-12, codestep.CORE_SPACING, codestep.DENSE_SPACING),
-    (2.4e-12, codestep.GUIDE_SPACING, codestep.GUIDE_SPACING)])
-def test_guide_times_cover_ref_edges_and_decisions(max_step, core, spacing):
-    corners = np.array(codestep.guide_times([], 5e-9, max_step))
-    rising = codestep.REF_EDGE
-    falling = rising + osc.REF_PERIOD / 2
-    for edge in (rising, falling):
-        ramp = corners[(corners > edge - 15e-12) & (corners < edge + codestep.CORE_SPAN - 1e-12)]
-        assert np.max(np.diff(ramp)) == pytest.approx(core, rel=0.01)
-        near = corners[(corners > edge + codestep.CORE_SPAN) & (corners < edge + osc.EDGE_GUARD)]
+@pytest.mark.parametrize("max_step, spacing", [(6e-12, codestep.DENSE_SPACING), (2.4e-12, codestep.GUIDE_SPACING)])
+def test_guide_times_cover_each_change_only(max_step, spacing):
+    changes = [1.0e-9, 2.3e-9]
+    corners = np.array(codestep.guide_times(changes, 5e-9, max_step))
+    for change in changes:
+        near = corners[(corners > change - 6e-12) & (corners < change + codestep.GUIDE_SPAN)]
+        assert near[0] < change and near[-1] > change + codestep.GUIDE_SPAN - spacing - 1e-15
         assert np.max(np.diff(near)) == pytest.approx(spacing, rel=0.01)
-    tail = corners[(corners > rising + osc.EDGE_GUARD + 50e-12) & (corners < rising + osc.DECISION_SPAN)]
-    assert np.max(np.diff(tail)) == pytest.approx(codestep.GUIDE_SPACING, rel=0.01)
-    assert tail[-1] > rising + osc.DECISION_SPAN - 10e-12
-    assert not np.any((corners > falling + osc.EDGE_GUARD + 50e-12) & (corners < falling + 1e-9))
-    assert np.all(np.diff(corners) >= core / 2)
+    owned = [np.any([(change - 6e-12 < t < change + codestep.GUIDE_SPAN + 1e-12) for change in changes])
+             for t in corners]
+    assert all(owned)
+
+
+def test_deck_holds_ref_low():
+    plan = codestep.PLANS[1]
+    walk = plan.walks(120)[0]
+    times = [1e-9 * (index + 1) for index in range(len(walk.codes) - 1)]
+    text = codestep.deck_text(codestep.Deck(plan, walk, times, times[-1] + 1e-9), "* header", "* netlist", 3e-12)
+    assert "Vref ref_src 0 0" in text
+    assert "PULSE" not in text
 
 
 # WHOLE PLAN ON AN IDEAL RING
 
-def ideal_plan(plant=None, ratio=codestep.NOMINAL_RATIO):
-    """Both walks of the fastest plan on an ideal ring, with one period shortened where asked."""
+def ideal_plan(plant=None, stretch=1.0):
+    """Both walks of the fastest plan on an ideal ring, with one period shortened where asked.
+
+    The ring runs `stretch` times the periods the walks were placed for."""
     plan = codestep.PLANS[1]
     line = codestep.Line(0, bottom=140 * PS, top=162.5 * PS, top_fast=150 * PS)
     hop = line.hop()
@@ -509,20 +482,19 @@ def ideal_plan(plant=None, ratio=codestep.NOMINAL_RATIO):
     for walk in plan.walks(hop):
         times, stop = codestep.schedule(walk, line.period)
         # the ring takes each code at the source's mid-swing
-        edges = ring_edges(walk.codes, np.array(times) + osc.EDGE / 2, stop, lambda code: line.period(*code),
-                           ratio=ratio)
+        edges = ring_edges(walk.codes, np.array(times) + osc.EDGE / 2, stop,
+                           lambda code: stretch * line.period(*code))
         if plant and plant[0] == walk.name:
             index = int(np.searchsorted(edges, times[plant[1] - 1] + osc.EDGE / 2)) - 1 + plant[2]
             edges[index + 1:] -= plant[3] * (edges[index + 1] - edges[index])
         deck = codestep.Deck(plan, walk, times, stop)
-        deck.edges, deck.fractions = edges, ref_fractions(edges)
+        deck.edges = edges
         decks.append(deck)
     return codestep.judge(plan, decks, hop)
 
 
 def test_ideal_ring_gives_no_shortfall_and_even_phases():
     result = ideal_plan()
-    assert result.ratio == pytest.approx(codestep.NOMINAL_RATIO, rel=0.05)
     assert result.residual < 0.02
     assert result.short_segments == 0
     assert set(result.figures) == {("fine", "127->128"), ("fine", "128->127"), ("hop", "1->0"), ("hop", "0->1")}
@@ -532,14 +504,11 @@ def test_ideal_ring_gives_no_shortfall_and_even_phases():
     assert abs(result.recentre[0]) < 0.6 and abs(result.recentre[1]) < 0.6
 
 
-def test_ring_drifting_from_the_plan_loses_settled_periods_but_not_steps():
-    # the steps are placed for a REF load of 1%, and the ring's 0.9% moves them later and later
-    result = ideal_plan(ratio=0.009)
-    assert result.ratio == pytest.approx(0.009, rel=0.05)
-    assert 0 < result.short_segments <= 2
-    codestep.check_phases(result)
-    for found in result.figures.values():
-        assert max(figure.short_pct for _, figure in found) < 0.02
+def test_ring_drifting_from_its_plan_leaves_phases_untried():
+    # a ring 0.4% slower than its plan moves every step later, and the eleven bunch up
+    result = ideal_plan(stretch=1.004)
+    with pytest.raises(SimulationError):
+        codestep.check_phases(result)
 
 
 @pytest.mark.parametrize("plant", [("fine", 1, 0, 0.03), ("fine", 22, 1, 0.03), ("hop", 1, 0, 0.06),
@@ -562,8 +531,7 @@ def bowed_period(band, fine):
 
 def fake_run_deck(deck, folder, corner, max_step, options):
     deck.edges = ring_edges(deck.walk.codes, np.array(deck.times) + osc.EDGE / 2, deck.stop,
-                            lambda code: bowed_period(*code), ratio=0.0083)
-    deck.fractions = ref_fractions(deck.edges)
+                            lambda code: bowed_period(*code))
     return deck
 
 
@@ -572,9 +540,10 @@ def test_pilot_walks_place_the_rest_on_a_bowed_fine_bank(monkeypatch, tmp_path):
     estimate = osc.OscFit(t0=150e-12, a_band=14e-12, a_fine=0.11e-12)
     result = codestep.run_plan(codestep.PLANS[1], tmp_path, "tt", estimate, {})
     codestep.check_phases(result)
-    assert result.ratio == pytest.approx(0.0083, rel=0.05)
     for found in result.figures.values():
         assert sorted(point for point, _ in found) == list(range(codestep.POINTS))
         assert max(figure.short_pct for _, figure in found) < 0.02
         # the pilot points drift with the straight line's error, and the rest fill the cycle evenly
         assert codestep.largest_gap([figure.phase for _, figure in found]) < 1.5 / codestep.POINTS
+    # an ideal ring settles at once after the held hop
+    assert result.hold.cycles == 1 and result.hold.second_pct() < 1e-6

@@ -468,48 +468,6 @@ def test_carry_worst_picks_farthest_from_one(order):
     assert low.worst() == (7, 8, 0.45)
 
 
-@pytest.mark.parametrize("estimate", [LINE, osc.OscFit(t0=170 * PS, a_band=0.0, a_fine=0.15 * PS)])
-def test_phase_schedule_keeps_each_group_inside_one_phase(estimate):
-    groups = [[(0, 0), (0, 255)]] + [[(0, low), (0, high)] for low, high in osc.CARRIES]
-    windows, first_edge = osc.phase_schedule(groups, estimate)
-    edges = first_edge + osc.REF_PERIOD / 2 * np.arange(80)
-    assert windows[0][0] == 0.0 and windows[0][2] <= first_edge
-    for start, begin, end in windows:
-        assert start < begin < end
-        assert not np.any((edges > begin - osc.EDGE_GUARD + 1e-15) & (edges < end - 1e-15))
-    phases = [np.count_nonzero(edges <= begin) for _, begin, _ in windows]
-    assert all(phases[2 * n] == phases[2 * n + 1] for n in range(len(groups)))
-    assert all(before[2] == after[0] for before, after in zip(windows, windows[1:]))
-    codes = [code for group in groups for code in group]
-    for index, ((start, begin, end), code) in enumerate(zip(windows, codes)):
-        period = estimate.period(*code)
-        lead = osc.SETTLE_CYCLES + (osc.START_CYCLES if index == 0 else 0)
-        assert begin - start >= lead * period - 1e-15
-        assert end - begin == pytest.approx((osc.MEASURE_CYCLES + osc.SPAN_CYCLES) * osc.CARRY_MARGIN * period)
-
-
-def test_phase_schedule_settles_a_group_across_the_edge():
-    # a group of 250 ps codes fills a low phase but for the first code's settling, which runs
-    # before it, and is too long for a high phase after its decisions
-    estimate = osc.OscFit(t0=100 * PS, a_band=0.0, a_fine=1.5 * PS)
-    groups = [[(0, 0), (0, 1)], [(0, 100), (0, 100)], [(0, 100), (0, 100)]]
-    windows, first_edge = osc.phase_schedule(groups, estimate, margin=1.0)
-    half = osc.REF_PERIOD / 2
-    body = 2 * (osc.MEASURE_CYCLES + osc.SPAN_CYCLES) * 250 * PS + osc.SETTLE_CYCLES * 250 * PS
-    assert body + osc.EDGE_GUARD < half < body + osc.EDGE_GUARD + osc.SETTLE_CYCLES * 250 * PS
-    assert half - osc.RISE_GUARD < body
-    assert first_edge == pytest.approx(half)
-    assert windows[2][0] < first_edge + half and windows[2][1] == pytest.approx(first_edge + half + osc.EDGE_GUARD)
-    assert windows[3][2] < first_edge + 2 * half
-    assert windows[4][1] == pytest.approx(first_edge + 3 * half + osc.EDGE_GUARD)
-
-
-def test_phase_schedule_group_too_long_raises():
-    slow = osc.OscFit(t0=400 * PS, a_band=0.0, a_fine=0.0)
-    with pytest.raises(SimulationError):
-        osc.phase_schedule([[(0, 0), (0, 255)], [(0, 31), (0, 32)]], slow)
-
-
 # DECK
 
 def test_bench_deck_loads_every_node_with_a_clocked_sampler():
@@ -616,104 +574,81 @@ def test_cycle_period_garbled_wave_raises():
         osc.cycle_period(time[:-1], nodes, VDD / 2, 0.0, time[-1])
 
 
-# REF PHASES
+# HELD REFERENCE
 
-def phase_state(time, first_rise):
-    """True where REF is high at the pin."""
-    if time < first_rise:
-        return False
-    return int((time - first_rise) // (osc.REF_PERIOD / 2)) % 2 == 0
-
-
-def clear_of_edges(span, first_rise):
-    """No REF edge inside a span or its guard: RISE_GUARD after a rising edge, EDGE_GUARD after a falling one."""
-    count = np.arange(200)
-    edges = first_rise + osc.REF_PERIOD / 2 * count
-    guards = np.where(count % 2 == 0, osc.RISE_GUARD, osc.EDGE_GUARD)
-    return not np.any((edges > span.begin - guards + 1e-15) & (edges < span.end - 1e-15))
-
-
-def test_clear_of_edges_tells_the_guards_apart():
-    assert clear_of_edges(osc.Span(3.1e-9, 3.4e-9, False), 1e-9)
-    assert not clear_of_edges(osc.Span(1.1e-9, 1.4e-9, True), 1e-9)
-    assert clear_of_edges(osc.Span(1.5e-9, 1.8e-9, True), 1e-9)
-
-
-def test_place_span_waits_for_its_state():
-    first_rise = 1e-9
-    span = osc.place_span(1.5e-9, 300 * PS, first_rise)
-    assert (span.begin, span.end, span.high) == (pytest.approx(1.5e-9), pytest.approx(1.8e-9), True)
-    guarded = osc.place_span(1.1e-9, 300 * PS, first_rise)
-    assert guarded.begin == pytest.approx(first_rise + osc.RISE_GUARD) and guarded.high is True
-    low = osc.place_span(1.5e-9, 300 * PS, first_rise, high=False)
-    assert low.begin == pytest.approx(3e-9 + osc.EDGE_GUARD) and low.high is False
-    late = osc.place_span(2.8e-9, 300 * PS, first_rise, high=True)
-    assert late.begin == pytest.approx(5e-9 + osc.RISE_GUARD) and late.high is True
-    with pytest.raises(SimulationError):
-        osc.place_span(0.0, osc.REF_PERIOD / 2 - osc.RISE_GUARD + PS, first_rise, high=True)
-
-
-# ANY-STATE SCHEDULE
-
-SLOW = osc.OscFit(t0=420 * PS, a_band=20 * PS, a_fine=0.15 * PS)
-
-
-@pytest.mark.parametrize("estimate", [LINE, SLOW])
-def test_state_schedule_spans_inside_phases(estimate):
-    codes = [(band, fine) for band in range(8) for fine in (0, osc.FINE_MAX)]
-    windows, spans, first_rise = osc.state_schedule(codes, estimate, both=[(7, osc.FINE_MAX)])
-    for group in spans:
-        for span in group:
-            assert span.high == phase_state(span.begin, first_rise)
-            assert span.high == phase_state(span.end - 1e-15, first_rise)
-            assert span.begin < first_rise or clear_of_edges(span, first_rise)
+def test_held_schedule_measures_each_code_in_the_state_of_the_moment():
+    codes = [(band, fine) for band in range(4) for fine in (0, osc.FINE_MAX)]
+    windows, spans, toggles = osc.held_schedule(codes, LINE, 1.15, both=[codes[0], codes[-1]])
+    assert [[span.high for span in group] for group in spans] == [[False, True]] + [[True]] * 6 + [[True, False]]
+    assert toggles == [spans[0][0].end, spans[-1][0].end]
+    assert spans[0][1].begin == pytest.approx(toggles[0] + osc.RISE_GUARD)
+    assert spans[-1][1].begin == pytest.approx(toggles[1] + osc.EDGE_GUARD)
     assert windows[0][0] == 0.0
     assert all(before[2] == after[0] for before, after in zip(windows, windows[1:]))
     for index, ((start, begin, end), group, code) in enumerate(zip(windows, spans, codes)):
-        period = estimate.period(*code)
-        lead = osc.SETTLE_CYCLES + (osc.START_CYCLES if index == 0 else 0)
+        period = LINE.period(*code)
+        lead = osc.HELD_SETTLE + (osc.START_CYCLES if index == 0 else 0)
         assert begin == group[0].begin and end == group[-1].end
-        assert group[0].begin - start >= lead * period - 1e-15
+        assert group[0].begin - start == pytest.approx(lead * period)
         for span in group:
             assert span.end - span.begin == pytest.approx((1 + osc.SPAN_CYCLES) * 1.15 * period)
 
 
-@pytest.mark.parametrize("index", [0, -1])
-def test_state_schedule_straddles_an_edge_for_both_states(index):
-    codes = [(band, fine) for band in range(4) for fine in (0, osc.FINE_MAX)]
-    windows, spans, first_rise = osc.state_schedule(codes, SLOW, both=[codes[-1]])
-    first, second = spans[index]
-    assert (first.high, second.high) in {(False, True), (True, False)}
-    edge = first.end
-    assert (edge - first_rise) / (osc.REF_PERIOD / 2) == pytest.approx(round((edge - first_rise) / (osc.REF_PERIOD / 2)))
-    assert second.begin == pytest.approx(edge + (osc.RISE_GUARD if second.high else osc.EDGE_GUARD))
-    assert all(len(group) == 1 for group in spans[1:-1])
+def test_held_schedule_waits_after_a_release():
+    codes = [(0, 0), (0, osc.FINE_MAX), (1, 0), (1, osc.FINE_MAX)]
+    plain, _, _ = osc.held_schedule(codes, LINE, release=0.0)
+    waiting, _, _ = osc.held_schedule(codes, LINE, release=400 * PS)
+    leads = [[begin - start for start, begin, _ in windows] for windows in (plain, waiting)]
+    # only fine 255 to fine 0 of the next band releases lines
+    assert np.subtract(leads[1], leads[0]) == pytest.approx([0.0, 0.0, 400 * PS, 0.0])
 
 
-def test_state_schedule_slow_codes_take_about_one_phase_each():
-    codes = [(band, fine) for band in range(8) for fine in (0, osc.FINE_MAX)]
-    windows, _, _ = osc.state_schedule(codes, SLOW)
-    assert windows[-1][2] < (len(codes) + 3) * osc.REF_PERIOD / 2
-
-
-def test_state_schedule_too_slow_for_a_phase_raises():
-    slow = osc.OscFit(t0=1.5e-9, a_band=0.0, a_fine=0.0)
-    with pytest.raises(SimulationError):
-        osc.state_schedule([(0, 0), (0, 1)], slow)
+def test_held_schedule_garbled_raises():
     with pytest.raises(ValueError):
-        osc.state_schedule([], LINE)
+        osc.held_schedule([], LINE)
+    with pytest.raises(ValueError):
+        osc.held_schedule([(0, 0)], LINE, settle=-1)
+    with pytest.raises(ValueError):
+        osc.held_schedule([(0, 300)], LINE)
 
 
-def test_ending_span_closes_its_phase():
-    first_rise = 1e-9
-    span = osc.ending_span(1.5e-9, 300 * PS, first_rise)
-    assert span == osc.Span(pytest.approx(2.7e-9), pytest.approx(3e-9), True)
-    late = osc.ending_span(2.8e-9, 300 * PS, first_rise)
-    assert late.end == pytest.approx(5e-9) and late.high is False
-    early = osc.ending_span(0.2e-9, 300 * PS, first_rise)
-    assert early.end == pytest.approx(first_rise) and early.high is False
-    with pytest.raises(SimulationError):
-        osc.ending_span(0.0, osc.REF_PERIOD / 2, first_rise)
+def test_released_lines_known_answer():
+    assert osc.released((0, osc.FINE_MAX), (1, 0)) == [f"f{i}" for i in range(12)]
+    assert osc.released((1, 0), (0, 0)) == ["b0"]
+    assert osc.released((0, 0), (1, 0)) == []
+    assert osc.released((0, 31), (0, 32)) == [f"f{i}" for i in range(5)]
+
+
+def test_held_reference_lines_toggle_at_the_times_given():
+    source = osc.held_reference_lines([1e-9, 2.5e-9])[1]
+    values = source[source.index("(") + 1:-1].split()
+    times = [float(value) for value in values[0::2]]
+    assert times == pytest.approx([0.0, 1e-9 - 15 * PS, 1e-9 + 15 * PS, 2.5e-9 - 15 * PS, 2.5e-9 + 15 * PS])
+    assert values[1::2] == ["0", "{0}", "{vdd}", "{vdd}", "{0}"]
+    assert osc.held_reference_lines([])[1] == "Vref ref_src 0 0"
+    for bad in ([2e-9, 1e-9], [1e-9, 1.01e-9], [0.0]):
+        with pytest.raises(ValueError):
+            osc.held_reference_lines(bad)
+
+
+@pytest.mark.parametrize("spread", [1.2, 1.5, 3.0])
+def test_band_parts_cover_every_band_within_their_spread(spread):
+    parts = osc.band_parts(LINE, spread)
+    assert [band for first, last in parts for band in range(first, last + 1)] == list(range(osc.BANDS + 1))
+    for first, last in parts:
+        assert first == last or LINE.period(last, osc.FINE_MAX) <= spread * LINE.period(first, 0)
+    with pytest.raises(ValueError):
+        osc.band_parts(LINE, 1.0)
+
+
+def test_walk_cost_orders_slow_and_long_walks_first():
+    fast = [(0, 0), (0, osc.FINE_MAX)]
+    slow = [(20, 0), (20, osc.FINE_MAX)]
+    assert osc.walk_cost(fast + fast, LINE) == pytest.approx(2 * osc.walk_cost(fast, LINE), rel=0.25)
+    # the fastest code sets the step, so a slow code in a fast walk costs several times its own walk
+    assert osc.walk_cost(fast + slow, LINE) > 3 * osc.walk_cost(slow, LINE)
+    with pytest.raises(ValueError):
+        osc.walk_cost([], LINE)
 
 
 # STATE STEP
@@ -924,10 +859,11 @@ def fake_parts(ranges, widths_estimate=OVERLAP, step=None, swap=False, scale=HIG
 
     REF high scales the frequency by `scale`, or adds `step` to the period where given.
     """
-    def measure_part(index, codes, folder, corner, estimate, options):
+    def measure_part(index, codes, folder, corner, estimate, options, both_first=False):
         bench = load_bench()
-        _, spans, _ = osc.state_schedule(codes, widths_estimate, bench.MARGIN,
-                                         both=[code for code in bench.ENDS if code in codes])
+        ends = [code for code in bench.ENDS if code in codes]
+        _, spans, _ = osc.held_schedule(codes, widths_estimate, bench.MARGIN,
+                                        both=([codes[0]] if both_first else []) + ends)
         found = {}
         for (band, fine), group in zip(codes, spans):
             value = ranges[band][0 if fine == 0 else 1]
@@ -942,8 +878,7 @@ def test_bench_part_codes_lead_with_the_band_below():
     bench = load_bench()
     assert bench.part_codes(0, 1) == [(0, 0), (0, 255), (1, 0), (1, 255)]
     assert bench.part_codes(8, 9) == [(7, 255), (8, 0), (8, 255), (9, 0), (9, 255)]
-    covered = [band for first, last in bench.PARTS for band in range(first, last + 1)]
-    assert covered == list(range(osc.BANDS + 1))
+    assert len(osc.band_parts(OVERLAP, bench.PART_SPREAD)) > 1
 
 
 @pytest.mark.parametrize("narrow", [0, 7, osc.BANDS - 1])
@@ -953,7 +888,7 @@ def test_bench_overlap_finds_the_narrow_pair(monkeypatch, narrow):
     widths[narrow] = 0.13e9
     ranges, _ = band_table(width=widths)
     monkeypatch.setattr(bench, "measure_part", fake_parts(ranges, step=1 * PS))
-    high, low, overlaps, _, _ = bench.measure_bands("unused", "tt", OVERLAP, {}, 1)
+    high, low, overlaps, _, _, _ = bench.measure_bands("unused", "tt", OVERLAP, {}, 1)
     np.testing.assert_allclose(overlaps, true_overlaps(ranges, 1 * PS), rtol=1e-9)
     assert osc.least_overlap(overlaps) == (pytest.approx(100 * 0.03 / 0.17, rel=0.01), narrow)
     assert np.delete(overlaps, narrow) == pytest.approx(100 * 0.07 / 0.17, rel=0.01)
@@ -967,7 +902,7 @@ def test_bench_overlap_with_a_step_growing_with_the_period(monkeypatch, scale):
     bench = load_bench()
     ranges, _ = band_table()
     monkeypatch.setattr(bench, "measure_part", fake_parts(ranges, scale=scale))
-    high, low, overlaps, _, _ = bench.measure_bands("unused", "tt", OVERLAP, {}, 1)
+    high, low, overlaps, _, _, _ = bench.measure_bands("unused", "tt", OVERLAP, {}, 1)
     # a 5% state, thirty times the ring's at the slow bands, leaves 0.4% of the overlap
     np.testing.assert_allclose(overlaps, 100 * 0.07 / 0.17, rtol=5e-3)
     assert high == pytest.approx(ranges[0][0] * (1 + scale) / 2, rel=1e-12)
@@ -979,15 +914,15 @@ def test_bench_overlap_corrects_each_state_by_the_period_step(monkeypatch):
     ranges, _ = band_table()
     step = 20 * PS   # twenty times the ring's, so a code left in its state shows
     monkeypatch.setattr(bench, "measure_part", fake_parts(ranges, step=step))
-    high, low, overlaps, _, steps = bench.measure_bands("unused", "tt", OVERLAP, {}, 1)
+    high, low, overlaps, _, steps, parts = bench.measure_bands("unused", "tt", OVERLAP, {}, 1)
     np.testing.assert_allclose(overlaps, true_overlaps(ranges, step), rtol=1e-9)
     assert all(found == pytest.approx(step) for _, found in steps)
-    assert len(steps) == len(bench.PARTS) + 1
+    assert len(steps) == 3 and parts > 3
     assert high == pytest.approx(osc.both_states({False: ranges[0][0], True: 1 / (1 / ranges[0][0] + step)}))
 
     # a 0.5 ps step with the state of each one-state code swapped
     monkeypatch.setattr(bench, "measure_part", fake_parts(ranges, step=0.5 * PS, swap=True))
-    _, _, swapped, _, _ = bench.measure_bands("unused", "tt", OVERLAP, {}, 1)
+    _, _, swapped, _, _, _ = bench.measure_bands("unused", "tt", OVERLAP, {}, 1)
     assert np.max(np.abs(swapped - true_overlaps(ranges, 0.5 * PS))) > 5.0
 
 
@@ -1014,12 +949,12 @@ def test_oscfit_scaled():
             LINE.scaled(bad)
 
 
-# RUN IN REF PHASES
+# RUN WITH REF HELD
 
 def fake_run(period, calls):
     """run_codes stand-in: every node of the uneven ring, at one period, over the whole run."""
-    def run_codes(codes, folder, corner, estimate, name, save_nodes, windows, ref_edge, drive, **options):
-        calls.append(estimate)
+    def run_codes(codes, folder, corner, estimate, name, save_nodes, windows, drive, toggles, **options):
+        calls.append((estimate, toggles))
         cycles = int(np.ceil(windows[-1][2] / period)) + 2
         time, nodes = ring_nodes(origin=0.3 * RING_PERIOD, cycles=cycles)
         waves = {"time": time * period / RING_PERIOD}
@@ -1029,28 +964,40 @@ def fake_run(period, calls):
 
 
 @pytest.mark.parametrize("slow", [1.0, 1.6])
-def test_phase_frequencies_rerun_on_a_slow_ring(monkeypatch, slow):
+def test_held_frequencies_rerun_on_a_slow_ring(monkeypatch, slow):
     calls = []
     period = 300 * PS
     estimate = osc.OscFit(t0=period / slow, a_band=0.0, a_fine=0.0)
     monkeypatch.setattr(osc, "run_codes", fake_run(period, calls))
     codes = [(0, 0), (0, 9), (0, 10)]
-    found, used = osc.phase_frequencies(codes, "unused", estimate=estimate, both=[(0, 0)])
+    found, used = osc.held_frequencies(codes, "unused", estimate=estimate, both=[(0, 0)])
     assert len(calls) == (1 if slow == 1.0 else 2)
+    assert all(len(toggles) == 1 for _, toggles in calls)
     assert used.t0 == pytest.approx(estimate.t0 if slow == 1.0 else 1.1 * period, rel=1e-6)
-    assert set(found[0]) == {False, True}
+    assert set(found[0]) == {False, True} and [set(states) for states in found[1:]] == [{True}, {True}]
     for states in found:
         for value in states.values():
             assert value == pytest.approx(1 / period, rel=1e-9)
 
 
-def test_phase_frequencies_still_ring_fails(monkeypatch):
-    def flat(codes, folder, corner, estimate, name, save_nodes, windows, ref_edge, drive, **options):
+def test_held_frequencies_still_ring_fails(monkeypatch):
+    def flat(codes, folder, corner, estimate, name, save_nodes, windows, drive, toggles, **options):
         time = np.arange(0.0, windows[-1][2], PS)
         return {"time": time, **{node: np.zeros(time.size) for node in osc.NODES}}, windows, VDD, ""
     monkeypatch.setattr(osc, "run_codes", flat)
     with pytest.raises(SimulationError):
-        osc.phase_frequencies([(0, 0), (0, 1)], "unused", estimate=LINE)
+        osc.held_frequencies([(0, 0), (0, 1)], "unused", estimate=LINE)
+
+
+def test_bench_deck_held_ref_has_no_pulse_and_guides_its_toggles():
+    codes = [(0, 0), (0, 255)]
+    windows = [(0.0, 0.3e-9, 1e-9), (1e-9, 1.3e-9, 2e-9)]
+    text = osc.bench_deck(codes, windows, "* header", "* netlist", toggles=[0.6e-9], drive="source")
+    assert "PULSE" not in text and "Vref ref_src 0 PWL(" in text
+    corners = guide_times(text.splitlines())
+    assert np.any(np.abs(corners - 0.6e-9) < 3 * PS)
+    assert corners.max() < 0.6e-9 + osc.DECISION_SPAN + 1e-12 or np.any(np.abs(corners - 1e-9) < 10 * PS)
+    assert not np.any((corners > 0.6e-9 + osc.DECISION_SPAN + 1e-12) & (corners < 1e-9 - 10 * PS))
 
 
 def guide_times(lines):
