@@ -71,7 +71,8 @@ def measure_bands(folder, corner, estimate, options, jobs):
     gaps = [(mean(owner[b + 1], (b, osc.FINE_MAX)), mean(owner[b + 1], (b + 1, 0))) for b in range(osc.BANDS)]
     high = osc.both_states(found[owner[0]][ENDS[0]])
     low = osc.both_states(found[owner[osc.BANDS]][ENDS[1]])
-    return high, low, osc.band_overlaps(ranges, gaps), results[0][1], steps, len(parts)
+    return high, low, osc.band_overlaps(ranges, gaps), osc.band_steps(ranges, gaps), results[0][1], steps, \
+        len(parts)
 
 
 def main():
@@ -91,7 +92,8 @@ def main():
 
     # RANGE AND OVERLAP
     try:
-        high, low, overlaps, fastest, steps, parts = measure_bands(folder, corner, estimate, options, args.jobs)
+        high, low, overlaps, carries, fastest, steps, parts = measure_bands(folder, corner, estimate, options,
+                                                                           args.jobs)
     except (spice.SimulationError, ValueError) as exc:
         say(f"osc: {exc}")
         say(spice.cpu_line())
@@ -103,10 +105,14 @@ def main():
     say(f"overlap_min_pct = {least:.2f}")
     say(f"overlap_min_band = {band}")
     say(f"overlap_max_pct = {max(overlaps):.2f}")
+    say(f"band_step_min = {carries.min():.3f}")
+    say(f"band_step_min_band = {int(carries.argmin())}")
+    say(f"band_step_max = {carries.max():.3f}")
+    say(f"band_step_max_band = {int(carries.argmax())}")
     for period, step in steps:
         say(f"ref_state_step_ps_at_{period * 1e12:.0f}ps = {step * 1e12:.3f}")
 
-    # CARRY STEPS
+    # FINE CARRY STEPS
     if args.carries == "yes" or (args.carries == "auto" and temp == CARRY_TEMP):
         try:
             carries = osc.carry_steps(folder / "carry", corner, estimate=fastest, margin=MARGIN, drive=DRIVE,

@@ -8,9 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kayra import osc  # noqa: E402
+from kayra import codestep, osc, spice  # noqa: E402
 
-CODES = [(0, 0), (16, 128), (31, 255)]
+CODES = [(0, 0), (16, 0), (31, 255)]   # (16, 0) follows the release of every fine line in the bench
 CORNERS = ["tt", "ss", "ff"]
 FINE_STEP = 2e-12
 SETTLE_REF_CYCLES = 1     # lets the floating band plates settle
@@ -75,20 +75,56 @@ def check(corner, folder, jobs):
     say(f"cpu_{corner}_fine_s = {finished - middle:.1f}")
 
 
+def check_hold(corner, folder, jobs, fractions):
+    """The codestep bench's held hop of the fastest band set at 2 ps and at each step fraction of the period."""
+    plan = codestep.PLANS[1]
+    line = codestep.calibrate(plan, folder, corner, osc.estimate_for(corner), {})
+    walk = codestep.hold_walk(plan, line.hop())
+    times, stop = codestep.hold_schedule(walk, line.period)
+    shortest = min(line.period(*code) for code in walk.codes)
+    steps = [FINE_STEP] + [shortest / fraction for fraction in fractions]
+
+    def held(item):
+        index, step = item
+        before = spice.cpu_seconds()
+        deck = codestep.run_deck(codestep.Deck(plan, walk, list(times), stop), folder / f"hold{index}", corner,
+                                 step, {})
+        return codestep.judge_hold(deck), spice.cpu_seconds() - before
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        found = list(pool.map(held, enumerate(steps)))
+    reference = found[0][0]
+    for step, (hold, cpu) in zip(steps, found):
+        say(f"{corner} held hop {hold.before} to {hold.after} at {step * 1e12:.2f} ps: settled "
+            f"{hold.settled * 1e12:.3f} ps ({100 * (hold.settled / reference.settled - 1):+.4f}% from 2 ps), "
+            f"second period {hold.departure[1]:+.4f}%, within {codestep.HOLD_LIMIT}% from period {hold.cycles}, "
+            f"first six " + " ".join(f"{value:+.4f}" for value in hold.departure[:6]) + f" %, about {cpu:.0f} CPU s")
+        say(f"hold_second_pct_{corner}_{step * 1e12:.2f}ps = {hold.second_pct():.4f}")
+
+
 def main():
-    parser = argparse.ArgumentParser(description="ring tuning shortcut against 2 ps runs")
+    parser = argparse.ArgumentParser(description="ring shortcuts of the osc and codestep benches against 2 ps runs")
     parser.add_argument("--corner", action="append", choices=CORNERS)
+    parser.add_argument("--part", choices=("tuning", "hold"), default="tuning")
+    parser.add_argument("--hold-fraction", type=float, action="append",
+                        help="maximum step of the held hop as this fraction of its shortest period (30 unless given)")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default=str(ROOT / "build" / "ring_check"))
     args = parser.parse_args()
 
+    def run(corner, folder):
+        if args.part == "hold":
+            check_hold(corner, folder, args.jobs, args.hold_fraction or [30.0])
+        else:
+            check(corner, folder, args.jobs)
+
     # under signoff the header and netlist belong to one corner
     if os.environ.get("SIGNOFF_CORNER"):
         corner = os.environ["SIGNOFF_CORNER"]
-        check(corner, Path(os.environ.get("SIGNOFF_DIR", Path(args.out) / corner)), args.jobs)
+        run(corner, Path(os.environ.get("SIGNOFF_DIR", Path(args.out) / corner)))
         return
     for corner in args.corner or CORNERS:
-        check(corner, Path(args.out) / corner, args.jobs)
+        run(corner, Path(args.out) / corner)
 
 
 if __name__ == "__main__":

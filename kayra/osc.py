@@ -25,7 +25,10 @@ PAD_LOAD = 50e-15        # reference pin with its ESD
 REF_LOAD = 2e-15         # parity flop and retimer clocks beside the samplers
 STEPS_PER_PERIOD = 60
 SETTLE_CYCLES = 2
-HELD_SETTLE = 2         # cycles after a code switch while REF is held
+# After a code switch with REF held, cycles starting one period later were within 0.03% of the
+# settled period at tt, 0 C (fine release at band 0, band release at band 15), where a line's
+# own edge through its source resistance lasts into the first cycle.
+HELD_SETTLE = 1         # cycles after a code switch while REF is held
 RELEASE_SETTLE = 0.0    # s, more after a switch that releases a line
 MEASURE_CYCLES = 2
 START_CYCLES = 4         # extra cycles for the first code, while the ring starts up
@@ -689,6 +692,24 @@ def band_overlaps(ranges, gaps):
     return 100.0 * np.where(widths[1:] > widths[:-1], upper, lower)
 
 
+def band_steps(ranges, gaps):
+    """Period step from fine 0 of each band to fine 0 of the next, in mean band steps.
+
+    ranges and gaps are as band_overlaps takes them. Each step is the band's own fine range plus
+    the gap to the next band, so both of its parts come from one transient.
+    """
+    ranges = np.asarray(ranges, dtype=float)
+    gaps = np.asarray(gaps, dtype=float)
+    if ranges.shape != (BANDS + 1, 2) or gaps.shape != (BANDS, 2):
+        raise ValueError(f"need {BANDS + 1} band ranges and {BANDS} pairs, got {ranges.shape} and {gaps.shape}")
+    if not (np.all(np.isfinite(ranges)) and np.all(np.isfinite(gaps))) or min(ranges.min(), gaps.min()) <= 0:
+        raise ValueError("frequencies must be finite and positive")
+    steps = (1 / ranges[:-1, 1] - 1 / ranges[:-1, 0]) + (1 / gaps[:, 1] - 1 / gaps[:, 0])
+    if not np.sum(steps) > 0:
+        raise ValueError("the period does not grow from band 0 to the last band")
+    return steps / np.mean(steps)
+
+
 def least_overlap(overlaps):
     """Smallest overlap and the lower band of its pair."""
     overlaps = np.asarray(overlaps, dtype=float)
@@ -700,8 +721,8 @@ def least_overlap(overlaps):
 
 # CARRY STEPS
 
-CARRIES = ((1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (63, 64), (95, 96), (127, 128), (159, 160),
-           (191, 192), (223, 224))
+# Every carry of the binary cells and three of the seven alike carries into a thermometer cell
+CARRIES = ((1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (127, 128), (223, 224))
 CARRY_BAND = 0        # shortest period, so the most codes fit in each REF phase
 CARRY_MARGIN = RANGE_MARGIN
 

@@ -377,7 +377,7 @@ def fine_periods(weights, unit=0.1 * PS, base=100 * PS):
     """Period at every fine code for cells of the given weights, binary f0..f4 then seven of 32."""
     periods = {}
     for fine in range(osc.FINE_MAX + 1):
-        levels = osc.line_levels(0, fine)[osc.BANDS:]
+        levels = osc.line_levels(0, fine)[-12:]
         periods[fine] = base + unit * sum(w for w, on in zip(weights, levels) if on)
     return periods
 
@@ -435,7 +435,7 @@ def test_pair_ratios_swapped_pair_of_codes_goes_negative():
     _, steps = osc.pair_ratios(pairs, values)
     found = {(a, b): step for a, b, step in steps}
     assert found[(31, 32)] == pytest.approx(-1.0, abs=1e-6)
-    assert found[(63, 64)] == pytest.approx(1.0, abs=1e-6)
+    assert found[(127, 128)] == pytest.approx(1.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("garble", ["nan", "negative", "missing", "no ends", "duplicate", "short", "reversed"])
@@ -804,6 +804,34 @@ def test_band_overlaps_garbled_input_raises(garble):
         osc.band_overlaps(ranges, gaps)
 
 
+def test_band_steps_even_bands_read_one():
+    ranges, gaps = band_table()
+    # bands 0.1 GHz apart are not evenly spaced in period, so compare with the periods themselves
+    periods = 1 / ranges[:, 0]
+    expected = np.diff(periods) / np.mean(np.diff(periods))
+    np.testing.assert_allclose(osc.band_steps(ranges, gaps), expected, rtol=1e-9)
+
+
+@pytest.mark.parametrize("band", [0, osc.BANDS - 1])
+def test_band_steps_find_a_doubled_step_at_either_end(band):
+    periods = 100 * PS + 10 * PS * np.arange(osc.BANDS + 1)
+    periods[band + 1:] += 10 * PS
+    ranges = np.column_stack([1 / periods, 1 / (periods + 17 * PS)])
+    gaps = np.column_stack([ranges[:-1, 1], ranges[1:, 0]])
+    steps = osc.band_steps(ranges, gaps)
+    assert int(np.argmax(steps)) == band
+    assert steps[band] == pytest.approx(2 * steps[(band + 1) % osc.BANDS], rel=1e-9)
+
+
+def test_band_steps_garbled_or_falling_raises():
+    ranges, gaps = band_table()
+    for bad in (ranges[:-1], np.where(ranges == ranges[3, 0], np.nan, ranges)):
+        with pytest.raises(ValueError):
+            osc.band_steps(bad, gaps)
+    with pytest.raises(ValueError):
+        osc.band_steps(ranges[::-1, ::-1], gaps[::-1, ::-1])
+
+
 @pytest.mark.parametrize("worst", [0, osc.BANDS - 1])
 def test_least_overlap_at_either_end(worst):
     overlaps = np.full(osc.BANDS, 41.0)
@@ -888,7 +916,7 @@ def test_bench_overlap_finds_the_narrow_pair(monkeypatch, narrow):
     widths[narrow] = 0.13e9
     ranges, _ = band_table(width=widths)
     monkeypatch.setattr(bench, "measure_part", fake_parts(ranges, step=1 * PS))
-    high, low, overlaps, _, _, _ = bench.measure_bands("unused", "tt", OVERLAP, {}, 1)
+    high, low, overlaps, _, _, _, _ = bench.measure_bands("unused", "tt", OVERLAP, {}, 1)
     np.testing.assert_allclose(overlaps, true_overlaps(ranges, 1 * PS), rtol=1e-9)
     assert osc.least_overlap(overlaps) == (pytest.approx(100 * 0.03 / 0.17, rel=0.01), narrow)
     assert np.delete(overlaps, narrow) == pytest.approx(100 * 0.07 / 0.17, rel=0.01)
@@ -902,7 +930,7 @@ def test_bench_overlap_with_a_step_growing_with_the_period(monkeypatch, scale):
     bench = load_bench()
     ranges, _ = band_table()
     monkeypatch.setattr(bench, "measure_part", fake_parts(ranges, scale=scale))
-    high, low, overlaps, _, _, _ = bench.measure_bands("unused", "tt", OVERLAP, {}, 1)
+    high, low, overlaps, _, _, _, _ = bench.measure_bands("unused", "tt", OVERLAP, {}, 1)
     # a 5% state, thirty times the ring's at the slow bands, leaves 0.4% of the overlap
     np.testing.assert_allclose(overlaps, 100 * 0.07 / 0.17, rtol=5e-3)
     assert high == pytest.approx(ranges[0][0] * (1 + scale) / 2, rel=1e-12)
@@ -914,7 +942,7 @@ def test_bench_overlap_corrects_each_state_by_the_period_step(monkeypatch):
     ranges, _ = band_table()
     step = 20 * PS   # twenty times the ring's, so a code left in its state shows
     monkeypatch.setattr(bench, "measure_part", fake_parts(ranges, step=step))
-    high, low, overlaps, _, steps, parts = bench.measure_bands("unused", "tt", OVERLAP, {}, 1)
+    high, low, overlaps, _, _, steps, parts = bench.measure_bands("unused", "tt", OVERLAP, {}, 1)
     np.testing.assert_allclose(overlaps, true_overlaps(ranges, step), rtol=1e-9)
     assert all(found == pytest.approx(step) for _, found in steps)
     assert len(steps) == 3 and parts > 3
@@ -922,7 +950,7 @@ def test_bench_overlap_corrects_each_state_by_the_period_step(monkeypatch):
 
     # a 0.5 ps step with the state of each one-state code swapped
     monkeypatch.setattr(bench, "measure_part", fake_parts(ranges, step=0.5 * PS, swap=True))
-    _, _, swapped, _, _, _ = bench.measure_bands("unused", "tt", OVERLAP, {}, 1)
+    _, _, swapped, _, _, _, _ = bench.measure_bands("unused", "tt", OVERLAP, {}, 1)
     assert np.max(np.abs(swapped - true_overlaps(ranges, 0.5 * PS))) > 5.0
 
 
