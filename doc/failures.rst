@@ -477,3 +477,16 @@ Retimer MTBF under a year at ss with the wires doubled
   exponential of the resolution time over tau.
 - Fix: none yet. The first flop's latch needs more drive against its load, or the resolution time
   a longer share of the reference period.
+
+Held hop stopped at a thirtieth of the period
+---------------------------------------------
+
+- Symptom: the code-step bench's held hop of the fastest band set (band 1, fine 15 to band 0,
+  fine 97 at tt, REF held low) run at a 4.72 ps maximum step, a thirtieth of its shortest period,
+  stopped 5 ps into the transient with a time step too small at node ref_in. The same deck ran
+  through at 2.36 ps, a sixtieth, and at 2 ps.
+- Cause: not analysed further. The stop came at a time step of delmin/8, where Newton fails at a
+  device discontinuity rather than on stiffness, within the ring's first cycle and before the
+  first guide corner.
+- Fix: the held hop keeps a sixtieth of the period like every other ring deck, and a thirtieth
+  was not tried again.
