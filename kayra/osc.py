@@ -25,9 +25,9 @@ PAD_LOAD = 50e-15        # reference pin with its ESD
 REF_LOAD = 2e-15         # parity flop and retimer clocks beside the samplers
 STEPS_PER_PERIOD = 60
 SETTLE_CYCLES = 2
-# After a code switch with REF held, cycles starting one period later were within 0.03% of the
-# settled period at tt, 0 C (fine release at band 0, band release at band 15), where a line's
-# own edge through its source resistance lasts into the first cycle.
+# After a code switch with REF held, the first cycle moved by up to 10%, and cycles starting one
+# period later were within 0.03% of the settled period at tt, 0 C, after a release of every fine
+# line at band 0 and of a band line at band 15 alike, so a release needs no more time on this ring.
 HELD_SETTLE = 1         # cycles after a code switch while REF is held
 RELEASE_SETTLE = 0.0    # s, more after a switch that releases a line
 MEASURE_CYCLES = 2
@@ -598,9 +598,10 @@ def held_frequencies(codes, folder, corner="tt", estimate=None, margin=RANGE_MAR
                      name="osc", rescale=1.1, settle=HELD_SETTLE, release=RELEASE_SETTLE, **options):
     """Frequencies of a run of codes in one transient with REF held still, {high: Hz} for each code.
 
-    Returns them with the rough line the windows were sized from. REF stays low at the pin and toggles only after each code in `both`. A ring slower than its
-    rough line leaves windows too short, so the transient then runs once more on the line
-    stretched to its first code's own period, with `rescale` to spare.
+    Returns them with the rough line the windows were sized from. REF stays low at the pin and
+    toggles only after each code in `both`. A ring slower than its rough line leaves windows too
+    short, so the transient then runs once more on the line stretched to its first code's own
+    period, with `rescale` to spare.
     """
     estimate = estimate or estimate_for(corner)
     for attempt in range(2):
@@ -723,7 +724,7 @@ def least_overlap(overlaps):
 
 # Every carry of the binary cells and three of the seven alike carries into a thermometer cell
 CARRIES = ((1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (127, 128), (223, 224))
-CARRY_BAND = 0        # shortest period, so the most codes fit in each REF phase
+CARRY_BAND = 0        # shortest period, so the carries cost the fewest cycles
 CARRY_MARGIN = RANGE_MARGIN
 
 
