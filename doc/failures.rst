@@ -490,3 +490,18 @@ Held hop stopped at a thirtieth of the period
   first guide corner.
 - Fix: the held hop keeps a sixtieth of the period like every other ring deck, and a thirtieth
   was not tried again.
+
+Fine carries read high after a release of every fine line
+---------------------------------------------------------
+
+- Symptom: with REF held and one settling cycle, the osc bench at ss and 105 C read the fine
+  carries 1 to 2 and 3 to 4 at 1.224 and 1.227 mean steps, where two settling cycles had given
+  1.102 and 1.085 and the other carries moved by 0.01 or less (schematic, ``signoff sim``).
+- Cause: each carry transient measured fine 0 and 255 first, and fine 255 to the first carry's
+  low code releases nearly every fine line. The released plates settle over a few hundred
+  picoseconds, and one cycle later that low code's period still read short by a few hundredths of
+  a percent, which is a tenth of a fine step.
+- Fix: the mean step's pair runs last in each carry transient, where the same error on fine 0
+  moves the mean step by about 0.05%. Rerun alone at ss and 105 C with the signoff header, the
+  carries read 0.974 to 1.005 mean steps (1 to 2 and 3 to 4 at 1.005) and the mean step
+  272.94 fs against 272.74 fs, in 1.47 CPU minutes.

@@ -70,16 +70,16 @@ schematic tables). The whole CI run is in the last section.
      - tt
      - 2.6
      - 25 with power and droop
-   * - ``osc`` (64 codes in five transients, each code once in whichever REF state it fits;
-       carries at 105 C), run outside signoff
-     - tt, ss, ff at 0 and 105 C
-     - 8.7, 13.1; 10.4, 14.5; 7.8, 10.4 (65.0 in all)
-     - 40
-   * - ``codestep`` (a calibration transient and pilot and rest walks a band set, about three
-       periods a step), run outside signoff
-     - tt, ss, ff
-     - 13.8, 16.4, 12.6 (42.9 in all)
-     - 20
+   * - ``osc`` (64 codes in six to eight transients with REF held, the REF step at the range
+       ends and one middle part; seven fine carries at 105 C)
+     - tt at 0 C, ss at 105 C
+     - 5.32, 7.02
+     - 22
+   * - ``codestep`` (a calibration transient, pilot and rest walks and a 30 ns held hop a band
+       set, REF held, about three periods a step)
+     - tt
+     - 18.93
+     - 18
    * - ``logic`` (27 cocotb cases and the reset test)
      - none
      - 1.8
@@ -89,52 +89,105 @@ The read-out bench stays about 2.5 times its share. Its walk is 300 reference cy
 4.25 ring cycles, about 320 ns of the read-out blocks on transistors (553 devices), and its step
 is held near twice the retimer's regeneration constant (see the design failures), so reaching the
 share would take a device-step about three times cheaper or fewer walk points, which the check
-does not allow. The oscillator bench is about 1.6 times its share. Each code is measured once, over about one
-cycle in whichever REF phase it fits, and the step between the REF states, measured in every
-transient at its first code and at the range ends, brings each to its mean over a reference
-period. About 57% of the time points of its slow transients still sit at the REF edges and the
-samplers' decisions, whatever the band. The code-step bench is about twice its share: each band
-set walks its steps across the cycle in a few transients of about three periods a step at a
-sixtieth of the period, and the hop walks take about 60% of it. Both stay out of the
-configuration, since the whole CI run without them already takes about 55 of its 60 minutes, and
-run from ``make osc`` and ``make codestep`` outside signoff.
+does not allow.
 
-Ring shortcut
--------------
-
-The oscillator bench measures each code over about one cycle inside one REF phase after two
-settling cycles, at a maximum step of a sixtieth of the fastest period in its transient, with the
-code lines driven from sources through 2 kohm. ``make ring_check`` compares that with 2 ps runs
-over two whole reference periods with the lines behind the kit buffers. On the ring with stacked
-inverters and held plates (schematic, each corner's own temperature):
+The oscillator and code-step benches now run under signoff at every corner of their rows, with REF
+held still at the pin while a ring code is measured. Their figures above are from ``signoff sim``
+runs on the ring with 31 unit band cells on thermometer lines, at a load of about 8 on the eight
+cores, where a time point of a ring deck cost 15 to 23 ms of CPU against about 13 ms on a quieter
+machine. Against the benches as they were, run the same day at the same load:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Band 0, fine 0
-     - Band 16, fine 128
-     - Band 31, fine 255
-     - CPU, shortcut and 2 ps
-   * - tt
-     - +0.023%
-     - -0.094%
-     - -0.138%
-     - 39.4 s, 589 s
-   * - ss
-     - -0.030%
-     - -0.133%
-     - -0.154%
-     - 56.5 s, 633 s
-   * - ff
-     - +0.120%
-     - -0.062%
-     - -0.111%
-     - 39.3 s, 586 s
+   * - Run
+     - Before
+     - After
+   * - ``osc`` at tt, 0 C
+     - 9.34 CPU minutes
+     - 5.32 CPU minutes (17 474 time points)
+   * - ``osc`` at ss, 105 C, with carries
+     - 14.5 CPU minutes (recorded earlier)
+     - 7.02 CPU minutes (23 802 time points, 5 346 of them carries)
+   * - ``codestep`` at tt
+     - 14.03 CPU minutes (51 947 time points)
+     - 18.93 CPU minutes (54 719 time points)
 
-The ring ran 0.70 to 1.09% slower with REF high than low at band 0 and 0.13 to 0.19% at band 31.
-These figures include the settling of the band plates through their holding resistors, about
-7 ns, since each transient starts with the plates unsettled.
+The oscillator bench measures each code over about 1.4 cycles, one cycle after its switch, in
+whichever REF state REF is held in. REF toggles once at each range end and at the first code of
+the middle part, which gives the period step between the REF states (1.26 to 1.31 ps at tt,
+0 C, 1.43 to 1.52 ps at ss, 105 C), and every code measured in one state takes its mean over a
+reference period from that step, interpolated in period. The bands are split into transients no
+wider than 1.5 times in period, each at a sixtieth of its fastest period, and the longest are
+submitted first. Its cost now sits in the codes themselves (about 2.4 cycles a code at a sixtieth
+of the period), the four start-up cycles of each transient, the guide corners through each line
+switch and the 500 ps of sampler decisions after each rising REF toggle. The six runs are
+projected at about 30 to 35 CPU minutes at this load, about 1.5 times the share; the ss and ff
+runs at 0 C and the tt and ff runs at 105 C were not run after the change. The fine carries are
+measured at 105 C only, with three of the seven carries into the alike 32-unit thermometer cells,
+and the band steps come from the overlap codes themselves at no cost. In the ss run above the
+carries 1 to 2 and 3 to 4 read high (see the design failures); with the mean step's pair moved to
+the end of each carry transient they were rerun alone, in 1.47 CPU minutes.
+
+The code-step bench holds REF low through every walk, so the samplers load every period alike and
+no REF load is fitted. This took the walks from 51 947 to about 36 600 time points at tt. The
+held hop of each band set (30 ns at a sixtieth of the period, 18 084 time points at tt, of which
+13 024 for the fastest set) adds about half of that back, so the bench stays over its share at
+about 55 to 60 CPU minutes for its three corners at this load, against 42.9 before the held
+hops. The walks stay in a pilot and a rest transient each, because the rest are placed from the
+periods and segments the pilot measures, and the pilot's two points are two of the eleven. A held
+hop at a thirtieth of the period did not start (see the design failures). The ss and ff corners
+were not run after the change.
+
+Ring shortcut
+-------------
+
+The oscillator bench holds REF still at the pin while it measures a code, starts measuring one
+period after the code's lines switch, and steps at a sixtieth of the fastest period in its
+transient, with the code lines driven from sources through 2 kohm. ``make ring_check`` compares
+it with 2 ps runs over two whole reference periods, with REF running and the lines behind the kit
+buffers. Each shortcut code follows the code the bench measures before it, so band 16, fine 0
+follows the release of every fine line. It was run once at tt and 0 C with the signoff header
+(schematic, this ring):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 2 ps, REF running
+     - REF held, two settling cycles
+     - REF held, one settling cycle
+   * - Band 0, fine 0
+     - 8.0800 GHz
+     - -0.017%
+     - -0.015%
+   * - Band 16, fine 0, after band 15, fine 255
+     - 2.6962 GHz
+     -
+     - -0.151%
+   * - Band 16, fine 128
+     - 2.5582 GHz
+     - -0.138%
+     - -0.141%
+   * - Band 31, fine 255
+     - 1.5275 GHz
+     - -0.141%
+     - -0.142%
+
+The three shortcut runs took 1.0 CPU minutes and the three 2 ps runs 12.5; the fourth 2 ps run
+(band 16, fine 0) took 4.0. The former shortcut, with REF running and each code fitted into one
+REF phase, read +0.023%, -0.094% and -0.138% at tt, 25 C on the same three codes, and within
+0.154% at ss and ff. The single settling cycle rests on a development walk at tt, 0 C (REF held,
+each code held 2 to 15 ns, a sixtieth of the fastest period): cycles that started one period
+after a fine release at band 0 or a band release at band 15 were within 0.03% of the settled
+period, and only the first cycle after a switch moved by more (up to 10%).
+
+The code-step bench's held hop was compared once at tt on the fastest band set (band 1, fine 15
+to band 0, fine 97), where the bench steps at 2.36 ps: at 2 ps the settled period was 142.441 ps
+and the second period after the hop -0.047% from it, against 142.524 ps and -0.046% in the bench.
+The 2 ps run came from ``benches/ring_check.py --part hold``, whose run at a thirtieth of the period
+stopped (see the design failures), so that check was stopped and its 2 ps record judged with the
+bench's own measure. The code-step walks with REF held were not compared with 2 ps runs.
 
 Read-out shortcut
 -----------------

@@ -785,9 +785,12 @@ def carry_steps(folder, corner="tt", band=CARRY_BAND, carries=CARRIES, estimate=
     count = min(max(1, jobs), len(carries))
     shares = [list(carries[index::count]) for index in range(count)]
 
+    # The mean step's pair runs last, because fine 255 to the first carry's low code releases
+    # nearly every fine line, and one cycle after that release the 1-to-2 and 3-to-4 carries at ss
+    # read 0.12 mean steps high; the same error on fine 0 moves the mean step by 0.05%.
     def run(item):
         index, share = item
-        pairs = [(0, FINE_MAX)] + list(share)
+        pairs = list(share) + [(0, FINE_MAX)]
         codes = [(band, fine) for pair in pairs for fine in pair]
         windows, spans, _ = held_schedule(codes, estimate, margin, cycles=MEASURE_CYCLES)
         waves, _, vdd, _ = run_codes(codes, Path(folder) / f"part{index}", corner, estimate, margin,
