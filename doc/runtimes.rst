@@ -122,7 +122,7 @@ wider than 1.5 times in period, each at a sixtieth of its fastest period, and th
 submitted first. Its cost now sits in the codes themselves (about 2.4 cycles a code at a sixtieth
 of the period), the four start-up cycles of each transient, the guide corners through each line
 switch and the 500 ps of sampler decisions after each rising REF toggle. The six runs are
-projected at about 30 to 35 CPU minutes at this load, about 1.5 times the share; the ss and ff
+projected at about 35 CPU minutes at this load, about 1.6 times the share; the ss and ff
 runs at 0 C and the tt and ff runs at 105 C were not run after the change. The fine carries are
 measured at 105 C only, with three of the seven carries into the alike 32-unit thermometer cells,
 and the band steps come from the overlap codes themselves at no cost. In the ss run above the
