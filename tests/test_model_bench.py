@@ -45,7 +45,7 @@ def signoff_header(tmp_path, monkeypatch):
     path = tmp_path / "header.sp"
     path.write_text(HEADER)
     monkeypatch.setenv("SIGNOFF_HEADER", str(path))
-    monkeypatch.setattr(osc, "phase_frequencies", fake_frequencies)
+    monkeypatch.setattr(osc, "held_frequencies", fake_frequencies)
     return path
 
 
@@ -79,8 +79,8 @@ def test_build_runs_each_code_at_the_ends_in_its_own_deck(tmp_path, signoff_head
 
 def test_each_end_runs_one_code_a_deck_and_the_supply_step_one_deck(tmp_path, signoff_header):
     table, _ = tables.build("ss", tmp_path / "run", "test run")
-    assert (tmp_path / "run" / "temp0" / "b31f255" / "call.txt").read_text() == f"{[(31, 255)]} [] source"
-    supply = f"{tables.SUPPLY_CODES} {tables.SUPPLY_CODES[1:]} source"
+    assert (tmp_path / "run" / "temp0" / "b31f255" / "call.txt").read_text() == f"{[(31, 255)]} {[(31, 255)]} source"
+    supply = f"{tables.SUPPLY_CODES} {tables.SUPPLY_CODES} source"
     assert (tmp_path / "run" / "supply_low" / "call.txt").read_text() == supply
     assert table.hot.period(31, 255) == pytest.approx(HOT.period(31, 255), rel=1e-9)
     assert table.cold.period(0, 255) == pytest.approx(COLD.period(0, 255), rel=1e-9)
@@ -96,10 +96,10 @@ def operating_point_fails_alone_at(failing, message):
 
 def test_code_without_operating_point_alone_runs_after_the_first_code(tmp_path, signoff_header, monkeypatch):
     message = "osc: ngspice failed (exit 1): Error: The operating point could not be simulated successfully."
-    monkeypatch.setattr(osc, "phase_frequencies", operating_point_fails_alone_at((16, 128), message))
+    monkeypatch.setattr(osc, "held_frequencies", operating_point_fails_alone_at((16, 128), message))
     table, _ = tables.build("ss", tmp_path / "run", "test run")
     again = tmp_path / "run" / "temp105" / "b16f128" / "after_first" / "call.txt"
-    assert again.read_text() == f"{[(0, 0), (16, 128)]} {[(16, 128)]} source"
+    assert again.read_text() == f"{[(0, 0), (16, 128)]} {[(0, 0), (16, 128)]} source"
     assert table.hot.period(16, 128) == pytest.approx(HOT.period(16, 128), rel=1e-9)
 
 
@@ -109,7 +109,7 @@ def test_code_without_operating_point_alone_runs_after_the_first_code(tmp_path, 
 ])
 def test_other_failures_and_a_first_code_without_operating_point_fail(tmp_path, signoff_header, monkeypatch,
                                                                       failing, message):
-    monkeypatch.setattr(osc, "phase_frequencies", operating_point_fails_alone_at(failing, message))
+    monkeypatch.setattr(osc, "held_frequencies", operating_point_fails_alone_at(failing, message))
     with pytest.raises(spice.SimulationError):
         tables.build("ss", tmp_path / "run", "test run")
 
@@ -117,7 +117,7 @@ def test_other_failures_and_a_first_code_without_operating_point_fail(tmp_path, 
 def test_build_fails_when_a_simulation_fails(tmp_path, signoff_header, monkeypatch):
     def broken(codes, folder, corner="tt", *args, **options):
         raise spice.SimulationError("transient stopped")
-    monkeypatch.setattr(osc, "phase_frequencies", broken)
+    monkeypatch.setattr(osc, "held_frequencies", broken)
     with pytest.raises(spice.SimulationError):
         tables.build("ss", tmp_path / "run", "test run")
 

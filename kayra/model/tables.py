@@ -183,9 +183,9 @@ def _measure(job):
 
 def _both_states(codes, folder, corner, temp):
     # The lines are held through their source resistance rather than kit buffers, since no line
-    # switches while a code is measured.
-    found, _ = osc.phase_frequencies(codes, folder, corner, osc.estimate_at(corner, temp), osc.RANGE_MARGIN,
-                                     both=codes[1:], drive="source", **osc.COARSE_GUIDE)
+    # switches while a code is measured, and REF is held and toggled once after each code.
+    found, _ = osc.held_frequencies(codes, folder, corner, osc.estimate_at(corner, temp), osc.RANGE_MARGIN,
+                                    both=codes, drive="source", **osc.COARSE_GUIDE)
     return [float(osc.both_states(states)) for states in found]
 
 
