@@ -14,6 +14,7 @@ CLK_EDGE = 15e-12     # tap inverter input edge
 REF_EDGE = 30e-12     # receiver input edge
 WARMUP_EDGES = 2      # falling clk edges before the one under test
 SOURCE_LOAD = 10e-15  # wire and gate of the stage before each driver
+FLOPS = 3             # retimer flops on the falling clock edges
 
 
 class MetastabilityError(RuntimeError):
@@ -94,17 +95,28 @@ def setup_time(offsets, delays, captured, push=0.1):
     return -offsets[good].max()
 
 
-def mtbf_years(tau, aperture, t_res, f_clk=F_CLK, f_ref=F_REF):
-    """MTBF = exp(t_res/tau) / (T_w * f_clk * f_ref), in years."""
+def mtbf_years(tau, aperture, t_res, f_clk=F_CLK, f_ref=F_REF, flops=FLOPS):
+    """MTBF in years of a chain of flops on one clock, each with the first flop's constants.
+
+    The first flop fails to resolve within t_res at a rate A*exp(-t_res/tau)*f_clk*f_ref, which
+    for two flops gives exp(t_res/tau) / (A*f_clk*f_ref). A late flop hands the next one an edge
+    at a delay t after its clock with a density (A/tau)*exp(-t/tau) a second, and that flop fails
+    when the edge falls within the A*exp(-t_res/tau) it leaves, so each flop beyond the second
+    multiplies the rate by (A/tau)*exp(-t_res/tau).
+    """
     values = (tau, aperture, t_res, f_clk, f_ref)
     if not all(math.isfinite(value) for value in values):
         raise MetastabilityError("tau, aperture, resolution time and frequencies must be finite")
     if tau <= 0 or aperture <= 0 or f_clk <= 0 or f_ref <= 0:
         raise MetastabilityError("tau, aperture and frequencies must be positive")
-    exponent = t_res / tau
-    if exponent > 700:
+    if isinstance(flops, bool) or not isinstance(flops, int) or flops < 2:
+        raise MetastabilityError(f"a synchroniser has at least two flops, got {flops!r}")
+    log_rate = (math.log(aperture * f_clk * f_ref) - t_res / tau
+                + (flops - 2) * (math.log(aperture / tau) - t_res / tau))
+    log_years = -log_rate - math.log(SECONDS_PER_YEAR)
+    if log_years > 700:
         return math.inf
-    return math.exp(exponent) / (aperture * f_clk * f_ref) / SECONDS_PER_YEAR
+    return math.exp(log_years)
 
 
 # SIMULATION
@@ -210,12 +222,12 @@ def sweep(corner, folder, edge="rise", f_clk=F_CLK, coarse=None, resolution=1e-2
 
 
 def measure(corner="tt", folder="metastability", edges=("rise",), f_clk=F_CLK, f_ref=F_REF,
-            resolution=1e-20):
+            resolution=1e-20, flops=FLOPS):
     """tau, aperture, resolution time and MTBF of the retimer at one corner.
 
-    The resolution time is one clock period less the setup time, because the second flop
-    samples on the next falling edge. The setup is taken from the first flop at ref, whose
-    input stage makes it longer than that of the second flop.
+    Each flop has one clock period less the setup time to resolve before the next samples it.
+    The setup is taken from the first flop at ref, whose input stage makes it longer than that
+    of the later flops, and every flop is given the first flop's tau and aperture.
     """
     folder = Path(folder)
     fits = {}
@@ -229,16 +241,21 @@ def measure(corner="tt", folder="metastability", edges=("rise",), f_clk=F_CLK, f
         leads = {s["offset"]: s["data_lead"] for s in samples}
         setup_offset = -setup_time(offsets, delays, captured)
         setups.append(leads[setup_offset])
+        nearest = min(leads, key=lambda offset: abs(offset - fits[edge]["decision"]))
+        fits[edge]["decision_lead"] = leads[nearest]
         fits[edge]["samples"] = samples
     t_setup = max(setups)
     t_res = 1.0 / f_clk - t_setup
-    rate = sum(fit["aperture"] * math.exp(-t_res / fit["tau"]) for fit in fits.values()) * f_clk * f_ref
-    mtbf = math.inf if rate == 0 else 1.0 / rate / SECONDS_PER_YEAR
+    chains = {count: sum(1.0 / mtbf_years(fit["tau"], fit["aperture"], t_res, f_clk, f_ref, count)
+                         for fit in fits.values()) for count in (2, flops)}
+    mtbf, two_flops = (math.inf if chains[count] == 0 else 1.0 / chains[count] for count in (flops, 2))
     return {
         "tau": max(fit["tau"] for fit in fits.values()),
         "aperture": sum(fit["aperture"] for fit in fits.values()),
         "t_setup": t_setup,
         "t_res": t_res,
         "mtbf_years": mtbf,
+        "mtbf_two_flops_years": two_flops,
+        "flops": flops,
         "fits": fits,
     }

@@ -5,6 +5,7 @@ COUNT_MODULO = 32
 WRAP = 2**32
 E_LIMIT = 127 * 80      # 1/80 UI
 LOCK_OFFSET = 4         # 0.05 UI in 1/80 UI
+M0 = 2                  # t0 rises from REF to CKR with REF before the retimer's decision (three flops)
 
 Fields = namedtuple("Fields", "q s P r")
 Reading = namedtuple("Reading", "F C m c_ref N")
@@ -46,7 +47,7 @@ def count_c(r, q):
     return (2 * r - q) % COUNT_MODULO
 
 
-def m_rule(F, C, P, M0=1):
+def m_rule(F, C, P, M0=M0):
     """Retimer delay in oscillator cycles between the reference edge and CKR."""
     _integer("F", F, 0, 9)
     _integer("C", C, 0, COUNT_MODULO - 1)
@@ -110,7 +111,7 @@ def e80(r80, n, F):
     return max(-E_LIMIT, min(E_LIMIT, raw))
 
 
-def read(word, n_last, fcw_int, M0=1):
+def read(word, n_last, fcw_int, M0=M0):
     """Items of one cycle from a read-out word: F, C, m, c_ref and the unwrapped N."""
     q, s, P, r = fields(word)
     F = fraction_from_samples(s)
@@ -143,7 +144,7 @@ def retimer_late(F, metastable_pick=None):
     return F >= 5
 
 
-def encode(count_at_ref, F, late, M0=1):
+def encode(count_at_ref, F, late, M0=M0):
     """Read-out word o[10:0] for a reference edge after count_at_ref t0 rising edges, at F tenths.
 
     The count at CKR is C = count_at_ref + m, q is its least bit, r = (C + q) / 2 and P is the

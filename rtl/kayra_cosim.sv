@@ -56,7 +56,7 @@
 `define PRESET_PHASE 0
 `endif
 `ifndef M0
-`define M0 1
+`define M0 2
 `endif
 `ifndef LOG_FILE
 `define LOG_FILE "cycles.log"

@@ -1,6 +1,6 @@
 // Loop logic of the Kayra ADPLL, clocked by CKR.
 module kayra_logic #(
-  parameter int          M0 = 1,
+  parameter int          M0 = 2,
   parameter logic [8:0]  FCW = 9'd256,
   parameter logic [1:0]  MODE = 2'd0,
   parameter logic        START = 1'b0,

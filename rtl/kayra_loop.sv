@@ -1,6 +1,6 @@
 // Start-up sequencer, phase error, loop filter, drift tracking and lock detection, clocked by CKR.
 module kayra_loop #(
-  parameter int          M0 = 1,
+  parameter int          M0 = 2,
   parameter logic [15:0] K_RESET = 16'd2425,
   parameter logic [11:0] H_RESET = 12'd2400,
   parameter logic [31:0] KP_NORMAL_RESET = 32'd0,

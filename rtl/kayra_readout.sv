@@ -1,6 +1,6 @@
 // Phase read-out decode: fraction, count at CKR, retimer delay and unwrapped count.
 module kayra_readout #(
-  parameter int M0 = 1
+  parameter int M0 = 2
 ) (
   input  logic [10:0] o,        // {r[3:0], P, s[4:0], q}
   input  logic [31:0] n_last,

@@ -46,16 +46,21 @@ Cwr1 refb vss {wire_c}
 Cwr2 refd vss {wire_c}
 
 * FLOPS
+* Three flops give the first two a whole period each to resolve. With two, doubled wires at ss
+* left the first flop's tau at 3.5 ps and the MTBF near a year.
 Xfirst clk refd refb q1 q1b vdd vss retimer_flop
 Xsecond clk q1 q1b q2 q2b vdd vss retimer_flop
+Xthird clk q2 q2b q3 q3b vdd vss retimer_flop
 Cwq1 q1 vss {wire_c}
 Cwq1b q1b vss {wire_c}
 Cwq2 q2 vss {wire_c}
 Cwq2b q2b vss {wire_c}
+Cwq3 q3 vss {wire_c}
+Cwq3b q3b vss {wire_c}
 
 * CKR DRIVER
-Nbn ckr q2b vss vss nmos_lvt l=20n nfin=4 $ 8 fF of counter clock inputs
-Nbp ckr q2b vdd vdd pmos_lvt l=20n nfin=4
+Nbn ckr q3b vss vss nmos_lvt l=20n nfin=4 $ 8 fF of counter clock inputs
+Nbp ckr q3b vdd vdd pmos_lvt l=20n nfin=4
 Cwc ckr vss {wire_c}
 
 .ends retimer

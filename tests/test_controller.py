@@ -24,7 +24,7 @@ DUMP_FIELDS = ("edge", "band", "fine", "b_lines", "f_lines", "e80", "F", "m", "c
 class Ring:
     """Period-linear ring in ps against a 4000 ps reference, giving the read-out word of each edge."""
 
-    def __init__(self, rng, t0=150.0, a_band=8.0, a_fine=0.0533, M0=1):
+    def __init__(self, rng, t0=150.0, a_band=8.0, a_fine=0.0533, M0=readout.M0):
         self.rng, self.t0, self.a_band, self.a_fine, self.M0 = rng, t0, a_band, a_fine, M0
         self.phase = 1000.0 + rng.random()
         self.stretch = 1.0

@@ -122,21 +122,39 @@ ONE_YEAR = TAU * math.log(RATE * metastability.SECONDS_PER_YEAR)
 
 
 def test_mtbf_known_value():
-    assert metastability.mtbf_years(TAU, APERTURE, ONE_YEAR, 5e9, 250e6) == pytest.approx(1.0, rel=1e-9)
+    assert metastability.mtbf_years(TAU, APERTURE, ONE_YEAR, 5e9, 250e6, 2) == pytest.approx(1.0, rel=1e-9)
     longer = ONE_YEAR + TAU * math.log(10)
-    assert metastability.mtbf_years(TAU, APERTURE, longer, 5e9, 250e6) == pytest.approx(10.0, rel=1e-9)
+    assert metastability.mtbf_years(TAU, APERTURE, longer, 5e9, 250e6, 2) == pytest.approx(10.0, rel=1e-9)
+
+
+def test_mtbf_of_three_flops_known_value():
+    # the third flop multiplies the rate by (A/tau) exp(-t_res/tau)
+    t_res = 150 * PS
+    two = metastability.mtbf_years(TAU, APERTURE, t_res, 5e9, 250e6, 2)
+    three = metastability.mtbf_years(TAU, APERTURE, t_res, 5e9, 250e6, 3)
+    assert three == pytest.approx(two * TAU / APERTURE * math.exp(t_res / TAU), rel=1e-9)
+    expected = TAU * math.exp(2 * t_res / TAU) / (APERTURE**2 * 5e9 * 250e6) / metastability.SECONDS_PER_YEAR
+    assert three == pytest.approx(expected, rel=1e-9)
+    assert metastability.mtbf_years(TAU, APERTURE, t_res) == three
 
 
 def test_mtbf_directions():
-    base = metastability.mtbf_years(TAU, APERTURE, 150 * PS)
-    assert metastability.mtbf_years(TAU, APERTURE, 160 * PS) > base
-    assert metastability.mtbf_years(1.1 * TAU, APERTURE, 150 * PS) < base
-    assert metastability.mtbf_years(TAU, 2 * APERTURE, 150 * PS) == pytest.approx(base / 2, rel=1e-12)
-    assert metastability.mtbf_years(TAU, APERTURE, 150 * PS, f_ref=500e6) == pytest.approx(base / 2, rel=1e-12)
+    for flops in (2, 3):
+        base = metastability.mtbf_years(TAU, APERTURE, 150 * PS, flops=flops)
+        assert metastability.mtbf_years(TAU, APERTURE, 160 * PS, flops=flops) > base
+        assert metastability.mtbf_years(1.1 * TAU, APERTURE, 150 * PS, flops=flops) < base
+        assert metastability.mtbf_years(TAU, APERTURE, 150 * PS, f_ref=500e6, flops=flops) == pytest.approx(
+            base / 2, rel=1e-12)
+    two = metastability.mtbf_years(TAU, APERTURE, 150 * PS, flops=2)
+    assert metastability.mtbf_years(TAU, 2 * APERTURE, 150 * PS, flops=2) == pytest.approx(two / 2, rel=1e-12)
+    three = metastability.mtbf_years(TAU, APERTURE, 150 * PS, flops=3)
+    assert metastability.mtbf_years(TAU, 2 * APERTURE, 150 * PS, flops=3) == pytest.approx(three / 4, rel=1e-12)
+    assert three > 1e6 * two
 
 
 def test_mtbf_huge_exponent_is_infinite():
     assert metastability.mtbf_years(TAU, APERTURE, 3000 * TAU) == math.inf
+    assert metastability.mtbf_years(TAU, APERTURE, 3000 * TAU, flops=2) == math.inf
 
 
 @pytest.mark.parametrize("tau, aperture", [(0.0, APERTURE), (-TAU, APERTURE), (TAU, 0.0)])
@@ -149,6 +167,12 @@ def test_mtbf_non_positive_raises(tau, aperture):
 def test_mtbf_nan_raises(tau, t_res):
     with pytest.raises((MetastabilityError, ValueError)):
         metastability.mtbf_years(tau, APERTURE, t_res)
+
+
+@pytest.mark.parametrize("flops", [1, 0, 2.0, True, "3"])
+def test_mtbf_refuses_a_garbled_flop_count(flops):
+    with pytest.raises(MetastabilityError):
+        metastability.mtbf_years(TAU, APERTURE, 150 * PS, flops=flops)
 
 
 # STIMULUS

@@ -58,19 +58,19 @@ def test_advance_in_lock_moves_fcw_cycles():
 
 
 def test_codes_switch_at_ckr_early_decision():
-    # F = 2: CKR at phase 1.5, 317.5 ps at 250 ps, then 3682.5 ps at 260 ps
+    # F = 2, M0 = 2: CKR at phase 2.5, 567.5 ps at 250 ps, then 3432.5 ps at 260 ps
     ring = plant.Plant(table(), 25, 0.7, phase_ui=0.23)
-    assert ring.ckr_phase() == pytest.approx(1.5)
+    assert ring.ckr_phase() == pytest.approx(2.5)
     ring.advance((16, 128), (16, 148))
-    assert ring.phase_ui == pytest.approx(1.5 + 3682.5 / 260)
+    assert ring.phase_ui == pytest.approx(2.5 + 3432.5 / 260)
 
 
 def test_codes_switch_at_ckr_late_decision():
-    # F = 7: CKR at phase 2.5, 442.5 ps at 250 ps, then 3557.5 ps at 260 ps
+    # F = 7, M0 = 2: CKR at phase 3.5, 692.5 ps at 250 ps, then 3307.5 ps at 260 ps
     ring = plant.Plant(table(), 25, 0.7, phase_ui=0.73)
-    assert ring.ckr_phase() == pytest.approx(2.5)
+    assert ring.ckr_phase() == pytest.approx(3.5)
     ring.advance((16, 128), (16, 148))
-    assert ring.phase_ui == pytest.approx(2.5 + 3557.5 / 260)
+    assert ring.phase_ui == pytest.approx(3.5 + 3307.5 / 260)
 
 
 def test_codes_before_and_after_are_not_interchangeable():
@@ -78,8 +78,8 @@ def test_codes_before_and_after_are_not_interchangeable():
     second = plant.Plant(table(), 25, 0.7, phase_ui=0.23)
     first.advance((16, 128), (16, 148))
     second.advance((16, 148), (16, 128))
-    assert first.phase_ui == pytest.approx(1.5 + (4000 - 1.27 * 250) / 260)
-    assert second.phase_ui == pytest.approx(1.5 + (4000 - 1.27 * 260) / 250)
+    assert first.phase_ui == pytest.approx(2.5 + (4000 - 2.27 * 250) / 260)
+    assert second.phase_ui == pytest.approx(2.5 + (4000 - 2.27 * 260) / 250)
 
 
 def test_period_follows_temperature_and_supply_at_a_code_asked_before():
@@ -115,7 +115,7 @@ def test_random_retimer_takes_both_outcomes_and_reads_the_same_count():
     for seed in range(40):
         ring = plant.Plant(table(), 25, 0.7, phase_ui=53.62, seed=seed, metastable="random")
         outcomes.add(ring.late)
-        assert ring.ckr_phase() == pytest.approx(53 + 1.5 + ring.late)
+        assert ring.ckr_phase() == pytest.approx(53 + 2.5 + ring.late)
         assert readout.read(ring.word(), 37, 16).N == 53
     assert outcomes == {False, True}
 

@@ -117,10 +117,12 @@ def test_count_at_ckr():
 ])
 def test_retimer_delay_rule(F, P, m):
     # C = 10, so C - 1 is odd and agrees with P = 1
-    assert readout.m_rule(F, 10, P) == m
+    assert readout.m_rule(F, 10, P, M0=1) == m
 
 
 def test_retimer_delay_with_m0_two():
+    assert readout.M0 == 2
+    assert readout.m_rule(4, 10, 1) == readout.m_rule(4, 10, 1, M0=2)
     assert readout.m_rule(4, 10, 1, M0=2) == 3
     assert readout.m_rule(4, 10, 0, M0=2) == 2
     assert readout.m_rule(3, 10, 1, M0=2) == 2
@@ -420,14 +422,14 @@ def point_waves(ckr_delay=310 * PS, ring=200 * PS, cycles=5, ref_period=800 * PS
 @pytest.mark.parametrize("delay", [310 * PS, 350 * PS])
 def test_tested_cycle_known_point(delay):
     found = readout_check.tested_cycle(point_waves(ckr_delay=delay), VDD, 4)
-    assert found["F"] == 3 and found["m"] == 1
+    assert found["F"] == 3 and found["m"] == 2
     assert found["ckr_delay"] == pytest.approx(delay, abs=0.5 * PS)
     assert found["error"] < 0.1
 
 
 def test_tested_cycle_sees_a_late_retimer():
     found = readout_check.tested_cycle(point_waves(phase=0.72), VDD, 4)
-    assert found["F"] == 7 and found["m"] == 2
+    assert found["F"] == 7 and found["m"] == 3
 
 
 def test_tested_cycle_refuses_a_short_run():
@@ -450,7 +452,7 @@ def test_previous_reference_period(target, period_ps):
 def test_tested_cycle_is_the_first_after_the_warm_up():
     """REF moves 0.27 of a ring cycle each reference cycle, so only the third edge reads F = 9."""
     found = readout_check.tested_cycle(point_waves(ref_period=854 * PS), VDD, 4)
-    assert found["F"] == 9 and found["m"] == 2
+    assert found["F"] == 9 and found["m"] == 3
 
 
 # READ-OUT BENCH: MAXIMUM STEP

@@ -254,8 +254,8 @@ def test_cosim_in_ngspice(tmp_path):
     tool("ngspice")
     vvp = cosim.build(tmp_path, {"FCW_START": 16.0, "PRESET_BAND": 16, "PRESET_FINE": 128,
                                  "GAIN_SELECT": 1, "KP_10MHZ": 1.25, "KI_10MHZ": 0.08})
-    # count 9 at the reference edge, F = 2, so m = 1 and C = 10 (r = 5, q = 0, P = 1)
-    bits = [0, 0, 1, 0, 0, 1, 1, 1, 0, 1, 0]
+    # count 9 at the reference edge, F = 2, so m = M0 = 2 and C = 11 (r = 6, q = 1, P = 1)
+    bits = [1, 0, 1, 0, 0, 1, 1, 0, 1, 1, 0]
     sources = [f"Vo{i} o{i} 0 {'{vdd}' if bit else 0}" for i, bit in enumerate(bits)]
     loads = [f"Cb{i} b{i} 0 1e-15" for i in range(31)] + [f"Cf{i} f{i} 0 1e-15" for i in range(12)]
     deck = "\n".join([
@@ -300,7 +300,7 @@ def test_cosim_in_ngspice(tmp_path):
     assert len(edges) == 10
     assert all(0 <= edge - (1015 + 4000 * k) <= 4 for k, edge in enumerate(edges)), edges
     running = [row for row in rows if row["cycle"] >= 3]
-    assert [(row["F"], row["m"], row["c_ref"], row["N"]) for row in running] == [(2, 1, 9, 9)] * 5
+    assert [(row["F"], row["m"], row["c_ref"], row["N"]) for row in running] == [(2, 2, 9, 9)] * 5
     assert [row["state"] for row in running] == [6] * 5
     assert [row["state"] for row in rows if row["cycle"] < 3] == [0] * 5
     # R on the F = 1|2 boundary, so e80 is -4 on the aligning edge with F = 2, then the ring stands

@@ -84,7 +84,7 @@ def normalised(numerator, k):
 class Controller:
     """Bit-true copy of kayra_logic: one call to clock() is one rising edge of CKR."""
 
-    def __init__(self, M0=1, **registers):
+    def __init__(self, M0=readout.M0, **registers):
         unknown = sorted(set(registers) - set(WIDTH))
         if unknown:
             raise ValueError(f"unknown registers {unknown}; expected names from {sorted(WIDTH)}")

@@ -48,7 +48,7 @@ def tenths(phase_ui, period):
 class Plant:
     """The ring's phase in oscillator cycles, advanced one reference period at a time."""
 
-    def __init__(self, table, temp, vdd, phase_ui=0.0, M0=1, seed=1, metastable="nominal", noise=None,
+    def __init__(self, table, temp, vdd, phase_ui=0.0, M0=readout.M0, seed=1, metastable="nominal", noise=None,
                  codes=(16, 128)):
         if metastable not in METASTABLE:
             raise ValueError(f"metastable must be one of {METASTABLE}, got {metastable!r}")

@@ -33,6 +33,8 @@ function automatic logic [4:0] samples_for(input int F);
   endcase
 endfunction
 
+localparam int TB_M0 = 2;   // the logic's default M0, three retimer flops
+
 // Word o[10:0] seen at CKR for count c_ref at the reference edge, fraction F and retimer delay m.
 function automatic logic [10:0] word_for(input int c_ref, input int F, input int m);
   int         count;
@@ -62,7 +64,7 @@ function automatic logic [10:0] word_at(input real phase);
   tenth = int'($floor((phase - whole) * 10.0));
   if (tenth > 9)
     tenth = 9;
-  return word_for(int'(whole % 32), tenth, tenth < 5 ? 1 : 2);
+  return word_for(int'(whole % 32), tenth, tenth < 5 ? TB_M0 : TB_M0 + 1);
 endfunction
 
 // DUT PORTS
