@@ -15,19 +15,33 @@ from kayra import metastability  # noqa: E402
 import standins  # noqa: E402
 
 TARGETS = (2.5e9, 5.0e9)
-WALK_STEP = 2e-12
-WARMUP = 2                   # reference cycles before the first decoded one
+GRID_STEP = 2e-12            # nominal spacing of the walk's grid
+WINDOW = 10e-12              # half width of the dense walk around each phase where the rule can change
+WARMUP = 1                   # reference cycles before the first decoded one
+START = 0.25e-9              # first REF edge, after the 50 ps supply ramp
 FIXED_STEP = 3e-12           # the loop bench's delay decks, and the walk before it followed the retimer's tau
 OUTPUT_LOAD = 0.5e-15        # logic input on each read-out bit
 BITS = [f"o{i}" for i in range(11)]
-SLICE_LENGTH = 55e-9         # simulated time of one walk slice, short enough to fill the cores at the end
 TUNING_TOLERANCE = 0.03      # frequency error of the first code that still counts as near
+PILOT_CYCLES = 4             # reference cycles of the pilot run
 
-# Four whole ring cycles a reference cycle is the least the counter allows. The quarter cycle or so
-# on top keeps CKR high and low for at least two cycles each, which the one-shot's arming window
-# needs, even where the retimer's decisions on the rising and falling REF edges differ. An even
-# count with no quarter left a one-cycle CKR pulse at two points of a 5.0 GHz walk at ss.
+# Four whole ring cycles a reference cycle is the least the counter allows. REF stays high for
+# 2.125 ring cycles and low for at least as long, which keeps CKR high and low for at least two
+# cycles each (the one-shot's arming window needs them) even where the retimer's decisions on the
+# rising and falling REF edges differ. An even count with no fraction left a one-cycle CKR pulse
+# at two points of a 5.0 GHz walk at ss.
 CYCLES_PER_REFERENCE = 4
+HIGH_CYCLES = 2.125
+LEAST_ADVANCE = 0.25         # ring cycles REF moves past the four whole ones on each reference cycle
+
+# WALK POINTS
+# The count, the parity and the retimer's rule change only near five phases of the ring cycle: the
+# rise of t0 (the count at REF), the toggle of q (the parity P), the retimer's decision near the
+# fall of t0 (CKR moves by one whole t0 fall) and the sampler boundaries 3|4 and 8|9 (where m
+# switches between following F and following P). Elsewhere a sampler boundary moves F by a tenth
+# and nothing else, and the count follows CKR, which moves only in whole t0 falls. So the walk
+# keeps its 2 ps grid within WINDOW of each of those phases and one point in each gap between.
+RULE_PHASES = ("t0 rise", "q toggle", "retimer", "3|4", "8|9")
 
 
 def cycles_per_reference(period):
@@ -48,7 +62,7 @@ STEP_PER_TAU = 1.85
 LARGEST_STEP = 3.5e-12
 
 # At ss and 0 C every slice stopped with a time step too small at 3.5 ps, at times spread over the
-# run, and ran through at 3.0 ps. A slice that stops so is run once more at a smaller step.
+# run, and ran through at 3.0 ps. A walk that stops so is run once more at a smaller step.
 RETRY_SHARE = 0.85
 TOO_SMALL = "Timestep too small"
 
@@ -61,40 +75,103 @@ def walk_max_step(tau):
 
 
 def walk_points(period):
-    return int(round(period / WALK_STEP))
+    """Points of the walk's grid over one ring period."""
+    if not (math.isfinite(period) and period > 0):
+        raise ValueError(f"ring period must be positive, got {period!r}")
+    return max(1, int(round(period / GRID_STEP)))
 
 
-def walk_stride(points):
-    """Walk points the REF phase moves on each reference cycle.
+def walk_step(period):
+    """Grid spacing: the ring period over the point count, so the grid closes on itself."""
+    return period / walk_points(period)
 
-    The stride is near a quarter of the period and has no factor in common with the number of
-    points, so `points` reference cycles visit every point of the walk exactly once.
+
+def circular_distance(a, b):
+    """Distance between two phases in ring cycles, the shorter way round."""
+    return abs((a - b + 0.5) % 1.0 - 0.5)
+
+
+def walk_selection(period, phases, window=WINDOW):
+    """Grid phases of the walk and the phase each belongs to, sorted by phase.
+
+    phases maps a name to its place in the ring cycle (0 to 1, from the rise of t0). Grid points
+    within `window` of a phase belong to it; each run of grid points between windows gives its
+    middle point, labelled "gap".
     """
-    if points < 1:
-        raise ValueError(f"a walk needs at least one point, got {points}")
-    stride = max(1, int(np.ceil(points / 4)))
-    while math.gcd(stride, points) != 1:
-        stride += 1
-    return stride
+    points = walk_points(period)
+    if not phases:
+        raise ValueError("no phases to walk around")
+    for name, place in phases.items():
+        if not math.isfinite(place):
+            raise ValueError(f"phase {name} is not finite: {place!r}")
+    reach = window / period + 1e-9
+    label = {}
+    for index in range(points):
+        near = [(circular_distance(index / points, place), name) for name, place in phases.items()]
+        distance, name = min(near)
+        if distance <= reach:
+            label[index] = name
+    if not label:
+        raise ValueError("no grid point falls inside a window")
+    if len(label) < points:
+        # runs of unselected points, taken circularly from just after a selected one
+        first = next(index for index in range(points) if index in label and (index + 1) % points not in label)
+        run = []
+        for step in range(1, points + 1):
+            index = (first + step) % points
+            if index in label:
+                if run:
+                    label[run[len(run) // 2]] = "gap"
+                    run = []
+            else:
+                run.append(index)
+    return [(index / points, label[index]) for index in sorted(label)]
 
 
-def reference_period(period):
-    return cycles_per_reference(period) * period + walk_stride(walk_points(period)) * WALK_STEP
+def walk_order(places, least=LEAST_ADVANCE):
+    """Visiting order of the walk's phases and the advance past four cycles before each.
+
+    From each point the walk goes to the unvisited one reached soonest once REF has moved at least
+    `least` of a ring cycle, so every advance lies in least to least + 1 cycles.
+    """
+    if not places:
+        raise ValueError("a walk needs at least one point")
+    remaining = sorted(places)
+    current = remaining.pop(0)
+    order, advances = [current], [least]
+    while remaining:
+        gaps = [(place - current - least) % 1.0 for place in remaining]
+        pick = int(np.argmin(gaps))
+        advances.append(least + gaps[pick])
+        current = remaining.pop(pick)
+        order.append(current)
+    return order, advances
 
 
-def walk_order(points):
-    """The walk point that each reference cycle visits, in order."""
-    stride = walk_stride(points)
-    return [(index * stride) % points for index in range(points)]
+def reference_edges(period, advances, start=START):
+    """Times of the REF source's mid-edges, each advance past four ring cycles after the last."""
+    times = [start]
+    for advance in advances[1:]:
+        if not least_advance_ok(advance):
+            raise ValueError(f"advance of {advance} ring cycles leaves REF low too short")
+        times.append(times[-1] + (CYCLES_PER_REFERENCE + advance) * period)
+    return np.array(times)
 
 
-def slice_starts(points, ref_period, length=SLICE_LENGTH):
-    """First reference cycle and cycle count of each slice, the slices about equal in simulated time."""
-    if points < 1:
-        raise ValueError(f"a walk needs at least one point, got {points}")
-    count = max(1, int(np.ceil(points * ref_period / length)))
-    per_slice = int(np.ceil(points / count))
-    return [(first, min(per_slice, points - first)) for first in range(0, points, per_slice)]
+def least_advance_ok(advance):
+    return math.isfinite(advance) and LEAST_ADVANCE - 1e-9 <= advance < LEAST_ADVANCE + 1 + 1e-9
+
+
+def reference_wave(edges, period, edge=standins.REF_EDGE):
+    """A PWL REF, high for HIGH_CYCLES ring cycles from each mid-edge."""
+    high = HIGH_CYCLES * period
+    points = [(0.0, "0")]
+    for time in edges:
+        points += [(time - edge / 2, "0"), (time + edge / 2, "{vdd}"),
+                   (time + high - edge / 2, "{vdd}"), (time + high + edge / 2, "0")]
+    if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
+        raise ValueError("REF edges overlap")
+    return "PWL(" + " ".join(f"{time:.6e} {level}" for time, level in points) + ")"
 
 
 # RING AT THIS CORNER
@@ -112,35 +189,78 @@ def nearest_code(fit, target):
         return ((0, 0) if target > fit.frequency(0, 0) else (osc.BANDS, osc.FINE_MAX)), False
 
 
-def ring_shape(target, folder, corner, estimate=None):
-    """Edge shape of the transistor ring at a code near the target frequency.
+def window_shape(waves, window, skip, vdd):
+    """Period and stand-in shape of the transistor ring over one code window."""
+    start, _, end = window
+    time = waves["time"]
+    rises = measure.crossings(time, waves["p0"], vdd / 2, "rise")
+    rises = rises[(rises >= start) & (rises <= end)]
+    if len(rises) < skip + 3:
+        raise spice.SimulationError(f"{len(rises)} rising edges of p0 in the shape window, need {skip + 3}")
+    begin = rises[skip]
+    period = (rises[-1] - begin) / (len(rises) - 1 - skip)
+    edges = [osc.transition_times(time, waves[node], 0.2 * vdd, 0.8 * vdd, begin, end) for node in osc.NODES]
+    t0_rise, _ = osc.transition_times(time, waves["t0"], 0.2 * vdd, 0.8 * vdd, begin, end)
+    rise = float(np.mean([rise for rise, _ in edges]))
+    fall = float(np.mean([fall for _, fall in edges]))
+    start_of_tap = waves["time"] >= begin
+    trimmed = {name: values[start_of_tap & (waves["time"] <= end)] for name, values in waves.items()}
+    ring = standins.RingShape(rise_ps=0.5 * (rise + fall) * 1e12,
+                              tap_delay_ps=standins.tap_delay(trimmed, vdd, begin) * 1e12,
+                              tap_rise_ps=t0_rise * 1e12)
+    return float(period), ring
 
-    The code comes from the corner's rough tuning line. When the ring misses the target by more
-    than TUNING_TOLERANCE, the line is scaled by the miss and one more code is measured.
+
+def measured_shapes(codes, estimate, folder, corner):
+    """Period and stand-in shape of the transistor ring at each code, all codes in one transient.
+
+    The whole code window after the start-up cycles is used, so the measure does not depend on
+    where the oscillator bench puts its reference edge inside the window.
+    """
+    waves, windows, vdd, _ = osc.run_codes(codes, folder, corner, estimate=estimate, name="shape",
+                                           save_nodes=tuple(osc.NODES) + ("t0",))
+    return [window_shape(waves, window, osc.SETTLE_CYCLES + (osc.START_CYCLES if index == 0 else 0), vdd)
+            for index, window in enumerate(windows)]
+
+
+def ring_shapes(targets, folder, corner, estimate=None):
+    """Code, frequency, whether the range reached it, and stand-in shape of the ring at each target.
+
+    The codes come from the corner's rough tuning line and are measured in one transient. Where
+    the ring misses a target by more than TUNING_TOLERANCE, the line is scaled by the miss and
+    those codes are measured once more, together.
     """
     estimate = estimate or osc.estimate_for(corner)
-    code, reached = nearest_code(estimate, target)
-    shape, ring = standins.measured_shape(*code, estimate, Path(folder) / "first", corner)
-    if reached and abs(target * shape.period - 1.0) > TUNING_TOLERANCE:
-        corrected = scaled(estimate, shape.period / estimate.period(*code))
-        retry, reached = nearest_code(corrected, target)
-        if retry != code:
-            code = retry
-            shape, ring = standins.measured_shape(*code, corrected, Path(folder) / "corrected", corner)
-    return code, 1.0 / shape.period, reached, ring
+    picks = {target: nearest_code(estimate, target) for target in targets}
+    found = dict(zip(targets, measured_shapes([picks[target][0] for target in targets], estimate,
+                                              Path(folder) / "first", corner)))
+    corrected = {}
+    for target in targets:
+        code, reached = picks[target]
+        period, _ = found[target]
+        if reached and abs(target * period - 1.0) > TUNING_TOLERANCE:
+            line = scaled(estimate, period / estimate.period(*code))
+            retry, reached = nearest_code(line, target)
+            picks[target] = (retry, reached)
+            if retry != code:
+                corrected[target] = line
+    if corrected:
+        again = list(corrected)
+        line = corrected[again[0]]
+        found.update(zip(again, measured_shapes([picks[target][0] for target in again], line,
+                                                Path(folder) / "corrected", corner)))
+    return {target: (picks[target][0], 1.0 / found[target][0], picks[target][1], found[target][1])
+            for target in targets}
 
 
 # READ-OUT DECK
 
-def slice_deck(header, netlist, ring, period, ref_period, first_point, points, extra_saved=(),
-               max_step=FIXED_STEP):
-    """Read-out blocks on transistors with a ring stand-in, REF moving ref_period on each cycle."""
-    start = 0.5e-9
-    # A slice starts where the previous one ends, at the ring phase its first cycle has in one long run.
-    phase0 = ((first_point - WARMUP) * ref_period / period) % 1.0
-    lines = [f"read-out slice from walk cycle {first_point}", header, netlist, "",
-             standins.SUPPLY, ""]
-    lines += standins.reference_pin(start, ref_period)
+def walk_deck(header, netlist, ring, period, edges, phase0, title, extra_saved=(), max_step=FIXED_STEP):
+    """Read-out blocks on transistors with a ring stand-in and REF rising at the given mid-edges."""
+    lines = [title, header, netlist, "", standins.SUPPLY, "", "* REFERENCE PIN"]
+    # one more edge after the walk gives its last cycle the second CKR edge the word is read before
+    edges = list(edges) + [edges[-1] + (CYCLES_PER_REFERENCE + LEAST_ADVANCE) * period]
+    lines += spice.driven_pin("ref", "ref_in", reference_wave(edges, period), 50.0, standins.PAD_C)
     lines += ["Xrefrx ref_in ref vdd 0 refrx", ""]
     ring_lines, initial = standins.ring_lines(ring, period * 1e12, phase0)
     lines += ring_lines
@@ -150,35 +270,96 @@ def slice_deck(header, netlist, ring, period, ref_period, first_point, points, e
               "Xcounter q t0 ckr s0 s1 s2 s3 s4 p " + " ".join(BITS) + " wdclk vdd 0 counter",
               "Xretimer t0 ref ckr vdd 0 retimer", "", "* LOGIC INPUTS"]
     lines += [f"C{bit} {bit} 0 {OUTPUT_LOAD:.2e}" for bit in BITS + ["ckr"]]
-    stop = start + (WARMUP + points + 1) * ref_period
+    stop = edges[-1] + (CYCLES_PER_REFERENCE + 0.5) * period
     saved = ["t0", "ref", "ckr"] + BITS + list(extra_saved)
     vectors = " ".join(f"v({name})" for name in saved)
     lines += [f".ic v(phi)={initial['phi']:.6f}", spice.TRANSIENT_OPTIONS, ".control",
               f"save {vectors}", f"tran 1p {stop:.4e} 0 {max_step:.2e} uic",
-              f"wrdata slice.txt {vectors}", "let tran_end = time[length(time)-1]",
+              f"wrdata walk.txt {vectors}", "let tran_end = time[length(time)-1]",
               "print tran_end", ".endc", ".end", ""]
     return "\n".join(lines), saved, stop
 
 
 def retry_step(max_step):
-    """The smaller maximum step of a slice's second run, on a 0.1 ps grid."""
+    """The smaller maximum step of a walk's second run, on a 0.1 ps grid."""
     if not (math.isfinite(max_step) and max_step >= 1e-12):
         raise ValueError(f"maximum step must be at least 1 ps, got {max_step!r}")
     return math.floor(RETRY_SHARE * max_step / 1e-13) * 1e-13
 
 
-def run_slice(args):
-    """Waveforms of one slice and the maximum step it ran at."""
-    header, netlist, ring, period, ref_period, first, points, folder, max_step = args
+def run_walk(deck_for, folder, max_step, priority="long"):
+    """Waveforms of one walk transient and the maximum step it ran at.
+
+    deck_for(step) gives the deck, its saved vectors and its stop time.
+    """
     for step in (max_step, retry_step(max_step)):
-        deck, saved, stop = slice_deck(header, netlist, ring, period, ref_period, first, points, max_step=step)
+        deck, saved, stop = deck_for(step)
         try:
-            spice.run(deck, folder, "slice", stop_ns=stop * 1e9, priority="last")
+            spice.run(deck, folder, "walk", stop_ns=stop * 1e9, priority=priority)
         except spice.SimulationError as exc:
             if TOO_SMALL not in str(exc) or step != max_step:
                 raise
             continue
-        return spice.read_wrdata(Path(folder) / "slice.txt", saved), step
+        return spice.read_wrdata(Path(folder) / "walk.txt", saved), step
+
+
+# PILOT: WHERE THE RULE CAN CHANGE
+
+def sampler_boundary(low):
+    """Stand-in phase (0 at the rise of p0) where the samplers' word turns from F = low to low + 1."""
+    if low not in range(10):
+        raise ValueError(f"F must be 0 to 9, got {low!r}")
+    # node k crosses mid-supply at k/10 and k/10 + 1/2, and F = 0 begins where p0 falls
+    return (0.5 + (low + 1) / 10) % 1.0
+
+
+def pilot_timing(waves, vdd, edges, period, phase0):
+    """Receiver delay, t0's rise as a stand-in phase, and the delay from t0 rising to q toggling."""
+    time = waves["time"]
+    refs = measure.crossings(time, waves["ref"], vdd / 2, "rise")
+    delays = [refs[refs > edge][0] - edge for edge in edges if np.any(refs > edge)]
+    if len(delays) < len(edges) - 1 or not delays:
+        raise spice.SimulationError("a REF edge of the pilot reached no receiver output")
+    t0_rises = measure.crossings(time, waves["t0"], vdd / 2, "rise")
+    t0_rises = t0_rises[t0_rises > edges[0]]
+    t0_falls = measure.crossings(time, waves["t0"], vdd / 2, "fall")
+    toggles = np.sort(np.concatenate([measure.crossings(time, waves["q"], vdd / 2, edge)
+                                      for edge in ("rise", "fall")]))
+    if len(t0_rises) < 4 or len(toggles) < 4:
+        raise spice.SimulationError("too few t0 rises or q toggles in the pilot")
+    places = (phase0 + t0_rises / period) % 1.0
+    rise_place = float((np.angle(np.mean(np.exp(2j * np.pi * places))) / (2 * np.pi)) % 1.0)
+    q_delays = [toggle - t0_rises[t0_rises < toggle][-1] for toggle in toggles if np.any(t0_rises < toggle)]
+    high = [fall - t0_rises[t0_rises < fall][-1] for fall in t0_falls if np.any(t0_rises < fall)]
+    return {"receiver": float(np.median(delays)), "t0_rise": rise_place, "q_delay": float(np.median(q_delays)),
+            "t0_high": float(np.median(high))}
+
+
+def rule_phases(timing, period, decision_lead):
+    """Place of each phase where the rule can change, in ring cycles after the rise of t0 at REF."""
+    rise = timing["t0_rise"]
+    return {
+        "t0 rise": 0.0,
+        "q toggle": (timing["q_delay"] / period) % 1.0,
+        "retimer": ((timing["t0_high"] - decision_lead) / period) % 1.0,
+        "3|4": (sampler_boundary(3) - rise) % 1.0,
+        "8|9": (sampler_boundary(8) - rise) % 1.0,
+    }
+
+
+def source_phase(place, timing, period):
+    """Stand-in phase of the REF source's mid-edge that puts the receiver's output at `place`."""
+    return (timing["t0_rise"] + place - timing["receiver"] / period) % 1.0
+
+
+def pilot(header, netlist, ring, period, folder, max_step):
+    """A few reference cycles of the walk's deck, from which the rule's phases are placed."""
+    advances = [LEAST_ADVANCE] * PILOT_CYCLES
+    edges = reference_edges(period, advances)
+    deck_for = (lambda step: walk_deck(header, netlist, ring, period, edges, 0.0, "read-out pilot",
+                                       extra_saved=("q",), max_step=step))
+    waves, _ = run_walk(deck_for, folder, max_step, priority="short")
+    return pilot_timing(waves, osc.supply_of(header), edges, period, 0.0)
 
 
 # DECODE AGAINST THE WAVEFORM
@@ -205,26 +386,87 @@ def true_phase(waves, vdd, edge):
     return standins.oscillator_phase(rises, edge)
 
 
-def slice_errors(waves, vdd, cycles_per_ref):
-    """Decoded phase against the waveform for every reference cycle after the warm-up."""
-    cycles = reference_cycles(waves, vdd)[WARMUP - 1:]
+def walk_readings(waves, vdd, cycles_per_ref, warmup=WARMUP):
+    """F, m, the CKR delay and the decoded and true phases of every reference cycle after the warm-up.
+
+    The first cycle only starts the unwrap; the phase error is each decoded phase's distance
+    from the waveform's after the common whole-cycle offset.
+    """
+    cycles = reference_cycles(waves, vdd)[warmup - 1 if warmup else 0:]
     if len(cycles) < 3:
         raise spice.SimulationError(f"only {len(cycles)} reference cycles decoded")
-    decoded, truth = [], []
+    ckrs = measure.crossings(waves["time"], waves["ckr"], vdd / 2, "rise")
+    rows, decoded, truth = [], [], []
     count = None
     for _, edge, word in cycles:
         reading = readout.read(word, 0 if count is None else count, cycles_per_ref)
         count = reading.c_ref if count is None else reading.N
         decoded.append(count + reading.F / 10)
         truth.append(true_phase(waves, vdd, edge))
-    return standins.phase_errors(decoded, truth)[1:]
+        rows.append({"edge": edge, "F": reading.F, "m": reading.m, "P": readout.fields(word).P,
+                     "ckr_delay": float(ckrs[ckrs > edge][0] - edge)})
+    errors = standins.phase_errors(decoded, truth)
+    for row, error, phase in zip(rows, errors, truth):
+        row["error"] = float(error)
+        row["truth"] = float(phase)
+    return rows[1:]
 
 
-def walk_jobs(header, netlist, ring, target, folder, max_step):
+def slice_errors(waves, vdd, cycles_per_ref, warmup=WARMUP):
+    """Decoded phase against the waveform for every reference cycle after the warm-up."""
+    return np.array([row["error"] for row in walk_readings(waves, vdd, cycles_per_ref, warmup)])
+
+
+def window_changes(rows, labels, phases, period):
+    """Where each change falls on the waveform, against the phase its window was placed on.
+
+    rows carry each walked cycle's readings and labels its (phase, window name), in walk order.
+    Returns, for each window, the distance in s of the change from the window's phase (positive
+    when later), or None when no change falls between two points of that window.
+    """
+    signals = {"t0 rise": lambda row: row["truth"] % 1.0 < 0.5,
+               "q toggle": lambda row: (row["P"] + int(math.floor(row["truth"]))) % 2,
+               "retimer": lambda row: round(row["ckr_delay"] / period),
+               "3|4": lambda row: row["F"] >= 4,
+               "8|9": lambda row: row["F"] == 9}
+    found = {}
+    for name, signal in signals.items():
+        centre = phases[name]
+        points = sorted(((place - centre + 0.5) % 1.0 - 0.5, row)
+                        for row, (place, label) in zip(rows, labels) if label == name)
+        found[name] = None
+        for (first, before), (second, after) in zip(points, points[1:]):
+            if signal(before) != signal(after):
+                found[name] = 0.5 * (first + second) * period
+    return found
+
+
+# ONE TARGET
+
+def target_walk(header, netlist, ring, target, folder, max_step, decision_lead):
+    """Pilot and walk at one target: the labels, readings and the pilot's timing."""
     period = 1.0 / target
-    ref_period = reference_period(period)
-    return [(header, netlist, ring, period, ref_period, first, count, Path(folder) / f"slice{index}", max_step)
-            for index, (first, count) in enumerate(slice_starts(walk_points(period), ref_period))]
+    timing = pilot(header, netlist, ring, period, Path(folder) / "pilot", max_step)
+    phases = rule_phases(timing, period, decision_lead)
+    selection = walk_selection(period, phases)
+    order, advances = walk_order([place for place, _ in selection])
+    label = dict(selection)
+    # warm-up cycles lead into the first point at the least advance
+    leading = [(order[0] - LEAST_ADVANCE * (WARMUP - index)) % 1.0 for index in range(WARMUP)]
+    places = leading + order
+    steps = [LEAST_ADVANCE] * (WARMUP + 1) + advances[1:]
+    edges = reference_edges(period, steps)
+    phase0 = (source_phase(places[0], timing, period) - edges[0] / period) % 1.0
+    deck_for = (lambda step: walk_deck(header, netlist, ring, period, edges, phase0,
+                                       f"read-out walk at {target / 1e9:.1f} GHz", max_step=step))
+    waves, step = run_walk(deck_for, Path(folder) / "walk", max_step)
+    rows = walk_readings(waves, osc.supply_of(header), cycles_per_reference(period))
+    if len(rows) != len(order):
+        raise spice.SimulationError(f"{len(rows)} reference cycles decoded at {target / 1e9:.1f} GHz, "
+                                    f"walked {len(order)}")
+    labels = [(place, label[place]) for place in order]
+    return {"rows": rows, "labels": labels, "phases": phases, "timing": timing, "step": step,
+            "advances": advances, "points": len(order)}
 
 
 def main():
@@ -233,58 +475,59 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     header = spice.corner_header(corner)
     netlist = spice.netlist_text(["refrx", "sampler", "div2", "counter", "retimer"])
-    vdd = osc.supply_of(header)
     names = {target: f"{target / 1e9:.1f}" for target in TARGETS}
 
     # RING AT EACH TARGET AND RETIMER
-    with ThreadPoolExecutor(max_workers=len(TARGETS) + 1) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         regeneration = pool.submit(metastability.measure, corner, folder / "retimer")
-        shapes = dict(zip(TARGETS, pool.map(
-            lambda target: ring_shape(target, folder / f"shape_{names[target]}", corner), TARGETS)))
+        shapes = ring_shapes(TARGETS, folder / "shapes", corner)
         regeneration = regeneration.result()
     max_step = walk_max_step(regeneration["tau"])
+    decision_lead = regeneration["fits"]["rise"]["decision_lead"]
 
-    # WALK
-    jobs = [(target, job) for target in TARGETS
-            for job in walk_jobs(header, netlist, shapes[target][3], target, folder / f"walk_{names[target]}",
-                                 max_step)]
-    order = sorted(range(len(jobs)), key=lambda index: -jobs[index][1][4] * jobs[index][1][6])
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        runs = dict(zip(order, pool.map(run_slice, [jobs[index][1] for index in order])))
-    waves = {index: found for index, (found, _) in runs.items()}
-    retried = {index: step for index, (_, step) in runs.items() if step != max_step}
+    # PILOT AND WALK AT EACH TARGET
+    with ThreadPoolExecutor(max_workers=len(TARGETS)) as pool:
+        walks = dict(zip(TARGETS, pool.map(
+            lambda target: target_walk(header, netlist, shapes[target][3], target,
+                                       folder / f"walk_{names[target]}", max_step, decision_lead), TARGETS)))
 
     # DECODED COUNT AGAINST THE WAVEFORM
     total_errors, worst = 0, 0.0
     for target in TARGETS:
         code, measured, reached, ring = shapes[target]
+        walk = walks[target]
         period = 1.0 / target
-        n = cycles_per_reference(period)
-        mine = [index for index, (owner, _) in enumerate(jobs) if owner == target]
-        errors = np.concatenate([slice_errors(waves[index], vdd, n) for index in mine])
+        errors = np.array([row["error"] for row in walk["rows"]])
         count = int(np.sum(errors > 0.5))
         total_errors += count
         worst = max(worst, float(np.max(errors)))
         tag = names[target].replace(".", "g")
-        points = walk_points(period)
+        timing = walk["timing"]
         print(f"# {names[target]} GHz: ring stand-in fitted to the transistor ring at band {code[0]} "
               f"fine {code[1]} ({measured / 1e9:.3f} GHz{'' if reached else ', nearest end of the range'}), "
               f"edge {ring.rise_ps:.1f} ps, tap delay {ring.tap_delay_ps:.1f} ps")
-        print(f"# {names[target]} GHz: {len(errors)} reference cycles of {reference_period(period) * 1e12:.0f} ps "
-              f"decoded in {len(mine)} slice{'s' if len(mine) > 1 else ''}, REF moving {walk_stride(points)} points of "
-              f"{WALK_STEP * 1e12:.0f} ps a cycle over all {points} points of one ring period")
+        print(f"# {names[target]} GHz pilot: receiver {timing['receiver'] * 1e12:.1f} ps, t0 to q "
+              f"{timing['q_delay'] * 1e12:.1f} ps, t0 high {timing['t0_high'] * 1e12:.1f} ps, retimer decision "
+              f"{decision_lead * 1e12:.1f} ps before the t0 fall")
+        print(f"# {names[target]} GHz windows, ps after the t0 rise at REF: " + ", ".join(
+            f"{name} {place * period * 1e12:.1f}" for name, place in walk["phases"].items()))
+        gaps = sum(1 for _, label in walk["labels"] if label == "gap")
+        print(f"# {names[target]} GHz: {walk['points']} points of {walk_points(period)} on a "
+              f"{walk_step(period) * 1e12:.3f} ps grid ({gaps} in the gaps), REF moving "
+              f"{min(walk['advances']):.3f} to {max(walk['advances']):.3f} ring cycles past four a reference "
+              f"cycle, one transient at a maximum step of {walk['step'] * 1e12:.1f} ps")
+        changes = window_changes(walk["rows"], walk["labels"], walk["phases"], period)
+        print(f"# {names[target]} GHz changes seen on the waveform, ps from the middle of their window: " + ", ".join(
+            f"{name} {'none' if offset is None else f'{offset * 1e12:.1f}'}" for name, offset in changes.items()))
         print(f"count_errors_{tag} = {count}")
         print(f"cycles_{tag} = {len(errors)}")
 
     print(f"# walk at a maximum step of {max_step * 1e12:.1f} ps, {STEP_PER_TAU} tau of the retimer's first flop")
-    for index, step in sorted(retried.items()):
-        target, job = jobs[index]
-        print(f"# {names[target]} GHz slice {job[7].name} stopped with a time step too small and ran again "
-              f"at {step * 1e12:.1f} ps")
     print(f"worst_phase_error_ui = {worst:.3f}")
     print(f"count_errors = {total_errors}")
 
-    print("# retimer: first flop at 5.0 GHz, rising reference edges bisected to the decision point")
+    print(f"# retimer: {regeneration['flops']} flops, first flop at 5.0 GHz, rising reference edges bisected "
+          f"to the decision point; two flops would give {regeneration['mtbf_two_flops_years']:.3g} years")
     print(f"tau_ps = {regeneration['tau'] * 1e12:.3f}")
     print(f"resolution_ps = {regeneration['t_res'] * 1e12:.1f}")
     print(f"mtbf_years = {regeneration['mtbf_years']:.4g}")

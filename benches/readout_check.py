@@ -1,4 +1,5 @@
 import argparse
+import math
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -10,8 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from kayra import measure, metastability, osc, spice  # noqa: E402
-from kayra import readout as rule  # noqa: E402
+from kayra import metastability, osc, spice  # noqa: E402
 import readout  # noqa: E402
 import standins  # noqa: E402
 
@@ -31,9 +31,60 @@ def children_cpu():
 
 # PREVIOUS SETTINGS
 
+PREVIOUS_WARMUP = 2          # reference cycles before the first decoded one
+PREVIOUS_START = 0.5e-9      # first REF edge
+PREVIOUS_STEP = 2e-12        # walk step
+
+
 def previous_reference_period(period):
     """Five ring cycles at 2.5 GHz and six at 5.0 GHz, REF moving one walk step a cycle."""
-    return (6 if period < 300e-12 else 5) * period + readout.WALK_STEP
+    return (6 if period < 300e-12 else 5) * period + PREVIOUS_STEP
+
+
+def previous_stride(points):
+    """The former walk's stride: near a quarter of the period, with no factor in common with the points."""
+    stride = max(1, int(np.ceil(points / 4)))
+    while math.gcd(stride, points) != 1:
+        stride += 1
+    return stride
+
+
+def previous_walk_period(period):
+    """The former walk's reference period: four ring cycles and the stride."""
+    points = readout.walk_points(period)
+    return readout.CYCLES_PER_REFERENCE * period + previous_stride(points) * PREVIOUS_STEP
+
+
+def previous_deck(header, netlist, ring, period, ref_period, first_point, points, extra_saved=(),
+                  max_step=readout.FIXED_STEP):
+    """The former slice: a PULSE REF of one period, the ring started where cycle first_point - 2 left it."""
+    start = PREVIOUS_START
+    phase0 = ((first_point - PREVIOUS_WARMUP) * ref_period / period) % 1.0
+    lines = [f"read-out slice from walk cycle {first_point}", header, netlist, "", standins.SUPPLY, ""]
+    lines += standins.reference_pin(start, ref_period)
+    lines += ["Xrefrx ref_in ref vdd 0 refrx", ""]
+    ring_lines, initial = standins.ring_lines(ring, period * 1e12, phase0)
+    lines += ring_lines
+    lines += ["", "* READ-OUT BLOCKS"]
+    lines += [f"Xs{k} ref p{k} s{k} vdd 0 sampler" for k in range(5)]
+    lines += ["Xdiv2 t0 ref q p vdd 0 div2",
+              "Xcounter q t0 ckr s0 s1 s2 s3 s4 p " + " ".join(readout.BITS) + " wdclk vdd 0 counter",
+              "Xretimer t0 ref ckr vdd 0 retimer", "", "* LOGIC INPUTS"]
+    lines += [f"C{bit} {bit} 0 {readout.OUTPUT_LOAD:.2e}" for bit in readout.BITS + ["ckr"]]
+    stop = start + (PREVIOUS_WARMUP + points + 1) * ref_period
+    saved = ["t0", "ref", "ckr"] + readout.BITS + list(extra_saved)
+    vectors = " ".join(f"v({name})" for name in saved)
+    lines += [f".ic v(phi)={initial['phi']:.6f}", spice.TRANSIENT_OPTIONS, ".control",
+              f"save {vectors}", f"tran 1p {stop:.4e} 0 {max_step:.2e} uic",
+              f"wrdata walk.txt {vectors}", "let tran_end = time[length(time)-1]",
+              "print tran_end", ".endc", ".end", ""]
+    return "\n".join(lines), saved, stop
+
+
+def previous_place(period, index):
+    """Ring phase of the REF source's mid-edge on cycle `index` of the former walk."""
+    ref_period = previous_walk_period(period)
+    return ((PREVIOUS_START + standins.REF_EDGE / 2 + index * ref_period) / period) % 1.0
 
 
 def tuning_fit(corner, folder, jobs):
@@ -44,51 +95,55 @@ def tuning_fit(corner, folder, jobs):
 
 # ONE WALK POINT
 
-def tested_cycle(waves, vdd, n):
+def tested_cycle(waves, vdd, n, warmup=readout.WARMUP):
     """F, m, phase error and CKR delay of the first decoded cycle of a run."""
-    cycles = readout.reference_cycles(waves, vdd)
-    if len(cycles) < readout.WARMUP + DECODED:
-        raise spice.SimulationError(f"only {len(cycles)} reference cycles in the run")
-    errors = readout.slice_errors(waves, vdd, n)
-    _, edge, word = cycles[readout.WARMUP]
-    reading = rule.read(word, 0, n)
-    ckrs = measure.crossings(waves["time"], waves["ckr"], vdd / 2, "rise")
-    return {"F": reading.F, "m": reading.m, "error": float(errors[0]),
-            "ckr_delay": float(ckrs[ckrs > edge][0] - edge)}
+    rows = readout.walk_readings(waves, vdd, n, warmup)
+    if len(rows) < DECODED:
+        raise spice.SimulationError(f"only {len(rows)} decoded cycles in the run")
+    row = rows[0]
+    return {"F": row["F"], "m": row["m"], "error": row["error"], "ckr_delay": row["ckr_delay"]}
 
 
-def run_point(header, netlist, ring, period, ref_period, first, folder, max_step=readout.FIXED_STEP):
-    """Waveforms of one short walk run and the CPU seconds of its ngspice process."""
-    deck, saved, stop = readout.slice_deck(header, netlist, ring, period, ref_period, first, DECODED,
-                                           max_step=max_step)
-    spice.run(deck, folder, "slice", stop_ns=stop * 1e9)
-    log = (Path(folder) / "slice.log").read_text()
+def run_deck(deck, saved, stop, folder):
+    """Waveforms of one short run and the CPU seconds of its ngspice process."""
+    spice.run(deck, folder, "walk", stop_ns=stop * 1e9)
+    log = (Path(folder) / "walk.log").read_text()
     cpu = spice.figures(log).get("cpu_seconds_of_process")
     if cpu is None:
-        raise spice.SimulationError(f"no CPU figure in {folder}/slice.log")
-    return spice.read_wrdata(Path(folder) / "slice.txt", saved), cpu
+        raise spice.SimulationError(f"no CPU figure in {folder}/walk.log")
+    return spice.read_wrdata(Path(folder) / "walk.txt", saved), cpu
 
 
-def compare_points(corner, target, ring, folder, jobs, settings):
-    """Each chosen walk point run under every named setting.
+def point_decks(header, netlist, ring, period, index, max_step):
+    """The former slice through walk cycle `index` and the present walk's deck through the same phase.
 
-    settings maps a name to a function of the walk point giving the reference period, the
-    reference cycle at which the run starts, the count word and the maximum step.
+    The present deck has its warm-up cycle a least advance before the point and one more cycle a
+    least advance after it, as in the walk.
     """
+    previous = previous_deck(header, netlist, ring, period, previous_walk_period(period), index, DECODED,
+                             max_step=max_step)
+    edges = readout.reference_edges(period, [readout.LEAST_ADVANCE] * (readout.WARMUP + DECODED))
+    phase0 = (previous_place(period, index) - edges[readout.WARMUP] / period) % 1.0
+    present = readout.walk_deck(header, netlist, ring, period, edges, phase0, "read-out point", max_step=max_step)
+    return {"previous": (previous, PREVIOUS_WARMUP), "bench": (present, readout.WARMUP)}
+
+
+def compare_points(corner, target, ring, folder, jobs, max_step):
+    """Four points of the former walk, each under the former slice and the present walk deck."""
     header = spice.corner_header(corner)
     netlist = spice.netlist_text(["refrx", "sampler", "div2", "counter", "retimer"])
     vdd = osc.supply_of(header)
     period = 1.0 / target
     points = readout.walk_points(period)
     chosen = [(2 * index + 1) * points // (2 * POINTS) for index in range(POINTS)]
-    runs = [(point, name) for point in chosen for name in settings]
+    n = readout.cycles_per_reference(period)
+    runs = [(point, name) for point in chosen for name in ("previous", "bench")]
 
     def one(item):
         point, name = item
-        ref_period, first, n, max_step = settings[name](point)
-        waves, cpu = run_point(header, netlist, ring, period, ref_period, first, Path(folder) / f"{name}{point}",
-                               max_step)
-        return {**tested_cycle(waves, vdd, n), "cpu": cpu}
+        (deck, saved, stop), warmup = point_decks(header, netlist, ring, period, point, max_step)[name]
+        waves, cpu = run_deck(deck, saved, stop, Path(folder) / f"{name}{point}")
+        return {**tested_cycle(waves, vdd, n, warmup), "cpu": cpu}
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         found = list(pool.map(one, runs))
@@ -118,22 +173,25 @@ def report_pairs(corner, target, chosen, found, names, label, tag):
 
 # CHECK
 
+TAGS = {target: f"{target / 1e9:.1f}".replace(".", "g") for target in readout.TARGETS}
+
+
 def check_tuning(corner, folder, jobs):
-    tag_of = {target: f"{target / 1e9:.1f}".replace(".", "g") for target in readout.TARGETS}
+    """Codes from the rough tuning line against the ten-code fit."""
     started = children_cpu()
-    quick = shapes(corner, folder)
+    quick = readout.ring_shapes(readout.TARGETS, folder / "shapes", corner)
     middle = children_cpu()
     fit = tuning_fit(corner, folder / "tuning", jobs)
     fitted = {}
     for target in readout.TARGETS:
         code = readout.nearest_code(fit, target)[0]
-        shape, ring = standins.measured_shape(*code, fit, folder / f"fitted_{tag_of[target]}", corner)
-        fitted[target] = (code, 1.0 / shape.period, ring)
+        (period, ring), = readout.measured_shapes([code], fit, folder / f"fitted_{TAGS[target]}", corner)
+        fitted[target] = (code, 1.0 / period, ring)
     finished = children_cpu()
     for target in readout.TARGETS:
         code, frequency, _, ring = quick[target]
         full_code, full_frequency, full_ring = fitted[target]
-        tag = tag_of[target]
+        tag = TAGS[target]
         say(f"# {corner} {target / 1e9:.1f} GHz: rough line band {code[0]} fine {code[1]} "
             f"({frequency / 1e9:.4f} GHz), ten-code fit band {full_code[0]} fine {full_code[1]} "
             f"({full_frequency / 1e9:.4f} GHz)")
@@ -144,49 +202,46 @@ def check_tuning(corner, folder, jobs):
     say(f"cpu_{corner}_fitted_tuning_s = {finished - middle:.1f}")
 
 
-def shapes(corner, folder):
-    with ThreadPoolExecutor(max_workers=len(readout.TARGETS)) as pool:
-        return dict(zip(readout.TARGETS, pool.map(
-            lambda target: readout.ring_shape(target, folder / f"shape_{target / 1e9:.1f}", corner),
-            readout.TARGETS)))
+def check_shapes(corner, folder, jobs):
+    """Both targets' shapes from one transient against one transient each."""
+    estimate = osc.estimate_for(corner)
+    codes = [readout.nearest_code(estimate, target)[0] for target in readout.TARGETS]
+    started = children_cpu()
+    shared = readout.measured_shapes(codes, estimate, folder / "shared", corner)
+    middle = children_cpu()
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        alone = list(pool.map(lambda item: readout.measured_shapes([item[1]], estimate,
+                                                                    folder / f"alone_{item[0]}", corner)[0],
+                              enumerate(codes)))
+    finished = children_cpu()
+    for target, code, (period, ring), (alone_period, alone_ring) in zip(readout.TARGETS, codes, shared, alone):
+        tag = TAGS[target]
+        say(f"# {corner} {target / 1e9:.1f} GHz band {code[0]} fine {code[1]}: {1e-9 / alone_period:.4f} GHz alone, "
+            f"{1e-9 / period:.4f} GHz shared; edge {alone_ring.rise_ps:.2f} and {ring.rise_ps:.2f} ps, "
+            f"tap delay {alone_ring.tap_delay_ps:.2f} and {ring.tap_delay_ps:.2f} ps, "
+            f"tap edge {alone_ring.tap_rise_ps:.2f} and {ring.tap_rise_ps:.2f} ps")
+        say(f"shapes_{corner}_{tag}_frequency_pct = {100 * (alone_period / period - 1):.3f}")
+        say(f"shapes_{corner}_{tag}_edge_ps = {ring.rise_ps - alone_ring.rise_ps:.3f}")
+        say(f"shapes_{corner}_{tag}_tap_delay_ps = {ring.tap_delay_ps - alone_ring.tap_delay_ps:.3f}")
+        say(f"shapes_{corner}_{tag}_tap_edge_ps = {ring.tap_rise_ps - alone_ring.tap_rise_ps:.3f}")
+    say(f"cpu_{corner}_shapes_shared_s = {middle - started:.1f}")
+    say(f"cpu_{corner}_shapes_alone_s = {finished - middle:.1f}")
 
 
-def check_period(corner, folder, jobs, rings):
-    """The reference period of four ring cycles and the stride against five or six cycles."""
-    for target in readout.TARGETS:
-        period = 1.0 / target
-        order = readout.walk_order(readout.walk_points(period))
-        settings = {
-            "previous": lambda point: (previous_reference_period(period), point, 6 if period < 300e-12 else 5,
-                                       readout.FIXED_STEP),
-            "bench": lambda point: (readout.reference_period(period), order.index(point),
-                                    readout.cycles_per_reference(period), readout.FIXED_STEP),
-        }
-        tag = f"{target / 1e9:.1f}".replace(".", "g")
-        chosen, found = compare_points(corner, target, rings[target], folder / f"points_{tag}", jobs, settings)
-        report_pairs(corner, target, chosen, found, ("previous", "bench"), "period", tag)
-
-
-def check_step(corner, folder, jobs, rings):
-    """The walk's maximum step from the retimer's tau against the former 3 ps."""
+def check_walk(corner, folder, jobs):
+    """The walk's deck (a PWL REF with its least advance, one warm-up cycle, an earlier first edge)
+    against the former slice (a PULSE REF of four cycles and the stride, two warm-up cycles)."""
+    quick = readout.ring_shapes(readout.TARGETS, folder / "shapes", corner)
     tau = metastability.measure(corner, folder / "retimer")["tau"]
     max_step = readout.walk_max_step(tau)
-    say(f"# {corner}: retimer tau {tau * 1e12:.3f} ps, walk maximum step {max_step * 1e12:.1f} ps "
-        f"against {readout.FIXED_STEP * 1e12:.1f} ps")
+    say(f"# {corner}: retimer tau {tau * 1e12:.3f} ps, walk maximum step {max_step * 1e12:.1f} ps")
     for target in readout.TARGETS:
-        period = 1.0 / target
-        order = readout.walk_order(readout.walk_points(period))
-        n = readout.cycles_per_reference(period)
-        settings = {
-            "present": lambda point: (readout.reference_period(period), order.index(point), n, readout.FIXED_STEP),
-            "bench": lambda point: (readout.reference_period(period), order.index(point), n, max_step),
-        }
-        tag = f"{target / 1e9:.1f}".replace(".", "g")
-        chosen, found = compare_points(corner, target, rings[target], folder / f"step_{tag}", jobs, settings)
-        report_pairs(corner, target, chosen, found, ("present", "bench"), "step", tag)
+        chosen, found = compare_points(corner, target, quick[target][3], folder / f"walk_{TAGS[target]}", jobs,
+                                       max_step)
+        report_pairs(corner, target, chosen, found, ("previous", "bench"), "walk", TAGS[target])
 
 
-PARTS = {"tuning": check_tuning, "period": check_period, "step": check_step}
+PARTS = {"tuning": check_tuning, "shapes": check_shapes, "walk": check_walk}
 
 
 def main():
@@ -198,14 +253,8 @@ def main():
     args = parser.parse_args()
     for corner in args.corner or ["tt"]:
         folder = Path(args.out) / corner
-        parts = args.part or sorted(PARTS)
-        if "tuning" in parts:
-            check_tuning(corner, folder, args.jobs)
-        rings = None
-        for part in ("period", "step"):
-            if part in parts:
-                rings = rings or {target: found[3] for target, found in shapes(corner, folder).items()}
-                PARTS[part](corner, folder, args.jobs, rings)
+        for part in args.part or sorted(PARTS):
+            PARTS[part](corner, folder / part, args.jobs)
 
 
 if __name__ == "__main__":

@@ -475,5 +475,7 @@ Retimer MTBF under a year at ss with the wires doubled
   0.89 years against 1.95e6 years (schematic, wire-load study).
 - Cause: the flop's regenerating nodes carry wire load of their own, and the MTBF falls with the
   exponential of the resolution time over tau.
-- Fix: none yet. The first flop's latch needs more drive against its load, or the resolution time
-  a longer share of the reference period.
+- Fix: a third flop on the next falling t0 edge, so the first two flops each have one period less
+  the setup time to resolve, and m0 raised from 1 to 2 in the read-out rule, the logic and the
+  model. Doubling the master latch's fins instead gave 2.593 ps and 1.02e4 years, only just at the
+  limit. The read-out bench prints the MTBF of the three flops, held as the row retimer_mtbf.

@@ -1,4 +1,5 @@
 import math
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,7 @@ REF_EDGE = 30e-12     # receiver input edge
 WARMUP_EDGES = 2      # falling clk edges before the one under test
 SOURCE_LOAD = 10e-15  # wire and gate of the stage before each driver
 FLOPS = 3             # retimer flops on the falling clock edges
+COARSE_JOBS = 4       # coarse sweep runs at once
 
 
 class MetastabilityError(RuntimeError):
@@ -200,7 +202,10 @@ def sweep(corner, folder, edge="rise", f_clk=F_CLK, coarse=None, resolution=1e-2
     """Coarse sweep to bracket the decision point, then bisection down to resolution."""
     if coarse is None:
         coarse = np.arange(-60e-12, 40.1e-12, 5e-12)
-    samples = [simulate_offset(corner, float(o), folder, edge, f_clk, step) for o in coarse]
+    # the coarse offsets are independent, so they run side by side, each in its own folder
+    with ThreadPoolExecutor(max_workers=COARSE_JOBS) as pool:
+        samples = list(pool.map(lambda item: simulate_offset(corner, float(item[1]), Path(folder) / f"coarse{item[0]}",
+                                                             edge, f_clk, step), enumerate(coarse)))
     taken = [s["offset"] for s in samples if s["captured"]]
     missed = [s["offset"] for s in samples if not s["captured"]]
     if not taken or not missed:

@@ -633,9 +633,11 @@ def slice_waves(cycles=12, slip_at=None):
     return readout_waves(words, ref_period)[0]
 
 
-def test_slice_errors_small_for_true_words():
-    errors = readout.slice_errors(slice_waves(), VDD, 6)
-    assert len(errors) == 12 - 3
+@pytest.mark.parametrize("warmup", [1, 2])
+def test_slice_errors_small_for_true_words(warmup):
+    # the last edge lacks its second CKR edge, and the first after the warm-up starts the unwrap
+    errors = readout.slice_errors(slice_waves(), VDD, 6, warmup)
+    assert len(errors) == 12 - 1 - warmup
     assert np.all(errors < 0.2)
 
 

@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import readout as bench  # noqa: E402
 import standins  # noqa: E402
+from synthetic_waves import PS, VDD, pulses, steps  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -257,42 +258,9 @@ def test_encode_rejects_bad_input(bad):
         readout.encode(bad[0], bad[1], False)
 
 
-# READ-OUT BENCH: WALK ORDER
+# READ-OUT BENCH: WALK GRID
 
-@pytest.mark.parametrize("points, stride", [(200, 51), (100, 27), (7, 2), (1, 1)])
-def test_walk_stride_known_values(points, stride):
-    assert bench.walk_stride(points) == stride
-    assert math.gcd(bench.walk_stride(points), points) == 1
-
-
-@pytest.mark.parametrize("points", [200, 100, 64, 7, 1])
-def test_walk_visits_every_point_once(points):
-    assert sorted(bench.walk_order(points)) == list(range(points))
-
-
-def test_walk_with_a_common_factor_misses_points():
-    """The order a stride of 50 would give at 200 points revisits four points only."""
-    order = {(index * 50) % 200 for index in range(200)}
-    assert len(order) == 4
-
-
-@pytest.mark.parametrize("points", [0, -3])
-def test_walk_stride_refuses_an_empty_walk(points):
-    with pytest.raises(ValueError):
-        bench.walk_stride(points)
-
-
-@pytest.mark.parametrize("target, period_ps", [(2.5e9, 1702), (5.0e9, 854)])
-def test_reference_period_known_values(target, period_ps):
-    assert bench.reference_period(1 / target) == pytest.approx(period_ps * 1e-12, abs=1e-16)
-
-
-@pytest.mark.parametrize("target", [2.5e9, 5.0e9])
-def test_reference_halves_hold_two_ring_cycles_with_room(target):
-    """REF high and low each span more than two ring cycles by at least a tenth of a cycle."""
-    period = 1 / target
-    half = bench.reference_period(period) / 2
-    assert 2.1 * period <= half <= 2.5 * period
+RING = standins.RingShape(rise_ps=40.0, tap_delay_ps=14.0, tap_rise_ps=14.0)
 
 
 def test_points_of_a_ring_period():
@@ -300,44 +268,246 @@ def test_points_of_a_ring_period():
     assert bench.walk_points(200e-12) == 100
 
 
-# READ-OUT BENCH: SLICES
-
-@pytest.mark.parametrize("points, ref_period, shares", [
-    (200, 1.702e-9, [(0, 29), (29, 29), (58, 29), (87, 29), (116, 29), (145, 29), (174, 26)]),
-    (100, 0.854e-9, [(0, 50), (50, 50)]),
-    (10, 30e-9, [(0, 2), (2, 2), (4, 2), (6, 2), (8, 2)]),
-])
-def test_slice_starts_known_shares(points, ref_period, shares):
-    assert bench.slice_starts(points, ref_period) == shares
+def test_walk_step_closes_on_the_period():
+    """At 3.3 GHz the period is not a whole number of 2 ps steps, so the step is the period over the count."""
+    period = 1 / 3.3e9
+    assert bench.walk_points(period) == 152
+    assert bench.walk_step(period) == pytest.approx(period / 152, rel=1e-12)
+    assert bench.walk_step(400e-12) == pytest.approx(2e-12, rel=1e-12)
 
 
-@pytest.mark.parametrize("points, ref_period", [(0, 1e-9), (10, float("nan"))])
-def test_slice_starts_refuses_garbled_input(points, ref_period):
+@pytest.mark.parametrize("period", [0.0, -400e-12, float("nan")])
+def test_walk_points_refuse_a_garbled_period(period):
     with pytest.raises(ValueError):
-        bench.slice_starts(points, ref_period)
+        bench.walk_points(period)
 
 
-RING = standins.RingShape(rise_ps=40.0, tap_delay_ps=14.0, tap_rise_ps=14.0)
+def test_walk_selection_known_windows():
+    """Two phases half a cycle apart at 2.5 GHz: 11 points around each and one in each gap."""
+    selection = bench.walk_selection(400e-12, {"first": 0.0, "second": 0.5})
+    places = [round(place * 200) for place, _ in selection]
+    labels = dict(zip(places, (label for _, label in selection)))
+    assert places == list(range(0, 6)) + [50] + list(range(95, 106)) + [150] + list(range(195, 200))
+    assert labels[0] == labels[195] == "first" and labels[100] == "second"
+    assert labels[50] == labels[150] == "gap"
 
 
-def start_phase(first, period, ref_period):
-    deck, _, _ = bench.slice_deck("* header", "* cells", RING, period, ref_period, first, 5)
-    found = re.findall(r"^\.ic v\(phi\)=([-0-9.eE+]+)", deck, re.M)
+@pytest.mark.parametrize("phases", [{"near": 0.1, "far": 0.73}, {"far": 0.73, "near": 0.1}])
+def test_walk_selection_covers_every_window_in_either_order(phases):
+    period = 400e-12
+    selection = bench.walk_selection(period, phases)
+    places = {round(place * 200) for place, _ in selection}
+    for place in phases.values():
+        near = {index for index in range(200) if bench.circular_distance(index / 200, place) * period <= 10e-12 + 1e-18}
+        assert near <= places and len(near) >= 10
+    assert sum(1 for _, label in selection if label == "gap") == 2
+    assert len(selection) == 22 + 2
+
+
+def test_walk_selection_at_the_rule_phases_keeps_about_a_third():
+    timing = {"receiver": 20e-12, "t0_rise": 0.5 + 15 / 400, "q_delay": 30e-12, "t0_high": 200e-12}
+    selection = bench.walk_selection(400e-12, bench.rule_phases(timing, 400e-12, 8e-12))
+    assert 55 <= len(selection) <= 64
+    assert sum(1 for _, label in selection if label == "gap") == 5
+
+
+@pytest.mark.parametrize("phases", [{}, {"bad": float("nan")}])
+def test_walk_selection_refuses_garbled_phases(phases):
+    with pytest.raises(ValueError):
+        bench.walk_selection(400e-12, phases)
+
+
+# READ-OUT BENCH: WALK ORDER AND REFERENCE EDGES
+
+def test_walk_order_known_case():
+    order, advances = bench.walk_order([0.6, 0.0, 0.3, 0.1])
+    assert order == [0.0, 0.3, 0.6, 0.1]
+    assert advances == pytest.approx([0.25, 0.3, 0.3, 0.5])
+
+
+def test_walk_order_visits_every_point_once_with_room():
+    places = [place for place, _ in bench.walk_selection(200e-12, {"a": 0.0, "b": 0.15, "c": 0.45, "d": 0.9})]
+    order, advances = bench.walk_order(places)
+    assert sorted(order) == sorted(places)
+    assert all(0.25 - 1e-12 <= advance < 1.25 for advance in advances)
+    for before, after, advance in zip(order, order[1:], advances[1:]):
+        assert (before + advance - after) % 1.0 == pytest.approx(0.0, abs=1e-9) or \
+            (before + advance - after) % 1.0 == pytest.approx(1.0, abs=1e-9)
+
+
+def test_walk_order_refuses_an_empty_walk():
+    with pytest.raises(ValueError):
+        bench.walk_order([])
+
+
+def test_reference_edges_known_values():
+    edges = bench.reference_edges(400e-12, [0.25, 0.25, 0.5])
+    assert edges == pytest.approx([bench.START, bench.START + 1700e-12, bench.START + 3500e-12], abs=1e-18)
+
+
+@pytest.mark.parametrize("advance", [0.1, 1.3, float("nan")])
+def test_reference_edges_refuse_an_advance_out_of_range(advance):
+    with pytest.raises(ValueError):
+        bench.reference_edges(400e-12, [0.25, advance])
+
+
+def pwl_points(wave):
+    fields = wave[len("PWL("):-1].split()
+    return [(float(time), level) for time, level in zip(fields[::2], fields[1::2])]
+
+
+@pytest.mark.parametrize("period", [200e-12, 400e-12])
+def test_reference_high_and_low_each_hold_two_cycles_with_room(period):
+    edges = bench.reference_edges(period, [0.25, 0.25, 0.7, 1.2])
+    points = pwl_points(bench.reference_wave(edges, period))
+    mids = [0.5 * (first[0] + second[0]) for first, second in zip(points[1::2], points[2::2])]
+    rises, falls = mids[0::2], mids[1::2]
+    assert [level for _, level in points[1:]] == ["0", "{vdd}", "{vdd}", "0"] * 4
+    np.testing.assert_allclose(np.array(falls) - np.array(rises), 2.125 * period, rtol=1e-6)
+    lows = np.array(rises[1:]) - np.array(falls[:-1])
+    assert lows.min() >= 2.125 * period * (1 - 1e-6)
+    np.testing.assert_allclose(rises, edges, rtol=1e-6)
+
+
+def test_reference_wave_refuses_overlapping_edges():
+    with pytest.raises(ValueError):
+        bench.reference_wave([1e-9, 1.5e-9], 400e-12)
+
+
+# READ-OUT BENCH: WHERE THE RULE CAN CHANGE
+
+def stand_in_fraction(phi):
+    """F the samplers read from the stand-in's nodes at phase phi."""
+    lines, _ = standins.ring_lines(RING, 400.0, 0.0)
+    word = 0
+    for k in range(5):
+        expression = next(line for line in lines if line.startswith(f"Bp{k} "))
+        expression = expression.split("V = ", 1)[1].replace("v(phi)", repr(phi)).replace("vdd", "0.7")
+        value = eval(expression, {"tanh": np.tanh, "sin": np.sin})
+        word |= int(value > 0.35) << k
+    return readout.fraction_from_samples(word)
+
+
+@pytest.mark.parametrize("low", [3, 8, 9, 0])
+def test_sampler_boundary_on_the_stand_in(low):
+    place = bench.sampler_boundary(low)
+    assert stand_in_fraction(place - 0.002) == low
+    assert stand_in_fraction(place + 0.002) == (low + 1) % 10
+
+
+def test_sampler_boundary_known_values():
+    assert bench.sampler_boundary(3) == pytest.approx(0.9)
+    assert bench.sampler_boundary(8) == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("low", [10, -1, 3.5])
+def test_sampler_boundary_refuses_garbled_input(low):
+    with pytest.raises(ValueError):
+        bench.sampler_boundary(low)
+
+
+TIMING = {"receiver": 20e-12, "t0_rise": 0.5 + 15 / 400, "q_delay": 30e-12, "t0_high": 200e-12}
+
+
+def test_rule_phases_known_values():
+    phases = bench.rule_phases(TIMING, 400e-12, 8e-12)
+    assert phases == pytest.approx({"t0 rise": 0.0, "q toggle": 0.075, "retimer": 0.48, "3|4": 0.3625,
+                                    "8|9": 0.8625})
+    later = bench.rule_phases({**TIMING, "t0_rise": 0.5 + 25 / 400}, 400e-12, 8e-12)
+    assert later["3|4"] == pytest.approx(phases["3|4"] - 10 / 400)
+
+
+def test_source_phase_leads_by_the_receiver():
+    assert bench.source_phase(0.0, TIMING, 400e-12) == pytest.approx(0.5 + 15 / 400 - 20 / 400)
+    assert bench.source_phase(0.9, TIMING, 400e-12) == pytest.approx((1.4 + 15 / 400 - 20 / 400) % 1.0)
+
+
+def pilot_waves(period=400 * PS, receiver=20 * PS, q_delay=30 * PS, phase0=0.0, rise_place=0.55):
+    time = np.arange(0.0, 8e-9, 0.5 * PS)
+    first = ((rise_place - phase0) % 1.0) * period
+    rises = first + period * np.arange(int(8e-9 / period))
+    edges = np.array([0.25e-9 + 1700 * PS * index for index in range(4)])
+    toggles = rises + q_delay
+    q = steps(time, toggles, [VDD * (index % 2) for index in range(1, len(toggles) + 1)])
+    return {"time": time, "t0": pulses(time, rises, period / 2), "q": q,
+            "ref": pulses(time, edges + receiver, 850 * PS)}, edges
+
+
+@pytest.mark.parametrize("receiver, q_delay", [(20 * PS, 30 * PS), (30 * PS, 20 * PS)])
+def test_pilot_timing_known_values(receiver, q_delay):
+    waves, edges = pilot_waves(receiver=receiver, q_delay=q_delay)
+    found = bench.pilot_timing(waves, VDD, edges, 400 * PS, 0.0)
+    assert found["receiver"] == pytest.approx(receiver, abs=0.1 * PS)
+    assert found["q_delay"] == pytest.approx(q_delay, abs=0.1 * PS)
+    assert found["t0_rise"] == pytest.approx(0.55, abs=0.001)
+    assert found["t0_high"] == pytest.approx(200 * PS, abs=0.1 * PS)
+
+
+def test_pilot_timing_refuses_a_missing_reference():
+    waves, edges = pilot_waves()
+    waves["ref"] = np.zeros_like(waves["time"])
+    with pytest.raises(bench.spice.SimulationError):
+        bench.pilot_timing(waves, VDD, edges, 400 * PS, 0.0)
+
+
+# READ-OUT BENCH: CHANGES INSIDE THE WINDOWS
+
+def change_rows(places, centre, change_at, period=400 * PS):
+    """Readings whose CKR delay steps by one period at change_at (in ring cycles)."""
+    rows = [{"F": 5, "P": 0, "truth": 10.5, "ckr_delay": (2.5 + (place >= change_at)) * period} for place in places]
+    return rows, [(place, "retimer") for place in places]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_window_changes_find_the_retimer_step(reverse):
+    places = [0.48 + (index - 5) * 0.005 for index in range(11)]
+    rows, labels = change_rows(places, 0.48, 0.4925)
+    if reverse:
+        rows, labels = rows[::-1], labels[::-1]
+    phases = {"t0 rise": 0.0, "q toggle": 0.075, "retimer": 0.48, "3|4": 0.36, "8|9": 0.86}
+    found = bench.window_changes(rows, labels, phases, 400 * PS)
+    assert found["retimer"] == pytest.approx(0.0125 * 400 * PS, abs=1e-15)
+    assert found["3|4"] is None and found["t0 rise"] is None
+
+
+def test_window_changes_none_when_the_step_lies_outside():
+    places = [0.48 + (index - 5) * 0.005 for index in range(11)]
+    rows, labels = change_rows(places, 0.48, 0.6)
+    phases = {"t0 rise": 0.0, "q toggle": 0.075, "retimer": 0.48, "3|4": 0.36, "8|9": 0.86}
+    assert bench.window_changes(rows, labels, phases, 400 * PS)["retimer"] is None
+
+
+# READ-OUT BENCH: DECK
+
+def deck_edges(period=400 * PS):
+    return bench.reference_edges(period, [0.25, 0.25, 0.5])
+
+
+def test_walk_deck_starts_the_ring_and_ends_after_the_trailing_edge():
+    edges = deck_edges()
+    deck, saved, stop = bench.walk_deck("* header", "* cells", RING, 400 * PS, edges, 0.37, "walk title")
+    assert deck.splitlines()[0] == "walk title"
+    assert float(re.findall(r"^\.ic v\(phi\)=([-0-9.eE+]+)", deck, re.M)[0]) == pytest.approx(0.37)
+    wave = next(line for line in deck.splitlines() if line.startswith("Vref "))
+    rises = pwl_points(wave[wave.index("PWL("):])[1::4]
+    assert len(rises) == len(edges) + 1
+    trailing = edges[-1] + 4.25 * 400 * PS
+    assert stop == pytest.approx(trailing + 4.5 * 400 * PS)
+    assert saved[:3] == ["t0", "ref", "ckr"]
+
+
+@pytest.mark.parametrize("max_step", [3e-12, 3.5e-12, 2.8e-12])
+def test_walk_runs_at_the_given_step(max_step):
+    deck, _, stop = bench.walk_deck("* header", "* cells", RING, 400 * PS, deck_edges(), 0.0, "t", max_step=max_step)
+    found = re.findall(r"^tran 1p (\S+) 0 (\S+) uic$", deck, re.M)
     assert len(found) == 1
-    return float(found[0])
+    assert float(found[0][0]) == pytest.approx(stop, rel=1e-4)
+    assert float(found[0][1]) == pytest.approx(max_step, rel=1e-6)
 
 
-@pytest.mark.parametrize("target", [2.5e9, 5.0e9])
-@pytest.mark.parametrize("first", [1, 50, 77])
-def test_slice_continues_the_walk(target, first):
-    """The first decoded edge of a slice sees the ring where cycle `first` of one long run does."""
-    period = 1 / target
-    ref_period = bench.reference_period(period)
-    start = 0.5e-9 + bench.WARMUP * ref_period
-    alone = start_phase(first, period, ref_period) + start / period
-    whole = start_phase(0, period, ref_period) + start / period + first * ref_period / period
-    assert (alone - whole + 0.5) % 1.0 - 0.5 == pytest.approx(0.0, abs=1e-6)
-    assert first * bench.walk_stride(bench.walk_points(period)) % bench.walk_points(period) != 0
+def test_walk_keeps_the_former_step_by_default():
+    deck, _, _ = bench.walk_deck("* header", "* cells", RING, 400 * PS, deck_edges(), 0.0, "t")
+    assert float(re.findall(r"^tran 1p \S+ 0 (\S+) uic$", deck, re.M)[0]) == pytest.approx(3e-12)
 
 
 # READ-OUT BENCH: TUNING
@@ -358,47 +528,51 @@ def test_nearest_code_outside_the_range_takes_an_end():
     assert reached and ESTIMATE.frequency(*code) == pytest.approx(2.5e9, rel=0.003)
 
 
-def fake_ring(miss, calls):
-    """A ring whose every period is `miss` times the estimate's."""
-    def measured_shape(band, fine, estimate, folder, corner):
-        calls.append((band, fine, Path(folder).name))
-        period = miss * ESTIMATE.period(band, fine)
-        return standins.MeasuredRing(period=period, rise=20e-12, fall=20e-12), RING
-    return measured_shape
+def fake_rings(misses, calls):
+    """A ring whose periods are misses[code] times the estimate's, measured a transient at a time."""
+    def measured_shapes(codes, estimate, folder, corner):
+        calls.append((list(codes), Path(folder).name))
+        return [(misses(code) * ESTIMATE.period(*code), RING) for code in codes]
+    return measured_shapes
 
 
 @pytest.mark.parametrize("miss", [1.01, 0.99])
-def test_ring_near_the_target_is_measured_once(monkeypatch, tmp_path, miss):
+def test_rings_near_their_targets_are_measured_in_one_transient(monkeypatch, tmp_path, miss):
     calls = []
-    monkeypatch.setattr(standins, "measured_shape", fake_ring(miss, calls))
-    code, frequency, reached, _ = bench.ring_shape(2.5e9, tmp_path, "tt", ESTIMATE)
-    assert len(calls) == 1 and reached
-    assert frequency == pytest.approx(2.5e9 / miss, rel=0.005)
+    monkeypatch.setattr(bench, "measured_shapes", fake_rings(lambda code: miss, calls))
+    found = bench.ring_shapes((2.5e9, 5.0e9), tmp_path, "tt", ESTIMATE)
+    assert len(calls) == 1 and len(calls[0][0]) == 2
+    for target in (2.5e9, 5.0e9):
+        _, frequency, reached, _ = found[target]
+        assert reached and frequency == pytest.approx(target / miss, rel=0.005)
 
 
 @pytest.mark.parametrize("miss", [1.08, 0.92])
-def test_ring_far_from_the_target_gets_one_correction(monkeypatch, tmp_path, miss):
+def test_ring_far_from_its_target_gets_one_correction(monkeypatch, tmp_path, miss):
     calls = []
-    monkeypatch.setattr(standins, "measured_shape", fake_ring(miss, calls))
-    code, frequency, reached, _ = bench.ring_shape(5.0e9, tmp_path, "tt", ESTIMATE)
-    assert [name for _, _, name in calls] == ["first", "corrected"]
-    assert code == calls[1][:2] and reached
-    assert frequency == pytest.approx(5.0e9, rel=0.005)
+    far = bench.nearest_code(ESTIMATE, 5.0e9)[0]
+    monkeypatch.setattr(bench, "measured_shapes",
+                        fake_rings(lambda code: miss if code[0] <= far[0] + 1 and code[1] != 0 or code == far else 1.0,
+                                   calls))
+    found = bench.ring_shapes((2.5e9, 5.0e9), tmp_path, "tt", ESTIMATE)
+    assert [name for _, name in calls] == ["first", "corrected"]
+    assert len(calls[1][0]) == 1 and calls[1][0][0] == found[5.0e9][0]
+    assert found[5.0e9][1] == pytest.approx(5.0e9, rel=0.01)
+    assert found[2.5e9][1] == pytest.approx(2.5e9, rel=0.005)
 
 
-def test_ring_shape_passes_a_failed_run_on(monkeypatch, tmp_path):
+def test_ring_shapes_pass_a_failed_run_on(monkeypatch, tmp_path):
     def broken(*_):
         raise bench.spice.SimulationError("shape: transient stopped")
-    monkeypatch.setattr(standins, "measured_shape", broken)
+    monkeypatch.setattr(bench, "measured_shapes", broken)
     with pytest.raises(bench.spice.SimulationError):
-        bench.ring_shape(2.5e9, tmp_path, "tt", ESTIMATE)
+        bench.ring_shapes((2.5e9, 5.0e9), tmp_path, "tt", ESTIMATE)
 
 
 # READ-OUT SHORTCUT CHECK
 
 import readout_check  # noqa: E402
 
-from synthetic_waves import PS, VDD, pulses, steps  # noqa: E402
 
 
 def point_waves(ckr_delay=310 * PS, ring=200 * PS, cycles=5, ref_period=800 * PS, phase=0.37):
@@ -449,10 +623,12 @@ def test_previous_reference_period(target, period_ps):
     assert readout_check.previous_reference_period(1 / target) == pytest.approx(period_ps * PS, abs=1e-16)
 
 
-def test_tested_cycle_is_the_first_after_the_warm_up():
-    """REF moves 0.27 of a ring cycle each reference cycle, so only the third edge reads F = 9."""
-    found = readout_check.tested_cycle(point_waves(ref_period=854 * PS), VDD, 4)
-    assert found["F"] == 9 and found["m"] == 3
+@pytest.mark.parametrize("warmup, F, m", [(1, 6, 3), (2, 9, 3)])
+def test_tested_cycle_is_the_first_after_the_warm_up(warmup, F, m):
+    """REF moves 0.27 of a ring cycle each reference cycle from F = 3, so the second edge reads F = 6
+    and the third F = 9."""
+    found = readout_check.tested_cycle(point_waves(ref_period=854 * PS), VDD, 4, warmup)
+    assert found["F"] == F and found["m"] == m
 
 
 # READ-OUT BENCH: MAXIMUM STEP
@@ -467,20 +643,6 @@ def test_walk_step_follows_the_retimer_tau(tau_ps, step_ps):
 def test_walk_step_refuses_a_garbled_tau(tau):
     with pytest.raises(ValueError):
         bench.walk_max_step(tau)
-
-
-@pytest.mark.parametrize("max_step", [3e-12, 3.5e-12, 2.8e-12])
-def test_slice_runs_at_the_given_step(max_step):
-    deck, _, stop = bench.slice_deck("* header", "* cells", RING, 400 * PS, 1702 * PS, 3, 2, max_step=max_step)
-    found = re.findall(r"^tran 1p (\S+) 0 (\S+) uic$", deck, re.M)
-    assert len(found) == 1
-    assert float(found[0][0]) == pytest.approx(stop, rel=1e-4)
-    assert float(found[0][1]) == pytest.approx(max_step, rel=1e-6)
-
-
-def test_slice_keeps_the_former_step_by_default():
-    deck, _, _ = bench.slice_deck("* header", "* cells", RING, 400 * PS, 1702 * PS, 3, 2)
-    assert float(re.findall(r"^tran 1p \S+ 0 (\S+) uic$", deck, re.M)[0]) == pytest.approx(3e-12)
 
 
 # READ-OUT SHORTCUT CHECK: PAIRS
@@ -508,7 +670,7 @@ def test_pairs_refuse_a_missing_run():
         readout_check.report_pairs("tt", 2.5e9, [5], found, ("present", "bench"), "step", "2g5")
 
 
-# SLICE RETRY
+# WALK RETRY
 
 @pytest.mark.parametrize("step, retry", [(3.5e-12, 2.9e-12), (3.0e-12, 2.5e-12), (1.0e-12, 0.8e-12)])
 def test_retry_step_known_values(step, retry):
@@ -521,39 +683,34 @@ def test_retry_step_refuses_garbled_input(step):
         bench.retry_step(step)
 
 
-def slice_job(tmp_path, step=3.5e-12):
-    return ("* header", "* netlist", None, 400e-12, 1702e-12, 0, 2, tmp_path / "slice0", step)
+def fake_deck(step):
+    return f"deck at {step}", ["t0"], 1e-9
 
 
-def test_slice_stopped_too_small_runs_once_more_at_a_smaller_step(monkeypatch, tmp_path):
-    steps = []
-
-    def fake_deck(*args, max_step, **_):
-        return f"deck at {max_step}", ["t0"], 1e-9
+def test_walk_stopped_too_small_runs_once_more_at_a_smaller_step(monkeypatch, tmp_path):
+    steps_run = []
 
     def fake_run(deck, folder, name, stop_ns=None, priority=None):
-        steps.append(float(deck.split()[-1]))
-        if len(steps) == 1:
-            raise bench.spice.SimulationError("slice: ngspice failed (exit 1): doAnalyses: TRAN:  Timestep too small")
+        steps_run.append(float(deck.split()[-1]))
+        if len(steps_run) == 1:
+            raise bench.spice.SimulationError("walk: ngspice failed (exit 1): doAnalyses: TRAN:  Timestep too small")
 
-    monkeypatch.setattr(bench, "slice_deck", fake_deck)
     monkeypatch.setattr(bench.spice, "run", fake_run)
     monkeypatch.setattr(bench.spice, "read_wrdata", lambda path, names: {"time": [0.0]})
-    waves, step = bench.run_slice(slice_job(tmp_path))
-    assert steps == [3.5e-12, pytest.approx(2.9e-12)] and step == pytest.approx(2.9e-12)
+    waves, step = bench.run_walk(fake_deck, tmp_path, 3.5e-12)
+    assert steps_run == [3.5e-12, pytest.approx(2.9e-12)] and step == pytest.approx(2.9e-12)
 
 
 @pytest.mark.parametrize("message, failures", [("doAnalyses: TRAN:  Timestep too small", 2),
                                                ("operating point failed", 1)])
-def test_slice_failing_otherwise_or_twice_fails(monkeypatch, tmp_path, message, failures):
+def test_walk_failing_otherwise_or_twice_fails(monkeypatch, tmp_path, message, failures):
     calls = []
 
     def fake_run(deck, folder, name, stop_ns=None, priority=None):
         calls.append(deck)
-        raise bench.spice.SimulationError(f"slice: ngspice failed (exit 1): {message}")
+        raise bench.spice.SimulationError(f"walk: ngspice failed (exit 1): {message}")
 
-    monkeypatch.setattr(bench, "slice_deck", lambda *args, max_step, **_: (f"deck at {max_step}", ["t0"], 1e-9))
     monkeypatch.setattr(bench.spice, "run", fake_run)
     with pytest.raises(bench.spice.SimulationError):
-        bench.run_slice(slice_job(tmp_path))
+        bench.run_walk(fake_deck, tmp_path, 3.5e-12)
     assert len(calls) == failures
