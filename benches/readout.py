@@ -389,8 +389,9 @@ def true_phase(waves, vdd, edge):
 def walk_readings(waves, vdd, cycles_per_ref, warmup=WARMUP):
     """F, m, the CKR delay and the decoded and true phases of every reference cycle after the warm-up.
 
-    The first cycle only starts the unwrap; the phase error is each decoded phase's distance
-    from the waveform's after the common whole-cycle offset.
+    The last warm-up cycle only starts the unwrap, so its phase is not taken from the waveform;
+    the phase error is each decoded phase's distance from the waveform's after the common
+    whole-cycle offset.
     """
     cycles = reference_cycles(waves, vdd)[warmup - 1 if warmup else 0:]
     if len(cycles) < 3:
@@ -400,7 +401,10 @@ def walk_readings(waves, vdd, cycles_per_ref, warmup=WARMUP):
     count = None
     for _, edge, word in cycles:
         reading = readout.read(word, 0 if count is None else count, cycles_per_ref)
-        count = reading.c_ref if count is None else reading.N
+        if count is None:
+            count = reading.c_ref
+            continue
+        count = reading.N
         decoded.append(count + reading.F / 10)
         truth.append(true_phase(waves, vdd, edge))
         rows.append({"edge": edge, "F": reading.F, "m": reading.m, "P": readout.fields(word).P,
@@ -409,7 +413,7 @@ def walk_readings(waves, vdd, cycles_per_ref, warmup=WARMUP):
     for row, error, phase in zip(rows, errors, truth):
         row["error"] = float(error)
         row["truth"] = float(phase)
-    return rows[1:]
+    return rows
 
 
 def slice_errors(waves, vdd, cycles_per_ref, warmup=WARMUP):

@@ -228,13 +228,15 @@ def check_shapes(corner, folder, jobs):
     say(f"cpu_{corner}_shapes_alone_s = {finished - middle:.1f}")
 
 
-def check_walk(corner, folder, jobs):
+def check_walk(corner, folder, jobs, max_step=None):
     """The walk's deck (a PWL REF with its least advance, one warm-up cycle, an earlier first edge)
     against the former slice (a PULSE REF of four cycles and the stride, two warm-up cycles)."""
     quick = readout.ring_shapes(readout.TARGETS, folder / "shapes", corner)
-    tau = metastability.measure(corner, folder / "retimer")["tau"]
-    max_step = readout.walk_max_step(tau)
-    say(f"# {corner}: retimer tau {tau * 1e12:.3f} ps, walk maximum step {max_step * 1e12:.1f} ps")
+    if max_step is None:
+        tau = metastability.measure(corner, folder / "retimer")["tau"]
+        max_step = readout.walk_max_step(tau)
+        say(f"# {corner}: retimer tau {tau * 1e12:.3f} ps")
+    say(f"# {corner}: walk maximum step {max_step * 1e12:.1f} ps in both settings")
     for target in readout.TARGETS:
         chosen, found = compare_points(corner, target, quick[target][3], folder / f"walk_{TAGS[target]}", jobs,
                                        max_step)
@@ -250,11 +252,15 @@ def main():
     parser.add_argument("--part", action="append", choices=sorted(PARTS))
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default=str(ROOT / "build" / "readout_check"))
+    parser.add_argument("--max-step", type=float, help="walk maximum step in s, in place of one from the retimer")
     args = parser.parse_args()
     for corner in args.corner or ["tt"]:
         folder = Path(args.out) / corner
         for part in args.part or sorted(PARTS):
-            PARTS[part](corner, folder / part, args.jobs)
+            if part == "walk":
+                check_walk(corner, folder / part, args.jobs, args.max_step)
+            else:
+                PARTS[part](corner, folder / part, args.jobs)
 
 
 if __name__ == "__main__":

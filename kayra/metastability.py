@@ -16,7 +16,7 @@ REF_EDGE = 30e-12     # receiver input edge
 WARMUP_EDGES = 2      # falling clk edges before the one under test
 SOURCE_LOAD = 10e-15  # wire and gate of the stage before each driver
 FLOPS = 3             # retimer flops on the falling clock edges
-COARSE_JOBS = 4       # coarse sweep runs at once
+COARSE_JOBS = 7       # coarse sweep runs at once
 
 
 class MetastabilityError(RuntimeError):

@@ -581,8 +581,8 @@ def test_true_phase_needs_two_t0_edges():
 
 # READ-OUT BENCH: WORDS AGAINST REFERENCE EDGES
 
-def readout_waves(words, ref_period, ckr_delay=300 * PS, ring_period=200 * PS):
-    refs = 0.5e-9 + ref_period * np.arange(len(words))
+def readout_waves(words, ref_period, ckr_delay=300 * PS, ring_period=200 * PS, start=0.5e-9):
+    refs = start + ref_period * np.arange(len(words))
     ckrs = np.concatenate([[100 * PS], refs + ckr_delay])
     time = grid(refs[-1] + ref_period + 0.2e-9)
     t0, rises = clock(time, 60 * PS, ring_period)
@@ -620,17 +620,17 @@ def encoder():
 ENCODE = encoder()
 
 
-def slice_waves(cycles=12, slip_at=None):
+def slice_waves(cycles=12, slip_at=None, start=0.5e-9):
     """Words that decode, by the read-out rule, to the count and tenth at each reference edge."""
     ring = 200 * PS
     ref_period = 6 * ring + 23 * PS
-    _, refs, rises = readout_waves([0] * cycles, ref_period)
+    _, refs, rises = readout_waves([0] * cycles, ref_period, start=start)
     words = []
     for index, edge in enumerate(refs):
-        count, fraction = phase_at(rises, edge)
+        count, fraction = phase_at(rises, edge) if edge > rises[1] else (int(np.sum(rises <= edge)), 0.5)
         count += 3 + (index == slip_at)
         words.append(ENCODE[(count % 32, int(fraction * 10))])
-    return readout_waves(words, ref_period)[0]
+    return readout_waves(words, ref_period, start=start)[0]
 
 
 @pytest.mark.parametrize("warmup", [1, 2])
@@ -639,6 +639,12 @@ def test_slice_errors_small_for_true_words(warmup):
     errors = readout.slice_errors(slice_waves(), VDD, 6, warmup)
     assert len(errors) == 12 - 1 - warmup
     assert np.all(errors < 0.2)
+
+
+def test_slice_errors_start_from_an_edge_before_two_t0_rises():
+    """The cycle that only starts the unwrap needs no phase from the waveform."""
+    errors = readout.slice_errors(slice_waves(start=0.15e-9), VDD, 6, 1)
+    assert len(errors) == 10 and np.all(errors < 0.2)
 
 
 def test_slice_errors_find_one_slipped_count():
