@@ -41,7 +41,6 @@ LEAST_ADVANCE = 0.25         # ring cycles REF moves past the four whole ones on
 # switches between following F and following P). Elsewhere a sampler boundary moves F by a tenth
 # and nothing else, and the count follows CKR, which moves only in whole t0 falls. So the walk
 # keeps its 2 ps grid within WINDOW of each of those phases and one point in each gap between.
-RULE_PHASES = ("t0 rise", "q toggle", "retimer", "3|4", "8|9")
 
 
 def cycles_per_reference(period):
@@ -489,6 +488,15 @@ def main():
     max_step = walk_max_step(regeneration["tau"])
     decision_lead = regeneration["fits"]["rise"]["decision_lead"]
 
+    # the retimer's figures go out before the walk, so a walk that fails still leaves them
+    print(f"# retimer: {regeneration['flops']} flops, first flop at 5.0 GHz, rising reference edges bisected "
+          f"to the decision point; two flops would give {regeneration['mtbf_two_flops_years']:.3g} years")
+    print(f"tau_ps = {regeneration['tau'] * 1e12:.3f}")
+    print(f"resolution_ps = {regeneration['t_res'] * 1e12:.1f}")
+    print(f"mtbf_years = {regeneration['mtbf_years']:.4g}", flush=True)
+    samples = [sample for fit in regeneration["fits"].values() for sample in fit["samples"]]
+    (folder / "retimer" / "samples.json").write_text(json.dumps(samples, indent=1))
+
     # PILOT AND WALK AT EACH TARGET
     with ThreadPoolExecutor(max_workers=len(TARGETS)) as pool:
         walks = dict(zip(TARGETS, pool.map(
@@ -530,13 +538,6 @@ def main():
     print(f"worst_phase_error_ui = {worst:.3f}")
     print(f"count_errors = {total_errors}")
 
-    print(f"# retimer: {regeneration['flops']} flops, first flop at 5.0 GHz, rising reference edges bisected "
-          f"to the decision point; two flops would give {regeneration['mtbf_two_flops_years']:.3g} years")
-    print(f"tau_ps = {regeneration['tau'] * 1e12:.3f}")
-    print(f"resolution_ps = {regeneration['t_res'] * 1e12:.1f}")
-    print(f"mtbf_years = {regeneration['mtbf_years']:.4g}")
-    samples = [sample for fit in regeneration["fits"].values() for sample in fit["samples"]]
-    (folder / "retimer" / "samples.json").write_text(json.dumps(samples, indent=1))
     print(spice.cpu_line())
 
 
