@@ -33,7 +33,8 @@ in four priorities. The loop bench's tuning and start decks take theirs first, b
 longest runs wait on them. The short decks of every bench come next: the droop and mismatch
 benches must end within their 30 minutes, and the read-out walk and the model's cycle runs wait on
 their short decks. The loop's settling and transistor runs, the longest single runs at 17 to 23
-CPU minutes, follow, and the read-out walk comes last, its slices of about six minutes filling the
+CPU minutes, follow with the read-out walk's two transients, one a target. Until the walk was cut
+to the phases where the rule can change it came last, its slices of about six minutes filling the
 cores to the end. In the CI run before this order the long runs came second and the short decks
 last; there the model bench's table decks waited behind the walk and finished last, and in
 another CI run the mismatch bench had not finished within its 30 minutes. Each run is
@@ -58,10 +59,11 @@ schematic tables). The whole CI run is in the last section.
      - tt
      - 37.8
      - 110
-   * - ``readout`` (shapes 2.7, walk at 2.5 GHz 35.2, walk at 5.0 GHz 9.2, retimer 2.6 at tt)
+   * - ``readout`` with the whole walk (shapes 2.7, walk at 2.5 GHz 35.2, walk at 5.0 GHz 9.2,
+       retimer 2.6 at tt)
      - tt, ss
      - 49.7, 53.9
-     - 60
+     - 40
    * - ``droop`` (three codes in three transients)
      - tt, ss, ff
      - 3.3, 4.9, 2.7
@@ -85,11 +87,20 @@ schematic tables). The whole CI run is in the last section.
      - 1.8
      - 15 with the flow
 
-The read-out bench stays about 2.5 times its share. Its walk is 300 reference cycles of at least
-4.25 ring cycles, about 320 ns of the read-out blocks on transistors (553 devices), and its step
-is held near twice the retimer's regeneration constant (see the design failures), so reaching the
-share would take a device-step about three times cheaper or fewer walk points, which the check
-does not allow. The oscillator bench is about 1.6 times its share. Each code is measured once, over about one
+The read-out bench with the whole walk was about four times its share of 40 CPU minutes for all
+three corners. Its walk was 300 reference cycles of at least 4.25 ring cycles, about 320 ns of the
+read-out blocks on transistors (553 devices), at a step held near twice the retimer's regeneration
+constant (see the design failures). The walk is now cut to the phases where the rule can change
+(see the read-out walk below): about 58 of 200 points at 2.5 GHz and 60 of 100 at 5.0 GHz, in one
+transient a target. @@READOUTRUN From the CPU of the check's runs at tt (about 6.2 CPU seconds a
+simulated nanosecond at 2.5 GHz and 6.4 at 5.0 GHz at that load) the cut walk costs about 11 and
+6 CPU minutes a corner, the pilots about 1.3, the retimer's 50 runs about 3.6 and the shared
+shapes about 1.5, so about 23 CPU minutes a corner and 70 for three corners (estimated). That is
+still 1.75 times the share. The retimer and the shapes alone take about 5 of the 13.3 minutes a
+corner, and the remaining 8 would hold about 45 reference cycles of the walk, fewer than the 118
+points of the five windows at both targets. Reaching the share would need the windows narrower
+than 10 ps, a walk at one target, or a device-step about half as costly; none of these was
+tried. The oscillator bench is about 1.6 times its share. Each code is measured once, over about one
 cycle in whichever REF phase it fits, and the step between the REF states, measured in every
 transient at its first code and at the range ends, brings each to its mean over a reference
 period. About 57% of the time points of its slow transients still sit at the REF edges and the
@@ -152,6 +163,49 @@ constant, measured first at the corner (3.5 ps at tt and ss, 3.0 ps at ff). Agai
 3 ps at four walk points a target at tt (``benches/readout_check.py --part step``, schematic), no F
 or m changed, the phase errors moved by at most 0.0003 UI and CKR by at most 0.113 ps, for 12 to
 14% less CPU.
+
+Read-out walk
+-------------
+
+The walk keeps its grid (the ring period over its point count, 2 ps at 2.5 and 5.0 GHz) only
+within 10 ps of the five phases where the count or the retimer's rule can change: the rise of t0,
+the toggle of q, the retimer's decision near the fall of t0, and the sampler boundaries 3|4 and
+8|9. Each gap between those windows keeps one point. Elsewhere a sampler boundary moves F by a
+tenth and nothing else, and the count follows CKR, which moves only in whole t0 falls. A pilot of
+four reference cycles on the walk's own deck measures the receiver delay, the phase of t0 and the
+delay from t0 to q, and the retimer's bisection gives its decision point, so the windows are placed
+at the corner. Every walked point is still decoded and judged against the waveform. REF is a PWL
+source held high for 2.125 ring cycles; each cycle it moves on by four ring cycles and 0.25 to
+1.25 more, to the next point it can reach, and each target is one transient with one warm-up cycle
+and its first edge at 0.25 ns. The bench prints, for each window, where the change it was placed
+for was seen on the waveform.
+
+``benches/readout_check.py --part walk --part shapes --max-step 3.5e-12`` compared the shortcuts
+with the former settings once at tt (schematic, a development header outside signoff, the walk's
+step fixed at the 3.5 ps it takes at tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shortcut
+     - Against
+     - Difference
+     - CPU
+   * - PWL REF at the least advance, one warm-up cycle, first edge at 0.25 ns (four points of
+       the former walk a target)
+     - the former slice, a PULSE REF of four cycles and the stride, two warm-up cycles, first
+       edge at 0.5 ns
+     - no F or m changed; phase errors within 0.0001 UI at 2.5 GHz and 0.0002 UI at 5.0 GHz,
+       CKR within 0.117 and 0.136 ps
+     - 197.5 against 242.6 s at 2.5 GHz, 106.4 against 144.7 s at 5.0 GHz
+   * - both targets' ring shapes in one transient
+     - one transient a target
+     - @@SHAPES
+     - @@SHAPESCPU
+
+The cut itself was not compared with a whole 2 ps walk, which costs about 45 CPU minutes at tt; the
+whole walks of the CI run of commit f6295a1 found no error at any of the 300 points at tt, ss and
+ff.
 
 Whole CI run
 ------------
