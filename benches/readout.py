@@ -222,34 +222,34 @@ def measured_shapes(codes, estimate, folder, corner):
             for index, window in enumerate(windows)]
 
 
-def ring_shapes(targets, folder, corner, estimate=None):
-    """Code, frequency, whether the range reached it, and stand-in shape of the ring at each target.
+def ring_shape(target, folder, corner, estimate=None):
+    """Code, frequency, whether the range reached it, and stand-in shape of the ring at one target.
 
-    The codes come from the corner's rough tuning line and are measured in one transient. Where
-    the ring misses a target by more than TUNING_TOLERANCE, the line is scaled by the miss and
-    those codes are measured once more, together.
+    The code comes from the corner's rough tuning line. Where the ring misses the target by more
+    than TUNING_TOLERANCE, the line is scaled by the miss and one more code is measured.
     """
     estimate = estimate or osc.estimate_for(corner)
-    picks = {target: nearest_code(estimate, target) for target in targets}
-    found = dict(zip(targets, measured_shapes([picks[target][0] for target in targets], estimate,
-                                              Path(folder) / "first", corner)))
-    corrected = {}
-    for target in targets:
-        code, reached = picks[target]
-        period, _ = found[target]
-        if reached and abs(target * period - 1.0) > TUNING_TOLERANCE:
-            line = scaled(estimate, period / estimate.period(*code))
-            retry, reached = nearest_code(line, target)
-            picks[target] = (retry, reached)
-            if retry != code:
-                corrected[target] = line
-    if corrected:
-        again = list(corrected)
-        line = corrected[again[0]]
-        found.update(zip(again, measured_shapes([picks[target][0] for target in again], line,
-                                                Path(folder) / "corrected", corner)))
-    return {target: (picks[target][0], 1.0 / found[target][0], picks[target][1], found[target][1])
-            for target in targets}
+    code, reached = nearest_code(estimate, target)
+    (period, ring), = measured_shapes([code], estimate, Path(folder) / "first", corner)
+    if reached and abs(target * period - 1.0) > TUNING_TOLERANCE:
+        line = scaled(estimate, period / estimate.period(*code))
+        retry, reached = nearest_code(line, target)
+        if retry != code:
+            code = retry
+            (period, ring), = measured_shapes([code], line, Path(folder) / "corrected", corner)
+    return code, 1.0 / period, reached, ring
+
+
+def ring_shapes(targets, folder, corner, estimate=None):
+    """ring_shape at each target, one transient a target side by side.
+
+    Both codes in one transient cost 1.5 times as much at tt, because the whole transient then
+    steps at a sixtieth of the faster code's period.
+    """
+    with ThreadPoolExecutor(max_workers=len(targets)) as pool:
+        found = pool.map(lambda target: ring_shape(target, Path(folder) / f"{target / 1e9:.1f}", corner, estimate),
+                         targets)
+        return dict(zip(targets, found))
 
 
 # READ-OUT DECK

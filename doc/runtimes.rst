@@ -94,8 +94,8 @@ constant (see the design failures). The walk is now cut to the phases where the 
 (see the read-out walk below): about 58 of 200 points at 2.5 GHz and 60 of 100 at 5.0 GHz, in one
 transient a target. @@READOUTRUN From the CPU of the check's runs at tt (about 6.2 CPU seconds a
 simulated nanosecond at 2.5 GHz and 6.4 at 5.0 GHz at that load) the cut walk costs about 11 and
-6 CPU minutes a corner, the pilots about 1.3, the retimer's 50 runs about 3.6 and the shared
-shapes about 1.5, so about 23 CPU minutes a corner and 70 for three corners (estimated). That is
+6 CPU minutes a corner, the pilots about 1.3, the retimer's 50 runs about 3.6 and the shapes
+about 1.8 (both alone), so about 23 CPU minutes a corner and 70 for three corners (estimated). That is
 still 1.75 times the share. The retimer and the shapes alone take about 5 of the 13.3 minutes a
 corner, and the remaining 8 would hold about 45 reference cycles of the walk, fewer than the 118
 points of the five windows at both targets. Reaching the share would need the windows narrower
@@ -200,10 +200,13 @@ step fixed at the 3.5 ps it takes at tt):
      - 197.5 against 242.6 s at 2.5 GHz, 106.4 against 144.7 s at 5.0 GHz
    * - both targets' ring shapes in one transient
      - one transient a target
-     - @@SHAPES
-     - @@SHAPESCPU
+     - frequency 0.110% and 0.075% higher, node edge 0.25 and 0.00 ps shorter, tap delay within
+       0.01 ps, tap edge 0.93 ps shorter and 0.02 ps longer, at 2.5 and 5.0 GHz
+     - 163.2 s shared against 105.6 s for both alone
 
-The cut itself was not compared with a whole 2 ps walk, which costs about 45 CPU minutes at tt; the
+Sharing the shapes' transient was not taken: the whole transient then steps at a sixtieth of the
+faster code's period, so it cost 1.5 times as much, and the bench measures each target's code in
+its own transient, side by side. The cut itself was not compared with a whole 2 ps walk, which costs about 45 CPU minutes at tt; the
 whole walks of the CI run of commit f6295a1 found no error at any of the 300 points at tt, ss and
 ff.
 

@@ -537,11 +537,11 @@ def fake_rings(misses, calls):
 
 
 @pytest.mark.parametrize("miss", [1.01, 0.99])
-def test_rings_near_their_targets_are_measured_in_one_transient(monkeypatch, tmp_path, miss):
+def test_rings_near_their_targets_are_measured_once_each(monkeypatch, tmp_path, miss):
     calls = []
     monkeypatch.setattr(bench, "measured_shapes", fake_rings(lambda code: miss, calls))
     found = bench.ring_shapes((2.5e9, 5.0e9), tmp_path, "tt", ESTIMATE)
-    assert len(calls) == 1 and len(calls[0][0]) == 2
+    assert len(calls) == 2 and all(len(codes) == 1 and name == "first" for codes, name in calls)
     for target in (2.5e9, 5.0e9):
         _, frequency, reached, _ = found[target]
         assert reached and frequency == pytest.approx(target / miss, rel=0.005)
@@ -550,15 +550,11 @@ def test_rings_near_their_targets_are_measured_in_one_transient(monkeypatch, tmp
 @pytest.mark.parametrize("miss", [1.08, 0.92])
 def test_ring_far_from_its_target_gets_one_correction(monkeypatch, tmp_path, miss):
     calls = []
-    far = bench.nearest_code(ESTIMATE, 5.0e9)[0]
-    monkeypatch.setattr(bench, "measured_shapes",
-                        fake_rings(lambda code: miss if code[0] <= far[0] + 1 and code[1] != 0 or code == far else 1.0,
-                                   calls))
-    found = bench.ring_shapes((2.5e9, 5.0e9), tmp_path, "tt", ESTIMATE)
+    monkeypatch.setattr(bench, "measured_shapes", fake_rings(lambda code: miss, calls))
+    code, frequency, reached, _ = bench.ring_shape(5.0e9, tmp_path, "tt", ESTIMATE)
     assert [name for _, name in calls] == ["first", "corrected"]
-    assert len(calls[1][0]) == 1 and calls[1][0][0] == found[5.0e9][0]
-    assert found[5.0e9][1] == pytest.approx(5.0e9, rel=0.01)
-    assert found[2.5e9][1] == pytest.approx(2.5e9, rel=0.005)
+    assert calls[1][0] == [code] and reached
+    assert frequency == pytest.approx(5.0e9, rel=0.005)
 
 
 def test_ring_shapes_pass_a_failed_run_on(monkeypatch, tmp_path):
