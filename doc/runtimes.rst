@@ -91,16 +91,49 @@ The read-out bench with the whole walk was about four times its share of 40 CPU 
 three corners. Its walk was 300 reference cycles of at least 4.25 ring cycles, about 320 ns of the
 read-out blocks on transistors (553 devices), at a step held near twice the retimer's regeneration
 constant (see the design failures). The walk is now cut to the phases where the rule can change
-(see the read-out walk below): about 58 of 200 points at 2.5 GHz and 60 of 100 at 5.0 GHz, in one
-transient a target. @@READOUTRUN From the CPU of the check's runs at tt (about 6.2 CPU seconds a
-simulated nanosecond at 2.5 GHz and 6.4 at 5.0 GHz at that load) the cut walk costs about 11 and
-6 CPU minutes a corner, the pilots about 1.3, the retimer's 50 runs about 3.6 and the shapes
-about 1.8 (both alone), so about 23 CPU minutes a corner and 70 for three corners (estimated). That is
-still 1.75 times the share. The retimer and the shapes alone take about 5 of the 13.3 minutes a
-corner, and the remaining 8 would hold about 45 reference cycles of the walk, fewer than the 118
-points of the five windows at both targets. Reaching the share would need the windows narrower
-than 10 ps, a walk at one target, or a device-step about half as costly; none of these was
-tried. The oscillator bench is about 1.6 times its share. Each code is measured once, over about one
+(see the read-out walk below), 54 of 200 points at 2.5 GHz and 47 of 100 at 5.0 GHz at tt, in one
+transient a target. ``signoff sim signoff/kayra.toml readout`` with the cut walk and the three-flop
+retimer (schematic, beside other benches on the shared slots, at a load of about 8) took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Walk at 2.5 GHz
+     - Walk at 5.0 GHz
+     - Pilots
+     - Shapes
+     - Retimer and the rest
+     - CPU minutes
+   * - tt
+     - 11.8
+     - 6.5
+     - 1.6
+     - 2.6
+     - 6.2
+     - 28.7
+   * - ss
+     - 12.3
+     - 5.5
+     - 1.8
+     - 3.1
+     - 5.3
+     - 28.1
+   * - ss, wire_c doubled
+     - 11.6
+     - 5.7
+     - 1.6
+     - 5.1
+     - 5.6
+     - 29.6
+
+At tt the 5.0 GHz walk stopped once with a time step too small at 3.5 ps and ran through at
+2.9 ps; the first attempt's CPU is in the last column. ff was not run. The bench is about half its
+former cost, but three corners at about 28.5 minutes each come to about 86 CPU minutes, 2.1 times
+the share of 40. The walks alone take about 18 minutes a corner, more than the 13.3 a corner of
+the share, and the retimer's 50 runs and the shapes take about 8 more. Reaching the share would
+need the windows narrower than 10 ps, a walk at one target, or a device-step about half as costly
+as at this load; none of these was tried. The oscillator bench is about 1.6 times its share. Each code is measured once, over about one
 cycle in whichever REF phase it fits, and the step between the REF states, measured in every
 transient at its first code and at the range ends, brings each to its mean over a reference
 period. About 57% of the time points of its slow transients still sit at the REF edges and the
@@ -160,9 +193,9 @@ and ff.
 
 The walk's maximum step is the smaller of 3.5 ps and 1.85 times the retimer's regeneration
 constant, measured first at the corner (3.5 ps at tt and ss, 3.0 ps at ff). Against the former
-3 ps at four walk points a target at tt (``benches/readout_check.py --part step``, schematic), no F
-or m changed, the phase errors moved by at most 0.0003 UI and CKR by at most 0.113 ps, for 12 to
-14% less CPU.
+3 ps at four walk points a target at tt (schematic), no F or m changed, the phase errors moved by
+at most 0.0003 UI and CKR by at most 0.113 ps, for 12 to 14% less CPU. The period and step
+comparisons came from earlier parts of the check, which compared settings the walk no longer uses.
 
 Read-out walk
 -------------
@@ -178,7 +211,13 @@ at the corner. Every walked point is still decoded and judged against the wavefo
 source held high for 2.125 ring cycles; each cycle it moves on by four ring cycles and 0.25 to
 1.25 more, to the next point it can reach, and each target is one transient with one warm-up cycle
 and its first edge at 0.25 ns. The bench prints, for each window, where the change it was placed
-for was seen on the waveform.
+for was seen on the waveform. In the runs at tt, ss and ss with doubled wires every change fell
+inside the walk's windows, but the parity's change (the q toggle) was seen 2.4 to 8.7 ps after its
+window's centre and the 8|9 boundary 5.5 to 8.7 ps before it, so at ss with doubled wires those
+two windows keep only 1.3 ps of margin. The samplers and the parity flop decide a few picoseconds
+away from the REF crossing the pilot measures, and centring those windows on their own decision
+delays would restore the margin. At 5.0 GHz with doubled wires the 3|4 and retimer windows
+overlap, and the 3|4 change fell among the points labelled for the retimer.
 
 ``benches/readout_check.py --part walk --part shapes --max-step 3.5e-12`` compared the shortcuts
 with the former settings once at tt (schematic, a development header outside signoff, the walk's
