@@ -479,3 +479,21 @@ Retimer MTBF under a year at ss with the wires doubled
   the setup time to resolve, and m0 raised from 1 to 2 in the read-out rule, the logic and the
   model. Doubling the master latch's fins instead gave 2.593 ps and 1.02e4 years, only just at the
   limit. The read-out bench prints the MTBF of the three flops, held as the row retimer_mtbf.
+
+Read-out walk decode with its first edge at 0.25 ns
+---------------------------------------------------
+
+- Symptom: with one warm-up cycle and the first REF edge at 0.25 ns, the read-out shortcut check
+  stopped with "too few t0 edges before the reference edge" (tt, 2.5 GHz).
+- Cause: the decode took the waveform's phase at every edge, including the first, which only
+  starts the unwrap and comes before the second rise of t0 at 2.5 GHz.
+- Fix: the cycle that starts the unwrap is decoded for its count only; a test starts a walk before
+  two t0 rises.
+
+Read-out walk at 5.0 GHz stopped at tt
+--------------------------------------
+
+- Symptom: the cut walk at 5.0 GHz at tt stopped once with a time step too small at its 3.5 ps
+  maximum step.
+- Cause: not found; the whole walks of the earlier runs had run through at tt at 3.5 ps.
+- Fix: the walk's own retry ran it through at 2.9 ps, and the bench printed the smaller step.
