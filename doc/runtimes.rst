@@ -128,7 +128,9 @@ retimer (schematic, beside other benches on the shared slots, at a load of about
      - 29.6
 
 At tt the 5.0 GHz walk stopped once with a time step too small at 3.5 ps and ran through at
-2.9 ps; the first attempt's CPU is in the last column. ff was not run. The bench is about half its
+2.9 ps; the first attempt's CPU is in the last column. These runs measured both ring shapes in one
+transient, which the check below then showed to cost more than one transient a target (105.6
+against 163.2 CPU seconds at tt), so the bench now runs them apart. ff was not run. The bench is about half its
 former cost, but three corners at about 28.5 minutes each come to about 86 CPU minutes, 2.1 times
 the share of 40. The walks alone take about 18 minutes a corner, more than the 13.3 a corner of
 the share, and the retimer's 50 runs and the shapes take about 8 more. Reaching the share would
