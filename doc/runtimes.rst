@@ -37,8 +37,8 @@ The loop bench's tuning and start decks take their slots first, because its two 
 on them. The short decks of every bench come next, and the model's cycle cases, of a minute or
 less of CPU each, go with them: the droop and mismatch benches must end within their 30 minutes,
 and the read-out walk waits on its short decks. The loop's settling and transistor runs, the
-longest single runs at 17 to 23 CPU minutes, follow, and the read-out walk comes last, its slices
-of about six minutes filling the cores to the end. The cycle cases first took their slots with the
+longest single runs at 15 to 17 CPU minutes, follow with the read-out walk's two transients, one a
+target. The cycle cases first took their slots with the
 long runs, and on a machine shared with other work, where short decks kept arriving, they waited
 over 20 minutes without one. In the CI run before
 this order the long runs came second and the short decks last; there the model bench's table
@@ -64,10 +64,11 @@ schematic tables). The whole CI run is in the last section.
      - tt
      - 37.8
      - 110
-   * - ``readout`` (shapes 2.7, walk at 2.5 GHz 35.2, walk at 5.0 GHz 9.2, retimer 2.6 at tt)
+   * - ``readout`` with the whole walk (shapes 2.7, walk at 2.5 GHz 35.2, walk at 5.0 GHz 9.2,
+       retimer 2.6 at tt)
      - tt, ss
      - 49.7, 53.9
-     - 60
+     - 40
    * - ``droop`` (three codes in three transients)
      - tt, ss, ff
      - 3.3, 4.9, 2.7
@@ -96,11 +97,55 @@ schematic tables). The whole CI run is in the last section.
      - 1.8
      - 15 with the flow
 
-The read-out bench stays about 2.5 times its share. Its walk is 300 reference cycles of at least
-4.25 ring cycles, about 320 ns of the read-out blocks on transistors (553 devices), and its step
-is held near twice the retimer's regeneration constant (see the design failures), so reaching the
-share would take a device-step about three times cheaper or fewer walk points, which the check
-does not allow.
+The read-out bench with the whole walk was about four times its share of 40 CPU minutes for all
+three corners. Its walk was 300 reference cycles of at least 4.25 ring cycles, about 320 ns of the
+read-out blocks on transistors (553 devices), at a step held near twice the retimer's regeneration
+constant (see the design failures). The walk is now cut to the phases where the rule can change
+(see the read-out walk below), 54 of 200 points at 2.5 GHz and 47 of 100 at 5.0 GHz at tt, in one
+transient a target. ``signoff sim signoff/kayra.toml readout`` with the cut walk and the three-flop
+retimer (schematic, beside other benches on the shared slots, at a load of about 8) took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Walk at 2.5 GHz
+     - Walk at 5.0 GHz
+     - Pilots
+     - Shapes
+     - Retimer and the rest
+     - CPU minutes
+   * - tt
+     - 11.8
+     - 6.5
+     - 1.6
+     - 2.6
+     - 6.2
+     - 28.7
+   * - ss
+     - 12.3
+     - 5.5
+     - 1.8
+     - 3.1
+     - 5.3
+     - 28.1
+   * - ss, wire_c doubled
+     - 11.6
+     - 5.7
+     - 1.6
+     - 5.1
+     - 5.6
+     - 29.6
+
+At tt the 5.0 GHz walk stopped once with a time step too small at 3.5 ps and ran through at
+2.9 ps; the first attempt's CPU is in the last column. These runs measured both ring shapes in one
+transient, which the check below then showed to cost more than one transient a target (105.6
+against 163.2 CPU seconds at tt), so the bench now runs them apart. ff was not run. The bench is about half its
+former cost, but three corners at about 28.5 minutes each come to about 86 CPU minutes, 2.1 times
+the share of 40. The walks alone take about 18 minutes a corner, more than the 13.3 a corner of
+the share, and the retimer's 50 runs and the shapes take about 8 more. Reaching the share would
+need the windows narrower than 10 ps, a walk at one target, or a device-step about half as costly
+as at this load; none of these was tried.
 
 The oscillator and code-step benches now run under signoff at every corner of their rows, with REF
 held still at the pin while a ring code is measured. Their figures above are from ``signoff sim``
@@ -213,9 +258,61 @@ and ff.
 
 The walk's maximum step is the smaller of 3.5 ps and 1.85 times the retimer's regeneration
 constant, measured first at the corner (3.5 ps at tt and ss, 3.0 ps at ff). Against the former
-3 ps at four walk points a target at tt (``benches/readout_check.py --part step``, schematic), no F
-or m changed, the phase errors moved by at most 0.0003 UI and CKR by at most 0.113 ps, for 12 to
-14% less CPU.
+3 ps at four walk points a target at tt (schematic), no F or m changed, the phase errors moved by
+at most 0.0003 UI and CKR by at most 0.113 ps, for 12 to 14% less CPU. The period and step
+comparisons came from earlier parts of the check, which compared settings the walk no longer uses.
+
+Read-out walk
+-------------
+
+The walk keeps its grid (the ring period over its point count, 2 ps at 2.5 and 5.0 GHz) only
+within 10 ps of the five phases where the count or the retimer's rule can change: the rise of t0,
+the toggle of q, the retimer's decision near the fall of t0, and the sampler boundaries 3|4 and
+8|9. Each gap between those windows keeps one point. Elsewhere a sampler boundary moves F by a
+tenth and nothing else, and the count follows CKR, which moves only in whole t0 falls. A pilot of
+four reference cycles on the walk's own deck measures the receiver delay, the phase of t0 and the
+delay from t0 to q, and the retimer's bisection gives its decision point, so the windows are placed
+at the corner. Every walked point is still decoded and judged against the waveform. REF is a PWL
+source held high for 2.125 ring cycles; each cycle it moves on by four ring cycles and 0.25 to
+1.25 more, to the next point it can reach, and each target is one transient with one warm-up cycle
+and its first edge at 0.25 ns. The bench prints, for each window, where the change it was placed
+for was seen on the waveform. In the runs at tt, ss and ss with doubled wires every change fell
+inside the walk's windows, but the parity's change (the q toggle) was seen 2.4 to 8.7 ps after its
+window's centre and the 8|9 boundary 5.5 to 8.7 ps before it, so at ss with doubled wires those
+two windows keep only 1.3 ps of margin. The samplers and the parity flop decide a few picoseconds
+away from the REF crossing the pilot measures, and centring those windows on their own decision
+delays would restore the margin. At 5.0 GHz with doubled wires the 3|4 and retimer windows
+overlap, and the 3|4 change fell among the points labelled for the retimer.
+
+``benches/readout_check.py --part walk --part shapes --max-step 3.5e-12`` compared the shortcuts
+with the former settings once at tt (schematic, a development header outside signoff, the walk's
+step fixed at the 3.5 ps it takes at tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shortcut
+     - Against
+     - Difference
+     - CPU
+   * - PWL REF at the least advance, one warm-up cycle, first edge at 0.25 ns (four points of
+       the former walk a target)
+     - the former slice, a PULSE REF of four cycles and the stride, two warm-up cycles, first
+       edge at 0.5 ns
+     - no F or m changed; phase errors within 0.0001 UI at 2.5 GHz and 0.0002 UI at 5.0 GHz,
+       CKR within 0.117 and 0.136 ps
+     - 197.5 against 242.6 s at 2.5 GHz, 106.4 against 144.7 s at 5.0 GHz
+   * - both targets' ring shapes in one transient
+     - one transient a target
+     - frequency 0.110% and 0.075% higher, node edge 0.25 and 0.00 ps shorter, tap delay within
+       0.01 ps, tap edge 0.93 ps shorter and 0.02 ps longer, at 2.5 and 5.0 GHz
+     - 163.2 s shared against 105.6 s for both alone
+
+Sharing the shapes' transient was not taken: the whole transient then steps at a sixtieth of the
+faster code's period, so it cost 1.5 times as much, and the bench measures each target's code in
+its own transient, side by side. The cut itself was not compared with a whole 2 ps walk, which costs about 45 CPU minutes at tt; the
+whole walks of the CI run of commit f6295a1 found no error at any of the 300 points at tt, ss and
+ff.
 
 Model bench
 -----------
