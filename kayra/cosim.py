@@ -108,10 +108,10 @@ def instance_lines(vvp, run_folder, *, ckr="ckr", rst_n="rst_n", o=None, wdclk=N
     if where != where.lower():
         raise CosimError(f"ngspice would lowercase the logic's path {where}; keep it free of capitals")
     o = [f"o{i}" for i in range(11)] if o is None else list(o)
-    b = [f"b{i}" for i in range(31)] if b is None else list(b)
+    b = [f"b{i}" for i in range(5)] if b is None else list(b)
     f = [f"f{i}" for i in range(12)] if f is None else list(f)
-    if (len(o), len(b), len(f)) != (11, 31, 12):
-        raise ValueError(f"expected 11 o, 31 b and 12 f nodes, got {len(o)}, {len(b)}, {len(f)}")
+    if (len(o), len(b), len(f)) != (11, 5, 12):
+        raise ValueError(f"expected 11 o, 5 b and 12 f nodes, got {len(o)}, {len(b)}, {len(f)}")
     if isinstance(vdd, str):
         high, half = f"{{{vdd}}}", f"{{{vdd}/2}}"
     elif isinstance(vdd, (int, float)) and not isinstance(vdd, bool) and vdd > 0:
@@ -125,7 +125,7 @@ def instance_lines(vvp, run_folder, *, ckr="ckr", rst_n="rst_n", o=None, wdclk=N
     if len(analog_in) > 32:
         raise ValueError(f"{len(analog_in)} inputs, the d_cosim port carries at most 32")
     digital_in = [f"{name}_d_{index}" for index in range(len(analog_in))]
-    digital_out = [f"{name}_d_b{i}" for i in range(31)] + [f"{name}_d_f{i}" for i in range(12)]
+    digital_out = [f"{name}_d_b{i}" for i in range(5)] + [f"{name}_d_f{i}" for i in range(12)]
     return [
         f"* {name}: loop logic in Icarus through d_cosim",
         f"a{name}_in [{' '.join(analog_in)}] [{' '.join(digital_in)}] {name}_adc",

@@ -7,10 +7,11 @@ import numpy as np
 
 from kayra import measure, spice
 
-BANDS = 31
+BANDS = 31               # highest band code, every unit on
+BAND_BITS = 5
 FINE_MAX = 255
 BUFFER = "BUFx2_ASAP7_75t_R"
-LINES = [f"b{i}" for i in range(BANDS)] + [f"f{i}" for i in range(12)]
+LINES = [f"b{i}" for i in range(BAND_BITS)] + [f"f{i}" for i in range(12)]
 NODES = [f"p{k}" for k in range(5)]
 TAPS = [f"t{k}" for k in range(5)]
 
@@ -48,13 +49,13 @@ PERIOD_PER_KELVIN = 1e-3  # ring slowing with temperature, 0.105 %/K at tt from 
 # CODES
 
 def line_levels(band, fine):
-    """Levels of b0..b30 and f0..f11 for one code: thermometer band, binary plus thermometer fine."""
+    """Levels of b0..b4 and f0..f11 for one code: binary band, binary plus thermometer fine."""
     if not (isinstance(band, (int, np.integer)) and 0 <= band <= BANDS):
         raise ValueError(f"band code {band!r} outside 0..{BANDS}")
     if not (isinstance(fine, (int, np.integer)) and 0 <= fine <= FINE_MAX):
         raise ValueError(f"fine code {fine!r} outside 0..{FINE_MAX}")
     binary, thermometer = fine % 32, fine // 32
-    bands = [i < band for i in range(BANDS)]
+    bands = [bool(band >> i & 1) for i in range(BAND_BITS)]
     low_bits = [bool(binary >> i & 1) for i in range(5)]
     high = [i < thermometer for i in range(7)]
     return bands + low_bits + high

@@ -1,4 +1,4 @@
-// Band and fine line decoders with their output registers.
+// Fine line decoder and the output registers of both banks.
 module kayra_codes #(
   parameter logic [4:0] START_BAND = 5'd16,
   parameter logic [7:0] START_FINE = 8'd128
@@ -7,14 +7,9 @@ module kayra_codes #(
   input  logic        rst_n,
   input  logic [4:0]  band_next,
   input  logic [7:0]  fine_next,
-  output logic [30:0] b,
+  output logic [4:0]  b,           // binary band cells of 1 to 16 units
   output logic [11:0] f
 );
-
-  function automatic logic [30:0] band_lines(input logic [4:0] code);
-    for (int i = 0; i < 31; i++)
-      band_lines[i] = 5'(i) < code;
-  endfunction
 
   function automatic logic [11:0] fine_lines(input logic [7:0] code);
     fine_lines[4:0] = code[4:0];
@@ -25,10 +20,10 @@ module kayra_codes #(
   // Reset loads the start codes so the banks hold known codes while the ring starts.
   always_ff @(posedge ckr or negedge rst_n) begin
     if (!rst_n) begin
-      b <= band_lines(START_BAND);
+      b <= START_BAND;
       f <= fine_lines(START_FINE);
     end else begin
-      b <= band_lines(band_next);
+      b <= band_next;
       f <= fine_lines(fine_next);
     end
   end

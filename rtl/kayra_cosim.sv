@@ -63,10 +63,10 @@
 `endif
 
 // The ivlng shim maps the first node of a port to its left bit and carries at most 32 bits a port,
-// so the ports are ascending and the bank lines are split in two.
+// so the ports are ascending and each bank has its own.
 module kayra_cosim (
   input  logic [0:13] inputs,    // ckr, rst_n, o0 ... o10, wdclk
-  output logic [0:30] b_lines,   // b0 ... b30
+  output logic [0:4]  b_lines,   // b0 ... b4
   output logic [0:11] f_lines    // f0 ... f11
 );
 
@@ -91,7 +91,7 @@ module kayra_cosim (
 
   logic         ckr, rst_n, wdclk;
   logic [10:0]  o;
-  logic [30:0]  b;
+  logic [4:0]   b;
   logic [11:0]  f;
   logic [31:0]  read_data;
   logic         lock, loss_of_lock, cal_fail, fcw_error;
@@ -108,7 +108,7 @@ module kayra_cosim (
   for (genvar i = 0; i < 11; i++) begin : gen_o
     assign o[i] = inputs[2 + i];
   end
-  for (genvar i = 0; i < 31; i++) begin : gen_b
+  for (genvar i = 0; i < 5; i++) begin : gen_b
     assign b_lines[i] = b[i];
   end
   for (genvar i = 0; i < 12; i++) begin : gen_f

@@ -38,7 +38,7 @@ module kayra_logic #(
   input  logic [31:0] write_data,
   input  logic [4:0]  read_address,
   output logic [31:0] read_data,
-  output logic [30:0] b,
+  output logic [4:0]  b,
   output logic [11:0] f,
   output logic        lock,
   output logic        loss_of_lock,

@@ -12,12 +12,22 @@ Rh out plate {hold/n}
 .ends bank_cell
 
 * BAND CELL
-.subckt band_cell out on vss
-Xu out on vss bank_cell n=1
-+ c=3.4e-15   $ band unit, sets the slowest code under 2.4 GHz at ff
-+ fins=3       $ R*C of a few ps, well under the edge
-+ wire={wire_c}  $ one routed plate
-+ hold=2e6     $ a hundred times the capacitor's reactance at 2.4 GHz, 7 ns to settle
+* n units on one plate net, so that only the cell's one routed plate wire does not scale with n.
+* The switch gate takes the line only through a transmission gate open while the stage's node is
+* low, so a cell engages with its plate at 0 V and is released with no charge on its capacitor.
+* Released at any other point, a plate swung below ground, where the off switch's channel conducted
+* near -0.3 V and the plate took about 7 ns to settle, and a 16-unit cell engaging on a high node
+* pulled it low and cut a period by about 10%.
+.subckt band_cell out on window window_b vss vdd n=1
+Ntn gate window on vss nmos_lvt l=20n nfin={max(1, n/2)}  $ switch gate settles well inside the window
+Ntp gate window_b on vdd pmos_lvt l=20n nfin={max(1, n/2)}
+Rk gate on 1e8  $ a stopped ring still takes its code, far slower than any window
+C1 out plate {n*3.4e-15*cap_scale}  $ band unit, sets the slowest code under 2.4 GHz at ff
+N1 plate gate vss vss nmos_lvt l=20n nfin={3*n}  $ R*C of a few ps, well under the edge
+Cw plate vss {wire_c}  $ one routed plate
+Rh out plate {2e6/n}  $ holds the plate's mean at the node's against leakage
+Cg gate vss {n*2e-16*cap_scale}  $ holds an off gate near 0 V while the plate swings under it
+Cwg gate vss {wire_c}
 .ends band_cell
 
 * FINE CELL
@@ -29,8 +39,7 @@ Xu out on vss bank_cell n={n}
 + hold=10e6    $ six times the unit capacitor's reactance at 2.4 GHz, 0.6 ns to settle
 .ends fine_cell
 
-.subckt ring_stage in out tap b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19
-+ b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 vdd vss
+.subckt ring_stage in out next tap b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 vdd vss
 
 * INVERTER
 * Each half is two stacked 20 nm gates for a 40 nm channel, with no wire on the shared middle diffusion.
@@ -44,38 +53,28 @@ Cw out vss {wire_c}  $ stage net across both banks
 Ntn tap out vss vss nmos_lvt l=20n nfin=3  $ sharp edge into about 1.5 fF of clock inputs
 Ntp tap out vdd vdd pmos_lvt l=20n nfin=4  $ one fin over the NMOS for an even tap edge
 
+* BAND WINDOW
+* Open while the stage input and the next node are both high, a stage delay inside each low half of
+* the node on either side. The pMOS half of each transmission gate closes last, so an engaging cell
+* that arrives as the window closes gets further than a releasing one.
+Nwn1 open_b in wmid vss nmos_lvt l=20n nfin=4
+Nwn2 wmid next vss vss nmos_lvt l=20n nfin=4
+Nwp1 open_b in vdd vdd pmos_lvt l=20n nfin=2
+Nwp2 open_b next vdd vdd pmos_lvt l=20n nfin=2
+Nin window open_b vss vss nmos_lvt l=20n nfin=4  $ drives 16 transmission-gate fins
+Nip window open_b vdd vdd pmos_lvt l=20n nfin=4
+Nibn window_b window vss vss nmos_lvt l=20n nfin=4  $ drives 16 transmission-gate fins
+Nibp window_b window vdd vdd pmos_lvt l=20n nfin=4
+Cwo open_b vss {wire_c}
+Cww window vss {wire_c}
+Cwwb window_b vss {wire_c}
+
 * BAND BANK
-Xb0 out b0 vss band_cell
-Xb1 out b1 vss band_cell
-Xb2 out b2 vss band_cell
-Xb3 out b3 vss band_cell
-Xb4 out b4 vss band_cell
-Xb5 out b5 vss band_cell
-Xb6 out b6 vss band_cell
-Xb7 out b7 vss band_cell
-Xb8 out b8 vss band_cell
-Xb9 out b9 vss band_cell
-Xb10 out b10 vss band_cell
-Xb11 out b11 vss band_cell
-Xb12 out b12 vss band_cell
-Xb13 out b13 vss band_cell
-Xb14 out b14 vss band_cell
-Xb15 out b15 vss band_cell
-Xb16 out b16 vss band_cell
-Xb17 out b17 vss band_cell
-Xb18 out b18 vss band_cell
-Xb19 out b19 vss band_cell
-Xb20 out b20 vss band_cell
-Xb21 out b21 vss band_cell
-Xb22 out b22 vss band_cell
-Xb23 out b23 vss band_cell
-Xb24 out b24 vss band_cell
-Xb25 out b25 vss band_cell
-Xb26 out b26 vss band_cell
-Xb27 out b27 vss band_cell
-Xb28 out b28 vss band_cell
-Xb29 out b29 vss band_cell
-Xb30 out b30 vss band_cell
+Xb0 out b0 window window_b vss vdd band_cell n=1
+Xb1 out b1 window window_b vss vdd band_cell n=2
+Xb2 out b2 window window_b vss vdd band_cell n=4
+Xb3 out b3 window window_b vss vdd band_cell n=8
+Xb4 out b4 window window_b vss vdd band_cell n=16
 
 * FINE BANK
 * Five binary cells and seven thermometer cells of 32 units
@@ -93,17 +92,10 @@ Xf10 out f10 vss fine_cell n=32
 Xf11 out f11 vss fine_cell n=32
 .ends ring_stage
 
-.subckt ring p0 p1 p2 p3 p4 t0 t1 t2 t3 t4 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16
-+ b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 vdd
-+ vss
-X0 p4 p0 t0 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23
-+ b24 b25 b26 b27 b28 b29 b30 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 vdd vss ring_stage
-X1 p0 p1 t1 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23
-+ b24 b25 b26 b27 b28 b29 b30 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 vdd vss ring_stage
-X2 p1 p2 t2 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23
-+ b24 b25 b26 b27 b28 b29 b30 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 vdd vss ring_stage
-X3 p2 p3 t3 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23
-+ b24 b25 b26 b27 b28 b29 b30 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 vdd vss ring_stage
-X4 p3 p4 t4 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23
-+ b24 b25 b26 b27 b28 b29 b30 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 vdd vss ring_stage
+.subckt ring p0 p1 p2 p3 p4 t0 t1 t2 t3 t4 b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 vdd vss
+X0 p4 p0 p1 t0 b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 vdd vss ring_stage
+X1 p0 p1 p2 t1 b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 vdd vss ring_stage
+X2 p1 p2 p3 t2 b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 vdd vss ring_stage
+X3 p2 p3 p4 t3 b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 vdd vss ring_stage
+X4 p3 p4 p0 t4 b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 vdd vss ring_stage
 .ends ring

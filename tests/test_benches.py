@@ -422,7 +422,7 @@ def test_top_ring_deck_sets_codes_at_the_logic_pins():
     resistors = {fields[1]: fields[2] for fields in element_lines(deck, "R")}
     for line in closed_loop.LINES_B + closed_loop.LINES_F:
         assert sources[f"V{line}"][1] == f"{line}_q" and resistors[f"{line}_q"] == line
-    assert sources["Vb6"][3] == "{vdd}" and sources["Vb7"][3] == "{0}"
+    assert sources["Vb2"][3] == "{vdd}" and sources["Vb3"][3] == "{0}"  # band 7 is 00111
     assert sources["Vf3"][3] == "{vdd}" and "PWL" in " ".join(sources["Vf7"]) and "PWL" in " ".join(sources["Vf8"])
     assert not any(line.startswith("a") for line in deck.splitlines())
     assert "Cclock clk_out 0 100f" in deck and "xtop.t0" in saved
@@ -731,7 +731,7 @@ def test_ring_edges_follow_shape(node, edge_ps):
 @pytest.mark.parametrize("band, fine", [(0, 0), (8, 77), (31, 255), (3, 160)])
 def test_code_period_matches_fit(band, fine):
     fit = osc.OscFit(t0=180 * PS, a_band=4 * PS, a_fine=0.12 * PS, a_cross=-1e-15)
-    band_nodes, fine_nodes = [f"b{i}" for i in range(31)], [f"f{i}" for i in range(12)]
+    band_nodes, fine_nodes = [f"b{i}" for i in range(5)], [f"f{i}" for i in range(12)]
     levels = osc.line_levels(band, fine)
     nodes = {name: VDD * level for name, level in zip(band_nodes + fine_nodes, levels)}
     period = evaluate(standins.code_period_expr(fit, band_nodes, fine_nodes), **nodes)
@@ -813,7 +813,7 @@ def test_transistor_deck_reaches_code_lines_through_pins(tmp_path):
     deck, stop, saved = closed_loop.transistor_deck("* header", "* cells", "* top", vvp, tmp_path, 10, 2.6e-9)
     bridge = next(line for line in deck.splitlines() if line.startswith("alogic_out "))
     driven = bridge.split("] [")[1].rstrip("] logic_dac").split()
-    assert len(driven) == 43 and all(node.endswith("_q") for node in driven)
+    assert len(driven) == 17 and all(node.endswith("_q") for node in driven)
     resistors = {fields[1]: fields[2] for fields in element_lines(deck, "R")}
     capacitors = {fields[1] for fields in element_lines(deck, "C")}
     for node in driven:

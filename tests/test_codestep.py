@@ -457,7 +457,7 @@ def test_deck_loads_every_line_guides_every_change_and_keeps_switching_buffers()
     times = [1e-9 * (index + 1) for index in range(len(walk.codes) - 1)]
     deck = codestep.Deck(plan, walk, times, times[-1] + 1e-9)
     text = codestep.deck_text(deck, "* header", "* netlist", 3e-12)
-    assert text.count("\nCl") == 43
+    assert text.count("\nCl") == 17
     assert text.index("* CODE LINE LOADS") < text.index("\nXring ")
     guide = next(line for line in text.splitlines() if line.startswith("Vguide"))
     corners = np.array([float(value) for value in guide[guide.index("(") + 1:-1].split()[0::2]])
@@ -469,11 +469,11 @@ def test_deck_loads_every_line_guides_every_change_and_keeps_switching_buffers()
     assert f"Xb0 0 vdd b0_in b0 {osc.BUFFER}" in text
     assert f"Xf5 0 vdd f5_in f5 {osc.BUFFER}" in text
     assert f"Xb1 0 vdd" not in text and "Rb1hold b1_in b1 2000" in text
-    assert text.count(f" {osc.BUFFER}\n") == 43 - len(codestep.static_lines(walk.codes))
+    assert text.count(f" {osc.BUFFER}\n") == 17 - len(codestep.static_lines(walk.codes))
 
 
 def test_static_lines_known_answer():
-    assert codestep.static_lines([(3, 127), (3, 128)]) == [f"b{i}" for i in range(31)] + [
+    assert codestep.static_lines([(3, 127), (3, 128)]) == [f"b{i}" for i in range(5)] + [
         "f5", "f6", "f7", "f9", "f10", "f11"]
     with pytest.raises(ValueError):
         codestep.static_lines([(3, 300)])

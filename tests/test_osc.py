@@ -34,14 +34,21 @@ def square(period, cycles, rise=10 * PS, fall=10 * PS, first=50 * PS):
 # CODE LINES
 
 def test_line_levels_all_low_and_all_high():
-    assert osc.line_levels(0, 0) == [False] * 43
-    assert osc.line_levels(osc.BANDS, osc.FINE_MAX) == [True] * 43
+    assert len(osc.LINES) == 17
+    assert osc.line_levels(0, 0) == [False] * 17
+    assert osc.line_levels(osc.BANDS, osc.FINE_MAX) == [True] * 17
 
 
-def test_line_levels_thermometer_band():
-    levels = osc.line_levels(5, 0)
-    assert levels[:31] == [True] * 5 + [False] * 26
-    assert not any(levels[31:])
+@pytest.mark.parametrize("band, bits", [
+    (5, [1, 0, 1, 0, 0]),
+    (16, [0, 0, 0, 0, 1]),
+    (15, [1, 1, 1, 1, 0]),
+    (26, [0, 1, 0, 1, 1]),
+])
+def test_line_levels_binary_band(band, bits):
+    levels = osc.line_levels(band, 0)
+    assert levels[:5] == [bool(bit) for bit in bits]
+    assert not any(levels[5:])
 
 
 @pytest.mark.parametrize("fine, binary, thermometer", [
@@ -52,8 +59,8 @@ def test_line_levels_thermometer_band():
 ])
 def test_line_levels_fine_binary_and_thermometer(fine, binary, thermometer):
     levels = osc.line_levels(0, fine)
-    assert levels[31:36] == [bool(bit) for bit in binary]
-    assert levels[36:] == [True] * thermometer + [False] * (7 - thermometer)
+    assert levels[5:10] == [bool(bit) for bit in binary]
+    assert levels[10:] == [True] * thermometer + [False] * (7 - thermometer)
 
 
 @pytest.mark.parametrize("band, fine", [
@@ -377,7 +384,7 @@ def fine_periods(weights, unit=0.1 * PS, base=100 * PS):
     """Period at every fine code for cells of the given weights, binary f0..f4 then seven of 32."""
     periods = {}
     for fine in range(osc.FINE_MAX + 1):
-        levels = osc.line_levels(0, fine)[osc.BANDS:]
+        levels = osc.line_levels(0, fine)[osc.BAND_BITS:]
         periods[fine] = base + unit * sum(w for w, on in zip(weights, levels) if on)
     return periods
 

@@ -160,7 +160,7 @@ def test_structure_check_finds_a_falling_edge_flop(tmp_path):
     cells = module["cells"].values()
     falling = [cell for cell in cells if FLOP_TYPE.match(cell["type"])
                and cell["type"].split("_")[2][0] == "N"]
-    assert len(falling) == 43
+    assert len(falling) == 17
 
 
 # D_COSIM WRAPPER
@@ -175,7 +175,7 @@ def test_cosim_build_and_lines(tmp_path):
     instance = next(line for line in lines if line.startswith("alogic "))
     inputs, outputs = re.findall(r"\[([^\]]*)\]", instance)
     assert inputs.split()[:2] == ["logic_d_0", "logic_d_1"]
-    assert len(inputs.split()) == 14 and len(outputs.split()) == 43
+    assert len(inputs.split()) == 14 and len(outputs.split()) == 17
     assert any('d_cosim simulation="ivlng"' in line for line in lines)
     assert any("in_low=0.35 in_high=0.35" in line for line in lines)
     assert any("t_rise=1e-11 t_fall=1e-11" in line for line in lines)
@@ -257,7 +257,7 @@ def test_cosim_in_ngspice(tmp_path):
     # count 9 at the reference edge, F = 2, so m = 1 and C = 10 (r = 5, q = 0, P = 1)
     bits = [0, 0, 1, 0, 0, 1, 1, 1, 0, 1, 0]
     sources = [f"Vo{i} o{i} 0 {'{vdd}' if bit else 0}" for i, bit in enumerate(bits)]
-    loads = [f"Cb{i} b{i} 0 1e-15" for i in range(31)] + [f"Cf{i} f{i} 0 1e-15" for i in range(12)]
+    loads = [f"Cb{i} b{i} 0 1e-15" for i in range(5)] + [f"Cf{i} f{i} 0 1e-15" for i in range(12)]
     deck = "\n".join([
         "d_cosim check of the loop logic",
         ".param vdd=0.7",
@@ -272,9 +272,11 @@ def test_cosim_in_ngspice(tmp_path):
         "meas tran f7_preset find v(f7) at=5n",
         "meas tran f0_end find v(f0) at=39n",
         "meas tran f1_end find v(f1) at=39n",
-        "meas tran b11_end find v(b11) at=39n",
-        "meas tran b12_end find v(b12) at=39n",
-        "meas tran b15_fall when v(b15)=0.35 fall=1",
+        "meas tran b0_end find v(b0) at=39n",
+        "meas tran b2_end find v(b2) at=39n",
+        "meas tran b3_end find v(b3) at=39n",
+        "meas tran b4_end find v(b4) at=39n",
+        "meas tran b4_fall when v(b4)=0.35 fall=1",
         ".endc",
         ".end",
     ])
@@ -289,10 +291,14 @@ def test_cosim_in_ngspice(tmp_path):
     # re-centring the fine code at 150 (10010110) each time
     assert float(values["f0_end"]) == pytest.approx(0.0, abs=1e-3)
     assert float(values["f1_end"]) == pytest.approx(0.7)
-    assert float(values["b11_end"]) == pytest.approx(0.7)
-    assert float(values["b12_end"]) == pytest.approx(0.0, abs=1e-3)
-    # release at 10.1 ns, the third edge (21 ns) aligns and the fourth (25 ns) is the first loop edge
-    assert 25.0e-9 < float(values["b15_fall"]) < 25.1e-9
+    # band 12 (01100) after the hops from 16
+    assert float(values["b0_end"]) == pytest.approx(0.0, abs=1e-3)
+    assert float(values["b2_end"]) == pytest.approx(0.7)
+    assert float(values["b3_end"]) == pytest.approx(0.7)
+    assert float(values["b4_end"]) == pytest.approx(0.0, abs=1e-3)
+    # release at 10.1 ns, the third edge (21 ns) aligns and the fourth (25 ns) is the first loop edge,
+    # which hops from band 16 to 15
+    assert 25.0e-9 < float(values["b4_fall"]) < 25.1e-9
 
     rows = cosim.read_cycles(tmp_path / "cycles.log")
     # adc_bridge places an edge up to one time step late

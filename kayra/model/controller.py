@@ -70,7 +70,7 @@ def clamp(value, low, high):
 
 
 def band_lines(band):
-    return (1 << band) - 1
+    return band
 
 
 def fine_lines(fine):
