@@ -6,7 +6,7 @@
 
 module loop_settle (
   input  logic [0:8]  inputs,    // ckr, rst_n, ref, t0, s0 ... s4
-  output logic [0:30] b_lines,
+  output logic [0:4]  b_lines,
   output logic [0:11] f_lines
 );
   logic [10:0] o;

@@ -69,9 +69,9 @@ def ring_lines(shape, period_ps, phase0, period_expr=None, vdd="vdd"):
 
 def code_period_expr(fit, band_nodes, fine_nodes, vdd="vdd"):
     """Period of the fitted ring as a B-source expression of the code lines."""
-    weights = [1, 2, 4, 8, 16] + [32] * 7
-    band = "+".join(f"v({node})" for node in band_nodes)
-    fine = "+".join(f"{w}*v({node})" for w, node in zip(weights, fine_nodes))
+    binary = [1, 2, 4, 8, 16]
+    band = "+".join(f"{w}*v({node})" for w, node in zip(binary, band_nodes))
+    fine = "+".join(f"{w}*v({node})" for w, node in zip(binary + [32] * 7, fine_nodes))
     b = f"(({band})/{vdd})"
     f = f"(({fine})/{vdd})"
     return (f"({fit.t0:.6e}+{fit.a_band:.6e}*{b}+{fit.a_fine:.6e}*{f}"

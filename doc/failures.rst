@@ -477,3 +477,31 @@ Retimer MTBF under a year at ss with the wires doubled
   exponential of the resolution time over tau.
 - Fix: none yet. The first flop's latch needs more drive against its load, or the resolution time
   a longer share of the reference period.
+
+Binary band carry pulls a high node low
+---------------------------------------
+
+- Symptom: with the band bank made of five binary cells and a 1-fin pMOS a unit across each band
+  capacitor, tying an off plate to its node, the hop from band 15 to 16 at fine 128 ran one period
+  of 346.2 ps at tt, 8.6% shorter than the 378.9 ps of band 15, and 5.9% short at ss and 105 C
+  (short ring decks with the samplers and sized kit buffers, schematic). With all five lines
+  switched together from 50 ohm in 10 ps it was still 5.8% short at tt, and a plate released on
+  a high node still reached -0.33 V.
+- Cause: an off plate follows its node, so a 16-unit cell that engages while its node is high
+  takes 16 units of charge from the node at once and pulls it through the next stage's threshold.
+  The pMOS cannot empty a released capacitor before a falling node drags its plate below ground.
+- Fix: each band switch gate takes its line through a transmission gate that is open only while
+  the stage's node is low, so a cell engages with its plate at 0 V and is released with no charge.
+  The same hop then ran 378.79, 393.20 and 395.34 ps at tt, never shorter than band 15's 375.4 ps
+  and settled by the second cycle after it, with every plate between -0.07 and +0.69 V.
+
+Off band gate lifted by its plate
+---------------------------------
+
+- Symptom: in the first windowed band cell the gate of an off switch rose to 0.20 V while the
+  window was shut and its plate swung high, and the plate's low swing drifted to -0.18 V at tt
+  (short ring deck, schematic).
+- Cause: between windows the gate floats, and the switch's own overlap couples the plate's swing
+  onto it, so the off switch leaks in subthreshold on every high half.
+- Fix: a capacitor of 0.2 fF a unit from each switch gate to ground. The off gates then stayed
+  under 0.064 V and the plates above -0.07 V.

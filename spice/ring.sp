@@ -17,7 +17,7 @@ Rh out plate {hold/n}
 * low, so a cell engages with its plate at 0 V and is released with no charge on its capacitor.
 * Released at any other point, a plate swung below ground, where the off switch's channel conducted
 * near -0.3 V and the plate took about 7 ns to settle, and a 16-unit cell engaging on a high node
-* pulled it low and cut a period by about 10%.
+* pulled it low and cut a period by up to 9%.
 .subckt band_cell out on window window_b vss vdd n=1
 Ntn gate window on vss nmos_lvt l=20n nfin={max(1, n/2)}  $ switch gate settles well inside the window
 Ntp gate window_b on vdd pmos_lvt l=20n nfin={max(1, n/2)}

@@ -420,3 +420,15 @@ def test_comparison_finds_a_planted_difference(tmp_path, monkeypatch):
     rtl_rows = run_rtl(tmp_path, defines, run.lines)
     found = mismatches(rtl_rows, run.states)
     assert found and found[0][:2] == (2, "e80")
+
+
+# CODE LINES
+
+@pytest.mark.parametrize("band, lines", [(0, 0b00000), (1, 0b00001), (15, 0b01111), (16, 0b10000), (31, 0b11111)])
+def test_band_lines_are_the_binary_code(band, lines):
+    assert controller.band_lines(band) == lines
+
+
+@pytest.mark.parametrize("fine, lines", [(0, 0), (37, 0b000000100101), (255, 0b111111111111)])
+def test_fine_lines_keep_their_thermometer_top(fine, lines):
+    assert controller.fine_lines(fine) == lines

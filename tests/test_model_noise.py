@@ -113,7 +113,7 @@ def test_stage_noise_deck_holds_stage_zero():
     text = noise.stage_noise_deck((3, 40), 0.1, 0.5, "* header", "* netlist")
     assert "Vin p4 0 0.100000 ac 1" in text and "Vhold hold 0 0.500000" in text
     assert "Vsense p0 hold 0" in text and "noise v(sense) Vin" in text
-    assert "Vb2 b2 0 {vdd}" in text and "Vb3 b3 0 0" in text
+    assert "Vb1 b1 0 {vdd}" in text and "Vb2 b2 0 0" in text      # band 3 is 00011
     assert "Vf3 f3 0 {vdd}" in text and "Vf0 f0 0 0" in text     # fine 40 is 8 + one thermometer line
 
 

@@ -5,7 +5,7 @@ module tb_cosim;
   `include "tb_common.svh"
 
   logic [0:13] inputs = '0;
-  logic [0:30] b_lines;
+  logic [0:4]  b_lines;
   logic [0:11] f_lines;
   int          step_cycle;
 

@@ -47,7 +47,7 @@ module tb_logic;
   initial begin
     // PRESET CODES IN RESET
     #10;
-    check("band lines in reset", rig.b, 31'h0000_0FFF);
+    check("band lines in reset", rig.b, 12);
     check("fine lines in reset", rig.f, fine_lines(75));
     check("state in reset", rig.dut.loop.state, 0);
 

@@ -22,7 +22,7 @@ module tb_readout_dump;
   logic        ckr = 1'b0;
   logic        rst_n = 1'b1;
   logic [10:0] word = '0;
-  logic [30:0] b;
+  logic [4:0]  b;
   logic [11:0] f;
   logic [31:0] read_data;
   logic        lock, loss_of_lock, cal_fail, fcw_error;

@@ -13,7 +13,7 @@ module tb_reset;
   logic [31:0] write_data = '0;
   logic [4:0]  read_address = '0;
   logic [31:0] read_data;
-  logic [30:0] b;
+  logic [4:0]  b;
   logic [11:0] f;
   logic        lock, loss_of_lock, cal_fail, fcw_error;
   int          seed = 7;

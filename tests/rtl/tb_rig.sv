@@ -27,7 +27,7 @@ module tb_rig #(
   logic [31:0] write_data = '0;
   logic [4:0]  read_address = '0;
   logic [31:0] read_data;
-  logic [30:0] b;
+  logic [4:0]  b;
   logic [11:0] f;
   logic        lock, loss_of_lock, cal_fail, fcw_error;
 
@@ -46,8 +46,8 @@ module tb_rig #(
   real supply_stretch = 1.0;     // period factor of a droop
   int  band_used, fine_used;
 
-  function automatic int band_of(input logic [30:0] lines);
-    return $countones(lines);
+  function automatic int band_of(input logic [4:0] lines);
+    return int'(lines);
   endfunction
 
   function automatic int fine_of(input logic [11:0] lines);
