@@ -505,3 +505,16 @@ Off band gate lifted by its plate
   onto it, so the off switch leaks in subthreshold on every high half.
 - Fix: a capacitor of 0.2 fF a unit from each switch gate to ground. The off gates then stayed
   under 0.064 V and the plates above -0.07 V.
+
+Ring decks stop on the band window's edges
+------------------------------------------
+
+- Symptom: with the windowed band cells the model's table decks stopped with a time step too
+  small at band 31 and 0 C, at tt (band 31, fine 255, 2.23 ns) and at ss (band 31, fine 0, 1.76 ns),
+  at their step of a sixtieth of the period (16.9 ps at ss); ff ran through. The same ss deck ran
+  through at a 5 ps step, and with the window's three gates replaced by sources.
+- Cause: the window's NAND and inverters carried only their wires and the transmission gates, so
+  their edges were a few picoseconds long in a ring whose own edges take about 100 ps there, and
+  Newton failed across them at the coarse step.
+- Fix: 1 fF on each of the three window nets. The tt and ss decks then ran through at their own
+  step.

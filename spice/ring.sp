@@ -68,6 +68,11 @@ Nibp window_b window vdd vdd pmos_lvt l=20n nfin=4
 Cwo open_b vss {wire_c}
 Cww window vss {wire_c}
 Cwwb window_b vss {wire_c}
+* These slow the window's edges toward the ring's own. With only their wires and gates, ring decks
+* at band 31 and 0 C stopped at a time step too small at tt and ss, at a sixtieth of the period.
+Cso open_b vss 1e-15
+Csw window vss 1e-15
+Cswb window_b vss 1e-15
 
 * BAND BANK
 Xb0 out b0 window window_b vss vdd band_cell n=1
