@@ -437,11 +437,11 @@ def test_deck_loads_every_line_guides_every_change_and_keeps_switching_buffers()
     assert f"Xb0 0 vdd b0_in b0 {osc.BUFFER}" in text
     assert f"Xf5 0 vdd f5_in f5 {osc.BUFFER}" in text
     assert f"Xb1 0 vdd" not in text and "Rb1hold b1_in b1 2000" in text
-    assert text.count(f" {osc.BUFFER}\n") == 43 - len(codestep.static_lines(walk.codes))
+    assert text.count(f" {osc.BUFFER}\n") == 17 - len(codestep.static_lines(walk.codes))
 
 
 def test_static_lines_known_answer():
-    assert codestep.static_lines([(3, 127), (3, 128)]) == [f"b{i}" for i in range(31)] + [
+    assert codestep.static_lines([(3, 127), (3, 128)]) == [f"b{i}" for i in range(5)] + [
         "f5", "f6", "f7", "f9", "f10", "f11"]
     with pytest.raises(ValueError):
         codestep.static_lines([(3, 300)])
