@@ -4,7 +4,7 @@ import re
 import sys
 import traceback
 from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -20,38 +20,32 @@ import standins  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1 / F_REF
-F_TARGET = 4.0e9
-FCW_START = 16.0
-FCW_STEP = 16.25
+FCW_DEFAULT = 16
+FCW_VARIABLE = "KAYRA_LOOP_FCW"   # another command word for runs outside CI
+FCW_STEP_SIZE = 0.25          # settling run's command-word step
+M0 = 1                        # retimer delay in t0 periods less a half; one more with a third flop
 SETTLE_PRESET_UI = 0.4        # settling run, from the preset start
 TRANSISTOR_PRESET_UI = 0.2    # transistor run, inside the lock band
 BANDWIDTH = 10e6              # the setting the transistor loop uses
 BANDWIDTH_NORMAL = 3.5e6
 LOCK_UI = 0.25
 LOCK_CYCLES = 20
-EARLIEST_REF = 2.5e-9         # the first reference edge comes after the ring has run 7 cycles
-PRE_STOP = 2.4e-9             # end of the run that finds the ring's phase before the first edge
-RING_START = 1.0e-9           # the ring has left its initial condition
 REF_DELAY = 25e-12            # source edge start to the samplers' reference edge
-RESET_RELEASE = 1.0e-9
 ALIGN_EDGE = 1                # reference edge answered on the aligning CKR edge, after two reset-sync edges
 PLL_STATE = cosim.STATES.index("pll")
-SETTLE_STEP_CYCLE = 12        # logic cycle from which FCW is 16.25
+SETTLE_STEP_CYCLE = 12        # logic cycle from which FCW takes its step
 SETTLE_CYCLES = 88
 TRANSISTOR_CYCLES = 10        # PLL-mode cycles judged after the aligning one
 CORRECTION_UI = 0.1           # least fall of the waveform phase error over the transistor cycles
 CODE_SETTLE = 100e-12         # from CKR to a new code acting on the ring
-MAX_STEP = 3e-12               # whole-top tuning decks
-# The ff transistor run stopped at 27.6 ns with a time step of delmin/8 at 3 ps, while the bank
-# lines switched after CKR, since the held plates came in.
-TRANSISTOR_MAX_STEP = 2e-12
-SETTLE_MAX_STEP = 3e-12        # settling run; 5 ps stopped with a time step too small
-DELAY_CYCLES = 4               # reference cycles of the divider delay deck after its warm-up
-DELAY_REF_PERIODS = 7.25       # ring periods in one reference period of that deck
+SETTLE_MAX_STEP = 3e-12       # settling run; 5 ps stopped with a time step too small
+DELAY_CYCLES = 4              # reference cycles of the divider delay deck after its warm-up
+DELAY_REF_PERIODS = 7.25      # ring periods in one reference period of that deck
 LINES_B = [f"b{i}" for i in range(31)]
 LINES_F = [f"f{i}" for i in range(12)]
 BITS = [f"o{i}" for i in range(11)]
 DELAY_NAMES = ("Q_DELAY", "RIPPLE_DELAY", "FLOP_DELAY", "PARITY_DELAY", "SHOT_DELAY")
+START_EDGES = 4               # t0 rises that place the first reference edge
 
 # Coarse tuning on the ring deck, two transients of one band each
 COARSE_CODES = [(0, 0), (16, 0), (0, 255), (16, 255)]
@@ -59,32 +53,221 @@ COARSE_CODES = [(0, 0), (16, 0), (0, 255), (16, 255)]
 # Local tuning on the whole top
 AIM_SPAN = 32                 # one thermometer line either side of the ring-deck code, which misses by up to 30
 LOCAL_SPAN = 8                # either side of the aimed code, about the transistor loop's own excursion
-TOP_FIRST_WINDOW = 1.0e-9
-TOP_SETTLE = 0.4e-9           # code change to the start of its window
-TOP_GAP = 0.3e-9              # window end to the next code change, so each window ends on its own code
-TOP_REF_START = 0.6e-9
 
+# Lines the transistor run's loop can move keep their kit buffers. From 0.2 UI the 10 MHz gains
+# move the fine code by under 10 codes in ten cycles, and the run fails if a logged code would
+# have moved a held line.
+FINE_EXCURSION = 24
+
+# WINDOWS, in ring periods at the command word
+RING_START_PERIODS = 4.0      # the ring has left its initial condition
+START_PERIODS = 5.0           # ring periods that place the first reference edge, at least START_EDGES rises
+FIRST_EDGE_PERIODS = 0.4      # end of the start deck to the earliest first edge
+STOP_PERIODS = 2.0            # after the last reference cycle of the settling run
+TOP_FIRST_PERIODS = 4.0       # first tuning window
+TOP_SETTLE_PERIODS = 1.6      # code change to the start of its window
+TOP_GAP_PERIODS = 1.2         # window end to the next code change, so each window ends on its own code
+TOP_REF_PERIODS = 2.4         # first reference edge of a tuning deck
 # Transistor run. An early reference pulse gives the first reset-sync edge, so the aligning word
-# answers the first edge of the 250 MHz train instead of the second.
-EARLY_REF = 0.8e-9
-EARLY_HIGH = 0.7e-9
-EARLY_RELEASE = 0.6e-9
-TRANSISTOR_RING_START = 1.6e-9   # after the early pulse, whose high phase slows the ring
-TRANSISTOR_PRE_STOP = 2.8e-9
-TRANSISTOR_EARLIEST_REF = 2.9e-9
-LAST_CKR_ROOM = 1.2e-9        # last judged reference edge to the end of the run
+# answers the first edge of the 250 MHz train instead of the second. Its high phase slows the
+# ring, so the phase is taken after it.
+EARLY_RELEASE_PERIODS = 2.4
+EARLY_REF_PERIODS = 3.2
+EARLY_HIGH_PERIODS = 2.8      # one falling t0 edge at least, for the retimer's first flop
+TRAIN_GAP_PERIODS = 2.0       # early pulse end to the earliest train edge
+LAST_CKR_PERIODS = 4.8        # last judged reference edge to the end of the run
 TRAIN_TOLERANCE = 0.02        # relative, a reference or CKR interval taken as one period
+
+
+@dataclass(frozen=True)
+class Timing:
+    """The command word a bench runs at, and every window of its decks in that word's ring periods."""
+
+    fcw: int
+
+    def __post_init__(self):
+        if isinstance(self.fcw, bool) or not isinstance(self.fcw, int) or not 10 <= self.fcw <= 20:
+            raise ValueError(f"command word must be an integer from 10 to 20, got {self.fcw!r}")
+
+    @property
+    def target(self):
+        return self.fcw * F_REF
+
+    @property
+    def period(self):
+        return 1 / self.target
+
+    @property
+    def fcw_step(self):
+        return self.fcw + FCW_STEP_SIZE
+
+    def ring(self, periods):
+        return periods * self.period
+
+    @property
+    def ring_start(self):
+        return self.ring(RING_START_PERIODS)
+
+    @property
+    def pre_stop(self):
+        return self.ring(RING_START_PERIODS + START_PERIODS)
+
+    @property
+    def earliest(self):
+        return self.ring(RING_START_PERIODS + START_PERIODS + FIRST_EDGE_PERIODS)
+
+    @property
+    def early_ref(self):
+        return self.ring(EARLY_REF_PERIODS)
+
+    @property
+    def early_high(self):
+        return self.ring(EARLY_HIGH_PERIODS)
+
+    @property
+    def early_release(self):
+        return self.ring(EARLY_RELEASE_PERIODS)
+
+    @property
+    def early_end(self):
+        return self.early_ref + self.early_high + 2 * standins.REF_EDGE
+
+    @property
+    def transistor_ring_start(self):
+        return self.early_end + self.ring(FIRST_EDGE_PERIODS)
+
+    @property
+    def transistor_pre_stop(self):
+        return self.transistor_ring_start + self.ring(START_PERIODS)
+
+    @property
+    def transistor_earliest(self):
+        return self.transistor_pre_stop + self.ring(FIRST_EDGE_PERIODS)
+
+
+def timing_from(environ):
+    """The command word of the run: FCW_DEFAULT, or an integer from 10 to 20 in FCW_VARIABLE."""
+    text = environ.get(FCW_VARIABLE, str(FCW_DEFAULT))
+    try:
+        fcw = int(text.strip())
+    except ValueError as exc:
+        raise ValueError(f"{FCW_VARIABLE} must be an integer from 10 to 20, got {text!r}") from exc
+    return Timing(fcw)
+
+
+@dataclass(frozen=True)
+class Drive:
+    """How the decks drive the code lines and the largest steps they take."""
+
+    coarse: str            # ring-deck line drive, as the osc bench names it
+    tuning_held: bool      # whole-top tuning lines from sources through the buffer's output resistance
+    tuning_step: float
+    transistor_held: bool  # lines the loop cannot move held the same way in the transistor run
+    transistor_step: float
+
+
+# Each shortcut is checked against the former settings by `closed_loop.py check`. The ff transistor
+# run once stopped at a code change at 3 ps with every line behind a buffer.
+SHORTCUTS = Drive(coarse="source", tuning_held=True, tuning_step=3.5e-12, transistor_held=True,
+                  transistor_step=3.5e-12)
+FORMER = Drive(coarse="buffer", tuning_held=False, tuning_step=3e-12, transistor_held=False,
+               transistor_step=2e-12)
 
 
 def say(text):
     print(text, flush=True)
 
 
-# RING NEAR 4 GHZ
+# CODE LINES
 
-def coarse_tuning(folder, corner, record):
-    """Period-linear fit of the ring deck at two bands, which picks the band, the local codes and H."""
-    freqs = osc.frequencies(COARSE_CODES, folder / "coarse", corner, jobs=2)
+def code_levels(band, fine):
+    """Level of every line of LINES_B and LINES_F at one code."""
+    lines = LINES_B + LINES_F
+    levels = list(osc.line_levels(band, fine))
+    if len(levels) != len(lines):
+        raise ValueError(f"the ring's code has {len(levels)} lines and the bench names {len(lines)}")
+    return dict(zip(lines, levels))
+
+
+def moving_lines(band, fine, span=FINE_EXCURSION):
+    """Lines whose level changes for some fine code within span of the given one, at its band."""
+    codes = range(max(0, fine - span), min(osc.FINE_MAX, fine + span) + 1)
+    levels = [code_levels(band, code) for code in codes]
+    return [line for line in LINES_B + LINES_F if len({level[line] for level in levels}) > 1]
+
+
+def held_levels(band, fine, moving):
+    """Level of each line outside `moving`, held for the whole run."""
+    levels = code_levels(band, fine)
+    return {line: level for line, level in levels.items() if line not in moving}
+
+
+def check_held(rows, held):
+    """Refuse a run whose logic asked for a code that a held line could not follow.
+
+    The code's neighbours are checked too, because the sigma-delta moves the least bit between
+    the logged codes.
+    """
+    if not rows:
+        raise spice.SimulationError("no logged cycle to check the held lines against")
+    for row in rows:
+        for fine in {max(row["fine"] - 1, 0), row["fine"], min(row["fine"] + 1, osc.FINE_MAX)}:
+            levels = code_levels(row["band"], fine)
+            wrong = [line for line, level in held.items() if levels[line] != level]
+            if wrong:
+                raise spice.SimulationError(
+                    f"code ({row['band']}, {fine}) at {row['time_ps']} ps needs the held lines {', '.join(wrong)}")
+
+
+def held_top(top, lines, resistance=osc.BUFFER_OUTPUT):
+    """The top with the kit buffer of each named line replaced by the buffer's output resistance."""
+    for line in lines:
+        pattern = re.compile(rf"^X(\S+)\s+vss\s+vdd\s+{re.escape(line)}\s+(\S+)\s+(\S*ASAP7\S*)[ \t]*$",
+                             re.M | re.I)
+        found = pattern.findall(top)
+        if len(found) != 1:
+            raise spice.SimulationError(f"the top has {len(found)} kit buffers on line {line}, expected one")
+        top = pattern.sub(lambda match: f"R{match.group(1)}_held {line} {match.group(2)} {resistance:g}", top)
+    return top
+
+
+def held_sources(held):
+    """One source a held line, at the top's pin."""
+    return ["* HELD CODE LINES"] + [f"V{line}_held {line} 0 {{{'vdd' if level else 0}}}"
+                                    for line, level in held.items()]
+
+
+# RUNS
+
+STOPPED = re.compile(r"timestep too small|transient stopped at", re.I)
+
+
+def run_stepped(deck_for, folder, name, step, fallback, priority=None):
+    """Run deck_for(step), and once more at the fallback step when it stops with a time step too small.
+
+    The run that stopped is printed, so its CPU stays counted and its corner is known.
+    """
+    deck, stop, saved = deck_for(step)
+    try:
+        spice.run(deck, folder, name, stop * 1e9, priority=priority)
+    except spice.SimulationError as exc:
+        if not STOPPED.search(str(exc)) or fallback >= step:
+            raise
+        say(f"# {Path(folder).name}/{name} stopped at a {step * 1e12:g} ps step ({exc}); "
+            f"run again at {fallback * 1e12:g} ps")
+        deck, stop, saved = deck_for(fallback)
+        spice.run(deck, folder, f"{name}_retry", stop * 1e9, priority=priority)
+    return stop, saved
+
+
+# RING AT THE TARGET
+
+def coarse_tuning(folder, corner, record, drive=SHORTCUTS):
+    """Period-linear fit of the ring deck at two bands, which picks the band, the local codes and H.
+
+    The code lines are driven as in the osc bench, since the whole-top decks correct the code.
+    """
+    freqs = osc.frequencies(COARSE_CODES, folder / "coarse", corner, jobs=2, drive=drive.coarse)
     record["coarse"] = [[band, fine, freq] for (band, fine), freq in zip(COARSE_CODES, freqs)]
     return osc.fit(COARSE_CODES, freqs)
 
@@ -95,12 +278,14 @@ def local_codes(band, fine, span, count=3):
     return [(band, int(code)) for code in np.linspace(centre - span, centre + span, count).round()]
 
 
-def top_windows(count, first=TOP_FIRST_WINDOW, settle=TOP_SETTLE, gap=TOP_GAP):
+def top_windows(count, timing):
     """(code change, window start, window end) for each code, each window one reference period long.
 
     A whole reference period weights the samplers' two REF states as the loop sees them; the
     ring on the whole top runs about 1% slower while REF is high.
     """
+    first, settle, gap = (timing.ring(TOP_FIRST_PERIODS), timing.ring(TOP_SETTLE_PERIODS),
+                          timing.ring(TOP_GAP_PERIODS))
     windows, change = [], 0.0
     for index in range(count):
         begin = first if index == 0 else change + settle
@@ -109,23 +294,33 @@ def top_windows(count, first=TOP_FIRST_WINDOW, settle=TOP_SETTLE, gap=TOP_GAP):
     return windows
 
 
-def top_ring_deck(header, netlist, top, codes, windows):
-    """The whole top with its codes set from sources at the logic's output pins, as in the transistor run."""
-    stop = windows[-1][2] + TOP_GAP
+def top_ring_deck(header, netlist, top, codes, windows, timing, drive=SHORTCUTS):
+    """The whole top with its codes set from sources, at the logic's output pins or, held, at the top's pins."""
+    stop = windows[-1][2] + timing.ring(TOP_GAP_PERIODS)
+    lines_all = LINES_B + LINES_F
+    if drive.tuning_held:
+        top = held_top(top, lines_all)
     lines = ["loop ring tuning on the whole top", header, netlist, top, "",
-             standins.SUPPLY] + standins.reference_pin(TOP_REF_START, T_REF)
-    lines.append("Xtop vdd 0 ref_in clk_out " + " ".join(LINES_B + LINES_F) + " ckr "
+             standins.SUPPLY] + standins.reference_pin(timing.ring(TOP_REF_PERIODS), T_REF)
+    lines.append("Xtop vdd 0 ref_in clk_out " + " ".join(lines_all) + " ckr "
                  + " ".join(BITS) + " wdclk kayra")
     lines.append("Cclock clk_out 0 100f")  # root of the core clock tree
-    lines += code_line_pins(LINES_B + LINES_F)
-    lines.append("* CODES AT THE LOGIC OUTPUT FLOPS")
     switches = [(change, change, change) for change, _, _ in windows]
-    lines += [source.replace("_src 0 ", "_q 0 ", 1) for source in osc.line_sources(codes, switches)]
+    sources = osc.line_sources(codes, switches)
+    if len(sources) != len(lines_all):
+        raise ValueError(f"{len(sources)} line sources for {len(lines_all)} lines")
+    if drive.tuning_held:
+        lines.append("* CODES AT THE TOP'S PINS")
+        lines += [source.replace("_src 0 ", " 0 ", 1) for source in sources]
+    else:
+        lines += code_line_pins(lines_all)
+        lines.append("* CODES AT THE LOGIC OUTPUT FLOPS")
+        lines += [source.replace("_src 0 ", "_q 0 ", 1) for source in sources]
     start = " ".join(f"v(xtop.p{k})={{{'vdd' if k % 2 else 0}}}" for k in range(5))
     saved = [f"xtop.p{k}" for k in range(5)] + ["xtop.t0"]
     vectors = " ".join(f"v({name})" for name in saved)
     lines += [f".ic {start}", spice.TRANSIENT_OPTIONS, ".control", f"save {vectors}",
-              f"tran 1p {stop:.4e} 0 {MAX_STEP:.0e} uic", f"wrdata waves.txt {vectors}",
+              f"tran 1p {stop:.4e} 0 {drive.tuning_step:.2e} uic", f"wrdata waves.txt {vectors}",
               "let tran_end = time[length(time)-1]", "print tran_end", ".endc", ".end", ""]
     return "\n".join(lines), stop, saved
 
@@ -149,7 +344,7 @@ def window_frequency(t0_rises, begin, end):
     return (last - first) / (end - begin)
 
 
-def local_line(codes, periods, target=1 / F_TARGET):
+def local_line(codes, periods, target):
     """Fine code nearest the target period on a line through the local periods, its period and the slope."""
     fines = np.array([fine for _, fine in codes], dtype=float)
     periods = np.asarray(periods, dtype=float)
@@ -166,18 +361,21 @@ def local_line(codes, periods, target=1 / F_TARGET):
     return fine, float(intercept + slope * fine), float(slope)
 
 
-def top_periods(folder, header, netlist, top, codes):
+def top_periods(folder, header, netlist, top, codes, timing, drive=SHORTCUTS):
     """Period of the whole top's ring at each code over one reference period, and the waveforms."""
-    windows = top_windows(len(codes))
-    deck, stop, saved = top_ring_deck(header, netlist, top, codes, windows)
-    spice.run(deck, folder, "top", stop * 1e9)
+    windows = top_windows(len(codes), timing)
+
+    def deck_for(step):
+        return top_ring_deck(header, netlist, top, codes, windows, timing, replace(drive, tuning_step=step))
+
+    stop, saved = run_stepped(deck_for, folder, "top", drive.tuning_step, FORMER.tuning_step)
     waves = spice.read_wrdata(Path(folder) / "waves.txt", saved)
     waves = {name.replace("xtop.", ""): values for name, values in waves.items()}
     rises = measure.crossings(waves["time"], waves["t0"], osc.supply_of(header) / 2, "rise")
     return [1 / window_frequency(rises, begin, end) for _, begin, end in windows], waves, windows
 
 
-def anchored_code(fine, period, slope, target=1 / F_TARGET):
+def anchored_code(fine, period, slope, target):
     """Code nearest the target on a line of the given slope through one measured code, and its period.
 
     A least-squares line through the local codes misses the middle one where the steps on its two
@@ -189,28 +387,28 @@ def anchored_code(fine, period, slope, target=1 / F_TARGET):
     return code, float(period + slope * (code - fine))
 
 
-def ring_near_target(folder, corner, record, header, netlist, top):
-    """Codes for 4.0 GHz, the local fine step and the ring's shape, measured on the whole top.
+def ring_near_target(folder, corner, record, header, netlist, top, timing, drive=SHORTCUTS):
+    """Codes for the target frequency, the local fine step and the ring's shape, measured on the whole top.
 
     The ring-deck fit picks the band. A first whole-top deck aims the fine code to a few codes,
     and a second measures the period at that code and the step around it, which is what the
     transistor loop works with; a line over a wider span would carry the carries of the fine
     bank into the preset frequency.
     """
-    coarse = coarse_tuning(folder, corner, record)
-    band, guess = coarse.codes_for(F_TARGET)
-    say(f"# ring-deck fit: 4.0 GHz at band {band} fine {guess}, H = {coarse.band_step(band, guess):.1f} fine codes")
+    coarse = coarse_tuning(folder, corner, record, drive)
+    band, guess = coarse.codes_for(timing.target)
+    say(f"# ring-deck fit: {timing.target / 1e9:.2f} GHz at band {band} fine {guess}, H = {coarse.band_step(band, guess):.1f} fine codes")
 
     aim_codes = local_codes(band, guess, AIM_SPAN, 2)
-    aim_periods, _, _ = top_periods(folder / "aim", header, netlist, top, aim_codes)
+    aim_periods, _, _ = top_periods(folder / "aim", header, netlist, top, aim_codes, timing, drive)
     record["aim"] = [[b, f, 1 / period] for (b, f), period in zip(aim_codes, aim_periods)]
-    aimed, _, _ = local_line(aim_codes, aim_periods)
+    aimed, _, _ = local_line(aim_codes, aim_periods, timing.period)
 
     codes = local_codes(band, aimed, LOCAL_SPAN)
-    periods, waves, windows = top_periods(folder / "local", header, netlist, top, codes)
+    periods, waves, windows = top_periods(folder / "local", header, netlist, top, codes, timing, drive)
     record["local"] = [[b, f, 1 / period] for (b, f), period in zip(codes, periods)]
-    _, _, slope = local_line(codes, periods)
-    fine, period = anchored_code(codes[1][1], periods[1], slope)
+    _, _, slope = local_line(codes, periods, timing.period)
+    fine, period = anchored_code(codes[1][1], periods[1], slope, timing.period)
     ring = window_shape(waves, osc.supply_of(header), windows[1])
     for tag, used, found in (("aim", aim_codes, aim_periods), ("local", codes, periods)):
         say(f"# whole-top {tag} deck at band {band}, one reference period a code: "
@@ -323,11 +521,12 @@ def measure_delays(header, netlist, ring, period, folder):
 
 
 def delay_defines(delays, path):
-    """A file of defines that benches/settle.sv needs to compile."""
+    """A file of defines that benches/settle.sv needs to compile: the delays and the band line count."""
     missing = [name for name in DELAY_NAMES if name not in delays]
     if missing:
         raise ValueError(f"delays missing: {missing}")
-    Path(path).write_text("".join(f"`define {name} {int(delays[name])}\n" for name in DELAY_NAMES))
+    Path(path).write_text("".join(f"`define {name} {int(delays[name])}\n" for name in DELAY_NAMES)
+                          + f"`define BAND_LINES {len(LINES_B)}\n")
     return Path(path)
 
 
@@ -348,11 +547,12 @@ class Setting:
         return loop.beta / self.k / 80, loop.gamma / self.k / 80
 
 
-def logic_defines(setting, preset_ui, fcw_step=FCW_START, step_cycle=1000000):
+def logic_defines(setting, preset_ui, fcw, fcw_step=None, step_cycle=1000000):
     """The preset start: logic in PLL mode from the aligning edge, at the 10 MHz setting."""
     kp, ki = setting.gains(setting.fast)
     kp_normal, ki_normal = setting.gains(setting.normal)
-    return {"FCW_START": FCW_START, "FCW_STEP": fcw_step, "STEP_CYCLE": step_cycle, "START_MODE": 1,
+    return {"FCW_START": fcw, "FCW_STEP": fcw if fcw_step is None else fcw_step, "M0": M0,
+            "STEP_CYCLE": step_cycle, "START_MODE": 1,
             "GAIN_SELECT": 1, "ALPHA_10MHZ": setting.fast.beta, "RHO_10MHZ": setting.fast.gamma,
             "ALPHA_NORMAL": setting.normal.beta, "RHO_NORMAL": setting.normal.gamma,
             "KP_10MHZ": kp, "KI_10MHZ": ki, "KP_NORMAL": kp_normal, "KI_NORMAL": ki_normal,
@@ -361,27 +561,28 @@ def logic_defines(setting, preset_ui, fcw_step=FCW_START, step_cycle=1000000):
             "LOG_FILE": "cycles.log"}
 
 
-def reference_source(ref_start):
-    return standins.reference_pin(ref_start, T_REF) + [reset_source(RESET_RELEASE)]
+def reference_source(ref_start, timing):
+    return standins.reference_pin(ref_start, T_REF) + [reset_source(timing.ring_start)]
 
 
 def reset_source(release):
     return f"Vrst rst 0 PWL(0 {{vdd}} 50p {{vdd}} 60p 0 {release:.4e} 0 {release + 20e-12:.4e} {{vdd}})"
 
 
-def early_reference(ref_start, stop, edge=standins.REF_EDGE):
+def early_reference(ref_start, stop, timing, edge=standins.REF_EDGE):
     """The early pulse, then the 250 MHz train from ref_start, from 50 ohm into the pad of ref_in.
 
     The pulse is a second PULSE source in series under the train's. A PWL source with the same
     corners stopped the tt and ss runs at a falling reference edge with a time step of delmin/8.
     """
-    if ref_start < EARLY_REF + EARLY_HIGH + 2 * edge + 0.5e-9:
+    if ref_start < timing.early_end + timing.ring(TRAIN_GAP_PERIODS):
         raise ValueError(f"the train at {ref_start * 1e9:.3f} ns starts too soon after the early pulse")
     train = f"PULSE(0 {{vdd}} {ref_start:.4e} {edge:.1e} {edge:.1e} {T_REF / 2 - edge:.4e} {T_REF:.4e})"
     pin = spice.driven_pin("ref", "ref_in", train, 50.0, standins.PAD_C, ground="ref_early")
     pin = [line.replace("Cref ref_in ref_early", "Cref ref_in 0") for line in pin]
-    early = f"Vearly ref_early 0 PULSE(0 {{vdd}} {EARLY_REF:.4e} {edge:.1e} {edge:.1e} {EARLY_HIGH:.4e} {stop + T_REF:.4e})"
-    return ["* REFERENCE PIN", early] + pin + [reset_source(EARLY_RELEASE)]
+    early = (f"Vearly ref_early 0 PULSE(0 {{vdd}} {timing.early_ref:.4e} {edge:.1e} {edge:.1e} "
+             f"{timing.early_high:.4e} {stop + T_REF:.4e})")
+    return ["* REFERENCE PIN", early] + pin + [reset_source(timing.early_release)]
 
 
 # STARTING PHASE
@@ -395,8 +596,7 @@ def target_phase(preset_ui):
     return (0.15 - preset_ui) % 1.0
 
 
-def aligned_start(t0_rises, preset_ui, earliest=EARLIEST_REF, delay=REF_DELAY, align_edge=ALIGN_EDGE,
-                  ring_start=RING_START):
+def aligned_start(t0_rises, preset_ui, earliest, ring_start, delay=REF_DELAY, align_edge=ALIGN_EDGE):
     """First reference edge at or after earliest that puts the aligning edge at the target phase.
 
     align_edge counts the periods from that first edge to the one the aligning word answers. The
@@ -405,62 +605,65 @@ def aligned_start(t0_rises, preset_ui, earliest=EARLIEST_REF, delay=REF_DELAY, a
     """
     rises = np.asarray(t0_rises, dtype=float)
     rises = rises[rises >= ring_start]
-    if len(rises) < 4 or not np.all(np.isfinite(rises)):
-        raise spice.SimulationError(f"{len(rises)} t0 edges after {ring_start * 1e9:.1f} ns, need 4")
+    if len(rises) < START_EDGES or not np.all(np.isfinite(rises)):
+        raise spice.SimulationError(f"{len(rises)} t0 edges after {ring_start * 1e9:.2f} ns, need {START_EDGES}")
     period = (rises[-1] - rises[0]) / (len(rises) - 1)
     wanted = earliest + align_edge * T_REF + delay
     cycles = np.ceil((wanted - rises[-1]) / period - target_phase(preset_ui))
     return rises[-1] + (cycles + target_phase(preset_ui)) * period - align_edge * T_REF - delay
 
 
-def start_of_run(deck_for, folder, saved, t0, vdd, preset_ui, earliest=EARLIEST_REF, pre_stop=PRE_STOP,
-                 **placing):
+def start_of_run(deck_for, folder, saved, t0, vdd, preset_ui, earliest, pre_stop, ring_start, **placing):
     """Run the deck up to just before the first edge it places, and place that edge."""
     deck, _, _ = deck_for(folder, earliest, pre_stop)
     spice.run(deck, folder, "start", pre_stop * 1e9, priority="first")
     waves = spice.read_wrdata(Path(folder) / "waves.txt", saved)
     rises = measure.crossings(waves["time"], waves[t0], vdd / 2, "rise")
-    return aligned_start(rises, preset_ui, earliest, **placing)
+    return aligned_start(rises, preset_ui, earliest, ring_start, **placing)
 
 
-def code_line_pins(lines):
-    """Logic output flops driving the code-line buffers, so no bridge edge meets a bare gate."""
+def code_line_pins(lines, open_lines=()):
+    """Logic output flops driving the code-line buffers, so no bridge edge meets a bare gate.
+
+    The flop of a held line drives only its wire.
+    """
     out = ["* LOGIC OUTPUT PINS"]
     for line in lines:
-        out += [f"Rq_{line} {line}_q {line} 1k",          # output stage of a kit flop
-                f"Cq_{line} {line} 0 {{wire_c}}"]         # its wire to the buffer input
+        pin = f"{line}_open" if line in open_lines else line
+        out += [f"Rq_{line} {line}_q {pin} 1k",           # output stage of a kit flop
+                f"Cq_{line} {pin} 0 {{wire_c}}"]          # its wire to the buffer input
     return out
 
 
-def stop_time(ref_start, cycles):
+def stop_time(ref_start, cycles, timing):
     """Room for the two reset-sync edges, the aligning edge and the cycles after it.
 
     One reference cycle more than that count is simulated, because at ss the slower dividers put
     the last CKR edge past a stop that fits tt and ff.
     """
-    return ref_start + (cycles + ALIGN_EDGE + 2) * T_REF + 0.5e-9
+    return ref_start + (cycles + ALIGN_EDGE + 2) * T_REF + timing.ring(STOP_PERIODS)
 
 
-def transistor_stop(ref_start, cycles):
+def transistor_stop(ref_start, cycles, timing):
     """The last judged CKR edge follows the reference edge `cycles` periods after the aligning word's."""
-    return ref_start + (cycles + 1) * T_REF + LAST_CKR_ROOM
+    return ref_start + (cycles + 1) * T_REF + timing.ring(LAST_CKR_PERIODS)
 
 
 # SETTLING RUN: behavioural ring and dividers
 
-def settle_deck(header, netlist, fit, ring, period, vvp, run_folder, cycles, ref_start, stop=None):
-    stop = stop or stop_time(ref_start, cycles)
+def settle_deck(header, netlist, fit, ring, period, vvp, run_folder, cycles, ref_start, timing, stop=None):
+    stop = stop or stop_time(ref_start, cycles, timing)
     period_expr = standins.code_period_expr(fit, LINES_B, LINES_F)
     ring_lines, initial = standins.ring_lines(ring, period * 1e12, 0.0, period_expr=period_expr)
     lines = ["loop settling run with behavioural ring and dividers", header, netlist, "",
-             standins.SUPPLY] + reference_source(ref_start) + ["Xrefrx ref_in ref vdd 0 refrx", ""]
+             standins.SUPPLY] + reference_source(ref_start, timing) + ["Xrefrx ref_in ref vdd 0 refrx", ""]
     lines += ring_lines
     lines += ["", "* SAMPLERS AND RETIMER"]
     lines += [f"Xs{k} ref p{k} s{k} vdd 0 sampler" for k in range(5)]
     lines += ["Xretimer t0 ref ckr vdd 0 retimer",
               "Cckr ckr 0 4f",          # read-out register clock inputs of the counter cell
               "Ct0 t0 0 1.5f"]
-    lines += cosim.instance_lines(vvp, run_folder,
+    lines += cosim.instance_lines(vvp, run_folder, b=LINES_B, f=LINES_F,
                                   inputs=["ckr", "rst", "ref", "t0", "s0", "s1", "s2", "s3", "s4"])
     saved = ["t0", "ref", "ckr", "phi"]
     vectors = " ".join(f"v({name})" for name in saved)
@@ -473,14 +676,18 @@ def settle_deck(header, netlist, fit, ring, period, vvp, run_folder, cycles, ref
 
 # TRANSISTOR RUN: whole top
 
-def transistor_deck(header, netlist, top, vvp, run_folder, cycles, ref_start, stop=None):
-    stop = stop or transistor_stop(ref_start, cycles)
-    lines = ["loop on transistors, whole top", header, netlist, top, "",
-             standins.SUPPLY] + early_reference(ref_start, stop)
+def transistor_deck(header, netlist, top, vvp, run_folder, cycles, ref_start, timing, held, max_step,
+                    stop=None):
+    """The whole top with the logic in d_cosim; the lines in `held` are held from sources instead."""
+    stop = stop or transistor_stop(ref_start, cycles, timing)
+    lines = ["loop on transistors, whole top", header, netlist, held_top(top, held), "",
+             standins.SUPPLY] + early_reference(ref_start, stop, timing)
     lines.append("Xtop vdd 0 ref_in clk_out " + " ".join(LINES_B + LINES_F) + " ckr "
                  + " ".join(BITS) + " wdclk kayra")
     lines.append("Cclock clk_out 0 100f")  # root of the core clock tree
-    lines += code_line_pins(LINES_B + LINES_F)
+    lines += code_line_pins(LINES_B + LINES_F, open_lines=held)
+    if held:
+        lines += held_sources(held)
     lines += cosim.instance_lines(vvp, run_folder, rst_n="rst", wdclk="wdclk",
                                   b=[f"{line}_q" for line in LINES_B],
                                   f=[f"{line}_q" for line in LINES_F])
@@ -488,7 +695,7 @@ def transistor_deck(header, netlist, top, vvp, run_folder, cycles, ref_start, st
     saved = ["xtop.t0", "xtop.ref", "ckr"]
     vectors = " ".join(f"v({name})" for name in saved)
     lines += [f".ic {start}", spice.TRANSIENT_OPTIONS, ".control", f"save {vectors}",
-              f"tran 1p {stop:.4e} 0 {TRANSISTOR_MAX_STEP:.0e} uic", f"wrdata waves.txt {vectors}",
+              f"tran 1p {stop:.4e} 0 {max_step:.2e} uic", f"wrdata waves.txt {vectors}",
               "let tran_end = time[length(time)-1]", "print tran_end", ".endc", ".end", ""]
     return "\n".join(lines), stop, saved
 
@@ -503,14 +710,14 @@ def acting(table):
     raise spice.SimulationError("the logic never entered PLL mode")
 
 
-def step_index(cycles):
-    """Position among the acting cycles of the first whose reference phase advanced at FCW 16.25."""
-    return reference_steps([row["R80"] for row in cycles], aligned=0)
+def step_index(cycles, fcw):
+    """Position among the acting cycles of the first whose reference phase advanced past fcw."""
+    return reference_steps([row["R80"] for row in cycles], fcw, aligned=0)
 
 
-def lock_figures(table):
+def lock_figures(table, fcw):
     cycles = acting(table)
-    if len(cycles) < LOCK_CYCLES + step_index(cycles):
+    if len(cycles) < LOCK_CYCLES + step_index(cycles, fcw):
         raise spice.SimulationError(f"only {len(cycles)} cycles after the loop closed")
     errors = np.array([row["e80"] / 80 for row in cycles])
     last = errors[-LOCK_CYCLES:]
@@ -566,11 +773,19 @@ def waveform_errors(rows, t0_rises, refs, ckrs):
     matched = matched_cycles(rows, t0_rises, refs, ckrs)
     if len(matched) < 2:
         raise spice.SimulationError(f"only {len(matched)} cycles could be matched to the waveform")
-    decoded = np.array([row["N"] + row["F"] / 10 for row, _, _ in matched])
-    truth = np.array([phase for _, _, phase in matched])
+    return true_errors([row["N"] + row["F"] / 10 for row, _, _ in matched], [phase for _, _, phase in matched],
+                       [row["R80"] for row, _, _ in matched])
+
+
+def true_errors(decoded, truth, r80s):
+    """R - V - 0.05 in UI with V the true phase, moved by the whole cycles between the two counts' origins."""
+    decoded, truth, r80s = (np.asarray(values, dtype=float) for values in (decoded, truth, r80s))
+    if not (decoded.ndim == 1 and decoded.size and decoded.shape == truth.shape == r80s.shape):
+        raise ValueError("need one decoded phase, true phase and reference phase a cycle")
+    if not (np.all(np.isfinite(decoded)) and np.all(np.isfinite(truth)) and np.all(np.isfinite(r80s))):
+        raise ValueError("non-finite phase")
     offset = np.median(np.round(decoded - truth))
-    reference = np.array([row["R80"] / 80 for row, _, _ in matched])
-    return reference - (truth + offset) - 0.05
+    return r80s / 80 - (truth + offset) - 0.05
 
 
 def correction_figure(errors, least=CORRECTION_UI):
@@ -692,16 +907,16 @@ def registers(defines):
             "ki_fast": int(round(defines["KI_10MHZ"] * 2**24)),
             "k": int(round(defines["K_PRESET"] * 327680)), "h": int(round(defines["H_PRESET"] * 16)),
             "preset_band": defines["PRESET_BAND"], "preset_fine": defines["PRESET_FINE"],
-            "preset_phase": (whole & 0xFF) << 4 | tenths}
+            "preset_phase": (whole & 0xFF) << 4 | tenths, "M0": defines["M0"]}
 
 
-def reference_steps(r80s, aligned=ALIGN_EDGE + 1, fcw_start=FCW_START):
-    """Index of the first cycle after the aligning one whose reference phase advanced by more than FCW_START."""
+def reference_steps(r80s, fcw_start, aligned=ALIGN_EDGE + 1):
+    """Index of the first cycle after the aligning one whose reference phase advanced by more than fcw_start."""
     r80s = np.asarray(r80s, dtype=np.int64)
     advance = np.diff(r80s[aligned:]) % 2**32
     later = np.flatnonzero(advance > round(fcw_start * 80))
     if len(later) == 0:
-        raise spice.SimulationError("the reference phase never advanced faster than FCW 16")
+        raise spice.SimulationError(f"the reference phase never advanced faster than FCW {fcw_start:g}")
     return aligned + int(later[0]) + 1
 
 
@@ -717,20 +932,37 @@ def model_table(fit, frequency, setting, vdd, corner, source):
 
 
 def model_response(table, defines, setting, phase_ui, cycles, vdd):
-    """The bit-true controller around the plant from the settling run's start, one row a CKR edge."""
+    """The bit-true controller around the plant from a run's start, one row a CKR edge.
+
+    Each row holds the controller's state and the ring's phase at the reference edge whose word
+    that state answers.
+    """
     from kayra.model.cycle import CycleModel
     from kayra.model.plant import Plant
 
     temp = table.temperatures[0]
     model = CycleModel(table, temp, registers(defines), vdd=vdd)
-    # the ring runs at the preset codes from the start, as in the settling run
-    model.plant = Plant(table, temp, vdd, phase_ui=phase_ui, codes=(setting.band, setting.fine))
+    # the ring runs at the preset codes from the start, as in the runs
+    model.plant = Plant(table, temp, vdd, phase_ui=phase_ui, M0=defines["M0"], codes=(setting.band, setting.fine))
     model.held = model.plant.word()
     model.codes = model.plant.codes
     model.watchdog_phase = model.plant.phase_ui
     write = ("fcw", int(round(defines["FCW_STEP"] * 16)))
-    states = [model.step(write=write if index == defines["STEP_CYCLE"] - 3 else None) for index in range(cycles)]
-    return [state.e80 / 80 for state in states], [state.R80 for state in states]
+    rows, answered = [], model.plant.phase_ui
+    for index in range(cycles):
+        edge = model.plant.phase_ui
+        state = model.step(write=write if index == defines["STEP_CYCLE"] - 3 else None)
+        rows.append({"e80": state.e80, "R80": state.R80, "N": state.N, "F": state.F, "state": state.state,
+                     "phase": answered})
+        answered = edge
+    return rows
+
+
+def model_errors(rows):
+    """Phase error R - V - 0.05 in UI against the model ring's own phase, from the first PLL-mode row."""
+    rows = acting(rows)
+    return true_errors([row["N"] + row["F"] / 10 for row in rows], [row["phase"] for row in rows],
+                       [row["R80"] for row in rows])
 
 
 def model_agreement(settle, setting, local, vdd, corner, record, defines):
@@ -746,9 +978,10 @@ def model_agreement(settle, setting, local, vdd, corner, record, defines):
     table = model_table(local, found["frequency"], setting, vdd, corner, source)
     first = refs[0]
     phase = standins.oscillator_phase(t0_rises, first)
-    model_e, model_r80 = model_response(table, defines, setting, phase, len(rows), vdd)
-    run_step = reference_steps([row["R80"] for row in rows])
-    model_step = reference_steps(model_r80)
+    model = model_response(table, defines, setting, phase, len(rows), vdd)
+    model_e = [row["e80"] / 80 for row in model]
+    run_step = reference_steps([row["R80"] for row in rows], defines["FCW_START"])
+    model_step = reference_steps([row["R80"] for row in model], defines["FCW_START"])
     if model_step != run_step:
         raise spice.SimulationError(f"FCW stepped at CKR edge {run_step} in the run and {model_step} in the model")
     run_e = [row["e80"] / 80 for row in rows[run_step:]]
@@ -763,18 +996,63 @@ def model_agreement(settle, setting, local, vdd, corner, record, defines):
     return figure
 
 
+
+
+def train_start(refs):
+    """First reference edge of the 250 MHz train, the first followed by a whole reference period."""
+    refs = np.sort(np.asarray(refs, dtype=float))
+    if not np.all(np.isfinite(refs)):
+        raise ValueError("non-finite reference edge")
+    whole = np.flatnonzero(np.abs(np.diff(refs) - T_REF) <= TRAIN_TOLERANCE * T_REF)
+    if len(whole) == 0:
+        raise spice.SimulationError("no two reference edges a reference period apart")
+    return float(refs[whole[0]])
+
+
+def transistor_agreement(run, setting, local, vdd, corner, record, defines):
+    """transistor_agree_pct: the model from the transistor run's start against that run's waveform.
+
+    The model's ring is the tuning's fit through the frequency the run measured at its preset code,
+    so the run's own fine step, carries and code delay are what the figure can show. The model
+    starts one reference period before the train, where the early pulse stands in the run.
+    """
+    rows, t0_rises, refs, wave_errors, found = run
+    if "frequency" not in found:
+        raise spice.SimulationError("the transistor run gave no free-running frequency to start the model from")
+    source = (f"loop bench transistor run at {corner}: tuning fit through "
+              f"{found['frequency'] / 1e9:.4f} GHz measured at band {setting.band} fine {setting.fine}")
+    table = model_table(local, found["frequency"], setting, vdd, corner, source)
+    first = train_start(refs)
+    phase = standins.oscillator_phase(t0_rises, first) - found["frequency"] * T_REF
+    phase += 32 * max(0, int(np.ceil(-phase / 32)))      # only the count's origin moves
+    before = len(rows) - len(acting(rows))
+    model = model_response(table, defines, setting, phase, before + len(wave_errors), vdd)
+    if len(model) - len(acting(model)) != before:
+        raise spice.SimulationError(f"the model aligned on CKR edge {len(model) - len(acting(model))} "
+                                    f"and the transistor run on edge {before}")
+    expected = model_errors(model)
+    figure = agreement.agree_pct(wave_errors, expected, least_cycles=len(wave_errors))
+    record["transistor_model_e_ui"] = [float(value) for value in expected]
+    say("# transistor_agree_pct: model (bit-true controller around the plant, with the transistor run's codes "
+        "and gains, the tuning's fine step and the frequency measured in the run, started from its ring phase) "
+        f"against the whole transistor top, true phase error over {len(wave_errors)} cycles from the aligning "
+        "one (UI): " + " ".join(f"{value:.3f}" for value in expected))
+    say(f"transistor_agree_pct = {figure:.1f}")
+    return figure
+
+
 # BENCH
 
-def settle_figures(folder, saved, vdd, record, setting, set_frequency):
+def settle_figures(folder, saved, vdd, record, setting, set_frequency, timing):
     rows = cosim.read_cycles(folder / "cycles.log")
-    locked, errors = lock_figures(rows)
+    locked, errors = lock_figures(rows, timing.fcw)
     cycles = acting(rows)
-    step = step_index(cycles)
+    step = step_index(cycles, timing.fcw)
     record["settle_e_ui"] = [float(value) for value in errors]
     record["step_cycle"] = step
     say("# locked: settling run, behavioural ring and dividers fitted to the transistor blocks at this "
         "corner, receiver, samplers and retimer on transistors, RTL in d_cosim from the preset start, "
-        f"{len(cycles)} reference cycles in PLL mode, FCW 16 to 16.25 from cycle {step}")
+        f"{len(cycles)} reference cycles in PLL mode, FCW {timing.fcw} to {timing.fcw_step:g} from cycle {step}")
     say(f"settle_peak_ui = {np.max(np.abs(errors[step:])):.3f}")
     say(f"settle_last_ui = {np.max(np.abs(errors[-LOCK_CYCLES:])):.3f}")
     say(f"locked = {locked}")
@@ -788,57 +1066,98 @@ def settle_figures(folder, saved, vdd, record, setting, set_frequency):
     return rows, t0_rises, refs, found
 
 
-def transistor_figures(folder, saved, vdd, setting, set_frequency, record):
+def transistor_figures(folder, saved, vdd, setting, set_frequency, record, held, prefix=""):
     rows = cosim.read_cycles(folder / "cycles.log")
+    check_held(rows, held)
     waves = spice.read_wrdata(folder / "waves.txt", saved)
     t0_rises, refs, ckrs = edges_of(waves, vdd, "xtop.t0", "xtop.ref", "ckr")
     judged = acting(rows)[:TRANSISTOR_CYCLES + 1]
     errors_found, matched = count_errors(judged, t0_rises, refs, ckrs, TRANSISTOR_CYCLES + 1)
     wave_errors = waveform_errors(judged, t0_rises, refs, ckrs)
     correction, fall = correction_figure(wave_errors)
-    record["transistor_e_ui"] = [float(value) for value in wave_errors]
-    say("# count_errors and correction_ok: whole transistor top with the RTL in d_cosim, the aligning "
+    record[f"{prefix}transistor_e_ui"] = [float(value) for value in wave_errors]
+    say(f"# {prefix}count_errors and correction_ok: whole transistor top with the RTL in d_cosim, the aligning "
         f"cycle and {matched - 1} cycles in PLL mode from band {setting.band} fine {setting.fine}, "
         f"started {TRANSISTOR_PRESET_UI} UI from lock; the error is measured on the t0 and reference "
         "edges against the logic's reference phase")
     say("# waveform phase error (UI): " + " ".join(f"{value:.3f}" for value in wave_errors))
     say("# logic's e (UI): " + " ".join(f"{row['e80'] / 80:.3f}" for row in judged))
-    say(f"transistor_cycles = {matched}")
-    say(f"count_errors = {errors_found}")
-    say(f"transistor_first_e_ui = {wave_errors[0]:.3f}")
-    say(f"correction_fall_ui = {fall:.3f}")
-    say(f"correction_ok = {correction}")
-    ring_report("transistor", t0_rises, refs, ckrs, rows, setting, set_frequency)
+    say(f"{prefix}transistor_cycles = {matched}")
+    say(f"{prefix}count_errors = {errors_found}")
+    say(f"{prefix}transistor_first_e_ui = {wave_errors[0]:.3f}")
+    say(f"{prefix}correction_fall_ui = {fall:.3f}")
+    say(f"{prefix}correction_ok = {correction}")
+    found = ring_report(f"{prefix}transistor", t0_rises, refs, ckrs, rows, setting, set_frequency)
+    return rows, t0_rises, refs, wave_errors, found
 
 
-def loop_bench(folder, corner):
+def bench_inputs(corner):
     header = spice.corner_header(corner)
     netlist = spice.netlist_text(["refrx", "ring", "div2", "counter", "sampler", "retimer", "outbuf",
                                   osc.BUFFER])
     top = (ROOT / "spice" / "kayra.sp").read_text()
-    vdd = osc.supply_of(header)
+    return header, netlist, top, osc.supply_of(header)
 
-    record = {"corner": corner}
-    coarse, codes, slope, period, ring = ring_near_target(folder / "ring", corner, record, header, netlist, top)
-    frequency = 1 / period
-    kp, ki, k, loop = gains(slope, frequency, BANDWIDTH)
+
+def setting_from(coarse, codes, slope, period):
+    """The logic's start and gains from the tuning, with the gains in fine LSB per 1/80 UI."""
+    kp, ki, k, loop = gains(slope, 1 / period, BANDWIDTH)
     setting = Setting(band=codes[0], fine=codes[1], k=k, h=coarse.band_step(*codes), fast=loop,
                       normal=zdomain.setting(BANDWIDTH_NORMAL))
+    return setting, kp, ki
+
+
+def transistor_run(folder, header, netlist, top, vdd, setting, ring, timing, drive):
+    """Start deck and run of the whole transistor top; the vectors saved, the held lines and the defines."""
+    held = {}
+    if drive.transistor_held:
+        moving = moving_lines(setting.band, setting.fine)
+        held = held_levels(setting.band, setting.fine, moving)
+        say(f"# transistor run: {len(held)} code lines held from sources through {osc.BUFFER_OUTPUT:g} ohm, "
+            f"kit buffers on {', '.join(moving)}")
+    defines = logic_defines(setting, TRANSISTOR_PRESET_UI, timing.fcw)
+    vvp = cosim.build(folder, defines)
+
+    def deck_for(run_folder, ref_start, stop=None):
+        return transistor_deck(header, netlist, top, vvp, run_folder, TRANSISTOR_CYCLES, ref_start, timing, held,
+                               drive.transistor_step, stop)
+
+    # The samplers read the ring nodes, which lead t0 by the tap delay. Without it the aligning
+    # word sat on the F = 9|0 boundary at tt and the logic started 0.1 UI short of the preset.
+    ref_start = start_of_run(deck_for, folder / "start", ["xtop.t0", "xtop.ref", "ckr"], "xtop.t0", vdd,
+                             TRANSISTOR_PRESET_UI, timing.transistor_earliest, timing.transistor_pre_stop,
+                             timing.transistor_ring_start, align_edge=0,
+                             delay=REF_DELAY + ring.tap_delay_ps * 1e-12)
+    _, saved = run_stepped(lambda step: transistor_deck(header, netlist, top, vvp, folder, TRANSISTOR_CYCLES,
+                                                        ref_start, timing, held, step),
+                           folder, "transistor", drive.transistor_step, FORMER.transistor_step, priority="long")
+    return saved, held, defines
+
+
+def loop_bench(folder, corner, timing):
+    header, netlist, top, vdd = bench_inputs(corner)
+
+    record = {"corner": corner, "fcw": timing.fcw}
+    say(f"# command word {timing.fcw}, {timing.target / 1e9:.2f} GHz; settling run steps it to {timing.fcw_step:g}")
+    coarse, codes, slope, period, ring = ring_near_target(folder / "ring", corner, record, header, netlist, top,
+                                                          timing)
+    frequency = 1 / period
+    setting, kp, ki = setting_from(coarse, codes, slope, period)
     say(f"# ring at band {codes[0]} fine {codes[1]}: {frequency / 1e9:.4f} GHz, "
-        f"K = {k:.5f} UI per cycle per fine LSB, H = {setting.h:.1f} fine codes, edge {ring.rise_ps:.1f} ps, "
+        f"K = {setting.k:.5f} UI per cycle per fine LSB, H = {setting.h:.1f} fine codes, edge {ring.rise_ps:.1f} ps, "
         f"tap {ring.tap_delay_ps:.1f} ps, KP {kp:.4f} and KI {ki:.5f} fine LSB per 1/80 UI")
     say(f"# fine {codes[1]} lies {carry_distance(codes[1])} codes from the nearest carry into the "
         "thermometer fine lines")
     say(f"ring_ghz = {frequency / 1e9:.4f}")
-    say(f"fine_step_ui = {k:.6f}")
-    say(f"z_bandwidth_mhz = {loop.bandwidth() / 1e6:.3f}")
+    say(f"fine_step_ui = {setting.k:.6f}")
+    say(f"z_bandwidth_mhz = {setting.fast.bandwidth() / 1e6:.3f}")
     record["codes"] = list(codes)
-    record["set"] = {"frequency": frequency, "k": k, "kp": kp, "ki": ki, "h": setting.h}
+    record["set"] = {"frequency": frequency, "k": setting.k, "kp": kp, "ki": ki, "h": setting.h}
 
     local = local_fit(coarse, codes, slope, period)
 
     settle_dir, transistor_dir = folder / "settle", folder / "transistor"
-    settle_defines = logic_defines(setting, SETTLE_PRESET_UI, FCW_STEP, SETTLE_STEP_CYCLE)
+    settle_defines = logic_defines(setting, SETTLE_PRESET_UI, timing.fcw, timing.fcw_step, SETTLE_STEP_CYCLE)
 
     def settling_run():
         delays = measure_delays(header, netlist, ring, period, folder / "delays")
@@ -852,42 +1171,30 @@ def loop_bench(folder, corner):
 
         def deck_for(run_folder, ref_start, stop=None):
             return settle_deck(header, netlist, local, ring, period, vvp, run_folder, SETTLE_CYCLES, ref_start,
-                               stop)
+                               timing, stop)
 
         ref_start = start_of_run(deck_for, settle_dir / "start", ["t0", "ref", "ckr", "phi"], "t0", vdd,
-                                 SETTLE_PRESET_UI)
+                                 SETTLE_PRESET_UI, timing.earliest, timing.pre_stop, timing.ring_start)
         deck, stop, saved = deck_for(settle_dir, ref_start)
         spice.run(deck, settle_dir, "settle", stop * 1e9, priority="long")
         return saved
 
-    def transistor_run():
-        vvp = cosim.build(transistor_dir, logic_defines(setting, TRANSISTOR_PRESET_UI))
-
-        def deck_for(run_folder, ref_start, stop=None):
-            return transistor_deck(header, netlist, top, vvp, run_folder, TRANSISTOR_CYCLES, ref_start, stop)
-
-        # The samplers read the ring nodes, which lead t0 by the tap delay. Without it the aligning
-        # word sat on the F = 9|0 boundary at tt and the logic started 0.1 UI short of the preset.
-        ref_start = start_of_run(deck_for, transistor_dir / "start", ["xtop.t0", "xtop.ref", "ckr"],
-                                 "xtop.t0", vdd, TRANSISTOR_PRESET_UI, TRANSISTOR_EARLIEST_REF,
-                                 TRANSISTOR_PRE_STOP, align_edge=0, ring_start=TRANSISTOR_RING_START,
-                                 delay=REF_DELAY + ring.tap_delay_ps * 1e-12)
-        deck, stop, saved = deck_for(transistor_dir, ref_start)
-        spice.run(deck, transistor_dir, "transistor", stop * 1e9, priority="long")
-        return saved
+    def whole_top_run():
+        return transistor_run(transistor_dir, header, netlist, top, vdd, setting, ring, timing, SHORTCUTS)
 
     failures = []
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {pool.submit(transistor_run): "transistor", pool.submit(settling_run): "settle"}
+        jobs = {pool.submit(whole_top_run): "transistor", pool.submit(settling_run): "settle"}
         for job in as_completed(jobs):
             name = jobs[job]
             try:
-                saved = job.result()
                 if name == "settle":
-                    settle = settle_figures(settle_dir, saved, vdd, record, setting, frequency)
+                    settle = settle_figures(settle_dir, job.result(), vdd, record, setting, frequency, timing)
                     model_agreement(settle, setting, local, vdd, corner, record, settle_defines)
                 else:
-                    transistor_figures(transistor_dir, saved, vdd, setting, frequency, record)
+                    saved, held, defines = job.result()
+                    run = transistor_figures(transistor_dir, saved, vdd, setting, frequency, record, held)
+                    transistor_agreement(run, setting, local, vdd, corner, record, defines)
             except Exception as exc:  # each run's figures stand alone
                 failures.append(name)
                 say(f"# {name} run failed: {exc}")
@@ -898,6 +1205,53 @@ def loop_bench(folder, corner):
         f"{name} {seconds:.0f}" for name, seconds in run_cpu(folder).items()))
     if failures:
         raise spice.SimulationError(f"runs failed: {', '.join(failures)}")
+
+
+# SHORTCUTS AGAINST THE FORMER SETTINGS
+
+def check_bench(folder, corner, timing):
+    """The tuning and the transistor run with the shortcuts and with the former settings, side by side.
+
+    Both transistor runs start from the codes and gains of the tuning with the shortcuts, so they
+    differ only in their line drive and step.
+    """
+    header, netlist, top, vdd = bench_inputs(corner)
+    drives = {"former": FORMER, "shortcut": SHORTCUTS}
+
+    def tune(name):
+        return ring_near_target(folder / name / "ring", corner, {}, header, netlist, top, timing, drives[name])
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tuned = dict(zip(drives, pool.map(tune, drives)))
+    for name, (coarse, codes, slope, period, ring) in tuned.items():
+        setting, _, _ = setting_from(coarse, codes, slope, period)
+        say(f"# {name} tuning: band {codes[0]} fine {codes[1]}, {1 / period / 1e9:.5f} GHz, K {setting.k:.6f}, "
+            f"tap {ring.tap_delay_ps:.2f} ps, {sum(run_cpu(folder / name / 'ring').values()) / 60:.2f} CPU minutes")
+        say(f"check_{name}_tuning_ghz = {1 / period / 1e9:.5f}")
+        say(f"check_{name}_tuning_k = {setting.k:.6f}")
+
+    coarse, codes, slope, period, ring = tuned["shortcut"]
+    setting, _, _ = setting_from(coarse, codes, slope, period)
+
+    def whole_top(name):
+        return transistor_run(folder / name / "transistor", header, netlist, top, vdd, setting, ring, timing,
+                              drives[name])
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = dict(zip(drives, pool.map(whole_top, drives)))
+    found = {}
+    for name, (saved, held, _) in runs.items():
+        _, _, _, errors, ring_found = transistor_figures(folder / name / "transistor", saved, vdd, setting,
+                                                         1 / period, {}, held, prefix=f"check_{name}_")
+        found[name] = (np.asarray(errors), ring_found)
+        say(f"# {name} transistor run: "
+            f"{sum(run_cpu(folder / name / 'transistor').values()) / 60:.2f} CPU minutes with its start deck")
+    (former, former_ring), (short, short_ring) = found["former"], found["shortcut"]
+    if former.shape == short.shape:
+        say(f"check_error_difference_ui = {np.max(np.abs(former - short)):.4f}")
+    for key in ("frequency", "k"):
+        if key in former_ring and key in short_ring:
+            say(f"check_{key}_difference_pct = {(short_ring[key] / former_ring[key] - 1) * 100:.4f}")
 
 
 def run_cpu(folder):
@@ -911,16 +1265,22 @@ def run_cpu(folder):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("loop",):
-        print("usage: closed_loop.py loop", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("loop", "check"):
+        print("usage: closed_loop.py loop|check", file=sys.stderr)
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "bench" / "loop" / corner))
+    try:
+        timing = timing_from(os.environ)
+    except ValueError as exc:
+        print(exc, file=sys.stderr)
+        return 2
+    default = ROOT / "build" / "bench" / argv[1] / f"{corner}_fcw{timing.fcw}"
+    folder = Path(os.environ.get("SIGNOFF_DIR", default))
     folder.mkdir(parents=True, exist_ok=True)
     # The tuning decks lead to the two longest runs of CI, so they take slots ahead of every other bench.
     spice.DEFAULT_PRIORITY = "first"
     try:
-        loop_bench(folder, corner)
+        (loop_bench if argv[1] == "loop" else check_bench)(folder, corner, timing)
     finally:
         say(spice.cpu_line())
     return 0

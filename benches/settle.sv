@@ -1,12 +1,12 @@
 // Settling-run top for d_cosim: behavioural dividers in front of the loop logic.
 `timescale 1ps/1ps
 
-// The delays come from a file of defines written by the bench, with no defaults, so a run
-// without measured delays does not compile.
+// The delays and the band line count come from a file of defines written by the bench, with no
+// defaults, so a run without measured delays does not compile.
 
 module loop_settle (
   input  logic [0:8]  inputs,    // ckr, rst_n, ref, t0, s0 ... s4
-  output logic [0:30] b_lines,
+  output logic [0:`BAND_LINES-1] b_lines,
   output logic [0:11] f_lines
 );
   logic [10:0] o;

@@ -67,11 +67,33 @@ def ring_lines(shape, period_ps, phase0, period_expr=None, vdd="vdd"):
     return lines, {"phi": phase0}
 
 
+def line_weights(levels_of, codes, count):
+    """Weight of each line in the code, solved from the line levels of every code.
+
+    levels_of(code) lists the levels of the code's lines; a code that is not the weighted sum of
+    its levels (a decoder that is not linear) raises.
+    """
+    levels = np.array([[float(level) for level in levels_of(code)] for code in codes])
+    if levels.ndim != 2 or levels.shape[1] != count:
+        raise ValueError(f"the code has {levels.shape[-1] if levels.ndim == 2 else 0} lines, expected {count}")
+    weights, *_ = np.linalg.lstsq(levels, np.asarray(codes, dtype=float), rcond=None)
+    if not np.allclose(levels @ weights, codes, atol=1e-6):
+        raise ValueError("the code is not a weighted sum of its line levels")
+    return [float(np.round(weight, 6)) for weight in weights]
+
+
+def code_weights(band_count, fine_count):
+    """Band and fine line weights of the ring's own code, as osc.line_levels sets the lines."""
+    band = line_weights(lambda code: osc.line_levels(code, 0)[:band_count], range(osc.BANDS + 1), band_count)
+    fine = line_weights(lambda code: osc.line_levels(0, code)[band_count:], range(osc.FINE_MAX + 1), fine_count)
+    return band, fine
+
+
 def code_period_expr(fit, band_nodes, fine_nodes, vdd="vdd"):
     """Period of the fitted ring as a B-source expression of the code lines."""
-    weights = [1, 2, 4, 8, 16] + [32] * 7
-    band = "+".join(f"v({node})" for node in band_nodes)
-    fine = "+".join(f"{w}*v({node})" for w, node in zip(weights, fine_nodes))
+    band_weights, fine_weights = code_weights(len(band_nodes), len(fine_nodes))
+    band = "+".join(f"{w:g}*v({node})" for w, node in zip(band_weights, band_nodes))
+    fine = "+".join(f"{w:g}*v({node})" for w, node in zip(fine_weights, fine_nodes))
     b = f"(({band})/{vdd})"
     f = f"(({fine})/{vdd})"
     return (f"({fit.t0:.6e}+{fit.a_band:.6e}*{b}+{fit.a_fine:.6e}*{f}"

@@ -75,6 +75,21 @@ def test_cut_response_fails():
 def test_short_window_fails():
     with pytest.raises(AgreementError):
         agree_pct(step_response(cycles=10), step_response(cycles=10))
+    with pytest.raises(AgreementError):
+        agree_pct(step_response(cycles=10), step_response(cycles=10), least_cycles=11)
+
+
+def test_shorter_window_when_allowed():
+    run = step_response(cycles=11)
+    assert agree_pct(run, run, least_cycles=11) == pytest.approx(0.0, abs=1e-9)
+    assert agree_pct(run, 2 * run, least_cycles=11) == pytest.approx(100.0)
+    assert agree_pct(2 * run, run, least_cycles=11) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("least", [1, 0, 2.5, True, None])
+def test_window_below_two_cycles_fails(least):
+    with pytest.raises(AgreementError):
+        agree_pct(step_response(), step_response(), least_cycles=least)
 
 
 @pytest.mark.parametrize("garble", [lambda r: np.where(np.arange(r.size) == 7, np.nan, r),

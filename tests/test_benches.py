@@ -81,9 +81,11 @@ def test_acting_without_pll_mode_raises():
 
 def test_step_index_counts_from_acting_cycles():
     table = table_of([0] * 30, first_pll=2, step=15)
-    assert closed_loop.step_index(closed_loop.acting(table)) == 13
+    assert closed_loop.step_index(closed_loop.acting(table), 16) == 13
     with pytest.raises(SimulationError):
-        closed_loop.step_index(closed_loop.acting(table_of([0] * 30, first_pll=2)))
+        closed_loop.step_index(closed_loop.acting(table_of([0] * 30, first_pll=2)), 16)
+    with pytest.raises(SimulationError):
+        closed_loop.step_index(closed_loop.acting(table), 17)
 
 
 # LOCK
@@ -95,7 +97,7 @@ def settled(e80_last=0, where=-1):
 
 
 def test_lock_when_every_last_cycle_is_small():
-    locked, errors = closed_loop.lock_figures(settled())
+    locked, errors = closed_loop.lock_figures(settled(), 16)
     assert locked == 1
     assert len(errors) == 44 and errors[0] == pytest.approx(0.4)
 
@@ -103,22 +105,22 @@ def test_lock_when_every_last_cycle_is_small():
 @pytest.mark.parametrize("where", [-20, -1])
 @pytest.mark.parametrize("e80", [19, -19])
 def test_lock_holds_just_inside_limit(e80, where):
-    assert closed_loop.lock_figures(settled(e80, where))[0] == 1
+    assert closed_loop.lock_figures(settled(e80, where), 16)[0] == 1
 
 
 @pytest.mark.parametrize("where", [-20, -1])
 @pytest.mark.parametrize("e80", [20, -20, 60])
 def test_lock_lost_on_one_cycle_at_limit(e80, where):
-    assert closed_loop.lock_figures(settled(e80, where))[0] == 0
+    assert closed_loop.lock_figures(settled(e80, where), 16)[0] == 0
 
 
 def test_lock_ignores_cycle_before_window():
-    assert closed_loop.lock_figures(settled(60, -21))[0] == 1
+    assert closed_loop.lock_figures(settled(60, -21), 16)[0] == 1
 
 
 def test_lock_needs_the_window_after_the_step():
     with pytest.raises(SimulationError):
-        closed_loop.lock_figures(table_of([32] * 33, first_pll=2, step=15))
+        closed_loop.lock_figures(table_of([32] * 33, first_pll=2, step=15), 16)
 
 
 # CORRECTION SIGN FROM THE WAVEFORM
@@ -359,14 +361,16 @@ def test_window_frequency_counts_fractions_at_both_ends(period):
         closed_loop.window_frequency(rises, 5e-9, 1e-9)
 
 
-def test_top_windows_are_reference_periods_apart_from_code_changes():
-    windows = closed_loop.top_windows(3)
-    assert windows[0][:2] == (0.0, closed_loop.TOP_FIRST_WINDOW)
+@pytest.mark.parametrize("fcw", [10, 16, 20])
+def test_top_windows_are_reference_periods_apart_from_code_changes(fcw):
+    timing = closed_loop.Timing(fcw)
+    windows = closed_loop.top_windows(3, timing)
+    assert windows[0][:2] == (0.0, pytest.approx(closed_loop.TOP_FIRST_PERIODS / (fcw * 250e6)))
     for change, begin, end in windows:
         assert end - begin == pytest.approx(closed_loop.T_REF)
     for (_, _, end), (change, begin, _) in zip(windows, windows[1:]):
-        assert change == pytest.approx(end + closed_loop.TOP_GAP)
-        assert begin == pytest.approx(change + closed_loop.TOP_SETTLE)
+        assert change == pytest.approx(end + closed_loop.TOP_GAP_PERIODS * timing.period)
+        assert begin == pytest.approx(change + closed_loop.TOP_SETTLE_PERIODS * timing.period)
 
 
 @pytest.mark.parametrize("fine, span, count, fines", [(104, 32, 3, [72, 104, 136]), (10, 32, 3, [0, 32, 64]),
@@ -381,14 +385,14 @@ def test_local_line_finds_the_target_code(slope):
     codes = [(7, 72), (7, 104), (7, 136)]
     target_fine = 97
     periods = [250 * PS + slope * (f - target_fine) for _, f in codes]
-    fine, period, found = closed_loop.local_line(codes, periods)
+    fine, period, found = closed_loop.local_line(codes, periods, 250 * PS)
     assert fine == target_fine and found == pytest.approx(slope, rel=1e-9)
     assert period == pytest.approx(250 * PS, rel=1e-9)
 
 
 @pytest.mark.parametrize("period, code", [(250.07 * PS, 101), (249.6 * PS, 103), (250.5 * PS, 99)])
 def test_anchored_code_moves_toward_the_target(period, code):
-    fine, found = closed_loop.anchored_code(101, period, 0.2 * PS)
+    fine, found = closed_loop.anchored_code(101, period, 0.2 * PS, 250 * PS)
     assert fine == code
     assert found == pytest.approx(period + 0.2 * PS * (code - 101), rel=1e-12)
     assert abs(found - 250 * PS) <= 0.1 * PS + 1e-18
@@ -397,12 +401,12 @@ def test_anchored_code_moves_toward_the_target(period, code):
 @pytest.mark.parametrize("period, slope", [(np.nan, 0.2 * PS), (250 * PS, 0.0), (-1.0, 0.2 * PS)])
 def test_anchored_code_refuses_garbled_input(period, slope):
     with pytest.raises(ValueError):
-        closed_loop.anchored_code(101, period, slope)
+        closed_loop.anchored_code(101, period, slope, 250 * PS)
 
 
 def test_local_line_refuses_a_falling_period():
     with pytest.raises(SimulationError):
-        closed_loop.local_line([(7, 72), (7, 104), (7, 136)], [251 * PS, 250 * PS, 249 * PS])
+        closed_loop.local_line([(7, 72), (7, 104), (7, 136)], [251 * PS, 250 * PS, 249 * PS], 250 * PS)
 
 
 @pytest.mark.parametrize("codes, periods", [([(7, 72), (8, 104)], [250 * PS, 251 * PS]),
@@ -411,22 +415,142 @@ def test_local_line_refuses_a_falling_period():
                                             ([(7, 72), (7, 104)], [250 * PS])])
 def test_local_line_refuses_garbled_input(codes, periods):
     with pytest.raises(ValueError):
-        closed_loop.local_line(codes, periods)
+        closed_loop.local_line(codes, periods, 250 * PS)
+
+
+TOP = (closed_loop.ROOT / "spice" / "kayra.sp").read_text()
+LINES = closed_loop.LINES_B + closed_loop.LINES_F
+
+
+def buffer_inputs(deck):
+    return {fields[3] for fields in element_lines(deck, "X") if len(fields) == 6 and "ASAP7" in fields[5]}
 
 
 def test_top_ring_deck_sets_codes_at_the_logic_pins():
     codes = [(7, 72), (7, 104), (7, 136)]
-    windows = closed_loop.top_windows(3)
-    deck, stop, saved = closed_loop.top_ring_deck("* header", "* cells", "* top", codes, windows)
+    timing = closed_loop.Timing(16)
+    windows = closed_loop.top_windows(3, timing)
+    deck, stop, saved = closed_loop.top_ring_deck("* header", "* cells", TOP, codes, windows, timing,
+                                                  closed_loop.FORMER)
     sources = {fields[0]: fields for fields in element_lines(deck, "V")}
     resistors = {fields[1]: fields[2] for fields in element_lines(deck, "R")}
-    for line in closed_loop.LINES_B + closed_loop.LINES_F:
+    levels = [closed_loop.code_levels(*code) for code in codes]
+    for line in LINES:
         assert sources[f"V{line}"][1] == f"{line}_q" and resistors[f"{line}_q"] == line
-    assert sources["Vb6"][3] == "{vdd}" and sources["Vb7"][3] == "{0}"
-    assert sources["Vf3"][3] == "{vdd}" and "PWL" in " ".join(sources["Vf7"]) and "PWL" in " ".join(sources["Vf8"])
+        if len({level[line] for level in levels}) == 1:
+            assert sources[f"V{line}"][3] == ("{vdd}" if levels[0][line] else "{0}")
+        else:
+            assert "PWL" in " ".join(sources[f"V{line}"])
+    assert buffer_inputs(deck) == set(LINES)
     assert not any(line.startswith("a") for line in deck.splitlines())
     assert "Cclock clk_out 0 100f" in deck and "xtop.t0" in saved
-    assert stop == pytest.approx(windows[-1][2] + closed_loop.TOP_GAP)
+    assert stop == pytest.approx(windows[-1][2] + closed_loop.TOP_GAP_PERIODS * timing.period)
+    assert "3.00e-12 uic" in deck
+
+
+def test_top_ring_deck_holds_lines_at_the_top_pins():
+    codes = [(7, 72), (7, 104)]
+    timing = closed_loop.Timing(12)
+    deck, _, _ = closed_loop.top_ring_deck("* header", "* cells", TOP, codes, closed_loop.top_windows(2, timing),
+                                           timing, closed_loop.SHORTCUTS)
+    sources = {fields[0]: fields for fields in element_lines(deck, "V")}
+    resistors = {fields[0]: fields[1:] for fields in element_lines(deck, "R")}
+    assert buffer_inputs(deck) == set()
+    for line in LINES:
+        assert sources[f"V{line}"][1:3] == [line, "0"]
+        (name,) = [name for name, fields in resistors.items() if fields[0] == line and name.endswith("_held")]
+        assert float(resistors[name][2]) == osc.BUFFER_OUTPUT
+    assert "3.50e-12 uic" in deck
+
+
+# HELD LINES
+
+def test_moving_lines_are_the_lines_a_nearby_code_changes():
+    moving = closed_loop.moving_lines(7, 100, span=3)
+    near = [closed_loop.code_levels(7, fine) for fine in range(97, 104)]
+    assert moving == [line for line in LINES if len({level[line] for level in near}) > 1]
+    assert set(moving) == {"f0", "f1", "f2"}
+    assert set(closed_loop.moving_lines(7, 128, span=3)) == {"f0", "f1", "f2", "f3", "f4", "f8"}
+    assert not set(closed_loop.moving_lines(7, 100)) & set(closed_loop.LINES_B)
+
+
+def test_held_levels_leave_out_the_moving_lines():
+    moving = closed_loop.moving_lines(7, 100)
+    held = closed_loop.held_levels(7, 100, moving)
+    assert set(held) == set(LINES) - set(moving)
+    assert all(held[line] == level for line, level in closed_loop.code_levels(7, 100).items() if line in held)
+
+
+def test_check_held_passes_codes_the_buffers_follow():
+    held = closed_loop.held_levels(7, 100, closed_loop.moving_lines(7, 100))
+    closed_loop.check_held([row(fine=fine) | {"band": 7} for fine in (95, 100, 110)], held)
+
+
+@pytest.mark.parametrize("band, fine", [(8, 100), (7, 127), (7, 0)])
+def test_check_held_refuses_a_code_a_held_line_misses(band, fine):
+    held = closed_loop.held_levels(7, 100, closed_loop.moving_lines(7, 100, span=8))
+    with pytest.raises(SimulationError):
+        closed_loop.check_held([row(fine=100) | {"band": 7}, row(fine=fine) | {"band": band}], held)
+
+
+def test_check_held_refuses_an_empty_log():
+    with pytest.raises(SimulationError):
+        closed_loop.check_held([], {"b0": True})
+
+
+def test_held_top_replaces_only_the_named_buffers():
+    top = closed_loop.held_top(TOP, ["b1", "f7"])
+    assert buffer_inputs(top) == set(LINES) - {"b1", "f7"}
+    held = [fields for fields in element_lines(top, "R") if fields[0].endswith("_held")]
+    assert sorted(fields[1] for fields in held) == ["b1", "f7"]
+    assert all(fields[2] == "bl1" or fields[2] == "fl7" for fields in held)
+
+
+@pytest.mark.parametrize("lines", [["b99"], ["f7", "f7"]])
+def test_held_top_refuses_a_line_without_one_buffer(lines):
+    with pytest.raises(SimulationError):
+        closed_loop.held_top(TOP, lines)
+
+
+# WINDOWS IN RING PERIODS
+
+@pytest.mark.parametrize("fcw", [10, 12, 16, 20])
+@pytest.mark.parametrize("phase", [0.0, 0.3, 0.77])
+def test_start_windows_hold_enough_edges_at_every_command_word(fcw, phase):
+    timing = closed_loop.Timing(fcw)
+    for slow in (1.0, 1.15):
+        period = timing.period * slow
+        rises = phase * period + period * np.arange(200)
+        for begin, end in ((timing.ring_start, timing.pre_stop),
+                           (timing.transistor_ring_start, timing.transistor_pre_stop)):
+            assert np.count_nonzero((rises >= begin) & (rises <= end)) >= closed_loop.START_EDGES
+    assert timing.early_release < timing.early_ref < timing.early_end < timing.transistor_ring_start
+    assert timing.pre_stop < timing.earliest and timing.transistor_pre_stop < timing.transistor_earliest
+
+
+def test_windows_scale_with_the_ring_period():
+    fast, slow = closed_loop.Timing(20), closed_loop.Timing(10)
+    assert slow.earliest == pytest.approx(2 * fast.earliest)
+    assert slow.early_high == pytest.approx(2 * fast.early_high)
+    assert closed_loop.Timing(16).earliest == pytest.approx(2.35e-9)
+    assert closed_loop.Timing(16).fcw_step == 16.25 and closed_loop.Timing(16).target == 4e9
+
+
+@pytest.mark.parametrize("fcw", [9, 21, 16.0, True, "16"])
+def test_timing_refuses_a_command_word_outside_the_range(fcw):
+    with pytest.raises(ValueError):
+        closed_loop.Timing(fcw)
+
+
+@pytest.mark.parametrize("environ, fcw", [({}, 16), ({"KAYRA_LOOP_FCW": "10"}, 10), ({"KAYRA_LOOP_FCW": " 20\n"}, 20)])
+def test_timing_from_the_environment(environ, fcw):
+    assert closed_loop.timing_from(environ).fcw == fcw
+
+
+@pytest.mark.parametrize("text", ["", "ten", "16.5", "25"])
+def test_timing_from_a_garbled_environment_raises(text):
+    with pytest.raises(ValueError):
+        closed_loop.timing_from({"KAYRA_LOOP_FCW": text})
 
 
 @pytest.mark.parametrize("fine, distance", [(104, 9), (96, 1), (95, 1), (111, 16), (5, 27), (250, 27)])
@@ -510,6 +634,7 @@ def test_delay_defines_written_and_complete(tmp_path):
     delays = {"Q_DELAY": 27, "RIPPLE_DELAY": 21, "FLOP_DELAY": 18, "PARITY_DELAY": 16, "SHOT_DELAY": 33}
     path = closed_loop.delay_defines(delays, tmp_path / "delays.svh")
     assert path.read_text().splitlines()[0] == "`define Q_DELAY 27"
+    assert path.read_text().splitlines()[-1] == f"`define BAND_LINES {len(closed_loop.LINES_B)}"
     del delays["SHOT_DELAY"]
     with pytest.raises(ValueError):
         closed_loop.delay_defines(delays, tmp_path / "delays.svh")
@@ -731,11 +856,40 @@ def test_ring_edges_follow_shape(node, edge_ps):
 @pytest.mark.parametrize("band, fine", [(0, 0), (8, 77), (31, 255), (3, 160)])
 def test_code_period_matches_fit(band, fine):
     fit = osc.OscFit(t0=180 * PS, a_band=4 * PS, a_fine=0.12 * PS, a_cross=-1e-15)
-    band_nodes, fine_nodes = [f"b{i}" for i in range(31)], [f"f{i}" for i in range(12)]
+    band_nodes, fine_nodes = closed_loop.LINES_B, closed_loop.LINES_F
     levels = osc.line_levels(band, fine)
     nodes = {name: VDD * level for name, level in zip(band_nodes + fine_nodes, levels)}
     period = evaluate(standins.code_period_expr(fit, band_nodes, fine_nodes), **nodes)
     assert period == pytest.approx(fit.period(band, fine), rel=2e-6)
+
+
+def thermometer(code):
+    return [index < code for index in range(31)]
+
+
+def binary(code):
+    return [bool(code >> index & 1) for index in range(5)]
+
+
+@pytest.mark.parametrize("levels_of, count, weights", [(thermometer, 31, [1.0] * 31),
+                                                       (binary, 5, [1.0, 2.0, 4.0, 8.0, 16.0])])
+def test_line_weights_of_thermometer_and_binary_codes(levels_of, count, weights):
+    assert standins.line_weights(levels_of, range(32), count) == weights
+
+
+def test_line_weights_refuse_a_code_that_is_not_a_weighted_sum():
+    with pytest.raises(ValueError):
+        standins.line_weights(lambda code: [code >= 1, code >= 3], range(4), 2)
+    with pytest.raises(ValueError):
+        standins.line_weights(binary, range(32), 31)
+
+
+def test_code_weights_follow_the_ring_code():
+    band, fine = standins.code_weights(len(closed_loop.LINES_B), len(closed_loop.LINES_F))
+    for code in (0, 5, 16, 31):
+        levels = osc.line_levels(code, 0)[:len(band)]
+        assert sum(w for w, level in zip(band, levels) if level) == code
+    assert fine == [1.0, 2.0, 4.0, 8.0, 16.0] + [32.0] * 7
 
 
 # TAP DELAY
@@ -810,7 +964,9 @@ def test_driven_pin_refuses_a_bare_gate(resistance, load):
 def test_transistor_deck_reaches_code_lines_through_pins(tmp_path):
     vvp = tmp_path / "kayra.vvp"
     vvp.write_text("")
-    deck, stop, saved = closed_loop.transistor_deck("* header", "* cells", "* top", vvp, tmp_path, 10, 2.6e-9)
+    timing = closed_loop.Timing(16)
+    deck, stop, saved = closed_loop.transistor_deck("* header", "* cells", TOP, vvp, tmp_path, 10, 2.6e-9, timing,
+                                                    {}, 2e-12)
     bridge = next(line for line in deck.splitlines() if line.startswith("alogic_out "))
     driven = bridge.split("] [")[1].rstrip("] logic_dac").split()
     assert len(driven) == 43 and all(node.endswith("_q") for node in driven)
@@ -822,8 +978,26 @@ def test_transistor_deck_reaches_code_lines_through_pins(tmp_path):
     assert " b0 " in top and " f11 " in top and "ref_in" in top
     assert "ref_in" in capacitors
     assert "wdclk" in next(line for line in deck.splitlines() if line.startswith("alogic_in "))
-    assert stop == pytest.approx(2.6e-9 + 44e-9 + closed_loop.LAST_CKR_ROOM)
-    assert "xtrtol" not in deck
+    assert stop == pytest.approx(2.6e-9 + 44e-9 + closed_loop.LAST_CKR_PERIODS * timing.period)
+    assert "xtrtol" not in deck and buffer_inputs(deck) == set(LINES)
+
+
+def test_transistor_deck_holds_the_lines_the_loop_cannot_move(tmp_path):
+    vvp = tmp_path / "kayra.vvp"
+    vvp.write_text("")
+    moving = closed_loop.moving_lines(7, 100)
+    held = closed_loop.held_levels(7, 100, moving)
+    deck, _, _ = closed_loop.transistor_deck("* header", "* cells", TOP, vvp, tmp_path, 10, 3.1e-9,
+                                             closed_loop.Timing(16), held, 3.5e-12)
+    assert buffer_inputs(deck) == set(moving)
+    sources = {fields[0]: fields for fields in element_lines(deck, "V")}
+    resistors = {fields[1]: fields[2] for fields in element_lines(deck, "R")}
+    for line, level in held.items():
+        assert sources[f"V{line}_held"][1:] == [line, "0", "{vdd}" if level else "{0}"]
+        assert resistors[f"{line}_q"] == f"{line}_open"
+    for line in moving:
+        assert resistors[f"{line}_q"] == line
+    assert "3.50e-12 uic" in deck
 
 
 def pulse_fields(fields):
@@ -831,12 +1005,13 @@ def pulse_fields(fields):
 
 
 def test_early_reference_puts_a_short_pulse_before_the_train():
-    lines = closed_loop.early_reference(2.9e-9, 11e-9)
+    timing = closed_loop.Timing(16)
+    lines = closed_loop.early_reference(2.9e-9, 11e-9, timing)
     sources = {fields[0]: fields for fields in element_lines("\n".join(lines), "V")}
     early, train = sources["Vearly"], sources["Vref"]
     assert train[2] == early[1] and early[2] == "0"
     delay, rise, fall, high, period = pulse_fields(early)
-    assert (delay, high) == (closed_loop.EARLY_REF, closed_loop.EARLY_HIGH) and period > 11e-9
+    assert (delay, high) == (pytest.approx(0.8e-9), pytest.approx(0.7e-9)) and period > 11e-9
     delay, rise, fall, high, period = pulse_fields(train)
     assert delay == pytest.approx(2.9e-9) and period == pytest.approx(closed_loop.T_REF)
     assert rise == fall == standins.REF_EDGE
@@ -844,12 +1019,12 @@ def test_early_reference_puts_a_short_pulse_before_the_train():
     assert resistors["Rref"][1:] == [train[1], "ref_in", "50"]
     (capacitor,) = element_lines("\n".join(lines), "C")
     assert capacitor[1:3] == ["ref_in", "0"] and float(capacitor[3]) == pytest.approx(50e-15)
-    assert any(line.startswith("Vrst") and f"{closed_loop.EARLY_RELEASE:.4e}" in line for line in lines)
+    assert any(line.startswith("Vrst") and f"{timing.early_release:.4e}" in line for line in lines)
 
 
 def test_early_reference_refuses_a_train_inside_the_pulse():
     with pytest.raises(ValueError):
-        closed_loop.early_reference(1.8e-9, 11e-9)
+        closed_loop.early_reference(1.8e-9, 11e-9, closed_loop.Timing(16))
 
 
 # STARTING PHASE
@@ -877,8 +1052,8 @@ def test_target_phase_gives_preset_through_alignment(phase):
 @pytest.mark.parametrize("preset", [0.2, 0.4])
 def test_aligned_start_puts_aligning_edge_on_target(period, preset):
     rises = 0.137e-9 + period * np.arange(12)
-    start = closed_loop.aligned_start(rises, preset)
-    assert closed_loop.EARLIEST_REF <= start < closed_loop.EARLIEST_REF + period
+    start = closed_loop.aligned_start(rises, preset, 2.5e-9, 1e-9)
+    assert 2.5e-9 <= start < 2.5e-9 + period
     edge = start + closed_loop.ALIGN_EDGE * closed_loop.T_REF + closed_loop.REF_DELAY
     phase = ((edge - rises[0]) / period) % 1.0
     assert phase == pytest.approx(closed_loop.target_phase(preset), abs=1e-6)
@@ -887,7 +1062,7 @@ def test_aligned_start_puts_aligning_edge_on_target(period, preset):
 @pytest.mark.parametrize("period", [248e-12, 251.3e-12])
 def test_aligned_start_on_the_first_train_edge(period):
     rises = 0.137e-9 + period * np.arange(12)
-    start = closed_loop.aligned_start(rises, 0.2, 2.9e-9, align_edge=0, ring_start=1.6e-9)
+    start = closed_loop.aligned_start(rises, 0.2, 2.9e-9, 1.6e-9, align_edge=0)
     assert 2.9e-9 <= start < 2.9e-9 + period
     phase = ((start + closed_loop.REF_DELAY - rises[0]) / period) % 1.0
     assert phase == pytest.approx(closed_loop.target_phase(0.2), abs=1e-6)
@@ -895,7 +1070,7 @@ def test_aligned_start_on_the_first_train_edge(period):
 
 def test_aligned_start_needs_ring_edges():
     with pytest.raises(SimulationError):
-        closed_loop.aligned_start(np.array([0.1e-9, 1.1e-9, 1.35e-9]), 0.2)
+        closed_loop.aligned_start(np.array([0.1e-9, 1.1e-9, 1.35e-9, 1.6e-9, 1.85e-9]), 0.2, 2.5e-9, 1.2e-9)
 
 
 # LOGIC SETTINGS
@@ -908,11 +1083,12 @@ def setting():
 
 @pytest.mark.parametrize("preset", [0.2, 0.4, -0.3])
 def test_logic_defines_are_accepted_by_the_wrapper(preset):
-    defines = closed_loop.logic_defines(setting(), preset, 16.25, 14)
+    defines = closed_loop.logic_defines(setting(), preset, 16, 16.25, 14)
     for name, value in defines.items():
         cosim.define_text(name, value)
     assert defines["PRESET_PHASE"] == round(preset * 80)
-    assert defines["START_MODE"] == 1 and defines["GAIN_SELECT"] == 1
+    assert defines["START_MODE"] == 1 and defines["GAIN_SELECT"] == 1 and defines["M0"] == closed_loop.M0
+    assert (defines["FCW_START"], defines["FCW_STEP"], defines["STEP_CYCLE"]) == (16, 16.25, 14)
     assert defines["KP_10MHZ"] * 0.0074 * 80 == pytest.approx(defines["ALPHA_10MHZ"])
 
 
@@ -926,21 +1102,26 @@ def test_first_move_finds_the_first_new_code():
 # MODEL FROM THE SETTLING RUN'S START
 
 def test_registers_follow_the_wrapper():
-    defines = closed_loop.logic_defines(setting(), 0.4, 16.25, 14)
+    defines = closed_loop.logic_defines(setting(), 0.4, 16, 16.25, 14)
     values = closed_loop.registers(defines)
-    assert values["fcw"] == 256 and values["mode"] == 2 and values["start"] == 1
+    assert values["fcw"] == 256 and values["mode"] == 2 and values["start"] == 1 and values["M0"] == closed_loop.M0
+    assert closed_loop.registers(closed_loop.logic_defines(setting(), 0.4, 12))["fcw"] == 192
     assert values["preset_phase"] == 4
     assert values["preset_band"] == 14 and values["preset_fine"] == 137
     assert values["k"] == round(0.0074 * 327680) and values["h"] == round(150.2 * 16)
     assert values["kp_fast"] == round(defines["KP_10MHZ"] * 2**24)
-    assert closed_loop.registers(closed_loop.logic_defines(setting(), -0.3))["preset_phase"] == 0xFF7
+    assert closed_loop.registers(closed_loop.logic_defines(setting(), -0.3, 16))["preset_phase"] == 0xFF7
 
 
 def test_reference_steps_finds_the_faster_advance():
     r80s = [0, 0] + [16 + 1280 * k for k in range(6)] + [16 + 1280 * 5 + 1300 * k for k in range(1, 5)]
-    assert closed_loop.reference_steps(r80s) == 8
+    assert closed_loop.reference_steps(r80s, 16) == 8
     with pytest.raises(SimulationError):
-        closed_loop.reference_steps(r80s[:8])
+        closed_loop.reference_steps(r80s[:8], 16)
+    slower = [0, 0] + [16 + 800 * k for k in range(6)] + [16 + 800 * 5 + 820 * k for k in range(1, 5)]
+    assert closed_loop.reference_steps(slower, 10) == 8
+    with pytest.raises(SimulationError):
+        closed_loop.reference_steps(slower, 16)
 
 
 def test_model_aligns_at_the_preset_and_corrects():
@@ -951,15 +1132,89 @@ def test_model_aligns_at_the_preset_and_corrects():
     table = closed_loop.model_table(fit, frequency, values, 0.7, "tt", "test table")
     period = 1 / frequency
     rises = 0.1e-9 + period * np.arange(int(2.3e-9 / period) + 1)
-    start = closed_loop.aligned_start(rises, 0.4, delay=0.0)
+    start = closed_loop.aligned_start(rises, 0.4, 2.5e-9, 1e-9, delay=0.0)
     rises = 0.1e-9 + period * np.arange(int(start / period) + 2)
     phase = standins.oscillator_phase(rises, start)
-    defines = closed_loop.logic_defines(values, 0.4, 16.25, 30)
-    errors, r80s = closed_loop.model_response(table, defines, values, phase, 60, 0.7)
+    defines = closed_loop.logic_defines(values, 0.4, 16, 16.25, 30)
+    rows = closed_loop.model_response(table, defines, values, phase, 60, 0.7)
+    errors = [row["e80"] / 80 for row in rows]
     assert errors[closed_loop.ALIGN_EDGE + 1] == pytest.approx(0.45)
     assert max(abs(e) for e in errors[20:27]) < 0.15
-    assert closed_loop.reference_steps(r80s) == 30
+    assert closed_loop.reference_steps([row["R80"] for row in rows], 16) == 30
     assert max(errors[30:]) > 0.5
+    true = closed_loop.model_errors(rows)
+    assert true[0] == pytest.approx(0.4, abs=0.01)
+    # the logic's V is the phase rounded down to a tenth, so its e sits up to a tenth above the true error
+    above = np.array(errors[closed_loop.ALIGN_EDGE + 1:]) - true
+    assert np.all(above > -1e-9) and np.all(above < 0.1)
+
+
+def test_true_errors_known_values():
+    decoded = [40.1, 56.3, 72.4]
+    truth = [8.15, 24.32, 40.47]
+    errors = closed_loop.true_errors(decoded, truth, [int(80 * 40.5), int(80 * 56.6), int(80 * 72.6)])
+    np.testing.assert_allclose(errors, [0.3, 0.23, 0.08], atol=1e-9)
+
+
+@pytest.mark.parametrize("decoded, truth, r80s", [([], [], []), ([1.0, 2.0], [1.0], [80, 160]),
+                                                  ([1.0, np.nan], [1.0, 2.0], [80, 160])])
+def test_true_errors_refuse_garbled_input(decoded, truth, r80s):
+    with pytest.raises(ValueError):
+        closed_loop.true_errors(decoded, truth, r80s)
+
+
+def test_train_start_skips_the_early_pulse():
+    refs = [0.8e-9] + list(3.01e-9 + 4e-9 * np.arange(12))
+    assert closed_loop.train_start(refs) == pytest.approx(3.01e-9)
+    assert closed_loop.train_start(refs[::-1]) == pytest.approx(3.01e-9)
+    with pytest.raises(SimulationError):
+        closed_loop.train_start([0.8e-9, 3.01e-9])
+    with pytest.raises(ValueError):
+        closed_loop.train_start([0.8e-9, np.nan, 7.01e-9])
+
+
+def transistor_case(scale=1.0, frequency_scale=1.0):
+    """A transistor run made from the model itself: the model's own errors, from the same start."""
+    values = setting()
+    fit = osc.OscFit(t0=108.245e-12, a_band=9e-12, a_fine=0.115e-12, a_cross=0.0)
+    frequency = 1 / fit.period(values.band, values.fine)
+    table = closed_loop.model_table(fit, frequency, values, 0.7, "tt", "test table")
+    defines = closed_loop.logic_defines(values, 0.2, 16)
+    rises = 0.1e-9 + np.arange(200) / frequency
+    first = closed_loop.aligned_start(rises, 0.2, 3e-9, 1e-9, delay=0.0, align_edge=0)
+    phase = standins.oscillator_phase(rises, first) - frequency * closed_loop.T_REF + 32
+    model = closed_loop.model_response(table, defines, values, phase, 13, 0.7)
+    errors = scale * closed_loop.model_errors(model)
+    refs = np.concatenate([[0.8e-9], first + closed_loop.T_REF * np.arange(12)])
+    found = {"frequency": frequency * frequency_scale}
+    return (model, rises, refs, errors, found), values, fit, defines
+
+
+def test_transistor_agreement_of_the_model_with_itself():
+    run, values, fit, defines = transistor_case()
+    record = {}
+    figure = closed_loop.transistor_agreement(run, values, fit, 0.7, "tt", record, defines)
+    assert figure == pytest.approx(0.0, abs=1e-6)
+    assert len(record["transistor_model_e_ui"]) == 11
+    assert record["transistor_model_e_ui"][0] == pytest.approx(0.2, abs=0.01)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_transistor_agreement_sees_a_response_of_another_size(scale):
+    run, values, fit, defines = transistor_case(scale)
+    figure = closed_loop.transistor_agreement(run, values, fit, 0.7, "tt", {}, defines)
+    assert figure == pytest.approx(100 * abs(1 - 1 / scale), rel=1e-6)
+
+
+def test_transistor_agreement_sees_a_ring_off_its_tuning():
+    run, values, fit, defines = transistor_case(frequency_scale=1.003)
+    assert closed_loop.transistor_agreement(run, values, fit, 0.7, "tt", {}, defines) > 20
+
+
+def test_transistor_agreement_without_a_measured_frequency_raises():
+    (rows, rises, refs, errors, _), values, fit, defines = transistor_case()
+    with pytest.raises(SimulationError):
+        closed_loop.transistor_agreement((rows, rises, refs, errors, {}), values, fit, 0.7, "tt", {}, defines)
 
 
 # BEHAVIOURAL RING FIT
@@ -990,3 +1245,40 @@ def test_run_cpu_reads_the_last_figure_of_each_log(tmp_path):
     (tmp_path / "settle" / "settle.log").write_text("cpu_seconds_of_process = 900.000\n")
     (tmp_path / "settle" / "broken.log").write_text("cpu_seconds_of_process = \n")
     assert closed_loop.run_cpu(tmp_path) == {"ring/aim/top": 40.25, "settle/settle": 900.0}
+
+
+# RUN AGAIN AT THE FORMER STEP
+
+def stub_runs(monkeypatch, failures):
+    calls = []
+
+    def run(deck, folder, name, stop_ns=None, priority=None):
+        calls.append((deck, name))
+        if failures:
+            raise SimulationError(failures.pop(0))
+        return ""
+
+    monkeypatch.setattr(closed_loop.spice, "run", run)
+    return calls
+
+
+def test_run_stepped_reruns_a_stopped_deck_at_the_fallback(monkeypatch, tmp_path):
+    calls = stub_runs(monkeypatch, ["top: ngspice failed (exit 1): doAnalyses: TRAN:  Timestep too small"])
+    stop, saved = closed_loop.run_stepped(lambda step: (f"step {step}", 1e-9, ["t0"]), tmp_path, "top", 3.5e-12, 2e-12)
+    assert calls == [("step 3.5e-12", "top"), ("step 2e-12", "top_retry")]
+    assert (stop, saved) == (1e-9, ["t0"])
+
+
+@pytest.mark.parametrize("message, step", [("top: ngspice failed (exit 1): singular matrix", 3.5e-12),
+                                           ("top: transient stopped at 12.0 ns, wanted 40 ns", 2e-12)])
+def test_run_stepped_passes_other_failures_on(monkeypatch, tmp_path, message, step):
+    calls = stub_runs(monkeypatch, [message])
+    with pytest.raises(SimulationError):
+        closed_loop.run_stepped(lambda s: (f"step {s}", 1e-9, []), tmp_path, "top", step, 2e-12)
+    assert len(calls) == 1
+
+
+def test_run_stepped_fails_when_the_rerun_stops_too(monkeypatch, tmp_path):
+    stub_runs(monkeypatch, ["top: transient stopped at 12.0 ns, wanted 40 ns"] * 2)
+    with pytest.raises(SimulationError):
+        closed_loop.run_stepped(lambda s: (f"step {s}", 1e-9, []), tmp_path, "top", 3.5e-12, 2e-12)
