@@ -5,7 +5,7 @@ TOOLS := ngspice iverilog vvp verilator yosys signoff
 CROSSING_BENCHES ?= --bench droop --bench mismatch --bench readout
 
 .PHONY: setup tools test signoff loop readout model logic osc droop codestep mismatch ring_check readout_check \
-	wireload crossings plots clean
+	loop_check loop_fcw wireload crossings plots clean
 
 setup: tools $(VENV)/.done
 
@@ -56,6 +56,22 @@ readout_check: setup
 	@test -n "$$KAYRA_KIT_CELLS" || { echo "readout_check needs KAYRA_KIT_CELLS, an ngspice copy of the kit's code-line buffer"; exit 1; }
 	mkdir -p build
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) $(VPY) benches/readout_check.py | tee build/readout_check.log
+
+# Loop bench shortcuts (held code lines, longer steps) against its former settings at tt
+loop_check: setup
+	@test -n "$$KAYRA_KIT_CELLS" || { echo "loop_check needs KAYRA_KIT_CELLS, an ngspice copy of the kit's code-line buffer"; exit 1; }
+	mkdir -p build
+	SIGNOFF_CORNER=tt PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) $(VPY) benches/closed_loop.py check \
+	  | tee build/loop_check.log
+
+# Loop bench at the ends of the command-word range, tt
+loop_fcw: setup
+	mkdir -p build
+	for fcw in 10 20; do \
+	  KAYRA_LOOP_FCW=$$fcw PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) \
+	  signoff sim signoff/kayra.toml loop --corner tt > build/loop_fcw$$fcw.log 2>&1; \
+	  cp build/signoff/kayra.sim.loop/spec/loop/tt/command.log build/loop_fcw$$fcw.bench.log; \
+	  done; grep -h "= \|FAIL\|failed" build/loop_fcw10.bench.log build/loop_fcw20.bench.log
 
 # Every transistor row as is and with wire_c doubled, side by side
 wireload: setup
