@@ -39,6 +39,7 @@ TRANSISTOR_CYCLES = 10        # PLL-mode cycles judged after the aligning one
 CORRECTION_UI = 0.1           # least fall of the waveform phase error over the transistor cycles
 CODE_SETTLE = 100e-12         # from CKR to a new code acting on the ring
 SETTLE_MAX_STEP = 3e-12       # settling run; 5 ps stopped with a time step too small
+LONG_PRIORITY = "long"        # slot priority of the settling and transistor runs
 DELAY_CYCLES = 4              # reference cycles of the divider delay deck after its warm-up
 DELAY_REF_PERIODS = 7.25      # ring periods in one reference period of that deck
 LINES_B = [f"b{i}" for i in range(31)]
@@ -1130,7 +1131,8 @@ def transistor_run(folder, header, netlist, top, vdd, setting, ring, timing, dri
                              delay=REF_DELAY + ring.tap_delay_ps * 1e-12)
     _, saved = run_stepped(lambda step: transistor_deck(header, netlist, top, vvp, folder, TRANSISTOR_CYCLES,
                                                         ref_start, timing, held, step),
-                           folder, "transistor", drive.transistor_step, FORMER.transistor_step, priority="long")
+                           folder, "transistor", drive.transistor_step, FORMER.transistor_step,
+                           priority=LONG_PRIORITY)
     return saved, held, defines
 
 
@@ -1176,7 +1178,7 @@ def loop_bench(folder, corner, timing):
         ref_start = start_of_run(deck_for, settle_dir / "start", ["t0", "ref", "ckr", "phi"], "t0", vdd,
                                  SETTLE_PRESET_UI, timing.earliest, timing.pre_stop, timing.ring_start)
         deck, stop, saved = deck_for(settle_dir, ref_start)
-        spice.run(deck, settle_dir, "settle", stop * 1e9, priority="long")
+        spice.run(deck, settle_dir, "settle", stop * 1e9, priority=LONG_PRIORITY)
         return saved
 
     def whole_top_run():
