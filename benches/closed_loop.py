@@ -167,10 +167,11 @@ class Drive:
     transistor_step: float
 
 
-# Each shortcut is checked against the former settings by `closed_loop.py check`. The ff transistor
-# run once stopped at a code change at 3 ps with every line behind a buffer.
+# Each shortcut is checked against the former settings by `closed_loop.py check`. The transistor run
+# keeps 2 ps: at 3.5 ps it stopped with a time step of delmin/8 at tt (a reference edge) and at ff
+# (a fine-code change), and at ff it had stopped at the same change at 3 ps.
 SHORTCUTS = Drive(coarse="source", tuning_held=True, tuning_step=3.5e-12, transistor_held=True,
-                  transistor_step=3.5e-12)
+                  transistor_step=2e-12)
 FORMER = Drive(coarse="buffer", tuning_held=False, tuning_step=3e-12, transistor_held=False,
                transistor_step=2e-12)
 
