@@ -477,3 +477,17 @@ Retimer MTBF under a year at ss with the wires doubled
   exponential of the resolution time over tau.
 - Fix: none yet. The first flop's latch needs more drive against its load, or the resolution time
   a longer share of the reference period.
+
+Transistor run stopped at a 3.5 ps step
+---------------------------------------
+
+- Symptom: with its static code lines held from sources and a 3.5 ps maximum step, the loop
+  bench's whole-top run stopped with a time step of exactly delmin/8 (4.375e-24 s) and no node
+  named, at tt at 47.175 ns, 34 ps into a rising reference edge and 0.4 ns before the last judged
+  CKR edge, and at ff at 27.577 ns, 19 ps after f0 rose for the fine-code change 130 to 131 on the
+  CKR edge at 27.548 ns. Every earlier reference edge and code change of the two runs went through.
+- Cause: not found. The ff stop falls at the same instant as the stop of an earlier ff run at a
+  3 ps step with every line behind its kit buffer, so it follows the code change, not the held
+  lines. The tuning decks of the same bench ran through at 3.5 ps at tt and ff.
+- Fix: the transistor run keeps a 2 ps step, and a whole-top deck that stops at a longer step is
+  run once more at 2 ps, with the stop printed.
