@@ -1021,6 +1021,8 @@ def transistor_agreement(run, setting, local, vdd, corner, record, defines):
     rows, t0_rises, refs, wave_errors, found = run
     if "frequency" not in found:
         raise spice.SimulationError("the transistor run gave no free-running frequency to start the model from")
+    # the CKR edge of power-up comes before any reference edge, and the model has none
+    rows = [row for row in rows if row["time_ps"] * 1e-12 > np.min(refs)]
     source = (f"loop bench transistor run at {corner}: tuning fit through "
               f"{found['frequency'] / 1e9:.4f} GHz measured at band {setting.band} fine {setting.fine}")
     table = model_table(local, found["frequency"], setting, vdd, corner, source)

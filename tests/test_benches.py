@@ -1186,6 +1186,9 @@ def transistor_case(scale=1.0, frequency_scale=1.0):
     model = closed_loop.model_response(table, defines, values, phase, 13, 0.7)
     errors = scale * closed_loop.model_errors(model)
     refs = np.concatenate([[0.8e-9], first + closed_loop.T_REF * np.arange(12)])
+    # CKR edges: one at power-up, the early pulse's, then one after each train edge
+    times = [1.3e-9] + list(first + 0.6e-9 + closed_loop.T_REF * np.arange(12))
+    model = [row(state=0, time_ps=44)] + [dict(entry, time_ps=round(time / PS)) for entry, time in zip(model, times)]
     found = {"frequency": frequency * frequency_scale}
     return (model, rises, refs, errors, found), values, fit, defines
 
