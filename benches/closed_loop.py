@@ -1011,12 +1011,17 @@ def train_start(refs):
     return float(refs[whole[0]])
 
 
-def transistor_agreement(run, setting, local, vdd, corner, record, defines):
+def transistor_agreement(run, setting, local, vdd, corner, record, defines, tap_delay):
     """transistor_agree_pct: the model from the transistor run's start against that run's waveform.
 
     The model's ring is the tuning's fit through the frequency the run measured at its preset code,
     so the run's own fine step, carries and code delay are what the figure can show. The model
     starts one reference period before the train, where the early pulse stands in the run.
+
+    The samplers latch the ring nodes, which lead t0 by the tap delay, so the model's ring runs
+    that far ahead of t0 and its errors are moved back by the same amount. From the t0 phase the
+    model read F a tenth low on some edges and its error fell 0.06 UI further than the run's in
+    ten cycles at tt.
     """
     rows, t0_rises, refs, wave_errors, found = run
     if "frequency" not in found:
@@ -1027,14 +1032,15 @@ def transistor_agreement(run, setting, local, vdd, corner, record, defines):
               f"{found['frequency'] / 1e9:.4f} GHz measured at band {setting.band} fine {setting.fine}")
     table = model_table(local, found["frequency"], setting, vdd, corner, source)
     first = train_start(refs)
-    phase = standins.oscillator_phase(t0_rises, first) - found["frequency"] * T_REF
+    lead = tap_delay * found["frequency"]
+    phase = standins.oscillator_phase(t0_rises, first) - found["frequency"] * T_REF + lead
     phase += 32 * max(0, int(np.ceil(-phase / 32)))      # only the count's origin moves
     before = len(rows) - len(acting(rows))
     model = model_response(table, defines, setting, phase, before + len(wave_errors), vdd)
     if len(model) - len(acting(model)) != before:
         raise spice.SimulationError(f"the model aligned on CKR edge {len(model) - len(acting(model))} "
                                     f"and the transistor run on edge {before}")
-    expected = model_errors(model)
+    expected = model_errors(model) + lead
     figure = agreement.agree_pct(wave_errors, expected, least_cycles=len(wave_errors))
     record["transistor_model_e_ui"] = [float(value) for value in expected]
     say("# transistor_agree_pct: model (bit-true controller around the plant, with the transistor run's codes "
@@ -1199,7 +1205,8 @@ def loop_bench(folder, corner, timing):
                 else:
                     saved, held, defines = job.result()
                     run = transistor_figures(transistor_dir, saved, vdd, setting, frequency, record, held)
-                    transistor_agreement(run, setting, local, vdd, corner, record, defines)
+                    transistor_agreement(run, setting, local, vdd, corner, record, defines,
+                                         ring.tap_delay_ps * 1e-12)
             except Exception as exc:  # each run's figures stand alone
                 failures.append(name)
                 say(f"# {name} run failed: {exc}")

@@ -1173,8 +1173,11 @@ def test_train_start_skips_the_early_pulse():
         closed_loop.train_start([0.8e-9, np.nan, 7.01e-9])
 
 
-def transistor_case(scale=1.0, frequency_scale=1.0):
-    """A transistor run made from the model itself: the model's own errors, from the same start."""
+def transistor_case(scale=1.0, frequency_scale=1.0, lead=0.0):
+    """A transistor run made from the model itself: the model's own errors, from the same start.
+
+    With a lead the samplers' ring runs that many UI ahead of t0, where the run's errors are measured.
+    """
     values = setting()
     fit = osc.OscFit(t0=108.245e-12, a_band=9e-12, a_fine=0.115e-12, a_cross=0.0)
     frequency = 1 / fit.period(values.band, values.fine)
@@ -1182,9 +1185,9 @@ def transistor_case(scale=1.0, frequency_scale=1.0):
     defines = closed_loop.logic_defines(values, 0.2, 16)
     rises = 0.1e-9 + np.arange(200) / frequency
     first = closed_loop.aligned_start(rises, 0.2, 3e-9, 1e-9, delay=0.0, align_edge=0)
-    phase = standins.oscillator_phase(rises, first) - frequency * closed_loop.T_REF + 32
+    phase = standins.oscillator_phase(rises, first) - frequency * closed_loop.T_REF + 32 + lead
     model = closed_loop.model_response(table, defines, values, phase, 13, 0.7)
-    errors = scale * closed_loop.model_errors(model)
+    errors = scale * (closed_loop.model_errors(model) + lead)
     refs = np.concatenate([[0.8e-9], first + closed_loop.T_REF * np.arange(12)])
     # CKR edges: one at power-up, the early pulse's, then one after each train edge
     times = [1.3e-9] + list(first + 0.6e-9 + closed_loop.T_REF * np.arange(12))
@@ -1196,7 +1199,7 @@ def transistor_case(scale=1.0, frequency_scale=1.0):
 def test_transistor_agreement_of_the_model_with_itself():
     run, values, fit, defines = transistor_case()
     record = {}
-    figure = closed_loop.transistor_agreement(run, values, fit, 0.7, "tt", record, defines)
+    figure = closed_loop.transistor_agreement(run, values, fit, 0.7, "tt", record, defines, 0.0)
     assert figure == pytest.approx(0.0, abs=1e-6)
     assert len(record["transistor_model_e_ui"]) == 11
     assert record["transistor_model_e_ui"][0] == pytest.approx(0.2, abs=0.01)
@@ -1205,19 +1208,27 @@ def test_transistor_agreement_of_the_model_with_itself():
 @pytest.mark.parametrize("scale", [0.5, 2.0])
 def test_transistor_agreement_sees_a_response_of_another_size(scale):
     run, values, fit, defines = transistor_case(scale)
-    figure = closed_loop.transistor_agreement(run, values, fit, 0.7, "tt", {}, defines)
+    figure = closed_loop.transistor_agreement(run, values, fit, 0.7, "tt", {}, defines, 0.0)
     assert figure == pytest.approx(100 * abs(1 - 1 / scale), rel=1e-6)
 
 
 def test_transistor_agreement_sees_a_ring_off_its_tuning():
     run, values, fit, defines = transistor_case(frequency_scale=1.003)
-    assert closed_loop.transistor_agreement(run, values, fit, 0.7, "tt", {}, defines) > 20
+    assert closed_loop.transistor_agreement(run, values, fit, 0.7, "tt", {}, defines, 0.0) > 20
+
+
+def test_transistor_agreement_runs_the_model_on_the_samplers_phase():
+    run, values, fit, defines = transistor_case(lead=0.05)
+    frequency = run[4]["frequency"]
+    assert closed_loop.transistor_agreement(run, values, fit, 0.7, "tt", {}, defines,
+                                            0.05 / frequency) == pytest.approx(0.0, abs=1e-6)
+    assert closed_loop.transistor_agreement(run, values, fit, 0.7, "tt", {}, defines, 0.0) > 5
 
 
 def test_transistor_agreement_without_a_measured_frequency_raises():
     (rows, rises, refs, errors, _), values, fit, defines = transistor_case()
     with pytest.raises(SimulationError):
-        closed_loop.transistor_agreement((rows, rises, refs, errors, {}), values, fit, 0.7, "tt", {}, defines)
+        closed_loop.transistor_agreement((rows, rises, refs, errors, {}), values, fit, 0.7, "tt", {}, defines, 0.0)
 
 
 # BEHAVIOURAL RING FIT
