@@ -153,6 +153,103 @@ constant, measured first at the corner (3.5 ps at tt and ss, 3.0 ps at ff). Agai
 or m changed, the phase errors moved by at most 0.0003 UI and CKR by at most 0.113 ps, for 12 to
 14% less CPU.
 
+Loop bench
+----------
+
+The loop bench runs, at each corner, a coarse tuning on the ring deck, two tuning decks of the
+whole top (aim and local), the divider delay deck, the settling run and the transistor run with
+their start decks. Its cuts:
+
+- the coarse tuning drives the code lines as the osc bench does, from sources through 2 kohm;
+- the whole-top tuning decks hold every code line at the top's pins through 2 kohm in place of
+  its kit buffer, at a 3.5 ps maximum step;
+- the transistor run holds the lines that no fine code within 24 codes of the preset can move
+  (36 of 43 at tt, 37 at ff), and the fine lines that can move keep their kit buffers; the run
+  fails if the logic asks for a code that a held line cannot follow. It keeps a 2 ps step,
+  because at 3.5 ps it stopped at tt and ff (see the design failures).
+
+``closed_loop.py check`` (``make loop_check``) runs the tuning and the transistor run with and
+without these cuts at tt. Both transistor runs start from the tuning with the cuts, so they
+differ only in their line drive and step (schematic, the signoff tt header, outside signoff):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Former settings
+     - With the cuts
+     - Difference
+   * - Tuning: codes, frequency at the preset code, K
+     - band 6 fine 210, 4.00073 GHz, 0.010826
+     - band 6 fine 210, 3.99947 GHz, 0.010823
+     - -0.031%, -0.03%
+   * - Tuning CPU (coarse, aim and local)
+     - 10.76 min (buffers, 3 ps)
+     - 5.86 min (held, 3.5 ps)
+     - 1.84 times cheaper
+   * - Transistor run: count errors, free-running frequency, K on the waveform
+     - 0, 4.00259 GHz, 0.010538
+     - 0, 4.00265 GHz, 0.010589
+     - +0.0016%, +0.48%
+   * - Transistor run: waveform phase error over 11 cycles
+     - 0.224 to -0.020 UI
+     - 0.216 to -0.019 UI
+     - at most 0.0088 UI
+   * - Transistor run CPU
+     - 1285 s (all lines buffered, 2 ps)
+     - 884 s (36 lines held, 2 ps)
+     - 1.45 times cheaper
+
+The run with the cuts is the transistor run of the tt bench run below, whose deck is the check's
+own; the check's copy of it was stopped once the bench's had ended, to save its CPU. The tuning at
+3.5 ps reads the ring about 0.03% slower than at 3 ps, and the transistor run at 2 ps found the
+ring 0.080% (tt) and 0.081% (ff) faster than its tuning, inside the transistor_free_offset row's
+0.1%.
+
+``signoff sim signoff/kayra.toml loop`` at tt and ff, each beside the other helpers' runs on
+this machine (schematic). The runs took the settling and transistor runs at the ``short`` slot
+priority in place of ``long``, because the short decks of other benches kept every slot for over
+40 minutes; that changes only the order in which slots are taken. Both transistor runs first
+stopped at 3.5 ps and ran again at 2 ps; the stopped attempts are in the printed CPU and are
+listed apart here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part (CPU minutes)
+     - tt
+     - ff
+   * - Coarse tuning, aim and local decks
+     - 6.1
+     - 6.3
+   * - Delay deck and both start decks
+     - 2.6
+     - 2.6
+   * - Settling run
+     - 16.4
+     - 16.2
+   * - Transistor run at 2 ps
+     - 14.7
+     - 15.6
+   * - Stopped transistor attempt at 3.5 ps
+     - 11.8
+     - 7.3
+   * - ``cpu_minutes`` as printed
+     - 51.55
+     - 48.05
+   * - Without the stopped attempt, as the bench now runs
+     - 39.8
+     - 40.7
+
+The share is 60 CPU minutes for all three corners, 20 a corner, and the bench cannot reach it.
+The settling run alone takes 16.2 to 16.4 minutes a corner on this machine: 90 reference cycles
+of the receiver, samplers and retimer on transistors at a 3 ps step, which the lock row needs
+(at tt the error last reached 0.25 UI 55 cycles after the step). The transistor run
+takes 14.7 to 15.6 minutes for 48 ns of 850 devices at 2 ps. Those two runs take 31 to 32
+minutes a corner, about 94 for three corners, before any tuning. With the tuning and the delay
+deck the bench comes to about 40 minutes a corner here, against 49.6 to 52.1 in the last CI run,
+so about 120 for three corners, twice its share.
+
 Whole CI run
 ------------
 
