@@ -491,3 +491,18 @@ Transistor run stopped at a 3.5 ps step
   lines. The tuning decks of the same bench ran through at 3.5 ps at tt and ff.
 - Fix: the transistor run keeps a 2 ps step, and a whole-top deck that stops at a longer step is
   run once more at 2 ps, with the stop printed.
+
+Model of the transistor run corrected faster than the run
+---------------------------------------------------------
+
+- Symptom: started from the whole transistor top's ring phase, codes, gains and measured
+  frequency, the bit-true model's phase error fell from 0.216 to -0.085 UI over eleven cycles at tt
+  where the run's fell to -0.019 UI, a transistor_agree_pct of 30.6% against 20; 19.9% at ff. The
+  run's ring held its frequency within 0.001% at one code from 23 to 43 ns, so no drift of the
+  ring caused it.
+- Cause: the model read F from the t0 phase at each reference edge, while the samplers latch the
+  ring nodes, which lead t0 by the tap delay (12.7 ps at tt, about 0.05 UI). The model's logic saw
+  e = 0.25 UI on the aligning edge where the run's saw 0.15 UI, and acted on it.
+- Fix: the model runs on the samplers' phase, t0 plus the tap delay, and its errors are moved back
+  by the same amount. Re-analysed from the saved waveforms of the same tt and ff runs, the figure
+  is 15.4% at tt and 13.8% at ff.
