@@ -250,6 +250,55 @@ minutes a corner, about 94 for three corners, before any tuning. With the tuning
 deck the bench comes to about 40 minutes a corner here, against 49.6 to 52.1 in the last CI run,
 so about 120 for three corners, twice its share.
 
+Loop bench at command words 10 and 20
+-------------------------------------
+
+Every window of the bench's decks is set in ring periods of the command word it runs (the ring's
+start, the edges that place the first reference edge, the early pulse, the tuning windows, the
+room after the last CKR edge) and in reference cycles, so the bench runs at any command word from
+10 to 20. ``make loop_fcw`` runs it at tt at FCW 10 and 20, given to the bench in
+``KAYRA_LOOP_FCW``; the settling run then steps FCW by a quarter (to 10.25 and 20.25). It was
+run once, beside the other helpers' runs (schematic, ``signoff sim`` at tt, the settling and
+transistor runs at the ``short`` slot priority as above). Both transistor runs went through at
+2 ps. transistor_agree_pct comes from the runs' saved waveforms, analysed again after the model
+was moved to the samplers' phase (see the design failures).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - FCW 10 (2.50 GHz)
+     - FCW 20 (5.00 GHz)
+   * - Preset codes, K from the tuning
+     - band 16 fine 122, 0.00401
+     - band 3 fine 189, 0.01710
+   * - locked, settle_peak_ui, settle_last_ui
+     - 1, 1.350, 0.200
+     - 1, 1.300, 0.200
+   * - agree_pct (settling run)
+     - 7.4
+     - 7.7
+   * - count_errors, correction_ok
+     - 0, 1
+     - 0, 1
+   * - transistor_fine_step_ratio
+     - 0.991
+     - 0.975
+   * - transistor_free_offset_pct
+     - +0.032
+     - +0.134
+   * - transistor_agree_pct
+     - 2.5
+     - 8.0
+   * - ``cpu_minutes``
+     - 42.17
+     - 40.51
+
+At FCW 20 the transistor run's ring ran 0.134% faster than its tuning, past the 0.1% of
+transistor_free_offset. The tuning decks step at 3.5 ps, a 57th of the 200 ps period there, and
+read the ring slow by about that much: at FCW 16 (a 71st) the offset was 0.080%, and at FCW 10
+0.032%. A tuning step that follows the period would remove it; this was not run.
+
 Whole CI run
 ------------
 
