@@ -53,11 +53,11 @@ schematic tables). The whole CI run is in the last section.
      - Corner
      - CPU minutes
      - Share in the plan, all corners
-   * - ``loop`` (coarse tuning 3.4, whole-top aim and local decks 5.8, delays 1.4, settling run
-       13.1, transistor run 14.1 at tt)
-     - tt
-     - 37.8
-     - 110
+   * - ``loop`` (tuning 6.1, delay and start decks 2.6, settling run 16.4, transistor run at 2 ps
+       14.7 at tt, with 11.8 more for a stopped attempt at 3.5 ps; see the loop bench below)
+     - tt, ff
+     - 51.55, 48.05 (39.8, 40.7 without the stopped attempts)
+     - 60
    * - ``readout`` (shapes 2.7, walk at 2.5 GHz 35.2, walk at 5.0 GHz 9.2, retimer 2.6 at tt)
      - tt, ss
      - 49.7, 53.9
