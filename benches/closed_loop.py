@@ -56,8 +56,8 @@ AIM_SPAN = 32                 # one thermometer line either side of the ring-dec
 LOCAL_SPAN = 8                # either side of the aimed code, about the transistor loop's own excursion
 
 # Lines the transistor run's loop can move keep their kit buffers. From 0.2 UI the 10 MHz gains
-# move the fine code by under 10 codes in ten cycles, and the run fails if a logged code would
-# have moved a held line.
+# moved the fine code by at most 10 codes in the ten cycles (tt, ff, and FCW 10 and 20 at tt),
+# and the run fails if a logged code would have moved a held line.
 FINE_EXCURSION = 24
 
 # WINDOWS, in ring periods at the command word
