@@ -255,7 +255,11 @@ def run_stepped(deck_for, folder, name, step, fallback, priority=None):
     except spice.SimulationError as exc:
         if not STOPPED.search(str(exc)) or fallback >= step:
             raise
-        say(f"# {Path(folder).name}/{name} stopped at a {step * 1e12:g} ps step ({exc}); "
+        # signoff reads ngspice's own words for a stop as a failed bench, so they are not echoed
+        log = Path(folder) / f"{name}.log"
+        reached = spice.reached_ns(log.read_text(errors="replace")) if log.is_file() else None
+        where = f"at {reached:.3f} ns" if reached is not None else "before its end"
+        say(f"# {Path(folder).name}/{name} stopped {where} at a {step * 1e12:g} ps step; "
             f"run again at {fallback * 1e12:g} ps")
         deck, stop, saved = deck_for(fallback)
         spice.run(deck, folder, f"{name}_retry", stop * 1e9, priority=priority)

@@ -1276,11 +1276,14 @@ def stub_runs(monkeypatch, failures):
     return calls
 
 
-def test_run_stepped_reruns_a_stopped_deck_at_the_fallback(monkeypatch, tmp_path):
+def test_run_stepped_reruns_a_stopped_deck_at_the_fallback(monkeypatch, tmp_path, capsys):
     calls = stub_runs(monkeypatch, ["top: ngspice failed (exit 1): doAnalyses: TRAN:  Timestep too small"])
+    (tmp_path / "top.log").write_text("doAnalyses: TRAN:  Timestep too small\ntran_end = 4.71746e-08\n")
     stop, saved = closed_loop.run_stepped(lambda step: (f"step {step}", 1e-9, ["t0"]), tmp_path, "top", 3.5e-12, 2e-12)
     assert calls == [("step 3.5e-12", "top"), ("step 2e-12", "top_retry")]
     assert (stop, saved) == (1e-9, ["t0"])
+    printed = capsys.readouterr().out
+    assert "47.175 ns" in printed and "imestep" not in printed and "rror" not in printed
 
 
 @pytest.mark.parametrize("message, step", [("top: ngspice failed (exit 1): singular matrix", 3.5e-12),
