@@ -169,8 +169,9 @@ their start decks. Its cuts:
   because at 3.5 ps it stopped at tt and ff (see the design failures).
 
 ``closed_loop.py check`` (``make loop_check``) runs the tuning and the transistor run with and
-without these cuts at tt. Both transistor runs start from the tuning with the cuts, so they
-differ only in their line drive and step (schematic, the signoff tt header, outside signoff):
+without these cuts at tt. Both transistor runs start from the tuning with the cuts and step at
+2 ps, so they differ only in their line drive (schematic, the signoff tt header, outside
+signoff):
 
 .. list-table::
    :header-rows: 1
