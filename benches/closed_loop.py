@@ -224,7 +224,7 @@ def check_held(rows, held):
 def held_top(top, lines, resistance=osc.BUFFER_OUTPUT):
     """The top with the kit buffer of each named line replaced by the buffer's output resistance."""
     for line in lines:
-        pattern = re.compile(rf"^X(\S+)\s+vss\s+vdd\s+{re.escape(line)}\s+(\S+)\s+(\S*ASAP7\S*)[ \t]*$",
+        pattern = re.compile(rf"^X(\S+)\s+vss\s+vdd\s+{re.escape(line)}\s+(\S+)\s+(\S*ASAP7\S*)[ \t]*(?:\$.*)?$",
                              re.M | re.I)
         found = pattern.findall(top)
         if len(found) != 1:

@@ -426,7 +426,8 @@ LINES = closed_loop.LINES_B + closed_loop.LINES_F
 
 
 def buffer_inputs(deck):
-    return {fields[3] for fields in element_lines(deck, "X") if len(fields) == 6 and "ASAP7" in fields[5]}
+    instances = [fields[:fields.index("$")] if "$" in fields else fields for fields in element_lines(deck, "X")]
+    return {fields[3] for fields in instances if len(fields) == 6 and "ASAP7" in fields[5]}
 
 
 def test_top_ring_deck_sets_codes_at_the_logic_pins():
