@@ -350,9 +350,11 @@ the model (R18 to R23, R27) are taken with the logic and model repairs and stand
    * - R17
      - The retimer's MTBF at ss, 105 C, 5.0 GHz fell to 0.89 years with doubled wires.
      - serious
-     - The master latch carries its own capacitance, or a third flop with m0 one larger.
+     - A third flop on the next falling edge of t0, with m0 one larger (2). Doubling the master's
+       fins reached only 1.02e4 years, at the limit.
      - Row retimer_mtbf of the project's own (``readout`` bench, at least 1e4 years at every
-       corner); ``make wireload``.
+       corner). At ss with doubled wires the bench gave 3.414 ps and 6.7e14 years (schematic,
+       ``signoff sim``, outside CI).
    * - R18
      - The model's oscillator table missed codes between its fitted bands by 3.2% at tt, and the
        fit returned past its tolerance.
@@ -418,13 +420,20 @@ the model (R18 to R23, R27) are taken with the logic and model repairs and stand
      - The off-plate note named the wrong mechanism: the off switch's channel conducts near
        -0.3 V.
      - moderate
-     - The mechanism stated, and the off cell decided with the binary band bank.
-     - Row hop_settle of the ``codestep`` bench.
+     - Each band switch takes its line through a gate opened by a window of its stage, open only
+       while the stage's node is low, so a cell engages with its plate at 0 V and is released with
+       no charge. A pMOS across each capacitor, the first choice, let the 16-unit cell pull a high
+       node past the next stage's threshold and shortened one period by 8.6% on the hop 15 to 16
+       at tt (short decks, schematic).
+     - Row hop_settle of the ``codestep`` bench; row band_hop_short.
    * - R29
      - The sampler fault moved phase_dnl from 0.357 to 0.522 against 0.5, through one seed.
      - moderate
-     - A slip whose effect on the row is decisive, with the design unchanged.
-     - The sampler fault in ``signoff/kayra.toml``.
+     - The input device of the sense amplifier drawn in the regular-threshold flavour. The
+       mismatch bench's trip search reaches 100 mV from either rail, so the far trips are measured.
+     - Fault sampler_input_flavour: dnl_lsb 0.744 over the ten seeds and 0.517 with no mismatch,
+       against 0.356 and 0.100 without it (``signoff sim`` of the mismatch bench at tt on a copy,
+       schematic, outside CI).
    * - R30
      - Loose ends: the walk's rounded step, an unused cost deck, a parser of signoff's verdicts,
        unnamed runs in the README, stale lines on R15 and lock_gain.

@@ -14,14 +14,14 @@ analog blocks are hand-written ngspice subcircuits, and the loop logic is System
                            |    +-------------+  t0      |  read-out register on CKR |--------+
                            |    |    ring     |----+---->|  and one-shot edge        |        |
                            |    | 5 stages,   |    |     +---------------------------+        |
-                           |    | 31 band and |    |  q, P    ^            ^ CKR               v
+                           |    | 5-bit band, |    |  q, P    ^            ^ CKR               v
                            |    | 8-bit fine  |    +--> div2 -+            |            +-------------+
                            |    +-------------+    |  (TSPC, parity flop) |            |  logic      |
                            |          ^            +--> retimer ---------+-----------> |  read-out,  |
-                           +-----------------------|--> (2 flops, fall t0)     CKR     |  R - V - .05|
+                           +-----------------------|--> (3 flops, fall t0)     CKR     |  R - V - .05|
                                       |            +--> outbuf --> clk_out              |  PI + sigma-|
                                       |                                                 |  delta      |
-                                      +----------- kit buffers <---- b0..b30, f0..f11 --+-------------+
+                                      +----------- kit buffers <---- b0..b4, f0..f11 ---+-------------+
 ```
 
 ## Results
@@ -94,12 +94,13 @@ Set up and pass the tests:
     make setup test
 
 While working, one bench at one corner: `signoff sim signoff/kayra.toml loop --corner tt`. The
-benches read their netlists from signoff; run outside it, the ring decks need an ngspice copy of
-the kit's code-line buffer named by `KAYRA_KIT_CELLS`. The `osc` and `codestep` benches are held out
-of the configuration until they fit their CPU share and run from `make osc` and `make codestep`;
+benches read their netlists from signoff. `make osc` and `make codestep` run those two benches at
+every corner through `signoff sim`, `make loop_fcw` runs the loop bench at FCW 10 and 20 at tt,
 `make wireload` reruns every transistor bench with the wire loads doubled and `make crossings` runs
 the short benches at the crossings of the corners, each printing the figures side by side; their
-results are in `doc/wireload.rst` and `doc/crossings.rst`.
+results are in `doc/runtimes.rst`, `doc/wireload.rst` and `doc/crossings.rst`. Each ngspice run
+and each model worker takes one of as many slots as the process has cores (`KAYRA_SLOTS` sets
+another count).
 
 ## Layout of the project
 
@@ -109,7 +110,7 @@ results are in `doc/wireload.rst` and `doc/crossings.rst`.
 | `rtl/` | loop logic (sequencer, read-out, PI filter, drift tracking, adaptive mode, watchdog, registers) and its d_cosim wrapper |
 | `kayra/` | ngspice runner with shared slots, measurements, read-out rule, oscillator fit, metastability, model agreement |
 | `kayra/model/` | phase-domain model: tables, plant, noise, bit-true controller, cycle model, loop figures |
-| `benches/` | the `loop`, `readout`, `model`, `droop`, `mismatch`, `osc`, `codestep` and `logic` command benches, behavioural stand-ins, the ring and read-out checks, the side-by-side runs, the cost deck |
+| `benches/` | the `loop`, `readout`, `model`, `droop`, `mismatch`, `osc`, `codestep` and `logic` command benches, behavioural stand-ins, the ring, read-out and loop shortcut checks, the side-by-side runs |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest, Icarus and cocotb tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | loop logic and registers, run times, design failures, design review, attempts on unmet rows, crossings, doubled wire loads |
