@@ -25,6 +25,7 @@ GUIDE_SPACING = 7.5e-12  # between guide corners where the maximum step is alrea
 DENSE_SPACING = 5e-12    # between guide corners through code changes otherwise
 DENSE_ABOVE = 2.5e-12    # maximum step above which the changes need dense corners
 PILOT_POINTS = range(2)  # points whose walks measure every code before the others are placed
+PILOT_SPARE = 1          # more settled periods in each segment of a pilot walk
 HOLD_TIME = 30e-9        # one hop of each band set held this long
 HOLD_LIMIT = 0.1         # percent, band a held hop's periods must settle into
 HOLD_TAIL = 5            # last periods of a hold that give its settled period
@@ -182,10 +183,11 @@ def target_phase(change, phases=None):
 
 
 def rest_phases(walk, times, edges, points):
-    """Phases that split the arc left by the pilot walk's steps evenly among the other points.
+    """Phases that split the largest arc left by the pilot walk's steps evenly among the other points.
 
-    The pilot's own points land wherever its rough tuning line puts them, so the rest are spread
-    from the pilot's last point to its first one around the cycle, each in order.
+    The pilot's own points land wherever its rough tuning line puts them, and a ring that drifts
+    from that line can land them out of order, so the rest are spread over the largest hole
+    between them around the cycle, each in order.
     """
     rest = [point for point in range(POINTS) if point not in points]
     found = {}
@@ -198,10 +200,12 @@ def rest_phases(walk, times, edges, points):
     for (kind, direction), landed in found.items():
         if sorted(landed) != sorted(points):
             raise ValueError(f"the pilot walk lacks points of {kind} {direction}")
-        first, last = landed[min(points)], landed[max(points)]
-        arc = (first - last) % 1.0 or 1.0
+        ordered = np.sort(list(landed.values()))
+        arcs = np.diff(np.append(ordered, ordered[0] + 1.0))
+        widest = int(np.argmax(arcs))
+        last, arc = ordered[widest], arcs[widest]
         for number, point in enumerate(rest, start=1):
-            phases[kind, direction, point] = (last + number * arc / (len(rest) + 1)) % 1.0
+            phases[kind, direction, point] = float((last + number * arc / (len(rest) + 1)) % 1.0)
     return phases
 
 
@@ -211,23 +215,26 @@ def segment_keys(walk):
                                                 for position in range(1, len(walk.codes))]
 
 
-def schedule(walk, period, corrections=None, phases=None):
+def schedule(walk, period, corrections=None, phases=None, spare=0):
     """Change times of a walk and its stop time, from a period for each code.
 
     The ring's phase is carried from change to change, so that each change lands at its own phase
-    after whole settled periods. The ring starts with a rising edge near time zero. Corrections, in
-    cycles by segment key, are what the ring ran beyond the plan in a segment of a pilot walk, from
-    the periods that hold a change and the unsettled period after it.
+    after whole settled periods, and `spare` more in each segment. The ring starts with a rising
+    edge near time zero. Corrections, in cycles by segment key, are what the ring ran beyond the
+    plan in a segment of a pilot walk, from the periods that hold a change and the unsettled
+    period after it.
     """
+    if not (isinstance(spare, (int, np.integer)) and spare >= 0):
+        raise ValueError(f"spare periods must be a whole number, not negative, got {spare!r}")
     corrections = corrections or {}
     keys = segment_keys(walk)
     time, phase, times = 0.0, 0.0, []
     for position in range(1, len(walk.codes) + 1):
         if position == 1:
-            whole = START_CYCLES + SETTLED_CYCLES + 1
+            whole = START_CYCLES + SETTLED_CYCLES + 1 + spare
         else:
             change = walk.changes[position - 1]
-            whole = 1 + (AFTER_CYCLES if change is not None else MOVE_CYCLES) + SETTLED_CYCLES
+            whole = 1 + (AFTER_CYCLES if change is not None else MOVE_CYCLES) + SETTLED_CYCLES + spare
         if position == len(walk.codes):
             target = np.floor(phase) + whole + END_CYCLES
         else:
@@ -409,9 +416,9 @@ def deck_text(deck, header, netlist, max_step):
     text = text.replace(found[0], guide, 1)
 
     # A line that never switches is held through the buffer's output resistance instead of the
-    # kit buffer, because the 43 buffers are a third of the deck's cost and only its level matters.
+    # kit buffer, because the buffers are a large share of the deck's cost and only its level matters.
     for line in static_lines(codes):
-        instance = f"X{line} 0 vdd {line}_in {line} {osc.BUFFER}"
+        instance = f"X{line} 0 vdd {line}_in {line} {osc.LINE_BUFFERS[line]}"
         if text.count(instance) != 1:
             raise spice.SimulationError(f"the bench deck has no single buffer on line {line}")
         text = text.replace(instance, f"R{line}hold {line}_in {line} {osc.BUFFER_OUTPUT:g}", 1)
@@ -425,7 +432,7 @@ def deck_text(deck, header, netlist, max_step):
 
 def run_deck(deck, folder, corner, max_step, options):
     header = spice.corner_header(corner, **options)
-    netlist = spice.netlist_text(["ring", "sampler", "refrx", osc.BUFFER])
+    netlist = spice.netlist_text(["ring", "sampler", "refrx", *osc.BUFFERS])
     spice.run(deck_text(deck, header, netlist, max_step), folder, "codestep", stop_ns=deck.stop * 1e9)
     waves = spice.read_wrdata(Path(folder) / "codestep.txt", ["p0"])
     deck.edges = measure.crossings(waves["time"], waves["p0"], osc.supply_of(header) / 2, "rise")
@@ -502,14 +509,19 @@ def judge(plan, decks, hop):
 
 # HELD HOP
 
+def released_units(before, after):
+    """Band units whose cells a code change releases, each band line weighing its binary cell."""
+    return sum(2 ** int(line[1:]) for line in osc.released(before, after) if line.startswith("b"))
+
+
 def held_hop(plan, hop):
-    """The hop of a band set that releases the most band lines, whose plates settle slowest.
+    """The hop of a band set that releases the most band units, whose plates settle slowest.
 
     Returns its codes before and after and its direction; a tie goes to the hop into the faster band.
     """
     start, faster, top, slower = plan.hop_codes(hop)
     hops = [(start, faster), (top, slower)]
-    counts = [sum(line.startswith("b") for line in osc.released(before, after)) for before, after in hops]
+    counts = [released_units(before, after) for before, after in hops]
     before, after = hops[int(counts[1] > counts[0])]
     return before, after, f"{before[0]}->{after[0]}"
 
@@ -555,8 +567,8 @@ def run_plan(plan, folder, corner, estimate, options):
     line = calibrate(plan, folder, corner, estimate, options)
     hop = line.hop()
 
-    def walked(walk, period, corrections, phases, part):
-        times, stop = schedule(walk, period, corrections, phases)
+    def walked(walk, period, corrections, phases, part, spare=0):
+        times, stop = schedule(walk, period, corrections, phases, spare)
         return run_deck(Deck(plan, walk, times, stop), Path(folder) / f"{plan.name}_{walk.name}_{part}", corner,
                         osc.step_for(walk.codes, line), options)
 
@@ -568,11 +580,14 @@ def run_plan(plan, folder, corner, estimate, options):
 
     # The straight line misses the fine bank's bow by up to 0.5%, and the periods that hold a hop
     # run up to 1% off, which moved the steps 0.02 to 0.03 of a period a round at tt. The pilot walks
-    # measure every code and segment, and the rest are placed from them. The held hop is the
-    # longest run, so it starts first.
+    # measure every code and segment, and the rest are placed from them. On the binary bank the
+    # period that holds a 16->15 hop ran 8 to 12% long at tt, so the uncorrected pilot fell a
+    # quarter period behind its plan and lost the settled period before a hop placed just after
+    # an edge; each pilot segment therefore gets a spare period. The held hop is the longest run,
+    # so it starts first.
     with ThreadPoolExecutor(max_workers=3) as pool:
         holding = pool.submit(held)
-        pilots = list(pool.map(lambda walk: walked(walk, line.period, None, None, "pilot"),
+        pilots = list(pool.map(lambda walk: walked(walk, line.period, None, None, "pilot", PILOT_SPARE),
                                plan.walks(hop, PILOT_POINTS)))
         found = [(deck, walk_windows(deck.edges, deck.times, deck.walk)) for deck in pilots]
         levels, _ = settled_levels(plan, found, least=1)

@@ -12,6 +12,13 @@ BAND_BITS = 5
 FINE_MAX = 255
 BUFFER = "BUFx2_ASAP7_75t_R"
 LINES = [f"b{i}" for i in range(BAND_BITS)] + [f"f{i}" for i in range(12)]
+# Each band line has the kit buffer of the top level, sized to its cell, so a deck whose band
+# lines switch sees the carry's edges in their real order. BUFx16f is left out because its
+# ports come in another order; these five are VSS VDD A Y.
+LINE_BUFFERS = {"b0": BUFFER, "b1": "BUFx3_ASAP7_75t_R", "b2": "BUFx6f_ASAP7_75t_R",
+                "b3": "BUFx12_ASAP7_75t_R", "b4": "BUFx24_ASAP7_75t_R",
+                **{f"f{i}": BUFFER for i in range(12)}}
+BUFFERS = sorted(set(LINE_BUFFERS.values()))
 NODES = [f"p{k}" for k in range(5)]
 TAPS = [f"t{k}" for k in range(5)]
 
@@ -392,7 +399,7 @@ def bench_deck(codes, windows, header, netlist, save_nodes=("p0",), data="waves.
         if drive == "buffer":
             lines += [f"R{line} {line}_src {line}_in {LINE_DRIVE:g}",
                       f"Cw{line}_in {line}_in 0 {{wire_c}}",
-                      f"X{line} 0 vdd {line}_in {line} {BUFFER}"]
+                      f"X{line} 0 vdd {line}_in {line} {LINE_BUFFERS[line]}"]
         else:
             lines.append(f"R{line} {line}_src {line} {BUFFER_OUTPUT:g}")
         lines.append(f"Cw{line} {line} 0 {{wire_c}}")
@@ -440,7 +447,7 @@ def run_codes(codes, folder, corner="tt", estimate=None, margin=1.6, name="osc",
         line_levels(band, fine)
     estimate = estimate or estimate_for(corner)
     header = spice.corner_header(corner, **options)
-    netlist = spice.netlist_text(["ring", "sampler", "refrx", BUFFER])
+    netlist = spice.netlist_text(["ring", "sampler", "refrx", *BUFFERS])
     windows = windows or schedule(codes, estimate, margin=margin)
     data = f"{name}.txt"
     deck = bench_deck(codes, windows, header, netlist, save_nodes, data,

@@ -208,10 +208,15 @@ def test_settling_garbled_or_short_record_fails():
         codestep.settling(periods[:12], 6)
 
 
-def test_held_hop_is_the_one_releasing_a_band_line():
+def test_held_hop_is_the_one_releasing_the_most_band_units():
+    # 16->15 releases the 16-unit cell, and 15->16 the four cells of 15 units on more lines
     before, after, direction = codestep.held_hop(codestep.Plan("middle", 16, 15), 95)
     assert (before, after, direction) == ((16, 15), (15, 110), "16->15")
-    assert codestep.osc.released(before, after) and "b15" in codestep.osc.released(before, after)
+    assert [line for line in osc.released(before, after) if line.startswith("b")] == ["b4"]
+    assert codestep.released_units(before, after) == 16
+    assert codestep.released_units((15, 240), (16, 145)) == 15
+    assert codestep.held_hop(codestep.Plan("fastest", 0, 0), 95)[2] == "1->0"
+    assert codestep.released_units((0, 240), (1, 145)) == 0
 
 
 def test_hold_schedule_and_judge_on_an_ideal_ring():
@@ -304,6 +309,39 @@ def test_corrections_measure_what_the_ring_ran_beyond_the_plan():
     assert slower[("start", (0, 1))] == pytest.approx(4.5 - 4.5 / 1.1)
 
 
+def test_schedule_spare_adds_settled_periods_at_the_same_phases():
+    walk = fine_walk()
+    times, stop = codestep.schedule(walk, flat_period, spare=1)
+    edges = ring_edges(walk.codes, times, stop, lambda code: flat_period(*code), first=0.0)
+    windows = codestep.walk_windows(edges, np.array(times) - osc.EDGE / 2, walk)
+    for position, window in windows.steps.items():
+        assert window.phase == pytest.approx((walk.changes[position].point + 0.5) / codestep.POINTS, abs=2e-3)
+    indices = [windows.steps[position].index for position in sorted(windows.steps)]
+    assert set(np.diff(indices)) == {2 + codestep.AFTER_CYCLES + codestep.SETTLED_CYCLES}
+    for bad in (-1, 0.5):
+        with pytest.raises(ValueError):
+            codestep.schedule(walk, flat_period, spare=bad)
+
+
+def lagging_ring(walk, times, stop, lag):
+    """Edges of an ideal ring whose period holding each change runs `lag` of a period long."""
+    edges = ring_edges(walk.codes, np.array(times), stop, lambda code: flat_period(*code), first=0.0)
+    for time in times:
+        index = int(np.searchsorted(edges, time, side="right")) - 1
+        edges[index + 1:] += lag * (edges[index + 1] - edges[index])
+    return edges
+
+
+def test_pilot_spare_keeps_a_settled_period_when_the_ring_lags_its_plan():
+    walk = codestep.Plan("fastest", 0, 0).walks(100, range(2))[0]
+    plain, stop = codestep.schedule(walk, flat_period)
+    edges = lagging_ring(walk, plain, stop, 0.1)
+    assert codestep.walk_windows(edges, np.array(plain) - osc.EDGE / 2, walk).short_segments > 0
+    spared, stop = codestep.schedule(walk, flat_period, spare=codestep.PILOT_SPARE)
+    edges = lagging_ring(walk, spared, stop, 0.1)
+    assert codestep.walk_windows(edges, np.array(spared) - osc.EDGE / 2, walk).short_segments == 0
+
+
 def test_schedule_applies_corrections():
     walk = fine_walk()
     plain, _ = codestep.schedule(walk, flat_period)
@@ -371,6 +409,17 @@ def test_rest_phases_split_the_arc_left_by_the_pilot():
             [(0.7 + 0.06) % 1.0, (0.7 + 0.54) % 1.0])
 
 
+def test_rest_phases_fill_the_largest_arc_when_the_pilot_lands_out_of_order():
+    walk = codestep.Plan("fastest", 0, 0).walks(100, range(2))[0]
+    edges = np.arange(40) * PERIOD
+    # point 1 lands just before point 0, so the hole runs from point 0 round to point 1
+    times = [4.92 * PERIOD, 7.3 * PERIOD, 10.88 * PERIOD, 13.7 * PERIOD]
+    phases = codestep.rest_phases(walk, times, edges, range(2))
+    up = [phases["fine", "127->128", point] for point in range(2, 11)]
+    assert up == pytest.approx([(0.92 + k * 0.096) % 1.0 for k in range(1, 10)])
+    assert codestep.largest_gap(up + [0.92, 0.88]) < 0.1
+
+
 def test_rest_phases_without_the_pilot_points_fail():
     walk = codestep.Plan("fastest", 0, 0).walks(100, range(2))[0]
     times = [(4 + k * 3 + 0.5) * PERIOD for k in range(4)]
@@ -434,10 +483,21 @@ def test_deck_loads_every_line_guides_every_change_and_keeps_switching_buffers()
         assert near.size >= 12
         assert np.max(np.diff(near)) <= codestep.DENSE_SPACING * 1.01
     # band 0 and the fine lines that move keep their kit buffer; the other bands are held
-    assert f"Xb0 0 vdd b0_in b0 {osc.BUFFER}" in text
-    assert f"Xf5 0 vdd f5_in f5 {osc.BUFFER}" in text
+    assert "Xb0 0 vdd b0_in b0 BUFx2_ASAP7_75t_R\n" in text
+    assert "Xf5 0 vdd f5_in f5 BUFx2_ASAP7_75t_R\n" in text
     assert f"Xb1 0 vdd" not in text and "Rb1hold b1_in b1 2000" in text
-    assert text.count(f" {osc.BUFFER}\n") == 17 - len(codestep.static_lines(walk.codes))
+    assert sum(text.count(f" {cell}\n") for cell in osc.BUFFERS) == 17 - len(codestep.static_lines(walk.codes))
+
+
+def test_deck_drives_the_switching_band_lines_through_their_sized_buffers():
+    plan = codestep.PLANS[0]
+    walk = plan.walks(120)[1]
+    times = [1e-9 * (index + 1) for index in range(len(walk.codes) - 1)]
+    text = codestep.deck_text(codestep.Deck(plan, walk, times, times[-1] + 1e-9), "* header", "* netlist", 3e-12)
+    # the hop 15<->16 switches every band line
+    for line, cell in [("b0", "BUFx2"), ("b1", "BUFx3"), ("b2", "BUFx6f"), ("b3", "BUFx12"), ("b4", "BUFx24")]:
+        assert f"X{line} 0 vdd {line}_in {line} {cell}_ASAP7_75t_R\n" in text
+        assert f"R{line}hold" not in text
 
 
 def test_static_lines_known_answer():

@@ -1,4 +1,6 @@
 import itertools
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -487,7 +489,8 @@ def test_bench_deck_loads_every_node_with_a_clocked_sampler():
         assert any(line.startswith(f"Ct{k} t{k} 0 ") for line in lines)
     assert not any(line.startswith("Ns") for line in lines)
     assert "Xrefrx ref_in ref vdd 0 refrx" in lines
-    assert sum(line.startswith("X") and line.endswith(osc.BUFFER) for line in lines) == len(osc.LINES)
+    for line in osc.LINES:
+        assert f"X{line} 0 vdd {line}_in {line} {osc.LINE_BUFFERS[line]}" in lines
     tran = next(line for line in lines if line.startswith("tran "))
     assert float(tran.split()[4]) == pytest.approx(3e-12)
     assert "uic" not in tran
@@ -1060,3 +1063,15 @@ def test_bench_deck_guides_every_code_switch(drive):
     for start, _, _ in windows[1:]:
         near = times[(times >= start) & (times <= start + osc.EDGE)]
         assert len(near) >= osc.EDGE / osc.GUIDE_STEP
+
+
+def test_line_buffers_follow_the_top_level_drivers():
+    top = (Path(__file__).resolve().parent.parent / "spice" / "kayra.sp").read_text()
+    drivers = {}
+    for found in re.finditer(r"^X\S+\s+vss\s+vdd\s+(\S+)\s+\S+\s+(\S+)", top, re.M | re.I):
+        if found.group(1) in osc.LINES:
+            drivers[found.group(1)] = found.group(2)
+    assert drivers == osc.LINE_BUFFERS
+    assert osc.LINE_BUFFERS["b4"] == "BUFx24_ASAP7_75t_R" and osc.LINE_BUFFERS["f11"] == "BUFx2_ASAP7_75t_R"
+    assert osc.BUFFERS == sorted(set(drivers.values())) and len(osc.BUFFERS) == 5
+
