@@ -595,3 +595,25 @@ Ring decks stop on the band window's edges
   Newton failed across them at the coarse step.
 - Fix: 1 fF on each of the three window nets. The tt and ss decks then ran through at their own
   step.
+
+Codestep pilot walk loses its settled periods on the binary bank
+----------------------------------------------------------------
+
+- Symptom: the codestep bench stopped in its own code at tt with "middle hop walk: code (15, 240)
+  has 0 settled periods, need 1", after 10 CPU minutes, so no step figure was given (schematic,
+  first run on the binary band bank).
+- Cause: the pilot walks are placed from the calibration's straight line with no corrections and
+  one settled period before each step. On the binary bank the period that holds a 16->15 hop ran
+  409 and 425 ps against 378 ps settled at tt, so the ring fell 0.13 and then 0.26 of a period
+  behind its plan. Both 15->16 hops of the pilot, planned 0.05 and 0.14 of a period after a rising
+  edge, landed in the period before, and the segments at (15, 240) kept no settled period. The
+  pilot's two points also landed in reverse order, which would have squeezed the rest points into
+  0.04 of the cycle.
+- Fix: every pilot segment gets one spare settled period, and the rest points fill the largest
+  arc left between the pilot's landed phases. The held hop is chosen by the band units it
+  releases, so it is 16->15 (the 16-unit cell) rather than 15->16 (four lines of 15 units). The
+  osc and codestep decks now drive each band line through its own kit buffer, as the top level
+  does, so the 15<->16 carry is judged with its real edge order. The bench then ran through at tt
+  (signoff sim, schematic, 20.52 CPU minutes): fine_short_pct 0.104, hop_short_pct 1.622 (middle
+  bands, 15->16) and hop_settle_pct 0.004. Three segments of the middle hop walk's rest still kept
+  no settled period, which the pool of every code absorbed.
