@@ -242,6 +242,12 @@ listed apart here.
      - 39.8
      - 40.7
 
+A last run of the bench as committed (``signoff sim`` at tt, the long runs at the ``short``
+priority, schematic) met every loop row at tt: locked 1, count_errors 0, correction_ok 1,
+agree_pct 7.4, transistor_fine_step_ratio 0.974, transistor_free_offset_pct +0.078 and
+transistor_agree_pct 14.0, in 39.28 CPU minutes (settling run 920 s, transistor run 884 s). ss was
+not run.
+
 The share is 60 CPU minutes for all three corners, 20 a corner, and the bench cannot reach it.
 The settling run alone takes 16.2 to 16.4 minutes a corner on this machine: 90 reference cycles
 of the receiver, samplers and retimer on transistors at a 3 ps step, which the lock row needs
