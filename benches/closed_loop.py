@@ -512,17 +512,22 @@ def divider_delays(waves, vdd, period):
     return {name: max(1, int(round(float(np.mean(values)) * 1e12))) for name, values in found.items()}
 
 
+def delay_edges(period):
+    """REF mid-edges of the delay deck: an odd count of ring periods and a quarter apart."""
+    return readout.START + DELAY_REF_PERIODS * period * np.arange(readout.WARMUP + DELAY_CYCLES + 1)
+
+
 def measure_delays(header, netlist, ring, period, folder):
-    """The read-out slice deck of the read-out bench, at the preset period, with inner nodes saved.
+    """The read-out bench's walk deck at the preset period, with inner nodes saved.
 
     The reference period is an odd count of ring periods and a quarter, so the parity and the
     read-out word change on most reference edges whatever the ring's frequency.
     """
     extra = ("q", "p", "xcounter.r0", "xcounter.r1", "xcounter.r2", "xcounter.r3")
-    deck, saved, stop = readout.slice_deck(header, netlist, ring, period, DELAY_REF_PERIODS * period,
-                                           readout.WARMUP, DELAY_CYCLES, extra_saved=extra)
-    spice.run(deck, folder, "slice", stop_ns=stop * 1e9)
-    waves = spice.read_wrdata(Path(folder) / "slice.txt", saved)
+    deck, saved, stop = readout.walk_deck(header, netlist, ring, period, delay_edges(period), 0.0,
+                                          "divider and flop delays", extra_saved=extra)
+    spice.run(deck, folder, "delays", stop_ns=stop * 1e9)
+    waves = spice.read_wrdata(Path(folder) / "walk.txt", saved)
     return divider_delays(waves, osc.supply_of(header), period)
 
 

@@ -1432,3 +1432,16 @@ def test_run_stepped_fails_when_the_rerun_stops_too(monkeypatch, tmp_path):
     stub_runs(monkeypatch, ["top: transient stopped at 12.0 ns, wanted 40 ns"] * 2)
     with pytest.raises(SimulationError):
         closed_loop.run_stepped(lambda s: (f"step {s}", 1e-9, []), tmp_path, "top", 3.5e-12, 2e-12)
+
+
+def test_delay_deck_steps_reference_a_quarter_past_whole_periods():
+    period = 250e-12
+    edges = closed_loop.delay_edges(period)
+    assert len(edges) == readout.WARMUP + closed_loop.DELAY_CYCLES + 1
+    assert edges[0] == pytest.approx(readout.START)
+    cycles = np.diff(edges) / period
+    assert cycles == pytest.approx(np.full(len(cycles), 7.25))
+    ring = standins.RingShape(rise_ps=40.0, tap_delay_ps=14.0, tap_rise_ps=14.0)
+    deck, saved, stop = readout.walk_deck("* header", "* cells", ring, period, edges, 0.0, "delays",
+                                          extra_saved=("q", "p"))
+    assert "q" in saved and "p" in saved and stop > edges[-1]
