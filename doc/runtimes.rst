@@ -8,11 +8,11 @@ taken from the kernel's figures for its processes and their ngspice children. ng
 Whole top
 ---------
 
-The whole transistor top holds 1064 devices: the ring (245), the counter and read-out register
-(322), five samplers (150), the retimer (42), the divider (35), the output buffer (8), the receiver
-(4) and 43 kit buffers on the code lines (258, six transistors each). The count was taken from the
-flattened netlists of ``spice/`` and the kit's cell netlist. The ring also holds 435 capacitors and
-215 plate-holding resistors.
+The whole transistor top holds 1072 devices: the ring with its five binary band cells and their
+windows (205), the counter and read-out register (322), five samplers (150), the three-flop
+retimer (60), the divider (35), the output buffer (8), the receiver (4) and 17 kit buffers on the
+code lines (288, the band drivers sized to their cells). The count was taken from the flattened
+netlists of ``spice/`` and the kit's cell netlist.
 
 At 20 to 30 us of CPU a BSIM-CMG device-step on a quiet machine, settling from a phase error and
 then a command-word step at the 10 MHz setting would take the whole top past 30 minutes a corner,
@@ -77,7 +77,7 @@ schematic tables). The whole CI run is in the last section.
      - tt
      - 2.6
      - 25 with power and droop
-   * - ``model (table decks 4.3, noise decks 1.6, cycle model 8.0 at tt), before the cuts
+   * - ``model`` (table decks 4.3, noise decks 1.6, cycle model 8.0 at tt), before the cuts
        below 19.86 and 22.29
      - tt, ss
      - 13.90, 14.52
