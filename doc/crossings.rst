@@ -8,6 +8,9 @@ themselves give the capacitors the spread that slows each one further (``cap_sca
 0.85 at ff), so the crossings turn it round: 0.85 at ss and 1.15 at ff. Every figure below is
 schematic.
 
+These runs were made before the band bank became five binary cells and the retimer gained its
+third flop, and have not been repeated on the present design.
+
 Commands
 --------
 

@@ -6,6 +6,13 @@ parameter ``wire_c`` (0.15 fF in each corner of the configuration). The study re
 transistor rows with it doubled to 0.3 fF and sets the figures side by side. Every figure below is
 schematic.
 
+The runs below were made before the band bank became five binary cells and the retimer gained its
+third flop, and have not been repeated on the present design. On the present design two benches
+were run with the wires doubled (``signoff sim`` outside CI, schematic): the osc bench at ss and
+105 C put the fastest code at 6.33 GHz (5.35 GHz planned, 5.0 GHz in the specification) with the
+least band overlap at 41.6% and the fine carries at 0.969 to 1.044 mean steps, and the read-out
+bench at ss gave no count error, a regeneration constant of 3.414 ps and an MTBF of 6.7e14 years.
+
 Commands
 --------
 
