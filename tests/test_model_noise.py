@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -245,3 +247,48 @@ def test_bias_points_past_the_rails_are_held_a_margin_inside():
     phases, v_in, v_out = noise.bias_points(t, -p_out + VDD, p_out, VDD, 0.0, PERIOD)
     assert v_out.max() == pytest.approx(VDD - noise.RAIL_MARGIN) and v_out.min() == pytest.approx(noise.RAIL_MARGIN)
     assert v_in.max() == pytest.approx(VDD - noise.RAIL_MARGIN) and v_in.min() == pytest.approx(noise.RAIL_MARGIN)
+
+
+def fake_stage_runs(monkeypatch, failures):
+    """spice.run that fails with each message of `failures` in turn, then writes a W + K/f spectrum."""
+    decks, failures = [], list(failures)
+
+    def run(deck, folder, name="deck", **_):
+        decks.append(deck)
+        if failures:
+            raise spice.SimulationError(failures.pop(0))
+        freqs = np.logspace(3, 10, 36)
+        psd = np.sqrt(1e-24 + 1e-18 / freqs)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        Path(folder, "noise.txt").write_text("".join(f"{f:.6e} {p:.6e}\n" for f, p in zip(freqs, psd)))
+        return ""
+
+    monkeypatch.setattr(spice, "run", run)
+    return decks
+
+
+def held_level(deck):
+    return float(next(line for line in deck.splitlines() if line.startswith("Vhold")).split()[-1])
+
+
+@pytest.mark.parametrize("v_out, moved", [(0.30, 0.302), (0.45, 0.448)])
+def test_stage_noise_moves_a_failed_bias_point_toward_mid_supply(monkeypatch, tmp_path, v_out, moved):
+    decks = fake_stage_runs(monkeypatch, ["noise: Error: The operating point could not be simulated successfully."])
+    white, flicker, held = noise.stage_noise((16, 128), 0.6, v_out, "* header", "* cells", tmp_path, 0.735)
+    assert [held_level(deck) for deck in decks] == pytest.approx([v_out, moved])
+    assert held == pytest.approx(moved)
+    assert white == pytest.approx(1e-24, rel=0.05) and flicker == pytest.approx(1e-18, rel=0.2)
+
+
+def test_stage_noise_keeps_a_bias_point_that_converges(monkeypatch, tmp_path):
+    decks = fake_stage_runs(monkeypatch, [])
+    *_, held = noise.stage_noise((16, 128), 0.6, 0.30, "* header", "* cells", tmp_path, 0.735)
+    assert len(decks) == 1 and held == 0.30
+
+
+@pytest.mark.parametrize("failures", [["noise: transient stopped at 1 ns"],
+                                      ["operating point failed", "operating point failed"]])
+def test_stage_noise_fails_on_other_errors_and_a_second_failure(monkeypatch, tmp_path, failures):
+    fake_stage_runs(monkeypatch, failures)
+    with pytest.raises(spice.SimulationError):
+        noise.stage_noise((16, 128), 0.6, 0.30, "* header", "* cells", tmp_path, 0.735)

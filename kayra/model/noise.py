@@ -18,6 +18,7 @@ ISF_STEPS_PER_PERIOD = 80
 GLITCH = 0.15                 # of a period, the closest two true edges of p0 can come
 BIAS_POINTS = 10
 RAIL_MARGIN = 1e-3            # V, between a bias point and either rail
+BIAS_NUDGE = 2e-3             # V toward mid-supply, for a bias point whose operating point fails
 NOISE_SWEEP = (1e3, 1e10, 5)  # Hz from, to, points a decade
 WHITE_FIT = (10e6, 1e9)
 FLICKER_FIT = (1e3, 1e5)
@@ -155,6 +156,23 @@ def stage_noise_deck(code, v_in, v_out, header, netlist, data="noise.txt"):
     lines += [".control", f"noise v(sense) Vin dec {points} {start:g} {stop:g}", "setplot noise1",
               f"wrdata {data} onoise_spectrum", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def stage_noise(code, v_in, v_out, header, netlist, folder, vdd):
+    """White and flicker levels at one bias point, and the output level the deck held.
+
+    The windowed band switches leave a few bias points at ff whose operating point fails in every
+    stepping method (NaN at every node), while a point 2 mV nearer mid-supply converges. Such a
+    point runs once more there, so the noise is taken 2 mV from the waveform's level.
+    """
+    try:
+        spice.run(stage_noise_deck(code, v_in, v_out, header, netlist), folder, "noise")
+    except spice.SimulationError as exc:
+        if "operating point" not in str(exc):
+            raise
+        v_out = v_out + math.copysign(BIAS_NUDGE, vdd / 2 - v_out)
+        spice.run(stage_noise_deck(code, v_in, v_out, header, netlist), folder, "noise_nudged")
+    return (*white_and_flicker(*read_spectrum(Path(folder) / "noise.txt")), v_out)
 
 
 def read_spectrum(path):
@@ -354,9 +372,7 @@ def measure_sources(code, period_estimate, folder, header=None, netlist=None):
     bias_phase, v_in, v_out = bias_points(waves["time"], waves["p4"], waves["p0"], vdd, clean, period)
     white, flicker = [], []
     for index, (a, b) in enumerate(zip(v_in, v_out)):
-        where = folder / f"bias{index}"
-        spice.run(stage_noise_deck(code, a, b, header, netlist), where, "noise")
-        w, k = white_and_flicker(*read_spectrum(where / "noise.txt"))
+        w, k, v_out[index] = stage_noise(code, a, b, header, netlist, folder / f"bias{index}", vdd)
         white.append(w)
         flicker.append(k)
     h_grid, white_grid, flicker_grid = on_grid(phases, delays, bias_phase, np.array(white), np.array(flicker))
