@@ -658,3 +658,16 @@ Codestep pilot walk loses its settled periods on the binary bank
   (signoff sim, schematic, 20.52 CPU minutes): fine_short_pct 0.104, hop_short_pct 1.622 (middle
   bands, 15->16) and hop_settle_pct 0.004. Three segments of the middle hop walk's rest still kept
   no settled period, which the pool of every code absorbed.
+
+Ring noise deck without an operating point at ff
+------------------------------------------------
+
+- Symptom: in the whole CI run of commit d59b7fc the model bench stopped at ff in the sixth ring
+  noise deck (stage 0 held at p4 = 0.657 V, p0 = 0.358 V, band 14, fine 146): every stepping
+  method failed and every node read NaN, so no model row had a figure at ff.
+- Cause: with the windowed band switches the held stage's window nets and switch gates sit near
+  their thresholds at that bias point, and Newton found no operating point there. A hold 2 mV
+  higher converged at once (a deck run by hand).
+- Fix: a bias point whose operating point fails runs once more 2 mV nearer mid-supply, and the
+  noise record keeps the level that was held. ``signoff sim`` of the model bench at ff then ran
+  through and met every row but bandwidth_high (11.1 to 25.9 MHz).

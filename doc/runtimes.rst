@@ -593,10 +593,11 @@ read the ring slow by about that much: at FCW 16 (a 71st) the offset was 0.080%,
 Whole CI run
 ------------
 
-One ``.ci/run`` of commit f6295a1 in a clean clone with an empty HOME on this 8-core machine took
-3611 s (60.2 minutes), 11 s past the 60 minutes it must stay within: set-up and tests about 70 s,
-the specification rows 3395 s and the two faults 137 s. Each bench's CPU minutes, as it printed
-them (schematic runs, the model rows from the model):
+One ``.ci/run`` of commit d59b7fc in a clean clone with an empty HOME on this 8-core machine took
+3670 s: set-up and tests about 90 s, the specification rows 3425 s and the two faults 125 s. It
+ended SIGNOFF FAIL, because the model bench stopped at ff in a ring noise deck whose operating
+point failed and the transistor agreement missed at ss (21.6%). Each bench's CPU minutes, as it
+printed them (schematic runs, the model rows from the model):
 
 .. list-table::
    :header-rows: 1
@@ -607,45 +608,55 @@ them (schematic runs, the model rows from the model):
      - ff
      - Share in the plan, all corners
    * - ``loop``
-     - 49.7
-     - 49.6
-     - 52.1
-     - 110
-   * - ``readout``
-     - 53.9
-     - 56.6
-     - 61.1
+     - 39.5
+     - 38.9
+     - 42.4
      - 60
+   * - ``readout``
+     - 26.6
+     - 27.3
+     - 27.9
+     - 40
    * - ``model``
-     - 22.1
-     - 23.3
-     - 23.8
-     - 45
+     - 12.7
+     - 13.1
+     - stopped
+     - 28
+   * - ``osc`` (0 and 105 C)
+     - 5.3, 6.8
+     - 5.8, 7.1
+     - 5.2, 6.7
+     - 22
+   * - ``codestep``
+     - 24.4
+     - 26.3
+     - 25.6
+     - 18
    * - ``droop``
-     - 3.0
-     - 4.4
-     - 2.7
-     - 25 with power and mismatch
+     - 3.6
+     - 4.8
+     - 2.9
+     - 8 with power and mismatch
    * - ``mismatch``
-     - 2.8
+     - 3.5
      -
      -
-     - 25 with power and droop
+     - 8 with power and droop
    * - ``logic``
-     - 2.6
+     - 2.2
      -
      -
-     - 15 with the flow
+     - 10 with the flow
 
-The benches used 407.6 CPU minutes, 51 minutes of the eight cores, so the run is bound by CPU
-rather than by the order of the slots: with the short decks ahead of the long runs the droop and
-mismatch benches ended within five minutes and the model bench before the loop's long runs, but
-the specification rows took as long as in the run before, 56.6 minutes. The read-out walk, whose
-slices of about ten minutes started last, ended the run. The read-out bench alone is 2.8 times
-its share and the loop bench 1.4 times, and the osc and codestep benches would add about 108 CPU
-minutes more, so the plan's shares cannot all hold in one 60-minute run of this design. This
-stands in ``signoff/pending`` as cpu_shares. After this run the walk's slices were halved in
-length (55 ns of simulated time, seven at 2.5 GHz and two at 5.0 GHz), so that the last ones end
-closer together; ``signoff sim signoff/kayra.toml readout --corner tt`` with them, beside the
-wire-load runs, gave the same 300 cycles with no error and a worst phase error of 0.074 UI, at
-59.5 CPU minutes, about 370 s a slice. The whole CI run was not repeated with them.
+With the model bench at ff (12.8 CPU minutes in a ``signoff sim`` run of the mended tree outside
+CI) and the faults' reruns of the logic and mismatch benches (about 6), the benches and faults
+come to about 370 CPU minutes against the 200 of the plan. The run is bound by CPU: 370 CPU
+minutes on 8 cores is 46 minutes, and the read-out and loop benches, whose commands started after
+the first eight, ended it. On a machine of 2 cores the same work would take about three hours,
+past CI's limit of 120 minutes, which stands in ``signoff/pending`` as cpu_shares. The code-step
+bench grew with its 30 ns held hops and the spare settling periods of its pilot walks on the
+binary bank; the loop bench's settling run (about 16 CPU minutes, 90 reference cycles) and its
+transistor run at 2 ps (about 15) hold it near 40 a corner.
+
+The former whole CI run, of commit f6295a1 on the ring with 31 unit band cells and the two-flop
+retimer, took 3611 s with 407.6 CPU minutes of benches, without the osc and code-step benches.

@@ -26,54 +26,59 @@ analog blocks are hand-written ngspice subcircuits, and the loop logic is System
 
 ## Results
 
-Each figure comes from the whole CI run of commit f6295a1 (`.ci/run` in a clean clone with an
-empty HOME, `signoff run` on `signoff/kayra.toml`, 60.2 minutes, SIGNOFF OPEN with every failing
-item in `signoff/pending`) unless the row names another run. The transistor rows are schematic
-runs; the model rows come from the phase-domain model on oscillator tables and noise that the
-model bench measures on the schematic at the same corner. Every row not met, and every part not
-built, stands in `signoff/pending` with its reason, and the attempts on unmet rows are in
-`doc/attempts.rst`.
+Each figure comes from the whole CI run of commit d59b7fc (`.ci/run` in a clean clone with an
+empty HOME on 8 cores, `signoff run` on `signoff/kayra.toml`, 3670 s) unless the row names another
+run. That run ended SIGNOFF FAIL, because the model bench stopped in a ring noise deck at ff and
+the transistor agreement missed at ss; the noise deck was mended after it (a bias point whose
+operating point fails runs once more 2 mV nearer mid-supply) and the agreement row stands in
+`signoff/pending`. The transistor rows are schematic runs; the model rows come from the
+phase-domain model on oscillator tables and noise that the model bench measures on the schematic
+at the same corner. Every row not met, and every part not built, stands in `signoff/pending` with
+its reason, and the attempts on unmet rows are in `doc/attempts.rst`.
 
-| Row | Limit | tt | ss | ff | Run that made it |
+| Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| lock_tt, lock_corners (schematic) | at least 1 | 1 | 1 | 1 | `loop` bench, settling run: behavioural ring and dividers fitted at the corner, receiver, samplers and retimer on transistors, RTL in d_cosim |
-| count_errors (schematic) | at most 0 | 0 of 11 | 0 of 11 | 0 of 11 | `loop` bench: eleven reference cycles of the whole transistor top started in lock |
-| correction_sign (schematic) | at least 1 | 1 | 1 | 1 | the same run, error measured on the waveform |
-| model_agreement | at most 20% | 7.7% | 7.1% | 7.7% | `loop` bench, settling run against the bit-true model from the same start |
-| readout_errors (schematic) | at most 0 | 0 of 300 | 0 of 300 | 0 of 300 | `readout` bench, REF at every 2 ps point of one ring period at 2.5 and 5.0 GHz |
-| droop_stretch (schematic) | at least 3% | 6.15% | 7.41% | 5.50% | `droop` bench, whole top at the slowest, middle and fastest codes, supply down 35 mV in 50 ps; least of the three |
-| phase_dnl (schematic) | at most 0.5 LSB | 0.357 | | | `mismatch` bench, ten seeds of 15 mV delvtrand on the samplers and the ring |
-| range_low (schematic) | at most 2.5 GHz | 1.526, 1.408 | 1.002, 0.929 | 2.300, 2.112 | `osc` bench outside the configuration, at 0 and 105 C; pending for CPU time |
-| range_high (schematic) | at least 5.0 GHz | 8.078, 7.234 | 6.488, 5.816 | 9.696, 8.692 | the same |
-| band_overlap (schematic) | at least 30% | 54.5, 54.3 | 55.3, 55.0 | 52.8, 52.8 | the same |
-| fine_step_short, band_hop_short (schematic) | at most 3% | 0.137, 0.626 | 0.122, 0.442 | 0.157, 0.546 | `codestep` bench outside the configuration, worst of eleven points, both band sets; pending for CPU time |
-| bandwidth_low, bandwidth_high (model) | 2 to 6 MHz | 8.46 to 16.91 | 3.72 to 7.12 | 10.47 to 29.70 | `model` bench, FCW 10 to 20, quantiser gain at the in-lock wander; bandwidth_high unmet |
-| phase_margin (model) | at least 50 deg | 63.7 | 70.4 | 54.8 | the same |
-| lock_time (model) | at most 15 us | 6.18 | 6.53 | 6.09 | the same, FCW 10 to 20 at 0 and 105 C |
-| ramp_phase, ramp_lock_loss (model) | 0.5 UI, 0 | 0.019, 0 | 0.123, 0 | 0.101, 0 | the same |
-| hop_ramp_phase, hop_ramp_lock_loss, hop_ramp_hops (model) | 0.5 UI, 0, at least 1 | 0.087, 0, 2 | 0.133, 0, 1 | 0.058, 0, 3 | the same, at the command word nearest 10, 15 and 20 where a band locks a tenth from the end of its fine range |
-| adaptive_makeup (model) | at most 10% | 0.01 | 0.01 | 0.00 | the same, droops of 10, 20 and 35 mV |
-| jitter (model, estimate) | at most 5 ps | | 2.32 | | the same, 4.0 GHz, 10 kHz to 100 MHz |
-| reference_spur (model, stretch) | at most -35 dBc | -115.5 | -109.0 | -127.0 | the same |
-| logic_failures, logic_cases, reset_unknowns | 0, at least 10, 0 | 0, 27, 0 | | | `logic` bench (cocotb on Icarus, RTL closed around the model's plant and compared with its Python copy every edge) |
+| range_low, at 0 and 105 C (schematic) | at most 2.5 GHz | 1.519, 1.401 | 0.998, 0.926 | 2.286, 2.098 | `osc`, every band at fine 0 and 255 |
+| range_high, at 0 and 105 C (schematic) | at least 5.0 GHz | 9.370, 8.346 | 7.677, 6.838 | 11.001, 9.824 | `osc` |
+| band_overlap, at 0 and 105 C (schematic) | at least 30% | 48.9, 48.7 | 50.5, 50.4 | 46.2, 46.1 | `osc` |
+| droop_stretch (schematic) | at least 3% | 6.54 | 7.26 | 5.15 | `droop`, whole top, 35 mV in 50 ps, least of three codes |
+| fine_step_short (schematic) | at most 3% | 0.104 | 0.114 | 0.070 | `codestep`, worst of eleven points, both band sets |
+| band_hop_short (schematic) | at most 3% | 1.622 | 1.412 | 1.406 | `codestep`, hop 15 to 16 with its re-centre the worst |
+| hop_settle, own row (schematic) | at most 0.1% | 0.0040 | 0.0016 | 0.0044 | `codestep`, one hop of each band set held for 30 ns |
+| phase_dnl (schematic) | at most 0.5 LSB | 0.341 | | | `mismatch`, ten seeds of 15 mV delvtrand |
+| readout_errors (schematic) | at most 0 | 0 | 0 | 0 | `readout`, REF walked near every phase where the count can change, ring stand-in |
+| retimer_mtbf, own row (schematic) | at least 1e4 years | 7.7e51 | 5.4e25 | 1.5e71 | `readout`, three flops at 5.0 GHz |
+| lock_tt, lock_corners (schematic) | at least 1 | 1 | 1 | 1 | `loop`, settling run (behavioural ring and dividers fitted at the corner, the rest on transistors, RTL in d_cosim) |
+| count_errors (schematic) | at most 0 | 0 | 0 | 0 | `loop`, eleven cycles of the whole transistor top started in lock |
+| correction_sign (schematic) | at least 1 | 1 | 1 | 1 | `loop`, the same run, error measured on the waveform |
+| model_agreement (model against schematic) | at most 20% | 7.1 | 7.1 | 7.1 | `loop`, settling run against the bit-true model |
+| transistor_agreement, own row (model against schematic) | at most 20% | 14.8 | 21.6 | 7.4 | `loop`, whole transistor top against the model from the same start; unmet at ss |
+| transistor_fine_step, own row (schematic) | 0.8 to 1.25 | 0.967 | 0.912 | 1.029 | `loop`, fine step on the whole top against the tuning |
+| transistor_free_offset, own row (schematic) | within 0.1% | 0.078 | 0.092 | 0.083 | `loop`, free-running frequency at the preset code |
+| bandwidth_low, bandwidth_high (model) | 2 to 6 MHz | 8.30 to 14.78 | 3.68 to 6.41 | | `model`, FCW 10 to 20; bandwidth_high unmet |
+| phase_margin (model) | at least 50 deg | 65.1 | 70.4 | | `model` |
+| lock_time (model) | at most 15 us | 6.44 | 6.51 | | `model`, FCW 10 to 20 at 0 and 105 C |
+| ramp_phase, ramp_lock_loss (model) | 0.5 UI, 0 | 0.024, 0 | 0.050, 0 | | `model` |
+| hop_ramp_phase, hop_ramp_lock_loss, hop_ramp_hops (model) | 0.5 UI, 0, at least 1 | 0.090, 0, 3 | 0.106, 0, 1 | | `model` |
+| adaptive_makeup (model) | at most 10% | 0.00 | 0.01 | | `model`, droops of 10, 20 and 35 mV |
+| jitter (model, estimate) | at most 5 ps | | 2.39 | | `model`, 4.0 GHz, 10 kHz to 100 MHz |
+| reference_spur (model, stretch) | at most -35 dBc | -113.3 | -110.3 | | `model` |
+| logic_failures, logic_cases, reset_unknowns | 0, at least 10, 0 | 0, 27, 0 | | | `logic`, cocotb on Icarus around the model's plant |
 
-The jitter figure is an estimate from simulated sensitivities and device noise: ngspice has no
-periodic noise analysis and its devices are silent in transient. In lock the normal loop gains
-are scaled by 5/16, since the quantiser acts bang-bang there; the bandwidth stays above 6 MHz (see
-the attempts on unmet rows).
+The model rows at ff are missing from that run. `signoff sim signoff/kayra.toml model --corner ff`
+on the mended tree (outside CI) is recorded in `doc/runtimes.rst`. The jitter figure is an estimate
+from simulated sensitivities and device noise: ngspice has no periodic noise analysis and its
+devices are silent in transient. In lock the normal loop gains are scaled by 5/16, since the
+quantiser acts bang-bang there, and the bandwidth stays above 6 MHz at tt (see the attempts on
+unmet rows).
 
-The ring's long devices are two stacked 20 nm gates, and every bank cell is n copies of one unit
-whose capacitor, switch, plate wire and holding resistor scale together. The osc bench, run
-outside the configuration at every corner and both temperature ends (schematic), puts the carry
-steps of the fine code at 0.959 to 1.086 mean steps at 105 C. The crossings of the corners
-(`doc/crossings.rst`) met every row of the droop, mismatch and read-out benches. With the wire
-loads doubled (`doc/wireload.rst`) every row of the configuration holds, but the fastest code at
-ss and 105 C falls to 4.771 GHz, under range_high, and the retimer's MTBF at 5.0 GHz at ss falls
-to 0.89 years.
-
-The retimer's regeneration constant, measured by the read-out bench in the CI run (schematic), is
-2.007 ps at tt, 2.797 ps at ss and 1.624 ps at ff, which gives an MTBF of 1.95e6 years at 5.0 GHz
-at ss.
+The band bank is five binary cells of 1, 2, 4, 8 and 16 units, each one plate net, and each band
+switch takes its line through a gate that opens only while its stage's node is low, so a cell
+engages with its plate at 0 V and is released with no charge. The band drivers are kit buffers
+sized to their cells. The retimer has three flops (m0 = 2). The fine carries measured 0.939 to
+1.024 mean steps at 105 C and the band steps 0.613 to 1.183 mean band steps (`osc` bench, same CI
+run, schematic). The wire-load and crossing studies in `doc/wireload.rst` and `doc/crossings.rst`
+predate these changes and were not repeated.
 
 ![Ring tuning at tt](doc/img/ring_tuning_tt.png) ![Lock at tt](doc/img/lock_tt.png)
 
