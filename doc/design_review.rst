@@ -346,7 +346,9 @@ the model (R18 to R23, R27) are taken with the logic and model repairs and stand
      - serious
      - Five binary band cells of 1, 2, 4, 8 and 16 units, each one plate net.
      - Rows range_low, range_high and band_overlap of the ``osc`` bench at every corner and both
-       temperature ends, in the configuration; ``make wireload`` with the wires doubled.
+       temperature ends, in the configuration (fastest code 6.838 GHz at ss, 105 C in the CI run of
+       commit d59b7fc); with the wires doubled a single run gave 6.33 GHz there, and ``make
+       wireload`` was not rerun on the binary bank.
    * - R17
      - The retimer's MTBF at ss, 105 C, 5.0 GHz fell to 0.89 years with doubled wires.
      - serious
@@ -410,7 +412,9 @@ the model (R18 to R23, R27) are taken with the logic and model repairs and stand
      - serious
      - Slots from the process's CPU affinity, every computing worker in a slot, the measured
        cuts, and 200 CPU minutes for every bench and fault.
-     - The CPU minutes of each bench in the run-time notes, and the CI time.
+     - The CPU minutes of each bench in the run-time notes, and the CI time. Slots and workers
+       are done and tested; the CI run of commit d59b7fc still took about 370 CPU minutes, so
+       cpu_shares stays in ``signoff/pending``.
    * - R27
      - A 20 mV droop stretches the period 4 to 6% less than a linear sensitivity says.
      - moderate
@@ -482,7 +486,8 @@ control and calibration (R31 to R34, R37, R38) are taken with the logic and mode
      - The CPU table had no margin and did not price its faults.
      - serious
      - Faults priced by the benches they rerun, each share from a measured short deck.
-     - The CPU minutes of each bench and fault in the run-time notes.
+     - The CPU minutes of each bench and fault in the run-time notes; the shares are not met
+       (cpu_shares in ``signoff/pending``).
    * - R36
      - On the hop 15 to 16 the band bank can pass through band 0 if the four small cells release
        first.
