@@ -55,18 +55,18 @@ its reason, and the attempts on unmet rows are in `doc/attempts.rst`.
 | transistor_agreement, own row (model against schematic) | at most 20% | 14.8 | 21.6 | 7.4 | `loop`, whole transistor top against the model from the same start; unmet at ss |
 | transistor_fine_step, own row (schematic) | 0.8 to 1.25 | 0.967 | 0.912 | 1.029 | `loop`, fine step on the whole top against the tuning |
 | transistor_free_offset, own row (schematic) | within 0.1% | 0.078 | 0.092 | 0.083 | `loop`, free-running frequency at the preset code |
-| bandwidth_low, bandwidth_high (model) | 2 to 6 MHz | 8.30 to 14.78 | 3.68 to 6.41 | | `model`, FCW 10 to 20; bandwidth_high unmet |
-| phase_margin (model) | at least 50 deg | 65.1 | 70.4 | | `model` |
-| lock_time (model) | at most 15 us | 6.44 | 6.51 | | `model`, FCW 10 to 20 at 0 and 105 C |
-| ramp_phase, ramp_lock_loss (model) | 0.5 UI, 0 | 0.024, 0 | 0.050, 0 | | `model` |
-| hop_ramp_phase, hop_ramp_lock_loss, hop_ramp_hops (model) | 0.5 UI, 0, at least 1 | 0.090, 0, 3 | 0.106, 0, 1 | | `model` |
-| adaptive_makeup (model) | at most 10% | 0.00 | 0.01 | | `model`, droops of 10, 20 and 35 mV |
+| bandwidth_low, bandwidth_high (model) | 2 to 6 MHz | 8.30 to 14.78 | 3.68 to 6.41 | 11.13 to 25.88 | `model`, FCW 10 to 20; bandwidth_high unmet |
+| phase_margin (model) | at least 50 deg | 65.1 | 70.4 | 57.7 | `model` |
+| lock_time (model) | at most 15 us | 6.44 | 6.51 | 6.09 | `model`, FCW 10 to 20 at 0 and 105 C |
+| ramp_phase, ramp_lock_loss (model) | 0.5 UI, 0 | 0.024, 0 | 0.050, 0 | 0.075, 0 | `model` |
+| hop_ramp_phase, hop_ramp_lock_loss, hop_ramp_hops (model) | 0.5 UI, 0, at least 1 | 0.090, 0, 3 | 0.106, 0, 1 | 0.061, 0, 3 | `model` |
+| adaptive_makeup (model) | at most 10% | 0.00 | 0.01 | 0.25 | `model`, droops of 10, 20 and 35 mV |
 | jitter (model, estimate) | at most 5 ps | | 2.39 | | `model`, 4.0 GHz, 10 kHz to 100 MHz |
-| reference_spur (model, stretch) | at most -35 dBc | -113.3 | -110.3 | | `model` |
+| reference_spur (model, stretch) | at most -35 dBc | -113.3 | -110.3 | -125.6 | `model` |
 | logic_failures, logic_cases, reset_unknowns | 0, at least 10, 0 | 0, 27, 0 | | | `logic`, cocotb on Icarus around the model's plant |
 
-The model rows at ff are missing from that run. `signoff sim signoff/kayra.toml model --corner ff`
-on the mended tree (outside CI) is recorded in `doc/runtimes.rst`. The jitter figure is an estimate
+The model rows at ff come from the next whole CI run, of commit 8a8458b with the mended noise
+deck, whose other figures repeated those above. The jitter figure is an estimate
 from simulated sensitivities and device noise: ngspice has no periodic noise analysis and its
 devices are silent in transient. In lock the normal loop gains are scaled by 5/16, since the
 quantiser acts bang-bang there, and the bandwidth stays above 6 MHz at tt (see the attempts on
