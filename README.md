@@ -66,7 +66,7 @@ its reason, and the attempts on unmet rows are in `doc/attempts.rst`.
 | logic_failures, logic_cases, reset_unknowns | 0, at least 10, 0 | 0, 27, 0 | | | `logic`, cocotb on Icarus around the model's plant |
 
 The model rows at ff come from the next whole CI run, of commit 8a8458b with the mended noise
-deck, whose other figures repeated those above. The jitter figure is an estimate
+deck, whose loop and model figures at tt and ss repeated those above. The jitter figure is an estimate
 from simulated sensitivities and device noise: ngspice has no periodic noise analysis and its
 devices are silent in transient. In lock the normal loop gains are scaled by 5/16, since the
 quantiser acts bang-bang there, and the bandwidth stays above 6 MHz at tt (see the attempts on
