@@ -660,3 +660,8 @@ transistor run at 2 ps (about 15) hold it near 40 a corner.
 
 The former whole CI run, of commit f6295a1 on the ring with 31 unit band cells and the two-flop
 retimer, took 3611 s with 407.6 CPU minutes of benches, without the osc and code-step benches.
+
+The next whole run, of commit 8a8458b with the mended noise deck, took 3870 s on the same machine
+and ended SIGNOFF OPEN with exit 0. Its bench CPU minutes were within a few percent of the table
+above (loop 38.7 and 38.2 at tt and ss, read-out 25.2, 27.5 and 28.3, model 12.8, 13.8 and 13.7,
+code-step 20.8, 21.6 and 24.3), with the faults at 128 s.
