@@ -44,6 +44,26 @@ def reference_edges(time, ref, supply):
             measure.crossings(time, difference, 0.0, "fall"))
 
 
+def held_high(time, ref, supply):
+    """REF edges of a record in which REF was held high: one rise at the record's start.
+
+    REF at or below mid-swing of the supply anywhere in the record raises, because the periods
+    would then not all share one REF state.
+    """
+    time = np.asarray(time, dtype=float)
+    ref = np.asarray(ref, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    if not (time.size >= 2 and ref.shape == time.shape and supply.shape == time.shape):
+        raise ValueError(f"time, REF and supply need one sample each, at least two: "
+                         f"{time.size}, {ref.size}, {supply.size}")
+    if not (np.all(np.isfinite(ref)) and np.all(np.isfinite(supply))):
+        raise ValueError("non-finite REF or supply sample")
+    low = np.flatnonzero(ref <= 0.5 * supply)
+    if low.size:
+        raise spice.SimulationError(f"REF held high fell to mid-swing at {time[low[0]] * 1e9:.4f} ns")
+    return np.array([time[0]]), np.array([])
+
+
 def high_fraction(begin, end, ref_rises, ref_falls):
     """Share of [begin, end] during which REF is high. REF is low before its first edge if that rises."""
     rises = measure.edge_times(ref_rises, "REF rises")

@@ -161,23 +161,111 @@ def test_least_keeps_a_negative_stretch():
 
 # BENCH TIMING
 
-def test_fast_ring_keeps_drop_and_settled_periods_in_one_ref_high_phase():
-    period = 130 * PS
+def test_held_ref_puts_the_drop_after_start_up_and_one_settled_period():
+    period = 700 * PS
+    longest = bench.LATE * period + bench.SLACK
     plan = bench.plan_for(period)
-    assert plan.one_phase
+    assert plan.ref_held and plan.one_phase
+    assert plan.drop == pytest.approx(bench.HELD_FIRST_RISE + 3 * longest, rel=1e-12)
+    assert plan.first_rise > plan.ref_rise + 2 * bench.standins.REF_EDGE
+    assert plan.stop - plan.drop >= bench.DROP_EDGE + 2 * 1.1 * period
+    assert plan.max_step == bench.MAX_STEP
+
+
+def test_held_ref_steps_a_fast_ring_at_a_sixtieth_of_its_period():
+    assert bench.plan_for(100 * PS).max_step == pytest.approx(100 * PS / 60, rel=1e-9)
+
+
+def test_running_ref_keeps_a_fast_ring_in_one_ref_high_phase():
+    period = 130 * PS
+    plan = bench.plan_for(period, bench.FORMER)
+    assert plan.one_phase and not plan.ref_held
     assert plan.drop - plan.ref_rise >= osc.EDGE_GUARD + 2 * period
     assert plan.stop - plan.drop >= 2 * 1.1 * period
     assert plan.stop <= plan.ref_rise + osc.REF_PERIOD / 2
     assert plan.max_step == pytest.approx(period / 60, rel=1e-9)
 
 
-def test_slow_ring_gets_a_ref_edge_among_its_settled_periods():
+def test_running_ref_gives_a_slow_ring_a_ref_edge_among_its_settled_periods():
     period = 700 * PS
-    plan = bench.plan_for(period)
+    plan = bench.plan_for(period, bench.FORMER)
     assert not plan.one_phase
     assert bench.FIRST_RISE + 2 * period < plan.ref_rise < plan.drop - period
     assert plan.stop - plan.drop >= 2 * 1.1 * period
-    assert plan.max_step == bench.MAX_STEP
+    assert plan.max_step == bench.FALLBACK_STEP
+
+
+def test_held_ref_is_shorter_than_running_ref():
+    for period in (100 * PS, 400 * PS, 1100 * PS):
+        assert bench.plan_for(period).stop < bench.plan_for(period, bench.FORMER).stop
+
+
+# START AND LINES
+
+def test_start_levels_put_off_plates_at_their_node_and_on_plates_at_ground():
+    start = bench.start_levels((16, 128))          # band line b4 and fine lines f5..f8 on
+    assert [start[f"xtop.p{k}"] for k in range(5)] == [0, 1, 0, 1, 0]
+    assert start["xtop.xring.x1.xb0.plate"] == 1
+    assert start["xtop.xring.x1.xb4.plate"] == 0
+    assert start["xtop.xring.x2.xb0.plate"] == 0
+    assert start["xtop.xring.x1.xb4.gate"] and not start["xtop.xring.x1.xb3.gate"]
+    assert start["xtop.xring.x3.xf5.xu.plate"] == 0
+    assert start["xtop.xring.x3.xf4.xu.plate"] == 1
+    assert start["xtop.xring.x3.xf9.xu.plate"] == 1
+    assert start["xtop.bl4"] and start["xtop.fl8"] and not start["xtop.fl9"] and not start["xtop.bl0"]
+    assert len(start) == 17 + 5 * (1 + 2 * 5 + 12)
+
+
+def test_held_lines_tie_each_pin_to_the_pin_supply_or_ground():
+    lines = bench.held_lines((16, 128))
+    assert "Vb4_held b4 vdd 0" in lines and "Vb3_held b3 0 0" in lines
+    assert "Vf5_held f5 vdd 0" in lines and "Vf4_held f4 0 0" in lines and "Vf9_held f9 0 0" in lines
+    assert len(lines) == 1 + 17
+
+
+def test_deck_with_the_shortcuts_has_no_kit_buffer_and_no_running_ref():
+    top = (Path(__file__).resolve().parent.parent / "spice" / "kayra.sp").read_text()
+    plan = bench.plan_for(400 * PS)
+    deck = bench.droop_deck("* header", "* netlist", top, (31, 255), plan)
+    assert "ASAP7" not in deck
+    assert "PULSE" not in deck
+    assert "Vb0_held b0 vdd 0" in deck
+    assert "v(xtop.xring.x1.xb0.plate)={0}" in deck and "v(xtop.xring.x1.xf11.xu.plate)={0}" in deck
+    former = bench.droop_deck("* header", "* netlist", top, (31, 255), bench.plan_for(400 * PS, bench.FORMER),
+                              bench.FORMER)
+    assert former.count("ASAP7") == 17
+    assert "xb0.plate" not in former
+
+
+# REF HELD
+
+def test_held_high_gives_one_rise_at_the_start():
+    time = np.arange(0.0, 2 * NS, 1 * PS)
+    supply = steps(time, [1 * NS], [0.665], first=0.7)
+    rises, falls = droop.held_high(time, 0.98 * supply, supply)
+    assert rises.tolist() == [0.0] and falls.size == 0
+    stretched = droop.stretch(edges([430, 400, 400, 410, 420]), drop_inside(edges([430, 400, 400, 410, 420]), 3),
+                              rises + 10 * PS, falls)
+    assert stretched.fractions == (1.0, 1.0)
+
+
+def test_held_high_refuses_a_ref_that_falls():
+    time = np.arange(0.0, 2 * NS, 1 * PS)
+    supply = np.full_like(time, 0.7)
+    with pytest.raises(SimulationError):
+        droop.held_high(time, 0.7 * steps(time, [1.5 * NS], [0.0], first=1.0), supply)
+    with pytest.raises(SimulationError):
+        droop.held_high(time, np.zeros_like(time), supply)
+
+
+@pytest.mark.parametrize("trim, bad", [(1, None), (0, "nan")])
+def test_held_high_refuses_garbled_records(trim, bad):
+    time = np.arange(0.0, 1 * NS, 1 * PS)
+    ref = np.full_like(time, 0.7)
+    if bad:
+        ref[10] = np.nan
+    with pytest.raises(ValueError):
+        droop.held_high(time, ref[trim:], np.full_like(time, 0.7))
 
 
 def test_time_points_pass_through_the_end_of_each_ref_edge():
