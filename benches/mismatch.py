@@ -1,7 +1,9 @@
+import argparse
 import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -14,25 +16,45 @@ CODE = (16, 128)                 # middle of the band and fine ranges
 ESTIMATE_MARGIN = 2.0            # longest seed-free period accepted, over the rough estimate
 SEED_MARGIN = 1.05               # longest seeded period accepted, over the seed-free one
 # The spacings of a ring started from alternate levels drift while the off bank plates take up
-# their running levels. Five cycles brought them within 0.003 LSB of their settled values with
-# every plate hold tried, from 500 kohm to the supply to 2 Mohm across the capacitor.
-SETTLE = 5
+# their running levels. At tt, with the plates held through 2 Mohm across the capacitor, the
+# period after two cycles read every seed's DNL within 0.003 LSB of the period after five, the
+# spread from one period to the next.
+SETTLE = 2
 CHECK_SHIFT = 0.03               # V, delvtrand on the check devices
 CHECK_TOLERANCE = 1e-3           # V
 
 # SEARCH
-# Nine halvings of a 500 mV span leave a 1 mV bracket, about 0.1 ps of a ring edge. Each step
-# is one decision of all five samplers, clocked once from the reset state. The span reaches
-# 100 mV from either rail, so a sampler whose trip has moved far is measured rather than stopping
-# the bench.
+# Seven halvings of a 500 mV span leave a 3.9 mV bracket. Its centre is within 2 mV, about
+# 0.2 ps of a ring edge at the middle code, so each spacing within 0.01 LSB. Each step is one
+# decision of all five samplers, clocked once from the reset state. The span reaches 100 mV from
+# either rail, so a sampler whose trip has moved far is measured rather than stopping the bench.
 SPAN = 0.25                      # V either side of mid-supply
-STEPS = 9
+STEPS = 7
 LEVEL_LEAD = 1.5e-9              # input settles this long before the rising REF edge
 READ_DELAY = 0.15e-9             # decision read after the rising REF edge
-SEARCH_EDGE = 0.1e-9             # the one rising REF edge of a search deck
+# The deck starts from its operating point with the level already applied, so the edge needs
+# no lead beyond its own 30 ps, and the run ends just after the read.
+SEARCH_EDGE = 0.04e-9            # the one rising REF edge of a search deck
+READ_TAIL = 5e-12
 # A search deck stopped at a time step too small 22 ps into the REF edge with 20 ps steps, and
 # runs through at 3 ps, which costs less than time points forced through the edge.
 SEARCH_STEP = 3e-12
+
+
+@dataclass(frozen=True)
+class Settings:
+    steps: int               # bisection steps over the span
+    search_edge: float       # s, the search deck's one rising REF edge
+    read_tail: float         # s, simulated after the last decision is read
+    settle: int              # rising edges of p0 before the measured period
+
+
+SHORTCUTS = Settings(steps=STEPS, search_edge=SEARCH_EDGE, read_tail=READ_TAIL, settle=SETTLE)
+FORMER = Settings(steps=9, search_edge=0.1e-9, read_tail=0.05e-9, settle=5)
+# Each part of the check adds shortcuts to the former settings
+PARTS = {"former": FORMER,
+         "search": Settings(steps=STEPS, search_edge=SEARCH_EDGE, read_tail=READ_TAIL, settle=FORMER.settle),
+         "settle": SHORTCUTS}
 
 
 # DELVTRAND CHECK
@@ -100,14 +122,14 @@ def seeded_cells(library, seed):
 
 # SAMPLER TRIP POINTS
 
-def search_deck(header, netlist, samplers, levels, first_edge):
+def search_deck(header, netlist, samplers, levels, first_edge, tail=READ_TAIL):
     """Five samplers clocked at 250 MHz through the receiver, each input stepping through its levels.
 
     Each level is applied in the REF low phase, LEVEL_LEAD before the rising edge it is held over.
     """
     count = len(levels[0])
     edges = first_edge + np.arange(count) * osc.REF_PERIOD
-    stop = edges[-1] + READ_DELAY + 0.05e-9
+    stop = edges[-1] + READ_DELAY + tail
     lines = [header, netlist, "", "* SUPPLY", "Vdd vdd 0 {vdd}", ""]
     lines += osc.reference_lines(first_edge)
     lines += ["", "* SAMPLERS"]
@@ -129,9 +151,9 @@ def search_deck(header, netlist, samplers, levels, first_edge):
     return "\n".join(lines), edges, stop
 
 
-def sampler_decisions(header, netlist, samplers, levels, vdd, folder, first_edge=SEARCH_EDGE):
+def sampler_decisions(header, netlist, samplers, levels, vdd, folder, first_edge=SEARCH_EDGE, tail=READ_TAIL):
     """Decision of each sampler at each of its levels, one REF cycle a level."""
-    deck, edges, stop = search_deck(header, netlist, samplers, levels, first_edge)
+    deck, edges, stop = search_deck(header, netlist, samplers, levels, first_edge, tail)
     spice.run(deck, folder, "search", stop_ns=stop * 1e9)
     waves = spice.read_wrdata(Path(folder) / "search.txt", [f"s{k}" for k in range(5)])
     try:
@@ -141,18 +163,18 @@ def sampler_decisions(header, netlist, samplers, levels, vdd, folder, first_edge
         raise spice.SimulationError(f"{folder}: {exc}") from exc
 
 
-def trip_levels(header, netlist, samplers, vdd, folder):
+def trip_levels(header, netlist, samplers, vdd, folder, settings=SHORTCUTS):
     """Trip level of each of the five samplers in V, by bisection over one-decision decks."""
-    steps = iter(range(STEPS))
+    steps = iter(range(settings.steps))
 
     def decide(levels):
         step = next(steps)
         bits = sampler_decisions(header, netlist, samplers, [[level] for level in levels], vdd,
-                                 Path(folder) / f"step{step}")
+                                 Path(folder) / f"step{step}", settings.search_edge, settings.read_tail)
         return bits[:, 0]
 
     try:
-        return mismatch.bisect_trips(decide, vdd / 2 - SPAN, vdd / 2 + SPAN, STEPS, 5)
+        return mismatch.bisect_trips(decide, vdd / 2 - SPAN, vdd / 2 + SPAN, settings.steps, 5)
     except ValueError as exc:
         raise spice.SimulationError(f"{folder}: {exc}") from exc
 
@@ -184,33 +206,34 @@ def ring_deck(header, netlist, ring, samplers, stop, max_step):
     return "\n".join(lines)
 
 
-def ring_decisions(header, netlist, ring, samplers, trips, period, margin, step, folder):
-    """Ten decision times of the ring's first whole period after SETTLE rising edges of p0.
+def ring_decisions(header, netlist, ring, samplers, trips, period, margin, step, folder, settle=SETTLE):
+    """Ten decision times of the ring's first whole period after `settle` rising edges of p0.
 
     The samplers decide on the rising REF edge with their inputs loaded as in the REF low phase,
     so the run ends before the first rising edge and the samplers stay in that state throughout.
     """
-    stop = (SETTLE + 2) * margin * period
+    stop = (settle + 2) * margin * period
     deck = ring_deck(header, netlist, ring, samplers, stop, step)
     spice.run(deck, folder, "ring", stop_ns=stop * 1e9)
     waves = spice.read_wrdata(Path(folder) / "ring.txt", osc.NODES)
     return mismatch.decision_times(waves["time"], [waves[node] for node in osc.NODES], trips, 0.0, stop,
-                                   skip=SETTLE)
+                                   skip=settle)
 
 
-def measure_case(seed, library, header, netlist, vdd, period, margin, step, folder):
+def measure_case(seed, library, header, netlist, vdd, period, margin, step, folder, settings=SHORTCUTS):
     """Trip levels, decision times and DNL for one seed, or with no mismatch for seed None."""
     definitions, ring, samplers = seeded_cells(library, seed)
     seeded = "\n".join([netlist] + definitions)
     case = Path(folder) / ("nominal" if seed is None else f"seed{seed}")
-    trips = trip_levels(header, seeded, samplers, vdd, case / "search")
-    times = ring_decisions(header, seeded, ring, samplers, trips, period, margin, step, case / "ring")
+    trips = trip_levels(header, seeded, samplers, vdd, case / "search", settings)
+    times = ring_decisions(header, seeded, ring, samplers, trips, period, margin, step, case / "ring",
+                           settings.settle)
     return trips, times, mismatch.quantiser_dnl(times)
 
 
-def main():
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    folder = Path(os.environ.get("SIGNOFF_DIR", f"build/bench/mismatch/{corner}"))
+def run_cases(corner, folder, settings=SHORTCUTS):
+    """The delvtrand check, then every case: the seed-free one first, whose period times the seeds."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = spice.corner_header(corner)
     netlist = spice.netlist_text(["ring", "sampler", "refrx", osc.BUFFER])
@@ -225,19 +248,24 @@ def main():
     # then times the seeded runs and sets their step.
     estimate = osc.estimate_for(corner).period(*CODE)
     results = {None: measure_case(None, library, header, netlist, vdd, estimate, ESTIMATE_MARGIN,
-                                  estimate / osc.STEPS_PER_PERIOD, folder)}
+                                  estimate / osc.STEPS_PER_PERIOD, folder, settings)}
     times = results[None][1]
     period = times[-1] - times[0]
     step = period / osc.STEPS_PER_PERIOD
     with ThreadPoolExecutor(max_workers=len(mismatch.SEEDS)) as pool:
         results.update(zip(mismatch.SEEDS, pool.map(
-            lambda seed: measure_case(seed, library, header, netlist, vdd, period, SEED_MARGIN, step, folder),
+            lambda seed: measure_case(seed, library, header, netlist, vdd, period, SEED_MARGIN, step, folder,
+                                      settings),
             mismatch.SEEDS)))
+    return results, vdd
 
-    # FIGURES
-    nominal_trips, _, nominal_dnl = results[None]
-    print(f"# band {CODE[0]} fine {CODE[1]}, crossings of the period after {SETTLE} settling cycles with REF low, "
-          f"{mismatch.SIGMA * 1e3:.0f} mV sigma on every ring and sampler transistor")
+
+def report(results, vdd, settings=SHORTCUTS):
+    nominal_trips, nominal_times, nominal_dnl = results[None]
+    period = nominal_times[-1] - nominal_times[0]
+    print(f"# band {CODE[0]} fine {CODE[1]}, crossings of the period after {settings.settle} settling cycles "
+          f"with REF low, {mismatch.SIGMA * 1e3:.0f} mV sigma on every ring and sampler transistor, "
+          f"trip levels from {settings.steps} halvings")
     print(f"# no mismatch: period {period * 1e12:.1f} ps, trip levels "
           + " ".join(f"{trip * 1e3:.1f}" for trip in nominal_trips) + " mV, DNL "
           + " ".join(f"{value:+.3f}" for value in nominal_dnl))
@@ -263,8 +291,34 @@ def main():
     print(f"offset_worst_mv = {abs(offset) * 1e3:.2f}")
     print(f"offset_worst_seed = {offset_seed}")
     print(f"offset_random_worst_mv = {abs(random) * 1e3:.2f}")
+
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    folder = Path(os.environ.get("SIGNOFF_DIR", f"build/bench/mismatch/{corner}"))
+    results, vdd = run_cases(corner, folder)
+    report(results, vdd)
     print(spice.cpu_line())
 
 
+def check(parts):
+    """Every case with each named part's settings, one part after another, at SIGNOFF_CORNER."""
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    for part in parts:
+        spent = spice.cpu_seconds()
+        print(f"# part {part} at {corner}: {PARTS[part]}", flush=True)
+        results, vdd = run_cases(corner, Path("build") / "mismatch_check" / corner / part, PARTS[part])
+        report(results, vdd, PARTS[part])
+        print(f"cpu_minutes_{part} = {(spice.cpu_seconds() - spent) / 60:.2f}", flush=True)
+
+
 if __name__ == "__main__":
-    main()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("mode", nargs="?", choices=["bench", "check"], default="bench")
+    parser.add_argument("--part", action="append", choices=list(PARTS),
+                        help="settings to run in the check (default: every part)")
+    arguments = parser.parse_args()
+    if arguments.mode == "check":
+        check(arguments.part or list(PARTS))
+    else:
+        main()

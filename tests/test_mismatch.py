@@ -362,7 +362,37 @@ def test_a_sampler_that_never_decides_fails():
         mismatch.bisect_trips(lambda levels: np.zeros(len(levels), int), 0.2, 0.5, 8, 5)
 
 
+def test_the_bench_search_brackets_each_trip_within_two_millivolts():
+    trips = np.array([0.2621, 0.3232, 0.35, 0.3691, 0.4410])
+    decide, calls = record_search(trips)
+    found = mismatch.bisect_trips(decide, 0.35 - bench.SPAN, 0.35 + bench.SPAN, bench.STEPS, 5)
+    assert len(calls) == bench.STEPS
+    assert found == pytest.approx(trips, abs=bench.SPAN / 2 ** bench.STEPS + 1e-12)
+    assert bench.SPAN / 2 ** bench.STEPS < 2e-3
+
+
 # BENCH DECKS
+
+def test_search_deck_ends_just_after_its_read():
+    deck, edges, stop = bench.search_deck("* header", "", ["sampler"] * 5, [[0.3]] * 5, bench.SEARCH_EDGE)
+    assert edges.tolist() == [bench.SEARCH_EDGE]
+    assert stop == pytest.approx(bench.SEARCH_EDGE + bench.READ_DELAY + bench.READ_TAIL, rel=1e-12)
+    assert f"tran 1p {stop:.4e}" in deck
+    pulse = next(line for line in deck.splitlines() if line.startswith("Vref"))
+    assert float(pulse.split()[5]) == pytest.approx(bench.SEARCH_EDGE - 15 * PS, rel=1e-9)
+    _, _, former = bench.search_deck("* header", "", ["sampler"] * 5, [[0.3]] * 5, bench.FORMER.search_edge,
+                                     bench.FORMER.read_tail)
+    assert former == pytest.approx(0.3e-9, rel=1e-9)
+
+
+def test_ring_decisions_run_the_settling_cycles_and_one_period(monkeypatch, tmp_path):
+    ran = {}
+    monkeypatch.setattr(bench.spice, "run", lambda deck, folder, name, stop_ns: ran.update(stop_ns=stop_ns))
+    monkeypatch.setattr(bench.spice, "read_wrdata", lambda *args: (_ for _ in ()).throw(SimulationError("no data")))
+    with pytest.raises(SimulationError):
+        bench.ring_decisions("* header", "", "ring", ["sampler"] * 5, [0.35] * 5, 400 * PS, 1.05, 6 * PS,
+                             tmp_path, settle=2)
+    assert ran["stop_ns"] == pytest.approx(4 * 1.05 * 0.4, rel=1e-9)
 
 def test_ring_deck_puts_the_seeded_cells_in_place():
     samplers = [f"sampler_s4_{k}" for k in range(5)]
