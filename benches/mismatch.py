@@ -16,9 +16,8 @@ CODE = (16, 128)                 # middle of the band and fine ranges
 ESTIMATE_MARGIN = 2.0            # longest seed-free period accepted, over the rough estimate
 SEED_MARGIN = 1.05               # longest seeded period accepted, over the seed-free one
 # The spacings of a ring started from alternate levels drift while the off bank plates take up
-# their running levels. At tt, with the plates held through 2 Mohm across the capacitor, the
-# period after two cycles read every seed's DNL within 0.003 LSB of the period after five, the
-# spread from one period to the next.
+# their running levels. At tt the period after one or two cycles gave every seed's DNL within
+# 0.003 LSB of the period after five, which is the spread from one period to the next.
 SETTLE = 2
 CHECK_SHIFT = 0.03               # V, delvtrand on the check devices
 CHECK_TOLERANCE = 1e-3           # V

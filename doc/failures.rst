@@ -671,3 +671,28 @@ Ring noise deck without an operating point at ff
 - Fix: a bias point whose operating point fails runs once more 2 mV nearer mid-supply, and the
   noise record keeps the level that was held. ``signoff sim`` of the model bench at ff then ran
   through and met every row but bandwidth_high (11.1 to 25.9 MHz).
+
+Droop reference period still rising after start-up
+--------------------------------------------------
+
+- Symptom: with REF held high from the supply ramp, the fastest code's settled periods at tt ran
+  108.71, 109.28 and 109.70 ps, and its stretch read 7.07% against 6.54% in the former deck
+  (schematic, ``benches/droop.py check --part ref``). The former deck's own settled periods rose
+  from 109.91 to 110.27 ps in REF high.
+- Cause: the deck started every node but the ring's at 0 V. The off plates under a node that
+  starts high then recharge through their holds over the first nanosecond, and the period rises
+  with them, so a reference period taken early is short and the stretch reads high.
+- Fix: the deck starts each code line, each band switch gate and each bank plate at its running
+  level (an off plate at its node's level, an on plate at ground). The fastest code's settled
+  periods then lay within 0.03 ps of 110.85 ps from the first one, and its stretch read 6.26%.
+
+Droop deck stopped in the supply ramp with REF high
+---------------------------------------------------
+
+- Symptom: with the REF pin rising together with the supply, the mid code's droop deck stopped at
+  0.044 ns with a time step of delmin/8 at a 5 ps maximum step at tt, with a singular matrix
+  reported inside sampler 0. The same deck ran through at 3 ps.
+- Cause: the samplers were clocked while their supply was still ramping. This was not analysed
+  further.
+- Fix: REF rises at the pin once the supply ramp has ended, with time points through its edge,
+  and a deck that stops is run again at 3 ps.
