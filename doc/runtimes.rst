@@ -69,14 +69,15 @@ schematic tables). The whole CI run is in the last section.
      - tt, ss
      - 49.7, 53.9
      - 40
-   * - ``droop`` (three codes in three transients)
+   * - ``droop`` (three codes in three transients, REF and the code lines held; see the droop
+       bench below)
      - tt, ss, ff
-     - 3.3, 4.9, 2.7
-     - 25 with power and mismatch
-   * - ``mismatch`` (ten seeds, sampler searches and ring decks)
+     - 1.48, 1.64, 1.28 (3.35 at tt with the former decks)
+     - 8 with power and mismatch
+   * - ``mismatch`` (ten seeds, seven-step sampler searches and ring decks of two settling cycles)
      - tt
-     - 2.6
-     - 25 with power and droop
+     - 1.78
+     - 8 with power and droop
    * - ``model`` (table decks 4.3, noise decks 1.6, cycle model 8.0 at tt), before the cuts
        below 19.86 and 22.29
      - tt, ss
@@ -589,6 +590,158 @@ At FCW 20 the transistor run's ring ran 0.134% faster than its tuning, past the 
 transistor_free_offset. The tuning decks step at 3.5 ps, a 57th of the 200 ps period there, and
 read the ring slow by about that much: at FCW 16 (a 71st) the offset was 0.080%, and at FCW 10
 0.032%. A tuning step that follows the period would remove it; this was not run.
+
+Droop bench
+-----------
+
+The droop bench runs the whole transistor top at the slowest, middle and fastest codes, one
+transient a code, and judges the stretch of the two periods that end after the 35 mV drop
+against a settled period in the same REF state. Its deck now simulates only what that figure
+needs:
+
+- REF rises once at the pin as the supply ramp ends and stays high, so every period is in one
+  REF state. With REF running, the slow and middle codes needed a REF edge among their settled
+  periods and four of them before the drop; now one start-up period and one settled period come
+  before it.
+- The 17 code lines are tied at the top's pins, a high line to the pin supply and a low one to
+  ground, through the 2 kohm that stands for the kit buffer. That removes 288 of the 1072
+  devices, and a held-high line still droops with the supply as a buffer's output would.
+- The maximum step is the smaller of 5 ps and a sixtieth of the period (3 ps before). A deck that
+  stops is run again at 3 ps, and the bench prints it.
+- Each code line, band switch gate and bank plate starts at its running level. This is not a
+  cut: with the plates at 0 V the fastest code's settled periods rose from 108.71 to 109.70 ps
+  over its first three periods at tt, against 110.85 ps with them set, so a reference period
+  taken soon after the start read short (see the design failures).
+
+``benches/droop.py check`` runs the three codes with each part's settings in turn, each part
+adding one change to the former deck. It was run once at tt with the header and netlist of a
+``signoff sim`` run (schematic, outside signoff, on commit e220dfb), beside other runs at a load
+of about 8.5. The last row is ``signoff sim signoff/kayra.toml droop --corner tt`` of the same
+commit at the same load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - stretch_slow_pct
+     - stretch_mid_pct
+     - stretch_fast_pct
+     - Time points, slow, mid and fast
+     - CPU minutes
+   * - former deck (as on commit 776c81a)
+     - 7.950
+     - 7.950
+     - 6.536
+     - 2228, 1525, 810
+     - 3.35
+   * - start levels set
+     - 8.259
+     - 7.926
+     - 6.232
+     - 2228, 1524, 810
+     - 3.46
+   * - REF held, one settled period
+     - 7.950
+     - 7.926
+     - 6.251
+     - 1596, 1084, 704
+     - 2.44
+   * - code lines held
+     - 7.953
+     - 7.935
+     - 6.262
+     - 1596, 1084, 704
+     - 1.90
+   * - 5 ps step (the bench)
+     - 7.948
+     - 7.926
+     - 6.262
+     - 1025, 719, 704
+     - 1.48
+
+Apart from the slow code with REF running, described below, the shortcuts moved no stretch by
+more than 0.03 points, and stretch_pct, set by the fastest code, by +0.03 points. The start
+levels moved it by -0.30 points: the former deck compared the
+fastest code's drop with periods that were still rising. They also moved the slow code by +0.31
+points in the deck with REF running, where REF fell inside the second period after the drop and
+the reference came from the line between REF states. Holding REF removes that case. The settled
+periods of the bench lay within 0.05 ps of each other at the middle and fastest codes.
+
+``signoff sim`` of the bench at ss and ff on the same commit took 1.64 and 1.28 CPU minutes,
+with stretch_pct 6.975 and 5.150 at the fastest code, and at tt with the wires doubled
+(``--at wire_c=3e-16``) 1.32 CPU minutes with 6.334. No deck stopped at 5 ps at tt, ff or with
+doubled wires; the logs of the ss run were not kept.
+The three corners come to 4.40 CPU minutes against 11.3 in the whole CI run of commit 8a8458b.
+The ss and ff corners were not compared with the former decks.
+
+Mismatch bench
+--------------
+
+The mismatch bench searches the trip level of each of the five samplers of every case (no
+mismatch and ten seeds) by bisection, one deck of one decision a step, and then runs the ring at
+the middle code with that case's cells and measures the ten decision times of one period. Its
+cuts:
+
+- Seven halvings of the 500 mV span in place of nine. The final bracket is 3.9 mV, and its
+  centre lies within 2 mV of the trip level, about 0.2 ps of a ring edge at the middle code, so
+  within 0.01 LSB a spacing.
+- Each search deck puts its one REF edge at 0.04 ns in place of 0.1 ns and ends 5 ps after the
+  decision is read in place of 50 ps. The deck starts from its operating point with the level
+  applied, so nothing settles before the edge. A deck now takes 81 time points against 116.
+- The ring decks settle for two rising edges of p0 in place of five. On the saved waveforms of
+  the former run, the DNL of the period after one to four settling cycles was within 0.003 LSB
+  of the period after five for every case, which is the spread from one period to the next.
+
+``benches/mismatch.py check --part search`` ran the search cuts alone at tt with the header and
+netlist of a ``signoff sim`` run (schematic, outside signoff, on commit 63a1ce6). Against the
+former settings (``signoff sim`` at tt on commit 776c81a) and the bench (``signoff sim`` at tt on
+commit 63a1ce6):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Former settings
+     - Search cuts
+     - The bench (search cuts, two settling cycles)
+   * - dnl_lsb (seed 7 in each)
+     - 0.3411
+     - 0.3433
+     - 0.3423
+   * - dnl_lsb_nominal
+     - 0.1011
+     - 0.0946
+     - 0.0944
+   * - largest change of a seed's DNL from the former
+     -
+     - 0.0045 (seed 6)
+     - 0.0055 (seed 6)
+   * - trip_nominal_mv
+     - 323.14
+     - 324.61
+     - 324.61
+   * - offset_worst_mv, offset_random_worst_mv
+     - 87.40, 60.55
+     - 87.89, 62.50
+     - 87.89, 62.50
+   * - Search decks, CPU minutes
+     - 99, 0.96
+     - 77, 0.72
+     - 77, 0.74
+   * - Ring decks, CPU minutes
+     - 11, 1.32
+     - 11, 1.53
+     - 11, 1.04
+   * - ``cpu_minutes``
+     - 2.29
+     - 2.26
+     - 1.78
+
+The former run was made at a load of about 2 and the other two at about 9, so its CPU is not
+comparable with theirs; the whole CI run of commit 8a8458b gave 3.5 CPU minutes at tt. The
+sampler fault (``tests/faults/sampler_input_flavour.patch`` on a copy, ``signoff sim`` at tt
+on commit 63a1ce6) gave dnl_lsb 0.7938 (seed 1) against the limit of 0.5, with 0.5234 for the
+case without mismatch, in 2.38 CPU minutes.
 
 Whole CI run
 ------------
