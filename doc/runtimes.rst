@@ -669,8 +669,8 @@ periods of the bench lay within 0.05 ps of each other at the middle and fastest 
 
 ``signoff sim`` of the bench at ss and ff on the same commit took 1.64 and 1.28 CPU minutes,
 with stretch_pct 6.975 and 5.150 at the fastest code, and at tt with the wires doubled
-(``--at wire_c=3e-16``) 1.32 CPU minutes with 6.334. No deck stopped at 5 ps at tt, ff or with
-doubled wires; the logs of the ss run were not kept.
+(``--at wire_c=3e-16``) 1.32 CPU minutes with 6.334. No deck stopped at 5 ps in these runs (the
+ss logs come from a second run with the same figures in 1.69 CPU minutes).
 The three corners come to 4.40 CPU minutes against 11.3 in the whole CI run of commit 8a8458b.
 The ss and ff corners were not compared with the former decks.
 
