@@ -61,7 +61,7 @@ class Settings:
 
 SHORTCUTS = Settings(ref_held=True, lines_held=True, step_cap=MAX_STEP)
 FORMER = Settings(ref_held=False, lines_held=False, step_cap=FALLBACK_STEP, plates_set=False)
-# Each part of the check adds one shortcut to the former deck
+# Each part of the check adds one change to the part before it, starting from the former deck
 PARTS = {"former": FORMER,
          "start": Settings(ref_held=False, lines_held=False, step_cap=FALLBACK_STEP),
          "ref": Settings(ref_held=True, lines_held=False, step_cap=FALLBACK_STEP),

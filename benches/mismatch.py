@@ -50,7 +50,7 @@ class Settings:
 
 SHORTCUTS = Settings(steps=STEPS, search_edge=SEARCH_EDGE, read_tail=READ_TAIL, settle=SETTLE)
 FORMER = Settings(steps=9, search_edge=0.1e-9, read_tail=0.05e-9, settle=5)
-# Each part of the check adds shortcuts to the former settings
+# Each part of the check adds one change to the part before it, starting from the former settings
 PARTS = {"former": FORMER,
          "search": Settings(steps=STEPS, search_edge=SEARCH_EDGE, read_tail=READ_TAIL, settle=FORMER.settle),
          "settle": SHORTCUTS}
