@@ -337,8 +337,8 @@ def main():
 def check(parts):
     """The three codes with each named part's settings, one part after another, at SIGNOFF_CORNER.
 
-    Each part adds one shortcut to the former deck, so the figures and CPU of consecutive parts
-    give each shortcut's own effect.
+    Each part adds one change to the part before it, so the figures and CPU of consecutive parts
+    give each change's own effect.
     """
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     failed = False
