@@ -4,7 +4,7 @@ VPY := $(VENV)/bin/python
 TOOLS := ngspice iverilog vvp verilator yosys signoff
 CROSSING_BENCHES ?= --bench droop --bench mismatch --bench readout
 
-.PHONY: setup tools test signoff loop readout model logic osc droop codestep mismatch ring_check readout_check \
+.PHONY: setup tools test signoff loop readout model logic osc droop codestep mismatch ring_check readout_check droop_check mismatch_check \
 	loop_check loop_fcw wireload crossings plots clean
 
 setup: tools $(VENV)/.done
@@ -62,6 +62,17 @@ loop_check: setup
 	mkdir -p build
 	SIGNOFF_CORNER=tt PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) $(VPY) benches/closed_loop.py check \
 	  | tee build/loop_check.log
+
+# Droop and mismatch bench shortcuts against their former settings, tt
+droop_check: setup
+	@test -n "$$KAYRA_KIT_CELLS" || { echo "droop_check needs KAYRA_KIT_CELLS, an ngspice copy of the kit's code-line buffers"; exit 1; }
+	mkdir -p build
+	SIGNOFF_CORNER=tt PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) $(VPY) benches/droop.py check | tee build/droop_check.log
+
+mismatch_check: setup
+	@test -n "$$KAYRA_KIT_CELLS" || { echo "mismatch_check needs KAYRA_KIT_CELLS, an ngspice copy of the kit's code-line buffer"; exit 1; }
+	mkdir -p build
+	SIGNOFF_CORNER=tt PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) $(VPY) benches/mismatch.py check | tee build/mismatch_check.log
 
 # Loop bench at the ends of the command-word range, tt
 loop_fcw: setup
