@@ -678,6 +678,17 @@ def state_mean(states, steps):
     return both_states({high: frequency, not high: 1.0 / other})
 
 
+def _band_table(ranges, gaps):
+    """ranges and gaps as arrays, checked for shape and for finite positive frequencies."""
+    ranges = np.asarray(ranges, dtype=float)
+    gaps = np.asarray(gaps, dtype=float)
+    if ranges.shape != (BANDS + 1, 2) or gaps.shape != (BANDS, 2):
+        raise ValueError(f"need {BANDS + 1} band ranges and {BANDS} pairs, got {ranges.shape} and {gaps.shape}")
+    if not (np.all(np.isfinite(ranges)) and np.all(np.isfinite(gaps))) or min(ranges.min(), gaps.min()) <= 0:
+        raise ValueError("frequencies must be finite and positive")
+    return ranges, gaps
+
+
 def band_overlaps(ranges, gaps):
     """Overlap of each pair of adjacent bands, in % of the wider of their two fine ranges.
 
@@ -686,12 +697,7 @@ def band_overlaps(ranges, gaps):
     its pair's gap may come from different transients, so each is taken relative to the code
     they share before the two are divided, and a factor on all of one's frequencies drops out.
     """
-    ranges = np.asarray(ranges, dtype=float)
-    gaps = np.asarray(gaps, dtype=float)
-    if ranges.shape != (BANDS + 1, 2) or gaps.shape != (BANDS, 2):
-        raise ValueError(f"need {BANDS + 1} band ranges and {BANDS} pairs, got {ranges.shape} and {gaps.shape}")
-    if not (np.all(np.isfinite(ranges)) and np.all(np.isfinite(gaps))) or min(ranges.min(), gaps.min()) <= 0:
-        raise ValueError("frequencies must be finite and positive")
+    ranges, gaps = _band_table(ranges, gaps)
     widths = ranges[:, 0] - ranges[:, 1]
     if np.any(widths <= 0):
         raise ValueError(f"fine {FINE_MAX} is not slower than fine 0 in bands {list(np.flatnonzero(widths <= 0))}")
@@ -707,12 +713,7 @@ def band_steps(ranges, gaps):
     ranges and gaps are as band_overlaps takes them. Each step is the band's own fine range plus
     the gap to the next band, so both of its parts come from one transient.
     """
-    ranges = np.asarray(ranges, dtype=float)
-    gaps = np.asarray(gaps, dtype=float)
-    if ranges.shape != (BANDS + 1, 2) or gaps.shape != (BANDS, 2):
-        raise ValueError(f"need {BANDS + 1} band ranges and {BANDS} pairs, got {ranges.shape} and {gaps.shape}")
-    if not (np.all(np.isfinite(ranges)) and np.all(np.isfinite(gaps))) or min(ranges.min(), gaps.min()) <= 0:
-        raise ValueError("frequencies must be finite and positive")
+    ranges, gaps = _band_table(ranges, gaps)
     steps = (1 / ranges[:-1, 1] - 1 / ranges[:-1, 0]) + (1 / gaps[:, 1] - 1 / gaps[:, 0])
     if not np.sum(steps) > 0:
         raise ValueError("the period does not grow from band 0 to the last band")
