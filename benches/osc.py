@@ -15,10 +15,19 @@ from kayra import osc, spice  # noqa: E402
 DRIVE = "source"
 PART_SPREAD = 1.5        # longest over shortest estimated period in one transient, each at its own step
 ENDS = ((0, 0), (osc.BANDS, osc.FINE_MAX))
-MARGIN = osc.RANGE_MARGIN
 CARRY_TEMP = 105.0       # carries are measured in one run of each corner
 CORNERS = ("tt", "ss", "ff")
 GUIDE = osc.COARSE_GUIDE
+
+# Settings of each part's walk, passed to osc.held_frequencies. The step is a fiftieth of the
+# part's fastest estimated period, the trap rule's count for a frequency, and code switches take no
+# guide points at 3 ps or less, where a run stopped by a switch went through. REF toggles at the
+# range ends only: the period step between the REF states taken there alone moved the overlaps by
+# 0.002 points, and the toggle in the middle part cost about 500 time points.
+WALK = {"margin": 1.05, "span": 0.15, "steps": 50, "start": 2, "bare_step": 3e-12, "toggled": ENDS,
+        "middle": False}
+FORMER_WALK = {"margin": osc.RANGE_MARGIN, "span": osc.SPAN_CYCLES, "steps": osc.STEPS_PER_PERIOD,
+               "start": osc.START_CYCLES, "bare_step": 0.0, "toggled": ENDS, "middle": True}
 
 
 def say(text):
@@ -35,29 +44,34 @@ def part_codes(first, last):
     return ([(first - 1, osc.FINE_MAX)] if first else []) + codes
 
 
-def measure_part(index, codes, folder, corner, estimate, options, both_first=False):
+def measure_part(index, codes, folder, corner, estimate, options, middle=False, walk=None):
     """Frequency of each code of one transient in each REF state it was measured in, and the line used."""
-    # REF is held still and each code measured in the state of the moment. The range ends, and
-    # with both_first the part's first code, are measured in both states across a REF toggle, which
-    # gives the period step between the states, interpolated in period for the other codes, so
-    # that every code gets its mean over a reference period, which is what the loop sees.
-    both = ([codes[0]] if both_first else []) + [code for code in ENDS if code in codes]
-    found, used = osc.held_frequencies(codes, Path(folder) / f"part{index}", corner, estimate, MARGIN,
-                                       both=both, drive=DRIVE, **GUIDE, **options)
+    # REF is held still and each code measured in the state of the moment. The walk's toggled
+    # codes, and in the middle part its first code where the walk asks, are measured in both states
+    # across a REF toggle, which gives the period step between the states, interpolated in period
+    # for the other codes, so that every code gets its mean over a reference period, which is
+    # what the loop sees.
+    settings = dict(walk or WALK)
+    toggled, first = settings.pop("toggled"), settings.pop("middle") and middle
+    both = ([codes[0]] if first else []) + [code for code in toggled if code in codes]
+    found, used = osc.held_frequencies(codes, Path(folder) / f"part{index}", corner, estimate, both=both,
+                                       drive=DRIVE, **GUIDE, **settings, **options)
     if used is not estimate:
         say(f"osc: part {index} ran again on its rough line stretched {used.t0 / estimate.t0:.2f} times")
     return dict(zip(codes, found)), used
 
 
-def measure_bands(folder, corner, estimate, options, jobs):
+def band_table(folder, corner, estimate, options, jobs, walk=None):
+    """Each band's range and each pair's gap as means over a reference period, with the part results.
+
+    Returns (ranges, gaps, REF-state steps, [(frequencies, rough line)] of each part, parts).
+    """
     parts = osc.band_parts(estimate, PART_SPREAD)
     codes = [part_codes(first, last) for first, last in parts]
     order = sorted(range(len(parts)), key=lambda index: -osc.walk_cost(codes[index], estimate))
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(parts)))) as pool:
-        # the period step between the REF states is taken at both range ends and in the middle part,
-        # since it changes little with the period and each rising toggle costs about 500 time points
         running = {index: pool.submit(measure_part, index, codes[index], folder, corner, estimate, options,
-                                      index == len(parts) // 2)
+                                      index == len(parts) // 2, walk)
                    for index in order}
         results = [running[index].result() for index in range(len(parts))]
     found = [states for states, _ in results]
@@ -69,8 +83,15 @@ def measure_bands(folder, corner, estimate, options, jobs):
 
     ranges = [(mean(owner[b], (b, 0)), mean(owner[b], (b, osc.FINE_MAX))) for b in range(osc.BANDS + 1)]
     gaps = [(mean(owner[b + 1], (b, osc.FINE_MAX)), mean(owner[b + 1], (b + 1, 0))) for b in range(osc.BANDS)]
-    high = osc.both_states(found[owner[0]][ENDS[0]])
-    low = osc.both_states(found[owner[osc.BANDS]][ENDS[1]])
+    return ranges, gaps, steps, results, parts
+
+
+def measure_bands(folder, corner, estimate, options, jobs, walk=None):
+    ranges, gaps, steps, results, parts = band_table(folder, corner, estimate, options, jobs, walk)
+    # the range ends are measured in both REF states, and one missing a state fails
+    found = [states for states, _ in results]
+    high = osc.both_states(found[0][ENDS[0]])
+    low = osc.both_states(found[-1][ENDS[1]])
     return high, low, osc.band_overlaps(ranges, gaps), osc.band_steps(ranges, gaps), results[0][1], steps, \
         len(parts)
 
@@ -115,8 +136,8 @@ def main():
     # FINE CARRY STEPS
     if args.carries == "yes" or (args.carries == "auto" and temp == CARRY_TEMP):
         try:
-            carries = osc.carry_steps(folder / "carry", corner, estimate=fastest, margin=MARGIN, drive=DRIVE,
-                                      jobs=min(args.jobs, 2), **GUIDE, **options)
+            carries = osc.carry_steps(folder / "carry", corner, estimate=fastest, margin=osc.CARRY_MARGIN,
+                                      drive=DRIVE, jobs=min(args.jobs, 2), **GUIDE, **options)
         except (spice.SimulationError, ValueError) as exc:
             say(f"osc carries: {exc}")
             say(spice.cpu_line())

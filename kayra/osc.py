@@ -244,9 +244,11 @@ def estimate_at(corner, temp):
     return estimate_for(corner).scaled(1.0 + PERIOD_PER_KELVIN * (temp - ROUGH_TEMPS.get(corner, 25.0)))
 
 
-def step_for(codes, estimate):
-    """Maximum time step: a sixtieth of the shortest period expected among the codes."""
-    return min(estimate.period(band, fine) for band, fine in codes) / STEPS_PER_PERIOD
+def step_for(codes, estimate, steps=STEPS_PER_PERIOD):
+    """Maximum time step: a sixtieth (or 1/steps) of the shortest period expected among the codes."""
+    if not steps > 0:
+        raise ValueError(f"steps per period must be positive, got {steps!r}")
+    return min(estimate.period(band, fine) for band, fine in codes) / steps
 
 
 def straddling_period(time, volts, level, start, edge, stop, skip, side):
@@ -374,9 +376,10 @@ def held_reference_lines(toggles):
 
 def bench_deck(codes, windows, header, netlist, save_nodes=("p0",), data="waves.txt", max_step=2e-12,
                ref_edge=None, drive="buffer", guide_step=GUIDE_STEP, decision_step=None, core_step=None,
-               toggles=None):
+               toggles=None, guide_switches=True):
     """Deck of a code walk. REF runs at 250 MHz from ref_edge, or with toggles given is held
-    low and toggled only at those times."""
+    low and toggled only at those times. Without guide_switches the code switches get no time
+    points of their own."""
     if drive not in DRIVES:
         raise ValueError(f"code line drive must be one of {DRIVES}, got {drive!r}")
     stop = windows[-1][2]
@@ -385,7 +388,7 @@ def bench_deck(codes, windows, header, netlist, save_nodes=("p0",), data="waves.
     # Without a buffer to soften them, the 10 ps line edges stopped a tt run at a 7 ps step
     # while all twelve fine lines switched, and the same run passed at 3 ps. Behind the kit
     # buffers a coarse tuning deck at ss stopped 32 ps after the same switch at a 10 ps step.
-    switches = [start for start, _, _ in windows[1:]]
+    switches = [start for start, _, _ in windows[1:]] if guide_switches else []
     if toggles is None:
         lines += reference_lines(ref_edge)
         lines += guide_lines(ref_edge, stop, switches, guide_step, decision_step, core_step)
@@ -434,7 +437,7 @@ def supply_of(header):
 
 def run_codes(codes, folder, corner="tt", estimate=None, margin=1.6, name="osc", save_nodes=("p0",),
               windows=None, ref_edge=None, max_step=None, drive="buffer", guide_step=GUIDE_STEP,
-              decision_step=None, core_step=None, toggles=None, **options):
+              decision_step=None, core_step=None, toggles=None, guide_switches=True, **options):
     """Run one transient through a list of codes and return the waveforms, windows, supply and log.
 
     Windows, the first REF edge and the maximum step may be given, otherwise the codes straddle
@@ -452,7 +455,7 @@ def run_codes(codes, folder, corner="tt", estimate=None, margin=1.6, name="osc",
     data = f"{name}.txt"
     deck = bench_deck(codes, windows, header, netlist, save_nodes, data,
                       max_step or step_for(codes, estimate), ref_edge, drive, guide_step, decision_step,
-                      core_step, toggles)
+                      core_step, toggles, guide_switches)
     log = spice.run(deck, folder, name, stop_ns=windows[-1][2] * 1e9)
     waves = spice.read_wrdata(f"{folder}/{data}", list(save_nodes))
     return waves, windows, supply_of(header), log
@@ -543,28 +546,32 @@ def released(before, after):
 
 
 def held_schedule(codes, estimate, margin=RANGE_MARGIN, settle=HELD_SETTLE, cycles=1, both=(),
-                  release=RELEASE_SETTLE):
+                  release=RELEASE_SETTLE, start=START_CYCLES, span=SPAN_CYCLES):
     """Windows, measuring spans and REF toggles for a run of codes with REF held still.
 
     Each code settles for `settle` estimated periods after its switch, and for `release` more
-    when the switch releases a line, then is measured in the REF state of the moment. A code in
-    `both` is measured once more after REF toggles, past the samplers' decisions, so the run
-    gives the period step between the states there, and the codes after it keep the new state.
+    when the switch releases a line, then is measured in the REF state of the moment over
+    `cycles` plus `span` periods stretched by the margin. The first code waits `start` periods
+    more while the ring starts. A code in `both` is measured once more after REF toggles, past
+    the samplers' decisions, so the run gives the period step between the states there, and the
+    codes after it keep the new state.
     """
     codes = [(int(b), int(f)) for b, f in codes]
     if not codes:
         raise ValueError("no codes to schedule")
     for code in codes:
         line_levels(*code)
-    if not (settle >= 0 and release >= 0 and margin >= 1 and cycles >= 1):
+    if not (settle >= 0 and release >= 0 and start >= 0 and margin >= 1 and cycles >= 1):
         raise ValueError("settling must not be negative, the margin at least 1 and at least one cycle measured")
+    if not span > 0:
+        raise ValueError(f"the spare span must be positive, got {span!r}")
     windows, spans, toggles, now, high = [], [], [], 0.0, False
     for index, code in enumerate(codes):
         period = estimate.period(*code)
-        lead = (settle + (START_CYCLES if index == 0 else 0)) * period
+        lead = (settle + (start if index == 0 else 0)) * period
         if index and released(codes[index - 1], code):
             lead += release
-        length = (cycles + SPAN_CYCLES) * margin * period
+        length = (cycles + span) * margin * period
         group = [Span(now + lead, now + lead + length, high)]
         if code in both:
             toggles.append(group[-1].end)
@@ -603,19 +610,24 @@ def walk_cost(codes, estimate, settle=HELD_SETTLE):
 
 
 def held_frequencies(codes, folder, corner="tt", estimate=None, margin=RANGE_MARGIN, both=(), drive="source",
-                     name="osc", rescale=1.1, settle=HELD_SETTLE, release=RELEASE_SETTLE, **options):
+                     name="osc", rescale=1.1, settle=HELD_SETTLE, release=RELEASE_SETTLE, steps=STEPS_PER_PERIOD,
+                     bare_step=0.0, start=START_CYCLES, span=SPAN_CYCLES, **options):
     """Frequencies of a run of codes in one transient with REF held still, {high: Hz} for each code.
 
     Returns them with the rough line the windows were sized from. REF stays low at the pin and
-    toggles only after each code in `both`. A ring slower than its rough line leaves windows too
-    short, so the transient then runs once more on the line stretched to its first code's own
-    period, with `rescale` to spare.
+    toggles only after each code in `both`. The maximum step is 1/steps of the shortest expected
+    period, and at a step of bare_step or less the code switches get no time points of their own.
+    A ring slower than its rough line leaves windows too short, so the transient then runs once
+    more on the line stretched to its first code's own period, with `rescale` to spare.
     """
     estimate = estimate or estimate_for(corner)
     for attempt in range(2):
-        windows, spans, toggles = held_schedule(codes, estimate, margin, settle, both=both, release=release)
+        windows, spans, toggles = held_schedule(codes, estimate, margin, settle, both=both, release=release,
+                                                start=start, span=span)
+        step = step_for(codes, estimate, steps)
         waves, _, vdd, _ = run_codes(codes, folder, corner, estimate, name=name, save_nodes=NODES,
-                                     windows=windows, drive=drive, toggles=toggles, **options)
+                                     windows=windows, drive=drive, toggles=toggles, max_step=step,
+                                     guide_switches=step > bare_step, **options)
         try:
             return state_frequencies(waves, spans, vdd), estimate
         except spice.SimulationError:

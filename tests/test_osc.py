@@ -312,6 +312,14 @@ def test_step_for_shortest_period():
     assert osc.step_for([(31, 255)], LINE) == pytest.approx(LINE.period(31, 255) / 60, rel=1e-12)
 
 
+def test_step_for_takes_its_count():
+    assert osc.step_for([(31, 255), (0, 0)], LINE, 50) == pytest.approx(120 * PS / 50, rel=1e-12)
+    assert osc.step_for([(0, 0)], LINE, 25) == pytest.approx(2 * osc.step_for([(0, 0)], LINE, 50), rel=1e-12)
+    for bad in (0, -50, np.nan):
+        with pytest.raises(ValueError):
+            osc.step_for([(0, 0)], LINE, bad)
+
+
 @pytest.mark.parametrize("corner, temp, factor", [("tt", 25.0, 1.0), ("tt", 105.0, 1.08), ("ss", 0.0, 0.895),
                                                    ("ff", 105.0, 1.105), ("nokit", 0.0, 0.975)])
 def test_estimate_at_temperature(corner, temp, factor):
@@ -620,6 +628,9 @@ def test_held_schedule_garbled_raises():
         osc.held_schedule([(0, 0)], LINE, settle=-1)
     with pytest.raises(ValueError):
         osc.held_schedule([(0, 300)], LINE)
+    for bad in ({"start": -1}, {"span": 0.0}, {"span": -0.1}):
+        with pytest.raises(ValueError):
+            osc.held_schedule([(0, 0), (0, 1)], LINE, **bad)
 
 
 def test_released_lines_known_answer():
@@ -897,11 +908,13 @@ def fake_parts(ranges, widths_estimate=OVERLAP, step=None, swap=False, scale=HIG
 
     REF high scales the frequency by `scale`, or adds `step` to the period where given.
     """
-    def measure_part(index, codes, folder, corner, estimate, options, both_first=False):
+    def measure_part(index, codes, folder, corner, estimate, options, middle=False, walk=None):
         bench = load_bench()
-        ends = [code for code in bench.ENDS if code in codes]
-        _, spans, _ = osc.held_schedule(codes, widths_estimate, bench.MARGIN,
-                                        both=([codes[0]] if both_first else []) + ends)
+        settings = dict(walk or bench.WALK)
+        both = ([codes[0]] if middle and settings["middle"] else []) + [
+            code for code in settings["toggled"] if code in codes]
+        _, spans, _ = osc.held_schedule(codes, widths_estimate, settings["margin"], both=both,
+                                        start=settings["start"], span=settings["span"])
         found = {}
         for (band, fine), group in zip(codes, spans):
             value = ranges[band][0 if fine == 0 else 1]
@@ -955,7 +968,7 @@ def test_bench_overlap_corrects_each_state_by_the_period_step(monkeypatch):
     high, low, overlaps, _, _, steps, parts = bench.measure_bands("unused", "tt", OVERLAP, {}, 1)
     np.testing.assert_allclose(overlaps, true_overlaps(ranges, step), rtol=1e-9)
     assert all(found == pytest.approx(step) for _, found in steps)
-    assert len(steps) == 3 and parts > 3
+    assert len(steps) == 2 and parts > 3
     assert high == pytest.approx(osc.both_states({False: ranges[0][0], True: 1 / (1 / ranges[0][0] + step)}))
 
     # a 0.5 ps step with the state of each one-state code swapped
@@ -1018,6 +1031,23 @@ def test_held_frequencies_rerun_on_a_slow_ring(monkeypatch, slow):
             assert value == pytest.approx(1 / period, rel=1e-9)
 
 
+@pytest.mark.parametrize("steps, bare_step, guided", [(60, 0.0, True), (50, 2.9 * PS, True), (50, 3 * PS, False),
+                                                      (25, 6 * PS, False)])
+def test_held_frequencies_step_and_switch_guide(monkeypatch, steps, bare_step, guided):
+    calls = []
+    period = 150 * PS
+    estimate = osc.OscFit(t0=period, a_band=0.0, a_fine=0.0)
+    fake = fake_run(period, calls)
+
+    def run_codes(*args, max_step, guide_switches, **options):
+        calls.append((max_step, guide_switches))
+        return fake(*args, **options)
+    monkeypatch.setattr(osc, "run_codes", run_codes)
+    osc.held_frequencies([(0, 0), (0, 9)], "unused", estimate=estimate, steps=steps, bare_step=bare_step)
+    assert calls[0][0] == pytest.approx(period / steps, rel=1e-9)
+    assert calls[0][1] is guided
+
+
 def test_held_frequencies_still_ring_fails(monkeypatch):
     def flat(codes, folder, corner, estimate, name, save_nodes, windows, drive, toggles, **options):
         time = np.arange(0.0, windows[-1][2], PS)
@@ -1036,6 +1066,14 @@ def test_bench_deck_held_ref_has_no_pulse_and_guides_its_toggles():
     assert np.any(np.abs(corners - 0.6e-9) < 3 * PS)
     assert corners.max() < 0.6e-9 + osc.DECISION_SPAN + 1e-12 or np.any(np.abs(corners - 1e-9) < 10 * PS)
     assert not np.any((corners > 0.6e-9 + osc.DECISION_SPAN + 1e-12) & (corners < 1e-9 - 10 * PS))
+
+
+def test_bench_deck_without_switch_guide():
+    codes = [(4, 200), (5, 10), (6, 0)]
+    windows = osc.schedule(codes, LINE)
+    lines = osc.bench_deck(codes, windows, "* header", "* netlist", max_step=3e-12, drive="source",
+                           toggles=[], guide_switches=False).splitlines()
+    assert not any(line.startswith("Vguide") for line in lines)
 
 
 def guide_times(lines):
@@ -1075,3 +1113,84 @@ def test_line_buffers_follow_the_top_level_drivers():
     assert osc.LINE_BUFFERS["b4"] == "BUFx24_ASAP7_75t_R" and osc.LINE_BUFFERS["f11"] == "BUFx2_ASAP7_75t_R"
     assert osc.BUFFERS == sorted(set(drivers.values())) and len(osc.BUFFERS) == 5
 
+
+
+# WALK SETTINGS
+
+def test_held_schedule_start_and_span_known_answer():
+    codes = [(0, 0), (0, osc.FINE_MAX)]
+    windows, spans, _ = osc.held_schedule(codes, LINE, 1.05, start=2, span=0.15)
+    assert [begin - start for start, begin, _ in windows] == pytest.approx(
+        [3 * LINE.period(0, 0), LINE.period(0, osc.FINE_MAX)])
+    for code, group in zip(codes, spans):
+        assert group[0].end - group[0].begin == pytest.approx(1.15 * 1.05 * LINE.period(*code))
+
+
+def capture_both(monkeypatch, bench):
+    """held_frequencies stand-in that records the codes toggled in each part."""
+    toggled = {}
+
+    def held(codes, folder, corner, estimate, both, **settings):
+        assert "toggled" not in settings and "middle" not in settings
+        toggled[codes[0]] = list(both)
+        return [{False: 1e9, True: 1e9} if code in both else {False: 1e9} for code in codes], estimate
+    monkeypatch.setattr(bench.osc, "held_frequencies", held)
+    return toggled
+
+
+@pytest.mark.parametrize("former", [False, True])
+def test_bench_toggles_the_range_ends_and_the_middle_part_only_in_the_former_walk(monkeypatch, former):
+    bench = load_bench()
+    toggled = capture_both(monkeypatch, bench)
+    walk = bench.FORMER_WALK if former else bench.WALK
+    middle = [(7, osc.FINE_MAX), (8, 0)]
+    bench.measure_part(0, [(0, 0), (0, osc.FINE_MAX)], "unused", "tt", LINE, {}, False, walk)
+    bench.measure_part(1, middle, "unused", "tt", LINE, {}, True, walk)
+    bench.measure_part(2, [(30, osc.FINE_MAX), (31, 0), (31, osc.FINE_MAX)], "unused", "tt", LINE, {}, False, walk)
+    assert toggled[(0, 0)] == [(0, 0)]
+    assert toggled[(30, osc.FINE_MAX)] == [(31, osc.FINE_MAX)]
+    assert toggled[middle[0]] == ([middle[0]] if former else [])
+
+
+def test_bench_walk_differs_from_the_former_only_in_its_cuts():
+    bench = load_bench()
+    assert set(bench.WALK) == set(bench.FORMER_WALK)
+    assert bench.WALK["steps"] == 50 and bench.FORMER_WALK["steps"] == osc.STEPS_PER_PERIOD
+    assert bench.WALK["toggled"] == bench.ENDS == bench.FORMER_WALK["toggled"]
+
+
+def load_ring_check():
+    import importlib.util
+
+    path = Path(__file__).resolve().parent.parent / "benches" / "ring_check.py"
+    spec = importlib.util.spec_from_file_location("ring_check", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_ring_check_largest_change_known_answer_in_both_orders():
+    check = load_ring_check()
+    ranges, _ = band_table()
+    ranges = np.asarray(ranges)
+    gaps = np.column_stack([ranges[:-1, 1], ranges[1:, 0]])
+    moved_range, moved_gap = ranges.copy(), gaps.copy()
+    moved_range[5, 1] *= 1.002
+    moved_gap[20, 0] *= 0.997
+    assert check.code_differences(moved_range, moved_gap, (ranges, gaps)) == (pytest.approx(-0.3), "gap 20 fine 0")
+    moved_gap[20, 0] = gaps[20, 0] * 0.999
+    assert check.code_differences(moved_range, moved_gap, (ranges, gaps)) == (pytest.approx(0.2), "range 5 top")
+    assert check.code_differences(ranges, gaps, (ranges, gaps)) == (0.0, None)
+    with pytest.raises(ValueError):
+        check.code_differences(ranges[:-1], gaps, (ranges, gaps))
+
+
+def test_ring_check_walk_figures_known_answer():
+    check = load_ring_check()
+    ranges, _ = band_table()
+    ranges = np.asarray(ranges)
+    gaps = np.column_stack([ranges[:-1, 1], ranges[1:, 0]])
+    figures = check.walk_figures(ranges, gaps)
+    assert figures["f_high_ghz"] == pytest.approx(ranges[0, 0] / 1e9)
+    assert figures["f_low_ghz"] == pytest.approx(ranges[-1, 1] / 1e9)
+    assert figures["overlap_min_pct"] == pytest.approx(osc.band_overlaps(ranges, gaps).min())
