@@ -169,7 +169,8 @@ def check_walk(corner, folder, jobs, temp):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="ring shortcuts of the osc and codestep benches against 2 ps runs")
+    parser = argparse.ArgumentParser(description="ring shortcuts of the osc and codestep benches against 2 ps runs, "
+                                                 "and the osc bench's walk against its former settings")
     parser.add_argument("--corner", action="append", choices=CORNERS)
     parser.add_argument("--part", choices=("tuning", "hold", "walk"), default="tuning")
     parser.add_argument("--temp", type=float, default=0.0, help="temperature of the walk part")

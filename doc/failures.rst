@@ -671,3 +671,45 @@ Ring noise deck without an operating point at ff
 - Fix: a bias point whose operating point fails runs once more 2 mV nearer mid-supply, and the
   noise record keeps the level that was held. ``signoff sim`` of the model bench at ff then ran
   through and met every row but bandwidth_high (11.1 to 25.9 MHz).
+
+REF-state step set by how the samplers reached REF high
+-------------------------------------------------------
+
+- Symptom: with REF held high from the operating point, so that the osc bench took the step
+  between the REF states across falling toggles with no 500 ps of decisions to follow, the step
+  at band 0, fine 0 read 1.165 ps against 1.262 ps across a rising toggle, and band 2, fine 0,
+  the first code of a part held high, read 0.21% below its mean from the former walk (tt, 0 C,
+  schematic, ``ring_check.py --part walk`` on a trial walk). With REF starting low as before, the
+  step at band 31, fine 255 also moved from 1.294 to 1.382 ps when the walk's shorter windows put
+  the rising toggle at another phase of the ring.
+- Cause: in REF high each sense amplifier holds its decision, and the ring's load depends on the
+  decisions held and on how they were reached. The operating point sets alternate decisions, and
+  a rising edge sets those of its phase, about 0.1 ps a period apart.
+- Fix: the walk starts with REF low and takes the step across a rising toggle at each range end,
+  as before. The step at one phase stands for every phase the loop sees, which leaves about half
+  that spread in the mean of a code measured in one state.
+
+Released plates still settling 300 ps after a band carry
+--------------------------------------------------------
+
+- Symptom: with each code's settling held to one period or 300 ps, whichever was shorter, band 16,
+  fine 0 after band 15, fine 255 read 366.241 ps against 366.522 ps after a whole period
+  (365 ps), and the least overlap fell by 0.4 points (tt, 0 C, schematic, trial walk).
+- Cause: the band and fine plates released at the carry settle over several hundred picoseconds,
+  so a fixed time shorter than the period of a slow code leaves its period short.
+- Fix: every code keeps one period of settling. Against a walk with three periods of settling
+  and twice the steps, that code still reads about 0.07% shorter after one period than the codes
+  around it, so one period does not settle it fully either.
+
+Fine carries moved by the walk's step and start-up
+--------------------------------------------------
+
+- Symptom: with a fiftieth of the period, two start-up cycles and no guide points through the
+  code switches at a 2.5 ps step, the carries at tt and 105 C read 0.949 to 1.082 mean steps
+  against 0.939 to 1.017 with the former settings, and 7 to 8 moved from 0.987 to 1.082
+  (schematic, the same header, one run each).
+- Cause: not analysed. A carry is a step of about 170 fs on a 110 ps period, a thousandth of it
+  moves a carry by 0.1 mean steps, and the time points through each switch and the start-up
+  both change the grid the crossings are read on.
+- Fix: the carry transients keep a sixtieth of the period, four start-up cycles and the guide
+  points through every switch.

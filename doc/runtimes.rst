@@ -82,10 +82,10 @@ schematic tables). The whole CI run is in the last section.
      - tt, ss
      - 13.90, 14.52
      - 28
-   * - ``osc`` (64 codes in six to eight transients with REF held, the REF step at the range
-       ends and one middle part; seven fine carries at 105 C)
-     - tt at 0 C, ss at 105 C
-     - 5.32, 7.02
+   * - ``osc`` (64 codes in five to eight transients with REF held, the REF step at the range
+       ends; seven fine carries at 105 C; see the cut walk below)
+     - tt, ss and ff at 0 and 105 C
+     - 3.79, 5.43; 3.39, 5.21; 4.13, 5.05
      - 22
    * - ``codestep`` (a calibration transient, pilot and rest walks and a 30 ns held hop a band
        set, REF held, about three periods a step)
@@ -169,21 +169,72 @@ machine. Against the benches as they were, run the same day at the same load:
      - 14.03 CPU minutes (51 947 time points)
      - 18.93 CPU minutes (54 719 time points)
 
-The oscillator bench measures each code over about 1.4 cycles, one cycle after its switch, in
-whichever REF state REF is held in. REF toggles once at each range end and at the first code of
-the middle part, which gives the period step between the REF states (1.26 to 1.31 ps at tt,
-0 C, 1.43 to 1.52 ps at ss, 105 C), and every code measured in one state takes its mean over a
-reference period from that step, interpolated in period. The bands are split into transients no
-wider than 1.5 times in period, each at a sixtieth of its fastest period, and the longest are
-submitted first. Its cost now sits in the codes themselves (about 2.4 cycles a code at a sixtieth
-of the period), the four start-up cycles of each transient, the guide corners through each line
-switch and the 500 ps of sampler decisions after each rising REF toggle. The six runs are
-projected at about 35 CPU minutes at this load, about 1.6 times the share; the ss and ff
-runs at 0 C and the tt and ff runs at 105 C were not run after the change. The fine carries are
-measured at 105 C only, with three of the seven carries into the alike 32-unit thermometer cells,
-and the band steps come from the overlap codes themselves at no cost. In the ss run above the
-carries 1 to 2 and 3 to 4 read high (see the design failures); with the mean step's pair moved to
-the end of each carry transient they were rerun alone, in 1.47 CPU minutes.
+The oscillator bench measures each code over about 1.2 estimated cycles, one cycle after its
+switch, in whichever REF state REF is held in. REF toggles once at each range end, which gives the
+period step between the REF states (1.29 and 1.38 ps at tt, 0 C), and every code measured in one
+state takes its mean over a reference period from that step, interpolated in period. The bands are
+split into transients no wider than 1.5 times in period, each at a fiftieth of its fastest
+estimated period after two start-up cycles, and the longest are submitted first. The cuts against
+the former walk and their effect on the figures are in the ring shortcut section below. The fine
+carries are measured at 105 C only, with three of the seven carries into the alike 32-unit
+thermometer cells, and keep the former settings (a sixtieth of the period, four start-up cycles,
+guide points through every switch), because with the cuts they moved by up to 0.095 mean steps
+(see the design failures). The band steps come from the overlap codes themselves at no cost. In
+the ss run above the carries 1 to 2 and 3 to 4 read high (see the design failures); with the mean
+step's pair moved to the end of each carry transient they were rerun alone, in 1.47 CPU minutes.
+
+The six runs of the cut walk, each a ``signoff sim`` of commit 5e1b66b at a load of about 8
+(schematic), against the same runs in the whole CI run of commit d59b7fc (the run of commit
+8a8458b was within a few percent of it):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CI run of d59b7fc
+     - Cut walk
+     - Time points, walk and carries
+     - f_high, f_low (GHz), least overlap (%)
+   * - tt, 0 C
+     - 5.3 CPU minutes
+     - 3.79 CPU minutes
+     - 13 223
+     - 9.3593, 1.5183, 48.86
+   * - tt, 105 C
+     - 6.8
+     - 5.43
+     - 13 233 and 5 214
+     - 8.3366, 1.4002, 48.60
+   * - ss, 0 C
+     - 5.8
+     - 3.39
+     - 13 972
+     - 7.6672, 0.9975, 50.94
+   * - ss, 105 C
+     - 7.1
+     - 5.21
+     - 13 908 and 5 366
+     - 6.8296, 0.9252, 50.57
+   * - ff, 0 C
+     - 5.2
+     - 4.13
+     - 12 599
+     - 10.9892, 2.2841, 46.36
+   * - ff, 105 C
+     - 6.7
+     - 5.05
+     - 12 583 and 5 116
+     - 9.8131, 2.0965, 46.14
+
+The six runs took 27.0 CPU minutes against 36.9, still 1.2 times the share of 22. A time point
+cost 15 to 20 ms of CPU across these runs, so the CPU figures move by a quarter with the load and
+the time points compare the walks better. The walk itself now stands at about 13 000 time points a
+run, of which about 23% are the extra steps after the guide corners through the line switches and
+the two REF toggles, and the carries take about 5 200 more at 105 C, over a quarter of those
+runs. The rest of the share would need cuts that move the figures: a REF-state step taken at one
+range end moved the fastest code by 0.04% (worked out from the waveforms of the walk check below),
+the settling and windows are bounded by the released plates (see the design failures), and the
+carries moved with every cut tried.
 
 The code-step bench holds REF low through every walk, so the samplers load every period alike and
 no REF load is fitted. This took the walks from 51 947 to about 36 600 time points at tt. The
@@ -199,12 +250,12 @@ Ring shortcut
 -------------
 
 The oscillator bench holds REF still at the pin while it measures a code, starts measuring one
-period after the code's lines switch, and steps at a sixtieth of the fastest period in its
+period after the code's lines switch, and steps at a fraction of the fastest period in its
 transient, with the code lines driven from sources through 2 kohm. ``make ring_check`` compares
 it with 2 ps runs over two whole reference periods, with REF running and the lines behind the kit
 buffers. Each shortcut code follows the code the bench measures before it, so band 16, fine 0
 follows the release of every fine line. It was run once at tt and 0 C with the signoff header
-(schematic, this ring):
+(schematic), with the former walk at a sixtieth of the period:
 
 .. list-table::
    :header-rows: 1
@@ -237,6 +288,111 @@ REF phase, read +0.023%, -0.094% and -0.138% at tt, 25 C on the same three codes
 each code held 2 to 15 ns, a sixtieth of the fastest period): cycles that started one period
 after a fine release at band 0 or a band release at band 15 were within 0.03% of the settled
 period, and only the first cycle after a switch moved by more (up to 10%).
+
+The oscillator bench's walk was cut in four ways (commit 5e1b66b): a fiftieth of each part's fastest
+estimated period in place of a sixtieth, two start-up cycles in place of four, windows of 1.15
+cycles with a margin of 1.05 on the rough line in place of 1.2 cycles and 1.15, and REF toggled at
+the range ends only, where the middle part's first code was toggled too. Code switches also take no
+guide points where the step is 3 ps or less, because the deck that a switch stopped at a 7 ps step
+had passed at 3 ps. ``ring_check.py --part walk`` runs the whole walk at one corner with the former
+settings, with the new ones, with each cut undone alone, and settled: three periods of settling,
+windows of two cycles and a 120th of the period, to show how far each stands from a walk that has
+converged. It was run once at tt and 0 C with the signoff header of that corner (schematic, commit
+5e1b66b, ranges and gaps as means over a reference period). The 2 ps comparison above was not rerun
+with the cut walk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Walk
+     - Time points
+     - f_high (GHz)
+     - f_low (GHz)
+     - Least overlap (%)
+     - Most overlap (%)
+     - Largest change of a code from the former walk
+     - Largest change from the settled walk
+   * - Former walk
+     - 17 474
+     - 9.3698
+     - 1.5189
+     - 48.92
+     - 65.61
+     -
+     - -0.196% (band 0, fine 0)
+   * - Walk now
+     - 13 223
+     - 9.3593
+     - 1.5183
+     - 48.86
+     - 65.67
+     - -0.112% (band 0, fine 0)
+     - -0.308% (band 0, fine 0)
+   * - Walk now, a sixtieth of the period
+     - 15 026
+     - 9.3693
+     - 1.5189
+     - 49.01
+     - 65.68
+     - +0.031% (band 10, fine 0)
+     - -0.202% (band 0, fine 0)
+   * - Walk now, four start-up cycles
+     - 13 876
+     - 9.3587
+     - 1.5183
+     - 48.96
+     - 65.69
+     - -0.118% (band 0, fine 0)
+     - -0.314% (band 0, fine 0)
+   * - Walk now, former windows
+     - 13 935
+     - 9.3583
+     - 1.5182
+     - 48.68
+     - 65.71
+     - -0.123% (band 0, fine 0)
+     - -0.319% (band 0, fine 0)
+   * - Walk now, guide points at every switch
+     - 13 308
+     - 9.3596
+     - 1.5183
+     - 48.86
+     - 65.65
+     - -0.109% (band 0, fine 0)
+     - -0.305% (band 0, fine 0)
+   * - Walk now, REF step in the middle part too
+     - 13 729
+     - 9.3593
+     - 1.5183
+     - 48.86
+     - 65.67
+     - -0.112% (band 0, fine 0)
+     - -0.308% (band 0, fine 0)
+   * - Settled walk
+     - 60 392
+     - 9.3882
+     - 1.5200
+     - 48.20
+     - 65.46
+     - +0.197% (band 0, fine 0)
+     -
+
+The former walk read most codes 0.1 to 0.2% slow against the settled walk and the least overlap 0.72
+points high, so the step count and the settling after a released band line already set its accuracy.
+The cut walk moves the fastest code by a further 0.11% (0.31% against the settled walk) and the
+slowest by 0.04%, almost all of it from the fiftieth of the period, and moves the least overlap by
+0.06 points. Each figure reads slow, which puts range_high on the safe side and range_low (1.52 GHz
+against at most 2.5) on the other. The overlap moves less than the former walk stood from the
+settled one. The walk takes 24% fewer time points. Of the former walk's time points, the step saves
+10%, the start-up cycles and the windows 4% each, the middle toggle 3% and the switches at small
+steps 0.5%. The three walks took 4.27, 4.05 and 12.70 CPU minutes at a load of about 8 with other
+runs of the same check beside them, so the time points compare them better than the CPU.
+
+Two more cuts were tried and dropped (see the design failures): REF held high from the
+operating point, which would have saved the 500 ps of decisions after each rising toggle but
+moved the REF-state step by 0.1 ps and a code held high by 0.21%, and each code's settling held
+to 300 ps, which read band 16, fine 0 after the carry 0.08% short. The same cuts on the carry
+transients moved the carries by up to 0.095 mean steps, so those keep the former settings.
 
 The code-step bench's held hop was compared once at tt on the fastest band set (band 1, fine 15
 to band 0, fine 97), where the bench steps at 2.36 ps: at 2 ps the settled period was 142.441 ps

@@ -35,7 +35,8 @@ STEPS_PER_PERIOD = 60
 SETTLE_CYCLES = 2
 # After a code switch with REF held, the first cycle moved by up to 10%, and cycles starting one
 # period later were within 0.03% of the settled period at tt, 0 C, after a release of every fine
-# line at band 0 and of a band line at band 15 alike, so a release needs no more time on this ring.
+# line at band 0. After the 15 to 16 band carry one period still leaves about 0.07%, and 300 ps
+# left 0.15%, so no code settles for less than a period.
 HELD_SETTLE = 1         # cycles after a code switch while REF is held
 RELEASE_SETTLE = 0.0    # s, more after a switch that releases a line
 MEASURE_CYCLES = 2

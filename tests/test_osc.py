@@ -883,15 +883,18 @@ def test_bench_deck_source_drive_has_no_buffers():
 
 # BENCH ASSEMBLY
 
-def load_bench():
+def load_script(name):
     import importlib.util
-    from pathlib import Path
 
-    path = Path(__file__).resolve().parent.parent / "benches" / "osc.py"
-    spec = importlib.util.spec_from_file_location("osc_bench", path)
+    path = Path(__file__).resolve().parent.parent / "benches" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(f"{name}_script", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def load_bench():
+    return load_script("osc")
 
 
 HIGH_STATE = 0.95   # a REF state offset far larger than the ring's, so mixing states shows
@@ -1159,18 +1162,8 @@ def test_bench_walk_differs_from_the_former_only_in_its_cuts():
     assert bench.WALK["toggled"] == bench.ENDS == bench.FORMER_WALK["toggled"]
 
 
-def load_ring_check():
-    import importlib.util
-
-    path = Path(__file__).resolve().parent.parent / "benches" / "ring_check.py"
-    spec = importlib.util.spec_from_file_location("ring_check", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def test_ring_check_largest_change_known_answer_in_both_orders():
-    check = load_ring_check()
+    check = load_script("ring_check")
     ranges, _ = band_table()
     ranges = np.asarray(ranges)
     gaps = np.column_stack([ranges[:-1, 1], ranges[1:, 0]])
@@ -1186,7 +1179,7 @@ def test_ring_check_largest_change_known_answer_in_both_orders():
 
 
 def test_ring_check_walk_figures_known_answer():
-    check = load_ring_check()
+    check = load_script("ring_check")
     ranges, _ = band_table()
     ranges = np.asarray(ranges)
     gaps = np.column_stack([ranges[:-1, 1], ranges[1:, 0]])
