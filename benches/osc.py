@@ -20,10 +20,10 @@ CORNERS = ("tt", "ss", "ff")
 GUIDE = osc.COARSE_GUIDE
 
 # Settings of each part's walk, passed to osc.held_frequencies. The step is a fiftieth of the
-# part's fastest estimated period, the trap rule's count for a frequency, and code switches take no
-# guide points at 3 ps or less, where a run stopped by a switch went through. REF toggles at the
-# range ends only: the period step between the REF states taken there alone moved the overlaps by
-# 0.002 points, and the toggle in the middle part cost about 500 time points.
+# part's fastest estimated period, the trap rule's count for a frequency. Code switches take no
+# guide points at a step of 3 ps or less, because the deck that a switch stopped at 7 ps passed at
+# 3 ps. REF toggles at the range ends only, since the REF-state step taken there alone moved the
+# overlaps by 0.002 points and the toggle in the middle part cost about 500 time points.
 WALK = {"margin": 1.05, "span": 0.15, "steps": 50, "start": 2, "bare_step": 3e-12, "toggled": ENDS,
         "middle": False}
 FORMER_WALK = {"margin": osc.RANGE_MARGIN, "span": osc.SPAN_CYCLES, "steps": osc.STEPS_PER_PERIOD,
