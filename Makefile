@@ -4,7 +4,7 @@ VPY := $(VENV)/bin/python
 TOOLS := ngspice iverilog vvp verilator yosys signoff
 CROSSING_BENCHES ?= --bench droop --bench mismatch --bench readout
 
-.PHONY: setup tools test signoff loop readout model logic osc droop codestep mismatch ring_check readout_check droop_check mismatch_check \
+.PHONY: setup tools test signoff loop readout model logic osc droop codestep mismatch ring_check ring_walk readout_check droop_check mismatch_check \
 	loop_check loop_fcw wireload crossings plots clean
 
 setup: tools $(VENV)/.done
@@ -49,6 +49,13 @@ ring_check: setup
 	@test -n "$$KAYRA_KIT_CELLS" || { echo "ring_check needs KAYRA_KIT_CELLS, an ngspice copy of the kit's code-line buffer"; exit 1; }
 	mkdir -p build
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) $(VPY) benches/ring_check.py | tee build/ring_check.log
+
+# Osc bench's walk against its former settings, each cut undone and a settled walk, tt at 0 C
+ring_walk: setup
+	@test -n "$$KAYRA_KIT_CELLS" || { echo "ring_walk needs KAYRA_KIT_CELLS, an ngspice copy of the kit's code-line buffer"; exit 1; }
+	mkdir -p build
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) $(VPY) benches/ring_check.py --part walk --corner tt --temp 0 \
+	  --jobs 6 | tee build/ring_walk.log
 
 # Read-out bench shortcuts against its previous settings
 readout_check: setup
