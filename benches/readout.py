@@ -23,7 +23,8 @@ FIXED_STEP = 3e-12           # the loop bench's delay decks, and the walk before
 OUTPUT_LOAD = 0.5e-15        # logic input on each read-out bit
 BITS = [f"o{i}" for i in range(11)]
 TUNING_TOLERANCE = 0.03      # frequency error of the first code that still counts as near
-PILOT_CYCLES = 4             # reference cycles of the pilot run
+SHAPE_CYCLES = 4             # ring cycles measured after the start-up and settling ones
+SHAPE_MARGIN = 1.3           # shape window over the rough line, for a ring slower than it
 
 # Four whole ring cycles a reference cycle is the least the counter allows. REF stays high for
 # 2.125 ring cycles and low for at least as long, which keeps CKR high and low for at least two
@@ -161,9 +162,9 @@ def least_advance_ok(advance):
     return math.isfinite(advance) and LEAST_ADVANCE - 1e-9 <= advance < LEAST_ADVANCE + 1 + 1e-9
 
 
-def reference_wave(edges, period, edge=standins.REF_EDGE):
-    """A PWL REF, high for HIGH_CYCLES ring cycles from each mid-edge."""
-    high = HIGH_CYCLES * period
+def reference_wave(edges, period, edge=standins.REF_EDGE, high=None):
+    """A PWL REF, high for HIGH_CYCLES ring cycles from each mid-edge unless another high time is given."""
+    high = HIGH_CYCLES * period if high is None else high
     points = [(0.0, "0")]
     for time in edges:
         points += [(time - edge / 2, "0"), (time + edge / 2, "{vdd}"),
@@ -210,16 +211,23 @@ def window_shape(waves, window, skip, vdd):
     return float(period), ring
 
 
-def measured_shapes(codes, estimate, folder, corner):
-    """Period and stand-in shape of the transistor ring at each code, all codes in one transient.
+def shape_window(code, estimate):
+    """Start, unused REF time and end of the one window of a shape run."""
+    skip = osc.START_CYCLES + osc.SETTLE_CYCLES
+    return 0.0, 0.0, (skip + SHAPE_CYCLES + 1) * SHAPE_MARGIN * estimate.period(*code)
 
-    The whole code window after the start-up cycles is used, so the measure does not depend on
-    where the oscillator bench puts its reference edge inside the window.
+
+def measured_shape(code, estimate, folder, corner):
+    """Period and stand-in shape of the transistor ring at one code.
+
+    The code lines are held from sources through the kit buffer's output resistance and REF is
+    held low, as in the oscillator bench, since nothing switches in the run.
     """
-    waves, windows, vdd, _ = osc.run_codes(codes, folder, corner, estimate=estimate, name="shape",
-                                           save_nodes=tuple(osc.NODES) + ("t0",))
-    return [window_shape(waves, window, osc.SETTLE_CYCLES + (osc.START_CYCLES if index == 0 else 0), vdd)
-            for index, window in enumerate(windows)]
+    window = shape_window(code, estimate)
+    waves, _, vdd, _ = osc.run_codes([code], folder, corner, estimate=estimate, name="shape",
+                                     save_nodes=tuple(osc.NODES) + ("t0",), windows=[window], drive="source",
+                                     toggles=[])
+    return window_shape(waves, window, osc.START_CYCLES + osc.SETTLE_CYCLES, vdd)
 
 
 def ring_shape(target, folder, corner, estimate=None):
@@ -230,13 +238,13 @@ def ring_shape(target, folder, corner, estimate=None):
     """
     estimate = estimate or osc.estimate_for(corner)
     code, reached = nearest_code(estimate, target)
-    (period, ring), = measured_shapes([code], estimate, Path(folder) / "first", corner)
+    period, ring = measured_shape(code, estimate, Path(folder) / "first", corner)
     if reached and abs(target * period - 1.0) > TUNING_TOLERANCE:
         line = scaled(estimate, period / estimate.period(*code))
         retry, reached = nearest_code(line, target)
         if retry != code:
             code = retry
-            (period, ring), = measured_shapes([code], line, Path(folder) / "corrected", corner)
+            period, ring = measured_shape(code, line, Path(folder) / "corrected", corner)
     return code, 1.0 / period, reached, ring
 
 
@@ -254,12 +262,10 @@ def ring_shapes(targets, folder, corner, estimate=None):
 
 # READ-OUT DECK
 
-def walk_deck(header, netlist, ring, period, edges, phase0, title, extra_saved=(), max_step=FIXED_STEP):
-    """Read-out blocks on transistors with a ring stand-in and REF rising at the given mid-edges."""
+def block_deck(header, netlist, ring, period, reference, phase0, title, saved, stop, max_step):
+    """Read-out blocks on transistors with a ring stand-in, REF from the given source wave."""
     lines = [title, header, netlist, "", standins.SUPPLY, "", "* REFERENCE PIN"]
-    # one more edge after the walk gives its last cycle the second CKR edge the word is read before
-    edges = list(edges) + [edges[-1] + (CYCLES_PER_REFERENCE + LEAST_ADVANCE) * period]
-    lines += spice.driven_pin("ref", "ref_in", reference_wave(edges, period), 50.0, standins.PAD_C)
+    lines += spice.driven_pin("ref", "ref_in", reference, 50.0, standins.PAD_C)
     lines += ["Xrefrx ref_in ref vdd 0 refrx", ""]
     ring_lines, initial = standins.ring_lines(ring, period * 1e12, phase0)
     lines += ring_lines
@@ -269,14 +275,23 @@ def walk_deck(header, netlist, ring, period, edges, phase0, title, extra_saved=(
               "Xcounter q t0 ckr s0 s1 s2 s3 s4 p " + " ".join(BITS) + " wdclk vdd 0 counter",
               "Xretimer t0 ref ckr vdd 0 retimer", "", "* LOGIC INPUTS"]
     lines += [f"C{bit} {bit} 0 {OUTPUT_LOAD:.2e}" for bit in BITS + ["ckr"]]
-    stop = edges[-1] + (CYCLES_PER_REFERENCE + 0.5) * period
-    saved = ["t0", "ref", "ckr"] + BITS + list(extra_saved)
     vectors = " ".join(f"v({name})" for name in saved)
     lines += [f".ic v(phi)={initial['phi']:.6f}", spice.TRANSIENT_OPTIONS, ".control",
               f"save {vectors}", f"tran 1p {stop:.4e} 0 {max_step:.2e} uic",
               f"wrdata walk.txt {vectors}", "let tran_end = time[length(time)-1]",
               "print tran_end", ".endc", ".end", ""]
-    return "\n".join(lines), saved, stop
+    return "\n".join(lines)
+
+
+def walk_deck(header, netlist, ring, period, edges, phase0, title, extra_saved=(), max_step=FIXED_STEP):
+    """Read-out blocks on transistors with a ring stand-in and REF rising at the given mid-edges."""
+    # one more edge after the walk gives its last cycle the second CKR edge the word is read before
+    edges = list(edges) + [edges[-1] + (CYCLES_PER_REFERENCE + LEAST_ADVANCE) * period]
+    stop = edges[-1] + (CYCLES_PER_REFERENCE + 0.5) * period
+    saved = ["t0", "ref", "ckr"] + BITS + list(extra_saved)
+    deck = block_deck(header, netlist, ring, period, reference_wave(edges, period), phase0, title, saved, stop,
+                      max_step)
+    return deck, saved, stop
 
 
 def retry_step(max_step):
@@ -303,6 +318,27 @@ def run_walk(deck_for, folder, max_step, priority="long"):
 
 
 # PILOT: WHERE THE RULE CAN CHANGE
+# Two short runs of the walk's deck with REF high for PROBE_HIGH a cycle. The first measures the
+# receiver delay and the timing of t0 and q. The second puts REF at PROBE_OFFSETS around the data
+# crossing behind each decision the walk must straddle and reads which value each decision took,
+# because the samplers and the parity flop decide several picoseconds away from the REF crossing.
+# q rises and falls several picoseconds apart after t0, so the parity flop is probed on each, on
+# the ring cycles the first run shows q rising or falling; the walk's q window lies midway between
+# the two. The counter runs through both runs out of step, and only the decisions are read.
+
+PILOT_EDGES = 3              # REF edges of the timing run
+PILOT_CYCLES = 5             # ring cycles of the timing run from its first REF edge
+PROBE_HIGH = 150e-12         # REF high in the pilots, past the slowest sampler decision
+PROBE_SPACING = 300e-12      # least time from one pilot REF edge to the next
+PROBE_STEP = 4e-12           # between the probes of one decision
+PROBE_COUNT = 5              # probes of a decision in one run
+PROBE_ROUNDS = 3             # runs, the later ones only for decisions not yet straddled
+# Where each decision turned in the tt pilots, REF at the receiver less q's median toggle after t0
+# or less the node crossing; the first run's probes are centred there.
+PROBE_CENTRES = {"q rise": -4e-12, "q fall": 2e-12, "3|4": -2e-12, "8|9": -6e-12}
+READ_LEAD = 5e-12            # decisions read this long before REF falls at the receiver
+DECISIONS = ("q rise", "q fall", "3|4", "8|9")
+
 
 def sampler_boundary(low):
     """Stand-in phase (0 at the rise of p0) where the samplers' word turns from F = low to low + 1."""
@@ -310,6 +346,15 @@ def sampler_boundary(low):
         raise ValueError(f"F must be 0 to 9, got {low!r}")
     # node k crosses mid-supply at k/10 and k/10 + 1/2, and F = 0 begins where p0 falls
     return (0.5 + (low + 1) / 10) % 1.0
+
+
+def boundary_node(low):
+    """Ring node that crosses at the sampler boundary low|low + 1, and the direction it crosses in."""
+    place = sampler_boundary(low)
+    node = int(round(10 * place)) % 5
+    # even nodes rise at k/10 and odd ones fall there, since odd nodes are inverted
+    rising = (node % 2 == 0) == (place < 0.5 - 1e-9)
+    return f"p{node}", "rise" if rising else "fall"
 
 
 def pilot_timing(waves, vdd, edges, period, phase0):
@@ -330,19 +375,37 @@ def pilot_timing(waves, vdd, edges, period, phase0):
     rise_place = float((np.angle(np.mean(np.exp(2j * np.pi * places))) / (2 * np.pi)) % 1.0)
     q_delays = [toggle - t0_rises[t0_rises < toggle][-1] for toggle in toggles if np.any(t0_rises < toggle)]
     high = [fall - t0_rises[t0_rises < fall][-1] for fall in t0_falls if np.any(t0_rises < fall)]
-    return {"receiver": float(np.median(delays)), "t0_rise": rise_place, "q_delay": float(np.median(q_delays)),
-            "t0_high": float(np.median(high))}
+    timing = {"receiver": float(np.median(delays)), "t0_rise": rise_place, "q_delay": float(np.median(q_delays)),
+              "t0_high": float(np.median(high))}
+    for direction in ("rise", "fall"):
+        found = [(toggle - t0_rises[t0_rises < toggle][-1], t0_rises[t0_rises < toggle][-1])
+                 for toggle in measure.crossings(time, waves["q"], vdd / 2, direction) if np.any(t0_rises < toggle)]
+        if not found:
+            raise spice.SimulationError(f"no q {direction} after a t0 rise in the pilot")
+        timing[f"q_{direction}_delay"] = float(np.median([delay for delay, _ in found]))
+        timing[f"q_{direction}_after"] = float(found[0][1])
+    return timing
 
 
-def rule_phases(timing, period, decision_lead):
-    """Place of each phase where the rule can change, in ring cycles after the rise of t0 at REF."""
+def rule_phases(timing, period, decision_lead, decisions=None):
+    """Place of each phase where the rule can change, in ring cycles after the rise of t0 at REF.
+
+    decisions gives how far REF must cross at the receiver past the t0 rise for the parity flop to
+    take q's new value ("q rise", "q fall"), and past the node crossing for the samplers to take
+    the new tenth ("3|4", "8|9"). Without them the q windows sit on q's median toggles and the
+    sampler windows on the node crossings.
+    """
+    decisions = decisions or {}
     rise = timing["t0_rise"]
+    toggles = {name: decisions.get(name, timing.get(f"q_{name[2:]}_delay", timing["q_delay"]))
+               for name in ("q rise", "q fall")}
     return {
         "t0 rise": 0.0,
-        "q toggle": (timing["q_delay"] / period) % 1.0,
+        "q rise": (toggles["q rise"] / period) % 1.0,
+        "q fall": (toggles["q fall"] / period) % 1.0,
         "retimer": ((timing["t0_high"] - decision_lead) / period) % 1.0,
-        "3|4": (sampler_boundary(3) - rise) % 1.0,
-        "8|9": (sampler_boundary(8) - rise) % 1.0,
+        "3|4": (sampler_boundary(3) - rise + decisions.get("3|4", 0.0) / period) % 1.0,
+        "8|9": (sampler_boundary(8) - rise + decisions.get("8|9", 0.0) / period) % 1.0,
     }
 
 
@@ -351,14 +414,164 @@ def source_phase(place, timing, period):
     return (timing["t0_rise"] + place - timing["receiver"] / period) % 1.0
 
 
+def pilot_deck(header, netlist, ring, period, edges, stop, title, max_step):
+    """The walk's deck with REF high for PROBE_HIGH from each mid-edge and the stand-in from phase 0."""
+    saved = ["t0", "ref", "q", "p"] + [f"p{k}" for k in range(5)] + [f"s{k}" for k in range(5)]
+    wave = reference_wave(edges, period, high=PROBE_HIGH)
+    return block_deck(header, netlist, ring, period, wave, 0.0, title, saved, stop, max_step), saved, stop
+
+
 def pilot(header, netlist, ring, period, folder, max_step):
-    """A few reference cycles of the walk's deck, from which the rule's phases are placed."""
-    advances = [LEAST_ADVANCE] * PILOT_CYCLES
-    edges = reference_edges(period, advances)
-    deck_for = (lambda step: walk_deck(header, netlist, ring, period, edges, 0.0, "read-out pilot",
-                                       extra_saved=("q",), max_step=step))
-    waves, _ = run_walk(deck_for, folder, max_step, priority="short")
+    """A few REF edges on the walk's deck, from which the rule's phases are placed."""
+    edges = START + max(period, PROBE_SPACING) * np.arange(PILOT_EDGES)
+    stop = max(edges[-1] + PROBE_SPACING, START + PILOT_CYCLES * period)
+    waves, _ = run_walk(lambda step: pilot_deck(header, netlist, ring, period, edges, stop, "read-out pilot", step),
+                        folder, max_step, priority="short")
     return pilot_timing(waves, osc.supply_of(header), edges, period, 0.0)
+
+
+def decision_data(timing, period):
+    """Phase in pairs of ring cycles (q toggles once a cycle) of the data crossing behind each
+    decision, in the stand-in's time from phase 0, and the places it may be probed at."""
+    pair = 2 * period
+    up = timing["q_rise_after"] / pair
+    return {"q rise": [(up + timing["q_rise_delay"] / pair) % 1.0],
+            "q fall": [(up + 0.5 + timing["q_fall_delay"] / pair) % 1.0],
+            "3|4": [sampler_boundary(3) / 2, sampler_boundary(3) / 2 + 0.5],
+            "8|9": [sampler_boundary(8) / 2, sampler_boundary(8) / 2 + 0.5]}
+
+
+def probe_offsets(centre, count=PROBE_COUNT, step=PROBE_STEP):
+    """Offsets of one decision's probes, `step` apart around `centre`."""
+    return [centre + (index - (count - 1) / 2) * step for index in range(count)]
+
+
+def probe_plan(timing, period, offsets):
+    """Source mid-edges of a probe run in time order, each with its decision and intended offset.
+
+    offsets maps each decision to probe to its offsets, REF at the receiver less q's median toggle
+    in its direction or less the node crossing.
+    """
+    if not offsets or not all(offsets.values()):
+        raise ValueError("no probe offsets")
+    pair = 2 * period
+    data = decision_data(timing, period)
+    wanted = {}
+    for name, chosen in offsets.items():
+        places = data[name]
+        for index, offset in enumerate(chosen):
+            place = places[index % len(places)]
+            wanted[round((place + offset / pair) % 1.0, 9)] = (name, offset)
+    if len(wanted) < sum(len(chosen) for chosen in offsets.values()):
+        raise ValueError("two probes fall on one phase")
+    order, advances = walk_order(list(wanted), least=PROBE_SPACING / pair)
+    arrival = START + timing["receiver"]
+    crossing = arrival + ((order[0] - arrival / pair) % 1.0) * pair
+    plan = []
+    for place, advance in zip(order, [0.0] + advances[1:]):
+        crossing += advance * pair
+        plan.append((crossing - timing["receiver"], *wanted[place]))
+    return plan
+
+
+def nearest(crossings, time):
+    if not len(crossings):
+        raise spice.SimulationError("no data crossing in the probe run")
+    return float(crossings[np.argmin(np.abs(crossings - time))])
+
+
+def probe_readings(waves, vdd, plan):
+    """For each probe: the decision it met and whether it took the new value, with REF's crossing at
+    the receiver less the t0 rise before q's toggle (q rise, q fall) or less the node crossing."""
+    time = waves["time"]
+    rises = measure.crossings(time, waves["ref"], vdd / 2, "rise")
+    falls = measure.crossings(time, waves["ref"], vdd / 2, "fall")
+    t0_rises = measure.crossings(time, waves["t0"], vdd / 2, "rise")
+    readings = []
+    for edge, name, _ in plan:
+        after = rises[rises > edge]
+        if not len(after) or not np.any(falls > after[0]):
+            raise spice.SimulationError(f"the probe REF edge at {edge * 1e9:.4f} ns reached no receiver output")
+        crossing = after[0]
+        read = falls[falls > crossing][0] - READ_LEAD
+        if name.startswith("q "):
+            up = nearest(measure.crossings(time, waves["q"], vdd / 2, "rise"), crossing)
+            down = nearest(measure.crossings(time, waves["q"], vdd / 2, "fall"), crossing)
+            toggle, new = (up, 1) if abs(up - crossing) < abs(down - crossing) else (down, 0)
+            before = t0_rises[t0_rises < toggle]
+            if not len(before):
+                raise spice.SimulationError("a probed q toggle follows no t0 rise")
+            taken = int(measure.bits_at(waves, ["p"], [read], vdd / 2)[0]) == new
+            readings.append(("q rise" if new else "q fall", float(crossing - before[-1]), bool(taken)))
+            continue
+        low = int(name.split("|")[0])
+        node, direction = boundary_node(low)
+        toggle = nearest(measure.crossings(time, waves[node], vdd / 2, direction), crossing)
+        word = int(measure.bits_at(waves, [f"s{k}" for k in range(5)], [read], vdd / 2)[0])
+        fraction = readout.fraction_from_samples(word)
+        if fraction not in (low, (low + 1) % 10):
+            raise spice.SimulationError(f"probe of {name} read F = {fraction}")
+        readings.append((name, float(crossing - toggle), fraction == (low + 1) % 10))
+    return readings
+
+
+def decision_offsets(readings, names=DECISIONS):
+    """Offset of REF at which each decision turns, midway between the probes either side, in s.
+
+    A decision whose probes all took one value is left out; one whose probes took the new value
+    before the old fails.
+    """
+    found = {}
+    for name in names:
+        probes = [(offset, taken) for probe, offset, taken in readings if probe == name]
+        old = [offset for offset, taken in probes if not taken]
+        new = [offset for offset, taken in probes if taken]
+        if old and new and max(old) > min(new):
+            raise spice.SimulationError(f"the probes of {name} took the new value before the old one")
+        if old and new:
+            found[name] = 0.5 * (max(old) + min(new))
+    return found
+
+
+def next_offsets(readings, names, count=PROBE_COUNT, step=PROBE_STEP):
+    """Offsets for another run, past the last probe on the side each unstraddled decision lies."""
+    offsets = {}
+    for name in names:
+        probes = [(offset, taken) for probe, offset, taken in readings if probe == name]
+        if not probes:
+            raise spice.SimulationError(f"no probe met the decision {name}")
+        # an intended offset, so the new probes continue the former ones' grid
+        if all(taken for _, taken in probes):
+            low = min(intended for intended, _ in probes)
+            offsets[name] = [low - step * (index + 1) for index in range(count)]
+        else:
+            high = max(intended for intended, _ in probes)
+            offsets[name] = [high + step * (index + 1) for index in range(count)]
+    return offsets
+
+
+def probe(header, netlist, ring, period, timing, folder, max_step):
+    """Decision offsets at one target, from runs of REF edges around each decision."""
+    vdd = osc.supply_of(header)
+    offsets = {name: probe_offsets(centre) for name, centre in PROBE_CENTRES.items()}
+    placed, measured = [], []
+    for round_index in range(PROBE_ROUNDS):
+        plan = probe_plan(timing, period, offsets)
+        edges = np.array([edge for edge, _, _ in plan])
+        stop = edges[-1] + PROBE_SPACING
+        waves, _ = run_walk(lambda step: pilot_deck(header, netlist, ring, period, edges, stop, "read-out probes",
+                                                    step), Path(folder) / f"run{round_index}", max_step,
+                            priority="short")
+        readings = probe_readings(waves, vdd, plan)
+        measured += readings
+        # the next run continues the grid of the offsets the probes were placed at
+        placed += [(name, intended, taken) for (_, name, intended), (_, _, taken) in zip(plan, readings)]
+        found = decision_offsets(measured)
+        missing = [name for name in DECISIONS if name not in found]
+        if not missing:
+            return found
+        offsets = next_offsets([reading for reading in placed if reading[0] in missing], missing)
+    raise spice.SimulationError(f"the probes did not straddle {', '.join(missing)} in {PROBE_ROUNDS} runs")
 
 
 # DECODE AGAINST THE WAVEFORM
@@ -420,6 +633,16 @@ def slice_errors(waves, vdd, cycles_per_ref, warmup=WARMUP):
     return np.array([row["error"] for row in walk_readings(waves, vdd, cycles_per_ref, warmup)])
 
 
+def last_change(points, centre, signal, period):
+    """Where signal last changes between neighbouring points, in s from centre, or None."""
+    ordered = sorted((((place - centre + 0.5) % 1.0 - 0.5), row) for place, row in points)
+    found = None
+    for (first, before), (second, after) in zip(ordered, ordered[1:]):
+        if signal(before) != signal(after):
+            found = 0.5 * (first + second) * period
+    return found
+
+
 def window_changes(rows, labels, phases, period):
     """Where each change falls on the waveform, against the phase its window was placed on.
 
@@ -428,19 +651,31 @@ def window_changes(rows, labels, phases, period):
     when later), or None when no change falls between two points of that window.
     """
     signals = {"t0 rise": lambda row: row["truth"] % 1.0 < 0.5,
-               "q toggle": lambda row: (row["P"] + int(math.floor(row["truth"]))) % 2,
                "retimer": lambda row: round(row["ckr_delay"] / period),
                "3|4": lambda row: row["F"] >= 4,
                "8|9": lambda row: row["F"] == 9}
     found = {}
     for name, signal in signals.items():
-        centre = phases[name]
-        points = sorted(((place - centre + 0.5) % 1.0 - 0.5, row)
-                        for row, (place, label) in zip(rows, labels) if label == name)
-        found[name] = None
-        for (first, before), (second, after) in zip(points, points[1:]):
-            if signal(before) != signal(after):
-                found[name] = 0.5 * (first + second) * period
+        found[name] = last_change([(place, row) for row, (place, label) in zip(rows, labels) if label == name],
+                                  phases[name], signal, period)
+
+    # q rises after every other t0 rise, so the points of one count parity cross only one of the
+    # two parity flips, and the earlier flip is taken as q's rise when its window comes first
+    taken = lambda row: (row["P"] + int(math.floor(row["truth"]))) % 2  # noqa: E731
+    shift = {name: (phases[name] - phases["q rise"] + 0.5) % 1.0 - 0.5 for name in ("q rise", "q fall")}
+    middle = phases["q rise"] + 0.5 * shift["q fall"]
+    both = [(place, row) for row, (place, label) in zip(rows, labels) if label in ("q rise", "q fall")]
+    flips = sorted(change for change in
+                   (last_change([(place, row) for place, row in both if int(math.floor(row["truth"])) % 2 == odd],
+                                middle, taken, period) for odd in (0, 1)) if change is not None)
+    centres = {name: ((phases[name] - middle + 0.5) % 1.0 - 0.5) * period for name in ("q rise", "q fall")}
+    windows = sorted(centres, key=centres.get)
+    found.update({name: None for name in windows})
+    if len(flips) == 2:
+        found.update({name: flip - centres[name] for name, flip in zip(windows, flips)})
+    elif flips:
+        name = min(windows, key=lambda name: abs(flips[0] - centres[name]))
+        found[name] = flips[0] - centres[name]
     return found
 
 
@@ -450,7 +685,8 @@ def target_walk(header, netlist, ring, target, folder, max_step, decision_lead):
     """Pilot and walk at one target: the labels, readings and the pilot's timing."""
     period = 1.0 / target
     timing = pilot(header, netlist, ring, period, Path(folder) / "pilot", max_step)
-    phases = rule_phases(timing, period, decision_lead)
+    decisions = probe(header, netlist, ring, period, timing, Path(folder) / "probes", max_step)
+    phases = rule_phases(timing, period, decision_lead, decisions)
     selection = walk_selection(period, phases)
     order, advances = walk_order([place for place, _ in selection])
     label = dict(selection)
@@ -468,7 +704,7 @@ def target_walk(header, netlist, ring, target, folder, max_step, decision_lead):
         raise spice.SimulationError(f"{len(rows)} reference cycles decoded at {target / 1e9:.1f} GHz, "
                                     f"walked {len(order)}")
     labels = [(place, label[place]) for place in order]
-    return {"rows": rows, "labels": labels, "phases": phases, "timing": timing, "step": step,
+    return {"rows": rows, "labels": labels, "phases": phases, "timing": timing, "decisions": decisions, "step": step,
             "advances": advances, "points": len(order)}
 
 
@@ -521,6 +757,12 @@ def main():
         print(f"# {names[target]} GHz pilot: receiver {timing['receiver'] * 1e12:.1f} ps, t0 to q "
               f"{timing['q_delay'] * 1e12:.1f} ps, t0 high {timing['t0_high'] * 1e12:.1f} ps, retimer decision "
               f"{decision_lead * 1e12:.1f} ps before the t0 fall")
+        decisions = walk["decisions"]
+        print(f"# {names[target]} GHz decisions, ps of REF at the receiver past the t0 rise for q's and past the "
+              f"node crossing for the samplers': " + ", ".join(
+                  f"{name} {offset * 1e12:.1f}" for name, offset in decisions.items())
+              + f" (q rises {timing['q_rise_delay'] * 1e12:.1f} and falls {timing['q_fall_delay'] * 1e12:.1f} ps "
+              f"after t0)")
         print(f"# {names[target]} GHz windows, ps after the t0 rise at REF: " + ", ".join(
             f"{name} {place * period * 1e12:.1f}" for name, place in walk["phases"].items()))
         gaps = sum(1 for _, label in walk["labels"] if label == "gap")

@@ -58,27 +58,13 @@ def previous_walk_period(period):
 def previous_deck(header, netlist, ring, period, ref_period, first_point, points, extra_saved=(),
                   max_step=readout.FIXED_STEP):
     """The former slice: a PULSE REF of one period, the ring started where cycle first_point - 2 left it."""
-    start = PREVIOUS_START
     phase0 = ((first_point - PREVIOUS_WARMUP) * ref_period / period) % 1.0
-    lines = [f"read-out slice from walk cycle {first_point}", header, netlist, "", standins.SUPPLY, ""]
-    lines += standins.reference_pin(start, ref_period)
-    lines += ["Xrefrx ref_in ref vdd 0 refrx", ""]
-    ring_lines, initial = standins.ring_lines(ring, period * 1e12, phase0)
-    lines += ring_lines
-    lines += ["", "* READ-OUT BLOCKS"]
-    lines += [f"Xs{k} ref p{k} s{k} vdd 0 sampler" for k in range(5)]
-    lines += ["Xdiv2 t0 ref q p vdd 0 div2",
-              "Xcounter q t0 ckr s0 s1 s2 s3 s4 p " + " ".join(readout.BITS) + " wdclk vdd 0 counter",
-              "Xretimer t0 ref ckr vdd 0 retimer", "", "* LOGIC INPUTS"]
-    lines += [f"C{bit} {bit} 0 {readout.OUTPUT_LOAD:.2e}" for bit in readout.BITS + ["ckr"]]
-    stop = start + (PREVIOUS_WARMUP + points + 1) * ref_period
+    stop = PREVIOUS_START + (PREVIOUS_WARMUP + points + 1) * ref_period
     saved = ["t0", "ref", "ckr"] + readout.BITS + list(extra_saved)
-    vectors = " ".join(f"v({name})" for name in saved)
-    lines += [f".ic v(phi)={initial['phi']:.6f}", spice.TRANSIENT_OPTIONS, ".control",
-              f"save {vectors}", f"tran 1p {stop:.4e} 0 {max_step:.2e} uic",
-              f"wrdata walk.txt {vectors}", "let tran_end = time[length(time)-1]",
-              "print tran_end", ".endc", ".end", ""]
-    return "\n".join(lines), saved, stop
+    reference = standins.reference_pulse(PREVIOUS_START, ref_period)
+    deck = readout.block_deck(header, netlist, ring, period, reference, phase0,
+                              f"read-out slice from walk cycle {first_point}", saved, stop, max_step)
+    return deck, saved, stop
 
 
 def previous_place(period, index):
@@ -185,7 +171,7 @@ def check_tuning(corner, folder, jobs):
     fitted = {}
     for target in readout.TARGETS:
         code = readout.nearest_code(fit, target)[0]
-        (period, ring), = readout.measured_shapes([code], fit, folder / f"fitted_{TAGS[target]}", corner)
+        period, ring = readout.measured_shape(code, fit, folder / f"fitted_{TAGS[target]}", corner)
         fitted[target] = (code, 1.0 / period, ring)
     finished = children_cpu()
     for target in readout.TARGETS:
@@ -202,30 +188,63 @@ def check_tuning(corner, folder, jobs):
     say(f"cpu_{corner}_fitted_tuning_s = {finished - middle:.1f}")
 
 
+def previous_shape(code, estimate, folder, corner):
+    """The former shape run: kit buffers on the code lines, REF running at 250 MHz with an edge in
+    the window, and the window sized at 1.6 times the rough line."""
+    waves, windows, vdd, _ = osc.run_codes([code], folder, corner, estimate=estimate, name="shape",
+                                           save_nodes=tuple(osc.NODES) + ("t0",))
+    return readout.window_shape(waves, windows[0], osc.SETTLE_CYCLES + osc.START_CYCLES, vdd)
+
+
 def check_shapes(corner, folder, jobs):
-    """Both targets' shapes from one transient against one transient each."""
+    """Each target's shape from the bench's run against the former run at the same code."""
     estimate = osc.estimate_for(corner)
     codes = [readout.nearest_code(estimate, target)[0] for target in readout.TARGETS]
-    started = children_cpu()
-    shared = readout.measured_shapes(codes, estimate, folder / "shared", corner)
-    middle = children_cpu()
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        alone = list(pool.map(lambda item: readout.measured_shapes([item[1]], estimate,
-                                                                    folder / f"alone_{item[0]}", corner)[0],
-                              enumerate(codes)))
-    finished = children_cpu()
-    for target, code, (period, ring), (alone_period, alone_ring) in zip(readout.TARGETS, codes, shared, alone):
+    runs = {"previous": previous_shape, "bench": readout.measured_shape}
+    found = {}
+    for name, run in runs.items():
+        started = children_cpu()
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            found[name] = list(pool.map(lambda item: run(item[1], estimate, folder / f"{name}_{item[0]}", corner),
+                                        enumerate(codes)))
+        say(f"cpu_{corner}_shapes_{name}_s = {children_cpu() - started:.1f}")
+    for index, (target, code) in enumerate(zip(readout.TARGETS, codes)):
         tag = TAGS[target]
-        say(f"# {corner} {target / 1e9:.1f} GHz band {code[0]} fine {code[1]}: {1e-9 / alone_period:.4f} GHz alone, "
-            f"{1e-9 / period:.4f} GHz shared; edge {alone_ring.rise_ps:.2f} and {ring.rise_ps:.2f} ps, "
-            f"tap delay {alone_ring.tap_delay_ps:.2f} and {ring.tap_delay_ps:.2f} ps, "
-            f"tap edge {alone_ring.tap_rise_ps:.2f} and {ring.tap_rise_ps:.2f} ps")
-        say(f"shapes_{corner}_{tag}_frequency_pct = {100 * (alone_period / period - 1):.3f}")
-        say(f"shapes_{corner}_{tag}_edge_ps = {ring.rise_ps - alone_ring.rise_ps:.3f}")
-        say(f"shapes_{corner}_{tag}_tap_delay_ps = {ring.tap_delay_ps - alone_ring.tap_delay_ps:.3f}")
-        say(f"shapes_{corner}_{tag}_tap_edge_ps = {ring.tap_rise_ps - alone_ring.tap_rise_ps:.3f}")
-    say(f"cpu_{corner}_shapes_shared_s = {middle - started:.1f}")
-    say(f"cpu_{corner}_shapes_alone_s = {finished - middle:.1f}")
+        (before_period, before), (period, ring) = found["previous"][index], found["bench"][index]
+        say(f"# {corner} {target / 1e9:.1f} GHz band {code[0]} fine {code[1]}: {1e-9 / before_period:.4f} GHz "
+            f"before, {1e-9 / period:.4f} GHz in the bench; edge {before.rise_ps:.2f} and {ring.rise_ps:.2f} ps, "
+            f"tap delay {before.tap_delay_ps:.2f} and {ring.tap_delay_ps:.2f} ps, "
+            f"tap edge {before.tap_rise_ps:.2f} and {ring.tap_rise_ps:.2f} ps")
+        say(f"shapes_{corner}_{tag}_frequency_pct = {100 * (before_period / period - 1):.3f}")
+        say(f"shapes_{corner}_{tag}_edge_ps = {ring.rise_ps - before.rise_ps:.3f}")
+        say(f"shapes_{corner}_{tag}_tap_delay_ps = {ring.tap_delay_ps - before.tap_delay_ps:.3f}")
+        say(f"shapes_{corner}_{tag}_tap_edge_ps = {ring.tap_rise_ps - before.tap_rise_ps:.3f}")
+
+
+PREVIOUS_RETIMER = {"coarse": np.arange(-60e-12, 40.1e-12, 5e-12), "warmup": 2}
+
+
+def check_retimer(corner, folder, jobs):
+    """The retimer's search at the bench's settings against its former coarse grid and warm-up."""
+    found = {}
+    for name, settings in (("previous", PREVIOUS_RETIMER), ("bench", {})):
+        started = children_cpu()
+        found[name] = metastability.measure(corner, folder / name, **settings)
+        runs = sum(len(fit["samples"]) for fit in found[name]["fits"].values())
+        say(f"cpu_{corner}_retimer_{name}_s = {children_cpu() - started:.1f}")
+        say(f"retimer_{corner}_{name}_runs = {runs}")
+    for name in ("previous", "bench"):
+        result = found[name]
+        fit = result["fits"]["rise"]
+        say(f"# {corner} retimer, {name}: tau {result['tau'] * 1e12:.4f} ps, setup {result['t_setup'] * 1e12:.2f} ps, "
+            f"decision lead {fit['decision_lead'] * 1e12:.3f} ps, aperture {result['aperture']:.3e} s, "
+            f"MTBF {result['mtbf_years']:.4g} years")
+    before, after = found["previous"], found["bench"]
+    say(f"retimer_{corner}_tau_pct = {100 * (after['tau'] / before['tau'] - 1):.3f}")
+    say(f"retimer_{corner}_setup_ps = {(after['t_setup'] - before['t_setup']) * 1e12:.3f}")
+    say(f"retimer_{corner}_decision_lead_ps = "
+        f"{(after['fits']['rise']['decision_lead'] - before['fits']['rise']['decision_lead']) * 1e12:.3f}")
+    say(f"retimer_{corner}_mtbf_log10_ratio = {math.log10(after['mtbf_years'] / before['mtbf_years']):.3f}")
 
 
 def check_walk(corner, folder, jobs, max_step=None):
@@ -243,7 +262,7 @@ def check_walk(corner, folder, jobs, max_step=None):
         report_pairs(corner, target, chosen, found, ("previous", "bench"), "walk", TAGS[target])
 
 
-PARTS = {"tuning": check_tuning, "shapes": check_shapes, "walk": check_walk}
+PARTS = {"tuning": check_tuning, "shapes": check_shapes, "retimer": check_retimer, "walk": check_walk}
 
 
 def main():

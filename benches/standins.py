@@ -15,10 +15,14 @@ REF_EDGE = 30e-12
 PAD_C = 50e-15        # pad and ESD capacitance of a clock input pin
 
 
+def reference_pulse(start, period, edge=REF_EDGE):
+    """A square REF source wave starting at `start`."""
+    return f"PULSE(0 {{vdd}} {start:.4e} {edge:.1e} {edge:.1e} {period / 2 - edge:.4e} {period:.4e})"
+
+
 def reference_pin(start, period, edge=REF_EDGE):
     """The reference from 50 ohm with its edges into the pad of ref_in."""
-    wave = (f"PULSE(0 {{vdd}} {start:.4e} {edge:.1e} {edge:.1e} {period / 2 - edge:.4e} {period:.4e})")
-    return ["* REFERENCE PIN"] + spice.driven_pin("ref", "ref_in", wave, 50.0, PAD_C)
+    return ["* REFERENCE PIN"] + spice.driven_pin("ref", "ref_in", reference_pulse(start, period, edge), 50.0, PAD_C)
 
 
 # Ring codes that each bench measures at its corner before fitting the tuning
@@ -108,40 +112,6 @@ def tap_delay(waves, vdd, start):
     if not delays:
         raise spice.SimulationError("no p0 fall followed by a t0 rise")
     return float(np.mean(delays))
-
-
-def measured_shape(band, fine, estimate, folder, corner):
-    """Period and node shape of the transistor ring at one code, and the stand-in fitted to it.
-
-    The whole code window after the start-up cycles is used, so the measure does not depend on
-    where the oscillator bench puts its reference edge inside the window.
-    """
-    waves, windows, vdd, _ = osc.run_codes([(band, fine)], folder, corner, estimate=estimate,
-                                           name="shape", save_nodes=tuple(osc.NODES) + ("t0",))
-    start, _, end = windows[0]
-    time = waves["time"]
-    rises = measure.crossings(time, waves["p0"], vdd / 2, "rise")
-    rises = rises[(rises >= start) & (rises <= end)]
-    skip = osc.SETTLE_CYCLES + osc.START_CYCLES
-    if len(rises) < skip + 3:
-        raise spice.SimulationError(f"{len(rises)} rising edges of p0 in the shape window, need {skip + 3}")
-    begin = rises[skip]
-    period = (rises[-1] - begin) / (len(rises) - 1 - skip)
-    edges = [osc.transition_times(time, waves[node], 0.2 * vdd, 0.8 * vdd, begin, end) for node in osc.NODES]
-    t0_rise, _ = osc.transition_times(time, waves["t0"], 0.2 * vdd, 0.8 * vdd, begin, end)
-    shape = MeasuredRing(period=float(period), rise=float(np.mean([rise for rise, _ in edges])),
-                         fall=float(np.mean([fall for _, fall in edges])))
-    ring = RingShape(rise_ps=0.5 * (shape.rise + shape.fall) * 1e12,
-                     tap_delay_ps=tap_delay(waves, vdd, begin) * 1e12,
-                     tap_rise_ps=t0_rise * 1e12)
-    return shape, ring
-
-
-@dataclass(frozen=True)
-class MeasuredRing:
-    period: float   # s
-    rise: float     # s, 20-80% of p0..p4, mean
-    fall: float     # s
 
 
 # DECODED PHASE AGAINST THE WAVEFORM

@@ -13,10 +13,11 @@ VDD = {"tt": 0.70, "ss": 0.665, "ff": 0.735}
 
 CLK_EDGE = 15e-12     # tap inverter input edge
 REF_EDGE = 30e-12     # receiver input edge
-WARMUP_EDGES = 2      # falling clk edges before the one under test
+WARMUP_EDGES = 1      # falling clk edges before the one under test
 SOURCE_LOAD = 10e-15  # wire and gate of the stage before each driver
 FLOPS = 3             # retimer flops on the falling clock edges
 COARSE_JOBS = 7       # coarse sweep runs at once
+COARSE = np.arange(-60e-12, 40.1e-12, 10e-12)   # data edge offsets that bracket the decision point
 
 
 class MetastabilityError(RuntimeError):
@@ -123,10 +124,10 @@ def mtbf_years(tau, aperture, t_res, f_clk=F_CLK, f_ref=F_REF, flops=FLOPS):
 
 # SIMULATION
 
-def _deck(corner, offset, edge, f_clk, step):
+def _deck(corner, offset, edge, f_clk, step, warmup=WARMUP_EDGES):
     period = 1.0 / f_clk
     first = 0.1e-9
-    test = first + WARMUP_EDGES * period
+    test = first + warmup * period
     stop = test + 0.9 * period
     before, after = ("{vdd}", "0") if edge == "rise" else ("0", "{vdd}")
     arrival = test + offset
@@ -158,7 +159,7 @@ def _deck(corner, offset, edge, f_clk, step):
         ".control",
         "run",
         "let half = vdd/2",
-        f"meas tran clk_edge when v(clk)=half fall={WARMUP_EDGES + 1}",
+        f"meas tran clk_edge when v(clk)=half fall={warmup + 1}",
         f"meas tran ref_edge when v(ref)=half {edge}=1",
         f"meas tran q_end find v(xretimer.q1) at={stop - 2e-12:.6e}",
         f"if {took_new}",
@@ -172,11 +173,13 @@ def _deck(corner, offset, edge, f_clk, step):
     ])
 
 
-def simulate_offset(corner, offset, folder, edge="rise", f_clk=F_CLK, step=0.25e-12):
+def simulate_offset(corner, offset, folder, edge="rise", f_clk=F_CLK, step=0.25e-12, warmup=WARMUP_EDGES):
     """One run of the first flop with the ref edge at offset from the tested falling clk edge."""
     if edge not in ("rise", "fall"):
         raise MetastabilityError(f"edge must be rise or fall, not {edge!r}")
-    stop, _, deck = _deck(corner, offset, edge, f_clk, step)
+    if isinstance(warmup, bool) or not isinstance(warmup, int) or warmup < 1:
+        raise MetastabilityError(f"at least one warm-up clock edge is needed, got {warmup!r}")
+    stop, _, deck = _deck(corner, offset, edge, f_clk, step, warmup)
     log = spice.run(deck, folder, "metastability", stop_ns=stop * 1e9)
     values = spice.figures(log)
     for name in ("clk_edge", "ref_edge", "q_end"):
@@ -198,14 +201,13 @@ def simulate_offset(corner, offset, folder, edge="rise", f_clk=F_CLK, step=0.25e
             "data_lead": values["clk_edge"] - values["ref_edge"]}
 
 
-def sweep(corner, folder, edge="rise", f_clk=F_CLK, coarse=None, resolution=1e-20, step=0.25e-12):
+def sweep(corner, folder, edge="rise", f_clk=F_CLK, coarse=COARSE, resolution=1e-20, step=0.25e-12,
+          warmup=WARMUP_EDGES):
     """Coarse sweep to bracket the decision point, then bisection down to resolution."""
-    if coarse is None:
-        coarse = np.arange(-60e-12, 40.1e-12, 5e-12)
     # the coarse offsets are independent, so they run side by side, each in its own folder
     with ThreadPoolExecutor(max_workers=COARSE_JOBS) as pool:
         samples = list(pool.map(lambda item: simulate_offset(corner, float(item[1]), Path(folder) / f"coarse{item[0]}",
-                                                             edge, f_clk, step), enumerate(coarse)))
+                                                             edge, f_clk, step, warmup), enumerate(coarse)))
     taken = [s["offset"] for s in samples if s["captured"]]
     missed = [s["offset"] for s in samples if not s["captured"]]
     if not taken or not missed:
@@ -217,7 +219,7 @@ def sweep(corner, folder, edge="rise", f_clk=F_CLK, coarse=None, resolution=1e-2
         middle = early + 0.5 * (late - early)
         if middle in (early, late):
             break
-        sample = simulate_offset(corner, middle, folder, edge, f_clk, step)
+        sample = simulate_offset(corner, middle, folder, edge, f_clk, step, warmup)
         samples.append(sample)
         if sample["captured"]:
             early = middle
@@ -227,7 +229,7 @@ def sweep(corner, folder, edge="rise", f_clk=F_CLK, coarse=None, resolution=1e-2
 
 
 def measure(corner="tt", folder="metastability", edges=("rise",), f_clk=F_CLK, f_ref=F_REF,
-            resolution=1e-20, flops=FLOPS):
+            resolution=1e-20, flops=FLOPS, coarse=COARSE, warmup=WARMUP_EDGES):
     """tau, aperture, resolution time and MTBF of the retimer at one corner.
 
     Each flop has one clock period less the setup time to resolve before the next samples it.
@@ -238,7 +240,7 @@ def measure(corner="tt", folder="metastability", edges=("rise",), f_clk=F_CLK, f
     fits = {}
     setups = []
     for edge in edges:
-        samples = sweep(corner, folder / edge, edge, f_clk, resolution=resolution)
+        samples = sweep(corner, folder / edge, edge, f_clk, coarse, resolution, warmup=warmup)
         offsets = [s["offset"] for s in samples]
         delays = [s["delay"] for s in samples]
         captured = [s["captured"] for s in samples]

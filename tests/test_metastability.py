@@ -237,3 +237,27 @@ def test_name_check_sees_a_repeated_element():
     deck = "title\nCclk a 0 1f\n.subckt x a\nC1 a 0 1f\n.ends x\nCclk b 0 1f\n.control\n"
     names = top_level_names(deck)
     assert names.count("cclk") == 2
+
+
+# WARM-UP AND COARSE GRID
+
+@pytest.mark.parametrize("warmup, test_ns, fall", [(1, 0.3, 2), (2, 0.5, 3)])
+def test_deck_tests_the_clock_edge_after_the_warm_up(monkeypatch, warmup, test_ns, fall):
+    monkeypatch.setattr(metastability.spice, "corner_header", lambda corner: "* header")
+    monkeypatch.setattr(metastability.spice, "netlist_text", lambda cells: "* retimer")
+    stop, test, deck = metastability._deck("tt", 0.0, "rise", 5e9, 0.25e-12, warmup)
+    assert test == pytest.approx(test_ns * 1e-9)
+    assert stop == pytest.approx(test + 0.9 * 200e-12)
+    assert f"when v(clk)=half fall={fall}" in deck
+
+
+@pytest.mark.parametrize("warmup", [0, -1, 1.0, True])
+def test_simulate_offset_refuses_a_garbled_warm_up(tmp_path, warmup):
+    with pytest.raises(metastability.MetastabilityError):
+        metastability.simulate_offset("tt", 0.0, tmp_path, warmup=warmup)
+
+
+def test_coarse_grid_spans_the_former_range_at_half_the_points():
+    assert metastability.COARSE[0] == pytest.approx(-60e-12)
+    assert metastability.COARSE[-1] == pytest.approx(40e-12)
+    assert len(metastability.COARSE) == 11 and np.allclose(np.diff(metastability.COARSE), 10e-12)

@@ -411,10 +411,41 @@ TIMING = {"receiver": 20e-12, "t0_rise": 0.5 + 15 / 400, "q_delay": 30e-12, "t0_
 
 def test_rule_phases_known_values():
     phases = bench.rule_phases(TIMING, 400e-12, 8e-12)
-    assert phases == pytest.approx({"t0 rise": 0.0, "q toggle": 0.075, "retimer": 0.48, "3|4": 0.3625,
-                                    "8|9": 0.8625})
+    assert phases == pytest.approx({"t0 rise": 0.0, "q rise": 0.075, "q fall": 0.075, "retimer": 0.48,
+                                    "3|4": 0.3625, "8|9": 0.8625})
+    split = bench.rule_phases({**TIMING, "q_rise_delay": 26e-12, "q_fall_delay": 34e-12}, 400e-12, 8e-12)
+    assert split["q rise"] == pytest.approx(26 / 400) and split["q fall"] == pytest.approx(34 / 400)
     later = bench.rule_phases({**TIMING, "t0_rise": 0.5 + 25 / 400}, 400e-12, 8e-12)
     assert later["3|4"] == pytest.approx(phases["3|4"] - 10 / 400)
+
+
+def test_rule_phases_centre_on_the_decisions():
+    decisions = {"q rise": 22e-12, "q fall": 38e-12, "3|4": -2e-12, "8|9": -6e-12}
+    phases = bench.rule_phases(TIMING, 400e-12, 8e-12, decisions)
+    plain = bench.rule_phases(TIMING, 400e-12, 8e-12)
+    assert phases["q rise"] == pytest.approx(22 / 400) and phases["q fall"] == pytest.approx(38 / 400)
+    assert phases["3|4"] == pytest.approx(plain["3|4"] - 2 / 400)
+    assert phases["8|9"] == pytest.approx(plain["8|9"] - 6 / 400)
+    assert phases["retimer"] == plain["retimer"] and phases["t0 rise"] == 0.0
+
+
+@pytest.mark.parametrize("low, node, direction", [(8, "p4", "rise"), (3, "p4", "fall"), (9, "p0", "fall"),
+                                                   (0, "p1", "rise"), (4, "p0", "rise")])
+def test_boundary_node_known_values(low, node, direction):
+    assert bench.boundary_node(low) == (node, direction)
+
+
+@pytest.mark.parametrize("low", [0, 3, 4, 8, 9])
+def test_boundary_node_crosses_on_the_stand_in(low):
+    node, direction = bench.boundary_node(low)
+    place = bench.sampler_boundary(low)
+    lines, _ = standins.ring_lines(RING, 400.0, 0.0)
+    expression = next(line for line in lines if line.startswith(f"B{node} ")).split("V = ", 1)[1]
+
+    def level(phi):
+        return eval(expression.replace("v(phi)", repr(phi)).replace("vdd", "0.7"), {"tanh": np.tanh, "sin": np.sin})
+    assert (level(place + 0.002) > level(place - 0.002)) == (direction == "rise")
+    assert level(place - 0.002) < 0.35 < level(place + 0.002) or level(place + 0.002) < 0.35 < level(place - 0.002)
 
 
 def test_source_phase_leads_by_the_receiver():
@@ -422,25 +453,32 @@ def test_source_phase_leads_by_the_receiver():
     assert bench.source_phase(0.9, TIMING, 400e-12) == pytest.approx((1.4 + 15 / 400 - 20 / 400) % 1.0)
 
 
-def pilot_waves(period=400 * PS, receiver=20 * PS, q_delay=30 * PS, phase0=0.0, rise_place=0.55):
+def pilot_waves(period=400 * PS, receiver=20 * PS, q_delay=30 * PS, phase0=0.0, rise_place=0.55, q_fall=None):
     time = np.arange(0.0, 8e-9, 0.5 * PS)
     first = ((rise_place - phase0) % 1.0) * period
     rises = first + period * np.arange(int(8e-9 / period))
     edges = np.array([0.25e-9 + 1700 * PS * index for index in range(4)])
-    toggles = rises + q_delay
+    fall = q_delay if q_fall is None else q_fall
+    toggles = rises + np.where(np.arange(len(rises)) % 2 == 0, q_delay, fall)
     q = steps(time, toggles, [VDD * (index % 2) for index in range(1, len(toggles) + 1)])
     return {"time": time, "t0": pulses(time, rises, period / 2), "q": q,
             "ref": pulses(time, edges + receiver, 850 * PS)}, edges
 
 
-@pytest.mark.parametrize("receiver, q_delay", [(20 * PS, 30 * PS), (30 * PS, 20 * PS)])
-def test_pilot_timing_known_values(receiver, q_delay):
-    waves, edges = pilot_waves(receiver=receiver, q_delay=q_delay)
+@pytest.mark.parametrize("receiver, rise, fall", [(20 * PS, 30 * PS, 30 * PS), (30 * PS, 20 * PS, 20 * PS),
+                                                  (20 * PS, 18 * PS, 24 * PS), (20 * PS, 24 * PS, 18 * PS)])
+def test_pilot_timing_known_values(receiver, rise, fall):
+    waves, edges = pilot_waves(receiver=receiver, q_delay=rise, q_fall=fall)
     found = bench.pilot_timing(waves, VDD, edges, 400 * PS, 0.0)
     assert found["receiver"] == pytest.approx(receiver, abs=0.1 * PS)
-    assert found["q_delay"] == pytest.approx(q_delay, abs=0.1 * PS)
+    assert found["q_rise_delay"] == pytest.approx(rise, abs=0.1 * PS)
+    assert found["q_fall_delay"] == pytest.approx(fall, abs=0.1 * PS)
+    assert min(rise, fall) - 0.1 * PS <= found["q_delay"] <= max(rise, fall) + 0.1 * PS
     assert found["t0_rise"] == pytest.approx(0.55, abs=0.001)
     assert found["t0_high"] == pytest.approx(200 * PS, abs=0.1 * PS)
+    # t0 rises every 400 ps from 220 ps, and q rises after the even ones
+    assert found["q_rise_after"] == pytest.approx(1020 * PS, abs=0.5 * PS)
+    assert found["q_fall_after"] == pytest.approx(620 * PS, abs=0.5 * PS)
 
 
 def test_pilot_timing_refuses_a_missing_reference():
@@ -448,6 +486,163 @@ def test_pilot_timing_refuses_a_missing_reference():
     waves["ref"] = np.zeros_like(waves["time"])
     with pytest.raises(bench.spice.SimulationError):
         bench.pilot_timing(waves, VDD, edges, 400 * PS, 0.0)
+
+
+# READ-OUT BENCH: DECISION PROBES
+
+PROBE_TIMING = {**TIMING, "q_rise_delay": 18e-12, "q_fall_delay": 24e-12, "q_rise_after": 1015e-12}
+
+
+@pytest.mark.parametrize("period", [400 * PS, 200 * PS])
+def test_probe_plan_lands_each_probe_on_its_offset(period):
+    offsets = {name: bench.probe_offsets(centre) for name, centre in bench.PROBE_CENTRES.items()}
+    plan = bench.probe_plan(PROBE_TIMING, period, offsets)
+    assert len(plan) == len(bench.DECISIONS) * bench.PROBE_COUNT
+    edges = np.array([edge for edge, _, _ in plan])
+    assert edges[0] >= bench.START and np.all(np.diff(edges) >= bench.PROBE_SPACING - 1e-15)
+    receiver = PROBE_TIMING["receiver"]
+    for edge, name, offset in plan:
+        crossing = edge + receiver
+        if name.startswith("q "):
+            # rise after t0 rises at 1015 ps plus whole pairs of cycles, fall one cycle later
+            first = 1015e-12 + (period if name == "q fall" else 0.0)
+            delay = PROBE_TIMING["q_rise_delay" if name == "q rise" else "q_fall_delay"]
+            since = (crossing - first - delay - offset) % (2 * period)
+            assert min(since, 2 * period - since) < 1e-15
+        else:
+            low = int(name.split("|")[0])
+            since = (crossing / period - bench.sampler_boundary(low) - offset / period) % 1.0
+            assert min(since, 1.0 - since) < 1e-9
+    assert sorted({offset for _, name, offset in plan if name == "8|9"}) == pytest.approx(offsets["8|9"])
+
+
+def test_probe_plan_refuses_no_offsets():
+    with pytest.raises(ValueError):
+        bench.probe_plan(PROBE_TIMING, 400 * PS, {})
+    with pytest.raises(ValueError):
+        bench.probe_plan(PROBE_TIMING, 400 * PS, {"8|9": []})
+
+
+def probe_waves(plan, period=400 * PS, receiver=20 * PS, rise=18 * PS, fall=24 * PS, setup=3 * PS, sample=-6 * PS):
+    """Probe readings from a parity flop that needs q's toggle `setup` before REF crosses and
+    samplers that sample p4 `sample` after REF crosses."""
+    time = np.arange(0.0, plan[-1][0] + 600 * PS, 0.5 * PS)
+    t0_rises = 15 * PS + period * np.arange(int(time[-1] / period) + 1)
+    toggles = t0_rises + np.where(np.arange(len(t0_rises)) % 2 == 0, rise, fall)
+    q_levels = [VDD * ((index + 1) % 2) for index in range(len(toggles))]
+    crossings = np.array([edge + receiver for edge, _, _ in plan])
+    node_rises = (0.4 + np.arange(int(time[-1] / period) + 1)) * period
+    node_falls = node_rises + period / 2
+    parity, words = [], []
+    for crossing in crossings:
+        seen = toggles[toggles < crossing - setup]
+        parity.append(VDD * (len(seen) % 2))
+        since_rise = crossing + sample - node_rises[node_rises < crossing + sample][-1]
+        words.append(readout.samples_for_fraction(9 if since_rise < period / 4 else 8 if since_rise > 3 * period / 4
+                                                  else 4 if since_rise >= period / 2 else 3))
+    waves = {"time": time, "t0": pulses(time, t0_rises, period / 2), "q": steps(time, toggles, q_levels),
+             "ref": pulses(time, crossings, 150 * PS), "p": steps(time, crossings + 10 * PS, parity),
+             "p4": steps(time, np.sort(np.concatenate([node_rises, node_falls])),
+                         [VDD * (index % 2 == 0) for index in range(2 * len(node_rises))])}
+    for k in range(5):
+        waves[f"s{k}"] = steps(time, crossings + 10 * PS, [VDD * (word >> k & 1) for word in words])
+    return waves
+
+
+WIDE = {name: [offset * PS for offset in range(-12, 13, 4)] for name in bench.DECISIONS}
+
+
+def test_probe_offsets_known_values():
+    assert bench.probe_offsets(-6 * PS) == pytest.approx([-14 * PS, -10 * PS, -6 * PS, -2 * PS, 2 * PS])
+
+
+def test_probe_readings_and_decisions_known_answer():
+    timing = {**PROBE_TIMING, "receiver": 20 * PS, "q_rise_after": 15 * PS}
+    plan = bench.probe_plan(timing, 400 * PS, WIDE)
+    readings = bench.probe_readings(probe_waves(plan), VDD, plan)
+    assert {name for name, _, _ in readings} == set(bench.DECISIONS)
+    found = bench.decision_offsets(readings)
+    # probes 4 ps apart straddle each flip, so the midpoint lies within 2 ps of it
+    assert found["q rise"] == pytest.approx(21 * PS, abs=2.1 * PS)
+    assert found["q fall"] == pytest.approx(27 * PS, abs=2.1 * PS)
+    assert found["8|9"] == pytest.approx(6 * PS, abs=2.1 * PS)
+    assert found["3|4"] == pytest.approx(6 * PS, abs=2.1 * PS)
+
+
+def test_probe_readings_see_a_sign_swap():
+    timing = {**PROBE_TIMING, "receiver": 20 * PS, "q_rise_after": 15 * PS}
+    plan = bench.probe_plan(timing, 400 * PS, WIDE)
+    found = bench.decision_offsets(bench.probe_readings(probe_waves(plan, setup=-3 * PS, sample=6 * PS), VDD, plan))
+    assert found["q rise"] == pytest.approx(15 * PS, abs=2.1 * PS)
+    assert found["8|9"] == pytest.approx(-6 * PS, abs=2.1 * PS)
+
+
+def test_probe_readings_refuse_a_missing_reference():
+    timing = {**PROBE_TIMING, "receiver": 20 * PS, "q_rise_after": 15 * PS}
+    plan = bench.probe_plan(timing, 400 * PS, WIDE)
+    waves = probe_waves(plan)
+    waves["ref"] = np.zeros_like(waves["time"])
+    with pytest.raises(bench.spice.SimulationError):
+        bench.probe_readings(waves, VDD, plan)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_decision_offsets_take_the_midpoint_either_order(reverse):
+    readings = [(name, offset * PS, offset >= turn) for name, turn in (("q rise", 20), ("q fall", 27), ("3|4", -1),
+                                                                        ("8|9", -7)) for offset in range(-30, 31, 4)]
+    found = bench.decision_offsets(readings[::-1] if reverse else readings)
+    assert found == pytest.approx({"q rise": 20 * PS, "q fall": 28 * PS, "3|4": 0.0, "8|9": -8 * PS})
+
+
+def test_decision_offsets_leave_out_an_unstraddled_decision():
+    readings = [(name, offset * PS, offset > 0 or name == "3|4") for name in bench.DECISIONS for offset in (-8, -4, 4, 8)]
+    found = bench.decision_offsets(readings)
+    assert "3|4" not in found and found["8|9"] == pytest.approx(0.0)
+
+
+def test_decision_offsets_refuse_crossed_probes():
+    readings = [(name, offset * PS, offset > 0) for name in bench.DECISIONS for offset in (-8, -4, 4, 8)]
+    readings.append(("8|9", -6 * PS, True))
+    with pytest.raises(bench.spice.SimulationError):
+        bench.decision_offsets(readings)
+
+
+@pytest.mark.parametrize("taken, expected", [(True, [-14, -18, -22, -26, -30]), (False, [10, 14, 18, 22, 26])])
+def test_next_offsets_continue_on_the_far_side(taken, expected):
+    readings = [("8|9", offset * PS, taken) for offset in (-10, -6, -2, 2, 6)]
+    assert bench.next_offsets(readings, ["8|9"]) == {"8|9": pytest.approx([value * PS for value in expected])}
+
+
+def test_next_offsets_refuse_a_decision_never_met():
+    with pytest.raises(bench.spice.SimulationError):
+        bench.next_offsets([("8|9", 0.0, True)], ["3|4"])
+
+
+def test_probe_runs_again_for_an_unstraddled_decision(monkeypatch, tmp_path):
+    runs = []
+
+    def fake_walk(deck_for, folder, max_step, priority="long"):
+        deck_for(max_step)
+        return {}, max_step
+
+    def fake_readings(waves, vdd, plan):
+        runs.append(plan)
+        # every decision turns at 0 except 8|9, which turns at -20 ps, below the first run's probes
+        return [(name, offset, offset > (-20 * PS if name == "8|9" else 0.0)) for _, name, offset in plan]
+
+    monkeypatch.setattr(bench, "run_walk", fake_walk)
+    monkeypatch.setattr(bench, "probe_readings", fake_readings)
+    found = bench.probe("* header\n.param vdd=0.7", "* cells", RING, 400 * PS, PROBE_TIMING, tmp_path, 3e-12)
+    assert len(runs) == 2 and {name for _, name, _ in runs[1]} == {"8|9"}
+    assert found["8|9"] == pytest.approx(-20 * PS, abs=2.1 * PS)
+    assert found["q rise"] == pytest.approx(0.0, abs=2.1 * PS)
+
+
+def test_probe_fails_when_no_run_straddles(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "run_walk", lambda deck_for, folder, max_step, priority="long": ({}, max_step))
+    monkeypatch.setattr(bench, "probe_readings", lambda waves, vdd, plan: [(name, offset, True) for _, name, offset in plan])
+    with pytest.raises(bench.spice.SimulationError):
+        bench.probe("* header\n.param vdd=0.7", "* cells", RING, 400 * PS, PROBE_TIMING, tmp_path, 3e-12)
 
 
 # READ-OUT BENCH: CHANGES INSIDE THE WINDOWS
@@ -464,7 +659,7 @@ def test_window_changes_find_the_retimer_step(reverse):
     rows, labels = change_rows(places, 0.48, 0.4925)
     if reverse:
         rows, labels = rows[::-1], labels[::-1]
-    phases = {"t0 rise": 0.0, "q toggle": 0.075, "retimer": 0.48, "3|4": 0.36, "8|9": 0.86}
+    phases = {"t0 rise": 0.0, "q rise": 0.06, "q fall": 0.09, "retimer": 0.48, "3|4": 0.36, "8|9": 0.86}
     found = bench.window_changes(rows, labels, phases, 400 * PS)
     assert found["retimer"] == pytest.approx(0.0125 * 400 * PS, abs=1e-15)
     assert found["3|4"] is None and found["t0 rise"] is None
@@ -473,8 +668,43 @@ def test_window_changes_find_the_retimer_step(reverse):
 def test_window_changes_none_when_the_step_lies_outside():
     places = [0.48 + (index - 5) * 0.005 for index in range(11)]
     rows, labels = change_rows(places, 0.48, 0.6)
-    phases = {"t0 rise": 0.0, "q toggle": 0.075, "retimer": 0.48, "3|4": 0.36, "8|9": 0.86}
+    phases = {"t0 rise": 0.0, "q rise": 0.06, "q fall": 0.09, "retimer": 0.48, "3|4": 0.36, "8|9": 0.86}
     assert bench.window_changes(rows, labels, phases, 400 * PS)["retimer"] is None
+
+
+def parity_rows(rise_flip, fall_flip, period=400 * PS):
+    """Points over both q windows on alternate counts; q rises after odd counts and P takes the new
+    value past the flip of that direction (in ring cycles after the t0 rise)."""
+    rows, labels = [], []
+    for index in range(30):
+        place = 0.02 + index * 0.0025
+        count = 10 + index
+        rising = count % 2 == 1
+        flip = rise_flip if rising else fall_flip
+        new = 1 if rising else 0
+        P = new if place > flip else 1 - new
+        rows.append({"F": 5, "P": P, "truth": count + place, "ckr_delay": 2.5 * period})
+        labels.append((place, "q rise" if place < 0.075 else "q fall"))
+    return rows, labels
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_window_changes_find_both_parity_flips(reverse):
+    rows, labels = parity_rows(0.0525, 0.0875)
+    if reverse:
+        rows, labels = rows[::-1], labels[::-1]
+    phases = {"t0 rise": 0.0, "q rise": 0.06, "q fall": 0.09, "retimer": 0.48, "3|4": 0.36, "8|9": 0.86}
+    found = bench.window_changes(rows, labels, phases, 400 * PS)
+    # the flips fall between points 0.005 apart on each parity
+    assert found["q rise"] == pytest.approx((0.0525 - 0.06) * 400 * PS, abs=0.0026 * 400 * PS)
+    assert found["q fall"] == pytest.approx((0.0875 - 0.09) * 400 * PS, abs=0.0026 * 400 * PS)
+
+
+def test_window_changes_one_parity_flip_goes_to_the_nearer_window():
+    rows, labels = parity_rows(0.0525, 0.2)
+    phases = {"t0 rise": 0.0, "q rise": 0.06, "q fall": 0.09, "retimer": 0.48, "3|4": 0.36, "8|9": 0.86}
+    found = bench.window_changes(rows, labels, phases, 400 * PS)
+    assert found["q fall"] is None and found["q rise"] == pytest.approx(-3 * PS, abs=1.1 * PS)
 
 
 # READ-OUT BENCH: DECK
@@ -530,18 +760,18 @@ def test_nearest_code_outside_the_range_takes_an_end():
 
 def fake_rings(misses, calls):
     """A ring whose periods are misses[code] times the estimate's, measured a transient at a time."""
-    def measured_shapes(codes, estimate, folder, corner):
-        calls.append((list(codes), Path(folder).name))
-        return [(misses(code) * ESTIMATE.period(*code), RING) for code in codes]
-    return measured_shapes
+    def measured_shape(code, estimate, folder, corner):
+        calls.append((code, Path(folder).name))
+        return misses(code) * ESTIMATE.period(*code), RING
+    return measured_shape
 
 
 @pytest.mark.parametrize("miss", [1.01, 0.99])
 def test_rings_near_their_targets_are_measured_once_each(monkeypatch, tmp_path, miss):
     calls = []
-    monkeypatch.setattr(bench, "measured_shapes", fake_rings(lambda code: miss, calls))
+    monkeypatch.setattr(bench, "measured_shape", fake_rings(lambda code: miss, calls))
     found = bench.ring_shapes((2.5e9, 5.0e9), tmp_path, "tt", ESTIMATE)
-    assert len(calls) == 2 and all(len(codes) == 1 and name == "first" for codes, name in calls)
+    assert len(calls) == 2 and all(name == "first" for _, name in calls)
     for target in (2.5e9, 5.0e9):
         _, frequency, reached, _ = found[target]
         assert reached and frequency == pytest.approx(target / miss, rel=0.005)
@@ -550,17 +780,45 @@ def test_rings_near_their_targets_are_measured_once_each(monkeypatch, tmp_path, 
 @pytest.mark.parametrize("miss", [1.08, 0.92])
 def test_ring_far_from_its_target_gets_one_correction(monkeypatch, tmp_path, miss):
     calls = []
-    monkeypatch.setattr(bench, "measured_shapes", fake_rings(lambda code: miss, calls))
+    monkeypatch.setattr(bench, "measured_shape", fake_rings(lambda code: miss, calls))
     code, frequency, reached, _ = bench.ring_shape(5.0e9, tmp_path, "tt", ESTIMATE)
     assert [name for _, name in calls] == ["first", "corrected"]
-    assert calls[1][0] == [code] and reached
+    assert calls[1][0] == code and reached
     assert frequency == pytest.approx(5.0e9, rel=0.005)
+
+
+def test_shape_window_known_value():
+    start, _, end = bench.shape_window((16, 128), ESTIMATE)
+    skip = osc.START_CYCLES + osc.SETTLE_CYCLES
+    assert start == 0.0
+    assert end == pytest.approx((skip + bench.SHAPE_CYCLES + 1) * bench.SHAPE_MARGIN * ESTIMATE.period(16, 128))
+
+
+def test_shape_run_holds_the_lines_and_ref(monkeypatch, tmp_path):
+    seen = {}
+
+    def fake_run_codes(codes, folder, corner, **options):
+        seen.update(options, codes=codes)
+        return {"time": np.zeros(1)}, options["windows"], VDD, ""
+
+    monkeypatch.setattr(bench.osc, "run_codes", fake_run_codes)
+    monkeypatch.setattr(bench, "window_shape", lambda waves, window, skip, vdd: (window[2], skip))
+    end, skip = bench.measured_shape((16, 128), ESTIMATE, tmp_path, "tt")
+    assert seen["codes"] == [(16, 128)] and seen["drive"] == "source" and seen["toggles"] == []
+    assert seen["windows"] == [bench.shape_window((16, 128), ESTIMATE)] and end == seen["windows"][0][2]
+    assert skip == osc.START_CYCLES + osc.SETTLE_CYCLES
+
+
+def test_shape_deck_has_no_buffer_and_no_ref_edge():
+    window = bench.shape_window((16, 128), ESTIMATE)
+    deck = osc.bench_deck([(16, 128)], [window], "* header", "* cells", drive="source", toggles=[])
+    assert "BUFx" not in deck and "Vref ref_src 0 0" in deck and "Vguide" not in deck
 
 
 def test_ring_shapes_pass_a_failed_run_on(monkeypatch, tmp_path):
     def broken(*_):
         raise bench.spice.SimulationError("shape: transient stopped")
-    monkeypatch.setattr(bench, "measured_shapes", broken)
+    monkeypatch.setattr(bench, "measured_shape", broken)
     with pytest.raises(bench.spice.SimulationError):
         bench.ring_shapes((2.5e9, 5.0e9), tmp_path, "tt", ESTIMATE)
 
@@ -612,6 +870,15 @@ def test_tested_cycle_refuses_a_missing_bit():
     del waves["o9"]
     with pytest.raises((KeyError, ValueError)):
         readout_check.tested_cycle(waves, VDD, 4)
+
+
+def test_former_slice_differs_from_the_walk_only_in_its_reference():
+    edges = bench.reference_edges(400 * PS, [0.25, 0.25, 0.25])
+    walk, _, _ = bench.walk_deck("* header", "* cells", RING, 400 * PS, edges, 0.3, "t", max_step=3e-12)
+    former, _, _ = readout_check.previous_deck("* header", "* cells", RING, 400 * PS, 2002 * PS, 5, 2, max_step=3e-12)
+    differing = [pair for pair in zip(walk.splitlines(), former.splitlines()) if pair[0] != pair[1]]
+    assert [line.split()[0] for line, _ in differing] == ["t", "Vref", ".ic", "tran"]
+    assert "PULSE(" in differing[1][1] and "PWL(" in differing[1][0]
 
 
 @pytest.mark.parametrize("target, period_ps", [(2.5e9, 2002), (5.0e9, 1202)])
