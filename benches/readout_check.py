@@ -221,30 +221,34 @@ def check_shapes(corner, folder, jobs):
         say(f"shapes_{corner}_{tag}_tap_edge_ps = {ring.tap_rise_ps - before.tap_rise_ps:.3f}")
 
 
-PREVIOUS_RETIMER = {"coarse": np.arange(-60e-12, 40.1e-12, 5e-12), "warmup": 2}
+RETIMER_SETTINGS = {"previous": {"coarse": np.arange(-60e-12, 40.1e-12, 5e-12)},
+                    "bench": {},
+                    "one_warmup": {"warmup": 1}}
 
 
 def check_retimer(corner, folder, jobs):
-    """The retimer's search at the bench's settings against its former coarse grid and warm-up."""
+    """The retimer's search at the bench's coarse grid, and with one warm-up clock edge as well,
+    against its former coarse grid."""
     found = {}
-    for name, settings in (("previous", PREVIOUS_RETIMER), ("bench", {})):
+    for name, settings in RETIMER_SETTINGS.items():
         started = children_cpu()
         found[name] = metastability.measure(corner, folder / name, **settings)
         runs = sum(len(fit["samples"]) for fit in found[name]["fits"].values())
         say(f"cpu_{corner}_retimer_{name}_s = {children_cpu() - started:.1f}")
         say(f"retimer_{corner}_{name}_runs = {runs}")
-    for name in ("previous", "bench"):
-        result = found[name]
+    before = found["previous"]
+    for name, result in found.items():
         fit = result["fits"]["rise"]
         say(f"# {corner} retimer, {name}: tau {result['tau'] * 1e12:.4f} ps, setup {result['t_setup'] * 1e12:.2f} ps, "
             f"decision lead {fit['decision_lead'] * 1e12:.3f} ps, aperture {result['aperture']:.3e} s, "
-            f"MTBF {result['mtbf_years']:.4g} years")
-    before, after = found["previous"], found["bench"]
-    say(f"retimer_{corner}_tau_pct = {100 * (after['tau'] / before['tau'] - 1):.3f}")
-    say(f"retimer_{corner}_setup_ps = {(after['t_setup'] - before['t_setup']) * 1e12:.3f}")
-    say(f"retimer_{corner}_decision_lead_ps = "
-        f"{(after['fits']['rise']['decision_lead'] - before['fits']['rise']['decision_lead']) * 1e12:.3f}")
-    say(f"retimer_{corner}_mtbf_log10_ratio = {math.log10(after['mtbf_years'] / before['mtbf_years']):.3f}")
+            f"{fit['points']} points fitted, MTBF {result['mtbf_years']:.4g} years")
+        if name == "previous":
+            continue
+        say(f"retimer_{corner}_{name}_tau_pct = {100 * (result['tau'] / before['tau'] - 1):.3f}")
+        say(f"retimer_{corner}_{name}_setup_ps = {(result['t_setup'] - before['t_setup']) * 1e12:.3f}")
+        say(f"retimer_{corner}_{name}_decision_lead_ps = "
+            f"{(fit['decision_lead'] - before['fits']['rise']['decision_lead']) * 1e12:.3f}")
+        say(f"retimer_{corner}_{name}_mtbf_log10_ratio = {math.log10(result['mtbf_years'] / before['mtbf_years']):.3f}")
 
 
 def check_walk(corner, folder, jobs, max_step=None):

@@ -13,7 +13,8 @@ VDD = {"tt": 0.70, "ss": 0.665, "ff": 0.735}
 
 CLK_EDGE = 15e-12     # tap inverter input edge
 REF_EDGE = 30e-12     # receiver input edge
-WARMUP_EDGES = 1      # falling clk edges before the one under test
+# One warm-up edge moved the fitted tau by 4.4% at tt, so the flops keep two edges to settle.
+WARMUP_EDGES = 2      # falling clk edges before the one under test
 SOURCE_LOAD = 10e-15  # wire and gate of the stage before each driver
 FLOPS = 3             # retimer flops on the falling clock edges
 COARSE_JOBS = 7       # coarse sweep runs at once
