@@ -643,28 +643,30 @@ def last_change(points, centre, signal, period):
     return found
 
 
-def window_changes(rows, labels, phases, period):
+def window_changes(rows, labels, phases, period, window=WINDOW):
     """Where each change falls on the waveform, against the phase its window was placed on.
 
     rows carry each walked cycle's readings and labels its (phase, window name), in walk order.
-    Returns, for each window, the distance in s of the change from the window's phase (positive
-    when later), or None when no change falls between two points of that window.
+    Every walked point within `window` of a window's phase counts for it, whatever its label, since
+    overlapping windows label each point for the nearer phase only. Returns, for each window, the
+    distance in s of the change from the window's phase (positive when later), or None when no
+    change falls between two of its points.
     """
+    reach = window / period + 1e-9
+    near = {name: [(place, row) for row, (place, _) in zip(rows, labels) if circular_distance(place, centre) <= reach]
+            for name, centre in phases.items()}
     signals = {"t0 rise": lambda row: row["truth"] % 1.0 < 0.5,
                "retimer": lambda row: round(row["ckr_delay"] / period),
                "3|4": lambda row: row["F"] >= 4,
                "8|9": lambda row: row["F"] == 9}
-    found = {}
-    for name, signal in signals.items():
-        found[name] = last_change([(place, row) for row, (place, label) in zip(rows, labels) if label == name],
-                                  phases[name], signal, period)
+    found = {name: last_change(near[name], phases[name], signal, period) for name, signal in signals.items()}
 
     # q rises after every other t0 rise, so the points of one count parity cross only one of the
     # two parity flips, and the earlier flip is taken as q's rise when its window comes first
     taken = lambda row: (row["P"] + int(math.floor(row["truth"]))) % 2  # noqa: E731
     shift = {name: (phases[name] - phases["q rise"] + 0.5) % 1.0 - 0.5 for name in ("q rise", "q fall")}
     middle = phases["q rise"] + 0.5 * shift["q fall"]
-    both = [(place, row) for row, (place, label) in zip(rows, labels) if label in ("q rise", "q fall")]
+    both = near["q rise"] + [point for point in near["q fall"] if point not in near["q rise"]]
     flips = sorted(change for change in
                    (last_change([(place, row) for place, row in both if int(math.floor(row["truth"])) % 2 == odd],
                                 middle, taken, period) for odd in (0, 1)) if change is not None)

@@ -671,3 +671,18 @@ Ring noise deck without an operating point at ff
 - Fix: a bias point whose operating point fails runs once more 2 mV nearer mid-supply, and the
   noise record keeps the level that was held. ``signoff sim`` of the model bench at ff then ran
   through and met every row but bandwidth_high (11.1 to 25.9 MHz).
+
+Read-out walk's parity window missed the turn on q's fall
+----------------------------------------------------------
+
+- Symptom: the read-out bench saw the parity's change 2.4 to 8.7 ps after the centre of its one
+  q window at tt, ss and ss with doubled wires, near the window's edge, with the 8|9 change 5.5 to
+  8.7 ps before its own centre (schematic, ring stand-in).
+- Cause: the window sat on q's median delay after t0, but q rises and falls 6 to 13 ps apart, and
+  the parity flop turns 2 to 10 ps before q's rise and about 4 ps after its fall. At ss with doubled
+  wires the two turns lay 26.8 ps apart at 2.5 GHz, so the turn on q's fall stood 16.8 ps from the
+  window's centre, outside the 10 ps the walk must cover, and only a gap point walked it. The
+  samplers also take a node 4 to 8 ps before it crosses mid-supply.
+- Fix: the pilot probes each decision with REF edges 4 ps apart and centres the windows on the
+  turns, with a window of its own for q's rise and for q's fall. ``signoff sim`` at tt and at ss
+  with doubled wires then saw every change within 3.1 ps of its window's centre.

@@ -262,27 +262,133 @@ constant, measured first at the corner (3.5 ps at tt and ss, 3.0 ps at ff). Agai
 at most 0.0003 UI and CKR by at most 0.113 ps, for 12 to 14% less CPU. The period and step
 comparisons came from earlier parts of the check, which compared settings the walk no longer uses.
 
+Two more parts compare the cuts of the shape runs and the retimer search, each run once at tt
+(schematic): ``benches/readout_check.py --part shapes`` with the header and cells of a
+``signoff sim`` run of the read-out bench, and ``--part retimer`` with a development header. The
+retimer part ran its former settings and the new grid with one warm-up edge; the new grid with two
+edges, which the part now runs as the bench's setting, ran alone with the same header and code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shortcut
+     - Against
+     - Difference
+     - CPU
+   * - shape run with the code lines held from sources through 2 kohm, REF held low, and a
+       window of the start-up and settling cycles and four more at 1.3 times the rough line
+     - kit buffers on the lines, REF running at 250 MHz with an edge in the window, the window
+       at 1.6 times the rough line
+     - frequency 0.10% and 0.23% higher, node edge within 0.013 ps, tap delay within 0.006 ps,
+       tap edge 0.11 and 0.08 ps longer, at band 16, fine 91 and band 3, fine 164
+     - 24.9 against 77.0 s for both codes
+   * - retimer search with a coarse grid of 10 ps (41 runs)
+     - the former grid of 5 ps (50 runs)
+     - none: tau 1.9580 ps, setup 25.64 ps, decision point 25.26 ps before the clock and MTBF
+       7.73e51 years in both, since the bisection's first step lands on the former grid
+     - 197.9 against 274.5 s
+   * - the same with one warm-up clock edge in place of two
+     - the former grid of 5 ps
+     - tau 4.4% higher (2.043 ps), aperture 0.42 times, MTBF 2.4 decades lower, setup and
+       decision point unchanged
+     - 175.6 against 274.5 s
+
+One warm-up edge saved only 11% beside the grid, and it moved tau by 4.4%, so the search keeps two.
+The shapes' frequency moves with the REF state the ring is measured in (the oscillator bench
+measures a step of about 0.3% between the states), and the stand-in takes only the edge, tap delay
+and tap edge from the run, so the walk is unchanged by it. The 5.0 GHz code of the rough line runs
+12% fast at tt in both runs, so that target measures a corrected code in a second run, as before.
+
 Read-out walk
 -------------
 
 The walk keeps its grid (the ring period over its point count, 2 ps at 2.5 and 5.0 GHz) only
-within 10 ps of the five phases where the count or the retimer's rule can change: the rise of t0,
-the toggle of q, the retimer's decision near the fall of t0, and the sampler boundaries 3|4 and
-8|9. Each gap between those windows keeps one point. Elsewhere a sampler boundary moves F by a
-tenth and nothing else, and the count follows CKR, which moves only in whole t0 falls. A pilot of
-four reference cycles on the walk's own deck measures the receiver delay, the phase of t0 and the
-delay from t0 to q, and the retimer's bisection gives its decision point, so the windows are placed
-at the corner. Every walked point is still decoded and judged against the waveform. REF is a PWL
-source held high for 2.125 ring cycles; each cycle it moves on by four ring cycles and 0.25 to
-1.25 more, to the next point it can reach, and each target is one transient with one warm-up cycle
-and its first edge at 0.25 ns. The bench prints, for each window, where the change it was placed
-for was seen on the waveform. In the runs at tt, ss and ss with doubled wires every change fell
-inside the walk's windows, but the parity's change (the q toggle) was seen 2.4 to 8.7 ps after its
-window's centre and the 8|9 boundary 5.5 to 8.7 ps before it, so at ss with doubled wires those
-two windows keep only 1.3 ps of margin. The samplers and the parity flop decide a few picoseconds
-away from the REF crossing the pilot measures, and centring those windows on their own decision
-delays would restore the margin. At 5.0 GHz with doubled wires the 3|4 and retimer windows
-overlap, and the 3|4 change fell among the points labelled for the retimer.
+within 10 ps of the six places where the count or the retimer's rule can change: the rise of t0,
+the parity flop's turn on a rising q and on a falling q, the retimer's decision near the fall of
+t0, and the sampler boundaries 3|4 and 8|9. Each gap between those windows keeps one point.
+Elsewhere a sampler boundary moves F by a tenth and nothing else, and the count follows CKR, which
+moves only in whole t0 falls. Every walked point is still decoded and judged against the waveform.
+REF is a PWL source held high for 2.125 ring cycles; each cycle it moves on by four ring cycles
+and 0.25 to 1.25 more, to the next point it can reach, and each target is one transient with one
+warm-up cycle and its first edge at 0.25 ns.
+
+The windows are placed at the corner by a pilot of two short runs of the walk's own deck, in which
+REF is high for 150 ps from edges at least 300 ps apart and the counter runs out of step. The
+first run, three REF edges over five ring cycles, measures the receiver delay, the phase of t0 and
+the delays from t0 to q's rise and to its fall. The second puts REF five times, 4 ps apart, around
+each of the four decisions the walk must straddle, on the ring cycles where q rises or falls, and
+reads which value the parity flop and the samplers took. Each window is centred midway between the
+two probes either side of its turn. A decision whose probes all took one value is probed again
+beyond them, up to three runs, and a probe that took the new value before the old one stops the
+bench. The retimer's bisection gives its decision point. The bench prints, for each window, where
+the change it was placed for was seen on the waveform.
+
+Before the probes the pilot measured only the REF crossing at the receiver and q's median delay,
+and the q and 8|9 windows sat on those. The parity's change was then seen 2.4 to 8.7 ps after its
+window's centre and the 8|9 change 5.5 to 8.7 ps before it (tt, ss and ss with doubled wires), so
+at ss with doubled wires those windows kept only 1.3 ps of margin. The probes show why. q rises
+about 6 ps sooner after t0 than it falls, the parity flop turns before q's rise and after its
+fall, and the samplers take a node several picoseconds before it crosses mid-supply. The q window
+therefore held two turns 12 to 16 ps apart. ``signoff sim signoff/kayra.toml readout --corner tt``
+(schematic, on the first commit of this change, 26.30 CPU minutes) placed and saw:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window
+     - Turn, 2.5 GHz
+     - Seen from centre, 2.5 GHz
+     - Turn, 5.0 GHz
+     - Seen from centre, 5.0 GHz
+   * - t0 rise
+     - 0 ps after the t0 rise
+     - -1.0 ps
+     - 0 ps
+     - -1.0 ps
+   * - q rise
+     - 12.1 ps after the t0 rise (q rises at 18.1 ps)
+     - 1.9 ps
+     - 15.4 ps (q at 17.4 ps)
+     - 0.6 ps
+   * - q fall
+     - 28.3 ps after the t0 rise (q falls at 24.3 ps)
+     - -0.3 ps
+     - 27.1 ps (q at 23.1 ps)
+     - -3.1 ps
+   * - retimer
+     - 25.3 ps before the t0 fall, from the bisection
+     - 0.3 ps
+     - 25.3 ps before
+     - 0.3 ps
+   * - 3|4
+     - 3.9 ps before the node crossing
+     - 1.8 ps
+     - 4.0 ps before
+     - 0.7 ps
+   * - 8|9
+     - 8.3 ps before the node crossing
+     - 2.2 ps
+     - 4.3 ps before
+     - -1.0 ps
+
+Every change now falls within 3.1 ps of its window's centre, which leaves at least 6.9 ps of the
+10 ps at tt. With q's median toggle at 19.2 ps as the one window's centre, as before, the turn on
+q's fall would have stood 9.1 ps from it at 2.5 GHz, 0.9 ps inside. The two q windows overlap
+each other and the t0 window, so the walk grew from 54 to 59 points at 2.5 GHz and from 47 to 52
+at 5.0 GHz. The same run found no count error at any of the 111 points (worst phase error
+0.080 UI). The retimer search in that run took one warm-up clock edge, which was then put back to
+two (see the read-out shortcut), so its tau (2.043 ps) and MTBF are not the bench's; the walk's
+step stays at its 3.5 ps cap with either tau.
+
+The same run at ss with ``--at wire_c=3e-16`` (27.86 CPU minutes) saw every change within 2.2 ps of
+its window's centre, so at least 7.8 ps of margin, and no count error at 116 points (worst phase
+error 0.110 UI). There q rose 27.4 ps and fell 40.2 ps after t0 at 2.5 GHz, and the parity flop
+turned 17.4 and 44.2 ps after the t0 rise, 26.8 ps apart. The former single window on q's median
+toggle would have left the turn on q's fall 16.8 ps from its centre, outside it, with only the
+gap's one point beside it (see the design failures). The samplers turned 8.0 to 8.2 ps before their
+node crossings at both targets. At 5.0 GHz the 3|4 and retimer windows lie 3 ps apart, and that
+run found the 3|4 change among the points labelled for the retimer; the bench now counts every
+walked point within 10 ps of a window's centre for that window, whatever its label.
 
 ``benches/readout_check.py --part walk --part shapes --max-step 3.5e-12`` compared the shortcuts
 with the former settings once at tt (schematic, a development header outside signoff, the walk's
@@ -313,6 +419,60 @@ faster code's period, so it cost 1.5 times as much, and the bench measures each 
 its own transient, side by side. The cut itself was not compared with a whole 2 ps walk, which costs about 45 CPU minutes at tt; the
 whole walks of the CI run of commit f6295a1 found no error at any of the 300 points at tt, ss and
 ff.
+
+Read-out bench cost
+-------------------
+
+``signoff sim signoff/kayra.toml readout`` with the cuts and probes above (schematic, on the first
+commit of this change, beside other benches on the shared slots at a load of about 8) took, by
+part, from the CPU of each ngspice process (the retimer and the rest as the remainder of the
+bench's own figure):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Walk at 2.5 GHz
+     - Walk at 5.0 GHz
+     - Pilots
+     - Shapes
+     - Retimer and the rest
+     - CPU minutes
+   * - tt
+     - 13.3 (59 points)
+     - 6.8 (52 points)
+     - 2.4
+     - 0.9
+     - 2.9
+     - 26.30
+   * - ss, wire_c doubled
+     - 13.9 (64 points)
+     - 6.5 (52 points)
+     - 2.8
+     - 1.1
+     - 3.5
+     - 27.86
+
+Against the former runs (28.7 and 29.6) the shapes fell from 2.6 and 5.1 minutes to 0.9 and 1.1,
+and the retimer search by 28% (the check above), but the pilot's probes added about a minute and
+the two q windows 5 to 10 points a target, so the bench is not within its share of 13.3 minutes a
+corner. Both runs searched the
+retimer with one warm-up edge; with two, as the bench now does, the check above puts the search
+about 0.4 minutes higher at tt. ff was not run.
+
+The walks take 20 of the 26 minutes and sit at their floor for the rule the architecture's
+Verification section sets. Every point needs a reference cycle of at least 4.25 ring cycles,
+since CKR must stay high and low for two cycles each for the counter's one-shot, and the greedy
+order averages 4.39. The transient then runs at its maximum step throughout: an eight-point deck
+at 5.0 GHz took 2686 time points over 8.88 ns at the 3.5 ps cap, 6% above the cap's count, at
+about four Newton iterations a point. At 3.5 ps and this load a point costs 25 to 28 ms of CPU, so
+the walk costs 7 to 8.5 CPU seconds a simulated nanosecond, over 110 ns at 2.5 GHz and 48 ns at
+5.0 GHz at tt. A 4 ps cap on the same deck took 13% fewer points and 9% fewer iterations, but a
+5 ps cap stopped 34 ps into the run at ``ref_in`` and the former notes record 4 ps stopping the
+walk at tt, so the cap stays. A perfect visiting order would save at most 3%. Reaching 13.3
+minutes a corner needs fewer walked points, which the Verification section fixes at 2 ps within
+10 ps of each phase where the rule can change, or a cheaper device-step; neither is in the
+bench's hands.
 
 Model bench
 -----------

@@ -672,6 +672,18 @@ def test_window_changes_none_when_the_step_lies_outside():
     assert bench.window_changes(rows, labels, phases, 400 * PS)["retimer"] is None
 
 
+def test_window_changes_see_a_change_among_a_neighbour_window_points():
+    """3|4 and retimer windows 8 ps apart: the 3|4 change lies past their midpoint, among the points
+    labelled for the retimer."""
+    places = [0.30 + index * 0.005 for index in range(9)]
+    rows = [{"F": 4 if place > 0.3125 else 3, "P": 0, "truth": 10.3, "ckr_delay": 2.5 * 400 * PS} for place in places]
+    labels = [(place, "3|4" if place < 0.31 else "retimer") for place in places]
+    phases = {"t0 rise": 0.0, "q rise": 0.06, "q fall": 0.09, "retimer": 0.32, "3|4": 0.30, "8|9": 0.86}
+    found = bench.window_changes(rows, labels, phases, 400 * PS)
+    assert found["3|4"] == pytest.approx(0.0125 * 400 * PS, abs=1e-15)
+    assert found["retimer"] is None
+
+
 def parity_rows(rise_flip, fall_flip, period=400 * PS):
     """Points over both q windows on alternate counts; q rises after odd counts and P takes the new
     value past the flip of that direction (in ring cycles after the t0 rise)."""
