@@ -330,7 +330,7 @@ at ss with doubled wires those windows kept only 1.3 ps of margin. The probes sh
 about 6 ps sooner after t0 than it falls, the parity flop turns before q's rise and after its
 fall, and the samplers take a node several picoseconds before it crosses mid-supply. The q window
 therefore held two turns 12 to 16 ps apart. ``signoff sim signoff/kayra.toml readout --corner tt``
-(schematic, on the first commit of this change, 26.30 CPU minutes) placed and saw:
+(schematic, on commit 8de76f0, 26.30 CPU minutes) placed and saw:
 
 .. list-table::
    :header-rows: 1
@@ -423,8 +423,8 @@ ff.
 Read-out bench cost
 -------------------
 
-``signoff sim signoff/kayra.toml readout`` with the cuts and probes above (schematic, on the first
-commit of this change, beside other benches on the shared slots at a load of about 8) took, by
+``signoff sim signoff/kayra.toml readout`` with the cuts and probes above (schematic, on commit
+8de76f0, beside other benches on the shared slots at a load of about 8) took, by
 part, from the CPU of each ngspice process (the retimer and the rest as the remainder of the
 bench's own figure):
 
