@@ -319,12 +319,13 @@ def run_walk(deck_for, folder, max_step, priority="long"):
 
 # PILOT: WHERE THE RULE CAN CHANGE
 # Two short runs of the walk's deck with REF high for PROBE_HIGH a cycle. The first measures the
-# receiver delay and the timing of t0 and q. The second puts REF at PROBE_OFFSETS around the data
-# crossing behind each decision the walk must straddle and reads which value each decision took,
-# because the samplers and the parity flop decide several picoseconds away from the REF crossing.
-# q rises and falls several picoseconds apart after t0, so the parity flop is probed on each, on
-# the ring cycles the first run shows q rising or falling; the walk's q window lies midway between
-# the two. The counter runs through both runs out of step, and only the decisions are read.
+# receiver delay and the timing of t0 and q. The second puts REF at PROBE_COUNT offsets around the
+# data crossing behind each decision the walk must straddle and reads which value each decision
+# took, because the samplers and the parity flop decide several picoseconds away from the REF
+# crossing. q rises and falls 6 to 13 ps apart after t0 and the parity flop turns at a place of its
+# own for each, so it is probed on the ring cycles the first run shows q rising or falling, and the
+# walk keeps a window for each. The counter runs through both runs out of step, and only the
+# decisions are read.
 
 PILOT_EDGES = 3              # REF edges of the timing run
 PILOT_CYCLES = 5             # ring cycles of the timing run from its first REF edge
@@ -333,8 +334,8 @@ PROBE_SPACING = 300e-12      # least time from one pilot REF edge to the next
 PROBE_STEP = 4e-12           # between the probes of one decision
 PROBE_COUNT = 5              # probes of a decision in one run
 PROBE_ROUNDS = 3             # runs, the later ones only for decisions not yet straddled
-# Where each decision turned in the tt pilots, REF at the receiver less q's median toggle after t0
-# or less the node crossing; the first run's probes are centred there.
+# Near where each decision turned in the first pilots at tt, REF at the receiver less q's median
+# toggle after t0 or less the node crossing. The first run's probes are centred there.
 PROBE_CENTRES = {"q rise": -4e-12, "q fall": 2e-12, "3|4": -2e-12, "8|9": -6e-12}
 READ_LEAD = 5e-12            # decisions read this long before REF falls at the receiver
 DECISIONS = ("q rise", "q fall", "3|4", "8|9")

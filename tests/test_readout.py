@@ -595,7 +595,8 @@ def test_decision_offsets_take_the_midpoint_either_order(reverse):
 
 
 def test_decision_offsets_leave_out_an_unstraddled_decision():
-    readings = [(name, offset * PS, offset > 0 or name == "3|4") for name in bench.DECISIONS for offset in (-8, -4, 4, 8)]
+    readings = [(name, offset * PS, offset > 0 or name == "3|4")
+                for name in bench.DECISIONS for offset in (-8, -4, 4, 8)]
     found = bench.decision_offsets(readings)
     assert "3|4" not in found and found["8|9"] == pytest.approx(0.0)
 
@@ -640,7 +641,8 @@ def test_probe_runs_again_for_an_unstraddled_decision(monkeypatch, tmp_path):
 
 def test_probe_fails_when_no_run_straddles(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "run_walk", lambda deck_for, folder, max_step, priority="long": ({}, max_step))
-    monkeypatch.setattr(bench, "probe_readings", lambda waves, vdd, plan: [(name, offset, True) for _, name, offset in plan])
+    monkeypatch.setattr(bench, "probe_readings",
+                        lambda waves, vdd, plan: [(name, offset, True) for _, name, offset in plan])
     with pytest.raises(bench.spice.SimulationError):
         bench.probe("* header\n.param vdd=0.7", "* cells", RING, 400 * PS, PROBE_TIMING, tmp_path, 3e-12)
 
