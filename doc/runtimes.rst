@@ -326,10 +326,10 @@ the change it was placed for was seen on the waveform.
 Before the probes the pilot measured only the REF crossing at the receiver and q's median delay,
 and the q and 8|9 windows sat on those. The parity's change was then seen 2.4 to 8.7 ps after its
 window's centre and the 8|9 change 5.5 to 8.7 ps before it (tt, ss and ss with doubled wires), so
-at ss with doubled wires those windows kept only 1.3 ps of margin. The probes show why. q rises
-about 6 ps sooner after t0 than it falls, the parity flop turns before q's rise and after its
-fall, and the samplers take a node several picoseconds before it crosses mid-supply. The q window
-therefore held two turns 12 to 16 ps apart. ``signoff sim signoff/kayra.toml readout --corner tt``
+at ss with doubled wires those windows kept only 1.3 ps of margin. The probes show why. At tt q
+rises about 6 ps sooner after t0 than it falls, the parity flop turns before q's rise and after
+its fall, and the samplers take a node several picoseconds before it crosses mid-supply. The q
+window therefore held two turns, 12 to 16 ps apart at tt. ``signoff sim signoff/kayra.toml readout --corner tt``
 (schematic, on commit 8de76f0, 26.30 CPU minutes) placed and saw:
 
 .. list-table::
@@ -377,18 +377,19 @@ q's fall would have stood 9.1 ps from it at 2.5 GHz, 0.9 ps inside. The two q wi
 each other and the t0 window, so the walk grew from 54 to 59 points at 2.5 GHz and from 47 to 52
 at 5.0 GHz. The same run found no count error at any of the 111 points (worst phase error
 0.080 UI). The retimer search in that run took one warm-up clock edge, which was then put back to
-two (see the read-out shortcut), so its tau (2.043 ps) and MTBF are not the bench's; the walk's
+two (see the read-out shortcut), so its tau (2.043 ps) and MTBF are not the bench's. The walk's
 step stays at its 3.5 ps cap with either tau.
 
-The same run at ss with ``--at wire_c=3e-16`` (27.86 CPU minutes) saw every change within 2.2 ps of
-its window's centre, so at least 7.8 ps of margin, and no count error at 116 points (worst phase
-error 0.110 UI). There q rose 27.4 ps and fell 40.2 ps after t0 at 2.5 GHz, and the parity flop
+The same run at ss with ``--at wire_c=3e-16`` (27.86 CPU minutes) saw every change but one within
+2.2 ps of its window's centre, so at least 7.8 ps of margin, and no count error at 116 points
+(worst phase error 0.110 UI). There q rose 27.4 ps and fell 40.2 ps after t0 at 2.5 GHz, and the parity flop
 turned 17.4 and 44.2 ps after the t0 rise, 26.8 ps apart. The former single window on q's median
 toggle would have left the turn on q's fall 16.8 ps from its centre, outside it, with only the
 gap's one point beside it (see the design failures). The samplers turned 8.0 to 8.2 ps before their
-node crossings at both targets. At 5.0 GHz the 3|4 and retimer windows lie 3 ps apart, and that
-run found the 3|4 change among the points labelled for the retimer; the bench now counts every
-walked point within 10 ps of a window's centre for that window, whatever its label.
+node crossings at both targets. At 5.0 GHz the 3|4 and retimer windows lie 3 ps apart, and the
+3|4 change, the one left, fell among the points labelled for the retimer, so that run printed none
+for it. The bench now counts every walked point within 10 ps of a window's centre for that window,
+whatever its label.
 
 ``benches/readout_check.py --part walk --part shapes --max-step 3.5e-12`` compared the shortcuts
 with the former settings once at tt (schematic, a development header outside signoff, the walk's
@@ -424,9 +425,8 @@ Read-out bench cost
 -------------------
 
 ``signoff sim signoff/kayra.toml readout`` with the cuts and probes above (schematic, on commit
-8de76f0, beside other benches on the shared slots at a load of about 8) took, by
-part, from the CPU of each ngspice process (the retimer and the rest as the remainder of the
-bench's own figure):
+8de76f0, beside other benches on the shared slots at a load of about 8) took, by part, from the
+CPU of each ngspice process (the retimer and the rest as the remainder of the bench's own figure):
 
 .. list-table::
    :header-rows: 1
@@ -456,16 +456,15 @@ bench's own figure):
 Against the former runs (28.7 and 29.6) the shapes fell from 2.6 and 5.1 minutes to 0.9 and 1.1,
 and the retimer search by 28% (the check above), but the pilot's probes added about a minute and
 the two q windows 5 to 10 points a target, so the bench is not within its share of 13.3 minutes a
-corner. Both runs searched the
-retimer with one warm-up edge; with two, as the bench now does, the check above puts the search
-about 0.4 minutes higher at tt. ff was not run.
+corner. Both runs searched the retimer with one warm-up edge. With two, as the bench now does, the
+check above puts the search about 0.4 minutes higher at tt. ff was not run.
 
 The walks take 20 of the 26 minutes and sit at their floor for the rule the architecture's
 Verification section sets. Every point needs a reference cycle of at least 4.25 ring cycles,
 since CKR must stay high and low for two cycles each for the counter's one-shot, and the greedy
-order averages 4.39. The transient then runs at its maximum step throughout: an eight-point deck
-at 5.0 GHz took 2686 time points over 8.88 ns at the 3.5 ps cap, 6% above the cap's count, at
-about four Newton iterations a point. At 3.5 ps and this load a point costs 25 to 28 ms of CPU, so
+order averages 4.39. The transient then runs at its maximum step throughout. An eight-point deck
+at 5.0 GHz (tt, a development header, at a load of about 5) took 2686 time points over 8.88 ns at
+the 3.5 ps cap, 6% above the cap's count, at about four Newton iterations a point. At 3.5 ps and this load a point costs 25 to 28 ms of CPU, so
 the walk costs 7 to 8.5 CPU seconds a simulated nanosecond, over 110 ns at 2.5 GHz and 48 ns at
 5.0 GHz at tt. A 4 ps cap on the same deck took 13% fewer points and 9% fewer iterations, but a
 5 ps cap stopped 34 ps into the run at ``ref_in`` and the former notes record 4 ps stopping the
