@@ -391,6 +391,12 @@ node crossings at both targets. At 5.0 GHz the 3|4 and retimer windows lie 3 ps 
 for it. The bench now counts every walked point within 10 ps of a window's centre for that window,
 whatever its label.
 
+At ff (26.48 CPU minutes, on commit 2293d02, with two warm-up edges in the retimer search) every
+change fell within 3.7 ps of its window's centre, and no count error was found at 107 points (worst
+phase error 0.070 UI). q rose 14.9 and fell 19.6 ps after t0 at 2.5 GHz, and the parity flop
+turned 8.9 and 23.7 ps after the t0 rise. The retimer's tau was 1.622 ps, so the walk stepped at
+3.0 ps, and its MTBF was 3.86e71 years.
+
 ``benches/readout_check.py --part walk --part shapes --max-step 3.5e-12`` compared the shortcuts
 with the former settings once at tt (schematic, a development header outside signoff, the walk's
 step fixed at the 3.5 ps it takes at tt):
@@ -424,9 +430,10 @@ ff.
 Read-out bench cost
 -------------------
 
-``signoff sim signoff/kayra.toml readout`` with the cuts and probes above (schematic, on commit
-8de76f0, beside other benches on the shared slots at a load of about 8) took, by part, from the
-CPU of each ngspice process (the retimer and the rest as the remainder of the bench's own figure):
+``signoff sim signoff/kayra.toml readout`` with the cuts and probes above (schematic, beside other
+benches on the shared slots at a load of about 8, on commit 8de76f0 at tt and ss and on commit
+2293d02 at ff) took, by part, from the CPU of each ngspice process (the retimer and the rest as the
+remainder of the bench's own figure):
 
 .. list-table::
    :header-rows: 1
@@ -452,12 +459,20 @@ CPU of each ngspice process (the retimer and the rest as the remainder of the be
      - 1.1
      - 3.5
      - 27.86
+   * - ff
+     - 12.8 (56 points, 3.0 ps step)
+     - 6.4 (51 points)
+     - 3.0
+     - 1.0
+     - 3.4
+     - 26.48
 
 Against the former runs (28.7 and 29.6) the shapes fell from 2.6 and 5.1 minutes to 0.9 and 1.1,
 and the retimer search by 28% (the check above), but the pilot's probes added about a minute and
 the two q windows 5 to 10 points a target, so the bench is not within its share of 13.3 minutes a
-corner. Both runs searched the retimer with one warm-up edge. With two, as the bench now does, the
-check above puts the search about 0.4 minutes higher at tt. ff was not run.
+corner. The tt and ss runs searched the retimer with one warm-up edge. With two, as the bench now
+does and as the ff run did, the check above puts the search about 0.4 minutes higher at tt. The
+three corners come to about 80 CPU minutes against the share of 40.
 
 The walks take 20 of the 26 minutes and sit at their floor for the rule the architecture's
 Verification section sets. Every point needs a reference cycle of at least 4.25 ring cycles,
