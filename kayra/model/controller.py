@@ -54,6 +54,8 @@ ACQUIRE_CYCLES = 64
 DIVIDE_STEPS, DIVIDE_DONE = 48, 49
 PRODUCT_STEPS = 20
 STALL_EDGES = 4
+MASK32, HALF32 = 2**32 - 1, 2**31
+MASK14, HALF14 = 2**14 - 1, 2**13
 
 
 def wrap(value, bits):
@@ -81,6 +83,24 @@ def normalised(numerator, k):
     return wrap(numerator // k, 32) if k else 2**32 - 1
 
 
+_READINGS = {}
+
+
+def readings(M0):
+    """F, m and c_ref of every read-out word, which do not depend on the last N."""
+    if M0 not in _READINGS:
+        found = [readout.read(word, 0, 16, M0) for word in range(2**readout.WORD_BITS)]
+        _READINGS[M0] = tuple((reading.F, reading.m, reading.c_ref) for reading in found)
+    return _READINGS[M0]
+
+
+class Registers:
+    """The loop's registers by name. A plain class, since its attributes are read faster than a namespace's."""
+
+    def __init__(self, **values):
+        self.__dict__.update(values)
+
+
 class Controller:
     """Bit-true copy of kayra_logic: one call to clock() is one rising edge of CKR."""
 
@@ -90,6 +110,7 @@ class Controller:
             raise ValueError(f"unknown registers {unknown}; expected names from {sorted(WIDTH)}")
         readout._integer("M0", M0, 0, 6)
         self.M0 = M0
+        self.readings = readings(M0)
         values = {name: reset for name, _, _, reset in REGISTERS if reset is not None}
         values.update({name: value for name, value in registers.items() if name in values})
         for name, value in values.items():
@@ -127,7 +148,7 @@ class Controller:
         self.ckr_count = 0
         self.ckr_gray = 0
         self.lost_sync = [0, 0]
-        self.loop = SimpleNamespace(
+        self.loop = Registers(
             state=INIT, n=0, r80=0, sd_acc=0, e80=0, F=0, m=0, c_ref=0,
             band=self.start_band, fine=self.start_fine, integ=self.start_fine << 32,
             acquired=0, timer=0, mark=0, band_search=0, search_bit=4, window=0,
@@ -206,13 +227,23 @@ class Controller:
 
     def clock(self, word, wdclk_edges=0):
         """wdclk_edges rising edges of wdclk, then one rising edge of CKR with word o[10:0] at the input."""
+        self.edge(word, wdclk_edges)
+        return self.snapshot()
+
+    def edge(self, word, wdclk_edges=0):
+        """clock() without the snapshot, for a caller that reads only recorded() after most edges."""
         readout._integer("word", word, 0, 2**readout.WORD_BITS - 1)
         self.wdclk(wdclk_edges)
         released = self.reset_sync[1]
         self.reset_sync = [1, self.reset_sync[0]]
         if released:
             self._edge(word)
-        return self.snapshot()
+
+    def recorded(self):
+        """band, fine, e80, lock, loss_of_lock, cal_fail, state, k, h and integrator, as in the snapshot."""
+        loop = self.loop
+        return (loop.band, loop.fine, loop.e80, self.lock, self.loss_of_lock, loop.cal_fail, loop.state, loop.k,
+                loop.h, loop.integ)
 
     def snapshot(self):
         loop = self.loop
@@ -226,16 +257,18 @@ class Controller:
             holding=loop.holding, fcw=self.settings["fcw"], mode=self.settings["mode"])
 
     def _edge(self, word):
-        settings = dict(self.settings)
+        settings = self.settings
 
         # write strobe and FCW check
         write_now = self.toggle_sync[1] != self.toggle_seen
         address, data = self.write_address, self.write_data
-        fcw = settings["fcw"]
-        fcw_write = write_now and address == ADDRESS["fcw"]
-        fcw_legal = data >> 9 == 0 and 10 <= (data >> 4) & 31 <= 20
-        restart = fcw_write and fcw_legal and (data >> 4) & 31 != fcw >> 4
-        clear_status = write_now and address == ADDRESS["status"]
+        fcw_write = fcw_legal = restart = clear_status = False
+        if write_now:
+            fcw = settings["fcw"]
+            fcw_write = address == ADDRESS["fcw"]
+            fcw_legal = data >> 9 == 0 and 10 <= (data >> 4) & 31 <= 20
+            restart = fcw_write and fcw_legal and (data >> 4) & 31 != fcw >> 4
+            clear_status = address == ADDRESS["status"]
         ref_lost_sync = self.lost_sync[1]
 
         self._loop_edge(word, settings, write_now, address, data, restart, clear_status, ref_lost_sync)
@@ -243,13 +276,13 @@ class Controller:
         # register block
         self.toggle_seen = self.toggle_sync[1]
         self.toggle_sync = [self.write_toggle, self.toggle_sync[0]]
-        if clear_status:
-            self.fcw_error = 0
-        if fcw_write:
-            self.fcw_error = int(not fcw_legal)
-            if fcw_legal:
-                self.settings["fcw"] = data & 0x1FF
         if write_now:
+            if clear_status:
+                self.fcw_error = 0
+            if fcw_write:
+                self.fcw_error = int(not fcw_legal)
+                if fcw_legal:
+                    self.settings["fcw"] = data & 0x1FF
             for name in SETTINGS:
                 if name != "fcw" and ADDRESS[name] == address:
                     self.settings[name] = wrap(data, WIDTH[name])
@@ -260,6 +293,13 @@ class Controller:
         self.lost_sync = [self.ref_lost, self.lost_sync[0]]
 
     def _loop_edge(self, word, s, write_now, address, data, restart, clear_status, ref_lost_sync):
+        loop = self.loop
+        if ACQUIRE <= loop.state <= ADAPTIVE and not (write_now or ref_lost_sync or loop.lost_seen):
+            self._tracking_edge(word, s)
+        else:
+            self._general_edge(word, s, write_now, address, data, restart, clear_status, ref_lost_sync)
+
+    def _general_edge(self, word, s, write_now, address, data, restart, clear_status, ref_lost_sync):
         loop = self.loop
         state = loop.state
         fcw = s["fcw"]
@@ -346,7 +386,7 @@ class Controller:
         sd_sum = loop.sd_acc + ((fine_real >> 16) & 0xFFFF)
         fine_sum = (fine_real >> 32) + (sd_sum >> 16)
         saturated = fine_sum < 0 or fine_sum > 255
-        fine_loop = clamp(fine_sum, 0, 255)
+        fine_loop = 0 if fine_sum < 0 else 255 if fine_sum > 255 else fine_sum
 
         # drift tracking
         loop_running = pi_active or adaptive_active
@@ -438,7 +478,7 @@ class Controller:
             fine_next = clamp(fine_start - (h_start_codes if up else 0) + (h_start_codes if down else 0), 0, 255)
 
         # REGISTERS
-        new = SimpleNamespace(**vars(loop))
+        new = Registers(**vars(loop))
         new.df_history = list(loop.df_history)
         new.F, new.m, new.c_ref = F_now, m_now, c_ref_now
         new.n, new.r80, new.e80 = n_new, r80_new, e_sat
@@ -603,3 +643,158 @@ class Controller:
 
         self.loop = new
 
+    def _tracking_edge(self, word, s):
+        """_loop_edge in ACQUIRE, PLL and ADAPTIVE on an edge with no write and no reference loss.
+
+        The cycle model spends nearly every edge here, so the registers are updated in place and the
+        calibration and restart terms, which are idle in these states, are left out.
+        """
+        loop = self.loop
+        state = loop.state
+        fcw = s["fcw"]
+        mode = s["mode"]
+        adaptive = mode & 1
+        gain_select = mode >> 1
+
+        # read-out
+        F_now, m_now, c_ref_now = self.readings[word]
+        n_last = loop.n
+        low = (fcw >> 4) - 16
+        n_new = (n_last + low + (c_ref_now - n_last - low) % 32) & MASK32
+
+        # phase error
+        v80 = (n_new * 80 + F_now * 8) & MASK32
+        r80_new = (loop.r80 + fcw * 5) & MASK32
+        e = ((r80_new - v80 - LOCK_OFFSET + HALF32) & MASK32) - HALF32
+        e_sat = -E_LIMIT if e < -E_LIMIT else E_LIMIT if e > E_LIMIT else e
+
+        # frequency error over 8 cycles
+        df = ((fcw * 5 - v80 + n_last * 80 + loop.F * 8 + HALF32) & MASK32) - HALF32
+        df = -DF_LIMIT if df < -DF_LIMIT else DF_LIMIT if df > DF_LIMIT else df
+        history = loop.df_history
+        slip8_new = ((loop.slip8 + df - history[7] + HALF14) & MASK14) - HALF14
+        slip8_before_new = ((loop.slip8_before + history[7] - history[15] + HALF14) & MASK14) - HALF14
+        step8 = ((slip8_new - slip8_before_new + HALF14) & MASK14) - HALF14
+        hold_limit = signed((fcw * 40 * s["hold_ratio"]) >> 12, 14)
+        adaptive_limit = signed((fcw * 40 * s["adaptive_loss_ratio"]) >> 12, 14)
+
+        # adaptive hold
+        in_adaptive = state == ADAPTIVE
+        holding, saved_valid = loop.holding, loop.saved_valid
+        hold_start = in_adaptive and not holding and step8 > hold_limit
+        fell_back = holding and ((slip8_new - loop.hold_base + HALF14) & MASK14) - HALF14 <= hold_limit
+        timed_out = holding and not fell_back and loop.hold_timer <= 1
+        recovered = in_adaptive and not holding and saved_valid and step8 < -hold_limit
+
+        # loop filter
+        lock = loop.lock
+        entering = state == PLL and lock and adaptive
+        if gain_select:
+            kp, ki = loop.kp_fast, loop.ki_fast
+        else:
+            scale = s["lock_gain"] if state == PLL and lock and not entering and -LEVEL < e_sat < LEVEL else 16
+            kp = min((loop.kp_normal * scale) >> 4, GAIN_MAX)
+            ki = min((loop.ki_normal * scale) >> 4, GAIN_MAX)
+        integ, integ_saved = loop.integ, loop.integ_saved
+        p_fold = p_out = 0
+        if in_adaptive:
+            i_term = 0 if holding or hold_start else loop.ka * slip8_new
+        else:
+            i_term = (ki * e_sat) << 8
+            if entering:
+                p_fold = (kp * (loop.e_average >> 1)) << 4
+            else:
+                p_out = (kp * (e_sat << 4)) << 4
+        integ_new = integ - i_term - p_fold
+        integ_new = 0 if integ_new < 0 else I_MAX if integ_new > I_MAX else integ_new
+        band, fine = loop.band, loop.fine
+        if (band == 0 and fine == 0 and integ_new < integ) or (band == 31 and fine == 255 and integ_new > integ):
+            integ_new = integ
+        integ_filtered = integ_saved if fell_back or recovered else integ_new
+        fine_real = integ_filtered - p_out
+
+        # sigma-delta on the least bit
+        sd_sum = loop.sd_acc + ((fine_real >> 16) & 0xFFFF)
+        fine_sum = (fine_real >> 32) + (sd_sum >> 16)
+        saturated = fine_sum < 0 or fine_sum > 255
+        fine_loop = 0 if fine_sum < 0 else 255 if fine_sum > 255 else fine_sum
+
+        # drift tracking
+        hop_up = fine_loop > HOP_HIGH and band < 31
+        hop_down = fine_loop < HOP_LOW and band > 0
+        if hop_up or hop_down:
+            h_codes = ((loop.h + 8) >> 4) & 0xFF
+            shift = loop.h << 28
+            if hop_up:
+                band_next, fine_next, shift = band + 1, clamp(fine_loop - h_codes, 0, 255), -shift
+            else:
+                band_next, fine_next = band - 1, clamp(fine_loop + h_codes, 0, 255)
+        else:
+            band_next, fine_next, shift = band, fine_loop, 0
+
+        # lock detection
+        e_size = -e_sat if e_sat < 0 else e_sat
+        in_band = e_size < s["lock_threshold"]
+        out_of_band = e_size > s["loss_threshold"]
+        adaptive_inside = (-slip8_new if slip8_new < 0 else slip8_new) <= adaptive_limit
+
+        # REGISTERS
+        timer = loop.timer
+        loop.F, loop.m, loop.c_ref = F_now, m_now, c_ref_now
+        loop.n, loop.r80, loop.e80 = n_new, r80_new, e_sat
+        loop.band, loop.fine = band_next, fine_next
+        history.pop()
+        history.insert(0, df)
+        loop.slip8, loop.slip8_before = slip8_new, slip8_before_new
+        if timer:
+            loop.timer = timer - 1
+        if timer == MEASURE_WINDOW + 1:
+            loop.mark = v80
+        loop.integ = clamp(integ_filtered + shift, 0, I_MAX)
+        loop.sd_acc = sd_sum & 0xFFFF
+        if saved_valid:
+            loop.integ_saved = clamp(integ_saved + shift, 0, I_MAX)
+        if not in_adaptive:
+            loop.e_average += ((e_sat << 4) - loop.e_average) >> 4
+
+        # sequence, lock and loss of lock
+        lock_run = loop.lock_run
+        if state == ACQUIRE:
+            if timer == 1:
+                loop.state, loop.acquired = ALIGN, 1
+            loop.lock_run = loop.loss_run = loop.adaptive_run = 0
+        elif state == PLL:
+            if lock and adaptive:
+                loop.state = ADAPTIVE
+            loss_run = loop.loss_run
+            loop.lock_run = min(lock_run + 1, 255) if in_band else 0
+            loop.loss_run = min(loss_run + 1, 15) if out_of_band else 0
+            if in_band and wrap(lock_run + 1, 8) >= s["lock_count"]:
+                loop.lock = 1
+            if (out_of_band and wrap(loss_run + 1, 4) >= s["loss_count"]) or saturated:
+                loop.lock, loop.loss_of_lock, loop.lock_run = 0, 1, 0
+        else:
+            if not adaptive:
+                loop.state = ALIGN
+            adaptive_run = loop.adaptive_run
+            loop.lock_run = min(lock_run + 1, 255) if adaptive_inside else 0
+            loop.adaptive_run = 0 if adaptive_inside else min(adaptive_run + 1, 4095)
+            if adaptive_inside and wrap(lock_run + 1, 8) >= s["lock_count"]:
+                loop.lock = 1
+            if (not adaptive_inside and wrap(adaptive_run + 1, 12) >= s["adaptive_loss_cycles"]) or saturated:
+                loop.lock, loop.loss_of_lock = 0, 1
+
+        # adaptive hold
+        if not in_adaptive:
+            loop.holding = loop.saved_valid = 0
+        elif hold_start:
+            loop.holding = loop.saved_valid = 1
+            loop.integ_saved = integ
+            loop.hold_base = slip8_before_new
+            loop.hold_timer = s["hold_cycles"]
+        elif fell_back or recovered:
+            loop.holding = loop.saved_valid = 0
+        elif timed_out:
+            loop.holding = 0
+        elif holding:
+            loop.hold_timer = wrap(loop.hold_timer - 1, 12)

@@ -84,7 +84,21 @@ class CycleModel:
         self.codes = self.plant.codes
         self.watchdog_phase = self.plant.phase_ui
         self.record = Record()
-        self.state = None
+        # A controller with edge() and recorded() skips the snapshot on edges whose state nobody reads.
+        self.lean = hasattr(self.controller, "edge") and hasattr(self.controller, "recorded")
+        self._state = None
+        self._stale = False
+
+    @property
+    def state(self):
+        """The controller's state after the last step."""
+        if self._stale:
+            self._state, self._stale = self.controller.snapshot(), False
+        return self._state
+
+    @state.setter
+    def state(self, value):
+        self._state, self._stale = value, False
 
     def watchdog_edges(self):
         now = self.plant.phase_ui
@@ -94,31 +108,40 @@ class CycleModel:
 
     def step(self, temp=None, vdd=None, write=None):
         """One CKR edge on the word answering the last REF, then the ring to the next REF."""
-        word = self.plant.word()
+        self._step(temp, vdd, write)
+        return self.state
+
+    def _step(self, temp, vdd, write):
+        plant = self.plant
+        word = plant.word()
+        controller = self.controller
         if write is not None:
-            self.controller.write(*write)
+            controller.write(*write)
             if write[0] == "fcw":
                 self.fcw = write[1] / FCW_FRACTION
-        state = self.controller.clock(self.held, wdclk_edges=self.watchdog_edges())
-        fields = tuple(map(int, RECORDED(fields_of(state))))
+        if self.lean:
+            controller.edge(self.held, self.watchdog_edges())
+            fields = controller.recorded()
+            self._stale = True
+        else:
+            self.state = controller.clock(self.held, wdclk_edges=self.watchdog_edges())
+            fields = tuple(map(int, RECORDED(fields_of(self._state))))
         codes = fields[:2]
-        plant = self.plant
         time, phase, ckr = plant.time, plant.phase_ui, plant.ckr_phase()
-        ckr_time = time + (ckr - phase) * plant.period(self.codes)
+        ckr_time = time + (ckr - phase) * plant.current_period
         self.record.append((time, phase, ckr_time, ckr, self.fcw, plant.temp, plant.vdd) + fields)
-        plant.advance(self.codes, codes, temp=temp, vdd=vdd)
+        plant.advance(self.codes, codes, temp, vdd)
         self.codes = codes
         self.held = word
-        self.state = state
-        return state
 
     def run(self, cycles, temp=None, vdd=None, until=None):
         """Up to `cycles` steps; temp and vdd may be functions of the step index. Returns steps taken."""
+        step = self._step
         for index in range(cycles):
             t = temp(index) if callable(temp) else temp
             v = vdd(index) if callable(vdd) else vdd
-            state = self.step(temp=t, vdd=v)
-            if until is not None and until(state):
+            step(t, v, None)
+            if until is not None and until(self.state):
                 return index + 1
         return cycles
 

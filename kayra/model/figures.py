@@ -222,9 +222,9 @@ def without_sigma_delta():
     from kayra.model.cycle import controller_class
 
     class Truncating(controller_class()):
-        def clock(self, word, wdclk_edges=0):
+        def edge(self, word, wdclk_edges=0):
             self.loop.sd_acc = 0
-            return super().clock(word, wdclk_edges)
+            super().edge(word, wdclk_edges)
 
     return Truncating
 

@@ -38,9 +38,24 @@ def digitised_phase(phase_ui, period, fcw):
 
 def tenths(phase_ui, period):
     """F, the samplers' fraction of the ring period since the last rising edge of t0."""
+    if not period > 0:
+        raise ValueError("the ring period must be positive")
     res = period / TENTHS
     elapsed = (phase_ui - math.floor(phase_ui)) * period
-    return min(round(tdc_quantise(elapsed, res) / res), TENTHS - 1)
+    # the quantiser's floor itself, since res * k / res rounds back to k for k up to 10
+    return min(math.floor(elapsed / res), TENTHS - 1)
+
+
+_WORDS = {}
+NOMINAL_LATE = tuple(readout.retimer_late(F) for F in range(TENTHS))
+
+
+def words(M0):
+    """Read-out word of every count modulo 32, fraction and retimer decision, for one M0."""
+    if M0 not in _WORDS:
+        _WORDS[M0] = tuple(readout.encode(count, F, late, M0) for count in range(readout.COUNT_MODULO)
+                           for F in range(TENTHS) for late in (False, True))
+    return _WORDS[M0]
 
 
 # PLANT
@@ -65,17 +80,20 @@ class Plant:
         self.time = 0.0
         self.cycle = 0
         self.codes = tuple(codes)
-        self._periods = {}
-        self._periods_at = (self.temp, self.vdd)
+        self.words = words(M0)
+        self._ends = {}
+        self._weights_at = None
         self._draw = self._next_draw()
         self._sample()
 
     def _next_draw(self):
         return self.noise.draw() if self.noise is not None else QUIET
 
-    def _sample(self):
+    def _sample(self, period=None):
         """What the samplers, the parity flop and the retimer take at this reference edge."""
-        period = self.period(self.codes)
+        if period is None:
+            period = self.period(self.codes)
+        self.current_period = period
         draw = self._draw
         at_reference = self.phase_ui + draw.reference_s / period
         self.count = math.floor(at_reference)
@@ -84,29 +102,27 @@ class Plant:
             self.F = tenths(at_reference + draw.sampler_s / period, period)
         else:
             self.F = self.F_true
-        pick = None
-        if self.metastable == "random":
-            pick = bool(self.random.integers(2))
         # the retimer decides on the ring's own phase, not on the samplers' word
-        self.late = readout.retimer_late(self.F_true, pick)
+        if self.metastable == "random":
+            self.late = readout.retimer_late(self.F_true, bool(self.random.integers(2)))
+        else:
+            self.late = NOMINAL_LATE[self.F_true]
 
     def period(self, codes):
-        # kept for each code until the temperature or the supply moves, since a cycle asks up to four times
-        if self._periods_at != (self.temp, self.vdd):
-            self._periods = {}
-            self._periods_at = (self.temp, self.vdd)
+        if self._weights_at != (self.temp, self.vdd):
+            self._weights = self.table.weights(self.temp, self.vdd)
+            self._weights_at = (self.temp, self.vdd)
         try:
-            return self._periods[codes]
+            ends = self._ends[codes]
         except (KeyError, TypeError):
-            band, fine = codes
-            found = self.table.period(band, fine, self.temp, self.vdd)
+            ends = self.table.ends(*codes)
             if type(codes) is tuple:
-                self._periods[codes] = found
-            return found
+                self._ends[codes] = ends
+        return self.table.blend(ends, self._weights)
 
     def word(self):
         """Read-out word o[10:0] for the current reference edge."""
-        return readout.encode(self.count % readout.WRAP, self.F, self.late, self.M0)
+        return self.words[((self.count & 31) * TENTHS + self.F) * 2 + self.late]
 
     def ckr_phase(self):
         """Ring phase at CKR: the (M0 + 1/2)th or (M0 + 3/2)th falling edge of t0 after the count."""
@@ -118,7 +134,8 @@ class Plant:
             self.temp = float(temp)
         if vdd is not None:
             self.vdd = float(vdd)
-        before, after = self.period(codes_before), self.period(codes_after)
+        before = self.period(codes_before)
+        after = before if codes_after == codes_before else self.period(codes_after)
         ckr = self.ckr_phase()
         to_ckr = (ckr - self.phase_ui) * before
         if not 0 < to_ckr < T_REF:
@@ -128,7 +145,7 @@ class Plant:
         self.cycle += 1
         self.codes = tuple(codes_after)
         self._draw = self._next_draw()
-        self._sample()
+        self._sample(after)
         return self.phase_ui
 
     def digitised(self, fcw):

@@ -76,17 +76,30 @@ class OscTable:
 
     def period(self, band, fine, temp, vdd):
         """Ring period in s at a code, temperature and supply."""
+        return self.blend(self.ends(band, fine), self.weights(temp, vdd))
+
+    # The cycle model asks for periods up to twice a cycle while the temperature ramps, so it keeps
+    # ends() for each code and weights() for each temperature and supply, and blends them itself.
+
+    def ends(self, band, fine):
+        """Period in s at a code at the cold and the hot end, at the corner's supply."""
         if not (0 <= band <= osc.BANDS and 0 <= fine <= osc.FINE_MAX):
             raise ValueError(f"code band {band} fine {fine} is outside the banks")
+        cold, hot = self.cold, self.hot
+        return (cold.t0 + cold.a_band * band + cold.a_fine * fine + cold.a_cross * band * fine,
+                hot.t0 + hot.a_band * band + hot.a_fine * fine + hot.a_cross * band * fine)
+
+    def weights(self, temp, vdd):
+        """The hot end's weight at a temperature and the period's factor at a supply."""
         low, high = self.temperatures
         if not (low - 1e-9 <= temp <= high + 1e-9 and math.isfinite(vdd)):
             raise ValueError(f"temperature {temp} C or supply {vdd} V is outside the table")
-        # written out rather than through fit_at, since the cycle model calls this four times a cycle
-        w = (temp - low) / (high - low)
-        cold, hot = self.cold, self.hot
-        at_cold = cold.t0 + cold.a_band * band + cold.a_fine * fine + cold.a_cross * band * fine
-        at_hot = hot.t0 + hot.a_band * band + hot.a_fine * fine + hot.a_cross * band * fine
-        return ((1 - w) * at_cold + w * at_hot) * (1 + self.supply_sensitivity * (vdd - self.vdd))
+        return (temp - low) / (high - low), 1 + self.supply_sensitivity * (vdd - self.vdd)
+
+    @staticmethod
+    def blend(ends, weights):
+        weight, factor = weights
+        return ((1 - weight) * ends[0] + weight * ends[1]) * factor
 
     def fine_step_ui(self, band, fine, temp, vdd, fcw):
         """K, the phase change in UI per reference cycle per fine LSB, at a code."""

@@ -1,0 +1,215 @@
+import math
+import random
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kayra import readout
+from kayra.model import controller, cycle, figures, plant, tables
+from kayra.model.controller import Controller
+from kayra.model.plant import Draw
+
+TABLE = tables.OscTable.load(Path(__file__).parent / "cases" / "tables" / "tt.json")
+
+
+class General(Controller):
+    """The copy with every edge through the general path, as before the tracking path."""
+
+    def _loop_edge(self, word, s, *rest):
+        self._general_edge(word, s, *rest)
+
+
+class Jitter:
+    """Reference and sampler offsets large enough to move F now and then."""
+
+    def __init__(self, seed):
+        self.random = random.Random(seed)
+
+    def draw(self):
+        return Draw(0.0, self.random.gauss(0, 3e-12), self.random.gauss(0, 2e-12))
+
+
+def registers_of(held):
+    names = [name for name in vars(held) if name not in ("loop", "readings")]
+    return {name: getattr(held, name) for name in names}, dict(vars(held.loop))
+
+
+def run_both(scenario, kind=Controller, **registers):
+    """Run a scenario on the copy and on the general path; return the edges where any register differs."""
+    models = [cycle.CycleModel(TABLE, 0.0, figures.registers_for(15, **registers), noise=Jitter(7),
+                               controller=held) for held in (kind, General)]
+    differing = []
+    models[0].holding = []
+    for index, action in enumerate(scenario()):
+        for model in models:
+            action(model)
+        models[0].holding.append(models[0].controller.loop.holding)
+        if registers_of(models[0].controller) != registers_of(models[1].controller):
+            differing.append(index)
+    return differing, models
+
+
+def cold_start_and_ramp():
+    for _ in range(2500):
+        yield lambda model: model.step(temp=0.0)
+    ramp = cycle.temperature_ramp(0.0, 105.0, 2000)
+    for index in range(4000):
+        yield lambda model, index=index: model.step(temp=ramp(index))
+
+
+def adaptive_droops():
+    yield from (lambda model: model.step() for _ in range(2500))
+    yield lambda model: model.step(write=("mode", figures.MODE_ADAPTIVE))
+    yield from (lambda model: model.step() for _ in range(300))
+    for depth, length in ((0.020, 300), (0.060, 900)):
+        droop = cycle.supply_droop(TABLE.vdd, depth, 0, length)
+        yield from (lambda model, index=index: model.step(vdd=droop(index)) for index in range(length + 400))
+    yield lambda model: model.step(write=("mode", 0))
+    yield from (lambda model: model.step() for _ in range(200))
+
+
+def writes_and_a_lost_reference():
+    yield from (lambda model: model.step() for _ in range(2500))
+    yield lambda model: model.step(write=("mode", 2))
+    yield from (lambda model: model.step() for _ in range(200))
+    yield lambda model: model.step(write=("fcw", 17 * 16 + 3))
+    yield from (lambda model: model.step() for _ in range(2500))
+    yield lambda model: model.step(write=("status", 0))
+    yield from (lambda model: model.step() for _ in range(20))
+    yield lambda model: model.controller.wdclk(9)
+    yield from (lambda model: model.step() for _ in range(300))
+
+
+SCENARIOS = {"cold start and ramp": cold_start_and_ramp, "adaptive droops": adaptive_droops,
+             "writes and a lost reference": writes_and_a_lost_reference}
+
+
+# TRACKING PATH AGAINST THE GENERAL PATH
+
+def hops(model):
+    return np.count_nonzero(np.diff(model.record.array("band")[2500:]))
+
+
+def holds(model):
+    """Two holds, one of them timed out at hold_cycles."""
+    changes = np.flatnonzero(np.diff(model.holding))
+    return len(changes) >= 4 and max(np.diff(changes)[::2]) == model.controller.settings["hold_cycles"]
+
+
+def relocks_after_loss(model):
+    lost = model.record.array("loss_of_lock")[-300:]
+    return lost.max() == 1 and model.controller.settings["fcw"] == 17 * 16 + 3
+
+
+@pytest.mark.parametrize("name, reached", [("cold start and ramp", hops), ("adaptive droops", holds),
+                                           ("writes and a lost reference", relocks_after_loss)])
+def test_tracking_path_matches_the_general_path_edge_for_edge(name, reached):
+    differing, models = run_both(SCENARIOS[name])
+    assert differing == []
+    assert models[0].record.rows == models[1].record.rows
+    states = set(models[0].record.array("state").astype(int))
+    assert {controller.ACQUIRE, controller.PLL} <= states
+    assert reached(models[0])
+
+
+def test_truncated_sigma_delta_matches_too():
+    truncating = figures.without_sigma_delta()
+
+    class GeneralTruncating(truncating):
+        def _loop_edge(self, word, s, *rest):
+            self._general_edge(word, s, *rest)
+
+    rows = []
+    for kind in (truncating, GeneralTruncating):
+        model = cycle.CycleModel(TABLE, 0.0, figures.registers_for(15), noise=Jitter(3), controller=kind)
+        model.run(3000)
+        rows.append(model.record.rows)
+    assert rows[0] == rows[1]
+
+
+def test_comparison_catches_a_swapped_sign():
+    # Deliberate test bug: the tracking path's frequency error has its sign swapped, which must show.
+    class Swapped(Controller):
+        def _tracking_edge(self, word, s):
+            history = list(self.loop.df_history)
+            super()._tracking_edge(word, s)
+            self.loop.df_history[0] = -self.loop.df_history[0]
+            assert self.loop.df_history[1:] == history[:15]
+
+    differing, _ = run_both(cold_start_and_ramp, kind=Swapped)
+    assert differing
+
+
+# LEAN STEPS
+
+def test_lean_step_records_what_the_snapshot_holds():
+    model = cycle.CycleModel(TABLE, 0.0, figures.registers_for(15))
+    assert model.lean
+    for _ in range(2600):
+        model.step()
+        assert model.record.rows[-1][7:] == tuple(map(int, cycle.RECORDED(vars(model.state))))
+
+
+def test_run_hands_until_the_state_after_each_step():
+    model = cycle.CycleModel(TABLE, 0.0, figures.registers_for(15))
+    seen = []
+    steps = model.run(5000, until=lambda state: seen.append(state.lock) or state.lock)
+    assert steps == len(seen) == len(model.record) and seen[-1] == 1 and not any(seen[:-1])
+
+
+def test_edge_refuses_a_garbled_word():
+    held = Controller()
+    for word, error in ((2048, ValueError), (-1, ValueError), (3.0, TypeError)):
+        with pytest.raises(error):
+            held.edge(word)
+
+
+# PLANT TABLES
+
+def test_word_table_is_the_encoder():
+    ring = plant.Plant(TABLE, 25, 0.7)
+    for count in (0, 1, 31, 32, 1000, 2**32 + 5):
+        for F in range(10):
+            for late in (False, True):
+                ring.count, ring.F, ring.late = count, F, late
+                assert ring.word() == readout.encode(count % readout.WRAP, F, late, readout.M0)
+
+
+def test_tenths_is_the_quantised_fraction():
+    rng = random.Random(11)
+    for _ in range(20000):
+        period = rng.uniform(150e-12, 450e-12)
+        phase = rng.uniform(0, 1e6)
+        res = period / 10
+        quantised = plant.tdc_quantise((phase - math.floor(phase)) * period, res)
+        assert plant.tenths(phase, period) == min(round(quantised / res), 9)
+    assert plant.tenths(3.0999, 250e-12) == 0 and plant.tenths(3.1001, 250e-12) == 1
+
+
+@pytest.mark.parametrize("period", [0.0, -250e-12, float("nan")])
+def test_tenths_refuses_a_bad_period(period):
+    with pytest.raises(ValueError):
+        plant.tenths(3.5, period)
+
+
+def test_table_period_known_answer():
+    # at 52.5 C the two ends weigh equally, and 35 mV low adds 2.17332 x 0.035 of the period
+    band, fine = 10, 100
+    cold, hot = TABLE.cold, TABLE.hot
+    at_cold = cold.t0 + cold.a_band * band + cold.a_fine * fine + cold.a_cross * band * fine
+    at_hot = hot.t0 + hot.a_band * band + hot.a_fine * fine + hot.a_cross * band * fine
+    expected = (at_cold + at_hot) / 2 * (1 + 2.1733222269859565 * 0.035)
+    assert TABLE.period(band, fine, 52.5, 0.665) == pytest.approx(expected, rel=1e-12)
+    assert TABLE.period(band, fine, 0.0, 0.7) == at_cold
+    with pytest.raises(ValueError):
+        TABLE.period(band, 256, 25.0, 0.7)
+    with pytest.raises(ValueError):
+        TABLE.period(band, fine, 106.0, 0.7)
+
+
+def test_plant_period_follows_a_temperature_set_by_hand():
+    ring = plant.Plant(TABLE, 0.0, 0.7)
+    first = ring.period((16, 128))
+    ring.temp = 105.0
+    assert ring.period((16, 128)) == TABLE.period(16, 128, 105.0, 0.7) != first
