@@ -1,3 +1,4 @@
+import argparse
 import math
 import multiprocessing
 import os
@@ -16,6 +17,7 @@ F_TARGET = 4.0e9
 FCW_JITTER = 16
 JITTER_CORNER = "ss"
 CASE_PRIORITY = "short"      # each case takes about a minute of CPU or less
+SOURCES_USED = ("period", "white_var_s2", "flicker_g2", "receiver_sigma_s", "sampler_sigma_s")
 
 
 def cpu_seconds():
@@ -208,11 +210,27 @@ def spur_rows(jobs, spur):
 
 # BENCH
 
-def bench(corner, folder):
+def saved_blocks(path):
+    """A table and noise sources saved by an earlier run of this bench, for its model rows alone."""
+    table = tables.OscTable.load(path)
+    missing = [name for name in SOURCES_USED if name not in table.noise]
+    if missing:
+        raise ValueError(f"{path}: the saved table holds no {', '.join(missing)} from the noise decks")
+    print(f"# table and noise sources from {path}, not simulated again: {table.source}")
+    return table, dict(table.noise)
+
+
+def bench(corner, folder, saved=None):
     started = cpu_seconds()
-    table = measure_blocks(corner, folder)
-    found = measure_noise(corner, table, folder)
+    if saved is None:
+        table = measure_blocks(corner, folder)
+        found = measure_noise(corner, table, folder)
+    else:
+        table, found = saved_blocks(saved)
+        if table.corner != corner:
+            raise ValueError(f"{saved}: the table is for corner {table.corner}, not {corner}")
     print(f"# block simulations and fits took {cpu_seconds() - started:.0f} s of CPU")
+    rows_started = cpu_seconds()
 
     cycle.controller_class()
     temp = tables.corner_temperature(spice.corner_header(corner))
@@ -227,16 +245,20 @@ def bench(corner, folder):
         spur_rows(jobs, spur)
     finally:
         pool.close()
+    print(f"# cycle model cases took {cpu_seconds() - rows_started:.0f} s of CPU")
     print(f"# model bench CPU in all, its own and its simulators', from the process")
     print(f"cpu_minutes = {(cpu_seconds() - started) / 60:.2f}")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model bench: ring tables, noise sources and the cycle model rows")
+    parser.add_argument("--table", type=Path, help="rows only, from the table.json of an earlier run at the corner")
+    arguments = parser.parse_args(argv)
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model" / "bench" / corner))
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        bench(corner, folder)
+        bench(corner, folder, arguments.table)
     except (spice.SimulationError, RuntimeError, ValueError) as exc:
         print(f"model bench failed: {exc}", file=sys.stderr)
         return 1
