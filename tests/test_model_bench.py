@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import os
 import re
 from pathlib import Path
@@ -165,4 +166,47 @@ def test_bench_without_controller_fails(tmp_path, monkeypatch):
                         lambda: (_ for _ in ()).throw(RuntimeError("no controller")))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert bench.main() == 1
+    assert bench.main([]) == 1
+
+
+# SAVED TABLE
+
+def saved_table(tmp_path, **noise_values):
+    data = json.loads((ROOT / "tests" / "cases" / "tables" / "ss.json").read_text())
+    data["noise"] = noise_values
+    path = tmp_path / "table.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_saved_table_gives_its_noise_sources(tmp_path):
+    bench = load_bench()
+    values = {"period": 2.5e-10, "white_var_s2": 2.2e-26, "flicker_g2": 1.1e-12, "receiver_sigma_s": 4e-14,
+              "sampler_sigma_s": 4.3e-14}
+    table, found = bench.saved_blocks(saved_table(tmp_path, **values))
+    assert table.corner == "ss" and found == values
+
+
+def test_saved_table_without_noise_fails(tmp_path):
+    bench = load_bench()
+    with pytest.raises(ValueError, match="flicker_g2"):
+        bench.saved_blocks(saved_table(tmp_path, period=2.5e-10, white_var_s2=2.2e-26, receiver_sigma_s=4e-14,
+                                       sampler_sigma_s=4.3e-14))
+
+
+def test_saved_table_of_another_corner_fails(tmp_path, monkeypatch, capsys):
+    bench = load_bench()
+    path = saved_table(tmp_path, period=2.5e-10, white_var_s2=2.2e-26, flicker_g2=1.1e-12,
+                       receiver_sigma_s=4e-14, sampler_sigma_s=4.3e-14)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert bench.main(["--table", str(path)]) == 1
+    assert "corner ss, not tt" in capsys.readouterr().err
+
+
+def test_garbled_saved_table_fails(tmp_path):
+    bench = load_bench()
+    path = tmp_path / "table.json"
+    path.write_text("{ not json")
+    with pytest.raises(ValueError):
+        bench.saved_blocks(path)
