@@ -197,8 +197,11 @@ def _measure(job):
 def _both_states(codes, folder, corner, temp):
     # The lines are held through their source resistance rather than kit buffers, since no line
     # switches while a code is measured, and REF is held and toggled once after each code.
-    found, _ = osc.held_frequencies(codes, folder, corner, osc.estimate_at(corner, temp), osc.RANGE_MARGIN,
-                                    both=codes, drive="source", **osc.COARSE_GUIDE)
+    # A ring slower than its rough line runs again on a stretched line, but at the rough line's
+    # step: at a step 1.56 times longer the deck stopped 18 ps in with "Timestep too small".
+    estimate = osc.estimate_at(corner, temp)
+    found, _ = osc.held_frequencies(codes, folder, corner, estimate, osc.RANGE_MARGIN, both=codes, drive="source",
+                                    max_step=osc.step_for(codes, estimate), **osc.COARSE_GUIDE)
     return [float(osc.both_states(states)) for states in found]
 
 
