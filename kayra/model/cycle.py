@@ -137,10 +137,10 @@ class CycleModel:
     def run(self, cycles, temp=None, vdd=None, until=None):
         """Up to `cycles` steps; temp and vdd may be functions of the step index. Returns steps taken."""
         step = self._step
+        temp_of = temp if callable(temp) else lambda index: temp
+        vdd_of = vdd if callable(vdd) else lambda index: vdd
         for index in range(cycles):
-            t = temp(index) if callable(temp) else temp
-            v = vdd(index) if callable(vdd) else vdd
-            step(t, v, None)
+            step(temp_of(index), vdd_of(index), None)
             if until is not None and until(self.state):
                 return index + 1
         return cycles
