@@ -199,9 +199,18 @@ def _both_states(codes, folder, corner, temp):
     # switches while a code is measured, and REF is held and toggled once after each code.
     # A ring slower than its rough line runs again on a stretched line, but at the rough line's
     # step: at a step 1.56 times longer the deck stopped 18 ps in with "Timestep too small".
+    # A ring off its line can stop there at the line's own step too, at the slowest code, so a
+    # deck that stops so runs once more at half the step.
     estimate = osc.estimate_at(corner, temp)
-    found, _ = osc.held_frequencies(codes, folder, corner, estimate, osc.RANGE_MARGIN, both=codes, drive="source",
-                                    max_step=osc.step_for(codes, estimate), **osc.COARSE_GUIDE)
+    step = osc.step_for(codes, estimate)
+    try:
+        found, _ = osc.held_frequencies(codes, folder, corner, estimate, osc.RANGE_MARGIN, both=codes,
+                                        drive="source", max_step=step, **osc.COARSE_GUIDE)
+    except spice.SimulationError as exc:
+        if "Timestep too small" not in str(exc):
+            raise
+        found, _ = osc.held_frequencies(codes, Path(folder) / "half_step", corner, estimate, osc.RANGE_MARGIN,
+                                        both=codes, drive="source", max_step=step / 2, **osc.COARSE_GUIDE)
     return [float(osc.both_states(states)) for states in found]
 
 
