@@ -77,10 +77,11 @@ schematic tables). The whole CI run is in the last section.
      - tt
      - 2.6
      - 25 with power and droop
-   * - ``model`` (table decks 4.3, noise decks 1.6, cycle model 8.0 at tt), before the cuts
-       below 19.86 and 22.29
-     - tt, ss
-     - 13.90, 14.52
+   * - ``model`` (table decks 2.8, noise decks 1.9, cycle model 3.0 at ss), before the cycle
+       model's cut 13.90 and 14.52 at tt and ss, and before the decks' cuts 19.86 and 22.29 (see
+       the model bench below)
+     - ss
+     - 7.72
      - 28
    * - ``osc`` (64 codes in six to eight transients with REF held, the REF step at the range
        ends and one middle part; seven fine carries at 105 C)
@@ -384,12 +385,8 @@ The bench's CPU minutes in those runs, as it printed them, and their parts:
      - 8.6
      - 14.52
 
-The simulations fell to about 0.43 of their former CPU. The cycle model was not cut. It took 6.3
-to 8.6 minutes a corner, 100 to 130 us a cycle on this machine at a load of 8 to 9. Three corners
-at these figures, with ff taken as tt, come to about 42 CPU minutes against the share of 28. The
-simulations alone are about 18 of them, so the share holds only if the cycle model takes about
-3.4 minutes a corner, less than the ramp runs alone take (5 to 6.5 minutes a corner). That needs a
-faster controller copy or fewer ramp runs, and neither was made here.
+The simulations fell to about 0.43 of their former CPU. The cycle model was cut afterwards (see
+the cycle model below).
 
 The rows moved as follows between the runs with the former decks and after the cuts (model, on
 the schematic tables of each run):
@@ -436,6 +433,60 @@ moved by under 0.1%, because the in-lock wander behind the quantiser's gain is t
 8192-cycle run. The jitter moved most: with no device noise the model gave 2.207 ps before and
 0.829 ps after at ss, so the figure follows the noiseless limit cycle more than the tables (see
 the design failures).
+
+The cycle model steps the bit-true copy of the controller once a reference cycle, about 3.75
+million cycles at tt and ff and 4.25 million at ss. In the whole CI run of commit 8a8458b it took
+7.9, 8.5 and 7.7 CPU minutes at tt, ss and ff, about 120 us a cycle, against 5.0, 5.3 and 6.0 for
+the simulations. Profiled on a locked temperature ramp, about two thirds of each cycle went to the
+controller, and most of that to terms that are idle in lock: the calibration's products and
+divisions, the restart checks, a fresh copy of every register and a snapshot of some thirty
+fields that the cycle model reads ten of. The cuts:
+
+- In ACQUIRE, PLL and ADAPTIVE, on an edge with no register write and no lost reference, the
+  controller takes a tracking path that updates its registers in place and leaves the idle terms
+  out. Every other edge takes the general path as before. The registers are held in a plain
+  class rather than a namespace, whose attributes are read about 2.5 times slower.
+- The cycle model reads the ten fields it records straight from the controller and takes a
+  snapshot only when its caller reads the state.
+- The plant looks its read-out word up in a table made once by the encoder, and keeps each
+  code's period at the two temperature ends, so a step of the ramp blends two stored numbers.
+
+A cycle of a locked ramp at ss fell from about 212,000 to 72,000 instructions (counted with
+callgrind over 4000 cycles, which a loaded machine times too unevenly to compare). The copy stays bit-true: the RTL comparisons of the controller and the logic bench pass
+unchanged, and a test runs the tracking path against the general path edge for edge through a
+cold start, a ramp with a band hop, adaptive holds (one timed out), the fast setting, command
+word writes and a lost reference. Nothing a row fixes was shortened, so the ramp runs keep 1 ms
+up and 1 ms down.
+
+We compared the rows once with the former copy at ss, on the table and noise sources saved by the
+whole CI run of commit 8a8458b (``python3 benches/model_bench.py --table``, which reruns the model
+rows alone from a saved table): every figure and every printed line of the cycle model cases was
+the same as in that run, to the last digit. The cycle model cases then took 148 s of CPU at a load
+of 8 to 9. The same rerun at tt, on that run's tt table, also matched every line, in 140 s. A ``signoff sim signoff/kayra.toml model --corner ss`` on commit 2620a7d (schematic, at
+a load of 8 to 9 beside other benches) again printed every line of that run's log unchanged:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at ss
+     - Table decks
+     - Noise decks
+     - Cycle model
+     - cpu_minutes
+   * - whole CI run of commit 8a8458b
+     - 3.4
+     - 1.9
+     - 8.5
+     - 13.81
+   * - signoff sim after the cut
+     - 2.8
+     - 1.9
+     - 3.0
+     - 7.72
+
+With the simulations of that CI run, the bench comes to about 7.3, 7.7 and 8.4 CPU minutes at tt,
+ss and ff, 23.4 for the three corners against the share of 28. The table decks' time varies
+with what else the slots hold (3.4 against 2.8 minutes at ss for the same decks).
 
 Loop bench
 ----------
