@@ -671,3 +671,20 @@ Ring noise deck without an operating point at ff
 - Fix: a bias point whose operating point fails runs once more 2 mV nearer mid-supply, and the
   noise record keeps the level that was held. ``signoff sim`` of the model bench at ff then ran
   through and met every row but bandwidth_high (11.1 to 25.9 MHz).
+
+Table decks stop at their start on a ring off its line
+------------------------------------------------------
+
+- Symptom: screening ring slips for the model-row fault at ss (the model bench's own table, noise
+  and jitter functions on the netlist of a signoff model run with the slip edited in), the table
+  deck at band 31, fine 255 and 0 C stopped 18 to 37 ps into the transient with "Timestep too
+  small" at ref_in, with the PMOS half of the inverter losing its stacked gate and with the NMOS
+  pair at 24 fins for 48. The same deck on the design runs through.
+- Cause: the start of a held-REF deck is fragile at a large maximum step. A ring slower than its
+  rough line also reran the whole transient on a stretched line, at a step stretched with it (1.56
+  times the ss line's at band 16, fine 128), and that rerun stopped the same way. At the rough
+  line's step the same rerun deck ran through (a deck run by hand).
+- Fix: the table decks keep the rough line's step when they run again on a stretched line, and a
+  deck that stops on "Timestep too small" runs once more at half the step. Decks that run through
+  are unchanged. The ring with the NMOS pair at 24 fins was then measured, 0.660 to 5.608 GHz at
+  105 C (schematic, at ss).
