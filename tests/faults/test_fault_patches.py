@@ -36,12 +36,12 @@ def test_patch_applies_cleanly(patch, tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
 
 
-def test_ring_fault_halves_the_nmos_pair_alone():
+def test_ring_fault_narrows_the_nmos_pair_alone():
     patch = Path(__file__).parent / "ring_nmos_fins.patch"
     lines = patch.read_text().splitlines()
     removed = [line[1:] for line in lines if line.startswith("-") and not line.startswith("---")]
     added = [line[1:] for line in lines if line.startswith("+") and not line.startswith("+++")]
     assert touched(patch) == ["spice/ring.sp"]
     assert [line.split()[0] for line in removed] == ["Nn1", "Nn2"]
-    assert added == [line.replace("nfin=48", "nfin=24") for line in removed] != removed
+    assert added == [line.replace("nfin=48", "nfin=20") for line in removed] != removed
     assert all(line in (ROOT / "spice" / "ring.sp").read_text().splitlines() for line in removed)
