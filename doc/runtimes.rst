@@ -488,6 +488,15 @@ With the simulations of that CI run, the bench comes to about 7.3, 7.7 and 8.4 C
 ss and ff, 23.4 for the three corners against the share of 28. The table decks' time varies
 with what else the slots hold (3.4 against 2.8 minutes at ss for the same decks).
 
+The planted ring fault (the inverter's NMOS pair at 20 fins for 48) reruns the model bench at ss.
+A ``signoff sim signoff/kayra.toml model --corner ss`` of a copy of commit d667ae6 with the fault
+applied (schematic, at a load of about 8) took 8.65 CPU minutes: 4.8 in the table decks, 1.4 in
+the noise decks and 2.5 in the cycle model. The ring is 1.3 to 1.6 times slower than its rough
+line, so its slow codes ran their transients twice, and the deck at band 31, fine 255 and 0 C
+ran a third time at half the step. With the logic and sampler faults (about 6) the faults come
+to about 14.7 CPU minutes against their share of 14. An earlier run of the same kind with the
+pair at 24 fins took 10.42, 6.1 of them in the table decks.
+
 Loop bench
 ----------
 
