@@ -492,8 +492,9 @@ The planted ring fault (the inverter's NMOS pair at 20 fins for 48) reruns the m
 A ``signoff sim signoff/kayra.toml model --corner ss`` of a copy of commit d667ae6 with the fault
 applied (schematic, at a load of about 8) took 8.65 CPU minutes: 4.8 in the table decks, 1.4 in
 the noise decks and 2.5 in the cycle model. The ring is 1.3 to 1.6 times slower than its rough
-line, so its slow codes ran their transients twice, and the deck at band 31, fine 255 and 0 C
-ran a third time at half the step. With the logic and sampler faults (about 6) the faults come
+line, so eight of the eleven table decks ran twice, the second time on a line stretched to the
+ring, and the deck at band 31, fine 255 and 0 C, which stopped at its start, ran both times at
+half the step. With the logic and sampler faults (about 6) the faults come
 to about 14.7 CPU minutes against their share of 14. An earlier run of the same kind with the
 pair at 24 fins took 10.42, 6.1 of them in the table decks.
 
