@@ -76,17 +76,30 @@ class OscTable:
 
     def period(self, band, fine, temp, vdd):
         """Ring period in s at a code, temperature and supply."""
+        return self.blend(self.ends(band, fine), self.weights(temp, vdd))
+
+    # The cycle model asks for periods up to twice a cycle while the temperature ramps, so it keeps
+    # ends() for each code and weights() for each temperature and supply, and blends them itself.
+
+    def ends(self, band, fine):
+        """Period in s at a code at the cold and the hot end, at the corner's supply."""
         if not (0 <= band <= osc.BANDS and 0 <= fine <= osc.FINE_MAX):
             raise ValueError(f"code band {band} fine {fine} is outside the banks")
+        cold, hot = self.cold, self.hot
+        return (cold.t0 + cold.a_band * band + cold.a_fine * fine + cold.a_cross * band * fine,
+                hot.t0 + hot.a_band * band + hot.a_fine * fine + hot.a_cross * band * fine)
+
+    def weights(self, temp, vdd):
+        """The hot end's weight at a temperature and the period's factor at a supply."""
         low, high = self.temperatures
         if not (low - 1e-9 <= temp <= high + 1e-9 and math.isfinite(vdd)):
             raise ValueError(f"temperature {temp} C or supply {vdd} V is outside the table")
-        # written out rather than through fit_at, since the cycle model calls this four times a cycle
-        w = (temp - low) / (high - low)
-        cold, hot = self.cold, self.hot
-        at_cold = cold.t0 + cold.a_band * band + cold.a_fine * fine + cold.a_cross * band * fine
-        at_hot = hot.t0 + hot.a_band * band + hot.a_fine * fine + hot.a_cross * band * fine
-        return ((1 - w) * at_cold + w * at_hot) * (1 + self.supply_sensitivity * (vdd - self.vdd))
+        return (temp - low) / (high - low), 1 + self.supply_sensitivity * (vdd - self.vdd)
+
+    @staticmethod
+    def blend(ends, weights):
+        weight, factor = weights
+        return ((1 - weight) * ends[0] + weight * ends[1]) * factor
 
     def fine_step_ui(self, band, fine, temp, vdd, fcw):
         """K, the phase change in UI per reference cycle per fine LSB, at a code."""
@@ -184,8 +197,20 @@ def _measure(job):
 def _both_states(codes, folder, corner, temp):
     # The lines are held through their source resistance rather than kit buffers, since no line
     # switches while a code is measured, and REF is held and toggled once after each code.
-    found, _ = osc.held_frequencies(codes, folder, corner, osc.estimate_at(corner, temp), osc.RANGE_MARGIN,
-                                    both=codes, drive="source", **osc.COARSE_GUIDE)
+    # A ring slower than its rough line runs again on a stretched line, but at the rough line's
+    # step: at a step 1.56 times longer the deck stopped 18 ps in with "Timestep too small".
+    # A ring off its line can stop there at the line's own step too, at the slowest code, so a
+    # deck that stops so runs once more at half the step.
+    estimate = osc.estimate_at(corner, temp)
+    step = osc.step_for(codes, estimate)
+    try:
+        found, _ = osc.held_frequencies(codes, folder, corner, estimate, osc.RANGE_MARGIN, both=codes,
+                                        drive="source", max_step=step, **osc.COARSE_GUIDE)
+    except spice.SimulationError as exc:
+        if "Timestep too small" not in str(exc):
+            raise
+        found, _ = osc.held_frequencies(codes, Path(folder) / "half_step", corner, estimate, osc.RANGE_MARGIN,
+                                        both=codes, drive="source", max_step=step / 2, **osc.COARSE_GUIDE)
     return [float(osc.both_states(states)) for states in found]
 
 
