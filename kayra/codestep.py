@@ -15,7 +15,7 @@ START_CYCLES = 2         # the ring starts at once from alternate levels
 END_CYCLES = 1           # spare periods at the end of a walk
 POOL_LEAST = 5           # settled periods each code needs across its walk
 SETTLE_LIMIT = 0.5       # percent, largest departure of a settled period from its code's median
-CALIBRATION_MARGIN = 1.6  # rough tuning line against the ring, for the calibration only
+CALIBRATION_MARGIN = 1.25  # rough tuning line against the ring, 3 to 16% slow at every corner
 GAP_LIMIT = 2.0 / POINTS  # largest hole left by the measured step phases in the cycle
 MOVE_PHASE = 0.5         # unjudged moves sit mid-period, clear of the edges
 TOP, BOTTOM = 240, 15    # fine codes at which the logic hops
@@ -29,6 +29,10 @@ PILOT_SPARE = 1          # more settled periods in each segment of a pilot walk
 HOLD_TIME = 30e-9        # one hop of each band set held this long
 HOLD_LIMIT = 0.1         # percent, band a held hop's periods must settle into
 HOLD_TAIL = 5            # last periods of a hold that give its settled period
+# A thirtieth of the period moved the periods through a hop by up to 0.5% and beat with the time grid.
+STEPS_PER_PERIOD = 60
+LATCH_NODES = ("ia", "ib", "q", "qb", "nq", "nb", "out")  # sampler output side, still with REF held low
+LATCH_INPUTS = ("sa", "sb")  # sense nodes the output side sees through its gates only
 
 
 # SETTLED PERIODS
@@ -359,7 +363,7 @@ def calibrate(plan, folder, corner, estimate, options):
     times = list(np.cumsum([n * CALIBRATION_MARGIN * estimate.period(*code) for n, code in zip(lengths, codes)]))
     walk = Walk("line", codes, [None] * len(codes))
     deck = run_deck(Deck(plan, walk, times[:-1], times[-1]), Path(folder) / f"{plan.name}_line", corner,
-                    osc.step_for(codes, estimate), options)
+                    step_for(codes, estimate), options)
     bounds = [0.0] + times
     periods = [settled_in(deck.edges, bounds[i], bounds[i + 1], START_CYCLES if i == 0 else MOVE_CYCLES)
                for i in range(len(codes))]
@@ -367,6 +371,11 @@ def calibrate(plan, folder, corner, estimate, options):
 
 
 # DECKS
+
+def step_for(codes, line):
+    """Maximum time step of a deck from the shortest period among its codes."""
+    return min(line.period(int(band), int(fine)) for band, fine in codes) / STEPS_PER_PERIOD
+
 
 @dataclass
 class Deck:
@@ -401,11 +410,51 @@ def static_lines(codes):
     return [line for line, column in zip(osc.LINES, levels.T) if column.all() or not column.any()]
 
 
-def deck_text(deck, header, netlist, max_step):
+def held_sampler(netlist):
+    """The sampler as `sampler_held`, without its output side: the latch, its buffers and the output.
+
+    With REF held low the pair's drains and sa, sb stay precharged, so nothing on the output side
+    moves or reaches the ring. Every device with its gate or drain on an output node goes. One that
+    reaches the rest other than by a gate on sa or sb, or a kept device left on an output node,
+    raises.
+    """
+    found = re.findall(r"^\.subckt\s+sampler\s.*?^\.ends\b[^\n]*", netlist, re.M | re.S | re.I)
+    if len(found) != 1:
+        raise spice.SimulationError("the netlist has no single sampler subcircuit")
+    kept, dropped = [], []
+    for line in found[0].splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "Nn" and len(fields) > 4 and \
+                (fields[1].lower() in LATCH_NODES or fields[2].lower() in LATCH_NODES):
+            dropped.append([node.lower() for node in fields[1:5]])
+            continue
+        kept.append(fields)
+    devices = [fields for fields in kept if fields and fields[0][0] in "Nn"]
+    inside = set(LATCH_NODES) | {"vdd", "vss"}
+    reaching = [nodes for nodes in dropped
+                if not (set(nodes[:1] + nodes[2:]) <= inside and nodes[1] in inside | set(LATCH_INPUTS))]
+    if not dropped or reaching or any(node.lower() in LATCH_NODES for fields in devices for node in fields[1:5]):
+        raise spice.SimulationError("the sampler's output side does not stand apart from its pair")
+    lines = [" ".join(fields) for fields in kept]
+    lines[0] = re.sub(r"^\.subckt\s+sampler\b", ".subckt sampler_held", lines[0], flags=re.I)
+    return "\n".join(lines) + "\n"
+
+
+def deck_text(deck, header, netlist, max_step, held=True):
     codes = deck.walk.codes
     windows = [(start, start, end) for start, end in zip([0.0] + list(deck.times), list(deck.times) + [deck.stop])]
     # REF is held low through the walk, so the samplers load the ring alike in every period
+    if held:
+        netlist = netlist + "\n" + held_sampler(netlist)
     text = osc.bench_deck(codes, windows, header, netlist, ("p0",), "codestep.txt", max_step, toggles=[])
+
+    # held samplers
+    if held:
+        for k in range(len(osc.NODES)):
+            instance = f"Xs{k} ref p{k} s{k} vdd 0 sampler\n"
+            if text.count(instance) != 1:
+                raise spice.SimulationError(f"the bench deck has no single sampler on p{k}")
+            text = text.replace(instance, instance.replace(" sampler\n", " sampler_held\n"), 1)
 
     # guide corners
     found = re.findall(r"^Vguide .*$", text, re.M)
@@ -430,10 +479,10 @@ def deck_text(deck, header, netlist, max_step):
     return text.replace(anchor, "\n" + "\n".join(extra) + "\n" + anchor, 1)
 
 
-def run_deck(deck, folder, corner, max_step, options):
+def run_deck(deck, folder, corner, max_step, options, held=True):
     header = spice.corner_header(corner, **options)
     netlist = spice.netlist_text(["ring", "sampler", "refrx", *osc.BUFFERS])
-    spice.run(deck_text(deck, header, netlist, max_step), folder, "codestep", stop_ns=deck.stop * 1e9)
+    spice.run(deck_text(deck, header, netlist, max_step, held), folder, "codestep", stop_ns=deck.stop * 1e9)
     waves = spice.read_wrdata(Path(folder) / "codestep.txt", ["p0"])
     deck.edges = measure.crossings(waves["time"], waves["p0"], osc.supply_of(header) / 2, "rise")
     return deck
@@ -464,6 +513,8 @@ class PlanResult:
     residual: float    # largest departure of a settled period from its code's median, percent
     short_segments: int
     hold: Hold = None
+    decks: tuple = ()  # every walk deck, then the held hop's
+    line: Line = None
 
 
 def settled_levels(plan, found, least=POOL_LEAST):
@@ -570,13 +621,13 @@ def run_plan(plan, folder, corner, estimate, options):
     def walked(walk, period, corrections, phases, part, spare=0):
         times, stop = schedule(walk, period, corrections, phases, spare)
         return run_deck(Deck(plan, walk, times, stop), Path(folder) / f"{plan.name}_{walk.name}_{part}", corner,
-                        osc.step_for(walk.codes, line), options)
+                        step_for(walk.codes, line), options)
 
     def held():
         walk = hold_walk(plan, hop)
         times, stop = hold_schedule(walk, line.period)
         return run_deck(Deck(plan, walk, times, stop), Path(folder) / f"{plan.name}_hold", corner,
-                        osc.step_for(walk.codes, line), options)
+                        step_for(walk.codes, line), options)
 
     # The straight line misses the fine bank's bow by up to 0.5%, and the periods that hold a hop
     # run up to 1% off, which moved the steps 0.02 to 0.03 of a period a round at tt. The pilot walks
@@ -604,7 +655,7 @@ def run_plan(plan, folder, corner, estimate, options):
         decks = list(pool.map(placed, plan.walks(hop, rest)))
         hold = judge_hold(holding.result())
     result = judge(plan, pilots + decks, hop)
-    return replace(result, hold=hold)
+    return replace(result, hold=hold, decks=tuple(pilots + decks + [holding.result()]), line=line)
 
 
 def check_phases(result):
@@ -624,3 +675,32 @@ def run_corner(folder, corner="tt", estimate=None, **options):
     for result in results:
         check_phases(result)
     return results
+
+
+# AGAINST THE WHOLE SAMPLERS
+
+def replay(results, folder, corner, held=False, **options):
+    """Every deck of a run again, with the whole samplers unless `held`, judged as the bench judges.
+
+    The held hops run first, and the ratio of their settled periods to the run's scales the change
+    times of the walks, so each step lands at nearly the phase it had in the run.
+    """
+    def rerun(result, deck, name, scale=1.0):
+        times = [scale * time for time in deck.times]
+        again = Deck(result.plan, deck.walk, times, scale * deck.stop)
+        return run_deck(again, Path(folder) / f"{result.plan.name}_{name}", corner,
+                        step_for(deck.walk.codes, result.line), options, held)
+
+    with ThreadPoolExecutor(max_workers=4 * len(results)) as pool:
+        holds = list(pool.map(lambda result: judge_hold(rerun(result, result.decks[-1], "hold")), results))
+        scales = [hold.settled / result.hold.settled for hold, result in zip(holds, results)]
+        jobs = [pool.submit(rerun, result, deck, f"{deck.walk.name}_{number}", scale)
+                for result, scale in zip(results, scales) for number, deck in enumerate(result.decks[:-1])]
+        decks = [job.result() for job in jobs]
+    replayed, start = [], 0
+    for result, hold in zip(results, holds):
+        count = len(result.decks) - 1
+        judged = judge(result.plan, decks[start:start + count], result.hop)
+        replayed.append(replace(judged, hold=hold, line=result.line))
+        start += count
+    return replayed

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -7,6 +9,7 @@ from kayra.spice import SimulationError
 from synthetic_waves import PS
 
 PERIOD = 200 * PS
+NETLIST = "* netlist\n" + (Path(__file__).resolve().parent.parent / "spice" / "sampler.sp").read_text()
 
 
 def figure_for(periods, index=10, before=PERIOD, after=PERIOD):
@@ -468,16 +471,20 @@ def test_hop_error_missing_code_or_falling_slope_fails():
 
 # DECK
 
+def guide_corners(text):
+    guide = next(line for line in text.splitlines() if line.startswith("Vguide"))
+    return np.array([float(value) for value in guide[guide.index("(") + 1:-1].split()[0::2]])
+
+
 def test_deck_loads_every_line_guides_every_change_and_keeps_switching_buffers():
     plan = codestep.PLANS[1]
     walk = plan.walks(120)[1]
     times = [1e-9 * (index + 1) for index in range(len(walk.codes) - 1)]
     deck = codestep.Deck(plan, walk, times, times[-1] + 1e-9)
-    text = codestep.deck_text(deck, "* header", "* netlist", 3e-12)
+    text = codestep.deck_text(deck, "* header", NETLIST, 3e-12)
     assert text.count("\nCl") == len(osc.LINES)
     assert text.index("* CODE LINE LOADS") < text.index("\nXring ")
-    guide = next(line for line in text.splitlines() if line.startswith("Vguide"))
-    corners = np.array([float(value) for value in guide[guide.index("(") + 1:-1].split()[0::2]])
+    corners = guide_corners(text)
     for time in times:
         near = corners[(corners > time - 6e-12) & (corners < time + codestep.GUIDE_SPAN)]
         assert near.size >= 12
@@ -493,7 +500,7 @@ def test_deck_drives_the_switching_band_lines_through_their_sized_buffers():
     plan = codestep.PLANS[0]
     walk = plan.walks(120)[1]
     times = [1e-9 * (index + 1) for index in range(len(walk.codes) - 1)]
-    text = codestep.deck_text(codestep.Deck(plan, walk, times, times[-1] + 1e-9), "* header", "* netlist", 3e-12)
+    text = codestep.deck_text(codestep.Deck(plan, walk, times, times[-1] + 1e-9), "* header", NETLIST, 3e-12)
     # the hop 15<->16 switches every band line
     for line, cell in [("b0", "BUFx2"), ("b1", "BUFx3"), ("b2", "BUFx6f"), ("b3", "BUFx12"), ("b4", "BUFx24")]:
         assert f"X{line} 0 vdd {line}_in {line} {cell}_ASAP7_75t_R\n" in text
@@ -524,9 +531,55 @@ def test_deck_holds_ref_low():
     plan = codestep.PLANS[1]
     walk = plan.walks(120)[0]
     times = [1e-9 * (index + 1) for index in range(len(walk.codes) - 1)]
-    text = codestep.deck_text(codestep.Deck(plan, walk, times, times[-1] + 1e-9), "* header", "* netlist", 3e-12)
+    text = codestep.deck_text(codestep.Deck(plan, walk, times, times[-1] + 1e-9), "* header", NETLIST, 3e-12)
     assert "Vref ref_src 0 0" in text
     assert "PULSE" not in text
+
+
+# CUTS
+
+def test_step_is_a_sixtieth_of_the_shortest_period():
+    line = codestep.Line(0, bottom=140 * PS, top=162.5 * PS, top_fast=150 * PS)
+    codes = [(1, 15), (0, 240)]
+    assert codestep.step_for(codes, line) == pytest.approx(140 * PS / 60, rel=1e-9)
+    assert codestep.step_for(list(reversed(codes)), line) == pytest.approx(140 * PS / 60, rel=1e-9)
+    assert codestep.step_for([(0, 240)], line) == pytest.approx(line.period(0, 240) / 60, rel=1e-9)
+
+
+def test_held_sampler_drops_the_latch_only():
+    held = codestep.held_sampler(NETLIST)
+    devices = [line.split() for line in held.splitlines() if line.startswith("N")]
+    full = [line.split() for line in NETLIST.splitlines() if line[:1] == "N"]
+    assert held.splitlines()[0].startswith(".subckt sampler_held ref in out vdd vss")
+    assert len(full) - len(devices) == 15
+    names = {fields[0] for fields in devices}
+    assert {"Nia", "Nib", "Ntail", "Nla", "Npb", "Nra", "Nrb", "Nrxa", "Nrxb", "Nvp1", "Nvn2"} <= names
+    assert not names & {"Nian", "Nibp", "Nbn1", "Nqp2", "Nop", "Non", "Nof"}
+    assert held.rstrip().endswith(".ends sampler")
+
+
+def test_deck_uses_the_held_sampler_on_every_node():
+    plan = codestep.PLANS[1]
+    walk = plan.walks(120)[0]
+    times = [1e-9 * (index + 1) for index in range(len(walk.codes) - 1)]
+    deck = codestep.Deck(plan, walk, times, times[-1] + 1e-9)
+    text = codestep.deck_text(deck, "* header", NETLIST, 3e-12)
+    assert all(f"Xs{k} ref p{k} s{k} vdd 0 sampler_held\n" in text for k in range(5))
+    assert text.count(".subckt sampler_held") == 1
+    whole = codestep.deck_text(deck, "* header", NETLIST, 3e-12, held=False)
+    assert "sampler_held" not in whole and "Xs4 ref p4 s4 vdd 0 sampler\n" in whole
+    # the rest of the deck is the same
+    assert text.replace("\n" + codestep.held_sampler(NETLIST), "").replace(" sampler_held\n", " sampler\n") == whole
+
+
+@pytest.mark.parametrize("netlist", ["* no sampler here\n",
+                                     NETLIST + "\n" + NETLIST,
+                                     NETLIST.replace("Nrb sb ref vdd", "Nrb q ref vdd"),
+                                     NETLIST.replace("Nrxa xa ref vdd", "Nrxa xa ref q"),
+                                     NETLIST.replace("Nla sa sb xa", "Nla ia sb xa").replace("Nian ia sa", "Nian xa sa")])
+def test_held_sampler_that_cannot_stand_apart_fails(netlist):
+    with pytest.raises(SimulationError):
+        codestep.held_sampler(netlist)
 
 
 # WHOLE PLAN ON AN IDEAL RING
@@ -607,3 +660,36 @@ def test_pilot_walks_place_the_rest_on_a_bowed_fine_bank(monkeypatch, tmp_path):
         assert codestep.largest_gap([figure.phase for _, figure in found]) < 1.5 / codestep.POINTS
     # an ideal ring settles at once after the held hop
     assert result.hold.cycles == 1 and result.hold.second_pct() < 1e-6
+
+
+def slow_former_run_deck(deck, folder, corner, max_step, options, held=True):
+    """The bowed ring, 1% slower with the whole samplers."""
+    scale = 1.0 if held else 1.01
+    deck.edges = ring_edges(deck.walk.codes, np.array(deck.times) + osc.EDGE / 2, deck.stop,
+                            lambda code: scale * bowed_period(*code))
+    return deck
+
+
+def test_replay_scales_the_walks_so_each_step_keeps_its_phase(monkeypatch, tmp_path):
+    monkeypatch.setattr(codestep, "run_deck", slow_former_run_deck)
+    estimate = osc.OscFit(t0=150e-12, a_band=14e-12, a_fine=0.11e-12)
+    result = codestep.run_plan(codestep.PLANS[1], tmp_path, "tt", estimate, {})
+    assert [deck.walk.name for deck in result.decks] == ["fine", "hop", "fine", "hop", "hold"]
+    former, = codestep.replay([result], tmp_path / "former", "tt")
+    assert former.hold.settled / result.hold.settled == pytest.approx(1.01, rel=1e-4)
+    for key, found in result.figures.items():
+        phases = dict((point, figure.phase) for point, figure in former.figures[key])
+        assert all(abs(figure.phase - phases[point]) < 0.01 for point, figure in found)
+    codestep.check_phases(former)
+
+
+def test_replay_without_the_former_scale_loses_the_phases(monkeypatch, tmp_path):
+    # a 1% slower ring placed from the run's own times drifts through the cycle
+    monkeypatch.setattr(codestep, "run_deck", slow_former_run_deck)
+    estimate = osc.OscFit(t0=150e-12, a_band=14e-12, a_fine=0.11e-12)
+    result = codestep.run_plan(codestep.PLANS[1], tmp_path, "tt", estimate, {})
+    unscaled = codestep.replace(result, hold=codestep.replace(result.hold, settled=result.hold.settled * 1.01))
+    former, = codestep.replay([unscaled], tmp_path / "former", "tt")
+    drift = [abs(figure.phase - dict(former.figures[key])[point].phase)
+             for key, found in result.figures.items() for point, figure in found]
+    assert max(drift) > 0.05
