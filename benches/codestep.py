@@ -18,11 +18,11 @@ def rows_of(results):
 def against_whole_samplers(results, folder, corner):
     """Every deck again with the whole samplers, with the figures of both side by side."""
     before = spice.cpu_seconds()
-    former = codestep.replay(results, folder / "whole", corner)
+    whole = codestep.replay(results, folder / "whole", corner)
     print(f"# whole samplers: {(spice.cpu_seconds() - before) / 60:.2f} CPU minutes for the same decks")
-    for now, then in zip(results, former):
+    for now, then in zip(results, whole):
         name = now.plan.name
-        print(f"# {name} held hop: settled {now.hold.settled * 1e12:.3f} ps, former "
+        print(f"# {name} held hop: settled {now.hold.settled * 1e12:.3f} ps, whole "
               f"{then.hold.settled * 1e12:.3f} ps ({100 * (now.hold.settled / then.hold.settled - 1):+.3f}%); "
               f"second period {now.hold.departure[1]:+.4f}%, whole {then.hold.departure[1]:+.4f}%; "
               f"within {codestep.HOLD_LIMIT}% from period {now.hold.cycles}, whole {then.hold.cycles}")
@@ -35,7 +35,7 @@ def against_whole_samplers(results, folder, corner):
                       f"{other[point].phase:.3f}, short {figure.short_pct:.4f}% whole {other[point].short_pct:.4f}%"
                       f" ({figure.short_pct - other[point].short_pct:+.4f})")
     for label, value, old in zip(("fine_short_pct", "hop_short_pct", "hop_settle_pct"),
-                                 rows_of(results), rows_of(former)):
+                                 rows_of(results), rows_of(whole)):
         print(f"# {label}: {value:.4f} with the held samplers, {old:.4f} with the whole samplers")
 
 
