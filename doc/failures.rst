@@ -671,3 +671,23 @@ Ring noise deck without an operating point at ff
 - Fix: a bias point whose operating point fails runs once more 2 mV nearer mid-supply, and the
   noise record keeps the level that was held. ``signoff sim`` of the model bench at ff then ran
   through and met every row but bandwidth_high (11.1 to 25.9 MHz).
+
+Code-step decks at a thirtieth of the period
+--------------------------------------------
+
+- Symptom: the held hop of the fastest band set (band 1, fine 15 to band 0, fine 93 at tt, REF
+  held low) at a thirtieth of its period stopped 5.12 ps into the transient with a time step of
+  delmin/8 at node ref_in. With ref_in driven straight from its source the stop came at the same
+  time at the receiver's inner node, and with ten times the pad capacitance again at ref_in.
+- Cause: ngspice starts at 10 fs and doubles its step, and the step after 5.12 ps is the first one
+  at the maximum, taken while the ring starts from alternate levels. Newton then failed at every
+  shorter step as well. The reference pin is only the node last named; why Newton fails there at
+  4.1 ps and not at 2.1 ps was not found.
+- With breakpoints at 5, 10, 20 and 40 ps the deck ran through, but the periods lost accuracy at a
+  thirtieth: the settled period read 0.8% longer than at a sixtieth and beat with the time grid by
+  up to 0.13% over about eight periods, and the first period after the hop read +0.11% against
+  +0.64%. The whole bench at a thirtieth stopped on its held hop ("the last 5 periods of the hold
+  spread 0.256%"). At a 45th and a 40th the first period after the hop read +0.48% and +0.38%,
+  and the settled periods spread 0.04% from peak to peak against 0.007% at a sixtieth (crossings
+  interpolated as cubics, development decks at tt with the signoff header).
+- Fix: every code-step deck keeps a sixtieth of its shortest period.

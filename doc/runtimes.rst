@@ -88,9 +88,9 @@ schematic tables). The whole CI run is in the last section.
      - 5.32, 7.02
      - 22
    * - ``codestep`` (a calibration transient, pilot and rest walks and a 30 ns held hop a band
-       set, REF held, about three periods a step)
-     - tt
-     - 18.93
+       set, REF held, about three periods a step, the samplers without their output side)
+     - ss, ff
+     - 18.69, 20.95
      - 18
    * - ``logic`` (27 cocotb cases and the reset test)
      - none
@@ -192,8 +192,8 @@ held hop of each band set (30 ns at a sixtieth of the period, 18 084 time points
 about 55 to 60 CPU minutes for its three corners at this load, against 42.9 before the held
 hops. The walks stay in a pilot and a rest transient each, because the rest are placed from the
 periods and segments the pilot measures, and the pilot's two points are two of the eleven. A held
-hop at a thirtieth of the period did not start (see the design failures). The ss and ff corners
-were not run after the change.
+hop at a thirtieth of the period did not start, and the design failures say why and why the
+bench keeps a sixtieth. The cuts made since are in the code-step section below.
 
 Ring shortcut
 -------------
@@ -243,7 +243,140 @@ to band 0, fine 97), where the bench steps at 2.36 ps: at 2 ps the settled perio
 and the second period after the hop -0.047% from it, against 142.524 ps and -0.046% in the bench.
 The 2 ps run came from ``benches/ring_check.py --part hold``, whose run at a thirtieth of the period
 stopped (see the design failures), so that check was stopped and its 2 ps record judged with the
-bench's own measure. The code-step walks with REF held were not compared with 2 ps runs.
+bench's own measure. The code-step walks with REF held were not compared with 2 ps runs. The check
+builds its decks with the bench's own code, so both of its runs now leave out the samplers' output
+side as the bench does (see the code-step section).
+
+Code-step bench
+---------------
+
+The code-step bench runs twelve transients a corner, all at a sixtieth of the shortest period in
+each: for each band set a calibration transient, a pilot and a rest transient for the fine walk
+and for the hop walk, and the 30 ns held hop. Each time point costs about four Newton iterations
+over about 390 devices (fastest set) to 520 (middle set), of which the ring holds 205, the five
+samplers 150 and the kit buffers of the switching lines 30 to 160. The CI run of commit 8a8458b spent its
+CPU as follows (schematic, CPU seconds with time points in parentheses):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss
+     - ff
+   * - Calibration, two transients
+     - 100 (3 364)
+     - 271 (3 689)
+     - 77 (3 316)
+   * - Pilot walks, four transients
+     - 181 (8 274)
+     - 172 (8 599)
+     - 181 (8 105)
+   * - Rest walks, four transients
+     - 590 (26 758)
+     - 618 (28 443)
+     - 611 (26 460)
+   * - Held hops, two transients
+     - 375 (20 030)
+     - 237 (14 511)
+     - 588 (25 867)
+   * - ``cpu_minutes``
+     - 20.78
+     - 21.64
+     - 24.27
+
+Two cuts were made:
+
+- While REF is held low, the sense amplifier's drains and its nodes sa and sb stay precharged, so
+  the sampler's output side (the two buffers on sa and sb, the latch and the output stage, 15 of
+  its 30 devices) never moves. Every code-step deck now uses a copy of the sampler without it
+  (``sampler_held``), made from the netlist under test, which takes 75 devices out of each deck.
+  The copy is refused if a device of the output side reaches the rest of the sampler other than
+  by a gate on sa or sb.
+- The calibration windows are 1.25 times the rough line's periods rather than 1.6. The rough line
+  is 3 to 16% slow against the ring at every corner (CI run of commit 8a8458b), and the calibration
+  periods settle from the second period after each switch, so the mean of the last two periods
+  still comes four or more periods after the switch. H moved from 124.30 to 124.70 fine codes for
+  the middle set at tt (so from 124 to 125 once rounded) and from 77.58 to 77.65 for the fastest
+  set, within the 0.05 ps scatter of the last two periods.
+
+``benches/codestep.py --against-whole-samplers`` runs the bench and then every deck again with
+the whole samplers and the same change times, scaled by the ratio of the held hops' settled
+periods, and judges both alike. It was run once at tt with the signoff tt header and netlist,
+outside signoff (schematic, commit 8522338). Every one of the 88 steps landed at the same phase
+within 0.001 of a period, and its figure moved by at most 0.0007% (middle hop walk) and 0.0002%
+(fastest set). The held hops settled at the same period to 0.001 ps, with the second period at
+-0.0059% against -0.0058% (middle) and +0.0034% against +0.0033% (fastest). The rows read the
+same: fine_short_pct 0.1022, hop_short_pct 1.7138 and hop_settle_pct 0.0059 against 0.0058.
+In an earlier check of a 4 ns held hop of the fastest set, the sampler without its output side
+gave edges identical to 0.0001 ps, while leaving out the sense amplifier's latch and reset as
+well moved them by up to 0.009 ps, so those stayed in.
+
+The bench with both cuts, each run beside the other helpers' runs at a load of 8.5 to 10
+(schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Calibration
+     - Pilots
+     - Rests
+     - Held hops
+     - ``cpu_minutes``
+     - Rows: fine, hop, settle
+   * - tt, the comparison run above
+     - 80
+     - 185
+     - 533
+     - 374
+     - 19.53
+     - 0.102, 1.714, 0.0059
+   * - ss, ``signoff sim``
+     - 198
+     - 161
+     - 520
+     - 243
+     - 18.69
+     - 0.106, 1.412, 0.0053
+   * - ff, ``signoff sim``
+     - 74
+     - 163
+     - 533
+     - 487
+     - 20.95
+     - 0.078, 1.392, 0.0036
+
+The same decks with the whole samplers took 22.12 CPU minutes at tt right after the run, against
+18.19 for the run without its calibration (18% less with the held samplers), and two pairs of a
+3 ns held hop run side by side took 27.6 and 27.1 CPU seconds with the whole samplers against
+22.4 and 23.4 (16% less). The bench figures are 6 to 14% under
+those of the CI run, but at a load of 8.5 to 10 against about 8 there, so the devices taken out
+account for about a sixth of the bench. The ss and ff runs met their rows. At ss the fastest held
+hop's second period read 0.0053% against 0.0002% in the CI run, with the same codes and the hop
+0.11 ps later, because the periods of that hold scatter by 0.005% (one standard deviation) from
+period to period at a sixtieth.
+
+Three corners now take about 59 CPU minutes against 67 in the CI run of commit 8a8458b, over
+three times the share of 18. The share cannot be reached at a sixtieth of the period. The two held
+hops alone are 14 500 to 25 900 time points a corner (the fastest set's 30 ns is 241 periods at
+tt and 301 at ff) and took 4.0 to 8.1 CPU minutes a corner, and the walks' 88 judged steps and 44
+moves need three periods each. A coarser step moved the figures themselves (see the design
+failures).
+
+Looked at and not taken:
+
+- A thirtieth of the period, with breakpoints through the ring's start, and a 45th and a 40th
+  (see the design failures).
+- Guide corners 7.5 ps apart through the middle set's changes in place of 5 ps gave about 5% fewer
+  Newton iterations in its walks (compared in the same way at tt, with the held samplers and the
+  7.5 ps corners against the whole samplers and 5 ps). The periods that hold a hop moved by up to 0.06%, and twice in
+  the rest hop walk at tt a band line reached the edge of its switching window, so the hop took
+  effect a window later in one run than in the other and the ring moved by 5.8 and then 22.8 ps.
+  The later steps then landed at other phases.
+- The spare period after each unjudged move of the hop walk. In the CI run of commit 8a8458b the
+  first period after a move's holding period departed from its code's settled period by -0.73 to
+  +0.94%, and the next one by at most 0.031%, so it stays.
 
 Read-out shortcut
 -----------------
