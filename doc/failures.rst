@@ -691,3 +691,19 @@ Code-step decks at a thirtieth of the period
   and the settled periods spread 0.04% from peak to peak against 0.007% at a sixtieth (crossings
   interpolated as cubics, development decks at tt with the signoff header).
 - Fix: every code-step deck keeps a sixtieth of its shortest period.
+
+Code-step hop walk stopped through a fine move at ff
+----------------------------------------------------
+
+- Symptom: with the calibration's lines driven through resistors rather than kit buffers, the
+  code-step bench at ff stopped in the middle set's rest hop walk, 22 ps into an unjudged fine move
+  at 12.90 ns, with a time step of delmin/8 at node ref_in (4.25 ps maximum step, ``signoff sim``,
+  schematic). The calibration's periods had moved by at most 0.02 ps at ff, so H was the same and
+  only the change times had moved by a fraction of a picosecond. The same bench had run through at
+  ff with the buffered calibration, in the CI run of commit 8a8458b and with the held samplers.
+- Cause: Newton failed while the kit buffers and the fine bank switched, as in the earlier stops
+  after a code change. The guide corners 5 ps apart carry most such moves, but not one that lands
+  a little differently.
+- Fix: the calibration keeps its kit buffers, which restores the change times that ran at every
+  corner. A walk deck that stops this way is not run again at a shorter step, and one would be
+  needed before any change that moves the change times.

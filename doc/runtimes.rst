@@ -312,8 +312,8 @@ In an earlier check of a 4 ns held hop of the fastest set, the sampler without i
 gave edges identical to 0.0001 ps, while leaving out the sense amplifier's latch and reset as
 well moved them by up to 0.009 ps, so those stayed in.
 
-The bench with both cuts, each run beside the other helpers' runs at a load of 8.5 to 10
-(schematic):
+The bench with both cuts (commit 8522338), each run beside the other helpers' runs at a load of
+8.5 to 10 (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -352,7 +352,9 @@ The same decks with the whole samplers took 22.12 CPU minutes at tt right after 
 3 ns held hop run side by side took 27.6 and 27.1 CPU seconds with the whole samplers against
 22.4 and 23.4 (16% less). The bench figures are 6 to 14% under
 those of the CI run, but at a load of 8.5 to 10 against about 8 there, so the devices taken out
-account for about a sixth of the bench. The ss and ff runs met their rows. At ss the fastest held
+account for about a sixth of the bench. The load moves these figures by about a third: the
+calibration cut below, run while the load fell to under 1, took 250 CPU seconds for the held hops
+at tt against 374 here. The ss and ff runs met their rows. At ss the fastest held
 hop's second period read 0.0053% against 0.0002% in the CI run, with the same codes and the hop
 0.11 ps later, because the periods of that hold scatter by 0.005% (one standard deviation) from
 period to period at a sixtieth.
@@ -374,6 +376,16 @@ Looked at and not taken:
   the rest hop walk at tt a band line reached the edge of its switching window, so the hop took
   effect a window later in one run than in the other and the ring moved by 5.8 and then 22.8 ps.
   The later steps then landed at other phases.
+- The calibration's lines held through the buffer's 2 kohm from their sources, as the osc bench
+  drives them, rather than through the kit buffers, since the calibration measures settled
+  periods only. On the same windows at each corner (signoff headers, outside signoff) its periods
+  moved by at most 0.074 ps (0.011%, middle set at ss) and H by 0.28 fine codes for the middle set
+  at tt (124.42 against 124.70) and 0.03 or less elsewhere, and each deck took 18 to 20 CPU
+  seconds against 27 to 171. With the buffers, the middle set's deck at ss takes 18 Newton
+  iterations a time point through the switch of every band line (230 CPU seconds in the CI run).
+  The bench with it (commit 73ee66d, ``signoff sim``) took 13.75 and 13.51 CPU minutes at tt and
+  ss while the machine's load fell from about 9 to under 1, but at ff its middle hop walk stopped
+  (see the design failures), so it was taken back.
 - The spare period after each unjudged move of the hop walk. In the CI run of commit 8a8458b the
   first period after a move's holding period departed from its code's settled period by -0.73 to
   +0.94%, and the next one by at most 0.031%, so it stays.
