@@ -699,7 +699,7 @@ Code-step hop walk stopped through a fine move at ff
   code-step bench at ff stopped in the middle set's rest hop walk, 22 ps into an unjudged fine move
   at 12.90 ns, with a time step of delmin/8 at node ref_in (4.25 ps maximum step, ``signoff sim``,
   schematic). The calibration's periods had moved by at most 0.02 ps at ff, so H was the same and
-  only the change times had moved by a fraction of a picosecond. The same bench had run through at
+  only the walk's change times had moved, by up to 2 ps. The same bench had run through at
   ff with the buffered calibration, in the CI run of commit 8a8458b and with the held samplers.
 - Cause: Newton failed while the kit buffers and the fine bank switched, as in the earlier stops
   after a code change. The guide corners 5 ps apart carry most such moves, but not one that lands
