@@ -362,8 +362,10 @@ def calibrate(plan, folder, corner, estimate, options):
     lengths = [(START_CYCLES if index == 0 else 1 + MOVE_CYCLES) + 3 for index in range(len(codes))]
     times = list(np.cumsum([n * CALIBRATION_MARGIN * estimate.period(*code) for n, code in zip(lengths, codes)]))
     walk = Walk("line", codes, [None] * len(codes))
+    # Only settled periods are measured here, so the lines need no kit buffers. With them the middle
+    # set's deck at ss took 18 Newton iterations a point through the switch of every band line.
     deck = run_deck(Deck(plan, walk, times[:-1], times[-1]), Path(folder) / f"{plan.name}_line", corner,
-                    step_for(codes, estimate), options)
+                    step_for(codes, estimate), options, buffers=False)
     bounds = [0.0] + times
     periods = [settled_in(deck.edges, bounds[i], bounds[i + 1], START_CYCLES if i == 0 else MOVE_CYCLES)
                for i in range(len(codes))]
@@ -440,7 +442,7 @@ def held_sampler(netlist):
     return "\n".join(lines) + "\n"
 
 
-def deck_text(deck, header, netlist, max_step, held=True):
+def deck_text(deck, header, netlist, max_step, held=True, buffers=True):
     codes = deck.walk.codes
     windows = [(start, start, end) for start, end in zip([0.0] + list(deck.times), list(deck.times) + [deck.stop])]
     # REF is held low through the walk, so the samplers load the ring alike in every period
@@ -466,7 +468,8 @@ def deck_text(deck, header, netlist, max_step, held=True):
 
     # A line that never switches is held through the buffer's output resistance instead of the
     # kit buffer, because the buffers are a large share of the deck's cost and only its level matters.
-    for line in static_lines(codes):
+    # Without buffers every line is driven so, for decks that judge no period near a switch.
+    for line in static_lines(codes) if buffers else osc.LINES:
         instance = f"X{line} 0 vdd {line}_in {line} {osc.LINE_BUFFERS[line]}"
         if text.count(instance) != 1:
             raise spice.SimulationError(f"the bench deck has no single buffer on line {line}")
@@ -479,10 +482,11 @@ def deck_text(deck, header, netlist, max_step, held=True):
     return text.replace(anchor, "\n" + "\n".join(extra) + "\n" + anchor, 1)
 
 
-def run_deck(deck, folder, corner, max_step, options, held=True):
+def run_deck(deck, folder, corner, max_step, options, held=True, buffers=True):
     header = spice.corner_header(corner, **options)
     netlist = spice.netlist_text(["ring", "sampler", "refrx", *osc.BUFFERS])
-    spice.run(deck_text(deck, header, netlist, max_step, held), folder, "codestep", stop_ns=deck.stop * 1e9)
+    spice.run(deck_text(deck, header, netlist, max_step, held, buffers), folder, "codestep",
+              stop_ns=deck.stop * 1e9)
     waves = spice.read_wrdata(Path(folder) / "codestep.txt", ["p0"])
     deck.edges = measure.crossings(waves["time"], waves["p0"], osc.supply_of(header) / 2, "rise")
     return deck

@@ -507,6 +507,32 @@ def test_deck_drives_the_switching_band_lines_through_their_sized_buffers():
         assert f"R{line}hold" not in text
 
 
+def test_deck_without_buffers_holds_every_line_through_the_buffer_resistance():
+    plan = codestep.PLANS[0]
+    walk = codestep.Walk("line", [(15, 240), (16, 240), (16, 15)], [None] * 3)
+    deck = codestep.Deck(plan, walk, [1e-9, 2e-9], 3e-9)
+    text = codestep.deck_text(deck, "* header", NETLIST, 3e-12, buffers=False)
+    assert not any(f" {cell}\n" in text for cell in osc.BUFFERS)
+    assert all(f"R{line}hold {line}_in {line} 2000\n" in text for line in osc.LINES)
+    buffered = codestep.deck_text(deck, "* header", NETLIST, 3e-12)
+    assert "Xb4 0 vdd b4_in b4 BUFx24_ASAP7_75t_R\n" in buffered and "Rb4hold" not in buffered
+
+
+def test_calibration_drives_its_lines_without_buffers(monkeypatch, tmp_path):
+    seen = []
+
+    def fake(deck, folder, corner, max_step, options, held=True, buffers=True):
+        seen.append(buffers)
+        return fake_run_deck(deck, folder, corner, max_step, options)
+
+    monkeypatch.setattr(codestep, "run_deck", fake)
+    estimate = osc.OscFit(t0=150e-12, a_band=14e-12, a_fine=0.11e-12)
+    line = codestep.calibrate(codestep.PLANS[1], tmp_path, "tt", estimate, {})
+    assert seen == [False]
+    assert line.hop() == round((bowed_period(1, 240) - bowed_period(0, 240)) /
+                               ((bowed_period(1, 240) - bowed_period(1, 15)) / 225))
+
+
 def test_static_lines_known_answer():
     assert codestep.static_lines([(3, 127), (3, 128)]) == [f"b{i}" for i in range(5)] + [
         "f5", "f6", "f7", "f9", "f10", "f11"]
@@ -642,7 +668,7 @@ def bowed_period(band, fine):
     return (140 + 13 * band + 0.1 * (fine - 15) + 0.7 * (fine - 15) * (240 - fine) / 112.5 ** 2) * PS
 
 
-def fake_run_deck(deck, folder, corner, max_step, options):
+def fake_run_deck(deck, folder, corner, max_step, options, held=True, buffers=True):
     deck.edges = ring_edges(deck.walk.codes, np.array(deck.times) + osc.EDGE / 2, deck.stop,
                             lambda code: bowed_period(*code))
     return deck
@@ -662,7 +688,7 @@ def test_pilot_walks_place_the_rest_on_a_bowed_fine_bank(monkeypatch, tmp_path):
     assert result.hold.cycles == 1 and result.hold.second_pct() < 1e-6
 
 
-def slow_former_run_deck(deck, folder, corner, max_step, options, held=True):
+def slow_former_run_deck(deck, folder, corner, max_step, options, held=True, buffers=True):
     """The bowed ring, 1% slower with the whole samplers."""
     scale = 1.0 if held else 1.01
     deck.edges = ring_edges(deck.walk.codes, np.array(deck.times) + osc.EDGE / 2, deck.stop,
