@@ -65,6 +65,10 @@ def main():
               f"{result.recentre[1]:+.1f} into the faster one; settled periods stay within "
               f"{result.residual:.2f}% of their code's median; {result.short_segments} segments had no settled "
               f"period left")
+        for deck in result.decks:
+            if deck.closer > 1:
+                print(f"# {result.plan.name} {deck.walk.name} deck stopped once and ran again with guide corners "
+                      f"{deck.closer} times closer")
         hold = result.hold
         print(f"# {result.plan.name} held hop {hold.before} to {hold.after}: settled period "
               f"{hold.settled * 1e12:.3f} ps; the periods after the hop depart "

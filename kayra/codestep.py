@@ -24,6 +24,7 @@ GUIDE_SPAN = 60e-12      # kit buffer delay and bank settling after a code chang
 GUIDE_SPACING = 7.5e-12  # between guide corners where the maximum step is already short
 DENSE_SPACING = 5e-12    # between guide corners through code changes otherwise
 DENSE_ABOVE = 2.5e-12    # maximum step above which the changes need dense corners
+CLOSER = 2               # guide corners this many times closer in a deck run again after a stop
 PILOT_POINTS = range(2)  # points whose walks measure every code before the others are placed
 PILOT_SPARE = 1          # more settled periods in each segment of a pilot walk
 HOLD_TIME = 30e-9        # one hop of each band set held this long
@@ -386,9 +387,10 @@ class Deck:
     times: list
     stop: float
     edges: np.ndarray = None
+    closer: int = 1    # guide corners closer than usual, once the deck had to run again
 
 
-def guide_times(changes, stop, max_step):
+def guide_times(changes, stop, max_step, closer=1):
     """Corners of the guide source through each code change.
 
     Every corner is a breakpoint, after which the solver cuts its step to a tenth of the distance to
@@ -396,7 +398,7 @@ def guide_times(changes, stop, max_step):
     four points each. The fastest decks, at steps under 2.5 ps, ran through every change with
     corners 7.5 ps apart.
     """
-    spacing = DENSE_SPACING if max_step > DENSE_ABOVE else GUIDE_SPACING
+    spacing = (DENSE_SPACING if max_step > DENSE_ABOVE else GUIDE_SPACING) / closer
     points = sorted(t for time in changes for t in np.arange(time - 5e-12, time + GUIDE_SPAN, spacing)
                     if 0 < t < stop)
     kept = []
@@ -442,7 +444,7 @@ def held_sampler(netlist):
     return "\n".join(lines) + "\n"
 
 
-def deck_text(deck, header, netlist, max_step, held=True, buffers=True):
+def deck_text(deck, header, netlist, max_step, held=True, buffers=True, closer=1):
     codes = deck.walk.codes
     windows = [(start, start, end) for start, end in zip([0.0] + list(deck.times), list(deck.times) + [deck.stop])]
     # REF is held low through the walk, so the samplers load the ring alike in every period
@@ -462,7 +464,7 @@ def deck_text(deck, header, netlist, max_step, held=True, buffers=True):
     found = re.findall(r"^Vguide .*$", text, re.M)
     if len(found) != 1:
         raise spice.SimulationError("the bench deck has no single guide source to replace")
-    corners = guide_times(deck.times, deck.stop, max_step)
+    corners = guide_times(deck.times, deck.stop, max_step, closer)
     guide = "Vguide guide 0 PWL(0 0 " + " ".join(f"{t:.5e} 0" for t in corners) + ")"
     text = text.replace(found[0], guide, 1)
 
@@ -485,8 +487,18 @@ def deck_text(deck, header, netlist, max_step, held=True, buffers=True):
 def run_deck(deck, folder, corner, max_step, options, held=True, buffers=True):
     header = spice.corner_header(corner, **options)
     netlist = spice.netlist_text(["ring", "sampler", "refrx", *osc.BUFFERS])
-    spice.run(deck_text(deck, header, netlist, max_step, held, buffers), folder, "codestep",
-              stop_ns=deck.stop * 1e9)
+    try:
+        spice.run(deck_text(deck, header, netlist, max_step, held, buffers), folder, "codestep",
+                  stop_ns=deck.stop * 1e9)
+    except spice.SimulationError as exc:
+        if "timestep too small" not in str(exc).lower():
+            raise
+        # Newton can fail where the kit buffers and the bank switch together, at change times that
+        # moved by a few picoseconds. The ff middle hop walk that stopped so ran through with corners
+        # twice as close, and only the periods around each change see them.
+        deck.closer = CLOSER
+        spice.run(deck_text(deck, header, netlist, max_step, held, buffers, CLOSER), folder, "codestep_closer",
+                  stop_ns=deck.stop * 1e9)
     waves = spice.read_wrdata(Path(folder) / "codestep.txt", ["p0"])
     deck.edges = measure.crossings(waves["time"], waves["p0"], osc.supply_of(header) / 2, "rise")
     return deck
