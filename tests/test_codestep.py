@@ -719,3 +719,43 @@ def test_replay_without_the_former_scale_loses_the_phases(monkeypatch, tmp_path)
     drift = [abs(figure.phase - dict(former.figures[key])[point].phase)
              for key, found in result.figures.items() for point, figure in found]
     assert max(drift) > 0.05
+
+
+def test_deck_that_stops_runs_again_with_closer_corners(monkeypatch, tmp_path):
+    decks = []
+
+    def run(text, folder, name, stop_ns=None):
+        decks.append((name, text))
+        if len(decks) == 1:
+            raise SimulationError("codestep: ngspice failed (exit 1): doAnalyses: TRAN:  Timestep too small")
+        times, volts = np.arange(0, 3e-9, 1e-12), np.sin(2 * np.pi * np.arange(0, 3e-9, 1e-12) / 200e-12)
+        np.savetxt(tmp_path / "codestep.txt", np.column_stack([times, 0.35 + 0.35 * volts]))
+        return ""
+
+    monkeypatch.setattr(codestep.spice, "run", run)
+    monkeypatch.setattr(codestep.spice, "corner_header", lambda corner, **options: "* tt\n.param vdd=0.7\n")
+    monkeypatch.setattr(codestep.spice, "netlist_text", lambda cells: NETLIST)
+    plan = codestep.PLANS[0]
+    walk = codestep.Walk("hold", [(16, 15), (15, 140)], [None, Change("settle", "16->15", 0)])
+    deck = codestep.run_deck(codestep.Deck(plan, walk, [1e-9], 3e-9), tmp_path, "tt", 6e-12, {})
+    assert [name for name, _ in decks] == ["codestep", "codestep_closer"]
+    assert deck.closer == 2 and deck.edges.size == 14
+    first, second = (guide_corners(text) for _, text in decks)
+    assert np.max(np.diff(second[second > 0])) == pytest.approx(codestep.DENSE_SPACING / 2, rel=0.01)
+    assert second.size > 1.8 * first.size
+
+
+def test_deck_that_fails_otherwise_is_not_run_again(monkeypatch, tmp_path):
+    calls = []
+
+    def run(text, folder, name, stop_ns=None):
+        calls.append(name)
+        raise SimulationError("codestep: transient stopped at 1.2 ns, wanted 3.0 ns")
+
+    monkeypatch.setattr(codestep.spice, "run", run)
+    monkeypatch.setattr(codestep.spice, "corner_header", lambda corner, **options: "* tt\n.param vdd=0.7\n")
+    monkeypatch.setattr(codestep.spice, "netlist_text", lambda cells: NETLIST)
+    walk = codestep.Walk("hold", [(16, 15), (15, 140)], [None, Change("settle", "16->15", 0)])
+    with pytest.raises(SimulationError):
+        codestep.run_deck(codestep.Deck(codestep.PLANS[0], walk, [1e-9], 3e-9), tmp_path, "tt", 6e-12, {})
+    assert calls == ["codestep"]
