@@ -695,8 +695,8 @@ Code-step decks at a thirtieth of the period
 Code-step hop walk stopped through a fine move at ff
 ----------------------------------------------------
 
-- Symptom: with the calibration's lines driven through resistors rather than kit buffers, the
-  code-step bench at ff stopped in the middle set's rest hop walk, 22 ps into an unjudged fine move
+- Symptom: after the calibration's lines were driven through resistors rather than kit buffers,
+  the code-step bench at ff stopped in the middle set's rest hop walk, 22 ps into an unjudged fine move
   at 12.90 ns, with a time step of delmin/8 at node ref_in (4.25 ps maximum step, ``signoff sim``,
   schematic). The calibration's periods had moved by at most 0.02 ps at ff, so H was the same and
   only the walk's change times had moved, by up to 2 ps. The same bench had run through at
@@ -704,6 +704,7 @@ Code-step hop walk stopped through a fine move at ff
 - Cause: Newton failed while the kit buffers and the fine bank switched, as in the earlier stops
   after a code change. The guide corners 5 ps apart carry most such moves, but not one that lands
   a little differently.
-- Fix: the calibration keeps its kit buffers, which restores the change times that ran at every
-  corner. A walk deck that stops this way is not run again at a shorter step, and one would be
-  needed before any change that moves the change times.
+- Fix: a deck that stops with a time step too small runs once more with guide corners twice as
+  close (2.5 ps for the middle set). The stopped ff deck, cut at the stop, ran through with those
+  corners and also at a 3.5 ps maximum step, and the whole bench at ff then met its rows, with 74
+  CPU seconds for the stopped attempt.

@@ -285,7 +285,7 @@ CPU as follows (schematic, CPU seconds with time points in parentheses):
      - 21.64
      - 24.27
 
-Two cuts were made:
+Three cuts were made:
 
 - While REF is held low, the sense amplifier's drains and its nodes sa and sb stay precharged, so
   the sampler's output side (the two buffers on sa and sb, the latch and the output stage, 15 of
@@ -299,6 +299,18 @@ Two cuts were made:
   still comes four or more periods after the switch. H moved from 124.30 to 124.70 fine codes for
   the middle set at tt (so from 124 to 125 once rounded) and from 77.58 to 77.65 for the fastest
   set, within the 0.05 ps scatter of the last two periods.
+- The calibration measures settled periods only, so all its lines are now held through the
+  buffer's 2 kohm from their sources, as the osc bench drives them, rather than through the kit
+  buffers. On the same windows at each corner (signoff headers, outside signoff) its periods moved
+  by at most 0.074 ps (0.011%, middle set at ss) and H by 0.28 fine codes for the middle set at tt
+  (124.42 against 124.70) and 0.03 or less elsewhere, and each deck took 18 to 20 CPU seconds
+  against 27 to 171. With the buffers, the middle set's deck at ss takes 18 Newton iterations a
+  time point through the switch of every band line (230 CPU seconds in the CI run).
+
+The calibration moves the walks' change times by a few picoseconds, and with it the middle set's
+rest hop walk at ff stopped through a fine move (see the design failures). A deck that stops with
+a time step too small now runs once more with guide corners twice as close, which carried that
+walk through; the bench prints each deck that did.
 
 ``benches/codestep.py --against-whole-samplers`` runs the bench and then every deck again with
 the whole samplers and the same change times, scaled by the ratio of the held hops' settled
@@ -312,8 +324,10 @@ In an earlier check of a 4 ns held hop of the fastest set, the sampler without i
 gave edges identical to 0.0001 ps, while leaving out the sense amplifier's latch and reset as
 well moved them by up to 0.009 ps, so those stayed in.
 
-The bench with both cuts (commit 8522338), each run beside the other helpers' runs at a load of
-8.5 to 10 (schematic):
+The bench with the first two cuts (commit 8522338), each run beside the other helpers' runs at a
+load of 8.5 to 10, and with all three (``signoff sim``; tt and ss on commit 73ee66d, whose decks
+are those of the bench now because none stopped, ff on commit 95d8f04) at a lower load
+(schematic, CPU seconds):
 
 .. list-table::
    :header-rows: 1
@@ -325,46 +339,68 @@ The bench with both cuts (commit 8522338), each run beside the other helpers' ru
      - Held hops
      - ``cpu_minutes``
      - Rows: fine, hop, settle
-   * - tt, the comparison run above
+   * - tt, two cuts, the comparison run above
      - 80
      - 185
      - 533
      - 374
      - 19.53
      - 0.102, 1.714, 0.0059
-   * - ss, ``signoff sim``
+   * - ss, two cuts
      - 198
      - 161
      - 520
      - 243
      - 18.69
      - 0.106, 1.412, 0.0053
-   * - ff, ``signoff sim``
+   * - ff, two cuts
      - 74
      - 163
      - 533
      - 487
      - 20.95
      - 0.078, 1.392, 0.0036
+   * - tt, three cuts, load falling from 9 to under 1
+     - 35
+     - 124
+     - 416
+     - 250
+     - 13.75
+     - 0.103, 1.721, 0.0070
+   * - ss, three cuts, load falling from 9 to under 1
+     - 35
+     - 133
+     - 437
+     - 206
+     - 13.51
+     - 0.114, 1.427, 0.0048
+   * - ff, three cuts, load rising from 2.5 to 8, with the rest hop walk run twice (74 s stopped)
+     - 23
+     - 123
+     - 457
+     - 325
+     - 15.45
+     - 0.068, 1.389, 0.0039
 
-The same decks with the whole samplers took 22.12 CPU minutes at tt right after the run, against
-18.19 for the run without its calibration (18% less with the held samplers), and two pairs of a
-3 ns held hop run side by side took 27.6 and 27.1 CPU seconds with the whole samplers against
-22.4 and 23.4 (16% less). The bench figures are 6 to 14% under
-those of the CI run, but at a load of 8.5 to 10 against about 8 there, so the devices taken out
-account for about a sixth of the bench. The load moves these figures by about a third: the
-calibration cut below, run while the load fell to under 1, took 250 CPU seconds for the held hops
-at tt against 374 here. The ss and ff runs met their rows. At ss the fastest held
-hop's second period read 0.0053% against 0.0002% in the CI run, with the same codes and the hop
-0.11 ps later, because the periods of that hold scatter by 0.005% (one standard deviation) from
-period to period at a sixtieth.
+The same decks with the whole samplers took 22.12 CPU minutes at tt right after the first tt run,
+against 18.19 for that run without its calibration (18% less with the held samplers), and two pairs
+of a 3 ns held hop run side by side took 27.6 and 27.1 CPU seconds with the whole samplers against
+22.4 and 23.4 (16% less). The load moves the figures by about a third (the held hops at tt took 250
+CPU seconds at the lower load against 374), so the runs at 8.5 to 10 compare best with the CI run
+at about 8: the first two cuts took 6 to 14% off it, and the calibration without buffers takes
+another 0.7 to 2.7 CPU minutes off a corner. Every run met its rows. The rows moved within the bench's own
+spread: at ss the fastest held hop's second period read 0.0053% against 0.0002% in the CI run, with
+the same codes and the hop 0.11 ps later, because the periods of that hold scatter by 0.005% (one
+standard deviation) from period to period at a sixtieth. hop_short_pct at tt read 1.714 and 1.721
+against 1.622 in the CI run, its worst point (middle set, 15->16) landing at 0.328 and 0.327 of the
+cycle against 0.329, where the figure changes by about 0.05% for each thousandth of a period.
 
-Three corners now take about 59 CPU minutes against 67 in the CI run of commit 8a8458b, over
-three times the share of 18. The share cannot be reached at a sixtieth of the period. The two held
-hops alone are 14 500 to 25 900 time points a corner (the fastest set's 30 ns is 241 periods at
-tt and 301 at ff) and took 4.0 to 8.1 CPU minutes a corner, and the walks' 88 judged steps and 44
-moves need three periods each. A coarser step moved the figures themselves (see the design
-failures).
+At a load of about 8 the three corners would take about 55 CPU minutes against 67 in the CI run of
+commit 8a8458b, three times the share of 18. The share cannot be reached at a sixtieth of the
+period. The two held hops alone are 14 500 to 25 900 time points a corner (the fastest set's 30 ns
+is 241 periods at tt and 301 at ff) and took 4.0 to 8.1 CPU minutes a corner at that load, and the
+walks' 88 judged steps and 44 moves need three periods each. A coarser step moved the figures
+themselves (see the design failures).
 
 Looked at and not taken:
 
@@ -376,16 +412,6 @@ Looked at and not taken:
   the rest hop walk at tt a band line reached the edge of its switching window, so the hop took
   effect a window later in one run than in the other and the ring moved by 5.8 and then 22.8 ps.
   The later steps then landed at other phases.
-- The calibration's lines held through the buffer's 2 kohm from their sources, as the osc bench
-  drives them, rather than through the kit buffers, since the calibration measures settled
-  periods only. On the same windows at each corner (signoff headers, outside signoff) its periods
-  moved by at most 0.074 ps (0.011%, middle set at ss) and H by 0.28 fine codes for the middle set
-  at tt (124.42 against 124.70) and 0.03 or less elsewhere, and each deck took 18 to 20 CPU
-  seconds against 27 to 171. With the buffers, the middle set's deck at ss takes 18 Newton
-  iterations a time point through the switch of every band line (230 CPU seconds in the CI run).
-  The bench with it (commit 73ee66d, ``signoff sim``) took 13.75 and 13.51 CPU minutes at tt and
-  ss while the machine's load fell from about 9 to under 1, but at ff its middle hop walk stopped
-  (see the design failures), so it was taken back.
 - The spare period after each unjudged move of the hop walk. In the CI run of commit 8a8458b the
   first period after a move's holding period departed from its code's settled period by -0.73 to
   +0.94%, and the next one by at most 0.031%, so it stays.
