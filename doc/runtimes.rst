@@ -254,8 +254,8 @@ The code-step bench runs twelve transients a corner, all at a sixtieth of the sh
 each: for each band set a calibration transient, a pilot and a rest transient for the fine walk
 and for the hop walk, and the 30 ns held hop. Each time point costs about four Newton iterations
 over about 390 devices (fastest set) to 520 (middle set), of which the ring holds 205, the five
-samplers 150 and the kit buffers of the switching lines 30 to 160. The CI run of commit 8a8458b spent its
-CPU as follows (schematic, CPU seconds with time points in parentheses):
+samplers 150 and the kit buffers of the switching lines 30 to 160. The CI run of commit 8a8458b
+spent its CPU as follows (schematic, CPU seconds with time points in parentheses):
 
 .. list-table::
    :header-rows: 1
@@ -388,8 +388,8 @@ of a 3 ns held hop run side by side took 27.6 and 27.1 CPU seconds with the whol
 22.4 and 23.4 (16% less). The load moves the figures by about a third (the held hops at tt took 250
 CPU seconds at the lower load against 374), so the runs at 8.5 to 10 compare best with the CI run
 at about 8: the first two cuts took 6 to 14% off it, and the calibration without buffers takes
-another 0.7 to 2.7 CPU minutes off a corner. Every run met its rows. The rows moved within the bench's own
-spread: at ss the fastest held hop's second period read 0.0053% against 0.0002% in the CI run, with
+another 0.7 to 2.7 CPU minutes off a corner. Every run met its rows, and they moved within the
+bench's own spread: at ss the fastest held hop's second period read 0.0053% against 0.0002% in the CI run, with
 the same codes and the hop 0.11 ps later, because the periods of that hold scatter by 0.005% (one
 standard deviation) from period to period at a sixtieth. hop_short_pct at tt read 1.714 and 1.721
 against 1.622 in the CI run, its worst point (middle set, 15->16) landing at 0.328 and 0.327 of the
@@ -408,8 +408,8 @@ Looked at and not taken:
   (see the design failures).
 - Guide corners 7.5 ps apart through the middle set's changes in place of 5 ps gave about 5% fewer
   Newton iterations in its walks (compared in the same way at tt, with the held samplers and the
-  7.5 ps corners against the whole samplers and 5 ps). The periods that hold a hop moved by up to 0.06%, and twice in
-  the rest hop walk at tt a band line reached the edge of its switching window, so the hop took
+  7.5 ps corners against the whole samplers and 5 ps). The periods that hold a hop moved by up to
+  0.06%, and twice in the rest hop walk at tt a band line reached the edge of its switching window, so the hop took
   effect a window later in one run than in the other and the ring moved by 5.8 and then 22.8 ps.
   The later steps then landed at other phases.
 - The spare period after each unjudged move of the hop walk. In the CI run of commit 8a8458b the
