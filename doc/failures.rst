@@ -770,3 +770,40 @@ Table decks stop at their start on a ring off its line
   deck that stops on "Timestep too small" runs once more at half the step. Decks that run through
   are unchanged. The ring with the NMOS pair at 24 fins was then measured, 0.660 to 5.608 GHz at
   105 C (schematic, at ss).
+
+Code-step decks at a thirtieth of the period
+--------------------------------------------
+
+- Symptom: the held hop of the fastest band set (band 1, fine 15 to band 0, fine 93 at tt, REF
+  held low) at a thirtieth of its period stopped 5.12 ps into the transient with a time step of
+  delmin/8 at node ref_in. With ref_in driven straight from its source the stop came at the same
+  time at the receiver's inner node, and with ten times the pad capacitance again at ref_in.
+- Cause: ngspice starts at 10 fs and doubles its step, and the step after 5.12 ps is the first one
+  at the maximum, taken while the ring starts from alternate levels. Newton then failed at every
+  shorter step as well. The reference pin is only the node last named; why Newton fails there at
+  4.1 ps and not at 2.1 ps was not found.
+- With breakpoints at 5, 10, 20 and 40 ps the deck ran through, but the periods lost accuracy at a
+  thirtieth: the settled period read 0.8% longer than at a sixtieth and beat with the time grid by
+  up to 0.13% over about eight periods, and the first period after the hop read +0.11% against
+  +0.64%. The whole bench at a thirtieth stopped on its held hop ("the last 5 periods of the hold
+  spread 0.256%"). At a 45th and a 40th the first period after the hop read +0.48% and +0.38%,
+  and the settled periods spread 0.04% from peak to peak against 0.007% at a sixtieth (crossings
+  interpolated as cubics, development decks at tt with the signoff header).
+- Fix: every code-step deck keeps a sixtieth of its shortest period.
+
+Code-step hop walk stopped through a fine move at ff
+----------------------------------------------------
+
+- Symptom: after the calibration's lines were driven through resistors rather than kit buffers,
+  the code-step bench at ff stopped in the middle set's rest hop walk, 22 ps into an unjudged fine move
+  at 12.90 ns, with a time step of delmin/8 at node ref_in (4.25 ps maximum step, ``signoff sim``,
+  schematic). The calibration's periods had moved by at most 0.02 ps at ff, so H was the same and
+  only the walk's change times had moved, by up to 2 ps. The same bench had run through at
+  ff with the buffered calibration, in the CI run of commit 8a8458b and with the held samplers.
+- Cause: Newton failed while the kit buffers and the fine bank switched, as in the earlier stops
+  after a code change. The guide corners 5 ps apart carry most such moves, but not one that lands
+  a little differently.
+- Fix: a deck that stops with a time step too small runs once more with guide corners twice as
+  close (2.5 ps for the middle set). The stopped ff deck, cut at the stop, ran through with those
+  corners and also at a 3.5 ps maximum step, and the whole bench at ff then met its rows, with 74
+  CPU seconds for the stopped attempt.
