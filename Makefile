@@ -4,7 +4,7 @@ VPY := $(VENV)/bin/python
 TOOLS := ngspice iverilog vvp verilator yosys signoff
 CROSSING_BENCHES ?= --bench droop --bench mismatch --bench readout
 
-.PHONY: setup tools test signoff loop readout model logic osc droop codestep mismatch ring_check ring_walk readout_check droop_check mismatch_check \
+.PHONY: setup tools test signoff loop readout model logic osc droop codestep mismatch ring_check ring_walk codestep_check readout_check droop_check mismatch_check \
 	loop_check loop_fcw wireload crossings plots clean
 
 setup: tools $(VENV)/.done
@@ -56,6 +56,12 @@ ring_walk: setup
 	mkdir -p build
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) $(VPY) benches/ring_check.py --part walk --corner tt --temp 0 \
 	  --jobs 6 | tee build/ring_walk.log
+
+# Code-step decks with the samplers' output side left out, against the whole samplers, at tt
+codestep_check: setup
+	@test -n "$$KAYRA_KIT_CELLS" || { echo "codestep_check needs KAYRA_KIT_CELLS, an ngspice copy of the kit's code-line buffers"; exit 1; }
+	mkdir -p build
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) $(VPY) benches/codestep.py --against-whole-samplers | tee build/codestep_check.log
 
 # Read-out bench shortcuts against its previous settings
 readout_check: setup
