@@ -162,18 +162,20 @@ class Drive:
 
     coarse: str            # ring-deck line drive, as the osc bench names it
     tuning_held: bool      # whole-top tuning lines from sources through the buffer's output resistance
-    tuning_step: float
+    tuning_step: float     # ring periods at the command word
     transistor_held: bool  # lines the loop cannot move held the same way in the transistor run
     transistor_step: float
 
 
 # Each shortcut is checked against the former settings by `closed_loop.py check`. The transistor run
-# keeps 2 ps: at 3.5 ps it stopped with a time step of delmin/8 at tt (a reference edge) and at ff
-# (a fine-code change), and at ff it had stopped at the same change at 3 ps.
-SHORTCUTS = Drive(coarse="source", tuning_held=True, tuning_step=3.5e-12, transistor_held=True,
-                  transistor_step=2e-12)
-FORMER = Drive(coarse="buffer", tuning_held=False, tuning_step=3e-12, transistor_held=False,
-               transistor_step=2e-12)
+# steps at 2.5 ps and falls back to 2 ps: at 3.5 ps it stopped with a time step of delmin/8 at tt (a
+# reference edge) and at ff (a fine-code change), and at ff it had stopped at the same change at 3 ps.
+# The tuning step follows the period, because a fixed 3.5 ps read the ring 0.134% slow at FCW 20
+# against 0.080% at FCW 16.
+SHORTCUTS = Drive(coarse="source", tuning_held=True, tuning_step=0.014, transistor_held=True,
+                  transistor_step=2.5e-12)   # tuning at 3.5 ps at FCW 16
+FORMER = Drive(coarse="buffer", tuning_held=False, tuning_step=0.012, transistor_held=False,
+               transistor_step=2e-12)      # 3 ps at FCW 16
 
 
 def say(text):
@@ -237,6 +239,43 @@ def held_sources(held):
     """One source a held line, at the top's pin."""
     return ["* HELD CODE LINES"] + [f"V{line}_held {line} 0 {{{'vdd' if level else 0}}}"
                                     for line, level in held.items()]
+
+
+# RING START
+
+# Off cells whose plates start at their node's level; the on plates sit at 0 V behind their switch
+PLATES = {**{line: f"x{line}.plate" for line in LINES_B}, **{line: f"x{line}.xu.plate" for line in LINES_F}}
+CELL_INSTANCE = re.compile(r"^X(\w+)\s+out\s+(\w+)\s+.*\b(band_cell|fine_cell)\b", re.M | re.I)
+
+
+def start_ic(band, fine):
+    """Initial conditions of a whole-top deck that starts at one code: the ring nodes and every off plate.
+
+    From uic alone an off plate on a node that starts high holds the whole supply across its
+    capacitor, and a band plate drains it through its hold resistor in about 7 ns (2 Mohm and
+    3.4 fF a unit). The ring ran 0.13% fast in the first tuning window at ss and was still slowing
+    through the transistor run, so each off plate starts at its node's level, with no charge.
+    """
+    levels = code_levels(band, fine)
+    lines = []
+    for stage in range(5):
+        node = "{vdd}" if stage % 2 else "0"
+        values = [f"v(xtop.p{stage})={node}"] + [f"v(xtop.xring.x{stage}.{PLATES[line]})={node}"
+                                                 for line in LINES_B + LINES_F if not levels[line]]
+        lines.append(".ic " + " ".join(values))
+    return lines
+
+
+def check_plates(netlist):
+    """Refuse a netlist whose ring stage does not hold the bank cells that start_ic names."""
+    found = {line.lower(): (instance.lower(), cell.lower()) for instance, line, cell in CELL_INSTANCE.findall(netlist)}
+    for line in LINES_B + LINES_F:
+        cell = "band_cell" if line in LINES_B else "fine_cell"
+        if found.get(line) != (line, cell):
+            raise spice.SimulationError(f"the ring stage has no {cell} X{line} on line {line}, so its plate "
+                                        "cannot be started")
+    if not re.search(r"^Xu\s+out\s+on\s+vss\s+bank_cell\b", netlist, re.M | re.I):
+        raise spice.SimulationError("the fine cell holds no bank_cell Xu, so its plate cannot be started")
 
 
 # RUNS
@@ -322,11 +361,11 @@ def top_ring_deck(header, netlist, top, codes, windows, timing, drive=SHORTCUTS)
         lines += code_line_pins(lines_all)
         lines.append("* CODES AT THE LOGIC OUTPUT FLOPS")
         lines += [source.replace("_src 0 ", "_q 0 ", 1) for source in sources]
-    start = " ".join(f"v(xtop.p{k})={{{'vdd' if k % 2 else 0}}}" for k in range(5))
     saved = [f"xtop.p{k}" for k in range(5)] + ["xtop.t0"]
     vectors = " ".join(f"v({name})" for name in saved)
-    lines += [f".ic {start}", spice.TRANSIENT_OPTIONS, ".control", f"save {vectors}",
-              f"tran 1p {stop:.4e} 0 {drive.tuning_step:.2e} uic", f"wrdata waves.txt {vectors}",
+    lines += start_ic(*codes[0])
+    lines += [spice.TRANSIENT_OPTIONS, ".control", f"save {vectors}",
+              f"tran 1p {stop:.4e} 0 {timing.ring(drive.tuning_step):.2e} uic", f"wrdata waves.txt {vectors}",
               "let tran_end = time[length(time)-1]", "print tran_end", ".endc", ".end", ""]
     return "\n".join(lines), stop, saved
 
@@ -372,9 +411,11 @@ def top_periods(folder, header, netlist, top, codes, timing, drive=SHORTCUTS):
     windows = top_windows(len(codes), timing)
 
     def deck_for(step):
-        return top_ring_deck(header, netlist, top, codes, windows, timing, replace(drive, tuning_step=step))
+        return top_ring_deck(header, netlist, top, codes, windows, timing,
+                             replace(drive, tuning_step=step / timing.period))
 
-    stop, saved = run_stepped(deck_for, folder, "top", drive.tuning_step, FORMER.tuning_step)
+    stop, saved = run_stepped(deck_for, folder, "top", timing.ring(drive.tuning_step),
+                              timing.ring(FORMER.tuning_step))
     waves = spice.read_wrdata(Path(folder) / "waves.txt", saved)
     waves = {name.replace("xtop.", ""): values for name, values in waves.items()}
     rises = measure.crossings(waves["time"], waves["t0"], osc.supply_of(header) / 2, "rise")
@@ -687,9 +728,9 @@ def settle_deck(header, netlist, fit, ring, period, vvp, run_folder, cycles, ref
 
 # TRANSISTOR RUN: whole top
 
-def transistor_deck(header, netlist, top, vvp, run_folder, cycles, ref_start, timing, held, max_step,
+def transistor_deck(header, netlist, top, vvp, run_folder, cycles, ref_start, timing, held, max_step, start_code,
                     stop=None):
-    """The whole top with the logic in d_cosim; the lines in `held` are held from sources instead."""
+    """The whole top with the logic in d_cosim from start_code; the lines in `held` are held from sources instead."""
     stop = stop or transistor_stop(ref_start, cycles, timing)
     lines = ["loop on transistors, whole top", header, netlist, held_top(top, held), "",
              standins.SUPPLY] + early_reference(ref_start, stop, timing)
@@ -702,10 +743,10 @@ def transistor_deck(header, netlist, top, vvp, run_folder, cycles, ref_start, ti
     lines += cosim.instance_lines(vvp, run_folder, rst_n="rst", wdclk="wdclk",
                                   b=[f"{line}_q" for line in LINES_B],
                                   f=[f"{line}_q" for line in LINES_F])
-    start = " ".join(f"v(xtop.p{k})={{{'vdd' if k % 2 else 0}}}" for k in range(5))
     saved = ["xtop.t0", "xtop.ref", "ckr"]
     vectors = " ".join(f"v({name})" for name in saved)
-    lines += [f".ic {start}", spice.TRANSIENT_OPTIONS, ".control", f"save {vectors}",
+    lines += start_ic(*start_code)
+    lines += [spice.TRANSIENT_OPTIONS, ".control", f"save {vectors}",
               f"tran 1p {stop:.4e} 0 {max_step:.2e} uic", f"wrdata waves.txt {vectors}",
               "let tran_end = time[length(time)-1]", "print tran_end", ".endc", ".end", ""]
     return "\n".join(lines), stop, saved
@@ -1115,6 +1156,7 @@ def bench_inputs(corner):
     netlist = spice.netlist_text(["refrx", "ring", "div2", "counter", "sampler", "retimer", "outbuf",
                                   osc.BUFFER])
     top = (ROOT / "spice" / "kayra.sp").read_text()
+    check_plates(netlist)
     return header, netlist, top, osc.supply_of(header)
 
 
@@ -1136,10 +1178,11 @@ def transistor_run(folder, header, netlist, top, vdd, setting, ring, timing, dri
             f"kit buffers on {', '.join(moving)}")
     defines = logic_defines(setting, TRANSISTOR_PRESET_UI, timing.fcw)
     vvp = cosim.build(folder, defines)
+    start = (setting.band, setting.fine)
 
     def deck_for(run_folder, ref_start, stop=None):
         return transistor_deck(header, netlist, top, vvp, run_folder, TRANSISTOR_CYCLES, ref_start, timing, held,
-                               drive.transistor_step, stop)
+                               drive.transistor_step, start, stop)
 
     # The samplers read the ring nodes, which lead t0 by the tap delay. Without it the aligning
     # word sat on the F = 9|0 boundary at tt and the logic started 0.1 UI short of the preset.
@@ -1148,7 +1191,7 @@ def transistor_run(folder, header, netlist, top, vdd, setting, ring, timing, dri
                              timing.transistor_ring_start, align_edge=0,
                              delay=REF_DELAY + ring.tap_delay_ps * 1e-12)
     _, saved = run_stepped(lambda step: transistor_deck(header, netlist, top, vvp, folder, TRANSISTOR_CYCLES,
-                                                        ref_start, timing, held, step),
+                                                        ref_start, timing, held, step, start),
                            folder, "transistor", drive.transistor_step, FORMER.transistor_step,
                            priority=LONG_PRIORITY)
     return saved, held, defines

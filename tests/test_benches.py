@@ -464,7 +464,75 @@ def test_top_ring_deck_holds_lines_at_the_top_pins():
         assert sources[f"V{line}"][1:3] == [line, "0"]
         (name,) = [name for name, fields in resistors.items() if fields[0] == line and name.endswith("_held")]
         assert float(resistors[name][2]) == osc.BUFFER_OUTPUT
-    assert "3.50e-12 uic" in deck
+    assert "4.67e-12 uic" in deck     # the step follows the period, 3.5 ps at FCW 16
+
+
+def test_tuning_step_follows_the_period():
+    for fcw, step in ((16, "3.50e-12"), (20, "2.80e-12"), (10, "5.60e-12")):
+        timing = closed_loop.Timing(fcw)
+        deck, _, _ = closed_loop.top_ring_deck("* header", "* cells", TOP, [(7, 72)], closed_loop.top_windows(1, timing),
+                                               timing, closed_loop.SHORTCUTS)
+        assert f"0 {step} uic" in deck
+
+
+# RING START
+
+def ic_values(deck):
+    values = {}
+    for line in deck.splitlines():
+        if line.startswith(".ic "):
+            for entry in line.split()[1:]:
+                name, value = entry.split("=")
+                values[name[2:-1]] = value
+    return values
+
+
+def test_start_ic_starts_every_off_plate_at_its_node():
+    values = ic_values("\n".join(closed_loop.start_ic(3, 131)))     # b0 b1 on, f0 f1 and f5..f8 on
+    off = ["b2", "b3", "b4", "f2", "f3", "f4", "f9", "f10", "f11"]
+    for stage in range(5):
+        node = "{vdd}" if stage % 2 else "0"
+        assert values[f"xtop.p{stage}"] == node
+        for line in off:
+            plate = f"x{line}.plate" if line.startswith("b") else f"x{line}.xu.plate"
+            assert values[f"xtop.xring.x{stage}.{plate}"] == node
+        assert not any(name.startswith(f"xtop.xring.x{stage}.x{line}.") for name in values
+                       for line in ("b0", "b1", "f0", "f1", "f5", "f8"))
+    assert len(values) == 5 * (1 + len(off))
+
+
+def test_start_ic_follows_the_code():
+    low = ic_values("\n".join(closed_loop.start_ic(0, 0)))
+    high = ic_values("\n".join(closed_loop.start_ic(31, 255)))
+    assert len(low) == 5 * 18 and len(high) == 5
+    assert "xtop.xring.x1.xb4.plate" in low and "xtop.xring.x1.xb4.plate" not in high
+
+
+def test_whole_top_decks_start_from_the_code_they_run(tmp_path):
+    timing = closed_loop.Timing(16)
+    codes = [(7, 72), (7, 104)]
+    deck, _, _ = closed_loop.top_ring_deck("* header", "* cells", TOP, codes, closed_loop.top_windows(2, timing),
+                                           timing, closed_loop.SHORTCUTS)
+    assert ic_values(deck) == ic_values("\n".join(closed_loop.start_ic(7, 72)))
+    vvp = tmp_path / "kayra.vvp"
+    vvp.write_text("")
+    deck, _, _ = closed_loop.transistor_deck("* header", "* cells", TOP, vvp, tmp_path, 10, 3.1e-9, timing, {},
+                                             2e-12, (6, 210))
+    assert ic_values(deck) == ic_values("\n".join(closed_loop.start_ic(6, 210)))
+
+
+def test_plates_of_the_ring_netlist_are_found():
+    closed_loop.check_plates(spice.netlist_text(["ring"]))
+
+
+@pytest.mark.parametrize("old, new", [("Xf3 out f3 vss fine_cell", "Xf3 out f4 vss fine_cell"),
+                                      ("Xb4 out b4 window", "Xb5 out b4 window"),
+                                      ("Xu out on vss bank_cell", "Xunit out on vss bank_cell")])
+def test_plates_of_a_changed_ring_are_refused(old, new):
+    netlist = spice.netlist_text(["ring"])
+    assert old in netlist
+    with pytest.raises(spice.SimulationError):
+        closed_loop.check_plates(netlist.replace(old, new))
 
 
 # HELD LINES
@@ -978,7 +1046,7 @@ def test_transistor_deck_reaches_code_lines_through_pins(tmp_path):
     vvp.write_text("")
     timing = closed_loop.Timing(16)
     deck, stop, saved = closed_loop.transistor_deck("* header", "* cells", TOP, vvp, tmp_path, 10, 2.6e-9, timing,
-                                                    {}, 2e-12)
+                                                    {}, 2e-12, (7, 100))
     bridge = next(line for line in deck.splitlines() if line.startswith("alogic_out "))
     driven = bridge.split("] [")[1].rstrip("] logic_dac").split()
     assert len(driven) == 17 and all(node.endswith("_q") for node in driven)
@@ -1000,7 +1068,7 @@ def test_transistor_deck_holds_the_lines_the_loop_cannot_move(tmp_path):
     moving = closed_loop.moving_lines(7, 100)
     held = closed_loop.held_levels(7, 100, moving)
     deck, _, _ = closed_loop.transistor_deck("* header", "* cells", TOP, vvp, tmp_path, 10, 3.1e-9,
-                                             closed_loop.Timing(16), held, 3.5e-12)
+                                             closed_loop.Timing(16), held, 3.5e-12, (7, 100))
     assert buffer_inputs(deck) == set(moving)
     sources = {fields[0]: fields for fields in element_lines(deck, "V")}
     resistors = {fields[1]: fields[2] for fields in element_lines(deck, "R")}
