@@ -1,6 +1,7 @@
 import json
 import os
 import re
+import shutil
 import sys
 import traceback
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -1318,6 +1319,55 @@ def check_bench(folder, corner, timing):
             say(f"check_{key}_difference_pct = {(short_ring[key] / former_ring[key] - 1) * 100:.4f}")
 
 
+TRAN_LINE = re.compile(r"^(tran 1p \S+ 0 )(\S+)( uic)$", re.M)
+
+
+def check_step(folder, corner, timing):
+    """A finished bench's transistor run against its own deck at the former step, run in a folder beside it.
+
+    Only the maximum step differs, so the figures' differences are the step's.
+    """
+    header, netlist, top, vdd = bench_inputs(corner)
+    record = json.loads((folder / "summary.json").read_text())
+    if record.get("fcw") != timing.fcw or record.get("corner") != corner:
+        raise ValueError(f"the bench in {folder} ran at {record.get('corner')}, FCW {record.get('fcw')}")
+    band, fine = record["codes"]
+    setting = Setting(band=band, fine=fine, k=record["set"]["k"], h=record["set"]["h"],
+                      fast=zdomain.setting(BANDWIDTH), normal=zdomain.setting(BANDWIDTH_NORMAL))
+    frequency = record["set"]["frequency"]
+    held = held_levels(band, fine, moving_lines(band, fine))
+    bench = folder / "transistor"
+    name = "transistor_retry" if (bench / "transistor_retry.log").is_file() else "transistor"
+    deck = (bench / f"{name}.sp").read_text()
+    steps = TRAN_LINE.findall(deck)
+    if len(steps) != 1:
+        raise spice.SimulationError(f"{bench / name}.sp holds {len(steps)} transient lines, expected one")
+    step = float(steps[0][1])
+    if step <= FORMER.transistor_step:
+        raise ValueError(f"the bench's run already stepped at {step * 1e12:g} ps")
+    former = folder / "check_step"
+    former.mkdir(parents=True, exist_ok=True)
+    shutil.copy(bench / cosim.VVP_NAME, former / cosim.VVP_NAME)
+    stop = float(steps[0][0].split()[2])
+    spice.run(TRAN_LINE.sub(rf"\g<1>{FORMER.transistor_step:.2e}\g<3>", deck), former, "transistor", stop * 1e9,
+              priority=LONG_PRIORITY)
+
+    saved = ["xtop.t0", "xtop.ref", "ckr"]
+    found = {}
+    for tag, run_folder in (("shortcut", bench), ("former", former)):
+        _, _, _, errors, ring_found = transistor_figures(run_folder, saved, vdd, setting, frequency, {}, held,
+                                                         prefix=f"check_{tag}_")
+        found[tag] = (np.asarray(errors), ring_found)
+    (former_errors, former_ring), (short_errors, short_ring) = found["former"], found["shortcut"]
+    say(f"# transistor run at {step * 1e12:g} ps against {FORMER.transistor_step * 1e12:g} ps, CPU seconds: "
+        f"{run_cpu(bench).get(name, float('nan')):.0f} and {run_cpu(former).get('transistor', float('nan')):.0f}")
+    if former_errors.shape == short_errors.shape:
+        say(f"check_error_difference_ui = {np.max(np.abs(former_errors - short_errors)):.4f}")
+    for key in ("frequency", "k"):
+        if key in former_ring and key in short_ring:
+            say(f"check_{key}_difference_pct = {(short_ring[key] / former_ring[key] - 1) * 100:.4f}")
+
+
 def run_cpu(folder):
     """CPU seconds that spice.run wrote at the end of each log under folder, by the log's own path."""
     found = {}
@@ -1329,8 +1379,8 @@ def run_cpu(folder):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("loop", "check"):
-        print("usage: closed_loop.py loop|check", file=sys.stderr)
+    if not (len(argv) == 2 and argv[1] in ("loop", "check") or argv[1:] == ["check", "step"]):
+        print("usage: closed_loop.py loop|check [step]", file=sys.stderr)
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     try:
@@ -1338,13 +1388,15 @@ def main(argv):
     except ValueError as exc:
         print(exc, file=sys.stderr)
         return 2
-    default = ROOT / "build" / "bench" / argv[1] / f"{corner}_fcw{timing.fcw}"
+    # the step check reruns a loop bench's transistor run in that bench's folder
+    default = ROOT / "build" / "bench" / ("loop" if argv[1:] == ["check", "step"] else argv[1]) / f"{corner}_fcw{timing.fcw}"
     folder = Path(os.environ.get("SIGNOFF_DIR", default))
     folder.mkdir(parents=True, exist_ok=True)
     # The tuning decks lead to the two longest runs of CI, so they take slots ahead of every other bench.
     spice.DEFAULT_PRIORITY = "first"
     try:
-        (loop_bench if argv[1] == "loop" else check_bench)(folder, corner, timing)
+        bench = check_step if argv[1:] == ["check", "step"] else loop_bench if argv[1] == "loop" else check_bench
+        bench(folder, corner, timing)
     finally:
         say(spice.cpu_line())
     return 0

@@ -1502,6 +1502,46 @@ def test_run_stepped_fails_when_the_rerun_stops_too(monkeypatch, tmp_path):
         closed_loop.run_stepped(lambda s: (f"step {s}", 1e-9, []), tmp_path, "top", 3.5e-12, 2e-12)
 
 
+def step_check_folder(tmp_path, corner="ss", tran="tran 1p 4.8e-08 0 2.50e-12 uic"):
+    import json
+    (tmp_path / "transistor").mkdir()
+    (tmp_path / "transistor" / "transistor.sp").write_text(f"loop\n.control\n{tran}\n.endc\n")
+    (tmp_path / "transistor" / "kayra.vvp").write_text("")
+    (tmp_path / "summary.json").write_text(json.dumps({"corner": corner, "fcw": 16, "codes": [3, 131],
+                                                       "set": {"k": 0.0204, "h": 100.0, "frequency": 4e9}}))
+    return tmp_path
+
+
+@pytest.mark.parametrize("corner, tran, error", [
+    ("tt", "tran 1p 4.8e-08 0 2.50e-12 uic", ValueError),              # another corner's bench
+    ("ss", "tran 1p 4.8e-08 0 2.00e-12 uic", ValueError),              # already at the former step
+    ("ss", "tran 1p 4.8e-08 0 2.50e-12", SimulationError),              # garbled transient line
+])
+def test_step_check_refuses_a_bench_it_cannot_compare(monkeypatch, tmp_path, corner, tran, error):
+    monkeypatch.setattr(closed_loop, "bench_inputs", lambda corner: ("* header", "* cells", TOP, 0.665))
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: pytest.fail("no run expected"))
+    with pytest.raises(error):
+        closed_loop.check_step(step_check_folder(tmp_path, corner, tran), "ss", closed_loop.Timing(16))
+
+
+def test_step_check_reruns_the_deck_at_the_former_step(monkeypatch, tmp_path):
+    monkeypatch.setattr(closed_loop, "bench_inputs", lambda corner: ("* header", "* cells", TOP, 0.665))
+    decks = []
+
+    def run(deck, folder, name, stop_ns=None, priority=None):
+        decks.append((deck, Path(folder), stop_ns))
+        raise SimulationError("stopped here")
+
+    monkeypatch.setattr(spice, "run", run)
+    folder = step_check_folder(tmp_path)
+    with pytest.raises(SimulationError):
+        closed_loop.check_step(folder, "ss", closed_loop.Timing(16))
+    ((deck, where, stop_ns),) = decks
+    assert "tran 1p 4.8e-08 0 2.00e-12 uic" in deck and "2.50e-12" not in deck
+    assert where == folder / "check_step" and (where / "kayra.vvp").is_file()
+    assert stop_ns == pytest.approx(48.0)
+
+
 def test_delay_deck_steps_reference_a_quarter_past_whole_periods():
     period = 250e-12
     edges = closed_loop.delay_edges(period)
