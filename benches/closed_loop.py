@@ -40,6 +40,7 @@ TRANSISTOR_CYCLES = 10        # PLL-mode cycles judged after the aligning one
 CORRECTION_UI = 0.1           # least fall of the waveform phase error over the transistor cycles
 CODE_SETTLE = 100e-12         # from CKR to a new code acting on the ring
 SETTLE_MAX_STEP = 3e-12       # settling run; 5 ps stopped with a time step too small
+SETTLE_TRIAL_STEP = 4e-12     # tried on a finished settling run's deck by `closed_loop.py check settle`
 LONG_PRIORITY = "long"        # slot priority of the settling and transistor runs
 DELAY_CYCLES = 4              # reference cycles of the divider delay deck after its warm-up
 DELAY_REF_PERIODS = 7.25      # ring periods in one reference period of that deck
@@ -1319,7 +1320,40 @@ def check_bench(folder, corner, timing):
             say(f"check_{key}_difference_pct = {(short_ring[key] / former_ring[key] - 1) * 100:.4f}")
 
 
-TRAN_LINE = re.compile(r"^(tran 1p \S+ 0 )(\S+)( uic)$", re.M)
+TRAN_LINE = re.compile(r"^(tran 1p (\S+) 0 )(\S+)( uic)$", re.M)
+
+
+def rerun_at(folder, name, step, into):
+    """Run a finished run's deck once more at another maximum step, in its own folder; the step it ran at."""
+    retry = f"{name}_retry"
+    deck = (folder / f"{retry if (folder / f'{retry}.log').is_file() else name}.sp").read_text()
+    lines = TRAN_LINE.findall(deck)
+    if len(lines) != 1:
+        raise spice.SimulationError(f"{folder / name}.sp holds {len(lines)} transient lines, expected one")
+    former = float(lines[0][2])
+    if abs(former - step) < 1e-15:
+        raise ValueError(f"{folder / name} already ran at {step * 1e12:g} ps")
+    into.mkdir(parents=True, exist_ok=True)
+    shutil.copy(folder / cosim.VVP_NAME, into / cosim.VVP_NAME)
+    spice.run(TRAN_LINE.sub(rf"\g<1>{step:.2e}\g<4>", deck), into, name, float(lines[0][1]) * 1e9,
+              priority=LONG_PRIORITY)
+    return former
+
+
+def bench_setting(folder, corner, timing):
+    """The codes, gains and local fit a finished bench ran with, from its summary."""
+    record = json.loads((folder / "summary.json").read_text())
+    if record.get("fcw") != timing.fcw or record.get("corner") != corner:
+        raise ValueError(f"the bench in {folder} ran at {record.get('corner')}, FCW {record.get('fcw')}")
+    coarse = osc.fit([tuple(code[:2]) for code in record["coarse"]], [code[2] for code in record["coarse"]])
+    codes = [tuple(code[:2]) for code in record["local"]]
+    periods = [1 / code[2] for code in record["local"]]
+    _, _, slope = local_line(codes, periods, timing.period)
+    fine, period = anchored_code(codes[1][1], periods[1], slope, timing.period)
+    if [codes[0][0], fine] != list(record["codes"]):
+        raise ValueError(f"the summary's local codes give ({codes[0][0]}, {fine}), the bench ran at {record['codes']}")
+    setting, _, _ = setting_from(coarse, (codes[0][0], fine), slope, period)
+    return setting, local_fit(coarse, (codes[0][0], fine), slope, period), 1 / period
 
 
 def check_step(folder, corner, timing):
@@ -1327,30 +1361,11 @@ def check_step(folder, corner, timing):
 
     Only the maximum step differs, so the figures' differences are the step's.
     """
-    header, netlist, top, vdd = bench_inputs(corner)
-    record = json.loads((folder / "summary.json").read_text())
-    if record.get("fcw") != timing.fcw or record.get("corner") != corner:
-        raise ValueError(f"the bench in {folder} ran at {record.get('corner')}, FCW {record.get('fcw')}")
-    band, fine = record["codes"]
-    setting = Setting(band=band, fine=fine, k=record["set"]["k"], h=record["set"]["h"],
-                      fast=zdomain.setting(BANDWIDTH), normal=zdomain.setting(BANDWIDTH_NORMAL))
-    frequency = record["set"]["frequency"]
-    held = held_levels(band, fine, moving_lines(band, fine))
-    bench = folder / "transistor"
-    name = "transistor_retry" if (bench / "transistor_retry.log").is_file() else "transistor"
-    deck = (bench / f"{name}.sp").read_text()
-    steps = TRAN_LINE.findall(deck)
-    if len(steps) != 1:
-        raise spice.SimulationError(f"{bench / name}.sp holds {len(steps)} transient lines, expected one")
-    step = float(steps[0][1])
-    if step <= FORMER.transistor_step:
-        raise ValueError(f"the bench's run already stepped at {step * 1e12:g} ps")
-    former = folder / "check_step"
-    former.mkdir(parents=True, exist_ok=True)
-    shutil.copy(bench / cosim.VVP_NAME, former / cosim.VVP_NAME)
-    stop = float(steps[0][0].split()[2])
-    spice.run(TRAN_LINE.sub(rf"\g<1>{FORMER.transistor_step:.2e}\g<3>", deck), former, "transistor", stop * 1e9,
-              priority=LONG_PRIORITY)
+    _, _, _, vdd = bench_inputs(corner)
+    setting, _, frequency = bench_setting(folder, corner, timing)
+    held = held_levels(setting.band, setting.fine, moving_lines(setting.band, setting.fine))
+    bench, former = folder / "transistor", folder / "check_step"
+    step = rerun_at(bench, "transistor", FORMER.transistor_step, former)
 
     saved = ["xtop.t0", "xtop.ref", "ckr"]
     found = {}
@@ -1360,12 +1375,38 @@ def check_step(folder, corner, timing):
         found[tag] = (np.asarray(errors), ring_found)
     (former_errors, former_ring), (short_errors, short_ring) = found["former"], found["shortcut"]
     say(f"# transistor run at {step * 1e12:g} ps against {FORMER.transistor_step * 1e12:g} ps, CPU seconds: "
-        f"{run_cpu(bench).get(name, float('nan')):.0f} and {run_cpu(former).get('transistor', float('nan')):.0f}")
+        f"{sum(run_cpu(bench).values()):.0f} with its start deck and {sum(run_cpu(former).values()):.0f}")
     if former_errors.shape == short_errors.shape:
         say(f"check_error_difference_ui = {np.max(np.abs(former_errors - short_errors)):.4f}")
     for key in ("frequency", "k"):
         if key in former_ring and key in short_ring:
             say(f"check_{key}_difference_pct = {(short_ring[key] / former_ring[key] - 1) * 100:.4f}")
+
+
+def check_settle(folder, corner, timing):
+    """A finished bench's settling run against its own deck at the trial step, run in a folder beside it."""
+    _, _, _, vdd = bench_inputs(corner)
+    setting, local, frequency = bench_setting(folder, corner, timing)
+    defines = logic_defines(setting, SETTLE_PRESET_UI, timing.fcw, timing.fcw_step, SETTLE_STEP_CYCLE)
+    bench, trial = folder / "settle", folder / "check_settle"
+    step = rerun_at(bench, "settle", SETTLE_TRIAL_STEP, trial)
+
+    saved = ["t0", "ref", "ckr", "phi"]
+    found = {}
+    for tag, run_folder in ((f"{step * 1e12:g}ps", bench), (f"{SETTLE_TRIAL_STEP * 1e12:g}ps", trial)):
+        say(f"# settling run at {tag}")
+        record = {}
+        settle = settle_figures(run_folder, saved, vdd, record, setting, frequency, timing)
+        figure = model_agreement(settle, setting, local, vdd, corner, record, defines)
+        found[tag] = (np.asarray(record["settle_wave_e_ui"]), np.asarray(record["settle_e_ui"]), figure,
+                      sum(run_cpu(run_folder).values()))
+    (wave_a, logic_a, agree_a, cpu_a), (wave_b, logic_b, agree_b, cpu_b) = found.values()
+    say(f"# CPU seconds of the two settling runs: {cpu_a:.0f} and {cpu_b:.0f}")
+    if wave_a.shape == wave_b.shape:
+        say(f"check_settle_wave_difference_ui = {np.max(np.abs(wave_a - wave_b)):.4f}")
+    if logic_a.shape == logic_b.shape:
+        say(f"check_settle_logic_cycles_differing = {int(np.sum(logic_a != logic_b))}")
+    say(f"check_settle_agree_difference_pct = {agree_b - agree_a:.1f}")
 
 
 def run_cpu(folder):
@@ -1379,8 +1420,10 @@ def run_cpu(folder):
 
 
 def main(argv):
-    if not (len(argv) == 2 and argv[1] in ("loop", "check") or argv[1:] == ["check", "step"]):
-        print("usage: closed_loop.py loop|check [step]", file=sys.stderr)
+    parts = {"step": check_step, "settle": check_settle}
+    if not (len(argv) == 2 and argv[1] in ("loop", "check") or len(argv) == 3 and argv[1] == "check"
+            and argv[2] in parts):
+        print("usage: closed_loop.py loop|check [step|settle]", file=sys.stderr)
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     try:
@@ -1388,14 +1431,14 @@ def main(argv):
     except ValueError as exc:
         print(exc, file=sys.stderr)
         return 2
-    # the step check reruns a loop bench's transistor run in that bench's folder
-    default = ROOT / "build" / "bench" / ("loop" if argv[1:] == ["check", "step"] else argv[1]) / f"{corner}_fcw{timing.fcw}"
+    # a check part reruns a loop bench's run in that bench's folder
+    default = ROOT / "build" / "bench" / ("loop" if len(argv) == 3 else argv[1]) / f"{corner}_fcw{timing.fcw}"
     folder = Path(os.environ.get("SIGNOFF_DIR", default))
     folder.mkdir(parents=True, exist_ok=True)
     # The tuning decks lead to the two longest runs of CI, so they take slots ahead of every other bench.
     spice.DEFAULT_PRIORITY = "first"
     try:
-        bench = check_step if argv[1:] == ["check", "step"] else loop_bench if argv[1] == "loop" else check_bench
+        bench = parts[argv[2]] if len(argv) == 3 else loop_bench if argv[1] == "loop" else check_bench
         bench(folder, corner, timing)
     finally:
         say(spice.cpu_line())

@@ -671,3 +671,21 @@ Ring noise deck without an operating point at ff
 - Fix: a bias point whose operating point fails runs once more 2 mV nearer mid-supply, and the
   noise record keeps the level that was held. ``signoff sim`` of the model bench at ff then ran
   through and met every row but bandwidth_high (11.1 to 25.9 MHz).
+
+Whole top started with charged band plates
+------------------------------------------
+
+- Symptom: in the CI runs of commits d59b7fc and 8a8458b the transistor run's fine step was 0.912
+  of the tuning's at ss (0.967 at tt, 1.029 at ff) and transistor_agree_pct was 21.6 at ss. In
+  both runs the first of the three local tuning windows gave a larger step to the middle code
+  than the last one at every corner (0.338 against 0.300 ps a code at ss), and the transistor run's
+  steps between the codes it visited matched the last window's. The transistor run's ring was
+  still slowing while it was judged (by 0.08 ps a period between its second and third reference
+  periods at ss).
+- Cause: the whole-top decks start from ``uic`` with only the ring nodes set. On the nodes that
+  start high, every off band plate then holds the whole supply across its capacitor, and its hold
+  resistor drains it with a time constant of about 7 ns (2 Mohm and 3.4 fF a unit). A deck
+  holding one code at ss read the first tuning window 0.33 ps (0.13%) short of the later ones,
+  and that window is one end of the local line.
+- Fix: every whole-top deck starts each off plate at its node's level, so no capacitor starts
+  charged. The same deck then read its four windows within 0.003 ps of each other.

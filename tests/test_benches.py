@@ -1502,13 +1502,16 @@ def test_run_stepped_fails_when_the_rerun_stops_too(monkeypatch, tmp_path):
         closed_loop.run_stepped(lambda s: (f"step {s}", 1e-9, []), tmp_path, "top", 3.5e-12, 2e-12)
 
 
-def step_check_folder(tmp_path, corner="ss", tran="tran 1p 4.8e-08 0 2.50e-12 uic"):
+def step_check_folder(tmp_path, corner="ss", tran="tran 1p 4.8e-08 0 2.50e-12 uic", run="transistor", codes=None):
+    """A finished bench's folder: the summary of the ss bench run at FCW 16 and one deck."""
     import json
-    (tmp_path / "transistor").mkdir()
-    (tmp_path / "transistor" / "transistor.sp").write_text(f"loop\n.control\n{tran}\n.endc\n")
-    (tmp_path / "transistor" / "kayra.vvp").write_text("")
-    (tmp_path / "summary.json").write_text(json.dumps({"corner": corner, "fcw": 16, "codes": [3, 131],
-                                                       "set": {"k": 0.0204, "h": 100.0, "frequency": 4e9}}))
+    (tmp_path / run).mkdir()
+    (tmp_path / run / f"{run}.sp").write_text(f"loop\n.control\n{tran}\n.endc\n")
+    (tmp_path / run / "kayra.vvp").write_text("")
+    summary = json.loads((Path(__file__).parent / "cases" / "loop_summary_ss.json").read_text())
+    summary["corner"] = corner
+    summary["codes"] = codes or summary["codes"]
+    (tmp_path / "summary.json").write_text(json.dumps(summary))
     return tmp_path
 
 
@@ -1522,6 +1525,37 @@ def test_step_check_refuses_a_bench_it_cannot_compare(monkeypatch, tmp_path, cor
     monkeypatch.setattr(spice, "run", lambda *args, **kwargs: pytest.fail("no run expected"))
     with pytest.raises(error):
         closed_loop.check_step(step_check_folder(tmp_path, corner, tran), "ss", closed_loop.Timing(16))
+
+
+def test_step_check_refuses_a_summary_whose_codes_it_cannot_rebuild(monkeypatch, tmp_path):
+    monkeypatch.setattr(closed_loop, "bench_inputs", lambda corner: ("* header", "* cells", TOP, 0.665))
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: pytest.fail("no run expected"))
+    with pytest.raises(ValueError):
+        closed_loop.check_step(step_check_folder(tmp_path, codes=[3, 130]), "ss", closed_loop.Timing(16))
+
+
+def test_bench_setting_rebuilds_the_bench_gains(tmp_path):
+    setting, local, frequency = closed_loop.bench_setting(step_check_folder(tmp_path), "ss", closed_loop.Timing(16))
+    assert (setting.band, setting.fine) == (3, 131)
+    assert setting.k == pytest.approx(0.019109853308279145, rel=1e-9)
+    assert frequency == pytest.approx(3998272388.6263604, rel=1e-9)
+    assert local.period(3, 131) == pytest.approx(1 / frequency, rel=1e-9)
+
+
+def test_settle_check_reruns_the_deck_at_the_trial_step(monkeypatch, tmp_path):
+    monkeypatch.setattr(closed_loop, "bench_inputs", lambda corner: ("* header", "* cells", TOP, 0.665))
+    decks = []
+
+    def run(deck, folder, name, stop_ns=None, priority=None):
+        decks.append((deck, Path(folder), name))
+        raise SimulationError("stopped here")
+
+    monkeypatch.setattr(spice, "run", run)
+    folder = step_check_folder(tmp_path, tran="tran 1p 3.6e-07 0 3e-12 uic", run="settle")
+    with pytest.raises(SimulationError):
+        closed_loop.check_settle(folder, "ss", closed_loop.Timing(16))
+    ((deck, where, name),) = decks
+    assert "tran 1p 3.6e-07 0 4.00e-12 uic" in deck and where == folder / "check_settle" and name == "settle"
 
 
 def test_step_check_reruns_the_deck_at_the_former_step(monkeypatch, tmp_path):
