@@ -446,11 +446,18 @@ their start decks. Its cuts:
 
 - the coarse tuning drives the code lines as the osc bench does, from sources through 2 kohm;
 - the whole-top tuning decks hold every code line at the top's pins through 2 kohm in place of
-  its kit buffer, at a 3.5 ps maximum step;
+  its kit buffer, at a maximum step of 0.014 of the ring period (3.5 ps at FCW 16);
 - the transistor run holds the lines that no fine code within 24 codes of the preset can move
   (36 of 43 at tt, 37 at ff), and the fine lines that can move keep their kit buffers; the run
-  fails if the logic asks for a code that a held line cannot follow. It keeps a 2 ps step,
-  because at 3.5 ps it stopped at tt and ff (see the design failures).
+  fails if the logic asks for a code that a held line cannot follow;
+- the transistor run steps at 2.5 ps and runs once more at 2 ps if it stops with a time step too
+  small, as it did at 3.5 ps at tt and ff and at 3 ps at ff (see the design failures).
+
+Every whole-top deck starts each off bank plate at the level of its ring node, so that no plate
+capacitor starts charged. From the ring nodes' initial conditions alone the band plates on the
+nodes that start high took about 7 ns to drain, which made the tuning's first window read the ring
+fast and left the transistor run's ring slowing while it was judged (see the design failures). This
+is a correction, not a cut, and it adds no simulated time.
 
 ``closed_loop.py check`` (``make loop_check``) runs the tuning and the transistor run with and
 without these cuts at tt. Both transistor runs start from the tuning with the cuts and step at
@@ -541,6 +548,149 @@ minutes a corner, about 94 for three corners, before any tuning. With the tuning
 deck the bench comes to about 40 minutes a corner here, against 49.6 to 52.1 in the last CI run,
 so about 120 for three corners, twice its share.
 
+Plate start and the 2.5 ps transistor run
+-----------------------------------------
+
+The tuning's fine step and the whole top's differed because the whole-top decks started with the
+off band plates charged (see the design failures). A deck of the bench's own form holding band 3,
+fine 131 for four reference periods at ss (run by hand outside signoff with the netlist of the CI
+run of commit 8a8458b, schematic) read these periods in its four windows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start
+     - Window 1
+     - Window 2
+     - Window 3
+     - Window 4
+     - CPU
+   * - Ring nodes only (former)
+     - 249.778 ps
+     - 250.088 ps
+     - 250.107 ps
+     - 250.109 ps
+     - 193 s
+   * - Off plates at their node's level
+     - 250.110 ps
+     - 250.111 ps
+     - 250.112 ps
+     - 250.113 ps
+     - 183 s
+
+In the former start an off 16-unit band plate on p1 had reached 0.30 V of its running 0.32 V
+after 20 ns. The local line takes its step from the first and third windows, so the first
+window's 0.13% error went into K. With the plates started, the three local codes at ss gave equal
+steps on both sides of the middle code (0.298 and 0.299 ps a code, against 0.338 and 0.300 before).
+
+The transistor run now steps at 2.5 ps. ``closed_loop.py check step`` reruns a finished bench's
+transistor deck at the former 2 ps in a folder beside it, with nothing else changed, and compares
+the figures. It was run once on the ss bench run below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 2 ps (former)
+     - 2.5 ps
+   * - count_errors, correction_fall_ui
+     - STEPA
+     - 0, 0.170
+   * - transistor_free_ghz, transistor_fine_step_ratio
+     - STEPB
+     - 4.0005, 1.001
+   * - Largest difference of the waveform phase error over the 11 cycles
+     -
+     - STEPC
+   * - CPU of the transistor run
+     - STEPD
+     - 683 s
+
+``closed_loop.py check settle`` does the same for the settling run at a trial step of 4 ps. On the
+same ss bench run the 4 ps run went through in 823 s against 912 s at 3 ps, only 1.11 times
+cheaper, with the same figures (locked 1, settle_peak_ui 1.400, settle_last_ui 0.150, agree_pct
+7.1). Its logic's error differed in 4 of 89 cycles and its waveform error by up to 0.021 UI. The
+settling run's cost is therefore not set by its maximum step, and with the 5 ps stop on record the
+saving of about 1.5 CPU minutes a corner was not taken.
+
+``signoff sim signoff/kayra.toml loop`` at ss on commit 51fe459 (schematic, beside the other
+helpers' runs at a load of about 8, the long runs at the ``long`` priority) and at tt on commit
+310336f (the long runs at the ``short`` priority, because other benches' short decks kept every
+slot), against the whole CI run of commit 8a8458b:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, CI 8a8458b
+     - ss, now
+     - tt, CI 8a8458b
+     - tt, now
+   * - Tuning K (fine_step_ui)
+     - 0.020391
+     - 0.019110
+     - 0.010980
+     - TT1
+   * - transistor_fine_step_ratio
+     - 0.912
+     - 1.001
+     - 0.967
+     - TT2
+   * - transistor_free_offset_pct
+     - +0.092
+     - +0.056
+     - +0.078
+     - TT3
+   * - transistor_agree_pct
+     - 21.6
+     - 17.6
+     - 14.8
+     - TT4
+   * - locked, count_errors, correction_ok, agree_pct
+     - 1, 0, 1, 7.1
+     - 1, 0, 1, 7.1
+     - 1, 0, 1, 7.1
+     - TT5
+   * - Coarse tuning, aim and local decks (CPU minutes)
+     - 5.72
+     - 6.38
+     - 5.37
+     - TT6
+   * - Delay deck and both start decks
+     - 2.47
+     - 2.38
+     - 2.65
+     - TT7
+   * - Settling run
+     - 16.18
+     - 15.20
+     - 15.97
+     - TT8
+   * - Transistor run
+     - 13.83 (2 ps)
+     - 11.38 (2.5 ps)
+     - 14.73 (2 ps)
+     - TT9
+   * - ``cpu_minutes``
+     - 38.19
+     - 35.36
+     - 38.72
+     - TT10
+
+The tuning decks simulate the same time as before at FCW 16, so their change in CPU is the
+machine's load. The transistor run at 2.5 ps is 1.2 times cheaper, and the bench about 7% cheaper
+at ss, which leaves it near 35 CPU minutes a corner against the 20 asked. The settling run alone
+is 15 to 16 minutes, so the tuning and the transistor run would have to fall to about 4 minutes
+together; we found no cut of that size that keeps the rows' figures.
+
+The remaining transistor_agree_pct at tt and ss comes from the first cycles. The preset start
+puts the true error at 0.2 UI, a boundary between the quantiser's 0.15 and 0.25 UI levels, and
+the model, which samples at the tap delay ahead of t0, read the 0.25 level on one to three cycles
+more than the run did in each of the three corners of the CI run of commit 8a8458b and in the ss
+run above (F = 9 against 0 on the aligning edges). The model's larger first correction then
+carries it ahead of the run by up to 0.04 UI. The samplers' own timing is not measured apart, so
+the model's sampling point is not moved.
+
 Loop bench at command words 10 and 20
 -------------------------------------
 
@@ -588,7 +738,9 @@ was moved to the samplers' phase (see the design failures).
 At FCW 20 the transistor run's ring ran 0.134% faster than its tuning, past the 0.1% of
 transistor_free_offset. The tuning decks step at 3.5 ps, a 57th of the 200 ps period there, and
 read the ring slow by about that much: at FCW 16 (a 71st) the offset was 0.080%, and at FCW 10
-0.032%. A tuning step that follows the period would remove it; this was not run.
+0.032%. The tuning step now follows the period (0.014 of it, 2.8 ps at FCW 20 and 5.6 ps at FCW 10),
+so the step's error is the same fraction at every command word. The bench was not run again at FCW
+10 or 20.
 
 Whole CI run
 ------------
