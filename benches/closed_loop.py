@@ -41,6 +41,7 @@ CORRECTION_UI = 0.1           # least fall of the waveform phase error over the 
 CODE_SETTLE = 100e-12         # from CKR to a new code acting on the ring
 SETTLE_MAX_STEP = 3e-12       # settling run; 5 ps stopped with a time step too small
 SETTLE_TRIAL_STEP = 4e-12     # tried on a finished settling run's deck by `closed_loop.py check settle`
+TRANSISTOR_TRIAL_STEP = 2.5e-12  # the same for the transistor run, by `closed_loop.py check step`
 LONG_PRIORITY = "long"        # slot priority of the settling and transistor runs
 DELAY_CYCLES = 4              # reference cycles of the divider delay deck after its warm-up
 DELAY_REF_PERIODS = 7.25      # ring periods in one reference period of that deck
@@ -170,12 +171,13 @@ class Drive:
 
 
 # Each shortcut is checked against the former settings by `closed_loop.py check`. The transistor run
-# steps at 2.5 ps and falls back to 2 ps: at 3.5 ps it stopped with a time step of delmin/8 at tt (a
-# reference edge) and at ff (a fine-code change), and at ff it had stopped at the same change at 3 ps.
-# The tuning step follows the period, because a fixed 3.5 ps read the ring 0.134% slow at FCW 20
-# against 0.080% at FCW 16.
+# keeps 2 ps. At 2.5 ps (`closed_loop.py check step` at ss) its ring ran 0.020% slower and the
+# agreement figure moved from 8.6 to 17.6%; at 3.5 ps it stopped with a time step of delmin/8 at tt
+# (a reference edge) and at ff (a fine-code change), and at ff it had stopped at the same change at
+# 3 ps. The tuning step follows the period, because a fixed 3.5 ps read the ring 0.134% slow at
+# FCW 20 against 0.080% at FCW 16.
 SHORTCUTS = Drive(coarse="source", tuning_held=True, tuning_step=0.014, transistor_held=True,
-                  transistor_step=2.5e-12)   # tuning at 3.5 ps at FCW 16
+                  transistor_step=2e-12)     # tuning at 3.5 ps at FCW 16
 FORMER = Drive(coarse="buffer", tuning_held=False, tuning_step=0.012, transistor_held=False,
                transistor_step=2e-12)      # 3 ps at FCW 16
 
@@ -1217,6 +1219,7 @@ def loop_bench(folder, corner, timing):
     say(f"fine_step_ui = {setting.k:.6f}")
     say(f"z_bandwidth_mhz = {setting.fast.bandwidth() / 1e6:.3f}")
     record["codes"] = list(codes)
+    record["tap_delay_ps"] = ring.tap_delay_ps
     record["set"] = {"frequency": frequency, "k": setting.k, "kp": kp, "ki": ki, "h": setting.h}
 
     local = local_fit(coarse, codes, slope, period)
@@ -1323,21 +1326,27 @@ def check_bench(folder, corner, timing):
 TRAN_LINE = re.compile(r"^(tran 1p (\S+) 0 )(\S+)( uic)$", re.M)
 
 
-def rerun_at(folder, name, step, into):
-    """Run a finished run's deck once more at another maximum step, in its own folder; the step it ran at."""
+def rerun_at(folder, name, steps, into):
+    """Run a finished run's deck once more at the other of two maximum steps, in its own folder.
+
+    Returns the step the run took and the step of the rerun.
+    """
     retry = f"{name}_retry"
     deck = (folder / f"{retry if (folder / f'{retry}.log').is_file() else name}.sp").read_text()
     lines = TRAN_LINE.findall(deck)
     if len(lines) != 1:
         raise spice.SimulationError(f"{folder / name}.sp holds {len(lines)} transient lines, expected one")
     former = float(lines[0][2])
-    if abs(former - step) < 1e-15:
-        raise ValueError(f"{folder / name} already ran at {step * 1e12:g} ps")
+    matched = [value for value in steps if abs(value - former) < 1e-15]
+    if len(matched) != 1:
+        raise ValueError(f"{folder / name} ran at {former * 1e12:g} ps, not at one of "
+                         + ", ".join(f"{value * 1e12:g}" for value in steps) + " ps")
+    step = steps[1 - steps.index(matched[0])]
     into.mkdir(parents=True, exist_ok=True)
     shutil.copy(folder / cosim.VVP_NAME, into / cosim.VVP_NAME)
     spice.run(TRAN_LINE.sub(rf"\g<1>{step:.2e}\g<4>", deck), into, name, float(lines[0][1]) * 1e9,
               priority=LONG_PRIORITY)
-    return former
+    return former, step
 
 
 def bench_setting(folder, corner, timing):
@@ -1357,30 +1366,35 @@ def bench_setting(folder, corner, timing):
 
 
 def check_step(folder, corner, timing):
-    """A finished bench's transistor run against its own deck at the former step, run in a folder beside it.
+    """A finished bench's transistor run against its own deck at the trial step, or at 2 ps if it ran at
+    the trial step, run in a folder beside it.
 
     Only the maximum step differs, so the figures' differences are the step's.
     """
     _, _, _, vdd = bench_inputs(corner)
-    setting, _, frequency = bench_setting(folder, corner, timing)
+    setting, local, frequency = bench_setting(folder, corner, timing)
+    defines = logic_defines(setting, TRANSISTOR_PRESET_UI, timing.fcw)
+    tap_delay = json.loads((folder / "summary.json").read_text())["tap_delay_ps"] * 1e-12
     held = held_levels(setting.band, setting.fine, moving_lines(setting.band, setting.fine))
-    bench, former = folder / "transistor", folder / "check_step"
-    step = rerun_at(bench, "transistor", FORMER.transistor_step, former)
+    bench, other = folder / "transistor", folder / "check_step"
+    steps = rerun_at(bench, "transistor", (FORMER.transistor_step, TRANSISTOR_TRIAL_STEP), other)
 
     saved = ["xtop.t0", "xtop.ref", "ckr"]
-    found = {}
-    for tag, run_folder in (("shortcut", bench), ("former", former)):
-        _, _, _, errors, ring_found = transistor_figures(run_folder, saved, vdd, setting, frequency, {}, held,
-                                                         prefix=f"check_{tag}_")
-        found[tag] = (np.asarray(errors), ring_found)
-    (former_errors, former_ring), (short_errors, short_ring) = found["former"], found["shortcut"]
-    say(f"# transistor run at {step * 1e12:g} ps against {FORMER.transistor_step * 1e12:g} ps, CPU seconds: "
-        f"{sum(run_cpu(bench).values()):.0f} with its start deck and {sum(run_cpu(former).values()):.0f}")
-    if former_errors.shape == short_errors.shape:
-        say(f"check_error_difference_ui = {np.max(np.abs(former_errors - short_errors)):.4f}")
+    found = []
+    for step, run_folder in zip(steps, (bench, other)):
+        tag = f"{step * 1e12:g}ps".replace(".", "_")
+        run = transistor_figures(run_folder, saved, vdd, setting, frequency, {}, held, prefix=f"check_{tag}_")
+        figure = transistor_agreement(run, setting, local, vdd, corner, {}, defines, tap_delay)
+        found.append((np.asarray(run[3]), run[4], figure, sum(run_cpu(run_folder).values())))
+    (errors_a, ring_a, agree_a, cpu_a), (errors_b, ring_b, agree_b, cpu_b) = found
+    say(f"# transistor run at {steps[1] * 1e12:g} ps against {steps[0] * 1e12:g} ps, CPU seconds: "
+        f"{cpu_b:.0f} and {cpu_a:.0f} with its start deck")
+    if errors_a.shape == errors_b.shape:
+        say(f"check_error_difference_ui = {np.max(np.abs(errors_b - errors_a)):.4f}")
     for key in ("frequency", "k"):
-        if key in former_ring and key in short_ring:
-            say(f"check_{key}_difference_pct = {(short_ring[key] / former_ring[key] - 1) * 100:.4f}")
+        if key in ring_a and key in ring_b:
+            say(f"check_{key}_difference_pct = {(ring_b[key] / ring_a[key] - 1) * 100:.4f}")
+    say(f"check_agree_difference_pct = {agree_b - agree_a:.1f}")
 
 
 def check_settle(folder, corner, timing):
@@ -1389,11 +1403,11 @@ def check_settle(folder, corner, timing):
     setting, local, frequency = bench_setting(folder, corner, timing)
     defines = logic_defines(setting, SETTLE_PRESET_UI, timing.fcw, timing.fcw_step, SETTLE_STEP_CYCLE)
     bench, trial = folder / "settle", folder / "check_settle"
-    step = rerun_at(bench, "settle", SETTLE_TRIAL_STEP, trial)
+    steps = rerun_at(bench, "settle", (SETTLE_MAX_STEP, SETTLE_TRIAL_STEP), trial)
 
     saved = ["t0", "ref", "ckr", "phi"]
     found = {}
-    for tag, run_folder in ((f"{step * 1e12:g}ps", bench), (f"{SETTLE_TRIAL_STEP * 1e12:g}ps", trial)):
+    for tag, run_folder in ((f"{steps[0] * 1e12:g}ps", bench), (f"{steps[1] * 1e12:g}ps", trial)):
         say(f"# settling run at {tag}")
         record = {}
         settle = settle_figures(run_folder, saved, vdd, record, setting, frequency, timing)

@@ -1503,7 +1503,8 @@ def test_run_stepped_fails_when_the_rerun_stops_too(monkeypatch, tmp_path):
 
 
 def step_check_folder(tmp_path, corner="ss", tran="tran 1p 4.8e-08 0 2.50e-12 uic", run="transistor", codes=None):
-    """A finished bench's folder: the summary of the ss bench run at FCW 16 and one deck."""
+    """A finished bench's folder: the summary of the ss bench run at FCW 16 (with the tap delay it
+    printed) and one deck."""
     import json
     (tmp_path / run).mkdir()
     (tmp_path / run / f"{run}.sp").write_text(f"loop\n.control\n{tran}\n.endc\n")
@@ -1517,7 +1518,7 @@ def step_check_folder(tmp_path, corner="ss", tran="tran 1p 4.8e-08 0 2.50e-12 ui
 
 @pytest.mark.parametrize("corner, tran, error", [
     ("tt", "tran 1p 4.8e-08 0 2.50e-12 uic", ValueError),              # another corner's bench
-    ("ss", "tran 1p 4.8e-08 0 2.00e-12 uic", ValueError),              # already at the former step
+    ("ss", "tran 1p 4.8e-08 0 3.00e-12 uic", ValueError),              # at neither step it compares
     ("ss", "tran 1p 4.8e-08 0 2.50e-12", SimulationError),              # garbled transient line
 ])
 def test_step_check_refuses_a_bench_it_cannot_compare(monkeypatch, tmp_path, corner, tran, error):
@@ -1540,6 +1541,21 @@ def test_bench_setting_rebuilds_the_bench_gains(tmp_path):
     assert setting.k == pytest.approx(0.019109853308279145, rel=1e-9)
     assert frequency == pytest.approx(3998272388.6263604, rel=1e-9)
     assert local.period(3, 131) == pytest.approx(1 / frequency, rel=1e-9)
+
+
+def test_step_check_reruns_a_2_ps_deck_at_the_trial_step(monkeypatch, tmp_path):
+    monkeypatch.setattr(closed_loop, "bench_inputs", lambda corner: ("* header", "* cells", TOP, 0.665))
+    decks = []
+
+    def run(deck, folder, name, stop_ns=None, priority=None):
+        decks.append(deck)
+        raise SimulationError("stopped here")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(SimulationError):
+        closed_loop.check_step(step_check_folder(tmp_path, tran="tran 1p 4.8e-08 0 2.00e-12 uic"), "ss",
+                               closed_loop.Timing(16))
+    assert len(decks) == 1 and "tran 1p 4.8e-08 0 2.50e-12 uic" in decks[0]
 
 
 def test_settle_check_reruns_the_deck_at_the_trial_step(monkeypatch, tmp_path):
