@@ -680,12 +680,15 @@ Whole top started with charged band plates
   both runs the first of the three local tuning windows gave a larger step to the middle code
   than the last one at every corner (0.338 against 0.300 ps a code at ss), and the transistor run's
   steps between the codes it visited matched the last window's. The transistor run's ring was
-  still slowing while it was judged (by 0.08 ps a period between its second and third reference
-  periods at ss).
+  still slowing while it was judged (at ss its period while REF was high grew by 0.08 ps from the
+  first to the second cycle of the reference train).
 - Cause: the whole-top decks start from ``uic`` with only the ring nodes set. On the nodes that
   start high, every off band plate then holds the whole supply across its capacitor, and its hold
   resistor drains it with a time constant of about 7 ns (2 Mohm and 3.4 fF a unit). A deck
   holding one code at ss read the first tuning window 0.33 ps (0.13%) short of the later ones,
   and that window is one end of the local line.
 - Fix: every whole-top deck starts each off plate at its node's level, so no capacitor starts
-  charged. The same deck then read its four windows within 0.003 ps of each other.
+  charged. The same deck then read its four windows within 0.003 ps of each other, and
+  ``signoff sim`` of the loop bench gave a fine-step ratio of 1.001 at ss and 1.003 at tt
+  (schematic, transistor run at 2.5 ps). With the plates started, the tt transistor deck also ran
+  through at 3.5 ps, where the former deck had stopped at 47.175 ns; ff was not tried.

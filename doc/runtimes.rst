@@ -450,8 +450,8 @@ their start decks. Its cuts:
 - the transistor run holds the lines that no fine code within 24 codes of the preset can move
   (36 of 43 at tt, 37 at ff), and the fine lines that can move keep their kit buffers; the run
   fails if the logic asks for a code that a held line cannot follow;
-- the transistor run steps at 2.5 ps and runs once more at 2 ps if it stops with a time step too
-  small, as it did at 3.5 ps at tt and ff and at 3 ps at ff (see the design failures).
+- the transistor run keeps a 2 ps step (see the check of 2.5 ps below; at 3.5 ps it stopped at tt
+  and ff and at 3 ps at ff, see the design failures).
 
 Every whole-top deck starts each off bank plate at the level of its ring node, so that no plate
 capacitor starts charged. From the ring nodes' initial conditions alone the band plates on the
@@ -583,28 +583,41 @@ after 20 ns. The local line takes its step from the first and third windows, so 
 window's 0.13% error went into K. With the plates started, the three local codes at ss gave equal
 steps on both sides of the middle code (0.298 and 0.299 ps a code, against 0.338 and 0.300 before).
 
-The transistor run now steps at 2.5 ps. ``closed_loop.py check step`` reruns a finished bench's
-transistor deck at the former 2 ps in a folder beside it, with nothing else changed, and compares
-the figures. It was run once on the ss bench run below:
+``closed_loop.py check step`` reruns a finished bench's transistor deck at a trial step of 2.5 ps
+(or at 2 ps if the bench ran at 2.5 ps) in a folder beside it, with nothing else changed, and
+compares the figures. It was run once on the ss bench run below, which stepped at 2.5 ps:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - 2 ps (former)
+     - 2 ps
      - 2.5 ps
    * - count_errors, correction_fall_ui
-     - STEPA
+     - 0, 0.203
      - 0, 0.170
-   * - transistor_free_ghz, transistor_fine_step_ratio
-     - STEPB
-     - 4.0005, 1.001
+   * - transistor_free_ghz, transistor_free_offset_pct
+     - 4.0013, +0.076
+     - 4.0005, +0.056
+   * - transistor_fine_step_ratio
+     - 1.007
+     - 1.001
+   * - transistor_agree_pct
+     - 8.6
+     - 17.6
    * - Largest difference of the waveform phase error over the 11 cycles
      -
-     - STEPC
-   * - CPU of the transistor run
-     - STEPD
-     - 683 s
+     - 0.035 UI
+   * - CPU of the transistor run and its start deck
+     - 840 s
+     - 727 s
+
+At 2.5 ps the ring ran 0.020% slower, which over ten cycles left the waveform's error 0.035 UI
+higher, and the agreement figure moved by 9 points because its first cycles sit on a quantiser
+boundary (below). The run was only 1.16 times cheaper, so the bench keeps 2 ps. The tt bench
+run's transistor deck below, rerun at 3.5 ps by hand, went through in 678 s, where the former
+deck with charged plates had stopped at 47.175 ns at tt. Its ring ran 0.047% slower than at 2.5 ps
+(transistor_free_offset_pct +0.009, transistor_agree_pct 8.2 against 7.7). ff was not tried.
 
 ``closed_loop.py check settle`` does the same for the settling run at a trial step of 4 ps. On the
 same ss bench run the 4 ps run went through in 823 s against 912 s at 3 ps, only 1.11 times
@@ -613,10 +626,12 @@ cheaper, with the same figures (locked 1, settle_peak_ui 1.400, settle_last_ui 0
 settling run's cost is therefore not set by its maximum step, and with the 5 ps stop on record the
 saving of about 1.5 CPU minutes a corner was not taken.
 
-``signoff sim signoff/kayra.toml loop`` at ss on commit 51fe459 (schematic, beside the other
-helpers' runs at a load of about 8, the long runs at the ``long`` priority) and at tt on commit
-310336f (the long runs at the ``short`` priority, because other benches' short decks kept every
-slot), against the whole CI run of commit 8a8458b:
+``signoff sim signoff/kayra.toml loop`` with the plate start, at ss on commit 51fe459
+(schematic, beside the other helpers' runs at a load of about 8, the long runs at the ``long``
+priority) and at tt on commit 310336f (the long runs at the ``short`` priority, because other
+benches' short decks kept every slot), against the whole CI run of commit 8a8458b. Both runs
+stepped the transistor run at 2.5 ps, which the bench has since given up; the ss figures at 2 ps
+are those of the check above.
 
 .. list-table::
    :header-rows: 1
@@ -630,64 +645,64 @@ slot), against the whole CI run of commit 8a8458b:
      - 0.020391
      - 0.019110
      - 0.010980
-     - TT1
+     - 0.010641
    * - transistor_fine_step_ratio
      - 0.912
      - 1.001
      - 0.967
-     - TT2
+     - 1.003
    * - transistor_free_offset_pct
      - +0.092
      - +0.056
      - +0.078
-     - TT3
+     - +0.056
    * - transistor_agree_pct
      - 21.6
      - 17.6
      - 14.8
-     - TT4
+     - 7.7
    * - locked, count_errors, correction_ok, agree_pct
      - 1, 0, 1, 7.1
      - 1, 0, 1, 7.1
      - 1, 0, 1, 7.1
-     - TT5
+     - 1, 0, 1, 7.1
    * - Coarse tuning, aim and local decks (CPU minutes)
      - 5.72
      - 6.38
      - 5.37
-     - TT6
+     - 6.33
    * - Delay deck and both start decks
      - 2.47
      - 2.38
      - 2.65
-     - TT7
+     - 2.73
    * - Settling run
      - 16.18
      - 15.20
      - 15.97
-     - TT8
+     - 15.15
    * - Transistor run
      - 13.83 (2 ps)
      - 11.38 (2.5 ps)
      - 14.73 (2 ps)
-     - TT9
+     - 13.03 (2.5 ps)
    * - ``cpu_minutes``
      - 38.19
      - 35.36
      - 38.72
-     - TT10
+     - 37.24
 
 The tuning decks simulate the same time as before at FCW 16, so their change in CPU is the
-machine's load. The transistor run at 2.5 ps is 1.2 times cheaper, and the bench about 7% cheaper
-at ss, which leaves it near 35 CPU minutes a corner against the 20 asked. The settling run alone
-is 15 to 16 minutes, so the tuning and the transistor run would have to fall to about 4 minutes
-together; we found no cut of that size that keeps the rows' figures.
+machine's load. With the transistor run at 2 ps the bench stays near 38 CPU minutes a corner,
+against a share of 20. The settling run alone is 15 to 16 minutes, so the tuning, the delay and
+start decks and the transistor run would have to fall to about 4 minutes together; we found no cut
+of that size that keeps the rows' figures.
 
-The remaining transistor_agree_pct at tt and ss comes from the first cycles. The preset start
+The agreement figure at tt and ss is set in the first cycles. The preset start
 puts the true error at 0.2 UI, a boundary between the quantiser's 0.15 and 0.25 UI levels, and
 the model, which samples at the tap delay ahead of t0, read the 0.25 level on one to three cycles
 more than the run did in each of the three corners of the CI run of commit 8a8458b and in the ss
-run above (F = 9 against 0 on the aligning edges). The model's larger first correction then
+run at 2.5 ps above (F = 9 against 0 on the aligning edges). The model's larger first correction then
 carries it ahead of the run by up to 0.04 UI. The samplers' own timing is not measured apart, so
 the model's sampling point is not moved.
 
