@@ -1385,10 +1385,11 @@ def check_step(folder, corner, timing):
         tag = f"{step * 1e12:g}ps".replace(".", "_")
         run = transistor_figures(run_folder, saved, vdd, setting, frequency, {}, held, prefix=f"check_{tag}_")
         figure = transistor_agreement(run, setting, local, vdd, corner, {}, defines, tap_delay)
-        found.append((np.asarray(run[3]), run[4], figure, sum(run_cpu(run_folder).values())))
+        cpu = sum(seconds for name, seconds in run_cpu(run_folder).items() if not name.startswith("start"))
+        found.append((np.asarray(run[3]), run[4], figure, cpu))
     (errors_a, ring_a, agree_a, cpu_a), (errors_b, ring_b, agree_b, cpu_b) = found
     say(f"# transistor run at {steps[1] * 1e12:g} ps against {steps[0] * 1e12:g} ps, CPU seconds: "
-        f"{cpu_b:.0f} and {cpu_a:.0f} with its start deck")
+        f"{cpu_b:.0f} and {cpu_a:.0f}")
     if errors_a.shape == errors_b.shape:
         say(f"check_error_difference_ui = {np.max(np.abs(errors_b - errors_a)):.4f}")
     for key in ("frequency", "k"):

@@ -608,13 +608,14 @@ compares the figures. It was run once on the ss bench run below, which stepped a
    * - Largest difference of the waveform phase error over the 11 cycles
      -
      - 0.035 UI
-   * - CPU of the transistor run and its start deck
+   * - CPU of the transistor run
      - 840 s
-     - 727 s
+     - 683 s
 
 At 2.5 ps the ring ran 0.020% slower, which over ten cycles left the waveform's error 0.035 UI
 higher, and the agreement figure moved by 9 points because its first cycles sit on a quantiser
-boundary (below). The run was only 1.16 times cheaper, so the bench keeps 2 ps. The tt bench
+boundary (below). The run was 1.23 times cheaper (the two ran at different times on the shared
+machine), and the bench keeps 2 ps, because its figures moved. The tt bench
 run's transistor deck below, rerun at 3.5 ps by hand, went through in 678 s, where the former
 deck with charged plates had stopped at 47.175 ns at tt. Its ring ran 0.047% slower than at 2.5 ps
 (transistor_free_offset_pct +0.009, transistor_agree_pct 8.2 against 7.7). ff was not tried.
@@ -627,7 +628,7 @@ settling run's cost is therefore not set by its maximum step, and with the 5 ps 
 saving of about 1.5 CPU minutes a corner was not taken.
 
 ``signoff sim signoff/kayra.toml loop`` with the plate start, at ss on commit 51fe459
-(schematic, beside the other helpers' runs at a load of about 8, the long runs at the ``long``
+(schematic, beside other benches' runs at a load of about 8, the long runs at the ``long``
 priority) and at tt on commit 310336f (the long runs at the ``short`` priority, because other
 benches' short decks kept every slot), against the whole CI run of commit 8a8458b. Both runs
 stepped the transistor run at 2.5 ps, which the bench has since given up; the ss figures at 2 ps
