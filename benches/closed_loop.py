@@ -180,6 +180,7 @@ SHORTCUTS = Drive(coarse="source", tuning_held=True, tuning_step=0.014, transist
                   transistor_step=2e-12)     # tuning at 3.5 ps at FCW 16
 FORMER = Drive(coarse="buffer", tuning_held=False, tuning_step=0.012, transistor_held=False,
                transistor_step=2e-12)      # 3 ps at FCW 16
+TUNING_STEP_MAX = 3.5e-12     # below FCW 16 the tuning keeps the step it was run at, no coarser
 
 
 def say(text):
@@ -369,9 +370,14 @@ def top_ring_deck(header, netlist, top, codes, windows, timing, drive=SHORTCUTS)
     vectors = " ".join(f"v({name})" for name in saved)
     lines += start_ic(*codes[0])
     lines += [spice.TRANSIENT_OPTIONS, ".control", f"save {vectors}",
-              f"tran 1p {stop:.4e} 0 {timing.ring(drive.tuning_step):.2e} uic", f"wrdata waves.txt {vectors}",
+              f"tran 1p {stop:.4e} 0 {tuning_step(drive, timing):.2e} uic", f"wrdata waves.txt {vectors}",
               "let tran_end = time[length(time)-1]", "print tran_end", ".endc", ".end", ""]
     return "\n".join(lines), stop, saved
+
+
+def tuning_step(drive, timing):
+    """Maximum step of a whole-top tuning deck in seconds."""
+    return min(timing.ring(drive.tuning_step), TUNING_STEP_MAX)
 
 
 def phase_at(t0_rises, times):
@@ -418,8 +424,7 @@ def top_periods(folder, header, netlist, top, codes, timing, drive=SHORTCUTS):
         return top_ring_deck(header, netlist, top, codes, windows, timing,
                              replace(drive, tuning_step=step / timing.period))
 
-    stop, saved = run_stepped(deck_for, folder, "top", timing.ring(drive.tuning_step),
-                              timing.ring(FORMER.tuning_step))
+    stop, saved = run_stepped(deck_for, folder, "top", tuning_step(drive, timing), tuning_step(FORMER, timing))
     waves = spice.read_wrdata(Path(folder) / "waves.txt", saved)
     waves = {name.replace("xtop.", ""): values for name, values in waves.items()}
     rises = measure.crossings(waves["time"], waves["t0"], osc.supply_of(header) / 2, "rise")

@@ -446,7 +446,8 @@ their start decks. Its cuts:
 
 - the coarse tuning drives the code lines as the osc bench does, from sources through 2 kohm;
 - the whole-top tuning decks hold every code line at the top's pins through 2 kohm in place of
-  its kit buffer, at a maximum step of 0.014 of the ring period (3.5 ps at FCW 16);
+  its kit buffer, at a maximum step of 0.014 of the ring period and at most 3.5 ps (3.5 ps from
+  FCW 10 to 16, 2.8 ps at FCW 20);
 - the transistor run holds the lines that no fine code within 24 codes of the preset can move
   (36 of 43 at tt, 37 at ff), and the fine lines that can move keep their kit buffers; the run
   fails if the logic asks for a code that a held line cannot follow;
@@ -754,9 +755,9 @@ was moved to the samplers' phase (see the design failures).
 At FCW 20 the transistor run's ring ran 0.134% faster than its tuning, past the 0.1% of
 transistor_free_offset. The tuning decks step at 3.5 ps, a 57th of the 200 ps period there, and
 read the ring slow by about that much: at FCW 16 (a 71st) the offset was 0.080%, and at FCW 10
-0.032%. The tuning step now follows the period (0.014 of it, 2.8 ps at FCW 20 and 5.6 ps at FCW 10),
-so the step's error is the same fraction at every command word. The bench was not run again at FCW
-10 or 20.
+0.032%. The tuning step now follows the period above FCW 16 (0.014 of it, 2.8 ps at FCW 20), so the
+step's error there is no larger than at FCW 16. Below FCW 16 it stays at 3.5 ps, where the bench
+has run, rather than growing to 5.6 ps at FCW 10.
 
 Whole CI run
 ------------

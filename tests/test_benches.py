@@ -464,11 +464,11 @@ def test_top_ring_deck_holds_lines_at_the_top_pins():
         assert sources[f"V{line}"][1:3] == [line, "0"]
         (name,) = [name for name, fields in resistors.items() if fields[0] == line and name.endswith("_held")]
         assert float(resistors[name][2]) == osc.BUFFER_OUTPUT
-    assert "4.67e-12 uic" in deck     # the step follows the period, 3.5 ps at FCW 16
+    assert "3.50e-12 uic" in deck     # below FCW 16 the step stays at 3.5 ps
 
 
 def test_tuning_step_follows_the_period():
-    for fcw, step in ((16, "3.50e-12"), (20, "2.80e-12"), (10, "5.60e-12")):
+    for fcw, step in ((16, "3.50e-12"), (20, "2.80e-12"), (18, "3.11e-12"), (10, "3.50e-12")):
         timing = closed_loop.Timing(fcw)
         deck, _, _ = closed_loop.top_ring_deck("* header", "* cells", TOP, [(7, 72)], closed_loop.top_windows(1, timing),
                                                timing, closed_loop.SHORTCUTS)
