@@ -757,7 +757,13 @@ transistor_free_offset. The tuning decks step at 3.5 ps, a 57th of the 200 ps pe
 read the ring slow by about that much: at FCW 16 (a 71st) the offset was 0.080%, and at FCW 10
 0.032%. The tuning step now follows the period above FCW 16 (0.014 of it, 2.8 ps at FCW 20), so the
 step's error there is no larger than at FCW 16. Below FCW 16 it stays at 3.5 ps, where the bench
-has run, rather than growing to 5.6 ps at FCW 10.
+has run, rather than growing to 5.6 ps at FCW 10. ``signoff sim`` at tt with ``KAYRA_LOOP_FCW=20``
+on commit 6c81ede (schematic, with the plate start and the transistor run at 2 ps, the long runs at
+the ``short`` priority; the 3.5 ps limit added after it does not act at FCW 20) met every loop row: band 4 fine 194, transistor_free_offset_pct +0.060,
+transistor_fine_step_ratio 1.003, count_errors 0, correction_ok 1, agree_pct 7.1, locked 1 and
+transistor_agree_pct 18.7, in 30.75 CPU minutes. The agreement figure there comes from the first
+cycles as at FCW 16 (the model read F = 9 on three aligning cycles where the run read 0). FCW 10
+was not run again.
 
 Whole CI run
 ------------
