@@ -1,6 +1,7 @@
 import json
 import os
 import re
+import shutil
 import sys
 import traceback
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -39,6 +40,8 @@ TRANSISTOR_CYCLES = 10        # PLL-mode cycles judged after the aligning one
 CORRECTION_UI = 0.1           # least fall of the waveform phase error over the transistor cycles
 CODE_SETTLE = 100e-12         # from CKR to a new code acting on the ring
 SETTLE_MAX_STEP = 3e-12       # settling run; 5 ps stopped with a time step too small
+SETTLE_TRIAL_STEP = 4e-12     # tried on a finished settling run's deck by `closed_loop.py check settle`
+TRANSISTOR_TRIAL_STEP = 2.5e-12  # the same for the transistor run, by `closed_loop.py check step`
 LONG_PRIORITY = "long"        # slot priority of the settling and transistor runs
 DELAY_CYCLES = 4              # reference cycles of the divider delay deck after its warm-up
 DELAY_REF_PERIODS = 7.25      # ring periods in one reference period of that deck
@@ -162,18 +165,22 @@ class Drive:
 
     coarse: str            # ring-deck line drive, as the osc bench names it
     tuning_held: bool      # whole-top tuning lines from sources through the buffer's output resistance
-    tuning_step: float
+    tuning_step: float     # ring periods at the command word
     transistor_held: bool  # lines the loop cannot move held the same way in the transistor run
     transistor_step: float
 
 
 # Each shortcut is checked against the former settings by `closed_loop.py check`. The transistor run
-# keeps 2 ps: at 3.5 ps it stopped with a time step of delmin/8 at tt (a reference edge) and at ff
-# (a fine-code change), and at ff it had stopped at the same change at 3 ps.
-SHORTCUTS = Drive(coarse="source", tuning_held=True, tuning_step=3.5e-12, transistor_held=True,
-                  transistor_step=2e-12)
-FORMER = Drive(coarse="buffer", tuning_held=False, tuning_step=3e-12, transistor_held=False,
-               transistor_step=2e-12)
+# keeps 2 ps. At 2.5 ps (`closed_loop.py check step` at ss) its ring ran 0.020% slower and the
+# agreement figure moved from 8.6 to 17.6%; at 3.5 ps it stopped with a time step of delmin/8 at tt
+# (a reference edge) and at ff (a fine-code change), and at ff it had stopped at the same change at
+# 3 ps. The tuning step follows the period, because a fixed 3.5 ps read the ring 0.134% slow at
+# FCW 20 against 0.080% at FCW 16.
+SHORTCUTS = Drive(coarse="source", tuning_held=True, tuning_step=0.014, transistor_held=True,
+                  transistor_step=2e-12)     # tuning at 3.5 ps at FCW 16
+FORMER = Drive(coarse="buffer", tuning_held=False, tuning_step=0.012, transistor_held=False,
+               transistor_step=2e-12)      # 3 ps at FCW 16
+TUNING_STEP_MAX = 3.5e-12     # below FCW 16 the tuning keeps the step it was run at, no coarser
 
 
 def say(text):
@@ -237,6 +244,43 @@ def held_sources(held):
     """One source a held line, at the top's pin."""
     return ["* HELD CODE LINES"] + [f"V{line}_held {line} 0 {{{'vdd' if level else 0}}}"
                                     for line, level in held.items()]
+
+
+# RING START
+
+# Off cells whose plates start at their node's level; the on plates sit at 0 V behind their switch
+PLATES = {**{line: f"x{line}.plate" for line in LINES_B}, **{line: f"x{line}.xu.plate" for line in LINES_F}}
+CELL_INSTANCE = re.compile(r"^X(\w+)\s+out\s+(\w+)\s+.*\b(band_cell|fine_cell)\b", re.M | re.I)
+
+
+def start_ic(band, fine):
+    """Initial conditions of a whole-top deck that starts at one code: the ring nodes and every off plate.
+
+    From uic alone an off plate on a node that starts high holds the whole supply across its
+    capacitor, and a band plate drains it through its hold resistor in about 7 ns (2 Mohm and
+    3.4 fF a unit). The ring ran 0.13% fast in the first tuning window at ss and was still slowing
+    through the transistor run, so each off plate starts at its node's level, with no charge.
+    """
+    levels = code_levels(band, fine)
+    lines = []
+    for stage in range(5):
+        node = "{vdd}" if stage % 2 else "0"
+        values = [f"v(xtop.p{stage})={node}"] + [f"v(xtop.xring.x{stage}.{PLATES[line]})={node}"
+                                                 for line in LINES_B + LINES_F if not levels[line]]
+        lines.append(".ic " + " ".join(values))
+    return lines
+
+
+def check_plates(netlist):
+    """Refuse a netlist whose ring stage does not hold the bank cells that start_ic names."""
+    found = {line.lower(): (instance.lower(), cell.lower()) for instance, line, cell in CELL_INSTANCE.findall(netlist)}
+    for line in LINES_B + LINES_F:
+        cell = "band_cell" if line in LINES_B else "fine_cell"
+        if found.get(line) != (line, cell):
+            raise spice.SimulationError(f"the ring stage has no {cell} X{line} on line {line}, so its plate "
+                                        "cannot be started")
+    if not re.search(r"^Xu\s+out\s+on\s+vss\s+bank_cell\b", netlist, re.M | re.I):
+        raise spice.SimulationError("the fine cell holds no bank_cell Xu, so its plate cannot be started")
 
 
 # RUNS
@@ -322,13 +366,18 @@ def top_ring_deck(header, netlist, top, codes, windows, timing, drive=SHORTCUTS)
         lines += code_line_pins(lines_all)
         lines.append("* CODES AT THE LOGIC OUTPUT FLOPS")
         lines += [source.replace("_src 0 ", "_q 0 ", 1) for source in sources]
-    start = " ".join(f"v(xtop.p{k})={{{'vdd' if k % 2 else 0}}}" for k in range(5))
     saved = [f"xtop.p{k}" for k in range(5)] + ["xtop.t0"]
     vectors = " ".join(f"v({name})" for name in saved)
-    lines += [f".ic {start}", spice.TRANSIENT_OPTIONS, ".control", f"save {vectors}",
-              f"tran 1p {stop:.4e} 0 {drive.tuning_step:.2e} uic", f"wrdata waves.txt {vectors}",
+    lines += start_ic(*codes[0])
+    lines += [spice.TRANSIENT_OPTIONS, ".control", f"save {vectors}",
+              f"tran 1p {stop:.4e} 0 {tuning_step(drive, timing):.2e} uic", f"wrdata waves.txt {vectors}",
               "let tran_end = time[length(time)-1]", "print tran_end", ".endc", ".end", ""]
     return "\n".join(lines), stop, saved
+
+
+def tuning_step(drive, timing):
+    """Maximum step of a whole-top tuning deck in seconds."""
+    return min(timing.ring(drive.tuning_step), TUNING_STEP_MAX)
 
 
 def phase_at(t0_rises, times):
@@ -372,9 +421,10 @@ def top_periods(folder, header, netlist, top, codes, timing, drive=SHORTCUTS):
     windows = top_windows(len(codes), timing)
 
     def deck_for(step):
-        return top_ring_deck(header, netlist, top, codes, windows, timing, replace(drive, tuning_step=step))
+        return top_ring_deck(header, netlist, top, codes, windows, timing,
+                             replace(drive, tuning_step=step / timing.period))
 
-    stop, saved = run_stepped(deck_for, folder, "top", drive.tuning_step, FORMER.tuning_step)
+    stop, saved = run_stepped(deck_for, folder, "top", tuning_step(drive, timing), tuning_step(FORMER, timing))
     waves = spice.read_wrdata(Path(folder) / "waves.txt", saved)
     waves = {name.replace("xtop.", ""): values for name, values in waves.items()}
     rises = measure.crossings(waves["time"], waves["t0"], osc.supply_of(header) / 2, "rise")
@@ -687,9 +737,9 @@ def settle_deck(header, netlist, fit, ring, period, vvp, run_folder, cycles, ref
 
 # TRANSISTOR RUN: whole top
 
-def transistor_deck(header, netlist, top, vvp, run_folder, cycles, ref_start, timing, held, max_step,
+def transistor_deck(header, netlist, top, vvp, run_folder, cycles, ref_start, timing, held, max_step, start_code,
                     stop=None):
-    """The whole top with the logic in d_cosim; the lines in `held` are held from sources instead."""
+    """The whole top with the logic in d_cosim from start_code; the lines in `held` are held from sources instead."""
     stop = stop or transistor_stop(ref_start, cycles, timing)
     lines = ["loop on transistors, whole top", header, netlist, held_top(top, held), "",
              standins.SUPPLY] + early_reference(ref_start, stop, timing)
@@ -702,10 +752,10 @@ def transistor_deck(header, netlist, top, vvp, run_folder, cycles, ref_start, ti
     lines += cosim.instance_lines(vvp, run_folder, rst_n="rst", wdclk="wdclk",
                                   b=[f"{line}_q" for line in LINES_B],
                                   f=[f"{line}_q" for line in LINES_F])
-    start = " ".join(f"v(xtop.p{k})={{{'vdd' if k % 2 else 0}}}" for k in range(5))
     saved = ["xtop.t0", "xtop.ref", "ckr"]
     vectors = " ".join(f"v({name})" for name in saved)
-    lines += [f".ic {start}", spice.TRANSIENT_OPTIONS, ".control", f"save {vectors}",
+    lines += start_ic(*start_code)
+    lines += [spice.TRANSIENT_OPTIONS, ".control", f"save {vectors}",
               f"tran 1p {stop:.4e} 0 {max_step:.2e} uic", f"wrdata waves.txt {vectors}",
               "let tran_end = time[length(time)-1]", "print tran_end", ".endc", ".end", ""]
     return "\n".join(lines), stop, saved
@@ -1115,6 +1165,7 @@ def bench_inputs(corner):
     netlist = spice.netlist_text(["refrx", "ring", "div2", "counter", "sampler", "retimer", "outbuf",
                                   osc.BUFFER])
     top = (ROOT / "spice" / "kayra.sp").read_text()
+    check_plates(netlist)
     return header, netlist, top, osc.supply_of(header)
 
 
@@ -1136,10 +1187,11 @@ def transistor_run(folder, header, netlist, top, vdd, setting, ring, timing, dri
             f"kit buffers on {', '.join(moving)}")
     defines = logic_defines(setting, TRANSISTOR_PRESET_UI, timing.fcw)
     vvp = cosim.build(folder, defines)
+    start = (setting.band, setting.fine)
 
     def deck_for(run_folder, ref_start, stop=None):
         return transistor_deck(header, netlist, top, vvp, run_folder, TRANSISTOR_CYCLES, ref_start, timing, held,
-                               drive.transistor_step, stop)
+                               drive.transistor_step, start, stop)
 
     # The samplers read the ring nodes, which lead t0 by the tap delay. Without it the aligning
     # word sat on the F = 9|0 boundary at tt and the logic started 0.1 UI short of the preset.
@@ -1148,7 +1200,7 @@ def transistor_run(folder, header, netlist, top, vdd, setting, ring, timing, dri
                              timing.transistor_ring_start, align_edge=0,
                              delay=REF_DELAY + ring.tap_delay_ps * 1e-12)
     _, saved = run_stepped(lambda step: transistor_deck(header, netlist, top, vvp, folder, TRANSISTOR_CYCLES,
-                                                        ref_start, timing, held, step),
+                                                        ref_start, timing, held, step, start),
                            folder, "transistor", drive.transistor_step, FORMER.transistor_step,
                            priority=LONG_PRIORITY)
     return saved, held, defines
@@ -1172,6 +1224,7 @@ def loop_bench(folder, corner, timing):
     say(f"fine_step_ui = {setting.k:.6f}")
     say(f"z_bandwidth_mhz = {setting.fast.bandwidth() / 1e6:.3f}")
     record["codes"] = list(codes)
+    record["tap_delay_ps"] = ring.tap_delay_ps
     record["set"] = {"frequency": frequency, "k": setting.k, "kp": kp, "ki": ki, "h": setting.h}
 
     local = local_fit(coarse, codes, slope, period)
@@ -1275,6 +1328,107 @@ def check_bench(folder, corner, timing):
             say(f"check_{key}_difference_pct = {(short_ring[key] / former_ring[key] - 1) * 100:.4f}")
 
 
+TRAN_LINE = re.compile(r"^(tran 1p (\S+) 0 )(\S+)( uic)$", re.M)
+
+
+def rerun_at(folder, name, steps, into):
+    """Run a finished run's deck once more at the other of two maximum steps, in its own folder.
+
+    Returns the step the run took and the step of the rerun.
+    """
+    retry = f"{name}_retry"
+    deck = (folder / f"{retry if (folder / f'{retry}.log').is_file() else name}.sp").read_text()
+    lines = TRAN_LINE.findall(deck)
+    if len(lines) != 1:
+        raise spice.SimulationError(f"{folder / name}.sp holds {len(lines)} transient lines, expected one")
+    former = float(lines[0][2])
+    matched = [value for value in steps if abs(value - former) < 1e-15]
+    if len(matched) != 1:
+        raise ValueError(f"{folder / name} ran at {former * 1e12:g} ps, not at one of "
+                         + ", ".join(f"{value * 1e12:g}" for value in steps) + " ps")
+    step = steps[1 - steps.index(matched[0])]
+    into.mkdir(parents=True, exist_ok=True)
+    shutil.copy(folder / cosim.VVP_NAME, into / cosim.VVP_NAME)
+    spice.run(TRAN_LINE.sub(rf"\g<1>{step:.2e}\g<4>", deck), into, name, float(lines[0][1]) * 1e9,
+              priority=LONG_PRIORITY)
+    return former, step
+
+
+def bench_setting(folder, corner, timing):
+    """The codes, gains and local fit a finished bench ran with, from its summary."""
+    record = json.loads((folder / "summary.json").read_text())
+    if record.get("fcw") != timing.fcw or record.get("corner") != corner:
+        raise ValueError(f"the bench in {folder} ran at {record.get('corner')}, FCW {record.get('fcw')}")
+    coarse = osc.fit([tuple(code[:2]) for code in record["coarse"]], [code[2] for code in record["coarse"]])
+    codes = [tuple(code[:2]) for code in record["local"]]
+    periods = [1 / code[2] for code in record["local"]]
+    _, _, slope = local_line(codes, periods, timing.period)
+    fine, period = anchored_code(codes[1][1], periods[1], slope, timing.period)
+    if [codes[0][0], fine] != list(record["codes"]):
+        raise ValueError(f"the summary's local codes give ({codes[0][0]}, {fine}), the bench ran at {record['codes']}")
+    setting, _, _ = setting_from(coarse, (codes[0][0], fine), slope, period)
+    return setting, local_fit(coarse, (codes[0][0], fine), slope, period), 1 / period
+
+
+def check_step(folder, corner, timing):
+    """A finished bench's transistor run against its own deck at the trial step, or at 2 ps if it ran at
+    the trial step, run in a folder beside it.
+
+    Only the maximum step differs, so the figures' differences are the step's.
+    """
+    _, _, _, vdd = bench_inputs(corner)
+    setting, local, frequency = bench_setting(folder, corner, timing)
+    defines = logic_defines(setting, TRANSISTOR_PRESET_UI, timing.fcw)
+    tap_delay = json.loads((folder / "summary.json").read_text())["tap_delay_ps"] * 1e-12
+    held = held_levels(setting.band, setting.fine, moving_lines(setting.band, setting.fine))
+    bench, other = folder / "transistor", folder / "check_step"
+    steps = rerun_at(bench, "transistor", (FORMER.transistor_step, TRANSISTOR_TRIAL_STEP), other)
+
+    saved = ["xtop.t0", "xtop.ref", "ckr"]
+    found = []
+    for step, run_folder in zip(steps, (bench, other)):
+        tag = f"{step * 1e12:g}ps".replace(".", "_")
+        run = transistor_figures(run_folder, saved, vdd, setting, frequency, {}, held, prefix=f"check_{tag}_")
+        figure = transistor_agreement(run, setting, local, vdd, corner, {}, defines, tap_delay)
+        cpu = sum(seconds for name, seconds in run_cpu(run_folder).items() if not name.startswith("start"))
+        found.append((np.asarray(run[3]), run[4], figure, cpu))
+    (errors_a, ring_a, agree_a, cpu_a), (errors_b, ring_b, agree_b, cpu_b) = found
+    say(f"# transistor run at {steps[1] * 1e12:g} ps against {steps[0] * 1e12:g} ps, CPU seconds: "
+        f"{cpu_b:.0f} and {cpu_a:.0f}")
+    if errors_a.shape == errors_b.shape:
+        say(f"check_error_difference_ui = {np.max(np.abs(errors_b - errors_a)):.4f}")
+    for key in ("frequency", "k"):
+        if key in ring_a and key in ring_b:
+            say(f"check_{key}_difference_pct = {(ring_b[key] / ring_a[key] - 1) * 100:.4f}")
+    say(f"check_agree_difference_pct = {agree_b - agree_a:.1f}")
+
+
+def check_settle(folder, corner, timing):
+    """A finished bench's settling run against its own deck at the trial step, run in a folder beside it."""
+    _, _, _, vdd = bench_inputs(corner)
+    setting, local, frequency = bench_setting(folder, corner, timing)
+    defines = logic_defines(setting, SETTLE_PRESET_UI, timing.fcw, timing.fcw_step, SETTLE_STEP_CYCLE)
+    bench, trial = folder / "settle", folder / "check_settle"
+    steps = rerun_at(bench, "settle", (SETTLE_MAX_STEP, SETTLE_TRIAL_STEP), trial)
+
+    saved = ["t0", "ref", "ckr", "phi"]
+    found = {}
+    for tag, run_folder in ((f"{steps[0] * 1e12:g}ps", bench), (f"{steps[1] * 1e12:g}ps", trial)):
+        say(f"# settling run at {tag}")
+        record = {}
+        settle = settle_figures(run_folder, saved, vdd, record, setting, frequency, timing)
+        figure = model_agreement(settle, setting, local, vdd, corner, record, defines)
+        found[tag] = (np.asarray(record["settle_wave_e_ui"]), np.asarray(record["settle_e_ui"]), figure,
+                      sum(run_cpu(run_folder).values()))
+    (wave_a, logic_a, agree_a, cpu_a), (wave_b, logic_b, agree_b, cpu_b) = found.values()
+    say(f"# CPU seconds of the two settling runs: {cpu_a:.0f} and {cpu_b:.0f}")
+    if wave_a.shape == wave_b.shape:
+        say(f"check_settle_wave_difference_ui = {np.max(np.abs(wave_a - wave_b)):.4f}")
+    if logic_a.shape == logic_b.shape:
+        say(f"check_settle_logic_cycles_differing = {int(np.sum(logic_a != logic_b))}")
+    say(f"check_settle_agree_difference_pct = {agree_b - agree_a:.1f}")
+
+
 def run_cpu(folder):
     """CPU seconds that spice.run wrote at the end of each log under folder, by the log's own path."""
     found = {}
@@ -1286,8 +1440,10 @@ def run_cpu(folder):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("loop", "check"):
-        print("usage: closed_loop.py loop|check", file=sys.stderr)
+    parts = {"step": check_step, "settle": check_settle}
+    if not (len(argv) == 2 and argv[1] in ("loop", "check") or len(argv) == 3 and argv[1] == "check"
+            and argv[2] in parts):
+        print("usage: closed_loop.py loop|check [step|settle]", file=sys.stderr)
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     try:
@@ -1295,13 +1451,15 @@ def main(argv):
     except ValueError as exc:
         print(exc, file=sys.stderr)
         return 2
-    default = ROOT / "build" / "bench" / argv[1] / f"{corner}_fcw{timing.fcw}"
+    # a check part reruns a loop bench's run in that bench's folder
+    default = ROOT / "build" / "bench" / ("loop" if len(argv) == 3 else argv[1]) / f"{corner}_fcw{timing.fcw}"
     folder = Path(os.environ.get("SIGNOFF_DIR", default))
     folder.mkdir(parents=True, exist_ok=True)
     # The tuning decks lead to the two longest runs of CI, so they take slots ahead of every other bench.
     spice.DEFAULT_PRIORITY = "first"
     try:
-        (loop_bench if argv[1] == "loop" else check_bench)(folder, corner, timing)
+        bench = parts[argv[2]] if len(argv) == 3 else loop_bench if argv[1] == "loop" else check_bench
+        bench(folder, corner, timing)
     finally:
         say(spice.cpu_line())
     return 0

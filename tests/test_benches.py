@@ -464,7 +464,75 @@ def test_top_ring_deck_holds_lines_at_the_top_pins():
         assert sources[f"V{line}"][1:3] == [line, "0"]
         (name,) = [name for name, fields in resistors.items() if fields[0] == line and name.endswith("_held")]
         assert float(resistors[name][2]) == osc.BUFFER_OUTPUT
-    assert "3.50e-12 uic" in deck
+    assert "3.50e-12 uic" in deck     # below FCW 16 the step stays at 3.5 ps
+
+
+def test_tuning_step_follows_the_period():
+    for fcw, step in ((16, "3.50e-12"), (20, "2.80e-12"), (18, "3.11e-12"), (10, "3.50e-12")):
+        timing = closed_loop.Timing(fcw)
+        deck, _, _ = closed_loop.top_ring_deck("* header", "* cells", TOP, [(7, 72)], closed_loop.top_windows(1, timing),
+                                               timing, closed_loop.SHORTCUTS)
+        assert f"0 {step} uic" in deck
+
+
+# RING START
+
+def ic_values(deck):
+    values = {}
+    for line in deck.splitlines():
+        if line.startswith(".ic "):
+            for entry in line.split()[1:]:
+                name, value = entry.split("=")
+                values[name[2:-1]] = value
+    return values
+
+
+def test_start_ic_starts_every_off_plate_at_its_node():
+    values = ic_values("\n".join(closed_loop.start_ic(3, 131)))     # b0 b1 on, f0 f1 and f5..f8 on
+    off = ["b2", "b3", "b4", "f2", "f3", "f4", "f9", "f10", "f11"]
+    for stage in range(5):
+        node = "{vdd}" if stage % 2 else "0"
+        assert values[f"xtop.p{stage}"] == node
+        for line in off:
+            plate = f"x{line}.plate" if line.startswith("b") else f"x{line}.xu.plate"
+            assert values[f"xtop.xring.x{stage}.{plate}"] == node
+        assert not any(name.startswith(f"xtop.xring.x{stage}.x{line}.") for name in values
+                       for line in ("b0", "b1", "f0", "f1", "f5", "f8"))
+    assert len(values) == 5 * (1 + len(off))
+
+
+def test_start_ic_follows_the_code():
+    low = ic_values("\n".join(closed_loop.start_ic(0, 0)))
+    high = ic_values("\n".join(closed_loop.start_ic(31, 255)))
+    assert len(low) == 5 * 18 and len(high) == 5
+    assert "xtop.xring.x1.xb4.plate" in low and "xtop.xring.x1.xb4.plate" not in high
+
+
+def test_whole_top_decks_start_from_the_code_they_run(tmp_path):
+    timing = closed_loop.Timing(16)
+    codes = [(7, 72), (7, 104)]
+    deck, _, _ = closed_loop.top_ring_deck("* header", "* cells", TOP, codes, closed_loop.top_windows(2, timing),
+                                           timing, closed_loop.SHORTCUTS)
+    assert ic_values(deck) == ic_values("\n".join(closed_loop.start_ic(7, 72)))
+    vvp = tmp_path / "kayra.vvp"
+    vvp.write_text("")
+    deck, _, _ = closed_loop.transistor_deck("* header", "* cells", TOP, vvp, tmp_path, 10, 3.1e-9, timing, {},
+                                             2e-12, (6, 210))
+    assert ic_values(deck) == ic_values("\n".join(closed_loop.start_ic(6, 210)))
+
+
+def test_plates_of_the_ring_netlist_are_found():
+    closed_loop.check_plates(spice.netlist_text(["ring"]))
+
+
+@pytest.mark.parametrize("old, new", [("Xf3 out f3 vss fine_cell", "Xf3 out f4 vss fine_cell"),
+                                      ("Xb4 out b4 window", "Xb5 out b4 window"),
+                                      ("Xu out on vss bank_cell", "Xunit out on vss bank_cell")])
+def test_plates_of_a_changed_ring_are_refused(old, new):
+    netlist = spice.netlist_text(["ring"])
+    assert old in netlist
+    with pytest.raises(spice.SimulationError):
+        closed_loop.check_plates(netlist.replace(old, new))
 
 
 # HELD LINES
@@ -978,7 +1046,7 @@ def test_transistor_deck_reaches_code_lines_through_pins(tmp_path):
     vvp.write_text("")
     timing = closed_loop.Timing(16)
     deck, stop, saved = closed_loop.transistor_deck("* header", "* cells", TOP, vvp, tmp_path, 10, 2.6e-9, timing,
-                                                    {}, 2e-12)
+                                                    {}, 2e-12, (7, 100))
     bridge = next(line for line in deck.splitlines() if line.startswith("alogic_out "))
     driven = bridge.split("] [")[1].rstrip("] logic_dac").split()
     assert len(driven) == 17 and all(node.endswith("_q") for node in driven)
@@ -1000,7 +1068,7 @@ def test_transistor_deck_holds_the_lines_the_loop_cannot_move(tmp_path):
     moving = closed_loop.moving_lines(7, 100)
     held = closed_loop.held_levels(7, 100, moving)
     deck, _, _ = closed_loop.transistor_deck("* header", "* cells", TOP, vvp, tmp_path, 10, 3.1e-9,
-                                             closed_loop.Timing(16), held, 3.5e-12)
+                                             closed_loop.Timing(16), held, 3.5e-12, (7, 100))
     assert buffer_inputs(deck) == set(moving)
     sources = {fields[0]: fields for fields in element_lines(deck, "V")}
     resistors = {fields[1]: fields[2] for fields in element_lines(deck, "R")}
@@ -1432,6 +1500,96 @@ def test_run_stepped_fails_when_the_rerun_stops_too(monkeypatch, tmp_path):
     stub_runs(monkeypatch, ["top: transient stopped at 12.0 ns, wanted 40 ns"] * 2)
     with pytest.raises(SimulationError):
         closed_loop.run_stepped(lambda s: (f"step {s}", 1e-9, []), tmp_path, "top", 3.5e-12, 2e-12)
+
+
+def step_check_folder(tmp_path, corner="ss", tran="tran 1p 4.8e-08 0 2.50e-12 uic", run="transistor", codes=None):
+    """A finished bench's folder: the summary of the ss bench run at FCW 16 (with the tap delay it
+    printed) and one deck."""
+    import json
+    (tmp_path / run).mkdir()
+    (tmp_path / run / f"{run}.sp").write_text(f"loop\n.control\n{tran}\n.endc\n")
+    (tmp_path / run / "kayra.vvp").write_text("")
+    summary = json.loads((Path(__file__).parent / "cases" / "loop_summary_ss.json").read_text())
+    summary["corner"] = corner
+    summary["codes"] = codes or summary["codes"]
+    (tmp_path / "summary.json").write_text(json.dumps(summary))
+    return tmp_path
+
+
+@pytest.mark.parametrize("corner, tran, error", [
+    ("tt", "tran 1p 4.8e-08 0 2.50e-12 uic", ValueError),              # another corner's bench
+    ("ss", "tran 1p 4.8e-08 0 3.00e-12 uic", ValueError),              # at neither step it compares
+    ("ss", "tran 1p 4.8e-08 0 2.50e-12", SimulationError),              # garbled transient line
+])
+def test_step_check_refuses_a_bench_it_cannot_compare(monkeypatch, tmp_path, corner, tran, error):
+    monkeypatch.setattr(closed_loop, "bench_inputs", lambda corner: ("* header", "* cells", TOP, 0.665))
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: pytest.fail("no run expected"))
+    with pytest.raises(error):
+        closed_loop.check_step(step_check_folder(tmp_path, corner, tran), "ss", closed_loop.Timing(16))
+
+
+def test_step_check_refuses_a_summary_whose_codes_it_cannot_rebuild(monkeypatch, tmp_path):
+    monkeypatch.setattr(closed_loop, "bench_inputs", lambda corner: ("* header", "* cells", TOP, 0.665))
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: pytest.fail("no run expected"))
+    with pytest.raises(ValueError):
+        closed_loop.check_step(step_check_folder(tmp_path, codes=[3, 130]), "ss", closed_loop.Timing(16))
+
+
+def test_bench_setting_rebuilds_the_bench_gains(tmp_path):
+    setting, local, frequency = closed_loop.bench_setting(step_check_folder(tmp_path), "ss", closed_loop.Timing(16))
+    assert (setting.band, setting.fine) == (3, 131)
+    assert setting.k == pytest.approx(0.019109853308279145, rel=1e-9)
+    assert frequency == pytest.approx(3998272388.6263604, rel=1e-9)
+    assert local.period(3, 131) == pytest.approx(1 / frequency, rel=1e-9)
+
+
+def test_step_check_reruns_a_2_ps_deck_at_the_trial_step(monkeypatch, tmp_path):
+    monkeypatch.setattr(closed_loop, "bench_inputs", lambda corner: ("* header", "* cells", TOP, 0.665))
+    decks = []
+
+    def run(deck, folder, name, stop_ns=None, priority=None):
+        decks.append(deck)
+        raise SimulationError("stopped here")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(SimulationError):
+        closed_loop.check_step(step_check_folder(tmp_path, tran="tran 1p 4.8e-08 0 2.00e-12 uic"), "ss",
+                               closed_loop.Timing(16))
+    assert len(decks) == 1 and "tran 1p 4.8e-08 0 2.50e-12 uic" in decks[0]
+
+
+def test_settle_check_reruns_the_deck_at_the_trial_step(monkeypatch, tmp_path):
+    monkeypatch.setattr(closed_loop, "bench_inputs", lambda corner: ("* header", "* cells", TOP, 0.665))
+    decks = []
+
+    def run(deck, folder, name, stop_ns=None, priority=None):
+        decks.append((deck, Path(folder), name))
+        raise SimulationError("stopped here")
+
+    monkeypatch.setattr(spice, "run", run)
+    folder = step_check_folder(tmp_path, tran="tran 1p 3.6e-07 0 3e-12 uic", run="settle")
+    with pytest.raises(SimulationError):
+        closed_loop.check_settle(folder, "ss", closed_loop.Timing(16))
+    ((deck, where, name),) = decks
+    assert "tran 1p 3.6e-07 0 4.00e-12 uic" in deck and where == folder / "check_settle" and name == "settle"
+
+
+def test_step_check_reruns_the_deck_at_the_former_step(monkeypatch, tmp_path):
+    monkeypatch.setattr(closed_loop, "bench_inputs", lambda corner: ("* header", "* cells", TOP, 0.665))
+    decks = []
+
+    def run(deck, folder, name, stop_ns=None, priority=None):
+        decks.append((deck, Path(folder), stop_ns))
+        raise SimulationError("stopped here")
+
+    monkeypatch.setattr(spice, "run", run)
+    folder = step_check_folder(tmp_path)
+    with pytest.raises(SimulationError):
+        closed_loop.check_step(folder, "ss", closed_loop.Timing(16))
+    ((deck, where, stop_ns),) = decks
+    assert "tran 1p 4.8e-08 0 2.00e-12 uic" in deck and "2.50e-12" not in deck
+    assert where == folder / "check_step" and (where / "kayra.vvp").is_file()
+    assert stop_ns == pytest.approx(48.0)
 
 
 def test_delay_deck_steps_reference_a_quarter_past_whole_periods():
