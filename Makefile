@@ -5,7 +5,7 @@ TOOLS := ngspice iverilog vvp verilator yosys signoff
 CROSSING_BENCHES ?= --bench droop --bench mismatch --bench readout
 
 .PHONY: setup tools test signoff loop readout model logic osc droop codestep mismatch ring_check ring_walk codestep_check readout_check droop_check mismatch_check \
-	loop_check loop_fcw wireload crossings plots clean
+	loop_check loop_check_steps loop_fcw wireload crossings plots clean
 
 setup: tools $(VENV)/.done
 
@@ -86,6 +86,16 @@ mismatch_check: setup
 	@test -n "$$KAYRA_KIT_CELLS" || { echo "mismatch_check needs KAYRA_KIT_CELLS, an ngspice copy of the kit's code-line buffer"; exit 1; }
 	mkdir -p build
 	SIGNOFF_CORNER=tt PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) $(VPY) benches/mismatch.py check | tee build/mismatch_check.log
+
+# Loop bench's long runs at their trial steps, on a loop bench run at tt
+loop_check_steps: setup
+	@test -n "$$KAYRA_KIT_CELLS" || { echo "loop_check_steps needs KAYRA_KIT_CELLS, an ngspice copy of the kit's code-line buffer"; exit 1; }
+	mkdir -p build
+	SIGNOFF_CORNER=tt PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) $(VPY) benches/closed_loop.py loop \
+	  | tee build/loop_bench_tt.log
+	for part in step settle; do \
+	  SIGNOFF_CORNER=tt PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR) $(VPY) benches/closed_loop.py check $$part \
+	  | tee build/loop_check_$$part.log; done
 
 # Loop bench at the ends of the command-word range, tt
 loop_fcw: setup
