@@ -59,15 +59,17 @@ schematic tables). The whole CI run is in the last section.
      - Corner
      - CPU minutes
      - Share in the plan, all corners
-   * - ``loop`` (tuning 6.1, delay and start decks 2.6, settling run 16.4, transistor run at 2 ps
-       14.7 at tt, with 11.8 more for a stopped attempt at 3.5 ps; see the loop bench below)
-     - tt, ff
-     - 51.55, 48.05 (39.8, 40.7 without the stopped attempts)
-     - 60
-   * - ``readout`` with the whole walk (shapes 2.7, walk at 2.5 GHz 35.2, walk at 5.0 GHz 9.2,
-       retimer 2.6 at tt)
+   * - ``loop`` (tuning, delay and start decks, settling run about 15 to 16 and the transistor
+       run at 2 ps about 14; every whole-top deck starts each off plate at its node; see the loop
+       bench below)
      - tt, ss
-     - 49.7, 53.9
+     - 37.24, 35.36 (both with the transistor run at 2.5 ps, since given up; about 38 a corner
+       at 2 ps)
+     - 60
+   * - ``readout`` (walks at 2.5 and 5.0 GHz about 20, pilots with their decision probes 2.4 to
+       3.0, shapes 0.9 to 1.1, retimer and the rest 2.9 to 3.5; see the read-out walk below)
+     - tt, ss with wire_c doubled, ff
+     - 26.30, 27.86, 26.48
      - 40
    * - ``droop`` (three codes in three transients, REF and the code lines held; see the droop
        bench below)
@@ -78,13 +80,6 @@ schematic tables). The whole CI run is in the last section.
      - tt
      - 1.78
      - 8 with power and droop
-   * - ``model`` (table decks 4.3, noise decks 1.6, cycle model 8.0 at tt), before the cuts
-       below 19.86 and 22.29
-     - tt, ss
-     - 13.90, 14.52
-
-     - 2.6
-     - 25 with power and droop
    * - ``model`` (table decks 2.8, noise decks 1.9, cycle model 3.0 at ss), before the cycle
        model's cut 13.90 and 14.52 at tt and ss, and before the decks' cuts 19.86 and 22.29 (see
        the model bench below)
@@ -104,7 +99,7 @@ schematic tables). The whole CI run is in the last section.
    * - ``logic`` (27 cocotb cases and the reset test)
      - none
      - 1.8
-     - 15 with the flow
+     - 10 with the flow
 
 The read-out bench with the whole walk was about four times its share of 40 CPU minutes for all
 three corners. Its walk was 300 reference cycles of at least 4.25 ring cycles, about 320 ns of the
