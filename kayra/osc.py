@@ -612,12 +612,13 @@ def walk_cost(codes, estimate, settle=HELD_SETTLE):
 
 def held_frequencies(codes, folder, corner="tt", estimate=None, margin=RANGE_MARGIN, both=(), drive="source",
                      name="osc", rescale=1.1, settle=HELD_SETTLE, release=RELEASE_SETTLE, steps=STEPS_PER_PERIOD,
-                     bare_step=0.0, start=START_CYCLES, span=SPAN_CYCLES, **options):
+                     bare_step=0.0, start=START_CYCLES, span=SPAN_CYCLES, max_step=None, **options):
     """Frequencies of a run of codes in one transient with REF held still, {high: Hz} for each code.
 
     Returns them with the rough line the windows were sized from. REF stays low at the pin and
-    toggles only after each code in `both`. The maximum step is 1/steps of the shortest expected
-    period, and at a step of bare_step or less the code switches get no time points of their own.
+    toggles only after each code in `both`. The maximum step is max_step if given, otherwise 1/steps
+    of the shortest expected period of the line the windows use, and at a step of bare_step or less
+    the code switches get no time points of their own.
     A ring slower than its rough line leaves windows too short, so the transient then runs once
     more on the line stretched to its first code's own period, with `rescale` to spare.
     """
@@ -625,7 +626,7 @@ def held_frequencies(codes, folder, corner="tt", estimate=None, margin=RANGE_MAR
     for attempt in range(2):
         windows, spans, toggles = held_schedule(codes, estimate, margin, settle, both=both, release=release,
                                                 start=start, span=span)
-        step = step_for(codes, estimate, steps)
+        step = max_step or step_for(codes, estimate, steps)
         waves, _, vdd, _ = run_codes(codes, folder, corner, estimate, name=name, save_nodes=NODES,
                                      windows=windows, drive=drive, toggles=toggles, max_step=step,
                                      guide_switches=step > bare_step, **options)

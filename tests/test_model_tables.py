@@ -50,3 +50,16 @@ def test_table_deck_with_another_error_is_not_run_again(monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError, match="windows failed"):
         tables._both_states(CODES, tmp_path, "ss", 0.0)
     assert len(decks.calls) == 1
+
+
+def test_table_deck_reaches_the_transient_with_one_step(monkeypatch, tmp_path):
+    # the real held_frequencies between the table and the transient
+    class Reached(Exception):
+        pass
+
+    def run_codes(codes, folder, corner, estimate, **options):
+        raise Reached(options["max_step"])
+    monkeypatch.setattr(osc, "run_codes", run_codes)
+    with pytest.raises(Reached) as reached:
+        tables._both_states(CODES, tmp_path, "ss", 0.0)
+    assert reached.value.args[0] == pytest.approx(osc.step_for(CODES, osc.estimate_at("ss", 0.0)))

@@ -1051,6 +1051,23 @@ def test_held_frequencies_step_and_switch_guide(monkeypatch, steps, bare_step, g
     assert calls[0][1] is guided
 
 
+def test_held_frequencies_given_step_overrides_the_line(monkeypatch):
+    calls = []
+    period = 150 * PS
+    estimate = osc.OscFit(t0=period, a_band=0.0, a_fine=0.0)
+    fake = fake_run(period, calls)
+
+    def run_codes(*args, max_step, guide_switches, **options):
+        calls.append(max_step)
+        return fake(*args, **options)
+    monkeypatch.setattr(osc, "run_codes", run_codes)
+    osc.held_frequencies([(0, 0), (0, 9)], "unused", estimate=estimate, max_step=1.7 * PS)
+    assert calls[0] == pytest.approx(1.7 * PS, rel=1e-12)
+    calls.clear()
+    osc.held_frequencies([(0, 0), (0, 9)], "unused", estimate=estimate)
+    assert calls[0] == pytest.approx(period / osc.STEPS_PER_PERIOD, rel=1e-9)
+
+
 def test_held_frequencies_still_ring_fails(monkeypatch):
     def flat(codes, folder, corner, estimate, name, save_nodes, windows, drive, toggles, **options):
         time = np.arange(0.0, windows[-1][2], PS)
