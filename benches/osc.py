@@ -54,8 +54,18 @@ def measure_part(index, codes, folder, corner, estimate, options, middle=False, 
     settings = dict(walk or WALK)
     toggled, first = settings.pop("toggled"), settings.pop("middle") and middle
     both = ([codes[0]] if first else []) + [code for code in toggled if code in codes]
-    found, used = osc.held_frequencies(codes, Path(folder) / f"part{index}", corner, estimate, both=both,
-                                       drive=DRIVE, **GUIDE, **settings, **options)
+    try:
+        found, used = osc.held_frequencies(codes, Path(folder) / f"part{index}", corner, estimate, both=both,
+                                           drive=DRIVE, **GUIDE, **settings, **options)
+    except spice.SimulationError as exc:
+        # A part stopped 18 ps into its start at tt, 0 C with doubled wires, on the first step of
+        # a fiftieth of the period, so a part that stops so runs once more at half the step.
+        if "Timestep too small" not in str(exc):
+            raise
+        step = osc.step_for(codes, estimate, settings["steps"]) / 2
+        say(f"osc: part {index} stopped on too small a time step and runs again at {step * 1e12:.2f} ps")
+        found, used = osc.held_frequencies(codes, Path(folder) / f"part{index}_half_step", corner, estimate,
+                                           both=both, drive=DRIVE, max_step=step, **GUIDE, **settings, **options)
     if used is not estimate:
         say(f"osc: part {index} ran again on its rough line stretched {used.t0 / estimate.t0:.2f} times")
     return dict(zip(codes, found)), used

@@ -1204,3 +1204,27 @@ def test_ring_check_walk_figures_known_answer():
     assert figures["f_high_ghz"] == pytest.approx(ranges[0, 0] / 1e9)
     assert figures["f_low_ghz"] == pytest.approx(ranges[-1, 1] / 1e9)
     assert figures["overlap_min_pct"] == pytest.approx(osc.band_overlaps(ranges, gaps).min())
+
+
+@pytest.mark.parametrize("error, reruns", [("doAnalyses: TRAN:  Timestep too small; time = 1.8e-11", True),
+                                           ("windows failed on a ring 0.80 times its rough period", False)])
+def test_bench_part_stopped_on_its_step_runs_at_half_the_step(monkeypatch, tmp_path, error, reruns):
+    bench = load_bench()
+    calls = []
+
+    def held(codes, folder, corner, estimate, both=(), max_step=None, **options):
+        calls.append((Path(folder).name, max_step))
+        if len(calls) == 1:
+            raise SimulationError(f"osc: ngspice failed (exit 1): {error}")
+        return [{False: 1e9} for _ in codes], estimate
+    monkeypatch.setattr(osc, "held_frequencies", held)
+    codes = bench.part_codes(3, 4)
+    if not reruns:
+        with pytest.raises(SimulationError, match="windows failed"):
+            bench.measure_part(0, codes, tmp_path, "tt", OVERLAP, {})
+        assert len(calls) == 1
+        return
+    found, _ = bench.measure_part(0, codes, tmp_path, "tt", OVERLAP, {})
+    assert set(found) == set(codes)
+    assert calls == [("part0", None), ("part0_half_step", pytest.approx(
+        osc.step_for(codes, OVERLAP, bench.WALK["steps"]) / 2))]
