@@ -178,3 +178,62 @@ with 6/16 the whole CI run of that ring gave 11.38 to 23.62 MHz at tt, 4.48 to 1
 which is not a fourth attempt on bandwidth_high but the margin's repair. The whole CI run of commit
 f6295a1 gave 8.46 to 16.91 MHz at tt, 3.72 to 7.12 MHz at ss and 10.47 to 29.70 MHz at ff, with
 63.7, 70.4 and 54.8 degrees and 2.32 ps of jitter at ss (model on schematic tables).
+
+CPU budget of the benches
+-------------------------
+
+Every bench and fault together must stay within 200 CPU minutes, so that CI ends in about 30
+minutes on 8 cores and within 120 on a machine of 2 cores. The figures are CPU minutes as the
+benches print them, taken from the kernel for the bench and its ngspice children, at a load of
+about 8 on this 8-core machine (schematic runs, the model rows from the model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 48 48
+
+   * - No.
+     - Change
+     - Result
+   * - 1
+     - The read-out walk as one transient a target, the oscillator decks with REF held and the
+       code lines held through 2 kohm, the model's ring decks alike, the slot count from the
+       process's CPU affinity and every computing worker in a slot.
+     - The whole CI run of commit f6295a1, without the osc and code-step benches, took 407.6
+       CPU minutes of benches.
+   * - 2
+     - The read-out walk cut to 2 ps within 10 ps of each phase where the count or the
+       retimer's rule can change, with one point in each gap; the osc and code-step benches in
+       the configuration with REF held while a code is measured.
+     - The whole CI runs of commits d59b7fc and 8a8458b took about 370 with the osc and
+       code-step benches: loop 38 to 42 a corner, read-out 25 to 28, code-step 21 to 26, osc 37
+       for six runs, model 13 to 14, droop 3 to 5, mismatch 3.5, logic 2.2 and the faults about 6.
+   * - 3
+     - Bench by bench: the droop decks with REF and the code lines held, a step of a sixtieth of
+       the period up to 5 ps and every node started at its running level; the mismatch bench's
+       trip search in seven halvings and its ring decks two settling cycles long; the osc walk at
+       a fiftieth of the period with two start-up cycles and shorter windows; the code-step decks
+       with the samplers' output side left out while REF is held and a calibration without kit
+       buffers; the read-out shapes in one short run a target and a coarser retimer grid; a
+       faster bit-true controller copy in the cycle model. Each cut was compared once with its
+       former settings at one corner (doc/runtimes.rst).
+     - In ``signoff sim`` runs of commits 8de76f0 to 959ab73: droop 1.28 to 1.64 a corner,
+       mismatch 1.78, osc 27.0 for six runs, code-step about 14 to 21 a corner, model 6.5 and 7.7
+       at ss (two runs), read-out 26.3 to 27.9 and loop 35 to 38. The whole CI run is in the
+       run-time notes.
+
+Steps coarser than the benches now take were tried in the same work and dropped, each because it
+moved a figure: the loop's transistor run at 2.5 ps moved transistor_agree_pct at ss from 8.6 to
+17.6 on the same deck for 1.2 times less CPU; its settling run at 4 ps saved only 1.11 times; the
+code-step held hop at a thirtieth, a fortieth and a forty-fifth of the period moved the first
+period after the hop by 0.11 to 0.5% and its settled period by 0.8%; the read-out walk at 4 ps
+stopped at tt; the osc carries at a fiftieth of the period moved by up to 0.095 mean steps.
+
+Analysis: three benches hold the total over 200. The loop's settling run of 90 reference cycles
+(15 to 16 minutes a corner) and its eleven cycles of the whole transistor top at 2 ps (about 14)
+leave no room in its share of 20 a corner. The read-out walk needs about 110 points a corner, each
+a reference cycle of at least 4.25 ring cycles at a step of 3.5 ps, about 20 minutes a corner
+against a share of 13.3. The code-step bench's two 30 ns holds alone take 4 to 8 minutes a corner
+at a sixtieth of the period, against a share of 6. So the total stays well over 200 unless the
+plan cuts what these benches must cover, or the two-run form of the loop bench gives up one of its
+runs. The budget stays in
+``signoff/pending`` as cpu_shares with its figures.
