@@ -828,3 +828,29 @@ Whole top started with charged band plates
   ``signoff sim`` of the loop bench gave a fine-step ratio of 1.001 at ss and 1.003 at tt
   (schematic, transistor run at 2.5 ps). With the plates started, the tt transistor deck also ran
   through at 3.5 ps, where the former deck had stopped at 47.175 ns; ff was not tried.
+
+Osc part stopped at its start with doubled wires
+------------------------------------------------
+
+- Symptom: with ``wire_c`` doubled, the osc bench at tt and 0 C stopped in its slowest part
+  18 ps into the transient with a time step too small, the trouble reported at ``ref_in``
+  (``make wireload`` on commit 22940b9, schematic). The other five runs with doubled wires, and
+  all six as is, ran through at a fiftieth of the period.
+- Cause: not analysed beyond the start. The part steps at a fiftieth of its fastest period, about
+  10 ps on the slow bands, and the stop came on one of the first full steps while the ring was
+  still leaving its alternate starting levels, as in the code-step bench's held hop at a
+  thirtieth of the period.
+- Fix: a part that stops with a time step too small runs once more at half the step, and the
+  bench prints that it did. The tt run with doubled wires then ran through at 5.03 ps and met
+  its rows.
+
+Table decks broken by a merge of two step settings
+--------------------------------------------------
+
+- Symptom: the model bench stopped at its first table deck with ``run_codes() got multiple values
+  for keyword argument 'max_step'`` (``signoff sim`` at ss on a patched copy of commit 83517ff).
+- Cause: the table decks passed their own step to ``held_frequencies``, which set the step
+  itself and passed the deck's on as well. The tests of the table decks replaced
+  ``held_frequencies`` with a stand-in, so none reached the transient.
+- Fix: ``held_frequencies`` takes a step that overrides the one from its line, and a test runs
+  the real path from a table deck to the transient's arguments.
