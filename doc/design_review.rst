@@ -413,7 +413,8 @@ the model (R18 to R23, R27) are taken with the logic and model repairs and stand
      - Slots from the process's CPU affinity, every computing worker in a slot, the measured
        cuts, and 200 CPU minutes for every bench and fault.
      - The CPU minutes of each bench in the run-time notes, and the CI time. Slots and workers
-       are done and tested; the CI run of commit d59b7fc still took about 370 CPU minutes, so
+       are done and tested. The CI run of commit d59b7fc took about 370 CPU minutes; after the
+       cuts recorded in the attempts on the CPU budget the benches are still over 200, so
        cpu_shares stays in ``signoff/pending``.
    * - R27
      - A 20 mV droop stretches the period 4 to 6% less than a linear sensitivity says.
@@ -437,7 +438,9 @@ the model (R18 to R23, R27) are taken with the logic and model repairs and stand
        mismatch bench's trip search reaches 100 mV from either rail, so the far trips are measured.
      - Fault sampler_input_flavour: dnl_lsb 0.744 over the ten seeds and 0.517 with no mismatch,
        against 0.356 and 0.100 without it (``signoff sim`` of the mismatch bench at tt on a copy,
-       schematic, outside CI).
+       schematic, outside CI), and 0.794 after the mismatch bench's cuts (the same, commit
+       b75dd43). The circuit fault on a model row is still open (``faults`` in
+       ``signoff/pending``).
    * - R30
      - Loose ends: the walk's rounded step, an unused cost deck, a parser of signoff's verdicts,
        unnamed runs in the README, stale lines on R15 and lock_gain.
@@ -486,8 +489,8 @@ control and calibration (R31 to R34, R37, R38) are taken with the logic and mode
      - The CPU table had no margin and did not price its faults.
      - serious
      - Faults priced by the benches they rerun, each share from a measured short deck.
-     - The CPU minutes of each bench and fault in the run-time notes; the shares are not met
-       (cpu_shares in ``signoff/pending``).
+     - The CPU minutes of each bench and fault in the run-time notes and the attempts on the CPU
+       budget; the shares are not met (cpu_shares in ``signoff/pending``).
    * - R36
      - On the hop 15 to 16 the band bank can pass through band 0 if the four small cells release
        first.
