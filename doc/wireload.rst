@@ -6,36 +6,32 @@ parameter ``wire_c`` (0.15 fF in each corner of the configuration). The study re
 transistor rows with it doubled to 0.3 fF and sets the figures side by side. Every figure below is
 schematic.
 
-The runs below were made before the band bank became five binary cells and the retimer gained its
-third flop, and have not been repeated on the present design. On the present design two benches
-were run with the wires doubled (``signoff sim`` outside CI, schematic): the osc bench at ss and
-105 C put the fastest code at 6.33 GHz (5.35 GHz planned, 5.0 GHz in the specification) with the
-least band overlap at 41.6% and the fine carries at 0.969 to 1.044 mean steps, and the read-out
-bench at ss gave no count error, a regeneration constant of 3.414 ps and an MTBF of 6.7e14 years.
+The study was rerun on the present design (five binary band cells, the three-flop retimer) with
+the benches as cut for CPU. Every row of the configuration held with the wires doubled.
 
 Commands
 --------
 
 ``make wireload`` runs each transistor bench of the configuration as is and with
 ``--at wire_c=3e-16`` through ``benches/compare_runs.py``. Here the as-is figures were taken from
-whole CI runs instead of being run again (``--base-values``), and the benches ran a few at a
-time beside other work::
+the whole CI run of commit 8a8458b, whose circuits are those of this run, instead of being run
+again (``--base-values``), and the six benches ran at once, each at its three corners, on the
+shared slots of the 8-core machine::
 
-    KAYRA_SLOTS=2 KAYRA_SLOT_FOLDER=$PWD/build/wl/slots build/venv/bin/python \
-        benches/compare_runs.py --at wire_c=3e-16 --base-values CI_VALUES \
-        --bench droop --bench mismatch --jobs 2
+    build/venv/bin/python benches/compare_runs.py --bench BENCH --at wire_c=3e-16 \
+        --base-values CI_VALUES --out build/wireload/BENCH --jobs 8
 
-and the same with ``--bench readout --corner tt`` (as-is rows from the whole CI run of commit
-36af308) and, with those of commit f6295a1, ``--bench readout --corner ss,ff --jobs 3`` and
-``--bench loop --jobs 5``. The droop and mismatch figures as is come from the run of commit
-36af308, whose ring and read-out blocks are the ones here, the loop's from that of f6295a1. The osc and codestep benches are outside the configuration; they ran directly
-with a header whose ``wire_c`` is 0.3 fF::
-
-    SIGNOFF_HEADER=tt_105_wire2.sp SIGNOFF_CORNER=tt SIGNOFF_TEMP=105 KAYRA_KIT_CELLS=build/ring/kit \
-        build/venv/bin/python benches/osc.py
+on commit 22940b9 for every bench. The osc run at tt and 0 C stopped (see the design failures)
+and was run again on commit 959ab73 with ``--bench osc --corner tt``, whose rerun of a stopped
+part at half the step it needed. The benches of 22940b9 and 959ab73 differ only there.
 
 Figures
 -------
+
+All figures are schematic. The as-is column is the CI run of commit 8a8458b, whose benches
+preceded the cuts of the CPU budget, so small moves between the columns also carry those cuts
+(the loop bench's plate start moved the transistor rows, and the droop deck's start moved the
+least droop stretch by about 0.3 points, both in the design failures).
 
 .. list-table::
    :header-rows: 1
@@ -45,70 +41,99 @@ Figures
      - As is
      - wire_c doubled
      - Limit
+   * - range_high (osc)
+     - tt, ss, ff at 105 C
+     - 8.346, 6.838, 9.82 GHz
+     - 7.803, 6.326, 9.283 GHz
+     - at least 5.0 GHz
+   * - range_high (osc)
+     - tt, ss, ff at 0 C
+     - 9.37, 7.68, 11.00 GHz
+     - 8.739, 7.082, 10.379 GHz
+     - at least 5.0 GHz
+   * - range_low (osc)
+     - tt, ss, ff at 0 C
+     - 1.519, 0.998, 2.286 GHz
+     - 1.518, 0.996, 2.281 GHz
+     - at most 2.5 GHz
+   * - band_overlap (osc), least of both temperatures
+     - tt, ss, ff
+     - 48.7, 50.4, 46.1%
+     - 39.0, 41.9, 34.3%
+     - at least 30%
+   * - fine carries at 105 C (osc, no row)
+     - tt, ss, ff
+     -
+     - 0.953 to 1.015, 0.962 to 1.013, 0.943 to 1.007 mean steps
+     - 0.5 to 1.5 (plan)
+   * - fine_step_short (codestep)
+     - tt, ss, ff
+     - 0.104, 0.114, 0.070%
+     - 0.107, 0.120, 0.072%
+     - at most 3%
+   * - band_hop_short (codestep)
+     - tt, ss, ff
+     - 1.622, 1.412, 1.406%
+     - 2.370, 1.659, 1.770%
+     - at most 3%
+   * - hop_settle (codestep)
+     - tt, ss, ff
+     - 0.0040, 0.0016, 0.0044%
+     - 0.0116, 0.0017, 0.0065%
+     - at most 0.1%
    * - droop_stretch
      - tt, ss, ff
-     - 6.15, 7.41, 5.50%
-     - 6.93, 7.60, 5.64%
+     - 6.536, 7.26, 5.153%
+     - 6.334, 7.051, 5.175%
      - at least 3%
-   * - phase_dnl
+   * - phase_dnl (mismatch)
      - tt (ss, ff)
-     - 0.357 LSB (0.358, 0.370 from the crossings' as-is runs)
-     - 0.348 LSB (0.349, 0.359)
+     - 0.341 LSB
+     - 0.332 (0.339, 0.352) LSB
      - at most 0.5 LSB
    * - readout_errors
      - tt, ss, ff
-     - 0, 0, 0 of 300
-     - 0, 0, 0 of 300
+     - 0, 0, 0
+     - 0, 0, 0
      - 0
-   * - retimer tau and MTBF at 5.0 GHz (no row)
+   * - retimer_mtbf
      - tt, ss, ff
-     - 2.007, 2.797, 1.624 ps; 2.8e18, 1.95e6, 7.4e28 years
-     - 2.313, 3.530, 1.843 ps; 6.6e11, **0.89**, 5.1e21 years
-     -
-   * - lock_corners, model_agreement
+     - 7.7e51, 5.4e25, 1.5e71 years
+     - 7.4e36, 6.7e14, 2.0e56 years
+     - at least 1e4 years
+   * - lock_corners, count_errors, correction_sign
      - tt, ss, ff
-     - 1, 1, 1; 7.7, 7.1, 7.7%
-     - 1, 1, 1; 7.7, 7.1, 7.4%
-     - at least 1; at most 20%
-   * - count_errors, correction_sign
+     - 1, 0, 1 at each
+     - 1, 0, 1 at each
+     - at least 1; 0; at least 1
+   * - model_agreement
      - tt, ss, ff
-     - 0, 0, 0 of 11; 1, 1, 1
-     - 0, 0, 0 of 11; 1, 1, 1
-     - 0; at least 1
-   * - range_high (osc)
-     - tt at 0 and 105 C; ss at 105 C
-     - 8.078, 7.234; 5.816 GHz
-     - 6.725, 6.052; **4.771 GHz**
-     - at least 5.0 GHz
-   * - range_low (osc)
-     - tt at 0 and 105 C; ss at 105 C
-     - 1.526, 1.408; 0.929 GHz
-     - 1.525, 1.406; 0.928 GHz
-     - at most 2.5 GHz
-   * - band_overlap (osc)
-     - tt at 0 and 105 C; ss at 105 C
-     - 54.5, 54.3; 55.0%
-     - 52.8, 52.5; 53.2%
-     - at least 30%
-   * - fine_step_short, band_hop_short (codestep)
-     - tt
-     - 0.137, 0.626%
-     - 0.185, 0.661%
-     - at most 3%
+     - 7.1, 7.1, 7.1%
+     - 7.7, 7.4, 7.4%
+     - at most 20%
+   * - transistor_fine_step
+     - tt, ss, ff
+     - 0.967, 0.912, 1.029
+     - 1.014, 1.013, 1.003
+     - 0.8 to 1.25
+   * - transistor_free_offset
+     - tt, ss, ff
+     - 0.078, 0.092, 0.083%
+     - 0.076, 0.081, 0.050%
+     - within 0.1%
+   * - transistor_agreement
+     - tt, ss, ff
+     - 14.8, 21.6, 7.4%
+     - 13.3, 13.5, 7.6%
+     - at most 20%
 
-Every row of the configuration held with the wires doubled, and so did the rows of the osc and
-codestep benches except range_high at ss and 105 C. At ff every slice of the read-out walk stopped
-with a time step too small at its 3.4 ps step and ran through at 2.8 ps, the bench's second try;
-at ss the walk ran through at 3.5 ps. The retimer's first flop regenerates more slowly with the heavier wires, and at ss its
-MTBF at 5.0 GHz fell from 1.95e6 years to 0.89 years. No row of the specification judges it, but
-a retimer that fails about once a year at the slow corner is not acceptable in a product; its
-first flop needs more drive against its load.
+The fastest code loses about 7% with the wires doubled, because every band and fine cell carries
+its own plate wire, and it still reaches 6.33 GHz at ss and 105 C against the 5.35 GHz the plan
+asks for there. The least overlap falls by about 10 points at the band 15 to 16 carry and keeps 4
+points of margin at ff. The retimer's regeneration constant grows from 2.86 to 3.41 ps at ss, and
+its MTBF at 5.0 GHz stays above 1e14 years. The band hop at tt reads 2.37% against 3%, the
+least margin in the study. The transistor agreement at ss, 21.6% in the as-is run, was the deck's
+charged plates rather than the wires.
 
-range_high at ss and 105 C fell to
-4.771 GHz against at least 5.0 GHz: the fastest code lost 17% at tt, because each band and fine
-cell carries its own plate wire, so doubling ``wire_c`` doubles the load that every off cell leaves
-on the node. The slowest code hardly moved, since there the switched capacitors dominate. The
-carries were not measured with the wires doubled by the osc bench: its carry schedule, placed
-from the as-is tuning line, found no repeated edge in its first window on the slower ring, and
-the run printed that failure. The ring decks of the fourth carry attempt gave 0.987 to 1.095 mean
-steps at tt with the wires doubled.
+The CPU of the doubled runs was 33 to 36 minutes a corner for the loop bench, 22.9 to 24.3 for
+the read-out bench, 15.4 to 17.2 for the code-step bench and 1.3 to 1.7 for droop and mismatch.
