@@ -26,35 +26,32 @@ analog blocks are hand-written ngspice subcircuits, and the loop logic is System
 
 ## Results
 
-Each figure comes from the whole CI run of commit d59b7fc (`.ci/run` in a clean clone with an
-empty HOME on 8 cores, `signoff run` on `signoff/kayra.toml`, 3670 s) unless the row names another
-run. That run ended SIGNOFF FAIL, because the model bench stopped in a ring noise deck at ff and
-the transistor agreement missed at ss; the noise deck was mended after it (a bias point whose
-operating point fails runs once more 2 mV nearer mid-supply) and the agreement row stands in
-`signoff/pending`. The transistor rows are schematic runs; the model rows come from the
-phase-domain model on oscillator tables and noise that the model bench measures on the schematic
-at the same corner. Every row not met, and every part not built, stands in `signoff/pending` with
-its reason, and the attempts on unmet rows are in `doc/attempts.rst`.
+Each figure comes from the whole CI run of commit 988b7ca (`.ci/run` in a clean clone with an
+empty HOME on 8 cores, `signoff run` on `signoff/kayra.toml`, 2378 s, SIGNOFF OPEN with exit 0).
+The transistor rows are schematic runs; the model rows come from the phase-domain model on
+oscillator tables and noise that the model bench measures on the schematic at the same corner.
+Every row not met, and every part not built, stands in `signoff/pending` with its reason, and the
+attempts on unmet rows are in `doc/attempts.rst`.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| range_low, at 0 and 105 C (schematic) | at most 2.5 GHz | 1.519, 1.401 | 0.998, 0.926 | 2.286, 2.098 | `osc`, every band at fine 0 and 255 |
-| range_high, at 0 and 105 C (schematic) | at least 5.0 GHz | 9.370, 8.346 | 7.677, 6.838 | 11.001, 9.824 | `osc` |
-| band_overlap, at 0 and 105 C (schematic) | at least 30% | 48.9, 48.7 | 50.5, 50.4 | 46.2, 46.1 | `osc` |
-| droop_stretch (schematic) | at least 3% | 6.54 | 7.26 | 5.15 | `droop`, whole top, 35 mV in 50 ps, least of three codes |
-| fine_step_short (schematic) | at most 3% | 0.104 | 0.114 | 0.070 | `codestep`, worst of eleven points, both band sets |
-| band_hop_short (schematic) | at most 3% | 1.622 | 1.412 | 1.406 | `codestep`, hop 15 to 16 with its re-centre the worst |
-| hop_settle, own row (schematic) | at most 0.1% | 0.0040 | 0.0016 | 0.0044 | `codestep`, one hop of each band set held for 30 ns |
-| phase_dnl (schematic) | at most 0.5 LSB | 0.341 | | | `mismatch`, ten seeds of 15 mV delvtrand |
+| range_low, at 0 and 105 C (schematic) | at most 2.5 GHz | 1.518, 1.400 | 0.998, 0.925 | 2.284, 2.097 | `osc`, every band at fine 0 and 255 |
+| range_high, at 0 and 105 C (schematic) | at least 5.0 GHz | 9.359, 8.337 | 7.667, 6.830 | 10.989, 9.813 | `osc` |
+| band_overlap, at 0 and 105 C (schematic) | at least 30% | 48.9, 48.6 | 50.9, 50.6 | 46.4, 46.1 | `osc` |
+| droop_stretch (schematic) | at least 3% | 6.26 | 6.98 | 5.15 | `droop`, whole top, 35 mV in 50 ps, least of three codes |
+| fine_step_short (schematic) | at most 3% | 0.103 | 0.114 | 0.068 | `codestep`, worst of eleven points, both band sets |
+| band_hop_short (schematic) | at most 3% | 1.721 | 1.427 | 1.389 | `codestep`, hop 15 to 16 with its re-centre the worst |
+| hop_settle, own row (schematic) | at most 0.1% | 0.0070 | 0.0048 | 0.0039 | `codestep`, one hop of each band set held for 30 ns |
+| phase_dnl (schematic) | at most 0.5 LSB | 0.342 | | | `mismatch`, ten seeds of 15 mV delvtrand |
 | readout_errors (schematic) | at most 0 | 0 | 0 | 0 | `readout`, REF walked near every phase where the count can change, ring stand-in |
-| retimer_mtbf, own row (schematic) | at least 1e4 years | 7.7e51 | 5.4e25 | 1.5e71 | `readout`, three flops at 5.0 GHz |
+| retimer_mtbf, own row (schematic) | at least 1e4 years | 7.7e51 | 5.4e25 | 3.9e71 | `readout`, three flops at 5.0 GHz |
 | lock_tt, lock_corners (schematic) | at least 1 | 1 | 1 | 1 | `loop`, settling run (behavioural ring and dividers fitted at the corner, the rest on transistors, RTL in d_cosim) |
 | count_errors (schematic) | at most 0 | 0 | 0 | 0 | `loop`, eleven cycles of the whole transistor top started in lock |
 | correction_sign (schematic) | at least 1 | 1 | 1 | 1 | `loop`, the same run, error measured on the waveform |
 | model_agreement (model against schematic) | at most 20% | 7.1 | 7.1 | 7.1 | `loop`, settling run against the bit-true model |
-| transistor_agreement, own row (model against schematic) | at most 20% | 14.8 | 21.6 | 7.4 | `loop`, whole transistor top against the model from the same start; unmet at ss |
-| transistor_fine_step, own row (schematic) | 0.8 to 1.25 | 0.967 | 0.912 | 1.029 | `loop`, fine step on the whole top against the tuning |
-| transistor_free_offset, own row (schematic) | within 0.1% | 0.078 | 0.092 | 0.083 | `loop`, free-running frequency at the preset code |
+| transistor_agreement, own row (model against schematic) | at most 20% | 16.4 | 8.8 | 6.7 | `loop`, whole transistor top against the model from the same start |
+| transistor_fine_step, own row (schematic) | 0.8 to 1.25 | 1.006 | 1.006 | 1.044 | `loop`, fine step on the whole top against the tuning |
+| transistor_free_offset, own row (schematic) | within 0.1% | 0.075 | 0.076 | 0.082 | `loop`, free-running frequency at the preset code |
 | bandwidth_low, bandwidth_high (model) | 2 to 6 MHz | 8.30 to 14.78 | 3.68 to 6.41 | 11.13 to 25.88 | `model`, FCW 10 to 20; bandwidth_high unmet |
 | phase_margin (model) | at least 50 deg | 65.1 | 70.4 | 57.7 | `model` |
 | lock_time (model) | at most 15 us | 6.44 | 6.51 | 6.09 | `model`, FCW 10 to 20 at 0 and 105 C |
@@ -65,8 +62,7 @@ its reason, and the attempts on unmet rows are in `doc/attempts.rst`.
 | reference_spur (model, stretch) | at most -35 dBc | -113.3 | -110.3 | -125.6 | `model` |
 | logic_failures, logic_cases, reset_unknowns | 0, at least 10, 0 | 0, 27, 0 | | | `logic`, cocotb on Icarus around the model's plant |
 
-The model rows at ff come from the next whole CI run, of commit 8a8458b with the mended noise
-deck, whose loop and model figures at tt and ss repeated those above. The jitter figure is an estimate
+The jitter figure is an estimate
 from simulated sensitivities and device noise: ngspice has no periodic noise analysis and its
 devices are silent in transient. In lock the normal loop gains are scaled by 5/16, since the
 quantiser acts bang-bang there, and the bandwidth stays above 6 MHz at tt (see the attempts on
@@ -75,10 +71,14 @@ unmet rows).
 The band bank is five binary cells of 1, 2, 4, 8 and 16 units, each one plate net, and each band
 switch takes its line through a gate that opens only while its stage's node is low, so a cell
 engages with its plate at 0 V and is released with no charge. The band drivers are kit buffers
-sized to their cells. The retimer has three flops (m0 = 2). The fine carries measured 0.939 to
-1.024 mean steps at 105 C and the band steps 0.613 to 1.183 mean band steps (`osc` bench, same CI
-run, schematic). The wire-load and crossing studies in `doc/wireload.rst` and `doc/crossings.rst`
-predate these changes and were not repeated.
+sized to their cells. The retimer has three flops (m0 = 2). With every wire load doubled
+(`make wireload` on commits 22940b9 and 959ab73, schematic) every row still held: the fastest code
+reached 6.33 GHz at ss and 105 C, the least overlap 34.3% at ff and the band hop 2.37% at tt
+(`doc/wireload.rst`). The crossing study in `doc/crossings.rst` predates the binary bank and was
+not repeated.
+
+The benches and faults took about 248 CPU minutes in that CI run, over the 200 the plan allows
+for a machine of 2 cores (`doc/runtimes.rst`, and `cpu_shares` in `signoff/pending`).
 
 ![Ring tuning at tt](doc/img/ring_tuning_tt.png) ![Lock at tt](doc/img/lock_tt.png)
 
