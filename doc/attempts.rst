@@ -218,8 +218,10 @@ about 8 on this 8-core machine (schematic runs, the model rows from the model).
        former settings at one corner (doc/runtimes.rst).
      - In ``signoff sim`` runs of commits 8de76f0 to 959ab73: droop 1.28 to 1.64 a corner,
        mismatch 1.78, osc 27.0 for six runs, code-step about 14 to 21 a corner, model 6.5 and 7.7
-       at ss (two runs), read-out 26.3 to 27.9 and loop 35 to 38. The whole CI run is in the
-       run-time notes.
+       at ss (two runs), read-out 26.3 to 27.9 and loop 35 to 38, at a load of 8 to 10. The
+       whole CI run of commit 988b7ca then took 244.8 CPU minutes of benches and about 248 with
+       the faults, 2378 s on 8 cores: loop 95.8, read-out 67.0, code-step 36.2, model 20.3, osc
+       19.2, droop 3.2, logic 1.9 and mismatch 1.2.
 
 Steps coarser than the benches now take were tried in the same work and dropped, each because it
 moved a figure: the loop's transistor run at 2.5 ps moved transistor_agree_pct at ss from 8.6 to
@@ -229,11 +231,55 @@ period after the hop by 0.11 to 0.5% and its settled period by 0.8%; the read-ou
 stopped at tt; the osc carries at a fiftieth of the period moved by up to 0.095 mean steps.
 
 Analysis: three benches hold the total over 200. The loop's settling run of 90 reference cycles
-(15 to 16 minutes a corner) and its eleven cycles of the whole transistor top at 2 ps (about 14)
-leave no room in its share of 20 a corner. The read-out walk needs about 110 points a corner, each
+and its eleven cycles of the whole transistor top at 2 ps, each about 14 to 16 minutes a corner at
+a load of 8, leave no room in its share of 20 a corner. The read-out walk needs about 110 points a corner, each
 a reference cycle of at least 4.25 ring cycles at a step of 3.5 ps, about 20 minutes a corner
 against a share of 13.3. The code-step bench's two 30 ns holds alone take 4 to 8 minutes a corner
-at a sixtieth of the period, against a share of 6. So the total stays well over 200 unless the
+at a sixtieth of the period, against a share of 6. These three took 199 of the 248 CPU minutes of
+the CI run of commit 988b7ca. So the total stays well over 200 unless the
 plan cuts what these benches must cover, or the two-run form of the loop bench gives up one of its
 runs. The budget stays in
 ``signoff/pending`` as cpu_shares with its figures.
+
+Circuit fault on a model row
+----------------------------
+
+A planted circuit slip must fail a row of the model bench that runs at one corner, here jitter at
+ss (at most 5 ps, 2.388 ps on the design), without the design changing and without calibration
+taking it out. A slip that stops the bench is no catch. Each slip was screened on a copy with the
+model bench's own functions or ``signoff sim`` of the model bench at ss (model rows on schematic
+tables).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 48 48
+
+   * - No.
+     - Slip
+     - Result
+   * - 1
+     - The ring's PMOS stack in the regular flavour; the inverter without its stacked gate on
+       both halves; the NMOS half alone without it; the fine unit capacitor a thousand times
+       too large.
+     - 2.465, 1.613 and 3.892 ps (on the ring of 31 unit band cells); the capacitor slip stopped
+       the table decks.
+   * - 2
+     - The NMOS pair of the inverter at 24 and 20 fins for 48; the NMOS pair in the regular
+       flavour; the NMOS half without its stacked gate on the binary bank; the PMOS half
+       without it.
+     - 4.093, 4.765, 3.118 and 3.012 ps; the PMOS slip stopped a table deck twice. The 20-fin
+       slip, tried as a fault on the 4 ps stretch row, was judged nothing, since a stretch row
+       gates nothing.
+   * - 3
+     - The NMOS pair at 18 and 16 fins.
+     - The fastest code at ss and 105 C fell to 4.96 and 4.70 GHz, and the model bench stopped
+       with "the loop is not locked in PLL mode" in both runs, before any row.
+
+Analysis: ring white noise carries the jitter, and with the in-lock gain fixed the figure goes
+with the noise power per unit time, which a weaker pull-down raises by slowing the falling
+edges. The same slip slows the ring, and by the time the jitter nears 5 ps the fastest code at
+ss and 105 C falls under the 5 GHz that FCW 20 needs, where the model bench stops rather than
+failing its rows. No slip of the ring, receiver or samplers screened here fails the row while the
+bench runs through, so the fault stays open in ``signoff/pending``. A model bench that fails the
+rows of a command word it cannot lock, and goes on to the others, would let the 18-fin slip be
+judged.

@@ -1485,6 +1485,83 @@ case without mismatch, in 2.38 CPU minutes.
 Whole CI run
 ------------
 
+One ``.ci/run`` of commit 988b7ca in a clean clone with an empty HOME on this 8-core machine took
+2378 s and ended SIGNOFF OPEN with exit 0: tests passed, lock PASS, faults 2 of 2 in 114 s, and
+every failing item of the specification in ``signoff/pending``. For its first seven minutes the
+wire-load study's last loop and read-out runs shared the cores with it. The process tree used
+15 003 CPU seconds, about 250 minutes, with set-up and tests. Each bench's CPU minutes, as it
+printed them (schematic runs, the model rows from the model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - All corners
+     - Share in the plan, all corners
+   * - ``loop``
+     - 30.70
+     - 31.12
+     - 33.97
+     - 95.8
+     - 60
+   * - ``readout``
+     - 20.87
+     - 22.15
+     - 23.93
+     - 67.0
+     - 40
+   * - ``codestep``
+     - 11.30
+     - 10.65
+     - 14.29
+     - 36.2
+     - 18
+   * - ``model``
+     - 5.33
+     - 6.41
+     - 8.57
+     - 20.3
+     - 28
+   * - ``osc`` (0 and 105 C)
+     - 2.73, 4.07
+     - 2.80, 3.78
+     - 2.84, 2.98
+     - 19.2
+     - 22
+   * - ``droop``
+     - 0.93
+     - 1.28
+     - 0.99
+     - 3.2
+     - 8 with power and mismatch
+   * - ``mismatch``
+     - 1.20
+     -
+     -
+     - 1.2
+     - 8 with power and droop
+   * - ``logic``
+     - 1.90
+     -
+     -
+     - 1.9
+     - 10 with the flow
+
+The benches come to 244.8 CPU minutes, and with the faults' reruns of the logic and mismatch
+benches (about 3) to about 248, against the 200 of the plan, so cpu_shares stays in
+``signoff/pending``. On a machine of 2 cores the same work would take about 124 minutes at these figures,
+past CI's limit of 120 minutes. The figures are lower than those of the single-bench runs above,
+taken while six benches ran beside each other at a load of 8 to 10, by about 10 to 30%: the
+code-step bench's held hops, for one, took 250 CPU seconds at tt at a low load against 374 near 9.
+The loop, read-out and code-step benches still hold the total over 200 (see the attempts on the
+CPU budget).
+
+Earlier whole CI runs
+~~~~~~~~~~~~~~~~~~~~~
+
 One ``.ci/run`` of commit d59b7fc in a clean clone with an empty HOME on this 8-core machine took
 3670 s: set-up and tests about 90 s, the specification rows 3425 s and the two faults 125 s. It
 ended SIGNOFF FAIL, because the model bench stopped at ff in a ring noise deck whose operating
