@@ -253,8 +253,8 @@ PLATES = {**{line: f"x{line}.plate" for line in LINES_B}, **{line: f"x{line}.xu.
 CELL_INSTANCE = re.compile(r"^X(\w+)\s+out\s+(\w+)\s+.*\b(band_cell|fine_cell)\b", re.M | re.I)
 
 
-def start_ic(band, fine):
-    """Initial conditions of a whole-top deck that starts at one code: the ring nodes and every off plate.
+def plate_starts(band, fine):
+    """Start level (0 or 1) of each ring node and of every off plate, which follows its node.
 
     From uic alone an off plate on a node that starts high holds the whole supply across its
     capacitor, and a band plate drains it through its hold resistor in about 7 ns (2 Mohm and
@@ -262,12 +262,21 @@ def start_ic(band, fine):
     through the transistor run, so each off plate starts at its node's level, with no charge.
     """
     levels = code_levels(band, fine)
+    start = {}
+    for stage in range(5):
+        node = stage % 2
+        start[f"xtop.p{stage}"] = node
+        start.update({f"xtop.xring.x{stage}.{PLATES[line]}": node for line in LINES_B + LINES_F if not levels[line]})
+    return start
+
+
+def start_ic(band, fine):
+    """Initial conditions of a whole-top deck that starts at one code, a line for each ring stage."""
+    start = plate_starts(band, fine)
     lines = []
     for stage in range(5):
-        node = "{vdd}" if stage % 2 else "0"
-        values = [f"v(xtop.p{stage})={node}"] + [f"v(xtop.xring.x{stage}.{PLATES[line]})={node}"
-                                                 for line in LINES_B + LINES_F if not levels[line]]
-        lines.append(".ic " + " ".join(values))
+        names = [f"xtop.p{stage}"] + [name for name in start if name.startswith(f"xtop.xring.x{stage}.")]
+        lines.append(".ic " + " ".join(f"v({name})={'{vdd}' if start[name] else '0'}" for name in names))
     return lines
 
 

@@ -185,16 +185,14 @@ def start_levels(code):
     """
     levels = closed_loop.code_levels(*code)
     start = {f"xtop.{line[0]}l{line[1:]}": on for line, on in levels.items()}
+    start.update(closed_loop.plate_starts(*code))
     for stage in range(5):
-        node = stage % 2
-        start[f"xtop.p{stage}"] = node
         cell = f"xtop.xring.x{stage}"
         for line, on in levels.items():
             if line.startswith("b"):
                 start[f"{cell}.x{line}.gate"] = on
-                start[f"{cell}.x{line}.plate"] = 0 if on else node
-            else:
-                start[f"{cell}.x{line}.xu.plate"] = 0 if on else node
+            if on:
+                start[f"{cell}.{closed_loop.PLATES[line]}"] = 0
     return start
 
 

@@ -376,8 +376,8 @@ def calibrate(plan, folder, corner, estimate, options):
 # DECKS
 
 def step_for(codes, line):
-    """Maximum time step of a deck from the shortest period among its codes."""
-    return min(line.period(int(band), int(fine)) for band, fine in codes) / STEPS_PER_PERIOD
+    """Maximum time step of a deck: the bench's own fraction of the shortest period among its codes."""
+    return osc.step_for([(int(band), int(fine)) for band, fine in codes], line, STEPS_PER_PERIOD)
 
 
 @dataclass
