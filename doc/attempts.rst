@@ -221,7 +221,8 @@ about 8 on this 8-core machine (schematic runs, the model rows from the model).
        at ss (two runs), read-out 26.3 to 27.9 and loop 35 to 38, at a load of 8 to 10. The
        whole CI run of commit 988b7ca then took 244.8 CPU minutes of benches and about 248 with
        the faults, 2378 s on 8 cores: loop 95.8, read-out 67.0, code-step 36.2, model 20.3, osc
-       19.2, droop 3.2, logic 1.9 and mismatch 1.2.
+       19.2, droop 3.2, logic 1.9 and mismatch 1.2. The whole CI run of commit 3923fa0, with
+       the same benches, took 293.9 CPU minutes of benches, 3073 s.
 
 Steps coarser than the benches now take were tried in the same work and dropped, each because it
 moved a figure: the loop's transistor run at 2.5 ps moved transistor_agree_pct at ss from 8.6 to

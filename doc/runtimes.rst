@@ -1485,6 +1485,21 @@ case without mismatch, in 2.38 CPU minutes.
 Whole CI run
 ------------
 
+The last ``.ci/run``, of commit 3923fa0 in a clean clone with an empty HOME on this 8-core machine,
+took 3073 s and ended SIGNOFF OPEN with exit 0 (tests passed, lock PASS, faults 2 of 2 in 106 s).
+Its process tree used 17 952 CPU seconds, about 299 minutes, and its benches printed 293.9 CPU
+minutes (schematic runs, the model rows from the model): loop 36.93, 35.94 and 37.88 at tt, ss
+and ff (110.8), read-out 24.09, 26.01 and 26.82 (76.9), code-step 15.59, 14.70 and 19.19 (49.5),
+osc 3.64 and 4.65 at tt, 3.81 and 5.00 at ss, 3.33 and 4.56 at ff (25.0), model 7.33, 7.58 and
+8.83 (23.7), droop 1.39, 1.60 and 1.25 (4.2), mismatch 1.80 and logic 2.01. Its benches are
+those of the run of commit 988b7ca below, but for the shared start levels of the loop and droop
+decks, which give the same initial conditions. Nothing else ran on the machine, yet each bench
+took 10 to 40% more CPU than in that run, so the CPU of a bench moves by that much from run to
+run here. Both runs are over the 200 of the plan, and on a machine of 2 cores this one would need
+about two and a half hours.
+
+The run before it:
+
 One ``.ci/run`` of commit 988b7ca in a clean clone with an empty HOME on this 8-core machine took
 2378 s and ended SIGNOFF OPEN with exit 0: tests passed, lock PASS, faults 2 of 2 in 114 s, and
 every failing item of the specification in ``signoff/pending``. For its first seven minutes the

@@ -77,8 +77,9 @@ reached 6.33 GHz at ss and 105 C, the least overlap 34.3% at ff and the band hop
 (`doc/wireload.rst`). The crossing study in `doc/crossings.rst` predates the binary bank and was
 not repeated.
 
-The benches and faults took about 248 CPU minutes in that CI run, over the 200 the plan allows
-for a machine of 2 cores (`doc/runtimes.rst`, and `cpu_shares` in `signoff/pending`).
+The benches and faults took about 248 CPU minutes in that CI run and about 297 in the last one, of
+commit 3923fa0 (3073 s), over the 200 the plan allows for a machine of 2 cores (`doc/runtimes.rst`,
+and `cpu_shares` in `signoff/pending`).
 
 ![Ring tuning at tt](doc/img/ring_tuning_tt.png) ![Lock at tt](doc/img/lock_tt.png)
 
