@@ -1494,7 +1494,7 @@ osc 3.64 and 4.65 at tt, 3.81 and 5.00 at ss, 3.33 and 4.56 at ff (25.0), model 
 8.83 (23.7), droop 1.39, 1.60 and 1.25 (4.2), mismatch 1.80 and logic 2.01. Its benches are
 those of the run of commit 988b7ca below, but for the shared start levels of the loop and droop
 decks, which give the same initial conditions. Nothing else ran on the machine, yet each bench
-took 10 to 40% more CPU than in that run, so the CPU of a bench moves by that much from run to
+took 5 to 50% more CPU than in that run, so the CPU of a bench moves by that much from run to
 run here. Both runs are over the 200 of the plan, and on a machine of 2 cores this one would need
 about two and a half hours.
 
