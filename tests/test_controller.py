@@ -16,7 +16,7 @@ LOGIC = [RTL / name for name in ("kayra_logic.sv", "kayra_registers.sv", "kayra_
                                   "kayra_codes.sv", "kayra_watchdog.sv")]
 DUMP_FIELDS = ("edge", "band", "fine", "b_lines", "f_lines", "e80", "F", "m", "c_ref", "N", "R80", "lock",
                "loss_of_lock", "cal_fail", "fcw_error", "state", "k", "h", "integrator", "kp_normal",
-               "ki_normal", "kp_fast", "ki_fast", "ka", "status")
+               "ki_normal", "kp_fast", "ki_fast", "ka", "lock_scale", "probe_pulse", "correlation", "status")
 
 
 # STIMULUS
@@ -97,7 +97,7 @@ def calibrated_sequence(rng):
     run.write("fcw", 192)                         # new integer part
     run.edges(1600)
     for name in ("lock_threshold", "loss_count", "kp_fast", "h", "preset_phase", "hold_ratio",
-                 "lock_gain"):
+                 "lms_target", "probe_period"):
         run.write(name, rng.randrange(2**min(controller.WIDTH[name], 16)))
         run.edges(rng.randrange(3, 9))
     run.edges(300)
@@ -111,10 +111,12 @@ def preset_sequence(rng):
     run = Stimulus(model, rng)
     run.ring.codes = (12, 75)
     run.edges(300)
-    run.write("lock_gain", 16)
+    run.write("lms_length", 2)
     run.edges(150)
-    run.write("lock_gain", 3)
+    run.write("probe_period", 16)
     run.edges(150)
+    run.write("lock_scale", 100)
+    run.edges(50)
     run.write("mode", 2)
     run.edges(300)
     run.write("ki_fast", model.read("ki_fast") // 2)
@@ -165,6 +167,8 @@ def mismatches(rtl_rows, states):
         for field, value in zip(DUMP_FIELDS[1:-1], rtl[1:-1]):
             if field == "e80":
                 value = controller.signed(value, 16)
+            if field == "correlation":
+                value = controller.signed(value, controller.CORRELATION_BITS)
             if value != values[field]:
                 found.append((index, field, value, values[field]))
     return found
@@ -254,9 +258,10 @@ def test_adaptive_entry_folds_half_of_p():
 
 # GAINS IN LOCK
 
-def held_error_run(scale, F, mode=0, edges=90):
+def held_error_run(scale, F, mode=0, edges=90, **registers):
     """A preset start on words that hold the error, at 0.05 UI for F = 1 and 0.15 UI for F = 3."""
-    model = Controller(start=1, preset_band=12, preset_fine=75, k=1118, lock_gain=scale, mode=mode)
+    model = Controller(start=1, preset_band=12, preset_fine=75, k=1118, lock_scale=scale, mode=mode,
+                       **registers)
     states = [model.snapshot()]
     for k in range(edges):
         sd_acc = model.loop.sd_acc
@@ -265,28 +270,41 @@ def held_error_run(scale, F, mode=0, edges=90):
     return model, states
 
 
-@pytest.mark.parametrize("scale", [16, 6, 1, 31])
+@pytest.mark.parametrize("scale", [16384, 4096, 1000, 65535])
 @pytest.mark.parametrize("F, e80", [(1, 4), (3, -12)])
-def test_in_lock_gains_are_the_scaled_normal_gains(scale, F, e80):
-    """Locked, the normal gains are scaled at the lock point and kept one level away from it."""
-    model, states = held_error_run(scale, F)
+def test_in_lock_scale_maps_the_error(scale, F, e80):
+    """Locked, the levels at 0.05 UI take the scale, and 0.15 UI maps to 0.15 - 0.05 (1 - scale)."""
+    model, states = held_error_run(scale, F, probe_amplitude=0)
     kp_normal, ki_normal = model.loop.kp_normal, model.loop.ki_normal
     locked_edges = 0
     for (before, _), (state, sd_acc) in zip(states[1:], states[2:]):
         if before.state_name != "pll" or state.state_name != "pll":
             continue
-        assert state.e80 == e80
+        assert state.e80 == e80 and state.lock_scale == scale
         locked = before.lock == 1
         locked_edges += locked
-        applied = scale if locked and abs(e80) == 4 else 16
-        kp, ki = (kp_normal * applied) >> 4, (ki_normal * applied) >> 4
+        near = max(-4, min(4, e80))
+        if locked:
+            kp = min(kp_normal * scale >> 14, 2**32 - 1) * near + kp_normal * (e80 - near)
+            ki = min(ki_normal * scale >> 14, 2**32 - 1) * near + ki_normal * (e80 - near)
+        else:
+            kp, ki = kp_normal * e80, ki_normal * e80
 
         # I takes KI e, and the code is I less KP e through the sigma-delta
-        assert state.integrator - before.integrator == -((ki * e80) << 8)
-        fine_real = state.integrator - ((kp * e80) << 8)
+        assert state.integrator - before.integrator == -(ki << 8)
+        fine_real = state.integrator - (kp << 8)
         carry = (sd_acc + ((fine_real >> 16) & 0xFFFF)) >> 16
         assert state.fine == (fine_real >> 32) + carry
     assert locked_edges > 20
+
+
+def test_mapped_error_known_answer():
+    """At a quarter scale 0.15 UI acts as 0.1125 UI on I, and 0.05 UI as 0.0125 UI."""
+    for F, expected in ((3, -9), (1, 1)):
+        model, states = held_error_run(4096, F, probe_amplitude=0, ki_normal=1 << 24)
+        (before, _), (state, _) = states[-2], states[-1]
+        assert before.lock == 1 and state.state_name == "pll"
+        assert state.integrator - before.integrator == -(expected << 32)
 
 
 def test_adaptive_entry_keeps_the_normal_gains():
@@ -303,47 +321,182 @@ def test_adaptive_entry_keeps_the_normal_gains():
 
 
 def without_scale(states):
-    """Every field but the scale register's own value."""
-    return [dict(vars(state), lock_gain=None) for state in states]
+    """Every field but the scale and the probe's own registers."""
+    return [dict(vars(state), lock_scale=None, probe_pulse=None, correlation=None) for state in states]
 
 
-def test_in_lock_gains_leave_lock_time_alone():
+def test_in_lock_scale_leaves_lock_time_alone():
     """Runs that differ only in the scale agree edge for edge up to the edge that asserts lock."""
-    runs = {scale: without_scale(state for state, _ in held_error_run(scale, 1)[1][1:]) for scale in (16, 6)}
-    onset = next(index for index, state in enumerate(runs[6]) if state["lock"])
+    runs = {scale: without_scale(state for state, _ in held_error_run(scale, 1, probe_amplitude=0)[1][1:])
+            for scale in (16384, 4000)}
+    onset = next(index for index, state in enumerate(runs[4000]) if state["lock"])
     assert onset > 60
-    assert runs[16][:onset + 1] == runs[6][:onset + 1]
-    assert runs[16][onset + 1]["integrator"] != runs[6][onset + 1]["integrator"]
+    assert runs[16384][:onset + 1] == runs[4000][:onset + 1]
+    assert runs[16384][onset + 1]["integrator"] != runs[4000][onset + 1]["integrator"]
 
 
 def test_fast_setting_ignores_the_scale():
-    runs = [without_scale(state for state, _ in held_error_run(scale, 1, mode=2)[1][1:]) for scale in (16, 3)]
+    runs = [without_scale(state for state, _ in held_error_run(scale, 1, mode=2)[1][1:]) for scale in (16384, 3000)]
     assert any(state["lock"] for state in runs[0])
     assert runs[0] == runs[1]
 
 
-def test_unity_scale_is_the_loop_without_the_register():
-    """With a scale of 16 a closed loop from cold start runs as one whose PI path never looks at lock."""
-
-    class Unscaled(Controller):
-        def _loop_edge(self, word, s, *rest):
-            super()._loop_edge(word, dict(s, lock_gain=16), *rest)
-
-    plain = Stimulus(Controller(fcw=256, lock_gain=16), random.Random(3))
-    reference = Stimulus(Unscaled(fcw=256, lock_gain=5), random.Random(3))
-    for run in (plain, reference):
-        run.edges(2200)
-    assert any(state.lock for state in plain.states)
-    assert without_scale(plain.states) == without_scale(reference.states)
-
-
-def test_lock_gain_register():
+def test_gain_control_registers():
     model = Controller()
-    address = controller.ADDRESS["lock_gain"]
-    assert model.read("lock_gain") == 5 and address == 31
-    assert all(other < address for name, other in controller.ADDRESS.items() if name != "lock_gain")
+    assert model.read("lock_scale") == 2048
+    expected = {"probe_amplitude": (32, 2097), "probe_period": (33, 64), "lms_length": (34, 16),
+                "lms_step": (35, 5), "lms_first_step": (36, 2), "lms_target": (37, 901), "lock_scale": (38, 2048)}
+    for name, (address, reset) in expected.items():
+        assert controller.ADDRESS[name] == address and model.read(name) == reset
+    assert "lock_gain" not in controller.ADDRESS
+    assert max(controller.ADDRESS.values()) < 2**controller.ADDRESS_BITS
     with pytest.raises(ValueError):
-        Controller(lock_gain=32)
+        Controller(lock_scale=2**16)
+
+
+def test_lock_scale_is_read_only():
+    model = Controller(start=1, preset_band=12, preset_fine=75, k=1118, lock_scale=5000)
+    word = readout.encode(1000, 1, False)
+    model.write("lock_scale", 100)
+    for _ in range(6):
+        model.clock(word)
+    assert model.read("lock_scale") == 5000
+
+
+# LOOP-GAIN CONTROL
+
+def probe_run(edges, **registers):
+    """Preset start with both gains at zero on words at the lock point, so the code moves only by the probe."""
+    model = Controller(start=1, preset_band=12, preset_fine=75, k=1118, kp_normal=0, ki_normal=0, kp_fast=0,
+                       ki_fast=0, **registers)
+    rows = []
+    for k in range(edges):
+        before = model.loop.sd_acc
+        state = model.clock(readout.encode(1000 + 16 * k, 1, False))
+        rows.append((state, before, model.loop.probe_high))
+    return model, rows
+
+
+def test_probe_pulse_is_two_a_over_k():
+    model, rows = probe_run(120)
+    # 2A/K in u8.24 with A = 2097/2**20 UI and K = 1118/327680 UI per LSB
+    assert model.loop.probe_pulse == 2097 * 5 * 2**21 // 1118
+    assert model.loop.probe_pulse / 2**24 == pytest.approx(2 * 0.002 / (1118 / 327680), rel=1e-3)
+
+
+def test_probe_steps_the_code_sum_by_the_pulse_at_each_edge():
+    model, rows = probe_run(400)
+    pulse = model.loop.probe_pulse
+    highs = [high for _, _, high in rows]
+    lock = next(index for index, (state, _, _) in enumerate(rows) if state.lock)
+    # the square wave starts high on the first edge after lock and flips every 32 edges
+    assert highs[:lock + 1] == [0] * (lock + 1)
+    flips = [index for index in range(1, len(highs)) if highs[index] != highs[index - 1]]
+    assert flips[0] == lock + 1 and set(map(lambda a, b: b - a, flips, flips[1:])) == {32}
+
+    # The sigma-delta keeps the code's sum: fine less 75 summed to an edge, with its accumulator, is
+    # -2A/K while the probe is high and 0 while it is low, less the bits below the accumulator's 16.
+    total = expected = 0
+    for index, (state, sd_before, high) in enumerate(rows):
+        if index in flips:
+            expected += (-(pulse << 8) if high else pulse << 8) >> 16
+        total += (state.fine - 75) << 16
+        sd_after = model.loop.sd_acc if index == len(rows) - 1 else rows[index + 1][1]
+        assert total + sd_after == expected
+        assert abs(expected / 2**16 + (pulse / 2**24 if high else 0)) < len(flips) / 2**16
+    assert pulse > 2**23
+
+
+@pytest.mark.parametrize("registers", [{"mode": 2}, {"probe_amplitude": 0}, {"probe_period": 1}, {"lms_length": 0}])
+def test_probe_and_lms_stopped(registers):
+    model, rows = probe_run(300, **registers)
+    assert any(state.lock for state, _, _ in rows)
+    assert {state.fine for state, _, _ in rows} == {75}
+    assert {state.lock_scale for state, _, _ in rows} == {2048}
+
+
+class Stub:
+    """Loop registers in PLL-mode lock for gain_control() alone."""
+
+    def __init__(self, **values):
+        base = vars(Controller(lock_scale=values.pop("lock_scale", 2048)).loop)
+        self.__dict__.update(base, state=controller.PLL, lock=1, probe_pulse=2**24, lms_shift=2, **values)
+
+
+def drive(loop, settings, decisions, follow, drift=0.0, hop_at=None):
+    """Scales after each decision of gain_control on a PI output that follows the probe with `follow`.
+
+    A window of 64 edges whose code is r LSB higher while the probe is high and r lower while it is low
+    correlates 64 r, and 4A is two pulses, so r = 2 pulse follow / 64.
+    """
+    half = settings["probe_period"] >> 1
+    scales, edge = [], 0
+    while len(scales) < decisions:
+        swing = 2 * loop.probe_pulse * follow / 64 / 2**24
+        count = loop.probe_count
+        deciding = count == (half >> 1) - 1 and loop.lms_periods + 1 >= settings["lms_length"]
+        code = 128 + drift * edge + (swing if count < half else -swing)
+        controller.gain_control(loop, loop, settings, True, int(code * 2**32), edge == hop_at)
+        if deciding:
+            scales.append(loop.lock_scale)
+        edge += 1
+    return scales, edge
+
+
+SETTINGS = {name: reset for name, _, _, reset in controller.REGISTERS if reset is not None}
+
+
+@pytest.mark.parametrize("follow, direction", [(0.80, 1), (0.96, -1), (0.0, 1), (2.0, -1)])
+def test_lms_moves_the_scale_toward_the_target(follow, direction):
+    loop = Stub()
+    scales, _ = drive(loop, SETTINGS, 3, follow)
+    # The first decision after the start is dropped, then steps of a quarter without reversal.
+    assert scales[0] == 2048
+    assert scales[1] - scales[0] == direction * 512
+    assert scales[2] - scales[1] == direction * (scales[1] >> 2)
+
+
+def test_lms_step_halves_at_each_reversal():
+    loop = Stub()
+    scales, _ = drive(loop, SETTINGS, 2, 0.5)
+    assert scales[-1] == 2560
+    for follow, expected in ((1.2, 2560 - (2560 >> 3)), (0.5, 2240 + (2240 >> 4)), (1.2, 2380 - (2380 >> 5)),
+                             (0.5, 2306 + (2306 >> 5))):
+        scales, _ = drive(loop, SETTINGS, 1, follow)
+        assert scales[-1] == expected
+
+
+def test_lms_decision_ignores_a_linear_drift():
+    """A code drifting 0.02 LSB an edge, far above the probe's response, leaves the decisions alone."""
+    for follow, direction in ((0.80, 1), (0.96, -1)):
+        loop = Stub()
+        scales, _ = drive(loop, SETTINGS, 2, follow, drift=0.02)
+        assert scales[1] - scales[0] == direction * 512
+
+
+def test_lms_drops_a_decision_with_a_hop():
+    loop = Stub()
+    scales, _ = drive(loop, SETTINGS, 2, 0.5)
+    assert scales == [2048, 2560]
+    scales, _ = drive(loop, SETTINGS, 2, 0.5, hop_at=100)
+    assert scales == [2560, 3200]
+
+
+def test_lms_scale_is_clamped():
+    loop = Stub(lock_scale=300)
+    scales, _ = drive(loop, SETTINGS, 4, 3.0)
+    assert scales[-1] == controller.SCALE_MIN
+    loop = Stub(lock_scale=60000)
+    scales, _ = drive(loop, SETTINGS, 4, 0.0)
+    assert scales[-1] == controller.SCALE_MAX
+
+
+def test_lms_takes_its_length_from_the_register():
+    loop = Stub()
+    settings = dict(SETTINGS, lms_length=4)
+    _, edges = drive(loop, settings, 3, 0.5)
+    # the first window ends a quarter period after the start
+    assert edges == 16 + (3 * 4 - 1) * 64
 
 
 # INTERFACE

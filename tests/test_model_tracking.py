@@ -40,11 +40,12 @@ def run_both(scenario, kind=Controller, **registers):
     models = [cycle.CycleModel(TABLE, 0.0, figures.registers_for(15, **registers), noise=Jitter(7),
                                controller=held) for held in (kind, General)]
     differing = []
-    models[0].holding = []
+    models[0].holding, models[0].scales = [], []
     for index, action in enumerate(scenario()):
         for model in models:
             action(model)
         models[0].holding.append(models[0].controller.loop.holding)
+        models[0].scales.append(models[0].controller.loop.lock_scale)
         if registers_of(models[0].controller) != registers_of(models[1].controller):
             differing.append(index)
     return differing, models
@@ -81,8 +82,17 @@ def writes_and_a_lost_reference():
     yield from (lambda model: model.step() for _ in range(300))
 
 
+def gain_control_decisions():
+    yield from (lambda model: model.step() for _ in range(2000))
+    yield lambda model: model.step(write=("lms_length", 3))
+    yield from (lambda model: model.step() for _ in range(3000))
+    yield lambda model: model.step(write=("probe_period", 40))
+    yield from (lambda model: model.step() for _ in range(2000))
+
+
 SCENARIOS = {"cold start and ramp": cold_start_and_ramp, "adaptive droops": adaptive_droops,
-             "writes and a lost reference": writes_and_a_lost_reference}
+             "writes and a lost reference": writes_and_a_lost_reference,
+             "gain-control decisions": gain_control_decisions}
 
 
 # TRACKING PATH AGAINST THE GENERAL PATH
@@ -102,8 +112,14 @@ def relocks_after_loss(model):
     return lost.max() == 1 and model.controller.settings["fcw"] == 17 * 16 + 3
 
 
+def scale_moves(model):
+    scales = model.scales[2000:]
+    return sum(a != b for a, b in zip(scales, scales[1:])) >= 10
+
+
 @pytest.mark.parametrize("name, reached", [("cold start and ramp", hops), ("adaptive droops", holds),
-                                           ("writes and a lost reference", relocks_after_loss)])
+                                           ("writes and a lost reference", relocks_after_loss),
+                                           ("gain-control decisions", scale_moves)])
 def test_tracking_path_matches_the_general_path_edge_for_edge(name, reached):
     differing, models = run_both(SCENARIOS[name])
     assert differing == []

@@ -34,13 +34,21 @@ REGISTERS = (
     ("kp_fast", 23, 32, None),
     ("ki_fast", 24, 32, None),
     ("ka", 25, 32, None),
-    ("lock_gain", 31, 5, 5),
+    ("probe_amplitude", 32, 16, 2097),
+    ("probe_period", 33, 8, 64),
+    ("lms_length", 34, 8, 16),
+    ("lms_step", 35, 4, 5),
+    ("lms_first_step", 36, 4, 2),
+    ("lms_target", 37, 12, 901),
+    ("lock_scale", 38, 16, 2048),
 )
 ADDRESS = {name: address for name, address, _, _ in REGISTERS}
 ADDRESS.update(status=26, codes=27, integrator=28, phase=29, integrator_low=30)
 WIDTH = {name: width for name, _, width, _ in REGISTERS}
 LOOP_REGISTERS = [name for name, address, _, _ in REGISTERS if 19 <= address <= 25]
-SETTINGS = [name for name, _, _, _ in REGISTERS if name not in LOOP_REGISTERS]
+READ_ONLY = ["lock_scale"]
+SETTINGS = [name for name, _, _, _ in REGISTERS if name not in LOOP_REGISTERS + READ_ONLY]
+ADDRESS_BITS = 6
 
 E_LIMIT = 10160          # 127 UI in 1/80 UI
 LOCK_OFFSET = 4          # 0.05 UI
@@ -56,6 +64,13 @@ PRODUCT_STEPS = 20
 STALL_EDGES = 4
 MASK32, HALF32 = 2**32 - 1, 2**31
 MASK14, HALF14 = 2**14 - 1, 2**13
+
+# LOOP-GAIN CONTROL
+SCALE_BITS = 14                         # lock_scale is u2.14
+SCALE_MIN, SCALE_MAX = 256, 2**16 - 1
+PULSE_STEPS, PULSE_DONE = 40, 41
+PULSE_SHIFT = 21                        # 2A/K in u8.24 is amplitude * 5 * 2**21 / k
+CORRELATION_BITS = 48
 
 
 def wrap(value, bits):
@@ -81,6 +96,85 @@ def fine_lines(fine):
 
 def normalised(numerator, k):
     return wrap(numerator // k, 32) if k else 2**32 - 1
+
+
+# LOOP-GAIN CONTROL
+
+def gain_control_active(loop, s):
+    """Probe and LMS run in PLL-mode lock on the normal setting, with a probe and a decision to make."""
+    return bool(loop.state == PLL and loop.lock and not s["mode"] and s["probe_amplitude"]
+                and s["probe_period"] >> 1 and s["lms_length"])
+
+
+def probe_pulse(loop, s, active):
+    """The one-edge pulse of 2A/K in u8.32 fine code at each edge of the square wave; a high probe is ahead."""
+    if not active:
+        return 0
+    high = loop.probe_count < s["probe_period"] >> 1
+    if high == loop.probe_high:
+        return 0
+    return -(loop.probe_pulse << 8) if high else loop.probe_pulse << 8
+
+
+def gain_control(loop, target, s, active, fine_real, hopped):
+    """Registers of the probe, its correlation with the PI output, the LMS and the scaled gains.
+
+    Reads every old value from loop before it writes target, which may be loop itself.
+    """
+    scale = loop.lock_scale
+    kp_locked = min((loop.kp_normal * scale) >> SCALE_BITS, GAIN_MAX)
+    ki_locked = min((loop.ki_normal * scale) >> SCALE_BITS, GAIN_MAX)
+
+    # 2A/K from a restoring divider of its own, rerun every PULSE_DONE + 1 edges
+    step = loop.pulse_step
+    if step == 0:
+        target.pulse_numerator = (s["probe_amplitude"] * 5) << PULSE_SHIFT
+        target.pulse_divisor = loop.k
+        target.pulse_step = 1
+    elif step <= PULSE_STEPS:
+        target.pulse_step = step + 1
+    else:
+        divisor = loop.pulse_divisor
+        target.probe_pulse = min(loop.pulse_numerator // divisor, GAIN_MAX) if divisor else GAIN_MAX
+        target.pulse_step = 0
+    target.kp_locked, target.ki_locked = kp_locked, ki_locked
+
+    if not active:
+        target.probe_count = target.correlation = target.lms_periods = target.lms_moved = 0
+        target.lms_spoiled = 1
+        target.lms_shift = s["lms_first_step"]
+        return
+
+    # correlation of the probe's sign with the PI output, in u8.24 fine code
+    half = s["probe_period"] >> 1
+    count = loop.probe_count
+    high = count < half
+    correction = ((fine_real >> 8) + 2**39) % 2**40 - 2**39
+    correlation = loop.correlation + (correction if high else -correction)
+    spoiled = loop.lms_spoiled or hopped
+    periods = loop.lms_periods
+
+    # A window runs from a quarter period to the next, so a linear drift of the code cancels in it.
+    quarter = half >> 1
+    if count == (quarter - 1 if quarter else 2 * half - 1):
+        correlation -= (loop.probe_pulse * s["lms_target"]) >> 9
+        periods += 1
+        if periods >= s["lms_length"]:
+            if not spoiled:
+                # sign-sign LMS: the step shrinks by half at each reversal, down to lms_step
+                down = signed(correlation, CORRELATION_BITS) > 0
+                shift = loop.lms_shift
+                if loop.lms_moved and down != loop.lms_down and shift < s["lms_step"]:
+                    shift += 1
+                delta = scale >> shift
+                target.lock_scale = clamp(scale - delta if down else scale + delta, SCALE_MIN, SCALE_MAX)
+                target.lms_shift, target.lms_moved, target.lms_down = shift, 1, int(down)
+            correlation = periods = spoiled = 0
+    target.correlation = signed(correlation, CORRELATION_BITS)
+    target.lms_periods = periods
+    target.lms_spoiled = int(bool(spoiled))
+    target.probe_high = int(high)
+    target.probe_count = 0 if count >= 2 * half - 1 else count + 1
 
 
 _READINGS = {}
@@ -158,6 +252,9 @@ class Controller:
             lock=0, loss_of_lock=0, cal_fail=0, lock_run=0, loss_run=0, adaptive_run=0,
             df_history=[0] * 16, slip8=0, slip8_before=0, holding=0, saved_valid=0,
             hold_timer=0, hold_base=0, integ_saved=0, e_average=0, lost_seen=0,
+            probe_count=0, probe_high=0, probe_pulse=0, pulse_step=0, pulse_numerator=0, pulse_divisor=0,
+            correlation=0, lms_periods=0, lms_spoiled=1, lms_shift=0, lms_moved=0, lms_down=0,
+            kp_locked=0, ki_locked=0, lock_scale=values["lock_scale"],
             **{name: values[name] for name in LOOP_REGISTERS})
 
     def _watchdog_reset(self):
@@ -183,7 +280,7 @@ class Controller:
         loop = self.loop
         if name in self.settings:
             return self.settings[name]
-        if name in LOOP_REGISTERS:
+        if name in LOOP_REGISTERS or name in READ_ONLY:
             return getattr(loop, name)
         if name == "status":
             return loop.state << 4 | self.fcw_error << 3 | loop.cal_fail << 2 | self.loss_of_lock << 1 | self.lock
@@ -254,7 +351,8 @@ class Controller:
             fcw_error=self.fcw_error, state=loop.state, state_name=STATE_NAMES[loop.state],
             k=loop.k, h=loop.h, integrator=loop.integ, kp_normal=loop.kp_normal,
             ki_normal=loop.ki_normal, kp_fast=loop.kp_fast, ki_fast=loop.ki_fast, ka=loop.ka,
-            holding=loop.holding, fcw=self.settings["fcw"], mode=self.settings["mode"])
+            holding=loop.holding, fcw=self.settings["fcw"], mode=self.settings["mode"],
+            lock_scale=loop.lock_scale, probe_pulse=loop.probe_pulse, correlation=loop.correlation)
 
     def _edge(self, word):
         settings = self.settings
@@ -352,24 +450,29 @@ class Controller:
         pi_active = state in (ACQUIRE, PLL)
         adaptive_active = state == ADAPTIVE
         entering = state == PLL and loop.lock and adaptive and not released and not search_again
-        # Lock sits on a quantiser boundary, where the detector's gain is several times its linear one,
-        # so the normal setting runs on gains scaled by lock_gain/16 while lock is asserted in PLL mode
-        # and e is within a level of the boundary. Larger errors, from a band hop or a new fraction, keep the
-        # normal gains, and so does the edge that enters adaptive mode, because the P average it folds
-        # into I was formed on them.
-        locked_gains = state == PLL and loop.lock and not gain_select and not entering and abs(e_sat) < LEVEL
-        scale = s["lock_gain"] if locked_gains else 16
-        kp = loop.kp_fast if gain_select else min((loop.kp_normal * scale) >> 4, GAIN_MAX)
-        ki = loop.ki_fast if gain_select else min((loop.ki_normal * scale) >> 4, GAIN_MAX)
+        kp = loop.kp_fast if gain_select else loop.kp_normal
+        ki = loop.ki_fast if gain_select else loop.ki_normal
+        # In PLL-mode lock on the normal setting the two quantiser levels around the lock point take the
+        # in-lock scale, and an error beyond them loses 0.05 UI (1 - scale), so a real error sees the
+        # design gain. The edge that enters adaptive mode keeps the normal gains, because the P average
+        # it folds into I was formed on them.
+        scaled = state == PLL and loop.lock and not gain_select and not entering
+        kp_near = loop.kp_locked if scaled else kp
+        ki_near = loop.ki_locked if scaled else ki
+        e_near = clamp(e_sat, -LOCK_OFFSET, LOCK_OFFSET)
         # The edge that enters adaptive mode moves half of P's 16-cycle average into I and drops P. In the
         # tail of a critically damped loop the other half is the frequency that returns the phase error.
-        p_operand = loop.e_average >> 1 if entering else e_sat << 4
-        p_term = (kp * p_operand) << 4 if pi_active else 0
+        if not pi_active:
+            p_term = 0
+        elif entering:
+            p_term = (kp * (loop.e_average >> 1)) << 4
+        else:
+            p_term = (kp_near * e_near + kp * (e_sat - e_near)) << 8
         p_fold = p_term if entering else 0
         p_out = 0 if entering else p_term
         e_average_new = loop.e_average + (((e_sat << 4) - loop.e_average) >> 4)
         if pi_active:
-            i_term = (ki * e_sat) << 8
+            i_term = (ki_near * e_near + ki * (e_sat - e_near)) << 8
         elif adaptive_active and not loop.holding and not hold_start:
             i_term = loop.ka * slip8_new
         else:
@@ -382,9 +485,13 @@ class Controller:
         integ_filtered = loop.integ_saved if restore else integ_new
         fine_real = integ_filtered - p_out
 
+        # probe of the loop-gain control
+        control = gain_control_active(loop, s)
+        fine_probed = fine_real + probe_pulse(loop, s, control)
+
         # sigma-delta on the least bit
-        sd_sum = loop.sd_acc + ((fine_real >> 16) & 0xFFFF)
-        fine_sum = (fine_real >> 32) + (sd_sum >> 16)
+        sd_sum = loop.sd_acc + ((fine_probed >> 16) & 0xFFFF)
+        fine_sum = (fine_probed >> 32) + (sd_sum >> 16)
         saturated = fine_sum < 0 or fine_sum > 255
         fine_loop = 0 if fine_sum < 0 else 255 if fine_sum > 255 else fine_sum
 
@@ -498,6 +605,7 @@ class Controller:
                 new.integ_saved = saved_tracked
         if pi_active:
             new.e_average = e_average_new
+        gain_control(loop, new, s, control, fine_real, band_next != loop.band)
 
         # sequence
         if state == INIT:
@@ -690,21 +798,25 @@ class Controller:
         lock = loop.lock
         entering = state == PLL and lock and adaptive
         if gain_select:
-            kp, ki = loop.kp_fast, loop.ki_fast
+            kp = kp_near = loop.kp_fast
+            ki = ki_near = loop.ki_fast
         else:
-            scale = s["lock_gain"] if state == PLL and lock and not entering and -LEVEL < e_sat < LEVEL else 16
-            kp = min((loop.kp_normal * scale) >> 4, GAIN_MAX)
-            ki = min((loop.ki_normal * scale) >> 4, GAIN_MAX)
+            kp, ki = loop.kp_normal, loop.ki_normal
+            if state == PLL and lock and not entering:
+                kp_near, ki_near = loop.kp_locked, loop.ki_locked
+            else:
+                kp_near, ki_near = kp, ki
+        e_near = -LOCK_OFFSET if e_sat < -LOCK_OFFSET else LOCK_OFFSET if e_sat > LOCK_OFFSET else e_sat
         integ, integ_saved = loop.integ, loop.integ_saved
         p_fold = p_out = 0
         if in_adaptive:
             i_term = 0 if holding or hold_start else loop.ka * slip8_new
         else:
-            i_term = (ki * e_sat) << 8
+            i_term = (ki_near * e_near + ki * (e_sat - e_near)) << 8
             if entering:
                 p_fold = (kp * (loop.e_average >> 1)) << 4
             else:
-                p_out = (kp * (e_sat << 4)) << 4
+                p_out = (kp_near * e_near + kp * (e_sat - e_near)) << 8
         integ_new = integ - i_term - p_fold
         integ_new = 0 if integ_new < 0 else I_MAX if integ_new > I_MAX else integ_new
         band, fine = loop.band, loop.fine
@@ -713,9 +825,13 @@ class Controller:
         integ_filtered = integ_saved if fell_back or recovered else integ_new
         fine_real = integ_filtered - p_out
 
+        # probe of the loop-gain control
+        control = gain_control_active(loop, s)
+        fine_probed = fine_real + probe_pulse(loop, s, control) if control else fine_real
+
         # sigma-delta on the least bit
-        sd_sum = loop.sd_acc + ((fine_real >> 16) & 0xFFFF)
-        fine_sum = (fine_real >> 32) + (sd_sum >> 16)
+        sd_sum = loop.sd_acc + ((fine_probed >> 16) & 0xFFFF)
+        fine_sum = (fine_probed >> 32) + (sd_sum >> 16)
         saturated = fine_sum < 0 or fine_sum > 255
         fine_loop = 0 if fine_sum < 0 else 255 if fine_sum > 255 else fine_sum
 
@@ -756,6 +872,7 @@ class Controller:
             loop.integ_saved = clamp(integ_saved + shift, 0, I_MAX)
         if not in_adaptive:
             loop.e_average += ((e_sat << 4) - loop.e_average) >> 4
+        gain_control(loop, loop, s, control, fine_real, band_next != band)
 
         # sequence, lock and loss of lock
         lock_run = loop.lock_run
