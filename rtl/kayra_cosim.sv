@@ -122,8 +122,8 @@ module kayra_cosim (
     .K(K), .H(H), .KP_NORMAL(KP_NORMAL), .KI_NORMAL(KI_NORMAL), .KP_FAST(KP_FAST), .KI_FAST(KI_FAST)
   ) logic_core (
     .ckr(ckr), .rst_n(rst_n), .o(o), .wdclk(wdclk),
-    .write_toggle(write_toggle), .write_address(5'd0), .write_data(32'(FCW_STEP)),
-    .read_address(5'd0), .read_data(read_data),
+    .write_toggle(write_toggle), .write_address(6'd0), .write_data(32'(FCW_STEP)),
+    .read_address(6'd0), .read_data(read_data),
     .b(b), .f(f), .lock(lock), .loss_of_lock(loss_of_lock), .cal_fail(cal_fail), .fcw_error(fcw_error)
   );
 

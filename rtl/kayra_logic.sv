@@ -20,7 +20,13 @@ module kayra_logic #(
   parameter logic [4:0]  PRESET_BAND = 5'd16,
   parameter logic [7:0]  PRESET_FINE = 8'd128,
   parameter logic [11:0] PRESET_PHASE = 12'd0,
-  parameter logic [4:0]  LOCK_GAIN = 5'd5,
+  parameter logic [15:0] PROBE_AMPLITUDE = 16'd2097,
+  parameter logic [7:0]  PROBE_PERIOD = 8'd64,
+  parameter logic [7:0]  LMS_LENGTH = 8'd16,
+  parameter logic [3:0]  LMS_STEP = 4'd5,
+  parameter logic [3:0]  LMS_FIRST_STEP = 4'd2,
+  parameter logic [11:0] LMS_TARGET = 12'd901,
+  parameter logic [15:0] LOCK_SCALE = 16'd2048,
   parameter logic [15:0] K = 16'd2425,
   parameter logic [11:0] H = 12'd2400,
   parameter logic [31:0] KP_NORMAL = 32'((48'(ALPHA_NORMAL) << 16) / 48'(K)),
@@ -34,9 +40,9 @@ module kayra_logic #(
   input  logic [10:0] o,
   input  logic        wdclk,
   input  logic        write_toggle,
-  input  logic [4:0]  write_address,
+  input  logic [5:0]  write_address,
   input  logic [31:0] write_data,
-  input  logic [4:0]  read_address,
+  input  logic [5:0]  read_address,
   output logic [31:0] read_data,
   output logic [4:0]  b,
   output logic [11:0] f,
@@ -61,7 +67,10 @@ module kayra_logic #(
   logic [11:0] loss_threshold, hold_cycles, adaptive_loss_cycles, preset_phase;
   logic [3:0]  loss_count;
   logic [4:0]  preset_band;
-  logic [4:0]  lock_gain;
+  logic [15:0] probe_amplitude, lock_scale;
+  logic [7:0]  probe_period, lms_length;
+  logic [3:0]  lms_step, lms_first_step;
+  logic [11:0] lms_target;
   logic        write_now, restart, clear_status;
   logic [4:0]  band_next, band;
   logic [7:0]  fine_next, fine;
@@ -97,7 +106,8 @@ module kayra_logic #(
     .LOSS_COUNT(LOSS_COUNT), .HOLD_RATIO(HOLD_RATIO), .HOLD_CYCLES(HOLD_CYCLES),
     .ADAPTIVE_LOSS_RATIO(ADAPTIVE_LOSS_RATIO), .ADAPTIVE_LOSS_CYCLES(ADAPTIVE_LOSS_CYCLES),
     .PRESET_BAND(PRESET_BAND), .PRESET_FINE(PRESET_FINE), .PRESET_PHASE(PRESET_PHASE),
-    .LOCK_GAIN(LOCK_GAIN)
+    .PROBE_AMPLITUDE(PROBE_AMPLITUDE), .PROBE_PERIOD(PROBE_PERIOD), .LMS_LENGTH(LMS_LENGTH),
+    .LMS_STEP(LMS_STEP), .LMS_FIRST_STEP(LMS_FIRST_STEP), .LMS_TARGET(LMS_TARGET)
   ) registers (
     .ckr(ckr), .rst_n(core_rst_n),
     .write_toggle(write_toggle), .write_address(write_address), .write_data(write_data),
@@ -108,10 +118,12 @@ module kayra_logic #(
     .loss_threshold(loss_threshold), .loss_count(loss_count), .hold_ratio(hold_ratio),
     .hold_cycles(hold_cycles), .adaptive_loss_ratio(adaptive_loss_ratio),
     .adaptive_loss_cycles(adaptive_loss_cycles), .preset_band(preset_band), .preset_fine(preset_fine),
-    .preset_phase(preset_phase), .lock_gain(lock_gain), .fcw_error(fcw_error),
+    .preset_phase(preset_phase), .probe_amplitude(probe_amplitude), .probe_period(probe_period),
+    .lms_length(lms_length), .lms_step(lms_step), .lms_first_step(lms_first_step), .lms_target(lms_target),
+    .fcw_error(fcw_error),
     .write_now(write_now), .restart(restart), .clear_status(clear_status),
     .k(k), .h(h), .kp_normal(kp_normal), .ki_normal(ki_normal), .kp_fast(kp_fast), .ki_fast(ki_fast),
-    .ka(ka), .integ(integ), .state(state), .band(band), .fine(fine),
+    .ka(ka), .lock_scale(lock_scale), .integ(integ), .state(state), .band(band), .fine(fine),
     .e80(e80), .F(F), .m(m), .c_ref(c_ref),
     .lock(lock), .loss_of_lock(loss_of_lock), .cal_fail(cal_fail)
   );
@@ -119,7 +131,7 @@ module kayra_logic #(
   // LOOP
   kayra_loop #(
     .M0(M0), .K_RESET(K), .H_RESET(H), .KP_NORMAL_RESET(KP_NORMAL), .KI_NORMAL_RESET(KI_NORMAL),
-    .KP_FAST_RESET(KP_FAST), .KI_FAST_RESET(KI_FAST), .KA_RESET(KA),
+    .KP_FAST_RESET(KP_FAST), .KI_FAST_RESET(KI_FAST), .KA_RESET(KA), .LOCK_SCALE_RESET(LOCK_SCALE),
     .START_BAND(START_BAND), .START_FINE(START_FINE)
   ) loop (
     .ckr(ckr), .rst_n(core_rst_n), .o(o),
@@ -129,14 +141,15 @@ module kayra_logic #(
     .loss_threshold(loss_threshold), .loss_count(loss_count), .hold_ratio(hold_ratio),
     .hold_cycles(hold_cycles), .adaptive_loss_ratio(adaptive_loss_ratio),
     .adaptive_loss_cycles(adaptive_loss_cycles), .preset_phase(preset_phase),
-    .lock_gain(lock_gain),
+    .probe_amplitude(probe_amplitude), .probe_period(probe_period), .lms_length(lms_length),
+    .lms_step(lms_step), .lms_first_step(lms_first_step), .lms_target(lms_target),
     .write_now(write_now), .write_address(write_address), .write_data(write_data),
     .restart(restart), .clear_status(clear_status), .ref_lost_sync(lost_sync[1]),
     .band_next(band_next), .fine_next(fine_next), .band(band), .fine(fine), .state(state),
     .e80(e80), .F(F), .m(m), .c_ref(c_ref), .preset_band(preset_band), .preset_fine(preset_fine),
     .lock(loop_lock), .loss_of_lock(loop_loss), .cal_fail(cal_fail),
     .k(k), .h(h), .kp_normal(kp_normal), .ki_normal(ki_normal), .kp_fast(kp_fast), .ki_fast(ki_fast),
-    .ka(ka), .integ(integ)
+    .ka(ka), .lock_scale(lock_scale), .integ(integ)
   );
 
   // BANK LINES

@@ -8,6 +8,7 @@ module kayra_loop #(
   parameter logic [31:0] KP_FAST_RESET = 32'd0,
   parameter logic [31:0] KI_FAST_RESET = 32'd0,
   parameter logic [31:0] KA_RESET = 32'd0,
+  parameter logic [15:0] LOCK_SCALE_RESET = 16'd2048,
   parameter logic [4:0]  START_BAND = 5'd16,
   parameter logic [7:0]  START_FINE = 8'd128
 ) (
@@ -36,11 +37,16 @@ module kayra_loop #(
   input  logic [11:0] preset_phase,         // signed whole UI and tenths
   input  logic [4:0]  preset_band,
   input  logic [7:0]  preset_fine,
-  input  logic [4:0]  lock_gain,            // u1.4, sixteenths
+  input  logic [15:0] probe_amplitude,      // u0.20 UI
+  input  logic [7:0]  probe_period,
+  input  logic [7:0]  lms_length,
+  input  logic [3:0]  lms_step,
+  input  logic [3:0]  lms_first_step,
+  input  logic [11:0] lms_target,           // u2.10
 
   // register writes and events
   input  logic        write_now,
-  input  logic [4:0]  write_address,
+  input  logic [5:0]  write_address,
   input  logic [31:0] write_data,
   input  logic        restart,
   input  logic        clear_status,
@@ -65,6 +71,7 @@ module kayra_loop #(
   output logic [31:0] kp_fast,
   output logic [31:0] ki_fast,
   output logic [31:0] ka,                   // u0.32 fine LSB per 1/80 UI of 8-cycle slip
+  output logic [15:0] lock_scale,           // u2.14
   output logic [39:0] integ                 // u8.32 fine code
 );
 
@@ -78,17 +85,16 @@ module kayra_loop #(
   localparam logic [3:0] S_ADAPTIVE = 4'd7;
   localparam logic [3:0] S_FAIL = 4'd8;
 
-  localparam logic [4:0] A_K = 5'd19;
-  localparam logic [4:0] A_H = 5'd20;
-  localparam logic [4:0] A_KP_NORMAL = 5'd21;
-  localparam logic [4:0] A_KI_NORMAL = 5'd22;
-  localparam logic [4:0] A_KP_FAST = 5'd23;
-  localparam logic [4:0] A_KI_FAST = 5'd24;
-  localparam logic [4:0] A_KA = 5'd25;
+  localparam logic [5:0] A_K = 6'd19;
+  localparam logic [5:0] A_H = 6'd20;
+  localparam logic [5:0] A_KP_NORMAL = 6'd21;
+  localparam logic [5:0] A_KI_NORMAL = 6'd22;
+  localparam logic [5:0] A_KP_FAST = 6'd23;
+  localparam logic [5:0] A_KI_FAST = 6'd24;
+  localparam logic [5:0] A_KA = 6'd25;
 
   localparam logic signed [31:0] E_LIMIT = 32'sd10160;   // 127 UI
   localparam logic signed [31:0] LOCK_OFFSET = 32'sd4;   // 0.05 UI
-  localparam logic signed [15:0] LEVEL = 16'sd8;         // 0.1 UI, one quantiser level
   localparam logic [39:0] I_MAX = 40'hFF_FFFF_FFFF;
   localparam logic signed [31:0] DF_LIMIT = 32'sd511;
   localparam logic [7:0] HOP_LOW = 8'd16;
@@ -224,41 +230,82 @@ module kayra_loop #(
   assign released     = lost_seen && !ref_lost_sync;
   assign search_again = restart || (released && (state == S_SEARCH || state == S_MEASURE));
 
+  // LOOP-GAIN CONTROL
+  // A square wave of +-A is added to the ring's phase ahead of the quantiser as a one-edge pulse of
+  // 2A/K at each of its edges, and its sign is correlated with the PI output. A sign-sign LMS moves
+  // lock_scale until the correlation, normalised to 4A a period, meets lms_target.
+  localparam logic [15:0] SCALE_MIN = 16'd256;
+  localparam logic [5:0]  PULSE_STEPS = 6'd40;
+
+  logic [7:0]         probe_count;
+  logic               probe_high;
+  logic [31:0]        probe_pulse;          // 2A/K, u8.24 fine LSB
+  logic [5:0]         pulse_step;
+  logic [39:0]        pulse_quotient;
+  logic [15:0]        pulse_remainder, pulse_divisor;
+  logic signed [47:0] correlation;          // u8.24 fine LSB
+  logic [7:0]         lms_periods;
+  logic               lms_spoiled, lms_moved, lms_down;
+  logic [3:0]         lms_shift;
+  logic [31:0]        kp_locked, ki_locked;
+
+  logic               control, probe_next_high, period_end, deciding, spoiled_now, down_now, reversal;
+  logic [6:0]         probe_half;
+  logic [5:0]         probe_quarter;
+  logic signed [63:0] probe_term;
+  logic signed [39:0] correction;
+  logic signed [47:0] correlation_sum, correlation_end;
+  logic [43:0]        threshold;
+  logic [8:0]         periods_next;
+  logic [3:0]         shift_next;
+  logic [16:0]        scale_moved;
+  logic [16:0]        pulse_shifted;
+  logic [33:0]        kp_product, ki_product;
+
+  assign control         = state == S_PLL && lock && !adaptive && !gain_select && probe_amplitude != 16'd0
+                           && probe_half != 7'd0 && lms_length != 8'd0;
+  assign probe_half      = probe_period[7:1];
+  assign probe_quarter   = probe_half[6:1];
+  assign probe_next_high = probe_count < 8'(probe_half);
+  assign probe_term      = !control || probe_next_high == probe_high ? 64'sd0
+                         : probe_next_high ? -($signed({32'b0, probe_pulse}) <<< 8) : $signed({32'b0, probe_pulse}) <<< 8;
+
   // LOOP FILTER
   // A positive error must raise the frequency, which is a lower fine code.
-  logic               pi_active, adaptive_active, entering, locked_gains;
-  logic [31:0]        kp, ki;
-  logic signed [63:0] p_term, p_fold, p_out, i_term, integ_sum, fine_real;
+  logic               pi_active, adaptive_active, entering, scaled;
+  logic [31:0]        kp, ki, kp_near, ki_near;
+  logic signed [63:0] p_term, p_fold, p_out, i_term, integ_sum, fine_real, fine_probed;
   logic [39:0]        integ_new;
   logic [39:0]        integ_filtered;
   logic signed [19:0] p_operand, e_average_new;
   logic signed [20:0] e_average_step;
+  logic signed [15:0] e_near, e_far;
+  logic signed [36:0] p_near, i_near;
 
   assign pi_active       = state == S_ACQUIRE || state == S_PLL;
   assign adaptive_active = state == S_ADAPTIVE;
   assign entering        = state == S_PLL && lock && adaptive && !released && !search_again;
 
-  // Lock sits on a quantiser boundary, where the detector's gain is several times its linear one, so
-  // the normal setting runs on gains scaled by lock_gain/16 while lock is asserted in PLL mode and e is
-  // within a level of the boundary. Larger errors, from a band hop or a new fraction, keep the normal
-  // gains, and so does the edge that enters adaptive mode, because the P average it folds into I was
-  // formed on them.
-  logic [36:0] kp_scaled, ki_scaled;
-  logic [31:0] kp_locked, ki_locked;
-
-  assign locked_gains = state == S_PLL && lock && !gain_select && !entering
-                        && e_sat > -LEVEL && e_sat < LEVEL;
-  assign kp_scaled    = (37'(kp_normal) * 37'(lock_gain)) >> 4;
-  assign ki_scaled    = (37'(ki_normal) * 37'(lock_gain)) >> 4;
-  assign kp_locked    = |kp_scaled[36:32] ? 32'hFFFF_FFFF : kp_scaled[31:0];
-  assign ki_locked    = |ki_scaled[36:32] ? 32'hFFFF_FFFF : ki_scaled[31:0];
-  assign kp           = gain_select ? kp_fast : locked_gains ? kp_locked : kp_normal;
-  assign ki           = gain_select ? ki_fast : locked_gains ? ki_locked : ki_normal;
+  // In PLL-mode lock on the normal setting the two quantiser levels around the lock point take the
+  // in-lock scale, and an error beyond them loses 0.05 UI (1 - scale), so a real error sees the design
+  // gain. The edge that enters adaptive mode keeps the normal gains, because the P average it folds
+  // into I was formed on them.
+  assign scaled  = state == S_PLL && lock && !gain_select && !entering;
+  assign kp      = gain_select ? kp_fast : kp_normal;
+  assign ki      = gain_select ? ki_fast : ki_normal;
+  assign kp_near = scaled ? kp_locked : kp;
+  assign ki_near = scaled ? ki_locked : ki;
+  assign e_near  = e_sat < -16'(LOCK_OFFSET) ? -16'(LOCK_OFFSET) : e_sat > 16'(LOCK_OFFSET) ? 16'(LOCK_OFFSET) : e_sat;
+  assign e_far   = e_sat - e_near;
+  assign p_near  = $signed({1'b0, kp_near}) * 37'(e_near);
+  assign i_near  = $signed({1'b0, ki_near}) * 37'(e_near);
 
   // The edge that enters adaptive mode moves half of P's 16-cycle average into I and drops P. In the
   // tail of a critically damped loop the other half is the frequency that returns the phase error.
-  assign p_operand      = entering ? e_average >>> 1 : $signed({e_sat, 4'b0});
-  assign p_term         = pi_active ? ($signed({32'b0, kp}) * 64'(p_operand)) <<< 4 : 64'sd0;
+  assign p_operand      = entering ? e_average >>> 1 : $signed({e_far, 4'b0});
+  assign p_term         = !pi_active ? 64'sd0
+                        : entering ? ($signed({32'b0, kp}) * 64'(p_operand)) <<< 4
+                        : (($signed({32'b0, kp}) * 64'(p_operand)) <<< 4) + (64'(p_near) <<< 8);
   assign p_fold         = entering ? p_term : 64'sd0;
   assign p_out          = entering ? 64'sd0 : p_term;
   assign e_average_step = (21'($signed({e_sat, 4'b0})) - 21'(e_average)) >>> 4;
@@ -270,9 +317,9 @@ module kayra_loop #(
   logic signed [48:0] i_product;
 
   assign i_gain    = pi_active ? ki : ka;
-  assign i_operand = pi_active ? e_sat : 16'(slip8_new);
+  assign i_operand = pi_active ? e_far : 16'(slip8_new);
   assign i_product = 49'($signed({1'b0, i_gain})) * 49'(i_operand);
-  assign i_term    = pi_active ? 64'(i_product) <<< 8
+  assign i_term    = pi_active ? (64'(i_product) + 64'(i_near)) <<< 8
                    : (adaptive_active && !holding && !hold_start) ? 64'(i_product) : 64'sd0;
   assign integ_sum = $signed({24'b0, integ}) - i_term - p_fold;
 
@@ -295,6 +342,7 @@ module kayra_loop #(
 
   assign integ_filtered = restore ? integ_saved : integ_new;
   assign fine_real      = $signed({24'b0, integ_filtered}) - p_out;
+  assign fine_probed    = fine_real + probe_term;
 
   // SIGMA-DELTA ON THE LEAST BIT
   logic [16:0]        sd_sum;
@@ -302,8 +350,8 @@ module kayra_loop #(
   logic [7:0]         fine_loop;
   logic               saturated;
 
-  assign sd_sum    = {1'b0, sd_acc} + {1'b0, fine_real[31:16]};
-  assign fine_sum  = 32'(fine_real >>> 32) + 32'(sd_sum[16]);
+  assign sd_sum    = {1'b0, sd_acc} + {1'b0, fine_probed[31:16]};
+  assign fine_sum  = 32'(fine_probed >>> 32) + 32'(sd_sum[16]);
   assign saturated = fine_sum < 0 || fine_sum > 32'sd255;
   assign fine_loop = fine_sum < 0 ? 8'd0 : fine_sum > 32'sd255 ? 8'd255 : fine_sum[7:0];
 
@@ -333,6 +381,91 @@ module kayra_loop #(
                                      : down ? $signed({2'b0, 40'(step)}) <<< 28 : 42'sd0);
     return moved < 0 ? 40'd0 : moved > $signed({2'b0, I_MAX}) ? I_MAX : moved[39:0];
   endfunction
+
+  // LOOP-GAIN DECISIONS
+  // A window runs from a quarter period to the next, so a linear drift of the code cancels in it.
+  assign correction      = fine_real[47:8];
+  assign correlation_sum = correlation + (probe_next_high ? 48'(correction) : -48'(correction));
+  assign threshold       = 44'(probe_pulse) * 44'(lms_target);
+  assign correlation_end = correlation_sum - 48'(threshold >> 9);
+  assign period_end      = probe_count == (probe_quarter != 6'd0 ? 8'(probe_quarter) - 8'd1 : probe_period - 8'd1);
+  assign periods_next    = 9'(lms_periods) + 9'd1;
+  assign deciding        = period_end && periods_next >= 9'(lms_length);
+  assign spoiled_now     = lms_spoiled || band_next != band;
+
+  // The step starts at lms_first_step after lock and halves at each reversal, down to lms_step.
+  assign down_now    = correlation_end > 0;
+  assign reversal    = lms_moved && down_now != lms_down && lms_shift < lms_step;
+  assign shift_next  = reversal ? lms_shift + 4'd1 : lms_shift;
+  assign scale_moved = down_now ? 17'(lock_scale) - 17'(lock_scale >> shift_next)
+                                : 17'(lock_scale) + 17'(lock_scale >> shift_next);
+
+  assign kp_product    = 34'((48'(kp_normal) * 48'(lock_scale)) >> 14);
+  assign ki_product    = 34'((48'(ki_normal) * 48'(lock_scale)) >> 14);
+  assign pulse_shifted = {pulse_remainder, pulse_quotient[39]};
+
+  always_ff @(posedge ckr or negedge rst_n) begin
+    if (!rst_n) begin
+      probe_count     <= '0;
+      probe_high      <= 1'b0;
+      probe_pulse     <= '0;
+      pulse_step      <= '0;
+      pulse_quotient  <= '0;
+      pulse_remainder <= '0;
+      pulse_divisor   <= '0;
+      correlation     <= '0;
+      lms_periods     <= '0;
+      lms_spoiled     <= 1'b1;
+      lms_shift       <= '0;
+      lms_moved       <= 1'b0;
+      lms_down        <= 1'b0;
+      lock_scale      <= LOCK_SCALE_RESET;
+      kp_locked       <= '0;
+      ki_locked       <= '0;
+    end else begin
+      // scaled gains, registered to keep the multiplier off the loop path
+      kp_locked <= |kp_product[33:32] ? 32'hFFFF_FFFF : kp_product[31:0];
+      ki_locked <= |ki_product[33:32] ? 32'hFFFF_FFFF : ki_product[31:0];
+
+      // 2A/K = A 5 2^21 / k in u8.24, from a restoring divider of its own that reruns every 42 edges
+      if (pulse_step == 6'd0) begin
+        pulse_quotient  <= 40'(probe_amplitude) * 40'd5 << 21;
+        pulse_remainder <= '0;
+        pulse_divisor   <= k;
+        pulse_step      <= 6'd1;
+      end else if (pulse_step <= PULSE_STEPS) begin
+        pulse_quotient  <= {pulse_quotient[38:0], pulse_shifted >= {1'b0, pulse_divisor}};
+        pulse_remainder <= pulse_shifted >= {1'b0, pulse_divisor} ? 16'(pulse_shifted - {1'b0, pulse_divisor})
+                                                                 : pulse_shifted[15:0];
+        pulse_step      <= pulse_step + 6'd1;
+      end else begin
+        probe_pulse <= |pulse_quotient[39:32] ? 32'hFFFF_FFFF : pulse_quotient[31:0];
+        pulse_step  <= '0;
+      end
+
+      // probe, correlation and LMS
+      if (!control) begin
+        probe_count <= '0;
+        correlation <= '0;
+        lms_periods <= '0;
+        lms_moved   <= 1'b0;
+        lms_spoiled <= 1'b1;
+        lms_shift   <= lms_first_step;
+      end else begin
+        probe_high  <= probe_next_high;
+        probe_count <= probe_count >= probe_period - 8'd1 ? 8'd0 : probe_count + 8'd1;
+        correlation <= deciding ? 48'sd0 : period_end ? correlation_end : correlation_sum;
+        lms_periods <= deciding ? 8'd0 : period_end ? periods_next[7:0] : lms_periods;
+        lms_spoiled <= deciding ? 1'b0 : spoiled_now;
+        if (deciding && !spoiled_now) begin
+          lock_scale <= scale_moved < 17'(SCALE_MIN) ? SCALE_MIN : scale_moved > 17'hFFFF ? 16'hFFFF : scale_moved[15:0];
+          lms_shift  <= shift_next;
+          lms_moved  <= 1'b1;
+          lms_down   <= down_now;
+        end
+      end
+    end
+  end
 
   // WINDOW MEASUREMENTS
   logic [31:0] window_advance;

@@ -19,16 +19,21 @@ module kayra_registers #(
   parameter logic [4:0]  PRESET_BAND = 5'd16,
   parameter logic [7:0]  PRESET_FINE = 8'd128,
   parameter logic [11:0] PRESET_PHASE = 12'd0,
-  parameter logic [4:0]  LOCK_GAIN = 5'd5
+  parameter logic [15:0] PROBE_AMPLITUDE = 16'd2097,
+  parameter logic [7:0]  PROBE_PERIOD = 8'd64,
+  parameter logic [7:0]  LMS_LENGTH = 8'd16,
+  parameter logic [3:0]  LMS_STEP = 4'd5,
+  parameter logic [3:0]  LMS_FIRST_STEP = 4'd2,
+  parameter logic [11:0] LMS_TARGET = 12'd901
 ) (
   input  logic        ckr,
   input  logic        rst_n,
 
   // register interface
   input  logic        write_toggle,
-  input  logic [4:0]  write_address,
+  input  logic [5:0]  write_address,
   input  logic [31:0] write_data,
-  input  logic [4:0]  read_address,
+  input  logic [5:0]  read_address,
   output logic [31:0] read_data,
 
   // settings
@@ -51,7 +56,12 @@ module kayra_registers #(
   output logic [4:0]  preset_band,
   output logic [7:0]  preset_fine,
   output logic [11:0] preset_phase,
-  output logic [4:0]  lock_gain,
+  output logic [15:0] probe_amplitude,      // u0.20 UI
+  output logic [7:0]  probe_period,
+  output logic [7:0]  lms_length,
+  output logic [3:0]  lms_step,
+  output logic [3:0]  lms_first_step,
+  output logic [11:0] lms_target,           // u2.10
   output logic        fcw_error,
 
   // strobes to the loop
@@ -67,6 +77,7 @@ module kayra_registers #(
   input  logic [31:0] kp_fast,
   input  logic [31:0] ki_fast,
   input  logic [31:0] ka,
+  input  logic [15:0] lock_scale,
   input  logic [39:0] integ,
   input  logic [3:0]  state,
   input  logic signed [15:0] e80,
@@ -80,38 +91,44 @@ module kayra_registers #(
   input  logic        cal_fail
 );
 
-  localparam logic [4:0] A_FCW = 5'd0;
-  localparam logic [4:0] A_MODE = 5'd1;
-  localparam logic [4:0] A_START = 5'd2;
-  localparam logic [4:0] A_ALPHA_NORMAL = 5'd3;
-  localparam logic [4:0] A_RHO_NORMAL = 5'd4;
-  localparam logic [4:0] A_ALPHA_FAST = 5'd5;
-  localparam logic [4:0] A_RHO_FAST = 5'd6;
-  localparam logic [4:0] A_RHO_ADAPTIVE = 5'd7;
-  localparam logic [4:0] A_LOCK_THRESHOLD = 5'd8;
-  localparam logic [4:0] A_LOCK_COUNT = 5'd9;
-  localparam logic [4:0] A_LOSS_THRESHOLD = 5'd10;
-  localparam logic [4:0] A_LOSS_COUNT = 5'd11;
-  localparam logic [4:0] A_HOLD_RATIO = 5'd12;
-  localparam logic [4:0] A_HOLD_CYCLES = 5'd13;
-  localparam logic [4:0] A_ADAPTIVE_LOSS_RATIO = 5'd14;
-  localparam logic [4:0] A_ADAPTIVE_LOSS_CYCLES = 5'd15;
-  localparam logic [4:0] A_PRESET_BAND = 5'd16;
-  localparam logic [4:0] A_PRESET_FINE = 5'd17;
-  localparam logic [4:0] A_PRESET_PHASE = 5'd18;
-  localparam logic [4:0] A_K = 5'd19;
-  localparam logic [4:0] A_H = 5'd20;
-  localparam logic [4:0] A_KP_NORMAL = 5'd21;
-  localparam logic [4:0] A_KI_NORMAL = 5'd22;
-  localparam logic [4:0] A_KP_FAST = 5'd23;
-  localparam logic [4:0] A_KI_FAST = 5'd24;
-  localparam logic [4:0] A_KA = 5'd25;
-  localparam logic [4:0] A_STATUS = 5'd26;
-  localparam logic [4:0] A_CODES = 5'd27;
-  localparam logic [4:0] A_INTEGRATOR = 5'd28;
-  localparam logic [4:0] A_PHASE = 5'd29;
-  localparam logic [4:0] A_INTEGRATOR_LOW = 5'd30;
-  localparam logic [4:0] A_LOCK_GAIN = 5'd31;
+  localparam logic [5:0] A_FCW = 6'd0;
+  localparam logic [5:0] A_MODE = 6'd1;
+  localparam logic [5:0] A_START = 6'd2;
+  localparam logic [5:0] A_ALPHA_NORMAL = 6'd3;
+  localparam logic [5:0] A_RHO_NORMAL = 6'd4;
+  localparam logic [5:0] A_ALPHA_FAST = 6'd5;
+  localparam logic [5:0] A_RHO_FAST = 6'd6;
+  localparam logic [5:0] A_RHO_ADAPTIVE = 6'd7;
+  localparam logic [5:0] A_LOCK_THRESHOLD = 6'd8;
+  localparam logic [5:0] A_LOCK_COUNT = 6'd9;
+  localparam logic [5:0] A_LOSS_THRESHOLD = 6'd10;
+  localparam logic [5:0] A_LOSS_COUNT = 6'd11;
+  localparam logic [5:0] A_HOLD_RATIO = 6'd12;
+  localparam logic [5:0] A_HOLD_CYCLES = 6'd13;
+  localparam logic [5:0] A_ADAPTIVE_LOSS_RATIO = 6'd14;
+  localparam logic [5:0] A_ADAPTIVE_LOSS_CYCLES = 6'd15;
+  localparam logic [5:0] A_PRESET_BAND = 6'd16;
+  localparam logic [5:0] A_PRESET_FINE = 6'd17;
+  localparam logic [5:0] A_PRESET_PHASE = 6'd18;
+  localparam logic [5:0] A_K = 6'd19;
+  localparam logic [5:0] A_H = 6'd20;
+  localparam logic [5:0] A_KP_NORMAL = 6'd21;
+  localparam logic [5:0] A_KI_NORMAL = 6'd22;
+  localparam logic [5:0] A_KP_FAST = 6'd23;
+  localparam logic [5:0] A_KI_FAST = 6'd24;
+  localparam logic [5:0] A_KA = 6'd25;
+  localparam logic [5:0] A_STATUS = 6'd26;
+  localparam logic [5:0] A_CODES = 6'd27;
+  localparam logic [5:0] A_INTEGRATOR = 6'd28;
+  localparam logic [5:0] A_PHASE = 6'd29;
+  localparam logic [5:0] A_INTEGRATOR_LOW = 6'd30;
+  localparam logic [5:0] A_PROBE_AMPLITUDE = 6'd32;
+  localparam logic [5:0] A_PROBE_PERIOD = 6'd33;
+  localparam logic [5:0] A_LMS_LENGTH = 6'd34;
+  localparam logic [5:0] A_LMS_STEP = 6'd35;
+  localparam logic [5:0] A_LMS_FIRST_STEP = 6'd36;
+  localparam logic [5:0] A_LMS_TARGET = 6'd37;
+  localparam logic [5:0] A_LOCK_SCALE = 6'd38;
 
   // WRITE STROBE SYNCHRONISER
   // The interface toggles write_toggle once a write and holds address and data until it is taken.
@@ -161,7 +178,12 @@ module kayra_registers #(
       preset_band          <= PRESET_BAND;
       preset_fine          <= PRESET_FINE;
       preset_phase         <= PRESET_PHASE;
-      lock_gain            <= LOCK_GAIN;
+      probe_amplitude      <= PROBE_AMPLITUDE;
+      probe_period         <= PROBE_PERIOD;
+      lms_length           <= LMS_LENGTH;
+      lms_step             <= LMS_STEP;
+      lms_first_step       <= LMS_FIRST_STEP;
+      lms_target           <= LMS_TARGET;
       fcw_error            <= 1'b0;
     end else begin
       if (clear_status)
@@ -191,7 +213,12 @@ module kayra_registers #(
           A_PRESET_BAND:          preset_band <= write_data[4:0];
           A_PRESET_FINE:          preset_fine <= write_data[7:0];
           A_PRESET_PHASE:         preset_phase <= write_data[11:0];
-          A_LOCK_GAIN:      lock_gain <= write_data[4:0];
+          A_PROBE_AMPLITUDE:      probe_amplitude <= write_data[15:0];
+          A_PROBE_PERIOD:         probe_period <= write_data[7:0];
+          A_LMS_LENGTH:           lms_length <= write_data[7:0];
+          A_LMS_STEP:             lms_step <= write_data[3:0];
+          A_LMS_FIRST_STEP:       lms_first_step <= write_data[3:0];
+          A_LMS_TARGET:           lms_target <= write_data[11:0];
           default: ;
         endcase
     end
@@ -230,7 +257,13 @@ module kayra_registers #(
       A_CODES:                read_data = {19'b0, band, fine};
       A_INTEGRATOR:           read_data = integ[39:8];
       A_INTEGRATOR_LOW:       read_data = 32'(integ[7:0]);
-      A_LOCK_GAIN:      read_data = 32'(lock_gain);
+      A_PROBE_AMPLITUDE:      read_data = 32'(probe_amplitude);
+      A_PROBE_PERIOD:         read_data = 32'(probe_period);
+      A_LMS_LENGTH:           read_data = 32'(lms_length);
+      A_LMS_STEP:             read_data = 32'(lms_step);
+      A_LMS_FIRST_STEP:       read_data = 32'(lms_first_step);
+      A_LMS_TARGET:           read_data = 32'(lms_target);
+      A_LOCK_SCALE:           read_data = 32'(lock_scale);
       A_PHASE:                read_data = {4'b0, c_ref, m, F, e80};
       default:                read_data = '0;
     endcase

@@ -52,7 +52,6 @@ ADDRESS_BITS = 6
 
 E_LIMIT = 10160          # 127 UI in 1/80 UI
 LOCK_OFFSET = 4          # 0.05 UI
-LEVEL = 8                # 0.1 UI, one quantiser level
 GAIN_MAX = 2**32 - 1
 I_MAX = 2**40 - 1        # u8.32
 DF_LIMIT = 511
@@ -156,7 +155,7 @@ def gain_control(loop, target, s, active, fine_real, hopped):
 
     # A window runs from a quarter period to the next, so a linear drift of the code cancels in it.
     quarter = half >> 1
-    if count == (quarter - 1 if quarter else 2 * half - 1):
+    if count == (quarter - 1 if quarter else s["probe_period"] - 1):
         correlation -= (loop.probe_pulse * s["lms_target"]) >> 9
         periods += 1
         if periods >= s["lms_length"]:
@@ -174,7 +173,7 @@ def gain_control(loop, target, s, active, fine_real, hopped):
     target.lms_periods = periods
     target.lms_spoiled = int(bool(spoiled))
     target.probe_high = int(high)
-    target.probe_count = 0 if count >= 2 * half - 1 else count + 1
+    target.probe_count = 0 if count >= s["probe_period"] - 1 else count + 1
 
 
 _READINGS = {}

@@ -95,14 +95,15 @@ RTL_FIELDS = {
     "cal_fail": "cal_fail", "fcw_error": "fcw_error", "state": "state", "k": "k", "h": "h",
     "integrator": "integ", "kp_normal": "kp_normal", "ki_normal": "ki_normal", "kp_fast": "kp_fast",
     "ki_fast": "ki_fast", "ka": "ka", "holding": "loop.holding", "fcw": "fcw", "mode": "mode",
+    "lock_scale": "lock_scale", "probe_pulse": "loop.probe_pulse", "correlation": "loop.correlation",
 }
 DERIVED_FIELDS = {"state_name"}         # a name for the state, which is compared as a number
-SIGNED_FIELDS = {"e80"}
+SIGNED_FIELDS = {"e80", "correlation"}
 
 
 def register_addresses(path=ROOT / "rtl" / "kayra_registers.sv"):
     """Register names and addresses as the register block declares them."""
-    found = re.findall(r"localparam\s+logic\s*\[4:0\]\s*A_(\w+)\s*=\s*5'd(\d+)\s*;", path.read_text())
+    found = re.findall(r"localparam\s+logic\s*\[5:0\]\s*A_(\w+)\s*=\s*6'd(\d+)\s*;", path.read_text())
     if not found:
         raise ValueError(f"no register addresses in {path}")
     return {name.lower(): int(address) for name, address in found}

@@ -98,38 +98,38 @@ module tb_calibrate;
     check_lock_point("FCW 16", 300);
 
     // ILLEGAL FCW
-    rig.write_register(5'd0, 32'd144);
+    rig.write_register(6'd0, 32'd144);
     check("FCW 9 refused", rig.fcw_error, 1);
     check("FCW kept after FCW 9", rig.dut.registers.fcw, 256);
     check("state kept after FCW 9", rig.dut.loop.state, S_PLL);
     check("lock kept after FCW 9", rig.lock, 1);
-    rig.write_register(5'd0, 32'd336);
+    rig.write_register(6'd0, 32'd336);
     check("FCW 21 refused", rig.fcw_error, 1);
     check("state kept after FCW 21", rig.dut.loop.state, S_PLL);
-    rig.write_register(5'd26, 32'd0);
+    rig.write_register(6'd26, 32'd0);
     check("FCW error cleared", rig.fcw_error, 0);
 
     // FCW CHANGES
     // A new integer part reruns the search, K and H, the gains and the alignment.
-    rig.write_register(5'd0, 32'd320);
+    rig.write_register(6'd0, 32'd320);
     check("FCW 20 restarts the search", rig.dut.loop.state, S_SEARCH);
     check("lock dropped by FCW 20", rig.lock, 0);
     run_to_lock(4000);
     report("FCW 16 to 20");
     check_calibration("FCW 20", 20.0);
     check_lock_point("FCW 20", 200);
-    rig.write_register(5'd0, 32'd160);
+    rig.write_register(6'd0, 32'd160);
     run_to_lock(4000);
     report("FCW 20 to 10");
     check_calibration("FCW 10", 10.0);
     check_lock_point("FCW 10", 200);
 
     // A new fraction acts at once, with no restart.
-    rig.write_register(5'd0, 32'd161);
+    rig.write_register(6'd0, 32'd161);
     check("FCW 10.0625 keeps the state", rig.dut.loop.state, S_PLL);
     edges(300);
     check("FCW 10.0625 keeps lock", rig.lock, 1);
-    rig.write_register(5'd0, 32'd160);
+    rig.write_register(6'd0, 32'd160);
     edges(300);
     check("no loss of lock in fraction steps", rig.loss_of_lock, 0);
 
@@ -154,8 +154,8 @@ module tb_calibrate;
     check("phase error within 0.25 UI through the hops", worst < 20, 1);
 
     // ADAPTIVE MODE
-    rig.write_register(5'd26, 32'd0);
-    rig.write_register(5'd1, 32'd1);
+    rig.write_register(6'd26, 32'd0);
+    rig.write_register(6'd1, 32'd1);
     edges(2);
     check("adaptive mode entered from lock", rig.dut.loop.state, S_ADAPTIVE);
     edges(200);
@@ -201,20 +201,20 @@ module tb_calibrate;
     check("integrator restored when the supply recovers", rig.dut.loop.integ, saved);
 
     // An FCW write re-locks in PLL mode and returns to adaptive mode.
-    rig.write_register(5'd0, 32'd256);
+    rig.write_register(6'd0, 32'd256);
     run_to_lock(4000);
     report("FCW 10 to 16 in adaptive mode");
     check("locked after the write in adaptive mode", rig.lock, 1);
     edges(2);
     check("adaptive mode restored", rig.dut.loop.state, S_ADAPTIVE);
-    rig.write_register(5'd1, 32'd0);
+    rig.write_register(6'd1, 32'd0);
     edges(2);
     check("back to PLL mode", rig.dut.loop.state, S_PLL);
 
     // LOST REFERENCE
     edges(300);
     check("locked before REF stops", rig.lock, 1);
-    rig.write_register(5'd26, 32'd0);
+    rig.write_register(6'd26, 32'd0);
     ckr_run = 1'b0;
     #(40 * PERIOD);
     check("lock dropped with CKR stopped", rig.lock, 0);
@@ -230,13 +230,13 @@ module tb_calibrate;
     // CALIBRATION FAILURE
     // A ring that tops out at FCW 13.3 cannot reach FCW 20.
     rig.ring_t0 = 300.0;
-    rig.write_register(5'd0, 32'd320);
+    rig.write_register(6'd0, 32'd320);
     edges(2000);
     check("cal_fail for an unreachable FCW", rig.cal_fail, 1);
     check("state holds on failure", rig.dut.loop.state, S_FAIL);
     check("no lock on failure", rig.lock, 0);
     rig.ring_t0 = 150.0;
-    rig.write_register(5'd0, 32'd256);
+    rig.write_register(6'd0, 32'd256);
     run_to_lock(4000);
     check("cal_fail cleared by a new FCW", rig.cal_fail, 0);
     check_calibration("FCW 16 after a failure", 16.0);

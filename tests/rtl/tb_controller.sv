@@ -26,9 +26,9 @@ module tb_controller;
   logic [10:0] o = '0;
   logic        wdclk = 1'b0;
   logic        write_toggle = 1'b0;
-  logic [4:0]  write_address = '0;
+  logic [5:0]  write_address = '0;
   logic [31:0] write_data = '0;
-  logic [4:0]  read_address = 5'd26;
+  logic [5:0]  read_address = 6'd26;
   logic [31:0] read_data;
   logic [4:0]  b;
   logic [11:0] f;
@@ -83,7 +83,7 @@ module tb_controller;
         end
         WRITE: begin
           count = $fscanf(input_file, "%d %d", value, second);
-          write_address = 5'(value);
+          write_address = 6'(value);
           write_data = 32'(second);
           #10 write_toggle = ~write_toggle;
         end
@@ -97,11 +97,12 @@ module tb_controller;
           wdclk_edges(second);
           #100 ckr = 1'b1;
           #1;
-          $fwrite(output_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n",
+          $fwrite(output_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n",
                   edge_number, dut.loop.band, dut.loop.fine, b, f, dut.loop.e80, dut.loop.F, dut.loop.m,
                   dut.loop.c_ref, dut.loop.n, dut.loop.r80, lock, loss_of_lock, cal_fail, fcw_error,
                   dut.loop.state, dut.loop.k, dut.loop.h, dut.loop.integ, dut.loop.kp_normal,
-                  dut.loop.ki_normal, dut.loop.kp_fast, dut.loop.ki_fast, dut.loop.ka, read_data);
+                  dut.loop.ki_normal, dut.loop.kp_fast, dut.loop.ki_fast, dut.loop.ka, dut.loop.lock_scale,
+                  dut.loop.probe_pulse, dut.loop.correlation, read_data);
           edge_number++;
           #1899 ckr = 1'b0;
           #100;

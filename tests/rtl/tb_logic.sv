@@ -140,7 +140,7 @@ module tb_logic;
 
     // 10 MHz setting through the mode register: KI 0.125 on e = 12 takes 1.5 a cycle.
     rig_pi.align_at(1000.05);
-    rig_pi.write_register(5'd1, 32'd2);
+    rig_pi.write_register(6'd1, 32'd2);
     check("e80 held with the ring at FCW", rig_pi.dut.loop.e80, 12);
     previous = rig_pi.dut.loop.integ;
     edges(1);
@@ -148,7 +148,7 @@ module tb_logic;
     check("fine, 10 MHz setting", rig_pi.dut.loop.fine, (rig_pi.dut.loop.integ >> 32) - 6);
 
     // SATURATION
-    rig_pi.write_register(5'd1, 32'd0);
+    rig_pi.write_register(6'd1, 32'd0);
     rig_pi.open_step = 0.0;
     edges(200);
     check("e80 with the ring stopped", rig_pi.dut.loop.e80, 10160);
@@ -177,8 +177,8 @@ module tb_logic;
 
     // SIGMA-DELTA
     // Gains zero, integrator written to 127.625 through KI for one edge: the code averages 127.625.
-    rig_pi.write_register(5'd21, 32'd0);
-    rig_pi.write_register(5'd22, 32'd0);
+    rig_pi.write_register(6'd21, 32'd0);
+    rig_pi.write_register(6'd22, 32'd0);
     rig_pi.dut.loop.integ = (40'd127 << 32) + (40'd5 << 29);
     rig_pi.dut.loop.sd_acc = '0;
     sum = 0;

@@ -30,8 +30,8 @@ module tb_readout_dump;
 
   // Preset start with a preset phase of 1.3 UI
   kayra_logic #(.START(1'b1), .FCW(9'd256), .PRESET_PHASE({8'sd1, 4'd3})) logic_core (
-    .ckr(ckr), .rst_n(rst_n), .o(word), .wdclk(1'b0), .write_toggle(1'b0), .write_address(5'd0),
-    .write_data(32'd0), .read_address(5'd0), .read_data(read_data), .b(b), .f(f), .lock(lock),
+    .ckr(ckr), .rst_n(rst_n), .o(word), .wdclk(1'b0), .write_toggle(1'b0), .write_address(6'd0),
+    .write_data(32'd0), .read_address(6'd0), .read_data(read_data), .b(b), .f(f), .lock(lock),
     .loss_of_lock(loss_of_lock), .cal_fail(cal_fail), .fcw_error(fcw_error)
   );
 

@@ -9,9 +9,9 @@ module tb_reset;
   logic [10:0] o = '0;
   logic        wdclk = 1'b0;
   logic        write_toggle = 1'b0;
-  logic [4:0]  write_address = '0;
+  logic [5:0]  write_address = '0;
   logic [31:0] write_data = '0;
-  logic [4:0]  read_address = '0;
+  logic [5:0]  read_address = '0;
   logic [31:0] read_data;
   logic [4:0]  b;
   logic [11:0] f;
@@ -23,10 +23,10 @@ module tb_reset;
 
   // Every register read, then the outputs, at one point in time.
   task automatic known(input string when);
-    logic [31:0] reads [32];
+    logic [31:0] reads [64];
     logic [46:0] outputs;
-    for (int address = 0; address < 32; address++) begin
-      read_address = 5'(address);
+    for (int address = 0; address < 64; address++) begin
+      read_address = 6'(address);
       #1;
       reads[address] = read_data;
       if (^read_data === 1'bx) begin
@@ -62,7 +62,7 @@ module tb_reset;
       if (k % 2 == 0)
         wdclk = ~wdclk;
       if (k == 50) begin
-        write_address = 5'd0;
+        write_address = 6'd0;
         write_data = 32'd320;
         write_toggle = 1'b1;
       end

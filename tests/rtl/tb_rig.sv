@@ -23,9 +23,9 @@ module tb_rig #(
   logic [10:0] o = '0;
   logic        wdclk = 1'b0;
   logic        write_toggle = 1'b0;
-  logic [4:0]  write_address = '0;
+  logic [5:0]  write_address = '0;
   logic [31:0] write_data = '0;
-  logic [4:0]  read_address = '0;
+  logic [5:0]  read_address = '0;
   logic [31:0] read_data;
   logic [4:0]  b;
   logic [11:0] f;
@@ -77,7 +77,7 @@ module tb_rig #(
   end
 
   // REGISTER WRITER
-  task automatic write_register(input logic [4:0] address, input logic [31:0] data);
+  task automatic write_register(input logic [5:0] address, input logic [31:0] data);
     @(negedge ckr);
     write_address = address;
     write_data = data;
