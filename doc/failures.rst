@@ -854,3 +854,34 @@ Table decks broken by a merge of two step settings
   ``held_frequencies`` with a stand-in, so none reached the transient.
 - Fix: ``held_frequencies`` takes a step that overrides the one from its line, and a test runs
   the real path from a table deck to the transient's arguments.
+
+In-lock scale stalled above its end point
+-----------------------------------------
+
+- Symptom: with the in-lock scale reset to 0.25 and its LMS step shrinking at each reversal, the
+  Python copy at ff, FCW 20 (model plant without noise, logic-bench table) stepped down, then up,
+  and then walked down at an eighth and a sixteenth of the scale a decision. After 29 decisions
+  (119 µs) it stood at 0.101, 37% above the 0.074 it reached from 0.125.
+- Cause: above the target the correlation of the probe with the PI output flattens near 1
+  (1.08 with 0.19 rms a decision at 0.25 in that run), so a decision there is often wrong, and an
+  early wrong one shrank the step far from the end point. With the ring's noise the correlation
+  at ff, FCW 10 read 0.89 at a scale of 0.5 (model, CI table of commit 3923fa0), close enough to
+  the target of 0.88 to hold an LMS there.
+- Fix: the scale resets to 0.125, below the converged scales of the model with noise at ss and
+  near those at ff. Below the target the correlation rises steeply and decisions are clean, so the
+  LMS climbs at ss in quarter steps and is close at ff from the start.
+
+Lock point left for a few cycles at the lower in-lock scale
+-----------------------------------------------------------
+
+- Symptom: ``tb_calibrate`` counted 8 cycles at e80 = -12 (F = 3) in the 300 after lock at FCW 16,
+  and 17 in the 90 checked after a relock from a lost REF, against none (Icarus, behavioural ring
+  without noise).
+- Cause: the in-lock scale resets to 0.125, below the 5/16 of the former fixed scale, so the tail
+  of acquisition settles more slowly, and in a ring without noise the LMS takes the scale down to
+  0.04, where the loop's limit cycle leaves the boundary by one level for two or three cycles at a
+  time. The cycles come in the first 70 after lock at FCW 16 and throughout the relock check.
+  The model with the ring's noise at tt, FCW 16 (CI table of commit 3923fa0) kept e80 at ±4 in all
+  but 5 of 40000 locked cycles at its converged scale of 0.17.
+- Fix: none in the logic. Both counts are listed misses of the RTL tests with this cause, in
+  place of the one that 5/16 gave after the relock.

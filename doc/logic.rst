@@ -27,7 +27,7 @@ Modules
      - Register block, write strobe synchroniser, FCW check, read multiplexer
    * - ``kayra_loop``
      - Start-up sequencer, phase error, PI filter, ΣΔ, drift tracking, adaptive mode, lock detection,
-       the multiplier and divider that normalise the gains
+       the multiplier and divider that normalise the gains, loop-gain control
    * - ``kayra_readout``
      - F decode, m rule, C = 2r - q, unwrap
    * - ``kayra_codes``
@@ -41,7 +41,7 @@ Register map
 ------------
 
 A write is presented on ``write_address`` and ``write_data`` and announced by toggling
-``write_toggle`` from the interface's own clock. The toggle passes two CKR flops, and the register
+``write_toggle`` from the interface's own clock. Both addresses are 6 bits wide. The toggle passes two CKR flops, and the register
 takes the value on the third CKR edge after the toggle. Address and data must stay stable until
 then, and the interface must hold ``write_toggle`` low in reset. Reads are a multiplexer on
 ``read_address`` and are not synchronised, so the interface samples a quasi-static value. The reset
@@ -204,13 +204,48 @@ arguments.
      - c_ref, m, F, e80
      -
      - Read only
-   * - 31
-     - ``lock_gain``
-     - 5
-     - u1.4
-     - 5
-     - Scale of KP and KI of the normal setting while lock is asserted in PLL mode. 16 keeps the
-       normal gains in lock.
+   * - 32
+     - ``probe_amplitude``
+     - 16
+     - u0.20 UI
+     - 2097 (0.002 UI)
+     - Amplitude A of the loop-gain probe. 0 stops the probe and holds the scale.
+   * - 33
+     - ``probe_period``
+     - 8
+     - CKR edges
+     - 64
+     - Period of the probe's square wave, high for the first half. Below 2 the probe stops.
+   * - 34
+     - ``lms_length``
+     - 8
+     - probe periods
+     - 16
+     - Periods summed into one LMS decision. 0 stops the probe.
+   * - 35
+     - ``lms_step``
+     - 4
+     - shift
+     - 5 (1/32)
+     - Smallest LMS step, as a right shift of the scale
+   * - 36
+     - ``lms_first_step``
+     - 4
+     - shift
+     - 2 (1/4)
+     - LMS step when the control starts, shrunk by one shift at each reversal down to ``lms_step``
+   * - 37
+     - ``lms_target``
+     - 12
+     - u2.10
+     - 901 (0.880)
+     - Target of the probe's correlation with the PI output, normalised to 4A a period
+   * - 38
+     - ``lock_scale``
+     - 16
+     - u2.14
+     - 2048 (0.125)
+     - Read only. In-lock scale set by the LMS. The reset value is the parameter ``LOCK_SCALE``.
 
 The states read from ``status`` are 0 init, 1 search, 2 measure, 3 divide, 4 align, 5 acquire,
 6 pll, 7 adaptive and 8 fail.
@@ -226,6 +261,8 @@ normal setting at K = 0.0198, is 10374 LSB, so no gain loses more than 0.01% to 
 The integrator is u8.32: the PI path adds KI·e shifted up by 8 bits, and the adaptive path adds
 ka times the 8-cycle slip at the full 32 fractional bits. The ΣΔ takes bits 31 to 16 of the
 fraction.
+The in-lock scale is u2.14. The probe's pulse 2A/K is u8.24 fine LSB like the gains, and the
+correlation is summed in 48 bits from bits 47 to 8 of the PI output, also u8.24 fine LSB.
 
 Start-up sequence
 -----------------
@@ -297,23 +334,10 @@ frequency, which is a lower fine code. Lock is asserted after ``lock_count`` cyc
 or at once when the fine code saturates, and the flag holds until a status write or a restart.
 
 Lock sits on the F = 1|2 boundary, so in lock e alternates between +0.05 and -0.05 UI and the
-quantiser acts as a bang-bang detector. Its small-signal gain there is 0.1 UI/(√(2π)·σ) for an
-in-lock wander σ, which is 3 to 10 at the model's wander of 0.004 to 0.013 UI, while the normal
-setting is normalised for a detector gain of 1. While lock is asserted in PLL mode and \|e\| is below
-one level (0.1 UI), KP and KI of the normal setting are therefore both scaled by ``lock_gain``/16,
-5/16 after reset. The detector's gain multiplies both paths, so the zero of the PI filter stays where
-calibration put it. An error of a level or more, after a band hop or a new fraction, sees the normal
-gains, because there the quantiser's gain is near 1 again. The edge that enters adaptive mode keeps
-the normal gains too, because the average of P that it folds into I was formed on them. Acquisition,
-the lock count, the 10 MHz setting and adaptive mode never scale their gains, so lock time does not
-change. A scaled gain that would pass 32 bits saturates.
-
-The wander is set by the ring's own noise at ss and by the sigma-delta and the quantiser's limit cycle
-at tt and ff, where it hardly moves with the gain, so one scale cannot give the same bandwidth at
-every corner. The scale of 5/16 keeps the phase margin at ff above 50 degrees, where 6/16 gave 49.6
-with the present ring's larger fine step, while the bandwidth at ss stays above 2 MHz and the jitter
-there near 2.3 ps. The bandwidth at tt and ff stays above 6 MHz (the model's figures are in the
-attempts on unmet rows and in the results).
+quantiser acts as a bang-bang detector. While lock is asserted in PLL mode on the normal setting, the
+two levels around the lock point are scaled by ``lock_scale``, which the loop-gain control below
+sets. Acquisition, the lock count, the 10 MHz setting and adaptive mode never see the scale, so lock
+time does not change.
 
 Adaptive mode is entered from PLL mode only once lock is asserted and ``mode`` bit 0 is set. Lock
 comes about 70 cycles after the loop closes, while the critically damped PI loop is still returning
@@ -336,6 +360,99 @@ restores the saved I, so the cycles lost in a droop are never made up. Lock in a
 S8 against ``adaptive_loss_ratio``, and loss of lock is flagged after ``adaptive_loss_cycles`` above
 it. Clearing bit 0 returns to PLL mode through an alignment. An FCW write with a new integer part
 recalibrates in PLL mode and enters adaptive mode again after lock.
+
+Loop-gain control
+-----------------
+
+The quantiser's gain in lock is about 0.1 UI/(√(2π)·σ) for an in-lock wander σ, which is set by
+the ring's noise at ss and by the ΣΔ and the limit cycle at tt and ff. It runs from about 3 to 16
+over corners and FCW, so no fixed in-lock gain keeps the bandwidth inside 2 to 6 MHz. The logic
+therefore measures the loop's gain in operation and sets the in-lock scale with a sign-sign LMS, as
+digital bang-bang PLLs do with automatic loop-gain control (Kuan and Liu, "A Bang-Bang
+Phase-Locked Loop Using Automatic Loop Gain Control and Loop Latency Reduction Techniques", IEEE
+JSSC 2016).
+
+The scale s acts on the two quantiser levels around the lock point only. The PI filter takes s·e for
+\|e\| up to 0.05 UI and e - sign(e)·0.05·(1 - s) beyond, so the map stays monotonic and a real error,
+such as a hop's, sees the design gain past the first level. KP and KI stay the normal setting's. In
+the RTL the P term is KP_s·c + KP·(e - c) with c = e clamped to ±4 (1/80 UI), and the I term is
+formed the same way. KP_s = KP·s and KI_s = KI·s are registered from the scale one edge late, which
+keeps their 32 × 16 multipliers off the loop path. A scaled gain that would pass 32 bits saturates.
+
+The probe is a square wave of ±A (``probe_amplitude``) with a period of ``probe_period`` edges,
+added to the ring's phase ahead of the quantiser. At each of its edges the logic adds a pulse of
+2A/K fine LSB to the PI output ahead of the ΣΔ for one edge, lower when the probe goes high, so the
+ring runs ahead by A while the probe is high. The ΣΔ keeps the code's sum, so each pulse moves the
+phase by 2A. A probe added after the quantiser does not work, because the bang-bang loop tracks it
+like a first-order ΣΔ. The pulse 2A/K = ``probe_amplitude``·5·2^21/k in u8.24 comes from a
+restoring divider of its own, which reruns every 42 edges, so a new K or amplitude reaches it
+within 84 edges. At 0.002 UI it is 0.2 to 2.5 fine LSB over the range of K.
+
+The logic correlates the probe's sign with the PI output (I - P before the probe, u8.24), not with
+e. The correction follows the probe by the closed-loop response at the probe frequency, which rests
+on the product G of scale and detector gain alone, whereas e carries the detector gain a second time
+and no target on it holds G. Normalised to 4A a period, ρ = K·Σ p·(I - P)/(4A), the correlation
+of a 64-cycle probe rises once through 0.50, 0.88 and 1.09 at 2, 3.5 and 6 MHz, and the logic
+compares it with ``lms_target`` (0.88). A 128-cycle probe peaks at the design point and cannot
+serve. Each window of one probe period runs from a quarter period to the next, so a linear drift of
+the code, as in a temperature ramp, cancels in it. At the end of each window 2·target·(2A/K) is
+subtracted, which is the target in the same units, and a decision sums ``lms_length`` windows
+(16, 4.1 µs).
+
+A positive sum means the loop is faster than the target, and the scale falls by s >> shift;
+otherwise it rises by the same step. The shift is ``lms_first_step`` when the control starts and
+grows by one at each reversal of the decision, down to a step of ``lms_step`` (1/32). The scale is
+clamped to 1/64 to 4. The first decision after the control starts is dropped, since the loop is
+still settling from acquisition, and so is a decision in which the band hopped, since the
+integrator's move by H does not cancel in its window.
+
+The control runs only while lock is asserted in PLL mode with ``mode`` 0 and the probe registers
+nonzero. Outside lock, in adaptive mode (including a droop hold), on the 10 MHz setting, and while
+``mode`` bit 0 is set and adaptive mode is about to be entered, the probe is idle and the scale holds.
+The loop bench's transistor run uses the 10 MHz setting, so the control never runs there.
+
+The scale resets to 0.125. Below the target the correlation rises steeply and cleanly with the
+scale, while above it the correlation flattens near 1, and in the model with noise at ff, FCW 10
+it read 0.89 at a scale of 0.5, close enough to the target to stall an LMS started there. The reset
+value lies below the converged scales of the model with noise at ss and near those at ff, so the
+LMS climbs at ss on clean decisions and is near its end at ff from the start. The quarter first step
+takes it from 0.125 to the ss end in four decisions.
+
+.. list-table:: Converged scale and convergence, model (CI tables of commit 3923fa0 with their noise
+   sources, Python copy, seed 1, 97 decisions after lock)
+   :header-rows: 1
+
+   * - Corner, FCW
+     - Converged scale
+     - Wander (rms)
+     - First within 5%
+     - Within 15% from
+   * - ss, 10
+     - 0.230
+     - 5.2%
+     - 29 µs
+     - 82 µs
+   * - ss, 20
+     - 0.323
+     - 5.9%
+     - 86 µs
+     - 221 µs
+   * - ff, 10
+     - 0.122
+     - 6.2%
+     - 4 µs
+     - 33 µs
+   * - ff, 20
+     - 0.130
+     - 4.1%
+     - 4 µs
+     - 131 µs
+
+The converged scale is the mean over the last 49 decisions and the wander is taken over them.
+The times count from the edge that asserts lock, read once a decision. The scale wanders as a slow random walk at ss, so the time it stays within 15% says
+more about the wander than about convergence. The logic bench's cases close the RTL around the
+model's plant without noise, where the detector gain is higher and the scales lower; their
+figures are in the bench's output.
 
 Drift tracking
 --------------

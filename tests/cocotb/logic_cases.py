@@ -274,12 +274,13 @@ for _corner in ("ss", "ff"):
 
 ADAPTIVE_FCW = 15
 SETTLE_CYCLES = 1000
+GAIN_PLL_CYCLES = 5 * 1024       # four LMS decisions after the first, which is dropped
 
 
-async def adaptive_loop(dut, record, corner="tt", fcw=ADAPTIVE_FCW):
+async def adaptive_loop(dut, record, corner="tt", fcw=ADAPTIVE_FCW, pll_cycles=100):
     """A loop locked in PLL mode, switched to adaptive mode and settled there."""
     loop = await locked_loop(dut, record, corner, fcw)
-    await loop.run(100)
+    await loop.run(pll_cycles)
     start = await written(loop, "mode", MODE_ADAPTIVE)
     entered = await loop.run(200, until=lambda state: state.state == S_ADAPTIVE)
     record.at_most("adaptive_entry_cycles", None if entered is None else len(loop.history) - start, 200)
@@ -313,9 +314,9 @@ def lost_and_made_up(history, fcw, onset, recovery, end, drift_cycles=200):
     return lost, corrected(end - 1) - corrected(recovery - 1)
 
 
-async def adaptive_droop(dut, millivolts):
+async def adaptive_droop(dut, millivolts, pll_cycles=100):
     record = Record(f"adaptive_droop_{millivolts}mv")
-    loop = await adaptive_loop(dut, record)
+    loop = await adaptive_loop(dut, record, pll_cycles=pll_cycles)
     fcw, nominal = ADAPTIVE_FCW, loop.vdd_nominal
     onset = len(loop.history)
     await loop.run(cycles_in(1.0), vdd=nominal - millivolts * 1e-3)
@@ -336,18 +337,23 @@ async def adaptive_droop(dut, millivolts):
     record.equal("unlocked_cycles", sum(not row["lock"] for row in history[onset:end]), 0)
     record.at_most("frequency_error_after_ppm", abs(frequency_error(history, end - 250, end, fcw)) * 1e6, 1000.0,
                    " ppm")
+    if pll_cycles > 100:
+        scale_frozen_checks(record, history)
     loop.finish()
     record.save()
 
 
 for _millivolts in (10, 20, 35):
     _name = f"adaptive_droop_{_millivolts}mv"
+    _pll_cycles = GAIN_PLL_CYCLES if _millivolts == 35 else 100
+    _frozen = (f"; before it {_pll_cycles} cycles in PLL-mode lock move the in-lock scale, which then stays "
+               "frozen with the probe idle from the entry into adaptive mode to the end") if _pll_cycles > 100 else ""
     globals()[_name] = case(
         _name,
         f"tt table, FCW 15, adaptive mode, supply {_millivolts} mV low for 1 us: the cycles lost are 0.8 to 1.2 of "
         "the table's figure and at most 10% of them are made up within 5 us, the hold engages and lasts at "
-        "most 2 us, lock holds with no loss-of-lock flag, and the frequency is back within 1000 ppm",
-        lambda dut, millivolts=_millivolts: adaptive_droop(dut, millivolts),
+        f"most 2 us, lock holds with no loss-of-lock flag, and the frequency is back within 1000 ppm{_frozen}",
+        lambda dut, millivolts=_millivolts, pll_cycles=_pll_cycles: adaptive_droop(dut, millivolts, pll_cycles),
         {"FCW": ADAPTIVE_FCW * FCW16})
 
 
@@ -615,3 +621,80 @@ drift_hop_ramp = case(
     "band hops and for 2000 cycles after: at least one hop, |e| within 0.5 UI throughout, lock held and no "
     "loss-of-lock flag",
     drift_hop, {"FCW": 15 * FCW16})
+
+
+# LOOP-GAIN CONTROL
+
+SCALE_ONE = 2**14                       # lock_scale is u2.14
+SCALE_MIN = 256
+DECISION_CYCLES = 16 * 64               # lms_length periods of probe_period cycles
+GAIN_DECISIONS = 16
+CONVERGED_DECISIONS = 4
+CONVERGED_BAND = 0.10
+CONVERGE_LIMIT_US = 50.0
+
+
+def scale_steps(history, start=0, stop=None):
+    """Indices of the rows at which the in-lock scale changed, and the new scales."""
+    rows = history[start:stop]
+    return [(start + index, row["lock_scale"]) for index, (before, row) in enumerate(zip(rows, rows[1:]), 1)
+            if row["lock_scale"] != before["lock_scale"]]
+
+
+def convergence(history, locked, cycles=CONVERGED_DECISIONS * DECISION_CYCLES, band=CONVERGED_BAND):
+    """Mean scale over the last decisions, and the cycles from lock after which it stays within the band."""
+    scales = [row["lock_scale"] for row in history[locked:]]
+    if len(scales) <= cycles:
+        raise ValueError("too few cycles after lock to judge convergence")
+    mean = sum(scales[-cycles:]) / cycles
+    outside = [index for index, scale in enumerate(scales) if abs(scale / mean - 1) > band]
+    return mean, (outside[-1] + 1 if outside else 0)
+
+
+def reversals(steps):
+    directions = [1 if after > before else -1 for (_, before), (_, after) in zip(steps, steps[1:])]
+    return sum(a != b for a, b in zip(directions, directions[1:]))
+
+
+async def gain_converge(dut, corner, fcw):
+    record = Record(f"gain_converge_{corner}_{fcw}")
+    loop = await locked_loop(dut, record, corner, fcw)
+    locked = len(loop.history)
+    await loop.run(GAIN_DECISIONS * DECISION_CYCLES)
+    history = loop.history
+    after = history[locked:]
+    steps = scale_steps(history, locked - 1)
+    mean, settled = convergence(history, locked)
+    record.equal("reset_scale", history[locked - 1]["lock_scale"], 2048)
+    record.check("converged_scale", SCALE_MIN < mean < SCALE_ONE, round(mean / SCALE_ONE, 4),
+                 "mean of the last 4 decisions, between 1/64 and 1")
+    record.at_most("convergence_us", microseconds(settled), CONVERGE_LIMIT_US, " us")
+    record.at_least("scale_steps", len(steps), GAIN_DECISIONS // 2)
+    record.at_least("reversals_in_last_8_steps", reversals(steps[-8:]), 1)
+    record.equal("unlocked_cycles", sum(not row["lock"] or row["loss_of_lock"] for row in after), 0)
+    record.at_most("peak_e80_after_lock", peak_e80(history, locked, len(history)), LOCK_BAND - 1)
+    loop.finish()
+    record.save()
+
+
+for _corner in ("ss", "ff"):
+    for _fcw in (10, 20):
+        _name = f"gain_converge_{_corner}_{_fcw}"
+        globals()[_name] = case(
+            _name,
+            f"{_corner} table at {CORNER_TEMP[_corner]:g} C, FCW {_fcw}, cold start and {GAIN_DECISIONS} LMS decisions "
+            "after lock: the in-lock scale leaves its reset value of 0.125, stays within 10% of the mean of its "
+            f"last 4 decisions from at most {CONVERGE_LIMIT_US:g} us after lock, moves both ways in its last 8 "
+            "steps, lies between 1/64 and 1, and lock holds inside 0.25 UI throughout",
+            lambda dut, corner=_corner, fcw=_fcw: gain_converge(dut, corner, fcw),
+            {"FCW": _fcw * FCW16})
+
+
+def scale_frozen_checks(record, history):
+    """The LMS moved the scale in PLL-mode lock, and adaptive mode left it and the probe alone."""
+    entered = first(history, lambda row: row["state"] == S_ADAPTIVE)
+    if entered is None:
+        raise AssertionError("adaptive mode was not entered")
+    record.at_least("scale_steps_before_adaptive", len(scale_steps(history, 0, entered)), 2)
+    record.equal("scale_steps_in_adaptive", len(scale_steps(history, entered - 1)), 0)
+    record.equal("probe_active_cycles_in_adaptive", sum(row["correlation"] != 0 for row in history[entered:]), 0)
