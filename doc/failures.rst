@@ -875,7 +875,7 @@ Lock point left for a few cycles at the lower in-lock scale
 -----------------------------------------------------------
 
 - Symptom: ``tb_calibrate`` counted 8 cycles at e80 = -12 (F = 3) in the 300 after lock at FCW 16,
-  and 17 in the 90 checked after a relock from a lost REF, against none (Icarus, behavioural ring
+  and 16 in the 90 checked after a relock from a lost REF, against none (Icarus, behavioural ring
   without noise).
 - Cause: the in-lock scale resets to 0.125, below the 5/16 of the former fixed scale, so the tail
   of acquisition settles more slowly, and in a ring without noise the LMS takes the scale down to

@@ -400,7 +400,8 @@ subtracted, which is the target in the same units, and a decision sums ``lms_len
 (16, 4.1 µs).
 
 A positive sum means the loop is faster than the target, and the scale falls by s >> shift;
-otherwise it rises by the same step. The shift is ``lms_first_step`` when the control starts and
+otherwise it rises by the same step. The step lands on the edge after the decision, which keeps
+the LMS arithmetic off the loop path. The shift is ``lms_first_step`` when the control starts and
 grows by one at each reversal of the decision, down to a step of ``lms_step`` (1/32). The scale is
 clamped to 1/64 to 4. The first decision after the control starts is dropped, since the loop is
 still settling from acquisition, and so is a decision in which the band hopped, since the
@@ -428,25 +429,25 @@ takes it from 0.125 to the ss end in four decisions.
      - First within 5%
      - Within 15% from
    * - ss, 10
-     - 0.230
-     - 5.2%
+     - 0.225
+     - 4.0%
      - 29 µs
-     - 82 µs
+     - 78 µs
    * - ss, 20
-     - 0.323
-     - 5.9%
-     - 86 µs
+     - 0.314
+     - 7.2%
+     - 82 µs
      - 221 µs
    * - ff, 10
-     - 0.122
-     - 6.2%
+     - 0.126
+     - 4.4%
      - 4 µs
-     - 33 µs
+     - 37 µs
    * - ff, 20
-     - 0.130
-     - 4.1%
+     - 0.126
+     - 5.0%
      - 4 µs
-     - 131 µs
+     - 160 µs
 
 The converged scale is the mean over the last 49 decisions and the wander is taken over them.
 The times count from the edge that asserts lock, read once a decision. The scale wanders as a slow random walk at ss, so the time it stays within 15% says

@@ -245,11 +245,11 @@ module kayra_loop #(
   logic [15:0]        pulse_remainder, pulse_divisor;
   logic signed [47:0] correlation;          // u8.24 fine LSB
   logic [7:0]         lms_periods;
-  logic               lms_spoiled, lms_moved, lms_down;
+  logic               lms_spoiled, lms_moved, lms_down, lms_pending, lms_above;
   logic [3:0]         lms_shift;
   logic [31:0]        kp_locked, ki_locked;
 
-  logic               control, probe_next_high, period_end, deciding, spoiled_now, down_now, reversal;
+  logic               control, probe_next_high, period_end, deciding, spoiled_now, reversal;
   logic [6:0]         probe_half;
   logic [5:0]         probe_quarter;
   logic signed [63:0] probe_term;
@@ -393,12 +393,12 @@ module kayra_loop #(
   assign deciding        = period_end && periods_next >= 9'(lms_length);
   assign spoiled_now     = lms_spoiled || band_next != band;
 
-  // The step starts at lms_first_step after lock and halves at each reversal, down to lms_step.
-  assign down_now    = correlation_end > 0;
-  assign reversal    = lms_moved && down_now != lms_down && lms_shift < lms_step;
+  // A decision steps the scale on the next edge, which keeps the step off the loop path. The step
+  // starts at lms_first_step after lock and halves at each reversal, down to lms_step.
+  assign reversal    = lms_moved && lms_above != lms_down && lms_shift < lms_step;
   assign shift_next  = reversal ? lms_shift + 4'd1 : lms_shift;
-  assign scale_moved = down_now ? 17'(lock_scale) - 17'(lock_scale >> shift_next)
-                                : 17'(lock_scale) + 17'(lock_scale >> shift_next);
+  assign scale_moved = lms_above ? 17'(lock_scale) - 17'(lock_scale >> shift_next)
+                                 : 17'(lock_scale) + 17'(lock_scale >> shift_next);
 
   assign kp_product    = 34'((48'(kp_normal) * 48'(lock_scale)) >> 14);
   assign ki_product    = 34'((48'(ki_normal) * 48'(lock_scale)) >> 14);
@@ -419,6 +419,8 @@ module kayra_loop #(
       lms_shift       <= '0;
       lms_moved       <= 1'b0;
       lms_down        <= 1'b0;
+      lms_pending     <= 1'b0;
+      lms_above       <= 1'b0;
       lock_scale      <= LOCK_SCALE_RESET;
       kp_locked       <= '0;
       ki_locked       <= '0;
@@ -451,17 +453,21 @@ module kayra_loop #(
         lms_moved   <= 1'b0;
         lms_spoiled <= 1'b1;
         lms_shift   <= lms_first_step;
+        lms_pending <= 1'b0;
       end else begin
         probe_high  <= probe_next_high;
         probe_count <= probe_count >= probe_period - 8'd1 ? 8'd0 : probe_count + 8'd1;
         correlation <= deciding ? 48'sd0 : period_end ? correlation_end : correlation_sum;
         lms_periods <= deciding ? 8'd0 : period_end ? periods_next[7:0] : lms_periods;
         lms_spoiled <= deciding ? 1'b0 : spoiled_now;
-        if (deciding && !spoiled_now) begin
+        lms_pending <= deciding && !spoiled_now;
+        if (deciding)
+          lms_above <= correlation_end > 0;
+        if (lms_pending) begin
           lock_scale <= scale_moved < 17'(SCALE_MIN) ? SCALE_MIN : scale_moved > 17'hFFFF ? 16'hFFFF : scale_moved[15:0];
           lms_shift  <= shift_next;
           lms_moved  <= 1'b1;
-          lms_down   <= down_now;
+          lms_down   <= lms_above;
         end
       end
     end

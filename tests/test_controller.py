@@ -437,9 +437,12 @@ def drive(loop, settings, decisions, follow, drift=0.0, hop_at=None):
         deciding = count == (half >> 1) - 1 and loop.lms_periods + 1 >= settings["lms_length"]
         code = 128 + drift * edge + (swing if count < half else -swing)
         controller.gain_control(loop, loop, settings, True, int(code * 2**32), edge == hop_at)
-        if deciding:
-            scales.append(loop.lock_scale)
         edge += 1
+        if deciding:
+            # the step lands on the next edge
+            controller.gain_control(loop, loop, settings, True, int(code * 2**32), False)
+            edge += 1
+            scales.append(loop.lock_scale)
     return scales, edge
 
 
@@ -495,8 +498,8 @@ def test_lms_takes_its_length_from_the_register():
     loop = Stub()
     settings = dict(SETTINGS, lms_length=4)
     _, edges = drive(loop, settings, 3, 0.5)
-    # the first window ends a quarter period after the start
-    assert edges == 16 + (3 * 4 - 1) * 64
+    # the first window ends a quarter period after the start, and the last step lands an edge later
+    assert edges == 16 + (3 * 4 - 1) * 64 + 1
 
 
 # INTERFACE

@@ -32,7 +32,7 @@ MISSES = {
         "FAIL FCW 16: cycles off the F = 1|2 boundary: got 8, expected 0":
             "at the in-lock scale's reset value of 0.125 the tail of acquisition settles slowly, and the loop "
             "leaves the boundary by one level for two cycles at a time in the first 70 cycles after lock",
-        "FAIL after REF comes back: cycles off the F = 1|2 boundary: got 17, expected 0":
+        "FAIL after REF comes back: cycles off the F = 1|2 boundary: got 16, expected 0":
             "the behavioural ring has no noise, so the LMS takes the in-lock scale down to 0.04, and after the "
             "relock from a 0.37 UI phase jump the loop leaves the boundary by one level for two or three "
             "cycles at a time over the 90 cycles checked",

@@ -139,10 +139,21 @@ def gain_control(loop, target, s, active, fine_real, hopped):
     target.kp_locked, target.ki_locked = kp_locked, ki_locked
 
     if not active:
-        target.probe_count = target.correlation = target.lms_periods = target.lms_moved = 0
+        target.probe_count = target.correlation = target.lms_periods = target.lms_moved = target.lms_pending = 0
         target.lms_spoiled = 1
         target.lms_shift = s["lms_first_step"]
         return
+
+    # sign-sign LMS on the decision of the edge before: the step shrinks by half at each reversal,
+    # down to lms_step
+    if loop.lms_pending:
+        down = loop.lms_above
+        shift = loop.lms_shift
+        if loop.lms_moved and down != loop.lms_down and shift < s["lms_step"]:
+            shift += 1
+        delta = scale >> shift
+        target.lock_scale = clamp(scale - delta if down else scale + delta, SCALE_MIN, SCALE_MAX)
+        target.lms_shift, target.lms_moved, target.lms_down = shift, 1, down
 
     # correlation of the probe's sign with the PI output, in u8.24 fine code
     half = s["probe_period"] >> 1
@@ -152,6 +163,7 @@ def gain_control(loop, target, s, active, fine_real, hopped):
     correlation = loop.correlation + (correction if high else -correction)
     spoiled = loop.lms_spoiled or hopped
     periods = loop.lms_periods
+    pending = 0
 
     # A window runs from a quarter period to the next, so a linear drift of the code cancels in it.
     quarter = half >> 1
@@ -159,19 +171,14 @@ def gain_control(loop, target, s, active, fine_real, hopped):
         correlation -= (loop.probe_pulse * s["lms_target"]) >> 9
         periods += 1
         if periods >= s["lms_length"]:
-            if not spoiled:
-                # sign-sign LMS: the step shrinks by half at each reversal, down to lms_step
-                down = signed(correlation, CORRELATION_BITS) > 0
-                shift = loop.lms_shift
-                if loop.lms_moved and down != loop.lms_down and shift < s["lms_step"]:
-                    shift += 1
-                delta = scale >> shift
-                target.lock_scale = clamp(scale - delta if down else scale + delta, SCALE_MIN, SCALE_MAX)
-                target.lms_shift, target.lms_moved, target.lms_down = shift, 1, int(down)
+            # the decision steps the scale on the next edge, which keeps the step off the loop path
+            target.lms_above = int(signed(correlation, CORRELATION_BITS) > 0)
+            pending = int(not spoiled)
             correlation = periods = spoiled = 0
     target.correlation = signed(correlation, CORRELATION_BITS)
     target.lms_periods = periods
     target.lms_spoiled = int(bool(spoiled))
+    target.lms_pending = pending
     target.probe_high = int(high)
     target.probe_count = 0 if count >= s["probe_period"] - 1 else count + 1
 
@@ -252,7 +259,8 @@ class Controller:
             df_history=[0] * 16, slip8=0, slip8_before=0, holding=0, saved_valid=0,
             hold_timer=0, hold_base=0, integ_saved=0, e_average=0, lost_seen=0,
             probe_count=0, probe_high=0, probe_pulse=0, pulse_step=0, pulse_numerator=0, pulse_divisor=0,
-            correlation=0, lms_periods=0, lms_spoiled=1, lms_shift=0, lms_moved=0, lms_down=0,
+            correlation=0, lms_periods=0, lms_spoiled=1, lms_shift=0, lms_moved=0, lms_down=0, lms_pending=0,
+            lms_above=0,
             kp_locked=0, ki_locked=0, lock_scale=values["lock_scale"],
             **{name: values[name] for name in LOOP_REGISTERS})
 
