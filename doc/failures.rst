@@ -859,8 +859,9 @@ In-lock scale stalled above its end point
 -----------------------------------------
 
 - Symptom: with the in-lock scale reset to 0.25 and its LMS step shrinking at each reversal, the
-  Python copy at ff, FCW 20 (model plant without noise, logic-bench table) stepped down, then up,
-  and then walked down at an eighth and a sixteenth of the scale a decision. After 29 decisions
+  Python copy at ff, FCW 20 (around the model's plant without noise on the logic bench's ff table,
+  a run outside signoff) stepped down, then up, and then walked down at an eighth and a sixteenth
+  of the scale a decision. After 29 decisions
   (119 µs) it stood at 0.101, 37% above the 0.074 it reached from 0.125.
 - Cause: above the target the correlation of the probe with the PI output flattens near 1
   (1.08 with 0.19 rms a decision at 0.25 in that run), so a decision there is often wrong, and an

@@ -41,12 +41,12 @@ Register map
 ------------
 
 A write is presented on ``write_address`` and ``write_data`` and announced by toggling
-``write_toggle`` from the interface's own clock. Both addresses are 6 bits wide. The toggle passes two CKR flops, and the register
-takes the value on the third CKR edge after the toggle. Address and data must stay stable until
-then, and the interface must hold ``write_toggle`` low in reset. Reads are a multiplexer on
-``read_address`` and are not synchronised, so the interface samples a quasi-static value. The reset
-values are parameters of ``kayra_logic``, and the Python copy takes the same names as keyword
-arguments.
+``write_toggle`` from the interface's own clock. Both addresses are 6 bits wide. The toggle passes
+two CKR flops, and the register takes the value on the third CKR edge after the toggle. Address and
+data must stay stable until then, and the interface must hold ``write_toggle`` low in reset. Reads
+are a multiplexer on ``read_address`` and are not synchronised, so the interface samples a
+quasi-static value. The reset values are parameters of ``kayra_logic``, and the Python copy takes
+the same names as keyword arguments.
 
 .. list-table::
    :header-rows: 1
@@ -391,13 +391,14 @@ within 84 edges. At 0.002 UI it is 0.2 to 2.5 fine LSB over the range of K.
 The logic correlates the probe's sign with the PI output (I - P before the probe, u8.24), not with
 e. The correction follows the probe by the closed-loop response at the probe frequency, which rests
 on the product G of scale and detector gain alone, whereas e carries the detector gain a second time
-and no target on it holds G. Normalised to 4A a period, ρ = K·Σ p·(I - P)/(4A), the correlation
-of a 64-cycle probe rises once through 0.50, 0.88 and 1.09 at 2, 3.5 and 6 MHz, and the logic
-compares it with ``lms_target`` (0.88). A 128-cycle probe peaks at the design point and cannot
-serve. Each window of one probe period runs from a quarter period to the next, so a linear drift of
-the code, as in a temperature ramp, cancels in it. At the end of each window 2·target·(2A/K) is
-subtracted, which is the target in the same units, and a decision sums ``lms_length`` windows
-(16, 4.1 µs).
+and no target on it holds G. Normalised to 4A a period, ρ = K·Σ p·(I - P)/(4A). In the linear loop
+of the normal setting with its 1.25-cycle delay (a model run outside signoff) the correlation of a
+64-cycle probe read 0.48, 0.86 and 1.07 at 2, 3.5 and 6.5 MHz, rising once, while that of a
+128-cycle probe peaked at 1.19 at the design point, where it cannot serve as a target. The logic
+compares it with ``lms_target`` (0.88). Each window of one probe period runs from a quarter period
+to the next, so a linear drift of the code, as in a temperature ramp, cancels in it. At the end of
+each window 2·target·(2A/K) is subtracted, which is the target in the same units, and a decision
+sums ``lms_length`` windows (16, 4.1 µs).
 
 A positive sum means the loop is faster than the target, and the scale falls by s >> shift;
 otherwise it rises by the same step. The step lands on the edge after the decision, which keeps
@@ -413,11 +414,12 @@ nonzero. Outside lock, in adaptive mode (including a droop hold), on the 10 MHz 
 The loop bench's transistor run uses the 10 MHz setting, so the control never runs there.
 
 The scale resets to 0.125. Below the target the correlation rises steeply and cleanly with the
-scale, while above it the correlation flattens near 1, and in the model with noise at ff, FCW 10
-it read 0.89 at a scale of 0.5, close enough to the target to stall an LMS started there. The reset
-value lies below the converged scales of the model with noise at ss and near those at ff, so the
-LMS climbs at ss on clean decisions and is near its end at ff from the start. The quarter first step
-takes it from 0.125 to the ss end in four decisions.
+scale, while above it the correlation flattens near 1. At ff, FCW 10 it read 0.89 at a scale of 0.5
+(Python copy at a fixed scale with the CI table of commit 3923fa0 and its noise, ten decisions),
+close enough to the target to stall an LMS started there. The reset value lies below the converged
+scales of the model with noise at ss and near those at ff, so the LMS climbs at ss on clean
+decisions and is near its end at ff from the start. The quarter first step takes it from 0.125 to
+the ss end in four decisions.
 
 .. list-table:: Converged scale and convergence, model (CI tables of commit 3923fa0 with their noise
    sources, Python copy, seed 1, 97 decisions after lock)
@@ -449,11 +451,13 @@ takes it from 0.125 to the ss end in four decisions.
      - 4 µs
      - 160 µs
 
-The converged scale is the mean over the last 49 decisions and the wander is taken over them.
-The times count from the edge that asserts lock, read once a decision. The scale wanders as a slow random walk at ss, so the time it stays within 15% says
-more about the wander than about convergence. The logic bench's cases close the RTL around the
-model's plant without noise, where the detector gain is higher and the scales lower; their
-figures are in the bench's output.
+The converged scale is the mean over the last 49 decisions and the wander is taken over them. The
+times count from the edge that asserts lock, read once a decision. The scale wanders as a slow
+random walk, so the time it stays within 15% says more about the wander than about convergence. The
+logic bench closes the RTL around the model's plant without noise, where the detector gain is higher
+and the scales lower. There, on the code of commit f8c2e6c, the scale settled to 0.063 and 0.143 at
+ss, FCW 10 and 20, and to 0.045 and 0.070 at ff, staying within 10% of those from 20 to 41 µs after
+lock, with the RTL and the Python copy equal on every edge.
 
 Drift tracking
 --------------
