@@ -115,14 +115,24 @@ class OscFit:
         return best
 
 
+class FitError(ValueError):
+    """A fit whose worst point misses the measured period by more than its tolerance."""
+
+
 def fit(codes, freqs, tolerance=0.005):
-    """Least-squares period-linear fit, with a band x fine term only when needed within tolerance."""
+    """Least-squares period-linear fit, with a band x fine term only when needed within tolerance.
+
+    A fit that still misses a point by more than the tolerance, as a fit across bands does where
+    the period is convex in the band code, raises FitError.
+    """
     codes = np.asarray(codes, dtype=float)
     freqs = np.asarray(freqs, dtype=float)
     if codes.ndim != 2 or codes.shape[1] != 2 or len(codes) != len(freqs):
         raise ValueError("codes must be (band, fine) pairs, one for each frequency")
     if not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
         raise ValueError("frequencies must be finite and positive")
+    if not (np.isfinite(tolerance) and tolerance > 0):
+        raise ValueError(f"tolerance must be finite and positive, got {tolerance!r}")
     periods = 1.0 / freqs
     band, fine = codes[:, 0], codes[:, 1]
     columns = [np.ones_like(band), band, fine]
@@ -131,10 +141,12 @@ def fit(codes, freqs, tolerance=0.005):
         if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
             raise ValueError("codes do not span band, fine" + (" and their product" if with_cross else ""))
         coefficients = np.linalg.lstsq(matrix, periods, rcond=None)[0]
-        error = np.max(np.abs(matrix @ coefficients - periods) / periods)
-        if error <= tolerance:
-            break
-    return OscFit(*coefficients)
+        misses = np.abs(matrix @ coefficients - periods) / periods
+        if misses.max() <= tolerance:
+            return OscFit(*(float(value) for value in coefficients))
+    worst = int(np.argmax(misses))
+    raise FitError(f"period-linear fit misses band {int(band[worst])} fine {int(fine[worst])} by "
+                   f"{100 * misses[worst]:.2f}% of the period, past its tolerance of {100 * tolerance:.2f}%")
 
 
 def fit_error(result, codes, freqs):
@@ -690,6 +702,60 @@ def state_mean(states, steps):
     if other <= 0:
         raise ValueError(f"a REF step of {step * 1e12:.2f} ps leaves no period")
     return both_states({high: frequency, not high: 1.0 / other})
+
+
+# HELD WALK OF ANY CODES
+
+# The osc bench's cut walk, which ring_check compared with a settled walk and with 2 ps runs
+WALK = {"margin": 1.05, "span": 0.15, "steps": 50, "start": 2, "bare_step": 3e-12}
+WALK_SPREAD = 1.5       # longest over shortest estimated period in one transient
+
+
+def walk_parts(codes, estimate, spread=WALK_SPREAD):
+    """Codes in (band, fine) order, cut into runs whose estimated periods span at most `spread`."""
+    codes = sorted({(int(b), int(f)) for b, f in codes})
+    if not codes:
+        raise ValueError("no codes to walk")
+    if not spread > 1:
+        raise ValueError(f"a part must span more than one period, got {spread!r}")
+    parts, fastest = [[codes[0]]], estimate.period(*codes[0])
+    for code in codes[1:]:
+        period = estimate.period(*code)
+        if max(period, fastest) > spread * min(period, fastest):
+            parts.append([])
+            fastest = period
+        parts[-1].append(code)
+        fastest = min(fastest, period)
+    return parts
+
+
+def walk_part(codes, folder, corner, estimate, toggled=(), **options):
+    """{code: {high: Hz}} of one held walk, REF toggled after each code in `toggled`.
+
+    The step is a fiftieth of the fastest estimated period and stays there if the windows are
+    stretched to a slow ring. A walk that stops on too small a time step runs once more at half the step.
+    """
+    settings = dict(WALK)
+    step = step_for(codes, estimate, settings.pop("steps"))
+    both = [code for code in codes if code in set(toggled)]
+    try:
+        found, _ = held_frequencies(codes, folder, corner, estimate, both=both, drive="source", max_step=step,
+                                    **COARSE_GUIDE, **settings, **options)
+    except spice.SimulationError as exc:
+        if "Timestep too small" not in str(exc):
+            raise
+        found, _ = held_frequencies(codes, Path(folder) / "half_step", corner, estimate, both=both, drive="source",
+                                    max_step=step / 2, **COARSE_GUIDE, **settings, **options)
+    return dict(zip(codes, found))
+
+
+def walk_means(parts):
+    """Frequency over a whole reference period of every code of a walk's parts.
+
+    The REF-state step comes from the codes measured in both states in any part.
+    """
+    steps = state_steps([states for part in parts for states in part.values()])
+    return {code: state_mean(states, steps) for part in parts for code, states in part.items()}
 
 
 def _band_table(ranges, gaps):

@@ -11,10 +11,20 @@ from kayra.model import tables
 
 PS = 1e-12
 ROOT = Path(__file__).resolve().parent.parent
-COLD = osc.OscFit(t0=100 * PS, a_band=15 * PS, a_fine=0.12 * PS, a_cross=0.0)
-HOT = osc.OscFit(t0=115 * PS, a_band=17 * PS, a_fine=0.14 * PS, a_cross=0.0)
-SENSITIVITY = -1.4      # per V
+RESIDUE = 0.05          # unit cells an off band cell leaves on the node
+LINEAR, SQUARE = 2.0, 6.0   # stretch per V and per V squared of drop below 0.665 V
 HEADER = "* ss\n.include models.pm\n.temp 105\n.param vdd=0.665\n.param cap_scale=1.15\n.param wire_c=1.5e-16\n"
+CHECK = [(5, 77), (12, 128)]
+
+
+def true_period(band, fine, temp, vdd=0.665):
+    """A ring linear in the placed band code and the fine code, slower when hot and at low supply."""
+    w = temp / 105
+    place = band - RESIDUE * bin(band).count("1")
+    cold = 100 * PS + 15 * PS * place + 0.12 * PS * fine
+    hot = 115 * PS + 17 * PS * place + 0.14 * PS * fine
+    drop = 0.665 - vdd
+    return ((1 - w) * cold + w * hot) * (1 + LINEAR * drop + SQUARE * drop * drop)
 
 
 def load_bench():
@@ -25,20 +35,21 @@ def load_bench():
 
 
 def fake_frequencies(codes, folder, corner="tt", estimate=None, margin=None, both=(), drive="buffer", **options):
-    """Frequencies of a ring that follows COLD and HOT, read from the header each job was given.
+    """Frequencies of the true ring, read from the header each job was given.
 
     Each code reads 0.5% fast with REF low and 0.5% slow with REF high, so only the mean of
-    both states gives the true frequency.
+    both states gives the true frequency. Codes not in `both` are seen with REF low.
     """
     Path(folder).mkdir(parents=True, exist_ok=True)
-    Path(folder, "call.txt").write_text(f"{codes} {list(both)} {drive}")
+    Path(folder, "call.txt").write_text(f"{list(codes)} {list(both)} {drive}")
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     temp = float(re.search(r"^\.temp\s+(\S+)", header, re.M).group(1))
     vdd = float(re.search(r"vdd=(\S+)", header).group(1))
-    w = temp / 105
-    periods = [(1 - w) * COLD.period(b, f) + w * HOT.period(b, f) for b, f in codes]
-    truths = [1 / (p * (1 + SENSITIVITY * (vdd - 0.665))) for p in periods]
-    return [{False: 1.005 * f, True: 0.995 * f} for f in truths], estimate
+    found = []
+    for code in codes:
+        truth = 1 / true_period(*code, temp, vdd)
+        found.append({False: 1.005 * truth, True: 0.995 * truth} if code in both else {False: 1.005 * truth})
+    return found, estimate
 
 
 @pytest.fixture
@@ -52,67 +63,63 @@ def signoff_header(tmp_path, monkeypatch):
 
 # TABLE GENERATOR
 
-def test_build_recovers_both_ends_and_the_supply_step(tmp_path, signoff_header):
-    table, _ = tables.build("ss", tmp_path / "run", "test run")
-    for fit, truth in ((table.cold, COLD), (table.hot, HOT)):
-        assert fit.period(16, 128) == pytest.approx(truth.period(16, 128), rel=1e-9)
-        assert fit.a_fine == pytest.approx(truth.a_fine, rel=1e-6)
-    assert table.supply_sensitivity == pytest.approx(SENSITIVITY, rel=0.05)
+def test_build_recovers_the_lines_between_bands_and_the_droop(tmp_path, signoff_header):
+    table, _ = tables.build("ss", tmp_path / "run", "test run", check=CHECK)
+    assert table.residues == pytest.approx((RESIDUE, RESIDUE), abs=1e-9)
+    for band in range(32):
+        for fine in (0, 77, 255):
+            for temp in (0, 52.5, 105):
+                assert table.period(band, fine, temp, 0.665) == pytest.approx(true_period(band, fine, temp),
+                                                                                rel=1e-9)
+    for vdd in (0.655, 0.645, 0.63, 0.6):
+        assert table.period(5, 77, 105, vdd) == pytest.approx(true_period(5, 77, 105, vdd), rel=1e-9)
+    assert table.droop["linear"] == pytest.approx([LINEAR] * 3, rel=1e-4)
+    assert table.droop["square"] == pytest.approx([SQUARE] * 3, rel=1e-3)
     assert table.vdd == 0.665
-    assert table.points["supply"]["temp"] == 105       # the corner's own end
+    assert table.droop["temp"] == 105       # the corner's own end
     assert "test run" in table.source
+
+
+def test_build_measures_the_check_codes_at_both_ends(tmp_path, signoff_header):
+    table, _ = tables.build("ss", tmp_path / "run", "test run", check=CHECK)
+    assert sorted(table.points["check"]) == ["0", "105"]      # ss runs at 105 C, an end
+    errors = tables.between_errors(table, table.points["check"])
+    assert len(errors) == 4 and abs(errors[0][0]) < 1e-9
+
+
+def test_build_checks_at_the_corner_temperature_in_a_walk_of_its_own(tmp_path, signoff_header):
+    signoff_header.write_text(HEADER.replace(".temp 105", ".temp 25"))
+    table, _ = tables.build("ss", tmp_path / "run", "test run", check=CHECK)
+    assert sorted(table.points["check"]) == ["0", "105", "25"]
+    assert walked(tmp_path / "run" / "check25") == CHECK
+    assert table.droop["temp"] == 0
+
+
+def walked(folder):
+    """Every code the parts of a walk ran, from the calls the stand-in recorded."""
+    codes = []
+    for part in Path(folder).iterdir():
+        codes += [tuple(map(int, pair)) for pair in re.findall(r"\((\d+), (\d+)\)",
+                                                               (part / "call.txt").read_text().split("] [")[0])]
+    return sorted(codes)
 
 
 def test_build_leaves_the_run_header_alone(tmp_path, signoff_header):
     tables.build("ss", tmp_path / "run", "test run")
     assert signoff_header.read_text() == HEADER
     assert os.environ["SIGNOFF_HEADER"] == str(signoff_header)
-    assert ".temp 0\n" in (tmp_path / "run" / "temp0" / "b31f255" / "header.sp").read_text()
-    assert ".param vdd=0.63\n" in (tmp_path / "run" / "supply_low" / "header.sp").read_text()
+    assert ".temp 0\n" in (tmp_path / "run" / "temp0" / "part0" / "header.sp").read_text()
+    assert ".param vdd=0.645\n" in (tmp_path / "run" / "droop20mV" / "header.sp").read_text()
+    assert ".param vdd=0.63\n" in (tmp_path / "run" / "droop35mV" / "header.sp").read_text()
 
 
-def test_build_runs_each_code_at_the_ends_in_its_own_deck(tmp_path, signoff_header):
+def test_each_end_walks_its_bands_in_parts_and_each_droop_one_deck(tmp_path, signoff_header):
     tables.build("ss", tmp_path / "run", "test run")
     for name in ("temp0", "temp105"):
-        made = sorted(path.name for path in (tmp_path / "run" / name).iterdir())
-        assert made == sorted(f"b{band}f{fine}" for band, fine in tables.TUNING)
-
-
-def test_each_end_runs_one_code_a_deck_and_the_supply_step_one_deck(tmp_path, signoff_header):
-    table, _ = tables.build("ss", tmp_path / "run", "test run")
-    assert (tmp_path / "run" / "temp0" / "b31f255" / "call.txt").read_text() == f"{[(31, 255)]} {[(31, 255)]} source"
+        assert walked(tmp_path / "run" / name) == sorted(tables.CODES)
+        assert len(list((tmp_path / "run" / name).iterdir())) > 1
     supply = f"{tables.SUPPLY_CODES} {tables.SUPPLY_CODES} source"
-    assert (tmp_path / "run" / "supply_low" / "call.txt").read_text() == supply
-    assert table.hot.period(31, 255) == pytest.approx(HOT.period(31, 255), rel=1e-9)
-    assert table.cold.period(0, 255) == pytest.approx(COLD.period(0, 255), rel=1e-9)
-
-
-def operating_point_fails_alone_at(failing, message):
-    def frequencies(codes, folder, corner="tt", *args, **options):
-        if list(codes) == [failing]:
-            raise spice.SimulationError(message)
-        return fake_frequencies(codes, folder, corner, *args, **options)
-    return frequencies
-
-
-def test_code_without_operating_point_alone_runs_after_the_first_code(tmp_path, signoff_header, monkeypatch):
-    message = "osc: ngspice failed (exit 1): Error: The operating point could not be simulated successfully."
-    monkeypatch.setattr(osc, "held_frequencies", operating_point_fails_alone_at((16, 128), message))
-    table, _ = tables.build("ss", tmp_path / "run", "test run")
-    again = tmp_path / "run" / "temp105" / "b16f128" / "after_first" / "call.txt"
-    assert again.read_text() == f"{[(0, 0), (16, 128)]} {[(0, 0), (16, 128)]} source"
-    assert table.hot.period(16, 128) == pytest.approx(HOT.period(16, 128), rel=1e-9)
-
-
-@pytest.mark.parametrize("failing, message", [
-    ((16, 128), "osc: transient stopped at 2.1 ns, wanted 5.8 ns"),
-    ((0, 0), "osc: ngspice failed (exit 1): Error: The operating point could not be simulated successfully."),
-])
-def test_other_failures_and_a_first_code_without_operating_point_fail(tmp_path, signoff_header, monkeypatch,
-                                                                      failing, message):
-    monkeypatch.setattr(osc, "held_frequencies", operating_point_fails_alone_at(failing, message))
-    with pytest.raises(spice.SimulationError):
-        tables.build("ss", tmp_path / "run", "test run")
+    assert (tmp_path / "run" / "droop35mV" / "call.txt").read_text() == supply
 
 
 def test_build_fails_when_a_simulation_fails(tmp_path, signoff_header, monkeypatch):

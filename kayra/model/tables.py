@@ -8,7 +8,6 @@ import resource
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -16,63 +15,206 @@ import numpy as np
 from kayra import osc, spice
 
 TEMPERATURES = (0.0, 105.0)
-DROOP = 0.035                   # V below the corner's supply
-TUNING = [(0, 0), (0, 255), (16, 128), (31, 0), (31, 255)]
-SUPPLY_CODES = [(0, 255), (16, 128), (31, 0)]    # taken from TUNING, so the nominal run is shared
+# Both sides of the 7|8 carry and every band up to 4, where the band step grows fastest, keep the
+# bands between within 0.25% of the osc bench's walk of every band in the CI run (fine 0 and 255,
+# every corner and both ends). The 15|16 carry was left to the residue, at 0.04 to 0.08 CPU
+# minutes a code.
+BANDS = (0, 1, 2, 3, 4, 7, 8, 16, osc.BANDS)
+FINES = (0, osc.FINE_MAX)
+CODES = [(band, fine) for band in BANDS for fine in FINES]
+TOGGLED = ((0, 0), (osc.BANDS, osc.FINE_MAX))     # measured in both REF states, as the osc bench does
+DROOPS = (0.020, 0.035)         # V below the corner's supply
+SUPPLY_CODES = [(0, osc.FINE_MAX), (16, 0), (osc.BANDS, 0)]    # from CODES, so the nominal walk is shared
+SUPPLY_RANGE = (-0.05, 0.07)    # V below the corner's supply over which the stretch must rise
+RESIDUES = np.linspace(0.0, 0.25, 251)
+FORM = "band lines"
+
+
+def popcount(band):
+    return bin(int(band)).count("1")
+
+
+# RING AT ONE TEMPERATURE
+
+class BandLines:
+    """The ring's period over the codes at one temperature and the corner's supply.
+
+    Each band has a line over the fine code, given by its period at fine 0 and the change from
+    there to FINE_MAX.
+    """
+
+    def __init__(self, starts, spans):
+        self.starts = tuple(float(x) for x in starts)
+        self.spans = tuple(float(x) for x in spans)
+        if len(self.starts) != osc.BANDS + 1 or len(self.spans) != osc.BANDS + 1:
+            raise ValueError(f"need a line for each of the {osc.BANDS + 1} bands")
+        self._rough = None
+
+    def period(self, band, fine):
+        return self.starts[band] + self.spans[band] * fine / osc.FINE_MAX
+
+    def frequency(self, band, fine):
+        return 1.0 / self.period(band, fine)
+
+    def fine_step(self, band):
+        """Period change per fine code in the band, in s (K before scaling to UI)."""
+        return self.spans[band] / osc.FINE_MAX
+
+    def band_step(self, band=16, fine=128):
+        """Fine codes of this band worth the step to the next band at a fine code (H of that boundary)."""
+        if not 0 <= band < osc.BANDS:
+            raise ValueError(f"band {band} has no band above it")
+        return (self.period(band + 1, fine) - self.period(band, fine)) / self.fine_step(band)
+
+    def codes_for(self, freq_hz):
+        """(band, fine) for a frequency: the band whose fine code lies nearest mid-scale."""
+        target = 1.0 / freq_hz
+        best = None
+        for band in range(osc.BANDS + 1):
+            fine = round((target - self.starts[band]) / self.fine_step(band))
+            if 0 <= fine <= osc.FINE_MAX and (best is None or abs(fine - 128) < abs(best[1] - 128)):
+                best = (band, fine)
+        if best is None:
+            raise ValueError(f"{freq_hz / 1e9:.3f} GHz is outside the tuning range")
+        return best
+
+    # A caller that sizes windows or picks a start from a rough line reads these. They miss the
+    # lines by up to a few percent at the low bands, so no period is taken from them.
+
+    def rough_line(self):
+        """Least-squares period-linear line through every band's line, with its band x fine term."""
+        if self._rough is None:
+            bands = np.repeat(np.arange(osc.BANDS + 1), 2).astype(float)
+            fines = np.tile([0.0, float(osc.FINE_MAX)], osc.BANDS + 1)
+            periods = np.array([self.period(int(b), int(f)) for b, f in zip(bands, fines)])
+            matrix = np.column_stack([np.ones_like(bands), bands, fines, bands * fines])
+            self._rough = osc.OscFit(*(float(x) for x in np.linalg.lstsq(matrix, periods, rcond=None)[0]))
+        return self._rough
+
+    @property
+    def t0(self):
+        return self.rough_line().t0
+
+    @property
+    def a_band(self):
+        return self.rough_line().a_band
+
+    @property
+    def a_fine(self):
+        return self.rough_line().a_fine
+
+    @property
+    def a_cross(self):
+        return self.rough_line().a_cross
+
+
+def interpolated_lines(bands, lines, residue):
+    """Period at fine 0 and at FINE_MAX of every band, linear between the measured bands.
+
+    The bands are placed at b - residue * popcount(b), their load in unit cells, because each cell
+    engaged loses the residue its plate wire left on the node while it was off. A band step that
+    carries several bits is therefore longer than one that sets bit 0.
+    """
+    place = np.array([b - residue * popcount(b) for b in bands])
+    every = np.arange(osc.BANDS + 1)
+    at = every - residue * np.array([popcount(b) for b in every])
+    lines = np.asarray(lines, dtype=float)
+    return np.interp(at, place, lines[:, 0]), np.interp(at, place, lines[:, 1])
+
+
+def residue_of(bands, lines, residues=RESIDUES):
+    """The residue that makes the measured bands' slopes over the placed band code smoothest."""
+    bands = np.asarray(bands)
+    lines = np.asarray(lines, dtype=float)
+    if len(bands) < 4:
+        raise ValueError("a residue needs at least four measured bands")
+    counts = np.array([popcount(b) for b in bands])
+    roughness = []
+    for residue in residues:
+        place = bands - residue * counts
+        slopes = np.diff(lines, axis=0) / np.diff(place)[:, None]
+        roughness.append(float(np.sum(np.diff(slopes, axis=0) ** 2)))
+    return float(residues[int(np.argmin(roughness))])
+
+
+# SUPPLY
+
+def droop_terms(depths, stretches):
+    """Linear and square terms of the period's stretch against the drop below the corner's supply.
+
+    The stretch is taken as zero at the corner's supply and passes through the two measured depths,
+    so a shallow droop follows the curvature the two depths show.
+    """
+    (d1, d2), (s1, s2) = depths, stretches
+    if not (0 < d1 < d2):
+        raise ValueError(f"droop depths {depths} must be positive and rising")
+    square = (s2 / d2 - s1 / d1) / (d2 - d1)
+    return s1 / d1 - square * d1, square
 
 
 # TABLE
 
-def _fit_from(values, where):
-    try:
-        fit = osc.OscFit(**{name: float(values[name]) for name in ("t0", "a_band", "a_fine", "a_cross")})
-    except (KeyError, TypeError, ValueError) as exc:
-        raise ValueError(f"{where}: fit needs t0, a_band, a_fine and a_cross ({exc})") from exc
-    if not all(math.isfinite(x) for x in (fit.t0, fit.a_band, fit.a_fine, fit.a_cross)):
-        raise ValueError(f"{where}: non-finite fit coefficient")
-    for band in (0, osc.BANDS):
-        for fine in (0, osc.FINE_MAX):
-            if not fit.period(band, fine) > 0:
-                raise ValueError(f"{where}: period at band {band} fine {fine} is not positive")
-    if not (fit.fine_step(0) > 0 and fit.fine_step(osc.BANDS) > 0 and fit.a_band + fit.a_cross * 255 > 0):
-        raise ValueError(f"{where}: the period must grow with band and fine codes")
-    return fit
-
-
-@dataclass(frozen=True)
 class OscTable:
-    """Period-linear ring fits at the two temperature ends of one corner."""
+    """Each measured band's period line at the two temperature ends of one corner, and the droop stretch."""
 
-    corner: str
-    cold: osc.OscFit
-    hot: osc.OscFit
-    supply_sensitivity: float     # relative period change per volt of supply, negative
-    vdd: float                    # V, the corner's supply
-    source: str
-    temperatures: tuple = TEMPERATURES
-    points: dict = field(default_factory=dict, compare=False)
-    noise: dict = field(default_factory=dict, compare=False)
-
-    def __post_init__(self):
-        if not (isinstance(self.source, str) and self.source.strip()):
+    def __init__(self, corner, vdd, source, bands=None, lines=None, residues=(0.0, 0.0), droop=None,
+                 temperatures=TEMPERATURES, points=None, noise=None, cold=None, hot=None, supply_sensitivity=None):
+        self.corner = str(corner)
+        self.vdd = float(vdd)
+        self.source = source
+        self.temperatures = tuple(float(t) for t in temperatures)
+        self.points = {} if points is None else points
+        self.noise = {} if noise is None else noise
+        if not (isinstance(source, str) and source.strip()):
             raise ValueError("a table must name the run that made it")
         if not (math.isfinite(self.vdd) and 0.3 < self.vdd < 1.2):
             raise ValueError(f"supply {self.vdd} V is not plausible")
-        if not (math.isfinite(self.supply_sensitivity) and -20 < self.supply_sensitivity < 0):
-            raise ValueError(f"supply sensitivity {self.supply_sensitivity} per V must be negative and finite")
-        low, high = self.temperatures
-        if not high > low:
+        if len(self.temperatures) != 2 or not self.temperatures[1] > self.temperatures[0]:
             raise ValueError("temperature ends out of order")
 
+        # a table made from period-linear fits, as the settling run's behavioural ring is
+        if cold is not None or hot is not None or supply_sensitivity is not None:
+            if cold is None or hot is None or supply_sensitivity is None or lines is not None or droop is not None:
+                raise ValueError("a table from fits needs the cold and hot fits and a supply sensitivity, and nothing else")
+            bands, lines, residues, droop = _from_fits(cold, hot, supply_sensitivity)
+        if bands is None or lines is None or droop is None:
+            raise ValueError("a table needs its bands, their lines and the droop terms")
+        self.bands, self.lines, self.residues = _checked_lines(bands, lines, residues)
+        self.droop = _checked_droop(droop, self.temperatures)
+
+        self._starts, self._spans = [], []
+        for lines_at, residue in zip(self.lines, self.residues):
+            starts, ends = interpolated_lines(self.bands, lines_at, residue)
+            self._starts.append(tuple(float(x) for x in starts))
+            self._spans.append(tuple(float(x) for x in ends - starts))
+        self._droop_end = self.temperatures.index(self.droop["temp"])
+        self._droop_periods = np.array(self.droop["periods"])
+        self._ends = {}
+
+    def _key(self):
+        return (self.corner, self.vdd, self.source, self.temperatures, self.bands, self.lines, self.residues,
+                json.dumps(self.droop, sort_keys=True))
+
+    def __eq__(self, other):
+        return isinstance(other, OscTable) and self._key() == other._key()
+
+    __hash__ = None
+
+    # RING AT A CODE
+
     def fit_at(self, temp):
-        """The fit interpolated linearly in temperature between the two ends."""
-        low, high = self.temperatures
-        if not (math.isfinite(temp) and low - 1e-9 <= temp <= high + 1e-9):
-            raise ValueError(f"temperature {temp} C is outside {low} to {high} C")
-        w = (temp - low) / (high - low)
-        return osc.OscFit(*((1 - w) * a + w * b for a, b in zip(
-            (self.cold.t0, self.cold.a_band, self.cold.a_fine, self.cold.a_cross),
-            (self.hot.t0, self.hot.a_band, self.hot.a_fine, self.hot.a_cross))))
+        """The band lines interpolated linearly in temperature between the two ends."""
+        weight = self._weight(temp)
+        return BandLines([(1 - weight) * a + weight * b for a, b in zip(*self._starts)],
+                         [(1 - weight) * a + weight * b for a, b in zip(*self._spans)])
+
+    @property
+    def cold(self):
+        return self.fit_at(self.temperatures[0])
+
+    @property
+    def hot(self):
+        return self.fit_at(self.temperatures[1])
 
     def period(self, band, fine, temp, vdd):
         """Ring period in s at a code, temperature and supply."""
@@ -82,37 +224,71 @@ class OscTable:
     # ends() for each code and weights() for each temperature and supply, and blends them itself.
 
     def ends(self, band, fine):
-        """Period in s at a code at the cold and the hot end, at the corner's supply."""
+        """Period in s at a code at the cold and hot end, and the code's droop terms."""
         if not (0 <= band <= osc.BANDS and 0 <= fine <= osc.FINE_MAX):
             raise ValueError(f"code band {band} fine {fine} is outside the banks")
-        cold, hot = self.cold, self.hot
-        return (cold.t0 + cold.a_band * band + cold.a_fine * fine + cold.a_cross * band * fine,
-                hot.t0 + hot.a_band * band + hot.a_fine * fine + hot.a_cross * band * fine)
+        found = self._ends.get((band, fine))
+        if found is None:
+            share = fine / osc.FINE_MAX
+            cold = self._starts[0][band] + self._spans[0][band] * share
+            hot = self._starts[1][band] + self._spans[1][band] * share
+            nominal = (cold, hot)[self._droop_end]
+            linear = float(np.interp(nominal, self._droop_periods, self.droop["linear"]))
+            square = float(np.interp(nominal, self._droop_periods, self.droop["square"]))
+            found = self._ends[(band, fine)] = (cold, hot, linear, square)
+        return found
+
+    def _weight(self, temp):
+        low, high = self.temperatures
+        if not (math.isfinite(temp) and low - 1e-9 <= temp <= high + 1e-9):
+            raise ValueError(f"temperature {temp} C is outside {low} to {high} C")
+        return (temp - low) / (high - low)
 
     def weights(self, temp, vdd):
-        """The hot end's weight at a temperature and the period's factor at a supply."""
-        low, high = self.temperatures
-        if not (low - 1e-9 <= temp <= high + 1e-9 and math.isfinite(vdd)):
-            raise ValueError(f"temperature {temp} C or supply {vdd} V is outside the table")
-        return (temp - low) / (high - low), 1 + self.supply_sensitivity * (vdd - self.vdd)
+        """The hot end's weight at a temperature, and the supply's drop below the corner's and its square."""
+        if not math.isfinite(vdd):
+            raise ValueError(f"supply {vdd} V is not a number")
+        drop = self.vdd - vdd
+        return self._weight(temp), drop, drop * drop
 
     @staticmethod
     def blend(ends, weights):
-        weight, factor = weights
-        return ((1 - weight) * ends[0] + weight * ends[1]) * factor
+        weight, drop, square = weights
+        return ((1 - weight) * ends[0] + weight * ends[1]) * (1 + ends[2] * drop + ends[3] * square)
+
+    def stretch(self, band, fine, vdd):
+        """Relative period change at a code from the corner's supply to vdd."""
+        _, _, linear, square = self.ends(band, fine)
+        drop = self.vdd - vdd
+        return linear * drop + square * drop * drop
+
+    @property
+    def supply_sensitivity(self):
+        """Relative period change per volt over the deeper droop, mean over the codes measured (negative)."""
+        depth = max(DROOPS)
+        return -float(np.mean([linear + square * depth
+                               for linear, square in zip(self.droop["linear"], self.droop["square"])]))
 
     def fine_step_ui(self, band, fine, temp, vdd, fcw):
         """K, the phase change in UI per reference cycle per fine LSB, at a code."""
-        step = self.fit_at(temp).fine_step(band) * (1 + self.supply_sensitivity * (vdd - self.vdd))
-        period = self.period(band, fine, temp, vdd)
-        return fcw * step / period
+        step = self.fit_at(temp).fine_step(band) * (1 + self.stretch(band, fine, vdd))
+        return fcw * step / self.period(band, fine, temp, vdd)
+
+    def scaled(self, factor, source):
+        """The same table with every period stretched by a factor."""
+        if not (math.isfinite(factor) and factor > 0):
+            raise ValueError(f"scale factor must be finite and positive, got {factor!r}")
+        droop = dict(self.droop, periods=[p * factor for p in self.droop["periods"]])
+        return OscTable(self.corner, self.vdd, source, self.bands, np.asarray(self.lines) * factor, self.residues,
+                        droop, self.temperatures)
+
+    # SAVED FORM
 
     def to_dict(self):
-        def fit(f):
-            return {"t0": f.t0, "a_band": f.a_band, "a_fine": f.a_fine, "a_cross": f.a_cross}
-        return {"corner": self.corner, "vdd": self.vdd, "temperatures": list(self.temperatures),
-                "fits": [fit(self.cold), fit(self.hot)], "supply_sensitivity": self.supply_sensitivity,
-                "source": self.source, "points": self.points, "noise": self.noise}
+        return {"form": FORM, "corner": self.corner, "vdd": self.vdd, "temperatures": list(self.temperatures),
+                "bands": list(self.bands), "lines": [[list(pair) for pair in end] for end in self.lines],
+                "residues": list(self.residues), "droop": self.droop, "source": self.source,
+                "points": self.points, "noise": self.noise}
 
     def save(self, path):
         path = Path(path)
@@ -123,20 +299,30 @@ class OscTable:
     def from_dict(cls, data, where="table"):
         if not isinstance(data, dict):
             raise ValueError(f"{where}: not a JSON object")
-        missing = [key for key in ("corner", "vdd", "temperatures", "fits", "supply_sensitivity", "source")
-                   if key not in data]
+        # the former form held one period-linear fit at each end and one linear supply sensitivity
+        former = "fits" in data
+        needed = ("fits", "supply_sensitivity") if former else ("form", "bands", "lines", "residues", "droop")
+        missing = [key for key in ("corner", "vdd", "temperatures", "source") + needed if key not in data]
         if missing:
             raise ValueError(f"{where}: missing {', '.join(missing)}")
-        fits = data["fits"]
+        if not former and data["form"] != FORM:
+            raise ValueError(f"{where}: form {data['form']!r} is not {FORM!r}")
         temps = data["temperatures"]
-        if not (isinstance(fits, list) and len(fits) == 2 and isinstance(temps, list) and len(temps) == 2):
-            raise ValueError(f"{where}: needs two fits and two temperatures")
+        if not (isinstance(temps, list) and len(temps) == 2):
+            raise ValueError(f"{where}: needs two temperatures")
+        common = {"corner": data["corner"], "vdd": float(data["vdd"]), "source": data["source"],
+                  "temperatures": (float(temps[0]), float(temps[1])), "points": data.get("points", {}),
+                  "noise": data.get("noise", {})}
         try:
-            return cls(corner=str(data["corner"]), cold=_fit_from(fits[0], where), hot=_fit_from(fits[1], where),
-                       supply_sensitivity=float(data["supply_sensitivity"]), vdd=float(data["vdd"]),
-                       source=data["source"], temperatures=(float(temps[0]), float(temps[1])),
-                       points=data.get("points", {}), noise=data.get("noise", {}))
-        except (TypeError, ValueError) as exc:
+            if former:
+                fits = data["fits"]
+                if not (isinstance(fits, list) and len(fits) == 2):
+                    raise ValueError("needs two fits")
+                return cls(cold=_fit_from(fits[0]), hot=_fit_from(fits[1]),
+                           supply_sensitivity=float(data["supply_sensitivity"]), **common)
+            return cls(bands=data["bands"], lines=data["lines"], residues=data["residues"], droop=data["droop"],
+                       **common)
+        except (TypeError, ValueError, KeyError) as exc:
             raise ValueError(f"{where}: {exc}") from exc
 
     @classmethod
@@ -147,6 +333,85 @@ class OscTable:
         except json.JSONDecodeError as exc:
             raise ValueError(f"{path}: not valid JSON ({exc})") from exc
         return cls.from_dict(data, str(path))
+
+
+def _fit_from(values):
+    try:
+        fit = osc.OscFit(**{name: float(values[name]) for name in ("t0", "a_band", "a_fine", "a_cross")})
+    except (KeyError, TypeError, ValueError) as exc:
+        raise ValueError(f"fit needs t0, a_band, a_fine and a_cross ({exc})") from exc
+    if not all(math.isfinite(x) for x in (fit.t0, fit.a_band, fit.a_fine, fit.a_cross)):
+        raise ValueError("non-finite fit coefficient")
+    return fit
+
+
+def _from_fits(cold, hot, sensitivity):
+    """Bands, lines, residues and droop terms of a table that follows two period-linear fits exactly."""
+    if not (math.isfinite(sensitivity) and -20 < sensitivity < 0):
+        raise ValueError(f"supply sensitivity {sensitivity} per V must be negative and finite")
+    bands = list(range(osc.BANDS + 1))
+    lines = [[[fit.period(b, 0), fit.period(b, osc.FINE_MAX)] for b in bands] for fit in (cold, hot)]
+    droop = {"temp": TEMPERATURES[0], "periods": [cold.period(16, 128)], "linear": [-sensitivity], "square": [0.0]}
+    return bands, lines, (0.0, 0.0), droop
+
+
+def _checked_lines(bands, lines, residues):
+    bands = tuple(int(b) for b in bands)
+    if len(bands) < 2 or bands[0] != 0 or bands[-1] != osc.BANDS or any(b >= c for b, c in zip(bands, bands[1:])):
+        raise ValueError(f"measured bands {bands} must rise from 0 to {osc.BANDS}")
+    lines = np.asarray(lines, dtype=float)
+    if lines.shape != (2, len(bands), 2):
+        raise ValueError(f"need a period at fine 0 and {osc.FINE_MAX} of each of {len(bands)} bands at both ends")
+    if not np.all(np.isfinite(lines)) or np.any(lines <= 0) or np.any(lines > 1e-8):
+        raise ValueError("periods must be finite, positive and below 10 ns")
+    if np.any(lines[:, :, 1] <= lines[:, :, 0]):
+        raise ValueError("the period must grow with the fine code in every band")
+    if np.any(np.diff(lines, axis=1) <= 0):
+        raise ValueError("the period must grow with the band code")
+    residues = tuple(float(r) for r in residues)
+    if len(residues) != 2 or not all(math.isfinite(r) and 0 <= r < 0.5 for r in residues):
+        raise ValueError(f"residues {residues} must be two numbers from 0 to below half a unit cell")
+    return bands, tuple(tuple((float(a), float(b)) for a, b in end) for end in lines), residues
+
+
+def _checked_droop(droop, temperatures):
+    try:
+        temp = float(droop["temp"])
+        periods = [float(p) for p in droop["periods"]]
+        linear = [float(x) for x in droop["linear"]]
+        square = [float(x) for x in droop["square"]]
+    except (KeyError, TypeError, ValueError) as exc:
+        raise ValueError(f"droop needs its temperature, periods, linear and square terms ({exc})") from exc
+    if temp not in temperatures:
+        raise ValueError(f"droop taken at {temp} C, not at a temperature end")
+    if not (len(periods) == len(linear) == len(square) >= 1):
+        raise ValueError("droop needs one linear and one square term for each period")
+    values = periods + linear + square
+    if not all(math.isfinite(x) for x in values) or min(periods) <= 0 or np.any(np.diff(periods) <= 0):
+        raise ValueError("droop periods must be finite, positive and rising")
+    for a, b in zip(linear, square):
+        if not all(a + 2 * b * drop > 0 for drop in SUPPLY_RANGE):
+            raise ValueError(f"the period must stretch as the supply falls from {-SUPPLY_RANGE[0] * 1e3:.0f} mV "
+                             f"above to {SUPPLY_RANGE[1] * 1e3:.0f} mV below (terms {a:.4g} and {b:.4g})")
+    return {"temp": temp, "periods": periods, "linear": linear, "square": square}
+
+
+def between_errors(table, measured, vdd=None):
+    """(relative error, temperature, band, fine) of each measured code against the table, worst first.
+
+    measured holds {temperature: [[band, fine, Hz], ...]}, at the corner's supply unless vdd is given.
+    """
+    vdd = table.vdd if vdd is None else vdd
+    errors = []
+    for temp, codes in measured.items():
+        for band, fine, freq in codes:
+            if not (math.isfinite(freq) and freq > 0):
+                raise ValueError(f"measured frequency {freq!r} at band {band} fine {fine}")
+            errors.append((table.period(int(band), int(fine), float(temp), vdd) * freq - 1.0, float(temp),
+                           int(band), int(fine)))
+    if not errors:
+        raise ValueError("no code measured between the bands")
+    return sorted(errors, key=lambda error: -abs(error[0]))
 
 
 # HEADER EDITS
@@ -173,53 +438,18 @@ def base_header(corner):
 
 # MEASUREMENT
 
-def _measure(job):
-    """One ring transient in its own process, with the edited header passed through the environment.
-
-    Each code is measured in both REF states, inside a phase and clear of its edges, and its
-    frequency is the mean of the two, which is what the loop sees over a reference period. A code
-    that runs alone and finds no operating point runs again after the first code of its run, which
-    has always started, at the step of the two.
-    """
-    codes, first, folder, corner, header, temp = job
+def _walk(job):
+    """One held walk in its own process, with the edited header passed through the environment."""
+    codes, toggled, folder, corner, header, estimate = job
     Path(folder).mkdir(parents=True, exist_ok=True)
     header_path = Path(folder) / "header.sp"
     header_path.write_text(header)
     os.environ["SIGNOFF_HEADER"] = str(header_path.resolve())
-    try:
-        return _both_states(codes, folder, corner, temp)
-    except spice.SimulationError as exc:
-        if len(codes) > 1 or codes[0] == first or "operating point" not in str(exc):
-            raise
-    return _both_states([first] + list(codes), Path(folder) / "after_first", corner, temp)[-1:]
-
-
-def _both_states(codes, folder, corner, temp):
-    # The lines are held through their source resistance rather than kit buffers, since no line
-    # switches while a code is measured, and REF is held and toggled once after each code.
-    # A ring slower than its rough line runs again on a stretched line, but at the rough line's
-    # step: at a step 1.56 times longer the deck stopped 18 ps in with "Timestep too small".
-    # A ring off its line can stop there at the line's own step too, at the slowest code, so a
-    # deck that stops so runs once more at half the step.
-    estimate = osc.estimate_at(corner, temp)
-    step = osc.step_for(codes, estimate)
-    try:
-        found, _ = osc.held_frequencies(codes, folder, corner, estimate, osc.RANGE_MARGIN, both=codes,
-                                        drive="source", max_step=step, **osc.COARSE_GUIDE)
-    except spice.SimulationError as exc:
-        if "Timestep too small" not in str(exc):
-            raise
-        found, _ = osc.held_frequencies(codes, Path(folder) / "half_step", corner, estimate, osc.RANGE_MARGIN,
-                                        both=codes, drive="source", max_step=step / 2, **osc.COARSE_GUIDE)
-    return [float(osc.both_states(states)) for states in found]
-
-
-def code_folder(code):
-    return f"b{code[0]}f{code[1]}"
+    return osc.walk_part(codes, folder, corner, estimate, toggled)
 
 
 def supply_temperature(corner_temp):
-    """The temperature end nearest the corner's own, at which the supply step is measured."""
+    """The temperature end nearest the corner's own, at which the droop is measured."""
     return min(TEMPERATURES, key=lambda t: abs(t - corner_temp))
 
 
@@ -230,10 +460,17 @@ def corner_temperature(header):
     return float(found[0])
 
 
-def build(corner, folder, source, workers=None):
-    """Measure the ring at both temperature ends and at a lowered supply, and fit the table.
+def walk_jobs(codes, toggled, folder, corner, header, estimate):
+    return [(part, toggled, str(Path(folder) / f"part{index}"), corner, header, estimate)
+            for index, part in enumerate(osc.walk_parts(codes, estimate))]
 
-    Runs under signoff take the header and netlist from the environment; other runs take the kit
+
+def build(corner, folder, source, check=(), workers=None):
+    """Measure the ring's band lines at both temperature ends and its droop at two depths, and make the table.
+
+    The codes in `check` are measured in the same walks at both ends, and in one walk of their own
+    at the corner's temperature when that is not an end; table.points["check"] holds them. Runs
+    under signoff take the header and netlist from the environment; other runs take the kit
     corner's own. Returns the table and the CPU seconds of the simulations.
     """
     folder = Path(folder)
@@ -241,37 +478,63 @@ def build(corner, folder, source, workers=None):
     vdd = osc.supply_of(header)
     corner_temp = corner_temperature(header)
     droop_temp = supply_temperature(corner_temp)
+    check = sorted({(int(b), int(f)) for b, f in check} - set(CODES))
 
-    # One deck a code at the temperature ends, so each runs at a sixtieth of its own period rather
-    # than of the fastest code's. The supply step keeps one deck through its codes, because at low
-    # supply the operating point failed at band 16 and band 31 alone at tt, and the switch from the
-    # first code at the coarser step failed at ss.
-    supply = (SUPPLY_CODES, SUPPLY_CODES[0], str(folder / "supply_low"), corner,
-              header_at(header, temp=droop_temp, vdd=vdd - DROOP), droop_temp)
-    jobs = [supply] + [([code], TUNING[0], str(folder / f"temp{int(t)}" / code_folder(code)), corner,
-                        header_at(header, temp=t), t) for t in TEMPERATURES for code in TUNING]
+    # Each end walks its codes band by band in parts of at most 1.5 times in period, each at a
+    # fiftieth of its fastest period. A droop walk keeps its three codes in one deck from the
+    # fastest, because at low supply the operating point failed at band 16 and band 31 alone at tt,
+    # and measures each in both REF states.
+    groups = {}
+    for temp in TEMPERATURES:
+        groups[f"{temp:g}"] = walk_jobs(CODES + check, TOGGLED, folder / f"temp{temp:g}", corner,
+                                        header_at(header, temp=temp), osc.estimate_at(corner, temp))
+    if check and corner_temp not in TEMPERATURES:
+        groups["check"] = walk_jobs(check, (check[0], check[-1]), folder / f"check{corner_temp:g}", corner,
+                                    header, osc.estimate_at(corner, corner_temp))
+    for depth in DROOPS:
+        slower = osc.estimate_at(corner, droop_temp).scaled(1 + 2.5 * depth)
+        groups[f"droop{depth * 1e3:.0f}"] = [(SUPPLY_CODES, SUPPLY_CODES, str(folder / f"droop{depth * 1e3:.0f}mV"),
+                                             corner, header_at(header, temp=droop_temp, vdd=vdd - depth), slower)]
+    jobs = [(name, job) for name, group in groups.items() for job in group]
+    jobs.sort(key=lambda item: -osc.walk_cost(item[1][0], item[1][5]))
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ProcessPoolExecutor(max_workers=workers or spice.slot_count(),
                              mp_context=multiprocessing.get_context("fork")) as pool:
-        found = list(pool.map(_measure, jobs))
-    results = [sum(found[1 + index * len(TUNING):1 + (index + 1) * len(TUNING)], [])
-               for index in range(len(TEMPERATURES))]
-    results.append(found[0])
+        found = list(pool.map(_walk, [job for _, job in jobs]))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    parts = {name: [] for name in groups}
+    for (name, _), result in zip(jobs, found):
+        parts[name].append(result)
+    means = {name: osc.walk_means(results) for name, results in parts.items() if not name.startswith("droop")}
 
-    fits = [osc.fit(TUNING, freqs) for freqs in results[:2]]
-    at_end = dict(zip(TUNING, results[TEMPERATURES.index(droop_temp)]))
-    nominal, low = [at_end[code] for code in SUPPLY_CODES], results[2]
-    sensitivity = float(np.mean([(f_nom / f_low - 1) / -DROOP for f_nom, f_low in zip(nominal, low)]))
-    points = {f"{t:g}": [[b, f, hz] for (b, f), hz in zip(TUNING, freqs)]
-              for t, freqs in zip(TEMPERATURES, results[:2])}
-    points["supply"] = {"temp": droop_temp, "low_vdd": vdd - DROOP,
-                        "codes": [[b, f, hz_nom, hz_low] for (b, f), hz_nom, hz_low in zip(SUPPLY_CODES, nominal, low)]}
-    points["fit_error"] = [osc.fit_error(fit, TUNING, freqs) for fit, freqs in zip(fits, results[:2])]
-    table = OscTable(corner=corner, cold=fits[0], hot=fits[1], supply_sensitivity=sensitivity, vdd=vdd,
-                     source=source, points=points)
+    # band lines and residues
+    lines = [[[1 / means[f"{t:g}"][(b, f)] for f in FINES] for b in BANDS] for t in TEMPERATURES]
+    residues = [residue_of(BANDS, end) for end in lines]
+
+    # droop at two depths against the same codes at the corner's supply
+    nominal = means[f"{droop_temp:g}"]
+    stretches = {code: [] for code in SUPPLY_CODES}
+    for depth in DROOPS:
+        low = {code: osc.both_states(states) for part in parts[f"droop{depth * 1e3:.0f}"]
+               for code, states in part.items()}
+        for code in SUPPLY_CODES:
+            stretches[code].append(nominal[code] / low[code] - 1)
+    order = sorted(SUPPLY_CODES, key=lambda code: 1 / nominal[code])
+    terms = [droop_terms(DROOPS, stretches[code]) for code in order]
+    droop = {"temp": droop_temp, "periods": [1 / nominal[code] for code in order],
+             "linear": [a for a, _ in terms], "square": [b for _, b in terms]}
+
+    points = {"droop": {"temp": droop_temp, "depths": list(DROOPS),
+                        "codes": [[b, f, 1 / nominal[(b, f)], *stretches[(b, f)]] for b, f in order]}}
+    if check:
+        points["check"] = {f"{t:g}": [[b, f, means[f"{t:g}"][(b, f)]] for b, f in check] for t in TEMPERATURES}
+        if "check" in means:
+            points["check"][f"{corner_temp:g}"] = [[b, f, means["check"][(b, f)]] for b, f in check]
+    points["walks"] = {name: len(group) for name, group in groups.items()}
+    table = OscTable(corner=corner, vdd=vdd, source=source, bands=BANDS, lines=lines, residues=residues,
+                     droop=droop, points=points)
     return table, cpu
 
 
@@ -290,10 +553,11 @@ def main(argv=None):
     if os.environ.get("SIGNOFF_HEADER"):
         mode = "signoff header and netlist"
     else:
-        mode = "kit corner header, spice/ netlists and the kit buffer converted from the kit's cell netlist"
+        mode = "kit corner header and spice/ netlists"
     source = (f"python3 -m kayra.model.tables build --corner {args.corner} --out {args.out}; "
-              f"ring transients on transistors (schematic, {mode}) at {TEMPERATURES[0]:g} and "
-              f"{TEMPERATURES[1]:g} C, supply step of {DROOP * 1e3:.0f} mV")
+              f"held ring walks on transistors (schematic, {mode}) of bands "
+              f"{', '.join(str(b) for b in BANDS)} at fine 0 and {osc.FINE_MAX}, at {TEMPERATURES[0]:g} and "
+              f"{TEMPERATURES[1]:g} C, droops of {' and '.join(f'{d * 1e3:.0f}' for d in DROOPS)} mV")
     started = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     table, cpu = build(args.corner, work, source + f"; run started {started}")
     table.save(args.out)
