@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kayra import spice  # noqa: E402
+from kayra import osc, spice  # noqa: E402
 from kayra.model import cycle, figures, noise, tables  # noqa: E402
 
 F_TARGET = 4.0e9
@@ -34,19 +34,51 @@ def figure(name, value, comment):
 
 # BLOCKS
 
+# Codes between the table's bands, measured in the table's own walks at both ends and at the
+# corner's temperature. Band 5, fine 77 is the code the five-code fit missed by 3.2% at tt.
+CHECK_CODES = [(5, 77), (6, 200), (12, 128), (15, 30), (24, 160)]
+CHECK_LIMIT = 0.01
+
+
 def measure_blocks(corner, folder):
-    source = (f"benches/model_bench.py at corner {corner}, ring transients on transistors (schematic) "
+    source = (f"benches/model_bench.py at corner {corner}, held ring walks on transistors (schematic) "
               f"through the run's header and netlist")
-    table, simulated = tables.build(corner, folder / "tables", source)
+    table, simulated = tables.build(corner, folder / "tables", source, check=CHECK_CODES)
     table.save(folder / "table.json")
-    for temp, fit, error in zip(table.temperatures, (table.cold, table.hot), table.points["fit_error"]):
-        print(f"# ring at {temp:g} C (schematic): {1e-9 / fit.period(31, 255):.3f} to "
-              f"{1e-9 / fit.period(0, 0):.3f} GHz, fine step {fit.a_fine * 1e15:.1f} fs at band 0, "
-              f"H {fit.band_step():.1f} fine codes, worst fit error {100 * error:.2f}% of the period")
-    print(f"# period supply sensitivity (schematic): {table.supply_sensitivity * 100:.1f} % per V, "
+    for temp, residue in zip(table.temperatures, table.residues):
+        lines = table.fit_at(temp)
+        steps = [lines.band_step(band, 128) for band in range(osc.BANDS)]
+        print(f"# ring at {temp:g} C (schematic): {1e-9 / lines.period(31, 255):.3f} to "
+              f"{1e-9 / lines.period(0, 0):.3f} GHz, fine step {lines.fine_step(0) * 1e15:.1f} fs at band 0 and "
+              f"{lines.fine_step(31) * 1e15:.1f} fs at band 31, H at fine 128 from {min(steps):.1f} to "
+              f"{max(steps):.1f} fine codes, bands {', '.join(map(str, table.bands))} measured, residue "
+              f"{residue:.3f} unit cells")
+    droop = table.points["droop"]
+    for band, fine, period, *stretches in droop["codes"]:
+        print(f"# droop at band {band} fine {fine}, {droop['temp']:g} C (schematic): "
+              + ", ".join(f"{depth * 1e3:.0f} mV {100 * stretch:.3f}%" for depth, stretch in zip(droop["depths"],
+                                                                                               stretches))
+              + f", so 10 mV {100 * table.stretch(band, fine, table.vdd - 0.010):.3f}% in the table")
+    print(f"# period supply sensitivity over 35 mV (schematic): {table.supply_sensitivity * 100:.1f} % per V, "
           f"{-table.supply_sensitivity * table.vdd:.2f} %/% of supply")
-    print(f"# table simulations used {simulated:.0f} s of CPU")
+    check_between(table)
+    print(f"# table and check simulations used {simulated:.0f} s of CPU in {sum(table.points['walks'].values())} "
+          "walks")
     return table
+
+
+def check_between(table):
+    """The table against the codes measured between its bands; one past CHECK_LIMIT fails the bench."""
+    errors = tables.between_errors(table, table.points.get("check", {}))
+    error, temp, band, fine = errors[0]
+    temps = sorted({item[1] for item in errors})
+    print(f"# check between bands (schematic against the table): worst error {100 * error:+.2f}% of the period "
+          f"at band {band} fine {fine}, {temp:g} C, over {len(errors)} codes at "
+          f"{', '.join(f'{t:g}' for t in temps)} C")
+    if abs(error) > CHECK_LIMIT:
+        raise ValueError(f"the table misses band {band} fine {fine} at {temp:g} C by {100 * error:+.2f}% of the "
+                         f"period, past {100 * CHECK_LIMIT:.0f}%")
+    return errors
 
 
 def measure_noise(corner, table, folder):

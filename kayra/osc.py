@@ -463,7 +463,7 @@ def run_codes(codes, folder, corner="tt", estimate=None, margin=1.6, name="osc",
         line_levels(band, fine)
     estimate = estimate or estimate_for(corner)
     header = spice.corner_header(corner, **options)
-    netlist = spice.netlist_text(["ring", "sampler", "refrx", *BUFFERS])
+    netlist = spice.netlist_text(["ring", "sampler", "refrx", *(BUFFERS if drive == "buffer" else [])])
     windows = windows or schedule(codes, estimate, margin=margin)
     data = f"{name}.txt"
     deck = bench_deck(codes, windows, header, netlist, save_nodes, data,

@@ -217,3 +217,58 @@ def test_garbled_saved_table_fails(tmp_path):
     path.write_text("{ not json")
     with pytest.raises(ValueError):
         bench.saved_blocks(path)
+
+
+# CHECK BETWEEN BANDS
+
+def checked_table(tmp_path, signoff_header, misses):
+    """A table built on the true ring, with check codes that read off it by the given fractions."""
+    table, _ = tables.build("ss", tmp_path / "run", "test run", check=CHECK)
+    table.points["check"] = {"0": [[b, f, 1 / (true_period(b, f, 0) * (1 + miss))] for (b, f), miss in
+                                   zip(CHECK, misses)]}
+    return table
+
+
+@pytest.mark.parametrize("misses, worst", [((0.004, -0.007), (12, 128)), ((-0.007, 0.004), (5, 77))])
+def test_check_between_bands_prints_the_worst_code(tmp_path, signoff_header, capsys, misses, worst):
+    bench = load_bench()
+    errors = bench.check_between(checked_table(tmp_path, signoff_header, misses))
+    assert errors[0][0] == pytest.approx(1 / 0.993 - 1, rel=1e-4)     # a fast ring reads the table slow
+    assert errors[0][2:] == worst
+    line = capsys.readouterr().out
+    assert f"worst error +0.70% of the period at band {worst[0]} fine {worst[1]}, 0 C" in line
+    assert line.startswith("# ")
+
+
+@pytest.mark.parametrize("miss", [0.0105, -0.0105])
+def test_check_between_bands_fails_past_one_percent(tmp_path, signoff_header, miss):
+    bench = load_bench()
+    with pytest.raises(ValueError, match="band 12 fine 128 at 0 C"):
+        bench.check_between(checked_table(tmp_path, signoff_header, (0.002, miss)))
+
+
+def test_check_between_bands_without_codes_fails(tmp_path, signoff_header):
+    bench = load_bench()
+    table = checked_table(tmp_path, signoff_header, (0.0, 0.0))
+    table.points.pop("check")
+    with pytest.raises(ValueError, match="no code"):
+        bench.check_between(table)
+    table.points["check"] = {"0": [[5, 77, float("nan")]]}
+    with pytest.raises(ValueError, match="measured frequency"):
+        bench.check_between(table)
+
+
+def test_bench_fails_on_a_table_past_the_check(tmp_path, signoff_header, monkeypatch, capsys):
+    bench = load_bench()
+    monkeypatch.setattr(bench, "CHECK_CODES", CHECK)
+    real = tables.build
+
+    def build(corner, folder, source, check=()):
+        table, cpu = real(corner, folder, source, check)
+        table.points["check"]["105"][0][2] *= 1.02
+        return table, cpu
+    monkeypatch.setattr(bench.tables, "build", build)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "bench"))
+    assert bench.main([]) == 1
+    assert "misses band 5 fine 77 at 105 C" in capsys.readouterr().err
