@@ -53,6 +53,10 @@ START_EDGES = 4               # t0 rises that place the first reference edge
 
 # Coarse tuning on the ring deck, two transients of one band each
 COARSE_CODES = [(0, 0), (16, 0), (0, 255), (16, 255)]
+# Four codes fit the four terms exactly, so this bounds only the fit without its cross term, which
+# missed by 0.02 to 0.17% in the CI run of commit 3923fa0. Between its bands the line misses the
+# ring by a few percent, which the aim deck takes up.
+COARSE_TOLERANCE = 0.005
 
 # Local tuning on the whole top
 AIM_SPAN = 32                 # one thermometer line either side of the ring-deck code, which misses by up to 30
@@ -328,7 +332,7 @@ def coarse_tuning(folder, corner, record, drive=SHORTCUTS):
     """
     freqs = osc.frequencies(COARSE_CODES, folder / "coarse", corner, jobs=2, drive=drive.coarse)
     record["coarse"] = [[band, fine, freq] for (band, fine), freq in zip(COARSE_CODES, freqs)]
-    return osc.fit(COARSE_CODES, freqs)
+    return osc.fit(COARSE_CODES, freqs, COARSE_TOLERANCE)
 
 
 def local_codes(band, fine, span, count=3):
@@ -997,7 +1001,9 @@ def model_table(fit, frequency, setting, vdd, corner, source):
 
     shifted = osc.OscFit(t0=fit.t0 + 1 / frequency - fit.period(setting.band, setting.fine),
                          a_band=fit.a_band, a_fine=fit.a_fine, a_cross=fit.a_cross)
-    # the supply stays at the table's own value, where the sensitivity has no effect
+    # The behavioural ring of the settling run follows this one fit, so the model's table is the fit
+    # itself rather than the band lines. The supply stays at the table's own value, where the
+    # sensitivity has no effect.
     return OscTable(corner=corner, cold=shifted, hot=shifted, supply_sensitivity=-1.0, vdd=vdd, source=source)
 
 
@@ -1368,7 +1374,8 @@ def bench_setting(folder, corner, timing):
     record = json.loads((folder / "summary.json").read_text())
     if record.get("fcw") != timing.fcw or record.get("corner") != corner:
         raise ValueError(f"the bench in {folder} ran at {record.get('corner')}, FCW {record.get('fcw')}")
-    coarse = osc.fit([tuple(code[:2]) for code in record["coarse"]], [code[2] for code in record["coarse"]])
+    coarse = osc.fit([tuple(code[:2]) for code in record["coarse"]], [code[2] for code in record["coarse"]],
+                     COARSE_TOLERANCE)
     codes = [tuple(code[:2]) for code in record["local"]]
     periods = [1 / code[2] for code in record["local"]]
     _, _, slope = local_line(codes, periods, timing.period)

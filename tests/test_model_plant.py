@@ -186,24 +186,46 @@ def test_save_and_load(tmp_path):
     assert again.period(10, 40, 33, 0.68) == pytest.approx(made.period(10, 40, 33, 0.68))
 
 
-@pytest.mark.parametrize("damage", ["drop_source", "empty_source", "drop_fit", "positive_supply",
-                                    "text_number", "falling_band"])
+@pytest.mark.parametrize("damage", ["drop_source", "empty_source", "drop_band", "falling_band", "flat_fine",
+                                    "text_number", "residue", "rising_supply", "form", "droop_elsewhere"])
 def test_garbled_table_fails(tmp_path, damage):
     data = table().to_dict()
     if damage == "drop_source":
         del data["source"]
     elif damage == "empty_source":
         data["source"] = " "
-    elif damage == "drop_fit":
-        data["fits"] = data["fits"][:1]
-    elif damage == "positive_supply":
-        data["supply_sensitivity"] = 1.2
-    elif damage == "text_number":
-        data["fits"][1]["a_fine"] = "fast"
+    elif damage == "drop_band":
+        data["bands"] = data["bands"][:-1]
     elif damage == "falling_band":
-        data["fits"][0]["a_band"] = -5e-12
+        data["lines"][0][5] = data["lines"][0][4][::-1]
+    elif damage == "flat_fine":
+        data["lines"][1][3][1] = data["lines"][1][3][0]
+    elif damage == "text_number":
+        data["lines"][1][3][1] = "fast"
+    elif damage == "residue":
+        data["residues"] = [0.05, 0.6]
+    elif damage == "rising_supply":
+        data["droop"]["linear"] = [-1.5]
+    elif damage == "form":
+        data["form"] = "period fit"
+    elif damage == "droop_elsewhere":
+        data["droop"]["temp"] = 25.0
     (tmp_path / "t.json").write_text(json.dumps(data))
     with pytest.raises(ValueError):
+        tables.OscTable.load(tmp_path / "t.json")
+
+
+def test_table_in_the_former_form_loads_as_its_fits(tmp_path):
+    former = {"corner": "tt", "vdd": 0.7, "temperatures": [0, 105], "source": "test table typed in by hand",
+              "fits": [{"t0": FLAT.t0, "a_band": FLAT.a_band, "a_fine": FLAT.a_fine, "a_cross": 0.0},
+                       {"t0": HOT.t0, "a_band": HOT.a_band, "a_fine": HOT.a_fine, "a_cross": 0.0}],
+              "supply_sensitivity": -1.5}
+    (tmp_path / "t.json").write_text(json.dumps(former))
+    loaded = tables.OscTable.load(tmp_path / "t.json")
+    assert loaded == table(hot=HOT, sensitivity=-1.5) == table(hot=HOT)
+    former["fits"][0]["a_band"] = -1e-12
+    (tmp_path / "t.json").write_text(json.dumps(former))
+    with pytest.raises(ValueError, match="grow with the band"):
         tables.OscTable.load(tmp_path / "t.json")
 
 
@@ -246,3 +268,85 @@ def test_supply_step_taken_at_the_nearer_end():
     assert tables.supply_temperature(25) == 0
     assert tables.supply_temperature(105) == 105
     assert tables.supply_temperature(0) == 0
+
+
+# BAND LINES
+
+# Bands 0, 4 and 31 measured: 100 ps at band 0, 10 ps a placed band code, 0.1 ps a fine code at
+# band 0 and 0.2 ps at band 31, and a residue of 0.1 unit cell for each band bit set
+LINES = [[100 * PS, 125.5 * PS], [139 * PS, 165.7 * PS], [409.5 * PS, 460.5 * PS]]
+
+
+def band_table(residue=0.1, linear=2.0, square=8.0):
+    droop = {"temp": 0.0, "periods": [100 * PS, 400 * PS], "linear": [linear, linear + 1], "square": [square, 0.0]}
+    hot = [[1.2 * start, 1.2 * end] for start, end in LINES]
+    return tables.OscTable(corner="tt", vdd=0.7, source="test table typed in by hand", bands=[0, 4, 31],
+                           lines=[LINES, hot], residues=[residue, residue], droop=droop)
+
+
+def test_band_lines_interpolate_in_the_placed_band_code():
+    ring = band_table()
+    # band 3 sits at 3 - 0.2 = 2.8 of the 3.9 units from band 0 to band 4
+    assert ring.period(3, 0, 0, 0.7) == pytest.approx(100 * PS + 39 * PS * 2.8 / 3.9)
+    assert ring.period(3, 255, 0, 0.7) == pytest.approx(125.5 * PS + 40.2 * PS * 2.8 / 3.9)
+    assert ring.period(3, 255, 105, 0.7) == pytest.approx(1.2 * ring.period(3, 255, 0, 0.7))
+    # the carry 15 to 16 clears three more bits than 16 to 17 sets, so its step is 0.4 units longer
+    lines = ring.fit_at(0)
+    carry = lines.period(16, 0) - lines.period(15, 0)
+    plain = lines.period(17, 0) - lines.period(16, 0)
+    assert carry - plain == pytest.approx(0.4 * (409.5 - 139) / (31 - 0.5 - 3.9) * PS)
+    assert ring.period(4, 100, 52.5, 0.7) == pytest.approx(1.1 * ring.period(4, 100, 0, 0.7))
+
+
+def test_band_lines_give_k_and_h_of_each_band():
+    lines = band_table(residue=0.0).fit_at(0)
+    assert lines.fine_step(0) == pytest.approx(0.1 * PS)
+    assert lines.fine_step(4) == pytest.approx(26.7 / 255 * PS)
+    assert lines.band_step(0, 0) == pytest.approx(9.75 * PS / (0.1 * PS))
+    assert lines.codes_for(1 / lines.period(2, 130)) == (2, 130)
+    with pytest.raises(ValueError):
+        lines.band_step(31, 0)
+
+
+def test_droop_stretch_follows_both_depths_and_the_code():
+    ring = band_table()
+    for drop in (0.009, 0.020, 0.035):
+        assert ring.period(0, 0, 0, 0.7 - drop) == pytest.approx(100 * PS * (1 + 2.0 * drop + 8.0 * drop ** 2))
+    # interpolated in period between the two codes measured
+    share = (165.7 - 100) / 300
+    assert ring.stretch(4, 255, 0.665) == pytest.approx((2.0 + share) * 0.035 + 8.0 * (1 - share) * 0.035 ** 2)
+    assert ring.supply_sensitivity == pytest.approx(-(2.5 + 4.0 * 0.035))
+    assert ring.fine_step_ui(0, 0, 0, 0.665, 16) == pytest.approx(16 * 0.1 / 100)
+
+
+def test_droop_terms_pass_through_both_depths():
+    linear, square = tables.droop_terms((0.020, 0.035), (0.04664, 0.08470))
+    assert linear * 0.020 + square * 0.020 ** 2 == pytest.approx(0.04664)
+    assert linear * 0.035 + square * 0.035 ** 2 == pytest.approx(0.08470)
+    assert square > 0       # convex, as at ss
+    with pytest.raises(ValueError):
+        tables.droop_terms((0.035, 0.020), (0.08470, 0.04664))
+
+
+def test_droop_that_shortens_the_period_fails():
+    with pytest.raises(ValueError, match="stretch"):
+        band_table(linear=2.0, square=-20.0)
+
+
+def test_residue_found_from_the_measured_bands():
+    bands = [0, 1, 2, 3, 4, 7, 8, 16, 31]
+    for residue in (0.0, 0.05, 0.12):
+        lines = [[(100 + 10 * (b - residue * tables.popcount(b))) * PS,
+                  (130 + 11 * (b - residue * tables.popcount(b))) * PS] for b in bands]
+        assert tables.residue_of(bands, lines) == pytest.approx(residue)
+    with pytest.raises(ValueError):
+        tables.residue_of([0, 16, 31], lines[:3])
+
+
+def test_scaled_table_stretches_every_period():
+    ring = band_table()
+    longer = ring.scaled(1.25, "stretched for a test")
+    assert longer.period(9, 33, 40, 0.68) == pytest.approx(1.25 * ring.period(9, 33, 40, 0.68))
+    assert longer.source == "stretched for a test"
+    with pytest.raises(ValueError):
+        ring.scaled(0.0, "none")

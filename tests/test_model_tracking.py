@@ -194,14 +194,24 @@ def test_tenths_refuses_a_bad_period(period):
 
 
 def test_table_period_known_answer():
-    # at 52.5 C the two ends weigh equally, and 35 mV low adds 2.17332 x 0.035 of the period
+    # band 10 lies between the measured bands 8 and 16, placed by their set bits, and at 52.5 C the
+    # two ends weigh equally; 35 mV low adds the droop terms of the code's period at 0 C
     band, fine = 10, 100
-    cold, hot = TABLE.cold, TABLE.hot
-    at_cold = cold.t0 + cold.a_band * band + cold.a_fine * fine + cold.a_cross * band * fine
-    at_hot = hot.t0 + hot.a_band * band + hot.a_fine * fine + hot.a_cross * band * fine
-    expected = (at_cold + at_hot) / 2 * (1 + 2.1733222269859565 * 0.035)
+    bands = list(TABLE.bands)
+    low, high = bands.index(8), bands.index(16)
+    at = []
+    for end, residue in zip(TABLE.lines, TABLE.residues):
+        places = [code - residue * bin(code).count("1") for code in (8, 10, 16)]
+        share = (places[1] - places[0]) / (places[2] - places[0])
+        start = end[low][0] + share * (end[high][0] - end[low][0])
+        stop = end[low][1] + share * (end[high][1] - end[low][1])
+        at.append(start + (stop - start) * fine / 255)
+    droop = TABLE.droop
+    linear = np.interp(at[0], droop["periods"], droop["linear"])
+    square = np.interp(at[0], droop["periods"], droop["square"])
+    expected = (at[0] + at[1]) / 2 * (1 + linear * 0.035 + square * 0.035 ** 2)
     assert TABLE.period(band, fine, 52.5, 0.665) == pytest.approx(expected, rel=1e-12)
-    assert TABLE.period(band, fine, 0.0, 0.7) == at_cold
+    assert TABLE.period(band, fine, 0.0, 0.7) == pytest.approx(at[0], rel=1e-12)
     with pytest.raises(ValueError):
         TABLE.period(band, 256, 25.0, 0.7)
     with pytest.raises(ValueError):

@@ -103,6 +103,30 @@ def test_fit_adds_cross_term_only_when_needed():
     assert without.a_cross == 0.0
 
 
+def convex_periods(codes, bow):
+    """Periods of LINE with a bow over the band code, `bow` of the period at mid-range, none at the ends."""
+    return [LINE.period(b, f) * (1 - bow * 4 * (b / 31) * (1 - b / 31)) for b, f in codes]
+
+
+@pytest.mark.parametrize("bow", [0.02, -0.02])
+def test_convex_periods_fail_the_fit(bow):
+    codes = grid_codes()
+    with pytest.raises(osc.FitError, match="past its tolerance of 0.50%"):
+        osc.fit(codes, [1 / p for p in convex_periods(codes, bow)])
+
+
+def test_fit_within_a_looser_tolerance_passes_and_misses_by_its_error():
+    codes = grid_codes()
+    freqs = [1 / p for p in convex_periods(codes, 0.02)]
+    with pytest.raises(osc.FitError) as caught:
+        osc.fit(codes, freqs, tolerance=0.002)
+    worst = float(re.search(r"by ([0-9.]+)%", str(caught.value)).group(1)) / 100
+    result = osc.fit(codes, freqs, tolerance=worst + 1e-4)
+    assert osc.fit_error(result, codes, freqs) == pytest.approx(worst, abs=1e-4)
+    with pytest.raises(ValueError):
+        osc.fit(codes, freqs, tolerance=0.0)
+
+
 def test_fit_rank_deficient_codes_raise():
     codes = [(10, fine) for fine in (0, 100, 200, 255)]
     with pytest.raises(ValueError):

@@ -1,5 +1,4 @@
 import argparse
-import dataclasses
 import sys
 from pathlib import Path
 
@@ -15,19 +14,13 @@ TARGETS = {"tt_short": 4.8e9, "tt_edge": 5.15e9}
 
 def shortened(table, fastest_hz=TARGETS["tt_short"]):
     """A copy of the table with every period stretched so that its fastest code runs at fastest_hz."""
-    fastest = min(fit.period(0, 0) for fit in (table.cold, table.hot))
+    fastest = min(table.fit_at(temp).period(0, 0) for temp in table.temperatures)
     scale = (1.0 / fastest_hz) / fastest
     if not scale > 1.0:
         raise ValueError(f"the table's fastest code is already below {fastest_hz / 1e9:.2f} GHz")
-
-    def stretch(fit):
-        return dataclasses.replace(fit, t0=fit.t0 * scale, a_band=fit.a_band * scale,
-                                   a_fine=fit.a_fine * scale, a_cross=fit.a_cross * scale)
-
     source = (f"{table.source}; stretched by {scale:.5f} so the fastest code (band 0, fine 0) runs at "
               f"{fastest_hz / 1e9:.2f} GHz at the faster temperature end, by tests/cases/logic/short_table.py")
-    return dataclasses.replace(table, cold=stretch(table.cold), hot=stretch(table.hot), source=source,
-                               points={}, noise={})
+    return table.scaled(scale, source)
 
 
 def main(argv=None):
