@@ -272,3 +272,48 @@ def test_bench_fails_on_a_table_past_the_check(tmp_path, signoff_header, monkeyp
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "bench"))
     assert bench.main([]) == 1
     assert "misses band 5 fine 77 at 105 C" in capsys.readouterr().err
+
+
+# NOISE CODE
+
+def noise_stand_in(failing, message):
+    calls = []
+
+    def measure_sources(code, period, folder, header=None):
+        calls.append(code)
+        if code in failing:
+            raise spice.SimulationError(message)
+        return {"period": period, "white_var_s2": 1e-28, "flicker_g2": 1e-12, "receiver_sigma_s": 3e-14,
+                "sampler_sigma_s": 4e-14, "isf_fit_rms_s": 2e-13}
+    return measure_sources, calls
+
+
+@pytest.mark.parametrize("failing, used", [((), 0), (("first",), 1), (("first", "second"), 2)])
+def test_noise_moves_to_a_neighbouring_code_without_an_operating_point(tmp_path, signoff_header, monkeypatch,
+                                                                        capsys, failing, used):
+    bench = load_bench()
+    table, _ = tables.build("ss", tmp_path / "run", "test run")
+    band, fine = table.fit_at(105).codes_for(bench.F_TARGET)
+    codes = [(band, fine), (band, fine + 1), (band, fine - 1)]
+    stand_in, calls = noise_stand_in([codes[i] for i, name in enumerate(("first", "second")) if name in failing],
+                                     "noise: The operating point could not be simulated successfully.")
+    monkeypatch.setattr(bench.noise, "measure_sources", stand_in)
+    bench.measure_noise("ss", table, tmp_path)
+    assert calls == codes[:used + 1]
+    assert f"noise at band {band} fine {codes[used][1]}," in capsys.readouterr().out
+
+
+def test_noise_fails_on_another_error_or_when_every_code_fails(tmp_path, signoff_header, monkeypatch):
+    bench = load_bench()
+    table, _ = tables.build("ss", tmp_path / "run", "test run")
+    band, fine = table.fit_at(105).codes_for(bench.F_TARGET)
+    stand_in, calls = noise_stand_in([(band, fine)], "noise: transient stopped at 1.2 ns")
+    monkeypatch.setattr(bench.noise, "measure_sources", stand_in)
+    with pytest.raises(spice.SimulationError):
+        bench.measure_noise("ss", table, tmp_path)
+    assert len(calls) == 1
+    stand_in, calls = noise_stand_in([(band, f) for f in (fine - 1, fine, fine + 1)], "no operating point")
+    monkeypatch.setattr(bench.noise, "measure_sources", stand_in)
+    with pytest.raises(spice.SimulationError):
+        bench.measure_noise("ss", table, tmp_path)
+    assert len(calls) == 3
