@@ -854,3 +854,46 @@ Table decks broken by a merge of two step settings
   ``held_frequencies`` with a stand-in, so none reached the transient.
 - Fix: ``held_frequencies`` takes a step that overrides the one from its line, and a test runs
   the real path from a table deck to the transient's arguments.
+
+Model table missed the codes between its fitted points
+------------------------------------------------------
+
+- Symptom: at band 5, fine 77, tt, 50 C the ring ran at 4.6075 GHz where the model's table gave
+  4.4619 GHz (-3.16%), and -3.69% at 0 C, a temperature end of the table. The five-code fit behind
+  the table missed its own points by 1.11 to 1.28% against its 0.5% tolerance in the CI run of
+  commit 3923fa0, and the fit returned anyway.
+- Cause: the period is not linear in the band code. The band step grows from 0.62 to 0.72 mean
+  steps at band 0 to about 1.0 from band 3, and each off band cell leaves 0.045 to 0.055 of a unit
+  cell of plate wire on the node, so the carries 7|8, 15|16 and 23|24 take 1.11 to 1.17 mean steps
+  where a step that sets bit 0 takes 0.97 to 1.0 (the osc walks of every band in that CI run). No
+  period-linear fit across the bands follows both, and the fit raised nothing past its tolerance.
+- Fix: the table holds the line over the fine code of bands 0 to 4, 7, 8, 16 and 31 at each
+  temperature end and interpolates between them at each band's load in unit cells, with the
+  residue taken from the measured bands; the fit raises past its tolerance. The tables made so
+  followed the osc walks of that CI run within 0.20% at every band at fine 0 and 255, at every
+  corner and both ends, and the model bench's check between bands read -0.54% at band 5, fine 77,
+  25 C at tt (schematic).
+
+Table walks asked for kit buffers they do not use
+-------------------------------------------------
+
+- Symptom: ``python3 -m kayra.model.tables build`` stopped outside signoff with ``no netlist for
+  cell BUFx12_ASAP7_75t_R`` once the table decks became held walks.
+- Cause: every ring deck asked for the five kit buffers of the code lines, although a deck whose
+  lines are held from sources through 2 kohm instantiates none, and outside signoff the kit
+  buffers come only from an ngspice copy of the kit's cells.
+- Fix: a ring deck asks for the kit buffers only when it drives its lines through them.
+
+Noise deck without an operating point at the table's new code
+-------------------------------------------------------------
+
+- Symptom: the model bench at tt stopped in its noise decks, at the sixth bias point of band 8,
+  fine 97 (``signoff sim`` of the band-line table, schematic): the stage deck found no operating
+  point with p0 held at 0.342 V, nor 2 mV nearer mid-supply. The five-code fit had put 4 GHz at
+  band 7, fine 146, where every deck converged.
+- Cause: with p0 held in mid-swing the following stages settle near their own thresholds, where
+  Newton and the transient stepping fail at some points. The same deck converged with p0 6 and
+  12 mV nearer mid-supply.
+- Fix: the bench measures the noise at the neighbouring fine code when a stage deck finds no
+  operating point, and says so. A larger step toward mid-supply inside the noise module would
+  keep the code.
