@@ -894,6 +894,7 @@ Noise deck without an operating point at the table's new code
 - Cause: with p0 held in mid-swing the following stages settle near their own thresholds, where
   Newton and the transient stepping fail at some points. The same deck converged with p0 6 and
   12 mV nearer mid-supply.
-- Fix: the bench measures the noise at the neighbouring fine code when a stage deck finds no
-  operating point, and says so. A larger step toward mid-supply inside the noise module would
-  keep the code.
+- Fix: the bench measures the noise at a neighbouring fine code when a stage deck finds no
+  operating point, and says so. At tt fine 98 failed the same way and fine 96 ran, so the noise
+  decks ran three times (about 8.6 CPU minutes against 1.6). A larger step toward mid-supply inside
+  the noise module would keep the code and the time.

@@ -822,12 +822,14 @@ bench's hands.
 Model bench
 -----------
 
-The model bench spends its CPU in three parts: eleven ring transients for the table (five codes at
-each temperature end and three at a supply 35 mV low), the noise decks (one ISF transient and
-thirteen short .noise and DC decks) and the cycle model. The ring decks now hold the code lines
-from sources through 2 kohm, as the osc bench does, since no line switches in them. Each table
-code is measured inside a REF phase, clear of the edges, once with REF low and once with REF high,
-and the table takes the mean of the two.
+The model bench spends its CPU in three parts: the ring walks for the table and its check between
+bands (see the band-line table below), the noise decks (one ISF transient and thirteen short
+.noise and DC decks) and the cycle model. Until the band-line table the table came from eleven
+ring transients (five codes at each temperature end and three at a supply 35 mV low), and the
+figures below up to that section are of those decks. They held the code lines from sources
+through 2 kohm, as the osc bench does, since no line switches in them. Each table code was
+measured inside a REF phase, clear of the edges, once with REF low and once with REF high, and the
+table took the mean of the two.
 
 We checked both cuts once against the former decks (kit buffers on the lines, each code measured
 across a REF edge) with ``signoff sim signoff/kayra.toml model`` at tt before and after the change
@@ -1001,6 +1003,72 @@ ring, and the deck at band 31, fine 255 and 0 C, which stopped at its start, ran
 half the step. With the logic and sampler faults (about 6) the faults come
 to about 14.7 CPU minutes against their share of 14. An earlier run of the same kind with the
 pair at 24 fins took 10.42, 6.1 of them in the table decks.
+
+Band-line table
+---------------
+
+The model's table holds, at 0 and 105 C, the period line over the fine code of bands 0 to 4, 7,
+8, 16 and 31 (fine 0 and 255), and interpolates between them at each band's load in unit cells,
+the band code less the residue times its set bits. The residue, the part of a unit cell an off
+band cell's plate wire leaves on the node, is the value that makes the slopes between the
+measured bands smoothest (0.045 to 0.055 below). Each temperature end is one held walk in the osc
+bench's cut form (REF held and toggled at the two range ends, lines from sources, a fiftieth of
+each part's fastest period), cut into four or five parts no wider than 1.5 in period. The droop
+is two walks of three codes (band 0, fine 255; band 16, fine 0; band 31, fine 0) at 20 and 35 mV
+below the corner's supply, at the end nearer the corner's temperature, each code in both REF
+states. The stretch at a drop d is a d + b d^2 through both depths, interpolated in period between
+the three codes.
+
+The bands were chosen on the osc walks of every band at fine 0 and 255 in the CI run of commit
+3923fa0 (every corner, both ends). Interpolated between the chosen bands, those walks were met
+within 0.23% at every band, and H at fine 128 within 4.4 fine codes. Bands 0, 1, 3, 7 and 31
+alone, linear in the band code, left 0.60% and 17 codes, and twelve bands with both sides of the
+carries 15|16 and 23|24 left 0.22%, so the six more codes were not worth their time.
+
+The check between bands measures band 5, fine 77 (the code the five-code fit missed by 3.2%),
+band 6, fine 200, band 12, fine 128, band 15, fine 30 and band 24, fine 160 in the table's own
+walks at both ends, and in one walk of its own at the corner's temperature when that is not an
+end (tt, 25 C). Its CPU is the difference between the bench's walks and the generator's at the
+same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (schematic)
+     - Table and check walks
+     - Table alone
+     - Check between bands, worst
+     - Table against the osc walks of the CI run
+   * - tt
+     - 316 s in 15 walks
+     - 194 s
+     - -0.54% at band 5, fine 77, 25 C (15 codes)
+     - within 0.15%
+   * - ss
+     - 238 s in 12 walks
+     - 219 s
+     - -0.19% at band 5, fine 77, 0 C (10 codes)
+     - within 0.20%
+   * - ff
+     -
+     - 210 s
+     -
+     - within 0.20%
+
+The table alone is ``python3 -m kayra.model.tables build`` outside signoff with the kit corner's
+header, which made the committed tables, and the table and check walks are ``signoff sim
+signoff/kayra.toml model`` at tt and ss on commits 5a2e0d7 and 5cad83b, beside the other helpers'
+runs on the shared slots. The table costs 3.2 to 3.7 CPU minutes a corner, about the eleven
+former decks' 3.1 to 3.3 in the CI run of commit 3923fa0, and the check adds about 2.0 minutes at
+tt, most of it the walk at 25 C, and 0.3 at ss. ff was not run with the check; its corner
+temperature is an end, as at ss.
+
+At tt the table puts 4 GHz at band 8, fine 97, where the five-code fit had put band 7, fine 146.
+There a stage noise deck found no operating point at its sixth bias point, and at fine 98 too, so
+the noise was measured at fine 96 (see the design failures), and the noise decks took about 8.6
+CPU minutes against 1.6. The bench then took 16.04 CPU minutes at tt, against 7.33 in the CI run
+of commit 3923fa0, with 2.2 minutes of cycle model. At ss it took 7.87 against 7.58: 4.0 in the
+table and check, 1.4 in the noise decks and 2.5 in the cycle model.
 
 Loop bench
 ----------
