@@ -17,8 +17,8 @@ from kayra import osc, spice
 TEMPERATURES = (0.0, 105.0)
 # Both sides of the 7|8 carry and every band up to 4, where the band step grows fastest, keep the
 # bands between within 0.25% of the osc bench's walk of every band in the CI run (fine 0 and 255,
-# every corner and both ends). The 15|16 carry was left to the residue, at 0.04 to 0.08 CPU
-# minutes a code.
+# every corner and both ends). The 15|16 carry was left to the residue, at about 0.08 CPU minutes
+# a code.
 BANDS = (0, 1, 2, 3, 4, 7, 8, 16, osc.BANDS)
 FINES = (0, osc.FINE_MAX)
 CODES = [(band, fine) for band in BANDS for fine in FINES]
@@ -176,7 +176,8 @@ class OscTable:
         # a table made from period-linear fits, as the settling run's behavioural ring is
         if cold is not None or hot is not None or supply_sensitivity is not None:
             if cold is None or hot is None or supply_sensitivity is None or lines is not None or droop is not None:
-                raise ValueError("a table from fits needs the cold and hot fits and a supply sensitivity, and nothing else")
+                raise ValueError("a table from fits needs the cold and hot fits and a supply sensitivity, "
+                                 "and nothing else")
             bands, lines, residues, droop = _from_fits(cold, hot, supply_sensitivity)
         self._fits = (cold, hot) if cold is not None else None
         if bands is None or lines is None or droop is None:
