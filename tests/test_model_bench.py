@@ -11,10 +11,20 @@ from kayra.model import tables
 
 PS = 1e-12
 ROOT = Path(__file__).resolve().parent.parent
-COLD = osc.OscFit(t0=100 * PS, a_band=15 * PS, a_fine=0.12 * PS, a_cross=0.0)
-HOT = osc.OscFit(t0=115 * PS, a_band=17 * PS, a_fine=0.14 * PS, a_cross=0.0)
-SENSITIVITY = -1.4      # per V
+RESIDUE = 0.05          # unit cells an off band cell leaves on the node
+LINEAR, SQUARE = 2.0, 6.0   # stretch per V and per V squared of drop below 0.665 V
 HEADER = "* ss\n.include models.pm\n.temp 105\n.param vdd=0.665\n.param cap_scale=1.15\n.param wire_c=1.5e-16\n"
+CHECK = [(5, 77), (12, 128)]
+
+
+def true_period(band, fine, temp, vdd=0.665):
+    """A ring linear in the placed band code and the fine code, slower when hot and at low supply."""
+    w = temp / 105
+    place = band - RESIDUE * bin(band).count("1")
+    cold = 100 * PS + 15 * PS * place + 0.12 * PS * fine
+    hot = 115 * PS + 17 * PS * place + 0.14 * PS * fine
+    drop = 0.665 - vdd
+    return ((1 - w) * cold + w * hot) * (1 + LINEAR * drop + SQUARE * drop * drop)
 
 
 def load_bench():
@@ -25,20 +35,21 @@ def load_bench():
 
 
 def fake_frequencies(codes, folder, corner="tt", estimate=None, margin=None, both=(), drive="buffer", **options):
-    """Frequencies of a ring that follows COLD and HOT, read from the header each job was given.
+    """Frequencies of the true ring, read from the header each job was given.
 
     Each code reads 0.5% fast with REF low and 0.5% slow with REF high, so only the mean of
-    both states gives the true frequency.
+    both states gives the true frequency. Codes not in `both` are seen with REF low.
     """
     Path(folder).mkdir(parents=True, exist_ok=True)
-    Path(folder, "call.txt").write_text(f"{codes} {list(both)} {drive}")
+    Path(folder, "call.txt").write_text(f"{list(codes)} {list(both)} {drive}")
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     temp = float(re.search(r"^\.temp\s+(\S+)", header, re.M).group(1))
     vdd = float(re.search(r"vdd=(\S+)", header).group(1))
-    w = temp / 105
-    periods = [(1 - w) * COLD.period(b, f) + w * HOT.period(b, f) for b, f in codes]
-    truths = [1 / (p * (1 + SENSITIVITY * (vdd - 0.665))) for p in periods]
-    return [{False: 1.005 * f, True: 0.995 * f} for f in truths], estimate
+    found = []
+    for code in codes:
+        truth = 1 / true_period(*code, temp, vdd)
+        found.append({False: 1.005 * truth, True: 0.995 * truth} if code in both else {False: 1.005 * truth})
+    return found, estimate
 
 
 @pytest.fixture
@@ -52,67 +63,63 @@ def signoff_header(tmp_path, monkeypatch):
 
 # TABLE GENERATOR
 
-def test_build_recovers_both_ends_and_the_supply_step(tmp_path, signoff_header):
-    table, _ = tables.build("ss", tmp_path / "run", "test run")
-    for fit, truth in ((table.cold, COLD), (table.hot, HOT)):
-        assert fit.period(16, 128) == pytest.approx(truth.period(16, 128), rel=1e-9)
-        assert fit.a_fine == pytest.approx(truth.a_fine, rel=1e-6)
-    assert table.supply_sensitivity == pytest.approx(SENSITIVITY, rel=0.05)
+def test_build_recovers_the_lines_between_bands_and_the_droop(tmp_path, signoff_header):
+    table, _ = tables.build("ss", tmp_path / "run", "test run", check=CHECK)
+    assert table.residues == pytest.approx((RESIDUE, RESIDUE), abs=1e-9)
+    for band in range(32):
+        for fine in (0, 77, 255):
+            for temp in (0, 52.5, 105):
+                assert table.period(band, fine, temp, 0.665) == pytest.approx(true_period(band, fine, temp),
+                                                                                rel=1e-9)
+    for vdd in (0.655, 0.645, 0.63, 0.6):
+        assert table.period(5, 77, 105, vdd) == pytest.approx(true_period(5, 77, 105, vdd), rel=1e-9)
+    assert table.droop["linear"] == pytest.approx([LINEAR] * 3, rel=1e-4)
+    assert table.droop["square"] == pytest.approx([SQUARE] * 3, rel=1e-3)
     assert table.vdd == 0.665
-    assert table.points["supply"]["temp"] == 105       # the corner's own end
+    assert table.droop["temp"] == 105       # the corner's own end
     assert "test run" in table.source
+
+
+def test_build_measures_the_check_codes_at_both_ends(tmp_path, signoff_header):
+    table, _ = tables.build("ss", tmp_path / "run", "test run", check=CHECK)
+    assert sorted(table.points["check"]) == ["0", "105"]      # ss runs at 105 C, an end
+    errors = tables.between_errors(table, table.points["check"])
+    assert len(errors) == 4 and abs(errors[0][0]) < 1e-9
+
+
+def test_build_checks_at_the_corner_temperature_in_a_walk_of_its_own(tmp_path, signoff_header):
+    signoff_header.write_text(HEADER.replace(".temp 105", ".temp 25"))
+    table, _ = tables.build("ss", tmp_path / "run", "test run", check=CHECK)
+    assert sorted(table.points["check"]) == ["0", "105", "25"]
+    assert walked(tmp_path / "run" / "check25") == CHECK
+    assert table.droop["temp"] == 0
+
+
+def walked(folder):
+    """Every code the parts of a walk ran, from the calls the stand-in recorded."""
+    codes = []
+    for part in Path(folder).iterdir():
+        codes += [tuple(map(int, pair)) for pair in re.findall(r"\((\d+), (\d+)\)",
+                                                               (part / "call.txt").read_text().split("] [")[0])]
+    return sorted(codes)
 
 
 def test_build_leaves_the_run_header_alone(tmp_path, signoff_header):
     tables.build("ss", tmp_path / "run", "test run")
     assert signoff_header.read_text() == HEADER
     assert os.environ["SIGNOFF_HEADER"] == str(signoff_header)
-    assert ".temp 0\n" in (tmp_path / "run" / "temp0" / "b31f255" / "header.sp").read_text()
-    assert ".param vdd=0.63\n" in (tmp_path / "run" / "supply_low" / "header.sp").read_text()
+    assert ".temp 0\n" in (tmp_path / "run" / "temp0" / "part0" / "header.sp").read_text()
+    assert ".param vdd=0.645\n" in (tmp_path / "run" / "droop20mV" / "header.sp").read_text()
+    assert ".param vdd=0.63\n" in (tmp_path / "run" / "droop35mV" / "header.sp").read_text()
 
 
-def test_build_runs_each_code_at_the_ends_in_its_own_deck(tmp_path, signoff_header):
+def test_each_end_walks_its_bands_in_parts_and_each_droop_one_deck(tmp_path, signoff_header):
     tables.build("ss", tmp_path / "run", "test run")
     for name in ("temp0", "temp105"):
-        made = sorted(path.name for path in (tmp_path / "run" / name).iterdir())
-        assert made == sorted(f"b{band}f{fine}" for band, fine in tables.TUNING)
-
-
-def test_each_end_runs_one_code_a_deck_and_the_supply_step_one_deck(tmp_path, signoff_header):
-    table, _ = tables.build("ss", tmp_path / "run", "test run")
-    assert (tmp_path / "run" / "temp0" / "b31f255" / "call.txt").read_text() == f"{[(31, 255)]} {[(31, 255)]} source"
+        assert walked(tmp_path / "run" / name) == sorted(tables.CODES)
+        assert len(list((tmp_path / "run" / name).iterdir())) > 1
     supply = f"{tables.SUPPLY_CODES} {tables.SUPPLY_CODES} source"
-    assert (tmp_path / "run" / "supply_low" / "call.txt").read_text() == supply
-    assert table.hot.period(31, 255) == pytest.approx(HOT.period(31, 255), rel=1e-9)
-    assert table.cold.period(0, 255) == pytest.approx(COLD.period(0, 255), rel=1e-9)
-
-
-def operating_point_fails_alone_at(failing, message):
-    def frequencies(codes, folder, corner="tt", *args, **options):
-        if list(codes) == [failing]:
-            raise spice.SimulationError(message)
-        return fake_frequencies(codes, folder, corner, *args, **options)
-    return frequencies
-
-
-def test_code_without_operating_point_alone_runs_after_the_first_code(tmp_path, signoff_header, monkeypatch):
-    message = "osc: ngspice failed (exit 1): Error: The operating point could not be simulated successfully."
-    monkeypatch.setattr(osc, "held_frequencies", operating_point_fails_alone_at((16, 128), message))
-    table, _ = tables.build("ss", tmp_path / "run", "test run")
-    again = tmp_path / "run" / "temp105" / "b16f128" / "after_first" / "call.txt"
-    assert again.read_text() == f"{[(0, 0), (16, 128)]} {[(0, 0), (16, 128)]} source"
-    assert table.hot.period(16, 128) == pytest.approx(HOT.period(16, 128), rel=1e-9)
-
-
-@pytest.mark.parametrize("failing, message", [
-    ((16, 128), "osc: transient stopped at 2.1 ns, wanted 5.8 ns"),
-    ((0, 0), "osc: ngspice failed (exit 1): Error: The operating point could not be simulated successfully."),
-])
-def test_other_failures_and_a_first_code_without_operating_point_fail(tmp_path, signoff_header, monkeypatch,
-                                                                      failing, message):
-    monkeypatch.setattr(osc, "held_frequencies", operating_point_fails_alone_at(failing, message))
-    with pytest.raises(spice.SimulationError):
-        tables.build("ss", tmp_path / "run", "test run")
+    assert (tmp_path / "run" / "droop35mV" / "call.txt").read_text() == supply
 
 
 def test_build_fails_when_a_simulation_fails(tmp_path, signoff_header, monkeypatch):
@@ -210,3 +217,103 @@ def test_garbled_saved_table_fails(tmp_path):
     path.write_text("{ not json")
     with pytest.raises(ValueError):
         bench.saved_blocks(path)
+
+
+# CHECK BETWEEN BANDS
+
+def checked_table(tmp_path, signoff_header, misses):
+    """A table built on the true ring, with check codes that read off it by the given fractions."""
+    table, _ = tables.build("ss", tmp_path / "run", "test run", check=CHECK)
+    table.points["check"] = {"0": [[b, f, 1 / (true_period(b, f, 0) * (1 + miss))] for (b, f), miss in
+                                   zip(CHECK, misses)]}
+    return table
+
+
+@pytest.mark.parametrize("misses, worst", [((0.004, -0.007), (12, 128)), ((-0.007, 0.004), (5, 77))])
+def test_check_between_bands_prints_the_worst_code(tmp_path, signoff_header, capsys, misses, worst):
+    bench = load_bench()
+    errors = bench.check_between(checked_table(tmp_path, signoff_header, misses))
+    assert errors[0][0] == pytest.approx(1 / 0.993 - 1, rel=1e-4)     # a fast ring reads the table slow
+    assert errors[0][2:] == worst
+    line = capsys.readouterr().out
+    assert f"worst error +0.70% of the period at band {worst[0]} fine {worst[1]}, 0 C" in line
+    assert line.startswith("# ")
+
+
+@pytest.mark.parametrize("miss", [0.0105, -0.0105])
+def test_check_between_bands_fails_past_one_percent(tmp_path, signoff_header, miss):
+    bench = load_bench()
+    with pytest.raises(ValueError, match="band 12 fine 128 at 0 C"):
+        bench.check_between(checked_table(tmp_path, signoff_header, (0.002, miss)))
+
+
+def test_check_between_bands_without_codes_fails(tmp_path, signoff_header):
+    bench = load_bench()
+    table = checked_table(tmp_path, signoff_header, (0.0, 0.0))
+    table.points.pop("check")
+    with pytest.raises(ValueError, match="no code"):
+        bench.check_between(table)
+    table.points["check"] = {"0": [[5, 77, float("nan")]]}
+    with pytest.raises(ValueError, match="measured frequency"):
+        bench.check_between(table)
+
+
+def test_bench_fails_on_a_table_past_the_check(tmp_path, signoff_header, monkeypatch, capsys):
+    bench = load_bench()
+    monkeypatch.setattr(bench, "CHECK_CODES", CHECK)
+    real = tables.build
+
+    def build(corner, folder, source, check=()):
+        table, cpu = real(corner, folder, source, check)
+        table.points["check"]["105"][0][2] *= 1.02
+        return table, cpu
+    monkeypatch.setattr(bench.tables, "build", build)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "bench"))
+    assert bench.main([]) == 1
+    assert "misses band 5 fine 77 at 105 C" in capsys.readouterr().err
+
+
+# NOISE CODE
+
+def noise_stand_in(failing, message):
+    calls = []
+
+    def measure_sources(code, period, folder, header=None):
+        calls.append(code)
+        if code in failing:
+            raise spice.SimulationError(message)
+        return {"period": period, "white_var_s2": 1e-28, "flicker_g2": 1e-12, "receiver_sigma_s": 3e-14,
+                "sampler_sigma_s": 4e-14, "isf_fit_rms_s": 2e-13}
+    return measure_sources, calls
+
+
+@pytest.mark.parametrize("failing, used", [((), 0), (("first",), 1), (("first", "second"), 2)])
+def test_noise_moves_to_a_neighbouring_code_without_an_operating_point(tmp_path, signoff_header, monkeypatch,
+                                                                        capsys, failing, used):
+    bench = load_bench()
+    table, _ = tables.build("ss", tmp_path / "run", "test run")
+    band, fine = table.fit_at(105).codes_for(bench.F_TARGET)
+    codes = [(band, fine), (band, fine + 1), (band, fine - 1)]
+    stand_in, calls = noise_stand_in([codes[i] for i, name in enumerate(("first", "second")) if name in failing],
+                                     "noise: The operating point could not be simulated successfully.")
+    monkeypatch.setattr(bench.noise, "measure_sources", stand_in)
+    bench.measure_noise("ss", table, tmp_path)
+    assert calls == codes[:used + 1]
+    assert f"noise at band {band} fine {codes[used][1]}," in capsys.readouterr().out
+
+
+def test_noise_fails_on_another_error_or_when_every_code_fails(tmp_path, signoff_header, monkeypatch):
+    bench = load_bench()
+    table, _ = tables.build("ss", tmp_path / "run", "test run")
+    band, fine = table.fit_at(105).codes_for(bench.F_TARGET)
+    stand_in, calls = noise_stand_in([(band, fine)], "noise: transient stopped at 1.2 ns")
+    monkeypatch.setattr(bench.noise, "measure_sources", stand_in)
+    with pytest.raises(spice.SimulationError):
+        bench.measure_noise("ss", table, tmp_path)
+    assert len(calls) == 1
+    stand_in, calls = noise_stand_in([(band, f) for f in (fine - 1, fine, fine + 1)], "no operating point")
+    monkeypatch.setattr(bench.noise, "measure_sources", stand_in)
+    with pytest.raises(spice.SimulationError):
+        bench.measure_noise("ss", table, tmp_path)
+    assert len(calls) == 3
