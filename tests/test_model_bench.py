@@ -146,7 +146,7 @@ def test_sources_from_one_source_only():
     only = noise.sources_from(found, 10, 16, "receiver")
     assert (only.white_var, only.flicker_g2, only.reference_sigma, only.sampler_sigma) == (0, 0, 0.5 * PS, 0)
     every = noise.sources_from(found, 10, 16)
-    assert (every.white_var, every.sampler_sigma) == (1e-28, 0.2 * PS)
+    assert every.white_var == pytest.approx(1e-28, rel=1e-12) and every.sampler_sigma == 0.2 * PS
     with pytest.raises(ValueError):
         noise.sources_from(found, 10, 16, "ring")
 

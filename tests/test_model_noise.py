@@ -7,6 +7,7 @@ from kayra import spice
 from kayra.model import measures, noise
 
 PS = 1e-12
+NS = 1e-9
 VDD = 0.7
 PERIOD = 250 * PS
 
@@ -195,6 +196,50 @@ def test_flicker_series_has_a_one_over_f_spectrum():
     slope = np.polyfit(np.log10(freqs[band]), np.log10(psd[band]), 1)[0]
     assert slope == pytest.approx(-1.0, abs=0.1)
     assert np.median(psd[band] * freqs[band]) == pytest.approx(1.0, rel=0.25)
+
+
+MEASURED = {"period": 233 * PS, "white_var_s2": (0.15 * PS)**2, "flicker_g2": 0.0, "receiver_sigma_s": 0.0,
+            "sampler_sigma_s": 0.0}
+
+
+def ring_wander(fcw, cycles=20000):
+    sources = noise.sources_from(MEASURED, cycles, fcw, "ring_white")
+    return np.std([sources.draw().ring_ui for _ in range(cycles)])
+
+
+@pytest.mark.parametrize("fcw", [10, 20])
+def test_ring_wander_per_cycle_follows_the_command_words_own_period(fcw):
+    # timing wander per reference cycle as measured at 233 ps, in UI of the word's own period
+    seconds = 0.15 * PS * np.sqrt(4 * NS / (233 * PS))
+    assert ring_wander(fcw) == pytest.approx(seconds * fcw / (4 * NS), rel=0.03)
+
+
+def test_ring_wander_per_cycle_doubles_from_fcw_10_to_20():
+    assert ring_wander(20) / ring_wander(10) == pytest.approx(2.0, rel=1e-9)
+
+
+def test_ring_wander_in_the_plant_at_fcw_10_and_20():
+    from kayra.model.plant import Plant
+    from kayra.model.tables import OscTable
+
+    table = OscTable.load(Path(__file__).parent / "cases" / "tables" / "ss.json")
+    spread = {}
+    codes = (16, 128)
+    for fcw in (10, 20):
+        plant = Plant(table, 105.0, table.vdd, noise=noise.sources_from(MEASURED, 4001, fcw, "ring_white"),
+                      codes=codes)
+        phases = [plant.advance(codes, codes) for _ in range(4000)]
+        spread[fcw] = np.std(np.diff(phases))
+    seconds = 0.15 * PS * np.sqrt(4 * NS / (233 * PS))
+    assert spread[10] == pytest.approx(seconds * 10 / (4 * NS), rel=0.05)
+    assert spread[20] == pytest.approx(seconds * 20 / (4 * NS), rel=0.05)
+
+
+def test_own_period_of_a_bad_word_fails():
+    with pytest.raises(ValueError):
+        noise.own_period(0)
+    with pytest.raises(ValueError):
+        noise.sources_from(dict(MEASURED, period=float("nan")), 10, 16)
 
 
 def test_noise_record_exhausted_fails():

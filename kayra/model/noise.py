@@ -328,16 +328,32 @@ class NoiseSources:
 SOURCE_NAMES = ("ring_white", "ring_flicker", "receiver", "samplers")
 
 
+def own_period(fcw, f_ref=250e6):
+    """Ring period in s at a command word's lock point."""
+    if not (math.isfinite(fcw) and fcw > 0):
+        raise ValueError(f"command word {fcw} must be finite and positive")
+    return 1 / (f_ref * fcw)
+
+
 def sources_from(found, cycles, fcw, only=None):
-    """Draws for a run from measured sources, every source or only the one named."""
-    values = {"ring_white": ("white_var", found["white_var_s2"]),
+    """Draws for a run at one command word from measured sources, every source or only the one named.
+
+    The ring's sources were measured at one code. Its white noise is taken as a period variance that
+    grows in proportion to the period, so the ring's timing wander per reference cycle stays as
+    measured while its wander in UI follows the period of the command word's own code.
+    """
+    period = own_period(fcw)
+    measured = found["period"]
+    if not (math.isfinite(measured) and measured > 0):
+        raise ValueError(f"measured ring period {measured} s must be finite and positive")
+    values = {"ring_white": ("white_var", found["white_var_s2"] * period / measured),
               "ring_flicker": ("flicker_g2", found["flicker_g2"]),
               "receiver": ("reference_sigma", found["receiver_sigma_s"]),
               "samplers": ("sampler_sigma", found["sampler_sigma_s"])}
     if only is not None and only not in values:
         raise ValueError(f"unknown noise source {only!r}")
     chosen = {key: value for name, (key, value) in values.items() if only is None or name == only}
-    return NoiseSources(cycles=cycles, period=found["period"], fcw=fcw, **chosen)
+    return NoiseSources(cycles=cycles, period=period, fcw=fcw, **chosen)
 
 
 def flicker_series(random, count, f_sample):
