@@ -90,19 +90,13 @@ def submit_all(pool, table, temp, found, jitter):
     for fcw in figures.FCW_ENDS:
         jobs[("ramp", fcw)] = pool.submit(figures.task_ramp, table, fcw)
         jobs[("hop", fcw)] = pool.submit(figures.task_hop_ramp, table, fcw)
-    if jitter:
-        jobs[("jitter", "all")] = pool.submit(figures.task_jitter, table, FCW_JITTER, temp, found, None, True, True)
-        for name in noise.SOURCE_NAMES + ("none",):
-            jobs[("jitter", name)] = pool.submit(figures.task_jitter, table, FCW_JITTER, temp, found, name)
-        jobs[("jitter", "no_sigma_delta")] = pool.submit(figures.task_jitter, table, FCW_JITTER, temp, found,
-                                                         None, False)
-    else:
-        jobs[("spur",)] = pool.submit(figures.task_spur, table, FCW_JITTER, temp)
+    first = [FCW_JITTER] + list(figures.SWEEP_FCWS)
+    for fcw in first + [fcw for fcw in figures.FCW_RANGE if fcw not in first]:
+        jobs[("loop", fcw)] = pool.submit(figures.task_loop, table, fcw, temp, found, fcw in figures.SWEEP_FCWS,
+                                          jitter and fcw == FCW_JITTER, fcw == FCW_JITTER)
     for fcw in figures.FCW_ENDS:
         jobs[("long", fcw)] = pool.submit(figures.task_droop, table, fcw, temp, figures.LONG_DROOP,
                                           figures.LONG_DROOP_LENGTH, figures.LONG_WINDOW)
-    for fcw in figures.FCW_RANGE:
-        jobs[("loop", fcw)] = pool.submit(figures.task_loop, table, fcw, temp, found)
     for fcw in figures.FCW_ENDS:
         for depth in figures.DROOPS:
             jobs[("droop", fcw, depth)] = pool.submit(figures.task_droop, table, fcw, temp, depth,
@@ -113,27 +107,47 @@ def submit_all(pool, table, temp, found, jitter):
     return jobs
 
 
-def loop_rows(pool, jobs, table, temp, found):
+def loop_rows(jobs):
     rows = [jobs[("loop", fcw)].result() for fcw in figures.FCW_RANGE]
     for row in rows:
         print(f"#   FCW {row['fcw']}: band {row['codes'][0]} fine {row['codes'][1]}, K {row['k']:.5f}, "
-              f"in-lock wander {row['sigma']:.4f} UI, {row['bandwidth'] / 1e6:.2f} MHz, {row['margin']:.1f} deg")
+              f"in-lock wander {row['sigma']:.4f} UI, scale {row['scale']:.4f} ({100 * row['scale_spread']:.1f}% rms "
+              f"over {figures.WANDER_CYCLES // figures.DECISION} decisions, settled "
+              f"{row['settle_cycles'] / 250:.0f} us after lock from {row['start_scale']:.4f}), "
+              f"{row['bandwidth'] / 1e6:.2f} MHz, {row['margin']:.1f} deg")
     low = min(row["bandwidth"] for row in rows) / 1e6
     high = max(row["bandwidth"] for row in rows) / 1e6
     margin = min(row["margin"] for row in rows)
-    check = next(row for row in rows if row["fcw"] == FCW_JITTER)
-    frequency, measured, predicted = pool.submit(figures.task_check, table, FCW_JITTER, temp, found,
-                                                 check["beta"], check["gamma"]).result()
-    wander = "with the noise sources measured at this corner"
-    comment = ("model: z-domain loop from the controller's calibrated KP and KI, the table's K at the "
-               f"codes it chose and the quantiser gain at the model's own in-lock wander {wander}, FCW 10 to 20")
+    comment = ("model: z-domain loop from the controller's calibrated KP and KI, the in-lock scale its LMS reached, "
+               "the table's K at the codes it chose and the quantiser gain at the in-lock wander, FCW 10 to 20, "
+               f"after the scale held {figures.CONVERGE_WINDOW} decisions within a step of their mean")
     figure("bw_min_mhz", f"{low:.3f}", comment)
     figure("bw_max_mhz", f"{high:.3f}", comment)
     figure("pm_min_deg", f"{margin:.2f}", comment)
-    figure("bw_check_pct", f"{100 * (measured / predicted - 1):.1f}",
-           f"model: closed-loop gain at {frequency / 1e6:.2f} MHz with {figures.MODULATION_S * 1e12:.0f} ps of "
-           f"reference phase modulation in the cycle model at FCW {FCW_JITTER}, against the z-domain loop "
-           f"({measured:.3f} against {predicted:.3f})")
+
+    errors = {}
+    for row in rows:
+        if "sweep" not in row:
+            continue
+        sweep = row["sweep"]
+        points = ", ".join(f"{f / 1e6:.2f} {abs(g):.3f}" for f, g in zip(sweep["frequencies"], sweep["gains"]))
+        if sweep["swept"] is None:
+            swept, where = sweep["fitted"], "no fall through -3 dB in the sweep, the fitted loop's"
+        else:
+            swept, where = sweep["swept"], "interpolated"
+        errors[row["fcw"]] = 100 * (swept / row["bandwidth"] - 1)
+        print(f"#   swept at FCW {row['fcw']}: -3 dB at {swept / 1e6:.2f} MHz ({where}) against the figure's "
+              f"{row['bandwidth'] / 1e6:.2f} MHz, fitted loop {sweep['fitted'] / 1e6:.2f} MHz with "
+              f"{sweep['margin']:.1f} deg against {row['margin']:.1f}, modulation {sweep['amplitude_s'] * 1e15:.0f} fs "
+              f"(MHz and |H|: {points})")
+    if not errors:
+        raise ValueError("no swept check came back from the loop cases")
+    where = max(errors, key=lambda fcw: abs(errors[fcw]))
+    figure("bw_check_pct", f"{errors[where]:.1f}",
+           "model: swept -3 dB point against the z-domain figure, the larger miss of FCW "
+           f"{' and '.join(str(fcw) for fcw in errors)} (at FCW {where}), reference phase modulated at a third of "
+           "the in-lock wander in the cycle model, the scale held where the LMS left it")
+    return rows
 
 
 def lock_rows(jobs, table):
@@ -181,31 +195,38 @@ def droop_rows(jobs):
            f"within 500 us, worst of FCW 10, 15, 20 (at FCW {where})")
 
 
-def jitter_rows(jobs):
-    total, spur = jobs[("jitter", "all")].result()
-    floor = jobs[("jitter", "none")].result()[0]
-    alone = {name: jobs[("jitter", name)].result()[0] for name in noise.SOURCE_NAMES}
+def jitter_rows(rows):
+    found = next(row for row in rows if row["fcw"] == FCW_JITTER)["jitter"]
+    total, floor = found["all"]["jitter"], found["none"]["jitter"]
+    alone = {name: found[name]["jitter"] for name in noise.SOURCE_NAMES}
     added = {name: max(value**2 - floor**2, 0.0) for name, value in alone.items()}
     spread = sum(added.values()) or 1.0
-    print(f"#   no device noise (quantiser and sigma-delta only): {floor * 1e12:.3f} ps rms")
+    print("#   breakdown with the in-lock scale held where the LMS left it:")
+    print(f"#   no device noise (quantiser, sigma-delta and probe only): {floor * 1e12:.3f} ps rms")
     for name, value in alone.items():
         print(f"#   {name} alone: {value * 1e12:.3f} ps rms, {100 * added[name] / spread:.0f}% of the power "
               "the device sources add over that floor")
-    truncated = jobs[("jitter", "no_sigma_delta")].result()[0]
-    print(f"#   every source with the sigma-delta held off (truncated fine code): {truncated * 1e12:.3f} ps rms")
+    print(f"#   every source with the sigma-delta held off (truncated fine code): "
+          f"{found['no_sigma_delta']['jitter'] * 1e12:.3f} ps rms")
+    print(f"#   every source with the probe held off: {found['no_probe']['jitter'] * 1e12:.3f} ps rms")
     figure("jitter_ps", f"{total * 1e12:.3f}",
            "model: an estimate from simulated sensitivities and device noise (ring ISF from charge kicks, "
            ".noise at the cycle's bias points, receiver and sampler threshold .noise) with sampler quantisation, "
-           f"cycle model at FCW {FCW_JITTER}, 10 kHz to 100 MHz")
-    return spur
+           f"cycle model at FCW {FCW_JITTER} with the probe and LMS running after the scale settled, 10 kHz to 100 MHz")
+    return found["all"]
 
 
-def spur_rows(jobs, spur):
-    if spur is None:
-        spur = jobs[("spur",)].result()
-    figure("spur_dbc", f"{spur:.2f}",
-           "model: sideband at 250 MHz offset from the ring's phase path through every REF and CKR edge, "
-           f"cycle model locked at FCW {FCW_JITTER}")
+def spur_rows(rows, stretch=None):
+    if stretch is None:
+        stretch = next(row for row in rows if row["fcw"] == FCW_JITTER)["spur"]
+    reference, probe = stretch["spur"], stretch["probe"]
+    print(f"#   sideband at 250 MHz offset (reference): {reference:.2f} dBc")
+    print(f"#   sideband at {figures.PROBE_FREQUENCY / 1e6:.3f} MHz offset (the loop-gain probe): {probe:.2f} dBc")
+    which = "the probe's" if probe > reference else "the reference's"
+    figure("spur_dbc", f"{max(reference, probe):.2f}",
+           "model: the larger sideband of the reference (250 MHz offset) and the loop-gain probe (the reference "
+           f"over 64), here {which}, from the ring's phase path through every REF and CKR edge, cycle model locked "
+           f"at FCW {FCW_JITTER} with the device noise, after the scale settled")
 
 
 # BENCH
@@ -237,12 +258,12 @@ def bench(corner, folder, saved=None):
     pool = Pool()
     try:
         jobs = submit_all(pool, table, temp, found, corner == JITTER_CORNER)
-        loop_rows(pool, jobs, table, temp, found)
+        rows = loop_rows(jobs)
         lock_rows(jobs, table)
         ramp_rows(jobs)
         droop_rows(jobs)
-        spur = jitter_rows(jobs) if corner == JITTER_CORNER else None
-        spur_rows(jobs, spur)
+        stretch = jitter_rows(rows) if corner == JITTER_CORNER else None
+        spur_rows(rows, stretch)
     finally:
         pool.close()
     print(f"# cycle model cases took {cpu_seconds() - rows_started:.0f} s of CPU")

@@ -210,3 +210,83 @@ def test_garbled_saved_table_fails(tmp_path):
     path.write_text("{ not json")
     with pytest.raises(ValueError):
         bench.saved_blocks(path)
+
+
+# LOOP, JITTER AND SPUR ROWS
+
+class Done:
+    def __init__(self, value):
+        self.value = value
+
+    def result(self):
+        return self.value
+
+
+def loop_row(fcw, bandwidth, margin, swept=None):
+    row = {"fcw": fcw, "codes": (3, 77), "k": 0.0175, "sigma": 0.009, "scale": 0.2, "scale_spread": 0.05,
+           "settle_cycles": 25000, "start_scale": 0.5, "bandwidth": bandwidth, "margin": margin}
+    if swept is not None:
+        row["sweep"] = {"frequencies": [2e6, 4e6], "gains": [0.9, 0.5], "amplitude_s": 7e-13, "swept": swept,
+                        "fitted": swept, "margin": 70.0}
+    return row
+
+
+def loop_jobs(rows):
+    return {("loop", row["fcw"]): Done(row) for row in rows}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_loop_rows_take_the_extremes_and_the_larger_swept_miss(capsys, order):
+    from kayra.model import figures
+    bench = load_bench()
+    rows = [loop_row(fcw, 3e6 + 1e5 * fcw, 70 - fcw / 10) for fcw in figures.FCW_RANGE]
+    misses = {10: 1.1, 20: 0.8}
+    if order < 0:
+        misses = {10: 0.9, 20: 1.3}
+    for row in rows:
+        if row["fcw"] in misses:
+            row.update(loop_row(row["fcw"], row["bandwidth"], row["margin"], row["bandwidth"] * misses[row["fcw"]]))
+    bench.loop_rows(loop_jobs(rows))
+    found = spice.figures(capsys.readouterr().out)
+    assert found["bw_min_mhz"] == pytest.approx(4.0) and found["bw_max_mhz"] == pytest.approx(5.0)
+    assert found["pm_min_deg"] == pytest.approx(68.0)
+    assert found["bw_check_pct"] == pytest.approx(-20.0 if order > 0 else 30.0)
+
+
+def test_loop_rows_use_the_fitted_point_when_the_sweep_never_falls(capsys):
+    from kayra.model import figures
+    bench = load_bench()
+    rows = [loop_row(fcw, 4e6, 70) for fcw in figures.FCW_RANGE]
+    rows[0] = loop_row(10, 4e6, 70, 5e6)
+    rows[0]["sweep"]["swept"] = None
+    bench.loop_rows(loop_jobs(rows))
+    out = capsys.readouterr().out
+    assert "the fitted loop's" in out and spice.figures(out)["bw_check_pct"] == pytest.approx(25.0)
+
+
+def test_loop_rows_without_a_sweep_fail():
+    from kayra.model import figures
+    bench = load_bench()
+    with pytest.raises(ValueError):
+        bench.loop_rows(loop_jobs([loop_row(fcw, 4e6, 70) for fcw in figures.FCW_RANGE]))
+
+
+@pytest.mark.parametrize("reference, probe, worst", [(-110.0, -45.0, -45.0), (-30.0, -45.0, -30.0)])
+def test_spur_row_is_the_larger_sideband(capsys, reference, probe, worst):
+    bench = load_bench()
+    bench.spur_rows([], {"spur": reference, "probe": probe})
+    out = capsys.readouterr().out
+    assert spice.figures(out)["spur_dbc"] == pytest.approx(worst)
+    assert f"{probe:.2f} dBc" in out and f"{reference:.2f} dBc" in out
+
+
+def test_jitter_row_and_its_breakdown(capsys):
+    bench = load_bench()
+    parts = {"all": 2.5e-12, "none": 1.0e-12, "ring_white": 2.0e-12, "ring_flicker": 1.2e-12, "receiver": 1.1e-12,
+             "samplers": 1.0e-12, "no_sigma_delta": 9e-12, "no_probe": 2.3e-12}
+    found = {name: {"jitter": value, "spur": -110.0, "probe": -45.0} for name, value in parts.items()}
+    stretch = bench.jitter_rows([{"fcw": bench.FCW_JITTER, "jitter": found}])
+    out = capsys.readouterr().out
+    assert spice.figures(out)["jitter_ps"] == pytest.approx(2.5)
+    assert "ring_white alone: 2.000 ps rms, 82% of the power" in out
+    assert "probe held off: 2.300 ps" in out and stretch["probe"] == -45.0

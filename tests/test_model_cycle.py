@@ -125,24 +125,56 @@ def test_gains_scaled_from_registers():
 class LockedModel:
     """A model stand-in that reports fixed registers."""
 
-    def __init__(self, scale=6, **registers):
+    def __init__(self, scale=4096, **registers):
         self.registers = {"lock": 1, "state": 6, "mode": 0, "kp_normal": 1 << 24, "ki_normal": 1 << 20}
         self.registers.update(registers)
-        self.controller = SimpleNamespace(read=lambda name: {"lock_gain": scale}[name])
+        self.controller = SimpleNamespace(read=lambda name: {"lock_scale": scale}[name])
 
     def register(self, name):
         return self.registers[name]
 
 
-@pytest.mark.parametrize("scale, kp, ki", [(16, 80.0, 5.0), (6, 30.0, 1.875), (2, 10.0, 0.625)])
-def test_lock_gains_are_the_scaled_normal_gains(scale, kp, ki):
-    assert figures.lock_gains(LockedModel(scale)) == pytest.approx((kp, ki))
+@pytest.mark.parametrize("scale, value", [(16384, 1.0), (4096, 0.25), (1843, 0.11249)])
+def test_lock_gains_are_the_normal_gains_and_the_scale(scale, value):
+    assert figures.lock_gains(LockedModel(scale)) == pytest.approx((80.0, 5.0, value), rel=1e-4)
 
 
 @pytest.mark.parametrize("registers", [{"lock": 0}, {"state": 7}, {"state": 5}, {"mode": 2}])
 def test_lock_gains_outside_lock_in_pll_mode_fail(registers):
     with pytest.raises(RuntimeError):
         figures.lock_gains(LockedModel(**registers))
+
+
+# SWEPT CHECK
+
+@pytest.mark.parametrize("centre", [2.2e6, 3.6e6, 3.9e6, 4.5e6, 16e6])
+def test_sweep_points_sit_on_whole_cycles_clear_of_the_probe(centre):
+    points = figures.sweep_frequencies(centre)
+    step = 250e6 / figures.SWEEP_CYCLES
+    assert all(np.diff(points) > 0) and len(points) >= 6
+    for frequency in points:
+        assert frequency / step == pytest.approx(round(frequency / step), abs=1e-9)
+        for harmonic in (1, 3, 5, 7):
+            probe = harmonic * 250e6 / 64
+            assert abs(frequency - probe) >= 0.05 * probe
+    assert points[0] < centre < points[-1]
+
+
+@pytest.mark.parametrize("centre", [0.0, float("nan"), 40e6])
+def test_sweep_around_a_bad_centre_fails(centre):
+    with pytest.raises(ValueError):
+        figures.sweep_frequencies(centre)
+
+
+def test_fork_runs_on_like_its_parent():
+    parent = model()
+    parent.run(300)
+    fork = parent.fork()
+    assert len(fork.record) == 0 and len(parent.record) == 300
+    parent.run(50)
+    fork.run(50)
+    assert fork.record.array("phase") == pytest.approx(parent.record.array("phase")[300:], abs=0)
+    assert parent.plant is not fork.plant and parent.controller is not fork.controller
 
 
 # PROFILES

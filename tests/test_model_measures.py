@@ -24,7 +24,13 @@ def test_quantiser_gain_enters_the_loop():
     assert (quiet.beta, quiet.gamma) == pytest.approx((0.1, 0.005))
 
 
-@pytest.mark.parametrize("bad", [dict(kp=0), dict(ki=-1), dict(k_true=float("nan")), dict(sigma_ui=0)])
+def test_in_lock_scale_enters_the_loop():
+    scaled = measures.calibrated_loop(10, 0.5, 0.005, UNIT_SIGMA / 2, scale=0.25)
+    assert (scaled.beta, scaled.gamma) == pytest.approx((0.025, 0.00125))
+
+
+@pytest.mark.parametrize("bad", [dict(kp=0), dict(ki=-1), dict(k_true=float("nan")), dict(sigma_ui=0),
+                                 dict(scale=0), dict(scale=float("inf"))])
 def test_calibrated_loop_rejects_bad_input(bad):
     values = dict(kp=10, ki=0.5, k_true=0.005, sigma_ui=UNIT_SIGMA)
     values.update(bad)
@@ -45,6 +51,86 @@ def test_worst_bandwidth_and_margin_in_both_orders():
 def test_no_loops_fails():
     with pytest.raises(ValueError):
         measures.bandwidth_and_margin([])
+
+
+# SCALE SETTLING
+
+def test_scale_settles_once_it_only_dithers():
+    walk = [(1 - 1 / 32)**k for k in range(40)]
+    dither = [walk[-1] * (1 + 0.03 * (-1)**k) for k in range(8)]
+    assert measures.settled_at(walk + dither, 8, 1 / 32) == len(walk) + 7
+    assert measures.settled_at(walk, 8, 1 / 32) is None
+
+
+def test_scale_settling_known_index():
+    readings = [0.5, 0.4, 0.3, 0.2, 0.21, 0.2, 0.205]
+    assert measures.settled_at(readings, 3, 1 / 32) == 6
+    assert measures.settled_at(readings, 3, 1 / 16) == 5
+    assert measures.settled_at(readings, 3, 1 / 64) is None
+
+
+def test_scale_moving_by_two_steps_never_settles():
+    readings = [0.2 * (1 + 2 / 32 * (-1)**k) for k in range(20)]
+    assert measures.settled_at(readings, 4, 1 / 32) is None
+
+
+@pytest.mark.parametrize("readings, window, step", [([0.2, -0.1, 0.2], 2, 0.03), ([0.2, float("nan")], 2, 0.03),
+                                                    ([0.2, 0.2], 1, 0.03), ([0.2, 0.2], 2, 1.5)])
+def test_scale_settling_garbled_input_fails(readings, window, step):
+    with pytest.raises(ValueError):
+        measures.settled_at(readings, window, step)
+
+
+# SWEPT CHECK
+
+def test_swept_bandwidth_of_the_z_domain_loop():
+    loop = zdomain.setting(3.5e6)
+    freqs = np.geomspace(1e6, 12e6, 9)
+    assert measures.swept_bandwidth(freqs, np.abs(loop.closed_loop(freqs))) == pytest.approx(3.5e6, rel=0.03)
+    wide = zdomain.setting(7e6)
+    assert measures.swept_bandwidth(freqs, np.abs(wide.closed_loop(freqs))) == pytest.approx(7e6, rel=0.03)
+
+
+def test_swept_bandwidth_known_interpolation():
+    assert measures.swept_bandwidth([1e6, 4e6], [0.8071, 0.6071]) == pytest.approx(2e6, rel=1e-3)
+
+
+def test_swept_bandwidth_takes_the_first_fall_after_peaking():
+    assert measures.swept_bandwidth([1e6, 2e6, 3e6, 4e6], [1.2, 1.1, 0.5, 0.3]) == pytest.approx(
+        math.exp(math.log(2e6) + (1.1 - 0.7071) / 0.6 * math.log(1.5)), rel=1e-3)
+
+
+def test_swept_bandwidth_without_a_fall_is_none():
+    assert measures.swept_bandwidth([1e6, 2e6], [0.9, 0.8]) is None
+
+
+@pytest.mark.parametrize("freqs, gains", [([2e6, 1e6], [0.9, 0.5]), ([1e6, 2e6], [0.9]), ([1e6, 2e6], [0.9, -0.5]),
+                                          ([1e6, 2e6], [0.9, float("nan")])])
+def test_swept_bandwidth_garbled_input_fails(freqs, gains):
+    with pytest.raises(ValueError):
+        measures.swept_bandwidth(freqs, gains)
+
+
+def test_fitted_loop_recovers_the_loop_from_a_wrong_start():
+    truth = zdomain.Loop(0.05, 0.0012)
+    freqs = np.geomspace(1e6, 10e6, 8)
+    fitted = measures.fitted_loop(freqs, truth.closed_loop(freqs), zdomain.Loop(0.1, 0.0024))
+    assert (fitted.beta, fitted.gamma) == pytest.approx((0.05, 0.0012), rel=1e-3)
+    assert fitted.phase_margin() == pytest.approx(truth.phase_margin(), abs=0.1)
+
+
+def test_fitted_loop_sees_a_gain_of_two():
+    truth = zdomain.Loop(0.1, 0.0024)
+    freqs = np.geomspace(1e6, 10e6, 8)
+    fitted = measures.fitted_loop(freqs, truth.closed_loop(freqs), zdomain.Loop(0.05, 0.0012))
+    assert fitted.bandwidth() == pytest.approx(truth.bandwidth(), rel=1e-3)
+
+
+def test_fitted_loop_of_garbled_points_fails():
+    with pytest.raises(ValueError):
+        measures.fitted_loop([1e6, 2e6], [0.9, 0.0], zdomain.Loop(0.05, 0.0012))
+    with pytest.raises(ValueError):
+        measures.fitted_loop([1e6, 2e6], [0.9], zdomain.Loop(0.05, 0.0012))
 
 
 def test_sine_gain_known_answer():

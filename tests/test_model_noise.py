@@ -242,6 +242,29 @@ def test_own_period_of_a_bad_word_fails():
         noise.sources_from(dict(MEASURED, period=float("nan")), 10, 16)
 
 
+def test_seek_takes_over_another_runs_place():
+    first = noise.sources_from(MEASURED, 100, 16, "ring_white")
+    taken = [first.draw() for _ in range(30)]
+    second = noise.sources_from(MEASURED, 100, 16, "ring_white")
+    second.seek(first.drawn)
+    assert first.drawn == 30 and second.draw() == first.draw()
+    assert taken[0] != taken[1]
+    for bad in (-1, 101, 2.5):
+        with pytest.raises(ValueError):
+            second.seek(bad)
+
+
+def test_a_copy_keeps_its_own_place():
+    import copy
+
+    sources = noise.sources_from(MEASURED, 100, 16, "ring_white")
+    sources.draw()
+    clone = copy.deepcopy(sources)
+    assert clone.draw() == sources.draw()
+    clone.draw()
+    assert clone.drawn == 3 and sources.drawn == 2
+
+
 def test_noise_record_exhausted_fails():
     sources = noise.NoiseSources(cycles=2, period=PERIOD, fcw=16)
     sources.draw()

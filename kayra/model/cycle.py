@@ -1,3 +1,4 @@
+import copy
 import math
 import operator
 
@@ -144,6 +145,14 @@ class CycleModel:
             if until is not None and until(self.state):
                 return index + 1
         return cycles
+
+    def fork(self):
+        """A copy that runs on from this edge on its own, with an empty record."""
+        record, self.record = self.record, Record()
+        try:
+            return copy.deepcopy(self)
+        finally:
+            self.record = record
 
     # CALIBRATION RESULT
 

@@ -4,7 +4,7 @@ import numpy as np
 
 from kayra.model import measures
 from kayra.model.cycle import FCW_FRACTION, KP_SCALE, CycleModel, cycles_for, supply_droop, temperature_ramp
-from kayra.model.plant import Draw, T_REF
+from kayra.model.plant import F_REF, Draw, T_REF
 
 FCW_RANGE = range(10, 21)
 FCW_ENDS = (10, 15, 20)
@@ -19,9 +19,22 @@ LONG_DROOP = 0.010
 LONG_DROOP_LENGTH = cycles_for(10e-6)
 LONG_WINDOW = 500e-6
 ADAPTIVE_SETTLE = cycles_for(20e-6)
-MODULATION_S = 1e-12
-MODULATION_CYCLES = 2**13
 JITTER_CYCLES = 2**16
+JITTER_SETTLE = 2**12                # after a fork swaps its sources, before the jitter record
+SPUR_CYCLES = 2**14
+SCALE_ONE = 2**14                    # lock_scale is u2.14
+LMS_STEP = 1 / 32                    # of the scale, a decision
+DECISION = 64 * 16                   # probe period times the periods a decision averages
+CONVERGE_WINDOW = 8                  # decisions in a row within a step of their mean
+CONVERGE_LIMIT = cycles_for(800e-6)  # after lock, before a scale that has not settled fails
+WANDER_CYCLES = 8 * DECISION
+PROBE_FREQUENCY = F_REF / 64
+PROBE_CLEAR = 0.05                   # of a probe harmonic, the least distance of a sweep point from it
+SWEEP_FCWS = (10, 20)
+SWEEP_FACTORS = (0.5, 0.7, 0.85, 1.0, 1.2, 1.45, 1.8, 2.5)
+SWEEP_SHARE = 1 / 3                  # modulation amplitude over the in-lock wander
+SWEEP_SETTLE = 512
+SWEEP_CYCLES = 2**14
 HOP_FINE = 26                        # a tenth of the fine range from its end
 MODE_ADAPTIVE = 1
 
@@ -84,7 +97,7 @@ class Modulation:
         return Draw(base.ring_ui, base.reference_s + value, base.sampler_s)
 
 
-def in_lock_sigma(model, cycles=MODULATION_CYCLES):
+def in_lock_sigma(model, cycles=WANDER_CYCLES):
     """RMS wander of the ring phase in UI over a locked stretch, about its mean."""
     start = len(model.record)
     model.run(cycles)
@@ -92,45 +105,134 @@ def in_lock_sigma(model, cycles=MODULATION_CYCLES):
     return float(np.std(error))
 
 
-def lock_gains(model):
-    """KP and KI in fine LSB per UI as the loop applies them in lock, the normal setting scaled down."""
+def require_lock(model):
     from kayra.model.controller import PLL
 
     if not (model.register("lock") and model.register("state") == PLL):
         raise RuntimeError("the loop is not locked in PLL mode, so its in-lock gains are not in use")
     if model.register("mode") >> 1:
         raise RuntimeError("the 10 MHz setting is selected, which keeps its gains in lock")
-    from kayra.model.controller import GAIN_MAX
-
-    scale = model.controller.read("lock_gain")
-    kp = min((model.register("kp_normal") * scale) >> 4, GAIN_MAX) * KP_SCALE
-    ki = min((model.register("ki_normal") * scale) >> 4, GAIN_MAX) * KP_SCALE
-    return kp, ki
 
 
-def calibrated_loop(model, fcw, table):
-    """z-domain loop from the controller's in-lock gains, the table's true K and the in-lock wander."""
-    kp, ki = lock_gains(model)
+def in_lock_scale(model):
+    """The scale the LMS holds on the two quantiser levels around the lock point."""
+    return model.controller.read("lock_scale") / SCALE_ONE
+
+
+def lock_gains(model):
+    """KP and KI in fine LSB per UI, the normal setting's, and the in-lock scale, as the locked loop applies them."""
+    require_lock(model)
+    kp = model.register("kp_normal") * KP_SCALE
+    ki = model.register("ki_normal") * KP_SCALE
+    return kp, ki, in_lock_scale(model)
+
+
+def converge(model, decision=DECISION, limit=CONVERGE_LIMIT, window=CONVERGE_WINDOW):
+    """Run a locked model one LMS decision at a time until its scale settles; the scale after each.
+
+    The scale has settled once `window` decisions in a row lie within one LMS step of their mean.
+    """
+    readings = []
+    while len(readings) * decision < limit:
+        model.run(decision)
+        require_lock(model)
+        readings.append(in_lock_scale(model))
+        if len(readings) >= window and measures.settled_at(readings[-window:], window, LMS_STEP) is not None:
+            return readings
+    raise RuntimeError(f"the in-lock scale did not settle within {limit} cycles of lock "
+                       f"(last {', '.join(f'{x:.4f}' for x in readings[-window:])})")
+
+
+def held_scale(model, cycles=WANDER_CYCLES, decision=DECISION):
+    """In-lock wander in UI over a locked stretch, and the scale read after each decision in it."""
+    start = len(model.record)
+    readings = []
+    for _ in range(max(1, cycles // decision)):
+        model.run(decision)
+        require_lock(model)
+        readings.append(in_lock_scale(model))
+    error = model.record.phase_error()[start:]
+    return float(np.std(error)), readings
+
+
+def calibrated_loop(model, fcw, table, sigma, scale):
+    """z-domain loop from the normal setting's gains, the in-lock scale, the table's true K and the wander."""
+    kp, ki, _ = lock_gains(model)
     band, fine = model.codes
     k_true = table.fine_step_ui(band, fine, model.plant.temp, model.plant.vdd, fcw)
-    sigma = in_lock_sigma(model)
-    return measures.calibrated_loop(kp, ki, k_true, sigma), sigma, k_true
+    return measures.calibrated_loop(kp, ki, k_true, sigma, scale), k_true
 
 
-def modulated_gain(table, fcw, temp, frequency, controller=None, noise=None):
-    """Closed-loop gain measured with about 1 ps of reference phase modulation in lock."""
-    lead = LOCK_LIMIT + LOCK_HOLD + SETTLE
-    if noise is not None and noise.cycles < lead + SETTLE + MODULATION_CYCLES + 1:
-        raise ValueError("noise record shorter than the modulation run")
-    modulation = Modulation(MODULATION_S, frequency, lead, base=noise)
-    model = cold_start(table, fcw, temp, controller, noise=modulation)
-    model.run(lead + SETTLE + MODULATION_CYCLES - len(model.record))
-    record = model.record
-    start = len(record) - MODULATION_CYCLES
-    period = table.period(*model.codes, model.plant.temp, model.plant.vdd)
-    drive = np.array([modulation.value(cycle) for cycle in range(start, len(record))])
-    response = record.phase_error()[start:] * period
+def settled_loop(table, fcw, temp, found, seed=1):
+    """A model from reset through lock and the LMS's convergence, with what the bandwidth figure needs."""
+    model = cold_start(table, fcw, temp, noise=draws(found, fcw), seed=seed)
+    locked_at = len(model.record)
+    path = converge(model)
+    sigma, readings = held_scale(model)
+    scale = float(np.mean(readings))
+    loop, k_true = calibrated_loop(model, fcw, table, sigma, scale)
+    row = {"fcw": fcw, "bandwidth": loop.bandwidth(), "margin": loop.phase_margin(), "sigma": sigma, "k": k_true,
+           "codes": model.codes, "beta": loop.beta, "gamma": loop.gamma, "scale": scale,
+           "scale_spread": float(np.std(readings) / scale), "settle_cycles": len(model.record) - locked_at,
+           "decisions": len(path), "start_scale": path[0]}
+    return model, row
+
+
+# SWEPT CHECK
+
+def sweep_frequencies(centre, factors=SWEEP_FACTORS, cycles=SWEEP_CYCLES, clear=PROBE_CLEAR):
+    """Sweep points on whole cycles of the record, each clear of the probe's odd harmonics."""
+    if not (math.isfinite(centre) and 0 < centre < F_REF / 8):
+        raise ValueError(f"sweep centre {centre} Hz is outside the loop's range")
+    step = F_REF / cycles
+    chosen = []
+    for factor in factors:
+        bins = max(1, round(centre * factor / step))
+        for _ in range(cycles // 2):
+            frequency = bins * step
+            harmonic = PROBE_FREQUENCY * (2 * round((frequency / PROBE_FREQUENCY - 1) / 2) + 1)
+            if abs(frequency - harmonic) >= clear * harmonic:
+                break
+            bins += 1 if frequency >= harmonic else -1
+        if chosen and bins * step <= chosen[-1]:
+            continue
+        chosen.append(bins * step)
+    return chosen
+
+
+def swept_gain(model, frequency, amplitude_s, settle=SWEEP_SETTLE, cycles=SWEEP_CYCLES):
+    """Complex closed-loop gain of a fork of a locked model, with the reference phase modulated at one frequency."""
+    fork = model.fork()
+    modulation = Modulation(amplitude_s, frequency, 0, base=fork.plant.noise)
+    fork.plant.noise = modulation
+    # the plant holds one draw ahead, so the modulation starts on the second recorded edge
+    fork.run(settle + cycles)
+    require_lock(fork)
+    rows = np.arange(settle, settle + cycles)
+    drive = np.array([modulation.value(row - 1) for row in rows])
+    response = fork.record.phase_error()[settle:] * (T_REF / fork.fcw)
     return measures.sine_gain(drive, response, frequency)
+
+
+def swept_check(model, row):
+    """The loop's -3 dB point and margin from a sweep at a third of the in-lock wander."""
+    from kayra.model import zdomain
+
+    figure = zdomain.Loop(row["beta"], row["gamma"])
+    amplitude = row["sigma"] * SWEEP_SHARE * T_REF / model.fcw
+    freeze_scale(model)
+    frequencies = sweep_frequencies(row["bandwidth"])
+    gains = [swept_gain(model, frequency, amplitude) for frequency in frequencies]
+    fitted = measures.fitted_loop(frequencies, gains, figure)
+    crossing = measures.swept_bandwidth(frequencies, np.abs(gains))
+    return {"frequencies": frequencies, "gains": gains, "amplitude_s": amplitude,
+            "swept": crossing, "fitted": fitted.bandwidth(), "margin": fitted.phase_margin()}
+
+
+def freeze_scale(model):
+    """Hold the in-lock scale where the LMS left it, with the probe still running."""
+    model.step(write=("lms_step", 0))
+    model.run(4)
 
 
 # TEMPERATURE RAMPS
@@ -197,22 +299,55 @@ def droop_makeup(table, fcw, temp, depth, length, window, controller=None):
 
 # JITTER AND SPUR
 
-def locked_record(table, fcw, temp, noise=None, controller=None, cycles=None):
-    model = cold_start(table, fcw, temp, controller, noise=noise)
-    model.run(SETTLE)
-    start = len(model.record)
-    model.run(JITTER_CYCLES if cycles is None else cycles)
-    return model, start
-
-
 def jitter_of(model, start, table):
     period = table.period(*model.codes, model.plant.temp, model.plant.vdd)
     return measures.integrated_jitter(model.record.phase_error()[start:] * period)
 
 
-def spur_of(model, start):
+def spur_of(model, start, frequency=F_REF):
     times, phases = model.record.path()
-    return measures.spur_dbc(times[2 * start:], phases[2 * start:])
+    return measures.spur_dbc(times[2 * start:], phases[2 * start:], frequency)
+
+
+def with_sources(model, sources):
+    """Swap a fork's noise for other draws of the same seeds, from the same point of the record."""
+    if sources is not None:
+        sources.seek(model.plant.noise.drawn)
+    model.plant.noise = sources
+    return model
+
+
+def locked_stretch(model, table, cycles=JITTER_CYCLES, settle=JITTER_SETTLE):
+    """Jitter, reference spur and probe sideband of a locked model over a stretch after it settles."""
+    model.run(settle)
+    start = len(model.record)
+    model.run(cycles)
+    require_lock(model)
+    return {"jitter": jitter_of(model, start, table), "spur": spur_of(model, start),
+            "probe": spur_of(model, start, PROBE_FREQUENCY)}
+
+
+def jitter_runs(model, table, found, fcw):
+    """The jitter of a settled model, and of forks of it that each keep some sources or hold a part off.
+
+    The whole figure runs with the LMS on, as the loop does. The forks that break it down hold the
+    scale where the LMS left it, so every part is judged on the same loop.
+    """
+    from kayra.model import noise
+
+    found_all = {"all": locked_stretch(model.fork(), table)}
+    freeze_scale(model)
+    for name in noise.SOURCE_NAMES:
+        fork = with_sources(model.fork(), draws(found, fcw, name))
+        found_all[name] = locked_stretch(fork, table)
+    found_all["none"] = locked_stretch(with_sources(model.fork(), None), table)
+    fork = model.fork()
+    fork.controller.__class__ = without_sigma_delta()
+    found_all["no_sigma_delta"] = locked_stretch(fork, table)
+    fork = model.fork()
+    fork.step(write=("probe_amplitude", 0))
+    found_all["no_probe"] = locked_stretch(fork, table)
+    return found_all
 
 
 # COMPARISON CONTROLLER
@@ -233,7 +368,8 @@ def without_sigma_delta():
 # Each runs one model case from the table alone, so the bench can spread them over processes.
 
 def noise_cycles(extra=0):
-    return LOCK_LIMIT + LOCK_HOLD + 2 * SETTLE + MODULATION_CYCLES + JITTER_CYCLES + extra
+    tail = max(SWEEP_SETTLE + SWEEP_CYCLES, JITTER_SETTLE + JITTER_CYCLES)
+    return LOCK_LIMIT + LOCK_HOLD + CONVERGE_LIMIT + WANDER_CYCLES + tail + 16 + extra
 
 
 def draws(found, fcw, only=None):
@@ -241,19 +377,16 @@ def draws(found, fcw, only=None):
     return None if found is None else noise.sources_from(found, noise_cycles(), fcw, only)
 
 
-def task_loop(table, fcw, temp, found):
-    model = cold_start(table, fcw, temp, noise=draws(found, fcw))
-    loop, sigma, k_true = calibrated_loop(model, fcw, table)
-    return {"fcw": fcw, "bandwidth": loop.bandwidth(), "margin": loop.phase_margin(), "sigma": sigma,
-            "k": k_true, "codes": model.codes, "beta": loop.beta, "gamma": loop.gamma}
-
-
-def task_check(table, fcw, temp, found, beta, gamma):
-    from kayra.model import zdomain
-    loop = zdomain.Loop(beta, gamma)
-    frequency = loop.bandwidth()
-    measured = abs(modulated_gain(table, fcw, temp, frequency, noise=draws(found, fcw)))
-    return frequency, measured, abs(loop.closed_loop(frequency))
+def task_loop(table, fcw, temp, found, sweep=False, jitter=False, spur=False):
+    """The bandwidth figure's inputs at one word after the LMS has settled, with the runs forked from there."""
+    model, row = settled_loop(table, fcw, temp, found)
+    if jitter:
+        row["jitter"] = jitter_runs(model, table, found, fcw)
+    elif spur:
+        row["spur"] = locked_stretch(model.fork(), table, SPUR_CYCLES)
+    if sweep:
+        row["sweep"] = swept_check(model, row)
+    return row
 
 
 def task_lock(table, fcw, temp):
@@ -276,16 +409,3 @@ def task_hop_ramp(table, fcw):
 
 def task_droop(table, fcw, temp, depth, length, window):
     return droop_makeup(table, fcw, temp, depth, length, window)
-
-
-def task_jitter(table, fcw, temp, found, only=None, sigma_delta=True, spur=False):
-    controller = None if sigma_delta else without_sigma_delta()
-    sources = None if only == "none" else draws(found, fcw, only)
-    model, start = locked_record(table, fcw, temp, sources, controller)
-    jitter = jitter_of(model, start, table)
-    return jitter, (spur_of(model, start) if spur else None)
-
-
-def task_spur(table, fcw, temp):
-    model, start = locked_record(table, fcw, temp, None, cycles=2**14)
-    return spur_of(model, start)

@@ -28,18 +28,85 @@ def _flags(name, values, length):
 
 # LOOP AFTER CALIBRATION
 
-def calibrated_loop(kp, ki, k_true, sigma_ui, delay=0.25, step_ui=0.1):
+def calibrated_loop(kp, ki, k_true, sigma_ui, scale=1.0, delay=0.25, step_ui=0.1):
     """The z-domain loop that the calibrated gains give on the real ring near lock.
 
     kp and ki are fine LSB per UI of phase error as the controller set them, k_true the fine step
-    in UI per reference cycle per fine LSB at the chosen codes, and sigma_ui the in-lock rms phase
-    jitter that sets the quantiser's small-signal gain.
+    in UI per reference cycle per fine LSB at the chosen codes, sigma_ui the in-lock rms phase
+    wander that sets the quantiser's small-signal gain, and scale the in-lock scale on the two
+    quantiser levels around the lock point.
     """
-    for name, value in (("kp", kp), ("ki", ki), ("k_true", k_true)):
+    for name, value in (("kp", kp), ("ki", ki), ("k_true", k_true), ("scale", scale)):
         if not (math.isfinite(value) and value > 0):
             raise ValueError(f"{name} = {value} must be finite and positive")
-    gain = zdomain.quantiser_gain(sigma_ui, step_ui)
+    gain = scale * zdomain.quantiser_gain(sigma_ui, step_ui)
     return zdomain.Loop(kp * k_true * gain, ki * k_true * gain, delay)
+
+
+def settled_at(readings, window, step):
+    """Index of the first reading that closes `window` readings all within step times their mean of it.
+
+    The readings are the in-lock scale after each LMS decision, and step the LMS's relative step,
+    so a scale that only dithers about its target settles. None when no such run exists.
+    """
+    values = np.asarray(readings, dtype=float)
+    if values.ndim != 1 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("scale readings must be finite and positive")
+    if not (int(window) == window and window >= 2 and 0 < step < 1):
+        raise ValueError("window must be a whole number of at least 2 and step a fraction")
+    for end in range(int(window), values.size + 1):
+        part = values[end - int(window):end]
+        if np.all(np.abs(part - part.mean()) <= step * part.mean()):
+            return end - 1
+    return None
+
+
+def swept_bandwidth(frequencies, magnitudes):
+    """The -3 dB point of a swept closed-loop magnitude, interpolated in log frequency.
+
+    The crossing is the first fall through 1/sqrt(2) after the last point at or above it that
+    precedes a point below, scanning up in frequency. None when the sweep never falls through.
+    """
+    freqs = _record("frequencies", frequencies)
+    gain = _record("magnitudes", magnitudes)
+    if freqs.size != gain.size or np.any(np.diff(freqs) <= 0) or freqs[0] <= 0:
+        raise ValueError("frequencies must be positive, increasing and match the magnitudes")
+    if np.any(gain < 0):
+        raise ValueError("magnitudes cannot be negative")
+    level = 1 / math.sqrt(2)
+    for index in range(freqs.size - 1):
+        if gain[index] >= level > gain[index + 1]:
+            share = (gain[index] - level) / (gain[index] - gain[index + 1])
+            low, high = math.log(freqs[index]), math.log(freqs[index + 1])
+            return math.exp(low + share * (high - low))
+    return None
+
+
+def fitted_loop(frequencies, responses, start):
+    """The z-domain loop whose closed-loop response fits complex swept gains best.
+
+    beta and gamma are fitted in log form from the start loop, with its delay kept. Each point
+    weighs by its own error relative to the response there.
+    """
+    from scipy.optimize import least_squares
+
+    freqs = _record("frequencies", frequencies, 2)
+    measured = np.asarray(responses, dtype=complex)
+    if measured.shape != freqs.shape or not np.all(np.isfinite(measured)) or np.any(measured == 0):
+        raise ValueError("responses must be finite, nonzero and match the frequencies")
+    if not (start.beta > 0 and start.gamma > 0):
+        raise ValueError("the start loop needs positive gains")
+
+    def residual(logs):
+        loop = zdomain.Loop(math.exp(logs[0]), math.exp(logs[1]), start.delay, start.f_ref)
+        error = loop.closed_loop(freqs) / measured - 1
+        return np.concatenate([error.real, error.imag])
+
+    result = least_squares(residual, [math.log(start.beta), math.log(start.gamma)],
+                           bounds=([math.log(1e-5)] * 2, [math.log(2.0)] * 2))
+    if not result.success:
+        raise ValueError(f"the loop fit did not converge: {result.message}")
+    return zdomain.Loop(math.exp(result.x[0]), math.exp(result.x[1]), start.delay, start.f_ref)
 
 
 def bandwidth_and_margin(loops):

@@ -1,3 +1,4 @@
+import copy
 import math
 import re
 from dataclasses import dataclass, field
@@ -316,6 +317,22 @@ class NoiseSources:
         self._sampler = sampler.normal(0, 1, self.cycles) * self.sampler_sigma
         self._draws = list(map(Draw._make, zip(self._ring.tolist(), self._reference.tolist(), self._sampler.tolist())))
         self._next = 0
+
+    def __deepcopy__(self, memo):
+        # the draws are never written, so a copy shares them and keeps its own place
+        clone = copy.copy(self)
+        memo[id(self)] = clone
+        return clone
+
+    @property
+    def drawn(self):
+        return self._next
+
+    def seek(self, index):
+        """Draw next from cycle index, for a run that takes over another's place in the record."""
+        if not (int(index) == index and 0 <= index <= self.cycles):
+            raise ValueError(f"cycle {index} is outside the record of {self.cycles}")
+        self._next = int(index)
 
     def draw(self):
         if self._next >= self.cycles:
