@@ -131,20 +131,17 @@ def loop_rows(jobs):
             continue
         sweep = row["sweep"]
         points = ", ".join(f"{f / 1e6:.2f} {abs(g):.3f}" for f, g in zip(sweep["frequencies"], sweep["gains"]))
-        if sweep["swept"] is None:
-            swept, where = sweep["fitted"], "no fall through -3 dB in the sweep, the fitted loop's"
-        else:
-            swept, where = sweep["swept"], "interpolated"
-        errors[row["fcw"]] = 100 * (swept / row["bandwidth"] - 1)
-        print(f"#   swept at FCW {row['fcw']}: -3 dB at {swept / 1e6:.2f} MHz ({where}) against the figure's "
-              f"{row['bandwidth'] / 1e6:.2f} MHz, fitted loop {sweep['fitted'] / 1e6:.2f} MHz with "
-              f"{sweep['margin']:.1f} deg against {row['margin']:.1f}, modulation {sweep['amplitude_s'] * 1e15:.0f} fs "
-              f"(MHz and |H|: {points})")
+        crossing = "none in the sweep" if sweep["swept"] is None else f"{sweep['swept'] / 1e6:.2f} MHz"
+        errors[row["fcw"]] = 100 * (sweep["fitted"] / row["bandwidth"] - 1)
+        print(f"#   swept at FCW {row['fcw']}: fitted loop -3 dB at {sweep['fitted'] / 1e6:.2f} MHz with "
+              f"{sweep['margin']:.1f} deg against the figure's {row['bandwidth'] / 1e6:.2f} MHz and "
+              f"{row['margin']:.1f} deg, first fall through -3 dB {crossing}, modulation "
+              f"{sweep['amplitude_s'] * 1e15:.0f} fs (MHz and |H|: {points})")
     if not errors:
         raise ValueError("no swept check came back from the loop cases")
     where = max(errors, key=lambda fcw: abs(errors[fcw]))
     figure("bw_check_pct", f"{errors[where]:.1f}",
-           "model: swept -3 dB point against the z-domain figure, the larger miss of FCW "
+           "model: -3 dB point of the loop fitted to the sweep against the z-domain figure, the larger miss of FCW "
            f"{' and '.join(str(fcw) for fcw in errors)} (at FCW {where}), reference phase modulated at a third of "
            "the in-lock wander in the cycle model, the scale held where the LMS left it")
     return rows

@@ -222,12 +222,12 @@ class Done:
         return self.value
 
 
-def loop_row(fcw, bandwidth, margin, swept=None):
+def loop_row(fcw, bandwidth, margin, fitted=None):
     row = {"fcw": fcw, "codes": (3, 77), "k": 0.0175, "sigma": 0.009, "scale": 0.2, "scale_spread": 0.05,
            "settle_cycles": 25000, "start_scale": 0.5, "bandwidth": bandwidth, "margin": margin}
-    if swept is not None:
-        row["sweep"] = {"frequencies": [2e6, 4e6], "gains": [0.9, 0.5], "amplitude_s": 7e-13, "swept": swept,
-                        "fitted": swept, "margin": 70.0}
+    if fitted is not None:
+        row["sweep"] = {"frequencies": [2e6, 4e6], "gains": [0.9, 0.5], "amplitude_s": 7e-13, "swept": 3.1e6,
+                        "fitted": fitted, "margin": 70.0}
     return row
 
 
@@ -253,7 +253,7 @@ def test_loop_rows_take_the_extremes_and_the_larger_swept_miss(capsys, order):
     assert found["bw_check_pct"] == pytest.approx(-20.0 if order > 0 else 30.0)
 
 
-def test_loop_rows_use_the_fitted_point_when_the_sweep_never_falls(capsys):
+def test_loop_rows_print_a_sweep_that_never_falls(capsys):
     from kayra.model import figures
     bench = load_bench()
     rows = [loop_row(fcw, 4e6, 70) for fcw in figures.FCW_RANGE]
@@ -261,7 +261,7 @@ def test_loop_rows_use_the_fitted_point_when_the_sweep_never_falls(capsys):
     rows[0]["sweep"]["swept"] = None
     bench.loop_rows(loop_jobs(rows))
     out = capsys.readouterr().out
-    assert "the fitted loop's" in out and spice.figures(out)["bw_check_pct"] == pytest.approx(25.0)
+    assert "through -3 dB none in the sweep" in out and spice.figures(out)["bw_check_pct"] == pytest.approx(25.0)
 
 
 def test_loop_rows_without_a_sweep_fail():

@@ -34,7 +34,7 @@ SWEEP_FCWS = (10, 20)
 SWEEP_FACTORS = (0.5, 0.7, 0.85, 1.0, 1.2, 1.45, 1.8, 2.5)
 SWEEP_SHARE = 1 / 3                  # modulation amplitude over the in-lock wander
 SWEEP_SETTLE = 512
-SWEEP_CYCLES = 2**14
+SWEEP_CYCLES = 2**15
 HOP_FINE = 26                        # a tenth of the fine range from its end
 MODE_ADAPTIVE = 1
 

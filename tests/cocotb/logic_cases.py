@@ -1,4 +1,4 @@
-from kayra.model import zdomain
+from kayra.model import measures
 
 from logic_harness import CASES, Loop, Record, case, cycles_in, integer, load_table, microseconds  # noqa: F401
 
@@ -9,6 +9,7 @@ LOCK_LIMIT_US = 15.0
 E80_PER_UI = 80
 K_SCALE = 10 * 256 * 128        # k counts tenths of UI over 256 cycles for 128 fine codes
 GAIN_SCALE = 2**24              # KP and KI in fine LSB per 1/80 UI
+LOCK_SCALE_ONE = 2**14          # lock_scale is u2.14
 S_PLL, S_ADAPTIVE, S_FAIL = 6, 7, 8
 MODE_ADAPTIVE = 1
 CORNER_TEMP = {"tt": 25.0, "ss": 105.0, "ff": 0.0}
@@ -50,15 +51,24 @@ def peak_e80(history, start, stop):
 
 
 def bandwidth_check(record, loop, table, fcw, row):
-    """Gains from the calibrated K against the table's own K at the locked codes, as a z-domain loop."""
+    """The locked loop as a z-domain loop: calibrated K and gains, the scale the LMS reached, the wander in lock."""
     k_true = table.fine_step_ui(row["band"], row["fine"], loop.plant.temp, loop.plant.vdd, fcw)
     k_measured = row["k"] / K_SCALE
     record.at_most("k_error_pct", abs(k_measured / k_true - 1) * 100, 5.0, " %")
-    kp = loop.dut.kp_normal.value.to_unsigned() / GAIN_SCALE
-    ki = loop.dut.ki_normal.value.to_unsigned() / GAIN_SCALE
-    model = zdomain.Loop(beta=E80_PER_UI * kp * k_true, gamma=E80_PER_UI * ki * k_true)
+    locked = []
+    for past in reversed(loop.history):
+        if not (past["lock"] and past["state"] == S_PLL):
+            break
+        locked.append(past["phase_ui"])
+    locked.reverse()
+    sigma = measures.phase_wander(locked, fcw)
+    scale = loop.controller.read("lock_scale") / LOCK_SCALE_ONE
+    kp = E80_PER_UI * loop.dut.kp_normal.value.to_unsigned() / GAIN_SCALE
+    ki = E80_PER_UI * loop.dut.ki_normal.value.to_unsigned() / GAIN_SCALE
+    model = measures.calibrated_loop(kp, ki, k_true, sigma, scale)
     bandwidth = model.bandwidth() / 1e6
-    record.check("bandwidth_mhz", 2.0 <= bandwidth <= 6.0, bandwidth, "2 to 6 MHz")
+    where = f"scale {scale:.4f}, wander {sigma:.4f} UI over the last {len(locked)} locked cycles"
+    record.check("bandwidth_mhz", 2.0 <= bandwidth <= 6.0, bandwidth, f"2 to 6 MHz ({where})")
     record.at_least("phase_margin_deg", model.phase_margin(), 50.0, " deg")
 
 
