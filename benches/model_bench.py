@@ -112,15 +112,17 @@ def loop_rows(jobs):
     for row in rows:
         print(f"#   FCW {row['fcw']}: band {row['codes'][0]} fine {row['codes'][1]}, K {row['k']:.5f}, "
               f"in-lock wander {row['sigma']:.4f} UI, scale {row['scale']:.4f} ({100 * row['scale_spread']:.1f}% rms "
-              f"over {figures.WANDER_CYCLES // figures.DECISION} decisions, settled "
-              f"{row['settle_cycles'] / 250:.0f} us after lock from {row['start_scale']:.4f}), "
+              f"over {figures.WANDER_DECISIONS} decisions after it converged {row['converged']} decisions "
+              f"from lock), "
               f"{row['bandwidth'] / 1e6:.2f} MHz, {row['margin']:.1f} deg")
     low = min(row["bandwidth"] for row in rows) / 1e6
     high = max(row["bandwidth"] for row in rows) / 1e6
     margin = min(row["margin"] for row in rows)
     comment = ("model: z-domain loop from the controller's calibrated KP and KI, the in-lock scale its LMS reached, "
                "the table's K at the codes it chose and the quantiser gain at the in-lock wander, FCW 10 to 20, "
-               f"after the scale held {figures.CONVERGE_WINDOW} decisions within a step of their mean")
+               f"the scale the mean of {figures.WANDER_DECISIONS} LMS decisions after it converged (from "
+               f"{figures.CONVERGE_MIN} decisions after lock, the first at which the means of the last two "
+               f"{figures.CONVERGE_WINDOW} agreed within {100 * figures.CONVERGE_TOLERANCE:.2f}%)")
     figure("bw_min_mhz", f"{low:.3f}", comment)
     figure("bw_max_mhz", f"{high:.3f}", comment)
     figure("pm_min_deg", f"{margin:.2f}", comment)

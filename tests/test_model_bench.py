@@ -224,7 +224,7 @@ class Done:
 
 def loop_row(fcw, bandwidth, margin, fitted=None):
     row = {"fcw": fcw, "codes": (3, 77), "k": 0.0175, "sigma": 0.009, "scale": 0.2, "scale_spread": 0.05,
-           "settle_cycles": 25000, "start_scale": 0.5, "bandwidth": bandwidth, "margin": margin}
+           "converged": 70, "start_scale": 0.5, "bandwidth": bandwidth, "margin": margin}
     if fitted is not None:
         row["sweep"] = {"frequencies": [2e6, 4e6], "gains": [0.9, 0.5], "amplitude_s": 7e-13, "swept": 3.1e6,
                         "fitted": fitted, "margin": 70.0}

@@ -76,30 +76,32 @@ def test_phase_wander_garbled_input_fails(phase, advance):
 
 # SCALE SETTLING
 
-def test_scale_settles_once_it_only_dithers():
-    walk = [(1 - 1 / 32)**k for k in range(40)]
-    dither = [walk[-1] * (1 + 0.03 * (-1)**k) for k in range(8)]
-    assert measures.settled_at(walk + dither, 8, 1 / 32) == len(walk) + 7
-    assert measures.settled_at(walk, 8, 1 / 32) is None
+def test_a_walking_scale_has_not_converged():
+    walk = [0.125 * 1.03**k for k in range(60)]
+    assert measures.converged_at(walk, 16, 1 / 16) is None
 
 
-def test_scale_settling_known_index():
-    readings = [0.5, 0.4, 0.3, 0.2, 0.21, 0.2, 0.205]
-    assert measures.settled_at(readings, 3, 1 / 32) == 6
-    assert measures.settled_at(readings, 3, 1 / 16) == 5
-    assert measures.settled_at(readings, 3, 1 / 64) is None
+def test_a_scale_that_dithers_converges_two_windows_after_it_stops():
+    walk = [0.125 * 1.03**k for k in range(30)]
+    dither = [walk[-1] * (1 + 0.03 * (-1)**k) for k in range(40)]
+    found = measures.converged_at(walk + dither, 16, 1 / 16)
+    assert len(walk) + 16 < found <= len(walk) + 32
+    assert measures.converged_at(walk + dither, 16, 1 / 16, minimum=64) == 64
 
 
-def test_scale_moving_by_two_steps_never_settles():
-    readings = [0.2 * (1 + 2 / 32 * (-1)**k) for k in range(20)]
-    assert measures.settled_at(readings, 4, 1 / 32) is None
+def test_converged_at_known_count():
+    readings = [0.10, 0.10, 0.20, 0.20, 0.21, 0.20, 0.20]
+    assert measures.converged_at(readings, 2, 1 / 16) == 6
+    assert measures.converged_at(readings, 2, 1 / 16, minimum=7) == 7
+    assert measures.converged_at(readings, 2, 1 / 50) is None
+    assert measures.converged_at(readings + [0.20, 0.20], 2, 1 / 50) == 9
 
 
-@pytest.mark.parametrize("readings, window, step", [([0.2, -0.1, 0.2], 2, 0.03), ([0.2, float("nan")], 2, 0.03),
-                                                    ([0.2, 0.2], 1, 0.03), ([0.2, 0.2], 2, 1.5)])
-def test_scale_settling_garbled_input_fails(readings, window, step):
+@pytest.mark.parametrize("readings, window, tolerance", [([0.2, -0.1, 0.2], 1, 0.03), ([0.2, float("nan")], 1, 0.03),
+                                                         ([0.2, 0.2], 1.5, 0.03), ([0.2, 0.2], 1, 1.5)])
+def test_converged_at_garbled_input_fails(readings, window, tolerance):
     with pytest.raises(ValueError):
-        measures.settled_at(readings, window, step)
+        measures.converged_at(readings, window, tolerance)
 
 
 # SWEPT CHECK

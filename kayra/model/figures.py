@@ -24,17 +24,19 @@ JITTER_SETTLE = 2**12                # after a fork swaps its sources, before th
 SPUR_CYCLES = 2**14
 SCALE_ONE = 2**14                    # lock_scale is u2.14
 LMS_STEP = 1 / 32                    # of the scale, a decision
-DECISION = 64 * 16                   # probe period times the periods a decision averages
-CONVERGE_WINDOW = 8                  # decisions in a row within a step of their mean
-CONVERGE_LIMIT = cycles_for(800e-6)  # after lock, before a scale that has not settled fails
-WANDER_CYCLES = 8 * DECISION
+CONVERGE_MIN = 64                    # decisions after lock before convergence is judged
+CONVERGE_WINDOW = 16                 # decisions in each of the two windows whose means are compared
+CONVERGE_TOLERANCE = 1 / 16          # two LMS steps
+CONVERGE_LIMIT = 256                 # decisions after lock, past which a scale that has not converged fails
+WANDER_DECISIONS = 16
+RESET_DECISION = 64 * 16             # cycles between decisions at the registers' reset values
 PROBE_FREQUENCY = F_REF / 64
 PROBE_CLEAR = 0.05                   # of a probe harmonic, the least distance of a sweep point from it
 SWEEP_FCWS = (10, 20)
-SWEEP_FACTORS = (0.5, 0.7, 0.85, 1.0, 1.2, 1.45, 1.8, 2.5)
+SWEEP_FACTORS = (0.5, 0.75, 1.0, 1.3, 1.7, 2.4)
 SWEEP_SHARE = 1 / 3                  # modulation amplitude over the in-lock wander
 SWEEP_SETTLE = 512
-SWEEP_CYCLES = 2**15
+SWEEP_CYCLES = 2**14
 HOP_FINE = 26                        # a tenth of the fine range from its end
 MODE_ADAPTIVE = 1
 
@@ -97,14 +99,6 @@ class Modulation:
         return Draw(base.ring_ui, base.reference_s + value, base.sampler_s)
 
 
-def in_lock_sigma(model, cycles=WANDER_CYCLES):
-    """RMS wander of the ring phase in UI over a locked stretch, about its mean."""
-    start = len(model.record)
-    model.run(cycles)
-    error = model.record.phase_error()[start:]
-    return float(np.std(error))
-
-
 def require_lock(model):
     from kayra.model.controller import PLL
 
@@ -127,32 +121,23 @@ def lock_gains(model):
     return kp, ki, in_lock_scale(model)
 
 
-def converge(model, decision=DECISION, limit=CONVERGE_LIMIT, window=CONVERGE_WINDOW):
-    """Run a locked model one LMS decision at a time until its scale settles; the scale after each.
+def decision_cycles(model):
+    """Reference cycles between two LMS decisions: the probe's period times the periods a decision averages."""
+    cycles = model.controller.read("probe_period") * model.controller.read("lms_length")
+    if cycles <= 0:
+        raise RuntimeError("the loop-gain control is set to make no decisions")
+    return cycles
 
-    The scale has settled once `window` decisions in a row lie within one LMS step of their mean.
-    """
+
+def scale_readings(model, decisions):
+    """The in-lock scale after each of a number of LMS decisions of a locked model."""
+    decision = decision_cycles(model)
     readings = []
-    while len(readings) * decision < limit:
+    for _ in range(decisions):
         model.run(decision)
         require_lock(model)
         readings.append(in_lock_scale(model))
-        if len(readings) >= window and measures.settled_at(readings[-window:], window, LMS_STEP) is not None:
-            return readings
-    raise RuntimeError(f"the in-lock scale did not settle within {limit} cycles of lock "
-                       f"(last {', '.join(f'{x:.4f}' for x in readings[-window:])})")
-
-
-def held_scale(model, cycles=WANDER_CYCLES, decision=DECISION):
-    """In-lock wander in UI over a locked stretch, and the scale read after each decision in it."""
-    start = len(model.record)
-    readings = []
-    for _ in range(max(1, cycles // decision)):
-        model.run(decision)
-        require_lock(model)
-        readings.append(in_lock_scale(model))
-    error = model.record.phase_error()[start:]
-    return float(np.std(error)), readings
+    return readings
 
 
 def calibrated_loop(model, fcw, table, sigma, scale):
@@ -164,17 +149,27 @@ def calibrated_loop(model, fcw, table, sigma, scale):
 
 
 def settled_loop(table, fcw, temp, found, seed=1):
-    """A model from reset through lock and the LMS's convergence, with what the bandwidth figure needs."""
+    """A model from reset through lock and the LMS's convergence, with what the bandwidth figure needs.
+
+    The scale has converged once the means of two windows of decisions in a row agree. The scale
+    the figure takes is then the mean of its readings over the next stretch, over which the wander
+    is taken too.
+    """
     model = cold_start(table, fcw, temp, noise=draws(found, fcw), seed=seed)
-    locked_at = len(model.record)
-    path = converge(model)
-    sigma, readings = held_scale(model)
-    scale = float(np.mean(readings))
+    path = []
+    while measures.converged_at(path, CONVERGE_WINDOW, CONVERGE_TOLERANCE, CONVERGE_MIN) is None:
+        if len(path) >= CONVERGE_LIMIT:
+            raise RuntimeError(f"at FCW {fcw} the in-lock scale had not converged {CONVERGE_LIMIT} decisions "
+                               f"after lock (last {path[-1]:.4f})")
+        path += scale_readings(model, 1)
+    start = len(model.record)
+    held = scale_readings(model, WANDER_DECISIONS)
+    sigma = float(np.std(model.record.phase_error()[start:]))
+    scale = float(np.mean(held))
     loop, k_true = calibrated_loop(model, fcw, table, sigma, scale)
     row = {"fcw": fcw, "bandwidth": loop.bandwidth(), "margin": loop.phase_margin(), "sigma": sigma, "k": k_true,
            "codes": model.codes, "beta": loop.beta, "gamma": loop.gamma, "scale": scale,
-           "scale_spread": float(np.std(readings) / scale), "settle_cycles": len(model.record) - locked_at,
-           "decisions": len(path), "start_scale": path[0]}
+           "scale_spread": float(np.std(held) / scale), "converged": len(path), "start_scale": path[0]}
     return model, row
 
 
@@ -220,7 +215,7 @@ def swept_check(model, row):
 
     figure = zdomain.Loop(row["beta"], row["gamma"])
     amplitude = row["sigma"] * SWEEP_SHARE * T_REF / model.fcw
-    freeze_scale(model)
+    freeze_scale(model, row["scale"])
     frequencies = sweep_frequencies(row["bandwidth"])
     gains = [swept_gain(model, frequency, amplitude) for frequency in frequencies]
     fitted = measures.fitted_loop(frequencies, gains, figure)
@@ -229,10 +224,11 @@ def swept_check(model, row):
             "swept": crossing, "fitted": fitted.bandwidth(), "margin": fitted.phase_margin()}
 
 
-def freeze_scale(model):
-    """Hold the in-lock scale where the LMS left it, with the probe still running."""
-    model.step(write=("lms_step", 0))
-    model.run(4)
+def freeze_scale(model, scale):
+    """Hold the in-lock scale at a value, with the probe still running."""
+    value = int(round(scale * SCALE_ONE))
+    model.controller.loop.lock_scale = value
+    model.controller.__class__ = holding_scale(value)
 
 
 # TEMPERATURE RAMPS
@@ -317,32 +313,36 @@ def with_sources(model, sources):
     return model
 
 
-def locked_stretch(model, table, cycles=JITTER_CYCLES, settle=JITTER_SETTLE):
+def locked_stretch(model, table, cycles=JITTER_CYCLES, settle=JITTER_SETTLE, jitter=True):
     """Jitter, reference spur and probe sideband of a locked model over a stretch after it settles."""
     model.run(settle)
     start = len(model.record)
     model.run(cycles)
     require_lock(model)
-    return {"jitter": jitter_of(model, start, table), "spur": spur_of(model, start),
-            "probe": spur_of(model, start, PROBE_FREQUENCY)}
+    found = {"spur": spur_of(model, start), "probe": spur_of(model, start, PROBE_FREQUENCY)}
+    if jitter:
+        found["jitter"] = jitter_of(model, start, table)
+    return found
 
 
-def jitter_runs(model, table, found, fcw):
+def jitter_runs(model, table, found, row):
     """The jitter of a settled model, and of forks of it that each keep some sources or hold a part off.
 
     The whole figure runs with the LMS on, as the loop does. The forks that break it down hold the
-    scale where the LMS left it, so every part is judged on the same loop.
+    scale at the figure's, so every part is judged on the same loop.
     """
     from kayra.model import noise
 
+    fcw = row["fcw"]
     found_all = {"all": locked_stretch(model.fork(), table)}
-    freeze_scale(model)
+    freeze_scale(model, row["scale"])
     for name in noise.SOURCE_NAMES:
         fork = with_sources(model.fork(), draws(found, fcw, name))
         found_all[name] = locked_stretch(fork, table)
     found_all["none"] = locked_stretch(with_sources(model.fork(), None), table)
     fork = model.fork()
-    fork.controller.__class__ = without_sigma_delta()
+    truncating = without_sigma_delta()
+    fork.controller.__class__ = type("HoldingTruncating", (truncating, type(fork.controller)), {})
     found_all["no_sigma_delta"] = locked_stretch(fork, table)
     fork = model.fork()
     fork.step(write=("probe_amplitude", 0))
@@ -364,12 +364,24 @@ def without_sigma_delta():
     return Truncating
 
 
+def holding_scale(value):
+    """The bit-true controller with its in-lock scale held at a value, for runs that judge one loop."""
+    from kayra.model.cycle import controller_class
+
+    class Holding(controller_class()):
+        def edge(self, word, wdclk_edges=0):
+            super().edge(word, wdclk_edges)
+            self.loop.lock_scale = value
+
+    return Holding
+
+
 # TASKS
 # Each runs one model case from the table alone, so the bench can spread them over processes.
 
 def noise_cycles(extra=0):
     tail = max(SWEEP_SETTLE + SWEEP_CYCLES, JITTER_SETTLE + JITTER_CYCLES)
-    return LOCK_LIMIT + LOCK_HOLD + CONVERGE_LIMIT + WANDER_CYCLES + tail + 16 + extra
+    return LOCK_LIMIT + LOCK_HOLD + (CONVERGE_LIMIT + WANDER_DECISIONS) * RESET_DECISION + tail + 16 + extra
 
 
 def draws(found, fcw, only=None):
@@ -381,9 +393,9 @@ def task_loop(table, fcw, temp, found, sweep=False, jitter=False, spur=False):
     """The bandwidth figure's inputs at one word after the LMS has settled, with the runs forked from there."""
     model, row = settled_loop(table, fcw, temp, found)
     if jitter:
-        row["jitter"] = jitter_runs(model, table, found, fcw)
+        row["jitter"] = jitter_runs(model, table, found, row)
     elif spur:
-        row["spur"] = locked_stretch(model.fork(), table, SPUR_CYCLES)
+        row["spur"] = locked_stretch(model.fork(), table, SPUR_CYCLES, jitter=False)
     if sweep:
         row["sweep"] = swept_check(model, row)
     return row

@@ -52,21 +52,24 @@ def phase_wander(phase_ui, advance):
     return float(np.std(error))
 
 
-def settled_at(readings, window, step):
-    """Index of the first reading that closes `window` readings all within step times their mean of it.
+def converged_at(readings, window, tolerance, minimum=0):
+    """Count of readings after which the scale has converged, or None.
 
-    The readings are the in-lock scale after each LMS decision, and step the LMS's relative step,
-    so a scale that only dithers about its target settles. None when no such run exists.
+    The readings are the in-lock scale after each LMS decision. The scale has converged, from the
+    minimum count on, once the mean of the last `window` readings lies within tolerance (of the two
+    windows' mean) of the mean of the `window` before them.
     """
     values = np.asarray(readings, dtype=float)
     if values.ndim != 1 or not np.all(np.isfinite(values)) or np.any(values <= 0):
         raise ValueError("scale readings must be finite and positive")
-    if not (int(window) == window and window >= 2 and 0 < step < 1):
-        raise ValueError("window must be a whole number of at least 2 and step a fraction")
-    for end in range(int(window), values.size + 1):
-        part = values[end - int(window):end]
-        if np.all(np.abs(part - part.mean()) <= step * part.mean()):
-            return end - 1
+    if not (int(window) == window and window >= 1 and 0 < tolerance < 1 and minimum >= 0):
+        raise ValueError("window must be a whole number, tolerance a fraction and minimum not negative")
+    window = int(window)
+    for count in range(max(int(minimum), 2 * window), values.size + 1):
+        last = values[count - window:count].mean()
+        before = values[count - 2 * window:count - window].mean()
+        if abs(last - before) <= tolerance * (last + before) / 2:
+            return count
     return None
 
 
