@@ -257,3 +257,16 @@ def test_phase_error_known_answer():
                    vdd=0.7, band=16, fine=128, e80=0, lock=1, loss_of_lock=0, cal_fail=0, state=6, k=0, h=0,
                    integrator=0)
     assert record.phase_error() == pytest.approx([-0.3, -0.2, -0.4, -0.25])
+
+
+def test_a_long_run_records_what_single_steps_record():
+    first = cycle.CycleModel(table(hot=HOT), 0.0, {"fcw": 256})
+    second = cycle.CycleModel(table(hot=HOT), 0.0, {"fcw": 256})
+    ramp = cycle.temperature_ramp(0.0, 105.0, 1500)
+    droop = cycle.supply_droop(0.7, 0.02, 2000, 300)
+    first.run(3000, temp=ramp, vdd=droop)
+    for index in range(3000):
+        second.step(temp=ramp(index), vdd=droop(index))
+    assert first.record.rows == second.record.rows
+    assert first.codes == second.codes and first.held == second.held
+    assert vars(first.controller.loop) == vars(second.controller.loop)

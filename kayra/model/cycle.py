@@ -137,6 +137,9 @@ class CycleModel:
 
     def run(self, cycles, temp=None, vdd=None, until=None):
         """Up to `cycles` steps; temp and vdd may be functions of the step index. Returns steps taken."""
+        if self.lean and until is None:
+            self._run_lean(cycles, temp, vdd)
+            return cycles
         step = self._step
         temp_of = temp if callable(temp) else lambda index: temp
         vdd_of = vdd if callable(vdd) else lambda index: vdd
@@ -145,6 +148,28 @@ class CycleModel:
             if until is not None and until(self.state):
                 return index + 1
         return cycles
+
+    def _run_lean(self, cycles, temp, vdd):
+        """_step over many edges, with its lookups hoisted out of the loop."""
+        plant, controller, append = self.plant, self.controller, self.record.rows.append
+        edge, recorded, advance, word_of = controller.edge, controller.recorded, plant.advance, plant.word
+        temp_of = temp if callable(temp) else None
+        vdd_of = vdd if callable(vdd) else None
+        fcw, floor = self.fcw, math.floor
+        codes, held, watched = self.codes, self.held, self.watchdog_phase
+        for index in range(cycles):
+            word = word_of()
+            now = plant.phase_ui
+            edge(held, floor(now / WDCLK_SPAN) - floor(watched / WDCLK_SPAN))
+            watched = now
+            fields = recorded()
+            after = fields[:2]
+            time, ckr = plant.time, plant.ckr_phase()
+            append((time, now, time + (ckr - now) * plant.current_period, ckr, fcw, plant.temp, plant.vdd) + fields)
+            advance(codes, after, temp_of(index) if temp_of else temp, vdd_of(index) if vdd_of else vdd)
+            codes, held = after, word
+        self.codes, self.held, self.watchdog_phase = codes, held, watched
+        self._stale = True
 
     def fork(self):
         """A copy that runs on from this edge on its own, with an empty record."""

@@ -36,7 +36,7 @@ SWEEP_FCWS = (10, 20)
 SWEEP_FACTORS = (0.5, 0.75, 1.0, 1.3, 1.7, 2.4)
 SWEEP_SHARE = 1 / 3                  # modulation amplitude over the in-lock wander
 SWEEP_SETTLE = 512
-SWEEP_CYCLES = 2**14
+SWEEP_CYCLES = 2**15
 HOP_FINE = 26                        # a tenth of the fine range from its end
 MODE_ADAPTIVE = 1
 
