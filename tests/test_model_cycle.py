@@ -270,3 +270,13 @@ def test_a_long_run_records_what_single_steps_record():
     assert first.record.rows == second.record.rows
     assert first.codes == second.codes and first.held == second.held
     assert vars(first.controller.loop) == vars(second.controller.loop)
+
+
+def test_a_continuing_model_runs_on_like_the_loop_it_copies():
+    first = cycle.CycleModel(table(), 25.0, {"fcw": 256})
+    first.run(2500)
+    second = cycle.CycleModel.continuing(first.controller, first.plant, first.held, first.watchdog_phase, first.fcw)
+    assert second.controller is not first.controller and second.plant is not first.plant
+    first.run(400)
+    second.run(400)
+    assert second.record.rows == first.record.rows[2500:]

@@ -53,27 +53,6 @@ def test_no_loops_fails():
         measures.bandwidth_and_margin([])
 
 
-# IN-LOCK WANDER
-
-def test_phase_wander_of_a_sine_about_its_line():
-    k = np.arange(4000)
-    phase = 100.0 + 16 * k + 0.01 * np.sin(2 * np.pi * k / 50)
-    assert measures.phase_wander(phase, 16) == pytest.approx(0.01 / math.sqrt(2), rel=1e-3)
-    assert measures.phase_wander(100.0 + 16 * k + 0.02 * np.sin(2 * np.pi * k / 50), 16) == pytest.approx(
-        0.02 / math.sqrt(2), rel=1e-3)
-
-
-def test_phase_wander_at_the_wrong_word_is_large():
-    k = np.arange(4000)
-    assert measures.phase_wander(16 * k, 15) > 100
-
-
-@pytest.mark.parametrize("phase, advance", [([1.0] * 4, 16), ([1.0] * 20, 0), ([float("nan")] * 20, 16)])
-def test_phase_wander_garbled_input_fails(phase, advance):
-    with pytest.raises(ValueError):
-        measures.phase_wander(phase, advance)
-
-
 # SCALE SETTLING
 
 def test_a_walking_scale_has_not_converged():

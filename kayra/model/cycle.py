@@ -90,6 +90,22 @@ class CycleModel:
         self._state = None
         self._stale = False
 
+    @classmethod
+    def continuing(cls, controller, plant, held, watchdog_phase, fcw):
+        """A model that runs on from another loop's edge, with copies of its controller and plant."""
+        model = cls.__new__(cls)
+        model.controller = copy.deepcopy(controller)
+        model.plant = copy.deepcopy(plant)
+        model.fcw = fcw
+        model.held = held
+        model.codes = model.plant.codes
+        model.watchdog_phase = watchdog_phase
+        model.record = Record()
+        model.lean = hasattr(model.controller, "edge") and hasattr(model.controller, "recorded")
+        model._state = model.controller.snapshot() if hasattr(model.controller, "snapshot") else None
+        model._stale = False
+        return model
+
     @property
     def state(self):
         """The controller's state after the last step."""

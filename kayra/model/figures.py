@@ -148,28 +148,32 @@ def calibrated_loop(model, fcw, table, sigma, scale):
     return measures.calibrated_loop(kp, ki, k_true, sigma, scale), k_true
 
 
-def settled_loop(table, fcw, temp, found, seed=1):
-    """A model from reset through lock and the LMS's convergence, with what the bandwidth figure needs.
+def settle_scale(model):
+    """Run a locked model until its LMS converges, then over a stretch; the scale and wander there.
 
     The scale has converged once the means of two windows of decisions in a row agree. The scale
-    the figure takes is then the mean of its readings over the next stretch, over which the wander
-    is taken too.
+    taken is then the mean of its readings over the next stretch, over which the wander is taken too.
     """
-    model = cold_start(table, fcw, temp, noise=draws(found, fcw), seed=seed)
     path = []
     while measures.converged_at(path, CONVERGE_WINDOW, CONVERGE_TOLERANCE, CONVERGE_MIN) is None:
         if len(path) >= CONVERGE_LIMIT:
-            raise RuntimeError(f"at FCW {fcw} the in-lock scale had not converged {CONVERGE_LIMIT} decisions "
-                               f"after lock (last {path[-1]:.4f})")
+            raise RuntimeError(f"the in-lock scale had not converged {CONVERGE_LIMIT} decisions after lock "
+                               f"(last {path[-1]:.4f})")
         path += scale_readings(model, 1)
     start = len(model.record)
     held = scale_readings(model, WANDER_DECISIONS)
-    sigma = float(np.std(model.record.phase_error()[start:]))
     scale = float(np.mean(held))
-    loop, k_true = calibrated_loop(model, fcw, table, sigma, scale)
-    row = {"fcw": fcw, "bandwidth": loop.bandwidth(), "margin": loop.phase_margin(), "sigma": sigma, "k": k_true,
-           "codes": model.codes, "beta": loop.beta, "gamma": loop.gamma, "scale": scale,
-           "scale_spread": float(np.std(held) / scale), "converged": len(path), "start_scale": path[0]}
+    return {"sigma": float(np.std(model.record.phase_error()[start:])), "scale": scale,
+            "scale_spread": float(np.std(held) / scale), "converged": len(path), "start_scale": path[0]}
+
+
+def settled_loop(table, fcw, temp, found, seed=1):
+    """A model from reset through lock and the LMS's convergence, with what the bandwidth figure needs."""
+    model = cold_start(table, fcw, temp, noise=draws(found, fcw), seed=seed)
+    row = settle_scale(model)
+    loop, k_true = calibrated_loop(model, fcw, table, row["sigma"], row["scale"])
+    row.update(fcw=fcw, bandwidth=loop.bandwidth(), margin=loop.phase_margin(), k=k_true, codes=model.codes,
+               beta=loop.beta, gamma=loop.gamma)
     return model, row
 
 

@@ -43,15 +43,6 @@ def calibrated_loop(kp, ki, k_true, sigma_ui, scale=1.0, delay=0.25, step_ui=0.1
     return zdomain.Loop(kp * k_true * gain, ki * k_true * gain, delay)
 
 
-def phase_wander(phase_ui, advance):
-    """RMS in UI of a phase record about the line it follows at `advance` UI a sample."""
-    phase = _record("phase", phase_ui, 8)
-    if not (math.isfinite(advance) and advance > 0):
-        raise ValueError(f"advance {advance} UI a sample must be finite and positive")
-    error = advance * np.arange(phase.size) - phase
-    return float(np.std(error))
-
-
 def converged_at(readings, window, tolerance, minimum=0):
     """Count of readings after which the scale has converged, or None.
 

@@ -1,4 +1,5 @@
-from kayra.model import measures
+from kayra.model import figures, measures
+from kayra.model.cycle import CycleModel
 
 from logic_harness import CASES, Loop, Record, case, cycles_in, integer, load_table, microseconds  # noqa: F401
 
@@ -9,7 +10,6 @@ LOCK_LIMIT_US = 15.0
 E80_PER_UI = 80
 K_SCALE = 10 * 256 * 128        # k counts tenths of UI over 256 cycles for 128 fine codes
 GAIN_SCALE = 2**24              # KP and KI in fine LSB per 1/80 UI
-LOCK_SCALE_ONE = 2**14          # lock_scale is u2.14
 S_PLL, S_ADAPTIVE, S_FAIL = 6, 7, 8
 MODE_ADAPTIVE = 1
 CORNER_TEMP = {"tt": 25.0, "ss": 105.0, "ff": 0.0}
@@ -51,25 +51,23 @@ def peak_e80(history, start, stop):
 
 
 def bandwidth_check(record, loop, table, fcw, row):
-    """The locked loop as a z-domain loop: calibrated K and gains, the scale the LMS reached, the wander in lock."""
+    """The locked loop as a z-domain loop: calibrated K and gains, the scale its LMS converges to, the wander there.
+
+    The LMS takes tens of decisions of 1024 cycles, far more than a case runs after lock, so the
+    bit-true copy runs on from the case's last edge, on the same plant, until the scale converges.
+    """
     k_true = table.fine_step_ui(row["band"], row["fine"], loop.plant.temp, loop.plant.vdd, fcw)
     k_measured = row["k"] / K_SCALE
     record.at_most("k_error_pct", abs(k_measured / k_true - 1) * 100, 5.0, " %")
-    locked = []
-    for past in reversed(loop.history):
-        if not (past["lock"] and past["state"] == S_PLL):
-            break
-        locked.append(past["phase_ui"])
-    locked.reverse()
-    sigma = measures.phase_wander(locked, fcw)
-    scale = loop.controller.read("lock_scale") / LOCK_SCALE_ONE
+    found = figures.settle_scale(CycleModel.continuing(loop.controller, loop.plant, loop.held, loop.wd_phase, fcw))
     kp = E80_PER_UI * loop.dut.kp_normal.value.to_unsigned() / GAIN_SCALE
     ki = E80_PER_UI * loop.dut.ki_normal.value.to_unsigned() / GAIN_SCALE
-    model = measures.calibrated_loop(kp, ki, k_true, sigma, scale)
-    bandwidth = model.bandwidth() / 1e6
-    where = f"scale {scale:.4f}, wander {sigma:.4f} UI over the last {len(locked)} locked cycles"
+    linear = measures.calibrated_loop(kp, ki, k_true, found["sigma"], found["scale"])
+    bandwidth = linear.bandwidth() / 1e6
+    where = (f"scale {found['scale']:.4f} and wander {found['sigma']:.4f} UI over {figures.WANDER_DECISIONS} "
+             f"decisions after the copy's LMS converged {found['converged']} decisions on")
     record.check("bandwidth_mhz", 2.0 <= bandwidth <= 6.0, bandwidth, f"2 to 6 MHz ({where})")
-    record.at_least("phase_margin_deg", model.phase_margin(), 50.0, " deg")
+    record.at_least("phase_margin_deg", linear.phase_margin(), 50.0, " deg")
 
 
 # COLD START AND LOCK
