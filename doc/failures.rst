@@ -854,3 +854,54 @@ Table decks broken by a merge of two step settings
   ``held_frequencies`` with a stand-in, so none reached the transient.
 - Fix: ``held_frequencies`` takes a step that overrides the one from its line, and a test runs
   the real path from a table deck to the transient's arguments.
+
+Spur record too short for the jitter measure
+--------------------------------------------
+
+- Symptom: the model bench stopped at tt and ff with ``phase needs a one-dimensional record of at
+  least 32768 samples`` once the spur run was forked from the settled FCW 16 case (``python3
+  benches/model_bench.py --table`` on the tables of the whole CI run of commit 3923fa0).
+- Cause: the forked stretch measured the jitter as well as the sidebands, and the spur stretch
+  holds 16 384 cycles, half of one segment of the jitter spectrum.
+- Fix: the spur stretch measures the sidebands alone; only the jitter stretches at ss, 65 536
+  cycles each, measure the jitter.
+
+In-lock scale taken on a plateau of the LMS
+-------------------------------------------
+
+- Symptom: a convergence rule that compared the means of two windows of 16 LMS decisions from the
+  32nd decision after lock on, within one LMS step, called the scale converged at ss, FCW 20 after
+  35 decisions at 0.27, where its mean over decisions 100 to 250 was 0.38 (model, run on the ss
+  table and noise sources of the whole CI run of commit 3923fa0, outside the bench).
+- Cause: at ss the sign-sign LMS's correlation is noisy enough that the scale rested near 0.25
+  for about 35 decisions on its way up from the reset value of 0.125, and two windows of such a
+  rest agree as well as two windows of the converged scale do.
+- Fix: the rule is judged from the 64th decision on, within two LMS steps. On the same runs it
+  called the scale converged after 64 to 111 decisions, with the next 16 decisions' mean within
+  8% of the mean over decisions 100 to 250 at every corner and command word tried.
+
+Swept check read on too short a record
+--------------------------------------
+
+- Symptom: with 16 384 cycles a point the swept check at ss, FCW 10 read |H| of 0.83, 0.45 and
+  0.72 at 1.7, 2.6 and 3.4 MHz, and the fitted loop 2.56 MHz with 84 degrees against the figure's
+  3.40 MHz (model bench on the tables of the whole CI run of commit 3923fa0).
+- Cause: the modulation is a third of the in-lock wander, so the wander's own share in one
+  frequency bin of a short record moves a point by tens of percent.
+- Fix: 32 768 cycles a point, which read 1.00, 0.65 and 0.72 and fitted 2.97 MHz with 80 degrees
+  there.
+
+In-lock scale too high on a quiet ring limit cycle
+--------------------------------------------------
+
+- Symptom: the logic bench's case ``cold_lock_ss_15`` missed its bandwidth check at 23.3 MHz,
+  with the bit-true copy's in-lock scale converged at 0.43 on the noiseless plant (cocotb on the
+  RTL with the loop-gain control, outside signoff). A sweep of the same loop at a third of its
+  wander read a -3 dB point near 51 MHz (a fit gave 41 MHz with 44 degrees), so the loop itself
+  ran wide, not only the figure. The other twelve cases of the check read 2.5 to 5.0 MHz, and the
+  model bench with the ring's device noise read 3.1 to 4.7 MHz at ss.
+- Cause: not analysed beyond this. Without device noise the loop at ss, FCW 15 settles into a
+  limit cycle in which e alternates between +0.05 and -0.05 UI every cycle, and there the probe's
+  correlation with the loop's correction no longer rises with the scale as it does in the
+  linear loop, so the sign-sign LMS settles far above the design point.
+- Fix: none yet. The case stays in as a listed miss.

@@ -992,6 +992,42 @@ With the simulations of that CI run, the bench comes to about 7.3, 7.7 and 8.4 C
 ss and ff, 23.4 for the three corners against the share of 28. The table decks' time varies
 with what else the slots hold (3.4 against 2.8 minutes at ss for the same decks).
 
+With the loop-gain control the cycle model runs each command word's bandwidth case from reset
+until the in-lock scale converges and then 16 decisions more, about 80 to 100 decisions of 1024
+cycles, so the eleven cases take about 0.9 million cycles a corner where the former one-shot
+cases took 0.17 million. The swept check adds six points of 33 000 cycles at FCW 10 and 20, and
+the jitter breakdown at ss is forked from the settled FCW 16 case rather than run from reset
+seven times. The controller's probe, correlation and LMS raised the cost of a locked cycle from
+28.8 to about 37 us (measured on one process on this machine), and the cycle model now steps long
+stretches in one loop with its lookups hoisted, which gives the same record to the last bit and
+saves about 3 us a cycle (34.2 us). Each run below is ``python3 benches/model_bench.py --table``
+on the tables and noise sources of the whole CI run of commit 3923fa0 (model rows from the
+model, on schematic tables), at a load of 5 to 7 beside other work:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle model, CPU minutes as printed
+     - tt
+     - ss
+     - ff
+     - All corners
+   * - before the loop-gain control, noise drawn at each command word's own period
+     - 1.77
+     - 2.43
+     - 1.95
+     - 6.15
+   * - with the loop-gain control and its convergence runs
+     - 3.76
+     - 4.16
+     - 3.74
+     - 11.66
+
+The table and noise decks took about 17 CPU minutes for the three corners in the CI run of
+commit 3923fa0, so the bench would come to about 28.7, just over its share of 28. The ramps, whose
+length the rows fix, take about 3.1 million of the 4.9 to 5.5 million cycles a corner. The CI
+run itself was not repeated.
+
 The planted ring fault (the inverter's NMOS pair at 20 fins for 48) reruns the model bench at ss.
 A ``signoff sim signoff/kayra.toml model --corner ss`` of a copy of commit d667ae6 with the fault
 applied (schematic, at a load of about 8) took 8.65 CPU minutes: 4.8 in the table decks, 1.4 in
