@@ -112,9 +112,8 @@ def loop_rows(jobs):
     for row in rows:
         print(f"#   FCW {row['fcw']}: band {row['codes'][0]} fine {row['codes'][1]}, K {row['k']:.5f}, "
               f"in-lock wander {row['sigma']:.4f} UI, scale {row['scale']:.4f} ({100 * row['scale_spread']:.1f}% rms "
-              f"over {figures.WANDER_DECISIONS} decisions after it converged {row['converged']} decisions "
-              f"from lock), "
-              f"{row['bandwidth'] / 1e6:.2f} MHz, {row['margin']:.1f} deg")
+              f"over {figures.WANDER_DECISIONS} decisions after it converged {row['converged']} decisions from "
+              f"lock), {row['bandwidth'] / 1e6:.2f} MHz, {row['margin']:.1f} deg")
     low = min(row["bandwidth"] for row in rows) / 1e6
     high = max(row["bandwidth"] for row in rows) / 1e6
     margin = min(row["margin"] for row in rows)
@@ -145,7 +144,7 @@ def loop_rows(jobs):
     figure("bw_check_pct", f"{errors[where]:.1f}",
            "model: -3 dB point of the loop fitted to the sweep against the z-domain figure, the larger miss of FCW "
            f"{' and '.join(str(fcw) for fcw in errors)} (at FCW {where}), reference phase modulated at a third of "
-           "the in-lock wander in the cycle model, the scale held where the LMS left it")
+           "the in-lock wander in the cycle model, the scale held at the figure's")
     return rows
 
 

@@ -23,7 +23,6 @@ JITTER_CYCLES = 2**16
 JITTER_SETTLE = 2**12                # after a fork swaps its sources, before the jitter record
 SPUR_CYCLES = 2**14
 SCALE_ONE = 2**14                    # lock_scale is u2.14
-LMS_STEP = 1 / 32                    # of the scale, a decision
 CONVERGE_MIN = 64                    # decisions after lock before convergence is judged
 CONVERGE_WINDOW = 16                 # decisions in each of the two windows whose means are compared
 CONVERGE_TOLERANCE = 1 / 16          # two LMS steps
