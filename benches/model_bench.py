@@ -199,7 +199,7 @@ def jitter_rows(rows):
     alone = {name: found[name]["jitter"] for name in noise.SOURCE_NAMES}
     added = {name: max(value**2 - floor**2, 0.0) for name, value in alone.items()}
     spread = sum(added.values()) or 1.0
-    print("#   breakdown with the in-lock scale held where the LMS left it:")
+    print("#   breakdown with the in-lock scale held at the figure's:")
     print(f"#   no device noise (quantiser, sigma-delta and probe only): {floor * 1e12:.3f} ps rms")
     for name, value in alone.items():
         print(f"#   {name} alone: {value * 1e12:.3f} ps rms, {100 * added[name] / spread:.0f}% of the power "
