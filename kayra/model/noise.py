@@ -312,10 +312,10 @@ class NoiseSources:
         if self.flicker_g2 > 0:
             rate = flicker_series(flicker, self.cycles, self.f_ref)      # unit 1/f noise
             delay = delay + math.sqrt(self.flicker_g2) * rate * t_ref
-        self._ring = -delay / self.period
-        self._reference = reference.normal(0, 1, self.cycles) * self.reference_sigma
-        self._sampler = sampler.normal(0, 1, self.cycles) * self.sampler_sigma
-        self._draws = list(map(Draw._make, zip(self._ring.tolist(), self._reference.tolist(), self._sampler.tolist())))
+        # plain lists, since a run reads one sample of each a cycle and numpy scalars are slow to read
+        self._ring = (-delay / self.period).tolist()
+        self._reference = (reference.normal(0, 1, self.cycles) * self.reference_sigma).tolist()
+        self._sampler = (sampler.normal(0, 1, self.cycles) * self.sampler_sigma).tolist()
         self._next = 0
 
     def __deepcopy__(self, memo):
@@ -339,7 +339,7 @@ class NoiseSources:
             raise IndexError("noise record exhausted; make it as long as the run")
         k = self._next
         self._next += 1
-        return self._draws[k]
+        return Draw(self._ring[k], self._reference[k], self._sampler[k])
 
 
 SOURCE_NAMES = ("ring_white", "ring_flicker", "receiver", "samplers")
