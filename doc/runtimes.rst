@@ -1000,7 +1000,8 @@ the jitter breakdown at ss is forked from the settled FCW 16 case rather than ru
 seven times. The controller's probe, correlation and LMS raised the cost of a locked cycle from
 28.8 to about 37 us (measured on one process on this machine), and the cycle model now steps long
 stretches in one loop with its lookups hoisted, which gives the same record to the last bit and
-saves about 3 us a cycle (34.2 us). Each run below is ``python3 benches/model_bench.py --table``
+saves about 3 us a cycle (34.2 us). Each noise record builds its draws when they are taken, which
+cut the set-up of a record of 358 000 cycles from 1.05 to 0.22 s of CPU. Each run below is ``python3 benches/model_bench.py --table``
 on the tables and noise sources of the whole CI run of commit 3923fa0 (model rows from the
 model, on schematic tables), at a load of 5 to 7 beside other work:
 
@@ -1018,13 +1019,14 @@ model, on schematic tables), at a load of 5 to 7 beside other work:
      - 1.95
      - 6.15
    * - with the loop-gain control and its convergence runs
-     - 3.76
-     - 4.16
-     - 3.74
-     - 11.66
+     - 3.51
+     - 4.09
+     - 3.42
+     - 11.02
 
 The table and noise decks took about 17 CPU minutes for the three corners in the CI run of
-commit 3923fa0, so the bench would come to about 28.7, just over its share of 28. The ramps, whose
+commit 3923fa0, so the bench would come to about 28, at its share of 28, with no margin for the
+5 to 50% by which a bench's CPU has moved between CI runs here. The ramps, whose
 length the rows fix, take about 3.1 million of the 4.9 to 5.5 million cycles a corner. The CI
 run itself was not repeated.
 
