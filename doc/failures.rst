@@ -871,14 +871,15 @@ In-lock scale taken on a plateau of the LMS
 
 - Symptom: a convergence rule that compared the means of two windows of 16 LMS decisions from the
   32nd decision after lock on, within one LMS step, called the scale converged at ss, FCW 20 after
-  35 decisions at 0.27, where its mean over decisions 100 to 250 was 0.38 (model, run on the ss
+  35 decisions at 0.27, where its mean from decision 100 to 250 was 0.38 (model, run on the ss
   table and noise sources of the whole CI run of commit 3923fa0, outside the bench).
 - Cause: at ss the sign-sign LMS's correlation is noisy enough that the scale rested near 0.25
   for about 35 decisions on its way up from the reset value of 0.125, and two windows of such a
   rest agree as well as two windows of the converged scale do.
 - Fix: the rule is judged from the 64th decision on, within two LMS steps. On the same runs it
   called the scale converged after 64 to 111 decisions, with the next 16 decisions' mean within
-  8% of the mean over decisions 100 to 250 at every corner and command word tried.
+  10% of its mean from decision 100 to the end of the run (200 or 250) at every corner and
+  command word tried.
 
 Swept check read on too short a record
 --------------------------------------
