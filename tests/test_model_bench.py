@@ -153,7 +153,7 @@ def test_sources_from_one_source_only():
     only = noise.sources_from(found, 10, 16, "receiver")
     assert (only.white_var, only.flicker_g2, only.reference_sigma, only.sampler_sigma) == (0, 0, 0.5 * PS, 0)
     every = noise.sources_from(found, 10, 16)
-    assert (every.white_var, every.sampler_sigma) == (1e-28, 0.2 * PS)
+    assert every.white_var == pytest.approx(1e-28, rel=1e-12) and every.sampler_sigma == 0.2 * PS
     with pytest.raises(ValueError):
         noise.sources_from(found, 10, 16, "ring")
 
@@ -317,3 +317,82 @@ def test_noise_fails_on_another_error_or_when_every_code_fails(tmp_path, signoff
     with pytest.raises(spice.SimulationError):
         bench.measure_noise("ss", table, tmp_path)
     assert len(calls) == 3
+
+# LOOP, JITTER AND SPUR ROWS
+
+class Done:
+    def __init__(self, value):
+        self.value = value
+
+    def result(self):
+        return self.value
+
+
+def loop_row(fcw, bandwidth, margin, fitted=None):
+    row = {"fcw": fcw, "codes": (3, 77), "k": 0.0175, "sigma": 0.009, "scale": 0.2, "scale_spread": 0.05,
+           "converged": 70, "start_scale": 0.5, "bandwidth": bandwidth, "margin": margin}
+    if fitted is not None:
+        row["sweep"] = {"frequencies": [2e6, 4e6], "gains": [0.9, 0.5], "amplitude_s": 7e-13, "swept": 3.1e6,
+                        "fitted": fitted, "margin": 70.0}
+    return row
+
+
+def loop_jobs(rows):
+    return {("loop", row["fcw"]): Done(row) for row in rows}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_loop_rows_take_the_extremes_and_the_larger_swept_miss(capsys, order):
+    from kayra.model import figures
+    bench = load_bench()
+    rows = [loop_row(fcw, 3e6 + 1e5 * fcw, 70 - fcw / 10) for fcw in figures.FCW_RANGE]
+    misses = {10: 1.1, 20: 0.8}
+    if order < 0:
+        misses = {10: 0.9, 20: 1.3}
+    for row in rows:
+        if row["fcw"] in misses:
+            row.update(loop_row(row["fcw"], row["bandwidth"], row["margin"], row["bandwidth"] * misses[row["fcw"]]))
+    bench.loop_rows(loop_jobs(rows))
+    found = spice.figures(capsys.readouterr().out)
+    assert found["bw_min_mhz"] == pytest.approx(4.0) and found["bw_max_mhz"] == pytest.approx(5.0)
+    assert found["pm_min_deg"] == pytest.approx(68.0)
+    assert found["bw_check_pct"] == pytest.approx(-20.0 if order > 0 else 30.0)
+
+
+def test_loop_rows_print_a_sweep_that_never_falls(capsys):
+    from kayra.model import figures
+    bench = load_bench()
+    rows = [loop_row(fcw, 4e6, 70) for fcw in figures.FCW_RANGE]
+    rows[0] = loop_row(10, 4e6, 70, 5e6)
+    rows[0]["sweep"]["swept"] = None
+    bench.loop_rows(loop_jobs(rows))
+    out = capsys.readouterr().out
+    assert "through -3 dB none in the sweep" in out and spice.figures(out)["bw_check_pct"] == pytest.approx(25.0)
+
+
+def test_loop_rows_without_a_sweep_fail():
+    from kayra.model import figures
+    bench = load_bench()
+    with pytest.raises(ValueError):
+        bench.loop_rows(loop_jobs([loop_row(fcw, 4e6, 70) for fcw in figures.FCW_RANGE]))
+
+
+@pytest.mark.parametrize("reference, probe, worst", [(-110.0, -45.0, -45.0), (-30.0, -45.0, -30.0)])
+def test_spur_row_is_the_larger_sideband(capsys, reference, probe, worst):
+    bench = load_bench()
+    bench.spur_rows([], {"spur": reference, "probe": probe})
+    out = capsys.readouterr().out
+    assert spice.figures(out)["spur_dbc"] == pytest.approx(worst)
+    assert f"{probe:.2f} dBc" in out and f"{reference:.2f} dBc" in out
+
+
+def test_jitter_row_and_its_breakdown(capsys):
+    bench = load_bench()
+    parts = {"all": 2.5e-12, "none": 1.0e-12, "ring_white": 2.0e-12, "ring_flicker": 1.2e-12, "receiver": 1.1e-12,
+             "samplers": 1.0e-12, "no_sigma_delta": 9e-12, "no_probe": 2.3e-12}
+    found = {name: {"jitter": value, "spur": -110.0, "probe": -45.0} for name, value in parts.items()}
+    stretch = bench.jitter_rows([{"fcw": bench.FCW_JITTER, "jitter": found}])
+    out = capsys.readouterr().out
+    assert spice.figures(out)["jitter_ps"] == pytest.approx(2.5)
+    assert "ring_white alone: 2.000 ps rms, 82% of the power" in out
+    assert "probe held off: 2.300 ps" in out and stretch["probe"] == -45.0

@@ -1,3 +1,4 @@
+import copy
 import math
 import re
 from dataclasses import dataclass, field
@@ -311,33 +312,65 @@ class NoiseSources:
         if self.flicker_g2 > 0:
             rate = flicker_series(flicker, self.cycles, self.f_ref)      # unit 1/f noise
             delay = delay + math.sqrt(self.flicker_g2) * rate * t_ref
-        self._ring = -delay / self.period
-        self._reference = reference.normal(0, 1, self.cycles) * self.reference_sigma
-        self._sampler = sampler.normal(0, 1, self.cycles) * self.sampler_sigma
-        self._draws = list(map(Draw._make, zip(self._ring.tolist(), self._reference.tolist(), self._sampler.tolist())))
+        # plain lists, since a run reads one sample of each a cycle and numpy scalars are slow to read
+        self._ring = (-delay / self.period).tolist()
+        self._reference = (reference.normal(0, 1, self.cycles) * self.reference_sigma).tolist()
+        self._sampler = (sampler.normal(0, 1, self.cycles) * self.sampler_sigma).tolist()
         self._next = 0
+
+    def __deepcopy__(self, memo):
+        # the draws are never written, so a copy shares them and keeps its own place
+        clone = copy.copy(self)
+        memo[id(self)] = clone
+        return clone
+
+    @property
+    def drawn(self):
+        return self._next
+
+    def seek(self, index):
+        """Draw next from cycle index, for a run that takes over another's place in the record."""
+        if not (int(index) == index and 0 <= index <= self.cycles):
+            raise ValueError(f"cycle {index} is outside the record of {self.cycles}")
+        self._next = int(index)
 
     def draw(self):
         if self._next >= self.cycles:
             raise IndexError("noise record exhausted; make it as long as the run")
         k = self._next
         self._next += 1
-        return self._draws[k]
+        return Draw(self._ring[k], self._reference[k], self._sampler[k])
 
 
 SOURCE_NAMES = ("ring_white", "ring_flicker", "receiver", "samplers")
 
 
+def own_period(fcw, f_ref=250e6):
+    """Ring period in s at a command word's lock point."""
+    if not (math.isfinite(fcw) and fcw > 0):
+        raise ValueError(f"command word {fcw} must be finite and positive")
+    return 1 / (f_ref * fcw)
+
+
 def sources_from(found, cycles, fcw, only=None):
-    """Draws for a run from measured sources, every source or only the one named."""
-    values = {"ring_white": ("white_var", found["white_var_s2"]),
+    """Draws for a run at one command word from measured sources, every source or only the one named.
+
+    The ring's sources were measured at one code. Its white noise is taken as a period variance that
+    grows in proportion to the period, so the ring's timing wander per reference cycle stays as
+    measured while its wander in UI follows the period of the command word's own code.
+    """
+    period = own_period(fcw)
+    measured = found["period"]
+    if not (math.isfinite(measured) and measured > 0):
+        raise ValueError(f"measured ring period {measured} s must be finite and positive")
+    values = {"ring_white": ("white_var", found["white_var_s2"] * period / measured),
               "ring_flicker": ("flicker_g2", found["flicker_g2"]),
               "receiver": ("reference_sigma", found["receiver_sigma_s"]),
               "samplers": ("sampler_sigma", found["sampler_sigma_s"])}
     if only is not None and only not in values:
         raise ValueError(f"unknown noise source {only!r}")
     chosen = {key: value for name, (key, value) in values.items() if only is None or name == only}
-    return NoiseSources(cycles=cycles, period=found["period"], fcw=fcw, **chosen)
+    return NoiseSources(cycles=cycles, period=period, fcw=fcw, **chosen)
 
 
 def flicker_series(random, count, f_sample):

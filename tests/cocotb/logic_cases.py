@@ -1,4 +1,5 @@
-from kayra.model import zdomain
+from kayra.model import figures, measures
+from kayra.model.cycle import CycleModel
 
 from logic_harness import CASES, Loop, Record, case, cycles_in, integer, load_table, microseconds  # noqa: F401
 
@@ -50,16 +51,23 @@ def peak_e80(history, start, stop):
 
 
 def bandwidth_check(record, loop, table, fcw, row):
-    """Gains from the calibrated K against the table's own K at the locked codes, as a z-domain loop."""
+    """The locked loop as a z-domain loop: calibrated K and gains, the scale its LMS converges to, the wander there.
+
+    The LMS takes tens of decisions of 1024 cycles, far more than a case runs after lock, so the
+    bit-true copy runs on from the case's last edge, on the same plant, until the scale converges.
+    """
     k_true = table.fine_step_ui(row["band"], row["fine"], loop.plant.temp, loop.plant.vdd, fcw)
     k_measured = row["k"] / K_SCALE
     record.at_most("k_error_pct", abs(k_measured / k_true - 1) * 100, 5.0, " %")
-    kp = loop.dut.kp_normal.value.to_unsigned() / GAIN_SCALE
-    ki = loop.dut.ki_normal.value.to_unsigned() / GAIN_SCALE
-    model = zdomain.Loop(beta=E80_PER_UI * kp * k_true, gamma=E80_PER_UI * ki * k_true)
-    bandwidth = model.bandwidth() / 1e6
-    record.check("bandwidth_mhz", 2.0 <= bandwidth <= 6.0, bandwidth, "2 to 6 MHz")
-    record.at_least("phase_margin_deg", model.phase_margin(), 50.0, " deg")
+    found = figures.settle_scale(CycleModel.continuing(loop.controller, loop.plant, loop.held, loop.wd_phase, fcw))
+    kp = E80_PER_UI * loop.dut.kp_normal.value.to_unsigned() / GAIN_SCALE
+    ki = E80_PER_UI * loop.dut.ki_normal.value.to_unsigned() / GAIN_SCALE
+    linear = measures.calibrated_loop(kp, ki, k_true, found["sigma"], found["scale"])
+    bandwidth = linear.bandwidth() / 1e6
+    where = (f"scale {found['scale']:.4f} and wander {found['sigma']:.4f} UI over {figures.WANDER_DECISIONS} "
+             f"decisions after the copy's LMS converged {found['converged']} decisions on")
+    record.check("bandwidth_mhz", 2.0 <= bandwidth <= 6.0, bandwidth, f"2 to 6 MHz ({where})")
+    record.at_least("phase_margin_deg", linear.phase_margin(), 50.0, " deg")
 
 
 # COLD START AND LOCK
