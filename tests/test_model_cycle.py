@@ -1,4 +1,5 @@
 import sys
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -222,6 +223,17 @@ def test_hop_start_moves_to_the_high_end_when_heating_speeds_the_ring():
     word, band, fine = figures.hop_start(table(hot=faster), 16, 0)
     assert fine == round(lock_code(FIT, word, band))
     assert abs(fine - 229) <= 1 and abs(word - 16) < 1
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_hop_start_lands_on_the_word_on_measured_band_lines(corner):
+    table = tables.OscTable.load(Path(__file__).parent / "cases" / "tables" / f"{corner}.json")
+    low = table.temperatures[0]
+    fit = table.fit_at(low)
+    for fcw in (10, 15, 20):
+        word, band, fine = figures.hop_start(table, fcw, low)
+        assert abs(fit.period(band, fine) - 4000 * PS / word) <= fit.fine_step(band)
+        assert 16 <= fine <= 239
 
 
 def test_hop_start_without_a_band_fails():

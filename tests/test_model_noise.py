@@ -354,9 +354,19 @@ def test_stage_noise_keeps_a_bias_point_that_converges(monkeypatch, tmp_path):
     assert len(decks) == 1 and held == 0.30
 
 
+def test_stage_noise_tries_larger_nudges_in_turn(monkeypatch, tmp_path):
+    failed = "noise: Error: The operating point could not be simulated successfully."
+    decks = fake_stage_runs(monkeypatch, [failed, failed])
+    *_, held = noise.stage_noise((8, 97), 0.6, 0.30, "* header", "* cells", tmp_path, 0.735)
+    assert [held_level(deck) for deck in decks] == pytest.approx([0.30, 0.302, 0.306])
+    assert held == pytest.approx(0.306)
+
+
 @pytest.mark.parametrize("failures", [["noise: transient stopped at 1 ns"],
-                                      ["operating point failed", "operating point failed"]])
-def test_stage_noise_fails_on_other_errors_and_a_second_failure(monkeypatch, tmp_path, failures):
-    fake_stage_runs(monkeypatch, failures)
+                                      ["operating point failed", "operating point failed", "transient stopped"],
+                                      ["operating point failed"] * 4])
+def test_stage_noise_fails_on_other_errors_and_past_the_last_nudge(monkeypatch, tmp_path, failures):
+    decks = fake_stage_runs(monkeypatch, failures)
     with pytest.raises(spice.SimulationError):
         noise.stage_noise((16, 128), 0.6, 0.30, "* header", "* cells", tmp_path, 0.735)
+    assert len(decks) == len(failures)

@@ -269,7 +269,7 @@ def hop_start(table, fcw, temp, fine=HOP_FINE):
         word = round(T_REF / fit.period(band, goal) * FCW_FRACTION) / FCW_FRACTION
         if not FCW_RANGE[0] <= word <= FCW_RANGE[-1]:
             continue
-        needed = (T_REF / word - fit.t0 - fit.a_band * band) / fit.fine_step(band)
+        needed = (T_REF / word - fit.period(band, 0)) / fit.fine_step(band)
         if 16 <= needed <= 239 and (best is None or abs(word - fcw) < abs(best[0] - fcw)):
             best = (word, band, int(round(needed)))
     if best is None:

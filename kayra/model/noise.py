@@ -19,7 +19,7 @@ ISF_STEPS_PER_PERIOD = 80
 GLITCH = 0.15                 # of a period, the closest two true edges of p0 can come
 BIAS_POINTS = 10
 RAIL_MARGIN = 1e-3            # V, between a bias point and either rail
-BIAS_NUDGE = 2e-3             # V toward mid-supply, for a bias point whose operating point fails
+BIAS_NUDGES = (2e-3, 6e-3, 12e-3)   # V toward mid-supply, for a bias point whose operating point fails
 NOISE_SWEEP = (1e3, 1e10, 5)  # Hz from, to, points a decade
 WHITE_FIT = (10e6, 1e9)
 FLICKER_FIT = (1e3, 1e5)
@@ -162,17 +162,21 @@ def stage_noise_deck(code, v_in, v_out, header, netlist, data="noise.txt"):
 def stage_noise(code, v_in, v_out, header, netlist, folder, vdd):
     """White and flicker levels at one bias point, and the output level the deck held.
 
-    The windowed band switches leave a few bias points at ff whose operating point fails in every
-    stepping method (NaN at every node), while a point 2 mV nearer mid-supply converges. Such a
-    point runs once more there, so the noise is taken 2 mV from the waveform's level.
+    The windowed band switches leave a few bias points whose operating point fails in every stepping
+    method (NaN at every node), while a point a few mV nearer mid-supply converges (2 mV at ff, 6 mV at
+    tt, band 8, fine 97). Such a point runs again at each nudge in turn, so the noise is taken at most
+    12 mV from the waveform's level.
     """
-    try:
-        spice.run(stage_noise_deck(code, v_in, v_out, header, netlist), folder, "noise")
-    except spice.SimulationError as exc:
-        if "operating point" not in str(exc):
-            raise
-        v_out = v_out + math.copysign(BIAS_NUDGE, vdd / 2 - v_out)
-        spice.run(stage_noise_deck(code, v_in, v_out, header, netlist), folder, "noise_nudged")
+    held = v_out
+    for nudge in (0.0,) + BIAS_NUDGES:
+        v_out = held + math.copysign(nudge, vdd / 2 - held)
+        try:
+            spice.run(stage_noise_deck(code, v_in, v_out, header, netlist), folder,
+                      "noise" if nudge == 0 else f"noise_nudged_{nudge * 1e3:.0f}mv")
+            break
+        except spice.SimulationError as exc:
+            if "operating point" not in str(exc) or nudge == BIAS_NUDGES[-1]:
+                raise
     return (*white_and_flicker(*read_spectrum(Path(folder) / "noise.txt")), v_out)
 
 
