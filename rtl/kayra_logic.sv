@@ -132,6 +132,7 @@ module kayra_logic #(
     .lock_gain(lock_gain),
     .write_now(write_now), .write_address(write_address), .write_data(write_data),
     .restart(restart), .clear_status(clear_status), .ref_lost_sync(lost_sync[1]),
+    .ref_lost(ref_lost),
     .band_next(band_next), .fine_next(fine_next), .band(band), .fine(fine), .state(state),
     .e80(e80), .F(F), .m(m), .c_ref(c_ref), .preset_band(preset_band), .preset_fine(preset_fine),
     .lock(loop_lock), .loss_of_lock(loop_loss), .cal_fail(cal_fail),

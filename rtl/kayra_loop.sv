@@ -45,6 +45,7 @@ module kayra_loop #(
   input  logic        restart,
   input  logic        clear_status,
   input  logic        ref_lost_sync,
+  input  logic        ref_lost,             // watchdog flag, asynchronous to CKR
 
   output logic [4:0]  band_next,
   output logic [7:0]  fine_next,
@@ -59,7 +60,7 @@ module kayra_loop #(
   output logic        loss_of_lock,
   output logic        cal_fail,
   output logic [15:0] k,                    // tenths of UI per 256 cycles per 128 fine codes
-  output logic [11:0] h,                    // u8.4 fine codes per band
+  output logic [11:0] h,                    // u8.4 fine codes, boundary above the band
   output logic [31:0] kp_normal,            // u8.24 fine LSB per 1/80 UI
   output logic [31:0] ki_normal,
   output logic [31:0] kp_fast,
@@ -94,8 +95,14 @@ module kayra_loop #(
   localparam logic [7:0] HOP_LOW = 8'd16;
   localparam logic [7:0] HOP_HIGH = 8'd239;
   localparam logic [8:0] SEARCH_WINDOW = 9'd16;
-  localparam logic [8:0] MEASURE_WINDOW = 9'd256;
+  localparam logic [8:0] SUB_WINDOW = 9'd16;
   localparam logic [8:0] SETTLE = 9'd2;
+  localparam logic [4:0] PAIR_LAST = 5'd31;        // 16 sub-windows of each fine code
+  localparam logic [4:0] H_LAST = 5'd15;           // 256 cycles at the neighbouring band
+  localparam logic [8:0] CORRECT_WINDOW = 9'd256;
+  localparam logic [5:0] HOP_SPACING = 6'd63;
+  localparam logic [11:0] H_MAX = 12'hFFF;
+  localparam logic [12:0] G_MAX = 13'h1FFF;
   localparam logic [6:0] ACQUIRE_CYCLES = 7'd64;
   localparam logic [5:0] DIVIDE_STEPS = 6'd48;
   localparam logic [5:0] DIVIDE_DONE = 6'd49;
@@ -110,8 +117,14 @@ module kayra_loop #(
   logic [31:0]        mark;
   logic [4:0]         band_search;
   logic [2:0]         search_bit;
-  logic [1:0]         window;
-  logic [17:0]        d64, d192, d_neighbour;
+  logic [2:0]         window;           // 0 the K pair, 1 to 4 the bands c-1, c-2, c+1, c+2
+  logic [4:0]         sub;
+  logic [19:0]        sum_64, sum_192;
+  logic [15:0]        base_64, base_192;
+  logic [17:0]        d64, d192;
+  logic [17:0]        d_slot [4];
+  logic [2:0]         slot;
+  logic [12:0]        g_last;
   logic [4:0]         band_chosen;
   logic [2:0]         divide_index;
   logic [5:0]         divide_step;
@@ -136,6 +149,15 @@ module kayra_loop #(
   logic [39:0]        integ_saved;
   logic signed [19:0] e_average;        // 1/80 UI with 4 fraction bits
   logic               lost_seen;
+  logic               frozen, lock_at_stop;
+  logic [8:0]         stuck_run;
+  logic [11:0]        h_bank [31];      // H of each boundary, u8.4
+  logic [30:0]        h_valid;
+  logic [5:0]         hop_wait;
+  logic               correcting, correct_up;
+  logic [8:0]         correct_timer;
+  logic [4:0]         correct_boundary;
+  logic [15:0]        correct_mark;     // integrator u8.8 after the hop
 
   // READ-OUT
   logic [3:0]  F_now;
@@ -219,10 +241,14 @@ module kayra_loop #(
   assign restore    = fell_back || recovered;
 
   // RESTARTS
-  logic released, search_again;
+  // A release with lock asserted at the stop aligns R again; any other release, and a loop stuck at a
+  // saturated fine code or e for 256 cycles outside lock, starts the search again.
+  logic released, realign, stuck_now, search_again;
 
   assign released     = lost_seen && !ref_lost_sync;
-  assign search_again = restart || (released && (state == S_SEARCH || state == S_MEASURE));
+  assign realign      = released && lock_at_stop && state >= S_ALIGN && state != S_FAIL;
+  assign search_again = restart || stuck_run[8]
+                        || (released && !realign && state != S_FAIL && state != S_INIT);
 
   // LOOP FILTER
   // A positive error must raise the frequency, which is a lower fine code.
@@ -308,23 +334,32 @@ module kayra_loop #(
   assign fine_loop = fine_sum < 0 ? 8'd0 : fine_sum > 32'sd255 ? 8'd255 : fine_sum[7:0];
 
   // DRIFT TRACKING
-  // The band hops by one and the fine code and integrator move by H on the same edge.
+  // The band hops by one when the integrator's own code leaves 16 to 239, at most once in 64 edges,
+  // and the fine code and integrator move by the H of the boundary crossed on the same edge. A
+  // boundary met for the first time takes the H of the one beside it on the side the band came from.
   logic               loop_running, hop_up, hop_down;
-  logic [7:0]         h_codes;
+  logic [7:0]         integ_code, h_codes;
+  logic [4:0]         hop_boundary, hop_neighbour;
+  logic [11:0]        h_hop;
   logic signed [9:0]  fine_hopped;
   logic [7:0]         fine_tracked;
   logic [39:0]        integ_tracked, saved_tracked;
 
-  assign loop_running = pi_active || adaptive_active;
-  assign hop_up       = loop_running && fine_loop > HOP_HIGH && band < 5'd31;
-  assign hop_down     = loop_running && fine_loop < HOP_LOW && band > 5'd0;
-  assign h_codes      = 8'((13'(h) + 13'd8) >> 4);
+  assign loop_running  = (pi_active || adaptive_active) && !frozen;
+  assign stuck_now     = loop_running && !lock && (saturated || e_sat == 16'(E_LIMIT) || e_sat == 16'(-E_LIMIT));
+  assign integ_code    = integ_filtered[39:32];
+  assign hop_up        = loop_running && hop_wait == 6'd0 && integ_code > HOP_HIGH && band < 5'd31;
+  assign hop_down      = loop_running && hop_wait == 6'd0 && integ_code < HOP_LOW && band > 5'd0;
+  assign hop_boundary  = hop_up ? band : band - 5'd1;
+  assign hop_neighbour = hop_up ? (band == 5'd0 ? 5'd1 : band - 5'd1) : (band == 5'd31 ? 5'd29 : band);
+  assign h_hop         = h_valid[hop_boundary] ? h_bank[hop_boundary] : h_bank[hop_neighbour];
+  assign h_codes       = 8'((13'(h_hop) + 13'd8) >> 4);
   assign fine_hopped  = hop_up ? $signed({2'b0, fine_loop}) - $signed({2'b0, h_codes})
                       : $signed({2'b0, fine_loop}) + $signed({2'b0, h_codes});
   assign fine_tracked = !(hop_up || hop_down) ? fine_loop
                       : fine_hopped < 0 ? 8'd0 : fine_hopped > 10'sd255 ? 8'd255 : fine_hopped[7:0];
-  assign integ_tracked = shift_h(integ_filtered, h, hop_up, hop_down);
-  assign saved_tracked = shift_h(integ_saved, h, hop_up, hop_down);
+  assign integ_tracked = shift_h(integ_filtered, h_hop, hop_up, hop_down);
+  assign saved_tracked = shift_h(integ_saved, h_hop, hop_up, hop_down);
 
   function automatic logic [39:0] shift_h(input logic [39:0] value, input logic [11:0] step,
                                           input logic up, input logic down);
@@ -334,19 +369,99 @@ module kayra_loop #(
     return moved < 0 ? 40'd0 : moved > $signed({2'b0, I_MAX}) ? I_MAX : moved[39:0];
   endfunction
 
-  // WINDOW MEASUREMENTS
-  logic [31:0] window_advance;
-  logic        window_start, window_end;
-  logic [4:0]  probe;
-  logic        probe_fast;
-  logic [8:0]  window_length;
+  // After a hop in PLL mode with lock asserted, the integrator's move over the next 256 edges is the
+  // re-centre error, and it corrects the H of the boundary crossed. A hop, a state change or a
+  // freeze ends the window with no correction.
+  logic               correct_start, correct_stop, correct_end;
+  logic signed [16:0] correct_move;
+  logic signed [13:0] correct_codes;
+  logic signed [14:0] h_corrected;
 
-  assign window_length  = state == S_SEARCH ? SEARCH_WINDOW : MEASURE_WINDOW;
-  assign window_start   = timer == window_length + 9'd1;
-  assign window_end     = timer == 9'd1;
+  assign correct_start = (hop_up || hop_down) && state == S_PLL && lock;
+  assign correct_stop  = hop_up || hop_down || state != S_PLL || frozen || search_again;
+  assign correct_end   = correcting && !correct_stop && correct_timer == 9'd1;
+  assign correct_move  = $signed({1'b0, integ[39:24]}) - $signed({1'b0, correct_mark});
+  assign correct_codes = 14'((correct_move + 17'sd8) >>> 4);
+  assign h_corrected   = $signed({3'b0, h_bank[correct_boundary]})
+                         + 15'(correct_up ? -correct_codes : correct_codes);
+
+  assign h = h_bank[band == 5'd31 ? 5'd30 : band];
+
+  // WINDOW MEASUREMENTS
+  // Every window is a run of 16-cycle sub-windows. The K pair alternates fine 64 and 192 on the
+  // chosen band each sub-window, with two settling edges after each change, so a slow supply or
+  // temperature move falls on both codes alike. Each H window holds one neighbouring band at fine 128
+  // for 16 sub-windows in a row. A sub-window whose advance differs from the first of its code by
+  // more than the droop detector's threshold restarts the whole K pair or the H window.
+  logic [31:0]        window_advance;
+  logic               window_start, window_end;
+  logic [4:0]         probe;
+  logic               probe_fast;
+  logic               pair_window, pair_192, first_sub, last_sub, step_seen;
+  logic [15:0]        sub_advance, sub_base;
+  logic signed [16:0] sub_change;
+  logic [13:0]        step_limit;
+  logic [19:0]        sum_64_new, sum_192_new;
+  logic [2:0]         window_next;
+
+  assign window_start   = timer == SUB_WINDOW + 9'd1 && !frozen;
+  assign window_end     = timer == 9'd1 && !frozen;
   assign window_advance = v80 - mark;
   assign probe          = band_search | (5'd1 << search_bit);
   assign probe_fast     = window_advance >= 32'(fcw) * 32'd80;
+
+  assign pair_window = window == 3'd0;
+  assign pair_192    = pair_window && sub[0];
+  assign sub_advance = 16'(window_advance);
+  assign sub_base    = pair_192 ? base_192 : base_64;
+  assign first_sub   = pair_window ? sub < 5'd2 : sub == 5'd0;
+  assign last_sub    = sub == (pair_window ? PAIR_LAST : H_LAST);
+  assign sub_change  = $signed({1'b0, sub_advance}) - $signed({1'b0, sub_base});
+  assign step_limit  = 14'((32'(fcw) * 32'd80 * 32'(hold_ratio)) >> 12);
+  assign step_seen   = !first_sub && (sub_change > $signed({3'b0, step_limit})
+                                      || sub_change < -$signed({3'b0, step_limit}));
+  assign sum_64_new  = sum_64 + (pair_192 ? 20'd0 : 20'(sub_advance));
+  assign sum_192_new = sum_192 + (pair_192 ? 20'(sub_advance) : 20'd0);
+  assign window_next = slot_after(window, band_chosen);
+
+  // The H windows: slot 1 is band c-1, 2 is c-2, 3 is c+1 and 4 is c+2 around the chosen band c.
+  function automatic logic slot_valid(input logic [2:0] slot_index, input logic [4:0] chosen);
+    case (slot_index)
+      3'd1: return chosen >= 5'd1;
+      3'd2: return chosen >= 5'd2;
+      3'd3: return chosen <= 5'd30;
+      3'd4: return chosen <= 5'd29;
+      default: return 1'b0;
+    endcase
+  endfunction
+
+  function automatic logic [2:0] slot_after(input logic [2:0] from, input logic [4:0] chosen);
+    logic [2:0] found;
+    found = 3'd0;
+    for (int index = 4; index >= 1; index--)
+      if (3'(index) > from && slot_valid(3'(index), chosen))
+        found = 3'(index);
+    return found;
+  endfunction
+
+  function automatic logic [4:0] slot_band(input logic [2:0] slot_index, input logic [4:0] chosen);
+    case (slot_index)
+      3'd1: return chosen - 5'd1;
+      3'd2: return chosen - 5'd2;
+      3'd3: return chosen + 5'd1;
+      default: return chosen + 5'd2;
+    endcase
+  endfunction
+
+  // The boundary between a slot's band and the next band toward c
+  function automatic logic [4:0] slot_boundary(input logic [2:0] slot_index, input logic [4:0] chosen);
+    case (slot_index)
+      3'd1: return chosen - 5'd1;
+      3'd2: return chosen - 5'd2;
+      3'd3: return chosen;
+      default: return chosen + 5'd1;
+    endcase
+  endfunction
 
   // NORMALISATION
   // The products for K and H come from a shift-and-add multiplier, 20 edges a product, and one
@@ -357,16 +472,25 @@ module kayra_loop #(
   logic [35:0] denominator;
   logic [36:0] remainder_shifted;
   logic signed [37:0] h_balance, fine_balance;
-  logic [4:0]  band_neighbour;
+  logic [17:0] d_now;
+  logic        g_wrong;
+  logic [12:0] g_size;
+  logic signed [13:0] h_measured;
   logic [37:0] h_size, fine_size;
   logic        products_needed;
 
   assign target         = 18'(32'(fcw) * 32'd160);
-  assign band_neighbour = band_chosen == 5'd31 ? 5'd30 : band_chosen + 5'd1;
+  assign d_now          = d_slot[2'(slot - 3'd1)];
   assign h_balance      = $signed({2'b0, product_cross}) * 38'sd2 - $signed({2'b0, product_mixed});
   assign fine_balance   = $signed({20'b0, d64}) + $signed({20'b0, d192}) - 38'sd2 * $signed({20'b0, target});
   assign h_size         = h_balance < 0 ? 38'(-h_balance) : 38'(h_balance);
   assign fine_size      = fine_balance < 0 ? 38'(-fine_balance) : 38'(fine_balance);
+
+  // Each slot's quotient is the distance G of its band from band c in fine codes. The H of a boundary
+  // is the step in G between its two bands, and a G of the wrong sign counts as 0.
+  assign g_wrong    = slot <= 3'd2 ? h_balance > 0 : h_balance < 0;
+  assign g_size     = g_wrong ? 13'd0 : divide_result > 48'(G_MAX) ? G_MAX : divide_result[12:0];
+  assign h_measured = $signed({1'b0, g_size}) - ((slot == 3'd1 || slot == 3'd3) ? 14'sd0 : $signed({1'b0, g_last}));
 
   // Products: K needs T^2 (D64 - D192) and D64 D192, H needs D64 D192, Dn (D64 + D192) and Dn (D64 - D192).
   assign products_needed = divide_step == 6'd0 && divide_index <= 3'd1 && product_index != 2'd3;
@@ -385,11 +509,11 @@ module kayra_loop #(
         multiplier_start   = 20'(16'(d64 - d192));
       end
       3'b101: begin
-        multiplicand_start = 48'(d_neighbour);
+        multiplicand_start = 48'(d_now);
         multiplier_start   = 20'(19'(d64) + 19'(d192));
       end
       3'b110: begin
-        multiplicand_start = 48'(d_neighbour);
+        multiplicand_start = 48'(d_now);
         multiplier_start   = 20'(18'(d64 - d192));
       end
       default: ;
@@ -431,14 +555,15 @@ module kayra_loop #(
   // Start codes from the measured windows, moved to the neighbouring band when that puts the
   // fine code nearer to its centre
   logic signed [9:0] fine_offset, fine_start;
-  logic [7:0]        h_start_codes;
+  logic [7:0]        h_up_codes, h_down_codes;
   logic              fine_low, fine_high, start_fail;
 
   assign fine_offset   = divide_result > 48'd383 ? 10'sd383 : $signed(10'(divide_result));
   assign fine_start    = fine_balance < 0 ? 10'sd128 - fine_offset : 10'sd128 + fine_offset;
-  assign h_start_codes = 8'((13'(h) + 13'd8) >> 4);
-  assign fine_low      = fine_start < 10'sd128 - $signed({3'b0, h_start_codes[7:1]});
-  assign fine_high     = fine_start > 10'sd128 + $signed({3'b0, h_start_codes[7:1]});
+  assign h_up_codes    = 8'((13'(h_bank[band_chosen == 5'd31 ? 5'd30 : band_chosen]) + 13'd8) >> 4);
+  assign h_down_codes  = 8'((13'(h_bank[band_chosen == 5'd0 ? 5'd0 : band_chosen - 5'd1]) + 13'd8) >> 4);
+  assign fine_low      = fine_start < 10'sd128 - $signed({3'b0, h_down_codes[7:1]});
+  assign fine_high     = fine_start > 10'sd128 + $signed({3'b0, h_up_codes[7:1]});
   assign start_fail    = (fine_start < 0 && band_chosen == 5'd0) || (fine_start > 10'sd255 && band_chosen == 5'd31);
 
   // LOCK DETECTION
@@ -469,12 +594,18 @@ module kayra_loop #(
                                      : (probe_fast ? probe : band_search) | (5'd1 << (search_bit - 3'd1));
       fine_next = search_bit == 3'd0 ? 8'd64 : 8'd128;
     end else if (state == S_MEASURE && window_end) begin
-      band_next = window == 2'd1 ? band_neighbour : band_chosen;
-      fine_next = window == 2'd0 ? 8'd192 : 8'd128;
-    end else if (state == S_DIVIDE && divide_index == 3'd2 && divide_step == DIVIDE_DONE) begin
+      if (pair_window && (step_seen || !last_sub)) begin
+        band_next = band_chosen;
+        fine_next = !step_seen && !sub[0] ? 8'd192 : 8'd64;
+      end else if (!step_seen && last_sub) begin
+        band_next = window_next != 3'd0 ? slot_band(window_next, band_chosen) : band_chosen;
+        fine_next = 8'd128;
+      end
+    end else if (state == S_DIVIDE && divide_index == 3'd2 && divide_step == DIVIDE_DONE && !frozen) begin
       band_next = (fine_high && band_chosen < 5'd31) ? band_chosen + 5'd1
                 : (fine_low && band_chosen > 5'd0) ? band_chosen - 5'd1 : band_chosen;
-      fine_next = start_code(fine_start, h_start_codes, fine_high && band_chosen < 5'd31,
+      fine_next = start_code(fine_start, fine_high && band_chosen < 5'd31 ? h_up_codes : h_down_codes,
+                             fine_high && band_chosen < 5'd31,
                              fine_low && band_chosen > 5'd0);
     end
   end
@@ -485,6 +616,25 @@ module kayra_loop #(
     moved = 11'(code) - (up ? $signed({3'b0, step}) : 11'sd0) + (down ? $signed({3'b0, step}) : 11'sd0);
     return moved < 0 ? 8'd0 : moved > 11'sd255 ? 8'd255 : moved[7:0];
   endfunction
+
+  // FREEZE
+  // The watchdog's flag sets frozen asynchronously, so the first CKR edge after REF returns is already
+  // frozen, and only the release synchronised into CKR clears it. The flag has been high for several
+  // wdclk edges when CKR returns, so that edge sees a settled value.
+  // Reset and the flag share one asynchronous load, since the flow maps a single one.
+  /* verilator lint_off SYNCASYNCNET */
+  logic freeze_load;
+
+  assign freeze_load = ref_lost || !rst_n;
+
+  always_ff @(posedge ckr or posedge freeze_load) begin
+    if (freeze_load)
+      frozen <= rst_n;
+    else if (released)
+      frozen <= 1'b0;
+  end
+
+  /* verilator lint_on SYNCASYNCNET */
 
   // SEQUENCER AND LOOP REGISTERS
   always_ff @(posedge ckr or negedge rst_n) begin
@@ -506,9 +656,17 @@ module kayra_loop #(
       band_search  <= '0;
       search_bit   <= 3'd4;
       window       <= '0;
+      sub          <= '0;
+      sum_64       <= '0;
+      sum_192      <= '0;
+      base_64      <= '0;
+      base_192     <= '0;
       d64          <= '0;
       d192         <= '0;
-      d_neighbour  <= '0;
+      for (int i = 0; i < 4; i++)
+        d_slot[i] <= '0;
+      slot         <= '0;
+      g_last       <= '0;
       band_chosen  <= '0;
       divide_index <= '0;
       divide_step  <= '0;
@@ -542,8 +700,18 @@ module kayra_loop #(
       integ_saved  <= '0;
       e_average    <= '0;
       lost_seen    <= '0;
+      lock_at_stop <= 1'b0;
+      stuck_run    <= '0;
+      for (int i = 0; i < 31; i++)
+        h_bank[i] <= H_RESET;
+      h_valid      <= '1;
+      hop_wait     <= '0;
+      correcting   <= 1'b0;
+      correct_up   <= 1'b0;
+      correct_timer    <= '0;
+      correct_boundary <= '0;
+      correct_mark     <= '0;
       k            <= K_RESET;
-      h            <= H_RESET;
       kp_normal    <= KP_NORMAL_RESET;
       ki_normal    <= KI_NORMAL_RESET;
       kp_fast      <= KP_FAST_RESET;
@@ -567,7 +735,7 @@ module kayra_loop #(
       slip8_before <= slip8_before_new;
       lost_seen    <= ref_lost_sync;
 
-      if (timer != 9'd0)
+      if (timer != 9'd0 && !frozen)
         timer <= timer - 9'd1;
       if (window_start)
         mark <= v80;
@@ -579,10 +747,37 @@ module kayra_loop #(
         if (saved_valid)
           integ_saved <= saved_tracked;
       end
-      if (pi_active)
+      if (pi_active && !frozen)
         e_average <= e_average_new;
 
+      // H OF EACH BOUNDARY
+      if (!frozen)
+        lock_at_stop <= lock;
+      stuck_run <= stuck_now ? (stuck_run[8] ? stuck_run : stuck_run + 9'd1) : 9'd0;
+      if (hop_up || hop_down) begin
+        hop_wait                <= HOP_SPACING;
+        h_bank[hop_boundary]    <= h_hop;
+        h_valid[hop_boundary]   <= 1'b1;
+      end else if (hop_wait != 6'd0) begin
+        hop_wait <= hop_wait - 6'd1;
+      end
+      if (correct_start) begin
+        correcting       <= 1'b1;
+        correct_timer    <= CORRECT_WINDOW;
+        correct_boundary <= hop_boundary;
+        correct_up       <= hop_up;
+        correct_mark     <= integ_tracked[39:24];
+      end else if (correct_stop || correct_end) begin
+        correcting <= 1'b0;
+      end else if (correcting) begin
+        correct_timer <= correct_timer - 9'd1;
+      end
+      if (correct_end)
+        h_bank[correct_boundary] <= h_corrected < 0 ? 12'd0 : h_corrected > $signed({3'b0, H_MAX}) ? H_MAX
+                                    : h_corrected[11:0];
+
       // SEQUENCE
+      if (!frozen)
       case (state)
         S_INIT: begin
           acquired <= preset_start;
@@ -604,7 +799,10 @@ module kayra_loop #(
               state       <= S_MEASURE;
               band_chosen <= probe_fast ? probe : band_search;
               window      <= '0;
-              timer       <= MEASURE_WINDOW + SETTLE;
+              sub         <= '0;
+              sum_64      <= '0;
+              sum_192     <= '0;
+              timer       <= SUB_WINDOW + SETTLE;
             end else begin
               search_bit <= search_bit - 3'd1;
               timer      <= SEARCH_WINDOW + SETTLE;
@@ -613,20 +811,49 @@ module kayra_loop #(
 
         S_MEASURE:
           if (window_end) begin
-            case (window)
-              2'd0: d64 <= 18'(window_advance >> 3);
-              2'd1: d192 <= 18'(window_advance >> 3);
-              default: d_neighbour <= 18'(window_advance >> 3);
-            endcase
-            if (window == 2'd2) begin
-              state         <= S_DIVIDE;
-              divide_index  <= '0;
-              divide_step   <= '0;
-              product_index <= '0;
-              product_count <= '0;
+            if (step_seen) begin
+              sub     <= '0;
+              sum_64  <= '0;
+              sum_192 <= '0;
+              timer   <= SUB_WINDOW + SETTLE;
             end else begin
-              window <= window + 2'd1;
-              timer  <= MEASURE_WINDOW + SETTLE;
+              if (first_sub && pair_192)
+                base_192 <= sub_advance;
+              else if (first_sub)
+                base_64 <= sub_advance;
+              sum_64  <= sum_64_new;
+              sum_192 <= sum_192_new;
+              if (!last_sub) begin
+                sub <= sub + 5'd1;
+                if (pair_window) begin
+                  timer <= SUB_WINDOW + SETTLE;
+                end else begin
+                  timer <= SUB_WINDOW;
+                  mark  <= v80;
+                end
+              end else begin
+                if (pair_window) begin
+                  d64  <= 18'(sum_64_new >> 3);
+                  d192 <= 18'(sum_192_new >> 3);
+                end else begin
+                  d_slot[2'(window - 3'd1)] <= 18'(sum_64_new >> 3);
+                end
+                sub     <= '0;
+                sum_64  <= '0;
+                sum_192 <= '0;
+                if (window_next != 3'd0) begin
+                  window <= window_next;
+                  timer  <= SUB_WINDOW + SETTLE;
+                end else begin
+                  state         <= S_DIVIDE;
+                  divide_index  <= '0;
+                  divide_step   <= '0;
+                  product_index <= '0;
+                  product_count <= '0;
+                  slot          <= slot_after(3'd0, band_chosen);
+                  h_valid       <= '0;
+                end
+              end
             end
           end
 
@@ -673,8 +900,17 @@ module kayra_loop #(
             divide_index <= divide_index + 3'd1;
             case (divide_index)
               3'd0: k <= divide_result > 48'hFFFF ? 16'hFFFF : divide_result[15:0];
-              3'd1: h <= (h_balance < 0) != (band_chosen == 5'd31) ? 12'd0
-                       : divide_result > 48'hFFF ? 12'hFFF : divide_result[11:0];
+              3'd1: begin
+                h_bank[slot_boundary(slot, band_chosen)]  <= h_measured < 0 ? 12'd0
+                                                           : h_measured > $signed({2'b0, H_MAX}) ? H_MAX
+                                                           : h_measured[11:0];
+                h_valid[slot_boundary(slot, band_chosen)] <= 1'b1;
+                g_last <= g_size;
+                if (slot_after(slot, band_chosen) != 3'd0) begin
+                  slot         <= slot_after(slot, band_chosen);
+                  divide_index <= 3'd1;
+                end
+              end
               3'd2:
                 if (start_fail) begin
                   state    <= S_FAIL;
@@ -761,12 +997,15 @@ module kayra_loop #(
       end
 
       // REFERENCE LOSS
-      // The watchdog has already dropped lock; its release aligns R again or restarts a window.
-      if (ref_lost_sync) begin
+      // The watchdog has already dropped lock at the outputs. While frozen the codes, the integrator
+      // and the sequencer hold what they had when CKR stopped, and the release aligns R again or
+      // starts the search again.
+      if (ref_lost_sync || frozen) begin
         lock         <= 1'b0;
         loss_of_lock <= 1'b1;
+        lock_run     <= '0;
       end
-      if (released && state >= S_ALIGN && state != S_FAIL)
+      if (realign)
         state <= S_ALIGN;
 
       // REGISTER WRITES
@@ -775,7 +1014,11 @@ module kayra_loop #(
       if (write_now)
         case (write_address)
           A_K:         k <= write_data[15:0];
-          A_H:         h <= write_data[11:0];
+          A_H: begin
+            for (int i = 0; i < 31; i++)
+              h_bank[i] <= write_data[11:0];
+            h_valid <= '1;
+          end
           A_KP_NORMAL: kp_normal <= write_data;
           A_KI_NORMAL: ki_normal <= write_data;
           A_KP_FAST:   kp_fast <= write_data;
@@ -784,7 +1027,7 @@ module kayra_loop #(
           default: ;
         endcase
 
-      // An accepted FCW write, or a lost reference during a window, starts the search again.
+      // An accepted FCW write, a stuck loop, or a lost reference outside lock starts the search again.
       if (search_again) begin
         state       <= S_SEARCH;
         band_search <= '0;

@@ -73,7 +73,7 @@ class Stimulus:
 def calibrated_sequence(rng):
     model = Controller(fcw=256)
     run = Stimulus(model, rng)
-    run.edges(1500)                               # cold start to lock
+    run.edges(3000)                               # cold start to lock
     run.write("mode", 1)
     run.edges(300)
     run.ring.stretch = 1.013                      # droop in adaptive mode
@@ -95,7 +95,7 @@ def calibrated_sequence(rng):
     run.edges(300)
     run.edges(200, words=lambda: rng.randrange(2048))
     run.write("fcw", 192)                         # new integer part
-    run.edges(1600)
+    run.edges(3000)
     for name in ("lock_threshold", "loss_count", "kp_fast", "h", "preset_phase", "hold_ratio",
                  "lock_gain"):
         run.write(name, rng.randrange(2**min(controller.WIDTH[name], 16)))
@@ -209,7 +209,7 @@ def test_status_read_is_bit_true(tmp_path):
 def test_hold_lasts_hold_cycles_edges(hold_cycles):
     model = Controller(fcw=256, hold_cycles=hold_cycles)
     run = Stimulus(model, random.Random(5))
-    run.edges(1500)
+    run.edges(3000)
     run.write("mode", 1)
     run.edges(300)
     assert run.state.state_name == "adaptive" and run.state.lock == 1
@@ -332,7 +332,7 @@ def test_unity_scale_is_the_loop_without_the_register():
     plain = Stimulus(Controller(fcw=256, lock_gain=16), random.Random(3))
     reference = Stimulus(Unscaled(fcw=256, lock_gain=5), random.Random(3))
     for run in (plain, reference):
-        run.edges(2200)
+        run.edges(3200)
     assert any(state.lock for state in plain.states)
     assert without_scale(plain.states) == without_scale(reference.states)
 

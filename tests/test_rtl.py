@@ -287,18 +287,19 @@ def test_cosim_in_ngspice(tmp_path):
     values = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", done.stdout, re.M))
     assert float(values["tran_end"]) == pytest.approx(40e-9)
     assert float(values["f7_preset"]) == pytest.approx(0.7)
-    # the ring stands, so the fine code runs to 0 and drift tracking hops down a band an edge,
-    # re-centring the fine code at 150 (10010110) each time
+    # the ring stands, so the fine code runs to 0, and the integrator's code, which P does not move,
+    # leaves 16 to 239 on the second loop edge; drift tracking hops down once, since hops are 64
+    # edges apart
     assert float(values["f0_end"]) == pytest.approx(0.0, abs=1e-3)
-    assert float(values["f1_end"]) == pytest.approx(0.7)
-    # band 12 (01100) after the hops from 16
-    assert float(values["b0_end"]) == pytest.approx(0.0, abs=1e-3)
+    assert float(values["f1_end"]) == pytest.approx(0.0, abs=1e-3)
+    # band 15 (01111) after the hop from 16
+    assert float(values["b0_end"]) == pytest.approx(0.7)
     assert float(values["b2_end"]) == pytest.approx(0.7)
     assert float(values["b3_end"]) == pytest.approx(0.7)
     assert float(values["b4_end"]) == pytest.approx(0.0, abs=1e-3)
-    # release at 10.1 ns, the third edge (21 ns) aligns and the fourth (25 ns) is the first loop edge,
-    # which hops from band 16 to 15
-    assert 25.0e-9 < float(values["b4_fall"]) < 25.1e-9
+    # release at 10.1 ns, the third edge (21 ns) aligns, the fourth (25 ns) is the first loop edge and
+    # the fifth (29 ns) hops from band 16 to 15
+    assert 29.0e-9 < float(values["b4_fall"]) < 29.1e-9
 
     rows = cosim.read_cycles(tmp_path / "cycles.log")
     # adc_bridge places an edge up to one time step late
@@ -312,5 +313,4 @@ def test_cosim_in_ngspice(tmp_path):
     # R on the F = 1|2 boundary, so e80 is -4 on the aligning edge with F = 2, then the ring stands
     assert running[0]["R80"] == 80 * 9 + 16
     assert [row["e80"] for row in running] == [-4, 1276, 2556, 3836, 5116]
-    assert [(row["band"], row["fine"]) for row in running] == [(16, 128), (15, 150), (14, 150),
-                                                               (13, 150), (12, 150)]
+    assert [(row["band"], row["fine"]) for row in running] == [(16, 128), (16, 0), (15, 150), (15, 0), (15, 0)]

@@ -49,7 +49,12 @@ GAIN_MAX = 2**32 - 1
 I_MAX = 2**40 - 1        # u8.32
 DF_LIMIT = 511
 HOP_LOW, HOP_HIGH = 16, 239
-SEARCH_WINDOW, MEASURE_WINDOW, SETTLE = 16, 256, 2
+SEARCH_WINDOW, SUB_WINDOW, SETTLE = 16, 16, 2
+PAIR_LAST, H_LAST = 31, 15           # 16 sub-windows of each fine code; 256 cycles of a neighbouring band
+CORRECT_WINDOW = 256
+HOP_SPACING = 63
+BOUNDARIES = 31
+H_MAX, G_MAX = 2**12 - 1, 2**13 - 1
 ACQUIRE_CYCLES = 64
 DIVIDE_STEPS, DIVIDE_DONE = 48, 49
 PRODUCT_STEPS = 20
@@ -69,6 +74,25 @@ def signed(value, bits):
 
 def clamp(value, low, high):
     return low if value < low else high if value > high else value
+
+
+# H WINDOWS: slot 1 is band c-1, 2 is c-2, 3 is c+1 and 4 is c+2 around the chosen band c
+
+def slot_valid(slot, chosen):
+    return {1: chosen >= 1, 2: chosen >= 2, 3: chosen <= 30, 4: chosen <= 29}.get(slot, False)
+
+
+def slot_after(slot, chosen):
+    return next((later for later in range(slot + 1, 5) if slot_valid(later, chosen)), 0)
+
+
+def slot_band(slot, chosen):
+    return wrap(chosen + {1: -1, 2: -2, 3: 1}.get(slot, 2), 5)
+
+
+def slot_boundary(slot, chosen):
+    """The boundary between a slot's band and the next band toward the chosen one."""
+    return wrap(chosen + {1: -1, 2: -2, 3: 0}.get(slot, 1), 5)
 
 
 def band_lines(band):
@@ -152,12 +176,16 @@ class Controller:
             state=INIT, n=0, r80=0, sd_acc=0, e80=0, F=0, m=0, c_ref=0,
             band=self.start_band, fine=self.start_fine, integ=self.start_fine << 32,
             acquired=0, timer=0, mark=0, band_search=0, search_bit=4, window=0,
-            d64=0, d192=0, d_neighbour=0, band_chosen=0, divide_index=0, divide_step=0,
+            sub=0, sum_64=0, sum_192=0, base_64=0, base_192=0, d_slot=[0] * 4, slot=0, g_last=0,
+            d64=0, d192=0, band_chosen=0, divide_index=0, divide_step=0,
             numerator=0, divisor=0, product_index=0, product_count=0, product=0, target_squared=0,
             product_cross=0, product_mixed=0, product_numerator=0, product_denominator=0,
             lock=0, loss_of_lock=0, cal_fail=0, lock_run=0, loss_run=0, adaptive_run=0,
             df_history=[0] * 16, slip8=0, slip8_before=0, holding=0, saved_valid=0,
             hold_timer=0, hold_base=0, integ_saved=0, e_average=0, lost_seen=0,
+            frozen=0, lock_at_stop=0, stuck_run=0, h_bank=[values["h"]] * BOUNDARIES,
+            h_valid=2**BOUNDARIES - 1, hop_wait=0, correcting=0, correct_up=0, correct_timer=0,
+            correct_boundary=0, correct_mark=0,
             **{name: values[name] for name in LOOP_REGISTERS})
 
     def _watchdog_reset(self):
@@ -222,6 +250,9 @@ class Controller:
                 self.stalled += 1
             else:
                 self.ref_lost = 1
+                # the flag sets the loop's freeze asynchronously once the core is out of reset
+                if self.reset_sync[1]:
+                    self.loop.frozen = 1
 
     # CKR EDGE
 
@@ -294,7 +325,8 @@ class Controller:
 
     def _loop_edge(self, word, s, write_now, address, data, restart, clear_status, ref_lost_sync):
         loop = self.loop
-        if ACQUIRE <= loop.state <= ADAPTIVE and not (write_now or ref_lost_sync or loop.lost_seen):
+        if (ACQUIRE <= loop.state <= ADAPTIVE and loop.stuck_run < 256
+                and not (write_now or ref_lost_sync or loop.lost_seen or loop.frozen or self.ref_lost)):
             self._tracking_edge(word, s)
         else:
             self._general_edge(word, s, write_now, address, data, restart, clear_status, ref_lost_sync)
@@ -345,8 +377,11 @@ class Controller:
         restore = fell_back or recovered
 
         # restarts
+        frozen = loop.frozen or self.ref_lost
         released = loop.lost_seen and not ref_lost_sync
-        search_again = restart or (released and state in (SEARCH, MEASURE))
+        realign = released and loop.lock_at_stop and state >= ALIGN and state != FAIL
+        search_again = bool(restart or loop.stuck_run >> 8
+                            or (released and not realign and state not in (FAIL, INIT)))
 
         # loop filter
         pi_active = state in (ACQUIRE, PLL)
@@ -389,32 +424,57 @@ class Controller:
         fine_loop = 0 if fine_sum < 0 else 255 if fine_sum > 255 else fine_sum
 
         # drift tracking
-        loop_running = pi_active or adaptive_active
-        hop_up = loop_running and fine_loop > HOP_HIGH and loop.band < 31
-        hop_down = loop_running and fine_loop < HOP_LOW and loop.band > 0
-        h_codes = wrap((loop.h + 8) >> 4, 8)
+        band = loop.band
+        loop_running = (pi_active or adaptive_active) and not frozen
+        stuck_now = loop_running and not loop.lock and (saturated or abs(e_sat) == E_LIMIT)
+        integ_code = integ_filtered >> 32
+        hop_up = loop_running and loop.hop_wait == 0 and integ_code > HOP_HIGH and band < 31
+        hop_down = loop_running and loop.hop_wait == 0 and integ_code < HOP_LOW and band > 0
+        hop_boundary = band if hop_up else wrap(band - 1, 5)
+        hop_neighbour = (1 if band == 0 else band - 1) if hop_up else (29 if band == 31 else band)
+        h_hop = loop.h_bank[hop_boundary if loop.h_valid >> hop_boundary & 1 else hop_neighbour]
+        h_codes = wrap((h_hop + 8) >> 4, 8)
         fine_hopped = fine_loop - h_codes if hop_up else fine_loop + h_codes
         fine_tracked = clamp(fine_hopped, 0, 255) if hop_up or hop_down else fine_loop
 
         def shift_h(value):
-            moved = value + (-(loop.h << 28) if hop_up else (loop.h << 28) if hop_down else 0)
+            moved = value + (-(h_hop << 28) if hop_up else (h_hop << 28) if hop_down else 0)
             return clamp(moved, 0, I_MAX)
 
         integ_tracked = shift_h(integ_filtered)
         saved_tracked = shift_h(loop.integ_saved)
 
+        # correction of H after a hop
+        correct_start = (hop_up or hop_down) and state == PLL and loop.lock
+        correct_stop = hop_up or hop_down or state != PLL or frozen or search_again
+        correct_end = loop.correcting and not correct_stop and loop.correct_timer == 1
+        correct_codes = signed(((loop.integ >> 24) - loop.correct_mark + 8) >> 4, 14)
+        h_corrected = loop.h_bank[loop.correct_boundary] + (-correct_codes if loop.correct_up else correct_codes)
+
         # window measurements
-        window_length = SEARCH_WINDOW if state == SEARCH else MEASURE_WINDOW
-        window_start = loop.timer == window_length + 1
-        window_end = loop.timer == 1
+        window_start = loop.timer == SUB_WINDOW + 1 and not frozen
+        window_end = loop.timer == 1 and not frozen
         window_advance = wrap(v80 - loop.mark, 32)
         probe = wrap(loop.band_search | 1 << loop.search_bit, 5)
         probe_fast = window_advance >= fcw * 80
+        window, sub = loop.window, loop.sub
+        pair_window = window == 0
+        pair_192 = pair_window and sub & 1
+        sub_advance = window_advance & 0xFFFF
+        sub_base = loop.base_192 if pair_192 else loop.base_64
+        first_sub = sub < 2 if pair_window else sub == 0
+        last_sub = sub == (PAIR_LAST if pair_window else H_LAST)
+        sub_change = sub_advance - sub_base
+        step_limit = wrap((fcw * 80 * s["hold_ratio"]) >> 12, 14)
+        step_seen = not first_sub and abs(sub_change) > step_limit
+        sum_64_new = wrap(loop.sum_64 + (0 if pair_192 else sub_advance), 20)
+        sum_192_new = wrap(loop.sum_192 + (sub_advance if pair_192 else 0), 20)
+        window_next = slot_after(window, loop.band_chosen)
 
         # normalisation
         target = wrap(fcw * 160, 18)
-        d64, d192, dn = loop.d64, loop.d192, loop.d_neighbour
-        band_neighbour = 30 if loop.band_chosen == 31 else loop.band_chosen + 1
+        slot = loop.slot
+        d64, d192, dn = loop.d64, loop.d192, loop.d_slot[(slot - 1) & 3]
         h_balance = signed(2 * loop.product_cross - loop.product_mixed, 38)
         fine_balance = signed(d64 + d192 - 2 * target, 38)
         index = loop.divide_index
@@ -444,9 +504,16 @@ class Controller:
 
         fine_offset = min(divide_result, 383)
         fine_start = 128 - fine_offset if fine_balance < 0 else 128 + fine_offset
-        h_start_codes = wrap((loop.h + 8) >> 4, 8)
-        fine_low = fine_start < 128 - (h_start_codes >> 1)
-        fine_high = fine_start > 128 + (h_start_codes >> 1)
+        chosen = loop.band_chosen
+        h_up_codes = wrap((loop.h_bank[min(chosen, 30)] + 8) >> 4, 8)
+        h_down_codes = wrap((loop.h_bank[max(chosen - 1, 0)] + 8) >> 4, 8)
+        fine_low = fine_start < 128 - (h_down_codes >> 1)
+        fine_high = fine_start > 128 + (h_up_codes >> 1)
+
+        # Each slot's quotient is the distance G of its band from the chosen one, in fine codes.
+        g_wrong = h_balance > 0 if slot <= 2 else h_balance < 0
+        g_size = 0 if g_wrong else min(divide_result, G_MAX)
+        h_measured = g_size - (0 if slot in (1, 3) else loop.g_last)
         start_fail = (fine_start < 0 and loop.band_chosen == 0) or (fine_start > 255 and loop.band_chosen == 31)
 
         # lock detection
@@ -469,24 +536,30 @@ class Controller:
             band_next = kept if loop.search_bit == 0 else kept | 1 << (loop.search_bit - 1)
             fine_next = 64 if loop.search_bit == 0 else 128
         elif state == MEASURE and window_end:
-            band_next = band_neighbour if loop.window == 1 else loop.band_chosen
-            fine_next = 192 if loop.window == 0 else 128
-        elif state == DIVIDE and index == 2 and loop.divide_step == DIVIDE_DONE:
-            up = fine_high and loop.band_chosen < 31
-            down = fine_low and loop.band_chosen > 0
-            band_next = loop.band_chosen + 1 if up else loop.band_chosen - 1 if down else loop.band_chosen
-            fine_next = clamp(fine_start - (h_start_codes if up else 0) + (h_start_codes if down else 0), 0, 255)
+            if pair_window and (step_seen or not last_sub):
+                band_next = chosen
+                fine_next = 192 if not step_seen and not sub & 1 else 64
+            elif not step_seen and last_sub:
+                band_next = slot_band(window_next, chosen) if window_next else chosen
+                fine_next = 128
+        elif state == DIVIDE and index == 2 and loop.divide_step == DIVIDE_DONE and not frozen:
+            up = fine_high and chosen < 31
+            down = fine_low and chosen > 0
+            band_next = chosen + 1 if up else chosen - 1 if down else chosen
+            fine_next = clamp(fine_start - (h_up_codes if up else 0) + (h_down_codes if down else 0), 0, 255)
 
         # REGISTERS
         new = Registers(**vars(loop))
         new.df_history = list(loop.df_history)
+        new.h_bank = list(loop.h_bank)
+        new.d_slot = list(loop.d_slot)
         new.F, new.m, new.c_ref = F_now, m_now, c_ref_now
         new.n, new.r80, new.e80 = n_new, r80_new, e_sat
         new.band, new.fine = band_next, fine_next
         new.df_history = [df] + history[:15]
         new.slip8, new.slip8_before = slip8_new, slip8_before_new
         new.lost_seen = ref_lost_sync
-        if loop.timer:
+        if loop.timer and not frozen:
             new.timer = loop.timer - 1
         if window_start:
             new.mark = v80
@@ -496,11 +569,34 @@ class Controller:
             new.sd_acc = sd_sum & 0xFFFF
             if loop.saved_valid:
                 new.integ_saved = saved_tracked
-        if pi_active:
+        if pi_active and not frozen:
             new.e_average = e_average_new
 
+        # H of each boundary
+        if not frozen:
+            new.lock_at_stop = loop.lock
+        new.stuck_run = (loop.stuck_run if loop.stuck_run >> 8 else loop.stuck_run + 1) if stuck_now else 0
+        if hop_up or hop_down:
+            new.hop_wait = HOP_SPACING
+            new.h_bank[hop_boundary] = h_hop
+            new.h_valid = loop.h_valid | 1 << hop_boundary
+        elif loop.hop_wait:
+            new.hop_wait = loop.hop_wait - 1
+        if correct_start:
+            new.correcting, new.correct_timer = 1, CORRECT_WINDOW
+            new.correct_boundary, new.correct_up = hop_boundary, int(hop_up)
+            new.correct_mark = integ_tracked >> 24
+        elif correct_stop or correct_end:
+            new.correcting = 0
+        elif loop.correcting:
+            new.correct_timer = loop.correct_timer - 1
+        if correct_end:
+            new.h_bank[loop.correct_boundary] = clamp(h_corrected, 0, H_MAX)
+
         # sequence
-        if state == INIT:
+        if frozen:
+            pass
+        elif state == INIT:
             new.acquired = preset_start
             if preset_start:
                 new.state = PLL
@@ -514,26 +610,39 @@ class Controller:
                 if loop.search_bit == 0:
                     new.state = MEASURE
                     new.band_chosen = probe if probe_fast else loop.band_search
-                    new.window = 0
-                    new.timer = MEASURE_WINDOW + SETTLE
+                    new.window = new.sub = new.sum_64 = new.sum_192 = 0
+                    new.timer = SUB_WINDOW + SETTLE
                 else:
                     new.search_bit = loop.search_bit - 1
                     new.timer = SEARCH_WINDOW + SETTLE
         elif state == MEASURE:
-            if window_end:
-                measured = wrap(window_advance >> 3, 18)
-                if loop.window == 0:
-                    new.d64 = measured
-                elif loop.window == 1:
-                    new.d192 = measured
+            if window_end and step_seen:
+                new.sub = new.sum_64 = new.sum_192 = 0
+                new.timer = SUB_WINDOW + SETTLE
+            elif window_end:
+                if first_sub and pair_192:
+                    new.base_192 = sub_advance
+                elif first_sub:
+                    new.base_64 = sub_advance
+                new.sum_64, new.sum_192 = sum_64_new, sum_192_new
+                if not last_sub:
+                    new.sub = sub + 1
+                    if pair_window:
+                        new.timer = SUB_WINDOW + SETTLE
+                    else:
+                        new.timer, new.mark = SUB_WINDOW, v80
                 else:
-                    new.d_neighbour = measured
-                if loop.window == 2:
-                    new.state, new.divide_index, new.divide_step = DIVIDE, 0, 0
-                    new.product_index = new.product_count = 0
-                else:
-                    new.window = loop.window + 1
-                    new.timer = MEASURE_WINDOW + SETTLE
+                    if pair_window:
+                        new.d64, new.d192 = wrap(sum_64_new >> 3, 18), wrap(sum_192_new >> 3, 18)
+                    else:
+                        new.d_slot[(window - 1) & 3] = wrap(sum_64_new >> 3, 18)
+                    new.sub = new.sum_64 = new.sum_192 = 0
+                    if window_next:
+                        new.window, new.timer = window_next, SUB_WINDOW + SETTLE
+                    else:
+                        new.state, new.divide_index, new.divide_step = DIVIDE, 0, 0
+                        new.product_index = new.product_count = 0
+                        new.slot, new.h_valid = slot_after(0, chosen), 0
         elif state == DIVIDE:
             if products_needed:
                 if loop.product_count == 0:
@@ -561,7 +670,12 @@ class Controller:
                 if index == 0:
                     new.k = min(divide_result, 0xFFFF)
                 elif index == 1:
-                    new.h = 0 if (h_balance < 0) != (loop.band_chosen == 31) else min(divide_result, 0xFFF)
+                    boundary = slot_boundary(slot, chosen)
+                    new.h_bank[boundary] = clamp(h_measured, 0, H_MAX)
+                    new.h_valid = new.h_valid | 1 << boundary
+                    new.g_last = g_size
+                    if slot_after(slot, chosen):
+                        new.slot, new.divide_index = slot_after(slot, chosen), 1
                 elif index == 2:
                     if start_fail:
                         new.state, new.cal_fail = FAIL, 1
@@ -619,15 +733,19 @@ class Controller:
             new.hold_timer = wrap(loop.hold_timer - 1, 12)
 
         # reference loss
-        if ref_lost_sync:
-            new.lock, new.loss_of_lock = 0, 1
-        if released and state >= ALIGN and state != FAIL:
+        if ref_lost_sync or frozen:
+            new.lock, new.loss_of_lock, new.lock_run = 0, 1, 0
+        if realign:
             new.state = ALIGN
+        new.frozen = 1 if self.ref_lost else 0 if released else frozen
 
         # register writes
         if clear_status:
             new.loss_of_lock = 0
-        if write_now and address in range(ADDRESS["k"], ADDRESS["ka"] + 1):
+        if write_now and address == ADDRESS["h"]:
+            new.h_bank = [wrap(data, WIDTH["h"])] * BOUNDARIES
+            new.h_valid = 2**BOUNDARIES - 1
+        elif write_now and address in range(ADDRESS["k"], ADDRESS["ka"] + 1):
             name = LOOP_REGISTERS[address - ADDRESS["k"]]
             setattr(new, name, wrap(data, WIDTH[name]))
 
@@ -640,6 +758,7 @@ class Controller:
             new.integ = self.start_fine << 32
             new.sd_acc = 0
             new.lock = new.loss_of_lock = new.cal_fail = 0
+        new.h = new.h_bank[min(new.band, 30)]
 
         self.loop = new
 
@@ -720,17 +839,31 @@ class Controller:
         fine_loop = 0 if fine_sum < 0 else 255 if fine_sum > 255 else fine_sum
 
         # drift tracking
-        hop_up = fine_loop > HOP_HIGH and band < 31
-        hop_down = fine_loop < HOP_LOW and band > 0
+        hop_wait = loop.hop_wait
+        integ_code = integ_filtered >> 32
+        hop_up = hop_wait == 0 and integ_code > HOP_HIGH and band < 31
+        hop_down = hop_wait == 0 and integ_code < HOP_LOW and band > 0
         if hop_up or hop_down:
-            h_codes = ((loop.h + 8) >> 4) & 0xFF
-            shift = loop.h << 28
+            if hop_up:
+                boundary, neighbour = band, 1 if band == 0 else band - 1
+            else:
+                boundary, neighbour = band - 1, 29 if band == 31 else band
+            h_bank = loop.h_bank
+            h_hop = h_bank[boundary if loop.h_valid >> boundary & 1 else neighbour]
+            h_bank[boundary] = h_hop
+            loop.h_valid |= 1 << boundary
+            loop.hop_wait = HOP_SPACING
+            h_codes = ((h_hop + 8) >> 4) & 0xFF
+            shift = h_hop << 28
             if hop_up:
                 band_next, fine_next, shift = band + 1, clamp(fine_loop - h_codes, 0, 255), -shift
             else:
                 band_next, fine_next = band - 1, clamp(fine_loop + h_codes, 0, 255)
         else:
             band_next, fine_next, shift = band, fine_loop, 0
+            if hop_wait:
+                loop.hop_wait = hop_wait - 1
+        stuck_now = not lock and (saturated or e_sat == E_LIMIT or e_sat == -E_LIMIT)
 
         # lock detection
         e_size = -e_sat if e_sat < 0 else e_sat
@@ -743,14 +876,34 @@ class Controller:
         loop.F, loop.m, loop.c_ref = F_now, m_now, c_ref_now
         loop.n, loop.r80, loop.e80 = n_new, r80_new, e_sat
         loop.band, loop.fine = band_next, fine_next
+        loop.h = loop.h_bank[min(band_next, 30)]
         history.pop()
         history.insert(0, df)
         loop.slip8, loop.slip8_before = slip8_new, slip8_before_new
         if timer:
             loop.timer = timer - 1
-        if timer == MEASURE_WINDOW + 1:
+        if timer == SUB_WINDOW + 1:
             loop.mark = v80
-        loop.integ = clamp(integ_filtered + shift, 0, I_MAX)
+        integ_tracked = clamp(integ_filtered + shift, 0, I_MAX)
+
+        # correction of H after a hop, on the integrator before this edge
+        hopped = hop_up or hop_down
+        if hopped and state == PLL and lock:
+            loop.correcting, loop.correct_timer, loop.correct_up = 1, CORRECT_WINDOW, int(hop_up)
+            loop.correct_boundary, loop.correct_mark = boundary, integ_tracked >> 24
+        elif hopped or state != PLL:
+            loop.correcting = 0
+        elif loop.correcting:
+            if loop.correct_timer == 1:
+                codes = signed(((integ >> 24) - loop.correct_mark + 8) >> 4, 14)
+                boundary = loop.correct_boundary
+                loop.h_bank[boundary] = clamp(loop.h_bank[boundary] + (-codes if loop.correct_up else codes), 0, H_MAX)
+                loop.correcting = 0
+            else:
+                loop.correct_timer -= 1
+        loop.lock_at_stop = lock
+        loop.stuck_run = (loop.stuck_run if loop.stuck_run >> 8 else loop.stuck_run + 1) if stuck_now else 0
+        loop.integ = integ_tracked
         loop.sd_acc = sd_sum & 0xFFFF
         if saved_valid:
             loop.integ_saved = clamp(integ_saved + shift, 0, I_MAX)

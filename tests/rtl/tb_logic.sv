@@ -149,13 +149,14 @@ module tb_logic;
 
     // SATURATION
     rig_pi.write_register(5'd1, 32'd0);
+    // Each run stays under the 256 saturated cycles that restart the search.
     rig_pi.open_step = 0.0;
-    edges(200);
+    edges(60);
     check("e80 with the ring stopped", rig_pi.dut.loop.e80, 10160);
     check("integrator clamped at zero", rig_pi.dut.loop.integ, 0);
     check("fine at zero", rig_pi.dut.loop.fine, 0);
     rig_pi.open_step = 31.0;
-    edges(300);
+    edges(150);
     check("e80 with the ring fast", rig_pi.dut.loop.e80, -10160);
     check("integrator clamped at the top", rig_pi.dut.loop.integ, 40'hFF_FFFF_FFFF);
     check("fine at the top", rig_pi.dut.loop.fine, 255);
@@ -177,6 +178,7 @@ module tb_logic;
 
     // SIGMA-DELTA
     // Gains zero, integrator written to 127.625 through KI for one edge: the code averages 127.625.
+    rig_pi.align_at(1000.15);
     rig_pi.write_register(5'd21, 32'd0);
     rig_pi.write_register(5'd22, 32'd0);
     rig_pi.dut.loop.integ = (40'd127 << 32) + (40'd5 << 29);
