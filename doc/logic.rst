@@ -230,9 +230,10 @@ fraction.
 Start-up sequence
 -----------------
 
-The sequencer holds band 16 and fine 128 from reset and then runs these stages. Each window waits
-2 edges after a code change, because the reference period that contains the change is mixed, and
-then measures the phase advance V between two edges.
+The sequencer holds band 16 and fine 128 from reset and then runs these stages. Every measurement is
+made of 16-cycle sub-windows, each of which measures the phase advance V between two edges. A
+sub-window that follows a code change waits 2 edges first, because the reference period that
+contains the change is mixed.
 
 .. list-table::
    :header-rows: 1
@@ -250,13 +251,17 @@ then measures the phase advance V between two edges.
      - 5 × 18 = 90
      - Successive approximation over the band at fine 128, from band 16, with 16-cycle windows.
        A band is kept when the ring runs at least as fast as FCW there.
-   * - measure
-     - 3 × 258 = 774
-     - 256-cycle windows at fine 64 and 192 on the chosen band and at fine 128 on the next band
+   * - measure, K pair
+     - 32 × 18 = 576
+     - Fine 64 and 192 on the chosen band c, alternated every sub-window, 256 cycles of each code
+   * - measure, H windows
+     - 4 × 258 = 1032
+     - 256 cycles at fine 128 on each of the bands c-1, c-2, c+1 and c+2 that exist, sub-windows back
+       to back
    * - divide
-     - 2 × 63 + 8 × 50 = 526
-     - Three products each for K and H from a shift-and-add multiplier (21 edges a product), then
-       K, H, the start code and the five gains from a restoring divider (50 edges a quotient)
+     - 113 + 4 × 113 + 6 × 50 = 865
+     - Three products and a quotient for K, the same for each H window (21 edges a product, 50 a
+       quotient), then the start code and the five gains
    * - align, acquire, align
      - 1 + 64 + 1
      - R aligned, PLL mode for 64 cycles, R aligned again at the lock point
@@ -264,21 +269,42 @@ then measures the phase advance V between two edges.
      - 64
      - Lock after 64 cycles with \|e\| < 0.25 UI
 
-From reset release to lock this is 1523 CKR edges, 6.1 µs, in ``tb_calibrate`` at FCW 16 (Icarus,
-behavioural ring, no noise). A restart by an FCW write takes 1520 edges. The products and quotients
-are sequential because combinational ones tripled the synthesis time of the logic.
+From reset release to lock this is 2696 CKR edges, 10.8 µs, in ``tb_calibrate`` at FCW 16 (Icarus,
+behavioural ring, no noise), and an FCW write from lock takes 2693. On band 0, 1, 30 or 31 the H
+windows beyond the bank are left out, so the write to FCW 10 on band 30 took 2322 edges. A supply
+step restarts a window (below), which adds up to 2.3 µs. The products and quotients are sequential
+because combinational ones tripled the synthesis time of the logic.
 
-The periods are linear in the switched capacitance, so K at FCW and H come from the three window
-advances D64, D192 and Dn (tenths over 256 cycles) without forming a period:
+The periods are linear in the switched capacitance within a band, so K at FCW and H come from the
+window advances D64, D192 and Dn (tenths over 256 cycles) without forming a period:
 
 - K = (D64 - D192)·T²/(D64·D192), with T = 160·FCW16 the advance at FCW,
-- H = 64·(2·D64·D192 - Dn·(D64 + D192))/(Dn·(D64 - D192)) fine codes, sign reversed when the
-  neighbour is band 30,
-- the start code is 128 + 64·(D64 + D192 - 2T)/(D64 - D192), moved to the neighbouring band by H
-  when it lies more than H/2 from 128.
+- the distance of band n from band c, G = 64·(2·D64·D192 - Dn·(D64 + D192))/(Dn·(D64 - D192)) fine
+  codes, negative below c and taken as 0 when its sign is wrong,
+- the H of each boundary as the step in G between its two bands, G(c) being 0, so the boundaries
+  c-2|c-1, c-1|c, c|c+1 and c+1|c+2 are measured,
+- the start code 128 + 64·(D64 + D192 - 2T)/(D64 - D192), moved to band c+1 by H(c|c+1) when it lies
+  more than half that above 128, or to band c-1 by H(c-1|c) when it lies more than half that below.
 
 Calibration fails, sets ``cal_fail`` and holds the codes when D64 ≤ D192, or when the start code
 falls below 0 on band 0 or above 255 on band 31, which is an FCW that no band reaches.
+
+Calibration in a supply droop
+-----------------------------
+
+K and H are ratios of advances measured at different times, so a supply step between them corrupts
+both: a 20 mV droop written into gave K up to 61% wrong at ff with the former back-to-back windows.
+The two K codes therefore alternate every sub-window, so a slow supply or temperature move falls on
+both alike, and the droop detector of adaptive mode watches every window. Each sub-window's advance
+is compared with the first one of the same code in its window. A difference beyond ``hold_ratio``
+of the 16-cycle advance at FCW (0.16·FCW16 UI for the reset value, 1.6 UI at FCW 10) restarts the
+whole K pair, or the H window it falls in, from its first sub-window. The same threshold catches a
+10 mV droop in adaptive mode, and the restart only waits for the supply to settle, so a droop that
+lasts through a window is measured at its lowered supply and its end restarts the window again at
+the nominal one. A step below the threshold shifts D64 and D192 alike except in the sub-window it
+falls in, so K stays within about 1%. An H window measured at a supply that the K pair did not see
+is still wrong by about 30 codes for a 9 mV droop at ff, because G rests on the ratio of the two,
+and the first hop across that boundary corrects it.
 
 Alignment and lock point
 ------------------------
@@ -340,9 +366,32 @@ recalibrates in PLL mode and enters adaptive mode again after lock.
 Drift tracking
 --------------
 
-In PLL and adaptive mode, when the fine code leaves 16 to 239, the band hops by one and, on the same
-CKR edge, the fine code moves by H rounded to a code and the integrator by H at full precision.
-The integrator is clamped to 0 to 256, which covers the fine code saturating on an end band.
+H is kept for each of the 31 band boundaries, because the period is not linear in the band code and
+the binary bank's boundaries alternate between the carry of one bit and of several, whose steps differ
+by tens of codes. Boundary j lies between bands j and j+1, and its H is held in u8.4 with a valid bit.
+Calibration clears every valid bit and measures the four boundaries around the chosen band (fewer at
+the ends of the bank), which covers the thermal drift of about 1.5 bands. Reset and a write of ``h``
+set every boundary's H to the value and mark it valid. The ``h`` register reads the H of the boundary
+above the present band, that of band 30|31 on band 31.
+
+In PLL and adaptive mode the band hops by one when the integrator's own code leaves 16 to 239. P is
+left out, because a large error drives the code with P far from where the integrator will settle,
+and a hop is taken at most once in 64 edges. On the hop's edge the fine code moves by H rounded to a
+code and the integrator by H at full precision, using the H of the boundary crossed. A boundary that
+is not valid takes the H of the boundary beside it on the side the band came from, which then
+becomes its own.
+
+A hop taken in PLL mode with lock asserted starts a 256-edge correction window. The re-centre error
+leaves the ring off frequency by that many codes, and the loop's integrator takes it up, so at the
+end of the window the integrator's move since the hop, rounded to a sixteenth of a code, is added to
+the boundary's H (subtracted after a hop up). A further hop, a state change, a write that restarts
+calibration or a freeze ends the window with no correction. Hops in adaptive mode are not corrected,
+because its integrator moves over about 100 µs. A PLL-mode droop inside a correction window moves the
+integrator too and is taken into H, to be undone by the next hop across that boundary.
+
+The integrator is clamped to 0 to 256, which covers the fine code saturating on an end band. A fine
+code or e that stays saturated for 256 edges with the loop running and lock not asserted starts the
+search again, for example after a start at a code from which the count cannot be unwrapped.
 
 Watchdog
 --------
@@ -350,9 +399,18 @@ Watchdog
 A 3-bit Gray count of CKR edges is sampled in the wdclk domain through two flops. wdclk runs at
 FCW/32 of the reference, so a running CKR moves the count by 1.6 to 3.2 between samples and never by
 a multiple of 8. After five wdclk edges with no change the wdclk flag sets. It drops lock and raises
-loss of lock directly at the outputs, since a stopped CKR cannot clock a synchroniser. The CKR
-domain takes the flag through two flops, sets its own loss-of-lock flag, which holds, and on the
-flag's release aligns R again, or restarts the search when a window was open.
+loss of lock directly at the outputs, since a stopped CKR cannot clock a synchroniser.
+
+The flag also loads the loop's freeze flop asynchronously, so the first CKR edge after REF returns is
+already frozen, although the two-flop synchroniser into CKR still holds the value from before the
+stop. The flag has been set for several wdclk edges by then and cannot change until CKR has run for
+two more, so that edge sees a settled value. While frozen, P, I, the ΣΔ, drift tracking, the
+sequencer and its windows hold, because the unwrap cannot bridge the gap and every e in between is
+false, and the loop's own loss-of-lock flag is set. The freeze ends on the edge where the
+synchronised flag falls. The codes and integrator then still hold their values from when CKR
+stopped. If lock was asserted then, R is aligned again and PLL mode resumes from those codes,
+otherwise the search starts again. In the Python copy the freeze is set by ``wdclk()`` when the flag
+rises, which stands for the asynchronous load.
 
 Preset start
 ------------

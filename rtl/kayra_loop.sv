@@ -99,7 +99,8 @@ module kayra_loop #(
   localparam logic [8:0] SETTLE = 9'd2;
   localparam logic [4:0] PAIR_LAST = 5'd31;        // 16 sub-windows of each fine code
   localparam logic [4:0] H_LAST = 5'd15;           // 256 cycles at the neighbouring band
-  localparam logic [8:0] CORRECT_WINDOW = 9'd256;
+  localparam logic [8:0] CORRECT_WINDOW = 9'd257;
+  localparam logic [8:0] CORRECT_MID = 9'd129;
   localparam logic [5:0] HOP_SPACING = 6'd63;
   localparam logic [11:0] H_MAX = 12'hFFF;
   localparam logic [12:0] G_MAX = 13'h1FFF;
@@ -158,6 +159,7 @@ module kayra_loop #(
   logic [8:0]         correct_timer;
   logic [4:0]         correct_boundary;
   logic [15:0]        correct_mark;     // integrator u8.8 after the hop
+  logic [15:0]        correct_mid;      // and 128 edges later
 
   // READ-OUT
   logic [3:0]  F_now;
@@ -369,19 +371,21 @@ module kayra_loop #(
     return moved < 0 ? 40'd0 : moved > $signed({2'b0, I_MAX}) ? I_MAX : moved[39:0];
   endfunction
 
-  // After a hop in PLL mode with lock asserted, the integrator's move over the next 256 edges is the
-  // re-centre error, and it corrects the H of the boundary crossed. A hop, a state change or a
-  // freeze ends the window with no correction.
+  // After a hop in PLL mode with lock asserted, the integrator takes up the re-centre error within
+  // 128 edges, and it corrects the H of the boundary crossed. The move over the next 128 edges is
+  // taken off, so a steady thermal drift does not enter H. A hop, a state change or a freeze ends
+  // the window with no correction.
   logic               correct_start, correct_stop, correct_end;
-  logic signed [16:0] correct_move;
+  logic signed [17:0] correct_move;
   logic signed [13:0] correct_codes;
   logic signed [14:0] h_corrected;
 
   assign correct_start = (hop_up || hop_down) && state == S_PLL && lock;
   assign correct_stop  = hop_up || hop_down || state != S_PLL || frozen || search_again;
   assign correct_end   = correcting && !correct_stop && correct_timer == 9'd1;
-  assign correct_move  = $signed({1'b0, integ[39:24]}) - $signed({1'b0, correct_mark});
-  assign correct_codes = 14'((correct_move + 17'sd8) >>> 4);
+  assign correct_move  = $signed({2'b0, correct_mid}) * 18'sd2 - $signed({2'b0, correct_mark})
+                         - $signed({2'b0, integ[39:24]});
+  assign correct_codes = 14'((correct_move + 18'sd8) >>> 4);
   assign h_corrected   = $signed({3'b0, h_bank[correct_boundary]})
                          + 15'(correct_up ? -correct_codes : correct_codes);
 
@@ -711,6 +715,7 @@ module kayra_loop #(
       correct_timer    <= '0;
       correct_boundary <= '0;
       correct_mark     <= '0;
+      correct_mid      <= '0;
       k            <= K_RESET;
       kp_normal    <= KP_NORMAL_RESET;
       ki_normal    <= KI_NORMAL_RESET;
@@ -771,6 +776,8 @@ module kayra_loop #(
         correcting <= 1'b0;
       end else if (correcting) begin
         correct_timer <= correct_timer - 9'd1;
+        if (correct_timer == CORRECT_MID)
+          correct_mid <= integ[39:24];
       end
       if (correct_end)
         h_bank[correct_boundary] <= h_corrected < 0 ? 12'd0 : h_corrected > $signed({3'b0, H_MAX}) ? H_MAX

@@ -51,7 +51,7 @@ DF_LIMIT = 511
 HOP_LOW, HOP_HIGH = 16, 239
 SEARCH_WINDOW, SUB_WINDOW, SETTLE = 16, 16, 2
 PAIR_LAST, H_LAST = 31, 15           # 16 sub-windows of each fine code; 256 cycles of a neighbouring band
-CORRECT_WINDOW = 256
+CORRECT_WINDOW, CORRECT_MID = 257, 129
 HOP_SPACING = 63
 BOUNDARIES = 31
 H_MAX, G_MAX = 2**12 - 1, 2**13 - 1
@@ -185,7 +185,7 @@ class Controller:
             hold_timer=0, hold_base=0, integ_saved=0, e_average=0, lost_seen=0,
             frozen=0, lock_at_stop=0, stuck_run=0, h_bank=[values["h"]] * BOUNDARIES,
             h_valid=2**BOUNDARIES - 1, hop_wait=0, correcting=0, correct_up=0, correct_timer=0,
-            correct_boundary=0, correct_mark=0,
+            correct_boundary=0, correct_mark=0, correct_mid=0,
             **{name: values[name] for name in LOOP_REGISTERS})
 
     def _watchdog_reset(self):
@@ -448,7 +448,7 @@ class Controller:
         correct_start = (hop_up or hop_down) and state == PLL and loop.lock
         correct_stop = hop_up or hop_down or state != PLL or frozen or search_again
         correct_end = loop.correcting and not correct_stop and loop.correct_timer == 1
-        correct_codes = signed(((loop.integ >> 24) - loop.correct_mark + 8) >> 4, 14)
+        correct_codes = signed((2 * loop.correct_mid - loop.correct_mark - (loop.integ >> 24) + 8) >> 4, 14)
         h_corrected = loop.h_bank[loop.correct_boundary] + (-correct_codes if loop.correct_up else correct_codes)
 
         # window measurements
@@ -590,6 +590,8 @@ class Controller:
             new.correcting = 0
         elif loop.correcting:
             new.correct_timer = loop.correct_timer - 1
+            if loop.correct_timer == CORRECT_MID:
+                new.correct_mid = loop.integ >> 24
         if correct_end:
             new.h_bank[loop.correct_boundary] = clamp(h_corrected, 0, H_MAX)
 
@@ -876,7 +878,6 @@ class Controller:
         loop.F, loop.m, loop.c_ref = F_now, m_now, c_ref_now
         loop.n, loop.r80, loop.e80 = n_new, r80_new, e_sat
         loop.band, loop.fine = band_next, fine_next
-        loop.h = loop.h_bank[min(band_next, 30)]
         history.pop()
         history.insert(0, df)
         loop.slip8, loop.slip8_before = slip8_new, slip8_before_new
@@ -895,15 +896,18 @@ class Controller:
             loop.correcting = 0
         elif loop.correcting:
             if loop.correct_timer == 1:
-                codes = signed(((integ >> 24) - loop.correct_mark + 8) >> 4, 14)
+                codes = signed((2 * loop.correct_mid - loop.correct_mark - (integ >> 24) + 8) >> 4, 14)
                 boundary = loop.correct_boundary
                 loop.h_bank[boundary] = clamp(loop.h_bank[boundary] + (-codes if loop.correct_up else codes), 0, H_MAX)
                 loop.correcting = 0
             else:
+                if loop.correct_timer == CORRECT_MID:
+                    loop.correct_mid = integ >> 24
                 loop.correct_timer -= 1
         loop.lock_at_stop = lock
         loop.stuck_run = (loop.stuck_run if loop.stuck_run >> 8 else loop.stuck_run + 1) if stuck_now else 0
         loop.integ = integ_tracked
+        loop.h = loop.h_bank[min(band_next, 30)]
         loop.sd_acc = sd_sum & 0xFFFF
         if saved_valid:
             loop.integ_saved = clamp(integ_saved + shift, 0, I_MAX)
