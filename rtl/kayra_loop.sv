@@ -99,8 +99,8 @@ module kayra_loop #(
   localparam logic [8:0] SETTLE = 9'd2;
   localparam logic [4:0] PAIR_LAST = 5'd31;        // 16 sub-windows of each fine code
   localparam logic [4:0] H_LAST = 5'd15;           // 256 cycles at the neighbouring band
-  localparam logic [8:0] CORRECT_WINDOW = 9'd257;
-  localparam logic [8:0] CORRECT_MID = 9'd129;
+  localparam logic [9:0] CORRECT_WINDOW = 10'd513;
+  localparam logic [9:0] CORRECT_MID = 10'd257;
   localparam logic [5:0] HOP_SPACING = 6'd63;
   localparam logic [11:0] H_MAX = 12'hFFF;
   localparam logic [12:0] G_MAX = 13'h1FFF;
@@ -156,10 +156,10 @@ module kayra_loop #(
   logic [30:0]        h_valid;
   logic [5:0]         hop_wait;
   logic               correcting, correct_up;
-  logic [8:0]         correct_timer;
+  logic [9:0]         correct_timer;
   logic [4:0]         correct_boundary;
   logic [15:0]        correct_mark;     // integrator u8.8 after the hop
-  logic [15:0]        correct_mid;      // and 128 edges later
+  logic [15:0]        correct_mid;      // and 256 edges later
 
   // READ-OUT
   logic [3:0]  F_now;
@@ -372,8 +372,8 @@ module kayra_loop #(
   endfunction
 
   // After a hop in PLL mode with lock asserted, the integrator takes up the re-centre error within
-  // 128 edges, and it corrects the H of the boundary crossed. The move over the next 128 edges is
-  // taken off, so a steady thermal drift does not enter H. A hop, a state change or a freeze ends
+  // 256 edges, and its move corrects the H of the boundary crossed. The move over the next 256 edges
+  // is taken off, so a steady thermal drift does not enter H. A hop, a state change or a freeze ends
   // the window with no correction.
   logic               correct_start, correct_stop, correct_end;
   logic signed [17:0] correct_move;
@@ -382,7 +382,7 @@ module kayra_loop #(
 
   assign correct_start = (hop_up || hop_down) && state == S_PLL && lock;
   assign correct_stop  = hop_up || hop_down || state != S_PLL || frozen || search_again;
-  assign correct_end   = correcting && !correct_stop && correct_timer == 9'd1;
+  assign correct_end   = correcting && !correct_stop && correct_timer == 10'd1;
   assign correct_move  = $signed({2'b0, correct_mid}) * 18'sd2 - $signed({2'b0, correct_mark})
                          - $signed({2'b0, integ[39:24]});
   assign correct_codes = 14'((correct_move + 18'sd8) >>> 4);
@@ -584,9 +584,10 @@ module kayra_loop #(
   always_comb begin
     band_next = band;
     fine_next = fine;
+    // The search starts from band 16, fine 128 whatever codes a preset start held.
     if (search_again) begin
-      band_next = START_BAND;
-      fine_next = START_FINE;
+      band_next = 5'd16;
+      fine_next = 8'd128;
     end else if (state == S_INIT && preset_start) begin
       band_next = preset_band;
       fine_next = preset_fine;
@@ -775,7 +776,7 @@ module kayra_loop #(
       end else if (correct_stop || correct_end) begin
         correcting <= 1'b0;
       end else if (correcting) begin
-        correct_timer <= correct_timer - 9'd1;
+        correct_timer <= correct_timer - 10'd1;
         if (correct_timer == CORRECT_MID)
           correct_mid <= integ[39:24];
       end

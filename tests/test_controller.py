@@ -131,8 +131,35 @@ def preset_sequence(rng):
     return run
 
 
+def drift_sequence(rng):
+    model = Controller(fcw=256)
+    run = Stimulus(model, rng)
+    run.edges(3000)
+    for index in range(8000):                     # hops in lock and their corrections
+        run.ring.t0 = 150.0 + 14.0 * index / 8000
+        run.edges(1)
+    run.write("fcw", 320)
+    run.edges(2660)
+    run.stop(12)                                  # CKR stopped in acquisition
+    run.ring.phase += 41.7
+    run.edges(3200)
+    run.write("h", 2100)
+    run.edges(100)
+    return run
+
+
+def rail_sequence(rng):
+    model = Controller(start=1, preset_band=0, preset_fine=0, fcw=160)
+    run = Stimulus(model, rng)
+    run.ring.codes = (0, 0)
+    run.edges(3300)
+    return run
+
+
 SEQUENCES = {
     "calibrated": (calibrated_sequence, {}),
+    "drift": (drift_sequence, {}),
+    "rail": (rail_sequence, {"START": 1, "PRESET_BAND": 0, "PRESET_FINE": 0, "FCW": 160}),
     "preset": (preset_sequence, {"START": 1, "PRESET_BAND": 12, "PRESET_FINE": 75, "PRESET_PHASE": 0x013,
                                  "K": 1118}),
 }
@@ -180,7 +207,15 @@ def test_python_copy_is_bit_true(tmp_path, name):
     assert mismatches(rtl_rows, run.states)[:20] == []
     visited = {state.state_name for state in run.states}
     expected_states = {"calibrated": {"search", "measure", "divide", "align", "acquire", "pll", "adaptive"},
+                       "drift": {"search", "measure", "divide", "align", "acquire", "pll"},
+                       "rail": {"pll", "search", "measure", "divide", "align", "acquire"},
                        "preset": {"pll", "adaptive", "align"}}[name]
+    if name == "drift":
+        h = [state.h for state in run.states]
+        bands = [state.band for state in run.states]
+        assert any(h[i] != h[i - 1] and bands[i] == bands[i - 1] for i in range(3000, 11000))
+    if name == "rail":
+        assert run.states[-1].lock == 1
     assert expected_states <= visited, visited
 
 
@@ -432,3 +467,205 @@ def test_band_lines_are_the_binary_code(band, lines):
 @pytest.mark.parametrize("fine, lines", [(0, 0), (37, 0b000000100101), (255, 0b111111111111)])
 def test_fine_lines_keep_their_thermometer_top(fine, lines):
     assert controller.fine_lines(fine) == lines
+
+
+# H OF EACH BAND BOUNDARY
+
+BIT0_SHORTFALL = 0.12
+
+
+class BinaryRing(Ring):
+    """A ring whose band step is 0.88 of a_band where only b0 switches and 1.12 at every other carry."""
+
+    def word(self, state):
+        band, fine = self.codes
+        self.codes = (band - BIT0_SHORTFALL * (band & 1), fine)
+        try:
+            return super().word(state)
+        finally:
+            pass
+
+
+def true_h(ring, boundary):
+    """Fine codes of band step across boundary j, between bands j and j+1, in u8.4."""
+    step = 1 - BIT0_SHORTFALL if boundary % 2 == 0 else 1 + BIT0_SHORTFALL
+    return 16 * ring.a_band * step / ring.a_fine
+
+
+def calibrated_on(ring_class, edges=3000, **registers):
+    model = Controller(fcw=256, **registers)
+    run = Stimulus(model, random.Random(9))
+    run.ring = ring_class(random.Random(9))
+    run.edges(edges)
+    return run
+
+
+def boundary_errors(run):
+    """Boundary, measured H and its error in fine codes for every boundary calibration measured."""
+    loop = run.model.loop
+    return [(j, loop.h_bank[j] / 16, (loop.h_bank[j] - true_h(run.ring, j)) / 16)
+            for j in range(controller.BOUNDARIES) if loop.h_valid >> j & 1]
+
+
+def test_calibration_measures_four_boundaries_each_to_a_code():
+    run = calibrated_on(BinaryRing)
+    loop = run.model.loop
+    assert run.state.lock == 1
+    chosen = loop.band_chosen
+    found = boundary_errors(run)
+    assert [j for j, _, _ in found] == [chosen - 2, chosen - 1, chosen, chosen + 1]
+    # the carries of one bit and of several differ by about 36 codes here, and each is measured
+    assert max(h for _, h, _ in found) - min(h for _, h, _ in found) > 30
+    assert max(abs(error) for _, _, error in found) <= 1.0, found
+
+
+def test_boundary_check_catches_swapped_boundaries(monkeypatch):
+    # Deliberate test bug: the slots above the chosen band store their H one boundary too high.
+    monkeypatch.setattr(controller, "slot_boundary",
+                        lambda slot, chosen: controller.wrap(chosen + {1: -1, 2: -2, 3: 1}.get(slot, 2), 5))
+    found = boundary_errors(calibrated_on(BinaryRing))
+    assert max(abs(error) for _, _, error in found) > 10
+
+
+@pytest.mark.parametrize("chosen_band", [0, 1, 30, 31])
+def test_slots_beyond_the_bank_are_left_out(chosen_band):
+    slots = [slot for slot in range(1, 5) if controller.slot_valid(slot, chosen_band)]
+    bands = [controller.slot_band(slot, chosen_band) for slot in slots]
+    assert all(0 <= band <= 31 for band in bands) and len(slots) == {0: 2, 1: 3, 30: 3, 31: 2}[chosen_band]
+    assert controller.slot_after(0, chosen_band) == slots[0]
+    assert controller.slot_after(slots[-1], chosen_band) == 0
+
+
+def hop_in_lock(h_written, drift=6.0, edges=9000):
+    """A calibrated loop with H written off by hand, then a slow drift until a hop down and its window."""
+    run = calibrated_on(Ring)
+    run.write("h", h_written)
+    run.edges(10)
+    start = len(run.states)
+    for index in range(edges):
+        run.ring.t0 = 150.0 + drift * index / edges
+        run.edges(1)
+        if run.states[-1].band != run.states[start].band:
+            break
+    run.edges(600)
+    return run, start
+
+
+def test_hop_correction_takes_up_a_wrong_h():
+    run, start = hop_in_lock(h_written=2400 + 16 * 12)
+    loop = run.model.loop
+    hops = [i for i in range(start + 1, len(run.states)) if run.states[i].band != run.states[i - 1].band]
+    assert len(hops) == 1 and run.states[hops[0]].band == run.states[hops[0] - 1].band - 1
+    assert run.states[hops[0]].h == 2400 + 16 * 12 and run.states[hops[0] - 1].lock == 1
+    # the ring's band step is 150.1 codes; the written H is 12 codes high and the window corrects it
+    boundary = run.states[hops[0]].band
+    assert abs(loop.h_bank[boundary] - true_h(run.ring, 1) / 1.12) <= 16
+
+
+def test_hops_follow_the_integrator_code_not_the_code_with_p():
+    # Words 1.05 UI behind the lock point hold e80 at 84, so P takes about 19 codes off the fine code
+    # while the integrator falls by about 0.3 a cycle from 30.
+    model = Controller(start=1, preset_band=12, preset_fine=30, k=1118)
+    states = [model.clock(readout.encode(1000 + 16 * k - (k >= 4), 1, False)) for k in range(120)]
+    assert {state.e80 for state in states[5:]} == {84}
+    codes = [state.integrator >> 32 for state in states]
+    below_with_p = [i for i in range(5, 120) if states[i].fine < 16 and codes[i] >= 16]
+    hops = [i for i in range(1, 120) if states[i].band != states[i - 1].band]
+    assert len(below_with_p) > 20 and not set(below_with_p) & set(hops)
+    assert len(hops) == 1 and states[hops[0]].band == 11 and codes[hops[0] - 1] < 16 + 1
+
+
+def test_hops_are_64_edges_apart():
+    model = Controller(start=1, preset_band=20, preset_fine=20, k=1118)
+    states = [model.clock(readout.encode(1000 + 16 * k - 10 * (k >= 4), 1, False)) for k in range(300)]
+    hops = [i for i in range(1, 300) if states[i].band != states[i - 1].band and states[i].state_name == "pll"]
+    assert len(hops) >= 3 and {b - a for a, b in zip(hops, hops[1:])} == {64}
+
+
+# CALIBRATION IN A SUPPLY STEP
+
+def supply_step_run(hold_ratio, first=250, last=800):
+    model = Controller(fcw=256, hold_ratio=hold_ratio)
+    run = Stimulus(model, random.Random(9))
+    for index in range(4500):
+        run.ring.stretch = 1.03 if first <= index < last else 1.0
+        run.edges(1)
+    return run
+
+
+def test_supply_step_restarts_the_k_pair_and_the_h_window():
+    run = supply_step_run(hold_ratio=41)
+    measured = sum(state.state_name == "measure" for state in run.states)
+    assert measured > 1608
+    assert run.state.lock == 1
+    true_k = 16 * 16 * run.ring.a_fine / 4000 * 327680
+    assert abs(run.state.k / true_k - 1) < 0.01
+    assert max(abs(error) for _, _, error in boundary_errors_linear(run)) <= 1.0
+
+
+def test_without_restarts_the_step_corrupts_h():
+    # the detector's threshold at its largest, 6.2%, lets the 3% step through
+    run = supply_step_run(hold_ratio=255)
+    assert sum(state.state_name == "measure" for state in run.states) == 1608
+    assert max(abs(error) for _, _, error in boundary_errors_linear(run)) > 5.0
+
+
+def boundary_errors_linear(run):
+    loop = run.model.loop
+    exact = 16 * run.ring.a_band / run.ring.a_fine
+    return [(j, loop.h_bank[j] / 16, (loop.h_bank[j] - exact) / 16)
+            for j in range(controller.BOUNDARIES) if loop.h_valid >> j & 1]
+
+
+# LOST REFERENCE
+
+def locked_preset():
+    model = Controller(start=1, preset_band=12, preset_fine=75, k=1118)
+    for k in range(80):
+        state = model.clock(readout.encode(1000 + 16 * k, 1, False), wdclk_edges=k % 2)
+    assert state.lock == 1
+    return model, 1000 + 16 * 80
+
+
+def test_codes_hold_from_the_first_edge_after_ref_returns():
+    model, count = locked_preset()
+    before = model.snapshot()
+    model.wdclk(9)
+    assert model.ref_lost == 1 and model.loop.frozen == 1
+    # REF returns with the count 7.3 UI off; the watchdog sees CKR again after two wdclk edges
+    states = []
+    for k in range(12):
+        states.append(model.clock(readout.encode(count + 7 + 16 * k, 4, True), wdclk_edges=1))
+    released = next(i for i, state in enumerate(states) if state.state_name == "align")
+    assert released >= 4
+    for state in states[:released + 1]:
+        assert (state.band, state.fine, state.integrator) == (before.band, before.fine, before.integrator)
+        assert state.lock == 0 and state.loss_of_lock == 1
+    assert states[released + 1].state_name == "pll"
+
+
+def test_a_stop_before_lock_starts_the_search_again():
+    model = Controller(start=1, preset_band=12, preset_fine=75, k=1118)
+    for k in range(10):
+        model.clock(readout.encode(1000 + 16 * k, 1, False))
+    assert model.lock == 0
+    model.wdclk(9)
+    states = [model.clock(readout.encode(2000 + 16 * k, 1, False), wdclk_edges=1) for k in range(12)]
+    assert "search" in {state.state_name for state in states}
+    assert "align" not in {state.state_name for state in states}
+
+
+def test_a_loop_stuck_at_the_rail_searches_again_after_256_edges():
+    # FCW 10 from band 0, fine 0: the ring makes 26.7 counts a cycle, beyond the unwrap window of -6 to 25
+    model = Controller(start=1, preset_band=0, preset_fine=0, fcw=160)
+    run = Stimulus(model, random.Random(2))
+    run.ring.codes = (0, 0)
+    run.edges(600)
+    names = [state.state_name for state in run.states]
+    first_search = names.index("search")
+    flagged = next(i for i, state in enumerate(run.states) if state.loss_of_lock)
+    assert names[flagged - 1] == "pll" and first_search - flagged == 256
+    assert all(state.loss_of_lock for state in run.states[flagged:first_search])
+    assert (run.states[first_search].band, run.states[first_search].fine) == (16, 128)
+    run.edges(3000)
+    assert run.state.lock == 1 and run.state.state_name == "pll"

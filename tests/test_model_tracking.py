@@ -35,9 +35,9 @@ def registers_of(held):
     return {name: getattr(held, name) for name in names}, dict(vars(held.loop))
 
 
-def run_both(scenario, kind=Controller, **registers):
+def run_both(scenario, kind=Controller, fcw=15, **registers):
     """Run a scenario on the copy and on the general path; return the edges where any register differs."""
-    models = [cycle.CycleModel(TABLE, 0.0, figures.registers_for(15, **registers), noise=Jitter(7),
+    models = [cycle.CycleModel(TABLE, 0.0, figures.registers_for(fcw, **registers), noise=Jitter(7),
                                controller=held) for held in (kind, General)]
     differing = []
     models[0].holding = []
@@ -81,8 +81,31 @@ def writes_and_a_lost_reference():
     yield from (lambda model: model.step() for _ in range(300))
 
 
+def slow_ramp_with_hops_in_lock():
+    for _ in range(3000):
+        yield lambda model: model.step(temp=0.0)
+    ramp = cycle.temperature_ramp(0.0, 105.0, 16000)
+    for index in range(16000):
+        yield lambda model, index=index: model.step(temp=ramp(index))
+
+
+def a_lost_reference_in_acquisition():
+    for _ in range(2680):
+        yield lambda model: model.step()
+    yield lambda model: model.controller.wdclk(9)
+    yield from (lambda model: model.step() for _ in range(3500))
+
+
+def a_start_at_the_rail():
+    yield from (lambda model: model.step() for _ in range(4000))
+
+
 SCENARIOS = {"cold start and ramp": cold_start_and_ramp, "adaptive droops": adaptive_droops,
-             "writes and a lost reference": writes_and_a_lost_reference}
+             "writes and a lost reference": writes_and_a_lost_reference,
+             "slow ramp with hops in lock": slow_ramp_with_hops_in_lock,
+             "a lost reference in acquisition": a_lost_reference_in_acquisition,
+             "a start at the rail": a_start_at_the_rail}
+RAIL = {"start": 1, "preset_band": 0, "preset_fine": 0, "fcw": 10}
 
 
 # TRACKING PATH AGAINST THE GENERAL PATH
@@ -102,15 +125,31 @@ def relocks_after_loss(model):
     return lost.max() == 1 and model.controller.settings["fcw"] == 17 * 16 + 3
 
 
-@pytest.mark.parametrize("name, reached", [("cold start and ramp", hops), ("adaptive droops", holds),
-                                           ("writes and a lost reference", relocks_after_loss)])
-def test_tracking_path_matches_the_general_path_edge_for_edge(name, reached):
-    differing, models = run_both(SCENARIOS[name])
+def corrects_h(model):
+    """An edge where the band's H changed with no hop, which only the correction after a hop does."""
+    band, h = model.record.array("band"), model.record.array("h")
+    return any(h[i] != h[i - 1] and band[i] == band[i - 1] for i in range(3000, len(h)))
+
+
+def searches_again_and_locks(model):
+    states = model.record.array("state").astype(int)
+    return controller.SEARCH in states[2700:] and model.record.array("lock")[-1] == 1
+
+
+@pytest.mark.parametrize("name, reached, registers", [
+    ("cold start and ramp", hops, {}), ("adaptive droops", holds, {}),
+    ("writes and a lost reference", relocks_after_loss, {}),
+    ("slow ramp with hops in lock", corrects_h, {}),
+    ("a lost reference in acquisition", searches_again_and_locks, {}),
+    ("a start at the rail", lambda model: model.record.array("lock")[-1] == 1, RAIL)])
+def test_tracking_path_matches_the_general_path_edge_for_edge(name, reached, registers):
+    differing, models = run_both(SCENARIOS[name], **registers)
     assert differing == []
     assert models[0].record.rows == models[1].record.rows
     states = set(models[0].record.array("state").astype(int))
     assert {controller.ACQUIRE, controller.PLL} <= states
     assert reached(models[0])
+    assert models[0].controller.loop.frozen == 0
 
 
 def test_truncated_sigma_delta_matches_too():

@@ -51,7 +51,7 @@ DF_LIMIT = 511
 HOP_LOW, HOP_HIGH = 16, 239
 SEARCH_WINDOW, SUB_WINDOW, SETTLE = 16, 16, 2
 PAIR_LAST, H_LAST = 31, 15           # 16 sub-windows of each fine code; 256 cycles of a neighbouring band
-CORRECT_WINDOW, CORRECT_MID = 257, 129
+CORRECT_WINDOW, CORRECT_MID = 513, 257
 HOP_SPACING = 63
 BOUNDARIES = 31
 H_MAX, G_MAX = 2**12 - 1, 2**13 - 1
@@ -525,7 +525,7 @@ class Controller:
         # next codes
         band_next, fine_next = loop.band, loop.fine
         if search_again:
-            band_next, fine_next = self.start_band, self.start_fine
+            band_next, fine_next = 16, 128
         elif state == INIT and preset_start:
             band_next, fine_next = s["preset_band"], s["preset_fine"]
         elif loop_running:

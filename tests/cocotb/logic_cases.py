@@ -1,4 +1,5 @@
 from kayra.model import zdomain
+from kayra.model.tables import OscTable
 
 from logic_harness import CASES, Loop, Record, case, cycles_in, integer, load_table, microseconds  # noqa: F401
 
@@ -9,7 +10,7 @@ LOCK_LIMIT_US = 15.0
 E80_PER_UI = 80
 K_SCALE = 10 * 256 * 128        # k counts tenths of UI over 256 cycles for 128 fine codes
 GAIN_SCALE = 2**24              # KP and KI in fine LSB per 1/80 UI
-S_PLL, S_ADAPTIVE, S_FAIL = 6, 7, 8
+S_ALIGN, S_PLL, S_ADAPTIVE, S_FAIL = 4, 6, 7, 8
 MODE_ADAPTIVE = 1
 CORNER_TEMP = {"tt": 25.0, "ss": 105.0, "ff": 0.0}
 
@@ -615,3 +616,309 @@ drift_hop_ramp = case(
     "band hops and for 2000 cycles after: at least one hop, |e| within 0.5 UI throughout, lock held and no "
     "loss-of-lock flag",
     drift_hop, {"FCW": 15 * FCW16})
+
+
+# H FOR EACH BOUNDARY, A LOST REFERENCE AND CALIBRATION IN A DROOP
+
+BIT0_SHORTFALL = 0.12           # the 1-unit band cell's step, short of the mean by its share of plate wire
+HOP_CORNER = "tt"
+HOP_FCW = 15
+HOP_RAMP_CYCLES = cycles_in(50.0)
+HOP_SUPPLY_DROP = 0.020         # V over the ramp, with 0 to 105 C, about 2.7 bands of drift
+CORRECTION_EDGES = 513
+
+
+class BinaryBankTable(OscTable):
+    """A table whose band bank steps by 0.88 of the mean where only b0 switches and by 1.12 at every other
+    carry, as a binary bank of one plate net a cell does when the plate wire is about a fifteenth of a unit."""
+
+    def ends(self, band, fine):
+        return super().ends(band - BIT0_SHORTFALL * (band & 1), fine)
+
+
+def binary_bank(table):
+    return BinaryBankTable(**{name: getattr(table, name) for name in table.__dataclass_fields__})
+
+
+def carry_bits(boundary):
+    """Band bits that switch across boundary j, between bands j and j+1."""
+    return bin(boundary ^ (boundary + 1)).count("1")
+
+
+def true_h_codes(plant, band, fine):
+    """Fine codes on band-1 that give the period of (band, fine), at the plant's supply and temperature."""
+    weights = plant.table.weights(plant.temp, plant.vdd)
+
+    def period(b, f):
+        return plant.table.blend(plant.table.ends(b, f), weights)
+
+    step = period(band - 1, fine + 1) - period(band - 1, fine)
+    return (period(band, fine) - period(band - 1, fine)) / step
+
+
+async def hop_carries(dut):
+    record = Record("hop_carries")
+    table = binary_bank(load_table(HOP_CORNER))
+    low, high = table.temperatures
+    loop = Loop(dut, record, table, temp=low, parameters={"FCW": HOP_FCW * FCW16})
+    await loop.start()
+    locked = await loop.run(cycles_in(LOCK_LIMIT_US), until=lambda state: state.lock)
+    record.at_most("lock_time_us", None if locked is None else microseconds(locked), LOCK_LIMIT_US, " us")
+    if locked is None:
+        raise AssertionError("no lock from reset, so the case cannot go on")
+    await loop.run(300)
+    start = len(loop.history)
+    nominal = loop.vdd_nominal
+    hops = []
+    for _ in range(2):
+        band = loop.history[-1]["band"]
+        offset = len(loop.history) - start
+        hopped = await loop.run(
+            HOP_RAMP_CYCLES - offset,
+            temp=lambda i, o=offset: low + (high - low) * (i + o) / HOP_RAMP_CYCLES,
+            vdd=lambda i, o=offset: nominal - HOP_SUPPLY_DROP * (i + o) / HOP_RAMP_CYCLES,
+            until=lambda state, b=band: state.band != b)
+        if hopped is None:
+            break
+        before, after = loop.history[-2], loop.history[-1]
+        hops.append({"index": len(loop.history) - 1, "from": before["band"], "to": after["band"],
+                     "h_used": after["h"] / 16, "true": true_h_codes(loop.plant, before["band"],
+                                                                       before["integrator"] / 2**32)})
+    await loop.run(CORRECTION_EDGES + 100, temp=loop.plant.temp, vdd=loop.plant.vdd)
+    history = loop.history[start:]
+
+    record.equal("hops", len(hops), 2)
+    record.equal("hops_down", sum(hop["to"] == hop["from"] - 1 for hop in hops), len(hops))
+    kinds = sorted(carry_bits(hop["to"]) > 1 for hop in hops)
+    record.check("carries_crossed", kinds == [False, True], ", ".join(
+        f"{hop['to']}|{hop['from']} {carry_bits(hop['to'])} bit" for hop in hops), "one 1-bit carry and one of several")
+    for number, hop in enumerate(hops, 1):
+        error = hop["h_used"] - hop["true"]
+        name = f"hop{number}_{hop['to']}_{hop['from']}"
+        record.at_most(f"{name}_recentre_error_codes", abs(error), 1.0, " codes")
+        # H after the correction window, if the band stayed until it ended
+        done = hop["index"] + CORRECTION_EDGES
+        if done < len(loop.history) and loop.history[done]["band"] == hop["to"]:
+            corrected = loop.history[done]["h"] / 16
+            record.at_most(f"{name}_corrected_error_codes", abs(corrected - hop["true"]), 1.0, " codes")
+    record.at_most("peak_phase_error_ui", peak_e80(history, 0, len(history)) / E80_PER_UI, 0.5, " UI")
+    record.equal("loss_of_lock_cycles", sum(row["loss_of_lock"] for row in history), 0)
+    record.equal("unlocked_cycles", sum(not row["lock"] for row in history), 0)
+    loop.finish()
+    record.save()
+
+
+hop_carries_case = case(
+    "hop_carries",
+    "tt table with a binary band bank whose 1-bit carries step 0.88 and other carries 1.12 of the mean, FCW 15, "
+    "locked at 0 C, then heated toward 105 C with the supply falling 20 mV over 50 us until the band has hopped "
+    "twice: both hops down, one across a 1-bit carry and one across a carry of several, each re-centred within "
+    "1 fine code of the table's step and within 1 code after its correction window, |e| within 0.5 UI, lock "
+    "held and no loss-of-lock flag",
+    hop_carries, {"FCW": HOP_FCW * FCW16})
+
+
+# Preset starts at the band, fine code and K that a cold start of the Python copy locks at on the corner's
+# table, so a case begins in lock without a calibration of its own (tests/test_controller.py checks them).
+PRESET_LOCKS = {("ff", 13): (20, 93, 1249), ("ss", 16): (3, 79, 5754), ("ff", 16): (14, 147, 1912)}
+
+
+def preset_lock(corner, fcw):
+    band, fine, k = PRESET_LOCKS[corner, fcw]
+    return {"FCW": fcw * FCW16, "START": 1, "PRESET_BAND": band, "PRESET_FINE": fine, "K": k}
+
+
+def count_slips(history, start, stop=None):
+    """Cycles from start on where N less the ring's count differs from its value at start."""
+    rows = history[start:stop]
+    if not rows:
+        return None
+    offset = (rows[0]["N"] - rows[0]["word_count"]) % 2**32
+    return sum((row["N"] - row["word_count"]) % 2**32 != offset for row in rows)
+
+
+def flag_dropped(values):
+    """Whether a flag, once set, falls again within the run of values."""
+    seen = False
+    for value in values:
+        if value:
+            seen = True
+        elif seen:
+            return True
+    return False
+
+
+# Lost reference in pull-in (R22): ff table at 0 C, locked in adaptive mode at FCW 13, a 20 mV droop of 2 us,
+# FCW 17 written 0.5 us into it, and REF stopped for 3 us at one of 30 points, every 10 edges from the first
+# alignment after the write, through acquisition, the lock count and 150 edges of lock.
+PULL_IN_START = preset_lock("ff", 13)
+STOP_POINTS = 30
+STOP_SPACING = 10
+REF_STOP_US = 3.0
+TAIL_CYCLES = 100
+
+
+async def pull_in_point(dut, record, offset):
+    """One stop point from reset; returns its figures and its loop."""
+    loop = Loop(dut, record, load_table("ff"), temp=CORNER_TEMP["ff"], parameters=PULL_IN_START)
+    await loop.start()
+    found = {"offset": offset}
+    if await loop.run(cycles_in(LOCK_LIMIT_US), until=lambda state: state.lock) is None:
+        return found, loop
+    loop.write("mode", MODE_ADAPTIVE)
+    if await loop.run(200, until=lambda state: state.state == S_ADAPTIVE) is None:
+        return found, loop
+    await loop.run(100)
+    nominal, low = loop.vdd_nominal, loop.vdd_nominal - 0.020
+    await loop.run(cycles_in(0.5), vdd=low)
+    loop.write("fcw", 17 * FCW16)
+    await loop.run(cycles_in(1.5), vdd=low)
+    aligned = await loop.run(cycles_in(LOCK_LIMIT_US), vdd=nominal, until=lambda state: state.state == S_ALIGN)
+    if aligned is None:
+        return found, loop
+    await loop.run(offset)
+    found["locked_at_stop"] = loop.history[-1]["lock"]
+    trace = await loop.stop_ckr(cycles_in(REF_STOP_US))
+    back = len(loop.history)
+    relocked = await loop.run(cycles_in(LOCK_LIMIT_US), until=lambda state: state.lock)
+    found["dropped"] = any(not row["lock"] for row in trace) and not trace[-1]["lock"]
+    if relocked is None:
+        found["held"] = not flag_dropped([row["loss_of_lock"] for row in trace]
+                                         + [row["loss_of_lock"] for row in loop.history[back:]])
+        return found, loop
+    found["relock_us"] = microseconds(relocked)
+    found["held"] = not flag_dropped([row["loss_of_lock"] for row in trace]
+                                     + [row["loss_of_lock"] for row in loop.history[back:]])
+    locked = len(loop.history)
+    await loop.run(TAIL_CYCLES)
+    found["slips"] = count_slips(loop.history, locked - 1)
+    found["peak_e80"] = peak_e80(loop.history, locked, len(loop.history))
+    found["held_lock"] = all(row["lock"] for row in loop.history[locked - 1:])
+    return found, loop
+
+
+async def ref_lost_in_pull_in(dut):
+    record = Record("ref_lost_in_pull_in")
+    points, mismatched, details = [], 0, []
+    for index in range(STOP_POINTS):
+        found, loop = await pull_in_point(dut, record, index * STOP_SPACING)
+        points.append(found)
+        mismatched += loop.mismatched
+        details += loop.mismatches[:1]
+    relocked = [point for point in points if "relock_us" in point]
+    record.equal("points_relocked", len(relocked), STOP_POINTS)
+    record.at_most("slowest_relock_us", max((point["relock_us"] for point in relocked), default=None),
+                   LOCK_LIMIT_US, " us")
+    record.equal("points_with_count_slips", sum(point.get("slips") != 0 for point in relocked), 0)
+    record.equal("points_lock_kept_through_stop", sum(not point.get("dropped", False) for point in points), 0)
+    record.equal("points_loss_of_lock_not_held", sum(not point.get("held", False) for point in points), 0)
+    record.equal("points_lock_lost_after_relock", sum(not point["held_lock"] for point in relocked), 0)
+    record.at_most("peak_e80_after_relock", max((point["peak_e80"] for point in relocked), default=None),
+                   LOCK_BAND - 1)
+    realigned = sum(bool(point.get("locked_at_stop")) for point in points)
+    record.check("stops_in_lock_and_before_it", 0 < realigned < STOP_POINTS,
+                 f"{realigned} stopped in lock, {STOP_POINTS - realigned} before it",
+                 "stops both before lock (search rerun) and in lock (R aligned again)")
+    detail = "; ".join(details[:3])
+    record.check("rtl_equals_model", mismatched == 0, mismatched if not detail else f"{mismatched} ({detail})",
+                 "0 cycles where any controller field differs from the RTL")
+    record.save()
+
+
+ref_lost_in_pull_in_case = case(
+    "ref_lost_in_pull_in",
+    "ff table at 0 C, preset start at the codes and K of a locked FCW 13, adaptive mode, 20 mV droop of 2 us "
+    "with FCW 17 written 0.5 us into it, REF stopped for 3 us at 30 points every 10 edges from the first "
+    "alignment after the write: lock drops in every stop, loss of lock holds from the stop to the relock, every "
+    "point relocks within 15 us of REF's return with no count slip over the 100 cycles after, lock held and "
+    "|e| < 0.25 UI there, stops both before and after lock",
+    ref_lost_in_pull_in, PULL_IN_START)
+
+
+async def start_at_fastest_code(dut):
+    record = Record("start_at_fastest_code")
+    loop = Loop(dut, record, load_table("ff"), temp=CORNER_TEMP["ff"], parameters=RAIL_START)
+    await loop.start()
+    locked = await loop.run(cycles_in(LOCK_LIMIT_US + 5.0), until=lambda state: state.lock)
+    history = loop.history
+    record.at_most("lock_time_us", None if locked is None else microseconds(locked), LOCK_LIMIT_US, " us")
+    searched = first(history, lambda row: row["state"] == 1)
+    record.check("search_started", searched is not None, "never" if searched is None else
+                 f"{microseconds(searched):.2f} us", "the search starts again after 256 saturated cycles")
+    record.at_least("loss_of_lock_cycles_before_lock", sum(row["loss_of_lock"] for row in history), 1)
+    record.check("loss_of_lock_held", not flag_dropped([row["loss_of_lock"] for row in history]),
+                 int(not flag_dropped([row["loss_of_lock"] for row in history])), "once set, held to the end")
+    if locked is not None:
+        await loop.run(TAIL_CYCLES)
+        record.equal("count_slips_after_lock", count_slips(loop.history, locked - 1), 0)
+        record.at_most("peak_e80_after_lock", peak_e80(loop.history, locked, len(loop.history)), LOCK_BAND - 1)
+    loop.finish()
+    record.save()
+
+
+RAIL_START = {"FCW": 13 * FCW16, "START": 1, "PRESET_BAND": 0, "PRESET_FINE": 0}
+
+start_at_fastest_code_case = case(
+    "start_at_fastest_code",
+    "ff table at 0 C, FCW 13, preset start at band 0 and fine 0 (about 11 GHz, beyond the unwrap window): the "
+    "search starts again after 256 saturated cycles, lock within 15 us, loss of lock set and held, then 100 "
+    "cycles with no count slip and |e| < 0.25 UI",
+    start_at_fastest_code, RAIL_START)
+
+
+# Calibration in a droop (R23, R34): locked at FCW 16 on the ss or ff table, then FCW 10 and 16 written in turn,
+# each 0.1 to 1.9 us into a droop of 2 us; K after each relock within 5% of the table's at the locked codes.
+DROOP_WRITE_US = (0.1, 0.55, 1.0, 1.45, 1.9)
+DROOP_FCWS = (10, 16)
+DROOP_US = 2.0
+DROOP_STARTS = {corner: preset_lock(corner, 16) for corner in ("ss", "ff")}
+
+
+async def calibration_in_droop(dut, corner, millivolts):
+    record = Record(f"calibration_in_droop_{corner}_{millivolts}mv")
+    table = load_table(corner)
+    loop = Loop(dut, record, table, temp=CORNER_TEMP[corner], parameters=DROOP_STARTS[corner])
+    await loop.start()
+    if await loop.run(cycles_in(LOCK_LIMIT_US), until=lambda state: state.lock) is None:
+        raise AssertionError("no lock from the preset start, so the case cannot go on")
+    await loop.run(100)
+    nominal, low = loop.vdd_nominal, loop.vdd_nominal - millivolts * 1e-3
+    errors, relocks = [], []
+    for index, write_us in enumerate(DROOP_WRITE_US):
+        fcw = DROOP_FCWS[index % 2]
+        await loop.run(cycles_in(write_us), vdd=low)
+        start = len(loop.history)
+        loop.write("fcw", fcw * FCW16)
+        await loop.run(cycles_in(DROOP_US - write_us), vdd=low)
+        relocked = await loop.run(cycles_in(LOCK_LIMIT_US), vdd=nominal, until=lambda state: state.lock)
+        if relocked is None:
+            errors.append(None)
+            relocks.append(None)
+            continue
+        relocks.append(microseconds(len(loop.history) - start))
+        await loop.run(100)
+        row = loop.history[-1]
+        k_true = table.fine_step_ui(row["band"], row["fine"], loop.plant.temp, nominal, fcw)
+        errors.append(100 * (row["k"] / K_SCALE / k_true - 1))
+    found = [error for error in errors if error is not None]
+    record.equal("writes_relocked", len(found), len(DROOP_WRITE_US))
+    record.check("k_error_pct", bool(found) and max(map(abs, found)) <= 5.0,
+                 ", ".join("none" if error is None else f"{error:+.2f}" for error in errors),
+                 "every write within 5% of the table's K at the locked codes")
+    record.at_most("slowest_relock_us", max((t for t in relocks if t is not None), default=None),
+                   LOCK_LIMIT_US, " us")
+    record.equal("lock_rule_misses", lock_rule_misses(loop.history), 0)
+    loop.finish()
+    record.save()
+
+
+for _corner in ("ss", "ff"):
+    for _millivolts in (9, 20):
+        _name = f"calibration_in_droop_{_corner}_{_millivolts}mv"
+        globals()[_name] = case(
+            _name,
+            f"{_corner} table at {CORNER_TEMP[_corner]:g} C, preset start in lock at FCW 16, then FCW 10 and 16 "
+            f"written in turn 0.1, 0.55, 1.0, 1.45 and 1.9 us into droops of {_millivolts} mV of 2 us: every write "
+            "relocks within 15 us, and K is within 5% of the table's at the locked codes",
+            lambda dut, corner=_corner, millivolts=_millivolts: calibration_in_droop(dut, corner, millivolts),
+            DROOP_STARTS[_corner])
