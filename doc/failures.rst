@@ -854,3 +854,53 @@ Table decks broken by a merge of two step settings
   ``held_frequencies`` with a stand-in, so none reached the transient.
 - Fix: ``held_frequencies`` takes a step that overrides the one from its line, and a test runs
   the real path from a table deck to the transient's arguments.
+
+Combinational loop through the stuck-loop restart
+-------------------------------------------------
+
+- Symptom: Verilator's lint reported circular logic through ``entering``, ``fine_real``,
+  ``saturated`` and ``search_again`` once the search was restarted after 256 saturated cycles.
+- Cause: the restart was decoded from the count and the present edge's saturation, and the edge
+  that enters adaptive mode looks at ``search_again``, so the fine code depended on itself.
+- Fix: the count of saturated edges is a 9-bit register, and its top bit, set on the 256th edge,
+  starts the search on the next one.
+
+Freeze flop with two asynchronous controls
+------------------------------------------
+
+- Symptom: ``read_slang`` in Yosys stopped with "multiple asynchronous loads unsupported" on the
+  flop that freezes the loop while REF is lost.
+- Cause: the flop had an asynchronous reset and an asynchronous set from the watchdog's flag.
+- Fix: the two share one asynchronous load, which loads the reset's level, so the flag sets it
+  and reset clears it.
+
+Search rerun from a preset start began on the preset codes
+----------------------------------------------------------
+
+- Symptom: a Python run started at band 0, fine 0, which restarted its search after 256
+  saturated edges, measured its first search window on band 0 and kept band 16 as fast enough.
+- Cause: a restart loaded the reset codes, which a preset start takes from ``preset_band`` and
+  ``preset_fine``, while the search's first window always judges band 16 at fine 128.
+- Fix: a restart loads band 16 and fine 128 whatever the start mode.
+
+H correction biased by drift and by an unsettled loop
+-----------------------------------------------------
+
+- Symptom: with the integrator's move over one 256-edge window after a hop, a Python run whose
+  ring drifted 1.75 bands in 32 µs corrected a right H by -8.4 codes. With the move over 128
+  edges less that over the next 128, a 12-code error was corrected only to 2.2 codes.
+- Cause: the integrator follows the drift during the window as well as the re-centre error, and
+  in lock the loop takes about 256 edges to take up a re-centre error (91% at 128, 99.3% at 256
+  in the same run), so the second half still held part of the error.
+- Fix: the move over 256 edges after the hop less the move over the next 256, which corrected the
+  12-code error to within a code and left a steady drift out.
+
+Python copy's H read-back a cycle early on its fast path
+--------------------------------------------------------
+
+- Symptom: the first logic-bench run with per-boundary H differed from the RTL on one edge of
+  ``drift_hop_ramp`` (h 1721 in the RTL, 1723 in the copy).
+- Cause: the copy's tracking path took the ``h`` read-back before it applied the edge's H
+  correction, and no scenario of the path comparison corrected an H in lock.
+- Fix: the read-back is taken last, and the path comparison and the bit-true Icarus test have a
+  drift with hops in lock.

@@ -670,21 +670,18 @@ async def hop_carries(dut):
     start = len(loop.history)
     nominal = loop.vdd_nominal
     hops = []
-    for _ in range(2):
-        band = loop.history[-1]["band"]
-        offset = len(loop.history) - start
-        hopped = await loop.run(
-            HOP_RAMP_CYCLES - offset,
-            temp=lambda i, o=offset: low + (high - low) * (i + o) / HOP_RAMP_CYCLES,
-            vdd=lambda i, o=offset: nominal - HOP_SUPPLY_DROP * (i + o) / HOP_RAMP_CYCLES,
-            until=lambda state, b=band: state.band != b)
-        if hopped is None:
-            break
-        before, after = loop.history[-2], loop.history[-1]
-        hops.append({"index": len(loop.history) - 1, "from": before["band"], "to": after["band"],
-                     "h_used": after["h"] / 16, "true": true_h_codes(loop.plant, before["band"],
-                                                                       before["integrator"] / 2**32)})
-    await loop.run(CORRECTION_EDGES + 100, temp=loop.plant.temp, vdd=loop.plant.vdd)
+
+    # The ramp runs on through the second hop's correction window, so the drift stays steady there.
+    def watch(state):
+        before = loop.history[-2]
+        if state.band != before["band"]:
+            hops.append({"index": len(loop.history) - 1, "from": before["band"], "to": state.band,
+                         "h_used": state.h / 16,
+                         "true": true_h_codes(loop.plant, before["band"], before["integrator"] / 2**32)})
+        return len(hops) >= 2 and len(loop.history) - hops[1]["index"] > CORRECTION_EDGES + 20
+
+    await loop.run(HOP_RAMP_CYCLES, temp=lambda i: low + (high - low) * i / HOP_RAMP_CYCLES,
+                   vdd=lambda i: nominal - HOP_SUPPLY_DROP * i / HOP_RAMP_CYCLES, until=watch)
     history = loop.history[start:]
 
     record.equal("hops", len(hops), 2)
@@ -693,14 +690,13 @@ async def hop_carries(dut):
     record.check("carries_crossed", kinds == [False, True], ", ".join(
         f"{hop['to']}|{hop['from']} {carry_bits(hop['to'])} bit" for hop in hops), "one 1-bit carry and one of several")
     for number, hop in enumerate(hops, 1):
-        error = hop["h_used"] - hop["true"]
         name = f"hop{number}_{hop['to']}_{hop['from']}"
-        record.at_most(f"{name}_recentre_error_codes", abs(error), 1.0, " codes")
-        # H after the correction window, if the band stayed until it ended
+        error = hop["h_used"] - hop["true"]
+        record.check(f"{name}_recentre_error_codes", abs(error) <= 1.0, error, "within +-1 code of the table's step")
         done = hop["index"] + CORRECTION_EDGES
-        if done < len(loop.history) and loop.history[done]["band"] == hop["to"]:
-            corrected = loop.history[done]["h"] / 16
-            record.at_most(f"{name}_corrected_error_codes", abs(corrected - hop["true"]), 1.0, " codes")
+        corrected = loop.history[done]["h"] / 16 - hop["true"] if done < len(loop.history) else None
+        record.check(f"{name}_corrected_error_codes", corrected is not None and abs(corrected) <= 1.0, corrected,
+                     "within +-1 code of the table's step after the correction window")
     record.at_most("peak_phase_error_ui", peak_e80(history, 0, len(history)) / E80_PER_UI, 0.5, " UI")
     record.equal("loss_of_lock_cycles", sum(row["loss_of_lock"] for row in history), 0)
     record.equal("unlocked_cycles", sum(not row["lock"] for row in history), 0)
