@@ -97,8 +97,7 @@ module kayra_loop #(
   localparam logic [8:0] SEARCH_WINDOW = 9'd16;
   localparam logic [8:0] SUB_WINDOW = 9'd16;
   localparam logic [8:0] SETTLE = 9'd2;
-  localparam logic [4:0] PAIR_LAST = 5'd31;        // 16 sub-windows of each fine code
-  localparam logic [4:0] H_LAST = 5'd15;           // 256 cycles at the neighbouring band
+  localparam logic [3:0] ROUND_LAST = 4'd15;       // 16 sub-windows, 256 cycles, of each code
   localparam logic [9:0] CORRECT_WINDOW = 10'd513;
   localparam logic [9:0] CORRECT_MID = 10'd257;
   localparam logic [5:0] HOP_SPACING = 6'd63;
@@ -118,10 +117,10 @@ module kayra_loop #(
   logic [31:0]        mark;
   logic [4:0]         band_search;
   logic [2:0]         search_bit;
-  logic [2:0]         window;           // 0 the K pair, 1 to 4 the bands c-1, c-2, c+1, c+2
-  logic [4:0]         sub;
-  logic [19:0]        sum_64, sum_192;
-  logic [15:0]        base_64, base_192;
+  logic [2:0]         window;           // code measured: fine 64, 192, then bands c-1, c-2, c+1, c+2
+  logic [3:0]         sub;              // round
+  logic [19:0]        code_sum [6];
+  logic [15:0]        code_base [6];
   logic [17:0]        d64, d192;
   logic [17:0]        d_slot [4];
   logic [2:0]         slot;
@@ -392,21 +391,22 @@ module kayra_loop #(
   assign h = h_bank[band == 5'd31 ? 5'd30 : band];
 
   // WINDOW MEASUREMENTS
-  // Every window is a run of 16-cycle sub-windows. The K pair alternates fine 64 and 192 on the
-  // chosen band each sub-window, with two settling edges after each change, so a slow supply or
-  // temperature move falls on both codes alike. Each H window holds one neighbouring band at fine 128
-  // for 16 sub-windows in a row. A sub-window whose advance differs from the first of its code by
-  // more than the droop detector's threshold restarts the whole K pair or the H window.
+  // Calibration measures six codes in one window: fine 64 and 192 on the chosen band c, and fine 128
+  // on each of the bands c-1, c-2, c+1 and c+2 that exist. The window runs 16 rounds, each giving
+  // every code one 16-cycle sub-window after two settling edges, so a slow supply or temperature
+  // move falls on every code alike and H sees the supply that K sees. A sub-window whose advance
+  // differs from the first of its code by more than the droop detector's threshold restarts the
+  // whole window.
   logic [31:0]        window_advance;
   logic               window_start, window_end;
   logic [4:0]         probe;
   logic               probe_fast;
-  logic               pair_window, pair_192, first_sub, last_sub, step_seen;
-  logic [15:0]        sub_advance, sub_base;
+  logic               first_round, last_code, step_seen;
+  logic [15:0]        sub_advance;
   logic signed [16:0] sub_change;
   logic [13:0]        step_limit;
-  logic [19:0]        sum_64_new, sum_192_new;
-  logic [2:0]         window_next;
+  logic [19:0]        code_sum_new;
+  logic [2:0]         code_next;
 
   assign window_start   = timer == SUB_WINDOW + 9'd1 && !frozen;
   assign window_end     = timer == 9'd1 && !frozen;
@@ -414,19 +414,34 @@ module kayra_loop #(
   assign probe          = band_search | (5'd1 << search_bit);
   assign probe_fast     = window_advance >= 32'(fcw) * 32'd80;
 
-  assign pair_window = window == 3'd0;
-  assign pair_192    = pair_window && sub[0];
-  assign sub_advance = 16'(window_advance);
-  assign sub_base    = pair_192 ? base_192 : base_64;
-  assign first_sub   = pair_window ? sub < 5'd2 : sub == 5'd0;
-  assign last_sub    = sub == (pair_window ? PAIR_LAST : H_LAST);
-  assign sub_change  = $signed({1'b0, sub_advance}) - $signed({1'b0, sub_base});
-  assign step_limit  = 14'((32'(fcw) * 32'd80 * 32'(hold_ratio)) >> 12);
-  assign step_seen   = !first_sub && (sub_change > $signed({3'b0, step_limit})
-                                      || sub_change < -$signed({3'b0, step_limit}));
-  assign sum_64_new  = sum_64 + (pair_192 ? 20'd0 : 20'(sub_advance));
-  assign sum_192_new = sum_192 + (pair_192 ? 20'(sub_advance) : 20'd0);
-  assign window_next = slot_after(window, band_chosen);
+  assign sub_advance  = 16'(window_advance);
+  assign first_round  = sub == 4'd0;
+  assign sub_change   = $signed({1'b0, sub_advance}) - $signed({1'b0, code_base[window]});
+  assign step_limit   = 14'((32'(fcw) * 32'd80 * 32'(hold_ratio)) >> 12);
+  assign step_seen    = !first_round && (sub_change > $signed({3'b0, step_limit})
+                                         || sub_change < -$signed({3'b0, step_limit}));
+  assign code_sum_new = code_sum[window] + 20'(sub_advance);
+  assign code_next    = code_after(window, band_chosen);
+  assign last_code    = code_next == 3'd0;
+
+  // Codes of the window: 0 is fine 64 and 1 fine 192 on band c, 2 to 5 are the slots 1 to 4.
+  function automatic logic [2:0] code_after(input logic [2:0] from, input logic [4:0] chosen);
+    logic [2:0] found;
+    found = 3'd0;
+    for (int index = 5; index >= 1; index--)
+      if (3'(index) > from && (index == 1 || slot_valid(3'(index - 1), chosen)))
+        found = 3'(index);
+    return found;
+  endfunction
+
+  function automatic logic [4:0] code_band(input logic [2:0] code, input logic [4:0] chosen);
+    return code < 3'd2 ? chosen : slot_band(code - 3'd1, chosen);
+  endfunction
+
+  function automatic logic [19:0] code_total(input logic [2:0] code, input logic [2:0] current,
+                                             input logic [19:0] stored, input logic [19:0] latest);
+    return code == current ? latest : stored;
+  endfunction
 
   // The H windows: slot 1 is band c-1, 2 is c-2, 3 is c+1 and 4 is c+2 around the chosen band c.
   function automatic logic slot_valid(input logic [2:0] slot_index, input logic [4:0] chosen);
@@ -599,11 +614,13 @@ module kayra_loop #(
                                      : (probe_fast ? probe : band_search) | (5'd1 << (search_bit - 3'd1));
       fine_next = search_bit == 3'd0 ? 8'd64 : 8'd128;
     end else if (state == S_MEASURE && window_end) begin
-      if (pair_window && (step_seen || !last_sub)) begin
-        band_next = band_chosen;
-        fine_next = !step_seen && !sub[0] ? 8'd192 : 8'd64;
-      end else if (!step_seen && last_sub) begin
-        band_next = window_next != 3'd0 ? slot_band(window_next, band_chosen) : band_chosen;
+      band_next = band_chosen;
+      if (step_seen || (last_code && sub != ROUND_LAST)) begin
+        fine_next = 8'd64;
+      end else if (!last_code) begin
+        band_next = code_band(code_next, band_chosen);
+        fine_next = code_next == 3'd1 ? 8'd192 : 8'd128;
+      end else begin
         fine_next = 8'd128;
       end
     end else if (state == S_DIVIDE && divide_index == 3'd2 && divide_step == DIVIDE_DONE && !frozen) begin
@@ -662,10 +679,10 @@ module kayra_loop #(
       search_bit   <= 3'd4;
       window       <= '0;
       sub          <= '0;
-      sum_64       <= '0;
-      sum_192      <= '0;
-      base_64      <= '0;
-      base_192     <= '0;
+      for (int i = 0; i < 6; i++) begin
+        code_sum[i]  <= '0;
+        code_base[i] <= '0;
+      end
       d64          <= '0;
       d192         <= '0;
       for (int i = 0; i < 4; i++)
@@ -808,8 +825,8 @@ module kayra_loop #(
               band_chosen <= probe_fast ? probe : band_search;
               window      <= '0;
               sub         <= '0;
-              sum_64      <= '0;
-              sum_192     <= '0;
+              for (int i = 0; i < 6; i++)
+                code_sum[i] <= '0;
               timer       <= SUB_WINDOW + SETTLE;
             end else begin
               search_bit <= search_bit - 3'd1;
@@ -819,48 +836,33 @@ module kayra_loop #(
 
         S_MEASURE:
           if (window_end) begin
+            timer <= SUB_WINDOW + SETTLE;
             if (step_seen) begin
-              sub     <= '0;
-              sum_64  <= '0;
-              sum_192 <= '0;
-              timer   <= SUB_WINDOW + SETTLE;
+              window <= '0;
+              sub    <= '0;
+              for (int i = 0; i < 6; i++)
+                code_sum[i] <= '0;
             end else begin
-              if (first_sub && pair_192)
-                base_192 <= sub_advance;
-              else if (first_sub)
-                base_64 <= sub_advance;
-              sum_64  <= sum_64_new;
-              sum_192 <= sum_192_new;
-              if (!last_sub) begin
-                sub <= sub + 5'd1;
-                if (pair_window) begin
-                  timer <= SUB_WINDOW + SETTLE;
-                end else begin
-                  timer <= SUB_WINDOW;
-                  mark  <= v80;
-                end
+              code_sum[window] <= code_sum_new;
+              if (first_round)
+                code_base[window] <= sub_advance;
+              if (!last_code) begin
+                window <= code_next;
+              end else if (sub != ROUND_LAST) begin
+                window <= '0;
+                sub    <= sub + 4'd1;
               end else begin
-                if (pair_window) begin
-                  d64  <= 18'(sum_64_new >> 3);
-                  d192 <= 18'(sum_192_new >> 3);
-                end else begin
-                  d_slot[2'(window - 3'd1)] <= 18'(sum_64_new >> 3);
-                end
-                sub     <= '0;
-                sum_64  <= '0;
-                sum_192 <= '0;
-                if (window_next != 3'd0) begin
-                  window <= window_next;
-                  timer  <= SUB_WINDOW + SETTLE;
-                end else begin
-                  state         <= S_DIVIDE;
-                  divide_index  <= '0;
-                  divide_step   <= '0;
-                  product_index <= '0;
-                  product_count <= '0;
-                  slot          <= slot_after(3'd0, band_chosen);
-                  h_valid       <= '0;
-                end
+                d64  <= 18'(code_total(3'd0, window, code_sum[0], code_sum_new) >> 3);
+                d192 <= 18'(code_total(3'd1, window, code_sum[1], code_sum_new) >> 3);
+                for (int i = 0; i < 4; i++)
+                  d_slot[i] <= 18'(code_total(3'(i + 2), window, code_sum[i + 2], code_sum_new) >> 3);
+                state         <= S_DIVIDE;
+                divide_index  <= '0;
+                divide_step   <= '0;
+                product_index <= '0;
+                product_count <= '0;
+                slot          <= slot_after(3'd0, band_chosen);
+                h_valid       <= '0;
               end
             end
           end

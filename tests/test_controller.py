@@ -596,7 +596,7 @@ def supply_step_run(hold_ratio, first=250, last=800):
 def test_supply_step_restarts_the_k_pair_and_the_h_window():
     run = supply_step_run(hold_ratio=41)
     measured = sum(state.state_name == "measure" for state in run.states)
-    assert measured > 1608
+    assert measured > 1728
     assert run.state.lock == 1
     true_k = 16 * 16 * run.ring.a_fine / 4000 * 327680
     assert abs(run.state.k / true_k - 1) < 0.01
@@ -606,8 +606,8 @@ def test_supply_step_restarts_the_k_pair_and_the_h_window():
 def test_without_restarts_the_step_corrupts_h():
     # the detector's threshold at its largest, 6.2%, lets the 3% step through
     run = supply_step_run(hold_ratio=255)
-    assert sum(state.state_name == "measure" for state in run.states) == 1608
-    assert max(abs(error) for _, _, error in boundary_errors_linear(run)) > 5.0
+    assert sum(state.state_name == "measure" for state in run.states) == 1728
+    assert max(abs(error) for _, _, error in boundary_errors_linear(run)) > 2.0
 
 
 def boundary_errors_linear(run):

@@ -51,7 +51,7 @@ def run_both(scenario, kind=Controller, fcw=15, **registers):
 
 
 def cold_start_and_ramp():
-    for _ in range(2500):
+    for _ in range(3200):
         yield lambda model: model.step(temp=0.0)
     ramp = cycle.temperature_ramp(0.0, 105.0, 2000)
     for index in range(4000):
@@ -59,7 +59,7 @@ def cold_start_and_ramp():
 
 
 def adaptive_droops():
-    yield from (lambda model: model.step() for _ in range(2500))
+    yield from (lambda model: model.step() for _ in range(3200))
     yield lambda model: model.step(write=("mode", figures.MODE_ADAPTIVE))
     yield from (lambda model: model.step() for _ in range(300))
     for depth, length in ((0.020, 300), (0.060, 900)):
@@ -70,11 +70,11 @@ def adaptive_droops():
 
 
 def writes_and_a_lost_reference():
-    yield from (lambda model: model.step() for _ in range(2500))
+    yield from (lambda model: model.step() for _ in range(3200))
     yield lambda model: model.step(write=("mode", 2))
     yield from (lambda model: model.step() for _ in range(200))
     yield lambda model: model.step(write=("fcw", 17 * 16 + 3))
-    yield from (lambda model: model.step() for _ in range(2500))
+    yield from (lambda model: model.step() for _ in range(3200))
     yield lambda model: model.step(write=("status", 0))
     yield from (lambda model: model.step() for _ in range(20))
     yield lambda model: model.controller.wdclk(9)
@@ -82,7 +82,7 @@ def writes_and_a_lost_reference():
 
 
 def slow_ramp_with_hops_in_lock():
-    for _ in range(3000):
+    for _ in range(3200):
         yield lambda model: model.step(temp=0.0)
     ramp = cycle.temperature_ramp(0.0, 105.0, 16000)
     for index in range(16000):
@@ -90,7 +90,7 @@ def slow_ramp_with_hops_in_lock():
 
 
 def a_lost_reference_in_acquisition():
-    for _ in range(2680):
+    for _ in range(2800):
         yield lambda model: model.step()
     yield lambda model: model.controller.wdclk(9)
     yield from (lambda model: model.step() for _ in range(3500))
@@ -111,7 +111,7 @@ RAIL = {"start": 1, "preset_band": 0, "preset_fine": 0, "fcw": 10}
 # TRACKING PATH AGAINST THE GENERAL PATH
 
 def hops(model):
-    return np.count_nonzero(np.diff(model.record.array("band")[2500:]))
+    return np.count_nonzero(np.diff(model.record.array("band")[3200:]))
 
 
 def holds(model):
@@ -128,12 +128,12 @@ def relocks_after_loss(model):
 def corrects_h(model):
     """An edge where the band's H changed with no hop, which only the correction after a hop does."""
     band, h = model.record.array("band"), model.record.array("h")
-    return any(h[i] != h[i - 1] and band[i] == band[i - 1] for i in range(3000, len(h)))
+    return any(h[i] != h[i - 1] and band[i] == band[i - 1] for i in range(3200, len(h)))
 
 
 def searches_again_and_locks(model):
     states = model.record.array("state").astype(int)
-    return controller.SEARCH in states[2700:] and model.record.array("lock")[-1] == 1
+    return controller.SEARCH in states[2800:] and model.record.array("lock")[-1] == 1
 
 
 @pytest.mark.parametrize("name, reached, registers", [

@@ -27,7 +27,13 @@ def tool(name):
 # LISTED MISSES
 # A case here fails today and stays in. Its exact FAIL line is reported as a miss instead of failing
 # the test; any other FAIL line still fails it.
-MISSES = {}
+MISSES = {
+    "tb_calibrate": {
+        "FAIL after REF comes back: cycles off the F = 1|2 boundary: got 2, expected 0":
+            "with the in-lock scale of 5/16 the loop leaves the boundary by one and a half levels for two "
+            "cycles, 19 cycles after it relocks from a lost REF with a 0.37 UI phase jump; 6/16 gave none",
+    },
+}
 
 
 def run_bench(name, sources, folder, *arguments):

@@ -50,7 +50,8 @@ I_MAX = 2**40 - 1        # u8.32
 DF_LIMIT = 511
 HOP_LOW, HOP_HIGH = 16, 239
 SEARCH_WINDOW, SUB_WINDOW, SETTLE = 16, 16, 2
-PAIR_LAST, H_LAST = 31, 15           # 16 sub-windows of each fine code; 256 cycles of a neighbouring band
+ROUND_LAST = 15                      # 16 sub-windows, 256 cycles, of each code
+CODES = 6                            # fine 64 and 192 on the chosen band, then the four slots
 CORRECT_WINDOW, CORRECT_MID = 513, 257
 HOP_SPACING = 63
 BOUNDARIES = 31
@@ -93,6 +94,15 @@ def slot_band(slot, chosen):
 def slot_boundary(slot, chosen):
     """The boundary between a slot's band and the next band toward the chosen one."""
     return wrap(chosen + {1: -1, 2: -2, 3: 0}.get(slot, 1), 5)
+
+
+def code_after(code, chosen):
+    """The next code of a calibration round after code, or 0 when the round is over."""
+    return next((later for later in range(code + 1, CODES) if later == 1 or slot_valid(later - 1, chosen)), 0)
+
+
+def code_band(code, chosen):
+    return chosen if code < 2 else slot_band(code - 1, chosen)
 
 
 def band_lines(band):
@@ -176,7 +186,7 @@ class Controller:
             state=INIT, n=0, r80=0, sd_acc=0, e80=0, F=0, m=0, c_ref=0,
             band=self.start_band, fine=self.start_fine, integ=self.start_fine << 32,
             acquired=0, timer=0, mark=0, band_search=0, search_bit=4, window=0,
-            sub=0, sum_64=0, sum_192=0, base_64=0, base_192=0, d_slot=[0] * 4, slot=0, g_last=0,
+            sub=0, code_sum=[0] * CODES, code_base=[0] * CODES, d_slot=[0] * 4, slot=0, g_last=0,
             d64=0, d192=0, band_chosen=0, divide_index=0, divide_step=0,
             numerator=0, divisor=0, product_index=0, product_count=0, product=0, target_squared=0,
             product_cross=0, product_mixed=0, product_numerator=0, product_denominator=0,
@@ -458,18 +468,14 @@ class Controller:
         probe = wrap(loop.band_search | 1 << loop.search_bit, 5)
         probe_fast = window_advance >= fcw * 80
         window, sub = loop.window, loop.sub
-        pair_window = window == 0
-        pair_192 = pair_window and sub & 1
         sub_advance = window_advance & 0xFFFF
-        sub_base = loop.base_192 if pair_192 else loop.base_64
-        first_sub = sub < 2 if pair_window else sub == 0
-        last_sub = sub == (PAIR_LAST if pair_window else H_LAST)
-        sub_change = sub_advance - sub_base
+        first_round = sub == 0
+        sub_change = sub_advance - loop.code_base[window]
         step_limit = wrap((fcw * 80 * s["hold_ratio"]) >> 12, 14)
-        step_seen = not first_sub and abs(sub_change) > step_limit
-        sum_64_new = wrap(loop.sum_64 + (0 if pair_192 else sub_advance), 20)
-        sum_192_new = wrap(loop.sum_192 + (sub_advance if pair_192 else 0), 20)
-        window_next = slot_after(window, loop.band_chosen)
+        step_seen = not first_round and abs(sub_change) > step_limit
+        code_sum_new = wrap(loop.code_sum[window] + sub_advance, 20)
+        code_next = code_after(window, loop.band_chosen)
+        last_code = code_next == 0
 
         # normalisation
         target = wrap(fcw * 160, 18)
@@ -536,11 +542,13 @@ class Controller:
             band_next = kept if loop.search_bit == 0 else kept | 1 << (loop.search_bit - 1)
             fine_next = 64 if loop.search_bit == 0 else 128
         elif state == MEASURE and window_end:
-            if pair_window and (step_seen or not last_sub):
-                band_next = chosen
-                fine_next = 192 if not step_seen and not sub & 1 else 64
-            elif not step_seen and last_sub:
-                band_next = slot_band(window_next, chosen) if window_next else chosen
+            band_next = chosen
+            if step_seen or (last_code and sub != ROUND_LAST):
+                fine_next = 64
+            elif not last_code:
+                band_next = code_band(code_next, chosen)
+                fine_next = 192 if code_next == 1 else 128
+            else:
                 fine_next = 128
         elif state == DIVIDE and index == 2 and loop.divide_step == DIVIDE_DONE and not frozen:
             up = fine_high and chosen < 31
@@ -612,39 +620,33 @@ class Controller:
                 if loop.search_bit == 0:
                     new.state = MEASURE
                     new.band_chosen = probe if probe_fast else loop.band_search
-                    new.window = new.sub = new.sum_64 = new.sum_192 = 0
+                    new.window = new.sub = 0
+                    new.code_sum = [0] * CODES
                     new.timer = SUB_WINDOW + SETTLE
                 else:
                     new.search_bit = loop.search_bit - 1
                     new.timer = SEARCH_WINDOW + SETTLE
         elif state == MEASURE:
-            if window_end and step_seen:
-                new.sub = new.sum_64 = new.sum_192 = 0
+            if window_end:
                 new.timer = SUB_WINDOW + SETTLE
+                new.code_sum, new.code_base = list(loop.code_sum), list(loop.code_base)
+            if window_end and step_seen:
+                new.window = new.sub = 0
+                new.code_sum = [0] * CODES
             elif window_end:
-                if first_sub and pair_192:
-                    new.base_192 = sub_advance
-                elif first_sub:
-                    new.base_64 = sub_advance
-                new.sum_64, new.sum_192 = sum_64_new, sum_192_new
-                if not last_sub:
-                    new.sub = sub + 1
-                    if pair_window:
-                        new.timer = SUB_WINDOW + SETTLE
-                    else:
-                        new.timer, new.mark = SUB_WINDOW, v80
+                new.code_sum[window] = code_sum_new
+                if first_round:
+                    new.code_base[window] = sub_advance
+                if not last_code:
+                    new.window = code_next
+                elif sub != ROUND_LAST:
+                    new.window, new.sub = 0, sub + 1
                 else:
-                    if pair_window:
-                        new.d64, new.d192 = wrap(sum_64_new >> 3, 18), wrap(sum_192_new >> 3, 18)
-                    else:
-                        new.d_slot[(window - 1) & 3] = wrap(sum_64_new >> 3, 18)
-                    new.sub = new.sum_64 = new.sum_192 = 0
-                    if window_next:
-                        new.window, new.timer = window_next, SUB_WINDOW + SETTLE
-                    else:
-                        new.state, new.divide_index, new.divide_step = DIVIDE, 0, 0
-                        new.product_index = new.product_count = 0
-                        new.slot, new.h_valid = slot_after(0, chosen), 0
+                    new.d64, new.d192 = wrap(new.code_sum[0] >> 3, 18), wrap(new.code_sum[1] >> 3, 18)
+                    new.d_slot = [wrap(total >> 3, 18) for total in new.code_sum[2:]]
+                    new.state, new.divide_index, new.divide_step = DIVIDE, 0, 0
+                    new.product_index = new.product_count = 0
+                    new.slot, new.h_valid = slot_after(0, chosen), 0
         elif state == DIVIDE:
             if products_needed:
                 if loop.product_count == 0:

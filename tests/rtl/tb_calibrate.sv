@@ -92,7 +92,7 @@ module tb_calibrate;
     run_to_lock(4000);
     report("cold start, FCW 16");
     check("edges in search", state_edges[1], 90);
-    check("edges measuring K and H", state_edges[2], 1608);
+    check("edges measuring K and H", state_edges[2], 1728);
     check("edges normalising", state_edges[3], 865);
     check_calibration("FCW 16", 16.0);
     check_lock_point("FCW 16", 300);
