@@ -121,6 +121,9 @@ module kayra_loop #(
   logic [3:0]         sub;              // round
   logic [19:0]        code_sum [6];
   logic [15:0]        code_base [6];
+  logic [15:0]        round_advance [6];
+  logic               pausing;
+  logic [12:0]        pause_edges;
   logic [17:0]        d64, d192;
   logic [17:0]        d_slot [4];
   logic [2:0]         slot;
@@ -394,18 +397,20 @@ module kayra_loop #(
   // Calibration measures six codes in one window: fine 64 and 192 on the chosen band c, and fine 128
   // on each of the bands c-1, c-2, c+1 and c+2 that exist. The window runs 16 rounds, each giving
   // every code one 16-cycle sub-window after two settling edges, so a slow supply or temperature
-  // move falls on every code alike and H sees the supply that K sees. A sub-window whose advance
-  // differs from the first of its code by more than the droop detector's threshold restarts the
-  // whole window.
+  // move falls on every code alike and H sees the supply that K sees. A round is added to the sums
+  // only when it ends. A sub-window slower than the first of its code by more than the droop
+  // detector's threshold drops the round, and fine 64 is measured until the supply returns, so a
+  // droop costs only its own length. The first sub-window back may hold the droop's end and is
+  // dropped too. One faster than the first of its code means the first round ran in a droop, and
+  // a step that lasts twice hold_cycles edges is a new supply, so both restart the whole window.
   logic [31:0]        window_advance;
   logic               window_start, window_end;
   logic [4:0]         probe;
   logic               probe_fast;
-  logic               first_round, last_code, step_seen;
+  logic               first_round, last_code, step_seen, pause, pause_over;
   logic [15:0]        sub_advance;
   logic signed [16:0] sub_change;
   logic [13:0]        step_limit;
-  logic [19:0]        code_sum_new;
   logic [2:0]         code_next;
 
   assign window_start   = timer == SUB_WINDOW + 9'd1 && !frozen;
@@ -420,7 +425,8 @@ module kayra_loop #(
   assign step_limit   = 14'((32'(fcw) * 32'd80 * 32'(hold_ratio)) >> 12);
   assign step_seen    = !first_round && (sub_change > $signed({3'b0, step_limit})
                                          || sub_change < -$signed({3'b0, step_limit}));
-  assign code_sum_new = code_sum[window] + 20'(sub_advance);
+  assign pause_over   = pausing && pause_edges >= {hold_cycles, 1'b0};
+  assign pause        = step_seen && !pause_over && (pausing || sub_change < 0);
   assign code_next    = code_after(window, band_chosen);
   assign last_code    = code_next == 3'd0;
 
@@ -438,9 +444,11 @@ module kayra_loop #(
     return code < 3'd2 ? chosen : slot_band(code - 3'd1, chosen);
   endfunction
 
+  // A code's sum with the round that ends now
   function automatic logic [19:0] code_total(input logic [2:0] code, input logic [2:0] current,
-                                             input logic [19:0] stored, input logic [19:0] latest);
-    return code == current ? latest : stored;
+                                             input logic [19:0] stored, input logic [15:0] in_round,
+                                             input logic [15:0] latest);
+    return stored + 20'(code == current ? latest : in_round);
   endfunction
 
   // The H windows: slot 1 is band c-1, 2 is c-2, 3 is c+1 and 4 is c+2 around the chosen band c.
@@ -615,7 +623,7 @@ module kayra_loop #(
       fine_next = search_bit == 3'd0 ? 8'd64 : 8'd128;
     end else if (state == S_MEASURE && window_end) begin
       band_next = band_chosen;
-      if (step_seen || (last_code && sub != ROUND_LAST)) begin
+      if (step_seen || pausing || (last_code && sub != ROUND_LAST)) begin
         fine_next = 8'd64;
       end else if (!last_code) begin
         band_next = code_band(code_next, band_chosen);
@@ -680,9 +688,12 @@ module kayra_loop #(
       window       <= '0;
       sub          <= '0;
       for (int i = 0; i < 6; i++) begin
-        code_sum[i]  <= '0;
-        code_base[i] <= '0;
+        code_sum[i]      <= '0;
+        code_base[i]     <= '0;
+        round_advance[i] <= '0;
       end
+      pausing      <= 1'b0;
+      pause_edges  <= '0;
       d64          <= '0;
       d192         <= '0;
       for (int i = 0; i < 4; i++)
@@ -801,6 +812,11 @@ module kayra_loop #(
         h_bank[correct_boundary] <= h_corrected < 0 ? 12'd0 : h_corrected > $signed({3'b0, H_MAX}) ? H_MAX
                                     : h_corrected[11:0];
 
+      if (!pausing || state != S_MEASURE)
+        pause_edges <= '0;
+      else if (!frozen && pause_edges != 13'h1FFF)
+        pause_edges <= pause_edges + 13'd1;
+
       // SEQUENCE
       if (!frozen)
       case (state)
@@ -825,8 +841,11 @@ module kayra_loop #(
               band_chosen <= probe_fast ? probe : band_search;
               window      <= '0;
               sub         <= '0;
-              for (int i = 0; i < 6; i++)
-                code_sum[i] <= '0;
+              pausing     <= 1'b0;
+              for (int i = 0; i < 6; i++) begin
+                code_sum[i]      <= '0;
+                round_advance[i] <= '0;
+              end
               timer       <= SUB_WINDOW + SETTLE;
             end else begin
               search_bit <= search_bit - 3'd1;
@@ -836,33 +855,44 @@ module kayra_loop #(
 
         S_MEASURE:
           if (window_end) begin
-            timer <= SUB_WINDOW + SETTLE;
-            if (step_seen) begin
-              window <= '0;
-              sub    <= '0;
+            timer  <= SUB_WINDOW + SETTLE;
+            window <= '0;
+            if (pause || step_seen || pausing) begin
+              pausing <= pause;
               for (int i = 0; i < 6; i++)
-                code_sum[i] <= '0;
+                round_advance[i] <= '0;
+              if (step_seen && !pause) begin
+                sub <= '0;
+                for (int i = 0; i < 6; i++)
+                  code_sum[i] <= '0;
+              end
             end else begin
-              code_sum[window] <= code_sum_new;
+              round_advance[window] <= sub_advance;
               if (first_round)
                 code_base[window] <= sub_advance;
               if (!last_code) begin
                 window <= code_next;
-              end else if (sub != ROUND_LAST) begin
-                window <= '0;
-                sub    <= sub + 4'd1;
               end else begin
-                d64  <= 18'(code_total(3'd0, window, code_sum[0], code_sum_new) >> 3);
-                d192 <= 18'(code_total(3'd1, window, code_sum[1], code_sum_new) >> 3);
-                for (int i = 0; i < 4; i++)
-                  d_slot[i] <= 18'(code_total(3'(i + 2), window, code_sum[i + 2], code_sum_new) >> 3);
-                state         <= S_DIVIDE;
-                divide_index  <= '0;
-                divide_step   <= '0;
-                product_index <= '0;
-                product_count <= '0;
-                slot          <= slot_after(3'd0, band_chosen);
-                h_valid       <= '0;
+                for (int i = 0; i < 6; i++) begin
+                  code_sum[i]      <= code_total(3'(i), window, code_sum[i], round_advance[i], sub_advance);
+                  round_advance[i] <= '0;
+                end
+                if (sub != ROUND_LAST) begin
+                  sub <= sub + 4'd1;
+                end else begin
+                  d64  <= 18'(code_total(3'd0, window, code_sum[0], round_advance[0], sub_advance) >> 3);
+                  d192 <= 18'(code_total(3'd1, window, code_sum[1], round_advance[1], sub_advance) >> 3);
+                  for (int i = 0; i < 4; i++)
+                    d_slot[i] <= 18'(code_total(3'(i + 2), window, code_sum[i + 2], round_advance[i + 2],
+                                                sub_advance) >> 3);
+                  state         <= S_DIVIDE;
+                  divide_index  <= '0;
+                  divide_step   <= '0;
+                  product_index <= '0;
+                  product_count <= '0;
+                  slot          <= slot_after(3'd0, band_chosen);
+                  h_valid       <= '0;
+                end
               end
             end
           end

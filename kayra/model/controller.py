@@ -186,7 +186,8 @@ class Controller:
             state=INIT, n=0, r80=0, sd_acc=0, e80=0, F=0, m=0, c_ref=0,
             band=self.start_band, fine=self.start_fine, integ=self.start_fine << 32,
             acquired=0, timer=0, mark=0, band_search=0, search_bit=4, window=0,
-            sub=0, code_sum=[0] * CODES, code_base=[0] * CODES, d_slot=[0] * 4, slot=0, g_last=0,
+            sub=0, code_sum=[0] * CODES, code_base=[0] * CODES, round_advance=[0] * CODES, pausing=0,
+            pause_edges=0, d_slot=[0] * 4, slot=0, g_last=0,
             d64=0, d192=0, band_chosen=0, divide_index=0, divide_step=0,
             numerator=0, divisor=0, product_index=0, product_count=0, product=0, target_squared=0,
             product_cross=0, product_mixed=0, product_numerator=0, product_denominator=0,
@@ -473,9 +474,10 @@ class Controller:
         sub_change = sub_advance - loop.code_base[window]
         step_limit = wrap((fcw * 80 * s["hold_ratio"]) >> 12, 14)
         step_seen = not first_round and abs(sub_change) > step_limit
-        code_sum_new = wrap(loop.code_sum[window] + sub_advance, 20)
         code_next = code_after(window, loop.band_chosen)
         last_code = code_next == 0
+        pause_over = loop.pausing and loop.pause_edges >= 2 * s["hold_cycles"]
+        pause = step_seen and not pause_over and (loop.pausing or sub_change < 0)
 
         # normalisation
         target = wrap(fcw * 160, 18)
@@ -543,7 +545,7 @@ class Controller:
             fine_next = 64 if loop.search_bit == 0 else 128
         elif state == MEASURE and window_end:
             band_next = chosen
-            if step_seen or (last_code and sub != ROUND_LAST):
+            if step_seen or loop.pausing or (last_code and sub != ROUND_LAST):
                 fine_next = 64
             elif not last_code:
                 band_next = code_band(code_next, chosen)
@@ -603,6 +605,11 @@ class Controller:
         if correct_end:
             new.h_bank[loop.correct_boundary] = clamp(h_corrected, 0, H_MAX)
 
+        if not loop.pausing or state != MEASURE:
+            new.pause_edges = 0
+        elif not frozen and loop.pause_edges != 0x1FFF:
+            new.pause_edges = loop.pause_edges + 1
+
         # sequence
         if frozen:
             pass
@@ -620,33 +627,39 @@ class Controller:
                 if loop.search_bit == 0:
                     new.state = MEASURE
                     new.band_chosen = probe if probe_fast else loop.band_search
-                    new.window = new.sub = 0
-                    new.code_sum = [0] * CODES
+                    new.window = new.sub = new.pausing = 0
+                    new.code_sum, new.round_advance = [0] * CODES, [0] * CODES
                     new.timer = SUB_WINDOW + SETTLE
                 else:
                     new.search_bit = loop.search_bit - 1
                     new.timer = SEARCH_WINDOW + SETTLE
         elif state == MEASURE:
             if window_end:
-                new.timer = SUB_WINDOW + SETTLE
-                new.code_sum, new.code_base = list(loop.code_sum), list(loop.code_base)
-            if window_end and step_seen:
-                new.window = new.sub = 0
-                new.code_sum = [0] * CODES
+                new.timer, new.window = SUB_WINDOW + SETTLE, 0
+                new.code_base = list(loop.code_base)
+            if window_end and (pause or step_seen or loop.pausing):
+                new.pausing = int(pause)
+                new.round_advance = [0] * CODES
+                if step_seen and not pause:
+                    new.sub, new.code_sum = 0, [0] * CODES
             elif window_end:
-                new.code_sum[window] = code_sum_new
+                new.round_advance = list(loop.round_advance)
+                new.round_advance[window] = sub_advance
                 if first_round:
                     new.code_base[window] = sub_advance
                 if not last_code:
                     new.window = code_next
-                elif sub != ROUND_LAST:
-                    new.window, new.sub = 0, sub + 1
                 else:
-                    new.d64, new.d192 = wrap(new.code_sum[0] >> 3, 18), wrap(new.code_sum[1] >> 3, 18)
-                    new.d_slot = [wrap(total >> 3, 18) for total in new.code_sum[2:]]
-                    new.state, new.divide_index, new.divide_step = DIVIDE, 0, 0
-                    new.product_index = new.product_count = 0
-                    new.slot, new.h_valid = slot_after(0, chosen), 0
+                    new.code_sum = [wrap(total + advance, 20) for total, advance in zip(loop.code_sum, new.round_advance)]
+                    new.round_advance = [0] * CODES
+                    if sub != ROUND_LAST:
+                        new.sub = sub + 1
+                    else:
+                        new.d64, new.d192 = wrap(new.code_sum[0] >> 3, 18), wrap(new.code_sum[1] >> 3, 18)
+                        new.d_slot = [wrap(total >> 3, 18) for total in new.code_sum[2:]]
+                        new.state, new.divide_index, new.divide_step = DIVIDE, 0, 0
+                        new.product_index = new.product_count = 0
+                        new.slot, new.h_valid = slot_after(0, chosen), 0
         elif state == DIVIDE:
             if products_needed:
                 if loop.product_count == 0:
