@@ -231,9 +231,8 @@ Start-up sequence
 -----------------
 
 The sequencer holds band 16 and fine 128 from reset and then runs these stages. Every measurement is
-made of 16-cycle sub-windows, each of which measures the phase advance V between two edges. A
-sub-window that follows a code change waits 2 edges first, because the reference period that
-contains the change is mixed.
+made of 16-cycle sub-windows, each of which measures the phase advance V between two edges after a
+code change and 2 settling edges, because the reference period that contains the change is mixed.
 
 .. list-table::
    :header-rows: 1
@@ -251,17 +250,14 @@ contains the change is mixed.
      - 5 × 18 = 90
      - Successive approximation over the band at fine 128, from band 16, with 16-cycle windows.
        A band is kept when the ring runs at least as fast as FCW there.
-   * - measure, K pair
-     - 32 × 18 = 576
-     - Fine 64 and 192 on the chosen band c, alternated every sub-window, 256 cycles of each code
-   * - measure, H windows
-     - 4 × 258 = 1032
-     - 256 cycles at fine 128 on each of the bands c-1, c-2, c+1 and c+2 that exist, sub-windows back
-       to back
+   * - measure
+     - 16 × 6 × 18 = 1728
+     - 16 rounds, each one sub-window of fine 64 and of fine 192 on the chosen band c, then of fine
+       128 on each of the bands c-1, c-2, c+1 and c+2 that exist: 256 cycles of every code
    * - divide
      - 113 + 4 × 113 + 6 × 50 = 865
-     - Three products and a quotient for K, the same for each H window (21 edges a product, 50 a
-       quotient), then the start code and the five gains
+     - Three products and a quotient for K, the same for each neighbouring band (21 edges a product,
+       50 a quotient), then the start code and the five gains
    * - align, acquire, align
      - 1 + 64 + 1
      - R aligned, PLL mode for 64 cycles, R aligned again at the lock point
@@ -269,14 +265,14 @@ contains the change is mixed.
      - 64
      - Lock after 64 cycles with \|e\| < 0.25 UI
 
-From reset release to lock this is 2696 CKR edges, 10.8 µs, in ``tb_calibrate`` at FCW 16 (Icarus,
-behavioural ring, no noise), and an FCW write from lock takes 2693. On band 0, 1, 30 or 31 the H
-windows beyond the bank are left out, so the write to FCW 10 on band 30 took 2322 edges. A supply
-step restarts a window (below), which adds up to 2.3 µs. The products and quotients are sequential
-because combinational ones tripled the synthesis time of the logic.
+From reset release to lock this is 2816 CKR edges, 11.3 µs, in ``tb_calibrate`` at FCW 16 (Icarus,
+behavioural ring, no noise), and an FCW write from lock takes 2813. On band 0, 1, 30 or 31 the bands
+beyond the bank are left out, so the write to FCW 10 on band 30 took 2412 edges. A droop during the
+measurement adds its own length (below). The products and quotients are sequential because
+combinational ones tripled the synthesis time of the logic.
 
 The periods are linear in the switched capacitance within a band, so K at FCW and H come from the
-window advances D64, D192 and Dn (tenths over 256 cycles) without forming a period:
+advances D64, D192 and Dn (tenths over 256 cycles) without forming a period:
 
 - K = (D64 - D192)·T²/(D64·D192), with T = 160·FCW16 the advance at FCW,
 - the distance of band n from band c, G = 64·(2·D64·D192 - Dn·(D64 + D192))/(Dn·(D64 - D192)) fine
@@ -292,19 +288,26 @@ falls below 0 on band 0 or above 255 on band 31, which is an FCW that no band re
 Calibration in a supply droop
 -----------------------------
 
-K and H are ratios of advances measured at different times, so a supply step between them corrupts
-both: a 20 mV droop written into gave K up to 61% wrong at ff with the former back-to-back windows.
-The two K codes therefore alternate every sub-window, so a slow supply or temperature move falls on
-both alike, and the droop detector of adaptive mode watches every window. Each sub-window's advance
-is compared with the first one of the same code in its window. A difference beyond ``hold_ratio``
-of the 16-cycle advance at FCW (0.16·FCW16 UI for the reset value, 1.6 UI at FCW 10) restarts the
-whole K pair, or the H window it falls in, from its first sub-window. The same threshold catches a
-10 mV droop in adaptive mode, and the restart only waits for the supply to settle, so a droop that
-lasts through a window is measured at its lowered supply and its end restarts the window again at
-the nominal one. A step below the threshold shifts D64 and D192 alike except in the sub-window it
-falls in, so K stays within about 1%. An H window measured at a supply that the K pair did not see
-is still wrong by about 30 codes for a 9 mV droop at ff, because G rests on the ratio of the two,
-and the first hop across that boundary corrects it.
+K and H are ratios of advances taken at different times, so a supply move between them corrupts
+both. With back-to-back windows a 20 mV droop written into gave K up to 61% wrong at ff, and a
+step of 0.5% between the K windows and the H windows, below any droop threshold, moved the H
+beside the chosen band by 20 to 24 codes (Python copy, behavioural ring). The codes are therefore
+interleaved round by round, so a slow supply or temperature move falls on all of them alike and the
+same step moved H by at most 1.2 codes.
+
+The droop detector of adaptive mode watches every sub-window, with its threshold scaled to 16
+cycles: a sub-window whose advance differs from the first of its code by more than ``hold_ratio``
+of the 16-cycle advance at FCW (1.6 UI at FCW 10 for the reset value) is a step. A round is added
+to the sums only when it ends, so a step drops the round it falls in. The sequencer then measures
+fine 64 until a sub-window is back within the threshold, drops that one too, because it may hold
+the droop's end, and starts the round again. A droop therefore costs only its own length. A step
+to a faster ring means the first round ran in a droop, and a step that lasts twice
+``hold_cycles`` edges is a new supply, so both restart the whole measurement. In the Python copy on
+the ss and ff tables, FCW 16 to 10 written with a droop of 9 or 20 mV and 2 µs starting from 1.9 µs
+before to 6.5 µs after the write relocked within 13.7 µs of the write, with K within 0.9% of the
+table's and H within 1.3 codes of the table's step at fine 128. A droop whose sub-windows stay
+under the threshold shifts every code alike except in the round it starts, by about 1/16 of its
+size.
 
 Alignment and lock point
 ------------------------
@@ -368,7 +371,7 @@ Drift tracking
 
 H is kept for each of the 31 band boundaries, because the period is not linear in the band code and
 the binary bank's boundaries alternate between the carry of one bit and of several, whose steps differ
-by tens of codes. Boundary j lies between bands j and j+1, and its H is held in u8.4 with a valid bit.
+by about 23 codes (45 with doubled wires, by the design review's estimate). Boundary j lies between bands j and j+1, and its H is held in u8.4 with a valid bit.
 Calibration clears every valid bit and measures the four boundaries around the chosen band (fewer at
 the ends of the bank), which covers the thermal drift of about 1.5 bands. Reset and a write of ``h``
 set every boundary's H to the value and mark it valid. The ``h`` register reads the H of the boundary
@@ -381,17 +384,20 @@ code and the integrator by H at full precision, using the H of the boundary cros
 is not valid takes the H of the boundary beside it on the side the band came from, which then
 becomes its own.
 
-A hop taken in PLL mode with lock asserted starts a 256-edge correction window. The re-centre error
-leaves the ring off frequency by that many codes, and the loop's integrator takes it up, so at the
-end of the window the integrator's move since the hop, rounded to a sixteenth of a code, is added to
-the boundary's H (subtracted after a hop up). A further hop, a state change, a write that restarts
-calibration or a freeze ends the window with no correction. Hops in adaptive mode are not corrected,
-because its integrator moves over about 100 µs. A PLL-mode droop inside a correction window moves the
-integrator too and is taken into H, to be undone by the next hop across that boundary.
+A hop taken in PLL mode with lock asserted starts a correction window of 512 edges. The re-centre
+error leaves the ring off frequency by that many codes, and the loop's integrator takes it up within
+about 256 edges (91% at 128 and 99.3% at 256 after a 12-code error, Python copy, behavioural ring).
+The integrator's move over the first 256 edges less its move over the next 256, rounded to a
+sixteenth of a code, is added to the boundary's H (subtracted after a hop up), so a steady thermal
+drift stays out of it. A further hop, a state change, a restart of the search or a freeze ends the
+window with no correction. Hops in adaptive mode are not corrected, because its integrator moves
+over about 100 µs. A PLL-mode droop inside a correction window moves the integrator too and is taken
+into H, to be undone by the next hop across that boundary.
 
 The integrator is clamped to 0 to 256, which covers the fine code saturating on an end band. A fine
 code or e that stays saturated for 256 edges with the loop running and lock not asserted starts the
-search again, for example after a start at a code from which the count cannot be unwrapped.
+search again, for example after a start at a code from which the count cannot be unwrapped. Every
+restart of the search begins at band 16 and fine 128, whatever codes a preset start held.
 
 Watchdog
 --------
