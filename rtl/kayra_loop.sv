@@ -350,11 +350,12 @@ module kayra_loop #(
   logic [39:0]        integ_tracked, saved_tracked;
 
   assign loop_running  = (pi_active || adaptive_active) && !frozen;
-  assign stuck_now     = loop_running && !lock && (saturated || e_sat == 16'(E_LIMIT) || e_sat == 16'(-E_LIMIT));
+  assign stuck_now     = loop_running && !lock
+                         && (saturated || e_sat == 16'(E_LIMIT) || e_sat == 16'(-E_LIMIT));
   assign integ_code    = integ_filtered[39:32];
   assign hop_up        = loop_running && hop_wait == 6'd0 && integ_code > HOP_HIGH && band < 5'd31;
   assign hop_down      = loop_running && hop_wait == 6'd0 && integ_code < HOP_LOW && band > 5'd0;
-  assign hop_boundary  = hop_up ? band : band - 5'd1;
+  assign hop_boundary  = hop_up || band == 5'd0 ? band : band - 5'd1;
   assign hop_neighbour = hop_up ? (band == 5'd0 ? 5'd1 : band - 5'd1) : (band == 5'd31 ? 5'd29 : band);
   assign h_hop         = h_valid[hop_boundary] ? h_bank[hop_boundary] : h_bank[hop_neighbour];
   assign h_codes       = 8'((13'(h_hop) + 13'd8) >> 4);
@@ -451,7 +452,7 @@ module kayra_loop #(
     return stored + 20'(code == current ? latest : in_round);
   endfunction
 
-  // The H windows: slot 1 is band c-1, 2 is c-2, 3 is c+1 and 4 is c+2 around the chosen band c.
+  // Neighbouring bands: slot 1 is band c-1, 2 is c-2, 3 is c+1 and 4 is c+2 around the chosen band c.
   function automatic logic slot_valid(input logic [2:0] slot_index, input logic [4:0] chosen);
     case (slot_index)
       3'd1: return chosen >= 5'd1;

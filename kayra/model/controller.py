@@ -441,7 +441,7 @@ class Controller:
         integ_code = integ_filtered >> 32
         hop_up = loop_running and loop.hop_wait == 0 and integ_code > HOP_HIGH and band < 31
         hop_down = loop_running and loop.hop_wait == 0 and integ_code < HOP_LOW and band > 0
-        hop_boundary = band if hop_up else wrap(band - 1, 5)
+        hop_boundary = band if hop_up or band == 0 else band - 1
         hop_neighbour = (1 if band == 0 else band - 1) if hop_up else (29 if band == 31 else band)
         h_hop = loop.h_bank[hop_boundary if loop.h_valid >> hop_boundary & 1 else hop_neighbour]
         h_codes = wrap((h_hop + 8) >> 4, 8)
