@@ -593,7 +593,7 @@ def supply_step_run(hold_ratio, first=250, last=800):
     return run
 
 
-def test_supply_step_restarts_the_k_pair_and_the_h_window():
+def test_supply_step_pauses_the_calibration():
     run = supply_step_run(hold_ratio=41)
     measured = sum(state.state_name == "measure" for state in run.states)
     assert measured > 1728
@@ -603,7 +603,7 @@ def test_supply_step_restarts_the_k_pair_and_the_h_window():
     assert max(abs(error) for _, _, error in boundary_errors_linear(run)) <= 1.0
 
 
-def test_without_restarts_the_step_corrupts_h():
+def test_without_the_detector_the_step_corrupts_h():
     # the detector's threshold at its largest, 6.2%, lets the 3% step through
     run = supply_step_run(hold_ratio=255)
     assert sum(state.state_name == "measure" for state in run.states) == 1728
