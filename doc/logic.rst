@@ -289,14 +289,14 @@ Calibration in a supply droop
 -----------------------------
 
 K and H are ratios of advances taken at different times, so a supply move between them corrupts
-both. With back-to-back windows a 20 mV droop written into gave K up to 61% wrong at ff, and a
-step of 0.5% between the K windows and the H windows, below any droop threshold, moved the H
-beside the chosen band by 20 to 24 codes (Python copy, behavioural ring). The codes are therefore
+both. With back-to-back windows the design review found K up to 61% wrong at ff after an FCW write
+into a 20 mV droop, and a step of 0.5% between the K windows and the H windows, below any droop
+threshold, moved the H beside the chosen band by 20 to 24 codes (Python copy, behavioural ring). The codes are therefore
 interleaved round by round, so a slow supply or temperature move falls on all of them alike and the
 same step moved H by at most 1.2 codes.
 
 The droop detector of adaptive mode watches every sub-window, with its threshold scaled to 16
-cycles: a sub-window whose advance differs from the first of its code by more than ``hold_ratio``
+cycles. A sub-window whose advance differs from the first of its code by more than ``hold_ratio``
 of the 16-cycle advance at FCW (1.6 UI at FCW 10 for the reset value) is a step. A round is added
 to the sums only when it ends, so a step drops the round it falls in. The sequencer then measures
 fine 64 until a sub-window is back within the threshold, drops that one too, because it may hold
@@ -409,8 +409,9 @@ loss of lock directly at the outputs, since a stopped CKR cannot clock a synchro
 
 The flag also loads the loop's freeze flop asynchronously, so the first CKR edge after REF returns is
 already frozen, although the two-flop synchroniser into CKR still holds the value from before the
-stop. The flag has been set for several wdclk edges by then and cannot change until CKR has run for
-two more, so that edge sees a settled value. While frozen, P, I, the ΣΔ, drift tracking, the
+stop. The flag has been set for several wdclk edges by then and cannot fall before the watchdog has
+seen CKR move, two wdclk edges later at the earliest, so that edge sees a settled value. Reset shares
+the flop's asynchronous load, because the flow maps only one. While frozen, P, I, the ΣΔ, drift tracking, the
 sequencer and its windows hold, because the unwrap cannot bridge the gap and every e in between is
 false, and the loop's own loss-of-lock flag is set. The freeze ends on the edge where the
 synchronised flag falls. The codes and integrator then still hold their values from when CKR
