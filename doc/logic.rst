@@ -267,9 +267,9 @@ correlation is summed in 48 bits from bits 47 to 8 of the PI output, also u8.24 
 Start-up sequence
 -----------------
 
-The sequencer holds band 16 and fine 128 from reset and then runs these stages. Each window waits
-2 edges after a code change, because the reference period that contains the change is mixed, and
-then measures the phase advance V between two edges.
+The sequencer holds band 16 and fine 128 from reset and then runs these stages. Every measurement is
+made of 16-cycle sub-windows, each of which measures the phase advance V between two edges after a
+code change and 2 settling edges, because the reference period that contains the change is mixed.
 
 .. list-table::
    :header-rows: 1
@@ -288,12 +288,13 @@ then measures the phase advance V between two edges.
      - Successive approximation over the band at fine 128, from band 16, with 16-cycle windows.
        A band is kept when the ring runs at least as fast as FCW there.
    * - measure
-     - 3 × 258 = 774
-     - 256-cycle windows at fine 64 and 192 on the chosen band and at fine 128 on the next band
+     - 16 × 6 × 18 = 1728
+     - 16 rounds, each one sub-window of fine 64 and of fine 192 on the chosen band c, then of fine
+       128 on each of the bands c-1, c-2, c+1 and c+2 that exist: 256 cycles of every code
    * - divide
-     - 2 × 63 + 8 × 50 = 526
-     - Three products each for K and H from a shift-and-add multiplier (21 edges a product), then
-       K, H, the start code and the five gains from a restoring divider (50 edges a quotient)
+     - 113 + 4 × 113 + 6 × 50 = 865
+     - Three products and a quotient for K, the same for each neighbouring band (21 edges a product,
+       50 a quotient), then the start code and the five gains
    * - align, acquire, align
      - 1 + 64 + 1
      - R aligned, PLL mode for 64 cycles, R aligned again at the lock point
@@ -301,21 +302,49 @@ then measures the phase advance V between two edges.
      - 64
      - Lock after 64 cycles with \|e\| < 0.25 UI
 
-From reset release to lock this is 1523 CKR edges, 6.1 µs, in ``tb_calibrate`` at FCW 16 (Icarus,
-behavioural ring, no noise). A restart by an FCW write takes 1520 edges. The products and quotients
-are sequential because combinational ones tripled the synthesis time of the logic.
+From reset release to lock this is 2816 CKR edges, 11.3 µs, in ``tb_calibrate`` at FCW 16 (Icarus,
+behavioural ring, no noise), and an FCW write from lock takes 2813. On band 0, 1, 30 or 31 the bands
+beyond the bank are left out, so the write to FCW 10 on band 30 took 2412 edges. A droop during the
+measurement adds its own length (below). The products and quotients are sequential because
+combinational ones tripled the synthesis time of the logic.
 
-The periods are linear in the switched capacitance, so K at FCW and H come from the three window
+The periods are linear in the switched capacitance within a band, so K at FCW and H come from the
 advances D64, D192 and Dn (tenths over 256 cycles) without forming a period:
 
 - K = (D64 - D192)·T²/(D64·D192), with T = 160·FCW16 the advance at FCW,
-- H = 64·(2·D64·D192 - Dn·(D64 + D192))/(Dn·(D64 - D192)) fine codes, sign reversed when the
-  neighbour is band 30,
-- the start code is 128 + 64·(D64 + D192 - 2T)/(D64 - D192), moved to the neighbouring band by H
-  when it lies more than H/2 from 128.
+- the distance of band n from band c, G = 64·(2·D64·D192 - Dn·(D64 + D192))/(Dn·(D64 - D192)) fine
+  codes, negative below c and taken as 0 when its sign is wrong,
+- the H of each boundary as the step in G between its two bands, G(c) being 0, so the boundaries
+  c-2|c-1, c-1|c, c|c+1 and c+1|c+2 are measured,
+- the start code 128 + 64·(D64 + D192 - 2T)/(D64 - D192), moved to band c+1 by H(c|c+1) when it lies
+  more than half that above 128, or to band c-1 by H(c-1|c) when it lies more than half that below.
 
 Calibration fails, sets ``cal_fail`` and holds the codes when D64 ≤ D192, or when the start code
 falls below 0 on band 0 or above 255 on band 31, which is an FCW that no band reaches.
+
+Calibration in a supply droop
+-----------------------------
+
+K and H are ratios of advances taken at different times, so a supply move between them corrupts
+both. With back-to-back windows the design review found K up to 61% wrong at ff after an FCW write
+into a 20 mV droop, and a step of 0.5% between the K windows and the H windows, below any droop
+threshold, moved the H beside the chosen band by 20 to 24 codes (Python copy, behavioural ring). The codes are therefore
+interleaved round by round, so a slow supply or temperature move falls on all of them alike and the
+same step moved H by at most 1.2 codes.
+
+The droop detector of adaptive mode watches every sub-window, with its threshold scaled to 16
+cycles. A sub-window whose advance differs from the first of its code by more than ``hold_ratio``
+of the 16-cycle advance at FCW (1.6 UI at FCW 10 for the reset value) is a step. A round is added
+to the sums only when it ends, so a step drops the round it falls in. The sequencer then measures
+fine 64 until a sub-window is back within the threshold, drops that one too, because it may hold
+the droop's end, and starts the round again. A droop therefore costs only its own length. A step
+to a faster ring means the first round ran in a droop, and a step that lasts twice
+``hold_cycles`` edges is a new supply, so both restart the whole measurement. In the Python copy on
+the ss and ff tables, FCW 16 to 10 written with a droop of 9 or 20 mV and 2 µs starting from 1.9 µs
+before to 6.5 µs after the write relocked within 13.7 µs of the write, with K within 0.9% of the
+table's and H within 1.3 codes of the table's step at fine 128. A droop whose sub-windows stay
+under the threshold shifts every code alike except in the round it starts, by about 1/16 of its
+size.
 
 Alignment and lock point
 ------------------------
@@ -462,9 +491,35 @@ lock, with the RTL and the Python copy equal on every edge.
 Drift tracking
 --------------
 
-In PLL and adaptive mode, when the fine code leaves 16 to 239, the band hops by one and, on the same
-CKR edge, the fine code moves by H rounded to a code and the integrator by H at full precision.
-The integrator is clamped to 0 to 256, which covers the fine code saturating on an end band.
+H is kept for each of the 31 band boundaries, because the period is not linear in the band code and
+the binary bank's boundaries alternate between the carry of one bit and of several, whose steps differ
+by about 23 codes (45 with doubled wires, by the design review's estimate). Boundary j lies between bands j and j+1, and its H is held in u8.4 with a valid bit.
+Calibration clears every valid bit and measures the four boundaries around the chosen band (fewer at
+the ends of the bank), which covers the thermal drift of about 1.5 bands. Reset and a write of ``h``
+set every boundary's H to the value and mark it valid. The ``h`` register reads the H of the boundary
+above the present band, that of band 30|31 on band 31.
+
+In PLL and adaptive mode the band hops by one when the integrator's own code leaves 16 to 239. P is
+left out, because a large error drives the code with P far from where the integrator will settle,
+and a hop is taken at most once in 64 edges. On the hop's edge the fine code moves by H rounded to a
+code and the integrator by H at full precision, using the H of the boundary crossed. A boundary that
+is not valid takes the H of the boundary beside it on the side the band came from, which then
+becomes its own.
+
+A hop taken in PLL mode with lock asserted starts a correction window of 512 edges. The re-centre
+error leaves the ring off frequency by that many codes, and the loop's integrator takes it up within
+about 256 edges (91% at 128 and 99.3% at 256 after a 12-code error, Python copy, behavioural ring).
+The integrator's move over the first 256 edges less its move over the next 256, rounded to a
+sixteenth of a code, is added to the boundary's H (subtracted after a hop up), so a steady thermal
+drift stays out of it. A further hop, a state change, a restart of the search or a freeze ends the
+window with no correction. Hops in adaptive mode are not corrected, because its integrator moves
+over about 100 µs. A PLL-mode droop inside a correction window moves the integrator too and is taken
+into H, to be undone by the next hop across that boundary.
+
+The integrator is clamped to 0 to 256, which covers the fine code saturating on an end band. A fine
+code or e that stays saturated for 256 edges with the loop running and lock not asserted starts the
+search again, for example after a start at a code from which the count cannot be unwrapped. Every
+restart of the search begins at band 16 and fine 128, whatever codes a preset start held.
 
 Watchdog
 --------
@@ -472,9 +527,19 @@ Watchdog
 A 3-bit Gray count of CKR edges is sampled in the wdclk domain through two flops. wdclk runs at
 FCW/32 of the reference, so a running CKR moves the count by 1.6 to 3.2 between samples and never by
 a multiple of 8. After five wdclk edges with no change the wdclk flag sets. It drops lock and raises
-loss of lock directly at the outputs, since a stopped CKR cannot clock a synchroniser. The CKR
-domain takes the flag through two flops, sets its own loss-of-lock flag, which holds, and on the
-flag's release aligns R again, or restarts the search when a window was open.
+loss of lock directly at the outputs, since a stopped CKR cannot clock a synchroniser.
+
+The flag also loads the loop's freeze flop asynchronously, so the first CKR edge after REF returns is
+already frozen, although the two-flop synchroniser into CKR still holds the value from before the
+stop. The flag has been set for several wdclk edges by then and cannot fall before the watchdog has
+seen CKR move, two wdclk edges later at the earliest, so that edge sees a settled value. Reset shares
+the flop's asynchronous load, because the flow maps only one. While frozen, P, I, the ΣΔ, drift tracking, the
+sequencer and its windows hold, because the unwrap cannot bridge the gap and every e in between is
+false, and the loop's own loss-of-lock flag is set. The freeze ends on the edge where the
+synchronised flag falls. The codes and integrator then still hold their values from when CKR
+stopped. If lock was asserted then, R is aligned again and PLL mode resumes from those codes,
+otherwise the search starts again. In the Python copy the freeze is set by ``wdclk()`` when the flag
+rises, which stands for the asynchronous load.
 
 Preset start
 ------------
