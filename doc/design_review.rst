@@ -327,8 +327,7 @@ Review of the corners
 
 These findings came from reading the netlists, RTL, model and benches with the logs of a whole CI
 run, with short decks, model runs and logic cases to show each case. The findings on the logic and
-the model (R18 to R23, R27) are taken with the logic and model repairs and stand in
-``signoff/pending`` as ``logic_model_review`` until then.
+the model (R18 to R23, R27) were taken with the logic and model repairs.
 
 .. list-table::
    :header-rows: 1
@@ -361,36 +360,80 @@ the model (R18 to R23, R27) are taken with the logic and model repairs and stand
      - The model's oscillator table missed codes between its fitted bands by 3.2% at tt, and the
        fit returned past its tolerance.
      - serious
-     - A table with each band's own line, a fit that raises past its tolerance, K and H per band.
-     - Open with the logic and model repairs (``logic_model_review`` in ``signoff/pending``).
+     - A table with each measured band's own line (bands 0 to 4, 7, 8, 16 and 31 at fine 0 and
+       255, at both temperature ends), interpolated between measured bands at each band's load
+       in unit cells; a period fit that raises past its tolerance; K and H taken per band from
+       the table.
+     - ``test_convex_periods_fail_the_fit`` in ``tests/test_osc.py``; the model bench's check
+       between bands, which fails the bench past 1% (five codes between the table's bands at
+       the corner and both temperature ends): -0.54% at band 5, fine 77, 25 C at tt and -0.19%
+       at the same code, 0 C at ss (``signoff sim`` of the model bench, schematic), and the
+       figure of each corner in the whole CI run in the README; the check's own tests in
+       ``tests/test_model_bench.py``.
    * - R19
      - One H measured at the chosen band re-centres a hop at the fast end 6.4 codes wrong.
      - serious
-     - H on both sides of the chosen band, corrected after each hop.
-     - Open with the logic and model repairs.
+     - H kept for each of the 31 band boundaries; the four around the chosen band measured at
+       start-up, a boundary met beyond them taking its neighbour's H, and each boundary's H
+       corrected after a hop across it by the integrator's move over 256 edges less that over
+       the next 256. Hops act on the integrator's code, at most once in 64 edges.
+     - Logic-bench cases ``hop_carries`` and ``hop_carries_deep``; ``drift_hop_ramp``; unit
+       tests ``test_calibration_measures_four_boundaries_each_to_a_code`` and
+       ``test_hop_correction_takes_up_a_wrong_h``; rows hop_ramp_phase and hop_ramp_lol of the
+       model bench on tables with each band's own line. In the logic bench run on the merged
+       tree (model, not schematic) the 20 mV ramp of ``hop_carries`` hopped once (8|9, re-
+       centred -0.07 codes) where two hops are asked, and the 35 mV ramp of
+       ``hop_carries_deep`` hopped 9 to 8 and 8 to 7, re-centred -0.10 and +1.06 codes against
+       1, and -0.04 and -0.07 codes after the correction windows; both misses stay listed
+       (logic_failures in ``signoff/pending``).
    * - R20
      - Every attempt on the bandwidth used one fixed in-lock scale, while the detector gain spans
        3.4 to 16.4.
      - serious
-     - Automatic loop-gain control with a probe ahead of the quantiser.
-     - Open with the logic and model repairs; bandwidth_high stays in ``signoff/pending``.
+     - Automatic loop-gain control in PLL-mode lock: a square-wave probe of 64 reference cycles
+       added ahead of the quantiser as one-edge fine-code pulses of 2A/K through the sigma-
+       delta, correlated with the PI correction, and a sign-sign LMS on the in-lock scale
+       ``lock_scale``.
+     - Rows bandwidth_low, bandwidth_high and phase_margin of the model bench at every corner
+       and FCW, taken after the in-lock scale converges, with the converged scale of each FCW
+       printed; logic-bench cases ``gain_converge_ss_10``, ``_ss_20``, ``_ff_10`` and
+       ``_ff_20`` (RTL equal to the Python copy on every edge); ``tests/test_logic_gain.py``
+       and the gain-control cases of ``tests/test_controller.py``. Attempt 4 on bandwidth_high
+       in the attempts notes.
    * - R21
      - The bandwidth figure rested on a linearised detector gain, and the noise draws used the
        4 GHz period at every FCW.
      - serious
-     - Noise draws per FCW period, the figure from the calibrated loop checked by a swept
-       modulation.
-     - Open with the logic and model repairs.
+     - Noise draws in the period of each FCW's own code; the figure from the calibrated loop
+       with the scale the LMS reached, checked by a swept modulation at a third of the in-lock
+       wander at FCW 10 and 20; the cocotb bandwidth check on the in-lock gains after the
+       Python copy's LMS converges.
+     - ``tests/test_model_noise.py`` (ring wander per cycle at FCW 10 and 20 against its
+       scaling with the period); the swept check of the model bench at FCW 10 and 20 printed
+       beside the figure (``bw_check_pct`` and its lines); the cocotb ``bandwidth_check`` of
+       the cold-lock and FCW-step cases, which misses at tt, FCW 15 with 1.84 MHz in the plant
+       without device noise (a listed miss, logic_failures in ``signoff/pending``).
    * - R22
      - A reference lost during pull-in left the loop at the fastest code for good.
      - serious
-     - Loop frozen until the watchdog's release, codes restored, search rerun when needed.
-     - Open with the logic and model repairs.
+     - From the first CKR edge after REF returns until the watchdog's release, P, I, the sigma-
+       delta, hops, the loop-gain control and the sequencer are frozen; on release R is aligned
+       again if lock was asserted at the stop and the search runs again otherwise; a fine code
+       or e saturated for 256 edges outside lock restarts the search.
+     - Logic-bench cases ``ref_lost_in_pull_in`` (REF stopped for 3 us at 30 points after an
+       FCW write 13 to 17 in a 20 mV droop in adaptive mode on the ff table) and
+       ``start_at_fastest_code``; ``test_codes_hold_from_the_first_edge_after_ref_returns``,
+       ``test_a_stop_before_lock_starts_the_search_again`` and
+       ``test_a_loop_stuck_at_the_rail_searches_again_after_256_edges``.
    * - R23
      - A supply step inside the calibration windows left K up to 61% wrong.
      - serious
-     - The droop detector restarts the calibration windows.
-     - Open with the logic and model repairs.
+     - The droop detector watches every 16-cycle calibration sub-window; a droop pauses the
+       measurement and drops the round it fell in, and a lasting step or one found in the first
+       round restarts the window.
+     - Logic-bench cases ``calibration_in_droop_ss_9mv``, ``_ss_20mv``, ``_ff_9mv`` and
+       ``_ff_20mv`` (FCW written 0.1 to 1.9 us into droops of 2 us, K within 5% of the
+       table's); ``test_supply_step_pauses_the_calibration``.
    * - R24
      - range_low, range_high, band_overlap, fine_step_short and band_hop_short were judged by
        nothing in CI.
@@ -419,8 +462,13 @@ the model (R18 to R23, R27) are taken with the logic and model repairs and stand
    * - R27
      - A 20 mV droop stretches the period 4 to 6% less than a linear sensitivity says.
      - moderate
-     - The droop sensitivity at two depths.
-     - Open with the logic and model repairs.
+     - The droop stretch taken at 20 and 35 mV at three codes, with a linear and a square term
+       through both depths.
+     - ``test_droop_terms_pass_through_both_depths`` and
+       ``test_droop_stretch_follows_both_depths_and_the_code`` in
+       ``tests/test_model_plant.py``; at ss, 105 C, band 16, fine 0 the model bench measured
+       4.506% at 20 mV and 8.320% at 35 mV, a ratio of 0.542, and the table gives 2.170% at 10
+       mV (``signoff sim`` of the model bench, schematic).
    * - R28
      - The off-plate note named the wrong mechanism: the off switch's channel conducts near
        -0.3 V.
@@ -454,7 +502,7 @@ Review of the changed plan
 --------------------------
 
 These findings came from hand sums and a small cycle model of the changed plan. Those on the loop-gain
-control and calibration (R31 to R34, R37, R38) are taken with the logic and model repairs.
+control and calibration (R31 to R34, R37, R38) were taken with the logic and model repairs.
 
 .. list-table::
    :header-rows: 1
@@ -468,23 +516,33 @@ control and calibration (R31 to R34, R37, R38) are taken with the logic and mode
    * - R31
      - A scale on every quantiser level slows every real error, so a hop peaked at 1.70 UI.
      - serious
-     - The scale on the two levels around the lock point only.
-     - Open with the logic and model repairs.
+     - The scale on the two quantiser levels around the lock point only, with e -
+       sign(e)·0.05·(1 - scale) beyond, so KP and KI stay the normal setting's for a real
+       error.
+     - Rows ramp_phase, hop_ramp_phase and hop_ramp_lol of the model bench with the loop-gain
+       control running; ``test_in_lock_scale_maps_the_error`` and
+       ``test_mapped_error_known_answer``.
    * - R32
      - A target on the correlation of e cannot hold the loop gain.
      - serious
-     - Correlate the probe with the loop's own correction in UI.
-     - Open with the logic and model repairs.
+     - The probe's sign correlated with the loop's own correction in UI (the PI output), with
+       the target 0.88 normalised to 4A a period.
+     - Rows bandwidth_low and bandwidth_high after convergence at every corner and FCW; the
+       ``gain_converge`` logic-bench cases on the ss and ff tables.
    * - R33
      - One H a direction misses across binary band carries by about 23 codes.
      - serious
-     - H for each band boundary.
-     - Open with the logic and model repairs.
+     - H for each band boundary, measured around the chosen band and corrected after each hop.
+     - Logic-bench cases ``hop_carries`` and ``hop_carries_deep`` (a 1-bit and a 4-bit carry,
+       see R19); ``test_boundary_check_catches_swapped_boundaries``.
    * - R34
      - Restarting only the disturbed K window spoils the pair.
      - serious
-     - The two fine codes alternate within one window, and a step restarts the pair.
-     - Open with the logic and model repairs.
+     - Fine 64, fine 192 and the four neighbouring bands interleaved round by round in one
+       window, 256 cycles each, so K and H see the same supply; a step drops the round or
+       restarts the window.
+     - Logic-bench cases ``calibration_in_droop_*`` (9 and 20 mV on the ss and ff tables);
+       ``test_without_the_detector_the_step_corrupts_h``.
    * - R35
      - The CPU table had no margin and did not price its faults.
      - serious
@@ -500,13 +558,18 @@ control and calibration (R31 to R34, R37, R38) are taken with the logic and mode
    * - R37
      - The probe would walk the scale in adaptive mode.
      - moderate
-     - The probe and its LMS run only in PLL-mode lock.
-     - Open with the logic and model repairs.
+     - The probe and its LMS run only in PLL-mode lock on the normal setting, and the scale is
+       frozen elsewhere, in a droop hold and while the loop is frozen after a lost reference.
+     - Logic-bench case ``adaptive_droop_35mv`` (the scale steps in PLL-mode lock, then no step
+       and no probe cycle in adaptive mode through the droop); the adaptive rows of the model
+       bench.
    * - R38
      - At a 128-cycle probe period the correlation peaks at the design point.
      - moderate
-     - A 64-cycle period with a target of 0.88.
-     - Open with the logic and model repairs.
+     - A 64-cycle probe period with the target 0.88.
+     - The model bench's swept check at FCW 10 and 20 with the fitted margin, the converged
+       scales it prints, and the jitter row with the probe running, with its breakdown and the
+       probe held off.
    * - R39
      - The loop bench's windows were fixed in nanoseconds, so at FCW 12 its start deck found three
        t0 edges where it needs four.

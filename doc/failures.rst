@@ -1032,3 +1032,53 @@ Python copy's H read-back a cycle early on its fast path
   correction, and no scenario of the path comparison corrected an H in lock.
 - Fix: the read-back is taken last, and the path comparison and the bit-true Icarus test have a
   drift with hops in lock.
+
+Hop-ramp start preset with one H for every boundary
+---------------------------------------------------
+
+- Symptom: with H kept for each boundary and the band-line tables, the model bench at tt gave
+  hop_ramp_phase_ui 1.190 UI at FCW 10.375 from band 17, fine 19, against 0.5 (``signoff sim``
+  of the model bench at tt, schematic tables, model rows).
+- Cause: the hop ramp starts from preset codes with the registers of a calibrated cold start,
+  and a write of ``h`` sets every boundary to the one H it reads, so the run hopped with the
+  single H that the per-boundary H replaces.
+- Fix: the preset run takes every boundary's H and its mask from the calibrated run; the three
+  hop ramps then peaked at 0.105, 0.116 and 0.125 UI on the same table (Python run outside
+  signoff).
+
+Adaptive entry folded P on the normal gain after the loop-gain control
+----------------------------------------------------------------------
+
+- Symptom: with the loop-gain control, adaptive_makeup_long_pct rose to 9.23% at tt, FCW 10,
+  against a limit of 10 (``signoff sim`` of the model bench at tt), and the phase drifted about
+  -0.5 UI/µs after the entry into adaptive mode at FCW 15.
+- Cause: the edge that enters adaptive mode folds half of P's 16-cycle average into I on the
+  normal KP, while in lock P is formed on the scaled KP for the two levels around the lock point.
+  The droop rows enter adaptive mode 256 cycles after lock, with the scale at its reset value of
+  0.125, so the fold was about eight times too large.
+- Fix: the fold maps the average as P maps e, the scaled KP within 0.05 UI and the normal KP
+  beyond, in the RTL and both paths of the Python copy. On the same table the long droop then gave
+  3.34% at FCW 10 and the 1 µs droops 1.60% at most (Python run outside signoff).
+
+K normalised at mid-band misses the table at the lock code by more than 5%
+--------------------------------------------------------------------------
+
+- Symptom: on the band-line tables the logic bench's ``cold_lock_ss_20`` and ``fcw_step_ss_10_20``
+  read K 5.36% and 5.47% from the table's K at the locked codes, against the cases' 5%.
+- Cause: K is measured between fine 64 and 192 and so holds for a period near fine 128, while the
+  table's K at the lock code scales as the inverse square of its period. At ss, FCW 20 the loop
+  locks at band 0, fine 195, where the period is about 2.7% longer than at fine 128.
+- Fix: none yet. Both stay as listed misses (``logic_failures`` in ``signoff/pending``). The
+  in-lock scale of the loop-gain control takes up a gain error of this size in lock.
+
+One hop where the hop case asks for two
+---------------------------------------
+
+- Symptom: ``hop_carries`` (20 mV over the 0 to 105 C ramp, FCW 15 at tt) hopped once, 9 to 8, on
+  the band-line table, and the case asks for two hops.
+- Cause: the case was written on the former single-fit table with a carry shortfall laid over it.
+  On the measured band lines the drift from the lock code reaches only one boundary.
+- Fix: the case stays as a listed miss, and ``hop_carries_deep`` runs the same ramp with a 35 mV
+  fall, which hopped 9 to 8 and 8 to 7 (a 1-bit and a 4-bit carry). Its second hop was re-centred
+  1.06 codes from the table's step against 1, with the boundary's H measured at 0 C and nominal
+  supply, and -0.07 codes after the correction window; that check is a listed miss too.

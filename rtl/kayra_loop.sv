@@ -310,7 +310,9 @@ module kayra_loop #(
   logic signed [19:0] p_operand, e_average_new;
   logic signed [20:0] e_average_step;
   logic signed [15:0] e_near, e_far;
-  logic signed [36:0] p_near, i_near;
+  logic signed [41:0] p_near;
+  logic signed [36:0] i_near;
+  logic signed [19:0] average_near;
 
   assign pi_active       = state == S_ACQUIRE || state == S_PLL;
   assign adaptive_active = state == S_ADAPTIVE;
@@ -318,8 +320,7 @@ module kayra_loop #(
 
   // In PLL-mode lock on the normal setting the two quantiser levels around the lock point take the
   // in-lock scale, and an error beyond them loses 0.05 UI (1 - scale), so a real error sees the design
-  // gain. The edge that enters adaptive mode keeps the normal gains, because the P average it folds
-  // into I was formed on them.
+  // gain. The edge that enters adaptive mode folds half of P's average, mapped the same way.
   assign scaled  = state == S_PLL && lock && !gain_select && !entering;
   assign kp      = gain_select ? kp_fast : kp_normal;
   assign ki      = gain_select ? ki_fast : ki_normal;
@@ -327,15 +328,18 @@ module kayra_loop #(
   assign ki_near = scaled ? ki_locked : ki;
   assign e_near  = e_sat < -16'(LOCK_OFFSET) ? -16'(LOCK_OFFSET) : e_sat > 16'(LOCK_OFFSET) ? 16'(LOCK_OFFSET) : e_sat;
   assign e_far   = e_sat - e_near;
-  assign p_near  = $signed({1'b0, kp_near}) * 37'(e_near);
+  assign average_near = gain_select ? 20'sd0
+                      : e_average < -20'(LOCK_OFFSET << 4) ? -20'(LOCK_OFFSET << 4)
+                      : e_average > 20'(LOCK_OFFSET << 4) ? 20'(LOCK_OFFSET << 4) : e_average;
+  assign p_near  = entering ? $signed({1'b0, kp_locked}) * 42'(average_near >>> 1)
+                            : $signed({1'b0, kp_near}) * 42'($signed({e_near, 4'b0}));
   assign i_near  = $signed({1'b0, ki_near}) * 37'(e_near);
 
   // The edge that enters adaptive mode moves half of P's 16-cycle average into I and drops P. In the
   // tail of a critically damped loop the other half is the frequency that returns the phase error.
-  assign p_operand      = entering ? e_average >>> 1 : $signed({e_far, 4'b0});
+  assign p_operand      = entering ? (e_average - average_near) >>> 1 : $signed({e_far, 4'b0});
   assign p_term         = !pi_active ? 64'sd0
-                        : entering ? ($signed({32'b0, kp}) * 64'(p_operand)) <<< 4
-                        : (($signed({32'b0, kp}) * 64'(p_operand)) <<< 4) + (64'(p_near) <<< 8);
+                        : (($signed({32'b0, kp}) * 64'(p_operand)) <<< 4) + (64'(p_near) <<< 4);
   assign p_fold         = entering ? p_term : 64'sd0;
   assign p_out          = entering ? 64'sd0 : p_term;
   assign e_average_step = (21'($signed({e_sat, 4'b0})) - 21'(e_average)) >>> 4;

@@ -278,11 +278,13 @@ def test_adaptive_entry_folds_half_of_p():
     assert state.state_name == "adaptive" and states[-2].lock == 1
     assert average == -192
 
-    # The entering edge still integrates e, and half of P's average, 6 KP, moves into I. At 0.15 UI
-    # the error is beyond a level of the boundary, so the gains are the normal ones.
+    # The entering edge still integrates e, and half of P's average moves into I. At 0.15 UI P was the
+    # scaled KP on 0.05 UI and the normal KP on the 0.1 UI beyond, so half its average is 2 scaled KP
+    # and 4 normal KP.
     before = states[-2]
-    kp, ki = model.loop.kp_normal, model.loop.ki_normal
-    assert state.integrator - before.integrator == ((ki * 12) << 8) + ((6 * kp) << 8)
+    kp, ki, kp_locked = model.loop.kp_normal, model.loop.ki_normal, model.loop.kp_locked
+    assert kp_locked == (kp * 2048) >> 14
+    assert state.integrator - before.integrator == ((ki * 12) << 8) + ((2 * kp_locked + 4 * kp) << 8)
 
     # after it, P is off and I takes the 8-cycle slip, which is 0 here
     after = [model.clock(readout.encode(1000 + 16 * (k + j), 3, True)) for j in range(1, 65)]
@@ -343,17 +345,18 @@ def test_mapped_error_known_answer():
         assert state.integrator - before.integrator == -(expected << 28)
 
 
-def test_adaptive_entry_keeps_the_normal_gains():
-    """The entering edge folds P's average on the gains it was formed on, even at the lock point."""
-    model = Controller(start=1, preset_band=12, preset_fine=75, k=1118, mode=1)
+def test_adaptive_entry_folds_on_the_scaled_gain():
+    """The entering edge folds P's average on the scaled KP that P was formed on in lock."""
+    model = Controller(start=1, preset_band=12, preset_fine=75, k=1118, mode=1, lock_scale=4096)
     for k in range(100):
-        before, average = model.snapshot(), model.loop.e_average
+        before, average, kp_locked = model.snapshot(), model.loop.e_average, model.loop.kp_locked
         state = model.clock(readout.encode(1000 + 16 * k, 1, False))
         if state.state_name == "adaptive":
             break
-    assert state.state_name == "adaptive" and before.lock == 1 and state.e80 == 4
+    assert state.state_name == "adaptive" and before.lock == 1 and state.e80 == 4 and average != 0
     kp, ki = model.loop.kp_normal, model.loop.ki_normal
-    assert state.integrator - before.integrator == -((ki * 4) << 8) - ((kp * (average >> 1)) << 4)
+    assert kp_locked == (kp * 4096) >> 14
+    assert state.integrator - before.integrator == -((ki * 4) << 8) - ((kp_locked * (average >> 1)) << 4)
 
 
 def without_scale(states):

@@ -217,6 +217,14 @@ def gain_control(loop, target, s, active, fine_real, hopped):
     target.probe_count = 0 if count >= s["probe_period"] - 1 else count + 1
 
 
+def folded_p(loop, gain_select):
+    """Half of P's 16-cycle average, on the scaled KP within the two levels around the lock point."""
+    if gain_select:
+        return (loop.kp_fast * (loop.e_average >> 1)) << 4
+    near = clamp(loop.e_average, -LOCK_OFFSET << 4, LOCK_OFFSET << 4)
+    return (loop.kp_locked * (near >> 1) + loop.kp_normal * ((loop.e_average - near) >> 1)) << 4
+
+
 _READINGS = {}
 
 
@@ -508,8 +516,7 @@ class Controller:
         ki = loop.ki_fast if gain_select else loop.ki_normal
         # In PLL-mode lock on the normal setting the two quantiser levels around the lock point take the
         # in-lock scale, and an error beyond them loses 0.05 UI (1 - scale), so a real error sees the
-        # design gain. The edge that enters adaptive mode keeps the normal gains, because the P average
-        # it folds into I was formed on them.
+        # design gain. The edge that enters adaptive mode folds half of P's average, mapped the same way.
         scaled = state == PLL and loop.lock and not gain_select and not entering
         kp_near = loop.kp_locked if scaled else kp
         ki_near = loop.ki_locked if scaled else ki
@@ -519,7 +526,7 @@ class Controller:
         if not pi_active:
             p_term = 0
         elif entering:
-            p_term = (kp * (loop.e_average >> 1)) << 4
+            p_term = folded_p(loop, gain_select)
         else:
             p_term = (kp_near * e_near + kp * (e_sat - e_near)) << 8
         p_fold = p_term if entering else 0
@@ -958,7 +965,7 @@ class Controller:
         else:
             i_term = (ki_near * e_near + ki * (e_sat - e_near)) << 8
             if entering:
-                p_fold = (kp * (loop.e_average >> 1)) << 4
+                p_fold = folded_p(loop, gain_select)
             else:
                 p_out = (kp_near * e_near + kp * (e_sat - e_near)) << 8
         integ_new = integ - i_term - p_fold

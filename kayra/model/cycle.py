@@ -215,6 +215,21 @@ class CycleModel:
                     raise
         return found
 
+    # The h register reads and writes one boundary's H, so a preset start written from it would hold one
+    # H at every boundary. A run that stands for a start-up calibration takes every boundary's over.
+
+    def boundaries(self):
+        """Every band boundary's H and the mask of those measured or corrected, as the controller holds them."""
+        loop = self.controller.loop
+        return list(loop.h_bank), loop.h_valid
+
+    def take_boundaries(self, found):
+        h_bank, h_valid = found
+        if len(h_bank) != len(self.controller.loop.h_bank):
+            raise ValueError(f"{len(h_bank)} boundaries given for {len(self.controller.loop.h_bank)}")
+        self.controller.loop.h_bank = list(h_bank)
+        self.controller.loop.h_valid = h_valid
+
     def register(self, name):
         for holder in (self.state, self.controller):
             if holder is None:

@@ -236,9 +236,11 @@ def freeze_scale(model, scale):
 
 # TEMPERATURE RAMPS
 
-def ramp_run(table, fcw, controller=None, registers=None, low=0.0, high=105.0):
+def ramp_run(table, fcw, controller=None, registers=None, low=0.0, high=105.0, boundaries=None):
     """Peak phase error in UI, loss-of-lock count and band hops through a ramp up and back."""
     model = CycleModel(table, low, registers or registers_for(fcw), controller=controller)
+    if boundaries is not None:
+        model.take_boundaries(boundaries)
     model.run(LOCK_LIMIT, temp=low, until=lambda state: bool(state_value(state, "lock")))
     model.run(SETTLE, temp=low)
     start = len(model.record)
@@ -418,7 +420,7 @@ def task_hop_ramp(table, fcw):
     calibrated = cold_start(table, word, low)
     registers = registers_for(word, start=1, preset_band=band, preset_fine=fine)
     registers.update(calibrated.calibration())
-    peak, lol, hops, model = ramp_run(table, word, registers=registers)
+    peak, lol, hops, model = ramp_run(table, word, registers=registers, boundaries=calibrated.boundaries())
     return peak, lol, hops, band, fine, word
 
 

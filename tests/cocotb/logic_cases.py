@@ -690,7 +690,7 @@ async def gain_converge(dut, corner, fcw):
 HOP_CORNER = "tt"
 HOP_FCW = 15
 HOP_RAMP_CYCLES = cycles_in(50.0)
-HOP_SUPPLY_DROP = 0.020         # V over the ramp, with 0 to 105 C, about 2.7 bands of drift
+HOP_SUPPLY_DROPS = {"hop_carries": 0.020, "hop_carries_deep": 0.035}   # V over the 0 to 105 C ramp
 CORRECTION_EDGES = 513
 
 
@@ -710,8 +710,9 @@ def true_h_codes(plant, band, fine):
     return (period(band, fine) - period(band - 1, fine)) / step
 
 
-async def hop_carries(dut):
-    record = Record("hop_carries")
+async def hop_carries(dut, name):
+    record = Record(name)
+    drop = HOP_SUPPLY_DROPS[name]
     table = load_table(HOP_CORNER)
     low, high = table.temperatures
     loop = Loop(dut, record, table, temp=low, parameters={"FCW": HOP_FCW * FCW16})
@@ -735,7 +736,7 @@ async def hop_carries(dut):
         return len(hops) >= 2 and len(loop.history) - hops[1]["index"] > CORRECTION_EDGES + 20
 
     await loop.run(HOP_RAMP_CYCLES, temp=lambda i: low + (high - low) * i / HOP_RAMP_CYCLES,
-                   vdd=lambda i: nominal - HOP_SUPPLY_DROP * i / HOP_RAMP_CYCLES, until=watch)
+                   vdd=lambda i: nominal - drop * i / HOP_RAMP_CYCLES, until=watch)
     history = loop.history[start:]
 
     record.equal("hops", len(hops), 2)
@@ -758,24 +759,25 @@ async def hop_carries(dut):
     record.save()
 
 
-hop_carries_case = case(
-    "hop_carries",
-    "tt table, whose band lines hold the binary bank's carries, FCW 15, locked at 0 C, then heated toward "
-    "105 C with the supply falling 20 mV over 50 us until the band has hopped "
-    "twice: both hops down, one across a 1-bit carry and one across a carry of several, each re-centred within "
-    "1 fine code of the table's step and within 1 code after its correction window, |e| within 0.5 UI, lock "
-    "held and no loss-of-lock flag",
-    hop_carries, {"FCW": HOP_FCW * FCW16})
-
-
-# Preset starts at the band, fine code and K that a cold start of the Python copy locks at on the corner's
-# table, so a case begins in lock without a calibration of its own (tests/test_controller.py checks them).
-PRESET_LOCKS = {("ff", 13): (20, 93, 1249), ("ss", 16): (3, 79, 5754), ("ff", 16): (14, 147, 1912)}
+# On the band lines the 20 mV ramp at FCW 15 drifts about 2.3 band steps from the lock code and hops once,
+# so the deeper ramp is the one that reaches two boundaries; both stay in.
+for _name, _drop in HOP_SUPPLY_DROPS.items():
+    globals()[f"{_name}_case"] = case(
+        _name,
+        "tt table, whose band lines hold the binary bank's carries, FCW 15, locked at 0 C, then heated toward "
+        f"105 C with the supply falling {_drop * 1e3:.0f} mV over 50 us until the band has hopped "
+        "twice: both hops down, one across a 1-bit carry and one across a carry of several, each re-centred "
+        "within 1 fine code of the table's step and within 1 code after its correction window, |e| within "
+        "0.5 UI, lock held and no loss-of-lock flag",
+        lambda dut, name=_name: hop_carries(dut, name), {"FCW": HOP_FCW * FCW16})
 
 
 def preset_lock(corner, fcw):
-    band, fine, k = PRESET_LOCKS[corner, fcw]
-    return {"FCW": fcw * FCW16, "START": 1, "PRESET_BAND": band, "PRESET_FINE": fine, "K": k}
+    """A preset start at the band, fine code and K that a cold start of the Python copy locks at on the
+    corner's table, so a case begins in lock without a calibration of its own."""
+    model = figures.cold_start(load_table(corner), fcw, CORNER_TEMP[corner])
+    band, fine = model.codes
+    return {"FCW": fcw * FCW16, "START": 1, "PRESET_BAND": band, "PRESET_FINE": fine, "K": model.register("k")}
 
 
 def count_slips(history, start, stop=None):
