@@ -1082,3 +1082,25 @@ One hop where the hop case asks for two
   fall, which hopped 9 to 8 and 8 to 7 (a 1-bit and a 4-bit carry). Its second hop was re-centred
   1.06 codes from the table's step against 1, with the boundary's H measured at 0 C and nominal
   supply, and -0.07 codes after the correction window; that check is a listed miss too.
+
+H windows after the K window moved by a small supply step
+---------------------------------------------------------
+
+- Symptom: with the K pair in one window and the four H windows after it, a 0.5% supply step
+  between them, too small for the droop detector, moved the H beside the chosen band by 20 to 24
+  codes (Python copy on a linear test ring).
+- Cause: H is the difference of two bands' advance over K, so a step between the windows enters H
+  as a fraction of the whole period rather than of the band step.
+- Fix: fine 64, fine 192 and the four neighbouring bands take 16-cycle turns in one window of 16
+  rounds, so every code sees the same supply; the same step then moved H by at most 1.2 codes.
+
+Calibration restarted on a droop relocked past 15 µs
+----------------------------------------------------
+
+- Symptom: restarting the whole calibration window on a droop that began 3 to 6.5 µs after an
+  FCW write relocked only 15.9 to 19.5 µs after the write (Python copy, ss and ff tables).
+- Cause: the restart threw away every round measured before the droop and waited out the droop
+  before starting again.
+- Fix: a droop drops only the round it fell in and pauses the window until the supply returns; a
+  step that lasts, or one found in the first round, still restarts the window. The same scan then
+  relocked within 13.7 µs.
