@@ -1104,3 +1104,17 @@ Calibration restarted on a droop relocked past 15 µs
 - Fix: a droop drops only the round it fell in and pauses the window until the supply returns; a
   step that lasts, or one found in the first round, still restarts the window. The same scan then
   relocked within 13.7 µs.
+
+Search restarted in adaptive mode after a long droop
+----------------------------------------------------
+
+- Symptom: adaptive_makeup_long_pct read 72.6% at ss, FCW 20, against a limit of 10 (model bench
+  rows on the tables of the whole CI run of commit 3923fa0, outside signoff).
+- Cause: a 10 mV droop of 10 µs stretched the period past 2% for 4 µs, so adaptive mode flagged loss
+  of lock, and e, which adaptive mode does not hold, ran to its limit. The rule that restarts the
+  search after 256 cycles of a saturated fine code or e outside lock then took the loop through
+  the search, whose band probes made up most of the lost cycles.
+- Fix: in adaptive mode only a saturated fine code counts toward the restart, in the RTL and both
+  paths of the Python copy. The same case then made up 0.0% (Python run outside signoff), and
+  ``test_adaptive_loss_of_lock_keeps_the_band_and_skips_the_search`` holds a 20 mV droop of 10 µs
+  at ss in adaptive mode.

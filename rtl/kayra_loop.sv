@@ -402,8 +402,9 @@ module kayra_loop #(
   logic [39:0]        integ_tracked, saved_tracked;
 
   assign loop_running  = (pi_active || adaptive_active) && !frozen;
+  // Adaptive mode keeps no phase, so there e may sit at its limit after a droop; only the fine code counts.
   assign stuck_now     = loop_running && !lock
-                         && (saturated || e_sat == 16'(E_LIMIT) || e_sat == 16'(-E_LIMIT));
+                         && (saturated || (pi_active && (e_sat == 16'(E_LIMIT) || e_sat == 16'(-E_LIMIT))));
   assign integ_code    = integ_filtered[39:32];
   assign hop_up        = loop_running && hop_wait == 6'd0 && integ_code > HOP_HIGH && band < 5'd31;
   assign hop_down      = loop_running && hop_wait == 6'd0 && integ_code < HOP_LOW && band > 5'd0;

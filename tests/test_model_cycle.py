@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from kayra import osc, readout
-from kayra.model import cycle, figures, plant, tables
+from kayra.model import controller, cycle, figures, plant, tables
 
 PS = 1e-12
 FIT = osc.OscFit(t0=106 * PS, a_band=5 * PS, a_fine=0.5 * PS)     # 250 ps at band 16, fine 128
@@ -292,3 +292,21 @@ def test_a_continuing_model_runs_on_like_the_loop_it_copies():
     first.run(400)
     second.run(400)
     assert second.record.rows == first.record.rows[2500:]
+
+
+# ADAPTIVE MODE THROUGH A LONG DROOP
+
+def test_adaptive_loss_of_lock_keeps_the_band_and_skips_the_search():
+    """A 20 mV droop of 10 us at ss stretches the period past 2%, so adaptive mode flags loss of lock
+    and e runs to its limit, which must not restart the search."""
+    table = tables.OscTable.load(Path(__file__).parent / "cases" / "tables" / "ss.json")
+    model = figures.cold_start(table, 20, 105.0)
+    model.step(write=("mode", figures.MODE_ADAPTIVE))
+    model.run(cycle.cycles_for(4e-6))
+    start = len(model.record)
+    model.run(cycle.cycles_for(14e-6), vdd=cycle.supply_droop(table.vdd, 0.020, 4, cycle.cycles_for(10e-6)))
+    states = model.record.array("state")[start:].astype(int)
+    e80 = model.record.array("e80")[start:]
+    assert model.record.array("loss_of_lock")[start:].max() == 1
+    assert abs(e80).max() == 10160
+    assert set(states) == {controller.ADAPTIVE}

@@ -559,7 +559,8 @@ class Controller:
         # drift tracking
         band = loop.band
         loop_running = (pi_active or adaptive_active) and not frozen
-        stuck_now = loop_running and not loop.lock and (saturated or abs(e_sat) == E_LIMIT)
+        # adaptive mode keeps no phase, so there e may sit at its limit after a droop
+        stuck_now = loop_running and not loop.lock and (saturated or (pi_active and abs(e_sat) == E_LIMIT))
         integ_code = integ_filtered >> 32
         hop_up = loop_running and loop.hop_wait == 0 and integ_code > HOP_HIGH and band < 31
         hop_down = loop_running and loop.hop_wait == 0 and integ_code < HOP_LOW and band > 0
@@ -1011,7 +1012,7 @@ class Controller:
             band_next, fine_next, shift = band, fine_loop, 0
             if hop_wait:
                 loop.hop_wait = hop_wait - 1
-        stuck_now = not lock and (saturated or e_sat == E_LIMIT or e_sat == -E_LIMIT)
+        stuck_now = not lock and (saturated or (not in_adaptive and (e_sat == E_LIMIT or e_sat == -E_LIMIT)))
 
         # lock detection
         e_size = -e_sat if e_sat < 0 else e_sat
