@@ -123,6 +123,31 @@ wander, checked with about 1 ps of phase modulation in lock. Figures from
        followed, on its own tables: 7.39 to 11.42 MHz at tt, 3.13 to 3.71 MHz at ss, 14.90 to
        22.41 MHz at ff; margin 67.4, 69.2 and 60.1 degrees; jitter 3.52 ps at ss, and 3.25 ps
        with the sigma-delta held off, which was not looked into.
+   * - 4
+     - Automatic loop-gain control in lock in place of ``lock_gain`` (the architecture's Loop
+       section). A square wave of 0.002 UI (``probe_amplitude`` 2097) with a period of 64
+       reference cycles is added to the ring's phase ahead of the quantiser, as a one-edge pulse
+       of 2A/K through the sigma-delta at each of its edges. Its sign is correlated with the PI
+       output, in windows of one period from a quarter period to the next, and a sign-sign LMS
+       moves the in-lock scale ``lock_scale`` (u2.14, reset 0.125) toward a correlation of 0.88
+       normalised to 4A a period (``lms_target`` 901), one decision every 16 periods, with a
+       first step of a quarter of the scale that halves at each reversal down to 1/32. The scale
+       acts on the two quantiser levels around the lock point only, with e - sign(e)·0.05·(1 -
+       scale) beyond, and KP and KI stay the normal setting's. The noise draws use each command
+       word's own period, and the figure takes the mean scale and the wander over 16 decisions
+       after the scale converges (from the 64th decision after lock, at the first decision at
+       which the means of the last two sets of 16 agree within 1/16).
+     - ``signoff sim`` of the model bench at tt on this tree with its own band-line tables
+       (schematic tables, model rows): 3.39 to 4.18 MHz, 69.8 degrees least, converged scales
+       0.097 to 0.216 after 64 to 77 decisions; the sweep at a third of the in-lock wander,
+       fitted with the z-domain loop, read 3.23 and 3.09 MHz at FCW 10 and 20. On the tables
+       and noise sources of the whole CI run of commit 3923fa0 (``benches/model_bench.py
+       --table``, outside signoff): 3.12 to 4.76 MHz at ss and 3.32 to 4.05 MHz at ff, with
+       69.2 and 69.7 degrees; jitter at ss 2.361 ps (2.285 ps with the probe held off at the
+       same scale), and the probe's sideband at 3.9 MHz -43.0 to -43.4 dBc. With the noise
+       per period and the former fixed scale of 5/16 the same tables had given 6.94 to 31.67,
+       3.21 to 16.86 and 9.68 to 39.10 MHz. bandwidth_low, bandwidth_high and phase_margin are
+       met at every corner in these runs.
 
 Analysis: with lock on a level boundary the detector is bang-bang, and its gain is
 0.1 / (sqrt(2 pi) sigma) for an in-lock wander sigma. At ss the ring's own noise sets the wander
@@ -136,7 +161,8 @@ once with this quantiser, so bandwidth_high stays unmet after three attempts. It
 The way out is a detector whose gain does not rest on the wander: a phase quantiser whose level
 is near the wander (several times finer than a tenth of the period), or an in-lock gain that the
 logic calibrates from the detector's measured response to a known modulation of the reference
-phase.
+phase. The fourth attempt took the second way, and met bandwidth_low, bandwidth_high and
+phase_margin at every corner in the runs above.
 
 Band hop through the ramp
 -------------------------

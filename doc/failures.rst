@@ -1118,3 +1118,15 @@ Search restarted in adaptive mode after a long droop
   paths of the Python copy. The same case then made up 0.0% (Python run outside signoff), and
   ``test_adaptive_loss_of_lock_keeps_the_band_and_skips_the_search`` holds a 20 mV droop of 10 µs
   at ss in adaptive mode.
+
+Lost-reference case touched 0.25 UI after one relock
+----------------------------------------------------
+
+- Symptom: after the adaptive-entry fold and the adaptive restart rule were changed, one of the 30
+  stop points of ``ref_lost_in_pull_in`` reached |e| of 0.25 UI (e80 of 20) in the 100 cycles after
+  its relock, against less than 0.25 UI; every point relocked within 11.3 µs with no count slip
+  (``signoff sim`` of the logic bench, model plant).
+- Cause: not found. The 30 stops now fall 14 in lock and 16 before it, where they fell 7 and 23
+  before the preset start was taken from the band-line tables, so this point has no earlier run to
+  compare with.
+- Fix: none yet; the check stays as a listed miss (``logic_failures`` in ``signoff/pending``).

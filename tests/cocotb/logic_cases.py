@@ -112,16 +112,21 @@ for _corner in ("tt", "ss", "ff"):
 
 # SHARED STEPS
 
-async def locked_loop(dut, record, corner, fcw, parameters=None, seed=1, metastable="nominal"):
-    """A loop from reset to lock on the corner's table; records the lock time."""
-    table = load_table(corner)
-    loop = Loop(dut, record, table, temp=CORNER_TEMP[corner], parameters=parameters or {"FCW": fcw * FCW16},
-                seed=seed, metastable=metastable)
+async def locked_from_reset(loop, record):
+    """Run a loop from reset to lock and record the lock time."""
     await loop.start()
     locked = await loop.run(cycles_in(LOCK_LIMIT_US), until=lambda state: state.lock)
     record.at_most("lock_time_us", None if locked is None else microseconds(locked), LOCK_LIMIT_US, " us")
     if locked is None:
         raise AssertionError("no lock from reset, so the case cannot go on")
+
+
+async def locked_loop(dut, record, corner, fcw, parameters=None, seed=1, metastable="nominal"):
+    """A loop from reset to lock on the corner's table; records the lock time."""
+    table = load_table(corner)
+    loop = Loop(dut, record, table, temp=CORNER_TEMP[corner], parameters=parameters or {"FCW": fcw * FCW16},
+                seed=seed, metastable=metastable)
+    await locked_from_reset(loop, record)
     return loop
 
 
@@ -472,11 +477,7 @@ async def pll_droop(dut, name, table_name, temp, saturating):
     record = Record(name)
     table = load_table(table_name)
     loop = Loop(dut, record, table, temp=temp, parameters={"FCW": 20 * FCW16})
-    await loop.start()
-    locked = await loop.run(cycles_in(LOCK_LIMIT_US), until=lambda state: state.lock)
-    record.at_most("lock_time_us", None if locked is None else microseconds(locked), LOCK_LIMIT_US, " us")
-    if locked is None:
-        raise AssertionError("no lock from reset, so the case cannot go on")
+    await locked_from_reset(loop, record)
     await loop.run(100)
     onset = len(loop.history)
     await loop.run(cycles_in(2.0), vdd=loop.vdd_nominal - 0.035)
@@ -601,11 +602,7 @@ async def drift_hop(dut):
     table = load_table("tt")
     low, high = table.temperatures
     loop = Loop(dut, record, table, temp=low, parameters={"FCW": 15 * FCW16})
-    await loop.start()
-    locked = await loop.run(cycles_in(LOCK_LIMIT_US), until=lambda state: state.lock)
-    record.at_most("lock_time_us", None if locked is None else microseconds(locked), LOCK_LIMIT_US, " us")
-    if locked is None:
-        raise AssertionError("no lock from reset, so the case cannot go on")
+    await locked_from_reset(loop, record)
     await loop.run(200)
     start = len(loop.history)
     band = loop.history[-1]["band"]
@@ -716,11 +713,7 @@ async def hop_carries(dut, name):
     table = load_table(HOP_CORNER)
     low, high = table.temperatures
     loop = Loop(dut, record, table, temp=low, parameters={"FCW": HOP_FCW * FCW16})
-    await loop.start()
-    locked = await loop.run(cycles_in(LOCK_LIMIT_US), until=lambda state: state.lock)
-    record.at_most("lock_time_us", None if locked is None else microseconds(locked), LOCK_LIMIT_US, " us")
-    if locked is None:
-        raise AssertionError("no lock from reset, so the case cannot go on")
+    await locked_from_reset(loop, record)
     await loop.run(300)
     start = len(loop.history)
     nominal = loop.vdd_nominal
