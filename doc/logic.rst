@@ -378,6 +378,10 @@ edge. With I alone the logic bench's FCW write case (model plant, tt table) ran 
 FCW 16. Over fourteen entries on the tt, ss and ff tables at FCW 10 to 20 (Python copy around the
 model plant), I alone left up to 154 ppm, all of P's average up to 231 ppm the other way, and half
 of it at most 35 ppm. The adaptive loop removes such an offset only over about 100 µs.
+The average is mapped as P maps e in lock: the part within 0.05 UI of the lock point takes the
+scaled KP of the loop-gain control, and the rest the normal KP. With the normal KP on the whole
+average the fold was about eight times too large when adaptive mode was entered soon after lock,
+with the scale still at its reset value.
 
 In adaptive mode P is off and I takes -ka·S8 every cycle, where S8 is the phase slip over the last 8
 cycles (the 8-cycle sum of 5·FCW16 minus the advance of V80). A rise of S8 over the 8 cycles before
@@ -518,7 +522,9 @@ into H, to be undone by the next hop across that boundary.
 
 The integrator is clamped to 0 to 256, which covers the fine code saturating on an end band. A fine
 code or e that stays saturated for 256 edges with the loop running and lock not asserted starts the
-search again, for example after a start at a code from which the count cannot be unwrapped. Every
+search again, for example after a start at a code from which the count cannot be unwrapped. In
+adaptive mode only the fine code counts, because that mode keeps no phase and e runs to its limit
+after any droop that flags loss of lock. Every
 restart of the search begins at band 16 and fine 128, whatever codes a preset start held.
 
 Watchdog
