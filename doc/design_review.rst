@@ -145,12 +145,11 @@ shortest calculation that shows it.
      - Bandwidth and margin figures include the quantiser's gain at the simulated jitter, checked
        with about 1 ps of phase modulation in lock, and the in-lock gains are set from it.
      - The model bench's bandwidth and margin rows, which include the quantiser's gain at the
-       model's own in-lock wander and check it with about 1 ps of phase modulation. In lock the
-       normal gains are scaled by the register ``lock_gain``, 5/16 since the ring's unit fine cells
-       (6/16 left 49.57 degrees at ff with them), which gave 63.7, 70.4 and 54.8 degrees at tt,
-       ss and ff in the whole CI run of commit f6295a1; bandwidth_high stays unmet after three attempts, because the wander that
-       sets the detector's gain differs 3 to 4 times between ss and ff (see the attempts on unmet
-       rows).
+       model's own in-lock wander. A fixed in-lock scale (``lock_gain``) missed bandwidth_high
+       after three attempts, because the wander that sets the detector's gain differs 3 to 4
+       times between ss and ff; the loop-gain control of R20 replaced it, and the rows are now
+       taken after its scale converges and checked by a swept modulation at FCW 10 and 20 (see
+       the attempts on unmet rows).
    * - R2-2
      - K grows with FCW squared, so gains normalised at FCW 16 give 1.6 MHz at FCW 10 and
        5.5 MHz at FCW 20 in the z-domain loop, and a write from 10 to 20 multiplies the
