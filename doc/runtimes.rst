@@ -80,11 +80,12 @@ schematic tables). The whole CI run is in the last section.
      - tt
      - 1.78
      - 8 with power and droop
-   * - ``model`` (table decks 2.8, noise decks 1.9, cycle model 3.0 at ss), before the cycle
-       model's cut 13.90 and 14.52 at tt and ss, and before the decks' cuts 19.86 and 22.29 (see
-       the model bench below)
-     - ss
-     - 7.72
+   * - ``model`` with the band-line table and the loop-gain control (table and check walks 4.8,
+       noise decks 3.6 with two nudged bias points, cycle model 3.7 at tt); with the former table
+       and a fixed in-lock scale 7.72 at ss (table decks 2.8, noise decks 1.9, cycle model 3.0;
+       see the model bench and the band-line table below)
+     - tt
+     - 12.15
      - 28
    * - ``osc`` (64 codes in five to eight transients with REF held, the REF step at the range
        ends; seven fine carries at 105 C; see the cut walk below)
@@ -96,9 +97,12 @@ schematic tables). The whole CI run is in the last section.
      - ss, ff
      - 18.69, 20.95
      - 18
-   * - ``logic`` (27 cocotb cases and the reset test)
+   * - ``logic`` (38 cocotb cases and the reset test; ``ref_lost_in_pull_in`` 104 s, the four
+       ``gain_converge`` cases 18 to 21 s each, the four ``calibration_in_droop`` cases 16 to 20 s
+       each); 27 cases took 1.8 before the loop-gain control, the per-boundary H, the lost
+       reference and the calibration in droops
      - none
-     - 1.8
+     - 7.77 (8.89 in an earlier run of the same cases but one)
      - 10 with the flow
 
 The read-out bench with the whole walk was about four times its share of 40 CPU minutes for all
