@@ -26,8 +26,8 @@ analog blocks are hand-written ngspice subcircuits, and the loop logic is System
 
 ## Results
 
-Each figure comes from the whole CI run of commit 988b7ca (`.ci/run` in a clean clone with an
-empty HOME on 8 cores, `signoff run` on `signoff/kayra.toml`, 2378 s, SIGNOFF OPEN with exit 0).
+Each figure comes from the whole CI run of commit 6ca52fe (`.ci/run` in a clean clone with an
+empty HOME on 8 cores, `signoff run` on `signoff/kayra.toml`, 2681 s, SIGNOFF OPEN with exit 0).
 The transistor rows are schematic runs; the model rows come from the phase-domain model on
 oscillator tables and noise that the model bench measures on the schematic at the same corner.
 Every row not met, and every part not built, stands in `signoff/pending` with its reason, and the
@@ -52,21 +52,26 @@ attempts on unmet rows are in `doc/attempts.rst`.
 | transistor_agreement, own row (model against schematic) | at most 20% | 16.4 | 8.8 | 6.7 | `loop`, whole transistor top against the model from the same start |
 | transistor_fine_step, own row (schematic) | 0.8 to 1.25 | 1.006 | 1.006 | 1.044 | `loop`, fine step on the whole top against the tuning |
 | transistor_free_offset, own row (schematic) | within 0.1% | 0.075 | 0.076 | 0.082 | `loop`, free-running frequency at the preset code |
-| bandwidth_low, bandwidth_high (model) | 2 to 6 MHz | 8.30 to 14.78 | 3.68 to 6.41 | 11.13 to 25.88 | `model`, FCW 10 to 20; bandwidth_high unmet |
-| phase_margin (model) | at least 50 deg | 65.1 | 70.4 | 57.7 | `model` |
-| lock_time (model) | at most 15 us | 6.44 | 6.51 | 6.09 | `model`, FCW 10 to 20 at 0 and 105 C |
-| ramp_phase, ramp_lock_loss (model) | 0.5 UI, 0 | 0.024, 0 | 0.050, 0 | 0.075, 0 | `model` |
-| hop_ramp_phase, hop_ramp_lock_loss, hop_ramp_hops (model) | 0.5 UI, 0, at least 1 | 0.090, 0, 3 | 0.106, 0, 1 | 0.061, 0, 3 | `model` |
-| adaptive_makeup (model) | at most 10% | 0.00 | 0.01 | 0.25 | `model`, droops of 10, 20 and 35 mV |
-| jitter (model, estimate) | at most 5 ps | | 2.39 | | `model`, 4.0 GHz, 10 kHz to 100 MHz |
-| reference_spur (model, stretch) | at most -35 dBc | -113.3 | -110.3 | -125.6 | `model` |
-| logic_failures, logic_cases, reset_unknowns | 0, at least 10, 0 | 0, 27, 0 | | | `logic`, cocotb on Icarus around the model's plant |
+| bandwidth_low, bandwidth_high (model) | 2 to 6 MHz | 3.39 to 4.18 | 3.25 to 4.67 | 3.47 to 4.17 | `model`, FCW 10 to 20, after the in-lock scale converges |
+| phase_margin (model) | at least 50 deg | 69.8 | 69.5 | 70.0 | `model` |
+| lock_time (model) | at most 15 us | 11.61 | 11.64 | 11.30 | `model`, FCW 10 to 20 at 0 and 105 C |
+| ramp_phase, ramp_lock_loss (model) | 0.5 UI, 0 | 0.118, 0 | 0.143, 0 | 0.118, 0 | `model` |
+| hop_ramp_phase, hop_ramp_lock_loss, hop_ramp_hops (model) | 0.5 UI, 0, at least 1 | 0.125, 0, 2 | 0.414, 0, 1 | 0.107, 0, 2 | `model` |
+| adaptive_makeup; adaptive_makeup_long, own row (model) | at most 10% | 1.60, 3.34 | 1.47, 3.10 | 0.01, 0.00 | `model`, droops of 10, 20 and 35 mV for 1 us; 10 mV for 10 us |
+| jitter (model, estimate) | at most 5 ps | | 2.16 | | `model`, 4.0 GHz, 10 kHz to 100 MHz, with the loop-gain probe |
+| reference_spur (model, stretch) | at most -35 dBc | -42.9 | -42.1 | -42.9 | `model`, the larger of the 250 MHz sideband and the probe's at 3.9 MHz |
+| logic_failures, logic_cases, reset_unknowns | 0, at least 10, 0 | 7, 39, 0 | | | `logic`, cocotb on Icarus around the model's plant; logic_failures unmet (seven listed misses) |
 
 The jitter figure is an estimate
 from simulated sensitivities and device noise: ngspice has no periodic noise analysis and its
-devices are silent in transient. In lock the normal loop gains are scaled by 5/16, since the
-quantiser acts bang-bang there, and the bandwidth stays above 6 MHz at tt (see the attempts on
-unmet rows).
+devices are silent in transient. In lock the quantiser acts bang-bang, so its gain follows the
+in-lock wander, which differs several times between corners. The logic calibrates the loop gain in
+lock: a square-wave probe of 0.002 UI and 64 reference cycles goes through the sigma-delta ahead of
+the quantiser, and a sign-sign LMS on its correlation with the loop's correction sets the scale of
+the two quantiser levels around the lock point. In that CI run the scale settled at 0.097 to 0.216
+at tt, 0.143 to 0.361 at ss and 0.084 to 0.163 at ff over FCW 10 to 20, and the probe's sideband at
+3.9 MHz offset is the larger spur. The oscillator table holds each measured band's own line, and the
+logic keeps H for each band boundary.
 
 The band bank is five binary cells of 1, 2, 4, 8 and 16 units, each one plate net, and each band
 switch takes its line through a gate that opens only while its stage's node is low, so a cell
@@ -77,9 +82,8 @@ reached 6.33 GHz at ss and 105 C, the least overlap 34.3% at ff and the band hop
 (`doc/wireload.rst`). The crossing study in `doc/crossings.rst` predates the binary bank and was
 not repeated.
 
-The benches and faults took about 248 CPU minutes in that CI run and about 297 in the last one, of
-commit 3923fa0 (3073 s), over the 200 the plan allows for a machine of 2 cores (`doc/runtimes.rst`,
-and `cpu_shares` in `signoff/pending`).
+The benches took 281.8 CPU minutes in that CI run, over the 200 the plan allows for a machine of 2
+cores (`doc/runtimes.rst`, and `cpu_shares` in `signoff/pending`).
 
 ![Ring tuning at tt](doc/img/ring_tuning_tt.png) ![Lock at tt](doc/img/lock_tt.png)
 
