@@ -1595,7 +1595,78 @@ case without mismatch, in 2.38 CPU minutes.
 Whole CI run
 ------------
 
-The last ``.ci/run``, of commit 3923fa0 in a clean clone with an empty HOME on this 8-core machine,
+The last ``.ci/run``, of commit 6ca52fe in a clean clone with an empty HOME on this 8-core machine,
+took 2681 s and ended SIGNOFF OPEN with exit 0 (1372 tests passed, lock PASS, faults 2 of 2 in
+48 s). It is the first run with the loop-gain control, the band-line tables, H for each band
+boundary, the lost-reference freeze and the calibration through droops. Each bench's CPU minutes,
+as it printed them (schematic runs, the model rows from the model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - All corners
+     - Share in the plan, all corners
+   * - ``loop``
+     - 32.35
+     - 33.12
+     - 33.03
+     - 98.5
+     - 60
+   * - ``readout``
+     - 20.75
+     - 21.49
+     - 24.40
+     - 66.6
+     - 40
+   * - ``codestep``
+     - 13.95
+     - 14.15
+     - 18.84
+     - 46.9
+     - 18
+   * - ``model``
+     - 11.36
+     - 9.27
+     - 9.10
+     - 29.7
+     - 28
+   * - ``osc`` (0 and 105 C)
+     - 3.82, 4.89
+     - 4.00, 5.30
+     - 3.59, 4.69
+     - 26.3
+     - 22
+   * - ``droop``
+     - 1.44
+     - 1.68
+     - 1.08
+     - 4.2
+     - 8 with power and mismatch
+   * - ``mismatch``
+     - 1.86
+     -
+     -
+     - 1.9
+     - 8 with power and droop
+   * - ``logic``
+     - 7.68
+     -
+     -
+     - 7.7
+     - 10 with the flow
+
+The benches come to 281.8 CPU minutes. The model bench grew by about 9 minutes over the run of
+commit 988b7ca: the band-line table's walks and the check between bands take about 4 to 5 a corner
+against 3, the noise decks at tt ran two nudged bias points, and the cycle model runs every FCW
+until the in-lock scale converges. The logic bench grew by about 6 with the cases of the loop-gain
+control, the lost reference and the calibration in droops. The transistor benches ran the same
+decks as in the runs below, within the spread of 5 to 50% seen between runs here.
+
+The run before it, of commit 3923fa0 in a clean clone with an empty HOME on this 8-core machine,
 took 3073 s and ended SIGNOFF OPEN with exit 0 (tests passed, lock PASS, faults 2 of 2 in 106 s).
 Its process tree used 17 952 CPU seconds, about 299 minutes, and its benches printed 293.9 CPU
 minutes (schematic runs, the model rows from the model): loop 36.93, 35.94 and 37.88 at tt, ss
@@ -1608,7 +1679,7 @@ took 5 to 50% more CPU than in that run, so the CPU of a bench moves by that muc
 run here. Both runs are over the 200 of the plan, and on a machine of 2 cores this one would need
 about two and a half hours.
 
-The run before it:
+The run before that:
 
 One ``.ci/run`` of commit 988b7ca in a clean clone with an empty HOME on this 8-core machine took
 2378 s and ended SIGNOFF OPEN with exit 0: tests passed, lock PASS, faults 2 of 2 in 114 s, and
