@@ -146,8 +146,14 @@ wander, checked with about 1 ps of phase modulation in lock. Figures from
        69.2 and 69.7 degrees; jitter at ss 2.361 ps (2.285 ps with the probe held off at the
        same scale), and the probe's sideband at 3.9 MHz -43.0 to -43.4 dBc. With the noise
        per period and the former fixed scale of 5/16 the same tables had given 6.94 to 31.67,
-       3.21 to 16.86 and 9.68 to 39.10 MHz. bandwidth_low, bandwidth_high and phase_margin are
-       met at every corner in these runs.
+       3.21 to 16.86 and 9.68 to 39.10 MHz. In the whole CI run of commit 6ca52fe, on its own
+       tables: 3.39 to 4.18 MHz at tt, 3.25 to 4.67 MHz at ss and 3.47 to 4.17 MHz at ff, with
+       69.8, 69.5 and 70.0 degrees; converged scales 0.097 to 0.216, 0.143 to 0.361 and 0.084 to
+       0.163; the sweep, fitted, read 3.23 and 3.09, 2.98 and 2.69, and 2.94 and 3.61 MHz at FCW
+       10 and 20, 17.7 to 24.5% below the figure at its worst FCW; jitter at ss 2.159 ps (2.038 ps
+       with the probe held off), the probe's sideband -42.1 to -42.9 dBc, and lock time 11.30 to
+       11.64 us with the longer calibration. bandwidth_low, bandwidth_high and phase_margin are met
+       at every corner in these runs.
 
 Analysis: with lock on a level boundary the detector is bang-bang, and its gain is
 0.1 / (sqrt(2 pi) sigma) for an in-lock wander sigma. At ss the ring's own noise sets the wander

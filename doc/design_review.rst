@@ -365,10 +365,9 @@ the model (R18 to R23, R27) were taken with the logic and model repairs.
        the table.
      - ``test_convex_periods_fail_the_fit`` in ``tests/test_osc.py``; the model bench's check
        between bands, which fails the bench past 1% (five codes between the table's bands at
-       the corner and both temperature ends): -0.54% at band 5, fine 77, 25 C at tt and -0.19%
-       at the same code, 0 C at ss (``signoff sim`` of the model bench, schematic), and the
-       figure of each corner in the whole CI run in the README; the check's own tests in
-       ``tests/test_model_bench.py``.
+       the corner and both temperature ends): -0.54% at band 5, fine 77, 25 C at tt, -0.19% at
+       the same code, 0 C at ss and -0.11% at band 15, fine 30, 0 C at ff in the whole CI run of
+       commit 6ca52fe (schematic); the check's own tests in ``tests/test_model_bench.py``.
    * - R19
      - One H measured at the chosen band re-centres a hop at the fast end 6.4 codes wrong.
      - serious
@@ -379,19 +378,20 @@ the model (R18 to R23, R27) were taken with the logic and model repairs.
      - Logic-bench cases ``hop_carries`` and ``hop_carries_deep``; ``drift_hop_ramp``; unit
        tests ``test_calibration_measures_four_boundaries_each_to_a_code`` and
        ``test_hop_correction_takes_up_a_wrong_h``; rows hop_ramp_phase and hop_ramp_lol of the
-       model bench on tables with each band's own line. In the logic bench run on the merged
-       tree (model, not schematic) the 20 mV ramp of ``hop_carries`` hopped once (8|9, re-
-       centred -0.07 codes) where two hops are asked, and the 35 mV ramp of
-       ``hop_carries_deep`` hopped 9 to 8 and 8 to 7, re-centred -0.10 and +1.06 codes against
-       1, and -0.04 and -0.07 codes after the correction windows; both misses stay listed
-       (logic_failures in ``signoff/pending``).
+       model bench on tables with each band's own line, which peaked at 0.125, 0.414 and 0.107
+       UI at tt, ss and ff with no loss of lock in the whole CI run of commit 6ca52fe (model).
+       In the logic bench run on the merged tree (model, not schematic) the 20 mV ramp of
+       ``hop_carries`` hopped once (8|9, re-centred -0.07 codes) where two hops are asked, and
+       the 35 mV ramp of ``hop_carries_deep`` hopped 9 to 8 and 8 to 7, re-centred -0.10 and
+       +1.06 codes against 1, and -0.04 and -0.07 codes after the correction windows; both
+       misses stay listed (logic_failures in ``signoff/pending``).
    * - R20
      - Every attempt on the bandwidth used one fixed in-lock scale, while the detector gain spans
        3.4 to 16.4.
      - serious
      - Automatic loop-gain control in PLL-mode lock: a square-wave probe of 64 reference cycles
-       added ahead of the quantiser as one-edge fine-code pulses of 2A/K through the sigma-
-       delta, correlated with the PI correction, and a sign-sign LMS on the in-lock scale
+       added ahead of the quantiser as one-edge fine-code pulses of 2A/K through the
+       sigma-delta, correlated with the PI correction, and a sign-sign LMS on the in-lock scale
        ``lock_scale``.
      - Rows bandwidth_low, bandwidth_high and phase_margin of the model bench at every corner
        and FCW, taken after the in-lock scale converges, with the converged scale of each FCW
@@ -415,8 +415,9 @@ the model (R18 to R23, R27) were taken with the logic and model repairs.
    * - R22
      - A reference lost during pull-in left the loop at the fastest code for good.
      - serious
-     - From the first CKR edge after REF returns until the watchdog's release, P, I, the sigma-
-       delta, hops, the loop-gain control and the sequencer are frozen; on release R is aligned
+     - From the first CKR edge after REF returns until the watchdog's release, P, I, the
+       sigma-delta, hops, the loop-gain control and the sequencer are frozen; on release R is
+       aligned
        again if lock was asserted at the stop and the search runs again otherwise; a fine code
        or e saturated for 256 edges outside lock restarts the search.
      - Logic-bench cases ``ref_lost_in_pull_in`` (REF stopped for 3 us at 30 points after an
