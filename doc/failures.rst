@@ -1060,16 +1060,19 @@ Adaptive entry folded P on the normal gain after the loop-gain control
   beyond, in the RTL and both paths of the Python copy. On the same table the long droop then gave
   3.34% at FCW 10 and the 1 µs droops 1.60% at most (Python run outside signoff).
 
-K normalised at mid-band misses the table at the lock code by more than 5%
---------------------------------------------------------------------------
+K measured on the chosen band misses the table on its neighbour by more than 5%
+-------------------------------------------------------------------------------
 
 - Symptom: on the band-line tables the logic bench's ``cold_lock_ss_20`` and ``fcw_step_ss_10_20``
   read K 5.36% and 5.47% from the table's K at the locked codes, against the cases' 5%.
-- Cause: K is measured between fine 64 and 192 and so holds for a period near fine 128, while the
-  table's K at the lock code scales as the inverse square of its period. At ss, FCW 20 the loop
-  locks at band 0, fine 195, where the period is about 2.7% longer than at fine 128.
-- Fix: none yet. Both stay as listed misses (``logic_failures`` in ``signoff/pending``). The
-  in-lock scale of the loop-gain control takes up a gain error of this size in lock.
+- Cause: K is measured with fine 64 and 192 on the band the search chose, and is formed at the
+  FCW's own advance, so within that band it holds at the lock point. At ss, FCW 20 the start code
+  on band 1 lies more than half an H above 128, so the loop starts and locks on band 0, fine 195,
+  and the measured band lines give a fine step of 275.0 fs on band 0 against 290.9 fs on band 1
+  at 105 C, 5.8% apart.
+- Fix: none yet. Both stay as listed misses (``logic_failures`` in ``signoff/pending``). K would
+  have to be measured on the band the start code moves to. The in-lock scale of the loop-gain
+  control takes up a gain error of this size in lock.
 
 One hop where the hop case asks for two
 ---------------------------------------
