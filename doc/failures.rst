@@ -1050,8 +1050,9 @@ Adaptive entry folded P on the normal gain after the loop-gain control
 ----------------------------------------------------------------------
 
 - Symptom: with the loop-gain control, adaptive_makeup_long_pct rose to 9.23% at tt, FCW 10,
-  against a limit of 10 (``signoff sim`` of the model bench at tt), and the phase drifted about
-  -0.5 UI/µs after the entry into adaptive mode at FCW 15.
+  against a limit of 10 (``signoff sim`` of the model bench at tt), and in a run on the tables of
+  the whole CI run of commit 3923fa0 the phase drifted about -0.5 UI/µs after the entry into
+  adaptive mode at tt, FCW 15.
 - Cause: the edge that enters adaptive mode folds half of P's 16-cycle average into I on the
   normal KP, while in lock P is formed on the scaled KP for the two levels around the lock point.
   The droop rows enter adaptive mode 256 cycles after lock, with the scale at its reset value of
