@@ -350,13 +350,3 @@ def test_scaled_table_stretches_every_period():
     assert longer.source == "stretched for a test"
     with pytest.raises(ValueError):
         ring.scaled(0.0, "none")
-
-
-def test_rough_line_of_fits_is_the_fit_and_of_band_lines_a_least_squares_line():
-    assert table(hot=HOT).fit_at(105).rough_line() == HOT
-    assert table(hot=HOT).fit_at(52.5).a_band == pytest.approx(5.5 * PS)
-    lines = band_table().fit_at(0)
-    rough = lines.rough_line()
-    misses = [rough.period(b, f) / lines.period(b, f) - 1 for b in range(32) for f in (0, 255)]
-    assert 0.001 < max(map(abs, misses)) < 0.05
-    assert lines.t0 == rough.t0 and lines.rough_line() is rough

@@ -43,12 +43,11 @@ class BandLines:
     there to FINE_MAX.
     """
 
-    def __init__(self, starts, spans, line=None):
+    def __init__(self, starts, spans):
         self.starts = tuple(float(x) for x in starts)
         self.spans = tuple(float(x) for x in spans)
         if len(self.starts) != osc.BANDS + 1 or len(self.spans) != osc.BANDS + 1:
             raise ValueError(f"need a line for each of the {osc.BANDS + 1} bands")
-        self._rough = line
 
     def period(self, band, fine):
         return self.starts[band] + self.spans[band] * fine / osc.FINE_MAX
@@ -77,36 +76,6 @@ class BandLines:
         if best is None:
             raise ValueError(f"{freq_hz / 1e9:.3f} GHz is outside the tuning range")
         return best
-
-    # A caller that sizes windows or picks a start from a rough line reads these. On measured band
-    # lines they miss by up to a few percent at the low bands, so no period is taken from them; a
-    # table made from period-linear fits gives its own fit here.
-
-    def rough_line(self):
-        """Least-squares period-linear line through every band's line, with its band x fine term."""
-        if self._rough is None:
-            bands = np.repeat(np.arange(osc.BANDS + 1), 2).astype(float)
-            fines = np.tile([0.0, float(osc.FINE_MAX)], osc.BANDS + 1)
-            periods = np.array([self.period(int(b), int(f)) for b, f in zip(bands, fines)])
-            matrix = np.column_stack([np.ones_like(bands), bands, fines, bands * fines])
-            self._rough = osc.OscFit(*(float(x) for x in np.linalg.lstsq(matrix, periods, rcond=None)[0]))
-        return self._rough
-
-    @property
-    def t0(self):
-        return self.rough_line().t0
-
-    @property
-    def a_band(self):
-        return self.rough_line().a_band
-
-    @property
-    def a_fine(self):
-        return self.rough_line().a_fine
-
-    @property
-    def a_cross(self):
-        return self.rough_line().a_cross
 
 
 def interpolated_lines(bands, lines, residue):
@@ -179,7 +148,6 @@ class OscTable:
                 raise ValueError("a table from fits needs the cold and hot fits and a supply sensitivity, "
                                  "and nothing else")
             bands, lines, residues, droop = _from_fits(cold, hot, supply_sensitivity)
-        self._fits = (cold, hot) if cold is not None else None
         if bands is None or lines is None or droop is None:
             raise ValueError("a table needs its bands, their lines and the droop terms")
         self.bands, self.lines, self.residues = _checked_lines(bands, lines, residues)
@@ -208,13 +176,8 @@ class OscTable:
     def fit_at(self, temp):
         """The band lines interpolated linearly in temperature between the two ends."""
         weight = self._weight(temp)
-        line = None
-        if self._fits is not None:
-            cold, hot = self._fits
-            line = osc.OscFit(*((1 - weight) * a + weight * b for a, b in zip(
-                (cold.t0, cold.a_band, cold.a_fine, cold.a_cross), (hot.t0, hot.a_band, hot.a_fine, hot.a_cross))))
         return BandLines([(1 - weight) * a + weight * b for a, b in zip(*self._starts)],
-                         [(1 - weight) * a + weight * b for a, b in zip(*self._spans)], line)
+                         [(1 - weight) * a + weight * b for a, b in zip(*self._spans)])
 
     @property
     def cold(self):
