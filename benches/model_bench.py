@@ -81,29 +81,11 @@ def check_between(table):
     return errors
 
 
-def noise_codes(band, fine):
-    """The code for the target frequency, then its neighbours inside the fine range."""
-    return [(band, fine)] + [(band, code) for code in (fine + 1, fine - 1) if 0 <= code <= osc.FINE_MAX]
-
-
 def measure_noise(corner, table, folder):
     header = spice.corner_header(corner)
     fit = table.fit_at(tables.corner_temperature(header))
-    band, fine = fit.codes_for(F_TARGET)
-    # A stage deck held at a bias point in mid-swing can find no operating point even 2 mV nearer
-    # mid-supply (tt, band 8, fine 97, which needed 6 mV), so the noise then moves to a neighbouring
-    # fine code, whose bias points differ, rather than stopping the bench.
-    codes = noise_codes(band, fine)
-    for code in codes:
-        try:
-            found = noise.measure_sources(code, fit.period(*code), folder / f"noise_b{code[0]}f{code[1]}",
-                                          header=header)
-            break
-        except spice.SimulationError as exc:
-            if "operating point" not in str(exc) or code == codes[-1]:
-                raise
-            print(f"# noise decks at band {code[0]} fine {code[1]} found no operating point at a bias point, "
-                  "so the noise is measured at the next code")
+    code = fit.codes_for(F_TARGET)
+    found = noise.measure_sources(code, fit.period(*code), folder / "noise", header=header)
     table.noise.update(found)
     table.save(folder / "table.json")
     period = found["period"]

@@ -926,10 +926,11 @@ Noise deck without an operating point at the table's new code
 - Cause: with p0 held in mid-swing the following stages settle near their own thresholds, where
   Newton and the transient stepping fail at some points. The same deck converged with p0 6 and
   12 mV nearer mid-supply.
-- Fix: the bench measures the noise at a neighbouring fine code when a stage deck finds no
-  operating point, and says so. At tt fine 98 failed the same way and fine 96 ran, so the noise
-  decks ran three times (about 8.6 CPU minutes against 1.6). A larger step toward mid-supply inside
-  the noise module would keep the code and the time.
+- Fix: first the bench measured the noise at a neighbouring fine code when a stage deck found no
+  operating point. At tt fine 98 failed the same way and fine 96 ran, so the noise decks ran three
+  times (about 8.6 CPU minutes against 1.6). The stage deck now steps the held level 2, 6 and then
+  12 mV toward mid-supply instead, which kept band 8, fine 97 at tt in the whole CI run of commit
+  6ca52fe (6 mV), and the neighbouring-code fallback was removed.
 
 Spur record too short for the jitter measure
 --------------------------------------------

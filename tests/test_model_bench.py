@@ -276,47 +276,28 @@ def test_bench_fails_on_a_table_past_the_check(tmp_path, signoff_header, monkeyp
 
 # NOISE CODE
 
-def noise_stand_in(failing, message):
+def test_noise_runs_at_the_tables_code_for_the_target_and_fails_with_its_decks(tmp_path, signoff_header,
+                                                                              monkeypatch, capsys):
+    bench = load_bench()
+    table, _ = tables.build("ss", tmp_path / "run", "test run")
+    code = table.fit_at(105).codes_for(bench.F_TARGET)
     calls = []
 
-    def measure_sources(code, period, folder, header=None):
-        calls.append(code)
-        if code in failing:
-            raise spice.SimulationError(message)
+    def measure_sources(at, period, folder, header=None):
+        calls.append(at)
         return {"period": period, "white_var_s2": 1e-28, "flicker_g2": 1e-12, "receiver_sigma_s": 3e-14,
                 "sampler_sigma_s": 4e-14, "isf_fit_rms_s": 2e-13}
-    return measure_sources, calls
-
-
-@pytest.mark.parametrize("failing, used", [((), 0), (("first",), 1), (("first", "second"), 2)])
-def test_noise_moves_to_a_neighbouring_code_without_an_operating_point(tmp_path, signoff_header, monkeypatch,
-                                                                        capsys, failing, used):
-    bench = load_bench()
-    table, _ = tables.build("ss", tmp_path / "run", "test run")
-    band, fine = table.fit_at(105).codes_for(bench.F_TARGET)
-    codes = [(band, fine), (band, fine + 1), (band, fine - 1)]
-    stand_in, calls = noise_stand_in([codes[i] for i, name in enumerate(("first", "second")) if name in failing],
-                                     "noise: The operating point could not be simulated successfully.")
-    monkeypatch.setattr(bench.noise, "measure_sources", stand_in)
+    monkeypatch.setattr(bench.noise, "measure_sources", measure_sources)
     bench.measure_noise("ss", table, tmp_path)
-    assert calls == codes[:used + 1]
-    assert f"noise at band {band} fine {codes[used][1]}," in capsys.readouterr().out
+    assert calls == [code]
+    assert f"noise at band {code[0]} fine {code[1]}," in capsys.readouterr().out
 
-
-def test_noise_fails_on_another_error_or_when_every_code_fails(tmp_path, signoff_header, monkeypatch):
-    bench = load_bench()
-    table, _ = tables.build("ss", tmp_path / "run", "test run")
-    band, fine = table.fit_at(105).codes_for(bench.F_TARGET)
-    stand_in, calls = noise_stand_in([(band, fine)], "noise: transient stopped at 1.2 ns")
-    monkeypatch.setattr(bench.noise, "measure_sources", stand_in)
+    def failing(at, period, folder, header=None):
+        raise spice.SimulationError("noise: The operating point could not be simulated successfully.")
+    monkeypatch.setattr(bench.noise, "measure_sources", failing)
     with pytest.raises(spice.SimulationError):
         bench.measure_noise("ss", table, tmp_path)
-    assert len(calls) == 1
-    stand_in, calls = noise_stand_in([(band, f) for f in (fine - 1, fine, fine + 1)], "no operating point")
-    monkeypatch.setattr(bench.noise, "measure_sources", stand_in)
-    with pytest.raises(spice.SimulationError):
-        bench.measure_noise("ss", table, tmp_path)
-    assert len(calls) == 3
+
 
 # LOOP, JITTER AND SPUR ROWS
 
