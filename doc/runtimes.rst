@@ -1595,7 +1595,75 @@ case without mismatch, in 2.38 CPU minutes.
 Whole CI run
 ------------
 
-The last ``.ci/run``, of commit 6ca52fe in a clean clone with an empty HOME on this 8-core machine,
+The last ``.ci/run``, of commit 68037ab in a clean clone with an empty HOME on this 8-core machine,
+took 2489 s and ended SIGNOFF OPEN with exit 0 (1368 tests passed, lock PASS, faults 2 of 2 in
+54 s). It differs from the run of commit 6ca52fe below only in doc files, a model-table helper that
+nothing read, and the model bench's noise, which no longer falls back to a neighbouring fine code;
+every figure came out the same. Each bench's CPU minutes, as it printed them (schematic runs, the
+model rows from the model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - All corners
+     - Share in the plan, all corners
+   * - ``loop``
+     - 33.82
+     - 31.40
+     - 33.47
+     - 98.7
+     - 60
+   * - ``readout``
+     - 22.47
+     - 22.93
+     - 24.21
+     - 69.6
+     - 40
+   * - ``codestep``
+     - 13.89
+     - 13.03
+     - 17.48
+     - 44.4
+     - 18
+   * - ``model``
+     - 10.70
+     - 8.48
+     - 9.17
+     - 28.4
+     - 28
+   * - ``osc`` (0 and 105 C)
+     - 3.04, 3.79
+     - 3.59, 4.15
+     - 2.35, 3.73
+     - 20.7
+     - 22
+   * - ``droop``
+     - 1.33
+     - 1.48
+     - 1.15
+     - 4.0
+     - 8 with power and mismatch
+   * - ``mismatch``
+     - 1.53
+     -
+     -
+     - 1.5
+     - 8 with power and droop
+   * - ``logic``
+     - 8.71
+     -
+     -
+     - 8.7
+     - 10 with the flow
+
+The benches come to 275.9 CPU minutes, against the 200 of the plan, so cpu_shares stays in
+``signoff/pending``; on a machine of 2 cores the work would take about two and a half hours.
+
+The run before it, of commit 6ca52fe in a clean clone with an empty HOME on this 8-core machine,
 took 2681 s and ended SIGNOFF OPEN with exit 0 (1372 tests passed, lock PASS, faults 2 of 2 in
 48 s). It is the first run with the loop-gain control, the band-line tables, H for each band
 boundary, the lost-reference freeze and the calibration through droops. Each bench's CPU minutes,
@@ -1666,7 +1734,7 @@ until the in-lock scale converges. The logic bench grew by about 6 with the case
 control, the lost reference and the calibration in droops. The transistor benches ran the same
 decks as in the runs below, within the spread of 5 to 50% seen between runs here.
 
-The run before it, of commit 3923fa0 in a clean clone with an empty HOME on this 8-core machine,
+The run before that, of commit 3923fa0 in a clean clone with an empty HOME on this 8-core machine,
 took 3073 s and ended SIGNOFF OPEN with exit 0 (tests passed, lock PASS, faults 2 of 2 in 106 s).
 Its process tree used 17 952 CPU seconds, about 299 minutes, and its benches printed 293.9 CPU
 minutes (schematic runs, the model rows from the model): loop 36.93, 35.94 and 37.88 at tt, ss
@@ -1679,7 +1747,7 @@ took 5 to 50% more CPU than in that run, so the CPU of a bench moves by that muc
 run here. Both runs are over the 200 of the plan, and on a machine of 2 cores this one would need
 about two and a half hours.
 
-The run before that:
+The one before it:
 
 One ``.ci/run`` of commit 988b7ca in a clean clone with an empty HOME on this 8-core machine took
 2378 s and ended SIGNOFF OPEN with exit 0: tests passed, lock PASS, faults 2 of 2 in 114 s, and

@@ -26,8 +26,9 @@ analog blocks are hand-written ngspice subcircuits, and the loop logic is System
 
 ## Results
 
-Each figure comes from the whole CI run of commit 6ca52fe (`.ci/run` in a clean clone with an
-empty HOME on 8 cores, `signoff run` on `signoff/kayra.toml`, 2681 s, SIGNOFF OPEN with exit 0).
+Each figure comes from the whole CI run of commit 68037ab (`.ci/run` in a clean clone with an
+empty HOME on 8 cores, `signoff run` on `signoff/kayra.toml`, 2489 s, SIGNOFF OPEN with exit 0),
+which gave the same figures as the run of commit 6ca52fe.
 The transistor rows are schematic runs; the model rows come from the phase-domain model on
 oscillator tables and noise that the model bench measures on the schematic at the same corner.
 Every row not met, and every part not built, stands in `signoff/pending` with its reason, and the
@@ -82,7 +83,7 @@ reached 6.33 GHz at ss and 105 C, the least overlap 34.3% at ff and the band hop
 (`doc/wireload.rst`). The crossing study in `doc/crossings.rst` predates the binary bank and was
 not repeated.
 
-The benches took 281.8 CPU minutes in that CI run, over the 200 the plan allows for a machine of 2
+The benches took 275.9 CPU minutes in that CI run, over the 200 the plan allows for a machine of 2
 cores (`doc/runtimes.rst`, and `cpu_shares` in `signoff/pending`).
 
 ![Ring tuning at tt](doc/img/ring_tuning_tt.png) ![Lock at tt](doc/img/lock_tt.png)
