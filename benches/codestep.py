@@ -31,7 +31,7 @@ def against_whole_samplers(results, folder, corner):
         for key, found in now.figures.items():
             other = dict(then.figures[key])
             for point, figure in sorted(found, key=lambda item: item[0]):
-                print(f"# {name} {key[0]} {key[1]} point {point}: phase {figure.phase:.3f} whole "
+                print(f"# {name} {key[0]} {key[1]} point {point[0]} {point[1]}: phase {figure.phase:.3f} whole "
                       f"{other[point].phase:.3f}, short {figure.short_pct:.4f}% whole {other[point].short_pct:.4f}%"
                       f" ({figure.short_pct - other[point].short_pct:+.4f})")
     for label, value, old in zip(("fine_short_pct", "hop_short_pct", "hop_settle_pct"),
@@ -55,7 +55,7 @@ def main():
         sys.exit(1)
 
     # EVERY STEP
-    rows = ["band_set,kind,direction,point,phase,short_pct,worst_period,before_ps,after_ps"]
+    rows = ["band_set,kind,direction,point,tap,phase,short_pct,worst_period,before_ps,after_ps"]
     worst = {}
     for result in results:
         line = result.line
@@ -65,6 +65,10 @@ def main():
               f"{result.recentre[1]:+.1f} into the faster one; settled periods stay within "
               f"{result.residual:.2f}% of their code's median; {result.short_segments} segments had no settled "
               f"period left")
+        single = [deck for deck in result.decks if deck.walk.name != "hold" and len(deck.walk.codes) == 2]
+        fills = [deck for deck in single if deck.walk.changes[1].point >= codestep.POINTS]
+        print(f"# {result.plan.name}: {len(result.decks) - len(single) - 1} walk decks, "
+              f"{len(single) - len(fills)} single-step decks and {len(fills)} single steps into the holes left")
         for deck in result.decks:
             if deck.closer > 1:
                 print(f"# {result.plan.name} {deck.walk.name} deck stopped once and ran again with guide corners "
@@ -78,12 +82,14 @@ def main():
         print(f"hop_settle_{result.plan.name}_cycles = {hold.cycles}")
         for (kind, direction), found in result.figures.items():
             point, figure = codestep.worst_of(found)
-            print(f"# {result.plan.name} {kind} {direction}: worst {figure.short_pct:.3f}% at point {point} "
-                  f"(phase {figure.phase:.3f}), period {figure.worst:+d} from the step")
+            gap = codestep.largest_gap([each.phase for _, each in found])
+            print(f"# {result.plan.name} {kind} {direction}: worst {figure.short_pct:.3f}% at point {point[0]} on "
+                  f"{point[1]} (phase {figure.phase:.4f}), period {figure.worst:+d} from the step; "
+                  f"{len(found)} steps on the taps, largest hole {gap:.4f} of the cycle")
             if kind not in worst or figure.short_pct > worst[kind][0]:
                 worst[kind] = (figure.short_pct, result.plan.name, direction, point, figure.phase)
             for number, each in sorted(found, key=lambda item: item[0]):
-                rows.append(f"{result.plan.name},{kind},{direction},{number},{each.phase:.4f},"
+                rows.append(f"{result.plan.name},{kind},{direction},{number[0]},{number[1]},{each.phase:.4f},"
                             f"{each.short_pct:.4f},{each.worst},{each.before * 1e12:.3f},{each.after * 1e12:.3f}")
     (folder / "codestep_steps.csv").write_text("\n".join(rows) + "\n")
 
@@ -92,7 +98,7 @@ def main():
     print(f"hop_settle_pct = {settle.hold.second_pct():.4f}")
     for kind in ("fine", "hop"):
         value, name, direction, point, phase = worst[kind]
-        print(f"# worst {kind} step: {name} bands, {direction}, point {point} (phase {phase:.3f})")
+        print(f"# worst {kind} step: {name} bands, {direction}, point {point[0]} on {point[1]} (phase {phase:.4f})")
         print(f"{kind}_short_pct = {value:.3f}")
     print(spice.cpu_line())
 

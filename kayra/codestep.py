@@ -7,17 +7,24 @@ import numpy as np
 
 from kayra import measure, osc, spice
 
-POINTS = 11              # evenly spaced points of one ring period
+TAPS = osc.TAPS          # every tap's rising edges are judged
+POINTS = 32              # planned steps of a walk, one fifth of the cycle apart on the taps
 AFTER_CYCLES = 1         # judged periods after the one that holds the step
 SETTLED_CYCLES = 1       # settled periods before each change
 MOVE_CYCLES = 1          # spare periods after an unjudged code move
 START_CYCLES = 2         # the ring starts at once from alternate levels
 END_CYCLES = 1           # spare periods at the end of a walk
+MARGIN = 0.1             # cycles past a segment's whole periods, so every tap keeps them
+MOVE_PHASE = 0.5         # phase of every unjudged move within a fifth of the cycle
 POOL_LEAST = 5           # settled periods each code needs across its walk
 SETTLE_LIMIT = 0.5       # percent, largest departure of a settled period from its code's median
 CALIBRATION_MARGIN = 1.25  # rough tuning line against the ring, 3 to 16% slow at every corner
-GAP_LIMIT = 2.0 / POINTS  # largest hole left by the measured step phases in the cycle
-MOVE_PHASE = 0.5         # unjudged moves sit mid-period, clear of the edges
+GAP_LIMIT = 1.0 / 128    # largest hole left by the measured step phases in the cycle
+CHUNK = 8                # points a placed deck, so that no deck drifts far from its plan
+SINGLE_WALKS = ("hop",)  # walks whose every step is placed in a deck of its own
+FILL_MOST = 4 * POINTS   # single steps a round of fills may take for the holes left
+FILL_ROUNDS = 3          # rounds of fills, each from the holes the decks so far left
+AIM_REACH = 0.05         # cycles, farthest earlier fill whose landing aims a new one
 TOP, BOTTOM = 240, 15    # fine codes at which the logic hops
 LINE_LOAD = 2e-15        # output flop node and its wire, behind the 1 kohm flop drive
 GUIDE_SPAN = 60e-12      # kit buffer delay and bank settling after a code change
@@ -30,6 +37,7 @@ PILOT_SPARE = 1          # more settled periods in each segment of a pilot walk
 HOLD_TIME = 30e-9        # one hop of each band set held this long
 HOLD_LIMIT = 0.1         # percent, band a held hop's periods must settle into
 HOLD_TAIL = 5            # last periods of a hold that give its settled period
+HOLD_PHASE = 0.5         # the held hop sits mid-period
 # A thirtieth of the period moved the periods through a hop by up to 0.5% and beat with the time grid.
 STEPS_PER_PERIOD = 60
 LATCH_NODES = ("ia", "ib", "q", "qb", "nq", "nb", "out")  # sampler output side, still with REF held low
@@ -78,7 +86,7 @@ def settling(periods, index, limit=HOLD_LIMIT, tail=HOLD_TAIL):
 @dataclass(frozen=True)
 class StepWindow:
     index: int         # period that holds the step
-    phase: float       # step from the last rising edge, fraction of that period
+    phase: float       # step from the last rising edge, in the settled period before it
 
     def judged(self):
         return range(self.index - 1, self.index + AFTER_CYCLES + 1)
@@ -133,7 +141,7 @@ def largest_gap(phases):
 class Change:
     kind: str          # "fine" or "hop"
     direction: str
-    point: int         # step phase in elevenths of a period, from the half point
+    point: int
 
 
 @dataclass(frozen=True)
@@ -146,7 +154,7 @@ class Walk:
 @dataclass(frozen=True)
 class Plan:
     name: str
-    fine_band: int     # band of the fine steps
+    fine_band: int     # band of the fine steps, None for a plan of hops only
     hop_band: int      # hops go between this band and the next slower one
 
     def hop_codes(self, hop):
@@ -158,12 +166,14 @@ class Plan:
 
     def walks(self, hop, points=range(POINTS)):
         """The fine walk, 127 and 128 in turn, and the hop walk, both hops with a move after each."""
-        fine = self.fine_band
-        codes, changes = [(fine, 127)], [None]
-        for point in points:
-            codes += [(fine, 128), (fine, 127)]
-            changes += [Change("fine", "127->128", point), Change("fine", "128->127", point)]
-        fine_walk = Walk("fine", codes, changes)
+        found = []
+        if self.fine_band is not None:
+            fine = self.fine_band
+            codes, changes = [(fine, 127)], [None]
+            for point in points:
+                codes += [(fine, 128), (fine, 127)]
+                changes += [Change("fine", "127->128", point), Change("fine", "128->127", point)]
+            found.append(Walk("fine", codes, changes))
 
         start, faster, top, slower = self.hop_codes(hop)
         low, high = self.hop_band, self.hop_band + 1
@@ -171,46 +181,47 @@ class Plan:
         for point in points:
             codes += [faster, top, slower, start]
             changes += [Change("hop", f"{high}->{low}", point), None, Change("hop", f"{low}->{high}", point), None]
-        hop_walk = Walk("hop", codes[:-1], changes[:-1])
-        return fine_walk, hop_walk
+        found.append(Walk("hop", codes[:-1], changes[:-1]))
+        return found
 
 
-PLANS = (Plan("middle", fine_band=16, hop_band=15), Plan("fastest", fine_band=0, hop_band=0))
+# The 15|16 hop carries every band bit, 7|8 every bit but the top one, whose re-centre is a larger
+# share of the period, and 0|1 is the fastest hop.
+PLANS = (Plan("middle", fine_band=16, hop_band=15), Plan("fastest", fine_band=0, hop_band=0),
+         Plan("quarter", fine_band=None, hop_band=7))
 
 
 def target_phase(change, phases=None):
-    """Planned phase of a change: its own point, or where `phases` puts that point."""
-    if change is None:
-        return MOVE_PHASE
+    """Planned phase of a change on t0: its own point within the first fifth, or where `phases` puts it."""
     if phases is not None:
         return phases[change.kind, change.direction, change.point]
-    return (change.point + 0.5) / POINTS
+    return (change.point + 0.5) / POINTS / len(TAPS)
 
 
 def rest_phases(walk, times, edges, points):
-    """Phases that split the largest arc left by the pilot walk's steps evenly among the other points.
+    """Phases of the other points, spread evenly round the cycle from the first pilot point's.
 
-    The pilot's own points land wherever its rough tuning line puts them, and a ring that drifts
-    from that line can land them out of order, so the rest are spread over the largest hole
-    between them around the cycle, each in order.
+    The five stages are alike and the code lines reach them together, so a step lands on the taps
+    a fifth of the cycle apart, and a step's phase counts modulo a fifth. The pilot's points land
+    wherever its rough tuning line puts them, which at a fifth's scale can be anywhere, so the
+    rest take an even grid of their own, offset half a spacing from the first pilot point. The
+    phases returned lie in the first fifth.
     """
+    fifth = 1.0 / len(TAPS)
     rest = [point for point in range(POINTS) if point not in points]
     found = {}
     for position in range(1, len(walk.codes)):
         change = walk.changes[position]
         if change is not None:
             found.setdefault((change.kind, change.direction), {})[change.point] = \
-                ring_phase(edges, times[position - 1]) % 1.0
+                ring_phase(edges, times[position - 1]) % fifth / fifth
     phases = {}
     for (kind, direction), landed in found.items():
         if sorted(landed) != sorted(points):
             raise ValueError(f"the pilot walk lacks points of {kind} {direction}")
-        ordered = np.sort(list(landed.values()))
-        arcs = np.diff(np.append(ordered, ordered[0] + 1.0))
-        widest = int(np.argmax(arcs))
-        last, arc = ordered[widest], arcs[widest]
-        for number, point in enumerate(rest, start=1):
-            phases[kind, direction, point] = float((last + number * arc / (len(rest) + 1)) % 1.0)
+        first = landed[min(points)]
+        for number, point in enumerate(rest):
+            phases[kind, direction, point] = float((first + (number + 0.5) / len(rest)) % 1.0 * fifth)
     return phases
 
 
@@ -220,17 +231,24 @@ def segment_keys(walk):
                                                 for position in range(1, len(walk.codes))]
 
 
-def schedule(walk, period, corrections=None, phases=None, spare=0):
+def schedule(walk, period, corrections=None, phases=None, spare=0, spacing=None):
     """Change times of a walk and its stop time, from a period for each code.
 
-    The ring's phase is carried from change to change, so that each change lands at its own phase
-    after whole settled periods, and `spare` more in each segment. The ring starts with a rising
-    edge near time zero. Corrections, in cycles by segment key, are what the ring ran beyond the
-    plan in a segment of a pilot walk, from the periods that hold a change and the unsettled
-    period after it.
+    The ring's phase on t0 is carried from change to change. Each segment runs its whole periods,
+    `spare` more and MARGIN, so that every tap holds them wherever its edges fall, and then on to
+    the next change's phase, which may move by whole multiples of `spacing` cycles (a fifth unless
+    given, since the taps repeat a step a fifth apart). Every unjudged move lands at one phase, so
+    that the pilot measures the cycles its transient adds, which change with the phase once a bank
+    takes a line only in each stage's window.
+    The ring starts with a rising edge near time zero. Corrections, in cycles by segment key, are
+    what the ring ran beyond the plan in a segment of a pilot walk, from the periods that hold a
+    change and the unsettled period after it.
     """
     if not (isinstance(spare, (int, np.integer)) and spare >= 0):
         raise ValueError(f"spare periods must be a whole number, not negative, got {spare!r}")
+    spacing = 1.0 / len(TAPS) if spacing is None else spacing
+    if not 0 < spacing <= 1:
+        raise ValueError(f"phase spacing must lie in (0, 1], got {spacing!r}")
     corrections = corrections or {}
     keys = segment_keys(walk)
     time, phase, times = 0.0, 0.0, []
@@ -240,26 +258,34 @@ def schedule(walk, period, corrections=None, phases=None, spare=0):
         else:
             change = walk.changes[position - 1]
             whole = 1 + (AFTER_CYCLES if change is not None else MOVE_CYCLES) + SETTLED_CYCLES + spare
+        least = phase + whole + MARGIN
         if position == len(walk.codes):
-            target = np.floor(phase) + whole + END_CYCLES
+            target = least + END_CYCLES
+        elif walk.changes[position] is None:
+            target = least + (MOVE_PHASE / len(TAPS) - least) % spacing
         else:
-            target = np.floor(phase) + whole + target_phase(walk.changes[position], phases)
+            target = least + (target_phase(walk.changes[position], phases) - least) % spacing
         run = target - phase - corrections.get(keys[position - 1], 0.0)
         if run < 0:
             raise ValueError(f"a correction of {corrections[keys[position - 1]]:.2f} cycles leaves no segment")
         time += run * period(*walk.codes[position - 1])
         phase = target
         times.append(time)
-    return times[:-1], times[-1]
+    # the ring takes a change at the source's mid-swing
+    return [time - osc.EDGE / 2 for time in times[:-1]], times[-1]
 
 
 def ring_phase(edges, time):
-    """Cycles the ring has run from its first rising edge to a time."""
+    """Cycles the ring has run from its first rising edge to a time.
+
+    The share of the period under way is taken in the whole period before it, since a change at
+    that time stretches or cuts the period that holds it.
+    """
     edges = measure.edge_times(edges)
     index = int(np.searchsorted(edges, time, side="right")) - 1
-    if index < 0 or index >= edges.size - 1:
+    if index < 1 or index >= edges.size - 1:
         raise spice.SimulationError(f"{time * 1e9:.4f} ns lies outside the rising edges of the record")
-    return index + (time - edges[index]) / (edges[index + 1] - edges[index])
+    return index + (time - edges[index]) / (edges[index] - edges[index - 1])
 
 
 def corrections_of(decks, period):
@@ -269,7 +295,7 @@ def corrections_of(decks, period):
         keys = segment_keys(deck.walk)
         time, phase = 0.0, 0.0
         for position, moment in enumerate(deck.times):
-            actual = ring_phase(deck.edges, moment)
+            actual = ring_phase(deck.edges["t0"], moment)
             planned = (moment - time) / period(*deck.walk.codes[position])
             found.setdefault(keys[position], []).append(actual - phase - planned)
             time, phase = moment, actual
@@ -313,7 +339,7 @@ def walk_windows(edges, times, walk):
                     raise spice.SimulationError(
                         f"{walk.name} walk: the step at {moments[position - 1] * 1e9:.4f} ns in period {index} "
                         f"leaves no room before the next change in period {bounds[position]}")
-                phase = (moments[position - 1] - edges[index]) / (edges[index + 1] - edges[index])
+                phase = (moments[position - 1] - edges[index]) / (edges[index] - edges[index - 1])
                 steps[position] = StepWindow(index, float(phase))
         span = range(first, int(bounds[position]))
         if len(span) == 0:
@@ -368,7 +394,7 @@ def calibrate(plan, folder, corner, estimate, options):
     deck = run_deck(Deck(plan, walk, times[:-1], times[-1]), Path(folder) / f"{plan.name}_line", corner,
                     step_for(codes, estimate), options, buffers=False)
     bounds = [0.0] + times
-    periods = [settled_in(deck.edges, bounds[i], bounds[i + 1], START_CYCLES if i == 0 else MOVE_CYCLES)
+    periods = [settled_in(deck.edges["t0"], bounds[i], bounds[i + 1], START_CYCLES if i == 0 else MOVE_CYCLES)
                for i in range(len(codes))]
     return Line(low, bottom=periods[2], top=periods[1], top_fast=periods[0])
 
@@ -386,7 +412,7 @@ class Deck:
     walk: Walk
     times: list
     stop: float
-    edges: np.ndarray = None
+    edges: dict = None  # tap -> rising edge times
     closer: int = 1    # guide corners closer than usual, once the deck had to run again
 
 
@@ -450,7 +476,7 @@ def deck_text(deck, header, netlist, max_step, held=True, buffers=True, closer=1
     # REF is held low through the walk, so the samplers load the ring alike in every period
     if held:
         netlist = netlist + "\n" + held_sampler(netlist)
-    text = osc.bench_deck(codes, windows, header, netlist, ("p0",), "codestep.txt", max_step, toggles=[])
+    text = osc.bench_deck(codes, windows, header, netlist, tuple(TAPS), "codestep.txt", max_step, toggles=[])
 
     # held samplers
     if held:
@@ -499,8 +525,9 @@ def run_deck(deck, folder, corner, max_step, options, held=True, buffers=True):
         deck.closer = CLOSER
         spice.run(deck_text(deck, header, netlist, max_step, held, buffers, CLOSER), folder, "codestep_closer",
                   stop_ns=deck.stop * 1e9)
-    waves = spice.read_wrdata(Path(folder) / "codestep.txt", ["p0"])
-    deck.edges = measure.crossings(waves["time"], waves["p0"], osc.supply_of(header) / 2, "rise")
+    waves = spice.read_wrdata(Path(folder) / "codestep.txt", TAPS)
+    deck.edges = {tap: measure.crossings(waves["time"], waves[tap], osc.supply_of(header) / 2, "rise")
+                  for tap in TAPS}
     return deck
 
 
@@ -533,11 +560,22 @@ class PlanResult:
     line: Line = None
 
 
+def tap_windows(decks):
+    """(deck, tap edges, windows) for every tap of every deck."""
+    found = []
+    for deck in decks:
+        if deck.edges is None or sorted(deck.edges) != sorted(TAPS):
+            raise spice.SimulationError(f"{deck.plan.name} {deck.walk.name} walk: the deck lacks a tap's edges")
+        for tap in TAPS:
+            found.append((deck, tap, walk_windows(deck.edges[tap], deck.times, deck.walk)))
+    return found
+
+
 def settled_levels(plan, found, least=POOL_LEAST):
-    """Each code's settled period over all decks given, and the largest departure from it in percent."""
+    """Each code's settled period over all decks and taps given, and the largest departure from it in percent."""
     groups = {}
-    for deck, windows in found:
-        periods = np.diff(deck.edges)
+    for deck, tap, windows in found:
+        periods = np.diff(deck.edges[tap])
         for code, pool in windows.pools.items():
             key = (deck.walk.name, code)
             groups[key] = np.concatenate([groups.get(key, np.array([])), periods[pool]])
@@ -553,24 +591,27 @@ def settled_levels(plan, found, least=POOL_LEAST):
 
 
 def judge(plan, decks, hop):
-    """Figures of every judged step of one plan, against each code's settled period over all its walks."""
-    found = [(deck, walk_windows(deck.edges, deck.times, deck.walk)) for deck in decks]
+    """Figures of every judged step of one plan on every tap, against each code's settled period.
+
+    A figure is labelled by its point and tap, and its phase is the step's on that tap's own cycle.
+    """
+    found = tap_windows(decks)
     levels, residual = settled_levels(plan, found)
     if residual > SETTLE_LIMIT:
         raise spice.SimulationError(f"{plan.name}: a settled period departs {residual:.2f}% from its code's "
                                     f"median, so the walk does not settle between steps")
 
     figures = {}
-    for deck, windows in found:
-        periods = np.diff(deck.edges)
+    for deck, tap, windows in found:
+        periods = np.diff(deck.edges[tap])
         for position, window in windows.steps.items():
             before = levels[deck.walk.name, tuple(deck.walk.codes[position - 1])]
             after = levels[deck.walk.name, tuple(deck.walk.codes[position])]
             change = deck.walk.changes[position]
             figure = short_pct(periods, window, before, after)
-            figures.setdefault((change.kind, change.direction), []).append((change.point, figure))
+            figures.setdefault((change.kind, change.direction), []).append(((change.point, tap), figure))
     recentre = hop_error(plan, hop, {code: level for (name, code), level in levels.items() if name == "hop"})
-    short = sum(windows.short_segments for _, windows in found)
+    short = sum(windows.short_segments for _, _, windows in found)
     return PlanResult(plan, hop, figures, recentre, residual, short)
 
 
@@ -601,13 +642,13 @@ def hold_walk(plan, hop):
 def hold_schedule(walk, period, hold=HOLD_TIME):
     """Change time and stop of a held hop: the hop mid-period after the start, then `hold` seconds."""
     whole = START_CYCLES + SETTLED_CYCLES + 1
-    change = (whole + MOVE_PHASE) * period(*walk.codes[0])
+    change = (whole + HOLD_PHASE) * period(*walk.codes[0])
     return [change], change + hold
 
 
 def judge_hold(deck):
     """Settling of the periods after the held hop, to the end of its record."""
-    edges = measure.edge_times(deck.edges)
+    edges = measure.edge_times(deck.edges["t0"])
     moment = deck.times[0] + osc.EDGE / 2
     index = int(np.searchsorted(edges, moment, side="right")) - 1
     if index < START_CYCLES or index >= edges.size - 1:
@@ -630,12 +671,89 @@ def hop_error(plan, hop, levels):
     return (levels[slower] - levels[top]) / slope, (levels[faster] - levels[start]) / slope
 
 
+def hole_phases(found, limit=GAP_LIMIT):
+    """Phases that split every hole wider than `limit` between the given phases into holes within it."""
+    ordered = np.sort(np.mod(np.asarray(found, dtype=float), 1.0))
+    if ordered.size == 0 or not np.all(np.isfinite(ordered)):
+        raise ValueError("phases must be a finite, non-empty list")
+    arcs = np.diff(np.append(ordered, ordered[0] + 1.0))
+    phases = []
+    for start, arc in zip(ordered, arcs):
+        count = int(np.ceil(arc / limit)) - 1
+        phases += [float((start + number * arc / (count + 1)) % 1.0) for number in range(1, count + 1)]
+    return phases
+
+
+def aimed(phase, landings, reach=AIM_REACH):
+    """The phase to plan for a step to land at `phase`, from the nearest (planned, landed) pair within reach.
+
+    A step's phase is taken in the period holding it, which its own transient stretches or cuts, so
+    a step lands off its plan by an amount that changes slowly round the cycle.
+    """
+    if not landings:
+        return phase
+    planned, landed = np.array(landings, dtype=float).T
+    distance = np.abs((landed - phase + 0.5) % 1.0 - 0.5)
+    nearest = int(np.argmin(distance))
+    if distance[nearest] > reach:
+        return phase
+    return float((phase + planned[nearest] - landed[nearest]) % 1.0)
+
+
+def single_steps(walk):
+    """Every judged change of a walk as a walk of its own, from the code before it."""
+    return [Walk(walk.name, [walk.codes[position - 1], walk.codes[position]], [None, walk.changes[position]])
+            for position in range(1, len(walk.codes)) if walk.changes[position] is not None]
+
+
+def fill_walks(plan, hop, name, figures, first, landings=None, limit=GAP_LIMIT):
+    """One walk of a single judged step for every hole the decks so far left, with its phase on t0.
+
+    A step after another step lands where that one's transient leaves the ring, which the plan can
+    only estimate, so each fill step is the first change of its own walk, from the code before it.
+    Earlier fills' (planned, landed) phases on t0 by direction, in `landings`, aim the new ones.
+    Points are numbered from `first`. Returns (walk, phases) pairs, none where nothing is left.
+    """
+    landings = landings or {}
+    walk = next(each for each in plan.walks(hop, [first]) if each.name == name)
+    found = []
+    for position in range(1, len(walk.codes)):
+        change = walk.changes[position]
+        if change is None:
+            continue
+        key = (change.kind, change.direction)
+        before, after = walk.codes[position - 1], walk.codes[position]
+        for phase in hole_phases([figure.phase for _, figure in figures[key]], limit):
+            step = Change(change.kind, change.direction, first + len(found))
+            found.append((Walk(name, [before, after], [None, step]),
+                          {key + (step.point,): aimed(phase, landings.get(key, []))}))
+    if len(found) > FILL_MOST:
+        raise spice.SimulationError(f"{plan.name} {name} walk: the decks left {len(found)} holes wider than "
+                                    f"{limit:.4f} of the cycle, more than the {FILL_MOST} a round fills")
+    return found
+
+
+def start_corrections(corrections, walks):
+    """Corrections with a start for the first code of every walk, the mean of those measured where missing.
+
+    The ring starts alike from alternate levels at every code, so its start runs nearly the same
+    share of a cycle beyond the plan (0.583 and 0.589 cycles short at ss, 0 C, on two codes).
+    """
+    known = [value for key, value in corrections.items() if key[0] == "start"]
+    if not known:
+        raise ValueError("no start correction measured")
+    filled = dict(corrections)
+    for walk in walks:
+        filled.setdefault(("start", tuple(walk.codes[0])), float(np.mean(known)))
+    return filled
+
+
 def run_plan(plan, folder, corner, estimate, options):
     line = calibrate(plan, folder, corner, estimate, options)
     hop = line.hop()
 
-    def walked(walk, period, corrections, phases, part, spare=0):
-        times, stop = schedule(walk, period, corrections, phases, spare)
+    def walked(walk, period, corrections, phases, part, spare=0, spacing=None):
+        times, stop = schedule(walk, period, corrections, phases, spare, spacing)
         return run_deck(Deck(plan, walk, times, stop), Path(folder) / f"{plan.name}_{walk.name}_{part}", corner,
                         step_for(walk.codes, line), options)
 
@@ -650,38 +768,82 @@ def run_plan(plan, folder, corner, estimate, options):
     # measure every code and segment, and the rest are placed from them. On the binary bank the
     # period that holds a 16->15 hop ran 8 to 12% long at tt, so the uncorrected pilot fell a
     # quarter period behind its plan and lost the settled period before a hop placed just after
-    # an edge; each pilot segment therefore gets a spare period. The held hop is the longest run,
-    # so it starts first.
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    # an edge; each pilot segment therefore gets a spare period. Single steps then go into every
+    # hole the others left. The held hop is the longest run, so it starts first.
+    with ThreadPoolExecutor(max_workers=6) as pool:
         holding = pool.submit(held)
         pilots = list(pool.map(lambda walk: walked(walk, line.period, None, None, "pilot", PILOT_SPARE),
                                plan.walks(hop, PILOT_POINTS)))
-        found = [(deck, walk_windows(deck.edges, deck.times, deck.walk)) for deck in pilots]
-        levels, _ = settled_levels(plan, found, least=1)
-
-        def placed(walk):
-            def period(*code):
-                return levels[walk.name, code]
-
-            pilot = next(deck for deck in pilots if deck.walk.name == walk.name)
-            phases = rest_phases(pilot.walk, pilot.times, pilot.edges, PILOT_POINTS)
-            return walked(walk, period, corrections_of([pilot], period), phases, "rest")
-
+        levels, _ = settled_levels(plan, tap_windows(pilots), least=1)
         rest = [point for point in range(POINTS) if point not in PILOT_POINTS]
-        decks = list(pool.map(placed, plan.walks(hop, rest)))
+
+        def plans_of(pilot):
+            def period(*code):
+                return levels[pilot.walk.name, code]
+
+            return period, corrections_of([pilot], period)
+
+        # A hop's own transient moves the ring by up to a few hundredths of a cycle as its phase
+        # changes, which no plan knows, and the steps after it drifted across the cycle (ss, 0 C),
+        # so every hop step is the first change of its own deck. A fine step moves the ring far
+        # less, and its decks take every few points round the cycle, so that neighbouring points
+        # sit at nearly the same place in their decks and drift alike.
+        count = -(-len(rest) // CHUNK)
+        jobs = []
+        for pilot in pilots:
+            period, corrections = plans_of(pilot)
+            phases = rest_phases(pilot.walk, pilot.times, pilot.edges["t0"], PILOT_POINTS)
+            walks = [next(each for each in plan.walks(hop, rest[number::count]) if each.name == pilot.walk.name)
+                     for number in range(count)]
+            if pilot.walk.name in SINGLE_WALKS:
+                walks = [single for walk in walks for single in single_steps(walk)]
+                corrections = start_corrections(corrections, walks)
+            jobs += [pool.submit(walked, walk, period, corrections, phases, f"rest{number}")
+                     for number, walk in enumerate(walks)]
+        decks = [job.result() for job in jobs]
+
+        # Each round of fills measures the start of the codes it began at, and where its steps
+        # landed against their plan, for the next one.
+        fills, planned, first = [], {}, POINTS
+        for number in range(FILL_ROUNDS):
+            placed = judge(plan, pilots + decks + fills, hop)
+            landings = {}
+            for key, found in placed.figures.items():
+                for (point, tap), figure in found:
+                    if tap == "t0" and point in planned:
+                        landings.setdefault(key, []).append((planned[point], figure.phase))
+            jobs = []
+            for pilot in pilots:
+                period, corrections = plans_of(pilot)
+                found = fill_walks(plan, hop, pilot.walk.name, placed.figures, first, landings)
+                first += len(found)
+                measured = [deck for deck in fills if deck.walk.name == pilot.walk.name]
+                corrections.update(corrections_of(measured, period))
+                corrections = start_corrections(corrections, [walk for walk, _ in found])
+                for step, (walk, phases) in enumerate(found):
+                    planned.update({key[2]: phase for key, phase in phases.items()})
+                    jobs.append(pool.submit(walked, walk, period, corrections, phases, f"fill{number}_{step}",
+                                            spacing=1.0))
+            if not jobs:
+                break
+            fills += [job.result() for job in jobs]
         hold = judge_hold(holding.result())
-    result = judge(plan, pilots + decks, hop)
-    return replace(result, hold=hold, decks=tuple(pilots + decks + [holding.result()]), line=line)
+    result = judge(plan, pilots + decks + fills, hop)
+    return replace(result, hold=hold, decks=tuple(pilots + decks + fills + [holding.result()]), line=line)
 
 
 def check_phases(result):
+    """Every planned point on every tap, and no hole in the cycle wider than GAP_LIMIT."""
+    wanted = {(point, tap) for point in range(POINTS) for tap in TAPS}
     for key, found in result.figures.items():
-        if len(found) != POINTS or sorted(point for point, _ in found) != list(range(POINTS)):
-            raise spice.SimulationError(f"{result.plan.name} {key}: {len(found)} points, need 0..{POINTS - 1}")
+        labels = {label for label, _ in found}
+        if not wanted <= labels or len(labels) != len(found):
+            raise spice.SimulationError(f"{result.plan.name} {key}: {len(wanted - labels)} of the planned "
+                                        f"points and taps missing, or one judged twice")
         gap = largest_gap([figure.phase for _, figure in found])
         if gap > GAP_LIMIT:
             raise spice.SimulationError(
-                f"{result.plan.name} {key}: step phases leave {gap:.3f} of the cycle untried")
+                f"{result.plan.name} {key}: step phases leave {gap:.4f} of the cycle untried")
 
 
 def run_corner(folder, corner="tt", estimate=None, **options):

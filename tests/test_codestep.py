@@ -41,6 +41,24 @@ def ring_edges(codes, times, stop, period_of, first=3 * PS):
     return np.array(edges)
 
 
+# Each tap's rising edges trail t0's by these fractions of a cycle in an ideal ring
+TAP_OFFSETS = {"t0": 0.0, "t1": 0.6, "t2": 0.2, "t3": 0.8, "t4": 0.4}
+
+
+def tap_edges(edges):
+    """Rising edges of every tap of an ideal ring, at their own offsets through t0's cycles."""
+    edges = np.asarray(edges, dtype=float)
+    cycles = np.arange(edges.size, dtype=float)
+    return {tap: np.interp(cycles[:-1] + offset, cycles, edges) for tap, offset in TAP_OFFSETS.items()}
+
+
+def ideal_taps(codes, times, stop, period_of, first=3 * PS):
+    """Rising edges of every tap of an ideal ring whose period follows the code held."""
+    start = period_of(codes[0])
+    return {tap: ring_edges(codes, times, stop, period_of, first + offset * start)
+            for tap, offset in TAP_OFFSETS.items()}
+
+
 def fine_walk():
     return codestep.PLANS[1].walks(100)[0]
 
@@ -234,14 +252,14 @@ def test_hold_schedule_and_judge_on_an_ideal_ring():
     periods = np.diff(deck.edges)
     periods[index + 2] *= 1.005
     periods[index + 3] *= 1.0005
-    deck.edges = np.concatenate([[deck.edges[0]], deck.edges[0] + np.cumsum(periods)])
+    deck.edges = tap_edges(np.concatenate([[deck.edges[0]], deck.edges[0] + np.cumsum(periods)]))
     hold = codestep.judge_hold(deck)
     assert hold.change == index
     assert hold.settled == pytest.approx(line.period(*walk.codes[1]), rel=1e-6)
     assert hold.second_pct() == pytest.approx(0.5, rel=1e-3)
     assert hold.departure[0] == pytest.approx(0.0, abs=1e-9)
     assert hold.cycles == 3
-    deck.times = [deck.edges[-1] + PS]
+    deck.times = [deck.edges["t0"][-1] + PS]
     with pytest.raises(SimulationError):
         codestep.judge_hold(deck)
 
@@ -274,26 +292,55 @@ def test_walks_follow_the_hop_rule():
         codestep.Plan("middle", 16, 15).walks(230)
 
 
-def test_schedule_puts_each_step_at_its_point():
+def test_schedule_puts_each_step_at_its_point_within_a_fifth():
     walk = fine_walk()
     times, stop = codestep.schedule(walk, flat_period)
-    edges = ring_edges(walk.codes, times, stop, lambda code: flat_period(*code), first=0.0)
-    windows = codestep.walk_windows(edges, np.array(times) - osc.EDGE / 2, walk)
-    phases = {position: window.phase for position, window in windows.steps.items()}
+    edges = ring_edges(walk.codes, np.array(times) + osc.EDGE / 2, stop, lambda code: flat_period(*code), first=0.0)
+    windows = codestep.walk_windows(edges, times, walk)
     # phases are fractions of the period holding the step, which ends at the new code
-    for position, phase in phases.items():
-        assert phase == pytest.approx((walk.changes[position].point + 0.5) / codestep.POINTS, abs=2e-3)
+    for position, window in windows.steps.items():
+        planned = (walk.changes[position].point + 0.5) / codestep.POINTS / 5
+        assert window.phase % 0.2 == pytest.approx(planned, abs=2e-3)
     assert windows.short_segments == 0
-    # step, one judged period and one settled period, then the next step
+    # step, one judged period and one settled period, the margin and the way to the next fifth
     indices = [windows.steps[position].index for position in sorted(windows.steps)]
-    assert set(np.diff(indices)) == {1 + codestep.AFTER_CYCLES + codestep.SETTLED_CYCLES}
+    assert set(np.diff(indices)) <= {3, 4}
     assert edges[-1] < stop + flat_period(0, 128)
+
+
+def test_schedule_keeps_whole_segments_on_every_tap():
+    plan = codestep.PLANS[0]
+    for walk in plan.walks(100, range(6)):
+        times, stop = codestep.schedule(walk, flat_period)
+        edges = ring_edges(walk.codes, np.array(times) + osc.EDGE / 2, stop, lambda code: flat_period(*code), first=0.0)
+        for tap, found in tap_edges(edges).items():
+            windows = codestep.walk_windows(found, times, walk)
+            assert windows.short_segments == 0, tap
+            holding = np.searchsorted(found, np.array(times) + osc.EDGE / 2, side="right") - 1
+            assert np.min(np.diff(holding)) >= 3, tap
+
+
+def test_schedule_at_a_whole_spacing_lands_on_the_phase_itself():
+    walk = fine_walk()
+    phases = {(change.kind, change.direction, change.point): 0.05 + 0.09 * change.point % 0.9
+              for change in walk.changes if change is not None}
+    times, stop = codestep.schedule(walk, flat_period, phases=phases, spacing=1.0)
+    edges = ring_edges(walk.codes, np.array(times) + osc.EDGE / 2, stop, lambda code: flat_period(*code), first=0.0)
+    windows = codestep.walk_windows(edges, times, walk)
+    for position, window in windows.steps.items():
+        change = walk.changes[position]
+        assert window.phase == pytest.approx(phases[change.kind, change.direction, change.point], abs=2e-3)
+    for bad in (0.0, 1.5):
+        with pytest.raises(ValueError):
+            codestep.schedule(walk, flat_period, spacing=bad)
 
 
 def test_ring_phase_known_answer_and_outside_fails():
     edges = np.array([0.0, 100.0, 220.0, 320.0]) * PS
-    assert codestep.ring_phase(edges, 160 * PS) == pytest.approx(1.5)
-    for time in (-5 * PS, 330 * PS):
+    # the share of the period under way is taken in the period before it
+    assert codestep.ring_phase(edges, 160 * PS) == pytest.approx(1.6)
+    assert codestep.ring_phase(edges, 250 * PS) == pytest.approx(2.25)
+    for time in (-5 * PS, 50 * PS, 330 * PS):
         with pytest.raises(SimulationError):
             codestep.ring_phase(edges, time)
 
@@ -304,7 +351,7 @@ def test_corrections_measure_what_the_ring_ran_beyond_the_plan():
     # the period after the first change runs 10% short, so that segment runs 0.1 cycle more than planned
     periods = np.full(12, PERIOD)
     periods[5] = 0.9 * PERIOD
-    deck.edges = np.concatenate([[0.0], np.cumsum(periods)])
+    deck.edges = tap_edges(np.concatenate([[0.0], np.cumsum(periods)]))
     found = codestep.corrections_of([deck], lambda band, fine: PERIOD)
     assert found[("start", (0, 1))] == pytest.approx(0.0)
     assert found[((0, 1), (0, 2))] == pytest.approx(0.1)
@@ -314,13 +361,16 @@ def test_corrections_measure_what_the_ring_ran_beyond_the_plan():
 
 def test_schedule_spare_adds_settled_periods_at_the_same_phases():
     walk = fine_walk()
+    plain, _ = codestep.schedule(walk, flat_period)
     times, stop = codestep.schedule(walk, flat_period, spare=1)
-    edges = ring_edges(walk.codes, times, stop, lambda code: flat_period(*code), first=0.0)
-    windows = codestep.walk_windows(edges, np.array(times) - osc.EDGE / 2, walk)
+    edges = ring_edges(walk.codes, np.array(times) + osc.EDGE / 2, stop, lambda code: flat_period(*code), first=0.0)
+    windows = codestep.walk_windows(edges, times, walk)
     for position, window in windows.steps.items():
-        assert window.phase == pytest.approx((walk.changes[position].point + 0.5) / codestep.POINTS, abs=2e-3)
+        planned = (walk.changes[position].point + 0.5) / codestep.POINTS / 5
+        assert window.phase % 0.2 == pytest.approx(planned, abs=2e-3)
     indices = [windows.steps[position].index for position in sorted(windows.steps)]
-    assert set(np.diff(indices)) == {2 + codestep.AFTER_CYCLES + codestep.SETTLED_CYCLES}
+    assert set(np.diff(indices)) <= {4, 5}
+    assert times[-1] - plain[-1] == pytest.approx(len(times) * flat_period(0, 128), rel=0.01)
     for bad in (-1, 0.5):
         with pytest.raises(ValueError):
             codestep.schedule(walk, flat_period, spare=bad)
@@ -328,8 +378,8 @@ def test_schedule_spare_adds_settled_periods_at_the_same_phases():
 
 def lagging_ring(walk, times, stop, lag):
     """Edges of an ideal ring whose period holding each change runs `lag` of a period long."""
-    edges = ring_edges(walk.codes, np.array(times), stop, lambda code: flat_period(*code), first=0.0)
-    for time in times:
+    edges = ring_edges(walk.codes, np.array(times) + osc.EDGE / 2, stop, lambda code: flat_period(*code), first=0.0)
+    for time in np.array(times) + osc.EDGE / 2:
         index = int(np.searchsorted(edges, time, side="right")) - 1
         edges[index + 1:] += lag * (edges[index + 1] - edges[index])
     return edges
@@ -338,11 +388,11 @@ def lagging_ring(walk, times, stop, lag):
 def test_pilot_spare_keeps_a_settled_period_when_the_ring_lags_its_plan():
     walk = codestep.Plan("fastest", 0, 0).walks(100, range(2))[0]
     plain, stop = codestep.schedule(walk, flat_period)
-    edges = lagging_ring(walk, plain, stop, 0.1)
-    assert codestep.walk_windows(edges, np.array(plain) - osc.EDGE / 2, walk).short_segments > 0
+    edges = lagging_ring(walk, plain, stop, 0.35)
+    assert codestep.walk_windows(edges, plain, walk).short_segments > 0
     spared, stop = codestep.schedule(walk, flat_period, spare=codestep.PILOT_SPARE)
-    edges = lagging_ring(walk, spared, stop, 0.1)
-    assert codestep.walk_windows(edges, np.array(spared) - osc.EDGE / 2, walk).short_segments == 0
+    edges = lagging_ring(walk, spared, stop, 0.35)
+    assert codestep.walk_windows(edges, spared, walk).short_segments == 0
 
 
 def test_schedule_applies_corrections():
@@ -400,27 +450,30 @@ def test_garbled_change_times_or_edges_fail():
         codestep.walk_windows(swapped, np.array([5.25, 9.5]) * PERIOD, walk)
 
 
-def test_rest_phases_split_the_arc_left_by_the_pilot():
+def test_rest_phases_spread_over_the_fifth_from_the_first_pilot_point():
     walk = codestep.Plan("fastest", 0, 0).walks(100, range(2))[0]
     edges = np.arange(40) * PERIOD
-    for first, second in ((0.1, 0.2), (0.95, 0.05)):
-        times = [(4 + first) * PERIOD, 7.3 * PERIOD, (10 + second) * PERIOD, 13.7 * PERIOD]
+    rest = codestep.POINTS - 2
+    # the first up step lands at 0.5 of a fifth, once in the first fifth and once in the third
+    for first in (0.1, 0.5):
+        times = [(4 + first) * PERIOD, 7.3 * PERIOD, 10.95 * PERIOD, 13.7 * PERIOD]
         phases = codestep.rest_phases(walk, times, edges, range(2))
-        up = [phases["fine", "127->128", point] for point in range(2, 11)]
-        assert up == pytest.approx([(second + k * 0.09) % 1.0 for k in range(1, 10)])
-        assert [phases["fine", "128->127", point] for point in (2, 10)] == pytest.approx(
-            [(0.7 + 0.06) % 1.0, (0.7 + 0.54) % 1.0])
+        up = [phases["fine", "127->128", point] for point in range(2, codestep.POINTS)]
+        assert up == pytest.approx([0.2 * ((0.5 + (k + 0.5) / rest) % 1.0) for k in range(rest)])
+        assert all(0 <= phase < 0.2 for phase in up)
+        down = [phases["fine", "128->127", point] for point in range(2, codestep.POINTS)]
+        assert down == pytest.approx([0.2 * ((0.5 + (k + 0.5) / rest) % 1.0) for k in range(rest)])
 
 
-def test_rest_phases_fill_the_largest_arc_when_the_pilot_lands_out_of_order():
+def test_rest_phases_leave_no_hole_wherever_the_pilot_lands():
     walk = codestep.Plan("fastest", 0, 0).walks(100, range(2))[0]
     edges = np.arange(40) * PERIOD
-    # point 1 lands just before point 0, so the hole runs from point 0 round to point 1
-    times = [4.92 * PERIOD, 7.3 * PERIOD, 10.88 * PERIOD, 13.7 * PERIOD]
-    phases = codestep.rest_phases(walk, times, edges, range(2))
-    up = [phases["fine", "127->128", point] for point in range(2, 11)]
-    assert up == pytest.approx([(0.92 + k * 0.096) % 1.0 for k in range(1, 10)])
-    assert codestep.largest_gap(up + [0.92, 0.88]) < 0.1
+    for second in (4.23, 4.9, 10.01):
+        times = [4.184 * PERIOD, 7.3 * PERIOD, (second + 6) * PERIOD, 13.7 * PERIOD]
+        phases = codestep.rest_phases(walk, times, edges, range(2))
+        up = [phases["fine", "127->128", point] for point in range(2, codestep.POINTS)]
+        pilot = [0.184, (second + 6) % 0.2]
+        assert codestep.largest_gap(5 * np.array(up + pilot)) <= 1 / (codestep.POINTS - 2) + 1e-9
 
 
 def test_rest_phases_without_the_pilot_points_fail():
@@ -620,12 +673,13 @@ def ideal_plan(plant=None, stretch=1.0):
     decks = []
     for walk in plan.walks(hop):
         times, stop = codestep.schedule(walk, line.period)
-        # the ring takes each code at the source's mid-swing
-        edges = ring_edges(walk.codes, np.array(times) + osc.EDGE / 2, stop,
+        # the ring takes each code at the source's mid-swing, and a planted short period is on t0 alone
+        edges = ideal_taps(walk.codes, np.array(times) + osc.EDGE / 2, stop,
                            lambda code: stretch * line.period(*code))
         if plant and plant[0] == walk.name:
-            index = int(np.searchsorted(edges, times[plant[1] - 1] + osc.EDGE / 2)) - 1 + plant[2]
-            edges[index + 1:] -= plant[3] * (edges[index + 1] - edges[index])
+            clock = edges["t0"]
+            index = int(np.searchsorted(clock, times[plant[1] - 1] + osc.EDGE / 2)) - 1 + plant[2]
+            clock[index + 1:] -= plant[3] * (clock[index + 1] - clock[index])
         deck = codestep.Deck(plan, walk, times, stop)
         deck.edges = edges
         decks.append(deck)
@@ -644,7 +698,7 @@ def test_ideal_ring_gives_no_shortfall_and_even_phases():
 
 
 def test_ring_drifting_from_its_plan_leaves_phases_untried():
-    # a ring 0.4% slower than its plan moves every step later, and the eleven bunch up
+    # a ring 0.4% slower than its plan moves every step later, and the steps bunch up
     result = ideal_plan(stretch=1.004)
     with pytest.raises(SimulationError):
         codestep.check_phases(result)
@@ -657,7 +711,7 @@ def test_planted_short_period_is_found_at_its_step(plant):
     walk = codestep.PLANS[1].walks(result.hop)[0 if plant[0] == "fine" else 1]
     change = walk.changes[plant[1]]
     point, figure = codestep.worst_of(result.figures[change.kind, change.direction])
-    assert point == change.point
+    assert point == (change.point, "t0")
     assert figure.worst == plant[2]
     # judged against the shorter settled period, so a little below the planted share
     assert figure.short_pct == pytest.approx(100 * plant[3], rel=0.12)
@@ -669,7 +723,7 @@ def bowed_period(band, fine):
 
 
 def fake_run_deck(deck, folder, corner, max_step, options, held=True, buffers=True):
-    deck.edges = ring_edges(deck.walk.codes, np.array(deck.times) + osc.EDGE / 2, deck.stop,
+    deck.edges = ideal_taps(deck.walk.codes, np.array(deck.times) + osc.EDGE / 2, deck.stop,
                             lambda code: bowed_period(*code))
     return deck
 
@@ -680,10 +734,10 @@ def test_pilot_walks_place_the_rest_on_a_bowed_fine_bank(monkeypatch, tmp_path):
     result = codestep.run_plan(codestep.PLANS[1], tmp_path, "tt", estimate, {})
     codestep.check_phases(result)
     for found in result.figures.values():
-        assert sorted(point for point, _ in found) == list(range(codestep.POINTS))
+        assert {point for (point, _), _ in found} >= set(range(codestep.POINTS))
         assert max(figure.short_pct for _, figure in found) < 0.02
         # the pilot points drift with the straight line's error, and the rest fill the cycle evenly
-        assert codestep.largest_gap([figure.phase for _, figure in found]) < 1.5 / codestep.POINTS
+        assert codestep.largest_gap([figure.phase for _, figure in found]) <= codestep.GAP_LIMIT
     # an ideal ring settles at once after the held hop
     assert result.hold.cycles == 1 and result.hold.second_pct() < 1e-6
 
@@ -691,7 +745,7 @@ def test_pilot_walks_place_the_rest_on_a_bowed_fine_bank(monkeypatch, tmp_path):
 def slow_former_run_deck(deck, folder, corner, max_step, options, held=True, buffers=True):
     """The bowed ring, 1% slower with the whole samplers."""
     scale = 1.0 if held else 1.01
-    deck.edges = ring_edges(deck.walk.codes, np.array(deck.times) + osc.EDGE / 2, deck.stop,
+    deck.edges = ideal_taps(deck.walk.codes, np.array(deck.times) + osc.EDGE / 2, deck.stop,
                             lambda code: scale * bowed_period(*code))
     return deck
 
@@ -700,7 +754,9 @@ def test_replay_scales_the_walks_so_each_step_keeps_its_phase(monkeypatch, tmp_p
     monkeypatch.setattr(codestep, "run_deck", slow_former_run_deck)
     estimate = osc.OscFit(t0=150e-12, a_band=14e-12, a_fine=0.11e-12)
     result = codestep.run_plan(codestep.PLANS[1], tmp_path, "tt", estimate, {})
-    assert [deck.walk.name for deck in result.decks] == ["fine", "hop", "fine", "hop", "hold"]
+    names = [deck.walk.name for deck in result.decks]
+    assert names[:2] == ["fine", "hop"] and names[-1] == "hold"
+    assert names[2:10] == ["fine"] * 4 + ["hop"] * 4
     former, = codestep.replay([result], tmp_path / "former", "tt")
     assert former.hold.settled / result.hold.settled == pytest.approx(1.01, rel=1e-4)
     for key, found in result.figures.items():
@@ -729,7 +785,7 @@ def test_deck_that_stops_runs_again_with_closer_corners(monkeypatch, tmp_path):
         if len(decks) == 1:
             raise SimulationError("codestep: ngspice failed (exit 1): doAnalyses: TRAN:  Timestep too small")
         times, volts = np.arange(0, 3e-9, 1e-12), np.sin(2 * np.pi * np.arange(0, 3e-9, 1e-12) / 200e-12)
-        np.savetxt(tmp_path / "codestep.txt", np.column_stack([times, 0.35 + 0.35 * volts]))
+        np.savetxt(tmp_path / "codestep.txt", np.column_stack([times, 0.35 + 0.35 * volts] * 5))
         return ""
 
     monkeypatch.setattr(codestep.spice, "run", run)
@@ -739,7 +795,7 @@ def test_deck_that_stops_runs_again_with_closer_corners(monkeypatch, tmp_path):
     walk = codestep.Walk("hold", [(16, 15), (15, 140)], [None, Change("settle", "16->15", 0)])
     deck = codestep.run_deck(codestep.Deck(plan, walk, [1e-9], 3e-9), tmp_path, "tt", 6e-12, {})
     assert [name for name, _ in decks] == ["codestep", "codestep_closer"]
-    assert deck.closer == 2 and deck.edges.size == 14
+    assert deck.closer == 2 and deck.edges["t0"].size == 14
     first, second = (guide_corners(text) for _, text in decks)
     assert np.max(np.diff(second[second > 0])) == pytest.approx(codestep.DENSE_SPACING / 2, rel=0.01)
     assert second.size > 1.8 * first.size
@@ -759,3 +815,168 @@ def test_deck_that_fails_otherwise_is_not_run_again(monkeypatch, tmp_path):
     with pytest.raises(SimulationError):
         codestep.run_deck(codestep.Deck(codestep.PLANS[0], walk, [1e-9], 3e-9), tmp_path, "tt", 6e-12, {})
     assert calls == ["codestep"]
+
+
+# TAPS AND HOLES
+
+def test_quarter_plan_hops_across_the_four_bit_carry_only():
+    walks = codestep.PLANS[2].walks(108)
+    assert [walk.name for walk in walks] == ["hop"]
+    assert walks[0].codes[:4] == [(8, 15), (7, 123), (7, 240), (8, 132)]
+    assert walks[0].changes[1].direction == "8->7" and walks[0].changes[3].direction == "7->8"
+
+
+def test_planted_short_period_on_one_tap_is_found_on_that_tap():
+    line = codestep.Line(0, bottom=140 * PS, top=162.5 * PS, top_fast=150 * PS)
+    plan = codestep.PLANS[1]
+    decks = []
+    for walk in plan.walks(line.hop(), range(4)):
+        times, stop = codestep.schedule(walk, line.period)
+        decks.append(codestep.Deck(plan, walk, times, stop))
+    fine = decks[0]
+    # the period after the second up step of the fine walk is cut on t3 and on t1, in both orders
+    for cuts in ({"t3": 0.05, "t1": 0.02}, {"t3": 0.02, "t1": 0.05}):
+        for deck in decks:
+            deck.edges = ideal_taps(deck.walk.codes, np.array(deck.times) + osc.EDGE / 2, deck.stop,
+                                    lambda code: line.period(*code))
+        for tap, cut in cuts.items():
+            clock = fine.edges[tap]
+            index = int(np.searchsorted(clock, fine.times[2] + osc.EDGE / 2))
+            clock[index + 1:] -= cut * (clock[index + 1] - clock[index])
+        result = codestep.judge(plan, decks, line.hop())
+        found = result.figures["fine", "127->128"]
+        point, figure = codestep.worst_of(found)
+        deeper, shallower = sorted(cuts, key=cuts.get, reverse=True)
+        assert point == (1, deeper)
+        assert figure.short_pct == pytest.approx(5, rel=0.05)
+        assert dict(found)[(1, shallower)].short_pct == pytest.approx(2, rel=0.1)
+
+
+def test_judge_fails_on_a_deck_without_every_tap():
+    line = codestep.Line(0, bottom=140 * PS, top=162.5 * PS, top_fast=150 * PS)
+    plan = codestep.PLANS[1]
+    walk = plan.walks(line.hop(), range(2))[0]
+    times, stop = codestep.schedule(walk, line.period)
+    deck = codestep.Deck(plan, walk, times, stop)
+    deck.edges = ideal_taps(walk.codes, np.array(times) + osc.EDGE / 2, stop, lambda code: line.period(*code))
+    del deck.edges["t4"]
+    with pytest.raises(SimulationError):
+        codestep.judge(plan, [deck], line.hop())
+
+
+def test_hole_phases_split_only_the_holes_too_wide():
+    limit = 0.01
+    found = list(np.arange(0, 0.5, 0.008)) + [0.525, 0.55] + list(np.arange(0.55, 1.0, 0.009))
+    phases = codestep.hole_phases(found, limit)
+    # the holes 0.496..0.525 and 0.525..0.55 take two points each
+    assert phases == pytest.approx([0.496 + 0.029 / 3, 0.496 + 0.058 / 3, 0.525 + 0.025 / 3, 0.525 + 0.05 / 3],
+                                   abs=1e-9)
+    assert codestep.largest_gap(found + phases) <= limit
+    assert codestep.hole_phases(np.arange(100) / 100, 0.0101) == []
+    # a hole across the end of the cycle
+    assert codestep.hole_phases([0.5, 0.6, 0.7], 0.5) == pytest.approx([0.1])
+    for bad in ([], [0.1, np.nan]):
+        with pytest.raises(ValueError):
+            codestep.hole_phases(bad, limit)
+
+
+def figures_at(phases):
+    return [((number, "t0"), StepFigure(0.1, 0, phase, PERIOD, PERIOD)) for number, phase in enumerate(phases)]
+
+
+def test_fill_walks_put_a_single_step_in_every_hole_of_each_direction():
+    plan = codestep.PLANS[0]
+    even = np.arange(200) / 200
+    up = figures_at(np.delete(even, [20, 21, 150]))
+    figures = {("hop", "16->15"): figures_at(even), ("hop", "15->16"): up}
+    found = codestep.fill_walks(plan, 100, "hop", figures, 40)
+    assert [walk.codes for walk, _ in found] == [[(15, 240), (16, 140)]] * 2
+    assert [walk.changes[1] for walk, _ in found] == [Change("hop", "15->16", 40), Change("hop", "15->16", 41)]
+    assert [phases["hop", "15->16", point] for (_, phases), point in zip(found, (40, 41))] == \
+        pytest.approx([0.1025, 0.75])
+    down = figures_at(np.delete(even, [199]))
+    found = codestep.fill_walks(plan, 100, "hop", {("hop", "16->15"): down, ("hop", "15->16"): up}, 40)
+    assert [walk.codes[0] for walk, _ in found] == [(16, 15), (15, 240), (15, 240)]
+    assert found[0][1] == {("hop", "16->15", 40): pytest.approx(0.995)}
+    assert codestep.fill_walks(plan, 100, "fine", {("fine", "127->128"): figures_at(even),
+                                                   ("fine", "128->127"): figures_at(even)}, 40) == []
+
+
+def test_fill_walks_with_too_many_holes_fail():
+    plan = codestep.PLANS[0]
+    sparse = figures_at(np.arange(codestep.FILL_MOST // 2 + 1) / (codestep.FILL_MOST // 2 + 1))
+    with pytest.raises(SimulationError):
+        codestep.fill_walks(plan, 100, "fine", {("fine", "127->128"): sparse, ("fine", "128->127"): sparse}, 40)
+
+
+def test_start_corrections_take_the_mean_start_where_unmeasured():
+    walks = [Walk("hop", [(15, 240), (16, 140)], [None, Change("hop", "15->16", 40)]),
+             Walk("hop", [(16, 15), (15, 115)], [None, Change("hop", "16->15", 41)])]
+    measured = {("start", (16, 15)): -0.59, ("start", (16, 127)): -0.57, ((16, 15), (15, 115)): 0.2}
+    filled = codestep.start_corrections(measured, walks)
+    assert filled[("start", (15, 240))] == pytest.approx(-0.58)
+    assert filled[("start", (16, 15))] == -0.59 and filled[((16, 15), (15, 115))] == 0.2
+    assert ("start", (15, 240)) not in measured
+    with pytest.raises(ValueError):
+        codestep.start_corrections({((16, 15), (15, 115)): 0.2}, walks)
+
+
+def test_check_phases_wants_every_point_on_every_tap_and_no_wide_hole():
+    plan = codestep.PLANS[1]
+    labels = [(point, tap) for point in range(codestep.POINTS) for tap in codestep.TAPS]
+    phases = (np.arange(len(labels)) + 0.5) / len(labels)
+    found = [(label, StepFigure(0.1, 0, phase, PERIOD, PERIOD)) for label, phase in zip(labels, phases)]
+    result = codestep.PlanResult(plan, 100, {("fine", "127->128"): found}, (0, 0), 0, 0)
+    codestep.check_phases(result)
+    for broken in (found[:-1], found + found[:1], found[:40] + found[48:]):
+        with pytest.raises(SimulationError):
+            codestep.check_phases(codestep.PlanResult(plan, 100, {("fine", "127->128"): broken}, (0, 0), 0, 0))
+
+
+def test_planned_points_on_five_taps_meet_the_hole_limit():
+    # 32 points a fifth apart on the taps leave holes of 1/160 of the cycle, inside 1/128
+    result = ideal_plan()
+    for found in result.figures.values():
+        assert len(found) == codestep.POINTS * len(codestep.TAPS)
+        assert codestep.largest_gap([figure.phase for _, figure in found]) == pytest.approx(1 / 160, rel=0.2)
+
+
+def transient_run_deck(deck, folder, corner, max_step, options, held=True, buffers=True):
+    """The bowed ring, whose every step lengthens the ring's time by a share of a period set by its phase."""
+    edges = ideal_taps(deck.walk.codes, np.array(deck.times) + osc.EDGE / 2, deck.stop,
+                       lambda code: bowed_period(*code))
+    clock = edges["t0"]
+    for position, time in enumerate(np.array(deck.times) + osc.EDGE / 2, start=1):
+        change = deck.walk.changes[position]
+        if change is None or change.kind not in ("fine", "hop") or time >= clock[-2]:
+            continue
+        index = int(np.searchsorted(clock, time)) - 1
+        phase = (time - clock[index]) / (clock[index + 1] - clock[index])
+        delay = 0.01 * np.sin(2 * np.pi * phase) * (clock[index + 1] - clock[index])
+        for tap in edges:
+            edges[tap][edges[tap] > time + 50 * PS] += delay
+    deck.edges = edges
+    return deck
+
+
+def test_single_hop_steps_and_fills_cover_the_cycle_when_steps_move_the_ring(monkeypatch, tmp_path):
+    monkeypatch.setattr(codestep, "run_deck", transient_run_deck)
+    estimate = osc.OscFit(t0=150e-12, a_band=14e-12, a_fine=0.11e-12)
+    result = codestep.run_plan(codestep.PLANS[1], tmp_path, "tt", estimate, {})
+    single = [deck for deck in result.decks if len(deck.walk.codes) == 2 and deck.walk.name != "hold"]
+    hops = [deck for deck in single if deck.walk.name == "hop"]
+    assert len(hops) >= 2 * (codestep.POINTS - 2)
+    assert all(deck.walk.changes[1].point < codestep.POINTS for deck in hops)
+    # the fine decks drift with their steps, and single fine steps fill the holes they leave
+    fills = [deck for deck in single if deck.walk.name == "fine"]
+    assert fills and all(deck.walk.changes[1].point >= codestep.POINTS for deck in fills)
+    codestep.check_phases(result)
+
+
+def test_every_move_lands_at_one_phase_of_the_fifth():
+    walk = codestep.PLANS[0].walks(100, range(5))[1]
+    times, stop = codestep.schedule(walk, flat_period)
+    edges = ring_edges(walk.codes, np.array(times) + osc.EDGE / 2, stop, lambda code: flat_period(*code), first=0.0)
+    moves = [position for position in range(1, len(walk.codes)) if walk.changes[position] is None]
+    phases = [codestep.ring_phase(edges, times[position - 1] + osc.EDGE / 2) % 0.2 for position in moves]
+    assert phases == pytest.approx([codestep.MOVE_PHASE * 0.2] * len(moves), abs=2e-3)
