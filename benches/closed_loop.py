@@ -253,7 +253,8 @@ def held_sources(held):
 # RING START
 
 # Off cells whose plates start at their node's level; the on plates sit at 0 V behind their switch
-PLATES = {**{line: f"x{line}.plate" for line in LINES_B}, **{line: f"x{line}.xu.plate" for line in LINES_F}}
+PLATES = {line: f"x{line}.xu.plate" for line in LINES_B + LINES_F}
+GATES = {line: f"x{line}.xu.gate" for line in LINES_B + LINES_F}
 CELL_INSTANCE = re.compile(r"^X(\w+)\s+out\s+(\w+)\s+.*\b(band_cell|fine_cell)\b", re.M | re.I)
 
 
@@ -292,8 +293,11 @@ def check_plates(netlist):
         if found.get(line) != (line, cell):
             raise spice.SimulationError(f"the ring stage has no {cell} X{line} on line {line}, so its plate "
                                         "cannot be started")
-    if not re.search(r"^Xu\s+out\s+on\s+vss\s+bank_cell\b", netlist, re.M | re.I):
-        raise spice.SimulationError("the fine cell holds no bank_cell Xu, so its plate cannot be started")
+    for cell in ("band_cell", "fine_cell"):
+        body = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends\b", netlist, re.M | re.I | re.S)
+        if not body or not re.search(r"^Xu\s+out\s+on\s+window\s+window_b\s+vss\s+vdd\s+bank_cell\b", body.group(0),
+                                     re.M | re.I):
+            raise spice.SimulationError(f"the {cell} holds no bank_cell Xu, so its plate cannot be started")
 
 
 # RUNS

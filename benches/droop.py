@@ -176,7 +176,7 @@ def held_lines(code):
 
 
 def start_levels(code):
-    """Initial level of each code line, ring node, and bank plate and band switch gate of its stage.
+    """Initial level of each code line, ring node, and bank plate and switch gate of its stage.
 
     The nodes start at alternate levels. An off plate follows its node through its capacitor, so
     it starts at the node's level, and an on plate sits at ground behind its switch. Plates left
@@ -189,8 +189,7 @@ def start_levels(code):
     for stage in range(5):
         cell = f"xtop.xring.x{stage}"
         for line, on in levels.items():
-            if line.startswith("b"):
-                start[f"{cell}.x{line}.gate"] = on
+            start[f"{cell}.{closed_loop.GATES[line]}"] = on
             if on:
                 start[f"{cell}.{closed_loop.PLATES[line]}"] = 0
     return start

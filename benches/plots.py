@@ -13,9 +13,10 @@ NOTE = "made by benches/plots.py from the loop bench's summary.json"
 
 def tuning(record, out):
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=110)
-    bands = sorted({band for band, _, _ in record["tuning"]})
+    measured = record["coarse"] + record["aim"]
+    bands = sorted({band for band, _, _ in measured})
     for band in bands:
-        points = sorted((fine, freq) for b, fine, freq in record["tuning"] if b == band)
+        points = sorted((fine, freq) for b, fine, freq in measured if b == band)
         axis.plot([p[0] for p in points], [p[1] / 1e9 for p in points], "o-", label=f"band {band}")
     local = record.get("local", [])
     if local:

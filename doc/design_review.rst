@@ -576,3 +576,9 @@ control and calibration (R31 to R34, R37, R38) were taken with the logic and mod
      - moderate
      - Windows in ring periods and reference cycles of the FCW the bench runs.
      - ``make loop_fcw`` runs the loop bench at FCW 10 and 20 at tt.
+   * - R40
+     - Fine lines reach every stage at once, band cells a cycle later, so the hop 7 to 8 cut a
+       period 4.27% at ss, 0 C.
+     - serious
+     - Fine cells take the band cells' window.
+     - Row band_hop_short_cold; code-step hops at 160 phases.

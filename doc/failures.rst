@@ -1135,3 +1135,23 @@ Lost-reference case touched 0.25 UI after one relock
   before the preset start was taken from the band-line tables, so this point has no earlier run to
   compare with.
 - Fix: none yet; the check stays as a listed miss (``logic_failures`` in ``signoff/pending``).
+
+Band hop across the 7|8 carry cut a period at ss, 0 C
+----------------------------------------------------
+
+- Symptom: the hop from band 7, fine 240 to band 8 with its re-centre (H = 106) cut one period on
+  t3 by 4.273% against the shorter settled period at ss, 0 C, 0.665 V, against 3% (code-step bench
+  with that hop stepped at 160 phases of the cycle on the five taps, ``signoff sim`` of commit
+  e4888ec, schematic). The bench had hopped only 15|16 and 0|1, at eleven points on p0's edges,
+  and had run only at the three corners, so it never saw the case.
+- Cause: the fine lines changed every stage's fine capacitance at once, while each band cell
+  switched only in its own stage's window, up to a ring cycle later. Until its window came, a
+  stage ran the re-centred fine code on the old band, which at this corner is 8% fast. The lower
+  carry is worse than 15|16, because there the same share of a band is a larger share of the
+  period.
+- Fix: every fine cell takes its line through the same window as the band cells, so each stage
+  takes its band and fine changes together. The same bench then read 2.023% at ss, 0 C, 1.334% at
+  tt and 1.088% at ff, worst on the same hop (``signoff sim`` on the mended ring, schematic). What
+  is left comes from the band lines themselves: their buffers skew their arrival by about 4 ps,
+  and a window that closes between them leaves the released cells out before the engaged ones
+  are in, for one cycle of one stage.

@@ -494,8 +494,7 @@ def test_start_ic_starts_every_off_plate_at_its_node():
         node = "{vdd}" if stage % 2 else "0"
         assert values[f"xtop.p{stage}"] == node
         for line in off:
-            plate = f"x{line}.plate" if line.startswith("b") else f"x{line}.xu.plate"
-            assert values[f"xtop.xring.x{stage}.{plate}"] == node
+            assert values[f"xtop.xring.x{stage}.x{line}.xu.plate"] == node
         assert not any(name.startswith(f"xtop.xring.x{stage}.x{line}.") for name in values
                        for line in ("b0", "b1", "f0", "f1", "f5", "f8"))
     assert len(values) == 5 * (1 + len(off))
@@ -505,7 +504,7 @@ def test_start_ic_follows_the_code():
     low = ic_values("\n".join(closed_loop.start_ic(0, 0)))
     high = ic_values("\n".join(closed_loop.start_ic(31, 255)))
     assert len(low) == 5 * 18 and len(high) == 5
-    assert "xtop.xring.x1.xb4.plate" in low and "xtop.xring.x1.xb4.plate" not in high
+    assert "xtop.xring.x1.xb4.xu.plate" in low and "xtop.xring.x1.xb4.xu.plate" not in high
 
 
 def test_whole_top_decks_start_from_the_code_they_run(tmp_path):
@@ -525,9 +524,12 @@ def test_plates_of_the_ring_netlist_are_found():
     closed_loop.check_plates(spice.netlist_text(["ring"]))
 
 
-@pytest.mark.parametrize("old, new", [("Xf3 out f3 vss fine_cell", "Xf3 out f4 vss fine_cell"),
+@pytest.mark.parametrize("old, new", [("Xf3 out f3 window", "Xf3 out f4 window"),
                                       ("Xb4 out b4 window", "Xb5 out b4 window"),
-                                      ("Xu out on vss bank_cell", "Xunit out on vss bank_cell")])
+                                      ("Xu out on window window_b vss vdd bank_cell n={n} pass",
+                                       "Xunit out on window window_b vss vdd bank_cell n={n} pass"),
+                                      ("Xu out on window window_b vss vdd bank_cell n={n}\n",
+                                       "Xunit out on window window_b vss vdd bank_cell n={n}\n")])
 def test_plates_of_a_changed_ring_are_refused(old, new):
     netlist = spice.netlist_text(["ring"])
     assert old in netlist

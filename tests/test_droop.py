@@ -205,15 +205,16 @@ def test_held_ref_is_shorter_than_running_ref():
 def test_start_levels_put_off_plates_at_their_node_and_on_plates_at_ground():
     start = bench.start_levels((16, 128))          # band line b4 and fine lines f5..f8 on
     assert [start[f"xtop.p{k}"] for k in range(5)] == [0, 1, 0, 1, 0]
-    assert start["xtop.xring.x1.xb0.plate"] == 1
-    assert start["xtop.xring.x1.xb4.plate"] == 0
-    assert start["xtop.xring.x2.xb0.plate"] == 0
-    assert start["xtop.xring.x1.xb4.gate"] and not start["xtop.xring.x1.xb3.gate"]
+    assert start["xtop.xring.x1.xb0.xu.plate"] == 1
+    assert start["xtop.xring.x1.xb4.xu.plate"] == 0
+    assert start["xtop.xring.x2.xb0.xu.plate"] == 0
+    assert start["xtop.xring.x1.xb4.xu.gate"] and not start["xtop.xring.x1.xb3.xu.gate"]
+    assert start["xtop.xring.x1.xf8.xu.gate"] and not start["xtop.xring.x1.xf9.xu.gate"]
     assert start["xtop.xring.x3.xf5.xu.plate"] == 0
     assert start["xtop.xring.x3.xf4.xu.plate"] == 1
     assert start["xtop.xring.x3.xf9.xu.plate"] == 1
     assert start["xtop.bl4"] and start["xtop.fl8"] and not start["xtop.fl9"] and not start["xtop.bl0"]
-    assert len(start) == 17 + 5 * (1 + 2 * 5 + 12)
+    assert len(start) == 17 + 5 * (1 + 2 * 17)
 
 
 def test_held_lines_tie_each_pin_to_the_pin_supply_or_ground():
@@ -230,11 +231,11 @@ def test_deck_with_the_shortcuts_has_no_kit_buffer_and_no_running_ref():
     assert "ASAP7" not in deck
     assert "PULSE" not in deck
     assert "Vb0_held b0 vdd 0" in deck
-    assert "v(xtop.xring.x1.xb0.plate)={0}" in deck and "v(xtop.xring.x1.xf11.xu.plate)={0}" in deck
+    assert "v(xtop.xring.x1.xb0.xu.plate)={0}" in deck and "v(xtop.xring.x1.xf11.xu.plate)={0}" in deck
     former = bench.droop_deck("* header", "* netlist", top, (31, 255), bench.plan_for(400 * PS, bench.FORMER),
                               bench.FORMER)
     assert former.count("ASAP7") == 17
-    assert "xb0.plate" not in former
+    assert "xb0.xu.plate" not in former
 
 
 # REF HELD
