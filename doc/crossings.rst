@@ -8,8 +8,9 @@ themselves give the capacitors the spread that slows each one further (``cap_sca
 0.85 at ff), so the crossings turn it round: 0.85 at ss and 1.15 at ff. Every figure below is
 schematic.
 
-These runs were made before the band bank became five binary cells and the retimer gained its
-third flop, and have not been repeated on the present design.
+The droop, mismatch and read-out runs below were made before the band bank became five binary
+cells and the retimer gained its third flop, and have not been repeated on the present design.
+The code-step bench runs at slow transistors and 0 C in the configuration itself.
 
 Commands
 --------
@@ -111,3 +112,12 @@ so now runs once more at 0.85 times the step (2.9 ps), and says so. Run again af
 five slices stopped at 3.5 ps and ran through at 2.9 ps, and the crossing met readout_errors.
 
 Every crossing met every row of the droop, mismatch and read-out benches.
+
+Code step
+---------
+
+The code-step bench runs at ss, 0 C, 0.665 V with the slow corner's capacitors (``cap_scale``
+1.15) in every ``signoff run``, as row band_hop_short_cold (at most 3%). In the whole CI run of
+commit fea67a7 it read 2.023%, on the hop from band 7 to 8 with its re-centre, with fine steps at
+most 0.116% and the held hops settled to 0.090% by their second period (schematic). The other three
+crossings were not run with this bench.

@@ -1151,7 +1151,8 @@ Band hop across the 7|8 carry cut a period at ss, 0 C
   period.
 - Fix: every fine cell takes its line through the same window as the band cells, so each stage
   takes its band and fine changes together. The same bench then read 2.023% at ss, 0 C, 1.334% at
-  tt and 1.088% at ff, worst on the same hop (``signoff sim`` on the mended ring, schematic). What
+  tt, 1.425% at ss and 1.088% at ff, worst on the same hop (whole CI run of commit fea67a7,
+  schematic). What
   is left comes from the band lines themselves: their buffers skew their arrival by about 4 ps,
   and a window that closes between them leaves the released cells out before the engaged ones
   are in, for one cycle of one stage.

@@ -414,7 +414,15 @@ side as the bench does (see the code-step section).
 Code-step bench
 ---------------
 
-The code-step bench runs twelve transients a corner, all at a sixtieth of the shortest period in
+The code-step bench now judges every step on the rising edges of all five taps, so each step
+lands a fifth of the cycle apart on them, and 32 points a walk give 160 phases. Each of the three
+band sets (hops 0|1, 7|8 and 15|16) runs a calibration transient, a pilot hop walk of two points,
+60 decks of one hop each and the 30 ns held hop; the two sets with fine steps add a pilot fine
+walk, four fine decks of seven or eight points and single fine steps into any hole over 1/128 of
+the cycle. Its CPU in the whole CI run of commit fea67a7 is in the last section. The rest of this
+section measured the former bench, at eleven points of p0's cycle and two band sets.
+
+The former bench ran twelve transients a corner, all at a sixtieth of the shortest period in
 each: for each band set a calibration transient, a pilot and a rest transient for the fine walk
 and for the hop walk, and the 30 ns held hop. Each time point costs about four Newton iterations
 over about 390 devices (fastest set) to 520 (middle set), of which the ring holds 205, the five
@@ -1595,7 +1603,82 @@ case without mismatch, in 2.38 CPU minutes.
 Whole CI run
 ------------
 
-The last ``.ci/run``, of commit 68037ab in a clean clone with an empty HOME on this 8-core machine,
+The last ``.ci/run``, of commit fea67a7 in a clean clone with an empty HOME on this 8-core machine,
+took 2432 s and ended SIGNOFF OPEN with exit 0 (1382 tests passed, faults 2 of 2 in 20 s; the
+clone had no ``../shared`` beside it, so signoff did not compare the lock there, and ``signoff
+lock`` in the working tree read LOCK PASS). It is the first run with the fine cells behind their
+stage's window and the code-step bench at 160 phases on the five taps, with the hop 7|8 and the
+row at ss, 0 C. Each bench's CPU minutes, as it printed them (schematic runs, the model rows from
+the model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - All corners
+     - Share in the plan, all corners
+   * - ``codestep``
+     - 31.53
+     - 46.03, and 45.28 at 0 C
+     - 37.13
+     - 160.0
+     - 18
+   * - ``loop``
+     - 16.08
+     - 15.70
+     - 16.98
+     - 48.8
+     - 60
+   * - ``readout``
+     - 9.61
+     - 9.95
+     - 10.73
+     - 30.3
+     - 40
+   * - ``model``
+     - 4.69
+     - 4.81
+     - 4.74
+     - 14.2
+     - 28
+   * - ``osc`` (0 and 105 C)
+     - 2.01, 2.54
+     - 2.37, 2.71
+     - 1.86, 2.48
+     - 14.0
+     - 22
+   * - ``droop``
+     - 0.55
+     - 0.65
+     - 0.64
+     - 1.8
+     - 8 with power and mismatch
+   * - ``mismatch``
+     - 0.95
+     -
+     -
+     - 0.95
+     - 8 with power and droop
+   * - ``logic``
+     - 3.44
+     -
+     -
+     - 3.4
+     - 10 with the flow
+
+The benches come to 273.5 CPU minutes against the 200 of the plan, so cpu_shares stays in
+``signoff/pending``. The code-step bench alone is 160.0 of them, about nine times its share: each
+run is 180 single-hop decks and two fine walks with their fills (10 to 62 single steps a fine walk,
+most at the fastest band, where the windowed fine steps move the ring most). The loop, read-out and
+model benches took about half their CPU of the run of commit 68037ab below, although their ring
+grew from 205 to 325 transistors and a code-step hop deck took about 1.5 times the CPU per ns of
+the former ring in paired runs at ss, 0 C. The load on the machine was not recorded in either run,
+and a device-step costs up to twice as much on a loaded machine.
+
+The run before it, of commit 68037ab in a clean clone with an empty HOME on this 8-core machine,
 took 2489 s and ended SIGNOFF OPEN with exit 0 (1368 tests passed, lock PASS, faults 2 of 2 in
 54 s). It differs from the run of commit 6ca52fe below only in doc files, a model-table helper that
 nothing read, and the model bench's noise, which no longer falls back to a neighbouring fine code;
