@@ -1156,3 +1156,30 @@ Band hop across the 7|8 carry cut a period at ss, 0 C
   is left comes from the band lines themselves: their buffers skew their arrival by about 4 ps,
   and a window that closes between them leaves the released cells out before the engaged ones
   are in, for one cycle of one stage.
+
+Code-step hops placed in one walk drifted across the cycle
+----------------------------------------------------------
+
+- Symptom: with every hop of a band set in a few long walks, placed from a pilot walk, the steps
+  after the first few landed far from their plan, and the walks left 50 to 135 holes wider than
+  1/128 of the cycle at ss, 0 C (``signoff sim`` of the code-step bench with the dense walks before
+  they were committed, on the ring of commit 3ce490e, schematic).
+- Cause: a hop's own transient stretches or cuts the ring's time by up to a few hundredths of a
+  cycle, and by how much changes with the phase at which it lands, so the pilot's correction held
+  only at its own phase and the error added up step by step.
+- Fix: every hop step runs in a deck of its own, from the code before it, so it lands where the
+  plan puts it; a step's phase is taken in the settled period before it rather than in the period
+  its own transient moves; and single steps fill any hole the fine walks leave. The same run then
+  had no hole wider than 0.0071 of the cycle in any hop.
+
+Window drivers of 8 fins stopped the hop decks
+----------------------------------------------
+
+- Symptom: with the window drivers widened from 4 to 8 fins for the fine cells' pass gates, 18 of
+  128 single-hop decks on bands 15 and 16 at ss, 0 C stopped at a time step of delmin/8, about
+  260 ps after the code change, as a stage's window opened (prototype decks outside the
+  configuration, schematic). Every node stayed inside the rails.
+- Cause: not found beyond the faster window edge; halving the maximum step ran the same decks
+  through, and more wire capacitance on the lines did not.
+- Fix: the drivers keep 4 fins for their 59 transmission-gate fins, with which every deck of the
+  sweeps and of the code-step bench ran through.

@@ -240,6 +240,7 @@ def schedule(walk, period, corrections=None, phases=None, spare=0, spacing=None)
     given, since the taps repeat a step a fifth apart). Every unjudged move lands at one phase, so
     that the pilot measures the cycles its transient adds, which change with the phase once a bank
     takes a line only in each stage's window.
+
     The ring starts with a rising edge near time zero. Corrections, in cycles by segment key, are
     what the ring ran beyond the plan in a segment of a pilot walk, from the periods that hold a
     change and the unsettled period after it.
@@ -561,7 +562,7 @@ class PlanResult:
 
 
 def tap_windows(decks):
-    """(deck, tap edges, windows) for every tap of every deck."""
+    """(deck, tap, windows) for every tap of every deck."""
     found = []
     for deck in decks:
         if deck.edges is None or sorted(deck.edges) != sorted(TAPS):
