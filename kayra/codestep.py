@@ -718,16 +718,13 @@ def fill_walks(plan, hop, name, figures, first, landings=None, limit=GAP_LIMIT):
     landings = landings or {}
     walk = next(each for each in plan.walks(hop, [first]) if each.name == name)
     found = []
-    for position in range(1, len(walk.codes)):
-        change = walk.changes[position]
-        if change is None:
-            continue
+    for single in single_steps(walk):
+        change = single.changes[1]
         key = (change.kind, change.direction)
-        before, after = walk.codes[position - 1], walk.codes[position]
         for phase in hole_phases([figure.phase for _, figure in figures[key]], limit):
-            step = Change(change.kind, change.direction, first + len(found))
-            found.append((Walk(name, [before, after], [None, step]),
-                          {key + (step.point,): aimed(phase, landings.get(key, []))}))
+            step = replace(change, point=first + len(found))
+            phases = {key + (step.point,): aimed(phase, landings.get(key, []))}
+            found.append((replace(single, changes=[None, step]), phases))
     if len(found) > FILL_MOST:
         raise spice.SimulationError(f"{plan.name} {name} walk: the decks left {len(found)} holes wider than "
                                     f"{limit:.4f} of the cycle, more than the {FILL_MOST} a round fills")
