@@ -1678,6 +1678,13 @@ grew from 205 to 325 transistors and a code-step hop deck took about 1.5 times t
 the former ring in paired runs at ss, 0 C. The load on the machine was not recorded in either run,
 and a device-step costs up to twice as much on a loaded machine.
 
+A second ``.ci/run``, of commit 29844ed (the same code but for how the fill steps are built, and
+docs), in a clean clone with ``../shared`` beside it and an empty HOME, took 2375 s and ended
+SIGNOFF OPEN with exit 0 (lock PASS, faults 2 of 2 in 20 s), with every figure equal to that run's.
+Its benches took 299.6 CPU minutes: code-step 35.70, 53.20, 42.89 and 48.60 at 0 C (180.4), loop
+17.03, 16.95 and 18.14 (52.1), read-out 9.83, 10.41 and 10.85 (31.1), model 5.08, 5.11 and 4.86
+(15.1), osc 14.6, droop 2.0, mismatch 0.98 and logic 3.42.
+
 The run before it, of commit 68037ab in a clean clone with an empty HOME on this 8-core machine,
 took 2489 s and ended SIGNOFF OPEN with exit 0 (1368 tests passed, lock PASS, faults 2 of 2 in
 54 s). It differs from the run of commit 6ca52fe below only in doc files, a model-table helper that
