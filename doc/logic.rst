@@ -552,6 +552,11 @@ Preset start
 
 With ``start`` set, the codes come from ``preset_band`` and ``preset_fine`` from reset on, K, H
 and the gains are used as written, and the search, the K and H windows and the divider are skipped.
+A preset start holds the written H at every band boundary, so a drift across a boundary whose step
+differs from it is re-centred wrong. In a model run on the tt oscillator tables, a 0 to 105 °C ramp
+from a preset start at band 8, with H written as the step of boundary 7|8, crossed boundaries 7|8
+and 6|7 and the loop lost lock. The ramp rows hold from calibration, which measures the boundaries
+around the chosen band.
 The third CKR edge after reset release takes the first read-out word, aligns R and enters PLL
 mode, and the fourth is the first loop update. The loop bench uses this to start ten RUN cycles on
 transistors inside the lock band. Its d_cosim wrapper takes every such value as a ``-D`` define

@@ -57,7 +57,7 @@ attempts on unmet rows are in `doc/attempts.rst`.
 | phase_margin (model) | at least 50 deg | 67.5 | 69.2 | 69.5 | `model` |
 | lock_time (model) | at most 15 us | 11.38 | 11.64 | 11.36 | `model`, FCW 10 to 20 at 0 and 105 C |
 | ramp_phase, ramp_lock_loss (model) | 0.5 UI, 0 | 0.110, 0 | 0.123, 0 | 0.123, 0 | `model` |
-| hop_ramp_phase, hop_ramp_lock_loss, hop_ramp_hops (model) | 0.5 UI, 0, at least 1 | 0.151, 0, 2 | 0.391, 0, 1 | 0.185, 0, 2 | `model` |
+| hop_ramp_phase, hop_ramp_lock_loss, hop_ramp_hops (model) | 0.5 UI, 0, at least 1 | 0.151, 0, 2 | 0.391, 0, 1 | 0.185, 0, 2 | `model`, loop calibrated at the word at 0 C, then its codes set a tenth of the fine range from the end with the boundary steps that calibration measured |
 | adaptive_makeup; adaptive_makeup_long, own row (model) | at most 10% | 0.07, 0.12 | 0.13, 0.24 | 0.00, 0.00 | `model`, droops of 10, 20 and 35 mV for 1 us; 10 mV for 10 us |
 | jitter (model, estimate) | at most 5 ps | | 2.61 | | `model`, 4.0 GHz, 10 kHz to 100 MHz, with the loop-gain probe |
 | reference_spur (model, stretch) | at most -35 dBc | -43.0 | -42.0 | -43.0 | `model`, the larger of the 250 MHz sideband and the probe's at 3.9 MHz |
