@@ -1603,7 +1603,7 @@ case without mismatch, in 2.38 CPU minutes.
 Whole CI run
 ------------
 
-The last ``.ci/run``, of commit fea67a7 in a clean clone with an empty HOME on this 8-core machine,
+The ``.ci/run`` of commit fea67a7, in a clean clone with an empty HOME on a machine of 8 cores,
 took 2432 s and ended SIGNOFF OPEN with exit 0 (1382 tests passed, faults 2 of 2 in 20 s; the
 clone had no ``../shared`` beside it, so signoff did not compare the lock there, and ``signoff
 lock`` in the working tree read LOCK PASS). It is the first run with the fine cells behind their
@@ -1685,8 +1685,19 @@ Its benches took 299.6 CPU minutes: code-step 35.70, 53.20, 42.89 and 48.60 at 0
 17.03, 16.95 and 18.14 (52.1), read-out 9.83, 10.41 and 10.85 (31.1), model 5.08, 5.11 and 4.86
 (15.1), osc 14.6, droop 2.0, mismatch 0.98 and logic 3.42.
 
-The run before it, of commit 68037ab in a clean clone with an empty HOME on this 8-core machine,
-took 2489 s and ended SIGNOFF OPEN with exit 0 (1368 tests passed, lock PASS, faults 2 of 2 in
+A third ``.ci/run``, of commit 1230627 (the code of commit 29844ed, with doc changes), in a clean
+clone with ``../shared`` beside it and an empty HOME on another machine of 8 cores, took 5962 s and
+ended SIGNOFF OPEN with exit 0 (1382 tests passed in 100 s, lock PASS, faults 2 of 2 in 35 s, 2.22
+CPU minutes), with every figure equal to that run's. Each bench took about 2.2 times its CPU
+minutes of that run: code-step 79.09, 114.20, 95.01 and 108.87 at 0 C (397.2), loop 34.78, 36.15
+and 39.22 (110.2), read-out 22.18, 22.95 and 24.65 (69.8), model 11.97, 11.23 and 10.74 (33.9),
+osc 36.7 over its six runs, droop 4.6, mismatch 2.09 and logic 8.28, 662.8 in all. The shell's
+``time`` read 667.8 CPU minutes of user time for the whole run. With the same decks, steps and
+figures, the CPU time of the benches differed by a factor of about 2.2 between the two machines;
+on this one the 200 minutes of the plan are under a third of the benches' CPU.
+
+The run before that of commit fea67a7, of commit 68037ab in a clean clone with an empty HOME on
+8 cores, took 2489 s and ended SIGNOFF OPEN with exit 0 (1368 tests passed, lock PASS, faults 2 of 2 in
 54 s). It differs from the run of commit 6ca52fe below only in doc files, a model-table helper that
 nothing read, and the model bench's noise, which no longer falls back to a neighbouring fine code;
 every figure came out the same. Each bench's CPU minutes, as it printed them (schematic runs, the
