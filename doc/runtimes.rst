@@ -1696,9 +1696,9 @@ osc 36.7 over its six runs, droop 4.6, mismatch 2.09 and logic 8.28, 662.8 in al
 figures, the CPU time of the benches differed by a factor of about 2.2 between the two machines;
 on this one the 200 minutes of the plan are under a third of the benches' CPU.
 
-The run before that of commit fea67a7, of commit 68037ab in a clean clone with an empty HOME on
-8 cores, took 2489 s and ended SIGNOFF OPEN with exit 0 (1368 tests passed, lock PASS, faults 2 of 2 in
-54 s). It differs from the run of commit 6ca52fe below only in doc files, a model-table helper that
+Before the run of commit fea67a7, the run of commit 68037ab, in a clean clone with an empty HOME
+on 8 cores, took 2489 s and ended SIGNOFF OPEN with exit 0 (1368 tests passed, lock PASS, faults 2
+of 2 in 54 s). It differs from the run of commit 6ca52fe below only in doc files, a model-table helper that
 nothing read, and the model bench's noise, which no longer falls back to a neighbouring fine code;
 every figure came out the same. Each bench's CPU minutes, as it printed them (schematic runs, the
 model rows from the model):

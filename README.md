@@ -86,10 +86,9 @@ reached 6.33 GHz at ss and 105 C, the least overlap 34.3% at ff and the band hop
 0 C in the configuration (row band_hop_short_cold).
 
 The benches took 273.5 CPU minutes in that CI run, 160.0 of them in the code-step bench, and 299.6
-in the run of commit 29844ed with the same figures, and 662.8 with the same figures in the run of
-commit 1230627 on another machine of 8 cores (5962 s), over the 200 the plan allows for a machine of 2
-cores (`doc/runtimes.rst`, and `cpu_shares` in
-`signoff/pending`).
+in the run of commit 29844ed, and 662.8 in the run of commit 1230627 on another machine of 8 cores
+(5962 s), all three with the same figures, over the 200 the plan allows for a machine of 2 cores
+(`doc/runtimes.rst`, and `cpu_shares` in `signoff/pending`).
 
 ![Ring tuning at tt](doc/img/ring_tuning_tt.png) ![Lock at tt](doc/img/lock_tt.png)
 
